@@ -1,0 +1,42 @@
+# ENSPEX TX lane
+
+PYTHON ?= python3
+VENV := build/venv
+PY := $(VENV)/bin/python
+CORNER ?= tt
+
+.PHONY: all venv build test check signoff lane channel tables clean
+
+all: check
+
+$(VENV)/ready: requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+venv: $(VENV)/ready
+
+# generated sources, rebuilt in place and compared with the committed copies
+build: venv
+	$(PY) channel/make_channel.py --no-plot
+	git diff --exit-code -- channel/host_channel.spice
+
+test: venv
+	$(PY) -m pytest -q tests
+
+signoff: build
+	signoff run signoff/lane.toml
+
+check: build test signoff
+
+lane: venv
+	signoff sim signoff/lane.toml lane --corner $(CORNER)
+
+channel: venv
+	$(PY) channel/make_channel.py
+
+tables: venv
+	for corner in tt ss_cold ff_cold; do signoff sim signoff/tables.toml tables --corner $$corner || exit 1; done
+
+clean:
+	rm -rf build

@@ -1,0 +1,141 @@
+Design review record
+====================
+
+The plan of the lane was reviewed before design work by reviewers who had no part in it. Each finding
+below is a case that was worked through the plan and failed, with the fix taken and the test or run that
+now covers it. Where the covering part is not built yet, the finding stands in ``signoff/pending`` under the
+key given in the last column, and this table says so.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - A top emphasis ratio of 1.5 gives 7.96 dB before any loss, and the pad pole alone takes 0.4 dB at
+       5 GHz. A ratio of 2 makes the first step of a linear 16-code ladder 1.08 dB.
+     - blocks boost rows
+     - Full-scale emphasis set from the slow-corner loss plus 0.3 dB, a 5-bit DAC per path, and a
+       generated table of code pairs spaced in dB. Boost is taken from the 1010 fundamentals at 10 Gb/s
+       and at 100 Mb/s.
+     - ``buffer.boost_*`` rows and the table read-back case of the logic bench. Not built yet: the
+       emphasis DAC, its table and the buffer bench (pending ``lane:spec:boost_*``, ``emph_dac``).
+   * - DR2
+     - At the emphasised peak the stage 4 off device's Vce plus the on device's Vbc equals the pad swing
+       plus the base-to-tail drop, whatever the common mode. The first plan needed 1.91 V against 1.9 V.
+     - blocks safe operation at ss_cold
+     - A 0.5 V limit on the internal base-collector junction, 32 devices per side, 5.4 ohm per side, a
+       fixed 40 mA tail, and a peak of at most 2.6 times the low-frequency amplitude at ss_cold.
+     - ``lane.soa_devices`` at every corner, and the stage 4 stress bench (``stress_stage4``) at ss_cold
+       and ff_cold with the top emphasis setting.
+   * - DR3
+     - With 4 ohm plus re/m, 160 mV per base steers 94 to 98% of the stage 4 tail, so the peak is
+       compressed by 1.1 to 2 dB and Vce(off) reaches 1.61 V at ff_cold.
+     - degrades linearity
+     - Stage 3 sized for about 112 mV per base at the peak (83% steering, 0.88 at most).
+     - ``stress_stage4``: peak steering ratio and compression against the linear prediction.
+   * - DR4
+     - Two chopped one-bit decisions disagree for every error smaller than the comparator offset, so a
+       summed vote leaves a dead band as wide as the offset (about 2.5% of swing at 1 sigma).
+     - blocks swing
+     - The logic finds the trip code in each of the four states and sets the code at their mean.
+     - Logic cases with a +3% and a -3% model comparator offset, a drift run with those offsets, and
+       ``swing.swing_mvppd``. Not built yet (pending ``logic``, ``replica_cmp``).
+   * - DR5
+     - npn13G2 emitter area has a 10% sigma per instance, so the replica's stage 4 pair alone has an
+       offset of 6 to 10% of swing.
+     - blocks swing
+     - A static replica input of one or zero, cancelled with the crossed comparator in the four-state
+       mean, and matched arrays written as separate instances.
+     - A replica bench figure per sample and ``swing.swing_mvppd``. Not built yet (pending ``replica``).
+   * - DR6
+     - A replica with one stage 4 device instead of a true 1/8 copy has the wrong emitter impedance and
+       settles the swing at 650 to 690 mV.
+     - blocks swing
+     - Every replicated device at one eighth of the main instances, every resistor at eight times.
+     - A replica bench comparing main and eight times replica current (0.5% or less). Not built yet
+       (pending ``replica``).
+   * - DR7
+     - A comparator stuck low walks the swing code to full scale in 0.24 ms, and an override write gets
+       there at once, saturating stage 4.
+     - saturates the lane
+     - Stage 4 tail fixed, swing code held in a window proven safe at every corner, a freeze with
+       loop_fault at the edge or after 256 one-signed decisions, override writes clamped.
+     - Logic cases with the comparator stuck at 0 and 1 and overrides of 0 and full scale. Not built
+       yet (pending ``logic``).
+   * - DR8
+     - With every tail off in reset, stage outputs rise to VCC and lv NMOS tail drains settle at 1.6 to
+       1.7 V at ff_cold.
+     - breaks the lv device rule
+     - An always-on bias floor in bias_gen; en gates data and codes only.
+     - ``stress_enable`` at ff_cold (en low, then high) prints the largest lv terminal voltage; a logic
+       reset case is pending with the logic.
+   * - DR9
+     - The high-pass node of an emphasis path jumps about 300 mV per edge, six times the pair's linear
+       range, so a sum of pulse responses misses up to 1.4 times the stage 2 current.
+     - blocks model agreement
+     - Each emphasis path is modelled as a high-pass state followed by its pair's tanh, fitted from
+       buffer step responses.
+     - The model's buffer against the transistor buffer over PRBS7 in each mode. Not built yet (pending
+       ``model``).
+   * - DR10
+     - The swing budget had the rppd spread with the wrong sign and half a DAC step of dither, and
+       summed to 10.3%.
+     - no margin on swing
+     - A 7-bit swing DAC and the budget recomputed (9.1%).
+     - ``swing.swing_mvppd`` at ss_hot and ff_cold and a logic case with the target between two codes.
+       Not built yet (pending ``swing_dac``).
+   * - DR11
+     - The drift budget left out the rppd TC, which the replica cannot see, and reached 4.8% against 5%.
+     - no margin on drift
+     - Open-loop supply sensitivity of 2% at most and a 7-bit dither, 3.5% in all.
+     - ``model.swing_drift_pct`` with the supply step at 100 C after the ramp. Not built yet (pending
+       ``model``).
+   * - DR12
+     - The kit's ESD diodes give about 45 fF and its bondpad model is empty, so the pad cannot reach
+       200 fF.
+     - blocks pad capacitance
+     - tx_pad adds the kit's ``cparasitic`` element for the pad's own capacitance.
+     - ``pad.cpad_ff`` at every corner.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R2-1
+     - With a replica offset of 4% of swing, two states trip above the trained code and two below, so
+       tracking only dithers inside that band. Stage 4's re rises with temperature and lowers the swing
+       by about 6% from 0 to 100 C, of which 4% stays uncorrected.
+     - blocks drift with real offsets
+     - The replica gets its own code. While tracking, the loop follows each state's trip code there and
+       sets the main code to the mean of the four. The drift run uses mismatch offsets.
+     - Not built yet (pending ``loop-tracking-deadband``).
+   * - R2-2
+     - Boost compares fundamentals, so 8 dB needs a settled peak of about 2.7 to 3 times the
+       low-frequency level, which would push stage 4's internal Vbc past 0.5 V at ss_cold.
+     - boost against safe operation
+     - Stage 4 is checked at the settled peak of the full-scale setting with PRBS7.
+     - ``stress_stage4`` at ss_cold and ff_cold.
+   * - R2-3
+     - With VCC up and VDD still at 0 V the bias floor is off, and stage 4's tail node rises to about
+       1.6 V across an lv NMOS whose gate is at 0 V.
+     - breaks the lv device rule at power-up
+     - A bleed powered from VCC alone holds the stage 4 tail node below 1.32 V.
+     - ``stress_supply`` at ff_cold in both supply orders.
+
+Arithmetic slips in the plan's power and CPU tables were corrected before design work.

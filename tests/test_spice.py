@@ -1,0 +1,65 @@
+import numpy as np
+import pytest
+
+from enspex import spice
+
+
+LOG = """
+Circuit: bench
+loss_5ghz_db        =  1.420000e+01
+gain =  -3.5e-01
+swing_mv = 6.1e+02 at= 1e-09
+"""
+
+
+def test_measures_known_values():
+    values = spice.measures(LOG, ["loss_5ghz_db", "gain", "swing_mv"])
+    assert values["loss_5ghz_db"] == pytest.approx(14.2)
+    assert values["gain"] == pytest.approx(-0.35)
+    assert values["swing_mv"] == pytest.approx(610)
+
+
+def test_measures_missing_name_fails():
+    with pytest.raises(spice.SimulationError):
+        spice.measures(LOG, ["return_loss_db"])
+
+
+def test_measures_failed_measure_fails():
+    text = LOG + "delay_ps failed!\n   error: no crossing\n"
+    with pytest.raises(spice.SimulationError):
+        spice.measures(text, ["delay_ps"])
+
+
+def test_wrdata_columns(tmp_path):
+    table = tmp_path / "wave.txt"
+    time = np.linspace(0, 1e-9, 11)
+    rows = np.column_stack([time, 2 * time, time, -3 * time])
+    np.savetxt(table, rows)
+    read_time, columns = spice.read_wrdata(table, 2)
+    assert np.allclose(read_time, time)
+    assert np.allclose(columns[:, 0], 2 * time)
+    assert np.allclose(columns[:, 1], -3 * time)
+
+
+def test_wrdata_wrong_count_and_missing_fail(tmp_path):
+    table = tmp_path / "wave.txt"
+    np.savetxt(table, np.ones((4, 4)))
+    with pytest.raises(spice.SimulationError):
+        spice.read_wrdata(table, 3)
+    with pytest.raises(spice.SimulationError):
+        spice.read_wrdata(tmp_path / "none.txt", 1)
+
+
+def test_run_reports_deck_error(tmp_path):
+    deck = tmp_path / "bad.sp"
+    deck.write_text("bad deck\nR1 a 0 1k\nV1 a 0 1\nX9 a 0 nosuchcell\n.op\n.end\n")
+    with pytest.raises(spice.SimulationError):
+        spice.run(deck)
+
+
+def test_run_simple_divider(tmp_path):
+    deck = tmp_path / "divider.sp"
+    deck.write_text("divider\nV1 a 0 1\nR1 a b 1k\nR2 b 0 3k\n.control\nop\n"
+                    "let vb = v(b)\necho \"vb = $&vb\"\n.endc\n.end\n")
+    text = spice.run(deck)
+    assert spice.measures(text, ["vb"])["vb"] == pytest.approx(0.75)
