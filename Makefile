@@ -36,7 +36,7 @@ channel: venv
 	$(PY) channel/make_channel.py
 
 tables: venv
-	for corner in tt ss_cold ff_cold; do signoff sim signoff/tables.toml tables --corner $$corner || exit 1; done
+	for corner in tt ss_hot ss_cold ff_cold; do TABLES_OUT=doc/tables signoff sim signoff/lane.toml tables --corner $$corner || exit 1; done
 
 clean:
 	rm -rf build
