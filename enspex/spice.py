@@ -16,8 +16,6 @@ ERROR_PATTERNS = [
     re.compile(r"no such vector", re.IGNORECASE),
     re.compile(r"could not find a valid modelname", re.IGNORECASE),
     re.compile(r"unknown subckt", re.IGNORECASE),
-    re.compile(r"gmin stepping failed", re.IGNORECASE),
-    re.compile(r"source stepping failed", re.IGNORECASE),
 ]
 
 

@@ -1,0 +1,132 @@
+"""Deck parts shared by the output buffer benches."""
+import os
+import resource
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from enspex import spice  # noqa: E402
+
+# CML input at the top level, single-ended
+SWING = 0.3
+EDGE = 25e-12
+SOURCE_OHM = 50
+
+
+def environment():
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise SystemExit(f"missing environment: {', '.join(missing)}")
+    header, netlist, folder = (Path(os.environ[name]) for name in names)
+    for path in (header, netlist):
+        if not path.exists():
+            raise SystemExit(f"missing file: {path}")
+    folder.mkdir(parents=True, exist_ok=True)
+    return header, netlist, folder
+
+
+def pwl(intervals, edge=EDGE, start=0.0):
+    """PWL points (time, 0 or -SWING) for (bit, duration) intervals, edges starting at each boundary."""
+    level = {1: 0.0, 0: -SWING}
+    time = start
+    previous = intervals[0][0]
+    points = [(0.0, level[previous])]
+    for bit, duration in intervals:
+        if bit != previous:
+            points.append((time, level[previous]))
+            points.append((time + edge, level[bit]))
+            previous = bit
+        time += duration
+    points.append((time, level[previous]))
+    return " ".join(f"{t:.6e} {v:.4f}" for t, v in points), time
+
+
+def invert(intervals):
+    return [(1 - bit, duration) for bit, duration in intervals]
+
+
+def npn_line(name, current):
+    """Bench copy of the npn line reference: diode npn over a 5 kOhm rppd, buffered."""
+    return (f"IREF{name} vccr nref{name} {current:.6e}\n"
+            f"XQREF{name} nref{name} nref{name} eref{name} 0 npn13G2\n"
+            f"XRREF{name} eref{name} 0 0 rppd w=0.5u l=9.6u\n"
+            f"E{name} {name} 0 nref{name} 0 1\n")
+
+
+def nmos_line(name, current=50e-6):
+    return (f"IREF{name} vdd {name} {current:.6e}\n"
+            f"XMREF{name} {name} {name} 0 0 sg13_lv_nmos w=2u l=0.5u\n")
+
+
+def bias_gen_lines():
+    """The lines from bias_gen itself, with IREF behind 1 MOhm and en high."""
+    return ("IREF 0 iref 50u\nRIREF iref 0 1Meg\nVEN en 0 {vdd}\n"
+            "XBIAS iref ib_tree ib_clk ib_lvl ibpre imain iemph_a iemph_b ibias3 ibias4 en vccr vdd 0 bias_gen\n")
+
+
+def bench_lines(emphasis):
+    return (npn_line('ibpre', 50e-6) + npn_line('imain', 50e-6) + npn_line('iemph_a', emphasis[0])
+            + npn_line('iemph_b', emphasis[1]) + npn_line('ibias3', 50e-6) + nmos_line('ibias4'))
+
+
+def buffer_deck(header, netlist, intervals, stop, emphasis=(50e-6, 50e-6), extra="", control="",
+                step="2p", max_step="4p", pads=True, lines=None):
+    """Stage 1, tx_driver, pads and a 100 Ohm differential load, driven by a top-level CML source."""
+    lines = lines if lines is not None else bench_lines(emphasis)
+    points_p, _ = pwl(intervals)
+    points_n, _ = pwl(invert(intervals))
+    pad_lines = ("XPADP padp corep vccb vdd 0 tx_pad\nXPADN padn coren vccb vdd 0 tx_pad\n" if pads else
+                 "XCPP corep 0 cparasitic c=200f\nXCPN coren 0 cparasitic c=200f\nVSP corep padp 0\nVSN coren padn 0\n")
+    return f"""* output buffer bench
+.include {header}
+.include {netlist}
+
+* supplies
+VCCB vccb 0 {{vcc}}
+VCCR vccr 0 {{vcc}}
+VDD vdd 0 {{vdd}}
+
+* bias lines
+{lines}
+* top-level CML source through 50 Ohm
+VTP tp 0 {{vcc}}
+VTN tn 0 {{vcc}}
+VDP dp tp AC 0.5 PWL({points_p})
+VDN dn tn AC 0.5 180 PWL({points_n})
+RSP dp inp {SOURCE_OHM}
+RSN dn inn {SOURCE_OHM}
+
+* buffer, pads and far load
+XPRE inp inn s1p s1n ibpre vccb vdd 0 tx_predriver
+XDRV s1p s1n corep coren imain iemph_a iemph_b ibias3 ibias4 vccb vdd 0 tx_driver
+{pad_lines}RLOAD padp padn 100
+{extra}
+.tran {step} {stop:.6e} 0 {max_step}
+.control
+{control}
+.endc
+.end
+"""
+
+
+def swap(text, old, new):
+    """Replace a deck fragment that must be there."""
+    if old not in text:
+        raise spice.SimulationError(f"deck fragment not found: {old.strip()!r}")
+    return text.replace(old, new)
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def run(deck_text, folder, name):
+    deck = Path(folder) / f"{name}.sp"
+    deck.write_text(deck_text)
+    before = cpu_seconds()
+    log = spice.run(deck)
+    return log, cpu_seconds() - before

@@ -1,0 +1,55 @@
+* ser_slice: CMOS retimed 2:1, d0 first
+.subckt ser_slice d0 d1 clk clkb q qb vcc vdd vss
+
+* Static latches, so that the slice holds its data with the clocks stopped and the tree has no
+* floating node. Gates are 0.3u/0.6u at minimum length, twice the minimum width, and the feedback
+* gates are minimum size so that the input gate overrides them at once.
+
+* d0 latch, open while clk low
+XMA1 d0 clkb ax vss sg13_lv_nmos w=0.3u l=0.13u
+XMA2 d0 clk ax vdd sg13_lv_pmos w=0.3u l=0.13u
+XMA3 ay ax vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMA4 ay ax vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMA5 az ay vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMA6 az ay vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMA7 az clk ax vss sg13_lv_nmos w=0.15u l=0.13u
+XMA8 az clkb ax vdd sg13_lv_pmos w=0.15u l=0.13u
+
+* d1 latch, open while clk low
+XMB1 d1 clkb bx vss sg13_lv_nmos w=0.3u l=0.13u
+XMB2 d1 clk bx vdd sg13_lv_pmos w=0.3u l=0.13u
+XMB3 by bx vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMB4 by bx vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XMB5 bz by vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMB6 bz by vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XMB7 bz clk bx vss sg13_lv_nmos w=0.15u l=0.13u
+XMB8 bz clkb bx vdd sg13_lv_pmos w=0.15u l=0.13u
+
+* d1 second latch, open while clk high
+XMC1 by clk cx vss sg13_lv_nmos w=0.3u l=0.13u
+XMC2 by clkb cx vdd sg13_lv_pmos w=0.3u l=0.13u
+XMC3 cy cx vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMC4 cy cx vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMC5 cz cy vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMC6 cz cy vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMC7 cz clkb cx vss sg13_lv_nmos w=0.15u l=0.13u
+XMC8 cz clk cx vdd sg13_lv_pmos w=0.15u l=0.13u
+
+* true and complement muxes, d0 while clk high
+* The gates that drive the muxes are 0.5u/1u and the mux gates 0.5u, which sets the clock to
+* output delay (about 130 ps at tt with the output stage).
+XMM1 az clk m vss sg13_lv_nmos w=0.5u l=0.13u
+XMM2 az clkb m vdd sg13_lv_pmos w=0.5u l=0.13u
+XMM3 cy clkb m vss sg13_lv_nmos w=0.5u l=0.13u
+XMM4 cy clk m vdd sg13_lv_pmos w=0.5u l=0.13u
+XMM5 ay clk mb vss sg13_lv_nmos w=0.5u l=0.13u
+XMM6 ay clkb mb vdd sg13_lv_pmos w=0.5u l=0.13u
+XMM7 cz clkb mb vss sg13_lv_nmos w=0.5u l=0.13u
+XMM8 cz clk mb vdd sg13_lv_pmos w=0.5u l=0.13u
+
+* outputs, sized for the lvl_up switch gates (4u) and 5 fF of wire
+XMO1 q mb vss vss sg13_lv_nmos w=0.8u l=0.13u
+XMO2 q mb vdd vdd sg13_lv_pmos w=1.6u l=0.13u
+XMO3 qb m vss vss sg13_lv_nmos w=0.8u l=0.13u
+XMO4 qb m vdd vdd sg13_lv_pmos w=1.6u l=0.13u
+.ends ser_slice

@@ -1,0 +1,40 @@
+* tx_predriver: output buffer stage 1
+.subckt tx_predriver inp inn outp outn ibias vcc vdd vss
+
+* loads
+* The common-mode resistor drops the outputs by 36 mV to give stage 2 some base-collector room at the
+* emphasised peak. The input pair pays for it, and still keeps its internal Vbc near 0.46 V at ss_cold.
+XRCM vcc top vss rppd w=33.4u l=0.5u
+* 40 Ohm for 0.24 V per side at 6 mA, w for 1 mA/um
+XRLP top outp vss rppd w=6u l=0.654u
+XRLN top outn vss rppd w=6u l=0.654u
+
+* input pair, five per side at 1.2 mA
+* Below the 2.7 mA peak-fT current (npn13G2 device table, tt, Vce 1.2 V), and low enough that the collector
+* resistance adds only about 0.14 V to Vbc.
+XQP0 outn inp emit vss npn13G2
+XQP1 outn inp emit vss npn13G2
+XQP2 outn inp emit vss npn13G2
+XQP3 outn inp emit vss npn13G2
+XQP4 outn inp emit vss npn13G2
+XQN0 outp inn emit vss npn13G2
+XQN1 outp inn emit vss npn13G2
+XQN2 outp inn emit vss npn13G2
+XQN3 outp inn emit vss npn13G2
+XQN4 outp inn emit vss npn13G2
+
+* tail, three at 2 mA from the npn line
+* 50 Ohm = (0.25 V - Vt ln(2 mA / 50 uA) - 2 mA x 27 Ohm of emitter and base drop) / 2 mA
+XQT0 emit ibias tail0 vss npn13G2
+XQT1 emit ibias tail1 vss npn13G2
+XQT2 emit ibias tail2 vss npn13G2
+XRT0 tail0 vss vss rppd w=4u l=0.5u
+XRT1 tail1 vss vss rppd w=4u l=0.5u
+XRT2 tail2 vss vss rppd w=4u l=0.5u
+
+* wiring
+XCW1 outp vss cparasitic c=10f
+XCW2 outn vss cparasitic c=10f
+XCW3 emit vss cparasitic c=5f
+
+.ends tx_predriver

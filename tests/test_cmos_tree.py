@@ -1,0 +1,149 @@
+"""Known-answer tests of the cmos_tree bench's stimulus and measures."""
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+
+import cmos_tree as bench  # noqa: E402
+
+
+def test_prbs7_period_balance_and_recurrence():
+    bits = bench.prbs7(3 * 127)
+    assert np.array_equal(bits[:127], bits[127:254])
+    assert bits[:127].sum() == 64
+    for k in range(7, bits.size):
+        assert bits[k] == bits[k - 6] ^ bits[k - 7]
+
+
+def test_word_pwl_edges_at_launch():
+    text = bench.word_pwl(np.array([0, 1, 1, 0]), 1.2, launch=-0.6e-9, period=3.2e-9)
+    values = np.array(text.split(), dtype=float).reshape(-1, 2)
+    assert values[0, 1] == 0
+    centres = (values[1::2, 0] + values[2::2, 0]) / 2
+    assert np.allclose(centres, [2.6e-9, 8.999999999999999e-09])
+    assert np.allclose(values[1:, 1], [0, 1.2, 1.2, 0])
+
+
+def test_expected_streams_bit_order_and_slot_times():
+    data = np.zeros((2, 32), dtype=int)
+    data[0, 5] = 1
+    data[1, 26] = 1
+    slots = bench.expected_streams(data)
+    ones = [(n, j, start, int(np.argmax(bits))) for n, j, start, bits in slots if bits.any()]
+    assert [(n, j, stream) for n, j, start, stream in ones] == [(0, 0, 5), (1, 3, 2)]
+    assert ones[0][2] == pytest.approx(1.2e-9)
+    assert ones[1][2] == pytest.approx(1.2e-9 + 3.2e-9 + 3 * 0.8e-9)
+
+
+def test_crossings_times_and_directions():
+    time = np.linspace(0, 4e-9, 4001)
+    wave = np.sin(2 * np.pi * 0.5e9 * time - 0.3)
+    at, direction = bench.crossings(time, wave)
+    first = 0.3 / (2 * np.pi * 0.5e9)
+    assert np.allclose(at, first + np.arange(4) * 1e-9, atol=1e-13)
+    assert list(direction) == [1, -1, 1, -1]
+    at, _ = bench.crossings(time, wave + 0.5, level=0.5)
+    assert np.allclose(at[0], first, atol=1e-13)
+
+
+def test_crossings_rejects_garbled_waves():
+    time = np.linspace(0, 1e-9, 11)
+    with pytest.raises(bench.CheckError):
+        bench.crossings(time, np.full(11, np.nan))
+    with pytest.raises(bench.CheckError):
+        bench.crossings(time, np.zeros(10))
+    with pytest.raises(bench.CheckError):
+        bench.crossings(time[:1], np.zeros(1))
+
+
+def test_launch_delays_pick_latest_edge_in_any_order():
+    edges = np.array([3e-9, 1e-9, 2e-9])
+    delays = bench.launch_delays(edges, np.array([3.1e-9, 1.25e-9, 2.5e-9]))
+    assert np.allclose(delays, [0.1e-9, 0.25e-9, 0.5e-9])
+    assert np.min(delays) == pytest.approx(0.1e-9)
+    assert np.max(delays) == pytest.approx(0.5e-9)
+    with pytest.raises(bench.CheckError):
+        bench.launch_delays(edges, np.array([0.5e-9]))
+    with pytest.raises(bench.CheckError):
+        bench.launch_delays(np.array([]), np.array([1e-9]))
+
+
+def synthetic(data, delay, polarity=1.0):
+    """Ideal differential streams: each slot's bit appears delay after its slot start."""
+    slots = bench.expected_streams(data)
+    stop = slots[-1][2] + bench.SLOT + 0.1e-9
+    time = np.arange(0, stop, 5e-12)
+    diffs = np.zeros((time.size, bench.STREAMS))
+    for n, j, start, bits in slots:
+        live = time >= start + delay
+        diffs[live] = polarity * (0.3 * (2 * bits - 1))
+    return time, diffs, slots
+
+
+def test_compare_streams_known_answers():
+    data = bench.words(6)
+    time, diffs, slots = synthetic(data, 0.2e-9)
+    errors, checked, glitches = bench.compare_streams(time, diffs, slots, skip_words=2)
+    assert (errors, checked, glitches) == (0, 4 * 4 * bench.STREAMS, 0)
+
+    wrong = data.copy()
+    wrong[3, 12] ^= 1
+    _, _, slots_wrong = synthetic(wrong, 0.2e-9)
+    assert bench.compare_streams(time, diffs, slots_wrong, skip_words=2)[0] == 1
+
+    _, inverted, _ = synthetic(data, 0.2e-9, polarity=-1.0)
+    assert bench.compare_streams(time, inverted, slots, skip_words=2)[0] == checked
+
+    _, late, _ = synthetic(data, 0.45e-9)
+    assert bench.compare_streams(time, late, slots, skip_words=2)[0] > 0
+
+    spiked = diffs.copy()
+    middle = slots[-3][2] + 0.6e-9
+    window = (time > middle) & (time < middle + 20e-12)
+    spiked[window, 4] = -spiked[window, 4]
+    assert bench.compare_streams(time, spiked, slots, skip_words=2) == (0, checked, 2)
+
+
+def test_compare_streams_rejects_short_waves():
+    data = bench.words(4)
+    time, diffs, slots = synthetic(data, 0.2e-9)
+    keep = time < slots[-1][2]
+    with pytest.raises(bench.CheckError):
+        bench.compare_streams(time[keep], diffs[keep], slots, skip_words=2)
+
+
+def shifter_nodes(d, db, ep, en, tail, vb, count=5):
+    return np.tile(np.array([d, db, ep, en, tail, vb], dtype=float), (count, 1))
+
+
+def test_switch_stress_finds_the_worst_pair_on_either_side():
+    assert bench.switch_stress(shifter_nodes(0.0, 1.2, 1.1, 0.3, 0.2, 1.9)) == pytest.approx(1.2)
+    assert bench.switch_stress(shifter_nodes(0.0, 0.1, 1.4, 0.3, 0.2, 1.9)) == pytest.approx(1.4)
+    assert bench.switch_stress(shifter_nodes(0.1, 0.0, 0.3, 1.4, 0.2, 1.9)) == pytest.approx(1.4)
+    drain_gate = shifter_nodes(-0.2, 0.5, 0.4, 1.0, 0.1, 1.9)
+    assert bench.switch_stress(drain_gate) == pytest.approx(1.2)
+
+
+def test_cascode_stress_known_answers_in_both_orders():
+    nodes = shifter_nodes(0.0, 1.2, 1.0, 0.9, 0.2, 1.9)
+    vce, vbc = bench.cascode_stress(nodes, np.full(5, 2.5), np.full(5, 2.2))
+    assert (vce, vbc) == (pytest.approx(1.5), pytest.approx(-0.3))
+    swapped = shifter_nodes(0.0, 1.2, 0.9, 1.0, 0.2, 1.9)
+    vce, vbc = bench.cascode_stress(swapped, np.full(5, 2.2), np.full(5, 2.5))
+    assert (vce, vbc) == (pytest.approx(1.5), pytest.approx(-0.3))
+    vce, vbc = bench.cascode_stress(nodes, np.full(5, 1.7), np.full(5, 2.2))
+    assert vbc == pytest.approx(0.2)
+
+
+def test_stress_rejects_garbled_waves():
+    nodes = shifter_nodes(0.0, 1.2, 1.0, 0.9, 0.2, 1.9)
+    nodes[2, 3] = np.nan
+    with pytest.raises(bench.CheckError):
+        bench.switch_stress(nodes)
+    with pytest.raises(bench.CheckError):
+        bench.cascode_stress(nodes, np.full(5, 2.5), np.full(5, 2.2))
+    with pytest.raises(bench.CheckError):
+        bench.switch_stress(np.zeros((0, 6)))

@@ -1,0 +1,7 @@
+# Stage 4 internal Vbc over 0.5 V at tt, ss_hot and ff_cold
+
+Symptom. stress_stage4 (schematic, emphasis at twice the main tail, swing raised to 660 mVppd) gives a largest stage 4 internal Vbc of 0.57 V at tt, 0.68 V at ss_hot and 0.51 V at ff_cold, against 0.50 V at ss_cold.
+
+Cause. The stage 4 bases sit one follower Vbe below the stage 3 loads, which hang from vcc, so they rise by about 0.2 V against the pad common mode from 0 to 100 C as Vbe falls. The npn line currents also fall by about 15% over that range, which lowers the stage 3 drop further. The collectors are set by the termination and the fixed tail and do not follow. A fixed level that keeps the tail NMOS out of deep triode at ss_cold is therefore too high when hot.
+
+Fix. Not fixed. Stage 3 and the stages before it have too little Vbc room to take a temperature-dependent shift. We tried, by hand, a common-mode loop that senses the stage 4 base and pad common modes and pulls the bases down through 50 Ohm (bypassed by 4 pF) after the followers. A single npn pair gives it a loop gain near 1, so the base-to-pad offset still spread from -0.24 V at ss_cold to -0.12 V at ss_hot, where -0.19 V is needed everywhere. A loop with a second gain stage would be the next try.

@@ -1,0 +1,7 @@
+# Stage 4 at ss_cold, Vce and steering over the limit
+
+Symptom. With the exact 800-finger tail and the emphasis paths at 6 mA each, stress_stage4 at ss_cold (schematic) gave a largest stage 4 Vce of 1.62 V and a peak steering ratio of 0.886, while the internal Vbc was only 0.36 V.
+
+Cause. At ss_cold the tail node sat at 0.15 V, so the NMOS tail was in triode and gave 33 mA, and the off device's Vce rose with every millivolt the tail node lost.
+
+Fix. The stage 3 loads went from 60 to 47.5 Ohm (0.19 V common-mode drop instead of 0.24 V), which lifts the stage 4 bases by about 50 mV, and the degeneration was cut to keep the gain. With 6 mA per path this gave 1.54 V, 0.880 and 0.47 V at ss_cold. The bench now sets the top emphasis to twice the calibrated main tail, as emph_dac will, and there the steering at ss_cold is 0.91 again (tail 35 mA). Split stage 4 tails with a 9 Ohm bridge, tried by hand, lowered the internal Vbc by 0.05 V at the same steering, so they were not kept. Holding 40 mA at ss_cold needs about 0.25 V across the tail, which the Vbc limit does not leave.
