@@ -37,6 +37,11 @@ PHASE_STEPS = 20
 CMOS_CLOCKS = [("ck312", 312.5e6), ("ck625", 625e6)]
 CML_CLOCKS = [("c1", 1.25e9, 60e-12), ("c2", 2.5e9, 40e-12), ("c5", 5e9, 30e-12)]
 
+# Pins fed by bench sources through SOURCE_OHMS; the power they deliver into the chip counts in the
+# energy, because the CML clock inputs sink a DC bias current from their sources.
+INPUT_PINS = ([f"w{bit}" for bit in range(WORD_BITS)]
+              + ["ck312", "ck312b", "ck625", "ck625b", "c1p", "c1n", "c2p", "c2n", "c5p", "c5n"])
+
 LANE_PORTS = ([f"w{bit}" for bit in range(WORD_BITS)]
               + ["ck312", "ck312b", "ck625", "ck625b", "c1p", "c1n", "c2p", "c2n", "c5p", "c5n",
                  "padp", "padn", "iref", "en", "vcc", "vdd", "0"])
@@ -363,7 +368,15 @@ def analyse(raw, log_text, words, stop, devices):
 
     supplies = [(column(names, data, "v(vccb)"), -column(names, data, "i(vvcc)")),
                 (column(names, data, "v(vddb)"), -column(names, data, "i(vvdd)"))]
-    energy = measure.energy_per_bit(time, supplies, 1 / UI, start, start + CHECK_WORDS * WORD)
+    inputs = []
+    for pin in INPUT_PINS:
+        pin_voltage = column(names, data, f"v({pin})")
+        source_voltage = column(names, data, f"v({pin}s)")
+        inputs.append((pin_voltage, (source_voltage - pin_voltage) / SOURCE_OHMS))
+    window = (1 / UI, start, start + CHECK_WORDS * WORD)
+    supply_energy = measure.energy_per_bit(time, supplies, *window)
+    input_energy = measure.energy_per_bit(time, inputs, *window)
+    energy = supply_energy + input_energy
 
     nodes = {name[2:-1]: data[:, index] for index, name in enumerate(names)
              if name.startswith("v(") and name.endswith(")")}
@@ -379,6 +392,7 @@ def analyse(raw, log_text, words, stop, devices):
         "eye_height_mv": result.height * 1e3,
         "eye_width_ui": result.width_ui,
         "energy_pj_per_bit": energy * 1e12,
+        "input_pin_energy_pj_per_bit": input_energy * 1e12,
         "soa_devices": len(npn) + len(mos),
         "npn_overstressed": len(npn),
         "mos_overstressed": len(mos),
@@ -398,7 +412,8 @@ def run(folder, header, cells, includes):
         if needed not in subckts:
             raise spice.SimulationError(f"no .subckt {needed} in the netlists")
     devices = lv_devices(flatten(subckts, "xlane", LANE_PORTS))
-    saves = sorted({net for device in devices for net in device[1:] if net != "0"})
+    saves = sorted({net for device in devices for net in device[1:] if net != "0"}
+                   | set(INPUT_PINS) | {f"{pin}s" for pin in INPUT_PINS})
     bench = bench_lines(words, stop)
 
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
