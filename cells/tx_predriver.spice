@@ -25,14 +25,24 @@ XQN4 outp inn emit vss npn13G2
 
 * tail, three at 2 mA from the npn line
 * 50 Ohm = (0.25 V - Vt ln(2 mA / 50 uA) - 2 mA x 27 Ohm of emitter and base drop) / 2 mA
-XQT0 emit ibias tail0 vss npn13G2
-XQT1 emit ibias tail1 vss npn13G2
-XQT2 emit ibias tail2 vss npn13G2
+XQT0 coll0 ibias tail0 vss npn13G2
+XQT1 coll1 ibias tail1 vss npn13G2
+XQT2 coll2 ibias tail2 vss npn13G2
 XRT0 tail0 vss vss rppd w=4u l=0.5u
 XRT1 tail1 vss vss rppd w=4u l=0.5u
 XRT2 tail2 vss vss rppd w=4u l=0.5u
 
+* tail collector resistors
+* The pair's emitters sit a Vbe below the input high level, which is vcc, so at ff_cold the tails alone
+* would see about 1.6 V. 80 Ohm takes 0.15 V of it at 2 mA, and the tails' internal Vbc stays below 0.2 V
+* forward at ss_cold.
+* w=4u as the emitter resistors, for the 1.2 mA/um rule.
+XRC0 emit coll0 vss rppd w=4u l=1u
+XRC1 emit coll1 vss rppd w=4u l=1u
+XRC2 emit coll2 vss rppd w=4u l=1u
+
 * wiring
+* 10 fF per output for the route to tx_driver, 5 fF for the short emitter node
 XCW1 outp vss cparasitic c=10f
 XCW2 outn vss cparasitic c=10f
 XCW3 emit vss cparasitic c=5f
