@@ -5,6 +5,11 @@
 * floating node. Gates are 0.3u/0.6u at minimum length, twice the minimum width, and the feedback
 * gates are minimum size so that the input gate overrides them at once.
 
+* The second inverter of each latch drives little more than its transmission gates, so a fast edge
+* on its input couples through its own gate-drain capacitance and would kick its output about 0.1 V
+* past the rail at ff_cold. A cap_cmim on each of these nodes (9 fF, 13 fF on az with its larger
+* inverter) keeps the kick near 40 mV. It slows only the data path inside an open latch.
+
 * d0 latch, open while clk low
 XMA1 d0 clkb ax vss sg13_lv_nmos w=0.3u l=0.13u
 XMA2 d0 clk ax vdd sg13_lv_pmos w=0.3u l=0.13u
@@ -14,6 +19,7 @@ XMA5 az ay vss vss sg13_lv_nmos w=0.5u l=0.13u
 XMA6 az ay vdd vdd sg13_lv_pmos w=1u l=0.13u
 XMA7 az clk ax vss sg13_lv_nmos w=0.15u l=0.13u
 XMA8 az clkb ax vdd sg13_lv_pmos w=0.15u l=0.13u
+XCA az vss cap_cmim w=3u l=3u
 
 * d1 latch, open while clk low
 XMB1 d1 clkb bx vss sg13_lv_nmos w=0.3u l=0.13u
@@ -24,6 +30,7 @@ XMB5 bz by vss vss sg13_lv_nmos w=0.3u l=0.13u
 XMB6 bz by vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 XMB7 bz clk bx vss sg13_lv_nmos w=0.15u l=0.13u
 XMB8 bz clkb bx vdd sg13_lv_pmos w=0.15u l=0.13u
+XCB bz vss cap_cmim w=2.5u l=2.5u
 
 * d1 second latch, open while clk high
 XMC1 by clk cx vss sg13_lv_nmos w=0.3u l=0.13u
@@ -34,6 +41,7 @@ XMC5 cz cy vss vss sg13_lv_nmos w=0.5u l=0.13u
 XMC6 cz cy vdd vdd sg13_lv_pmos w=1u l=0.13u
 XMC7 cz clkb cx vss sg13_lv_nmos w=0.15u l=0.13u
 XMC8 cz clk cx vdd sg13_lv_pmos w=0.15u l=0.13u
+XCC cz vss cap_cmim w=2.5u l=2.5u
 
 * true and complement muxes, d0 while clk high
 * The gates that drive the muxes are 0.5u/1u and the mux gates 0.5u, which sets the clock to
