@@ -34,13 +34,17 @@ First review
      - A 0.5 V limit on the internal base-collector junction, 32 devices per side, 5.4 ohm per side, a
        fixed 40 mA tail, and a peak of at most 2.6 times the low-frequency amplitude at ss_cold.
      - ``lane.soa_devices`` at every corner, and the stage 4 stress bench (``stress_stage4``) at ss_cold
-       and ff_cold with the top emphasis setting.
+       and ff_cold with the top emphasis setting (rows ``stage4_internal_vbc`` and ``stage4_vce``).
+       Still open: the internal Vbc reads 0.5001 V at ss_cold and 0.512 V at ff_cold on the schematic,
+       so ``stage4_internal_vbc`` stands in ``signoff/pending``.
    * - DR3
      - With 4 ohm plus re/m, 160 mV per base steers 94 to 98% of the stage 4 tail, so the peak is
        compressed by 1.1 to 2 dB and Vce(off) reaches 1.61 V at ff_cold.
      - degrades linearity
      - Stage 3 sized for about 112 mV per base at the peak (83% steering, 0.88 at most).
-     - ``stress_stage4``: peak steering ratio and compression against the linear prediction.
+     - ``stress_stage4``: peak steering ratio (row ``stage4_steering``) and compression (row
+       ``stage4_compression``). Compression reads 0.54 to 0.67 dB. Steering reads 0.869 at ff_cold
+       but 0.912 at ss_cold, so ``stage4_steering`` stands in ``signoff/pending``.
    * - DR4
      - Two chopped one-bit decisions disagree for every error smaller than the comparator offset, so a
        summed vote leaves a dead band as wide as the offset (about 2.5% of swing at 1 sigma).
@@ -75,8 +79,8 @@ First review
        1.7 V at ff_cold.
      - breaks the lv device rule
      - An always-on bias floor in bias_gen; en gates data and codes only.
-     - ``stress_enable`` at ff_cold (en low, then high) prints the largest lv terminal voltage; a logic
-       reset case is pending with the logic.
+     - ``stress_enable`` at ff_cold (en low, then high, both supply orders), row ``bias_enable_lv``:
+       1.267 V on the schematic. A logic reset case is pending with the logic.
    * - DR9
      - The high-pass node of an emphasis path jumps about 300 mV per edge, six times the pair's linear
        range, so a sum of pulse responses misses up to 1.4 times the stage 2 current.
@@ -103,7 +107,7 @@ First review
        200 fF.
      - blocks pad capacitance
      - tx_pad adds the kit's ``cparasitic`` element for the pad's own capacitance.
-     - ``pad.cpad_ff`` at every corner.
+     - ``pad.cpad_ff`` at every corner: 203 to 217 fF on the schematic.
 
 Second review
 -------------
@@ -130,12 +134,15 @@ Second review
        low-frequency level, which would push stage 4's internal Vbc past 0.5 V at ss_cold.
      - boost against safe operation
      - Stage 4 is checked at the settled peak of the full-scale setting with PRBS7.
-     - ``stress_stage4`` at ss_cold and ff_cold.
+     - ``stress_stage4`` at ss_cold and ff_cold. The case holds: with both paths at the main tail
+       current the full-scale boost reads 6.6 to 7.6 dB while the internal Vbc is already at its
+       limit, so the boost rows and ``stage4_internal_vbc`` stay open.
    * - R2-3
      - With VCC up and VDD still at 0 V the bias floor is off, and stage 4's tail node rises to about
        1.6 V across an lv NMOS whose gate is at 0 V.
      - breaks the lv device rule at power-up
      - A bleed powered from VCC alone holds the stage 4 tail node below 1.32 V.
-     - ``stress_supply`` at ff_cold in both supply orders.
+     - ``stress_supply`` at ff_cold in every supply state, row ``supply_order_lv``: 1.21 V with the
+       bleed and 1.43 V without it. The planted fault ``no_tail_bleed`` removes the bleed.
 
 Arithmetic slips in the plan's power and CPU tables were corrected before design work.

@@ -27,7 +27,49 @@ drawn layout of tx_driver are not built yet; they stand in `signoff/pending`, wh
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (no block is drawn yet) and was printed by
+`signoff sim signoff/lane.toml BENCH --corner CORNER` on 2026-12-20, on the tree of the commit that
+added this table. The lane run is a transistor transient of 25.6 ns: PRBS7 words enter as a 32-bit
+word at 312.5 MHz, and 128 bits after two words of settling are compared at the far end of the
+channel. ngspice's devices are silent in transient, so these runs carry no noise, and 128 error-free
+bits prove no low error rate.
+
+| Figure (bench) | tt | ss_hot | ss_cold | ff_cold | Limit |
+|---|---|---|---|---|---|
+| bit errors / bits compared (lane) | 0 / 128 | 0 / 128 | 0 / 128 | 0 / 128 | 0, at least 127 |
+| far-end eye height, double emphasis (lane) | 250.7 mV | 205.1 mV | 245.3 mV | 275.9 mV | 150 mV at the slow corners |
+| far-end eye width (lane) | 0.784 UI | 0.741 UI | 0.745 UI | 0.785 UI | 0.6 UI at the slow corners (0.7 stretch) |
+| energy, both supplies and the bench-fed pins (lane) | 31.1 pJ/bit | 27.9 pJ/bit | 28.8 pJ/bit | 34.1 pJ/bit | 50 pJ/bit at tt |
+| devices past their limits (lane) | 0 | 0 | 0 | 0 | 0 |
+| pad capacitance at 5 GHz (pad) | 209 fF | 217 fF | 210 fF | 203 fF | at least 200 fF |
+| channel loss at 5 GHz, pads excluded (channel) | 14.24 dB | | | | 14.0 to 14.5 dB |
+| channel pulse against the transform of S21 (channel) | 0.024% | | | | at most 5% |
+| stage 4 internal Vbc, top emphasis (stress_stage4) | | | 0.5001 V | 0.512 V | at most 0.5 V (open) |
+| stage 4 peak steering, top emphasis (stress_stage4) | | | 0.912 | 0.869 | at most 0.88 (open) |
+| stage 4 compression, top emphasis (stress_stage4) | | | 0.66 dB | 0.54 dB | at most 1 dB |
+| lv terminal voltage, supplies in any order (stress_supply) | | | | 1.21 V | at most 1.32 V |
+| lv terminal voltage, bias enable low then high (stress_enable) | | | | 1.27 V | at most 1.32 V |
+| low-frequency swing, uncalibrated (buffer_tt) | 604 mVppd | | | | 600 mVppd after calibration (open) |
+| boost at 5 GHz over DC, fixed setting (buffer_tt) | 7.36 dB | | | | 0 to 8 dB in 1 dB steps (open) |
+
+The eye figures come from the schematic of every stage. The specification binds the eye on the
+extracted output stages, which wait for the tx_driver layout (`tx_driver-layout` in the pending list).
+The energy includes 1.2 to 1.3 pJ/bit that the bench's clock and data sources deliver into the pins,
+mostly the 1 mA that each CML clock input sinks.
+
+CPU time of each bench at tt, one ngspice thread, on a loaded 8-core machine:
+
+| Bench | What it runs | CPU at tt |
+|---|---|---|
+| lane | three operating-point passes and the 25.6 ns lane transient | 676 s (723 to 1197 s at the other corners, run side by side) |
+| cmos_tree | 32:8 tree with lvl_up, 256 bits | 140 s |
+| cml_tree | 8:1 tree with its clock buffers and stage 1, 140 bits | 33 s |
+| buffer_tt | stage 1 and tx_driver, PRBS7, 1010 at two rates | 77 s |
+| stress_stage4 | tx_driver at the top emphasis setting (ss_cold, ff_cold) | 37 s |
+| stress_supply | tx_driver and bias_gen in every supply state (ff_cold) | 9 s |
+| stress_enable | bias_gen with its loads, en low then high (ff_cold) | 45 s |
+| pad, channel, tables | ac runs | under 3 s each |
+
 
 ## Using it
 
@@ -52,7 +94,16 @@ Every bias comes from IREF (50 uA) through bias_gen. An npn line sits at Vbe(50 
 each tail sets its own current with its emitter resistor. The emphasis and main currents are fixed
 lines in double-emphasis mode until the DACs exist.
 
-BIAS_TABLE
+| Line | Feeds | Current |
+|---|---|---|
+| ib_tree (npn) | 42 CML latches and selectors | 0.3 to 1.0 mA each by stage |
+| ib_clk (npn) | three clk_ef | 4 mA each |
+| ib_pre (npn) | stage 1 | 6 mA |
+| imain (npn) | stage 2 main tail | 6 mA, fixed until the swing DAC exists |
+| iemph_a, iemph_b (npn) | emphasis paths A (30 ps) and B (100 ps) | 6 mA each, equal to the main tail, fixed in double-emphasis mode |
+| ibias3 (npn) | stage 3 and its followers | 28 mA |
+| ib_lvl (NMOS) | eight lvl_up | 0.5 mA each |
+| ibias4 (NMOS) | stage 4 tail | 40 mA |
 
 ## Layout of the repository
 
