@@ -57,9 +57,9 @@ extracted output stages, which wait for the tx_driver layout (`tx_driver-layout`
 The energy includes 1.2 to 1.3 pJ/bit that the bench's clock and data sources deliver into the pins,
 mostly the 1 mA that each CML clock input sinks.
 
-CPU time of each bench at tt, one ngspice thread, on a loaded 8-core machine:
+CPU time of each bench, one ngspice thread, on a loaded 8-core machine (at tt unless the row names its corners):
 
-| Bench | What it runs | CPU at tt |
+| Bench | What it runs | CPU |
 |---|---|---|
 | lane | three operating-point passes and the 25.6 ns lane transient | 676 s (723 to 1197 s at the other corners, run side by side) |
 | cmos_tree | 32:8 tree with lvl_up, 256 bits | 140 s |
