@@ -146,3 +146,44 @@ Second review
        bleed and 1.43 V without it. The planted fault ``no_tail_bleed`` removes the bleed.
 
 Arithmetic slips in the plan's power and CPU tables were corrected before design work.
+
+Logic cases for the findings
+----------------------------
+
+The logic bench (``signoff sim signoff/lane.toml logic --corner tt``) runs the RTL in Icarus with the
+loop closed around the plant equations (model, not transistors). Its cases cover the logic's part of
+these findings. The analog parts named in the tables above stay pending with their blocks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 40 52
+
+   * - Finding
+     - Logic case
+     - What it shows
+   * - DR1
+     - ``emphasis_table_monotonic``
+     - The 32 code pairs read back through EMPH never fall and the top entry is the largest. The
+       table is still a linear placeholder (pending ``emph_table``).
+   * - DR4
+     - ``comparator_offset_plus``, ``comparator_offset_minus``
+     - With a comparator offset of +3% and -3% of swing, the trained swing lands within half a step
+       plus 0.5% of the zero-offset result.
+   * - DR7
+     - ``comparator_stuck_low``, ``comparator_stuck_high``, ``override_zero``,
+       ``override_full_scale``
+     - A stuck comparator raises ``loop_fault`` and freezes the code inside the window, and override
+       writes of 0 and 127 are clamped to the window. The planted fault ``no_override_clamp`` removes
+       the clamp.
+   * - DR8
+     - ``reset_during_data`` and the Icarus reset test
+     - Reset during data puts every output at its reset value at once, and bring-up then restarts
+       from the PRBS seed. No output is unknown in reset or after it.
+   * - DR10
+     - ``target_between_codes``
+     - With the reference halfway between two codes, the tracked code stays within one step.
+   * - R2-1
+     - ``tracking_with_replica_offset``
+     - With a replica offset of 4% of swing and stage 4 gain falling 6% from 0 to 100 C, each
+       state's trip code follows the ramp on the replica's own code, and the main code ends within
+       one step of the balance.

@@ -45,11 +45,11 @@ def parse_reset_log(text):
     done = False
     for line in text.splitlines():
         line = line.strip()
-        if line.startswith("unknown "):
-            name = line.split(None, 1)[1].strip()
-            if not name or " " in name:
+        if line.startswith("unknown"):
+            parts = line.split()
+            if len(parts) != 2 or parts[0] != "unknown":
                 raise LogicSimError(f"garbled reset test line: {line!r}")
-            names.append(name)
+            names.append(parts[1])
         elif line.startswith("outputs checked = "):
             checked = int(line.split("=", 1)[1])
         elif line == "reset test done":

@@ -371,3 +371,32 @@ async def prbs_words(dut):
     check(state == "ready", f"bring-up ended in {state}, not ready")
     check_stream(await capture)
     plant.stop()
+
+
+# tracking through a temperature ramp with a replica offset
+
+@cocotb.test()
+async def tracking_with_replica_offset(dut):
+    # A replica offset of 4% of swing puts two trip codes above the balance and two below.
+    # Stage 4's gain falls 6% from 0 to 100 C, and each trip code must follow it.
+    changes = dict(replica_offset_mv=0.04 * 300.0, main_gain_temp_per_c=-6e-4,
+                   replica_gain_temp_per_c=-6e-4)
+    params = dataclasses.replace(model.PlantParams(), **changes)
+    ramp_us = 1000.0
+    conditions = harness.Conditions([(0.0, 0.0, 2.5, 1.2), (300.0, 0.0, 2.5, 1.2),
+                                     (300.0 + ramp_us, 100.0, 2.5, 1.2)])
+    plant = harness.LoopPlant(dut, params, conditions).start()
+    await harness.reset(dut)
+    plant.origin_us = harness.now_ns() / 1000.0
+    state = await harness.wait_for_end_of_bring_up(dut, BRING_UP_WORDS)
+    check(state == "ready", f"bring-up ended in {state}, not ready")
+    start = int(dut.swing_code.value)
+    end_ns = 1000.0 * (plant.origin_us + 300.0 + ramp_us + 100.0)
+    await Timer(round(1000.0 * (end_ns - harness.now_ns())), "ps")
+    code = int(dut.swing_code.value)
+    balance = plant.balance()
+    dut._log.info(f"code {start} at 0 C, {code} at 100 C against a balance of {balance:.2f}")
+    check(int(dut.loop_fault.value) == 0, "loop_fault raised during the ramp")
+    check(abs(code - balance) <= 1.0, f"code {code} is more than one step from {balance:.2f}")
+    check(code - start >= 6, f"the code moved {code - start} steps, too few for the ramp")
+    plant.stop()

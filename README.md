@@ -105,6 +105,77 @@ lines in double-emphasis mode until the DACs exist.
 | ib_lvl (NMOS) | eight lvl_up | 0.5 mA each |
 | ibias4 (NMOS) | stage 4 tail | 40 mA |
 
+## Logic
+
+The SystemVerilog in `rtl/` runs on the 156.25 MHz word clock, except the 64:32 flop-and-mux, which
+runs on the related 312.5 MHz clock and takes each word half a word after it was launched. The PRBS7
+generator (x^7 + x^6 + 1, seed all ones) sends the LSB of each 64-bit word first, and the low half of
+the word leaves the mux first.
+
+### Bring-up
+
+Reset holds every output at its reset value, with the swing code at 64 and data off. After reset
+the logic raises `bias_en` and counts the bias settle time (4096 word cycles). It then calibrates:
+for each of the four comparator states (replica input one or zero, comparator inputs straight or
+crossed) a successive approximation on the replica's own code finds the trip code, taking 16
+decisions a step at word clock / 64. The main swing code is set at the mean of the four trip codes,
+and the logic goes to ready, where data and the background loop are enabled. A pass that finds no
+crossing in some state, or whose mean falls outside the window, is repeated until the calibration
+time-out (2048 decisions), and then `cal_fail` holds the code at 64 and data off until the next reset.
+A calibration pass takes 448 decisions, about 183 us.
+
+In ready the loop keeps tracking. Every 16 decisions of one state that agree move that state's trip
+code by one step, and the main code follows the mean of the four, so it changes at most every 6.6 us.
+The main code never leaves SWING_MIN to SWING_MAX. When the mean would leave the window, or when one
+state's votes run one way for 16 votes (256 decisions), the loop freezes and raises `loop_fault`. The
+fault is cleared by writing `loop_en` low. Every control output is a word-clock flop, so a register
+write reaches the analog side at a word boundary, and no write restarts calibration.
+
+### Register port
+
+The register port is synchronous to the word clock. A write is `reg_addr` and `reg_wdata` with
+`reg_write` high for one cycle, and it lands at that cycle's rising edge. Reads are combinational
+from `reg_addr` to `reg_rdata`.
+
+| Address | Register | Bits | Field | Reset | Access |
+|---|---|---|---|---|---|
+| 0 | CTRL | 0 | tx_en | 1 | rw |
+| | | 1 | prbs_en (0 sends tx_data) | 1 | rw |
+| | | 2 | loop_en (0 clears loop_fault and holds the code) | 1 | rw |
+| | | 4:3 | emph_mode: 0 off, 1 single (en_a), 2 double (en_a, en_b), 3 off | 0 | rw |
+| | | 5 | swing_override | 0 | rw |
+| 1 | SWING | 6:0 | swing code in effect; a write sets the override code, clamped to the window when applied | 64 | rw |
+| 2 | SWING_WINDOW | 6:0 | SWING_MIN | 24 | rw |
+| | | 14:8 | SWING_MAX | 104 | rw |
+| 3 | EMPH | 4:0 | boost index | 0 | rw |
+| | | 12:8 | code_a from the boost table | | r |
+| | | 20:16 | code_b from the boost table | | r |
+| 4 | STATUS | 1:0 | state: 0 bias settle, 1 calibration, 2 ready, 3 failed | 0 | r |
+| | | 2 | cal_done | 0 | r |
+| | | 3 | cal_fail | 0 | r |
+| | | 4 | loop_fault | 0 | r |
+| | | 14:8 | replica code | 64 | r |
+| 5 | STATUS trip codes | 6:0, 14:8, 22:16, 30:24 | trip codes of states 0 to 3 (one straight, one crossed, zero straight, zero crossed) | 64 | r |
+| 6 | TIMING | 15:0 | bias settle, word cycles | 4096 | rw |
+| | | 31:16 | calibration time-out, decisions | 2048 | rw |
+
+The window's reset values (24 to 104, 0.75 to 1.25 times the nominal tail) are the logic's choice and
+still wait for the swing DAC and stage 4 runs that must prove them safe at every corner. The boost
+table in `rtl/emph_table.sv` is a linear placeholder until its generator writes it from buffer-bench
+runs.
+
+### Logic bench
+
+`signoff sim signoff/lane.toml logic --corner tt` runs the Icarus reset test and the cocotb cases
+(`benches/logic_tb/cases.py`) with the loop closed around the equations of `enspex/plant.py`. The
+cases set their corners from the architecture's budgets (termination at the corner's temperature and
+supplies), not yet from block benches. `enspex.logic_sim.simulate` runs the same logic against any
+plant parameters and a schedule of temperature, supplies and register writes, and writes a JSON
+trace; its docstring gives the formats.
+
+On 2026-12-20 the bench printed `failures = 0`, `cases = 18` and `reset_unknown_outputs = 0` (RTL in
+Icarus against the plant model) and took 41 s of CPU.
+
 ## Layout of the repository
 
 | Folder | Contents |
