@@ -58,8 +58,13 @@ module swing_loop #(
     logic                 vote_done;
     logic [VOTE_BITS-1:0] above_total;
 
-    assign vote_done   = decision && (vote_count == VOTE_BITS'(VOTES - 1));
-    assign above_total = above_count + VOTE_BITS'(above);
+    logic                 unanimous_above;
+    logic                 unanimous_below;
+
+    assign vote_done       = decision && (vote_count == VOTE_BITS'(VOTES - 1));
+    assign above_total     = above_count + VOTE_BITS'(above);
+    assign unanimous_above = above_total == VOTE_BITS'(VOTES);
+    assign unanimous_below = above_total == '0;
 
     // trip codes, probe codes and one-way runs of the four states
     logic [6:0] trip  [4];
@@ -67,10 +72,18 @@ module swing_loop #(
     logic [4:0] run   [4];
     logic       run_up[4];
 
-    // successive approximation
+    // successive approximation; a tie counts as above
     logic [6:0] sar_code;
     logic [6:0] sar_bit;
+    logic       sar_above;
+    logic [6:0] sar_last;
     logic       cal_bad;
+    logic       pass_end;
+    logic       pass_check;
+
+    assign sar_above = 2 * above_total >= VOTE_BITS'(VOTES);
+    assign sar_last  = sar_above ? sar_code : (sar_code | 7'd1);
+    assign pass_end  = calibrate && vote_done && sar_bit == 7'd1 && state == 2'd3;
 
     // mean of the four trip codes, each taken half a step above its last code below
     logic [9:0] trip_sum;
@@ -105,20 +118,7 @@ module swing_loop #(
             replica_code = probe[state];
     end
 
-    logic unanimous_above;
-    logic unanimous_below;
-    assign unanimous_above = above_total == VOTE_BITS'(VOTES);
-    assign unanimous_below = above_total == '0;
-
-    logic       sar_above;
-    logic [6:0] sar_last;
-    logic       pass_end;
-    logic       pass_check;
     logic [6:0] probe_down;
-
-    assign sar_above  = 2 * above_total >= VOTE_BITS'(VOTES);
-    assign sar_last   = sar_above ? sar_code : (sar_code | 7'd1);
-    assign pass_end   = calibrate && vote_done && sar_bit == 7'd1 && state == 2'd3;
     assign probe_down = probe[state] == 7'd0 ? 7'd0 : probe[state] - 7'd1;
 
     always_ff @(posedge clk or negedge rst_n) begin
@@ -152,7 +152,7 @@ module swing_loop #(
                 end
             end
 
-            // calibration, seven steps a state; a tie counts as above
+            // calibration, seven steps a state
             if (calibrate && !cal_ok && vote_done) begin
                 if (sar_bit == 7'd1) begin
                     trip[state]  <= sar_last;
