@@ -138,6 +138,22 @@ async def comparator_stuck_high(dut):
     await stuck_comparator(dut, 1)
 
 
+# the window's edge
+
+@cocotb.test()
+async def window_edge_fault(dut):
+    plant = await bring_up(dut)
+    code = int(dut.swing_code.value)
+    edge = code - 4
+    await harness.write(dut, "SWING_WINDOW", (edge << 8) | 24)
+    await harness.wait_words(dut, 2 * VOTE_WORDS)
+    check(int(dut.loop_fault.value) == 1, "loop_fault not raised with the mean past the edge")
+    check(int(dut.swing_code.value) == edge, f"code {int(dut.swing_code.value)}, not the edge {edge}")
+    await harness.wait_words(dut, 4 * VOTE_WORDS)
+    check(int(dut.swing_code.value) == edge, "code moved after loop_fault")
+    plant.stop()
+
+
 # overrides clamped to the window
 
 async def override(dut, value):

@@ -112,6 +112,22 @@ runs on the related 312.5 MHz clock and takes each word half a word after it was
 generator (x^7 + x^6 + 1, seed all ones) sends the LSB of each 64-bit word first, and the low half of
 the word leaves the mux first.
 
+The top module is `lane_logic`.
+
+| Port | Direction | Clock | Function |
+|---|---|---|---|
+| clk_word, clk_mux | in | | 156.25 MHz word clock and the aligned 312.5 MHz mux clock |
+| rst_n | in | | asynchronous reset, released on a word clock falling edge |
+| tx_data[63:0] | in | word | host data, sent when prbs_en is low |
+| reg_addr[2:0], reg_wdata[31:0], reg_write, reg_rdata[31:0] | in, out | word | register port |
+| data32[31:0] | out | mux | lane word to the CMOS tree, zero while data is off |
+| data_en, bias_en | out | word | data enabled (ready and tx_en), and `en` of the bias and DACs (high from the end of reset) |
+| swing_code[6:0], replica_code[6:0] | out | word | main and replica swing DAC codes |
+| replica_one, cmp_cross, cmp_clk | out | word | replica static input, comparator crossing, comparator clock (word clock / 64) |
+| cmp_out | in | none | comparator output, through a two-flop synchroniser |
+| en_a, en_b, code_a[4:0], code_b[4:0] | out | word | emphasis path enables and DAC codes |
+| cal_done, cal_fail, loop_fault | out | word | status flags |
+
 ### Bring-up
 
 Reset holds every output at its reset value, with the swing code at 64 and data off. After reset
