@@ -189,8 +189,8 @@ supplies), not yet from block benches. `enspex.logic_sim.simulate` runs the same
 plant parameters and a schedule of temperature, supplies and register writes, and writes a JSON
 trace; its docstring gives the formats.
 
-On 2026-12-20 the bench printed `failures = 0`, `cases = 18` and `reset_unknown_outputs = 0` (RTL in
-Icarus against the plant model) and took 41 s of CPU.
+On 2026-12-20 the bench printed `failures = 0`, `cases = 19` and `reset_unknown_outputs = 0` (RTL in
+Icarus against the plant model) and took 50 s of CPU.
 
 ## Layout of the repository
 
