@@ -199,8 +199,12 @@ def simulate(plant, schedule, trace, work=None, rtl_dir=RTL):
     trace: path of the JSON trace, {"plant": {...}, "schedule": {...}, "records": [...]}, where
         each record holds t_us, temp_c, vcc_v, vdd_v, state (settle, calibrate, ready, failed),
         swing_code, replica_code, trips (the four states' trip codes), swing_mvppd, cal_done,
-        cal_fail and loop_fault.
+        cal_fail, loop_fault, and the emphasis outputs en_a, en_b, code_a and code_b.
     work: folder for the build and logs (default: beside the trace).
+
+    Registers are named as in the README (CTRL, SWING, SWING_WINDOW, EMPH, TIMING). Icarus runs
+    about 110 us of logic a CPU second with PRBS data on and about 280 us with it off, so a long
+    drift run can write CTRL = 6 (loop and PRBS enabled, tx_en low) at its start.
     """
     params = model.load(plant)
     schedule = _load_schedule(schedule)

@@ -163,6 +163,7 @@ def test_runner_trace(tmp_path):
     assert records[-1]["state"] == "calibrate"
     assert records[0]["swing_code"] == 64
     assert records[0]["swing_mvppd"] == pytest.approx(601.9, abs=0.1)
+    assert (records[0]["en_a"], records[0]["en_b"]) == (0, 0)
     times = [record["t_us"] for record in records]
     assert times == sorted(times)
     assert 60.0 - 8 * 0.41 < times[-1] <= 60.0

@@ -2,7 +2,7 @@
 import dataclasses
 
 import cocotb
-from cocotb.triggers import Edge, FallingEdge, First, ReadOnly, RisingEdge, Timer
+from cocotb.triggers import Edge, FallingEdge, ReadOnly, RisingEdge, Timer
 
 import harness
 from enspex import plant as model

@@ -19,7 +19,6 @@ PRBS_EN = 1 << 1
 LOOP_EN = 1 << 2
 EMPH_SHIFT = 3
 SWING_OVERRIDE = 1 << 5
-CTRL_RESET = TX_EN | PRBS_EN | LOOP_EN
 
 
 def ctrl(tx=True, prbs=True, loop=True, emph=0, override=False):

@@ -27,6 +27,10 @@ def record(dut, plant, t_us, temp_c, vcc, vdd):
         "cal_done": int(dut.cal_done.value),
         "cal_fail": int(dut.cal_fail.value),
         "loop_fault": int(dut.loop_fault.value),
+        "en_a": int(dut.en_a.value),
+        "en_b": int(dut.en_b.value),
+        "code_a": int(dut.code_a.value),
+        "code_b": int(dut.code_b.value),
     }
 
 
