@@ -39,6 +39,22 @@ module lane_logic (
     localparam logic [1:0] EMPH_SINGLE = 2'd1;
     localparam logic [1:0] EMPH_DOUBLE = 2'd2;
 
+    // resets, released on each clock
+    logic word_rst_n;
+    logic mux_rst_n;
+
+    reset_sync u_word_reset (
+        .clk        (clk_word),
+        .rst_n      (rst_n),
+        .rst_sync_n (word_rst_n)
+    );
+
+    reset_sync u_mux_reset (
+        .clk        (clk_mux),
+        .rst_n      (word_rst_n),
+        .rst_sync_n (mux_rst_n)
+    );
+
     // registers
     logic        tx_en;
     logic        prbs_en;
@@ -58,7 +74,7 @@ module lane_logic (
 
     lane_regs u_regs (
         .clk            (clk_word),
-        .rst_n          (rst_n),
+        .rst_n          (word_rst_n),
         .addr           (reg_addr),
         .wdata          (reg_wdata),
         .write          (reg_write),
@@ -93,7 +109,7 @@ module lane_logic (
 
     bringup u_bringup (
         .clk           (clk_word),
-        .rst_n         (rst_n),
+        .rst_n         (word_rst_n),
         .settle_cycles (settle_cycles),
         .cal_timeout   (cal_timeout),
         .decision      (decision),
@@ -111,14 +127,14 @@ module lane_logic (
 
     sync2 u_cmp_sync (
         .clk   (clk_word),
-        .rst_n (rst_n),
+        .rst_n (word_rst_n),
         .d     (cmp_out),
         .q     (cmp_sync)
     );
 
     swing_loop u_loop (
         .clk             (clk_word),
-        .rst_n           (rst_n),
+        .rst_n           (word_rst_n),
         .calibrate       (calibrate),
         .track           (ready && loop_en),
         .fault_clear     (!loop_en),
@@ -146,8 +162,8 @@ module lane_logic (
         .code_b (table_b)
     );
 
-    always_ff @(posedge clk_word or negedge rst_n)
-        if (!rst_n) begin
+    always_ff @(posedge clk_word or negedge word_rst_n)
+        if (!word_rst_n) begin
             en_a   <= 1'b0;
             en_b   <= 1'b0;
             code_a <= '0;
@@ -167,13 +183,13 @@ module lane_logic (
 
     prbs7_gen u_prbs (
         .clk     (clk_word),
-        .rst_n   (rst_n),
+        .rst_n   (word_rst_n),
         .advance (data_en && prbs_en),
         .word    (prbs_word)
     );
 
-    always_ff @(posedge clk_word or negedge rst_n)
-        if (!rst_n)
+    always_ff @(posedge clk_word or negedge word_rst_n)
+        if (!word_rst_n)
             word <= '0;
         else if (data_en)
             word <= prbs_en ? prbs_word : tx_data;
@@ -181,11 +197,12 @@ module lane_logic (
             word <= '0;
 
     word_mux u_mux (
-        .clk_word (clk_word),
-        .clk_mux  (clk_mux),
-        .rst_n    (rst_n),
-        .word     (word),
-        .data     (data32)
+        .clk_word   (clk_word),
+        .clk_mux    (clk_mux),
+        .word_rst_n (word_rst_n),
+        .mux_rst_n  (mux_rst_n),
+        .word       (word),
+        .data       (data32)
     );
 
 endmodule

@@ -117,7 +117,7 @@ The top module is `lane_logic`.
 | Port | Direction | Clock | Function |
 |---|---|---|---|
 | clk_word, clk_mux | in | | 156.25 MHz word clock and the aligned 312.5 MHz mux clock |
-| rst_n | in | | asynchronous reset, released on a word clock falling edge |
+| rst_n | in | none | reset, asserted at once and released through a two-flop synchroniser on each clock |
 | tx_data[63:0] | in | word | host data, sent when prbs_en is low |
 | reg_addr[2:0], reg_wdata[31:0], reg_write, reg_rdata[31:0] | in, out | word | register port |
 | data32[31:0] | out | mux | lane word to the CMOS tree, zero while data is off |
