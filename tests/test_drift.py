@@ -1,5 +1,3 @@
-import copy
-import json
 import sys
 from pathlib import Path
 

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Training and drift plots of the logic against the loop plant at its defaults, and the offset runs."""
+"""Training and drift plots of the logic against the plant at its defaults, and the offset runs."""
 import argparse
 import sys
 from pathlib import Path
@@ -117,8 +117,8 @@ def summary(name, result):
             f"{result['worst_t_us']:.1f} us), ramp_span_c = {result['ramp_span_c']:g}, "
             f"supply_step_pct = {result['supply_step_pct']:g} "
             f"({result['supply_stepped']} {result['step_sign']:+d}), upper code "
-            f"{result['upper_code']}, loop_fault {result['loop_fault']}, ramp {result['ramp_us']:g} "
-            f"us, {result['passes']} pass(es), {result['cpu_s']:.1f} CPU s")
+            f"{result['upper_code']}, loop_fault {result['loop_fault']}, ramp "
+            f"{result['ramp_us']:g} us, {result['passes']} pass(es), {result['cpu_s']:.1f} CPU s")
 
 
 def main(argv=None):
