@@ -242,3 +242,66 @@ def test_train_and_drift_at_defaults(tmp_path):
     assert result["ramp_span_c"] == 100.0
     assert result["supply_step_pct"] == pytest.approx(5.0)
     assert (result["supply_stepped"], result["step_code"], result["loop_fault"]) == ("vcc", 64, 0)
+
+
+# step placement, on a stand-in for the simulator
+
+def conditions_at(points, t_us):
+    if t_us <= points[0][0]:
+        return points[0][1:]
+    for before, after in zip(points, points[1:]):
+        if t_us <= after[0]:
+            span = after[0] - before[0]
+            weight = 0.0 if span == 0 else (t_us - before[0]) / span
+            return [a + weight * (b - a) for a, b in zip(before[1:], after[1:])]
+    return points[-1][1:]
+
+
+def stand_in(code_at, calls):
+    """A run that answers every decision with a code that depends on time alone."""
+    def run(params, schedule, trace, work):
+        calls.append(schedule)
+        records = []
+        t_us = 0.2
+        while t_us < schedule["stop_us"]:
+            temp, vcc, vdd = conditions_at(schedule["points"], t_us)
+            state = "settle" if t_us < 26.0 else "calibrate" if t_us < 210.0 else "ready"
+            code = code_at(t_us) if state == "ready" else 64
+            item = record(t_us, state, plant.swing_mvppd(params, code, temp, vcc, vdd), temp,
+                          vcc, vdd, code, [code - 1] * 4)
+            records.append(item)
+            t_us += drift.DECISION_US
+        return {"plant": {}, "schedule": schedule, "records": records}, 0.0
+    return run
+
+
+def planned_step():
+    _, ramp_end, step = drift.drift_schedule((27.0, 2.5, 1.2), 262.144, 200.0,
+                                             2 * drift.ROUND_US, None, 0.0, "vcc", 1, 1)
+    return ramp_end, step
+
+
+@pytest.mark.parametrize("drop_before, passes", [(20.0, 2), (-20.0, 1)])
+def test_step_lands_on_the_upper_code(monkeypatch, tmp_path, drop_before, passes):
+    # The code dithers between 64 and 65 after the ramp, holds 65 from 30 us before the
+    # planned step, and falls to 64 before the step (a second pass moves the step back) or
+    # after it (one pass).
+    ramp_end, step = planned_step()
+    drop = step - drop_before
+
+    def code_at(t_us):
+        if ramp_end <= t_us < step - 30.0:
+            return 65 if int((t_us - ramp_end) / 6.5536) % 2 == 0 else 64
+        return 65 if ramp_end <= t_us < drop else 64
+
+    calls = []
+    monkeypatch.setattr(drift, "run", stand_in(code_at, calls))
+    result = drift.drift(plant.PlantParams(), 1, tmp_path, ramp_us=200.0, hold_rounds=2,
+                         step_hold_rounds=3)
+    assert result["passes"] == len(calls) == passes
+    assert result["upper_code"] == 65 and result["step_code"] == 65
+    assert result["step_t_us"] < drop
+    assert result["supply_step_pct"] == pytest.approx(5.0)
+    trained = plant.swing_mvppd(plant.PlantParams(), 64, 27.0, 2.5, 1.2)
+    stepped = plant.swing_mvppd(plant.PlantParams(), 65, 100.0, 2.625, 1.2)
+    assert result["swing_excursion_pct"] == pytest.approx(100.0 * (stepped / trained - 1))
