@@ -5,7 +5,7 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 CORNER ?= tt
 
-.PHONY: all venv build test check signoff lane channel tables clean
+.PHONY: all venv build test check signoff lane model channel tables clean
 
 all: check
 
@@ -31,6 +31,9 @@ check: build test signoff
 
 lane: venv
 	signoff sim signoff/lane.toml lane --corner $(CORNER)
+
+model: venv
+	signoff sim signoff/lane.toml model --corner $(CORNER)
 
 channel: venv
 	$(PY) channel/make_channel.py

@@ -1,0 +1,228 @@
+"""Model bench: block characterisation at the corner, buffer comparison in each mode, far-end eye and drift."""
+import os
+
+# BLAS threads fight the ngspice runs for the cores and slow the fits by an order of magnitude
+for _name in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS"):
+    os.environ.setdefault(_name, "1")
+
+import importlib.util  # noqa: E402
+import json  # noqa: E402
+import resource  # noqa: E402
+import sys  # noqa: E402
+from pathlib import Path  # noqa: E402
+
+import numpy as np  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import buffer_deck  # noqa: E402
+import model_decks as decks  # noqa: E402
+from enspex import model, model_drift, prbs, spice  # noqa: E402
+
+UI = decks.UI
+EYE_PERIODS = 2
+# the low-frequency swing is read on the 12-bit runs, where both emphasis paths have decayed
+LONG_RUN = 10
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    return usage.ru_utime + usage.ru_stime + own.ru_utime + own.ru_stime
+
+
+def simulate(text, folder, name):
+    deck = Path(folder) / f"{name}.sp"
+    deck.write_text(text)
+    spice.run(deck)
+
+
+def on_grid(time, values, stop):
+    grid = model.grid(stop)
+    if time[-1] < stop * (1 - 1e-9):
+        raise spice.SimulationError(f"record ends at {time[-1]:.4g} s of {stop:.4g} s")
+    return grid, {name: np.interp(grid, time, value) for name, value in values.items()}
+
+
+def window(grid, part):
+    first, last = part
+    return (grid >= first * UI) & (grid < last * UI)
+
+
+# characterisation
+
+def serialiser(header, netlist, folder):
+    table = folder / "tree.txt"
+    text, bits, stop = decks.tree_deck(header, netlist, table)
+    simulate(text, folder, "tree")
+    time, serial = decks.read_tree(table)
+    grid, values = on_grid(time, {"serial": serial}, stop)
+    fit = (grid >= decks.TREE_FIRST + decks.TREE_SETTLE_BITS * UI)
+    edges = model.fit_edges(grid[fit], values["serial"][fit], bits, decks.TREE_FIRST, decks.TREE_DATA_EDGE / 2,
+                            skewed=True, search_bits=3)
+    fitted = model.source(grid, bits, decks.TREE_FIRST, edges)
+    swing = 2 * edges.amplitude
+    error = model.error_share_pct(fitted[fit], values["serial"][fit], swing)
+    return edges, error
+
+
+def buffer_records(header, netlist, folder):
+    records = {}
+    for mode in decks.MODES:
+        table = folder / f"buffer_{mode}.txt"
+        text, bits, stop = decks.buffer_record_deck(header, netlist, mode, table)
+        simulate(text, folder, f"buffer_{mode}")
+        records[mode] = on_grid(*decks.read_record(table), stop)
+    return records, bits
+
+
+def characterise_buffer(records, bits):
+    """Source, stage 1, both high-pass nodes and the summing node, fitted on the step part of each record."""
+    parts = decks.record_parts()
+    grid = records["off"][0]
+    fit = grid < parts["step"][1] * UI
+    bench_source = model.fit_edges(grid[fit], records["off"][1]["input"][fit], bits, 0.0, buffer_deck.EDGE)
+    x = model.source(grid, bits, 0.0, bench_source)
+
+    measured = [values for _, values in records.values()]
+    limiter = model.fit_stage1([x[fit]] * len(measured), [values["stage1"][fit] for values in measured])
+    v1 = model.stage1(x, limiter)
+    paths = {name: model.fit_path([v1[fit]] * len(measured), [values[f"filter_{name}"][fit] for values in measured])
+             for name in ("a", "b")}
+    buffer = model.fit_buffer(limiter, paths, {mode: (v1[fit], values["pads"][fit])
+                                               for mode, (_, values) in records.items()})
+    return bench_source, buffer
+
+
+def compare_buffer(records, bits, bench_source, buffer):
+    """Worst error of the model's pads against the transistor pads over PRBS7, share of swing, each mode."""
+    parts = decks.record_parts()
+    errors = {}
+    traces = {}
+    for mode, (grid, values) in records.items():
+        x = model.source(grid, bits, 0.0, bench_source)
+        pads = model.buffer_pads(x, buffer, mode)
+        steps = window(grid, parts["step"])
+        swing = model.settled_swing(grid[steps], values["pads"][steps], bits[parts["step"][0]:parts["step"][1]],
+                                    parts["step"][0] * UI, run=LONG_RUN)
+        inside = window(grid, parts["prbs"])
+        errors[mode] = model.error_share_pct(pads[inside], values["pads"][inside], swing)
+        traces[mode] = (grid[inside], values["pads"][inside], pads[inside], swing)
+    return errors, traces
+
+
+def channel_transfer(header, netlist, folder):
+    responses = {}
+    for end in ("near", "far"):
+        table = folder / f"transfer_{end}.txt"
+        simulate(decks.transfer_deck(header, netlist, end, table), folder, f"transfer_{end}")
+        responses[end] = decks.read_transfer(table)
+    frequency, near = responses["near"]
+    far_frequency, far = responses["far"]
+    if not np.allclose(frequency, far_frequency, rtol=1e-9, atol=0):
+        raise spice.SimulationError("near and far ac runs differ in their frequencies")
+    return model.transfer_ratio(frequency, near, far)
+
+
+def characterise(header, netlist, folder):
+    """Every block bench of the model at this corner, the fits and the buffer comparison."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    serial_edges, serial_error = serialiser(header, netlist, folder)
+    records, bits = buffer_records(header, netlist, folder)
+    bench_source, buffer = characterise_buffer(records, bits)
+    errors, traces = compare_buffer(records, bits, bench_source, buffer)
+    transfer = channel_transfer(header, netlist, folder)
+    fitted = {"serial": serial_edges, "bench_source": bench_source, "buffer": buffer, "transfer": transfer}
+    figures = {"serial_model_error_pct": serial_error,
+               **{f"buffer_model_error_{mode}_pct": error for mode, error in errors.items()},
+               "buffer_model_error_pct": max(errors.values()),
+               "buffer_swing_mvppd": traces["off"][3] * 1e3}
+    return fitted, figures, traces
+
+
+# model runs
+
+def far_end(fitted, bits, mode="double"):
+    """Far-end waveform of the model for bits leaving the serialiser from t = 0."""
+    stop = (len(bits) + 30) * UI
+    grid = model.grid(stop)
+    x = model.source(grid, bits, 0.0, fitted["serial"])
+    pads = model.buffer_pads(x, fitted["buffer"], mode)
+    return grid, model.far_end(pads, *fitted["transfer"])
+
+
+def prbs_eye(fitted, mode="double"):
+    """Far-end eye over the last of EYE_PERIODS PRBS7 periods, so the pattern is in its steady state."""
+    bits = np.tile(prbs.prbs7(prbs.PERIOD), EYE_PERIODS)
+    grid, far = far_end(fitted, bits, mode)
+    checked = bits[-prbs.PERIOD:]
+    return model.aligned_eye(grid, far, checked, (EYE_PERIODS - 1) * prbs.PERIOD * UI)
+
+
+def lane_eye(fitted, bits, first, count, mode="double"):
+    """Model far-end eye height in mV for the lane's own bits, compared over bits[first:first + count]."""
+    bits = np.asarray(bits)
+    if first < 0 or count < 2 or first + count > len(bits):
+        raise model.ModelError(f"bits {first} to {first + count} are not inside the {len(bits)} sent")
+    grid, far = far_end(fitted, bits, mode)
+    return model.aligned_eye(grid, far, bits[first:first + count], first * UI).height * 1e3
+
+
+# drift
+
+def drift(figures, folder):
+    """Training and drift on the real logic; None when the logic's cocotb runner or a plant block is missing."""
+    try:
+        corner = os.environ["SIGNOFF_CORNER"]
+        schedule = model_drift.schedule(float(os.environ["SIGNOFF_VCC"]), float(os.environ["SIGNOFF_VDD"]))
+    except KeyError as missing:
+        raise model.ModelError(f"{missing} not set (run through signoff sim)") from None
+    blocks = {"buffer": {"swing_mvppd": figures["buffer_swing_mvppd"]}}
+    parameters = model_drift.plant_parameters(blocks, corner)
+    (folder / "drift_schedule.json").write_text(json.dumps(schedule, indent=1))
+    (folder / "plant.json").write_text(json.dumps(parameters, indent=1))
+    if importlib.util.find_spec("enspex.logic_sim") is None:
+        print("drift not run: the logic's cocotb runner (enspex.logic_sim) is not in the tree", file=sys.stderr)
+        return None
+    if parameters["missing"]:
+        print(f"drift not run: no bench yet for {', '.join(parameters['missing'])}", file=sys.stderr)
+        return None
+    from enspex import logic_sim
+    trace_path = folder / "drift_trace.json"
+    logic_sim.run(folder / "plant.json", folder / "drift_schedule.json", trace_path)
+    return model_drift.figures(json.loads(trace_path.read_text()), schedule)
+
+
+def main():
+    header, netlist, folder = buffer_deck.environment()
+    before = cpu_seconds()
+    fitted, figures, _ = characterise(header, netlist, folder)
+    for mode in decks.MODES:
+        eye = prbs_eye(fitted, mode)
+        figures[f"model_eye_height_{mode}_mv"] = eye.height * 1e3
+        figures[f"model_eye_width_{mode}_ui"] = eye.width_ui
+    figures["model_eye_height_mv"] = figures["model_eye_height_double_mv"]
+    figures["model_eye_width_ui"] = figures["model_eye_width_double_ui"]
+    drifted = drift(figures, folder)
+    if drifted is not None:
+        figures.update(drifted)
+    figures["cpu_s"] = cpu_seconds() - before
+    (folder / "model_fit.json").write_text(json.dumps(
+        {"serial": vars(fitted["serial"]), "bench_source": vars(fitted["bench_source"]),
+         "buffer": fitted["buffer"].as_dict()}, indent=1, default=float))
+    for name, value in figures.items():
+        if not np.isfinite(value):
+            raise model.ModelError(f"{name} is {value}")
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (spice.SimulationError, model.ModelError, ValueError, OSError) as error:
+        print(f"model failed: {error}", file=sys.stderr)
+        sys.exit(1)

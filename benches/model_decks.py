@@ -1,0 +1,193 @@
+"""Decks of the model bench: buffer records in each emphasis mode, tree edges, pad and channel ac."""
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import buffer_deck  # noqa: E402
+from enspex import prbs, spice  # noqa: E402
+
+UI = 100e-12
+WARM = 1e-9
+STEP = 1e-12
+
+# probes of the buffer records: stage 1 input and output, the two high-pass nodes, the pads
+PROBES = [
+    ("input", "v(inp) - v(inn)"),
+    ("stage1", "v(s1p) - v(s1n)"),
+    ("filter_a", "v(xdrv.hpf_ap) - v(xdrv.hpf_an)"),
+    ("filter_b", "v(xdrv.hpf_bp) - v(xdrv.hpf_bn)"),
+    ("pads", "v(padp) - v(padn)"),
+]
+
+DRIVER = "XDRV s1p s1n corep coren imain iemph_a iemph_b ibias3 ibias4 vccb vdd 0 tx_driver"
+
+# Off mode takes the emphasis tails' bases to ground, single mode that of path B only.
+MODE_LINES = {
+    "off": "XDRV s1p s1n corep coren imain 0 0 ibias3 ibias4 vccb vdd 0 tx_driver",
+    "single": "XDRV s1p s1n corep coren imain iemph_a 0 ibias3 ibias4 vccb vdd 0 tx_driver",
+    "double": DRIVER,
+}
+MODES = tuple(MODE_LINES)
+
+
+def warm_bits():
+    return [0] * int(round(WARM / UI))
+
+
+def step_bits():
+    """Long runs for both steps, then single and double bits of each sign."""
+    bits = [1] * 12 + [0] * 12
+    for width in (1, 2):
+        bits += [1] * width + [0] * 6
+    bits += [1] * 6
+    for width in (1, 2):
+        bits += [0] * width + [1] * 6
+    return bits + [0] * 6
+
+
+def record_bits():
+    """Every bit of a buffer record from t = 0: warm-up, the step part, one PRBS7 period and two more bits."""
+    return warm_bits() + step_bits() + list(prbs.prbs7(prbs.PERIOD + 2))
+
+
+def record_parts():
+    """First and last bit (exclusive) of the step and PRBS7 parts."""
+    first = len(warm_bits())
+    steps = first + len(step_bits())
+    return {"step": (first, steps), "prbs": (steps, steps + prbs.PERIOD)}
+
+
+def buffer_record_deck(header, netlist, mode, table):
+    """Transient of stage 1, tx_driver, pads and the 100 ohm load in one mode."""
+    if mode not in MODE_LINES:
+        raise ValueError(f"unknown emphasis mode {mode!r}")
+    bits = record_bits()
+    intervals = [(bit, UI) for bit in bits]
+    stop = len(bits) * UI
+    names = " ".join(f"{name}" for name, _ in PROBES)
+    lets = "\n".join(f"let {name} = {expression}" for name, expression in PROBES)
+    control = f"run\n{lets}\nwrdata {table} {names}\n"
+    text = buffer_deck.buffer_deck(header, netlist, intervals, stop, control=control,
+                                   lines=buffer_deck.bias_gen_lines())
+    return buffer_deck.swap(text, DRIVER, MODE_LINES[mode]), bits, stop
+
+
+def read_record(table):
+    time, columns = spice.read_wrdata(table, len(PROBES))
+    return time, {name: columns[:, index] for index, (name, _) in enumerate(PROBES)}
+
+
+# serialiser: CML 8:1 tree into stage 1, every line from bias_gen
+
+TREE_FIRST = 1.8e-9
+TREE_SLOT = 800e-12
+TREE_LAUNCH = 250e-12
+TREE_DATA_EDGE = 60e-12
+TREE_CLOCKS = [("c1", 1.25e9, 60e-12), ("c2", 2.5e9, 40e-12), ("c5", 5e9, 30e-12)]
+TREE_EDGE_ORIGIN = 2e-9
+TREE_SETTLE_BITS = 16
+TREE_FIT_BITS = 32
+
+
+def tree_bits():
+    return list(prbs.prbs7(8 * ((TREE_SETTLE_BITS + TREE_FIT_BITS + 8) // 8 + 3)))
+
+
+def tree_deck(header, netlist, table):
+    """8:1 tree at 10 Gb/s on PRBS7, loaded by stage 1; returns the deck, its bits and the stop time.
+
+    Output bit n leaves between TREE_FIRST + n UI and one UI later, plus the tree's delay.
+    """
+    bits = tree_bits()
+    slots = len(bits) // 8
+    stop = TREE_FIRST + (TREE_SETTLE_BITS + TREE_FIT_BITS + 2) * UI
+    lines = ["* serialiser edges for the model", f".include {header}", f".include {netlist}",
+             f".include {ROOT / 'netlists' / 'cml_mux2.spice'}", f".include {ROOT / 'netlists' / 'cml_tree.spice'}",
+             "", "* supplies and bias", "VCCR vccr 0 {vcc}", "VCC vcc 0 {vcc}", "VDD vdd 0 {vdd}",
+             "IREF 0 iref 50u", "RIREF iref 0 1Meg", "VEN en 0 {vdd}",
+             "XBIAS iref ib_tree ib_clk ib_lvl ibpre imain iemph_a iemph_b ibias3 ibias4 en vccr vdd 0 bias_gen",
+             "", "* clocks through 50 ohm"]
+    for name, frequency, edge in TREE_CLOCKS:
+        period = 1 / frequency
+        delay = (TREE_EDGE_ORIGIN - edge / 2) % period
+        shape = f"{delay:.4e} {edge:.4e} {edge:.4e} {period / 2 - edge:.4e} {period:.4e}"
+        lines += [f"V{name}p {name}p_s vcc pulse(-0.55 -0.15 {shape})",
+                  f"V{name}n {name}n_s vcc pulse(-0.15 -0.55 {shape})",
+                  f"R{name}p {name}p_s {name}p 50", f"R{name}n {name}n_s {name}n 50"]
+    lines += ["", "* streams through 50 ohm: stream s carries bits s, s+8, ..."]
+    first_slot = TREE_EDGE_ORIGIN + TREE_LAUNCH - 2 * TREE_SLOT
+    for index in range(8):
+        stream = [bits[8 * slot + index] for slot in range(slots)]
+        for side in ("p", "n"):
+            levels = [0.0 if (bit if side == "p" else 1 - bit) else -0.3 for bit in stream]
+            points = [(0.0, levels[0])]
+            for slot in range(1, slots):
+                if levels[slot] != levels[slot - 1]:
+                    change = first_slot + slot * TREE_SLOT
+                    points += [(change, levels[slot - 1]), (change + TREE_DATA_EDGE, levels[slot])]
+            text = " ".join(f"{t:.4e} {v:.4f}" for t, v in points)
+            lines += [f"Vd{side}{index} d{side}{index}_s vcc pwl({text})",
+                      f"Rd{side}{index} d{side}{index}_s a{side}{index} 50"]
+    ports = " ".join(f"ap{index} an{index}" for index in range(8))
+    lines += ["", "* tree and its load",
+              f"XT {ports} c1p c1n c2p c2n c5p c5n qp qn ib_tree ib_clk vcc vdd 0 cml_tree",
+              "XPRE qp qn s1p s1n ibpre vcc vdd 0 tx_predriver",
+              "", ".control", f"tran 1p {stop:.4e} 0 4p", "let serial = v(qp) - v(qn)",
+              f"wrdata {table} serial", ".endc", ".end"]
+    return "\n".join(lines) + "\n", bits, stop
+
+
+def read_tree(table):
+    time, columns = spice.read_wrdata(table, 1)
+    return time, columns[:, 0]
+
+
+# pads and channel: response at the pads and at the far end to one current at the driver
+
+TRANSFER_POINTS = 2048
+TRANSFER_PERIOD_POINTS = 32768
+CHANNEL = ROOT / "channel" / "host_channel.spice"
+NEAR_LOAD = "RLOAD padp padn 100\n"
+FAR_LOAD = ("Xchannel padp padn farp farn 0 host_channel\n"
+            "VCCF vccf 0 {vcc}\n"
+            "XFARP farp farcp vccf vdd 0 tx_pad\nXFARN farn farcn vccf vdd 0 tx_pad\n"
+            "RTERM farcp farcn 100\n")
+
+
+def transfer_grid(step=STEP):
+    spacing = 1 / (TRANSFER_PERIOD_POINTS * step)
+    return spacing, TRANSFER_POINTS * spacing
+
+
+def transfer_deck(header, netlist, end, table):
+    """ac run of stage 1, tx_driver and pads, held at a one, with a differential current at the driver.
+
+    end is 'near' (100 ohm at the pads, as the buffer records) or 'far' (channel, far pads and 100 ohm).
+    """
+    if end not in ("near", "far"):
+        raise ValueError(f"unknown end {end!r}")
+    first, last = transfer_grid()
+    probe = "v(padp) - v(padn)" if end == "near" else "v(farp) - v(farn)"
+    control = (f"ac lin {TRANSFER_POINTS} {first:.10e} {last:.10e}\n"
+               f"let response = {probe}\nwrdata {table} response\n")
+    text = buffer_deck.buffer_deck(header, netlist, [(1, 1e-9)], 1e-9, control=control,
+                                   lines=buffer_deck.bias_gen_lines())
+    text = buffer_deck.swap(text, ".tran", "* .tran")
+    text = buffer_deck.swap(text, "VDP dp tp AC 0.5", "VDP dp tp")
+    text = buffer_deck.swap(text, "VDN dn tn AC 0.5 180", "VDN dn tn")
+    text = buffer_deck.swap(text, "XPADN padn coren vccb vdd 0 tx_pad\n",
+                            "XPADN padn coren vccb vdd 0 tx_pad\nITP 0 corep AC 1\nITN 0 coren AC 1 180\n")
+    if end == "far":
+        text = buffer_deck.swap(text, NEAR_LOAD, FAR_LOAD)
+        text = buffer_deck.swap(text, f".include {netlist}\n", f".include {netlist}\n.include {CHANNEL}\n")
+    return text
+
+
+def read_transfer(table):
+    from enspex import channel
+    return channel.read_ac(table)
