@@ -154,12 +154,13 @@ def far_end(fitted, bits, mode="double"):
     return grid, model.far_end(pads, *fitted["transfer"])
 
 
-def prbs_eye(fitted, mode="double"):
+def prbs_eye(fitted, mode="double", waveform=False):
     """Far-end eye over the last of EYE_PERIODS PRBS7 periods, so the pattern is in its steady state."""
     bits = np.tile(prbs.prbs7(prbs.PERIOD), EYE_PERIODS)
     grid, far = far_end(fitted, bits, mode)
     checked = bits[-prbs.PERIOD:]
-    return model.aligned_eye(grid, far, checked, (EYE_PERIODS - 1) * prbs.PERIOD * UI)
+    eye = model.aligned_eye(grid, far, checked, (EYE_PERIODS - 1) * prbs.PERIOD * UI)
+    return (eye, grid, far) if waveform else eye
 
 
 def lane_eye(fitted, bits, first, count, mode="double"):
@@ -169,6 +170,14 @@ def lane_eye(fitted, bits, first, count, mode="double"):
         raise model.ModelError(f"bits {first} to {first + count} are not inside the {len(bits)} sent")
     grid, far = far_end(fitted, bits, mode)
     return model.aligned_eye(grid, far, bits[first:first + count], first * UI).height * 1e3
+
+
+def lane_comparison(header, netlist, folder, bits, first, count, transistor_eye_mv):
+    """The model at the lane's corner, its eye for the lane's bits and its error against the transistor eye."""
+    fitted, figures, _ = characterise(header, netlist, folder)
+    height = lane_eye(fitted, bits, first, count)
+    return {**figures, "model_eye_height_mv": height,
+            "model_eye_error_pct": model.eye_error_pct(height, transistor_eye_mv)}
 
 
 # drift
@@ -199,11 +208,17 @@ def drift(figures, folder):
 def main():
     header, netlist, folder = buffer_deck.environment()
     before = cpu_seconds()
-    fitted, figures, _ = characterise(header, netlist, folder)
+    fitted, figures, traces = characterise(header, netlist, folder)
+    saved = {}
     for mode in decks.MODES:
-        eye = prbs_eye(fitted, mode)
+        eye, grid, far = prbs_eye(fitted, mode, waveform=True)
         figures[f"model_eye_height_{mode}_mv"] = eye.height * 1e3
         figures[f"model_eye_width_{mode}_ui"] = eye.width_ui
+        time, measured, modelled, swing = traces[mode]
+        saved.update({f"{mode}_time": time, f"{mode}_transistor": measured, f"{mode}_model": modelled,
+                      f"{mode}_swing": swing, f"{mode}_far": far, f"{mode}_far_time": grid,
+                      f"{mode}_eye_phase": eye.phase})
+    np.savez_compressed(folder / "model_traces.npz", **saved)
     figures["model_eye_height_mv"] = figures["model_eye_height_double_mv"]
     figures["model_eye_width_ui"] = figures["model_eye_width_double_ui"]
     drifted = drift(figures, folder)

@@ -4,7 +4,7 @@ from dataclasses import asdict, dataclass, field
 import numpy as np
 from scipy import optimize, signal
 
-from enspex import channel, measure
+from enspex import measure
 
 STEP = 1e-12
 UI = 100e-12
@@ -406,16 +406,37 @@ def settled_swing(time, value, bits, start, ui=UI, run=6):
 def far_end(pads, transfer_frequency, transfer, step=STEP):
     """Far-end voltage for a near-end waveform, through the ratio of far to near response at the pads.
 
-    The record is taken as steady at its first value before it starts, so that value is removed
-    before the transform and put back through the DC transfer.
+    The ratio is given at the harmonics of one period (f[k] = (k + 1) df), and the record, padded
+    to that period, is taken as steady at its first value before it starts. So that value is
+    removed before the transform and put back through the DC ratio. The DC ratio is extrapolated
+    in magnitude, because the channel's delay turns the phase by about 0.3 rad at df.
     """
     pads = _signal("pads", pads)
+    frequency = np.asarray(transfer_frequency, dtype=float)
     transfer = np.asarray(transfer, dtype=complex)
-    count = int(round(1 / (transfer_frequency[0] * step)))
+    if frequency.shape != transfer.shape or len(frequency) < 2:
+        raise ModelError("transfer grid and values differ in length or are too short")
+    if not np.all(np.isfinite(transfer)):
+        raise ModelError("transfer holds values that are not finite")
+    spacing = frequency[0]
+    if np.any(np.abs(frequency / spacing - np.arange(1, len(frequency) + 1)) > 1e-6):
+        raise ModelError("transfer grid is not the harmonics of its first frequency")
+    count = int(round(1 / (spacing * step)))
     if len(pads) > count:
         raise ModelError(f"record of {len(pads)} points is longer than the transfer's period of {count}")
-    dc = (2 * transfer[0] - transfer[1]).real
-    moving = channel.response_from_s21(transfer_frequency, transfer, step, pads - pads[0])
+    if len(frequency) >= count // 2 + 1:
+        raise ModelError("transfer grid reaches the Nyquist frequency of the step")
+    if np.real(transfer[0]) <= 0 and np.abs(np.angle(transfer[0])) > np.pi / 2:
+        dc = -(2 * np.abs(transfer[0]) - np.abs(transfer[1]))
+    else:
+        dc = 2 * np.abs(transfer[0]) - np.abs(transfer[1])
+
+    full = np.zeros(count // 2 + 1, dtype=complex)
+    full[0] = dc
+    full[1:len(transfer) + 1] = transfer
+    padded = np.zeros(count)
+    padded[:len(pads)] = pads - pads[0]
+    moving = np.fft.irfft(np.fft.rfft(padded) * full, n=count)[:len(pads)]
     return moving + dc * pads[0]
 
 

@@ -81,7 +81,8 @@ def figures(trace, drift_schedule):
     trained = swing[before[-1]]
     if trained <= 0:
         raise DriftError(f"trained swing {trained} is not positive")
+    running = time >= trained_at
     return {"swing_drift_pct": float(100 * np.max(np.abs(swing[after] - trained)) / trained),
-            "ramp_span_c": float(np.max(temperature[after]) - np.min(temperature[after])),
-            "supply_step_pct": float(100 * (np.max(vcc[after]) - np.min(vcc[after])) / NOMINAL["vcc"]),
+            "ramp_span_c": float(np.max(temperature[running]) - np.min(temperature[running])),
+            "supply_step_pct": float(100 * (np.max(vcc[running]) - np.min(vcc[running])) / NOMINAL["vcc"]),
             "trained_swing_mvppd": float(trained * 1e3)}
