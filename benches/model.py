@@ -91,7 +91,7 @@ def characterise_buffer(records, bits):
     v1 = model.stage1(x, limiter)
     paths = {name: model.fit_path([v1[fit]] * len(measured), [values[f"filter_{name}"][fit] for values in measured])
              for name in ("a", "b")}
-    buffer = model.fit_buffer(limiter, paths, {mode: (v1[fit], values["pads"][fit])
+    buffer = model.fit_buffer(limiter, paths, {mode: (x[fit], values["pads"][fit])
                                                for mode, (_, values) in records.items()})
     return bench_source, buffer
 

@@ -12,7 +12,7 @@ import buffer_deck  # noqa: E402
 from enspex import prbs, spice  # noqa: E402
 
 UI = 100e-12
-WARM = 1e-9
+WARM = 0.4e-9
 STEP = 1e-12
 
 # probes of the buffer records: stage 1 input and output, the two high-pass nodes, the pads
@@ -90,8 +90,8 @@ TREE_LAUNCH = 250e-12
 TREE_DATA_EDGE = 60e-12
 TREE_CLOCKS = [("c1", 1.25e9, 60e-12), ("c2", 2.5e9, 40e-12), ("c5", 5e9, 30e-12)]
 TREE_EDGE_ORIGIN = 2e-9
-TREE_SETTLE_BITS = 16
-TREE_FIT_BITS = 32
+TREE_SETTLE_BITS = 12
+TREE_FIT_BITS = 24
 
 
 def tree_bits():

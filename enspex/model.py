@@ -63,9 +63,10 @@ class Buffer:
     paths: dict
     post: np.ndarray = field(repr=False)
     offset: float = 0.0
+    main_delay: float = 0.0
 
     def as_dict(self):
-        return {"stage1": asdict(self.stage1), "main_knee": self.main_knee,
+        return {"stage1": asdict(self.stage1), "main_knee": self.main_knee, "main_delay": self.main_delay,
                 "paths": {name: asdict(path) for name, path in self.paths.items()},
                 "post": [float(value) for value in self.post], "offset": self.offset}
 
@@ -174,7 +175,7 @@ def summing_current(v1, buffer, mode):
     """Current into the stage 2 loads, in units of the main tail: main pair plus the enabled paths."""
     if mode not in PATHS:
         raise ModelError(f"unknown emphasis mode {mode!r}")
-    current = np.tanh(v1 / buffer.main_knee)
+    current = np.tanh(delayed(v1, buffer.main_delay) / buffer.main_knee)
     for name in PATHS[mode]:
         path = buffer.paths[name]
         current = current + path.weight * np.tanh(filter_node(v1, path) / path.knee)
@@ -327,10 +328,13 @@ def solve_post(currents, pads, taps=POST_TAPS, smooth=1e-3, stride=2):
 
 
 def fit_buffer(limiter, paths, records, taps=POST_TAPS, stride=2):
-    """Main knee, each path's knee and weight, and the post response, from step records of each mode.
+    """Summing node and post response from records of each mode, with stage 1's edge refined on the pads.
 
-    records maps a mode to (v1, pads), v1 being the model's own stage 1 output for that record.
-    The post response is solved by least squares for every trial of the knees and weights.
+    records maps a mode to (x, pads), x being the model's own stage 1 input for that record. The
+    post response is solved by least squares for every trial of the others. Fitted on its own
+    probe, stage 1 puts its zero crossings up to a picosecond off, and the main pair switches
+    there, so its knee, fast pole and delay are refined here too, as are the delays with which
+    each pair's current reaches the summing node.
     """
     for mode in records:
         if mode not in PATHS:
@@ -341,16 +345,16 @@ def fit_buffer(limiter, paths, records, taps=POST_TAPS, stride=2):
         raise ModelError(f"no high-pass fit for paths {missing}")
 
     def build(params):
+        stage = Limiter(**{**asdict(limiter), "knee": params[2], "tau_1": params[3], "delay": params[4]})
         fitted = {}
         for index, name in enumerate(names):
-            knee, weight = params[1 + 2 * index:3 + 2 * index]
-            fitted[name] = Path(paths[name].gain, paths[name].tau, paths[name].tau_pair, paths[name].delay,
-                                knee, weight)
-        return Buffer(limiter, params[0], fitted, np.zeros(taps))
+            knee, weight, delay = params[5 + 3 * index:8 + 3 * index]
+            fitted[name] = Path(paths[name].gain, paths[name].tau, paths[name].tau_pair, delay, knee, weight)
+        return Buffer(stage, params[0], fitted, np.zeros(taps), main_delay=params[1])
 
     def solve(params):
         buffer = build(params)
-        currents = [summing_current(v1, buffer, mode) for mode, (v1, _) in records.items()]
+        currents = [summing_current(stage1(x, buffer.stage1), buffer, mode) for mode, (x, _) in records.items()]
         post, offset = solve_post(currents, [pads for _, pads in records.values()], taps, stride=stride)
         return buffer, currents, post, offset
 
@@ -359,9 +363,13 @@ def fit_buffer(limiter, paths, records, taps=POST_TAPS, stride=2):
         return np.concatenate([(post_response(c, post, offset) - pads)[::stride]
                                for c, (_, pads) in zip(currents, records.values())])
 
-    first = [0.03] + [0.05, 1.0] * len(names)
-    lower = [0.003] + [0.003, 0.05] * len(names)
-    upper = [0.3] + [0.5, 4.0] * len(names)
+    first = [0.03, 5e-12, limiter.knee, limiter.tau_1, limiter.delay]
+    lower = [0.002, 0.0, 0.5 * limiter.knee, 0.2e-12, 0.0]
+    upper = [0.3, 20e-12, 2 * limiter.knee, 2 * limiter.tau_1 + 2e-12, limiter.delay + 10e-12]
+    for name in names:
+        first += [0.05, 1.0, paths[name].delay + 5e-12]
+        lower += [0.003, 0.05, 0.0]
+        upper += [0.5, 4.0, paths[name].delay + 20e-12]
     params = _fit(residual, first, lower, upper)
     buffer, _, post, offset = solve(params)
     buffer.post = post

@@ -179,13 +179,15 @@ def test_fit_buffer_recovers_weights_and_post():
     time = time_axis(len(BITS))
     truth = synthetic_buffer()
     x = model.source(time, BITS, 0.0, synthetic_source())
-    v1 = model.stage1(x, truth.stage1)
-    records = {mode: (v1, model.buffer_pads(x, truth, mode)) for mode in model.MODES}
+    records = {mode: (x, model.buffer_pads(x, truth, mode)) for mode in model.MODES}
     fitted = model.fit_buffer(truth.stage1, {name: model.Path(p.gain, p.tau, p.tau_pair, p.delay)
                                              for name, p in truth.paths.items()}, records)
     assert fitted.paths["a"].weight == pytest.approx(0.9, rel=0.05)
     assert fitted.paths["b"].weight == pytest.approx(0.8, rel=0.05)
     assert fitted.post.sum() == pytest.approx(0.3, rel=0.01)
+    # a common delay moves into the post response, so only the paths' delays behind the main pair count
+    assert fitted.paths["a"].delay - fitted.main_delay == pytest.approx(1e-12, abs=1e-12)
+    assert fitted.paths["b"].delay - fitted.main_delay == pytest.approx(2e-12, abs=1e-12)
     for mode in model.MODES:
         error = model.error_share_pct(model.buffer_pads(x, fitted, mode), records[mode][1], 0.6)
         assert error < 0.5
