@@ -5,7 +5,7 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 CORNER ?= tt
 
-.PHONY: all venv build test check signoff lane model channel tables clean
+.PHONY: all venv build test check signoff lane model model-plots channel tables clean
 
 all: check
 
@@ -34,6 +34,10 @@ lane: venv
 
 model: venv
 	signoff sim signoff/lane.toml model --corner $(CORNER)
+
+# after make model: the model's buffer and far-end eye plots in doc/plots
+model-plots: venv
+	$(PY) benches/model_plots.py build/signoff/lane.sim.model/spec/model/$(CORNER) --note "model bench, $(CORNER), schematic blocks"
 
 channel: venv
 	$(PY) channel/make_channel.py

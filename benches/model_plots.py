@@ -34,7 +34,7 @@ def buffer_plot(data, path, note):
     axes[0].set_title(f"Pads, 100 ohm load, PRBS7: transistor buffer and model ({note})", fontsize=9)
     axes[-1].set_xlabel("time from the first PRBS7 bit (ns)")
     figure.tight_layout()
-    figure.savefig(path, dpi=80)
+    figure.savefig(path, dpi=70)
     plt.close(figure)
 
 
@@ -54,7 +54,7 @@ def eye_plot(data, path, note):
     axes[0].set_ylabel("far end (mV)")
     figure.suptitle(f"Model far-end eyes through the host channel, PRBS7 ({note})", fontsize=9)
     figure.tight_layout()
-    figure.savefig(path, dpi=80)
+    figure.savefig(path, dpi=70)
     plt.close(figure)
 
 

@@ -22,8 +22,8 @@ Pre-emphasis in 65-nm CMOS", Sections 2 and 3).
 ```
 
 This is the first lane: every block of the data path is a first-cut transistor circuit. The swing
-DAC, the emphasis DAC, the replica, its comparator, the SystemVerilog, the bit-by-bit model and the
-drawn layout of tx_driver are not built yet; they stand in `signoff/pending`, which CI prints.
+DAC, the emphasis DAC, the replica, its comparator, the SystemVerilog, the model's training and drift runs and
+the drawn layout of tx_driver are not built yet; they stand in `signoff/pending`, which CI prints.
 
 ## Results
 
@@ -70,6 +70,50 @@ CPU time of each bench, one ngspice thread, on a loaded 8-core machine (at tt un
 | stress_enable | bias_gen with its loads, en low then high (ff_cold) | 45 s |
 | pad, channel, tables | ac runs | under 3 s each |
 
+
+## Bit-by-bit model
+
+The model is a numpy and scipy copy of the data path that runs bit by bit on a 1 ps grid (`enspex/model.py`).
+The serialiser's output is NRZ with linear ramps, one pole, a delay and a skew of the half-rate phase.
+Stage 1 is a tanh limiter followed by two fast poles and two slow creeps, because the high-pass
+filters load its output. Each emphasis path is a high-pass state of stage 1's output with its pair's
+input pole, followed by the pair's tanh. The main pair is a tanh of stage 1's output. Their currents
+add at the stage 2 summing node, and everything after it (stage 2 loads, stages 3 and 4, termination,
+pads and the 100 Ω load) is one linear pulse response. The channel is the ratio of the far-end to the
+near-end response to one current at the driver, from two ac runs of stage 1, tx_driver and the pads,
+one with the 100 Ω load and one with `channel/host_channel.spice`, the far pads and 100 Ω.
+
+Every parameter is fitted at the corner by the `model` bench from its own block runs, through the
+corner's header and netlist: the 8:1 tree into stage 1 (serialiser edges), stage 1, tx_driver and
+pads in each emphasis mode (off mode grounds both emphasis tails' bases, single mode path B's), and the
+two ac runs. Each buffer record has a step part, on which the fit is made, and one PRBS7 period, on
+which the model is compared with the transistors at the pads. Nothing is read from another bench.
+`make model` runs the bench alone at tt (`CORNER=ss_hot` for another corner), and `make model-plots`
+then redraws `doc/plots/model_buffer.png` and `doc/plots/model_eyes.png` from its folder.
+
+Figures of `signoff sim signoff/lane.toml model --corner CORNER`, model fitted to the schematic blocks:
+
+| Figure | tt |
+|---|---|
+| model against transistor buffer at the pads, PRBS7, worst point over swing: off, single, double | 2.44%, 3.30%, 3.31% |
+| serialiser edge model against the tree's output, worst point over swing | 7.57% (clock feedthrough spikes of the tree) |
+| low-frequency swing of the transistor buffer record | 602 mVppd |
+| model far-end eye height and width, double emphasis, PRBS7 | 253.8 mV, 0.775 UI |
+| model far-end eye height and width, single emphasis | 125.6 mV, 0.622 UI |
+| model far-end eye, emphasis off | closed (-7.1 mV) |
+| CPU of the bench, one ngspice thread, loaded machine | 379 s (tree 131 s, three buffer records 68 to 85 s each, ac runs 20 s, fits 20 s) |
+
+The model's eyes are from a noise-free model and make no claim about error rates. The lane bench's
+transistor eye at tt read 250.7 mV in the run recorded above, so the model is about 1% high there, but
+the lane bench does not yet call the model (`lane_comparison` in `benches/model.py`), so
+`model_eye_error_pct` is not printed and `model_eye_agreement` stays pending.
+
+Training and drift run the real logic in cocotb against the loop plant. The bench writes the drift
+schedule (`drift_schedule.json`: training at 0 °C, a 0 to 100 °C ramp over 2 ms with the loop
+running, then at 100 °C a 5% step of both supplies towards the other side of nominal) and the plant
+parameters it has (`plant.json`) into its folder. The logic's runner and the swing DAC, replica and
+comparator benches that the plant needs are not in the tree yet, so the drift rows print no figure and
+stay pending.
 
 ## Using it
 
