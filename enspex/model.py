@@ -316,8 +316,8 @@ def solve_post(currents, pads, taps=POST_TAPS, smooth=1e-3, stride=2):
     every stride points, which keeps the solve small without leaving any part of it unconstrained.
     """
     basis = knots(taps, stride)
-    rows = np.vstack([np.column_stack([toeplitz(c, taps)[::stride] @ basis, np.ones(len(c[::stride]))])
-                      for c in currents])
+    rows = np.vstack([np.column_stack([np.ascontiguousarray(toeplitz(c, taps)[::stride]) @ basis,
+                                       np.ones(len(c[::stride]))]) for c in currents])
     target = np.concatenate([p[::stride] for p in pads])
     curvature = np.diff(np.eye(basis.shape[1]), 2, axis=0)
     scale = smooth * np.sqrt(len(target) / basis.shape[1])

@@ -176,10 +176,11 @@ def synthetic_buffer():
 
 
 def test_fit_buffer_recovers_weights_and_post():
-    time = time_axis(len(BITS))
+    # off and double mode only, on a short record, to keep the test quick
+    time = time_axis(len(BITS), extra=4)
     truth = synthetic_buffer()
     x = model.source(time, BITS, 0.0, synthetic_source())
-    records = {mode: (x, model.buffer_pads(x, truth, mode)) for mode in model.MODES}
+    records = {mode: (x, model.buffer_pads(x, truth, mode)) for mode in ("off", "double")}
     fitted = model.fit_buffer(truth.stage1, {name: model.Path(p.gain, p.tau, p.tau_pair, p.delay)
                                              for name, p in truth.paths.items()}, records)
     assert fitted.paths["a"].weight == pytest.approx(0.9, rel=0.05)
@@ -189,7 +190,7 @@ def test_fit_buffer_recovers_weights_and_post():
     assert fitted.paths["a"].delay - fitted.main_delay == pytest.approx(1e-12, abs=1e-12)
     assert fitted.paths["b"].delay - fitted.main_delay == pytest.approx(2e-12, abs=1e-12)
     for mode in model.MODES:
-        error = model.error_share_pct(model.buffer_pads(x, fitted, mode), records[mode][1], 0.6)
+        error = model.error_share_pct(model.buffer_pads(x, fitted, mode), model.buffer_pads(x, truth, mode), 0.6)
         assert error < 0.5
 
 
