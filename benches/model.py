@@ -25,6 +25,8 @@ UI = decks.UI
 EYE_PERIODS = 2
 # the low-frequency swing is read on the 12-bit runs, where both emphasis paths have decayed
 LONG_RUN = 10
+# bits run past the compared ones, to cover the delay of the path and channel (about 18 UI)
+TAIL_BITS = 40
 
 
 def cpu_seconds():
@@ -168,7 +170,7 @@ def lane_eye(fitted, bits, first, count, mode="double"):
     bits = np.asarray(bits)
     if first < 0 or count < 2 or first + count > len(bits):
         raise model.ModelError(f"bits {first} to {first + count} are not inside the {len(bits)} sent")
-    grid, far = far_end(fitted, bits, mode)
+    grid, far = far_end(fitted, bits[:first + count + TAIL_BITS], mode)
     return model.aligned_eye(grid, far, bits[first:first + count], first * UI).height * 1e3
 
 

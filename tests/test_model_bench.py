@@ -91,6 +91,11 @@ def test_lane_eye_known_height():
     assert bench.lane_eye(simple_fitted(1.0), bits, 64, 128, mode="off") == pytest.approx(600.0, abs=2.0)
 
 
+def test_lane_eye_takes_a_long_stream():
+    bits = prbs.prbs7(352)
+    assert bench.lane_eye(simple_fitted(), bits, 64, 128, mode="off") == pytest.approx(300.0, abs=1.0)
+
+
 def test_lane_eye_bit_window():
     bits = prbs.prbs7(200)
     with pytest.raises(model.ModelError):
