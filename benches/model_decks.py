@@ -2,14 +2,12 @@
 import sys
 from pathlib import Path
 
-import numpy as np
-
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import buffer_deck  # noqa: E402
-from enspex import prbs, spice  # noqa: E402
+from enspex import channel, prbs, spice  # noqa: E402
 
 UI = 100e-12
 WARM = 0.4e-9
@@ -69,7 +67,7 @@ def buffer_record_deck(header, netlist, mode, table):
     bits = record_bits()
     intervals = [(bit, UI) for bit in bits]
     stop = len(bits) * UI
-    names = " ".join(f"{name}" for name, _ in PROBES)
+    names = " ".join(name for name, _ in PROBES)
     lets = "\n".join(f"let {name} = {expression}" for name, expression in PROBES)
     control = f"run\n{lets}\nwrdata {table} {names}\n"
     text = buffer_deck.buffer_deck(header, netlist, intervals, stop, control=control,
@@ -189,5 +187,4 @@ def transfer_deck(header, netlist, end, table):
 
 
 def read_transfer(table):
-    from enspex import channel
     return channel.read_ac(table)
