@@ -188,3 +188,28 @@ def test_lane_comparison_error(monkeypatch, tmp_path):
     assert result["x"] == 1.0
     with pytest.raises(model.ModelError):
         bench.lane_comparison("h", "n", tmp_path, bits, 64, 128, 0.0)
+
+
+def synthetic_records(fitted, source):
+    bits = decks.record_bits()
+    grid = model.grid(len(bits) * decks.UI)
+    x = model.source(grid, bits, 0.0, source)
+    return {mode: (grid, {"pads": model.buffer_pads(x, fitted["buffer"], mode)}) for mode in decks.MODES}, bits
+
+
+def test_compare_buffer_reads_only_the_prbs_part():
+    fitted = simple_fitted()
+    source = model.Edges(0.3, 25e-12, 2e-12, 0.0)
+    records, bits = synthetic_records(fitted, source)
+    parts = decks.record_parts()
+    grid, values = records["double"]
+    inside_prbs = np.flatnonzero(grid >= (parts["prbs"][0] + 20) * decks.UI)[0]
+    inside_step = np.flatnonzero(grid >= (parts["step"][0] + 3) * decks.UI)[0]
+    values["pads"] = values["pads"].copy()
+    values["pads"][inside_prbs] += 0.03
+    values["pads"][inside_step] += 0.3
+    errors, traces = bench.compare_buffer(records, bits, source, fitted["buffer"])
+    # swing 0.6 V from the 12-bit runs of the step part
+    assert traces["double"][3] == pytest.approx(0.6, abs=1e-3)
+    assert errors["double"] == pytest.approx(5.0, abs=0.05)
+    assert errors["off"] == pytest.approx(0.0, abs=0.01)
