@@ -91,31 +91,32 @@ which the model is compared with the transistors at the pads. Nothing is read fr
 `make model` runs the bench alone at tt (`CORNER=ss_hot` for another corner), and `make model-plots`
 then redraws `doc/plots/model_buffer.png` and `doc/plots/model_eyes.png` from its folder.
 
-Figures of the model bench, model fitted to the schematic blocks. The tt and ff_cold columns were
-printed by `signoff sim signoff/lane.toml model --corner CORNER`. At ss_hot that command passed the bench's former
+Figures of the model bench, model fitted to the schematic blocks. The tt, ss_cold and ff_cold columns
+were printed by `signoff sim signoff/lane.toml model --corner CORNER`. At ss_hot that command passed the bench's former
 20-minute limit during the double-mode record, so the double-mode record and the two ac runs were then
 run from the bench's own deck functions in the same folder, and the bench's fit and figure code was run
 on that folder.
 
-| Figure | tt | ss_hot | ff_cold |
-|---|---|---|---|
-| model against transistor buffer at the pads, PRBS7, worst point over swing: off, single, double | 2.44%, 3.30%, 3.31% | 2.51%, 3.34%, 3.46% | 2.11%, 3.02%, 3.70% |
-| serialiser edge model against the tree's output, worst point over swing | 7.57% | 5.40% | 8.77% |
-| low-frequency swing of the transistor buffer record (uncalibrated) | 602 mVppd | 508 mVppd | 649 mVppd |
-| model far-end eye height and width, double emphasis, PRBS7 | 253.8 mV, 0.775 UI | 198.0 mV, 0.783 UI | 278.8 mV, 0.777 UI |
-| model far-end eye height and width, single emphasis | 125.6 mV, 0.622 UI | 88.1 mV, 0.580 UI | 136.8 mV, 0.615 UI |
-| model far-end eye, emphasis off | closed (-7.1 mV) | closed (-19.5 mV) | 0.7 mV, no width |
-| CPU of the bench, one ngspice thread, loaded machine | 379 s | about 22 min | 339 s |
+| Figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| model against transistor buffer at the pads, PRBS7, worst point over swing: off, single, double | 2.44%, 3.30%, 3.31% | 2.51%, 3.34%, 3.46% | 3.24%, 3.87%, 3.82% | 2.11%, 3.02%, 3.70% |
+| serialiser edge model against the tree's output, worst point over swing | 7.57% | 5.40% | 7.20% | 8.77% |
+| low-frequency swing of the transistor buffer record (uncalibrated) | 602 mVppd | 508 mVppd | 633 mVppd | 649 mVppd |
+| model far-end eye height and width, double emphasis, PRBS7 | 253.8 mV, 0.775 UI | 198.0 mV, 0.783 UI | 251.0 mV, 0.737 UI | 278.8 mV, 0.777 UI |
+| model far-end eye height and width, single emphasis | 125.6 mV, 0.622 UI | 88.1 mV, 0.580 UI | 137.8 mV, 0.629 UI | 136.8 mV, 0.615 UI |
+| model far-end eye, emphasis off | closed (-7.1 mV) | closed (-19.5 mV) | closed (-13.5 mV) | 0.7 mV, no width |
+| CPU of the bench, one ngspice thread, loaded machine | 379 s | about 22 min | 393 s | 339 s |
 
 The serialiser error is set by the clock feedthrough spikes of the tree, which the edge model leaves
 out. At tt the CPU splits into the tree (131 s), three buffer records (68 to 85 s each), the ac runs
-(20 s) and the fits (20 s). At ss_hot the same runs took 2 to 7 times longer each on a machine whose
-load stood at 12 to 16 on 8 cores, so the bench's limit is now 40 minutes and its CPU at the slow
-corners is well above the 3 minutes budgeted for it.
+(20 s) and the fits (20 s). The ss_hot run took 2 to 8 times longer in each part while the machine's
+load stood at 12 to 16 on 8 cores, and the ss_cold run, made later at a load near 7, took 393 s, which suggests that
+most of that was the load. The bench's limit is now 40 minutes, and its CPU at every corner is above
+the 3 minutes budgeted for it.
 
 The model's eyes are from a noise-free model and make no claim about error rates. The lane bench's
-transistor eyes in the runs recorded above read 250.7 mV at tt, 205.1 mV at ss_hot and 275.9 mV at
-ff_cold, which puts the model within 1.2%, 3.5% and 1.1% of them, but the lane bench does not yet call the model (`lane_comparison` in `benches/model.py`), so
+transistor eyes in the runs recorded above read 250.7 mV at tt, 205.1 mV at ss_hot, 245.3 mV at
+ss_cold and 275.9 mV at ff_cold, which puts the model within 1.2%, 3.5%, 2.3% and 1.1% of them, but the lane bench does not yet call the model (`lane_comparison` in `benches/model.py`), so
 `model_eye_error_pct` is not printed and `model_eye_agreement` stays pending.
 
 Training and drift run the real logic in cocotb against the loop plant. The bench writes the drift
