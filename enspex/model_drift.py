@@ -2,7 +2,9 @@
 import numpy as np
 
 NOMINAL = {"vcc": 2.5, "vdd": 1.2}
-TRAIN_S = 200e-6
+# A code moves at most every 6.6 us, so a calibration that walks a fair part of the 128 codes in four
+# states needs most of a millisecond after the 26 us of bias settling.
+TRAIN_S = 1e-3
 RAMP_S = 2e-3
 HOLD_S = 200e-6
 AFTER_STEP_S = 400e-6

@@ -120,7 +120,7 @@ ss_cold and 275.9 mV at ff_cold, which puts the model within 1.2%, 3.5%, 2.3% an
 `model_eye_error_pct` is not printed and `model_eye_agreement` stays pending.
 
 Training and drift run the real logic in cocotb against the loop plant. The bench writes the drift
-schedule (`drift_schedule.json`: training at 0 °C, a 0 to 100 °C ramp over 2 ms with the loop
+schedule (`drift_schedule.json`: training for 1 ms at 0 °C, a 0 to 100 °C ramp over 2 ms with the loop
 running, then at 100 °C a 5% step of both supplies towards the other side of nominal) and the plant
 parameters it has (`plant.json`) into its folder. The logic's runner and the swing DAC, replica and
 comparator benches that the plant needs are not in the tree yet, so the drift rows print no figure and
