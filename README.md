@@ -105,7 +105,7 @@ on that folder.
 | model far-end eye height and width, double emphasis, PRBS7 | 253.8 mV, 0.775 UI | 198.0 mV, 0.783 UI | 251.0 mV, 0.737 UI | 278.8 mV, 0.777 UI |
 | model far-end eye height and width, single emphasis | 125.6 mV, 0.622 UI | 88.1 mV, 0.580 UI | 137.8 mV, 0.629 UI | 136.8 mV, 0.615 UI |
 | model far-end eye, emphasis off | closed (-7.1 mV) | closed (-19.5 mV) | closed (-13.5 mV) | 0.7 mV, no width |
-| CPU of the bench, one ngspice thread, loaded machine | 379 s | about 22 min | 393 s | 339 s |
+| CPU of the bench, one ngspice thread, loaded machine | 379 s and 495 s (two runs) | about 22 min | 393 s | 339 s |
 
 The serialiser error is set by the clock feedthrough spikes of the tree, which the edge model leaves
 out. At tt the CPU splits into the tree (131 s), three buffer records (68 to 85 s each), the ac runs
