@@ -22,8 +22,8 @@ Pre-emphasis in 65-nm CMOS", Sections 2 and 3).
 ```
 
 This is the first lane: every block of the data path is a first-cut transistor circuit. The swing
-DAC, the emphasis DAC, the replica, its comparator, the SystemVerilog, the bit-by-bit model and the
-drawn layout of tx_driver are not built yet; they stand in `signoff/pending`, which CI prints.
+DAC, the emphasis DAC, the replica, its comparator, the SystemVerilog, the model's training and drift runs and
+the drawn layout of tx_driver are not built yet; they stand in `signoff/pending`, which CI prints.
 
 ## Results
 
@@ -70,6 +70,61 @@ CPU time of each bench, one ngspice thread, on a loaded 8-core machine (at tt un
 | stress_enable | bias_gen with its loads, en low then high (ff_cold) | 45 s |
 | pad, channel, tables | ac runs | under 3 s each |
 
+
+## Bit-by-bit model
+
+The model is a numpy and scipy copy of the data path that runs bit by bit on a 1 ps grid (`enspex/model.py`).
+The serialiser's output is NRZ with linear ramps, one pole, a delay and a skew of the half-rate phase.
+Stage 1 is a tanh limiter followed by two fast poles and two slow creeps, because the high-pass
+filters load its output. Each emphasis path is a high-pass state of stage 1's output with its pair's
+input pole, followed by the pair's tanh. The main pair is a tanh of stage 1's output. Their currents
+add at the stage 2 summing node, and everything after it (stage 2 loads, stages 3 and 4, termination,
+pads and the 100 Ω load) is one linear pulse response. The channel is the ratio of the far-end to the
+near-end response to one current at the driver, from two ac runs of stage 1, tx_driver and the pads,
+one with the 100 Ω load and one with `channel/host_channel.spice`, the far pads and 100 Ω.
+
+Every parameter is fitted at the corner by the `model` bench from its own block runs, through the
+corner's header and netlist: the 8:1 tree into stage 1 (serialiser edges), stage 1, tx_driver and
+pads in each emphasis mode (off mode grounds both emphasis tails' bases, single mode path B's), and the
+two ac runs. Each buffer record has a step part, on which the fit is made, and one PRBS7 period, on
+which the model is compared with the transistors at the pads. Nothing is read from another bench.
+`make model` runs the bench alone at tt (`CORNER=ss_hot` for another corner), and `make model-plots`
+then redraws `doc/plots/model_buffer.png` and `doc/plots/model_eyes.png` from its folder.
+
+Figures of the model bench, model fitted to the schematic blocks. The tt, ss_cold and ff_cold columns
+were printed by `signoff sim signoff/lane.toml model --corner CORNER`. At ss_hot that command passed the bench's former
+20-minute limit during the double-mode record, so the double-mode record and the two ac runs were then
+run from the bench's own deck functions in the same folder, and the bench's fit and figure code was run
+on that folder.
+
+| Figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| model against transistor buffer at the pads, PRBS7, worst point over swing: off, single, double | 2.44%, 3.30%, 3.31% | 2.51%, 3.34%, 3.46% | 3.24%, 3.87%, 3.82% | 2.11%, 3.02%, 3.70% |
+| serialiser edge model against the tree's output, worst point over swing | 7.57% | 5.40% | 7.20% | 8.77% |
+| low-frequency swing of the transistor buffer record (uncalibrated) | 602 mVppd | 508 mVppd | 633 mVppd | 649 mVppd |
+| model far-end eye height and width, double emphasis, PRBS7 | 253.8 mV, 0.775 UI | 198.0 mV, 0.783 UI | 251.0 mV, 0.737 UI | 278.8 mV, 0.777 UI |
+| model far-end eye height and width, single emphasis | 125.6 mV, 0.622 UI | 88.1 mV, 0.580 UI | 137.8 mV, 0.629 UI | 136.8 mV, 0.615 UI |
+| model far-end eye, emphasis off | closed (-7.1 mV) | closed (-19.5 mV) | closed (-13.5 mV) | 0.7 mV, no width |
+| CPU of the bench, one ngspice thread, loaded machine | 379 s and 495 s (two runs) | about 22 min | 393 s | 339 s |
+
+The serialiser error is set by the clock feedthrough spikes of the tree, which the edge model leaves
+out. At tt the CPU splits into the tree (131 s), three buffer records (68 to 85 s each), the ac runs
+(20 s) and the fits (20 s). The ss_hot run took 2 to 8 times longer in each part while the machine's
+load stood at 12 to 16 on 8 cores, and the ss_cold run, made later at a load near 7, took 393 s, which suggests that
+most of that was the load. The bench's limit is now 40 minutes, and its CPU at every corner is above
+the 3 minutes budgeted for it.
+
+The model's eyes are from a noise-free model and make no claim about error rates. The lane bench's
+transistor eyes in the runs recorded above read 250.7 mV at tt, 205.1 mV at ss_hot, 245.3 mV at
+ss_cold and 275.9 mV at ff_cold, which puts the model within 1.2%, 3.5%, 2.3% and 1.1% of them, but the lane bench does not yet call the model (`lane_comparison` in `benches/model.py`), so
+`model_eye_error_pct` is not printed and `model_eye_agreement` stays pending.
+
+Training and drift run the real logic in cocotb against the loop plant. The bench writes the drift
+schedule (`drift_schedule.json`: training for 1 ms at 0 °C, a 0 to 100 °C ramp over 2 ms with the loop
+running, then at 100 °C a 5% step of both supplies towards the other side of nominal) and the plant
+parameters it has (`plant.json`) into its folder. The logic's runner and the swing DAC, replica and
+comparator benches that the plant needs are not in the tree yet, so the drift rows print no figure and
+stay pending.
 
 ## Using it
 
