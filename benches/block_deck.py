@@ -1,0 +1,113 @@
+"""Deck parts shared by the DAC, replica and comparator benches."""
+import os
+import resource
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from enspex import spice  # noqa: E402
+
+import block_measure as measure  # noqa: E402
+
+SWING_BITS = 7
+EMPHASIS_BITS = 5
+# swing code of the nominal main tail (6 mA at tt) until the logic trains it
+NOMINAL_SWING = 64
+
+
+def environment():
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise SystemExit(f"missing environment: {', '.join(missing)}")
+    header, netlist, folder = (Path(os.environ[name]) for name in names)
+    for path in (header, netlist):
+        if not path.exists():
+            raise SystemExit(f"missing file: {path}")
+    folder.mkdir(parents=True, exist_ok=True)
+    return header, netlist, folder
+
+
+def code_sources(prefix, control, width):
+    """Bit sources of the code held as a voltage on node control, LSB first, at vdd levels.
+
+    A dc sweep of the control source then steps through codes from one converged point to the next.
+    """
+    lines = []
+    for bit in range(width):
+        weight = 2 ** bit
+        lines.append(f"B{prefix}{bit} {prefix}{bit} 0 V=v(vdd)*(floor((v({control})+0.5)/{weight})"
+                     f"-2*floor((v({control})+0.5)/{2 * weight}))")
+    return "\n".join(lines) + "\n"
+
+
+def supply(name):
+    """The corner's value of vdd or vcc, as signoff sets it."""
+    value = os.environ.get(f"SIGNOFF_{name.upper()}")
+    if value is None:
+        raise SystemExit(f"missing environment: SIGNOFF_{name.upper()}")
+    return float(value)
+
+
+def pins(prefix, width):
+    return " ".join(f"{prefix}{bit}" for bit in range(width))
+
+
+def bias_lines():
+    """bias_gen with IREF behind 1 MOhm and en high; its imain output is the replica's IREF line."""
+    return ("IREF 0 iref 50u\nRIREF iref 0 1Meg\nVEN en 0 {vdd}\n"
+            "XBIAS iref ib_tree ib_clk ib_lvl ib_pre ib_ref spare_a spare_b ibias3 ibias4 en vcc vdd 0 bias_gen\n")
+
+
+def dac_lines(swing="swing_code", replica="replica_code", emphasis_a="code_a", emphasis_b="code_b"):
+    """swing_dac and emph_dac with their codes on control nodes and the enables on parameters."""
+    return (code_sources("sc", swing, SWING_BITS) + code_sources("rc", replica, SWING_BITS)
+            + code_sources("ea", emphasis_a, EMPHASIS_BITS) + code_sources("eb", emphasis_b, EMPHASIS_BITS)
+            + "VENA en_a 0 {vdd*enable_a}\nVENB en_b 0 {vdd*enable_b}\n"
+            + f"XSWING {pins('sc', SWING_BITS)} {pins('rc', SWING_BITS)} ib_lvl imain irep imain_copy "
+              "vcc vdd 0 swing_dac\n"
+            + f"XEMPH {pins('ea', EMPHASIS_BITS)} {pins('eb', EMPHASIS_BITS)} en_a en_b imain_copy "
+              "iemph_a iemph_b vcc vdd 0 emph_dac\n")
+
+
+def controls(**codes):
+    """Sources holding each code's control node at a value."""
+    return "".join(f"V{name} {name} 0 {value}\n" for name, value in codes.items())
+
+
+def params(**values):
+    return "".join(f".param {name}={value}\n" for name, value in values.items())
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def run(text, folder, name):
+    deck = Path(folder) / f"{name}.sp"
+    deck.write_text(text)
+    before = cpu_seconds()
+    log = spice.run(deck)
+    return log, cpu_seconds() - before
+
+
+def rows(log, count):
+    """Values echoed by the deck as 'row v1 v2 ...', count a line, in order."""
+    found = []
+    for line in log.splitlines():
+        fields = line.split()
+        if not fields or fields[0] != "row":
+            continue
+        try:
+            values = [float(field) for field in fields[1:]]
+        except ValueError as error:
+            raise measure.MeasureError(f"unreadable row {line!r}") from error
+        if len(values) != count:
+            raise measure.MeasureError(f"row {line!r} holds {len(values)} values, expected {count}")
+        found.append(values)
+    if not found:
+        raise measure.MeasureError("no rows in the log")
+    return found
