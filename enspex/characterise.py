@@ -1,0 +1,432 @@
+"""Loop plant of one corner or mismatch sample, taken from transistor runs of the calibration path."""
+import math
+import resource
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from enspex import plant as model
+from enspex import spice
+
+SWING_BITS = 7
+EMPHASIS_BITS = 5
+
+# stage 1 input from the serialiser, 0.3 V single-ended through 50 ohm
+INPUT_SWING = 0.3
+SOURCE_OHM = 50
+LOAD_OHM = 100
+# second far-end load of the Norton fit of the pads
+LOAD_STEP_OHM = 200
+
+# codes of the line fits, and the small steps of the slopes about the corner
+FIT_CODES = (48, 80)
+SLOPE_CODE = 80
+TEMP_STEP_C = 5.0
+SUPPLY_STEP = 0.02
+
+# the replica is an eighth of the main path, with loads of eight times the termination and load
+REPLICA_RATIO = 0.125
+REPLICA_RTERM_OHM = 400.0
+REPLICA_RLOAD_OHM = 400.0
+IREF_UA = 50.0
+
+# limits of a reading that can come from a working circuit
+RTERM_RANGE_OHM = (30.0, 80.0)
+TAP_RANGE = (0.05, 0.5)
+
+VALUES = ("main_v", "replica_v", "reference_v", "tap_v")
+
+
+class CharacteriseError(ValueError):
+    """A run, a table or a reading that cannot give the plant."""
+
+
+@dataclass(frozen=True)
+class Point:
+    """One operating point of the characterisation: codes, inputs, load and conditions."""
+
+    name: str
+    code: int
+    one: int
+    load_ohm: float = LOAD_OHM
+    temp_step_c: float = 0.0
+    vcc_step: float = 0.0
+    vdd_step: float = 0.0
+
+
+def points(slopes=True):
+    """The operating points, in the order the deck runs them; slopes adds the steps about the corner."""
+    result = []
+    for code in FIT_CODES:
+        for one in (1, 0):
+            result.append(Point(f"code{code}_{one}", code, one))
+    for one in (1, 0):
+        result.append(Point(f"load_{one}", SLOPE_CODE, one, load_ohm=LOAD_STEP_OHM))
+    if not slopes:
+        return result
+    for one in (1, 0):
+        result.append(Point(f"vcc_{one}", SLOPE_CODE, one, vcc_step=SUPPLY_STEP))
+        result.append(Point(f"vdd_{one}", SLOPE_CODE, one, vdd_step=SUPPLY_STEP))
+    for one in (1, 0):
+        result.append(Point(f"temp_{one}", SLOPE_CODE, one, temp_step_c=TEMP_STEP_C))
+    return result
+
+
+# deck text
+
+def code_sources(prefix, control, width):
+    """Logic outputs of a code held as a voltage on node control, LSB first, at vdd levels."""
+    lines = []
+    for bit in range(width):
+        weight = 2 ** bit
+        lines.append(f"B{prefix}{bit} {prefix}{bit} 0 V=v(vdd)*(floor((v({control})+0.5)/{weight})"
+                     f"-2*floor((v({control})+0.5)/{2 * weight}))")
+    return "\n".join(lines) + "\n"
+
+
+def pins(prefix, width):
+    return " ".join(f"{prefix}{bit}" for bit in range(width))
+
+
+def circuit(stimulus):
+    """Cells of the loop and the main path with the pads and far-end load, as both runs use them.
+
+    Both runs write this text unchanged, so ngspice draws the same mismatch for every instance
+    under the same seed. Only the stimulus, which holds no kit device, differs between them.
+    The node one is the replica's static input, swing_code and replica_code hold the codes,
+    and source_p and source_n drive stage 1 through its 50 ohm source.
+    """
+    return f"""* supplies
+VCC vcc 0 {{vcc}}
+VDD vdd 0 {{vdd}}
+
+* IREF from the chip's bias block, behind 1 MOhm
+IREF 0 iref 50u
+RIREF iref 0 1Meg
+VEN en 0 {{vdd}}
+XBIAS iref ib_tree ib_clk ib_lvl ib_pre ib_ref spare_a spare_b ibias3 ibias4 en vcc vdd 0 bias_gen
+
+* swing DAC, and the emphasis DAC in off mode
+Vswing_code swing_code 0 64
+Vreplica_code replica_code 0 64
+{code_sources("sc", "swing_code", SWING_BITS)}{code_sources("rc", "replica_code", SWING_BITS)}XSWING {pins("sc", SWING_BITS)} {pins("rc", SWING_BITS)} ib_lvl imain irep imain_copy vcc vdd 0 swing_dac
+VENA en_a 0 0
+VENB en_b 0 0
+XEMPH {pins("ea", EMPHASIS_BITS)} {pins("eb", EMPHASIS_BITS)} en_a en_b imain_copy iemph_a iemph_b vcc vdd 0 emph_dac
+{"".join(f"VEA{bit} ea{bit} 0 0{chr(10)}VEB{bit} eb{bit} 0 0{chr(10)}" for bit in range(EMPHASIS_BITS))}
+* main path, stage 1 to the pads and the far-end load
+RSP source_p inp {SOURCE_OHM}
+RSN source_n inn {SOURCE_OHM}
+XPRE inp inn stage1p stage1n ib_pre vcc vdd 0 tx_predriver
+XDRV stage1p stage1n corep coren imain iemph_a iemph_b ibias3 ibias4 vcc vdd 0 tx_driver
+XPADP padp corep vcc vdd 0 tx_pad
+XPADN padn coren vcc vdd 0 tx_pad
+RLOAD padp padn {LOAD_OHM}
+
+* replica with its comparator
+XREP one irep ibias3 ibias4 ib_ref vrepp vrepn vrefp vrefn vcc vdd 0 replica
+XCMP vrepp vrepn vrefp vrefn cross clk decision vdd 0 replica_cmp
+CSYNC decision 0 2f
+
+* stimulus
+{stimulus}"""
+
+
+def static_stimulus(vcc):
+    """Static inputs of the operating points; the control block sets them point by point."""
+    return (f"VONE one 0 0\nVCROSS cross 0 0\nVCLK clk 0 0\n"
+            f"VIP source_p 0 {vcc - INPUT_SWING:.6g}\nVIN source_n 0 {vcc:.6g}\n")
+
+
+def point_commands(point, temp_c, vcc, vdd):
+    """Control lines that set one operating point from the corner's conditions."""
+    high = vcc * (1 + point.vcc_step)
+    return [
+        f"alter vswing_code dc = {point.code}",
+        f"alter vreplica_code dc = {point.code}",
+        f"alter vone dc = {vdd * (1 + point.vdd_step) * point.one:.6g}",
+        f"alter vip dc = {high - INPUT_SWING * (1 - point.one):.6g}",
+        f"alter vin dc = {high - INPUT_SWING * point.one:.6g}",
+        f"alter rload = {point.load_ohm:g}",
+        f"alter vcc dc = {high:.6g}",
+        f"alter vdd dc = {vdd * (1 + point.vdd_step):.6g}",
+    ]
+
+
+def deck(header, netlist, temp_c, vcc, vdd, slopes=True):
+    """The characterisation deck: one operating point after another in one ngspice session."""
+    control = []
+    for index, point in enumerate(points(slopes)):
+        control += point_commands(point, temp_c, vcc, vdd)
+        # An op after 'option temp' did not converge, so a temperature step is the last point
+        # of a two-point dc sweep of temp from the corner's own.
+        if point.temp_step_c:
+            control.append(f"dc temp {temp_c:g} {temp_c + point.temp_step_c:g} "
+                           f"{point.temp_step_c:g}")
+            last = "[1]"
+        else:
+            control.append("op")
+            last = ""
+        control += [f"let main_v = v(padp){last} - v(padn){last}",
+                    f"let replica_v = v(vrepp){last} - v(vrepn){last}",
+                    f"let reference_v = v(vrefp){last} - v(vrefn){last}",
+                    f"let tap_v = v(xcmp.tap_a){last} - v(xcmp.tap_b){last}",
+                    f"echo point {index} $&main_v $&replica_v $&reference_v $&tap_v"]
+    control = "\n".join(control)
+    return f"""* loop plant characterisation
+.include {header}
+.include {netlist}
+{circuit(static_stimulus(vcc))}
+.control
+{control}
+.endc
+.end
+"""
+
+
+# readings
+
+def read_points(log, expected=None):
+    """Readings of every operating point from the log, by point name.
+
+    Each point must appear exactly once, in order, with four finite numbers.
+    """
+    expected = points() if expected is None else expected
+    found = {}
+    for line in log.splitlines():
+        fields = line.split()
+        if not fields or fields[0] != "point":
+            continue
+        if len(fields) != 2 + len(VALUES):
+            raise CharacteriseError(f"garbled line {line!r}")
+        try:
+            index = int(fields[1])
+            values = [float(field) for field in fields[2:]]
+        except ValueError as error:
+            raise CharacteriseError(f"garbled line {line!r}") from error
+        if index in found or not 0 <= index < len(expected):
+            raise CharacteriseError(f"point {index} out of place in the log")
+        if index != len(found):
+            raise CharacteriseError(f"point {index} comes before point {len(found)}")
+        if not all(math.isfinite(value) for value in values):
+            raise CharacteriseError(f"point {index} holds a value that is not finite")
+        found[index] = dict(zip(VALUES, values))
+    if len(found) != len(expected):
+        raise CharacteriseError(f"{len(found)} points in the log, expected {len(expected)}")
+    return {point.name: found[index] for index, point in enumerate(expected)}
+
+
+# figures
+
+def parallel(a, b):
+    return a * b / (a + b)
+
+
+def pair(readings, prefix, name):
+    """(value at one, value at zero) of a point pair."""
+    try:
+        return readings[f"{prefix}_1"][name], readings[f"{prefix}_0"][name]
+    except KeyError as error:
+        raise CharacteriseError(f"missing reading {error}") from None
+
+
+def amplitude(at_one, at_zero, what):
+    """Half the difference of a differential output at one and at zero; it must change sign."""
+    if not at_one > 0 > at_zero:
+        raise CharacteriseError(f"{what} does not follow the replica input: {at_one * 1e3:+.1f} mV "
+                                f"at one and {at_zero * 1e3:+.1f} mV at zero")
+    return (at_one - at_zero) / 2
+
+
+def norton(swing_low, swing_high, load_low=LOAD_OHM, load_high=LOAD_STEP_OHM):
+    """(pad current in A, termination per side in ohm) from the swings into two far-end loads.
+
+    Each side is a current source in parallel with its back termination, so the differential
+    swing is I x (2 Rterm || Rload).
+    """
+    if not (swing_low > 0 and swing_high > swing_low and load_high > load_low > 0):
+        raise CharacteriseError(f"swings of {swing_low:.4g} V and {swing_high:.4g} V into "
+                                f"{load_low:g} and {load_high:g} ohm give no Norton source")
+    slope = (1 / swing_low - 1 / swing_high) / (1 / load_low - 1 / load_high)
+    offset = 1 / swing_low - slope / load_low
+    if slope <= 0 or offset <= 0:
+        raise CharacteriseError("the pads read as no current source behind a termination")
+    current = 1 / slope
+    rterm = slope / (2 * offset)
+    if not RTERM_RANGE_OHM[0] <= rterm <= RTERM_RANGE_OHM[1]:
+        raise CharacteriseError(f"back termination reads {rterm:.1f} ohm")
+    return current, rterm
+
+
+def line(codes, values, what):
+    """(value at code 0, value per code) of a straight line through two codes."""
+    (code_a, code_b), (value_a, value_b) = codes, values
+    if code_b == code_a:
+        raise CharacteriseError(f"{what}: two readings at one code")
+    slope = (value_b - value_a) / (code_b - code_a)
+    if slope <= 0:
+        raise CharacteriseError(f"{what} does not rise with the code")
+    return value_a - slope * code_a, slope
+
+
+def taps(readings):
+    """(replica tap, reference tap, tap offset in V) from a least-squares fit over the points.
+
+    The tap difference is tap_replica x replica - tap_reference x reference + offset.
+    """
+    rows, target = [], []
+    for values in readings.values():
+        rows.append([values["replica_v"], -values["reference_v"], 1.0])
+        target.append(values["tap_v"])
+    rows, target = np.array(rows), np.array(target)
+    if np.linalg.matrix_rank(rows) < 3:
+        raise CharacteriseError("the points do not separate the replica and reference taps")
+    (tap_replica, tap_reference, offset), *_ = np.linalg.lstsq(rows, target, rcond=None)
+    residual = np.max(np.abs(rows @ [tap_replica, tap_reference, offset] - target))
+    for name, value in (("replica", tap_replica), ("reference", tap_reference)):
+        if not TAP_RANGE[0] <= value <= TAP_RANGE[1]:
+            raise CharacteriseError(f"the {name} tap reads {value:.4f}")
+    if residual > 1e-3:
+        raise CharacteriseError(f"the taps fit the points only within {residual * 1e3:.2f} mV")
+    return float(tap_replica), float(tap_reference), float(offset)
+
+
+def log_slope(at_step, at_base, step):
+    if at_base <= 0 or at_step <= 0:
+        raise CharacteriseError("a slope needs positive readings")
+    return (at_step / at_base - 1) / step
+
+
+def corner_slopes(swing, replica, reference, base, rterm, vcc, vdd, rppd_tc_per_c):
+    """Temperature and supply slopes of the plant from the steps about the corner.
+
+    The reference has no supply terms in the plant, so its supply slopes ride on the replica's,
+    which keeps the balance where the circuit has it. The replica's own vdd slope beside the
+    main path's has no place in the plant and is returned as replica_vdd_left.
+    """
+    base_swing, base_replica, base_reference = swing(base), replica(base), reference(base)
+    termination_share = (LOAD_OHM / 2) / (rterm + LOAD_OHM / 2)
+    dac_temp = (log_slope(swing("temp"), base_swing, TEMP_STEP_C)
+                - rppd_tc_per_c * termination_share)
+    dac_vdd = log_slope(swing("vdd"), base_swing, vdd * SUPPLY_STEP)
+    replica_vdd = (log_slope(replica("vdd"), base_replica, vdd * SUPPLY_STEP)
+                   - log_slope(reference("vdd"), base_reference, vdd * SUPPLY_STEP))
+    return {
+        "dac_temp": dac_temp,
+        "replica_temp": (log_slope(replica("temp"), base_replica, TEMP_STEP_C)
+                         - dac_temp - rppd_tc_per_c),
+        "iref_temp": log_slope(reference("temp"), base_reference, TEMP_STEP_C) - rppd_tc_per_c,
+        "main_vcc": log_slope(swing("vcc"), base_swing, vcc * SUPPLY_STEP),
+        "replica_vcc": (log_slope(replica("vcc"), base_replica, vcc * SUPPLY_STEP)
+                        - log_slope(reference("vcc"), base_reference, vcc * SUPPLY_STEP)),
+        "dac_vdd": dac_vdd,
+        "replica_vdd_left": replica_vdd - dac_vdd,
+    }
+
+
+def plant_params(readings, temp_c, vcc, vdd, rppd_tc_per_c=model.PlantParams.rppd_tc_per_c,
+                 slopes=True):
+    """PlantParams from the readings of every point, at the corner's temperature and supplies.
+
+    The swing DAC is given as the pad current it drives (main_gain = 1), taken from the pads'
+    Norton source. The replica runs on the main DAC's line times its ratio, with its gain set
+    so that its output is right at the balance code. Offsets that do not change sign with the
+    replica input (the taps' own and the reference's asymmetry) are carried in the replica
+    offset, as the loop sees them in the same place. The latch offset is left at zero here.
+    Without slopes every slope is zero, which holds the plant at the corner's own conditions.
+    """
+    def swing(prefix):
+        at_one, at_zero = pair(readings, prefix, "main_v")
+        return 2 * amplitude(at_one, at_zero, "the main path")
+
+    def replica(prefix):
+        return amplitude(*pair(readings, prefix, "replica_v"), "the replica")
+
+    def reference(prefix):
+        return amplitude(*pair(readings, prefix, "reference_v"), "the reference drop")
+
+    def replica_offset(prefix):
+        at_one, at_zero = pair(readings, prefix, "replica_v")
+        return (at_one + at_zero) / 2
+
+    def reference_shift(prefix):
+        at_one, at_zero = pair(readings, prefix, "reference_v")
+        return (at_one + at_zero) / 2
+
+    base = f"code{SLOPE_CODE}"
+    current, rterm = norton(swing(base), swing("load"))
+    pad_ohm = 2 * parallel(rterm, LOAD_OHM / 2)
+
+    # main line as pad current, replica and reference amplitudes
+    prefixes = [f"code{code}" for code in FIT_CODES]
+    zero_a, lsb_a = line(FIT_CODES, [swing(prefix) / pad_ohm for prefix in prefixes], "the main path")
+    replica_zero, replica_lsb = line(FIT_CODES, [replica(prefix) for prefix in prefixes], "the replica")
+    reference_v = float(np.mean([reference(prefix) for prefix in prefixes]))
+    tap_replica, tap_reference, tap_offset = taps({name: values for name, values in readings.items()
+                                                   if name.startswith("code")})
+
+    # balance code and the replica at it
+    balance = (tap_reference * reference_v / tap_replica - replica_zero) / replica_lsb
+    if not 0 <= balance <= 2 ** SWING_BITS - 1:
+        raise CharacteriseError(f"the replica meets the reference at code {balance:.1f}")
+    replica_load = parallel(REPLICA_RTERM_OHM, REPLICA_RLOAD_OHM)
+    main_at_balance = zero_a + lsb_a * balance
+    replica_gain = ((replica_zero + replica_lsb * balance)
+                    / (REPLICA_RATIO * main_at_balance * replica_load))
+    offsets = [replica_offset(prefix) for prefix in prefixes]
+    shifts = [reference_shift(prefix) for prefix in prefixes]
+    weight = (balance - FIT_CODES[0]) / (FIT_CODES[1] - FIT_CODES[0])
+    own_offset = offsets[0] + weight * (offsets[1] - offsets[0])
+    shift = shifts[0] + weight * (shifts[1] - shifts[0])
+    replica_offset_v = own_offset + (tap_offset - tap_reference * shift) / tap_replica
+
+    # slopes about the corner
+    slope = dict.fromkeys(("dac_temp", "replica_temp", "iref_temp", "main_vcc", "replica_vcc",
+                           "dac_vdd", "replica_vdd_left"), 0.0)
+    if slopes:
+        slope.update(corner_slopes(swing, replica, reference, base, rterm, vcc, vdd, rppd_tc_per_c))
+
+    params = model.PlantParams(
+        temp_ref_c=temp_c, vcc_nominal_v=vcc, vdd_nominal_v=vdd,
+        dac_zero_ma=zero_a * 1e3, dac_lsb_ua=lsb_a * 1e6,
+        dac_temp_per_c=slope["dac_temp"], dac_vdd_per_v=slope["dac_vdd"],
+        main_gain=1.0, main_gain_temp_per_c=0.0, main_gain_vcc_per_v=slope["main_vcc"],
+        rterm_ohm=rterm, rload_ohm=LOAD_OHM / 2, rppd_tc_per_c=rppd_tc_per_c,
+        replica_ratio=REPLICA_RATIO, replica_gain=replica_gain,
+        replica_gain_temp_per_c=slope["replica_temp"],
+        replica_gain_vcc_per_v=slope["replica_vcc"],
+        replica_rterm_ohm=REPLICA_RTERM_OHM, replica_rload_ohm=REPLICA_RLOAD_OHM,
+        replica_offset_mv=replica_offset_v * 1e3,
+        iref_ua=IREF_UA, iref_temp_per_c=slope["iref_temp"],
+        rref_ohm=reference_v / (IREF_UA * 1e-6),
+        tap_replica=tap_replica, tap_reference=tap_reference,
+        comparator_offset_mv=0.0, comparator_noise_mv=0.0)
+
+    extras = {
+        "balance_code": float(balance),
+        "norton_pad_ma": current * 1e3,
+        "replica_vdd_left_per_v": slope["replica_vdd_left"],
+        "replica_lsb_share": replica_lsb / replica_zero - lsb_a / zero_a,
+    }
+    return params, extras
+
+
+# runs
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def characterise(header, netlist, folder, temp_c, vcc, vdd, slopes=True):
+    """Runs the characterisation deck and returns (PlantParams, extras, readings, CPU seconds)."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "characterise.sp"
+    path.write_text(deck(header, netlist, temp_c, vcc, vdd, slopes))
+    before = cpu_seconds()
+    log = spice.run(path)
+    readings = read_points(log, points(slopes))
+    params, extras = plant_params(readings, temp_c, vcc, vdd, slopes=slopes)
+    return params, extras, readings, cpu_seconds() - before
