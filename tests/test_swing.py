@@ -1,0 +1,95 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+
+import swing  # noqa: E402
+from enspex import characterise as char  # noqa: E402
+
+
+def pattern(high=0.30, low=-0.30, second_low=None, points=4000):
+    """One, zero, one, zero at the bench's timing with 50 ps edges."""
+    second_low = low if second_low is None else second_low
+    time = np.linspace(0.0, swing.STOP, points)
+    levels = [high, low, high, second_low]
+    edges = [swing.DELAY + index * swing.RUN for index in range(3)]
+    value = np.full_like(time, levels[0])
+    for index, edge in enumerate(edges):
+        step = np.clip((time - edge) / swing.EDGE, 0.0, 1.0)
+        value = value + step * (levels[index + 1] - levels[index])
+    return time, value
+
+
+def test_settled_swing_known_answer():
+    assert swing.settled_swing(*pattern()) == pytest.approx(0.60, rel=1e-6)
+    assert swing.settled_swing(*pattern(0.40, -0.20)) == pytest.approx(0.60, rel=1e-6)
+    assert swing.settled_swing(*pattern(0.20, -0.10)) == pytest.approx(0.30, rel=1e-6)
+
+
+def test_settled_swing_takes_the_mean_of_both_zeros_in_either_order():
+    for first, second in ((-0.3000, -0.3010), (-0.3010, -0.3000)):
+        got = swing.settled_swing(*pattern(0.30, first, second))
+        assert got == pytest.approx(0.30 + 0.3005, rel=1e-6)
+
+
+def test_settled_swing_wrong_way_round_fails():
+    with pytest.raises(swing.MeasureError):
+        swing.settled_swing(*pattern(-0.30, 0.30))
+
+
+def test_settled_swing_unsettled_fails():
+    time, value = pattern()
+    with pytest.raises(swing.MeasureError):
+        swing.settled_swing(time, value + 0.01 * time / swing.STOP)
+    with pytest.raises(swing.MeasureError):
+        swing.settled_swing(*pattern(0.30, -0.30, -0.31))
+
+
+def test_settled_swing_bad_input_fails():
+    time, value = pattern()
+    with pytest.raises(swing.MeasureError):
+        swing.settled_swing(time[: len(time) // 2], value[: len(time) // 2])
+    broken = value.copy()
+    broken[100] = np.nan
+    with pytest.raises(swing.MeasureError):
+        swing.settled_swing(time, broken)
+    with pytest.raises(swing.MeasureError):
+        swing.settled_swing(time, value[:-1])
+    with pytest.raises(swing.MeasureError):
+        swing.settled_swing(time[::-1], value)
+
+
+def test_check_values_and_difference():
+    log = "noise\ncheck 0.35 0.39 0.0166\nmore\n"
+    first = swing.check_values(log)
+    assert first == {"main_v": 0.35, "replica_v": 0.39, "tap_v": 0.0166}
+    second = dict(first, replica_v=0.39 + 4e-6)
+    assert swing.mismatch_difference_uv(first, second) == pytest.approx(4.0)
+    assert swing.mismatch_difference_uv(second, first) == pytest.approx(4.0)
+    with pytest.raises(swing.MeasureError):
+        swing.mismatch_difference_uv(first, {"main_v": 0.35, "replica_v": 0.39})
+
+
+def test_check_values_missing_or_garbled_fails():
+    for log in ("", "check 0.35 0.39\n", "check 0.35 x 0.1\n", "check 1 2 3\ncheck 1 2 3\n"):
+        with pytest.raises(swing.MeasureError):
+            swing.check_values(log)
+
+
+def test_both_decks_hold_the_same_devices_in_the_same_order():
+    def devices(text):
+        return [line for line in text.splitlines() if line[:1] in "XRC" and "cparasitic" not in line]
+
+    characterisation = char.deck("/h.spice", "/n.spice", 27.0, 2.5, 1.2, slopes=False)
+    transient = swing.deck("/h.spice", "/n.spice", 2.5, 1.2, 70, 66, "/t.txt")
+    assert devices(characterisation) == devices(transient)
+    assert devices(transient)
+
+
+def test_check_point_is_a_characterisation_point():
+    assert swing.CHECK_POINT in [point.name for point in char.points(False)]
+    check = next(point for point in char.points(False) if point.name == swing.CHECK_POINT)
+    assert check.one == 1 and check.load_ohm == char.LOAD_OHM
