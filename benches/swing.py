@@ -11,10 +11,12 @@ sys.path.insert(0, str(ROOT))
 from enspex import characterise, drift, logic_sim, spice  # noqa: E402
 from enspex import plant as model  # noqa: E402
 
-# slow square wave at stage 1: one, then zero, one and zero again, each run 20 ns
+# slow square wave at stage 1: one, then zero, one and zero again, each run 200 ns
+# The pads creep by about 2% of the swing with a time constant near 8 ns after each edge
+# (seen at tt), so a run is 25 time constants long.
 EDGE = 50e-12
-RUN = 20e-9
-DELAY = 10e-9
+RUN = 200e-9
+DELAY = 50e-9
 STOP = DELAY + 3 * RUN
 # the last 40% of each run counts as settled
 SETTLED_SHARE = 0.4
@@ -71,7 +73,7 @@ let tap_v = v(xcmp.tap_a) - v(xcmp.tap_b)
 echo check $&main_v $&replica_v $&tap_v
 alter vswing_code dc = {swing_code}
 alter vreplica_code dc = {replica_code}
-tran 10p {STOP:.6g} 0 100p
+tran 10p {STOP:.6g} 0 1n
 wrdata {table} v(padp)-v(padn)
 .endc
 .end
