@@ -23,8 +23,8 @@ SETTLED_SHARE = 0.4
 # largest spread between the two zero runs and within a window, as a share of the swing
 SETTLE_LIMIT = 0.002
 
-# the operating point that both runs measure before the swing, to show one mismatch draw
-CHECK_POINT = f"code{characterise.SLOPE_CODE}_1"
+# both runs measure the check point before the swing, to show one mismatch draw
+CHECK_POINT = characterise.CHECK_POINT
 CHECK_LIMIT_UV = 10.0
 
 
@@ -34,7 +34,7 @@ class MeasureError(ValueError):
 
 def environment():
     names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_TEMP", "SIGNOFF_VDD",
-             "SIGNOFF_VCC", "SIGNOFF_SEED"]
+             "SIGNOFF_VCC"]
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
         raise MeasureError(f"missing environment: {', '.join(missing)}")
@@ -44,7 +44,10 @@ def environment():
             raise MeasureError(f"missing file: {path}")
     folder.mkdir(parents=True, exist_ok=True)
     temp_c, vdd, vcc = (float(os.environ[name]) for name in names[3:6])
-    return header, netlist, folder, temp_c, vcc, vdd, int(os.environ["SIGNOFF_SEED"])
+    # A run without mismatch has an empty sample seed. The logic's seed only draws comparator noise,
+    # which the characterised plant leaves at zero, so 0 stands in.
+    seed = int(os.environ.get("SIGNOFF_SEED") or 0)
+    return header, netlist, folder, temp_c, vcc, vdd, seed
 
 
 def stimulus(vcc, vdd):
@@ -56,20 +59,28 @@ def stimulus(vcc, vdd):
             f"VIN source_n 0 PULSE({low:.6g} {high:.6g} {timing})\n")
 
 
-def deck(header, netlist, vcc, vdd, swing_code, replica_code, table):
-    """The check point first, then the transient at the trained codes."""
+def deck(header, netlist, temp_c, vcc, vdd, swing_code, replica_code, table, nodesets=()):
+    """The check point first, then the transient at the trained codes.
+
+    The transient's operating point starts from the nodesets, because the kit's devices at
+    ss_hot gave ngspice no operating point from scratch.
+    """
     check = characterise.SLOPE_CODE
+    lines, last = characterise.solve(temp_c)
+    solve = "\n".join(lines)
+    starts = "\n".join(nodesets)
     return f"""* calibrated swing
 .include {header}
 .include {netlist}
 {characterise.circuit(stimulus(vcc, vdd))}
+{starts}
 .control
 alter vswing_code dc = {check}
 alter vreplica_code dc = {check}
-op
-let main_v = v(padp) - v(padn)
-let replica_v = v(vrepp) - v(vrepn)
-let tap_v = v(xcmp.tap_a) - v(xcmp.tap_b)
+{solve}
+let main_v = v(padp){last} - v(padn){last}
+let replica_v = v(vrepp){last} - v(vrepn){last}
+let tap_v = v(xcmp.tap_a){last} - v(xcmp.tap_b){last}
 echo check $&main_v $&replica_v $&tap_v
 alter vswing_code dc = {swing_code}
 alter vreplica_code dc = {replica_code}
@@ -153,7 +164,8 @@ def main():
 
     table = folder / "swing.txt"
     path = folder / "swing.sp"
-    path.write_text(deck(header, netlist, vcc, vdd, swing_code, replica_code, table))
+    starts = characterise.nodesets(folder / "characterise" / "state.txt")
+    path.write_text(deck(header, netlist, temp_c, vcc, vdd, swing_code, replica_code, table, starts))
     before = characterise.cpu_seconds()
     log = spice.run(path)
     tran_cpu = characterise.cpu_seconds() - before

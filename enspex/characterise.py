@@ -37,6 +37,11 @@ TAP_RANGE = (0.05, 0.5)
 
 VALUES = ("main_v", "replica_v", "reference_v", "tap_v")
 
+# every solution starts at 27 C and sweeps to its own temperature
+START_C = 27.0
+# the point whose node voltages start later runs of the same circuit
+CHECK_POINT = f"code{SLOPE_CODE}_1"
+
 
 class CharacteriseError(ValueError):
     """A run, a table or a reading that cannot give the plant."""
@@ -154,25 +159,35 @@ def point_commands(point, temp_c, vcc, vdd):
     ]
 
 
-def deck(header, netlist, temp_c, vcc, vdd, slopes=True):
-    """The characterisation deck: one operating point after another in one ngspice session."""
-    control = []
+def solve(temp_c):
+    """Control lines that solve the circuit at temp_c, and the index of that solution.
+
+    An op found no solution at ss_hot (100 C), where Newton met NaN in the devices' thermal
+    nodes, so a corner away from 27 C is reached by a two-point dc sweep of temp from 27 C.
+    """
+    if math.isclose(temp_c, START_C):
+        return ["op"], ""
+    return [f"dc temp {START_C:g} {temp_c:g} {temp_c - START_C:g}"], "[1]"
+
+
+def deck(header, netlist, temp_c, vcc, vdd, slopes=True, state=None):
+    """The characterisation deck: one operating point after another in one ngspice session.
+
+    With state, the node voltages of the check point are written there, for the nodesets of
+    a later run.
+    """
+    control = ["set wr_vecnames", "set wr_singlescale"]
     for index, point in enumerate(points(slopes)):
         control += point_commands(point, temp_c, vcc, vdd)
-        # An op after 'option temp' did not converge, so a temperature step is the last point
-        # of a two-point dc sweep of temp from the corner's own.
-        if point.temp_step_c:
-            control.append(f"dc temp {temp_c:g} {temp_c + point.temp_step_c:g} "
-                           f"{point.temp_step_c:g}")
-            last = "[1]"
-        else:
-            control.append("op")
-            last = ""
+        lines, last = solve(temp_c + point.temp_step_c)
+        control += lines
         control += [f"let main_v = v(padp){last} - v(padn){last}",
                     f"let replica_v = v(vrepp){last} - v(vrepn){last}",
                     f"let reference_v = v(vrefp){last} - v(vrefn){last}",
                     f"let tap_v = v(xcmp.tap_a){last} - v(xcmp.tap_b){last}",
                     f"echo point {index} $&main_v $&replica_v $&reference_v $&tap_v"]
+        if state is not None and point.name == CHECK_POINT:
+            control.append(f"wrdata {state} all")
     control = "\n".join(control)
     return f"""* loop plant characterisation
 .include {header}
@@ -183,6 +198,37 @@ def deck(header, netlist, temp_c, vcc, vdd, slopes=True):
 .endc
 .end
 """
+
+
+def nodesets(path):
+    """Nodeset lines from the last row of a wrdata table with vector names.
+
+    Branch currents, the sweep scale and the deck's own vectors are left out.
+    """
+    path = Path(path)
+    if not path.exists():
+        raise CharacteriseError(f"missing state table: {path}")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 2:
+        raise CharacteriseError(f"{path} holds no state")
+    names, values = lines[0], lines[-1]
+    if len(names) != len(values):
+        raise CharacteriseError(f"{path}: {len(names)} names and {len(values)} values")
+    result = []
+    for name, value in zip(names[1:], values[1:]):
+        if "#" in name or "(" in name or "sweep" in name or name in VALUES:
+            continue
+        node = name
+        try:
+            number = float(value)
+        except ValueError as error:
+            raise CharacteriseError(f"{path}: garbled value {value!r} of {name}") from error
+        if not math.isfinite(number):
+            raise CharacteriseError(f"{path}: {name} is {value}")
+        result.append(f".nodeset v({node})={number:.9g}")
+    if not result:
+        raise CharacteriseError(f"{path} names no node")
+    return result
 
 
 # readings
@@ -424,11 +470,14 @@ def cpu_seconds():
 
 
 def characterise(header, netlist, folder, temp_c, vcc, vdd, slopes=True):
-    """Runs the characterisation deck and returns (PlantParams, extras, readings, CPU seconds)."""
+    """Runs the characterisation deck and returns (PlantParams, extras, readings, CPU seconds).
+
+    The node voltages of the check point are left in folder/state.txt.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / "characterise.sp"
-    path.write_text(deck(header, netlist, temp_c, vcc, vdd, slopes))
+    path.write_text(deck(header, netlist, temp_c, vcc, vdd, slopes, folder / "state.txt"))
     before = cpu_seconds()
     log = spice.run(path)
     readings = read_points(log, points(slopes))

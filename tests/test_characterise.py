@@ -242,3 +242,37 @@ def test_deck_holds_every_point_and_each_cell_once():
         assert sum(line.split()[-1] == cell for line in text.splitlines()
                    if line.startswith("X")) == 1
     assert math.isclose(text.count(" tx_pad\n"), 2)
+
+
+def test_solve_sweeps_from_27_c():
+    assert char.solve(27.0) == (["op"], "")
+    assert char.solve(100.0) == (["dc temp 27 100 73"], "[1]")
+    assert char.solve(0.0) == (["dc temp 27 0 -27"], "[1]")
+
+
+def test_nodesets_from_the_last_row(tmp_path):
+    table = tmp_path / "state.txt"
+    table.write_text(" temp-sweep  vcc#branch  padp  xdrv.top2  main_v  temp-sweep\n"
+                     " 27  -0.1  1.40  2.40  0.3  27\n 100  -0.2  1.50  2.45  0.3  100\n")
+    assert char.nodesets(table) == [".nodeset v(padp)=1.5", ".nodeset v(xdrv.top2)=2.45"]
+
+
+def test_nodesets_missing_or_garbled_fails(tmp_path):
+    table = tmp_path / "state.txt"
+    with pytest.raises(char.CharacteriseError):
+        char.nodesets(table)
+    for text in ("", " temp-sweep padp\n", " temp-sweep padp\n 27 1.5 2\n",
+                 " temp-sweep padp\n 27 x\n", " temp-sweep padp\n 27 nan\n",
+                 " temp-sweep vcc#branch\n 27 -0.1\n"):
+        table.write_text(text)
+        with pytest.raises(char.CharacteriseError):
+            char.nodesets(table)
+
+
+def test_deck_writes_the_state_at_the_check_point():
+    text = char.deck("/h.spice", "/n.spice", 100.0, 2.375, 1.14, slopes=False, state="/s.txt")
+    lines = text.splitlines()
+    index = lines.index("wrdata /s.txt all")
+    check = [point.name for point in char.points(False)].index(char.CHECK_POINT)
+    assert lines[index - 1] == f"echo point {check} $&main_v $&replica_v $&reference_v $&tap_v"
+    assert text.count("dc temp 27 100 73") == len(char.points(False))

@@ -84,7 +84,8 @@ def test_both_decks_hold_the_same_devices_in_the_same_order():
         return [line for line in text.splitlines() if line[:1] in "XRC" and "cparasitic" not in line]
 
     characterisation = char.deck("/h.spice", "/n.spice", 27.0, 2.5, 1.2, slopes=False)
-    transient = swing.deck("/h.spice", "/n.spice", 2.5, 1.2, 70, 66, "/t.txt")
+    transient = swing.deck("/h.spice", "/n.spice", 27.0, 2.5, 1.2, 70, 66, "/t.txt",
+                           [".nodeset v(padp)=1.5"])
     assert devices(characterisation) == devices(transient)
     assert devices(transient)
 
