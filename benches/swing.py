@@ -165,7 +165,8 @@ def main():
     table = folder / "swing.txt"
     path = folder / "swing.sp"
     starts = characterise.nodesets(folder / "characterise" / "state.txt")
-    path.write_text(deck(header, netlist, temp_c, vcc, vdd, swing_code, replica_code, table, starts))
+    text = deck(header, netlist, temp_c, vcc, vdd, swing_code, replica_code, table, starts)
+    path.write_text(text)
     before = characterise.cpu_seconds()
     log = spice.run(path)
     tran_cpu = characterise.cpu_seconds() - before

@@ -1,4 +1,4 @@
-"""Loop plant of one corner or mismatch sample, taken from transistor runs of the calibration path."""
+"""Loop plant of one corner or mismatch sample, from transistor runs of the calibration path."""
 import math
 import resource
 from dataclasses import dataclass
@@ -61,7 +61,7 @@ class Point:
 
 
 def points(slopes=True):
-    """The operating points, in the order the deck runs them; slopes adds the steps about the corner."""
+    """The operating points in the order the deck runs them; slopes adds the corner steps."""
     result = []
     for code in FIT_CODES:
         for one in (1, 0):
@@ -102,6 +102,12 @@ def circuit(stimulus):
     The node one is the replica's static input, swing_code and replica_code hold the codes,
     and source_p and source_n drive stage 1 through its 50 ohm source.
     """
+    codes = (code_sources("sc", "swing_code", SWING_BITS)
+             + code_sources("rc", "replica_code", SWING_BITS))
+    emphasis = "".join(f"VEA{bit} ea{bit} 0 0\nVEB{bit} eb{bit} 0 0\n"
+                       for bit in range(EMPHASIS_BITS))
+    swing_pins = f"{pins('sc', SWING_BITS)} {pins('rc', SWING_BITS)}"
+    emphasis_pins = f"{pins('ea', EMPHASIS_BITS)} {pins('eb', EMPHASIS_BITS)}"
     return f"""* supplies
 VCC vcc 0 {{vcc}}
 VDD vdd 0 {{vdd}}
@@ -115,11 +121,11 @@ XBIAS iref ib_tree ib_clk ib_lvl ib_pre ib_ref spare_a spare_b ibias3 ibias4 en 
 * swing DAC, and the emphasis DAC in off mode
 Vswing_code swing_code 0 64
 Vreplica_code replica_code 0 64
-{code_sources("sc", "swing_code", SWING_BITS)}{code_sources("rc", "replica_code", SWING_BITS)}XSWING {pins("sc", SWING_BITS)} {pins("rc", SWING_BITS)} ib_lvl imain irep imain_copy vcc vdd 0 swing_dac
+{codes}XSWING {swing_pins} ib_lvl imain irep imain_copy vcc vdd 0 swing_dac
 VENA en_a 0 0
 VENB en_b 0 0
-XEMPH {pins("ea", EMPHASIS_BITS)} {pins("eb", EMPHASIS_BITS)} en_a en_b imain_copy iemph_a iemph_b vcc vdd 0 emph_dac
-{"".join(f"VEA{bit} ea{bit} 0 0{chr(10)}VEB{bit} eb{bit} 0 0{chr(10)}" for bit in range(EMPHASIS_BITS))}
+XEMPH {emphasis_pins} en_a en_b imain_copy iemph_a iemph_b vcc vdd 0 emph_dac
+{emphasis}
 * main path, stage 1 to the pads and the far-end load
 RSP source_p inp {SOURCE_OHM}
 RSN source_n inn {SOURCE_OHM}
@@ -132,7 +138,9 @@ RLOAD padp padn {LOAD_OHM}
 * replica with its comparator
 XREP one irep ibias3 ibias4 ib_ref vrepp vrepn vrefp vrefn vcc vdd 0 replica
 XCMP vrepp vrepn vrefp vrefn cross clk decision vdd 0 replica_cmp
-CSYNC decision 0 2f
+* synchroniser input
+XSYNCP sync decision vdd vdd sg13_lv_pmos w=1u l=0.13u
+XSYNCN sync decision 0 0 sg13_lv_nmos w=0.5u l=0.13u
 
 * stimulus
 {stimulus}"""
@@ -406,11 +414,13 @@ def plant_params(readings, temp_c, vcc, vdd, rppd_tc_per_c=model.PlantParams.rpp
 
     # main line as pad current, replica and reference amplitudes
     prefixes = [f"code{code}" for code in FIT_CODES]
-    zero_a, lsb_a = line(FIT_CODES, [swing(prefix) / pad_ohm for prefix in prefixes], "the main path")
-    replica_zero, replica_lsb = line(FIT_CODES, [replica(prefix) for prefix in prefixes], "the replica")
+    zero_a, lsb_a = line(FIT_CODES, [swing(prefix) / pad_ohm for prefix in prefixes],
+                         "the main path")
+    replica_zero, replica_lsb = line(FIT_CODES, [replica(prefix) for prefix in prefixes],
+                                     "the replica")
     reference_v = float(np.mean([reference(prefix) for prefix in prefixes]))
-    tap_replica, tap_reference, tap_offset = taps({name: values for name, values in readings.items()
-                                                   if name.startswith("code")})
+    fitted = {name: values for name, values in readings.items() if name.startswith("code")}
+    tap_replica, tap_reference, tap_offset = taps(fitted)
 
     # balance code and the replica at it
     balance = (tap_reference * reference_v / tap_replica - replica_zero) / replica_lsb

@@ -81,7 +81,8 @@ def test_check_values_missing_or_garbled_fails():
 
 def test_both_decks_hold_the_same_devices_in_the_same_order():
     def devices(text):
-        return [line for line in text.splitlines() if line[:1] in "XRC" and "cparasitic" not in line]
+        return [line for line in text.splitlines()
+                if line[:1] in "XRC" and "cparasitic" not in line]
 
     characterisation = char.deck("/h.spice", "/n.spice", 27.0, 2.5, 1.2, slopes=False)
     transient = swing.deck("/h.spice", "/n.spice", 27.0, 2.5, 1.2, 70, 66, "/t.txt",
