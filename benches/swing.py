@@ -184,7 +184,7 @@ def main():
         print(f"trip_code_{index} = {trip}")
     print(f"model_swing_mvppd = {model.swing_mvppd(params, swing_code, temp_c, vcc, vdd):.2f}")
     print(f"balance_code = {extras['balance_code']:.2f}")
-    print(f"main_replica_error_pct = {extras['main_replica_error_pct']:.3f}")
+    print(f"main_over_replica_pct = {extras['main_over_replica_pct']:.3f}")
     print(f"replica_offset_mv = {params.replica_offset_mv:.3f}")
     print(f"reference_mv = {model.reference_mv(params, temp_c):.2f}")
     print(f"rterm_ohm = {params.rterm_ohm:.2f}")

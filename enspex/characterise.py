@@ -459,11 +459,12 @@ def plant_params(readings, temp_c, vcc, vdd, rppd_tc_per_c=model.PlantParams.rpp
         tap_replica=tap_replica, tap_reference=tap_reference,
         comparator_offset_mv=0.0, comparator_noise_mv=0.0)
 
-    # main swing over twice the replica output at the balance, which the loop cannot see
+    # main swing over twice the replica output at the balance; the rppd replica loads against
+    # the fixed far-end load move it with the corner, and mismatch moves it per sample
     replica_at_balance = replica_zero + replica_lsb * balance
     swing_at_balance = main_at_balance * pad_ohm
     extras = {
-        "main_replica_error_pct": (swing_at_balance / (2 * replica_at_balance) - 1) * 100,
+        "main_over_replica_pct": (swing_at_balance / (2 * replica_at_balance) - 1) * 100,
         "balance_code": float(balance),
         "norton_pad_ma": current * 1e3,
         "replica_vdd_left_per_v": slope["replica_vdd_left"],

@@ -151,7 +151,7 @@ def test_plant_matches_the_circuit_at_every_fit_code():
             main_swing(code) * 1e3, rel=1e-9)
     assert extras["norton_pad_ma"] == pytest.approx(pad_current(80) * 1e3, rel=1e-9)
     # 0.6 V over twice 0.306 V of replica, at any code
-    assert extras["main_replica_error_pct"] == pytest.approx((0.6 / 0.612 - 1) * 100, rel=1e-9)
+    assert extras["main_over_replica_pct"] == pytest.approx((0.6 / 0.612 - 1) * 100, rel=1e-9)
 
 
 def test_plant_gives_the_circuit_tap_in_every_state():
