@@ -18,9 +18,17 @@ WORD = WORD_BITS * UI
 EDGE = 2e-9
 LAUNCH = 0.6e-9
 DATA_EDGE = 80e-12
-CMOS_EDGE = 50e-12
 SOURCE_OHMS = 50
 SEED = 0x7F
+
+# Every clock is a sine through SOURCE_OHMS, as a band-limited source gives at 5 GHz (20 to 80% in
+# 0.205 of a period, 41 ps at 5 GHz). Points lie on one grid, so the clocks add no breakpoints of their own.
+CLOCK_GRID = 8e-12
+CLOCK_POINTS = 25
+
+# package path of each supply pin pair
+PACKAGE_OHMS = 0.2
+PACKAGE_HENRY = 1e-9
 
 # Words 0 and 1 fill the pipeline, words 2 to 5 are compared (128 bits).
 SETTLE_WORDS = 2
@@ -35,7 +43,13 @@ MAX_LATENCY_BITS = 120
 PHASE_STEPS = 20
 
 CMOS_CLOCKS = [("ck312", 312.5e6), ("ck625", 625e6)]
-CML_CLOCKS = [("c1", 1.25e9, 60e-12), ("c2", 2.5e9, 40e-12), ("c5", 5e9, 30e-12)]
+CML_CLOCKS = [("c1", 1.25e9), ("c2", 2.5e9), ("c5", 5e9)]
+
+# Runs outside CI: duty cycle (high share) and seeded rms jitter of the 5 GHz clock.
+C5_DUTY = float(os.environ.get("LANE_C5_DUTY", "0.5"))
+C5_JITTER = float(os.environ.get("LANE_C5_JITTER_PS", "0")) * 1e-12
+JITTER_SEED = 2026
+JITTER_FROM = 1e-9
 
 # Pins fed by bench sources through SOURCE_OHMS; the power they deliver into the chip counts in the
 # energy, because the CML clock inputs sink a DC bias current from their sources.
@@ -67,25 +81,61 @@ def sent_bits(words):
 
 # bench sources
 
-def clock_source(name, node, period, edge, low, high, invert):
-    """PULSE whose rising crossings (falling when inverted) fall on EDGE + k * period."""
-    period_fs = round(period * 1e15)
-    rise = round(EDGE * 1e15) % period_fs
-    fall = (rise + period_fs // 2) % period_fs
-    if invert:
-        rise, fall = fall, rise
+def clock_crossings(period, stop, duty=0.5, jitter=0.0, seed=JITTER_SEED):
+    """Crossing times of the true side, rising on EDGE + k * period and falling duty * period later.
 
-    # a crossing at exactly t = 0 counts as taken
-    last_rise = rise if rise == 0 else rise - period_fs
-    last_fall = fall if fall == 0 else fall - period_fs
-    if last_rise > last_fall:
-        first, start, other = fall or period_fs, high, low
-    else:
-        first, start, other = rise or period_fs, low, high
-    delay = first * 1e-15 - edge / 2
-    width = period / 2 - edge
-    return (f"V{name} {node} 0 PULSE({start} {other} {delay:.6g} {edge:.6g} {edge:.6g} "
-            f"{width:.6g} {period:.6g})")
+    Each crossing after JITTER_FROM moves by a seeded normal draw of rms `jitter`. The list runs
+    from the last crossing at or before t = 0 to beyond stop.
+    """
+    period = float(period)
+    if not 0 < duty < 1:
+        raise ValueError(f"duty {duty} must be between 0 and 1")
+    first = int(np.floor(-EDGE / period)) - 1
+    last = int(np.ceil((stop - EDGE) / period)) + 1
+    cycles = EDGE + period * np.arange(first, last + 1)
+    crossings = np.ravel(np.column_stack([cycles, cycles + duty * period]))
+    crossings = np.round(crossings * 1e15) / 1e15
+    if jitter > 0:
+        moves = np.random.default_rng(seed).normal(0.0, jitter, len(crossings))
+        crossings = crossings + np.where(crossings > JITTER_FROM, moves, 0.0)
+    if np.any(np.diff(crossings) <= 0):
+        raise ValueError("jitter reorders the clock crossings")
+    # crossings come in (rise, fall) pairs, and one exactly at t = 0 counts as taken
+    start = np.nonzero(crossings <= 0)[0][-1]
+    start -= start % 2
+    return crossings[start:]
+
+
+def clock_wave(times, crossings):
+    """Unit sine of the true side, warped to pass zero at the crossings (rising at even indices).
+
+    From t = 0 it holds its full level until a quarter period before the first crossing, so that
+    the operating point sees a clock at a full level as a square source would give.
+    """
+    times = np.asarray(times, dtype=float)
+    index = np.arange(len(crossings))
+    phase = np.pi * np.interp(times, crossings, index)
+    wave = np.sin(phase)
+
+    upcoming = np.nonzero(crossings > 0)[0][0]
+    arrival = crossings[upcoming]
+    quarter = min(arrival, (crossings[upcoming] - crossings[upcoming - 1]) / 2)
+    level = 1.0 if upcoming % 2 else -1.0
+    early = times < arrival
+    ramp = np.sin(np.pi / 2 * np.clip((arrival - times[early]) / quarter, 0, 1))
+    wave[early] = level * ramp
+    return wave
+
+
+def clock_source(name, node, period, stop, middle, half, invert, duty=0.5, jitter=0.0):
+    """PWL of one side of a clock, middle + half * wave, with its points on CLOCK_GRID."""
+    step = CLOCK_GRID * max(1, round(period / (CLOCK_POINTS * CLOCK_GRID)))
+    times = np.arange(0.0, stop + step, step)
+    wave = clock_wave(times, clock_crossings(period, stop + step, duty, jitter))
+    if invert:
+        wave = -wave
+    points = " ".join(f"{time:.6g} {{{middle}+{half}*({value:.5f})}}" for time, value in zip(times, wave))
+    return f"V{name} {node} 0 PWL({points})"
 
 
 def data_source(bit, words, stop):
@@ -103,23 +153,25 @@ def data_source(bit, words, stop):
     return f"Vw{bit} w{bit}s 0 PWL({text})"
 
 
-def bench_lines(words, stop):
-    lines = ["* supplies through the package", "Vvcc vccb 0 {vcc}", "Rvcc vccb vcc 0.2",
-             "Vvdd vddb 0 {vdd}", "Rvdd vddb vdd 0.2", "",
-             "* far-end supplies", "Vfcc vccf 0 {vcc}", "Vfdd vddf 0 {vdd}", "",
-             "* reference and enable", "Iref 0 iref 50u", "Rref iref 0 1Meg", "Ven en 0 {vdd}", "",
-             "* CMOS clocks"]
+def bench_lines(words, stop, duty=C5_DUTY, jitter=C5_JITTER):
+    lines = ["* supplies through the package"]
+    for supply in ("vcc", "vdd"):
+        lines += [f"V{supply} {supply}b 0 {{{supply}}}", f"R{supply} {supply}b {supply}k {PACKAGE_OHMS}",
+                  f"L{supply} {supply}k {supply} {PACKAGE_HENRY:.6g}"]
+    lines += ["", "* far-end supplies", "Vfcc vccf 0 {vcc}", "Vfdd vddf 0 {vdd}", "",
+              "* reference and enable", "Iref 0 iref 50u", "Rref iref 0 1Meg", "Ven en 0 {vdd}", "",
+              "* CMOS clocks"]
     for name, frequency in CMOS_CLOCKS:
         for suffix, invert in (("", False), ("b", True)):
             node = f"{name}{suffix}"
-            lines.append(clock_source(node, f"{node}s", 1 / frequency, CMOS_EDGE, 0, "{vdd}", invert))
+            lines.append(clock_source(node, f"{node}s", 1 / frequency, stop, "vdd/2", "vdd/2", invert))
             lines.append(f"R{node} {node}s {node} {SOURCE_OHMS}")
     lines += ["", "* CML clocks"]
-    for name, frequency, edge in CML_CLOCKS:
+    for name, frequency in CML_CLOCKS:
+        shape = (duty, jitter) if name == "c5" else (0.5, 0.0)
         for suffix, invert in (("p", False), ("n", True)):
             node = f"{name}{suffix}"
-            lines.append(clock_source(node, f"{node}s", 1 / frequency, edge,
-                                      "{vcc-0.55}", "{vcc-0.15}", invert))
+            lines.append(clock_source(node, f"{node}s", 1 / frequency, stop, "vcc-0.35", "0.2", invert, *shape))
             lines.append(f"R{node} {node}s {node} {SOURCE_OHMS}")
     lines += ["", "* data word"]
     for bit in range(WORD_BITS):
@@ -136,101 +188,10 @@ def bench_lines(words, stop):
 
 # hierarchy
 
-def logical_lines(text):
-    """Netlist lines with comments dropped and continuations joined."""
-    lines = []
-    for raw in text.splitlines():
-        line = re.split(r"\s[;$]", raw, maxsplit=1)[0].rstrip()
-        stripped = line.strip()
-        if not stripped or stripped.startswith("*"):
-            continue
-        if stripped.startswith("+"):
-            if not lines:
-                raise ValueError(f"continuation without a line: {raw!r}")
-            lines[-1] += " " + stripped[1:]
-        else:
-            lines.append(stripped)
-    return [re.sub(r"\s*=\s*", "=", line) for line in lines]
-
-
-def instance_parts(tokens):
-    """(name, nodes, subcircuit) of an X line."""
-    names = []
-    for token in tokens[1:]:
-        if "=" in token or token.lower() == "params:":
-            break
-        names.append(token.lower())
-    if len(names) < 2:
-        raise ValueError(f"instance without nodes: {' '.join(tokens)}")
-    return tokens[0].lower(), names[:-1], names[-1]
-
-
-def read_subckts(paths):
-    """Ports and X lines of every .subckt in the files."""
-    subckts = {}
-    for path in paths:
-        current = None
-        for line in logical_lines(Path(path).read_text()):
-            tokens = line.split()
-            head = tokens[0].lower()
-            if head == ".subckt":
-                if current is not None:
-                    raise ValueError(f"{path}: nested .subckt {tokens[1]}")
-                ports = []
-                for token in tokens[2:]:
-                    if "=" in token or token.lower() == "params:":
-                        break
-                    ports.append(token.lower())
-                current = (tokens[1].lower(), ports, [])
-            elif head == ".ends":
-                if current is None:
-                    raise ValueError(f"{path}: .ends without .subckt")
-                subckts[current[0]] = (current[1], current[2])
-                current = None
-            elif current is not None and head.startswith("x"):
-                current[2].append(instance_parts(tokens))
-        if current is not None:
-            raise ValueError(f"{path}: .subckt {current[0]} not closed")
-    return subckts
-
-
-def flatten(subckts, top, ports):
-    """Leaf instances under instance `top` of `lane_top`, as (name, model, ports, nets)."""
-    leaves = []
-
-    def walk(name, nodes, model, net_of):
-        path = name
-        nets = [net_of(node) for node in nodes]
-        if model not in subckts:
-            leaves.append((path, model, None, nets))
-            return
-        sub_ports, instances = subckts[model]
-        if len(sub_ports) != len(nets):
-            raise ValueError(f"{path}: {len(nets)} nodes for the {len(sub_ports)} ports of {model}")
-        leaves.append((path, model, sub_ports, nets))
-        local = dict(zip(sub_ports, nets))
-
-        def inner(node):
-            if node in ("0", "gnd"):
-                return "0"
-            return local.get(node, f"{path}.{node}")
-
-        for child, child_nodes, child_model in instances:
-            walk(f"{path}.{child}", child_nodes, child_model, inner)
-
-    walk(top, ports, "lane_top", lambda node: "0" if node in ("0", "gnd") else node)
-    return leaves
-
-
-def lv_devices(leaves):
-    """Every sg13_lv device as (name, d, g, s, b) nets."""
-    devices = []
-    for path, model, _, nets in leaves:
-        if model.startswith("sg13_lv_"):
-            if len(nets) != 4:
-                raise ValueError(f"{path}: {len(nets)} terminals on {model}")
-            devices.append((path, *nets))
-    return devices
+def lane_devices(netlists):
+    """Every sg13_lv device under the lane instance, in the deck's flat names."""
+    text = "\n".join(Path(path).read_text() for path in netlists)
+    return measure.mos_devices(text + "\nXlane " + " ".join(LANE_PORTS) + " lane_top\n")
 
 
 # deck
@@ -244,7 +205,7 @@ def write_deck(path, header, cells, includes, bench, analysis, saves=None, start
     if start:
         lines += ["", "* operating point start"] + list(start)
     if saves is not None:
-        lines += ["", "* saved nodes", ".save v(farp) v(farn) v(padp) v(padn) v(vccb) v(vddb) i(vvcc) i(vvdd)"]
+        lines += ["", "* saved nodes", ".save v(farp) v(farn) v(padp) v(padn) v(vccb) v(vddb) v(vcc) v(vdd) i(vvcc) i(vvdd)"]
         for first in range(0, len(saves), 8):
             lines.append(".save " + " ".join(f"v({net})" for net in saves[first:first + 8]))
     raw = Path(path).with_suffix(".raw").name
@@ -260,9 +221,9 @@ def write_deck(path, header, cells, includes, bench, analysis, saves=None, start
 def reduced_top(path, drop):
     """lane_top without the instances of the subcircuits in `drop`."""
     kept = []
-    for line in logical_lines(Path(path).read_text()):
+    for line in measure.spice_lines(Path(path).read_text()):
         tokens = line.split()
-        if tokens[0].lower().startswith("x") and instance_parts(tokens)[2] in drop:
+        if tokens[0].startswith("x") and measure.positional(tokens)[-1] in drop:
             continue
         kept.append(line)
     return "\n".join(kept) + "\n"
@@ -333,7 +294,7 @@ def column(names, data, name):
     return data[:, names.index(name)]
 
 
-def analyse(raw, log_text, words, stop, devices):
+def analyse(raw, deck_text, log_text, words, stop, devices):
     names, data = measure.read_ngspice_raw(raw)
     names = [name.lower() for name in names]
     time = column(names, data, "time")
@@ -366,6 +327,10 @@ def analyse(raw, log_text, words, stop, devices):
     received = measure.sample_bits(time, far, UI, (phase - UI / 2 + result.phase) % UI, start, count)
     check = measure.compare_bits(sent, received, MAX_LATENCY_BITS)
 
+    # far-end centre over the compared bits, which moves while the channel still settles
+    sample_start = start + latency * UI + (phase - UI / 2 + result.phase) % UI
+    drift = measure.centre_drift(time, far, UI, sample_start, eye_bits)
+
     supplies = [(column(names, data, "v(vccb)"), -column(names, data, "i(vvcc)")),
                 (column(names, data, "v(vddb)"), -column(names, data, "i(vvdd)"))]
     inputs = []
@@ -374,13 +339,15 @@ def analyse(raw, log_text, words, stop, devices):
         source_voltage = column(names, data, f"v({pin}s)")
         inputs.append((pin_voltage, (source_voltage - pin_voltage) / SOURCE_OHMS))
     window = (1 / UI, start, start + CHECK_WORDS * WORD)
+    vcc_ripple = measure.ripple(time, column(names, data, "v(vcc)"), *window[1:])
+    vdd_ripple = measure.ripple(time, column(names, data, "v(vdd)"), *window[1:])
     supply_energy = measure.energy_per_bit(time, supplies, *window)
     input_energy = measure.energy_per_bit(time, inputs, *window)
     energy = supply_energy + input_energy
 
     nodes = {name[2:-1]: data[:, index] for index, name in enumerate(names)
              if name.startswith("v(") and name.endswith(")")}
-    npn = measure.npn_overstress(log_text, MAX_WARNINGS)
+    npn = set().union(*measure.kit_warnings(deck_text, log_text).values())
     mos = measure.mos_overstress(time, nodes, devices)
     for name in sorted(npn) + sorted(mos):
         print(f"# overstress: {name}", file=sys.stderr)
@@ -391,8 +358,11 @@ def analyse(raw, log_text, words, stop, devices):
         "bit_rate_gbps": 1 / UI / 1e9,
         "eye_height_mv": result.height * 1e3,
         "eye_width_ui": result.width_ui,
+        "far_centre_drift_mv": drift * 1e3,
         "energy_pj_per_bit": energy * 1e12,
         "input_pin_energy_pj_per_bit": input_energy * 1e12,
+        "vcc_ripple_mv": vcc_ripple * 1e3,
+        "vdd_ripple_mv": vdd_ripple * 1e3,
         "soa_devices": len(npn) + len(mos),
         "npn_overstressed": len(npn),
         "mos_overstressed": len(mos),
@@ -407,11 +377,7 @@ def run(folder, header, cells, includes):
     folder.mkdir(parents=True, exist_ok=True)
     stop = stop_time()
     words = lane_words(int(stop / WORD) + 3)
-    subckts = read_subckts([cells, *includes])
-    for needed in ("lane_top", "host_channel", "tx_pad"):
-        if needed not in subckts:
-            raise spice.SimulationError(f"no .subckt {needed} in the netlists")
-    devices = lv_devices(flatten(subckts, "xlane", LANE_PORTS))
+    devices = lane_devices([cells, *includes])
     saves = sorted({net for device in devices for net in device[1:] if net != "0"}
                    | set(INPUT_PINS) | {f"{pin}s" for pin in INPUT_PINS})
     bench = bench_lines(words, stop)
@@ -424,7 +390,7 @@ def run(folder, header, cells, includes):
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
 
-    figures = analyse(folder / "lane.raw", log_text, words, stop, devices)
+    figures = analyse(folder / "lane.raw", deck.read_text(), log_text, words, stop, devices)
     figures["cpu_seconds"] = cpu
     figures["cpu_seconds_per_ns"] = cpu / (stop * 1e9)
     return figures

@@ -19,6 +19,7 @@ EN_EDGE = 1e-9
 STOP = 1250e-9
 MAX_STEP = 200e-12
 LV_LIMIT = 1.32
+MAX_WARNINGS = 100000
 
 # npn lines: (line, 2 mA bench tails beside the real cells on it)
 NPN_LINES = [("ib_tree", 14), ("ib_clk", 4), ("ib_pre", 0), ("imain", 0), ("iemph_a", 0), ("iemph_b", 0),
@@ -164,7 +165,7 @@ def write_deck(folder, header, cells, includes, devices, order):
     saves |= set(LINES) | {"vcc", "vdd", "iref", "en"}
     lines = ["* bias enable stress", f".include {header}", f".include {cells}"]
     lines += [f".include {path}" for path in includes]
-    lines += [BENCH_CELLS, ".option warn=1 method=gear", ""] + bench_lines(order) + [""]
+    lines += [BENCH_CELLS, f".option warn=1 maxwarns={MAX_WARNINGS} method=gear", ""] + bench_lines(order) + [""]
     probes = [f"i(vprobe_{line})" for line in LINES] + ["i(vprobe_copy)", "i(vprobe_ncopy)", "i(vvccb)",
                                                         "i(vvddb)"]
     ordered = sorted(saves)
@@ -191,7 +192,7 @@ def value_at(time, values, instant):
     return float(np.interp(instant, time, values))
 
 
-def analyse(raw, log_text, devices, npns):
+def analyse(raw, deck_text, log_text, devices, npns):
     names, data = measure.read_ngspice_raw(raw)
     names = [name.lower() for name in names]
 
@@ -242,7 +243,8 @@ def analyse(raw, log_text, devices, npns):
     figures["bias_vcc_ma"] = value_at(time, column("i(vvccb)"), high_at) * -1e3
     figures["bias_vdd_ma"] = value_at(time, column("i(vvddb)"), high_at) * -1e3
 
-    warned = {name for name in measure.npn_overstress(log_text) if name.startswith("xb.") or ".xb." in name}
+    warned = {name for names in measure.kit_warnings(deck_text, log_text).values() for name in names
+              if name.startswith("xb.") or ".xb." in name}
     figures["bias_npn_warnings"] = len(warned)
     return figures
 
@@ -258,10 +260,10 @@ def run(folder, header, cells):
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     results = {}
     for order in ORDERS:
-        deck, _ = write_deck(folder, header, cells, includes, devices + npns, order)
+        deck, deck_text = write_deck(folder, header, cells, includes, devices + npns, order)
         log_text = spice.run(deck)
         print(f"{order}:")
-        results[order] = analyse(folder / f"{order}.raw", log_text, devices, npns)
+        results[order] = analyse(folder / f"{order}.raw", deck_text, log_text, devices, npns)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
 
     figures = dict(results["vcc_first"])

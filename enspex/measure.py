@@ -105,6 +105,19 @@ def _edge(margin_at, inside, outside, steps=40):
     return (inside + outside) / 2
 
 
+def _centre_of_widest(flags):
+    """Middle index of the longest run of True; a flat top of the opening is read at its middle."""
+    best, length, run_start = 0, 0, None
+    for index, flag in enumerate(list(flags) + [False]):
+        if flag and run_start is None:
+            run_start = index
+        elif not flag and run_start is not None:
+            if index - run_start > length:
+                best, length = run_start + (index - run_start - 1) // 2, index - run_start
+            run_start = None
+    return best
+
+
 def eye(time, voltage, ui, start, bits, points_per_ui=64):
     """Eye of a differential waveform over len(bits) UIs from start, UI k carrying bits[k].
 
@@ -132,7 +145,7 @@ def eye(time, voltage, ui, start, bits, points_per_ui=64):
     ones = level[bits == 1].min(axis=0)
     zeros = level[bits == 0].max(axis=0)
     opening = ones - zeros
-    best = int(np.argmax(opening))
+    best = _centre_of_widest(opening == opening.max())
     height = float(opening[best])
 
     margin = np.minimum(ones, -zeros)
@@ -177,6 +190,39 @@ def crossing_phase(time, voltage, ui, start, stop):
         raise ValueError("no zero crossing between start and stop")
     angle = np.angle(np.mean(np.exp(2j * np.pi * (crossings - start) / ui)))
     return float(np.mod(angle / (2 * np.pi), 1.0) * ui)
+
+
+def centre_drift(time, voltage, ui, start, bits):
+    """Eye centre of the second half of the bits less that of the first half.
+
+    Bit k is read at start + k * ui, and a half's centre is (mean of its ones + mean of its
+    zeros) / 2, so that the pattern's balance of ones and zeros does not move it.
+    """
+    time, voltage = _waveform(time, voltage)
+    ui = _positive("ui", ui)
+    bits = _bits("bits", bits)
+    instants = start + ui * np.arange(len(bits))
+    _inside(time, instants)
+    level = np.interp(instants, time, voltage)
+    half = len(bits) // 2
+    centres = []
+    for part in (slice(0, half), slice(half, 2 * half)):
+        ones, zeros = level[part][bits[part] == 1], level[part][bits[part] == 0]
+        if len(ones) == 0 or len(zeros) == 0:
+            raise ValueError("each half of the bits must hold ones and zeros")
+        centres.append((ones.mean() + zeros.mean()) / 2)
+    return float(centres[1] - centres[0])
+
+
+def ripple(time, voltage, start, stop):
+    """Peak-to-peak voltage between start and stop, the ends interpolated."""
+    time, voltage = _waveform(time, voltage)
+    if not stop > start:
+        raise ValueError(f"stop {stop} must be after start {start}")
+    _inside(time, np.array([start, stop]))
+    inside = (time > start) & (time < stop)
+    values = np.concatenate([np.interp([start, stop], time, voltage), voltage[inside]])
+    return float(values.max() - values.min())
 
 
 def energy_per_bit(time, supplies, bit_rate, start, stop):
@@ -243,6 +289,64 @@ def npn_overstress(log_text, maxwarns=None):
     return names
 
 
+WARNING_KIND = re.compile(r"\|(Vbe|Vbc|Vce)\|=\s*\S+\s+has exceeded\s+(Vbe|Vbc|Vce)_max=", re.IGNORECASE)
+WARNING_OPTION = re.compile(r"^\s*\.options?\b(.*)$", re.IGNORECASE | re.MULTILINE)
+
+
+def warning_limit(deck_text):
+    """maxwarns of a deck whose options switch the kit's safe-operating check on (warn=1).
+
+    A deck without warn=1 prints no warning, and one without maxwarns stops after 5 of a kind,
+    so either raises.
+    """
+    settings = {}
+    for hit in WARNING_OPTION.finditer(deck_text):
+        for key, value in re.findall(r"(\w+)\s*=\s*(\S+)", hit.group(1)):
+            settings[key.lower()] = value
+    if settings.get("warn") != "1":
+        raise ValueError("the deck has no '.option warn=1', so no safe-operating check ran")
+    if "maxwarns" not in settings:
+        raise ValueError("the deck sets no maxwarns, so ngspice stops at 5 warnings of a kind")
+    try:
+        limit = int(settings["maxwarns"])
+    except ValueError:
+        raise ValueError(f"maxwarns={settings['maxwarns']} is not a count") from None
+    if limit < 1:
+        raise ValueError(f"maxwarns={limit}")
+    return limit
+
+
+def kit_warnings(deck_text, log_text):
+    """Instances past a limit of the kit's npn13G2 check, by kind: 'vbe', 'vbc' and 'vce'.
+
+    The kit checks Vbe and Vce at the terminals and Vbc inside the transistor. ngspice prints at
+    most maxwarns lines of each kind in a run, so a kind that reaches the deck's maxwarns raises,
+    because later devices went unreported. Names lose the model's wrapper as in npn_overstress.
+    """
+    limit = warning_limit(deck_text)
+    if not log_text or not log_text.strip():
+        raise ValueError("empty log")
+    found = {"vbe": set(), "vbc": set(), "vce": set()}
+    counts = dict.fromkeys(found, 0)
+    for line in log_text.splitlines():
+        if "has exceeded" not in line:
+            continue
+        hit = SOA_WARNING.match(line.strip())
+        kind = WARNING_KIND.search(line)
+        if not hit or not kind or kind.group(1).lower() != kind.group(2).lower():
+            raise ValueError(f"unparsed warning line: {line.strip()}")
+        key = kind.group(1).lower()
+        instance = hit.group(1).lower()
+        if instance.startswith("q.") and instance.endswith(".qnpn13g2"):
+            instance = instance[2:-len(".qnpn13g2")]
+        found[key].add(instance)
+        counts[key] += 1
+    full = [key for key, count in counts.items() if count >= limit]
+    if full:
+        raise ValueError(f"{', '.join(full)} warnings reach maxwarns={limit}, so the list may be cut short")
+    return found
+
+
 def mos_overstress(time, nodes, devices, limit=1.32):
     """Devices (name, d, g, s, b) with more than limit volts between any two terminals at any time."""
     time = np.asarray(time, dtype=float)
@@ -287,7 +391,8 @@ KIT_LEAVES = {
 }
 
 
-def _spice_lines(text):
+def spice_lines(text):
+    """Lower-case logical lines of a netlist, comments dropped and continuations joined."""
     lines = []
     for raw in text.splitlines():
         line = raw.split(";")[0].split(" $ ")[0].strip()
@@ -304,7 +409,7 @@ def _spice_lines(text):
     return [line.lower() for line in lines]
 
 
-def _positional(tokens):
+def positional(tokens):
     return [token for token in tokens if "=" not in token and token != "params:"]
 
 
@@ -320,14 +425,14 @@ def mos_devices(netlist_text, models=("sg13_lv_nmos", "sg13_lv_pmos")):
     top = []
     globals_ = {"0"}
     current = None
-    for line in _spice_lines(netlist_text):
+    for line in spice_lines(netlist_text):
         tokens = line.split()
         keyword = tokens[0]
         if keyword == ".subckt":
             if current is not None:
                 raise ValueError(f"nested .subckt {tokens[1]}")
             current = tokens[1]
-            definitions[current] = (_positional(tokens[2:]), [])
+            definitions[current] = (positional(tokens[2:]), [])
         elif keyword == ".ends":
             if current is None:
                 raise ValueError(".ends without .subckt")
@@ -345,8 +450,8 @@ def mos_devices(netlist_text, models=("sg13_lv_nmos", "sg13_lv_pmos")):
         if depth > 50:
             raise ValueError("subcircuits nest more than 50 deep (recursive definition?)")
         for tokens in instances:
-            positional = _positional(tokens)
-            name, nodes, cell = positional[0], positional[1:-1], positional[-1]
+            fields = positional(tokens)
+            name, nodes, cell = fields[0], fields[1:-1], fields[-1]
             nodes = [node if node in globals_ else mapping.get(node, prefix + node) for node in nodes]
             if cell in models:
                 if len(nodes) != 4:

@@ -1,10 +1,14 @@
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
 import lane  # noqa: E402
+
+from enspex import measure  # noqa: E402
 
 
 def test_best_phase_centre_of_open_run():
@@ -31,6 +35,83 @@ def test_best_phase_empty():
         lane.best_phase([])
 
 
+def test_word_timing():
+    assert lane.launch_time(1) == pytest.approx(2.6e-9)
+    assert lane.launch_time(2) - lane.launch_time(1) == pytest.approx(3.2e-9)
+    words = lane.lane_words(4)
+    assert all(0 <= word < 2 ** 32 for word in words)
+    assert "".join(map(str, lane.sent_bits(words)[:16])) == "1111111000000100"
+
+
+# clocks
+
+STOP = lane.stop_time()
+
+
+def crossings_of(times, wave, rising):
+    sign = wave > 0
+    index = np.nonzero(sign[1:] != sign[:-1])[0]
+    index = index[wave[index + 1] > wave[index]] if rising else index[wave[index + 1] < wave[index]]
+    return times[index] - wave[index] * (times[index + 1] - times[index]) / (wave[index + 1] - wave[index])
+
+
+@pytest.mark.parametrize("period", [200e-12, 400e-12, 800e-12, 1.6e-9, 3.2e-9])
+def test_clock_rises_on_the_edge_grid_as_a_sine(period):
+    times = np.arange(0, 12e-9, 0.1e-12)
+    wave = lane.clock_wave(times, lane.clock_crossings(period, 12e-9))
+    rises = crossings_of(times, wave, True)
+    assert np.allclose((rises - lane.EDGE) / period, np.round((rises - lane.EDGE) / period), atol=1e-6)
+    falls = crossings_of(times, wave, False)
+    assert np.allclose(((falls - lane.EDGE) / period) % 1, 0.5, atol=1e-6)
+
+    # 20 to 80% of a sine is 0.205 of a period, 41 ps at 5 GHz
+    around = (times > lane.EDGE + 2 * period - period / 4) & (times < lane.EDGE + 2 * period + period / 4)
+    rise = np.interp(0.6, wave[around], times[around]) - np.interp(-0.6, wave[around], times[around])
+    assert rise / period == pytest.approx(0.2048, abs=2e-4)
+
+
+def test_clock_starts_at_the_full_level_of_the_old_square_source():
+    # 5 GHz and 312.5 MHz are high at t = 0, 625 MHz and 1.25 GHz low
+    for period, level in ((200e-12, 1), (3.2e-9, 1), (1.6e-9, -1), (800e-12, -1)):
+        wave = lane.clock_wave(np.array([0.0]), lane.clock_crossings(period, 5e-9))
+        assert wave[0] == pytest.approx(level)
+
+
+def test_clock_duty_and_jitter():
+    times = np.arange(0, STOP, 0.1e-12)
+    wave = lane.clock_wave(times, lane.clock_crossings(200e-12, STOP, duty=0.52))
+    rises, falls = crossings_of(times, wave, True), crossings_of(times, wave, False)
+    high = falls[falls > rises[0]][:len(rises) - 1] - rises[:len(rises) - 1]
+    assert np.allclose(high, 104e-12, atol=0.05e-12)
+
+    crossings = lane.clock_crossings(200e-12, STOP, jitter=3e-12)
+    moved = crossings - lane.clock_crossings(200e-12, STOP)
+    late = crossings > 2e-9
+    assert np.std(moved[late]) == pytest.approx(3e-12, rel=0.15)
+    assert np.all(moved[crossings <= 0] == 0)
+    assert np.array_equal(crossings, lane.clock_crossings(200e-12, STOP, jitter=3e-12))
+    assert not np.array_equal(crossings, lane.clock_crossings(200e-12, STOP, jitter=3e-12, seed=1))
+
+
+def test_clock_source_levels_and_bad_duty():
+    line = lane.clock_source("c5p", "c5ps", 200e-12, 1e-9, "vcc-0.35", "0.2", False)
+    assert line.startswith("Vc5p c5ps 0 PWL(0 {vcc-0.35+0.2*(1.00000)} 8e-12 ")
+    inverted = lane.clock_source("c5n", "c5ns", 200e-12, 1e-9, "vcc-0.35", "0.2", True)
+    assert inverted.startswith("Vc5n c5ns 0 PWL(0 {vcc-0.35+0.2*(-1.00000)} ")
+    with pytest.raises(ValueError):
+        lane.clock_crossings(200e-12, 1e-9, duty=1.2)
+
+
+def test_bench_supplies_through_the_package():
+    lines = lane.bench_lines(lane.lane_words(11), STOP)
+    for supply in ("vcc", "vdd"):
+        assert f"V{supply} {supply}b 0 {{{supply}}}" in lines
+        assert f"R{supply} {supply}b {supply}k 0.2" in lines
+        assert f"L{supply} {supply}k {supply} 1e-09" in lines
+
+
+# netlist
+
 NETLIST = """* two levels
 .subckt inner a b vcc vss
 XM1 a b vss vss sg13_lv_nmos w=1u l=0.13u
@@ -38,57 +119,252 @@ XM2 a b mid vcc sg13_lv_pmos w=2u
 + l=0.13u
 XQ1 a b mid vss npn13G2
 .ends inner
-.subckt lane_top p q vcc vss params: k=1
-Xone p q vcc vss inner
-Xtwo q n2 vcc vss inner
+.subckt lane_top {ports} params: k=1
+Xone w0 w1 vcc vss inner
+Xtwo w1 n2 vcc vss inner
 .ends lane_top
-"""
+""".replace("{ports}", " ".join(port if port != "0" else "vss" for port in lane.LANE_PORTS))
 
 
-def test_flatten_maps_ports_and_internal_nets(tmp_path):
+def test_lane_devices_map_ports_and_internal_nets(tmp_path):
     path = tmp_path / "net.spice"
     path.write_text(NETLIST)
-    subckts = lane.read_subckts([path])
-    leaves = lane.flatten(subckts, "xlane", ["in", "out", "vcc", "0"])
-    devices = lane.lv_devices(leaves)
-    assert ("xlane.xone.xm1", "in", "out", "0", "0") in devices
-    assert ("xlane.xone.xm2", "in", "out", "xlane.xone.mid", "vcc") in devices
-    assert ("xlane.xtwo.xm1", "out", "xlane.n2", "0", "0") in devices
+    devices = lane.lane_devices([path])
+    assert ("xlane.xone.xm1", "w0", "w1", "0", "0") in devices
+    assert ("xlane.xone.xm2", "w0", "w1", "xlane.xone.mid", "vcc") in devices
+    assert ("xlane.xtwo.xm1", "w1", "xlane.n2", "0", "0") in devices
     assert len(devices) == 4
 
 
-def test_flatten_port_count_mismatch(tmp_path):
+def test_lane_devices_broken_netlist_fails(tmp_path):
     path = tmp_path / "net.spice"
-    path.write_text(NETLIST.replace("Xtwo q n2 vcc vss inner", "Xtwo q n2 vss inner"))
+    for old, new in (("Xtwo w1 n2 vcc vss inner", "Xtwo w1 n2 vss inner"), (".ends lane_top", ""),
+                     (".subckt lane_top", ".subckt other_top")):
+        path.write_text(NETLIST.replace(old, new))
+        with pytest.raises(ValueError):
+            lane.lane_devices([path])
+
+
+# analyse on a synthetic run
+
+WORDS = lane.lane_words(int(STOP / lane.WORD) + 3)
+BITS = lane.sent_bits(WORDS)
+FIRST = lane.SETTLE_WORDS * lane.WORD_BITS
+COMPARED = lane.CHECK_WORDS * lane.WORD_BITS
+START = lane.launch_time(lane.SETTLE_WORDS)
+LATENCY = 55
+DELAY = 37e-12
+AMPLITUDE = 0.2
+EDGE = 40e-12
+# rising edges cross zero 10 ps late and falling edges 10 ps early, so every eye is 0.8 UI wide
+SKEW = 10e-12
+TIME = np.round(np.arange(0, STOP + 0.5e-12, 1e-12), 15)
+DECK = ".option warn=1 maxwarns=10\n"
+
+
+def far_end(levels, latency=LATENCY, delay=DELAY):
+    """Piecewise-linear far-end voltage carrying levels[k] for bit k of the sent stream."""
+    boundaries = START + (latency - FIRST) * lane.UI + delay + lane.UI * np.arange(len(levels))
+    times, values = [0.0], [levels[0]]
+    for k in range(1, len(levels)):
+        before, after = levels[k - 1], levels[k]
+        if before == after:
+            continue
+        shift = SKEW if after > before else -SKEW
+        centre = boundaries[k] + shift
+        times += [centre - EDGE / 2, centre + EDGE / 2]
+        values += [before, after]
+    times.append(TIME[-1] + 1e-9)
+    values.append(levels[-1])
+    return np.interp(TIME, times, values)
+
+
+def levels(weak=None, wrong=None):
+    values = np.where(BITS == 1, AMPLITUDE, -AMPLITUDE)
+    if weak is not None:
+        values[FIRST + weak] = 0.05
+    if wrong is not None:
+        values[FIRST + wrong] = -values[FIRST + wrong]
+    return values
+
+
+def isolated_one(low, high):
+    """A compared one between two zeros, with its index in [low, high)."""
+    sent = BITS[FIRST:FIRST + COMPARED]
+    for index in range(low, high):
+        if sent[index] == 1 and sent[index - 1] == 0 and sent[index + 1] == 0:
+            return index
+    raise AssertionError("no isolated one")
+
+
+def write_raw(path, columns):
+    names = list(columns)
+    data = np.column_stack([columns[name] for name in names]).astype("<f8")
+    header = ["Title: synthetic lane", "Date: none", "Plotname: Transient Analysis", "Flags: real",
+              f"No. Variables: {len(names)}", f"No. Points: {len(data)}", "Variables:"]
+    header += [f"\t{index}\t{name}\t{'time' if name == 'time' else 'voltage'}" for index, name in enumerate(names)]
+    path.write_bytes(("\n".join(header) + "\nBinary:\n").encode() + data.tobytes())
+
+
+def run_case(tmp_path, far, log="Circuit: synthetic\n", deck=DECK, devices=(), nodes=None, pads=None,
+             supplies=(2.5, -0.01, 1.2, -0.005), rails=None):
+    vcc, vcc_current, vdd, vdd_current = supplies
+    flat = np.ones_like(TIME)
+    columns = {"time": TIME, "v(farp)": far / 2, "v(farn)": -far / 2}
+    pads = far_end(levels(), latency=0, delay=0) * 2 if pads is None else pads
+    columns.update({"v(padp)": pads / 2, "v(padn)": -pads / 2})
+    columns.update({"v(vccb)": vcc * flat, "v(vddb)": vdd * flat, "i(vvcc)": vcc_current * flat,
+                    "i(vvdd)": vdd_current * flat})
+    rails = rails or {}
+    columns["v(vcc)"] = rails.get("vcc", vcc * flat)
+    columns["v(vdd)"] = rails.get("vdd", vdd * flat)
+    for pin in lane.INPUT_PINS:
+        columns[f"v({pin})"] = 0.9 * flat if pin == "c5p" else 0.5 * flat
+        columns[f"v({pin}s)"] = 1.0 * flat if pin == "c5p" else 0.5 * flat
+    for name, values in (nodes or {}).items():
+        columns[f"v({name})"] = values
+    raw = tmp_path / "lane.raw"
+    write_raw(raw, columns)
+    return lane.analyse(raw, deck, log, WORDS, STOP, list(devices))
+
+
+def test_analyse_clean_eye(tmp_path):
+    figures = run_case(tmp_path, far_end(levels()))
+    assert figures["bit_errors"] == 0
+    assert figures["bits_checked"] == COMPARED
+    assert figures["bit_rate_gbps"] == 10
+    assert figures["eye_height_mv"] == pytest.approx(400, abs=0.5)
+    assert figures["eye_width_ui"] == pytest.approx(0.8, abs=0.005)
+    # the coarse scan finds errors 10 ps either side of the far-end boundary at 37 ps, so the
+    # longest clean run of its 5 ps steps is centred on 82.5 ps
+    assert figures["latency_ns"] == pytest.approx(LATENCY * 0.1 + 0.0825, abs=1e-6)
+    assert figures["far_centre_drift_mv"] == pytest.approx(0, abs=1e-6)
+    assert figures["soa_devices"] == 0
+
+
+def test_analyse_weak_bit_among_the_last_eight(tmp_path):
+    weak = isolated_one(COMPARED - 8, COMPARED - 1)
+    figures = run_case(tmp_path, far_end(levels(weak=weak)))
+    # the weak one at 50 mV crosses zero 12 ps later on each edge than a full one
+    assert figures["eye_height_mv"] == pytest.approx(250, abs=0.5)
+    assert figures["eye_width_ui"] == pytest.approx(0.56, abs=0.005)
+    assert figures["bit_errors"] == 0
+
+
+def test_analyse_planted_error_in_the_last_compared_bit(tmp_path):
+    figures = run_case(tmp_path, far_end(levels(wrong=COMPARED - 1)))
+    assert figures["bit_errors"] == 1
+    assert figures["bits_checked"] == COMPARED
+    assert figures["eye_height_mv"] == pytest.approx(0, abs=1e-9)
+    assert figures["eye_width_ui"] == 0
+
+
+def test_analyse_reads_errors_at_the_eye_phase(tmp_path, monkeypatch):
+    # bit 70 reads wrong only from 58.5 to 61.5 ps, between two steps of the coarse scan, and an
+    # eye placed there reads it at 60 ps
+    far = far_end(levels())
+    boundary = START + LATENCY * lane.UI + DELAY + 70 * lane.UI
+    dip = (TIME > boundary + 21.5e-12) & (TIME < boundary + 24.5e-12)
+    far[dip] = -far[dip]
+    true_eye = measure.eye
+
+    def eye_at_the_dip(*args, **kwargs):
+        found = true_eye(*args, **kwargs)
+        return measure.Eye(found.height, found.width_ui, 60e-12 - (82.5e-12 - lane.UI / 2))
+
+    monkeypatch.setattr(lane.measure, "eye", eye_at_the_dip)
+    figures = run_case(tmp_path, far)
+    assert figures["bit_errors"] == 1
+
+
+def test_analyse_takes_the_eye_at_the_far_end(tmp_path):
+    # near-end pads with a larger, undelayed eye
+    figures = run_case(tmp_path, far_end(levels()), pads=far_end(levels(), latency=0, delay=0) * 3)
+    assert figures["eye_height_mv"] == pytest.approx(400, abs=0.5)
+
+
+def test_analyse_finds_a_long_latency(tmp_path):
+    far = far_end(np.concatenate([levels()[:0], levels()]), latency=lane.MAX_LATENCY_BITS - 5)
+    figures = run_case(tmp_path, far)
+    assert figures["bit_errors"] == 0
+    assert figures["latency_ns"] == pytest.approx((lane.MAX_LATENCY_BITS - 5) * 0.1 + 0.0825, abs=1e-6)
+
+
+def test_analyse_energy_from_known_currents(tmp_path):
+    # 2.5 V at 10 mA and 1.2 V at 5 mA is 31 mW; c5p takes 2 mA at 0.9 V, 1.8 mW
+    figures = run_case(tmp_path, far_end(levels()))
+    assert figures["energy_pj_per_bit"] == pytest.approx(3.28, rel=1e-9)
+    assert figures["input_pin_energy_pj_per_bit"] == pytest.approx(0.18, rel=1e-9)
+    # a supply that takes power back lowers the energy
+    figures = run_case(tmp_path, far_end(levels()), supplies=(2.5, 0.01, 1.2, -0.005))
+    assert figures["energy_pj_per_bit"] == pytest.approx(-1.72, rel=1e-9)
+
+
+def test_analyse_supply_ripple_inside_the_compared_window(tmp_path):
+    vcc = np.full_like(TIME, 2.5)
+    vcc[np.searchsorted(TIME, START + 3e-9)] += 0.004
+    vcc[np.searchsorted(TIME, START + 9e-9)] -= 0.001
+    vcc[np.searchsorted(TIME, 1e-9)] += 0.05
+    vdd = np.full_like(TIME, 1.2)
+    vdd[np.searchsorted(TIME, START + 5e-9)] -= 0.003
+    vdd[np.searchsorted(TIME, START + lane.CHECK_WORDS * lane.WORD + 1e-9)] += 0.05
+    figures = run_case(tmp_path, far_end(levels()), rails={"vcc": vcc, "vdd": vdd})
+    assert figures["vcc_ripple_mv"] == pytest.approx(5, abs=1e-6)
+    assert figures["vdd_ripple_mv"] == pytest.approx(3, abs=1e-6)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_analyse_far_end_drift(tmp_path, sign):
+    # 8 mV over the compared window moves the second half's centre 4 mV from the first
+    ramp = sign * 0.008 * np.clip((TIME - START) / (lane.CHECK_WORDS * lane.WORD), 0, None)
+    figures = run_case(tmp_path, far_end(levels()) + ramp)
+    assert figures["far_centre_drift_mv"] == pytest.approx(sign * 4, abs=0.05)
+
+
+def warning(name, kind, value, limit):
+    return (f"Instance: q.{name}.qnpn13g2 Model: {name}:npn13g2_nx_vbic Time: 1e-09 "
+            f"|{kind}|={value} has exceeded {kind}_max={limit}\n")
+
+
+def test_analyse_counts_every_kind_of_overstress(tmp_path):
+    log = ("Circuit: synthetic\n" + warning("xlane.xdrv.xq1", "Vce", 1.62, 1.6)
+           + warning("xlane.xdrv.xq1", "Vce", 1.63, 1.6) + warning("xlane.xdrv.xq2", "Vbe", 1.7, 1.6)
+           + warning("xlane.xdrv.xq3", "Vbc", 0.6, 0.5))
+    stressed = np.where(TIME > 10e-9, 1.4, 0.3)
+    devices = [("xlane.xm1", "n1", "n2", "0", "0"), ("xlane.xm2", "n2", "n2", "0", "0")]
+    nodes = {"n1": stressed, "n2": np.full_like(TIME, 0.2)}
+    figures = run_case(tmp_path, far_end(levels()), log=log, devices=devices, nodes=nodes)
+    assert figures["npn_overstressed"] == 3
+    assert figures["mos_overstressed"] == 1
+    assert figures["soa_devices"] == 4
+    assert figures["lv_devices"] == 2
+
+
+def test_analyse_counts_a_lone_vbc_warning(tmp_path):
+    figures = run_case(tmp_path, far_end(levels()), log=warning("xlane.xdrv.xq3", "Vbc", 0.6, 0.5))
+    assert figures["soa_devices"] == 1
+
+
+def test_analyse_fails_without_the_check_or_at_maxwarns(tmp_path):
+    far = far_end(levels())
     with pytest.raises(ValueError):
-        lane.flatten(lane.read_subckts([path]), "xlane", ["in", "out", "vcc", "0"])
-
-
-def test_unclosed_subckt(tmp_path):
-    path = tmp_path / "net.spice"
-    path.write_text(NETLIST.replace(".ends lane_top", ""))
+        run_case(tmp_path, far, deck=".option maxwarns=10\n")
     with pytest.raises(ValueError):
-        lane.read_subckts([path])
+        run_case(tmp_path, far, deck=".option warn=1\n")
+    full = "".join(warning(f"xlane.xq{index}", "Vce", 1.7, 1.6) for index in range(10))
+    with pytest.raises(ValueError):
+        run_case(tmp_path, far, log=full)
+    assert run_case(tmp_path, far, log=full[:full.rindex("Instance")])["soa_devices"] == 9
 
 
-def test_clock_phases():
-    # 312.5 MHz rises at 2 ns, so it starts high and first falls at 0.4 ns
-    line = lane.clock_source("ck", "cks", 3.2e-9, 50e-12, 0, 1.2, False)
-    assert line == "Vck cks 0 PULSE(1.2 0 3.75e-10 5e-11 5e-11 1.55e-09 3.2e-09)"
-    # its complement starts low and first rises at 0.4 ns
-    line = lane.clock_source("ckb", "ckbs", 3.2e-9, 50e-12, 0, 1.2, True)
-    assert line == "Vckb ckbs 0 PULSE(0 1.2 3.75e-10 5e-11 5e-11 1.55e-09 3.2e-09)"
-    # 625 MHz starts low and first rises at 0.4 ns
-    line = lane.clock_source("c", "cs", 1.6e-9, 50e-12, 0, 1.2, False)
-    assert line == "Vc cs 0 PULSE(0 1.2 3.75e-10 5e-11 5e-11 7.5e-10 1.6e-09)"
-    # 5 GHz rises at t = 0, so it starts high and first falls at 0.1 ns
-    line = lane.clock_source("f", "fs", 0.2e-9, 30e-12, "lo", "hi", False)
-    assert line == "Vf fs 0 PULSE(hi lo 8.5e-11 3e-11 3e-11 7e-11 2e-10)"
-
-
-def test_word_timing():
-    assert lane.launch_time(1) == pytest.approx(2.6e-9)
-    assert lane.launch_time(2) - lane.launch_time(1) == pytest.approx(3.2e-9)
-    words = lane.lane_words(4)
-    assert all(0 <= word < 2 ** 32 for word in words)
-    assert "".join(map(str, lane.sent_bits(words)[:16])) == "1111111000000100"
+def test_analyse_short_or_garbled_run_fails(tmp_path):
+    far = far_end(levels())
+    raw = tmp_path / "lane.raw"
+    write_raw(raw, {"time": TIME[:1000], "v(farp)": far[:1000] / 2, "v(farn)": -far[:1000] / 2})
+    with pytest.raises(Exception):
+        lane.analyse(raw, DECK, "Circuit: x\n", WORDS, STOP, [])
+    write_raw(raw, {"time": TIME, "v(farp)": far / 2})
+    with pytest.raises(Exception):
+        lane.analyse(raw, DECK, "Circuit: x\n", WORDS, STOP, [])
+    with pytest.raises(ValueError):
+        run_case(tmp_path, far, log="")

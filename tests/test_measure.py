@@ -119,6 +119,17 @@ def test_compare_bits_bad_input_fails(sent, received, latency):
         measure.compare_bits(np.array(sent), np.array(received), latency)
 
 
+
+def test_compare_bits_scores_latency_on_the_whole_overlap():
+    # the true latency 60 has three errors early on, and latency 0 matches only the first 30 bits
+    sent = random_bits(128, 11)
+    received = random_bits(60 + 128, 12)
+    received[:30] = sent[:30]
+    received[60:] = sent
+    received[[62, 65, 70]] ^= 1
+    assert measure.compare_bits(sent, received, 60) == measure.BitCheck(60, 3, 128)
+
+
 # eye
 
 def eye_case(weak_side):
@@ -202,6 +213,20 @@ def test_eye_bad_input_fails():
     with pytest.raises(ValueError):
         measure.eye(time, voltage, UI, start - 0.7 * UI, bits)
 
+
+
+@pytest.mark.parametrize("weak_side", [1, 0])
+@pytest.mark.parametrize("place", [62, 56])
+def test_eye_counts_a_weak_bit_among_the_last_eight(weak_side, place):
+    bits = random_bits(64, 7)
+    bits[place - 1:place + 2] = [1 - weak_side, weak_side, 1 - weak_side]
+    levels = np.where(bits, 0.2, -0.2)
+    levels[place] = 0.05 if weak_side else -0.05
+    time, voltage = nrz(levels, np.zeros(len(bits)), 0.1, start=3 * UI)
+    result = measure.eye(time, voltage, UI, 3 * UI, bits)
+    assert result.height == pytest.approx(0.25, abs=1e-6)
+    # the weak UI's edges cross zero 0.03 UI inside it
+    assert result.width_ui == pytest.approx(0.94, abs=1e-3)
 
 # crossing_phase
 
@@ -293,6 +318,102 @@ def test_npn_overstress_on_a_fresh_ngspice_run(tmp_path):
     deck.write_text("\n".join([body[0], f".lib {models / 'cornerHBT.lib'} hbt_bcs", ".temp 0", *body[1:]]) + "\n")
     text = spice.run(deck)
     assert measure.npn_overstress(text, maxwarns=1000) == NPN_CASE
+
+
+
+# kit_warnings
+
+def test_kit_warnings_sort_the_logged_case_by_kind():
+    deck = (CASES / "npn_warn.sp").read_text()
+    found = measure.kit_warnings(deck, (CASES / "npn_warn.log").read_text())
+    assert found == {"vbe": {"xq3"}, "vbc": set(), "vce": {"xq1", "xq2", "xcell.xq1"}}
+
+
+def kit_line(name, kind, value, limit):
+    return (f"Instance: q.{name}.qnpn13g2 Model: {name}:npn13g2_nx_vbic Time: 2e-09 "
+            f"|{kind}|={value} has exceeded {kind}_max={limit}\n")
+
+
+def test_kit_warnings_read_internal_vbc_lines():
+    log = "Circuit: x\n" + kit_line("xdrv.xq4", "Vbc", 0.52, 0.5) + kit_line("xdrv.xq5", "Vce", 1.61, 1.6)
+    found = measure.kit_warnings(".option warn=1 maxwarns=3\n", log)
+    assert found == {"vbe": set(), "vbc": {"xdrv.xq4"}, "vce": {"xdrv.xq5"}}
+    assert measure.kit_warnings(".options method=gear warn=1 maxwarns=3\n", "Circuit: clean\n") == \
+        {"vbe": set(), "vbc": set(), "vce": set()}
+
+
+@pytest.mark.parametrize("kind", ["Vbe", "Vbc", "Vce"])
+def test_kit_warnings_fail_when_a_kind_reaches_maxwarns(kind):
+    lines = "".join(kit_line(f"xq{index}", kind, 1.7, 1.6) for index in range(4))
+    with pytest.raises(ValueError):
+        measure.kit_warnings(".option warn=1 maxwarns=4\n", lines)
+    assert len(measure.kit_warnings(".option warn=1 maxwarns=5\n", lines)[kind.lower()]) == 4
+    # three of each kind stay below a maxwarns of four
+    mixed = "".join(kit_line(f"xq{index}", other, 1.7, 1.6) for index in range(3) for other in ("Vbe", "Vbc", "Vce"))
+    assert measure.kit_warnings(".option warn=1 maxwarns=4\n", mixed)[kind.lower()] == {"xq0", "xq1", "xq2"}
+
+
+@pytest.mark.parametrize("deck", ["", ".option maxwarns=100\n", ".option warn=0 maxwarns=100\n",
+                                  ".option warn=1\n", ".option warn=1 maxwarns=many\n",
+                                  "* .option warn=1 maxwarns=100\n"])
+def test_kit_warnings_fail_without_the_check(deck):
+    with pytest.raises(ValueError):
+        measure.kit_warnings(deck, "Circuit: clean\n")
+
+
+def test_kit_warnings_fail_on_garbled_lines():
+    deck = ".option warn=1 maxwarns=100\n"
+    for bad in ("", "Instance: q.xq9.qnpn13g2 has exceeded Vce_max\n",
+                kit_line("xq1", "Vce", 1.7, 1.6).replace("Vce_max", "Vbe_max"),
+                kit_line("xq1", "Vce", 1.7, 1.6).replace("|Vce|", "|Vcs|")):
+        with pytest.raises(ValueError):
+            measure.kit_warnings(deck, bad)
+
+
+# centre_drift and ripple
+
+def test_centre_drift_of_a_ramp_either_sign():
+    bits = random_bits(128, 13)
+    time = np.linspace(-UI, 130 * UI, 13101)
+    levels = np.where(bits, 0.2, -0.2)
+    base = levels[np.clip(np.floor(time / UI).astype(int), 0, 127)]
+    for slope in (0.01, -0.01):
+        drift = measure.centre_drift(time, base + slope * time / (128 * UI), UI, 0.5 * UI, bits)
+        assert drift == pytest.approx(slope / 2, rel=1e-6)
+
+
+def test_centre_drift_ignores_the_balance_of_ones():
+    # the second half holds three ones to every zero
+    bits = np.r_[np.tile([0, 1], 32), np.tile([1, 1, 1, 0], 16)]
+    time = np.linspace(-UI, 130 * UI, 13101)
+    levels = np.where(bits, 0.2, -0.2)
+    voltage = levels[np.clip(np.floor(time / UI).astype(int), 0, 127)] + 0.01
+    assert measure.centre_drift(time, voltage, UI, 0.5 * UI, bits) == pytest.approx(0, abs=1e-12)
+
+
+def test_centre_drift_bad_input_fails():
+    time = np.linspace(0, 20 * UI, 201)
+    with pytest.raises(ValueError):
+        measure.centre_drift(time, np.zeros(201), UI, 0.5 * UI, np.r_[np.ones(8), np.tile([0, 1], 4)])
+    with pytest.raises(ValueError):
+        measure.centre_drift(time, np.zeros(201), UI, 0.5 * UI, np.tile([0, 1], 20))
+    with pytest.raises(ValueError):
+        measure.centre_drift(time, np.full(201, np.nan), UI, 0.5 * UI, np.tile([0, 1], 4))
+
+
+def test_ripple_inside_the_window_only():
+    time = np.linspace(0, 10e-9, 1001)
+    voltage = np.full(1001, 2.5)
+    voltage[300] += 0.004
+    voltage[600] -= 0.002
+    voltage[50] += 0.1
+    voltage[950] -= 0.1
+    assert measure.ripple(time, voltage, 1e-9, 9e-9) == pytest.approx(0.006)
+    assert measure.ripple(time, voltage, 0.0, 10e-9) == pytest.approx(0.2)
+    with pytest.raises(ValueError):
+        measure.ripple(time, voltage, 9e-9, 1e-9)
+    with pytest.raises(ValueError):
+        measure.ripple(time, voltage, 1e-9, 11e-9)
 
 
 # mos_overstress
