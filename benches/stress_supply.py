@@ -1,15 +1,17 @@
 """Supply sequencing of the output buffer: sg13_lv terminal voltages with vcc up and vdd or IREF down."""
 import os
 import sys
+from pathlib import Path
 
 import numpy as np
 
 import buffer_deck as deck
 import buffer_measure as measure
 from enspex import spice
+from enspex.measure import mos_devices
 
-# every sg13_lv device of tx_driver: name, drain, gate, source, bulk
-LV_DEVICES = [("XM4", "xdrv.tail4", "ibias4", "0", "0")]
+# stage 1, tx_driver and the pads; bias_gen's own devices are held by the enable stress bench
+BUFFER_INSTANCES = ("xpre.", "xdrv.", "xpadp.", "xpadn.")
 LIMIT = 1.32
 
 RAMP = 100e-9
@@ -18,6 +20,18 @@ REFERENCE = 50e-6
 
 # supply states for the DC points: (vcc on, vdd on, IREF on)
 STATES = [(1, 0, 0), (1, 1, 0), (0, 1, 1), (0, 1, 0), (1, 1, 1)]
+
+
+def buffer_devices(netlist_text, deck_text):
+    """Every sg13_lv device of the buffer instances in a deck, as (name, d, g, s, b)."""
+    try:
+        devices = mos_devices(netlist_text + "\n" + deck_text)
+    except ValueError as error:
+        raise measure.MeasureError(f"netlist: {error}") from None
+    devices = [device for device in devices if device[0].startswith(BUFFER_INSTANCES)]
+    if not devices:
+        raise measure.MeasureError("no sg13_lv device in the buffer")
+    return devices
 
 
 def terminal_pairs(device):
@@ -48,10 +62,10 @@ def sequenced(text, vcc_start, vdd_start):
     return deck.swap(text, "VEN en 0 {vdd}", "VEN en vdd 0")
 
 
-def pair_expressions():
+def pair_expressions(devices):
     names = []
     lets = []
-    for device in LV_DEVICES:
+    for device in devices:
         for a, b in terminal_pairs(device):
             name = f"pair{len(names)}"
             left = "0" if a == "0" else f"v({a})"
@@ -61,10 +75,10 @@ def pair_expressions():
     return names, lets
 
 
-def transient(header, netlist, folder, order):
+def transient(header, netlist, folder, order, devices):
     first, second = (0.0, HOLD) if order == "vcc_first" else (HOLD, 0.0)
     stop = 2 * HOLD + 2 * RAMP
-    names, lets = pair_expressions()
+    names, lets = pair_expressions(devices)
     table = folder / f"stress_supply_{order}.txt"
     control = "run\n" + "\n".join(lets) + f"\nwrdata {table} {' '.join(names)}\n"
     # Gear integration, because the trapezoidal rule stalled on bias_gen's followers as IREF came up.
@@ -83,9 +97,9 @@ def supplies():
         raise measure.MeasureError(f"supply values missing from the environment: {error}")
 
 
-def static(header, netlist, folder):
+def static(header, netlist, folder, devices):
     """Operating points in each supply state, which reach the level a floating node settles to."""
-    names, lets = pair_expressions()
+    names, lets = pair_expressions(devices)
     vcc, vdd = supplies()
     control = ""
     tables = []
@@ -108,9 +122,9 @@ def static(header, netlist, folder):
     return results
 
 
-def lines_off(header, netlist, folder):
+def lines_off(header, netlist, folder, devices):
     """Every line at zero with vcc up, vdd down then up, as if bias_gen were down."""
-    names, lets = pair_expressions()
+    names, lets = pair_expressions(devices)
     _, vdd = supplies()
     lines = "".join(deck.npn_line(name, 0.0) for name in ("ibpre", "imain", "iemph_a", "iemph_b", "ibias3"))
     lines += deck.nmos_line("ibias4", 0.0)
@@ -127,21 +141,34 @@ def lines_off(header, netlist, folder):
     return results
 
 
+def figures(states, off, vcc_first, vdd_first, devices):
+    """Printed figures from the worst terminal voltage of each run."""
+    if len(states) != len(STATES) or len(off) != 2:
+        raise measure.MeasureError(f"{len(states)} supply states and {len(off)} lines-off points")
+    result = {}
+    for (vcc_on, vdd_on, iref_on), value in zip(STATES, states):
+        result[f"lv_state_vcc{vcc_on}_vdd{vdd_on}_iref{iref_on}_v"] = float(value)
+    result["lv_vcc_first_v"] = float(vcc_first)
+    result["lv_vdd_first_v"] = float(vdd_first)
+    result["lv_lines_off_vdd0_v"] = float(off[0])
+    result["lv_lines_off_vdd1_v"] = float(off[1])
+    largest = max(list(states) + list(off) + [vcc_first, vdd_first])
+    result["lv_terminal_max_v"] = float(largest)
+    result["lv_limit_misses"] = int(largest > LIMIT)
+    result["lv_devices"] = len(devices)
+    return result
+
+
 def main():
     header, netlist, folder = deck.environment()
-    states = static(header, netlist, folder)
-    off = lines_off(header, netlist, folder)
-    vcc_first = transient(header, netlist, folder, "vcc_first")
-    vdd_first = transient(header, netlist, folder, "vdd_first")
-    for (vcc_on, vdd_on, iref_on), value in zip(STATES, states):
-        print(f"lv_state_vcc{vcc_on}_vdd{vdd_on}_iref{iref_on}_v = {value:.4f}")
-    print(f"lv_vcc_first_v = {vcc_first:.4f}")
-    print(f"lv_vdd_first_v = {vdd_first:.4f}")
-    print(f"lv_lines_off_vdd0_v = {off[0]:.4f}")
-    print(f"lv_lines_off_vdd1_v = {off[1]:.4f}")
-    largest = max(states + off + [vcc_first, vdd_first])
-    print(f"lv_terminal_max_v = {largest:.4f}")
-    print(f"lv_limit_misses = {int(largest > LIMIT)}")
+    sample = deck.buffer_deck(header, netlist, [(1, 1e-9)], 1e-9, lines=deck.bias_gen_lines())
+    devices = buffer_devices(Path(netlist).read_text(), sample)
+    states = static(header, netlist, folder, devices)
+    off = lines_off(header, netlist, folder, devices)
+    vcc_first = transient(header, netlist, folder, "vcc_first", devices)
+    vdd_first = transient(header, netlist, folder, "vdd_first", devices)
+    for name, value in figures(states, off, vcc_first, vdd_first, devices).items():
+        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
     return 0
 
 
