@@ -379,7 +379,8 @@ def test_centre_drift_of_a_ramp_either_sign():
     base = levels[np.clip(np.floor(time / UI).astype(int), 0, 127)]
     for slope in (0.01, -0.01):
         drift = measure.centre_drift(time, base + slope * time / (128 * UI), UI, 0.5 * UI, bits)
-        assert drift == pytest.approx(slope / 2, rel=1e-6)
+        # the ones and zeros of each half sit at slightly different mean times
+        assert drift == pytest.approx(slope / 2, rel=0.01)
 
 
 def test_centre_drift_ignores_the_balance_of_ones():
