@@ -22,9 +22,8 @@ SOURCE_OHMS = 50
 SEED = 0x7F
 
 # Every clock is a sine through SOURCE_OHMS, as a band-limited source gives at 5 GHz (20 to 80% in
-# 0.205 of a period, 41 ps at 5 GHz). Points lie on one grid, so the clocks add no breakpoints of their own.
-CLOCK_GRID = 8e-12
-CLOCK_POINTS = 25
+# 0.205 of a period, 41 ps at 5 GHz). The sines are behavioural sources of time, because a PWL with the
+# points a sine needs cut ngspice's time step at every point and made the run half as fast again.
 
 # package path of each supply pin pair
 PACKAGE_OHMS = 0.2
@@ -81,61 +80,76 @@ def sent_bits(words):
 
 # bench sources
 
-def clock_crossings(period, stop, duty=0.5, jitter=0.0, seed=JITTER_SEED):
-    """Crossing times of the true side, rising on EDGE + k * period and falling duty * period later.
+def clock_crossings(period, stop, jitter=0.0, seed=JITTER_SEED):
+    """Zero crossings of the true side at 50% duty, rising on EDGE + k * period.
 
     Each crossing after JITTER_FROM moves by a seeded normal draw of rms `jitter`. The list runs
-    from the last crossing at or before t = 0 to beyond stop.
+    from the last crossing at or before t = 0 to beyond stop, and starts with a rising one.
     """
     period = float(period)
-    if not 0 < duty < 1:
-        raise ValueError(f"duty {duty} must be between 0 and 1")
     first = int(np.floor(-EDGE / period)) - 1
     last = int(np.ceil((stop - EDGE) / period)) + 1
-    cycles = EDGE + period * np.arange(first, last + 1)
-    crossings = np.ravel(np.column_stack([cycles, cycles + duty * period]))
+    crossings = EDGE + period / 2 * np.arange(2 * first, 2 * last + 2)
     crossings = np.round(crossings * 1e15) / 1e15
     if jitter > 0:
         moves = np.random.default_rng(seed).normal(0.0, jitter, len(crossings))
         crossings = crossings + np.where(crossings > JITTER_FROM, moves, 0.0)
     if np.any(np.diff(crossings) <= 0):
         raise ValueError("jitter reorders the clock crossings")
-    # crossings come in (rise, fall) pairs, and one exactly at t = 0 counts as taken
     start = np.nonzero(crossings <= 0)[0][-1]
     start -= start % 2
     return crossings[start:]
 
 
-def clock_wave(times, crossings):
-    """Unit sine of the true side, warped to pass zero at the crossings (rising at even indices).
-
-    From t = 0 it holds its full level until a quarter period before the first crossing, so that
-    the operating point sees a clock at a full level as a square source would give.
-    """
-    times = np.asarray(times, dtype=float)
-    index = np.arange(len(crossings))
-    phase = np.pi * np.interp(times, crossings, index)
-    wave = np.sin(phase)
-
+def clock_start(period):
+    """(level, hold, arrival) of the true side: it holds level until hold, then falls or rises
+    along a quarter sine to its first crossing after t = 0 at arrival, as a square source would
+    have started at a full level."""
+    crossings = clock_crossings(period, 2 * period)
     upcoming = np.nonzero(crossings > 0)[0][0]
-    arrival = crossings[upcoming]
-    quarter = min(arrival, (crossings[upcoming] - crossings[upcoming - 1]) / 2)
+    arrival = float(crossings[upcoming])
     level = 1.0 if upcoming % 2 else -1.0
-    early = times < arrival
-    ramp = np.sin(np.pi / 2 * np.clip((arrival - times[early]) / quarter, 0, 1))
-    wave[early] = level * ramp
-    return wave
+    return level, arrival - min(arrival, period / 4), arrival
 
 
-def clock_source(name, node, period, stop, middle, half, invert, duty=0.5, jitter=0.0):
-    """PWL of one side of a clock, middle + half * wave, with its points on CLOCK_GRID."""
-    step = CLOCK_GRID * max(1, round(period / (CLOCK_POINTS * CLOCK_GRID)))
-    times = np.arange(0.0, stop + step, step)
-    wave = clock_wave(times, clock_crossings(period, stop + step, duty, jitter))
-    if invert:
-        wave = -wave
-    points = " ".join(f"{time:.6g} {{{middle}+{half}*({value:.5f})}}" for time, value in zip(times, wave))
-    return f"V{name} {node} 0 PWL({points})"
+def duty_offset(duty):
+    """Offset of the unit sine that moves its crossings to a high time of duty * period."""
+    if not 0 < duty < 1:
+        raise ValueError(f"duty {duty} must be between 0 and 1")
+    return float(np.sin(np.pi * (duty - 0.5)))
+
+
+def clock_wave(times, period, duty=0.5, shift=None):
+    """Unit wave of the true side at times; shift(times) delays the sine (jitter)."""
+    times = np.asarray(times, dtype=float)
+    level, hold, arrival = clock_start(period)
+    delay = np.zeros_like(times) if shift is None else shift(times)
+    wave = np.sin(2 * np.pi / period * (times - EDGE - delay))
+    ramp = level * np.sin(np.pi / 2 * (arrival - times) / (arrival - hold))
+    wave = np.where(times < arrival, ramp, wave)
+    wave = np.where(times < hold, level, wave)
+    return wave + duty_offset(duty)
+
+
+def jitter_source(name, period, stop, jitter):
+    """PWL of the sine's delay in ps, one point a crossing, from seeded draws."""
+    nominal = clock_crossings(period, stop)
+    moved = clock_crossings(period, stop, jitter)
+    points = [(0.0, 0.0)] + [(time, (shift) * 1e12) for time, shift in zip(nominal, moved - nominal) if time > 0]
+    text = " ".join(f"{time:.6g} {value:.4f}" for time, value in points)
+    return f"V{name} {name} 0 PWL({text})"
+
+
+def clock_source(name, node, period, middle, half, invert, duty=0.5, jitter_node=None):
+    """Behavioural source of one side of a clock: middle + half * (unit wave), inverted on the
+    complement, with its delay taken from jitter_node in ps."""
+    level, hold, arrival = clock_start(period)
+    delay = f"-v({jitter_node})*1e-12" if jitter_node else ""
+    sine = f"sin({2 * np.pi / period:.10g}*(time-{EDGE:.6g}{delay}))"
+    ramp = f"{level:g}*sin({np.pi / 2 / (arrival - hold):.10g}*({arrival:.6g}-time))"
+    wave = f"(time<{hold:.6g} ? {level:g} : (time<{arrival:.6g} ? {ramp} : {sine}))"
+    sign = "-" if invert else "+"
+    return f"B{name} {node} 0 V={{{middle}}}{sign}{{{half}}}*({wave}+{duty_offset(duty):.6g})"
 
 
 def data_source(bit, words, stop):
@@ -164,14 +178,16 @@ def bench_lines(words, stop, duty=C5_DUTY, jitter=C5_JITTER):
     for name, frequency in CMOS_CLOCKS:
         for suffix, invert in (("", False), ("b", True)):
             node = f"{name}{suffix}"
-            lines.append(clock_source(node, f"{node}s", 1 / frequency, stop, "vdd/2", "vdd/2", invert))
+            lines.append(clock_source(node, f"{node}s", 1 / frequency, "vdd/2", "vdd/2", invert))
             lines.append(f"R{node} {node}s {node} {SOURCE_OHMS}")
     lines += ["", "* CML clocks"]
+    if jitter > 0:
+        lines.append(jitter_source("c5jit", 1 / 5e9, stop, jitter))
     for name, frequency in CML_CLOCKS:
-        shape = (duty, jitter) if name == "c5" else (0.5, 0.0)
+        shape = (duty, "c5jit" if jitter > 0 else None) if name == "c5" else (0.5, None)
         for suffix, invert in (("p", False), ("n", True)):
             node = f"{name}{suffix}"
-            lines.append(clock_source(node, f"{node}s", 1 / frequency, stop, "vcc-0.35", "0.2", invert, *shape))
+            lines.append(clock_source(node, f"{node}s", 1 / frequency, "vcc-0.35", "0.2", invert, *shape))
             lines.append(f"R{node} {node}s {node} {SOURCE_OHMS}")
     lines += ["", "* data word"]
     for bit in range(WORD_BITS):

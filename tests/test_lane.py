@@ -58,7 +58,7 @@ def crossings_of(times, wave, rising):
 @pytest.mark.parametrize("period", [200e-12, 400e-12, 800e-12, 1.6e-9, 3.2e-9])
 def test_clock_rises_on_the_edge_grid_as_a_sine(period):
     times = np.arange(0, 12e-9, 0.1e-12)
-    wave = lane.clock_wave(times, lane.clock_crossings(period, 12e-9))
+    wave = lane.clock_wave(times, period)
     rises = crossings_of(times, wave, True)
     assert np.allclose((rises - lane.EDGE) / period, np.round((rises - lane.EDGE) / period), atol=1e-6)
     falls = crossings_of(times, wave, False)
@@ -70,17 +70,20 @@ def test_clock_rises_on_the_edge_grid_as_a_sine(period):
     assert rise / period == pytest.approx(0.2048, abs=2e-4)
 
 
-def test_clock_starts_at_the_full_level_of_the_old_square_source():
-    # 5 GHz and 312.5 MHz are high at t = 0, 625 MHz and 1.25 GHz low
-    for period, level in ((200e-12, 1), (3.2e-9, 1), (1.6e-9, -1), (800e-12, -1)):
-        wave = lane.clock_wave(np.array([0.0]), lane.clock_crossings(period, 5e-9))
-        assert wave[0] == pytest.approx(level)
+@pytest.mark.parametrize("period, level", [(200e-12, 1), (3.2e-9, 1), (1.6e-9, -1), (800e-12, -1), (400e-12, 1)])
+def test_clock_starts_at_the_full_level_of_the_old_square_source(period, level):
+    # 5 GHz, 2.5 GHz and 312.5 MHz are high at t = 0, 625 MHz and 1.25 GHz low
+    times = np.arange(0, 2 * period, 0.1e-12)
+    wave = lane.clock_wave(times, period)
+    assert wave[0] == pytest.approx(level)
+    assert np.max(np.abs(np.diff(wave))) < 2 * np.pi * 0.1e-12 / period * 2.01
 
 
 def test_clock_duty_and_jitter():
     times = np.arange(0, STOP, 0.1e-12)
-    wave = lane.clock_wave(times, lane.clock_crossings(200e-12, STOP, duty=0.52))
+    wave = lane.clock_wave(times, 200e-12, duty=0.52)
     rises, falls = crossings_of(times, wave, True), crossings_of(times, wave, False)
+    rises = rises[rises > 1e-9]
     high = falls[falls > rises[0]][:len(rises) - 1] - rises[:len(rises) - 1]
     assert np.allclose(high, 104e-12, atol=0.05e-12)
 
@@ -88,18 +91,31 @@ def test_clock_duty_and_jitter():
     moved = crossings - lane.clock_crossings(200e-12, STOP)
     late = crossings > 2e-9
     assert np.std(moved[late]) == pytest.approx(3e-12, rel=0.15)
-    assert np.all(moved[crossings <= 0] == 0)
+    assert np.all(moved[crossings <= lane.JITTER_FROM] == 0)
     assert np.array_equal(crossings, lane.clock_crossings(200e-12, STOP, jitter=3e-12))
     assert not np.array_equal(crossings, lane.clock_crossings(200e-12, STOP, jitter=3e-12, seed=1))
 
+    # the PWL delay moves each crossing of the sine by about its draw (the delay's slope adds a little)
+    line = lane.jitter_source("c5jit", 200e-12, STOP, 3e-12)
+    values = np.array(line[line.index("(") + 1:-1].split(), dtype=float).reshape(-1, 2)
+    shift = lambda at: np.interp(at, values[:, 0], values[:, 1]) * 1e-12  # noqa: E731
+    wave = lane.clock_wave(times, 200e-12, shift=shift)
+    found = np.sort(np.r_[crossings_of(times, wave, True), crossings_of(times, wave, False)])
+    nearest = crossings[np.argmin(np.abs(found[:, None] - crossings[None, :]), axis=1)]
+    assert np.max(np.abs(found - nearest)) < 1.5e-12
+    ideal = lane.EDGE + np.round((found - lane.EDGE) / 100e-12) * 100e-12
+    assert np.std((found - ideal)[found > 2e-9]) == pytest.approx(3e-12, rel=0.15)
 
-def test_clock_source_levels_and_bad_duty():
-    line = lane.clock_source("c5p", "c5ps", 200e-12, 1e-9, "vcc-0.35", "0.2", False)
-    assert line.startswith("Vc5p c5ps 0 PWL(0 {vcc-0.35+0.2*(1.00000)} 8e-12 ")
-    inverted = lane.clock_source("c5n", "c5ns", 200e-12, 1e-9, "vcc-0.35", "0.2", True)
-    assert inverted.startswith("Vc5n c5ns 0 PWL(0 {vcc-0.35+0.2*(-1.00000)} ")
+
+def test_clock_source_expression_and_bad_duty():
+    line = lane.clock_source("c5p", "c5ps", 200e-12, "vcc-0.35", "0.2", False)
+    assert line.startswith("Bc5p c5ps 0 V={vcc-0.35}+{0.2}*((time<5e-11 ? 1 : (time<1e-10 ? ")
+    assert line.endswith("sin(3.141592654e+10*(time-2e-09))))+0)")
+    inverted = lane.clock_source("c5n", "c5ns", 200e-12, "vcc-0.35", "0.2", True, duty=0.52, jitter_node="c5jit")
+    assert inverted.startswith("Bc5n c5ns 0 V={vcc-0.35}-{0.2}*(")
+    assert inverted.endswith("(time-2e-09-v(c5jit)*1e-12))))+0.0627905)")
     with pytest.raises(ValueError):
-        lane.clock_crossings(200e-12, 1e-9, duty=1.2)
+        lane.duty_offset(1.2)
 
 
 def test_bench_supplies_through_the_package():
