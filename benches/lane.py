@@ -22,8 +22,8 @@ SOURCE_OHMS = 50
 SEED = 0x7F
 
 # Every clock is a sine through SOURCE_OHMS, as a band-limited source gives at 5 GHz (20 to 80% in
-# 0.205 of a period, 41 ps at 5 GHz). The sines are behavioural sources of time, because a PWL with the
-# points a sine needs cut ngspice's time step at every point and made the run half as fast again.
+# 0.205 of a period, 41 ps at 5 GHz). They are behavioural sources of time, which set no breakpoints:
+# the same sines as PWL sources with a point every 8 ps had run 26 CPU-minutes at ss_hot unfinished.
 
 # package path of each supply pin pair
 PACKAGE_OHMS = 0.2
