@@ -19,7 +19,9 @@ EN_EDGE = 1e-9
 STOP = 1250e-9
 MAX_STEP = 200e-12
 LV_LIMIT = 1.32
-MAX_WARNINGS = 100000
+# The bench tails and stage 4 sit past Vce 1.6 V through power-up, about 100000 lines in the first
+# 300 ns, so maxwarns has to be far above that for the list of bias_gen devices to be whole.
+MAX_WARNINGS = 5000000
 
 # npn lines: (line, 2 mA bench tails beside the real cells on it)
 NPN_LINES = [("ib_tree", 14), ("ib_clk", 4), ("ib_pre", 0), ("imain", 0), ("iemph_a", 0), ("iemph_b", 0),
