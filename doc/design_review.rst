@@ -146,3 +146,71 @@ Second review
        bleed and 1.43 V without it. The planted fault ``no_tail_bleed`` removes the bleed.
 
 Arithmetic slips in the plan's power and CPU tables were corrected before design work.
+
+Third review
+------------
+
+The first lane was read and rerun. Each repair below names the test or run that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R3-4
+     - The figure code of the lane and of the stress benches had no test, and single mutations (a
+       supply current of the wrong sign, the eye at the near-end pads, MOS devices left out of the
+       safe-operating count, an eye on 32 bits, no maxwarns guard, errors from the coarse phase scan,
+       a doubled bit rate, a latency search of 20 bits, a Vce of the wrong sign, an eye dropping the
+       last 8 bits, latency scored on a quarter of the overlap, Vbc warnings ignored) passed the suite.
+       ``stress_supply`` listed its devices by hand.
+     - figures unchecked
+     - Every figure of ``lane.analyse``, ``stress_enable`` and ``stress_supply`` is tested on a short
+       synthetic raw file and log with a known answer. ``stress_supply`` and the lane read their
+       sg13_lv devices from the netlist through ``enspex.measure.mos_devices``.
+     - ``tests/test_lane.py``, ``tests/test_measure.py``, ``tests/test_stress_enable.py`` and
+       ``tests/test_stress_supply.py``. Each mutation, applied alone to a copy, fails at least one of
+       them.
+   * - R3-5
+     - A safe-operating count of zero could mean that the check was off: the warnings were read without
+       looking at the deck, and ``stress_enable`` ran with ngspice's default of 5 warnings of a kind.
+     - check can be off
+     - ``enspex.measure.kit_warnings`` reads the deck's options and fails without ``warn=1`` or
+       ``maxwarns``, and when any kind (Vbe, internal Vbc, Vce) reaches maxwarns. The lane runs with
+       2,000,000 and ``stress_enable`` with 5,000,000. With the guard on, ``stress_enable`` showed that
+       its bench tails and stage 4 write about 100,000 Vce lines in the first 300 ns of power-up.
+     - ``test_kit_warnings_*`` and ``test_analyse_fails_without_the_check_or_at_maxwarns`` in the lane
+       and stress tests.
+   * - R3-6
+     - The planted fault ``no_tail_bleed`` claimed a tail above 1.32 V with vdd or IREF down.
+     - fault misdescribed
+     - Its header now says what ``stress_supply`` reads on the patched copy at ff_cold: 0.70 and 0.75 V
+       with vdd or IREF down, and 1.43 V only with every bias line at 0 V.
+     - ``stress_supply`` at ff_cold on a copy with the patch applied (row ``supply_order_lv`` misses),
+       and 1.21 V without the patch.
+   * - R3-9
+     - At ss_hot the far-end mean moved from -17.9 to -7.5 mV across the compared bits, because the
+       operating point resolved the data path and charged the channel before the run.
+     - lopsided eye at ss_hot
+     - The lane prints ``far_centre_drift_mv``, the change of the eye centre from the first to the
+       second half of the compared bits.
+     - ``test_analyse_far_end_drift``. Still open: see ``doc/failures/lane_ss_hot_start.md``.
+   * - R3-10
+     - The bench clocks had 18 to 60 ps edges, exactly 50% duty and no jitter.
+     - timing too ideal
+     - Every bench clock is a sine through 50 ohm (20 to 80% in 0.205 of a period, 41 ps at 5 GHz).
+       Outside CI the lane runs with a 52% duty cycle on the 5 GHz clock and with 3 ps rms of seeded
+       jitter on it.
+     - ``test_clock_*`` in ``tests/test_lane.py``. The outside-CI runs are listed in the README.
+   * - R3-11
+     - The supplies reached the chip through 0.2 ohm alone, so supply noise was never exercised.
+     - supply noise untested
+     - Each supply reaches the chip through 0.2 ohm and 1 nH of package, with the on-chip cap_cmim
+       decoupling of lane_top. The lane prints the vcc and vdd ripple over the compared bits.
+     - ``test_analyse_supply_ripple_inside_the_compared_window`` and ``lane.vcc_ripple_mv``,
+       ``lane.vdd_ripple_mv``.
+
