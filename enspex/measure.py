@@ -192,26 +192,32 @@ def crossing_phase(time, voltage, ui, start, stop):
     return float(np.mod(angle / (2 * np.pi), 1.0) * ui)
 
 
-def centre_drift(time, voltage, ui, start, bits):
-    """Eye centre of the second half of the bits less that of the first half.
+def centre_drift(time, voltage, ui, start, bits, memory=8):
+    """Change of the eye centre from the first to the last of the bits, with the pattern taken out.
 
-    Bit k is read at start + k * ui, and a half's centre is (mean of its ones + mean of its
-    zeros) / 2, so that the pattern's balance of ones and zeros does not move it.
+    Bit k is read at start + k * ui. The samples from bit `memory` on are fitted as an offset that
+    moves linearly with k plus a linear response to the bit and the `memory` bits before it (as
+    +1 and -1), so that a run of ones or zeros in one part of the window does not read as a drift.
+    Returns the fitted offset at the last bit less that at the first.
     """
     time, voltage = _waveform(time, voltage)
     ui = _positive("ui", ui)
     bits = _bits("bits", bits)
+    memory = int(memory)
+    if memory < 0 or len(bits) < 2 * (memory + 3):
+        raise ValueError(f"{len(bits)} bits are too few for a memory of {memory}")
     instants = start + ui * np.arange(len(bits))
     _inside(time, instants)
     level = np.interp(instants, time, voltage)
-    half = len(bits) // 2
-    centres = []
-    for part in (slice(0, half), slice(half, 2 * half)):
-        ones, zeros = level[part][bits[part] == 1], level[part][bits[part] == 0]
-        if len(ones) == 0 or len(zeros) == 0:
-            raise ValueError("each half of the bits must hold ones and zeros")
-        centres.append((ones.mean() + zeros.mean()) / 2)
-    return float(centres[1] - centres[0])
+    signs = 2.0 * bits - 1
+    rows = np.arange(memory, len(bits))
+    columns = [np.ones(len(rows)), rows / (len(bits) - 1)]
+    columns += [signs[rows - delay] for delay in range(memory + 1)]
+    matrix = np.column_stack(columns)
+    if np.linalg.matrix_rank(matrix) < matrix.shape[1]:
+        raise ValueError("the bits do not separate a drift from the pattern")
+    fit, *_ = np.linalg.lstsq(matrix, level[rows], rcond=None)
+    return float(fit[1])
 
 
 def ripple(time, voltage, start, stop):

@@ -119,11 +119,29 @@ def test_clock_source_expression_and_bad_duty():
 
 
 def test_bench_supplies_through_the_package():
-    lines = lane.bench_lines(lane.lane_words(11), STOP)
+    lines = lane.bench_lines(lane.lane_words(11), STOP, real=True)
     for supply in ("vcc", "vdd"):
         assert f"V{supply} {supply}b 0 {{{supply}}}" in lines
         assert f"R{supply} {supply}b {supply}k 0.2" in lines
         assert f"L{supply} {supply}k {supply} 1e-09" in lines
+    assert sum(line.startswith("Bc5") for line in lines) == 2
+    square = lane.bench_lines(lane.lane_words(11), STOP, real=False)
+    assert "Rvcc vccb vcc 0.2" in square and not any(line.startswith(("L", "B")) for line in square)
+    with pytest.raises(ValueError):
+        lane.bench_lines(lane.lane_words(11), STOP, duty=0.52, real=False)
+
+
+def test_square_clock_phases():
+    # 312.5 MHz rises at 2 ns, so it starts high and first falls at 0.4 ns
+    line = lane.pulse_clock("ck", "cks", 3.2e-9, 50e-12, 0, 1.2, False)
+    assert line == "Vck cks 0 PULSE(1.2 0 3.75e-10 5e-11 5e-11 1.55e-09 3.2e-09)"
+    line = lane.pulse_clock("ckb", "ckbs", 3.2e-9, 50e-12, 0, 1.2, True)
+    assert line == "Vckb ckbs 0 PULSE(0 1.2 3.75e-10 5e-11 5e-11 1.55e-09 3.2e-09)"
+    line = lane.pulse_clock("c", "cs", 1.6e-9, 50e-12, 0, 1.2, False)
+    assert line == "Vc cs 0 PULSE(0 1.2 3.75e-10 5e-11 5e-11 7.5e-10 1.6e-09)"
+    # 5 GHz rises at t = 0, so it starts high and first falls at 0.1 ns
+    line = lane.pulse_clock("f", "fs", 0.2e-9, 30e-12, "lo", "hi", False)
+    assert line == "Vf fs 0 PULSE(hi lo 8.5e-11 3e-11 3e-11 7e-11 2e-10)"
 
 
 # netlist
@@ -331,10 +349,10 @@ def test_analyse_supply_ripple_inside_the_compared_window(tmp_path):
 
 @pytest.mark.parametrize("sign", [1, -1])
 def test_analyse_far_end_drift(tmp_path, sign):
-    # 8 mV over the compared window moves the second half's centre 4 mV from the first
+    # 8 mV over 128 UI moves the centre 7.94 mV from the first compared bit to the last
     ramp = sign * 0.008 * np.clip((TIME - START) / (lane.CHECK_WORDS * lane.WORD), 0, None)
     figures = run_case(tmp_path, far_end(levels()) + ramp)
-    assert figures["far_centre_drift_mv"] == pytest.approx(sign * 4, abs=0.05)
+    assert figures["far_centre_drift_mv"] == pytest.approx(sign * 8 * 127 / 128, abs=0.01)
 
 
 def warning(name, kind, value, limit):

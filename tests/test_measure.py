@@ -372,34 +372,49 @@ def test_kit_warnings_fail_on_garbled_lines():
 
 # centre_drift and ripple
 
-def test_centre_drift_of_a_ramp_either_sign():
-    bits = random_bits(128, 13)
-    time = np.linspace(-UI, 130 * UI, 13101)
-    levels = np.where(bits, 0.2, -0.2)
-    base = levels[np.clip(np.floor(time / UI).astype(int), 0, 127)]
-    for slope in (0.01, -0.01):
-        drift = measure.centre_drift(time, base + slope * time / (128 * UI), UI, 0.5 * UI, bits)
-        # the ones and zeros of each half sit at slightly different mean times
-        assert drift == pytest.approx(slope / 2, rel=0.01)
+def lossy(bits, taps, ramp=0.0, count=None):
+    """Samples of a linear channel with the given taps (cursor first) and a ramp over the bits."""
+    signs = 2.0 * np.asarray(bits) - 1
+    level = np.convolve(signs, taps)[:len(bits)]
+    return level + ramp * np.arange(len(bits)) / (len(bits) - 1)
 
 
-def test_centre_drift_ignores_the_balance_of_ones():
-    # the second half holds three ones to every zero
-    bits = np.r_[np.tile([0, 1], 32), np.tile([1, 1, 1, 0], 16)]
-    time = np.linspace(-UI, 130 * UI, 13101)
-    levels = np.where(bits, 0.2, -0.2)
-    voltage = levels[np.clip(np.floor(time / UI).astype(int), 0, 127)] + 0.01
-    assert measure.centre_drift(time, voltage, UI, 0.5 * UI, bits) == pytest.approx(0, abs=1e-12)
+def samples_as_wave(level):
+    time = UI * np.arange(-1, len(level) + 1)
+    return time, np.r_[level[0], level, level[-1]]
+
+
+@pytest.mark.parametrize("ramp", [0.008, -0.008, 0.0])
+def test_centre_drift_of_a_ramp_through_a_lossy_channel(ramp):
+    bits = prbs.unpack(prbs.halves(prbs.words64(2, 0x7F)), 32)[:128]
+    level = lossy(bits, [0.15, 0.06, 0.03, -0.01, 0.005], ramp)
+    time, voltage = samples_as_wave(level)
+    assert measure.centre_drift(time, voltage, UI, 0.0, bits) == pytest.approx(ramp, abs=1e-9)
+
+
+def test_centre_drift_ignores_where_the_long_runs_fall():
+    # the halves' own centres differ by 20 mV here, from the runs alone
+    bits = np.r_[np.tile([0, 1], 24), np.ones(8, int), np.tile([1, 0], 24), np.zeros(8, int), np.tile([0, 1], 16)]
+    level = lossy(bits, [0.1, 0.05, 0.03, 0.02, 0.01])
+    time, voltage = samples_as_wave(level)
+    half = len(bits) // 2
+    centres = [(level[:half][bits[:half] == 1].mean() + level[:half][bits[:half] == 0].mean()) / 2,
+               (level[half:][bits[half:] == 1].mean() + level[half:][bits[half:] == 0].mean()) / 2]
+    assert abs(centres[1] - centres[0]) > 0.005
+    assert measure.centre_drift(time, voltage + 0.01, UI, 0.0, bits) == pytest.approx(0, abs=1e-9)
 
 
 def test_centre_drift_bad_input_fails():
-    time = np.linspace(0, 20 * UI, 201)
+    time = np.linspace(0, 200 * UI, 2001)
+    bits = random_bits(128, 3)
     with pytest.raises(ValueError):
-        measure.centre_drift(time, np.zeros(201), UI, 0.5 * UI, np.r_[np.ones(8), np.tile([0, 1], 4)])
+        measure.centre_drift(time, np.zeros(2001), UI, 0.0, np.tile([0, 1], 64))
     with pytest.raises(ValueError):
-        measure.centre_drift(time, np.zeros(201), UI, 0.5 * UI, np.tile([0, 1], 20))
+        measure.centre_drift(time, np.zeros(2001), UI, 0.0, bits[:20])
     with pytest.raises(ValueError):
-        measure.centre_drift(time, np.full(201, np.nan), UI, 0.5 * UI, np.tile([0, 1], 4))
+        measure.centre_drift(time, np.full(2001, np.nan), UI, 0.0, bits)
+    with pytest.raises(ValueError):
+        measure.centre_drift(time, np.zeros(2001), UI, 150 * UI, bits)
 
 
 def test_ripple_inside_the_window_only():
