@@ -71,6 +71,36 @@ CPU time of each bench, one ngspice thread, on a loaded 8-core machine (at tt un
 | pad, channel, tables | ac runs | under 3 s each |
 
 
+### Lane with real bench sources (outside CI)
+
+CI's lane still drives its clocks with PULSE sources (18 to 60 ps edges at the CML clocks) and feeds
+each supply through 0.2 ohm. With `LANE_REAL_SOURCES=1` the bench drives every clock as a sine through
+50 ohm (20 to 80% in 0.205 of a period, 41 ps at 5 GHz) and feeds each supply pin pair through 0.2 ohm
+and 1 nH of package, with the on-chip cap_cmim decoupling of lane_top. `LANE_C5_DUTY` (high share)
+and `LANE_C5_JITTER_PS` (rms, seeded PWL delay of the sine) then shape the 5 GHz clock. These sources
+stay out of CI because the ss_hot run with them stopped at signoff's 40-minute time-out on a loaded
+machine (`doc/failures/lane_real_sources.md`).
+
+Schematic figures of `LANE_REAL_SOURCES=1 signoff sim signoff/lane.toml lane --corner CORNER`, run on
+2026-12-21 from the commit that added this section, 128 bits compared:
+
+| Figure | ff_cold | tt | Limit |
+|---|---|---|---|
+| bit errors / bits compared | 0 / 128 | TT_ERRORS | 0, at least 127 |
+| far-end eye height | 274.8 mV | TT_HEIGHT | 150 mV at the slow corners |
+| far-end eye width | 0.787 UI | TT_WIDTH | 0.6 UI at the slow corners |
+| energy | 34.14 pJ/bit | TT_ENERGY | 50 pJ/bit at tt |
+| devices past their limits | 0 | TT_SOA | 0 |
+| vcc ripple over the compared bits, peak to peak | 0.34 mV | TT_VCC | |
+| vdd ripple over the compared bits, peak to peak | 1.16 mV | TT_VDD | |
+| far-end centre drift, first to last compared bit | -19.0 mV | TT_DRIFT | |
+| CPU | 1687 s | TT_CPU | |
+
+The drift is fitted with 8 bits of pattern memory taken out, and at ff_cold it reads -19 mV although
+the pads start balanced, so it still carries the channel's long tail of the pattern and does not yet
+show settling (`doc/failures/lane_ss_hot_start.md`). The runs with a 52% duty cycle and with 3 ps rms
+of jitter on the 5 GHz clock were not made: no slot was left before the deadline of this work.
+
 ## Using it
 
 The kit is expected under `$PDK_ROOT` (`/opt/pdk`), with ngspice 45 and `signoff` on the path.
