@@ -196,21 +196,25 @@ The first lane was read and rerun. Each repair below names the test or run that 
      - At ss_hot the far-end mean moved from -17.9 to -7.5 mV across the compared bits, because the
        operating point resolved the data path and charged the channel before the run.
      - lopsided eye at ss_hot
-     - The lane prints ``far_centre_drift_mv``, the change of the eye centre from the first to the
-       second half of the compared bits.
-     - ``test_analyse_far_end_drift``. Still open: see ``doc/failures/lane_ss_hot_start.md``.
+     - The lane prints ``far_centre_drift_mv``, the change of the eye centre from the first to the last
+       compared bit, fitted with 8 bits of pattern memory taken out.
+     - ``test_analyse_far_end_drift`` and the ``centre_drift`` tests. Still open: no corner starts from
+       a common state yet, and the figure reads -19 mV at ff_cold with balanced pads at t = 0, so it
+       still carries the pattern's long tail (``doc/failures/lane_ss_hot_start.md``).
    * - R3-10
      - The bench clocks had 18 to 60 ps edges, exactly 50% duty and no jitter.
      - timing too ideal
-     - Every bench clock is a sine through 50 ohm (20 to 80% in 0.205 of a period, 41 ps at 5 GHz).
-       Outside CI the lane runs with a 52% duty cycle on the 5 GHz clock and with 3 ps rms of seeded
-       jitter on it.
-     - ``test_clock_*`` in ``tests/test_lane.py``. The outside-CI runs are listed in the README.
+     - With ``LANE_REAL_SOURCES=1`` every bench clock is a sine through 50 ohm (20 to 80% in 0.205 of a
+       period, 41 ps at 5 GHz), and the 5 GHz clock can take a duty-cycle offset and seeded jitter.
+     - ``test_clock_*`` in ``tests/test_lane.py`` and a run at ff_cold with every locked row met. Still
+       open: CI keeps the square clocks, because the ss_hot run with the sines hit the 40-minute
+       time-out (``doc/failures/lane_real_sources.md``), and the duty-cycle and jitter runs were not
+       made.
    * - R3-11
      - The supplies reached the chip through 0.2 ohm alone, so supply noise was never exercised.
      - supply noise untested
-     - Each supply reaches the chip through 0.2 ohm and 1 nH of package, with the on-chip cap_cmim
-       decoupling of lane_top. The lane prints the vcc and vdd ripple over the compared bits.
-     - ``test_analyse_supply_ripple_inside_the_compared_window`` and ``lane.vcc_ripple_mv``,
-       ``lane.vdd_ripple_mv``.
-
+     - With ``LANE_REAL_SOURCES=1`` each supply reaches the chip through 0.2 ohm and 1 nH of package,
+       with the on-chip cap_cmim decoupling of lane_top. The lane prints the vcc and vdd ripple over
+       the compared bits.
+     - ``test_analyse_supply_ripple_inside_the_compared_window``. At ff_cold the ripple reads 0.34 mV
+       on vcc and 1.16 mV on vdd. CI keeps the 0.2 ohm supplies for the reason of R3-10.
