@@ -1,6 +1,5 @@
 """Lane transient: PRBS7 words through the transistor data path, pads and channel."""
 import os
-import re
 import resource
 import sys
 from pathlib import Path
