@@ -182,7 +182,9 @@ The first lane was read and rerun. Each repair below names the test or run that 
      - ``enspex.measure.kit_warnings`` reads the deck's options and fails without ``warn=1`` or
        ``maxwarns``, and when any kind (Vbe, internal Vbc, Vce) reaches maxwarns. The lane runs with
        2,000,000 and ``stress_enable`` with 5,000,000. With the guard on, ``stress_enable`` showed that
-       its bench tails and stage 4 write about 100,000 Vce lines in the first 300 ns of power-up.
+       its bench tails and stage 4 write about 100,000 Vce lines in the first 300 ns of power-up, and
+       that 56 bias_gen devices pass Vce 1.6 V between 96 and 693 ns of the vcc-first power-up at
+       ff_cold (``stress_enable.bias_npn_warnings``, a figure without a row).
      - ``test_kit_warnings_*`` and ``test_analyse_fails_without_the_check_or_at_maxwarns`` in the lane
        and stress tests.
    * - R3-6
