@@ -67,7 +67,7 @@ CPU time of each bench, one ngspice thread, on a loaded 8-core machine (at tt un
 | buffer_tt | stage 1 and tx_driver, PRBS7, 1010 at two rates | 77 s |
 | stress_stage4 | tx_driver at the top emphasis setting (ss_cold, ff_cold) | 37 s |
 | stress_supply | tx_driver and bias_gen in every supply state (ff_cold) | 9 s |
-| stress_enable | bias_gen with its loads, en low then high (ff_cold) | 45 s |
+| stress_enable | bias_gen with its loads, en low then high (ff_cold), every kit warning logged | 267 s on a loaded machine |
 | pad, channel, tables | ac runs | under 3 s each |
 
 
