@@ -81,8 +81,9 @@ and `LANE_C5_JITTER_PS` (rms, seeded PWL delay of the sine) then shape the 5 GHz
 stay out of CI because the ss_hot run with them stopped at signoff's 40-minute time-out on a loaded
 machine (`doc/failures/lane_real_sources.md`).
 
-Schematic figures of `LANE_REAL_SOURCES=1 signoff sim signoff/lane.toml lane --corner CORNER`, run on
-2026-12-21 from the commit that added this section, 128 bits compared:
+Schematic figures of `signoff sim signoff/lane.toml lane --corner CORNER` with these sources, run on
+2026-12-21 with the bench of commit 4ff8239 (where they were the default) and its raw files read again
+by the analysis of commit f3d033b, 128 bits compared:
 
 | Figure | ff_cold | tt | Limit |
 |---|---|---|---|
