@@ -1,6 +1,5 @@
 """Lane transient: PRBS7 words through the transistor data path, pads and channel."""
 import os
-import re
 import resource
 import sys
 from pathlib import Path
@@ -18,9 +17,15 @@ WORD = WORD_BITS * UI
 EDGE = 2e-9
 LAUNCH = 0.6e-9
 DATA_EDGE = 80e-12
-CMOS_EDGE = 50e-12
 SOURCE_OHMS = 50
 SEED = 0x7F
+
+# With real sources every clock is a sine through SOURCE_OHMS, as a band-limited source gives at
+# 5 GHz (20 to 80% in 0.205 of a period, 41 ps at 5 GHz), and each supply pin pair has 1 nH of
+# package. The sines are behavioural sources of time, which set no breakpoints: as PWL sources with
+# a point every 8 ps they had run 26 CPU-minutes at ss_hot unfinished.
+PACKAGE_OHMS = 0.2
+PACKAGE_HENRY = 1e-9
 
 # Words 0 and 1 fill the pipeline, words 2 to 5 are compared (128 bits).
 SETTLE_WORDS = 2
@@ -35,7 +40,17 @@ MAX_LATENCY_BITS = 120
 PHASE_STEPS = 20
 
 CMOS_CLOCKS = [("ck312", 312.5e6), ("ck625", 625e6)]
-CML_CLOCKS = [("c1", 1.25e9, 60e-12), ("c2", 2.5e9, 40e-12), ("c5", 5e9, 30e-12)]
+CML_CLOCKS = [("c1", 1.25e9), ("c2", 2.5e9), ("c5", 5e9)]
+
+# Sine clocks and the package path are for runs outside CI until the ss_hot lane fits signoff's
+# time-out with them. Those runs can add a duty cycle (high share) and seeded rms jitter to the
+# 5 GHz clock.
+REAL_SOURCES = os.environ.get("LANE_REAL_SOURCES", "0") == "1"
+SQUARE_CLOCK_EDGES = {"ck312": 50e-12, "ck625": 50e-12, "c1": 60e-12, "c2": 40e-12, "c5": 30e-12}
+C5_DUTY = float(os.environ.get("LANE_C5_DUTY", "0.5"))
+C5_JITTER = float(os.environ.get("LANE_C5_JITTER_PS", "0")) * 1e-12
+JITTER_SEED = 2026
+JITTER_FROM = 1e-9
 
 # Pins fed by bench sources through SOURCE_OHMS; the power they deliver into the chip counts in the
 # energy, because the CML clock inputs sink a DC bias current from their sources.
@@ -67,7 +82,79 @@ def sent_bits(words):
 
 # bench sources
 
-def clock_source(name, node, period, edge, low, high, invert):
+def clock_crossings(period, stop, jitter=0.0, seed=JITTER_SEED):
+    """Zero crossings of the true side at 50% duty, rising on EDGE + k * period.
+
+    Each crossing after JITTER_FROM moves by a seeded normal draw of rms `jitter`. The list runs
+    from the last crossing at or before t = 0 to beyond stop, and starts with a rising one.
+    """
+    period = float(period)
+    first = int(np.floor(-EDGE / period)) - 1
+    last = int(np.ceil((stop - EDGE) / period)) + 1
+    crossings = EDGE + period / 2 * np.arange(2 * first, 2 * last + 2)
+    crossings = np.round(crossings * 1e15) / 1e15
+    if jitter > 0:
+        moves = np.random.default_rng(seed).normal(0.0, jitter, len(crossings))
+        crossings = crossings + np.where(crossings > JITTER_FROM, moves, 0.0)
+    if np.any(np.diff(crossings) <= 0):
+        raise ValueError("jitter reorders the clock crossings")
+    start = np.nonzero(crossings <= 0)[0][-1]
+    start -= start % 2
+    return crossings[start:]
+
+
+def clock_start(period):
+    """(level, hold, arrival) of the true side: it holds level until hold, then falls or rises
+    along a quarter sine to its first crossing after t = 0 at arrival, as a square source would
+    have started at a full level."""
+    crossings = clock_crossings(period, 2 * period)
+    upcoming = np.nonzero(crossings > 0)[0][0]
+    arrival = float(crossings[upcoming])
+    level = 1.0 if upcoming % 2 else -1.0
+    return level, arrival - min(arrival, period / 4), arrival
+
+
+def duty_offset(duty):
+    """Offset of the unit sine that moves its crossings to a high time of duty * period."""
+    if not 0 < duty < 1:
+        raise ValueError(f"duty {duty} must be between 0 and 1")
+    return float(np.sin(np.pi * (duty - 0.5)))
+
+
+def clock_wave(times, period, duty=0.5, shift=None):
+    """Unit wave of the true side at times; shift(times) delays the sine (jitter)."""
+    times = np.asarray(times, dtype=float)
+    level, hold, arrival = clock_start(period)
+    delay = np.zeros_like(times) if shift is None else shift(times)
+    wave = np.sin(2 * np.pi / period * (times - EDGE - delay))
+    ramp = level * np.sin(np.pi / 2 * (arrival - times) / (arrival - hold))
+    wave = np.where(times < arrival, ramp, wave)
+    wave = np.where(times < hold, level, wave)
+    return wave + duty_offset(duty)
+
+
+def jitter_source(name, period, stop, jitter):
+    """PWL of the sine's delay in ps, one point a crossing, from seeded draws."""
+    nominal = clock_crossings(period, stop)
+    moved = clock_crossings(period, stop, jitter)
+    points = [(0.0, 0.0)] + [(time, (shift) * 1e12) for time, shift in zip(nominal, moved - nominal) if time > 0]
+    text = " ".join(f"{time:.6g} {value:.4f}" for time, value in points)
+    return f"V{name} {name} 0 PWL({text})"
+
+
+def clock_source(name, node, period, middle, half, invert, duty=0.5, jitter_node=None):
+    """Behavioural source of one side of a clock: middle + half * (unit wave), inverted on the
+    complement, with its delay taken from jitter_node in ps."""
+    level, hold, arrival = clock_start(period)
+    delay = f"-v({jitter_node})*1e-12" if jitter_node else ""
+    sine = f"sin({2 * np.pi / period:.10g}*(time-{EDGE:.6g}{delay}))"
+    ramp = f"{level:g}*sin({np.pi / 2 / (arrival - hold):.10g}*({arrival:.6g}-time))"
+    wave = f"(time<{hold:.6g} ? {level:g} : (time<{arrival:.6g} ? {ramp} : {sine}))"
+    sign = "-" if invert else "+"
+    return f"B{name} {node} 0 V={{{middle}}}{sign}{{{half}}}*({wave}+{duty_offset(duty):.6g})"
+
+
+def pulse_clock(name, node, period, edge, low, high, invert):
     """PULSE whose rising crossings (falling when inverted) fall on EDGE + k * period."""
     period_fs = round(period * 1e15)
     rise = round(EDGE * 1e15) % period_fs
@@ -103,23 +190,39 @@ def data_source(bit, words, stop):
     return f"Vw{bit} w{bit}s 0 PWL({text})"
 
 
-def bench_lines(words, stop):
-    lines = ["* supplies through the package", "Vvcc vccb 0 {vcc}", "Rvcc vccb vcc 0.2",
-             "Vvdd vddb 0 {vdd}", "Rvdd vddb vdd 0.2", "",
-             "* far-end supplies", "Vfcc vccf 0 {vcc}", "Vfdd vddf 0 {vdd}", "",
-             "* reference and enable", "Iref 0 iref 50u", "Rref iref 0 1Meg", "Ven en 0 {vdd}", "",
-             "* CMOS clocks"]
+def bench_lines(words, stop, duty=C5_DUTY, jitter=C5_JITTER, real=REAL_SOURCES):
+    if not real and (duty != 0.5 or jitter > 0):
+        raise ValueError("duty and jitter need the sine clocks (LANE_REAL_SOURCES=1)")
+    lines = ["* supplies through the package"]
+    for supply in ("vcc", "vdd"):
+        if real:
+            lines += [f"V{supply} {supply}b 0 {{{supply}}}", f"R{supply} {supply}b {supply}k {PACKAGE_OHMS}",
+                      f"L{supply} {supply}k {supply} {PACKAGE_HENRY:.6g}"]
+        else:
+            lines += [f"V{supply} {supply}b 0 {{{supply}}}", f"R{supply} {supply}b {supply} {PACKAGE_OHMS}"]
+    lines += ["", "* far-end supplies", "Vfcc vccf 0 {vcc}", "Vfdd vddf 0 {vdd}", "",
+              "* reference and enable", "Iref 0 iref 50u", "Rref iref 0 1Meg", "Ven en 0 {vdd}", "",
+              "* CMOS clocks"]
     for name, frequency in CMOS_CLOCKS:
         for suffix, invert in (("", False), ("b", True)):
             node = f"{name}{suffix}"
-            lines.append(clock_source(node, f"{node}s", 1 / frequency, CMOS_EDGE, 0, "{vdd}", invert))
+            if real:
+                lines.append(clock_source(node, f"{node}s", 1 / frequency, "vdd/2", "vdd/2", invert))
+            else:
+                lines.append(pulse_clock(node, f"{node}s", 1 / frequency, SQUARE_CLOCK_EDGES[name], 0, "{vdd}", invert))
             lines.append(f"R{node} {node}s {node} {SOURCE_OHMS}")
     lines += ["", "* CML clocks"]
-    for name, frequency, edge in CML_CLOCKS:
+    if jitter > 0:
+        lines.append(jitter_source("c5jit", 1 / 5e9, stop, jitter))
+    for name, frequency in CML_CLOCKS:
+        shape = (duty, "c5jit" if jitter > 0 else None) if name == "c5" else (0.5, None)
         for suffix, invert in (("p", False), ("n", True)):
             node = f"{name}{suffix}"
-            lines.append(clock_source(node, f"{node}s", 1 / frequency, edge,
-                                      "{vcc-0.55}", "{vcc-0.15}", invert))
+            if real:
+                lines.append(clock_source(node, f"{node}s", 1 / frequency, "vcc-0.35", "0.2", invert, *shape))
+            else:
+                lines.append(pulse_clock(node, f"{node}s", 1 / frequency, SQUARE_CLOCK_EDGES[name],
+                                         "{vcc-0.55}", "{vcc-0.15}", invert))
             lines.append(f"R{node} {node}s {node} {SOURCE_OHMS}")
     lines += ["", "* data word"]
     for bit in range(WORD_BITS):
@@ -136,101 +239,10 @@ def bench_lines(words, stop):
 
 # hierarchy
 
-def logical_lines(text):
-    """Netlist lines with comments dropped and continuations joined."""
-    lines = []
-    for raw in text.splitlines():
-        line = re.split(r"\s[;$]", raw, maxsplit=1)[0].rstrip()
-        stripped = line.strip()
-        if not stripped or stripped.startswith("*"):
-            continue
-        if stripped.startswith("+"):
-            if not lines:
-                raise ValueError(f"continuation without a line: {raw!r}")
-            lines[-1] += " " + stripped[1:]
-        else:
-            lines.append(stripped)
-    return [re.sub(r"\s*=\s*", "=", line) for line in lines]
-
-
-def instance_parts(tokens):
-    """(name, nodes, subcircuit) of an X line."""
-    names = []
-    for token in tokens[1:]:
-        if "=" in token or token.lower() == "params:":
-            break
-        names.append(token.lower())
-    if len(names) < 2:
-        raise ValueError(f"instance without nodes: {' '.join(tokens)}")
-    return tokens[0].lower(), names[:-1], names[-1]
-
-
-def read_subckts(paths):
-    """Ports and X lines of every .subckt in the files."""
-    subckts = {}
-    for path in paths:
-        current = None
-        for line in logical_lines(Path(path).read_text()):
-            tokens = line.split()
-            head = tokens[0].lower()
-            if head == ".subckt":
-                if current is not None:
-                    raise ValueError(f"{path}: nested .subckt {tokens[1]}")
-                ports = []
-                for token in tokens[2:]:
-                    if "=" in token or token.lower() == "params:":
-                        break
-                    ports.append(token.lower())
-                current = (tokens[1].lower(), ports, [])
-            elif head == ".ends":
-                if current is None:
-                    raise ValueError(f"{path}: .ends without .subckt")
-                subckts[current[0]] = (current[1], current[2])
-                current = None
-            elif current is not None and head.startswith("x"):
-                current[2].append(instance_parts(tokens))
-        if current is not None:
-            raise ValueError(f"{path}: .subckt {current[0]} not closed")
-    return subckts
-
-
-def flatten(subckts, top, ports):
-    """Leaf instances under instance `top` of `lane_top`, as (name, model, ports, nets)."""
-    leaves = []
-
-    def walk(name, nodes, model, net_of):
-        path = name
-        nets = [net_of(node) for node in nodes]
-        if model not in subckts:
-            leaves.append((path, model, None, nets))
-            return
-        sub_ports, instances = subckts[model]
-        if len(sub_ports) != len(nets):
-            raise ValueError(f"{path}: {len(nets)} nodes for the {len(sub_ports)} ports of {model}")
-        leaves.append((path, model, sub_ports, nets))
-        local = dict(zip(sub_ports, nets))
-
-        def inner(node):
-            if node in ("0", "gnd"):
-                return "0"
-            return local.get(node, f"{path}.{node}")
-
-        for child, child_nodes, child_model in instances:
-            walk(f"{path}.{child}", child_nodes, child_model, inner)
-
-    walk(top, ports, "lane_top", lambda node: "0" if node in ("0", "gnd") else node)
-    return leaves
-
-
-def lv_devices(leaves):
-    """Every sg13_lv device as (name, d, g, s, b) nets."""
-    devices = []
-    for path, model, _, nets in leaves:
-        if model.startswith("sg13_lv_"):
-            if len(nets) != 4:
-                raise ValueError(f"{path}: {len(nets)} terminals on {model}")
-            devices.append((path, *nets))
-    return devices
+def lane_devices(netlists):
+    """Every sg13_lv device under the lane instance, in the deck's flat names."""
+    text = "\n".join(Path(path).read_text() for path in netlists)
+    return measure.mos_devices(text + "\nXlane " + " ".join(LANE_PORTS) + " lane_top\n")
 
 
 # deck
@@ -244,7 +256,7 @@ def write_deck(path, header, cells, includes, bench, analysis, saves=None, start
     if start:
         lines += ["", "* operating point start"] + list(start)
     if saves is not None:
-        lines += ["", "* saved nodes", ".save v(farp) v(farn) v(padp) v(padn) v(vccb) v(vddb) i(vvcc) i(vvdd)"]
+        lines += ["", "* saved nodes", ".save v(farp) v(farn) v(padp) v(padn) v(vccb) v(vddb) v(vcc) v(vdd) i(vvcc) i(vvdd)"]
         for first in range(0, len(saves), 8):
             lines.append(".save " + " ".join(f"v({net})" for net in saves[first:first + 8]))
     raw = Path(path).with_suffix(".raw").name
@@ -260,9 +272,9 @@ def write_deck(path, header, cells, includes, bench, analysis, saves=None, start
 def reduced_top(path, drop):
     """lane_top without the instances of the subcircuits in `drop`."""
     kept = []
-    for line in logical_lines(Path(path).read_text()):
+    for line in measure.spice_lines(Path(path).read_text()):
         tokens = line.split()
-        if tokens[0].lower().startswith("x") and instance_parts(tokens)[2] in drop:
+        if tokens[0].startswith("x") and measure.positional(tokens)[-1] in drop:
             continue
         kept.append(line)
     return "\n".join(kept) + "\n"
@@ -333,7 +345,7 @@ def column(names, data, name):
     return data[:, names.index(name)]
 
 
-def analyse(raw, log_text, words, stop, devices):
+def analyse(raw, deck_text, log_text, words, stop, devices):
     names, data = measure.read_ngspice_raw(raw)
     names = [name.lower() for name in names]
     time = column(names, data, "time")
@@ -366,6 +378,10 @@ def analyse(raw, log_text, words, stop, devices):
     received = measure.sample_bits(time, far, UI, (phase - UI / 2 + result.phase) % UI, start, count)
     check = measure.compare_bits(sent, received, MAX_LATENCY_BITS)
 
+    # far-end centre over the compared bits, which moves while the channel still settles
+    sample_start = start + latency * UI + (phase - UI / 2 + result.phase) % UI
+    drift = measure.centre_drift(time, far, UI, sample_start, eye_bits)
+
     supplies = [(column(names, data, "v(vccb)"), -column(names, data, "i(vvcc)")),
                 (column(names, data, "v(vddb)"), -column(names, data, "i(vvdd)"))]
     inputs = []
@@ -374,13 +390,15 @@ def analyse(raw, log_text, words, stop, devices):
         source_voltage = column(names, data, f"v({pin}s)")
         inputs.append((pin_voltage, (source_voltage - pin_voltage) / SOURCE_OHMS))
     window = (1 / UI, start, start + CHECK_WORDS * WORD)
+    vcc_ripple = measure.ripple(time, column(names, data, "v(vcc)"), *window[1:])
+    vdd_ripple = measure.ripple(time, column(names, data, "v(vdd)"), *window[1:])
     supply_energy = measure.energy_per_bit(time, supplies, *window)
     input_energy = measure.energy_per_bit(time, inputs, *window)
     energy = supply_energy + input_energy
 
     nodes = {name[2:-1]: data[:, index] for index, name in enumerate(names)
              if name.startswith("v(") and name.endswith(")")}
-    npn = measure.npn_overstress(log_text, MAX_WARNINGS)
+    npn = set().union(*measure.kit_warnings(deck_text, log_text).values())
     mos = measure.mos_overstress(time, nodes, devices)
     for name in sorted(npn) + sorted(mos):
         print(f"# overstress: {name}", file=sys.stderr)
@@ -391,8 +409,11 @@ def analyse(raw, log_text, words, stop, devices):
         "bit_rate_gbps": 1 / UI / 1e9,
         "eye_height_mv": result.height * 1e3,
         "eye_width_ui": result.width_ui,
+        "far_centre_drift_mv": drift * 1e3,
         "energy_pj_per_bit": energy * 1e12,
         "input_pin_energy_pj_per_bit": input_energy * 1e12,
+        "vcc_ripple_mv": vcc_ripple * 1e3,
+        "vdd_ripple_mv": vdd_ripple * 1e3,
         "soa_devices": len(npn) + len(mos),
         "npn_overstressed": len(npn),
         "mos_overstressed": len(mos),
@@ -407,11 +428,7 @@ def run(folder, header, cells, includes):
     folder.mkdir(parents=True, exist_ok=True)
     stop = stop_time()
     words = lane_words(int(stop / WORD) + 3)
-    subckts = read_subckts([cells, *includes])
-    for needed in ("lane_top", "host_channel", "tx_pad"):
-        if needed not in subckts:
-            raise spice.SimulationError(f"no .subckt {needed} in the netlists")
-    devices = lv_devices(flatten(subckts, "xlane", LANE_PORTS))
+    devices = lane_devices([cells, *includes])
     saves = sorted({net for device in devices for net in device[1:] if net != "0"}
                    | set(INPUT_PINS) | {f"{pin}s" for pin in INPUT_PINS})
     bench = bench_lines(words, stop)
@@ -424,7 +441,7 @@ def run(folder, header, cells, includes):
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
 
-    figures = analyse(folder / "lane.raw", log_text, words, stop, devices)
+    figures = analyse(folder / "lane.raw", deck.read_text(), log_text, words, stop, devices)
     figures["cpu_seconds"] = cpu
     figures["cpu_seconds_per_ns"] = cpu / (stop * 1e9)
     return figures
