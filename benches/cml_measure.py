@@ -95,3 +95,53 @@ def edge_times(time, value, low, high):
     if not rise or not fall:
         raise MeasureError("no complete rising or falling edge")
     return np.array(rise), np.array(fall)
+
+
+def _vector(vectors, name):
+    key = name.lower()
+    if key in ("0", "gnd"):
+        return None
+    for candidate in (key, f"v({key})"):
+        if candidate in vectors:
+            return vectors[candidate]
+    raise MeasureError(f"vector {name} not saved")
+
+
+def npn_stress(time, vectors, devices, start):
+    """Largest terminal Vce and largest internal Vbc of the npn devices after start.
+
+    devices holds (name, c, b, e, substrate) in flat names; vectors maps lower-case saved names
+    (node voltages as 'node' or 'v(node)', internal junctions as '@q.NAME.qnpn13g2[vbc]') to
+    arrays over time. Returns a dict with the maxima, the device that sets each and the count.
+    """
+    time = np.asarray(time, dtype=float)
+    if time.ndim != 1 or len(time) < 2:
+        raise MeasureError("time must be a 1-D array of two points or more")
+    late = time >= start
+    if not np.any(late):
+        raise MeasureError("no point after the start time")
+    if not devices:
+        raise MeasureError("no npn device to check")
+    vectors = {str(name).lower(): np.asarray(value, dtype=float) for name, value in vectors.items()}
+    for name, value in vectors.items():
+        if value.shape != time.shape or not np.all(np.isfinite(value)):
+            raise MeasureError(f"vector {name} is uneven or not finite")
+    ground = np.zeros(np.count_nonzero(late))
+
+    def node(name):
+        value = _vector(vectors, name)
+        return ground if value is None else value[late]
+
+    worst = {"vce_max": -np.inf, "vce_device": None, "vbc_max": -np.inf, "vbc_device": None}
+    for device in devices:
+        if len(device) != 5:
+            raise MeasureError(f"device {device} is not (name, c, b, e, substrate)")
+        name, collector, _, emitter, _ = device
+        vce = float(np.max(node(collector) - node(emitter)))
+        vbc = float(np.max(_vector(vectors, f"@q.{name}.qnpn13g2[vbc]")[late]))
+        if vce > worst["vce_max"]:
+            worst["vce_max"], worst["vce_device"] = vce, name
+        if vbc > worst["vbc_max"]:
+            worst["vbc_max"], worst["vbc_device"] = vbc, name
+    worst["count"] = len(devices)
+    return worst

@@ -10,6 +10,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
+from enspex import measure as lane_measure  # noqa: E402
 from enspex import spice  # noqa: E402
 from enspex.prbs import prbs7  # noqa: E402
 import cml_measure as measure  # noqa: E402
@@ -18,6 +19,12 @@ UNIT = 100e-12
 SLOT = 800e-12
 EDGE_T0 = 2e-9
 DATA_EDGE = 60e-12
+# lvl_up's load current for 0.3 V on its 640 ohm, and its cascode collector and wire to the 8:4
+STREAM_CURRENT = 0.47e-3
+STREAM_FARADS = 18e-15
+MAX_WARNINGS = 100000
+TREE_PORTS = (" ".join(f"ap{index} an{index}" for index in range(8))
+              + " c1p c1n c2p c2n c5p c5n qp qn ib_tree ib_clk vcc vdd 0")
 CLOCKS = [("c1", 1.25e9, 60e-12), ("c2", 2.5e9, 40e-12), ("c5", 5e9, 30e-12)]
 
 # Slot i of the streams is captured on the 1.25 GHz falling edge at 0.8 ns * (i + 1), and bit n
@@ -57,23 +64,25 @@ def clock_lines(name, frequency, edge):
 
 
 def stream_lines(index, bits, first_slot):
-    """Top-level CML stream, one bit a slot, through 50 ohm."""
+    """Stream as lvl_up drives it: its rppd loads from vcc, a switched 0.47 mA sink and its output capacitance."""
     lines = []
     for side in ("p", "n"):
-        levels = [0.0 if (bit if side == "p" else 1 - bit) else -0.3 for bit in bits]
+        levels = [0.0 if (bit if side == "p" else 1 - bit) else STREAM_CURRENT for bit in bits]
         points = [(0.0, levels[0])]
         for slot in range(1, len(bits)):
             if bits[slot] != bits[slot - 1]:
                 start = first_slot + slot * SLOT
                 points.append((start, levels[slot - 1]))
                 points.append((start + DATA_EDGE, levels[slot]))
-        text = " ".join(f"{t:.4e} {v:.4f}" for t, v in points)
-        lines.append(f"Vd{side}{index} d{side}{index}_s vcc pwl({text})")
-        lines.append(f"Rd{side}{index} d{side}{index}_s a{side}{index} 50")
+        text = " ".join(f"{t:.4e} {v:.4e}" for t, v in points)
+        node = f"a{side}{index}"
+        lines.append(f"XRD{side}{index} vcc {node} 0 rppd w=1u l=2.2u")
+        lines.append(f"Id{side}{index} {node} 0 pwl({text})")
+        lines.append(f"XCD{side}{index} {node} 0 cparasitic c={STREAM_FARADS * 1e15:.0f}f")
     return lines
 
 
-def write_deck(folder, header, netlist, sequence, stop, launch):
+def write_deck(folder, header, netlist, sequence, stop, launch, saves):
     slots = len(sequence) // 8
     lines = [
         "* cml_tree PRBS7 at 10 Gb/s",
@@ -82,22 +91,18 @@ def write_deck(folder, header, netlist, sequence, stop, launch):
         f".include {ROOT / 'netlists' / 'cml_mux2.spice'}",
         f".include {ROOT / 'netlists' / 'cml_tree.spice'}",
         "",
-        "* Supplies and reference ramp up from zero and every bench signal rides on vcc, so the",
-        "* operating point is the one at zero. At full supply the self-heating npn model sends the",
-        "* first Newton step into NaN. Devices then start cold, and the supply current still rises",
-        "* by about 1% between 4 and 18 ns. The vcc current includes the 1 mA that each clk_ef",
-        "* input sinks from its clock source.",
-        f"Vcc vcc 0 pwl(0 0 {RAMP} {{vcc}})",
-        f"Vdd vdd 0 pwl(0 0 {RAMP} {{vdd}})",
-        f"Vref vref 0 pwl(0 0 {RAMP} {{vcc}})",
-        f"Vload vload 0 pwl(0 0 {RAMP} {{vcc}})",
+        "* supplies, reference and enable",
+        "Vcc vcc 0 {vcc}",
+        "Vdd vdd 0 {vdd}",
+        "Vload vload 0 {vcc}",
+        "Iref 0 iref 50u",
+        "Rref iref 0 1Meg",
+        "Ven en 0 {vdd}",
         "",
-        "* npn line, bench copy of the reference",
-        f"Iref vref line_ref pwl(0 0 {RAMP} 50u)",
-        "XQREF line_ref line_ref line_e 0 npn13G2",
-        "XRREF line_e 0 0 rppd w=0.5u l=9.6u",
-        "Etree ib_tree 0 line_ref 0 1",
-        "Eclk ib_clk 0 line_ref 0 1",
+        "* bias lines from bias_gen",
+        "XBIAS iref ib_tree ib_clk ib_lvl ib_pre imain iemph_a iemph_b ibias3 ibias4 en vcc vdd 0 bias_gen",
+        "",
+        f".option warn=1 maxwarns={MAX_WARNINGS}",
         "",
         "* clocks",
     ]
@@ -107,26 +112,33 @@ def write_deck(folder, header, netlist, sequence, stop, launch):
     for index in range(8):
         bits = [sequence[8 * slot + index] for slot in range(slots)]
         lines += stream_lines(index, bits, EDGE_T0 + launch - 2 * SLOT)
-    ports = " ".join(f"ap{index} an{index}" for index in range(8))
     lines += [
         "",
         "* tree",
-        f"XT {ports} c1p c1n c2p c2n c5p c5n qp qn ib_tree ib_clk vcc vdd 0 cml_tree",
+        f"XT {TREE_PORTS} cml_tree",
         "",
-        "* load: tx_predriver on its own supply, with its line",
-        "Epre ib_pre 0 line_ref 0 1",
+        "* load: tx_predriver on its own supply",
         "XPRE qp qn prep pren ib_pre vload vdd 0 tx_predriver",
         "",
         ".control",
+        "save " + " ".join(saves),
         f"tran 1p {stop:.4e} 0 {STEP_MAX}",
         f"meas tran icc_a avg i(vcc) from=4n to={stop:.4e}",
         "wrdata tree_out.txt v(qp) v(qn)",
+        "write tree_soa.raw",
         ".endc",
         ".end",
     ]
     path = folder / "cml_tree.sp"
     path.write_text("\n".join(lines) + "\n")
     return path
+
+
+def tree_npn(netlist, ports):
+    """Every npn13G2 under the tree instance, with its nets in ngspice's flat names."""
+    text = "\n".join(Path(path).read_text() for path in
+                     [netlist, ROOT / "netlists" / "cml_mux2.spice", ROOT / "netlists" / "cml_tree.spice"])
+    return lane_measure.mos_devices(text + f"\nXT {ports} cml_tree\n", models=("npn13g2",))
 
 
 def main():
@@ -141,7 +153,11 @@ def main():
     slots = last_bit // 8 + 3
     sequence = prbs7(8 * slots)
     stop = FIRST_WINDOW + (SETTLE_BITS + CHECKED_BITS + 2) * UNIT
-    deck = write_deck(folder, header, netlist, sequence, stop, launch)
+    devices = tree_npn(netlist, TREE_PORTS)
+    nodes = sorted({net for _, collector, _, emitter, _ in devices for net in (collector, emitter)} - {"0"})
+    saves = ["v(qp)", "v(qn)", "i(vcc)"] + [f"v({net})" for net in nodes]
+    saves += [f"@q.{name}.qnpn13g2[vbc]" for name, *_ in devices]
+    deck = write_deck(folder, header, netlist, sequence, stop, launch, saves)
 
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     text = spice.run(deck)
@@ -172,6 +188,12 @@ def main():
     window = time >= start
     rise, fall = measure.edge_times(time[window], differential[window], low, high)
 
+    # device limits, terminal Vce and internal Vbc of every npn in the tree and its clock buffers
+    names, table = lane_measure.read_ngspice_raw(folder / "tree_soa.raw")
+    vectors = {name.lower(): table[:, index] for index, name in enumerate(names)}
+    stress = measure.npn_stress(vectors.pop("time"), vectors, devices, 0.0)
+    warned = lane_measure.npn_overstress(text, MAX_WARNINGS)
+
     simulated_ns = stop * 1e9
     print(f"bit_errors = {errors}")
     print(f"bits_checked = {CHECKED_BITS}")
@@ -182,13 +204,18 @@ def main():
     print(f"fall_20_80_ps = {np.mean(fall) * 1e12:.1f}")
     print(f"edge_20_80_max_ps = {max(rise.max(), fall.max()) * 1e12:.1f}")
     print(f"icc_ma = {-current['icc_a'] * 1e3:.2f}")
+    print(f"npn_checked = {stress['count']}")
+    print(f"npn_vce_max_v = {stress['vce_max']:.4f}")
+    print(f"npn_vbc_internal_max_v = {stress['vbc_max']:.4f}")
+    print(f"npn_kit_warnings = {len(warned)}")
+    print(f"# largest Vce {stress['vce_device']}, largest internal Vbc {stress['vbc_device']}", file=sys.stderr)
     print(f"cpu_s = {cpu:.1f}")
     print(f"cpu_s_per_ns = {cpu / simulated_ns:.2f}")
+    failed = errors or warned or stress["vce_max"] > 1.6 or stress["vbc_max"] > 0.5
     if errors:
         print(f"received {''.join(map(str, received))}")
         print(f"expected {''.join(map(str, sequence[offset:offset + CHECKED_BITS]))}")
-        return 1
-    return 0
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":

@@ -1,22 +1,31 @@
-* clk_ef: CML clock buffer, output high about 0.62 V below vcc
+* clk_ef: emitter-follower clock input buffer and CML clock driver
 .subckt clk_ef cp cn op on ibias vcc vdd vss
 
-* The clock pairs of the latches and selectors need their high level low enough for the data pair
-* above them and their crossing high enough for the tail below them, a window about 0.15 V wide at
-* ss_cold. An emitter follower from vcc lands below that window, so the level is set by a
-* common-mode resistor in the load and the swing is kept at 0.2 V.
+* A follower from the input leaves its output about 0.55 V below the base level that the pair's
+* npn tail needs at ss_cold. So the followers reach the pair through coupling caps, and a divider
+* from vcc sets the pair's base level. The clock inputs then draw only base current.
 
-* input level shift, 0.36 V with the 50 ohm source. Each clock input sinks the 1 mA of its shift.
-XRSP cp xp vss rppd w=1u l=0.93u
-XRSN cn xn vss rppd w=1u l=0.93u
+* input followers, 1 mA each
+XQFP vcc cp fp vss npn13G2
+XQFN vcc cn fn vss npn13G2
 
-* shift sinks, collector resistors keep Vce below 1.6 V at ff_cold
-XRCP xp cp1 vss rppd w=1u l=1.86u
-XRCN xn cn1 vss rppd w=1u l=1.86u
-XQSP cp1 ibias sp vss npn13G2
-XQSN cn1 ibias sn vss npn13G2
+* follower sinks on the npn line; 200 ohm in the collector keeps Vce under 1.3 V at ff_cold
+XRCP fp fcp vss rppd w=1u l=0.5u
+XRCN fn fcn vss rppd w=1u l=0.5u
+XQSP fcp ibias sp vss npn13G2
+XQSN fcn ibias sn vss npn13G2
 XRESP sp vss vss rppd w=2u l=0.87u
 XRESN sn vss vss rppd w=2u l=0.87u
+
+* coupling, 0.49 pF against about 80 fF of pair input
+XCCP fp xp cap_cmim w=18u l=18u
+XCCN fn xn cap_cmim w=18u l=18u
+
+* pair base bias at 0.71 vcc, 1.4 kOhm Thevenin for a 0.7 ns settling constant
+XRBTP vcc xp vss rppd w=0.5u l=3.56u
+XRBBP xp vss vss rppd w=0.5u l=9.13u
+XRBTN vcc xn vss rppd w=0.5u l=3.56u
+XRBBN xn vss vss rppd w=0.5u l=9.13u
 
 * loads: 0.2 V swing and 0.62 V common-mode drop at 2 mA
 XRCM vcc top vss rppd w=2u l=2.16u
@@ -38,4 +47,12 @@ XQT1 pair ibias t1 vss npn13G2
 XQT2 pair ibias t2 vss npn13G2
 XRT1 t1 vss vss rppd w=2u l=0.87u
 XRT2 t2 vss vss rppd w=2u l=0.87u
+
+* wire loads
+XWFP fp vss cparasitic c=3f
+XWFN fn vss cparasitic c=3f
+XWXP xp vss cparasitic c=2f
+XWXN xn vss cparasitic c=2f
+XWPAIR pair vss cparasitic c=2f
+XWTOP top vss cparasitic c=2f
 .ends clk_ef

@@ -30,4 +30,12 @@ XQ6 hold ckn tail vss npn13G2
 * tail on the npn line
 XQ7 tail ibias emit vss npn13G2
 XRE emit vss vss rppd w={wemit} l={lemit}
+
+* wire loads
+XWTRACK track vss cparasitic c=1f
+XWHOLD hold vss cparasitic c=1f
+XWTAIL tail vss cparasitic c=1.5f
+XWEMIT emit vss cparasitic c=0.5f
+XWQP qp vss cparasitic c=1f
+XWQN qn vss cparasitic c=1f
 .ends cml_latch

@@ -31,4 +31,13 @@ XQ7 tail ibias emit1 vss npn13G2
 XQ8 tail ibias emit2 vss npn13G2
 XRE1 emit1 vss vss rppd w={wemit} l={lemit}
 XRE2 emit2 vss vss rppd w={wemit} l={lemit}
+
+* wire loads
+XWASEL asel vss cparasitic c=1f
+XWBSEL bsel vss cparasitic c=1f
+XWTAIL tail vss cparasitic c=1.5f
+XWEMIT1 emit1 vss cparasitic c=0.5f
+XWEMIT2 emit2 vss cparasitic c=0.5f
+XWQP qp vss cparasitic c=1.5f
+XWQN qn vss cparasitic c=1.5f
 .ends cml_sel

@@ -34,4 +34,12 @@ XMT tail ibias vss vss sg13_lv_nmos w=20u l=0.5u ng=10
 * bleeds, 20 uA each, keep the off emitter from drifting up to the base
 XMBP ep ibias vss vss sg13_lv_nmos w=0.8u l=0.5u
 XMBN en ibias vss vss sg13_lv_nmos w=0.8u l=0.5u
+
+* wire loads
+XWQP qp vss cparasitic c=1f
+XWQN qn vss cparasitic c=1f
+XWEP ep vss cparasitic c=1f
+XWEN en vss cparasitic c=1f
+XWTAIL tail vss cparasitic c=2f
+XWVB vb vss cparasitic c=1f
 .ends lvl_up

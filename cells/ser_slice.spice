@@ -60,4 +60,14 @@ XMO1 q mb vss vss sg13_lv_nmos w=0.8u l=0.13u
 XMO2 q mb vdd vdd sg13_lv_pmos w=1.6u l=0.13u
 XMO3 qb m vss vss sg13_lv_nmos w=0.8u l=0.13u
 XMO4 qb m vdd vdd sg13_lv_pmos w=1.6u l=0.13u
+
+* wire loads
+XWAX ax vss cparasitic c=0.5f
+XWAY ay vss cparasitic c=1f
+XWBX bx vss cparasitic c=0.5f
+XWBY by vss cparasitic c=1f
+XWCX cx vss cparasitic c=0.5f
+XWCY cy vss cparasitic c=1f
+XWM m vss cparasitic c=1f
+XWMB mb vss cparasitic c=1f
 .ends ser_slice

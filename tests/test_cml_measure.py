@@ -163,3 +163,71 @@ def test_no_full_edge_fails():
     value = np.array([0.0, 0.5, 0.0])
     with pytest.raises(measure.MeasureError):
         measure.edge_times(time, value, 0.0, 1.0)
+
+
+# npn limits
+NPN = [("xa.xq1", "xa.c1", "xa.b1", "xa.e1", "0"), ("xa.xq2", "xa.c2", "xa.b2", "0", "0")]
+
+
+def npn_vectors(vce1, vce2, vbc1, vbc2):
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    return time, {
+        "v(xa.c1)": np.array([1.0, 1.0, 1.0 + vce1, 1.0]),
+        "v(xa.e1)": np.array([0.0, 0.0, 1.0, 0.0]),
+        "xa.c2": np.array([0.2, vce2, 0.2, 0.2]),
+        "@q.xa.xq1.qnpn13g2[vbc]": np.array([0.0, vbc1, 0.0, -1.0]),
+        "@q.xa.xq2.qnpn13g2[vbc]": np.array([vbc2, 0.0, 0.0, -1.0]),
+    }
+
+
+def test_npn_stress_known_maxima():
+    time, vectors = npn_vectors(1.5, 0.8, 0.2, 0.45)
+    stress = measure.npn_stress(time, vectors, NPN, 0.0)
+    assert stress["vce_max"] == pytest.approx(1.5)
+    assert stress["vce_device"] == "xa.xq1"
+    assert stress["vbc_max"] == pytest.approx(0.45)
+    assert stress["vbc_device"] == "xa.xq2"
+    assert stress["count"] == 2
+
+
+def test_npn_stress_worst_in_either_order():
+    time, vectors = npn_vectors(0.9, 1.7, 0.48, 0.3)
+    for devices in (NPN, NPN[::-1]):
+        stress = measure.npn_stress(time, vectors, devices, 0.0)
+        assert stress["vce_max"] == pytest.approx(1.7)
+        assert stress["vce_device"] == "xa.xq2"
+        assert stress["vbc_max"] == pytest.approx(0.48)
+        assert stress["vbc_device"] == "xa.xq1"
+
+
+def test_npn_stress_vce_is_collector_over_emitter():
+    time, vectors = npn_vectors(0.5, 0.3, 0.1, 0.1)
+    # emitter above collector gives a negative Vce, not a large one
+    vectors["v(xa.e1)"] = np.array([2.0, 2.0, 2.0, 2.0])
+    stress = measure.npn_stress(time, vectors, NPN[:1], 0.0)
+    assert stress["vce_max"] == pytest.approx(-0.5)
+
+
+def test_npn_stress_start_drops_earlier_points():
+    time, vectors = npn_vectors(1.5, 0.8, 0.2, 0.45)
+    stress = measure.npn_stress(time, vectors, NPN, 1.5)
+    assert stress["vce_max"] == pytest.approx(1.5)
+    assert stress["vbc_max"] == pytest.approx(0.0)
+
+
+def test_npn_stress_missing_or_garbled_input_fails():
+    time, vectors = npn_vectors(1.5, 0.8, 0.2, 0.45)
+    with pytest.raises(measure.MeasureError):
+        measure.npn_stress(time, vectors, [], 0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.npn_stress(time, vectors, NPN, 5.0)
+    broken = dict(vectors)
+    del broken["@q.xa.xq2.qnpn13g2[vbc]"]
+    with pytest.raises(measure.MeasureError):
+        measure.npn_stress(time, broken, NPN, 0.0)
+    broken = dict(vectors)
+    broken["xa.c2"] = np.array([0.2, np.nan, 0.2, 0.2])
+    with pytest.raises(measure.MeasureError):
+        measure.npn_stress(time, broken, NPN, 0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.npn_stress(time, vectors, [("xa.xq1", "xa.c1", "xa.b1")], 0.0)
