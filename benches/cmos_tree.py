@@ -11,6 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from enspex import spice  # noqa: E402
+from enspex.measure import read_ngspice_raw  # noqa: E402
 
 WORD_PERIOD = 3.2e-9
 SLOT = 0.8e-9
@@ -21,7 +22,6 @@ CAPTURE_AFTER = 0.4e-9
 WORDS = 10
 SKIP_WORDS = 2
 STREAMS = 8
-RAMP = 0.2e-9
 STEP = 5e-12
 
 
@@ -121,23 +121,49 @@ def compare_streams(time, diffs, slots, skip_words=SKIP_WORDS):
     return errors, checked, glitches
 
 
+def crossing_offsets(time, positive, negative, high, low):
+    """Level of the two sides where they cross, less their common mode (high + low) / 2.
+
+    A positive offset means both sides are above the common mode at the crossing, so both are
+    briefly high at each edge.
+    """
+    finite(time, positive, negative)
+    if not high > low:
+        raise CheckError("high level must exceed low level")
+    at, _ = crossings(time, np.asarray(positive) - np.asarray(negative))
+    if at.size == 0:
+        raise CheckError("the two sides never cross")
+    return sample(time, positive, at) - (high + low) / 2
+
+
 # deck
 
-def deck_text(header, netlist, data, vdd, vcc, settled, stop, table):
+BIAS = "XBIAS iref ib_tree ib_clk ib_lvl ib_pre imain iemph_a iemph_b ibias3 ibias4 en vload vddb 0 bias_gen"
+
+
+def operating_point(names, values):
+    """Node voltages of a one-point raw file, by node name."""
+    if values.ndim != 2 or values.shape[0] != 1 or values.shape[1] != len(names):
+        raise CheckError("operating point is not one point of every variable")
+    state = {}
+    for name, value in zip(names, values[0]):
+        node = name.lower()
+        if node.startswith("v(") and node.endswith(")") and "#" not in node:
+            if not np.isfinite(value):
+                raise CheckError(f"operating point of {node} is not finite")
+            state[node[2:-1]] = float(value)
+    if not state:
+        raise CheckError("operating point holds no node voltage")
+    return state
+
+
+def deck_text(header, netlist, data, vdd, settled, stop, table, start=(), loads=True, vdd_on=True):
+    """The bench deck; stop=None gives an operating point written to op.raw instead of the run."""
     lines = ["cmos_tree bench", f".include {header}", f".include {netlist}",
              f".include {ROOT / 'netlists' / 'cmos_tree.spice'}", ""]
-    lines.append("* supplies")
-    lines.append("* The tree has no DC solution that ngspice finds (its latches are bistable), so the run")
-    lines.append("* starts from zero with ramped supplies and uic.")
-    for name, level in (("vcc", "vcc"), ("vdd", "vdd"), ("vload", "vcc"), ("vref", "vdd")):
-        lines.append(f"{name} {name} 0 PWL(0 0 {RAMP:.4e} {{{level}}})")
-    lines.append("")
-
-    lines += ["* NMOS line reference",
-              "* The line starts near its diode voltage because 50 uA alone takes about 10 ns",
-              "* to charge the eight tail gates.",
-              "iref vref nline 50u", "XMREF nline nline 0 0 sg13_lv_nmos w=2u l=0.5u",
-              ".ic v(nline)=0.56", ""]
+    lines += ["* supplies, reference and enable", "vcc vcc 0 {vcc}", "vload vload 0 {vcc}",
+              "vdd vdd 0 " + ("{vdd}" if vdd_on else "0"), "vddb vddb 0 " + ("{vdd}" if vdd_on else "0"),
+              "iref 0 iref 50u", "rref iref 0 1Meg", "ven en 0 {vdd}", "", "* bias lines, on the load supplies", BIAS, ""]
 
     lines.append("* clocks, rising at 2 ns")
     half = 25e-12
@@ -160,22 +186,26 @@ def deck_text(header, netlist, data, vdd, vcc, settled, stop, table):
 
     ports = " ".join(f"w{k}" for k in range(32))
     outs = " ".join(f"qp{s} qn{s}" for s in range(STREAMS))
-    lines += ["* tree", f"XDUT {ports} ck312 ck312b ck625 ck625b {outs} nline vcc vdd 0 cmos_tree", ""]
+    lines += ["* tree", f"XDUT {ports} ck312 ck312b ck625 ck625b {outs} ib_lvl vcc vdd 0 cmos_tree", ""]
 
-    lines += ["* 8:4 input latches on their own supply, with their clock buffer and npn line",
-              "iline vload line_ref 50u", "XQLINE line_ref line_ref line_e 0 npn13G2",
-              "XRLINE line_e 0 0 rppd w=0.5u l=9.6u", "eline ib_cml 0 line_ref 0 1"]
-    period = 1 / 1.25e9
-    edge = 60e-12
-    shape = f"{(FIRST_EDGE - edge / 2) % period:.4e} {edge:.4e} {edge:.4e} {period / 2 - edge:.4e} {period:.4e}"
-    lines += [f"vc1p c1p_s vload PULSE(-0.55 -0.15 {shape})",
-              f"vc1n c1n_s vload PULSE(-0.15 -0.55 {shape})",
-              "rc1p c1p_s c1p 50", "rc1n c1n_s c1n 50",
-              "XCK1 c1p c1n k1p k1n ib_cml vload vdd 0 clk_ef",
-              "XCWKP k1p 0 cparasitic c=30f", "XCWKN k1n 0 cparasitic c=30f"]
-    for s in range(STREAMS):
-        lines.append(f"XLOAD{s} qp{s} qn{s} k1p k1n lp{s} ln{s} ib_cml vload vdd 0 cml_latch itail=0.3m")
-    lines.append("")
+    if loads:
+        lines += ["* 8:4 input latches on their own supply, with their clock buffer"]
+        period = 1 / 1.25e9
+        edge = 60e-12
+        shape = f"{(FIRST_EDGE - edge / 2) % period:.4e} {edge:.4e} {edge:.4e} {period / 2 - edge:.4e} {period:.4e}"
+        lines += [f"vc1p c1p_s vload PULSE(-0.55 -0.15 {shape})",
+                  f"vc1n c1n_s vload PULSE(-0.15 -0.55 {shape})",
+                  "rc1p c1p_s c1p 50", "rc1n c1n_s c1n 50",
+                  "XCK1 c1p c1n k1p k1n ib_clk vload vdd 0 clk_ef",
+                  "XCWKP k1p 0 cparasitic c=30f", "XCWKN k1n 0 cparasitic c=30f"]
+        for s in range(STREAMS):
+            lines.append(f"XLOAD{s} qp{s} qn{s} k1p k1n lp{s} ln{s} ib_tree vload vdd 0 cml_latch itail=0.3m")
+        lines.append("")
+
+    if start:
+        lines += ["* operating point start"] + list(start) + [""]
+    if stop is None:
+        return "\n".join(lines + [".control", "op", "write op.raw", ".endc", ".end"]) + "\n"
 
     probes = [f"v(qp{s}) v(qn{s})" for s in range(STREAMS)]
     probes += ["v(ck625)", "v(ck625b)", "v(ck312)", "v(ck312b)"]
@@ -183,12 +213,29 @@ def deck_text(header, netlist, data, vdd, vcc, settled, stop, table):
     for s in range(STREAMS):
         probes += [f"v(xdut.s8_{s})", f"v(xdut.s8b_{s})", f"v(xdut.xlvl_{s}.ep)", f"v(xdut.xlvl_{s}.en)",
                    f"v(xdut.xlvl_{s}.tail)", f"v(xdut.xlvl_{s}.vb)"]
-    lines += [f".tran {STEP:.4e} {stop:.4e} uic", ".control", "run",
+    lines += [f".tran {STEP:.4e} {stop:.4e}", ".control", "run",
               f"wrdata {table} " + " ".join(probes),
               f"meas tran idd avg i(vdd) from={settled:.4e} to={settled + 2 * WORD_PERIOD:.4e}",
               f"meas tran icc avg i(vcc) from={settled:.4e} to={settled + 2 * WORD_PERIOD:.4e}",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def start_state(folder, header, netlist, data, vdd):
+    """Nodesets for the bench's operating point, out of two operating points that converge.
+
+    From zero ngspice finds no operating point for the whole bench. The CMOS tree with bias_gen
+    converges by source stepping, and the CML loads converge with vdd at zero, so the loads are
+    taken from the second and everything else from the first.
+    """
+    state = {}
+    for name, options in (("op_vdd_off", {"vdd_on": False}), ("op_cmos", {"loads": False})):
+        deck = folder / name / "op.sp"
+        deck.parent.mkdir(exist_ok=True)
+        deck.write_text(deck_text(header, netlist, data, vdd, None, None, None, **options))
+        spice.run(deck)
+        state.update(operating_point(*read_ngspice_raw(deck.parent / "op.raw")))
+    return [f".nodeset v({node})={value:.9g}" for node, value in sorted(state.items())]
 
 
 def finite(*arrays):
@@ -242,9 +289,9 @@ def main():
     settled = min(start for n, j, start, bits in slots if n == SKIP_WORDS) - SLOT / 2
     table = folder / "cmos_tree.txt"
     deck = folder / "cmos_tree.sp"
-    deck.write_text(deck_text(header, netlist, data, vdd, vcc, settled, stop, table.name))
-
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    start = start_state(folder, header, netlist, data, vdd)
+    deck.write_text(deck_text(header, netlist, data, vdd, settled, stop, table.name, start))
     log = spice.run(deck)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = cpu.ru_utime + cpu.ru_stime - usage.ru_utime - usage.ru_stime
@@ -282,6 +329,7 @@ def main():
     show("delay_32to16_max_ps", np.max(mid_delays) * 1e12)
 
     # levels at the capture instants
+    late_window = time > settled
     capture = np.array([start + CAPTURE_AFTER for n, j, start, bits in slots if n >= SKIP_WORDS])
     sides = np.stack([sample(time, wave[:, k], capture) for k in range(2 * STREAMS)])
     high = np.maximum(sides[0::2], sides[1::2])
@@ -289,6 +337,16 @@ def main():
     show("swing_min_mv", np.min(high - low) * 1e3)
     show("swing_max_mv", np.max(high - low) * 1e3)
     show("high_drop_max_mv", np.max(vcc - high) * 1e3)
+
+    # crossing level of each stream against its own common mode
+    offsets = []
+    for s in range(STREAMS):
+        stream_high, stream_low = np.median(high[s]), np.median(low[s])
+        offsets.append(crossing_offsets(time[late_window], wave[late_window, 2 * s], wave[late_window, 2 * s + 1],
+                                        stream_high, stream_low))
+    offsets = np.concatenate(offsets)
+    show("cross_offset_min_mv", np.min(offsets) * 1e3)
+    show("cross_offset_max_mv", np.max(offsets) * 1e3)
 
     # level shifter device stress
     late = time > settled

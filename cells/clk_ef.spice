@@ -9,23 +9,26 @@
 XQFP vcc cp fp vss npn13G2
 XQFN vcc cn fn vss npn13G2
 
-* follower sinks on the npn line; 200 ohm in the collector keeps Vce under 1.3 V at ff_cold
-XRCP fp fcp vss rppd w=1u l=0.5u
-XRCN fn fcn vss rppd w=1u l=0.5u
+* follower sinks on the npn line, 100 ohm in the collector against Vce at ff_cold
+XRCP fp fcp vss rppd w=2u l=0.5u
+XRCN fn fcn vss rppd w=2u l=0.5u
 XQSP fcp ibias sp vss npn13G2
 XQSN fcn ibias sn vss npn13G2
 XRESP sp vss vss rppd w=2u l=0.87u
 XRESN sn vss vss rppd w=2u l=0.87u
 
-* coupling, 0.49 pF against about 80 fF of pair input
+* coupling, 0.49 pF into 0.16 pF and about 80 fF of pair input, so the pair sees two thirds of
+* the input swing. The full swing put its internal Vbc at 0.57 V at ss_cold.
 XCCP fp xp cap_cmim w=18u l=18u
 XCCN fn xn cap_cmim w=18u l=18u
+XCSP xp vss cap_cmim w=10.3u l=10.3u
+XCSN xn vss cap_cmim w=10.3u l=10.3u
 
-* pair base bias at 0.71 vcc, 1.4 kOhm Thevenin for a 0.7 ns settling constant
-XRBTP vcc xp vss rppd w=0.5u l=3.56u
-XRBBP xp vss vss rppd w=0.5u l=9.13u
-XRBTN vcc xn vss rppd w=0.5u l=3.56u
-XRBBN xn vss vss rppd w=0.5u l=9.13u
+* pair base bias at 0.655 vcc, 1.4 kOhm Thevenin for a 1 ns settling constant
+XRBTP vcc xp vss rppd w=0.5u l=3.89u
+XRBBP xp vss vss rppd w=0.5u l=7.62u
+XRBTN vcc xn vss rppd w=0.5u l=3.89u
+XRBBN xn vss vss rppd w=0.5u l=7.62u
 
 * loads: 0.2 V swing and 0.62 V common-mode drop at 2 mA
 XRCM vcc top vss rppd w=2u l=2.16u
@@ -42,11 +45,16 @@ XQ6 op xn pair vss npn13G2
 XQ7 op xn pair vss npn13G2
 XQ8 op xn pair vss npn13G2
 
-* tail, 2 mA as two 1 mA devices on the npn line
+* tail, 2 mA as four 0.5 mA devices on the npn line, because at 1 mA the collector drop put
+* their internal Vbc at 0.475 V at ss_cold
 XQT1 pair ibias t1 vss npn13G2
 XQT2 pair ibias t2 vss npn13G2
-XRT1 t1 vss vss rppd w=2u l=0.87u
-XRT2 t2 vss vss rppd w=2u l=0.87u
+XQT3 pair ibias t3 vss npn13G2
+XQT4 pair ibias t4 vss npn13G2
+XRT1 t1 vss vss rppd w=1u l=1.13u
+XRT2 t2 vss vss rppd w=1u l=1.13u
+XRT3 t3 vss vss rppd w=1u l=1.13u
+XRT4 t4 vss vss rppd w=1u l=1.13u
 
 * wire loads
 XWFP fp vss cparasitic c=3f

@@ -147,3 +147,46 @@ def test_stress_rejects_garbled_waves():
         bench.cascode_stress(nodes, np.full(5, 2.5), np.full(5, 2.2))
     with pytest.raises(bench.CheckError):
         bench.switch_stress(np.zeros((0, 6)))
+
+
+def test_crossing_offsets_centred_and_high():
+    time = np.linspace(0, 100e-12, 1001)
+    ramp = np.clip((time - 40e-12) / 20e-12, 0, 1)
+    rising = 2.2 + 0.3 * ramp
+    falling = 2.5 - 0.3 * ramp
+    assert bench.crossing_offsets(time, rising, falling, 2.5, 2.2) == pytest.approx([0.0], abs=1e-6)
+    # the falling side leaves 10 ps late, so both sides are high when they cross
+    late = 2.5 - 0.3 * np.clip((time - 50e-12) / 20e-12, 0, 1)
+    offset = bench.crossing_offsets(time, rising, late, 2.5, 2.2)
+    assert offset == pytest.approx([0.075], abs=1e-3)
+    # the same skew with the sides swapped gives the same offset; a low crossing is negative
+    assert bench.crossing_offsets(time, late, rising, 2.5, 2.2) == pytest.approx([0.075], abs=1e-3)
+    early = 2.2 + 0.3 * np.clip((time - 50e-12) / 20e-12, 0, 1)
+    assert bench.crossing_offsets(time, early, falling, 2.5, 2.2) == pytest.approx([-0.075], abs=1e-3)
+
+
+def test_crossing_offsets_bad_input_fails():
+    time = np.linspace(0, 1, 11)
+    with pytest.raises(bench.CheckError):
+        bench.crossing_offsets(time, time, 1 - time, 0.2, 0.5)
+    with pytest.raises(bench.CheckError):
+        bench.crossing_offsets(time, time + 2, 1 - time, 1.0, 0.0)
+    with pytest.raises(bench.CheckError):
+        bench.crossing_offsets(time, np.full(11, np.nan), 1 - time, 1.0, 0.0)
+
+
+def test_operating_point_reads_node_voltages_only():
+    names = ["v(xbias.bus)", "v(ib_lvl)", "i(vcc)", "vload#branch", "v(xdut.xlvl_0.xqp.t#x)"]
+    values = np.array([[1.3, 0.56, -1e-3, -2e-3, 0.1]])
+    assert bench.operating_point(names, values) == {"xbias.bus": 1.3, "ib_lvl": 0.56}
+
+
+def test_operating_point_bad_input_fails():
+    with pytest.raises(bench.CheckError):
+        bench.operating_point(["v(a)", "v(b)"], np.array([[0.56]]))
+    with pytest.raises(bench.CheckError):
+        bench.operating_point(["v(a)"], np.array([[0.5], [0.6]]))
+    with pytest.raises(bench.CheckError):
+        bench.operating_point(["v(a)"], np.array([[np.nan]]))
+    with pytest.raises(bench.CheckError):
+        bench.operating_point(["i(vcc)"], np.array([[1e-3]]))
