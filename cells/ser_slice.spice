@@ -56,10 +56,13 @@ XMM7 cz clkb mb vss sg13_lv_nmos w=0.5u l=0.13u
 XMM8 cz clk mb vdd sg13_lv_pmos w=0.5u l=0.13u
 
 * outputs, sized for the lvl_up switch gates (4u) and 5 fF of wire
+* The PMOS is twice as strong as the NMOS, so q and qb rise faster than they fall and cross above
+* vdd/2. A crossing at vdd/2 turned both lvl_up switches nearly off at each edge, and both of its
+* outputs rose together.
 XMO1 q mb vss vss sg13_lv_nmos w=0.8u l=0.13u
-XMO2 q mb vdd vdd sg13_lv_pmos w=1.6u l=0.13u
+XMO2 q mb vdd vdd sg13_lv_pmos w=3.2u l=0.13u
 XMO3 qb m vss vss sg13_lv_nmos w=0.8u l=0.13u
-XMO4 qb m vdd vdd sg13_lv_pmos w=1.6u l=0.13u
+XMO4 qb m vdd vdd sg13_lv_pmos w=3.2u l=0.13u
 
 * wire loads
 XWAX ax vss cparasitic c=0.5f
