@@ -11,7 +11,6 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from enspex import spice  # noqa: E402
-from enspex.measure import read_ngspice_raw  # noqa: E402
 
 WORD_PERIOD = 3.2e-9
 SLOT = 0.8e-9
@@ -23,6 +22,7 @@ WORDS = 10
 SKIP_WORDS = 2
 STREAMS = 8
 STEP = 5e-12
+RAMP = 0.2e-9
 
 
 class CheckError(RuntimeError):
@@ -141,28 +141,15 @@ def crossing_offsets(time, positive, negative, high, low):
 BIAS = "XBIAS iref ib_tree ib_clk ib_lvl ib_pre imain iemph_a iemph_b ibias3 ibias4 en vload vddb 0 bias_gen"
 
 
-def operating_point(names, values):
-    """Node voltages of a one-point raw file, by node name."""
-    if values.ndim != 2 or values.shape[0] != 1 or values.shape[1] != len(names):
-        raise CheckError("operating point is not one point of every variable")
-    state = {}
-    for name, value in zip(names, values[0]):
-        node = name.lower()
-        if node.startswith("v(") and node.endswith(")") and "#" not in node:
-            if not np.isfinite(value):
-                raise CheckError(f"operating point of {node} is not finite")
-            state[node[2:-1]] = float(value)
-    if not state:
-        raise CheckError("operating point holds no node voltage")
-    return state
-
-
-def deck_text(header, netlist, data, vdd, settled, stop, table, start=(), loads=True, vdd_on=True):
-    """The bench deck; stop=None gives an operating point written to op.raw instead of the run."""
+def deck_text(header, netlist, data, vdd, settled, stop, table):
     lines = ["cmos_tree bench", f".include {header}", f".include {netlist}",
              f".include {ROOT / 'netlists' / 'cmos_tree.spice'}", ""]
-    lines += ["* supplies, reference and enable", "vcc vcc 0 {vcc}", "vload vload 0 {vcc}",
-              "vdd vdd 0 " + ("{vdd}" if vdd_on else "0"), "vddb vddb 0 " + ("{vdd}" if vdd_on else "0"),
+    lines += ["* supplies, reference and enable",
+              "* The operating point is taken with vdd at zero and vdd then ramps up. With vdd up, ngspice",
+              "* finds no operating point for the bistable latches at every corner, and from zero",
+              "* bias_gen's reference would take about 0.5 us to settle.",
+              "vcc vcc 0 {vcc}", "vload vload 0 {vcc}",
+              f"vdd vdd 0 PWL(0 0 {RAMP:.4e} {{vdd}})", f"vddb vddb 0 PWL(0 0 {RAMP:.4e} {{vdd}})",
               "iref 0 iref 50u", "rref iref 0 1Meg", "ven en 0 {vdd}", "", "* bias lines, on the load supplies", BIAS, ""]
 
     lines.append("* clocks, rising at 2 ns")
@@ -188,24 +175,18 @@ def deck_text(header, netlist, data, vdd, settled, stop, table, start=(), loads=
     outs = " ".join(f"qp{s} qn{s}" for s in range(STREAMS))
     lines += ["* tree", f"XDUT {ports} ck312 ck312b ck625 ck625b {outs} ib_lvl vcc vdd 0 cmos_tree", ""]
 
-    if loads:
-        lines += ["* 8:4 input latches on their own supply, with their clock buffer"]
-        period = 1 / 1.25e9
-        edge = 60e-12
-        shape = f"{(FIRST_EDGE - edge / 2) % period:.4e} {edge:.4e} {edge:.4e} {period / 2 - edge:.4e} {period:.4e}"
-        lines += [f"vc1p c1p_s vload PULSE(-0.55 -0.15 {shape})",
-                  f"vc1n c1n_s vload PULSE(-0.15 -0.55 {shape})",
-                  "rc1p c1p_s c1p 50", "rc1n c1n_s c1n 50",
-                  "XCK1 c1p c1n k1p k1n ib_clk vload vdd 0 clk_ef",
-                  "XCWKP k1p 0 cparasitic c=30f", "XCWKN k1n 0 cparasitic c=30f"]
-        for s in range(STREAMS):
-            lines.append(f"XLOAD{s} qp{s} qn{s} k1p k1n lp{s} ln{s} ib_tree vload vdd 0 cml_latch itail=0.3m")
-        lines.append("")
-
-    if start:
-        lines += ["* operating point start"] + list(start) + [""]
-    if stop is None:
-        return "\n".join(lines + [".control", "op", "write op.raw", ".endc", ".end"]) + "\n"
+    lines += ["* 8:4 input latches on their own supply, with their clock buffer"]
+    period = 1 / 1.25e9
+    edge = 60e-12
+    shape = f"{(FIRST_EDGE - edge / 2) % period:.4e} {edge:.4e} {edge:.4e} {period / 2 - edge:.4e} {period:.4e}"
+    lines += [f"vc1p c1p_s vload PULSE(-0.55 -0.15 {shape})",
+              f"vc1n c1n_s vload PULSE(-0.15 -0.55 {shape})",
+              "rc1p c1p_s c1p 50", "rc1n c1n_s c1n 50",
+              "XCK1 c1p c1n k1p k1n ib_clk vload vdd 0 clk_ef",
+              "XCWKP k1p 0 cparasitic c=30f", "XCWKN k1n 0 cparasitic c=30f"]
+    for s in range(STREAMS):
+        lines.append(f"XLOAD{s} qp{s} qn{s} k1p k1n lp{s} ln{s} ib_tree vload vdd 0 cml_latch itail=0.3m")
+    lines.append("")
 
     probes = [f"v(qp{s}) v(qn{s})" for s in range(STREAMS)]
     probes += ["v(ck625)", "v(ck625b)", "v(ck312)", "v(ck312b)"]
@@ -219,23 +200,6 @@ def deck_text(header, netlist, data, vdd, settled, stop, table, start=(), loads=
               f"meas tran icc avg i(vcc) from={settled:.4e} to={settled + 2 * WORD_PERIOD:.4e}",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
-
-
-def start_state(folder, header, netlist, data, vdd):
-    """Nodesets for the bench's operating point, out of two operating points that converge.
-
-    From zero ngspice finds no operating point for the whole bench. The CMOS tree with bias_gen
-    converges by source stepping, and the CML loads converge with vdd at zero, so the loads are
-    taken from the second and everything else from the first.
-    """
-    state = {}
-    for name, options in (("op_vdd_off", {"vdd_on": False}), ("op_cmos", {"loads": False})):
-        deck = folder / name / "op.sp"
-        deck.parent.mkdir(exist_ok=True)
-        deck.write_text(deck_text(header, netlist, data, vdd, None, None, None, **options))
-        spice.run(deck)
-        state.update(operating_point(*read_ngspice_raw(deck.parent / "op.raw")))
-    return [f".nodeset v({node})={value:.9g}" for node, value in sorted(state.items())]
 
 
 def finite(*arrays):
@@ -290,8 +254,7 @@ def main():
     table = folder / "cmos_tree.txt"
     deck = folder / "cmos_tree.sp"
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    start = start_state(folder, header, netlist, data, vdd)
-    deck.write_text(deck_text(header, netlist, data, vdd, settled, stop, table.name, start))
+    deck.write_text(deck_text(header, netlist, data, vdd, settled, stop, table.name))
     log = spice.run(deck)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = cpu.ru_utime + cpu.ru_stime - usage.ru_utime - usage.ru_stime

@@ -173,20 +173,3 @@ def test_crossing_offsets_bad_input_fails():
         bench.crossing_offsets(time, time + 2, 1 - time, 1.0, 0.0)
     with pytest.raises(bench.CheckError):
         bench.crossing_offsets(time, np.full(11, np.nan), 1 - time, 1.0, 0.0)
-
-
-def test_operating_point_reads_node_voltages_only():
-    names = ["v(xbias.bus)", "v(ib_lvl)", "i(vcc)", "vload#branch", "v(xdut.xlvl_0.xqp.t#x)"]
-    values = np.array([[1.3, 0.56, -1e-3, -2e-3, 0.1]])
-    assert bench.operating_point(names, values) == {"xbias.bus": 1.3, "ib_lvl": 0.56}
-
-
-def test_operating_point_bad_input_fails():
-    with pytest.raises(bench.CheckError):
-        bench.operating_point(["v(a)", "v(b)"], np.array([[0.56]]))
-    with pytest.raises(bench.CheckError):
-        bench.operating_point(["v(a)"], np.array([[0.5], [0.6]]))
-    with pytest.raises(bench.CheckError):
-        bench.operating_point(["v(a)"], np.array([[np.nan]]))
-    with pytest.raises(bench.CheckError):
-        bench.operating_point(["i(vcc)"], np.array([[1e-3]]))
