@@ -145,11 +145,12 @@ def deck_text(header, netlist, data, vdd, settled, stop, table):
     lines = ["cmos_tree bench", f".include {header}", f".include {netlist}",
              f".include {ROOT / 'netlists' / 'cmos_tree.spice'}", ""]
     lines += ["* supplies, reference and enable",
-              "* The operating point is taken with vdd at zero and vdd then ramps up. With vdd up, ngspice",
-              "* finds no operating point for the bistable latches at every corner, and from zero",
-              "* bias_gen's reference would take about 0.5 us to settle.",
+              "* The operating point is taken with the tree's vdd at zero, which then ramps up. With vdd",
+              "* up, ngspice finds no operating point for the bistable latches at every corner. bias_gen",
+              "* has its own vdd, up from the start, because its NMOS lines took over 10 ns to settle",
+              "* from the vdd-off floor at ss_hot.",
               "vcc vcc 0 {vcc}", "vload vload 0 {vcc}",
-              f"vdd vdd 0 PWL(0 0 {RAMP:.4e} {{vdd}})", f"vddb vddb 0 PWL(0 0 {RAMP:.4e} {{vdd}})",
+              f"vdd vdd 0 PWL(0 0 {RAMP:.4e} {{vdd}})", "vddb vddb 0 {vdd}",
               "iref 0 iref 50u", "rref iref 0 1Meg", "ven en 0 {vdd}", "", "* bias lines, on the load supplies", BIAS, ""]
 
     lines.append("* clocks, rising at 2 ns")

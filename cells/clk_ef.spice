@@ -2,8 +2,10 @@
 .subckt clk_ef cp cn op on ibias vcc vdd vss
 
 * A follower from the input leaves its output about 0.55 V below the base level that the pair's
-* npn tail needs at ss_cold. So the followers reach the pair through coupling caps, and a divider
-* from vcc sets the pair's base level. The clock inputs then draw only base current.
+* npn tail needs at ss_cold. So each follower reaches its pair base through a compensated divider
+* up to vcc, a cap_cmim in parallel with the lower resistor, which lifts the level and passes two
+* thirds of the swing at DC and at the clock rate alike. A static clock input still steers the pair,
+* so the latches do not sit balanced at the operating point.
 
 * input followers, 1 mA each
 XQFP vcc cp fp vss npn13G2
@@ -17,18 +19,17 @@ XQSN fcn ibias sn vss npn13G2
 XRESP sp vss vss rppd w=2u l=0.87u
 XRESN sn vss vss rppd w=2u l=0.87u
 
-* coupling, 0.49 pF into 0.16 pF and about 80 fF of pair input, so the pair sees two thirds of
-* the input swing. The full swing put its internal Vbc at 0.57 V at ss_cold.
+* divider: 1.36 kOhm with 0.49 pF from the follower, 2.64 kOhm to vcc against 0.16 pF and about
+* 80 fF of pair input, so both paths give 0.66. Full swing put the pair's internal Vbc at 0.57 V at
+* ss_cold.
+XRBBP fp xp vss rppd w=0.5u l=2.37u
+XRBBN fn xn vss rppd w=0.5u l=2.37u
 XCCP fp xp cap_cmim w=18u l=18u
 XCCN fn xn cap_cmim w=18u l=18u
+XRBTP vcc xp vss rppd w=0.5u l=4.87u
+XRBTN vcc xn vss rppd w=0.5u l=4.87u
 XCSP xp vss cap_cmim w=10.3u l=10.3u
 XCSN xn vss cap_cmim w=10.3u l=10.3u
-
-* pair base bias at 0.655 vcc, 1.4 kOhm Thevenin for a 1 ns settling constant
-XRBTP vcc xp vss rppd w=0.5u l=3.89u
-XRBBP xp vss vss rppd w=0.5u l=7.62u
-XRBTN vcc xn vss rppd w=0.5u l=3.89u
-XRBBN xn vss vss rppd w=0.5u l=7.62u
 
 * loads: 0.2 V swing and 0.62 V common-mode drop at 2 mA
 XRCM vcc top vss rppd w=2u l=2.16u

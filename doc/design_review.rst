@@ -146,3 +146,46 @@ Second review
        bleed and 1.43 V without it. The planted fault ``no_tail_bleed`` removes the bleed.
 
 Arithmetic slips in the plan's power and CPU tables were corrected before design work.
+
+Repairs to the serialiser trees
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T-1
+     - clk_ef had no emitter follower. Each clock input reached its pair through a resistive shift
+       and sank 1 mA from the bench source, because a follower from the bench level left the pair's
+       npn tail far past 0.5 V of internal Vbc at ss_cold.
+     - architecture not met
+     - A 1 mA follower buffers each clock input and reaches the pair through a cap_cmim, with the
+       pair's base level set by a divider from vcc. The tail is four 0.5 mA devices, which keeps
+       their collector drop low.
+     - ``cml_tree`` at all four corners prints the largest terminal Vce and internal Vbc of every
+       npn in the tree and its clock buffers, and the kit's own warnings.
+   * - T-2
+     - clk_ef, lvl_up, ser_slice and the latch and selector internals carried no estimated wire load.
+     - optimistic timing
+     - cparasitic loads of 0.5 to 3 fF on their internal nodes.
+     - ``cml_tree``, ``cmos_tree`` and ``lane``.
+   * - T-3
+     - lvl_up's outputs crossed 47 to 62 mV above their common mode at tt, so both were briefly high
+       at each edge.
+     - duty distortion at the 8:4 input
+     - The 16:8 slice outputs rise faster than they fall, so the lvl_up switches overlap.
+     - ``cmos_tree`` figures ``cross_offset_min_mv`` and ``cross_offset_max_mv``.
+   * - T-4
+     - The tree benches took their npn and NMOS lines from controlled sources, and the CML tree's
+       streams came from 50 ohm where lvl_up drives them from about 640 ohm.
+     - optimistic bias and edges
+     - Both benches take every line from bias_gen. The CML tree's streams come from lvl_up's own
+       rppd load with a switched 0.47 mA sink and 18 fF. The cmos_tree bench takes its operating
+       point with vdd at zero and ramps vdd, because bias_gen's reference needs about 0.5 us to
+       settle from zero.
+     - ``cml_tree`` and ``cmos_tree`` at all four corners.
