@@ -15,16 +15,23 @@ or an sg13_lv tail in saturation can take.
 **First fix.** clk_ef set its pair's level with a resistive shift and a 1 mA sink on each input, so
 it had no follower and each clock input sank 1 mA from its source.
 
-**Fix.** A follower now buffers each clock input at 1 mA, and reaches the pair through a 0.49 pF
-cap_cmim. A divider from vcc (0.655 vcc, 1.4 kOhm Thevenin) sets the pair's base level, so the
-follower's Vbe no longer comes out of the stack, and the clock inputs carry only base current. The
-output stage and its common-mode resistor are unchanged, so the latches see the same clock level as
-before. Two details came out of the cml_tree bench at ss_cold (schematic):
+**Fix.** A follower now buffers each clock input at 1 mA and reaches its pair base through a
+divider up to vcc (1.36 kOhm from the follower, 2.64 kOhm to vcc), with a 0.49 pF cap_cmim across
+the lower resistor and 0.16 pF from the base to vss. The divider lifts the pair's base level above
+the follower output, so the follower's Vbe no longer comes out of the stack, and the clock inputs
+carry only base current. The output stage and its common-mode resistor are unchanged, so the
+latches see the same clock level as before. Three details came out of the runs (schematic):
 
-- With the full input swing on the pair, its internal Vbc reached 0.57 V. A 0.16 pF cap_cmim from
-  each pair base to vss now passes two thirds of the swing, and the bias moved from 0.71 to 0.655 vcc.
-- With 200 ohm in each follower sink's collector, the sink's internal Vbc read 0.476 V. The resistor
-  is now 100 ohm.
-
-The coupling settles with a time constant of about 1 ns. When a clock starts, the first edges carry
-an offset that decays with it, which is the largest internal Vbc of the run at ss_cold.
+- With the full input swing on the pair, its internal Vbc reached 0.57 V at ss_cold in the cml_tree
+  bench. The divider passes two thirds of the swing, at DC and at the clock rate alike, because its
+  resistor ratio matches its capacitor ratio.
+- The first version coupled the follower through the cap alone and biased the pair from a divider
+  between vcc and vss. A static clock then left every clock pair balanced at the operating point,
+  so every latch sat with its hold pair regenerating at half current. The lane's operating point at
+  ss_hot with vdd at zero no longer converged by gmin stepping, and ngspice fell back to a
+  transient operating point that had not finished after 20 CPU-minutes. With the resistor across the
+  cap, a static clock steers the pair and the same operating point converges by dynamic gmin
+  stepping in about a minute.
+- At 1 mA per device the collector drop put the clk_ef tail's internal Vbc at 0.475 V at ss_cold, and
+  200 ohm in the follower sinks' collectors put theirs at 0.476 V. The tail is now four 0.5 mA devices
+  and the sink resistors are 100 ohm.
