@@ -160,15 +160,15 @@ Repairs to the serialiser trees
      - Fix
      - Covered by
    * - T-1
-     - clk_ef had no emitter follower. Each clock input reached its pair through a resistive shift
-       and sank 1 mA from the bench source, because a follower from the bench level left the pair's
-       npn tail far past 0.5 V of internal Vbc at ss_cold.
+     - clk_ef has no emitter follower. Each clock input reaches its pair through a resistive shift
+       and sinks 1 mA from the bench source, because a follower from the bench level leaves the
+       pair's npn tail far past 0.5 V of internal Vbc at ss_cold.
      - architecture not met
-     - A 1 mA follower buffers each clock input and reaches the pair through a cap_cmim, with the
-       pair's base level set by a divider from vcc. The tail is four 0.5 mA devices, which keeps
-       their collector drop low.
-     - ``cml_tree`` at all four corners prints the largest terminal Vce and internal Vbc of every
-       npn in the tree and its clock buffers, and the kit's own warnings.
+     - A follower with a compensated divider up to vcc kept every npn of the CML tree bench within
+       its limits at ss_cold and ff_cold, but the lane's operating point at ff_cold no longer
+       converged with it, so it was taken out (see the note on the CML clock follower).
+     - Open (pending ``clk_ef-follower``). ``cml_tree`` now prints the largest terminal Vce and
+       internal Vbc of every npn in the tree and its clock buffers.
    * - T-2
      - clk_ef, lvl_up, ser_slice and the latch and selector internals carried no estimated wire load.
      - optimistic timing
@@ -186,6 +186,6 @@ Repairs to the serialiser trees
      - optimistic bias and edges
      - Both benches take every line from bias_gen. The CML tree's streams come from lvl_up's own
        rppd load with a switched 0.47 mA sink and 18 fF. The cmos_tree bench takes its operating
-       point with vdd at zero and ramps vdd, because bias_gen's reference needs about 0.5 us to
-       settle from zero.
+       point with the tree's vdd at zero and ramps it, with bias_gen on its own vdd, because
+       bias_gen's reference needs about 0.5 us to settle from zero.
      - ``cml_tree`` and ``cmos_tree`` at all four corners.
