@@ -172,8 +172,9 @@ Repairs to the serialiser trees
    * - T-2
      - clk_ef, lvl_up, ser_slice and the latch and selector internals carried no estimated wire load.
      - optimistic timing
-     - cparasitic loads of 0.5 to 3 fF on their internal nodes.
-     - ``cml_tree``, ``cmos_tree`` and ``lane``.
+     - cparasitic loads of 0.5 to 2 fF on their internal nodes.
+     - ``cml_tree`` at ss_cold and ``lane`` at ff_cold (0 of 128 bits in error). The lane at ss_hot
+       passed signoff's 40-minute limit (see the note on the ss_hot lane run).
    * - T-3
      - lvl_up's outputs crossed 47 to 62 mV above their common mode at tt, so both were briefly high
        at each edge.
