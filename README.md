@@ -62,8 +62,8 @@ CPU time of each bench, one ngspice thread, on a loaded 8-core machine (at tt un
 | Bench | What it runs | CPU |
 |---|---|---|
 | lane | three operating-point passes and the 25.6 ns lane transient | 676 s (723 to 1197 s at the other corners, run side by side) |
-| cmos_tree | 32:8 tree with lvl_up, its 8:4 latch loads and bias_gen, 256 bits | 343 to 426 s (tt, with the clk_ef version that was taken out) |
-| cml_tree | 8:1 tree with its clock buffers, stage 1 and bias_gen, npn limits of every tree device, 140 bits | 190 s (ss_cold) and 243 s (ff_cold), with the clk_ef version that was taken out |
+| cmos_tree | 32:8 tree with lvl_up, its 8:4 latch loads and bias_gen, 256 bits | 343 to 426 s (tt, with an earlier start of the same bench) |
+| cml_tree | 8:1 tree with its clock buffers, stage 1 and bias_gen, npn limits of every tree device, 140 bits | 173 s (ss_cold) |
 | buffer_tt | stage 1 and tx_driver, PRBS7, 1010 at two rates | 77 s |
 | stress_stage4 | tx_driver at the top emphasis setting (ss_cold, ff_cold) | 37 s |
 | stress_supply | tx_driver and bias_gen in every supply state (ff_cold) | 9 s |
