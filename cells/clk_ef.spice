@@ -38,4 +38,10 @@ XQT1 pair ibias t1 vss npn13G2
 XQT2 pair ibias t2 vss npn13G2
 XRT1 t1 vss vss rppd w=2u l=0.87u
 XRT2 t2 vss vss rppd w=2u l=0.87u
+
+* wire loads
+XWXP xp vss cparasitic c=2f
+XWXN xn vss cparasitic c=2f
+XWPAIR pair vss cparasitic c=2f
+XWTOP top vss cparasitic c=2f
 .ends clk_ef

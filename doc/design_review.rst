@@ -193,6 +193,8 @@ Third review
 ------------
 
 The first lane was read and rerun. Each repair below names the test or run that now covers it.
+Repairs to the serialiser trees
+-------------------------------
 
 .. list-table::
    :header-rows: 1
@@ -262,3 +264,34 @@ The first lane was read and rerun. Each repair below names the test or run that 
        the compared bits.
      - ``test_analyse_supply_ripple_inside_the_compared_window``. At ff_cold the ripple reads 0.34 mV
        on vcc and 1.16 mV on vdd. CI keeps the 0.2 ohm supplies for the reason of R3-10.
+   * - T-1
+     - clk_ef has no emitter follower. Each clock input reaches its pair through a resistive shift
+       and sinks 1 mA from the bench source, because a follower from the bench level leaves the
+       pair's npn tail far past 0.5 V of internal Vbc at ss_cold.
+     - architecture not met
+     - A follower with a compensated divider up to vcc kept every npn of the CML tree bench within
+       its limits at ss_cold and ff_cold, but the lane's operating point at ff_cold no longer
+       converged with it, so it was taken out (see the note on the CML clock follower).
+     - Open (pending ``clk_ef-follower``). ``cml_tree`` now prints the largest terminal Vce and
+       internal Vbc of every npn in the tree and its clock buffers.
+   * - T-2
+     - clk_ef, lvl_up, ser_slice and the latch and selector internals carried no estimated wire load.
+     - optimistic timing
+     - cparasitic loads of 0.5 to 2 fF on their internal nodes.
+     - ``cml_tree`` at ss_cold and ``lane`` at ff_cold (0 of 128 bits in error). The lane at ss_hot
+       passed signoff's 40-minute limit (see the note on the ss_hot lane run).
+   * - T-3
+     - lvl_up's outputs crossed 47 to 62 mV above their common mode at tt, so both were briefly high
+       at each edge.
+     - duty distortion at the 8:4 input
+     - The 16:8 slice outputs rise faster than they fall, so the lvl_up switches overlap.
+     - ``cmos_tree`` figures ``cross_offset_min_mv`` and ``cross_offset_max_mv``.
+   * - T-4
+     - The tree benches took their npn and NMOS lines from controlled sources, and the CML tree's
+       streams came from 50 ohm where lvl_up drives them from about 640 ohm.
+     - optimistic bias and edges
+     - Both benches take every line from bias_gen. The CML tree's streams come from lvl_up's own
+       rppd load with a switched 0.47 mA sink and 18 fF. The cmos_tree bench takes its operating
+       point with the tree's vdd at zero and ramps it, with bias_gen on its own vdd, because
+       bias_gen's reference needs about 0.5 us to settle from zero.
+     - ``cml_tree`` and ``cmos_tree`` at all four corners.
