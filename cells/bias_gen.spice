@@ -218,4 +218,17 @@ XMPFLOOR floor_gate mirror_gate vdd vdd sg13_lv_pmos w=20u l=1u
 XMNFLOOR floor_gate floor_gate vss vss sg13_lv_nmos w=2u l=0.5u
 XCFLOOR floor_gate vss cap_cmim w=10u l=10u
 
+* wiring, about 0.2 fF/um of line
+* ib_tree runs about 1.5 mm over the 42 latches and selectors of the CML tree, ib_lvl to eight
+* lvl_up and the swing DAC, and the others a few hundred um each.
+XCWLTREE ib_tree vss cparasitic c=300f
+XCWLCLK ib_clk vss cparasitic c=60f
+XCWLLVL ib_lvl vss cparasitic c=100f
+XCWLPRE ib_pre vss cparasitic c=30f
+XCWLMAIN imain vss cparasitic c=40f
+XCWLEA iemph_a vss cparasitic c=20f
+XCWLEB iemph_b vss cparasitic c=20f
+XCWLB3 ibias3 vss cparasitic c=60f
+XCWLB4 ibias4 vss cparasitic c=60f
+
 .ends bias_gen
