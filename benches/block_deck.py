@@ -30,17 +30,20 @@ def environment():
     return header, netlist, folder
 
 
-def code_sources(prefix, control, width):
-    """Bit sources of the code held as a voltage on node control, LSB first, at vdd levels.
+def code_sources(prefix, code, width):
+    """Static bit sources of a code at vdd levels, LSB first.
 
-    A dc sweep of the control source then steps through codes from one converged point to the next.
+    Plain sources, because bit sources computed from a swept control voltage stopped the operating
+    point from converging at ss_hot.
     """
-    lines = []
-    for bit in range(width):
-        weight = 2 ** bit
-        lines.append(f"B{prefix}{bit} {prefix}{bit} 0 V=v(vdd)*(floor((v({control})+0.5)/{weight})"
-                     f"-2*floor((v({control})+0.5)/{2 * weight}))")
-    return "\n".join(lines) + "\n"
+    return "".join(f"V{prefix}{bit} {prefix}{bit} 0 {{vdd*{level}}}\n"
+                   for bit, level in enumerate(measure.bits(code, width)))
+
+
+def alter_code(prefix, code, width, vdd):
+    """Control lines that set a code's bit sources without reloading the circuit."""
+    return "".join(f"alter v{prefix}{bit} dc = {vdd * level:g}\n"
+                   for bit, level in enumerate(measure.bits(code, width)))
 
 
 def supply(name):
@@ -61,8 +64,8 @@ def bias_lines():
             "XBIAS iref ib_tree ib_clk ib_lvl ib_pre ib_ref spare_a spare_b ibias3 ibias4 en vcc vdd 0 bias_gen\n")
 
 
-def dac_lines(swing="swing_code", replica="replica_code", emphasis_a="code_a", emphasis_b="code_b"):
-    """swing_dac and emph_dac with their codes on control nodes and the enables on parameters."""
+def dac_lines(swing=NOMINAL_SWING, replica=NOMINAL_SWING, emphasis_a=0, emphasis_b=0):
+    """swing_dac and emph_dac on static codes, with the emphasis enables on parameters."""
     return (code_sources("sc", swing, SWING_BITS) + code_sources("rc", replica, SWING_BITS)
             + code_sources("ea", emphasis_a, EMPHASIS_BITS) + code_sources("eb", emphasis_b, EMPHASIS_BITS)
             + "VENA en_a 0 {vdd*enable_a}\nVENB en_b 0 {vdd*enable_b}\n"
@@ -70,11 +73,6 @@ def dac_lines(swing="swing_code", replica="replica_code", emphasis_a="code_a", e
               "vcc vdd 0 swing_dac\n"
             + f"XEMPH {pins('ea', EMPHASIS_BITS)} {pins('eb', EMPHASIS_BITS)} en_a en_b imain_copy "
               "iemph_a iemph_b vcc vdd 0 emph_dac\n")
-
-
-def controls(**codes):
-    """Sources holding each code's control node at a value."""
-    return "".join(f"V{name} {name} 0 {value}\n" for name, value in codes.items())
 
 
 def params(**values):

@@ -59,7 +59,8 @@ def settings(pairs, stop):
     vdd = deck.supply("vdd")
     lines = []
     for number, (code_a, code_b, enable_b) in enumerate(pairs):
-        lines += [f"alter vcode_a dc = {code_a}", f"alter vcode_b dc = {code_b}",
+        lines += [deck.alter_code("ea", code_a, deck.EMPHASIS_BITS, vdd).strip(),
+                  deck.alter_code("eb", code_b, deck.EMPHASIS_BITS, vdd).strip(),
                   f"alter venb dc = {vdd * enable_b:g}",
                   f"tran 2p {stop:.6e} 0 {MAX_STEP}",
                   f"wrdata pads_{number}.txt v(padp)-v(padn)"]
@@ -94,10 +95,10 @@ def main():
     text = f"""* boost over the emphasis codes
 .include {header}
 .include {netlist}
-{deck.params(enable_a=1, enable_b=1)}{deck.controls(swing_code=deck.NOMINAL_SWING, code_a=0, code_b=0)}
+{deck.params(enable_a=1, enable_b=1)}
 VCC vcc 0 {{vcc}}
 VDD vdd 0 {{vdd}}
-{deck.bias_lines()}{deck.dac_lines(replica="swing_code")}
+{deck.bias_lines()}{deck.dac_lines()}
 * stage 1 input from the selector's impedance
 {source_text(points)}RSP source_p inp {SOURCE_OHMS}
 RSN source_n inn {SOURCE_OHMS}

@@ -1,4 +1,4 @@
-"""emph_dac transfer: both paths over every code at three swing codes, and the floor with en low."""
+"""emph_dac transfer: both paths at every carry of the code at three swing codes, and the floor with en low."""
 import sys
 
 import numpy as np
@@ -7,7 +7,9 @@ import block_deck as deck
 import block_measure as measure
 from enspex import spice
 
-CODES = range(2 ** deck.EMPHASIS_BITS)
+# steps at every carry of the code and at the top, where a binary DAC has its worst steps
+STEPS = [(0, 1), (1, 2), (3, 4), (7, 8), (15, 16), (30, 31)]
+CODES = sorted({code for step in STEPS for code in step})
 SWING_CODES = (0, deck.NOMINAL_SWING, 2 ** deck.SWING_BITS - 1)
 TAIL_COLLECTOR = 1.4
 
@@ -31,46 +33,50 @@ def sums():
 
 def main():
     header, netlist, folder = deck.environment()
+    vdd = deck.supply("vdd")
     control = ""
-    tables = []
     for swing in SWING_CODES:
-        table = folder / f"emph_dac_{swing}.txt"
-        tables.append(table)
-        control += (f"alter vswing_code dc = {swing}\ndc vcode_a 0 {len(CODES) - 1} 1\n" + sums()
-                    + f"wrdata {table} m a b\n")
+        control += deck.alter_code("sc", swing, deck.SWING_BITS, vdd) + deck.alter_code("rc", swing, deck.SWING_BITS, vdd)
+        for code in CODES:
+            control += deck.alter_code("ea", code, deck.EMPHASIS_BITS, vdd)
+            control += deck.alter_code("eb", code, deck.EMPHASIS_BITS, vdd)
+            control += "op\n" + sums() + f"echo row {swing} {code} 1 $&m $&a $&b\n"
     # en low at the top code and the nominal swing code
-    control += (f"alter vswing_code dc = {deck.NOMINAL_SWING}\nalter vcode_a dc = {len(CODES) - 1}\n"
-                "alter vena dc = 0\nalter venb dc = 0\nop\n" + sums() + "echo row $&m $&a $&b\n")
+    control += deck.alter_code("sc", deck.NOMINAL_SWING, deck.SWING_BITS, vdd)
+    control += deck.alter_code("rc", deck.NOMINAL_SWING, deck.SWING_BITS, vdd)
+    control += ("alter vena dc = 0\nalter venb dc = 0\nop\n" + sums()
+                + f"echo row {deck.NOMINAL_SWING} {CODES[-1]} 0 $&m $&a $&b\n")
     text = f"""* emph_dac transfer
 .include {header}
 .include {netlist}
-{deck.params(enable_a=1, enable_b=1)}{deck.controls(swing_code=deck.NOMINAL_SWING, code_a=0)}
+{deck.params(enable_a=1, enable_b=1)}
 VCC vcc 0 {{vcc}}
 VDD vdd 0 {{vdd}}
-{deck.bias_lines()}{deck.dac_lines(replica="swing_code", emphasis_b="code_a")}{tails()}
+{deck.bias_lines()}{deck.dac_lines(swing=SWING_CODES[0], replica=SWING_CODES[0])}{tails()}
 .control
 {control}.endc
 .end
 """
     log, cpu = deck.run(text, folder, "emph_dac")
 
+    rows = deck.rows(log, 6)
+    expected = [(swing, code, 1) for swing in SWING_CODES for code in CODES]
+    expected.append((deck.NOMINAL_SWING, CODES[-1], 0))
+    if [tuple(int(value) for value in row[:3]) for row in rows] != expected:
+        raise measure.MeasureError("the log does not hold one row for every setting")
     ratios = {}
-    for swing, table in zip(SWING_CODES, tables):
-        codes, columns = spice.read_wrdata(table, 3)
-        if not np.allclose(codes, np.array(CODES), atol=1e-6):
-            raise measure.MeasureError(f"{table.name}: not one point for every code")
-        main_current = columns[:, 0]
+    for swing in SWING_CODES:
+        block = np.array([row[3:] for row in rows[:-1] if int(row[0]) == swing])
+        main_current = block[:, 0]
         if np.ptp(main_current) > 1e-3 * np.mean(main_current):
-            raise measure.MeasureError(f"{table.name}: the main tail moves with the emphasis code")
-        ratios[swing] = (columns[:, 1] / main_current, columns[:, 2] / main_current)
-    off = np.array(deck.rows(log, 3))
-    if off.shape[0] != 1:
-        raise measure.MeasureError("expected one row with en low")
-    main_off, path_a_off, path_b_off = off[0]
+            raise measure.MeasureError(f"the main tail moves with the emphasis code at swing code {swing}")
+        ratios[swing] = (block[:, 1] / main_current, block[:, 2] / main_current)
+    main_off, path_a_off, path_b_off = rows[-1][3:]
 
     path_a, path_b = ratios[deck.NOMINAL_SWING]
-    steps_a = measure.steps_pct(path_a, 1)
-    steps_b = measure.steps_pct(path_b, 1)
+    index = {code: number for number, code in enumerate(CODES)}
+    steps_a = np.array([(path_a[index[high]] - path_a[index[low]]) * 100 for low, high in STEPS])
+    steps_b = np.array([(path_b[index[high]] - path_b[index[low]]) * 100 for low, high in STEPS])
     full_scale = [ratios[swing][0][-1] for swing in SWING_CODES]
     print(f"full_ratio_a = {path_a[-1]:.4f}")
     print(f"full_ratio_b = {path_b[-1]:.4f}")

@@ -17,10 +17,10 @@ def main():
     text = f"""* replica against the main path
 .include {header}
 .include {netlist}
-{deck.params(enable_a=1, enable_b=1, one=1)}{deck.controls(swing_code=deck.NOMINAL_SWING, code_a=0)}
+{deck.params(enable_a=1, enable_b=1, one=1)}
 VCC vcc 0 {{vcc}}
 VDD vdd 0 {{vdd}}
-{deck.bias_lines()}{deck.dac_lines(replica="swing_code", emphasis_b="code_a")}
+{deck.bias_lines()}{deck.dac_lines()}
 * main path with a static input and the 100 Ohm load at the pads
 VIP source_p 0 {{vcc - {INPUT_SWING} + {INPUT_SWING}*one}}
 VIN source_n 0 {{vcc - {INPUT_SWING}*one}}

@@ -1,4 +1,4 @@
-"""swing_dac transfer: main and replica tail currents over every code, one operating point a code."""
+"""swing_dac transfer: main and replica tail currents at the ends and at every carry of the code."""
 import sys
 
 import numpy as np
@@ -7,7 +7,9 @@ import block_deck as deck
 import block_measure as measure
 from enspex import spice
 
-CODES = range(2 ** deck.SWING_BITS)
+# steps at every carry of the binary code, where a binary DAC has its worst steps, and at the ends
+STEPS = [(0, 1), (1, 2), (3, 4), (7, 8), (15, 16), (31, 32), (63, 64), (64, 65), (95, 96), (126, 127)]
+CODES = sorted({code for step in STEPS for code in step})
 # an eighth of the main line's three tails
 REPLICA_SCALE = 8
 # stage 2's emitters sit near 1.4 V, so the bench tails' collectors do too
@@ -28,29 +30,32 @@ def tails():
 
 def main():
     header, netlist, folder = deck.environment()
-    table = folder / "swing_dac.txt"
+    vdd = deck.supply("vdd")
+    control = ""
+    for code in CODES:
+        control += deck.alter_code("sc", code, deck.SWING_BITS, vdd) + deck.alter_code("rc", code, deck.SWING_BITS, vdd)
+        control += ("op\nlet main = vm0#branch + vm1#branch + vm2#branch\nlet replica = vr#branch\n"
+                    f"echo row {code} $&main $&replica\n")
     text = f"""* swing_dac transfer
 .include {header}
 .include {netlist}
-{deck.params(enable_a=1, enable_b=1)}{deck.controls(swing_code=deck.NOMINAL_SWING, code_a=0, code_b=0)}
+{deck.params(enable_a=1, enable_b=1)}
 VCC vcc 0 {{vcc}}
 VDD vdd 0 {{vdd}}
-{deck.bias_lines()}{deck.dac_lines(replica="swing_code")}{tails()}
+{deck.bias_lines()}{deck.dac_lines()}{tails()}
 .control
-dc vswing_code 0 {len(CODES) - 1} 1
-let main = vm0#branch + vm1#branch + vm2#branch
-let replica = vr#branch
-wrdata {table} main replica
-.endc
+{control}.endc
 .end
 """
     log, cpu = deck.run(text, folder, "swing_dac")
-    codes, columns = spice.read_wrdata(table, 2)
-    if not np.allclose(codes, np.array(CODES), atol=1e-6):
-        raise measure.MeasureError("the sweep does not hold one point for every code")
-    main_current, replica_current = columns[:, 0], columns[:, 1]
-    nominal = main_current[deck.NOMINAL_SWING]
-    steps = measure.steps_pct(main_current, nominal)
+    rows = np.array(deck.rows(log, 3))
+    if [int(code) for code in rows[:, 0]] != CODES:
+        raise measure.MeasureError("the log does not hold one row for every code")
+    current = {int(code): (main, replica) for code, main, replica in rows}
+    main_current = np.array([current[code][0] for code in CODES])
+    replica_current = np.array([current[code][1] for code in CODES])
+    nominal = current[deck.NOMINAL_SWING][0]
+    steps = np.array([measure.steps_pct([current[low][0], current[high][0]], nominal)[0] for low, high in STEPS])
 
     print(f"main_code0_ma = {main_current[0] * 1e3:.4f}")
     print(f"main_nominal_ma = {nominal * 1e3:.4f}")
@@ -60,8 +65,7 @@ wrdata {table} main replica
     print(f"step_max_pct = {np.max(steps):.4f}")
     print(f"step_min_pct = {np.min(steps):.4f}")
     print(f"replica_ratio_error_pct = {measure.ratio_error_pct(main_current, replica_current, REPLICA_SCALE):.4f}")
-    nominal_error = measure.ratio_error_pct(main_current[[deck.NOMINAL_SWING] * 2],
-                                            replica_current[[deck.NOMINAL_SWING] * 2], REPLICA_SCALE)
+    nominal_error = measure.ratio_error_pct([nominal] * 2, [current[deck.NOMINAL_SWING][1]] * 2, REPLICA_SCALE)
     print(f"replica_ratio_error_nominal_pct = {nominal_error:.4f}")
     print(f"cpu_s = {cpu:.1f}")
     return 0

@@ -1,4 +1,3 @@
-import math
 import re
 import sys
 from pathlib import Path
@@ -27,16 +26,15 @@ def test_bits_out_of_range(code):
         measure.bits(code, 7)
 
 
-def test_code_sources_decode_every_code():
-    text = deck.code_sources("sc", "ctl", 7)
-    lines = text.strip().splitlines()
-    assert len(lines) == 7
-    for code in range(128):
-        levels = []
-        for line in lines:
-            expression = line.split("V=", 1)[1].replace("v(vdd)", "1").replace("v(ctl)", str(code))
-            levels.append(eval(expression, {"floor": math.floor}))
-        assert levels == measure.bits(code, 7)
+def test_code_sources_and_alter_lsb_first():
+    text = deck.code_sources("sc", 46, 7)
+    assert text.splitlines() == [f"Vsc{bit} sc{bit} 0 {{vdd*{level}}}" for bit, level in
+                                 enumerate([0, 1, 1, 1, 0, 1, 0])]
+    lines = deck.alter_code("ea", 6, 5, 1.2).splitlines()
+    assert lines == ["alter vea0 dc = 0", "alter vea1 dc = 1.2", "alter vea2 dc = 1.2",
+                     "alter vea3 dc = 0", "alter vea4 dc = 0"]
+    with pytest.raises(measure.MeasureError):
+        deck.code_sources("sc", 128, 7)
 
 
 def test_rows_from_log():
