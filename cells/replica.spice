@@ -10,10 +10,10 @@
 *** static input, 0.24 V differential near vcc like stage 1
 XMINP one_bar one vdd vdd sg13_lv_pmos w=1u l=0.13u
 XMINN one_bar one vss vss sg13_lv_nmos w=0.5u l=0.13u
-* cascode base at 0.7 vcc, so the off cascode keeps its Vce under 1.5 V and the NMOS drains
-* under 1.15 V at ff_cold
-XRCAST vcc cas_in vss rppd w=1u l=144u
-XRCASB cas_in vss vss rppd w=1u l=336u
+* cascode base at 0.6 vcc, so the off cascode keeps its Vce under 1.5 V and the off switch's
+* floating drain stays under 1.2 V at ff_cold (at 0.7 vcc it reached past 1.32 V at tt)
+XRCAST vcc cas_in vss rppd w=1u l=192u
+XRCASB cas_in vss vss rppd w=1u l=288u
 XCCAS cas_in vss cap_cmim w=10u l=10u
 * 0.1 V of common-mode drop keeps the off side's cascode below 1.6 V
 XRINCM vcc top_in vss rppd w=1u l=7.5u

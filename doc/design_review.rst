@@ -25,8 +25,11 @@ First review
      - Full-scale emphasis set from the slow-corner loss plus 0.3 dB, a 5-bit DAC per path, and a
        generated table of code pairs spaced in dB. Boost is taken from the 1010 fundamentals at 10 Gb/s
        and at 100 Mb/s.
-     - ``buffer.boost_*`` rows and the table read-back case of the logic bench. Not built yet: the
-       emphasis DAC, its table and the buffer bench (pending ``lane:spec:boost_*``, ``emph_dac``).
+     - ``buffer.boost_*`` rows and the table read-back case of the logic bench. emph_dac gives each
+       path (1 + code) / 32 of the main tail, and ``benches/emph_table.py`` writes the table from
+       buffer-bench runs at tt: -0.06 to 7.02 dB in steps of 0.11 to 0.38 dB on the schematic.
+       The other corners are not run yet, and ``boost_max`` waits for the output stage rework
+       (pending ``lane:spec:boost_*``).
    * - DR2
      - At the emphasised peak the stage 4 off device's Vce plus the on device's Vbc equals the pad swing
        plus the base-to-tail drop, whatever the common mode. The first plan needed 1.91 V against 1.9 V.
@@ -51,21 +54,25 @@ First review
      - blocks swing
      - The logic finds the trip code in each of the four states and sets the code at their mean.
      - Logic cases with a +3% and a -3% model comparator offset, a drift run with those offsets, and
-       ``swing.swing_mvppd``. Not built yet (pending ``logic``, ``replica_cmp``).
+       ``swing.swing_mvppd``. replica_cmp is built with its crossing switch, and its bench prints the
+       trip with straight and crossed inputs and their half difference. The logic is not built yet
+       (pending ``logic``).
    * - DR5
      - npn13G2 emitter area has a 10% sigma per instance, so the replica's stage 4 pair alone has an
        offset of 6 to 10% of swing.
      - blocks swing
      - A static replica input of one or zero, cancelled with the crossed comparator in the four-state
        mean, and matched arrays written as separate instances.
-     - A replica bench figure per sample and ``swing.swing_mvppd``. Not built yet (pending ``replica``).
+     - ``replica.replica_offset_pct`` per sample (-0.02% at tt, nominal devices) and
+       ``swing.swing_mvppd``, which waits for the logic.
    * - DR6
      - A replica with one stage 4 device instead of a true 1/8 copy has the wrong emitter impedance and
        settles the swing at 650 to 690 mV.
      - blocks swing
      - Every replicated device at one eighth of the main instances, every resistor at eight times.
-     - A replica bench comparing main and eight times replica current (0.5% or less). Not built yet
-       (pending ``replica``).
+     - ``replica.gain_error_pct``, the main path's output against the replica's at code 64: +0.24% at
+       tt. ``swing_dac.replica_ratio_error_nominal_pct``, the main tail against eight times the
+       replica tail: -0.11% at tt and -0.46% at ss_hot.
    * - DR7
      - A comparator stuck low walks the swing code to full scale in 0.24 ms, and an override write gets
        there at once, saturating stage 4.
@@ -95,7 +102,8 @@ First review
      - no margin on swing
      - A 7-bit swing DAC and the budget recomputed (9.1%).
      - ``swing.swing_mvppd`` at ss_hot and ff_cold and a logic case with the target between two codes.
-       Not built yet (pending ``swing_dac``).
+       swing_dac steps 0.62 to 0.71% of the nominal tail at every carry of its code at tt
+       (``swing_dac.step_min_pct``, ``step_max_pct``); the swing bench waits for the logic.
    * - DR11
      - The drift budget left out the rppd TC, which the replica cannot see, and reached 4.8% against 5%.
      - no margin on drift
