@@ -1,4 +1,4 @@
-"""Replica against the main path at DC: gain match, offset and the reference drop at one code."""
+"""Replica against the main path at DC: output current match, offset and the reference drop at code 64."""
 import sys
 
 import numpy as np
@@ -21,7 +21,7 @@ def main():
 VCC vcc 0 {{vcc}}
 VDD vdd 0 {{vdd}}
 {deck.bias_lines()}{deck.dac_lines()}
-* main path with a static input and the 100 Ohm load at the pads
+* main path with a static input and a 100 Ohm rppd load at the pads
 VIP source_p 0 {{vcc - {INPUT_SWING} + {INPUT_SWING}*one}}
 VIN source_n 0 {{vcc - {INPUT_SWING}*one}}
 RIP source_p inp 50
@@ -30,7 +30,8 @@ XPRE inp inn stage1p stage1n ib_pre vcc vdd 0 tx_predriver
 XDRV stage1p stage1n corep coren imain iemph_a iemph_b ibias3 ibias4 vcc vdd 0 tx_driver
 XPADP padp corep vcc vdd 0 tx_pad
 XPADN padn coren vcc vdd 0 tx_pad
-RLOAD padp padn 100
+* rppd like the replica's 800 Ohm, so the output ratio is the ratio of currents at every corner
+XRLOAD padp padn 0 rppd w=8u l=2.92u
 
 * replica with its comparator as the load
 VONE one 0 {{vdd*one}}
@@ -64,11 +65,11 @@ echo row 0 $&main_out $&replica_out $&reference
     print(f"replica_one_mv = {replica_one * 1e3:.3f}")
     print(f"replica_zero_mv = {replica_zero * 1e3:.3f}")
     print(f"reference_mv = {reference * 1e3:.3f}")
-    print(f"gain_error_pct = {(replica_one / main_one - 1) * 100:.4f}")
+    print(f"current_error_pct = {(replica_one / main_one - 1) * 100:.4f}")
     print(f"replica_offset_pct = {measure.replica_offset_pct(replica_one, replica_zero):.4f}")
     print(f"main_offset_pct = {measure.replica_offset_pct(main_one, main_zero):.4f}")
-    # the main swing at which the loop settles, since it trips where the replica meets the reference
-    print(f"swing_at_trip_mvppd = {2 * reference * main_one / replica_one * 1e3:.2f}")
+    # how far the loop will move the code from 64, since it trips where the replica meets the reference
+    print(f"reference_over_replica_pct = {(reference / replica_one - 1) * 100:.4f}")
     print(f"cpu_s = {cpu:.1f}")
     return 0
 

@@ -79,9 +79,8 @@ XM4 tail4 ibias4 vss vss sg13_lv_nmos w=200u l=0.5u ng=100
 XRBL tail4 vss vss rppd w=0.5u l=11u
 
 *** loads, 400 Ohm a side and 800 Ohm across
-* l is 1.6% short of the main termination's, which the narrower body needs for eight times its value at tt
-XRTP vcc vrepp vss rppd w=5u l=7.30u
-XRTN vcc vrepn vss rppd w=5u l=7.30u
+XRTP vcc vrepp vss rppd w=5u l=7.423u
+XRTN vcc vrepn vss rppd w=5u l=7.423u
 XRLOAD vrepp vrepn vss rppd w=1u l=2.92u
 
 *** reference, 8 x IREF through 720 Ohm, 300 mV at tt with the comparator's divider on it

@@ -70,9 +70,10 @@ First review
        settles the swing at 650 to 690 mV.
      - blocks swing
      - Every replicated device at one eighth of the main instances, every resistor at eight times.
-     - ``replica.gain_error_pct``, the main path's output against the replica's at code 64: +0.24% at
-       tt. ``swing_dac.replica_ratio_error_nominal_pct``, the main tail against eight times the
-       replica tail: -0.11% at tt and -0.46% at ss_hot.
+     - ``replica.current_error_pct``, the replica's output current against the main path's at code
+       64: -0.70% at tt, +1.13% at ss_cold and -2.72% at ff_cold on the schematic, so the finding
+       stays open (pending ``replica-current-match``). ``swing_dac.replica_ratio_error_nominal_pct``,
+       the main tail against eight times the replica tail: -0.11 to -0.46% over the four corners.
    * - DR7
      - A comparator stuck low walks the swing code to full scale in 0.24 ms, and an override write gets
        there at once, saturating stage 4.
