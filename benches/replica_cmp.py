@@ -12,8 +12,8 @@ CLOCK_EDGE = 200e-12
 # decisions start after the taps settle
 FIRST_EDGE = 20 * PERIOD
 # replica error staircase, referred to the replica's differential output
-SPAN = 32e-3
-STEP = 1e-3
+SPAN = 64e-3
+STEP = 2e-3
 COMMON_MODE = 1.5
 TARGET = 0.3
 # output impedances of the replica (400 Ohm and 800 Ohm across) and of the reference

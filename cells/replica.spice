@@ -23,7 +23,7 @@ XQINP inn cas_in drain_p vss npn13G2
 XQINN inp cas_in drain_n vss npn13G2
 XMSWP drain_p one source_in vss sg13_lv_nmos w=2u l=0.13u
 XMSWN drain_n one_bar source_in vss sg13_lv_nmos w=2u l=0.13u
-* 10 kOhm for about 50 uA
+* steered current, the cascode emitter level over 10 kOhm
 XRSIN source_in vss vss rppd w=1u l=38.4u
 
 *** stage 2

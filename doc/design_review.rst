@@ -55,8 +55,9 @@ First review
      - The logic finds the trip code in each of the four states and sets the code at their mean.
      - Logic cases with a +3% and a -3% model comparator offset, a drift run with those offsets, and
        ``swing.swing_mvppd``. replica_cmp is built with its crossing switch, and its bench prints the
-       trip with straight and crossed inputs and their half difference. The logic is not built yet
-       (pending ``logic``).
+       trip with straight and crossed inputs, their half difference and their mean. An 8-sample tt
+       run shows divider offsets that the crossing cannot remove, because it sits behind the taps
+       (pending ``replica_cmp-offset``). The logic is not built yet (pending ``logic``).
    * - DR5
      - npn13G2 emitter area has a 10% sigma per instance, so the replica's stage 4 pair alone has an
        offset of 6 to 10% of swing.
