@@ -58,6 +58,13 @@ looked into. The comparator and divider offsets of the sample run are far above 
 (`doc/failures/comparator_offset_samples.md`). The buffer figures come from the run of the candidate pairs that made the table, which are the same
 pairs as the table's; the buffer bench itself and the other corners have not been run on this tree.
 
+With these blocks in lane_top and the static codes above, `signoff sim signoff/lane.toml lane
+--corner tt` (schematic, 128 bits compared, on the tree of commit 5e33e99, whose replica
+terminations were 1.6% shorter than now) gave 0 bit errors, a far-end eye of 245.2 mV and
+0.780 UI, 35.2 pJ/bit and no device past its limits. The energy rose by 4.1 pJ/bit over the first
+lane. That run took 2111 CPU seconds on the loaded machine, against 676 s for the first lane; the
+share of the new blocks in that rise has not been measured.
+
 The buffer bench drives stage 1 from 300 ohm with 30 ps edges, as the last selector of the tree
 does, and runs the 32 table indices in double mode, then path A alone at codes 0 and 31.
 
