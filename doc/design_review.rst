@@ -27,7 +27,8 @@ First review
        and at 100 Mb/s.
      - ``buffer.boost_*`` rows and the table read-back case of the logic bench. emph_dac gives each
        path (1 + code) / 32 of the main tail, and ``benches/emph_table.py`` writes the table from
-       buffer-bench runs at tt: -0.06 to 7.02 dB in steps of 0.11 to 0.38 dB on the schematic.
+       buffer-bench runs at tt, and the buffer bench reads -0.05 to 7.01 dB over it in steps of 0.11
+       to 0.38 dB on the schematic.
        The other corners are not run yet, and ``boost_max`` waits for the output stage rework
        (pending ``lane:spec:boost_*``).
    * - DR2

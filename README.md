@@ -48,15 +48,15 @@ bits prove no low error rate.
 | comparator and divider offset, nominal devices, at the replica output (replica_cmp) | 2, -1 mV | | | |
 | comparator offset in 5 of 8 samples, the other 3 past ±64 mV (replica_cmp) | 1, 19, -9, 16, -10 mV | | | |
 | divider offset in the same 5 samples (replica_cmp) | -8, 0, -4, 29, 7 mV | | | |
-| boost at 5 GHz over DC, index 0 and index 31 (buffer, candidate run) | -0.06, 7.02 dB | | | |
-| boost step, least and most (buffer, candidate run) | 0.11, 0.38 dB | | | |
+| boost at 5 GHz over DC, index 0 and index 31, double mode (buffer) | -0.05, 7.01 dB | | | |
+| boost step, least and most, double mode (buffer) | 0.11, 0.38 dB | | | |
+| boost at path A codes 0 and 31, single mode (buffer) | -0.05, 4.03 dB | | | |
 
 The replica bench loads the main path with a 100 ohm rppd, like the replica's own 800 ohm, so its
 outputs compare currents. The replica misses the 0.5% that the design review asks for (-0.70% at
 tt, -2.72% at ff_cold). Which code gives the -5.4% worst case of swing_dac at ss_cold has not been
 looked into. The comparator and divider offsets of the sample run are far above the swing budget
-(`doc/failures/comparator_offset_samples.md`). The buffer figures come from the run of the candidate pairs that made the table, which are the same
-pairs as the table's; the buffer bench itself and the other corners have not been run on this tree.
+(`doc/failures/comparator_offset_samples.md`). The buffer bench took 735 CPU seconds at tt and has not been run at the other corners.
 
 With these blocks in lane_top and the static codes above, `signoff sim signoff/lane.toml lane
 --corner tt` (schematic, 128 bits compared, on the tree of commit 5e33e99, whose replica
