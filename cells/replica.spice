@@ -10,10 +10,10 @@
 *** static input, 0.24 V differential near vcc like stage 1
 XMINP one_bar one vdd vdd sg13_lv_pmos w=1u l=0.13u
 XMINN one_bar one vss vss sg13_lv_nmos w=0.5u l=0.13u
-* cascode base at 0.7 vcc, so the off cascode keeps its Vce under 1.5 V and the NMOS drains
-* under 1.15 V at ff_cold
-XRCAST vcc cas_in vss rppd w=1u l=144u
-XRCASB cas_in vss vss rppd w=1u l=336u
+* cascode base at 0.6 vcc, so the off cascode keeps its Vce under 1.5 V and the off switch's
+* floating drain stays under 1.2 V at ff_cold (at 0.7 vcc it reached past 1.32 V at tt)
+XRCAST vcc cas_in vss rppd w=1u l=192u
+XRCASB cas_in vss vss rppd w=1u l=288u
 XCCAS cas_in vss cap_cmim w=10u l=10u
 * 0.1 V of common-mode drop keeps the off side's cascode below 1.6 V
 XRINCM vcc top_in vss rppd w=1u l=7.5u
@@ -23,7 +23,7 @@ XQINP inn cas_in drain_p vss npn13G2
 XQINN inp cas_in drain_n vss npn13G2
 XMSWP drain_p one source_in vss sg13_lv_nmos w=2u l=0.13u
 XMSWN drain_n one_bar source_in vss sg13_lv_nmos w=2u l=0.13u
-* 10 kOhm for about 50 uA
+* steered current, the cascode emitter level over 10 kOhm
 XRSIN source_in vss vss rppd w=1u l=38.4u
 
 *** stage 2
@@ -79,9 +79,8 @@ XM4 tail4 ibias4 vss vss sg13_lv_nmos w=200u l=0.5u ng=100
 XRBL tail4 vss vss rppd w=0.5u l=11u
 
 *** loads, 400 Ohm a side and 800 Ohm across
-* l is 1.6% short of the main termination's, which the narrower body needs for eight times its value at tt
-XRTP vcc vrepp vss rppd w=5u l=7.30u
-XRTN vcc vrepn vss rppd w=5u l=7.30u
+XRTP vcc vrepp vss rppd w=5u l=7.423u
+XRTN vcc vrepn vss rppd w=5u l=7.423u
 XRLOAD vrepp vrepn vss rppd w=1u l=2.92u
 
 *** reference, 8 x IREF through 720 Ohm, 300 mV at tt with the comparator's divider on it

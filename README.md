@@ -24,6 +24,9 @@ Pre-emphasis in 65-nm CMOS", Sections 2 and 3).
 This is the first lane: every block of the data path is a first-cut transistor circuit. The swing
 DAC, the emphasis DAC, the replica, its comparator, the SystemVerilog, the model's training and drift runs and
 the drawn layout of tx_driver are not built yet; they stand in `signoff/pending`, which CI prints.
+and emphasis DACs, the replica and its comparator are transistor circuits in the lane with static
+codes. The SystemVerilog, the bit-by-bit model and the drawn layout of tx_driver are not built yet;
+they stand in `signoff/pending`, which CI prints.
 
 ## Results
 
@@ -34,30 +37,35 @@ word at 312.5 MHz, and 128 bits after two words of settling are compared at the 
 channel. ngspice's devices are silent in transient, so these runs carry no noise, and 128 error-free
 bits prove no low error rate.
 
-| Figure (bench) | tt | ss_hot | ss_cold | ff_cold | Limit |
-|---|---|---|---|---|---|
-| bit errors / bits compared (lane) | 0 / 128 | 0 / 128 | 0 / 128 | 0 / 128 | 0, at least 127 |
-| far-end eye height, double emphasis (lane) | 250.7 mV | 205.1 mV | 245.3 mV | 275.9 mV | 150 mV at the slow corners |
-| far-end eye width (lane) | 0.784 UI | 0.741 UI | 0.745 UI | 0.785 UI | 0.6 UI at the slow corners (0.7 stretch) |
-| energy, both supplies and the bench-fed pins (lane) | 31.1 pJ/bit | 27.9 pJ/bit | 28.8 pJ/bit | 34.1 pJ/bit | 50 pJ/bit at tt |
-| devices past their limits (lane) | 0 | 0 | 0 | 0 | 0 |
-| pad capacitance at 5 GHz (pad) | 209 fF | 217 fF | 210 fF | 203 fF | at least 200 fF |
-| channel loss at 5 GHz, pads excluded (channel) | 14.24 dB | | | | 14.0 to 14.5 dB |
-| channel pulse against the transform of S21 (channel) | 0.024% | | | | at most 5% |
-| stage 4 internal Vbc, top emphasis (stress_stage4) | | | 0.5001 V | 0.512 V | at most 0.5 V (open) |
-| stage 4 peak steering, top emphasis (stress_stage4) | | | 0.912 | 0.869 | at most 0.88 (open) |
-| stage 4 compression, top emphasis (stress_stage4) | | | 0.66 dB | 0.54 dB | at most 1 dB |
-| lv terminal voltage, supplies in any order (stress_supply) | | | | 1.21 V | at most 1.32 V |
-| lv terminal voltage, bias enable low then high (stress_enable) | | | | 1.27 V | at most 1.32 V |
-| low-frequency swing, uncalibrated (buffer_tt) | 604 mVppd | | | | 600 mVppd after calibration (open) |
-| boost at 5 GHz over DC, fixed setting (buffer_tt) | 7.36 dB | | | | 0 to 8 dB in 1 dB steps (open) |
+| Figure (bench) | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| main tail at codes 0, 64 and 127, mA (swing_dac) | 3.81, 6.41, 9.11 | 3.50, 5.89, 8.30 | 3.47, 5.87, 8.50 | 4.12, 6.92, 9.82 |
+| step at the carries of the code, least to most (swing_dac) | 0.62 to 0.71% | 0.62 to 0.69% | 0.62 to 0.83% | 0.62 to 0.70% |
+| main over eight times the replica tail, worst code and code 64 (swing_dac) | -0.56, -0.11% | -0.98, -0.46% | -5.37, -0.29% | -0.74, -0.28% |
+| emphasis full scale and floor over the main tail (emph_dac) | 0.990, 0.038 | | 0.967, 0.035 | 1.014, 0.040 |
+| full-scale ratio at swing codes 0 and 127 against code 64 (emph_dac) | +3.2, -2.3% | | +3.1, -2.9% | +3.3, -2.2% |
+| replica output current against the main path's, code 64 (replica) | -0.70% | | +1.13% | -2.72% |
+| replica offset, half the sum at one and zero (replica) | -0.02% | | -0.02% | -0.02% |
+| reference drop (replica) | 300.0 mV | | 326.0 mV | 269.2 mV |
+| comparator and divider offset, nominal devices, at the replica output (replica_cmp) | 2, -1 mV | | | |
+| comparator offset in 5 of 8 samples, the other 3 past ±64 mV (replica_cmp) | 1, 19, -9, 16, -10 mV | | | |
+| divider offset in the same 5 samples (replica_cmp) | -8, 0, -4, 29, 7 mV | | | |
+| boost at 5 GHz over DC, index 0 and index 31, double mode (buffer) | -0.05, 7.01 dB | | | |
+| boost step, least and most, double mode (buffer) | 0.11, 0.38 dB | | | |
+| boost at path A codes 0 and 31, single mode (buffer) | -0.05, 4.03 dB | | | |
 
-The eye figures come from the schematic of every stage. The specification binds the eye on the
-extracted output stages, which wait for the tx_driver layout (`tx_driver-layout` in the pending list).
-The energy includes 1.2 to 1.3 pJ/bit that the bench's clock and data sources deliver into the pins,
-mostly the 1 mA that each CML clock input sinks.
+The replica bench loads the main path with a 100 ohm rppd, like the replica's own 800 ohm, so its
+outputs compare currents. The replica misses the 0.5% that the design review asks for (-0.70% at
+tt, -2.72% at ff_cold). Which code gives the -5.4% worst case of swing_dac at ss_cold has not been
+looked into. The comparator and divider offsets of the sample run are far above the swing budget
+(`doc/failures/comparator_offset_samples.md`). The buffer bench took 735 CPU seconds at tt and has not been run at the other corners.
 
-CPU time of each bench, one ngspice thread, on a loaded 8-core machine (at tt unless the row names its corners):
+With these blocks in lane_top and the static codes above, `signoff sim signoff/lane.toml lane
+--corner tt` (schematic, 128 bits compared, on the tree of commit 5e33e99, whose replica
+terminations were 1.6% shorter than now) gave 0 bit errors, a far-end eye of 245.2 mV and
+0.780 UI, 35.2 pJ/bit and no device past its limits. The energy rose by 4.1 pJ/bit over the first
+lane. That run took 2111 CPU seconds on the loaded machine, against 676 s for the first lane; the
+share of the new blocks in that rise has not been measured.
 
 | Bench | What it runs | CPU |
 |---|---|---|
@@ -172,6 +180,8 @@ means that everything that failed is on the pending list.
 | `make tables` | regenerates the device tables in `doc/tables` at four corners |
 
 `.ci/run` installs what the project uses and calls `make check`.
+The buffer bench drives stage 1 from 300 ohm with 30 ps edges, as the last selector of the tree
+does, and runs the 32 table indices in double mode, then path A alone at codes 0 and 31.
 
 ## Bias in this first cut
 
@@ -184,8 +194,8 @@ lines in double-emphasis mode until the DACs exist.
 | ib_tree (npn) | 42 CML latches and selectors | 0.3 to 1.0 mA each by stage |
 | ib_clk (npn) | three clk_ef | 4 mA each |
 | ib_pre (npn) | stage 1 | 6 mA |
-| imain (npn) | stage 2 main tail | 6 mA, fixed until the swing DAC exists |
-| iemph_a, iemph_b (npn) | emphasis paths A (30 ps) and B (100 ps) | 6 mA each, equal to the main tail, fixed in double-emphasis mode |
+| imain (npn) | the replica's IREF sinks in the lane (stage 2 now takes its tail from swing_dac) | 50 uA each |
+| iemph_a, iemph_b (npn) | the block benches that have not moved to emph_dac | 6 mA each, equal to the main tail |
 | ibias3 (npn) | stage 3 and its followers | 28 mA |
 | ib_lvl (NMOS) | eight lvl_up | 0.5 mA each |
 | ibias4 (NMOS) | stage 4 tail | 40 mA |
