@@ -61,10 +61,25 @@ def nmos_line(name, current=50e-6):
             f"XMREF{name} {name} {name} 0 0 sg13_lv_nmos w=2u l=0.5u\n")
 
 
-def bias_gen_lines():
-    """The lines from bias_gen itself, with IREF behind 1 MOhm and en high."""
-    return ("IREF 0 iref 50u\nRIREF iref 0 1Meg\nVEN en 0 {vdd}\n"
-            "XBIAS iref ib_tree ib_clk ib_lvl ibpre imain iemph_a iemph_b ibias3 ibias4 en vccr vdd 0 bias_gen\n")
+def bias_gen_lines(main=None, emphasis=None):
+    """The lines from bias_gen itself, with IREF behind 1 MOhm and en high.
+
+    main and emphasis, when given, are the IREF of extra bias_gen instances that feed imain and both
+    emphasis lines, which stand in for the swing and emphasis DACs at a raised setting.
+    """
+    main_node = "imain_fixed" if main is not None else "imain"
+    emphasis_nodes = ("iemph_a_fixed", "iemph_b_fixed") if emphasis is not None else ("iemph_a", "iemph_b")
+    text = ("IREF 0 iref 50u\nRIREF iref 0 1Meg\nVEN en 0 {vdd}\n"
+            f"XBIAS iref ib_tree ib_clk ib_lvl ibpre {main_node} {emphasis_nodes[0]} {emphasis_nodes[1]} ibias3 ibias4 "
+            "en vccr vdd 0 bias_gen\n")
+    for name, current, outputs in (("main", main, "imain m_a m_b"), ("emph", emphasis, "e_main iemph_a iemph_b")):
+        if current is None:
+            continue
+        prefix = name[0]
+        text += (f"IREF{name} 0 iref_{name} {current:.6e}\nRIREF{name} iref_{name} 0 1Meg\n"
+                 f"XBIAS{name} iref_{name} {prefix}_tree {prefix}_clk {prefix}_lvl {prefix}_pre {outputs} "
+                 f"{prefix}_3 {prefix}_4 en vccr vdd 0 bias_gen\n")
+    return text
 
 
 def bench_lines(emphasis):
@@ -72,14 +87,41 @@ def bench_lines(emphasis):
             + npn_line('iemph_b', emphasis[1]) + npn_line('ibias3', 50e-6) + nmos_line('ibias4'))
 
 
+# stage 1's real previous stage: the last cml_sel of the CML tree, with a clk_ef holding its a side selected
+SELECTOR_OHM = 500
+SELECTOR_EDGE = 30e-12
+
+
+def selector_lines():
+    """cml_sel (1 mA, 300 Ohm loads) driving stage 1, its a inputs from the bench through a latch's 500 Ohm."""
+    return ("* previous stage: cml_sel with a selected by a static clock through clk_ef\n"
+            "VCKP ckp_s vccb -0.15\nVCKN ckn_s vccb -0.55\nRCKP ckp_s ckp 50\nRCKN ckn_s ckn 50\n"
+            "XCLK ckp ckn kp kn ib_clk vccb vdd 0 clk_ef\n"
+            "VBP bp_s vccb -0.3\nVBN bn_s vccb 0\n"
+            f"RBP bp_s selbp {SELECTOR_OHM}\nRBN bn_s selbn {SELECTOR_OHM}\n"
+            f"RSP dp selap {SELECTOR_OHM}\nRSN dn selan {SELECTOR_OHM}\n"
+            "XSEL selap selan selbp selbn kp kn inp inn ib_tree vccb vdd 0 cml_sel itail=1m\n"
+            "XWQP inp 0 cparasitic c=10f\nXWQN inn 0 cparasitic c=10f\n")
+
+
 def buffer_deck(header, netlist, intervals, stop, emphasis=(50e-6, 50e-6), extra="", control="",
-                step="2p", max_step="4p", pads=True, lines=None):
-    """Stage 1, tx_driver, pads and a 100 Ohm differential load, driven by a top-level CML source."""
+                step="2p", max_step="4p", pads=True, lines=None, driver="source"):
+    """Stage 1, tx_driver, pads and a 100 Ohm differential load, driven by a top-level CML source.
+
+    driver "selector" puts the real previous stage (cml_sel) between the source and stage 1.
+    """
     lines = lines if lines is not None else bench_lines(emphasis)
-    points_p, _ = pwl(intervals)
-    points_n, _ = pwl(invert(intervals))
+    edge = SELECTOR_EDGE if driver == "selector" else EDGE
+    points_p, _ = pwl(intervals, edge=edge)
+    points_n, _ = pwl(invert(intervals), edge=edge)
     pad_lines = ("XPADP padp corep vccb vdd 0 tx_pad\nXPADN padn coren vccb vdd 0 tx_pad\n" if pads else
                  "XCPP corep 0 cparasitic c=200f\nXCPN coren 0 cparasitic c=200f\nVSP corep padp 0\nVSN coren padn 0\n")
+    if driver == "selector":
+        source = selector_lines()
+    elif driver == "source":
+        source = f"RSP dp inp {SOURCE_OHM}\nRSN dn inn {SOURCE_OHM}\n"
+    else:
+        raise ValueError(f"unknown driver {driver!r}")
     return f"""* output buffer bench
 .include {header}
 .include {netlist}
@@ -91,14 +133,12 @@ VDD vdd 0 {{vdd}}
 
 * bias lines
 {lines}
-* top-level CML source through 50 Ohm
+* top-level CML source
 VTP tp 0 {{vcc}}
 VTN tn 0 {{vcc}}
 VDP dp tp AC 0.5 PWL({points_p})
 VDN dn tn AC 0.5 180 PWL({points_n})
-RSP dp inp {SOURCE_OHM}
-RSN dn inn {SOURCE_OHM}
-
+{source}
 * buffer, pads and far load
 XPRE inp inn s1p s1n ibpre vccb vdd 0 tx_predriver
 XDRV s1p s1n corep coren imain iemph_a iemph_b ibias3 ibias4 vccb vdd 0 tx_driver

@@ -117,3 +117,168 @@ def compression_db(predicted, actual):
     if predicted <= 0 or actual <= 0:
         raise MeasureError("amplitudes must be positive")
     return float(20 * np.log10(predicted / actual))
+
+
+def steering_max(current_p, current_n):
+    """Largest differential current of a pair over its sum, at any sample."""
+    current_p = np.asarray(current_p, dtype=float)
+    current_n = np.asarray(current_n, dtype=float)
+    if current_p.shape != current_n.shape or current_p.size == 0:
+        raise MeasureError("pair currents must be equal, non-empty arrays")
+    tail = current_p + current_n
+    if not np.all(np.isfinite(tail)) or np.any(tail <= 0):
+        raise MeasureError("pair currents must be finite with a positive sum")
+    return float(np.max(np.abs(current_p - current_n) / tail))
+
+
+def return_loss_db(frequency, impedance, reference, start, stop):
+    """Worst return loss of an impedance against a real reference over [start, stop], in dB."""
+    frequency = np.asarray(frequency, dtype=float)
+    impedance = np.asarray(impedance, dtype=complex)
+    if frequency.ndim != 1 or frequency.shape != impedance.shape or frequency.size < 2:
+        raise MeasureError("frequency and impedance must be equal 1-D arrays of two points or more")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(impedance))):
+        raise MeasureError("sweep holds a non-finite value")
+    if reference <= 0:
+        raise MeasureError("reference impedance must be positive")
+    inside = (frequency >= start * (1 - 1e-9)) & (frequency <= stop * (1 + 1e-9))
+    if frequency.min() > start * (1 + 1e-9) or frequency.max() < stop * (1 - 1e-9) or np.count_nonzero(inside) < 2:
+        raise MeasureError(f"sweep {frequency.min():.4g}..{frequency.max():.4g} Hz does not cover {start:.4g}..{stop:.4g} Hz")
+    reflection = np.abs((impedance[inside] - reference) / (impedance[inside] + reference))
+    if np.any(reflection >= 1):
+        raise MeasureError("reflection of 1 or more, the port is not passive or not connected")
+    return float(np.min(-20 * np.log10(reflection)))
+
+
+def subckt_devices(text, name):
+    """Instances of one .subckt in a netlist: (instance, nodes, model) with names in lower case.
+
+    Returns the ports too. Continuation lines are joined and comments dropped.
+    """
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split("$")[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.lstrip().startswith("+") and lines:
+            lines[-1] += " " + line.lstrip()[1:]
+        else:
+            lines.append(line.strip())
+    ports = None
+    devices = []
+    for line in lines:
+        words = line.lower().split()
+        if ports is None:
+            if words[0] == ".subckt" and len(words) > 1 and words[1] == name.lower():
+                ports = [word for word in words[2:] if "=" not in word and word != "params:"]
+            continue
+        if words[0] == ".ends":
+            break
+        if words[0].startswith("x"):
+            plain = [word for word in words[1:] if "=" not in word]
+            devices.append((words[0], plain[:-1], plain[-1]))
+    if ports is None:
+        raise MeasureError(f"subckt {name} not found in the netlist")
+    if not devices:
+        raise MeasureError(f"subckt {name} holds no instance")
+    return ports, devices
+
+
+def outer_net(node, prefix, ports, connections):
+    """Name that ngspice gives a subckt node, seen from the deck that instantiates it as prefix."""
+    if len(ports) != len(connections):
+        raise MeasureError(f"{prefix}: {len(connections)} connections for {len(ports)} ports")
+    if node in ports:
+        return connections[ports.index(node)].lower()
+    return f"{prefix}.{node}".lower()
+
+
+def npn_terminals(text, name, prefix, connections):
+    """Collector, base and emitter nets of every npn13G2 in a subckt instance: {device path: (c, b, e)}."""
+    ports, devices = subckt_devices(text, name)
+    terminals = {}
+    for instance, nodes, model in devices:
+        if model != "npn13g2":
+            continue
+        if len(nodes) != 4:
+            raise MeasureError(f"{instance}: npn13G2 with {len(nodes)} nodes")
+        terminals[f"{prefix}.{instance}"] = tuple(outer_net(node, prefix, ports, connections) for node in nodes[:3])
+    return terminals
+
+
+def mos_terminals(text, name, prefix, connections):
+    """Drain, gate, source and bulk nets of every sg13_lv device in a subckt instance."""
+    ports, devices = subckt_devices(text, name)
+    terminals = {}
+    for instance, nodes, model in devices:
+        if not model.startswith("sg13_lv_"):
+            continue
+        if len(nodes) != 4:
+            raise MeasureError(f"{instance}: sg13_lv device with {len(nodes)} nodes")
+        terminals[f"{prefix}.{instance}"] = tuple(outer_net(node, prefix, ports, connections) for node in nodes)
+    return terminals
+
+
+def terminal_extremes(voltages, terminals):
+    """Largest Vce and Vbe of each npn over time, from node voltages {net: array}; ground is '0'."""
+    def node(net):
+        if net == "0":
+            return 0.0
+        if net not in voltages:
+            raise MeasureError(f"net {net} was not saved")
+        return voltages[net]
+    results = {}
+    for device, (collector, base, emitter) in terminals.items():
+        vce = np.asarray(node(collector) - node(emitter), dtype=float)
+        vbe = np.asarray(node(base) - node(emitter), dtype=float)
+        if not (np.all(np.isfinite(vce)) and np.all(np.isfinite(vbe))):
+            raise MeasureError(f"{device}: non-finite terminal voltage")
+        results[device] = (float(np.max(vce)), float(np.max(vbe)))
+    if not results:
+        raise MeasureError("no npn13G2 terminals to check")
+    return results
+
+
+def lv_terminal_max(voltages, terminals):
+    """Largest voltage between any two terminals of each sg13_lv device over time: {device: volts}."""
+    results = {}
+    for device, nets in terminals.items():
+        waves = []
+        for net in nets:
+            if net == "0":
+                waves.append(0.0)
+            elif net in voltages:
+                waves.append(np.asarray(voltages[net], dtype=float))
+            else:
+                raise MeasureError(f"net {net} was not saved")
+        worst = 0.0
+        for index, first in enumerate(waves):
+            for second in waves[index + 1:]:
+                difference = np.abs(np.asarray(first - second, dtype=float))
+                if not np.all(np.isfinite(difference)):
+                    raise MeasureError(f"{device}: non-finite terminal voltage")
+                worst = max(worst, float(np.max(difference)))
+        results[device] = worst
+    return results
+
+
+def first_bit_ratio(time, value, start, stop, delay, hold=0.3):
+    """Level at delay after the first zero crossing in [start, stop], over the settled level there.
+
+    The settled level is the mean over the last share (hold) of the window, so a slow edge that creeps
+    up after the crossing reads below 1.
+    """
+    times, part = window(time, value, start, stop)
+    above = part > 0
+    crossings = np.nonzero(above[:-1] != above[1:])[0]
+    if crossings.size == 0:
+        raise MeasureError(f"no zero crossing between {start:.4g} and {stop:.4g} s")
+    index = crossings[0]
+    a, b = part[index], part[index + 1]
+    crossing = times[index] + (times[index + 1] - times[index]) * a / (a - b)
+    if crossing + delay >= stop - hold * (stop - start):
+        raise MeasureError("the sampling instant falls inside the settling window")
+    settled = average(time, value, stop - hold * (stop - start), stop)
+    if settled == 0:
+        raise MeasureError("settled level is zero")
+    return float(np.interp(crossing + delay, time, value) / settled)

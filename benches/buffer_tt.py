@@ -23,27 +23,17 @@ SLOW_BIT = 10e-9
 OMEGA = 2 * np.pi * 5e9
 
 
-def capacitances(header, netlist, folder):
-    """Input capacitance of stage 1 and capacitance at the driver side of each pad, per side at 5 GHz."""
-    input_table = folder / "buffer_tt_cin.txt"
-    control = f"""ac lin 1 5e9 5e9
-let current = (v(dp) - v(inp)) / {deck.SOURCE_OHM}
-let admittance = current / v(inp)
-let cap = imag(admittance) / {OMEGA:.6e}
-wrdata {input_table} cap
-"""
-    text = deck.buffer_deck(header, netlist, [(1, 1e-9)], 1e-9, control=control, lines=deck.bias_gen_lines())
-    text = deck.swap(text, ".tran", "* .tran")
-    deck.run(text, folder, "buffer_tt_cin")
-
-    # driver side of the pads, with the pads and load taken off and a differential test current
+def capacitance(header, netlist, folder):
+    """Capacitance at the driver side of each pad, per side at 5 GHz."""
+    # pads and load taken off, differential test current
     output_table = folder / "buffer_tt_cout.txt"
     control = f"""ac lin 1 5e9 5e9
 let admittance = 1 / v(corep)
 let cap = imag(admittance) / {OMEGA:.6e}
 wrdata {output_table} cap
 """
-    text = deck.buffer_deck(header, netlist, [(1, 1e-9)], 1e-9, control=control, lines=deck.bias_gen_lines())
+    text = deck.buffer_deck(header, netlist, [(1, 1e-9)], 1e-9, control=control, lines=deck.bias_gen_lines(),
+                            driver="selector")
     text = deck.swap(text, ".tran", "* .tran")
     text = deck.swap(text, "XPADP padp corep vccb vdd 0 tx_pad\nXPADN padn coren vccb vdd 0 tx_pad\n",
                         "ITP 0 corep AC 1\nITN 0 coren AC 1 180\n")
@@ -51,11 +41,8 @@ wrdata {output_table} cap
     text = deck.swap(text, "VDP dp tp AC 0.5", "VDP dp tp")
     text = deck.swap(text, "VDN dn tn AC 0.5 180", "VDN dn tn")
     deck.run(text, folder, "buffer_tt_cout")
-    results = []
-    for table in (input_table, output_table):
-        _, columns = spice.read_wrdata(table, 1)
-        results.append(float(columns[0, 0]))
-    return results
+    _, columns = spice.read_wrdata(output_table, 1)
+    return float(columns[0, 0])
 
 
 def main():
@@ -76,12 +63,14 @@ def main():
     control = f"""run
 let differential = v(padp) - v(padn)
 let supply = -i(vccb)
-wrdata {table} differential supply
+let stage1 = v(s1p) - v(s1n)
+wrdata {table} differential supply stage1
 """
-    text = deck.buffer_deck(header, netlist, intervals, stop, control=control, lines=deck.bias_gen_lines())
+    text = deck.buffer_deck(header, netlist, intervals, stop, control=control, lines=deck.bias_gen_lines(),
+                            driver="selector")
     log, cpu = deck.run(text, folder, "buffer_tt")
-    time, columns = spice.read_wrdata(table, 2)
-    differential, current = columns[:, 0], columns[:, 1]
+    time, columns = spice.read_wrdata(table, 3)
+    differential, current, stage1 = columns[:, 0], columns[:, 1], columns[:, 2]
 
     # low-frequency level from the settled tops of the 100 Mb/s 1010
     edges = [slow_start + k * SLOW_BIT for k in range(6)]
@@ -93,18 +82,22 @@ wrdata {table} differential supply
     slow_amplitude = measure.fundamental(time, differential, 1 / (2 * SLOW_BIT), slow_start + SLOW_BIT, 2)
     boost = measure.boost_db(fast_amplitude, slow_amplitude)
 
+    # stage 1 half a bit after its crossing, after a 10 ns run, against its settled level
+    first_bit = min(measure.first_bit_ratio(time, stage1, edge - 0.5e-9, edge + SLOW_BIT - 0.5e-9, UI / 2)
+                    for edge in edges[1:5])
+
     peak = measure.peak(time, differential, prbs_start, fast_start)
     supply = measure.average(time, current, prbs_start, fast_start)
 
-    input_cap, output_cap = capacitances(header, netlist, folder)
+    output_cap = capacitance(header, netlist, folder)
 
     print(f"swing_mvppd = {swing * 1e3:.2f}")
     print(f"boost_db = {boost:.3f}")
     print(f"fundamental_fast_mv = {fast_amplitude * 1e3:.2f}")
     print(f"fundamental_slow_mv = {slow_amplitude * 1e3:.2f}")
+    print(f"stage1_first_bit_ratio = {first_bit:.3f}")
     print(f"prbs_peak_ratio = {peak / (swing / 2):.3f}")
     print(f"supply_ma = {supply * 1e3:.2f}")
-    print(f"input_cap_ff = {input_cap * 1e15:.1f}")
     print(f"driver_pad_cap_ff = {output_cap * 1e15:.1f}")
     print(f"simulated_ns = {stop * 1e9:.2f}")
     print(f"cpu_s = {cpu:.1f}")

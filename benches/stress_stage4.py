@@ -1,6 +1,7 @@
 """Stage 4 at the top emphasis setting: junction stress, steering, compression and peak at the pads."""
 import os
 import sys
+from pathlib import Path
 
 import numpy as np
 
@@ -21,12 +22,12 @@ EMPHASIS_TAILS = {"main": ["XQ2T0", "XQ2T1", "XQ2T2"], "a": ["XQAT0", "XQAT1", "
 # to stand in for the swing code at the upper edge of its window.
 SWING_TOP = 0.66
 
-# first device of every other group in stage 1 and tx_driver, both sides
-OTHERS = ["xpre.xqp0", "xpre.xqn0", "xpre.xqt0",
-          "xdrv.xq2p0", "xdrv.xq2n0", "xdrv.xq2t0",
-          "xdrv.xqap0", "xdrv.xqan0", "xdrv.xqat0", "xdrv.xqbp0", "xdrv.xqbn0", "xdrv.xqbt0",
-          "xdrv.xq3p0", "xdrv.xq3n0", "xdrv.xq3tp0", "xdrv.xq3tn0",
-          "xdrv.xqfp0", "xdrv.xqfn0", "xdrv.xqftp0", "xdrv.xqftn0"]
+# instances as the bench deck connects them
+PREDRIVER = ("tx_predriver", "xpre", ["inp", "inn", "s1p", "s1n", "ibpre", "vccb", "vdd", "0"])
+DRIVER = ("tx_driver", "xdrv", ["s1p", "s1n", "corep", "coren", "imain", "iemph_a", "iemph_b", "ibias3", "ibias4",
+                                "vccb", "vdd", "0"])
+LV_LIMIT = 1.32
+VBE_LIMIT = 1.6
 
 SWEEP = np.arange(30e-6, 120.01e-6, 2e-6)
 
@@ -39,42 +40,37 @@ def device_at(path, quantity):
     return f"@q.{path}.qnpn13g2[{quantity}]"
 
 
-# Bench copies of the line references are kept here, because the main line and each emphasis line
-# must be set on their own, which bias_gen cannot do.
 def calibrate(header, netlist, folder):
-    """Reference currents for the raised main line and for full-scale emphasis lines, from DC sweeps.
+    """IREF of the bias_gen copies that feed imain and the emphasis lines, from DC sweeps.
 
-    The main line is raised until the settled swing reaches SWING_TOP. Each emphasis path is then set
-    to the main tail current found there, so the top setting keeps its ratio of two to the main tail.
+    The main line is raised until the settled swing reaches SWING_TOP. The emphasis lines are then
+    raised until both emphasis tails together carry EMPHASIS_RATIO times the main tail found there.
     """
     tails = {path: " + ".join(device_at(f"xdrv.{name.lower()}", "ic") for name in names)
              for path, names in EMPHASIS_TAILS.items()}
     saves = " ".join(device_at(f"xdrv.{name.lower()}", "ic") for names in EMPHASIS_TAILS.values() for name in names)
-    tables = {key: folder / f"stress_dc_{key}.txt" for key in ("imain", "main", "a", "b")}
+    tables = {key: folder / f"stress_dc_{key}.txt" for key in ("imain", "main", "emphasis")}
     control = f"""save v(padp) v(padn) {saves}
-dc IREFimain {SWEEP[0]:.4e} {SWEEP[-1]:.4e} 2e-6
+dc IREFmain {SWEEP[0]:.4e} {SWEEP[-1]:.4e} 2e-6
 let differential = abs(v(padp) - v(padn))
 let tail = {tails['main']}
 wrdata {tables['imain']} differential
 wrdata {tables['main']} tail
-dc IREFiemph_a {SWEEP[0]:.4e} {SWEEP[-1]:.4e} 2e-6
-let tail = {tails['a']}
-wrdata {tables['a']} tail
-dc IREFiemph_b {SWEEP[0]:.4e} {SWEEP[-1]:.4e} 2e-6
-let tail = {tails['b']}
-wrdata {tables['b']} tail
+dc IREFemph {SWEEP[0]:.4e} {SWEEP[-1]:.4e} 2e-6
+let tail = {tails['a']} + {tails['b']}
+wrdata {tables['emphasis']} tail
 """
-    text = deck.buffer_deck(header, netlist, [(1, 1e-9)], 1e-9, control=control)
+    lines = deck.bias_gen_lines(main=50e-6, emphasis=50e-6)
+    text = deck.buffer_deck(header, netlist, [(1, 1e-9)], 1e-9, control=control, lines=lines, driver="selector")
     text = deck.swap(text, ".tran", "* .tran")
     deck.run(text, folder, "stress_dc")
 
     reference, columns = spice.read_wrdata(tables["imain"], 1)
-    found = {"imain": measure.first_crossing(reference, columns[:, 0], SWING_TOP / 2)}
+    found = {"main": measure.first_crossing(reference, columns[:, 0], SWING_TOP / 2)}
     reference, columns = spice.read_wrdata(tables["main"], 1)
-    main_tail = float(np.interp(found["imain"], reference, columns[:, 0]))
-    for path in ("a", "b"):
-        reference, columns = spice.read_wrdata(tables[path], 1)
-        found[path] = measure.first_crossing(reference, columns[:, 0], main_tail * EMPHASIS_RATIO / 2)
+    main_tail = float(np.interp(found["main"], reference, columns[:, 0]))
+    reference, columns = spice.read_wrdata(tables["emphasis"], 1)
+    found["emphasis"] = measure.first_crossing(reference, columns[:, 0], main_tail * EMPHASIS_RATIO)
     return found, main_tail
 
 
@@ -97,18 +93,31 @@ def main():
     header, netlist, folder = deck.environment()
     references, main_tail = calibrate(header, netlist, folder)
 
-    intervals, marks = pattern()
+    cells = Path(netlist).read_text()
+    npn = {}
+    lv = {}
+    for subckt, prefix, connections in (PREDRIVER, DRIVER):
+        npn.update(measure.npn_terminals(cells, subckt, prefix, connections))
+        lv.update(measure.mos_terminals(cells, subckt, prefix, connections))
     stage4 = [f"xdrv.xq4{side}{k}" for side in "pn" for k in range(COUNT4)]
-    watched = stage4 + OTHERS
+    missing = [path for path in stage4 if path not in npn]
+    if missing:
+        raise measure.MeasureError(f"stage 4 devices not in the netlist: {missing[:3]}")
+    others = sorted(path for path in npn if path not in stage4)
+    watched = stage4 + others
+    nets = sorted({net for terminals in list(npn.values()) + list(lv.values()) for net in terminals} - {"0"})
+
+    intervals, marks = pattern()
     vbc = [device_at(path, "vbc") for path in watched]
-    vbe = [device_at(path, "vbe") for path in watched]
     current_p = " + ".join(device_at(f"xdrv.xq4p{k}", "ic") for k in range(COUNT4))
     current_n = " + ".join(device_at(f"xdrv.xq4n{k}", "ic") for k in range(COUNT4))
     table = folder / "stress_stage4.txt"
-    junction_tables = [folder / "stress_stage4_vbc.txt", folder / "stress_stage4_vbe.txt"]
+    vbc_table = folder / "stress_stage4_vbc.txt"
+    net_table = folder / "stress_stage4_nets.txt"
     gain_table = folder / "stress_stage4_gain.txt"
     stage4_ic = " ".join(device_at(path, "ic") for path in stage4)
-    control = f"""save v(padp) v(padn) v(xdrv.stage2p) v(xdrv.stage2n) {' '.join(vbc)} {' '.join(vbe)} {stage4_ic}
+    net_vectors = " ".join(f"v({net})" for net in nets)
+    control = f"""save v(padp) v(padn) v(xdrv.stage2p) v(xdrv.stage2n) {' '.join(vbc)} {stage4_ic} {net_vectors}
 
 * small-signal gain from the stage 2 summing node to the pads, at the operating point of the first bit
 ac lin 1 {1 / (2 * UI):.6e} {1 / (2 * UI):.6e}
@@ -121,19 +130,21 @@ let stage2 = v(xdrv.stage2p) - v(xdrv.stage2n)
 let ip = {current_p}
 let in = {current_n}
 wrdata {table} pads stage2 ip in
-wrdata {junction_tables[0]} {' '.join(vbc)}
-wrdata {junction_tables[1]} {' '.join(vbe)}
+wrdata {vbc_table} {' '.join(vbc)}
+wrdata {net_table} {net_vectors}
 """
-    emphasis = (references["a"], references["b"])
-    text = deck.buffer_deck(header, netlist, intervals, marks["stop"], emphasis=emphasis, control=control)
-    text = deck.swap(text, f"IREFimain vccr nrefimain {50e-6:.6e}", f"IREFimain vccr nrefimain {references['imain']:.6e}")
+    lines = deck.bias_gen_lines(main=references["main"], emphasis=references["emphasis"])
+    text = deck.buffer_deck(header, netlist, intervals, marks["stop"], control=control, lines=lines,
+                            driver="selector")
     log, cpu = deck.run(text, folder, "stress_stage4")
 
     time, columns = spice.read_wrdata(table, 4)
     pads, stage2, current_p, current_n = columns.T
-    _, vbc_columns = spice.read_wrdata(junction_tables[0], len(watched))
-    _, vbe_columns = spice.read_wrdata(junction_tables[1], len(watched))
-    vce_columns = vbe_columns - vbc_columns
+    _, vbc_columns = spice.read_wrdata(vbc_table, len(watched))
+    _, net_columns = spice.read_wrdata(net_table, len(nets))
+    voltages = dict(zip(nets, net_columns.T))
+    terminal = measure.terminal_extremes(voltages, npn)
+    lv_worst = measure.lv_terminal_max(voltages, lv) if lv else {}
 
     edges = [marks["slow"] + k * SLOW_BIT for k in range(6)]
     swing = measure.swing(measure.settled_levels(time, pads, edges, 0.3)[1:])
@@ -147,27 +158,28 @@ wrdata {junction_tables[1]} {' '.join(vbe)}
     fast_amplitude = measure.fundamental(time, pads, 1 / (2 * UI), marks["fast"] + 20 * UI, 10)
     compression = measure.compression_db(fast_stage2 * float(gain[0, 0]), fast_amplitude)
     peak_shortfall = measure.compression_db(stage2_peak * swing / swing2, pad_peak)
-
-    tail = current_p + current_n
-    steering = np.max(np.abs(current_p - current_n) / tail)
     slow_amplitude = measure.fundamental(time, pads, 1 / (2 * SLOW_BIT), marks["slow"] + SLOW_BIT, 2)
 
     count = len(stage4)
     others_vbc = np.max(vbc_columns[:, count:], axis=0)
-    others_vce = np.max(vce_columns[:, count:], axis=0)
+    others_vce = np.array([terminal[path][0] for path in others])
+    others_vbe = np.array([terminal[path][1] for path in others])
     figures = {
         "vbc_internal_max_v": float(np.max(vbc_columns[:, :count])),
-        "vce_max_v": float(np.max(vce_columns[:, :count])),
-        "steering_max": float(steering),
+        "vce_max_v": max(terminal[path][0] for path in stage4),
+        "vbe_max_v": max(terminal[path][1] for path in stage4),
+        "steering_max": measure.steering_max(current_p, current_n),
         "compression_db": compression,
         "peak_shortfall_db": peak_shortfall,
         "peak_ratio": pad_peak / (swing / 2),
         "boost_top_db": measure.boost_db(fast_amplitude, slow_amplitude),
         "swing_mvppd": swing * 1e3,
-        "tail_ma": float(np.mean(tail)) * 1e3,
+        "tail_ma": float(np.mean(current_p + current_n)) * 1e3,
         "stage2_peak_ratio": stage2_peak / (swing2 / 2),
         "others_vbc_internal_max_v": float(np.max(others_vbc)),
         "others_vce_max_v": float(np.max(others_vce)),
+        "others_vbe_max_v": float(np.max(others_vbe)),
+        "lv_terminal_max_v": max(lv_worst.values()) if lv_worst else 0.0,
     }
     limits = dict(LIMITS)
     corner = os.environ.get("SIGNOFF_CORNER", "")
@@ -175,15 +187,23 @@ wrdata {junction_tables[1]} {' '.join(vbe)}
         limits["peak_ratio"] = PEAK_LIMIT[corner]
     figures["stage4_limit_misses"] = sum(figures[name] > limit for name, limit in limits.items())
     figures["others_limit_misses"] = int(np.sum(others_vbc > LIMITS["vbc_internal_max_v"])
-                                         + np.sum(others_vce > LIMITS["vce_max_v"]))
+                                         + np.sum(others_vce > LIMITS["vce_max_v"])
+                                         + np.sum(others_vbe > VBE_LIMIT)
+                                         + sum(value > LV_LIMIT for value in lv_worst.values()))
+    figures["devices_checked"] = len(watched) + len(lv_worst)
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")
     for key, value in references.items():
         print(f"reference_{key}_ua = {value * 1e6:.2f}")
     print(f"main_tail_ma = {main_tail * 1e3:.3f}")
     print(f"cpu_s = {cpu:.1f}")
-    print("internal Vbc and Vce of the other groups: " + ", ".join(
-        f"{path} {b:.3f} {c:.3f}" for path, b, c in zip(OTHERS, others_vbc, others_vce)))
+    margin = {path: min(LIMITS["vbc_internal_max_v"] - vbc_max, LIMITS["vce_max_v"] - vce_max)
+              for path, vbc_max, vce_max in zip(others, others_vbc, others_vce)}
+    ranked = sorted(others, key=margin.get)
+    print("closest other npn (internal Vbc, terminal Vce): " + ", ".join(
+        f"{path} {others_vbc[others.index(path)]:.3f} {terminal[path][0]:.3f}" for path in ranked[:8]))
+    if lv_worst:
+        print("lv devices: " + ", ".join(f"{path} {value:.3f}" for path, value in sorted(lv_worst.items())))
     return 0
 
 

@@ -138,3 +138,120 @@ def test_lv_pairs_and_worst():
         stress_supply.worst([[np.nan, 0.1]])
     with pytest.raises(measure.MeasureError):
         stress_supply.worst([])
+
+
+def test_steering_is_the_worst_sample_in_either_direction():
+    current_p = np.array([0.020, 0.036, 0.010])
+    current_n = np.array([0.020, 0.004, 0.030])
+    assert measure.steering_max(current_p, current_n) == pytest.approx(0.8)
+    assert measure.steering_max(current_n, current_p) == pytest.approx(0.8)
+    assert measure.steering_max(current_p[::-1], current_n[::-1]) == pytest.approx(0.8)
+    assert measure.steering_max([0.03, 0.01], [0.01, 0.03]) == pytest.approx(0.5)
+
+
+def test_steering_rejects_garbled_currents():
+    with pytest.raises(measure.MeasureError):
+        measure.steering_max([0.01, 0.02], [0.01])
+    with pytest.raises(measure.MeasureError):
+        measure.steering_max([0.01, -0.02], [0.01, 0.01])
+    with pytest.raises(measure.MeasureError):
+        measure.steering_max([], [])
+
+
+def test_return_loss_of_known_loads():
+    frequency = np.array([1e7, 1e9, 5e9])
+    assert measure.return_loss_db(frequency, np.full(3, 150.0), 100, 1e7, 5e9) == pytest.approx(13.979, abs=1e-3)
+    assert measure.return_loss_db(frequency, np.full(3, 300.0), 100, 1e7, 5e9) == pytest.approx(6.021, abs=1e-3)
+    assert measure.return_loss_db(frequency, np.full(3, 100.0 / 3), 100, 1e7, 5e9) == pytest.approx(6.021, abs=1e-3)
+
+
+def test_return_loss_takes_the_worst_point_inside_the_band():
+    frequency = np.array([1e6, 1e7, 1e9, 5e9, 6e9])
+    impedance = np.array([300.0, 150.0, 120.0, 100.0 + 80j, 1000.0])
+    reflection = abs((100 + 80j - 100) / (100 + 80j + 100))
+    assert measure.return_loss_db(frequency, impedance, 100, 1e7, 5e9) == pytest.approx(-20 * np.log10(reflection))
+    assert measure.return_loss_db(frequency[::-1], impedance[::-1], 100, 1e7, 5e9) == pytest.approx(
+        -20 * np.log10(reflection))
+
+
+def test_return_loss_of_a_shunt_capacitance():
+    # 50 ohm per side with 424 fF at 5 GHz is 10 dB against 50 ohm, so 100 ohm differential
+    frequency = np.array([1e7, 5e9])
+    single = 50 / (1 + 1j * 2 * np.pi * frequency * 50 * 424e-15)
+    assert measure.return_loss_db(frequency, 2 * single, 100, 1e7, 5e9) == pytest.approx(10.0, abs=0.05)
+
+
+def test_return_loss_rejects_short_sweep_or_garbage():
+    frequency = np.array([1e7, 1e9])
+    with pytest.raises(measure.MeasureError):
+        measure.return_loss_db(frequency, np.array([150.0, 150.0]), 100, 1e7, 5e9)
+    with pytest.raises(measure.MeasureError):
+        measure.return_loss_db(frequency, np.array([150.0, np.nan]), 100, 1e7, 1e9)
+    with pytest.raises(measure.MeasureError):
+        measure.return_loss_db(frequency, np.array([150.0, -150.0]), 100, 1e7, 1e9)
+    with pytest.raises(measure.MeasureError):
+        measure.return_loss_db(frequency, np.array([150.0]), 100, 1e7, 1e9)
+
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def test_subckt_devices_joins_lines_and_maps_ports():
+    text = (CASES / "buffer_subckt.spice").read_text()
+    ports, devices = measure.subckt_devices(text, "demo")
+    assert ports == ["inp", "inn", "outp", "outn", "ibias", "vcc", "vdd", "vss"]
+    assert [name for name, _, _ in devices] == ["xrl", "xq1", "xq2", "xqt", "xm1"]
+    connections = ["a", "b", "qp", "qn", "line", "vcc1", "vdd1", "0"]
+    npn = measure.npn_terminals(text, "demo", "xd", connections)
+    assert npn == {"xd.xq1": ("qn", "a", "xd.emit"), "xd.xq2": ("qp", "b", "xd.emit"),
+                   "xd.xqt": ("xd.emit", "line", "xd.tail")}
+    lv = measure.mos_terminals(text, "demo", "xd", connections)
+    assert lv == {"xd.xm1": ("xd.tail", "vdd1", "0", "0")}
+    with pytest.raises(measure.MeasureError):
+        measure.subckt_devices(text, "missing")
+    with pytest.raises(measure.MeasureError):
+        measure.npn_terminals(text, "demo", "xd", connections[:-1])
+
+
+def test_terminal_extremes_take_collector_minus_emitter():
+    voltages = {"c": np.array([1.0, 1.7, 1.2]), "b": np.array([0.9, 0.8, 1.0]), "e": np.array([0.1, 0.2, 0.3])}
+    result = measure.terminal_extremes(voltages, {"q1": ("c", "b", "e"), "q2": ("e", "b", "0")})
+    assert result["q1"] == pytest.approx((1.5, 0.8))
+    assert result["q2"] == pytest.approx((0.3, 1.0))
+    with pytest.raises(measure.MeasureError):
+        measure.terminal_extremes(voltages, {"q1": ("c", "b", "missing")})
+    with pytest.raises(measure.MeasureError):
+        measure.terminal_extremes({"c": np.array([np.nan]), "b": np.array([0.0]), "e": np.array([0.0])},
+                                  {"q1": ("c", "b", "e")})
+    with pytest.raises(measure.MeasureError):
+        measure.terminal_extremes(voltages, {})
+
+
+def test_lv_terminal_max_over_every_pair():
+    voltages = {"d": np.array([0.2, 1.4]), "g": np.array([0.6, 0.6]), "s": np.array([0.0, 0.1])}
+    result = measure.lv_terminal_max(voltages, {"m1": ("d", "g", "s", "0"), "m2": ("g", "s", "0", "0")})
+    assert result["m1"] == pytest.approx(1.4)
+    assert result["m2"] == pytest.approx(0.6)
+    with pytest.raises(measure.MeasureError):
+        measure.lv_terminal_max(voltages, {"m1": ("d", "x", "s", "0")})
+
+
+def test_first_bit_ratio_of_a_slow_tail():
+    # a step that reaches 70% at once and creeps up with 100 ps, crossing at 1 ns
+    time = np.linspace(0, 5e-9, 50001)
+    after = time - 1e-9
+    wave = np.where(after < 0, -0.25, 0.25 * (1 - 0.3 * np.exp(-np.clip(after, 0, None) / 100e-12)))
+    wave[(after >= 0) & (after < 1e-12)] = 0.0
+    expected = 1 - 0.3 * np.exp(-0.5)
+    assert measure.first_bit_ratio(time, wave, 0.5e-9, 5e-9, 50e-12) == pytest.approx(expected, abs=2e-3)
+    assert measure.first_bit_ratio(time, -wave, 0.5e-9, 5e-9, 50e-12) == pytest.approx(expected, abs=2e-3)
+    assert measure.first_bit_ratio(time, wave, 0.5e-9, 5e-9, 500e-12) == pytest.approx(1 - 0.3 * np.exp(-5), abs=2e-3)
+
+
+def test_first_bit_ratio_needs_a_crossing():
+    time = np.linspace(0, 5e-9, 501)
+    with pytest.raises(measure.MeasureError):
+        measure.first_bit_ratio(time, np.full(501, 0.2), 0.5e-9, 5e-9, 50e-12)
+    wave = np.where(time < 1e-9, -0.2, 0.2)
+    with pytest.raises(measure.MeasureError):
+        measure.first_bit_ratio(time, wave, 0.5e-9, 5e-9, 4e-9)

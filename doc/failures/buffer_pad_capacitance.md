@@ -1,7 +1,33 @@
 # Capacitance at the pads over its budget
 
-Symptom. buffer_tt (schematic) measured 294 fF per side at the driver side of the pads at tt with three followers per side, against 180 fF for the stage 4 collectors, termination and wiring.
+Symptom. buffer_tt (schematic) measured 294 fF per side at the driver side of the pads at tt with three
+followers per side, against 180 fF for the stage 4 collectors, termination and wiring. With the new `rl`
+bench the first lane read 8.34 dB at ss_hot (500 fF per pad, pad included).
 
-Cause. The stage 4 devices bring 80 fF of collector junctions, the termination 16 fF and the wiring estimate 40 fF. Most of the rest comes from the base-collector capacitance of stage 4 (44 fF per side) acting through the follower's output impedance, which includes the model's 28.5 Ohm emitter resistance per device. The base moves with the collector, stage 4 turns that into collector current, and the pad sees it as capacitance. With ideal sources on the stage 4 bases the same ac run gives 156 fF.
+Cause. The stage 4 devices bring about 120 fF of collector and base-collector junctions, the termination
+16 fF and the wiring estimate 40 fF. The rest comes from the base-collector capacitance of stage 4 acting
+through the follower's output impedance: the base moves with the collector, stage 4 turns that into
+collector current, and the pad sees it as capacitance.
 
-Fix. Partly fixed. Six followers per side at 1.67 mA instead of three bring it to 228 fF at tt, 246 fF at ss_cold, 272 fF at ss_hot and 198 fF at ff_cold (buffer_tt, schematic). A hand ac run of tx_driver with both pads then gives a differential return loss of 9.7 dB at tt and 8.4 dB at ss_hot at 5 GHz. Nine followers per side gave 8.8 dB at ss_hot, and 44 fF cross-coupled neutralising capacitors between each pad and the opposite stage 4 base took off only another 10 fF, so neither was kept. The budget is still missed.
+Fix. Partly fixed. Six followers per side at 1.67 mA instead of three brought buffer_tt to 228 fF at tt.
+With the common-mode loop of the rework, which keeps the stage 4 junctions reverse biased when hot, `rl`
+reads 8.67 dB at ss_hot (486 fF per pad). Hand ac runs of the same deck at ss_hot, one change at a time,
+gave per pad at 5 GHz:
+
+| Change | Per pad | Return loss |
+|---|---|---|
+| as built, six followers per side at 1.67 mA | 485 fF | 8.68 dB |
+| twelve followers at 1.67 mA | 442 fF | 9.33 dB |
+| twelve followers at 0.83 mA | 458 fF | 9.07 dB |
+| eighteen followers at 1.11 mA | 438 fF | 9.39 dB |
+| twenty-four followers at 0.83 mA | 428 fF | 9.56 dB |
+| termination body 24 um | 476 fF | 8.79 dB |
+| stage 4 bases held by 135 pF (no feedback at all) | 393 fF | 10.25 dB |
+| pads removed | 271 fF | |
+
+So even a stage 4 with ideal base drive and the narrower termination would reach only about 10.4 dB at
+ss_hot, and the followers that come near it cost 20 mA and triple the load on the ibias3 line. The pad
+(214 fF at ss_hot), the wiring estimate (40 fF) and the stage 4 junctions (about 120 fF) already take 374 of
+the 396 fF that 10 dB allows. We kept six followers, and `return_loss` stays open. Reaching 10 dB needs
+fewer stage 4 junctions at the pads, which the internal Vbc limit does not allow with this tail and
+swing (about 1 mV of Vbc per fF).
