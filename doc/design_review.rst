@@ -146,3 +146,122 @@ Second review
        bleed and 1.43 V without it. The planted fault ``no_tail_bleed`` removes the bleed.
 
 Arithmetic slips in the plan's power and CPU tables were corrected before design work.
+
+Output stage budget review
+--------------------------
+
+The rework of stages 3 and 4 (``doc/output_budget.md``) changes the architecture, so its budget went to a
+reviewer who had no part in it and got only the requirements and the budget. The review was worked by
+hand from the device tables and the kit's model cards. Each finding is listed with what the schematic
+of the rework (commit 26f625b) then showed. That rework is not yet on the tree, because its lane runs did
+not finish at every corner, so the rows named here still run on the first lane's tx_driver.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - A stage 3 load drop of 0.14 V lets each output swing at most 0.14 V, so the 0.112 to 0.128 V of
+       drive at the peak steers 80 to 97% of the stage 3 tail.
+     - costs boost and compression
+     - None yet. The stage 3 drop stays at 0.14 V, because the loop can only pull the follower bases
+       down. ``doc/failures/buffer_boost_top.md`` records the cost.
+     - ``stress_stage4`` compression 0.83 dB at ss_cold and 0.74 dB at ff_cold; ``boost_max`` pending.
+   * - B2
+     - Drive and collector resistance rise at ss_hot, so an rppd-scaled offset of 0.2 V leaves the
+       internal Vbc at 0.505 V there.
+     - blocks safe operation at ss_hot
+     - Offset raised to 0.22 V at tt (0.24 V at ss).
+     - ``stress_stage4`` at every corner (rows ``stage4_internal_vbc``, ``stage4_vce``).
+   * - B3
+     - A one-stage amplifier with a loop gain of 2 to 3.5 leaves 40 to 60 mV at the stage 4 bases.
+     - blocks safe operation
+     - Two-stage amplifier, loop gain about 40; base common mode within 2 mV of its target.
+     - Hand operating points at ss_cold and ff_cold; ``doc/failures/buffer_cm_loop_level.md``.
+   * - B4
+     - With both amplifier inputs at the stage 4 base level the pair's Vce reaches 1.61 to 1.69 V.
+     - blocks safe operation
+     - 3 kOhm in each collector of the pair (without them the schematic read 1.74 and 1.78 V at ss_cold).
+     - ``buffer_other_limits`` at every corner.
+   * - B5
+     - A pull-down on the stage 4 base carrying 6.7 mA at ss_hot saturates.
+     - blocks safe operation at ss_hot
+     - The pull-down moved ahead of the followers, where 1 kOhm needs at most 0.3 mA.
+     - ``buffer_other_limits``.
+   * - B6
+     - At ss_cold the tail gate needs about 0.8 V, above what a PMOS-input amplifier can give.
+     - tail short at ss_cold
+     - 1600 fingers at 0.13 um instead of 800 at 0.5 um. The tail reads 38.7 mA at ss_cold.
+     - ``stress_stage4`` tail figure; ``doc/failures/buffer_stage4_window.md``.
+   * - B7
+     - 660 mVppd at ff_cold needs 36 mA of a 40 mA tail (0.91), and one replica finger adds 7.6% at
+       1 sigma.
+     - steering at ff_cold
+     - None needed on nominal devices: the tail reads 45.9 mA at ff_cold and the steering 0.774. The
+       replica mismatch is not run yet.
+     - ``stage4_steering`` at every corner; no mismatch run of the tail.
+   * - B8
+     - The triode tail raises the common-mode loop gain at ss_cold, so the phase margin falls to about 30°.
+     - loop stability at ss_cold
+     - Dominant pole of 4 MHz on the shift node (1 kOhm against 40 pF).
+     - The stress transients show no ringing of the loop nodes at ss_cold or ff_cold; no stb run.
+   * - B9
+     - With the common-mode loop closed the tail node is soft, and the tail loop keeps its sign only
+       while the replica's current source has less than 44 uS of output conductance.
+     - tail loop sign at ss_cold
+     - The replica source is a PMOS of 10 um at 0.5 um (a few uS).
+     - Stress transients at ss_cold and ff_cold; no stb run.
+   * - B10
+     - A 24 um termination carries 1.2 mA/um at the peak.
+     - rppd rule
+     - The termination stays at 40 um.
+     - None needed.
+   * - B11
+     - The pad capacitance at ss_hot misses 10 dB of return loss within this budget.
+     - blocks return loss
+     - None. ``rl`` reads 8.67 dB at ss_hot; ``doc/failures/buffer_pad_capacitance.md``.
+     - ``return_loss`` pending.
+   * - B12
+     - The filter follower's output impedance is about 21 ohm, not 13 ohm.
+     - none
+     - Kept at four devices per side.
+     - ``buffer_tt`` stage 1 first-bit figure.
+
+Repairs of the output stage benches
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - ``stress_stage4`` took Vce from the internal junction voltages, so ngspice's own check saw the
+       stage 2 main tails at 1.614 to 1.619 V at ff_cold while the row read 0 devices.
+     - hides a device rule
+     - Terminal Vce and Vbe from the saved nets of every npn13G2 in stage 1 and tx_driver (read from the
+       netlist), internal Vbc for the 0.5 V rule, and every sg13_lv device's terminal pairs. 80 ohm in
+       each stage 2 and stage 3 tail collector.
+     - ``buffer_other_limits`` and ``stage4_vce``; the tests of ``npn_terminals`` and
+       ``terminal_extremes``.
+   * - F2
+     - The stage 4 and buffer rows ran at the cold corners only, and stage 4 failed hot.
+     - hides a device rule
+     - The ``corners`` restriction dropped from every stage 4 and buffer row.
+     - The rows at every corner.
+   * - F3
+     - The buffer benches fed the tails from controlled sources and drove stage 1 from 50 ohm with 25 ps
+       edges.
+     - optimistic stage 1 and bias
+     - Lines from bias_gen (extra bias_gen copies with their own IREF stand in for the swing and emphasis
+       DACs at the top setting), and stage 1 driven by a cml_sel selected by a clk_ef through 500 ohm.
+     - ``stress_stage4``, ``buffer_tt`` and ``rl``.

@@ -44,13 +44,18 @@ bits prove no low error rate.
 | pad capacitance at 5 GHz (pad) | 209 fF | 217 fF | 210 fF | 203 fF | at least 200 fF |
 | channel loss at 5 GHz, pads excluded (channel) | 14.24 dB | | | | 14.0 to 14.5 dB |
 | channel pulse against the transform of S21 (channel) | 0.024% | | | | at most 5% |
-| stage 4 internal Vbc, top emphasis (stress_stage4) | | | 0.5001 V | 0.512 V | at most 0.5 V (open) |
-| stage 4 peak steering, top emphasis (stress_stage4) | | | 0.912 | 0.869 | at most 0.88 (open) |
-| stage 4 compression, top emphasis (stress_stage4) | | | 0.66 dB | 0.54 dB | at most 1 dB |
+| stage 4 internal Vbc, top emphasis (stress_stage4) | 0.5819 V (a) | 0.6751 V (b) | 0.5001 V | 0.512 V | at most 0.5 V (open) |
+| stage 4 peak steering, top emphasis (stress_stage4) | 0.853 (a) | 0.806 (b) | 0.912 | 0.869 | at most 0.88 (open) |
+| stage 4 compression, top emphasis (stress_stage4) | 0.54 dB (a) | 0.49 dB (b) | 0.66 dB | 0.54 dB | at most 1 dB |
+| stage 4 terminal Vce, top emphasis (stress_stage4) | 1.425 V (a) | | | | at most 1.6 V |
+| differential return loss, 10 MHz to 5 GHz (rl) | | 8.34 dB | | | at least 10 dB (open) |
 | lv terminal voltage, supplies in any order (stress_supply) | | | | 1.21 V | at most 1.32 V |
 | lv terminal voltage, bias enable low then high (stress_enable) | | | | 1.27 V | at most 1.32 V |
 | low-frequency swing, uncalibrated (buffer_tt) | 604 mVppd | | | | 600 mVppd after calibration (open) |
 | boost at 5 GHz over DC, fixed setting (buffer_tt) | 7.36 dB | | | | 0 to 8 dB in 1 dB steps (open) |
+
+(a) stress_stage4 as it now stands: lines from bias_gen, stage 1 driven by a cml_sel, Vce at the terminals.
+(b) The earlier stress_stage4, with bench lines from controlled sources and Vce inside the device.
 
 The eye figures come from the schematic of every stage. The specification binds the eye on the
 extracted output stages, which wait for the tx_driver layout (`tx_driver-layout` in the pending list).
@@ -65,7 +70,8 @@ CPU time of each bench, one ngspice thread, on a loaded 8-core machine (at tt un
 | cmos_tree | 32:8 tree with lvl_up, 256 bits | 140 s |
 | cml_tree | 8:1 tree with its clock buffers and stage 1, 140 bits | 33 s |
 | buffer_tt | stage 1 and tx_driver, PRBS7, 1010 at two rates | 77 s |
-| stress_stage4 | tx_driver at the top emphasis setting (ss_cold, ff_cold) | 37 s |
+| stress_stage4 | cml_sel, stage 1, tx_driver and bias_gen at the top emphasis setting | 485 s |
+| rl | ac of cml_sel, stage 1, tx_driver, bias_gen and pads, 10 MHz to 5 GHz | 58 s (ss_hot) |
 | stress_supply | tx_driver and bias_gen in every supply state (ff_cold) | 9 s |
 | stress_enable | bias_gen with its loads, en low then high (ff_cold) | 45 s |
 | pad, channel, tables | ac runs | under 3 s each |

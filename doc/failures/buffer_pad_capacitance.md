@@ -10,7 +10,7 @@ through the follower's output impedance: the base moves with the collector, stag
 collector current, and the pad sees it as capacitance.
 
 Fix. Partly fixed. Six followers per side at 1.67 mA instead of three brought buffer_tt to 228 fF at tt.
-With the common-mode loop of the rework, which keeps the stage 4 junctions reverse biased when hot, `rl`
+With the common-mode loop of the rework (an earlier version of commit 26f625b), which keeps the stage 4 junctions reverse biased when hot, `rl`
 reads 8.67 dB at ss_hot (486 fF per pad). Hand ac runs of the same deck at ss_hot, one change at a time,
 gave per pad at 5 GHz:
 
