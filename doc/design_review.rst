@@ -249,10 +249,11 @@ Repairs of the output stage benches
        stage 2 main tails at 1.614 to 1.619 V at ff_cold while the row read 0 devices.
      - hides a device rule
      - Terminal Vce and Vbe from the saved nets of every npn13G2 in stage 1 and tx_driver (read from the
-       netlist), internal Vbc for the 0.5 V rule, and every sg13_lv device's terminal pairs. 80 ohm in
-       each stage 2 and stage 3 tail collector.
+       netlist), internal Vbc for the 0.5 V rule, and every sg13_lv device's terminal pairs. The rework
+       of commit 26f625b puts 80 ohm in each stage 2 tail collector (every other device at most 1.493 V at ff_cold), but it is not on
+       this tree yet.
      - ``buffer_other_limits`` and ``stage4_vce``; the tests of ``npn_terminals`` and
-       ``terminal_extremes``.
+       ``terminal_extremes``. Pending: ``tx_driver-stage2-tail-vce``.
    * - F2
      - The stage 4 and buffer rows ran at the cold corners only, and stage 4 failed hot.
      - hides a device rule

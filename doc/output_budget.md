@@ -3,8 +3,9 @@
 This is the headroom and pad capacitance budget of the reworked stages 3 and 4 of tx_driver. It is worked
 by hand from the npn13G2 and sg13_lv device tables in `doc/tables` (schematic models, one device, Vce 1.2 V)
 and from the capacitance split that an ac run of the first lane's buffer gave at ss_cold. No figure on this
-page comes from a simulation of the reworked circuit. The figures of the rework are in the README results
-table and in the failure notes, each with the run that printed it.
+page comes from a simulation of the reworked circuit. What the schematic of the rework then gave, and
+why it is not yet on the tree, is in `doc/failures/buffer_rework.md`; the review of this budget is in the
+design review record.
 
 ## What changes
 
