@@ -253,7 +253,7 @@ Repairs of the output stage benches
        of commit 26f625b puts 80 ohm in each stage 2 tail collector (every other device at most 1.493 V at ff_cold), but it is not on
        this tree yet.
      - ``buffer_other_limits`` and ``stage4_vce``; the tests of ``npn_terminals`` and
-       ``terminal_extremes``. Pending: ``tx_driver-stage2-tail-vce``.
+       ``terminal_extremes``. Pending: ``buffer_other_limits`` (1.619 V at ff_cold).
    * - F2
      - The stage 4 and buffer rows ran at the cold corners only, and stage 4 failed hot.
      - hides a device rule

@@ -44,10 +44,11 @@ bits prove no low error rate.
 | pad capacitance at 5 GHz (pad) | 209 fF | 217 fF | 210 fF | 203 fF | at least 200 fF |
 | channel loss at 5 GHz, pads excluded (channel) | 14.24 dB | | | | 14.0 to 14.5 dB |
 | channel pulse against the transform of S21 (channel) | 0.024% | | | | at most 5% |
-| stage 4 internal Vbc, top emphasis (stress_stage4) | 0.5819 V (a) | 0.6751 V (b) | 0.5001 V | 0.512 V | at most 0.5 V (open) |
-| stage 4 peak steering, top emphasis (stress_stage4) | 0.853 (a) | 0.806 (b) | 0.912 | 0.869 | at most 0.88 (open) |
-| stage 4 compression, top emphasis (stress_stage4) | 0.54 dB (a) | 0.49 dB (b) | 0.66 dB | 0.54 dB | at most 1 dB |
-| stage 4 terminal Vce, top emphasis (stress_stage4) | 1.425 V (a) | | | | at most 1.6 V |
+| stage 4 internal Vbc, top emphasis (stress_stage4) | 0.5819 V (a) | 0.6751 V (b) | 0.5001 V (b) | 0.5447 V (a) | at most 0.5 V (open) |
+| stage 4 peak steering, top emphasis (stress_stage4) | 0.853 (a) | 0.806 (b) | 0.912 (b) | 0.852 (a) | at most 0.88 (open) |
+| stage 4 compression, top emphasis (stress_stage4) | 0.54 dB (a) | 0.49 dB (b) | 0.66 dB (b) | 0.50 dB (a) | at most 1 dB |
+| stage 4 terminal Vce, top emphasis (stress_stage4) | 1.425 V (a) | | | 1.482 V (a) | at most 1.6 V |
+| other buffer devices past a limit, top emphasis (stress_stage4) | 0 (a) | 0 (b) | 0 (b) | 3 (a), stage 2 tails at 1.619 V | 0 (open) |
 | differential return loss, 10 MHz to 5 GHz (rl) | | 8.34 dB | | | at least 10 dB (open) |
 | lv terminal voltage, supplies in any order (stress_supply) | | | | 1.21 V | at most 1.32 V |
 | lv terminal voltage, bias enable low then high (stress_enable) | | | | 1.27 V | at most 1.32 V |

@@ -37,3 +37,7 @@ runs at tt and ss_hot, and a stage 3 load drop of about 0.17 V with the loop's o
 The lane at ss_cold on commit 26f625b did not start: its operating point failed (gmin stepping, source
 stepping and the transient operating point all stopped on "timestep too small", first at the npn
 reference of bias_gen), so the lane deck with the rework needs its start-up solved before anything else.
+
+The lane at ss_hot on the same commit had not finished when the bench's 40-minute time-out stopped it
+(36 CPU-minutes of ngspice, against 12 to 20 for the first lane at the other corners), so the rework also
+makes the lane slower, probably through the slow common-mode and tail loop nodes.
