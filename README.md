@@ -44,11 +44,11 @@ bits prove no low error rate.
 | pad capacitance at 5 GHz (pad) | 209 fF | 217 fF | 210 fF | 203 fF | at least 200 fF |
 | channel loss at 5 GHz, pads excluded (channel) | 14.24 dB | | | | 14.0 to 14.5 dB |
 | channel pulse against the transform of S21 (channel) | 0.024% | | | | at most 5% |
-| stage 4 internal Vbc, top emphasis (stress_stage4) | 0.5819 V (a) | 0.6751 V (b) | 0.5001 V (b) | 0.5447 V (a) | at most 0.5 V (open) |
-| stage 4 peak steering, top emphasis (stress_stage4) | 0.853 (a) | 0.806 (b) | 0.912 (b) | 0.852 (a) | at most 0.88 (open) |
-| stage 4 compression, top emphasis (stress_stage4) | 0.54 dB (a) | 0.49 dB (b) | 0.66 dB (b) | 0.50 dB (a) | at most 1 dB |
-| stage 4 terminal Vce, top emphasis (stress_stage4) | 1.425 V (a) | | | 1.482 V (a) | at most 1.6 V |
-| other buffer devices past a limit, top emphasis (stress_stage4) | 0 (a) | 0 (b) | 0 (b) | 3 (a), stage 2 tails at 1.619 V | 0 (open) |
+| stage 4 internal Vbc, top emphasis (stress_stage4) | 0.5819 V (a) | 0.6751 V (b) | 0.5052 V (a) | 0.5447 V (a) | at most 0.5 V (open) |
+| stage 4 peak steering, top emphasis (stress_stage4) | 0.853 (a) | 0.806 (b) | 0.910 (a) | 0.852 (a) | at most 0.88 (open) |
+| stage 4 compression, top emphasis (stress_stage4) | 0.54 dB (a) | 0.49 dB (b) | 0.67 dB (a) | 0.50 dB (a) | at most 1 dB |
+| stage 4 terminal Vce, top emphasis (stress_stage4) | 1.425 V (a) | | 1.537 V (a) | 1.482 V (a) | at most 1.6 V |
+| other buffer devices past a limit, top emphasis (stress_stage4) | 0 (a) | 0 (b) | 0 (a) | 3 (a), stage 2 tails at 1.619 V | 0 (open) |
 | differential return loss, 10 MHz to 5 GHz (rl) | | 8.34 dB | | | at least 10 dB (open) |
 | lv terminal voltage, supplies in any order (stress_supply) | | | | 1.21 V | at most 1.32 V |
 | lv terminal voltage, bias enable low then high (stress_enable) | | | | 1.27 V | at most 1.32 V |
@@ -56,7 +56,8 @@ bits prove no low error rate.
 | boost at 5 GHz over DC, fixed setting (buffer_tt) | 7.36 dB | | | | 0 to 8 dB in 1 dB steps (open) |
 
 (a) stress_stage4 as it now stands: lines from bias_gen, stage 1 driven by a cml_sel, Vce at the terminals.
-(b) The earlier stress_stage4, with bench lines from controlled sources and Vce inside the device.
+(b) The earlier stress_stage4, with bench lines from controlled sources and Vce inside the device. The
+bench as it now stands stops at ss_hot on "timestep too small" at 36.9 ns, the first 100 Mb/s edge.
 
 The eye figures come from the schematic of every stage. The specification binds the eye on the
 extracted output stages, which wait for the tx_driver layout (`tx_driver-layout` in the pending list).

@@ -1,13 +1,17 @@
-# Stage 4 stress run stopped on a timestep at ss_cold
+# Stage 4 stress bench stops on a timestep at 36.9 ns
 
-Symptom. stress_stage4 at ss_cold (schematic) stopped twice at 36.9 ns, the first edge of the 100 Mb/s
-pattern, with "timestep too small" on the tail device of the common-mode loop's pull-down pair. The same
-circuit ran through at ff_cold.
+Symptom. stress_stage4 (schematic) stopped with "timestep too small" at 36.9 ns, the first edge of the
+100 Mb/s pattern: twice at ss_cold on the reworked tx_driver (on the tail of the common-mode loop's
+pull-down pair), and once at ss_hot on the first lane's tx_driver (on an input device of the bench's
+clk_ef). The same bench ran through at tt, ss_cold and ff_cold on the first lane's tx_driver and at
+ss_cold and ff_cold on the rework after the change below.
 
-Cause. The first stage of the loop dropped 1 V in its 10 kOhm loads, and diodes in the pull-down
-collectors took another 0.8 V, so at ss_cold the pull-down pair's emitters sat at 0.62 V and its tail
-device had 0.43 V across it at rest. The common-mode step at each edge pushed it into saturation.
+Cause. Not found. We first took it for the pull-down pair, whose tail had only 0.43 V across it at ss_cold
+with 10 kOhm loads and collector diodes, and moved to 4 kOhm loads without diodes (about 1 V of Vce),
+after which ss_cold ran through. The later stop at ss_hot without the loop at all, at the same instant on
+another device, points to the bench: the first edge after 10 ns of quiet, driven through the cml_sel and
+clk_ef that now stand ahead of stage 1.
 
-Fix. 4 kOhm loads (0.4 V drop) and no collector diodes, which puts the pull-down emitters near 1.2 V at
-ss_cold. The follower bases stay above them by about 0.9 V at every corner, so the pull-down pair needs no
-diode for its Vce either.
+Fix. Not fixed. The rows that the bench feeds are not measured at ss_hot until it runs there, and they
+stand in the pending list with that reason. Gear integration and a smaller time step were being tried by
+hand on the ss_hot deck when this note was written.
