@@ -55,7 +55,8 @@ bits prove no low error rate.
 | low-frequency swing, uncalibrated (buffer_tt) | 604 mVppd | | | | 600 mVppd after calibration (open) |
 | boost at 5 GHz over DC, fixed setting (buffer_tt) | 7.36 dB | | | | 0 to 8 dB in 1 dB steps (open) |
 
-(a) stress_stage4 as it now stands: lines from bias_gen, stage 1 driven by a cml_sel, Vce at the terminals.
+(a) stress_stage4 as it now stands (lines from bias_gen, stage 1 driven by a cml_sel, Vce at the terminals),
+run on this tree's tx_driver on 2026-12-20 and 21.
 (b) The earlier stress_stage4, with bench lines from controlled sources and Vce inside the device. The
 bench as it now stands stops at ss_hot on "timestep too small" at 36.9 ns, the first 100 Mb/s edge.
 
