@@ -52,11 +52,12 @@ bits prove no low error rate.
 | differential return loss, 10 MHz to 5 GHz (rl) | | 8.34 dB | | | at least 10 dB (open) |
 | lv terminal voltage, supplies in any order (stress_supply) | | | | 1.21 V | at most 1.32 V |
 | lv terminal voltage, bias enable low then high (stress_enable) | | | | 1.27 V | at most 1.32 V |
-| low-frequency swing, uncalibrated (buffer_tt) | 604 mVppd | | | | 600 mVppd after calibration (open) |
-| boost at 5 GHz over DC, fixed setting (buffer_tt) | 7.36 dB | | | | 0 to 8 dB in 1 dB steps (open) |
+| low-frequency swing, uncalibrated (buffer_tt) | 604.0 mVppd (a) | | | | 600 mVppd after calibration (open) |
+| boost at 5 GHz over DC, fixed setting (buffer_tt) | 7.34 dB (a) | | | | 0 to 8 dB in 1 dB steps (open) |
+| stage 1 half a bit after its crossing, share of its settled level (buffer_tt) | 0.755 (a) | | | | |
 
-(a) stress_stage4 as it now stands (lines from bias_gen, stage 1 driven by a cml_sel, Vce at the terminals),
-run on this tree's tx_driver on 2026-12-20 and 21.
+(a) The benches as they now stand (lines from bias_gen, stage 1 driven by a cml_sel, Vce taken at the
+terminals), run on this tree's tx_driver on 2026-12-20 and 21.
 (b) The earlier stress_stage4, with bench lines from controlled sources and Vce inside the device. The
 bench as it now stands stops at ss_hot on "timestep too small" at 36.9 ns, the first 100 Mb/s edge.
 
@@ -72,7 +73,7 @@ CPU time of each bench, one ngspice thread, on a loaded 8-core machine (at tt un
 | lane | three operating-point passes and the 25.6 ns lane transient | 676 s (723 to 1197 s at the other corners, run side by side) |
 | cmos_tree | 32:8 tree with lvl_up, 256 bits | 140 s |
 | cml_tree | 8:1 tree with its clock buffers and stage 1, 140 bits | 33 s |
-| buffer_tt | stage 1 and tx_driver, PRBS7, 1010 at two rates | 77 s |
+| buffer_tt | cml_sel, stage 1, tx_driver and bias_gen, PRBS7, 1010 at two rates | 240 s |
 | stress_stage4 | cml_sel, stage 1, tx_driver and bias_gen at the top emphasis setting | 485 s |
 | rl | ac of cml_sel, stage 1, tx_driver, bias_gen and pads, 10 MHz to 5 GHz | 58 s (ss_hot) |
 | stress_supply | tx_driver and bias_gen in every supply state (ff_cold) | 9 s |
