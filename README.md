@@ -53,6 +53,32 @@ bits prove no low error rate.
 | boost at 5 GHz over DC, index 0 and index 31, double mode (buffer) | -0.05, 7.01 dB | | | |
 | boost step, least and most, double mode (buffer) | 0.11, 0.38 dB | | | |
 | boost at path A codes 0 and 31, single mode (buffer) | -0.05, 4.03 dB | | | |
+| Figure (bench) | tt | ss_hot | ss_cold | ff_cold | Limit |
+|---|---|---|---|---|---|
+| bit errors / bits compared (lane) | 0 / 128 | 0 / 128 | 0 / 128 | 0 / 128 | 0, at least 127 |
+| far-end eye height, double emphasis (lane) | 250.7 mV | 205.1 mV | 245.3 mV | 275.9 mV | 150 mV at the slow corners |
+| far-end eye width (lane) | 0.784 UI | 0.741 UI | 0.745 UI | 0.785 UI | 0.6 UI at the slow corners (0.7 stretch) |
+| energy, both supplies and the bench-fed pins (lane) | 31.1 pJ/bit | 27.9 pJ/bit | 28.8 pJ/bit | 34.1 pJ/bit | 50 pJ/bit at tt |
+| devices past their limits (lane) | 0 | 0 | 0 | 0 | 0 |
+| pad capacitance at 5 GHz (pad) | 209 fF | 217 fF | 210 fF | 203 fF | at least 200 fF |
+| channel loss at 5 GHz, pads excluded (channel) | 14.24 dB | | | | 14.0 to 14.5 dB |
+| channel pulse against the transform of S21 (channel) | 0.024% | | | | at most 5% |
+| stage 4 internal Vbc, top emphasis (stress_stage4) | 0.5819 V (a) | 0.6751 V (b) | 0.5052 V (a) | 0.5447 V (a) | at most 0.5 V (open) |
+| stage 4 peak steering, top emphasis (stress_stage4) | 0.853 (a) | 0.806 (b) | 0.910 (a) | 0.852 (a) | at most 0.88 (open) |
+| stage 4 compression, top emphasis (stress_stage4) | 0.54 dB (a) | 0.49 dB (b) | 0.67 dB (a) | 0.50 dB (a) | at most 1 dB |
+| stage 4 terminal Vce, top emphasis (stress_stage4) | 1.425 V (a) | | 1.537 V (a) | 1.482 V (a) | at most 1.6 V |
+| other buffer devices past a limit, top emphasis (stress_stage4) | 0 (a) | 0 (b) | 0 (a) | 3 (a), stage 2 tails at 1.619 V | 0 (open) |
+| differential return loss, 10 MHz to 5 GHz (rl) | | 8.34 dB | | | at least 10 dB (open) |
+| lv terminal voltage, supplies in any order (stress_supply) | | | | 1.21 V | at most 1.32 V |
+| lv terminal voltage, bias enable low then high (stress_enable) | | | | 1.27 V | at most 1.32 V |
+| low-frequency swing, uncalibrated (buffer_tt) | 604.0 mVppd (a) | | | | 600 mVppd after calibration (open) |
+| boost at 5 GHz over DC, fixed setting (buffer_tt) | 7.34 dB (a) | | | | 0 to 8 dB in 1 dB steps (open) |
+| stage 1 half a bit after its crossing, share of its settled level (buffer_tt) | 0.755 (a) | | | | |
+
+(a) The benches as they now stand (lines from bias_gen, stage 1 driven by a cml_sel, Vce taken at the
+terminals), run on this tree's tx_driver on 2026-12-20 and 21.
+(b) The earlier stress_stage4, with bench lines from controlled sources and Vce inside the device. The
+bench as it now stands stops at ss_hot on "timestep too small" at 36.9 ns, the first 100 Mb/s edge.
 
 The replica bench loads the main path with a 100 ohm rppd, like the replica's own 800 ohm, so its
 outputs compare currents. The replica misses the 0.5% that the design review asks for (-0.70% at
@@ -74,6 +100,11 @@ share of the new blocks in that rise has not been measured.
 | cml_tree | 8:1 tree with its clock buffers, stage 1 and bias_gen, npn limits of every tree device, 140 bits | 173 s (ss_cold) |
 | buffer_tt | stage 1 and tx_driver, PRBS7, 1010 at two rates | 77 s |
 | stress_stage4 | tx_driver at the top emphasis setting (ss_cold, ff_cold) | 37 s |
+| cmos_tree | 32:8 tree with lvl_up, 256 bits | 140 s |
+| cml_tree | 8:1 tree with its clock buffers and stage 1, 140 bits | 33 s |
+| buffer_tt | cml_sel, stage 1, tx_driver and bias_gen, PRBS7, 1010 at two rates | 240 s |
+| stress_stage4 | cml_sel, stage 1, tx_driver and bias_gen at the top emphasis setting | 485 s |
+| rl | ac of cml_sel, stage 1, tx_driver, bias_gen and pads, 10 MHz to 5 GHz | 58 s (ss_hot) |
 | stress_supply | tx_driver and bias_gen in every supply state (ff_cold) | 9 s |
 | stress_enable | bias_gen with its loads, en low then high (ff_cold), every kit warning logged | 267 s on a loaded machine |
 | pad, channel, tables | ac runs | under 3 s each |
