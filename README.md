@@ -87,18 +87,18 @@ by the analysis of commit f3d033b, 128 bits compared:
 
 | Figure | ff_cold | tt | Limit |
 |---|---|---|---|
-| bit errors / bits compared | 0 / 128 | TT_ERRORS | 0, at least 127 |
-| far-end eye height | 274.8 mV | TT_HEIGHT | 150 mV at the slow corners |
-| far-end eye width | 0.787 UI | TT_WIDTH | 0.6 UI at the slow corners |
-| energy | 34.14 pJ/bit | TT_ENERGY | 50 pJ/bit at tt |
-| devices past their limits | 0 | TT_SOA | 0 |
-| vcc ripple over the compared bits, peak to peak | 0.34 mV | TT_VCC | |
-| vdd ripple over the compared bits, peak to peak | 1.16 mV | TT_VDD | |
-| far-end centre drift, first to last compared bit | -19.0 mV | TT_DRIFT | |
-| CPU | 1687 s | TT_CPU | |
+| bit errors / bits compared | 0 / 128 | 0 / 128 | 0, at least 127 |
+| far-end eye height | 274.8 mV | 250.1 mV | 150 mV at the slow corners |
+| far-end eye width | 0.787 UI | 0.786 UI | 0.6 UI at the slow corners |
+| energy | 34.14 pJ/bit | 31.11 pJ/bit | 50 pJ/bit at tt |
+| devices past their limits | 0 | 0 | 0 |
+| vcc ripple over the compared bits, peak to peak | 0.34 mV | 0.17 mV | |
+| vdd ripple over the compared bits, peak to peak | 1.16 mV | 0.97 mV | |
+| far-end centre drift, first to last compared bit | -19.0 mV | -17.3 mV | |
+| CPU | 1687 s | 1425 s | |
 
-The drift is fitted with 8 bits of pattern memory taken out, and at ff_cold it reads -19 mV although
-the pads start balanced, so it still carries the channel's long tail of the pattern and does not yet
+The drift is fitted with 8 bits of pattern memory taken out, and it reads -17 to -19 mV although the
+pads start balanced at both corners, so it still carries the channel's long tail of the pattern and does not yet
 show settling (`doc/failures/lane_ss_hot_start.md`). The runs with a 52% duty cycle and with 3 ps rms
 of jitter on the 5 GHz clock were not made: no slot was left before the deadline of this work.
 
