@@ -10,6 +10,9 @@
 *** static input, 0.24 V differential near vcc like stage 1
 XMINP one_bar one vdd vdd sg13_lv_pmos w=1u l=0.13u
 XMINN one_bar one vss vss sg13_lv_nmos w=0.5u l=0.13u
+* second inverter drives the vrefn sinks' switches, so the input sees one small gate
+XMIBP one_buffer one_bar vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMIBN one_buffer one_bar vss vss sg13_lv_nmos w=0.5u l=0.13u
 * cascode base at 0.6 vcc, so the off cascode keeps its Vce under 1.5 V and the off switch's
 * floating drain stays under 1.2 V at ff_cold (at 0.7 vcc it reached past 1.32 V at tt)
 XRCAST vcc cas_in vss rppd w=1u l=192u
@@ -83,29 +86,73 @@ XRTP vcc vrepp vss rppd w=5u l=7.423u
 XRTN vcc vrepn vss rppd w=5u l=7.423u
 XRLOAD vrepp vrepn vss rppd w=1u l=2.92u
 
-*** reference, 8 x IREF through 720 Ohm, 300 mV at tt with the comparator's divider on it
+*** reference, 8 x IREF through 720 Ohm, its sign set by one
 * Each sink is bias_gen's reference device and resistor on a standard npn line, so it carries IREF.
 * Eight of them keep the comparator's divider current (about 4 uA a side, moving with the common
 * mode) near 1% of the reference current. 2.1 kOhm above centres the reference on the replica's
 * common mode.
-XRREFA vcc vrefp vss rppd w=1u l=8.04u
-XRREF vrefp vrefn vss rppd w=1u l=2.59u
-XQREF0 vrefn iref_line ref_emitter0 vss npn13G2
-XRREFE0 ref_emitter0 vss vss rppd w=1u l=19.14u
-XQREF1 vrefn iref_line ref_emitter1 vss npn13G2
-XRREFE1 ref_emitter1 vss vss rppd w=1u l=19.14u
-XQREF2 vrefn iref_line ref_emitter2 vss npn13G2
-XRREFE2 ref_emitter2 vss vss rppd w=1u l=19.14u
-XQREF3 vrefn iref_line ref_emitter3 vss npn13G2
-XRREFE3 ref_emitter3 vss vss rppd w=1u l=19.14u
-XQREF4 vrefn iref_line ref_emitter4 vss npn13G2
-XRREFE4 ref_emitter4 vss vss rppd w=1u l=19.14u
-XQREF5 vrefn iref_line ref_emitter5 vss npn13G2
-XRREFE5 ref_emitter5 vss vss rppd w=1u l=19.14u
-XQREF6 vrefn iref_line ref_emitter6 vss npn13G2
-XRREFE6 ref_emitter6 vss vss rppd w=1u l=19.14u
-XQREF7 vrefn iref_line ref_emitter7 vss npn13G2
-XRREFE7 ref_emitter7 vss vss rppd w=1u l=19.14u
+XRREFA vcc ref_top vss rppd w=1u l=8.04u
+XRREFP ref_top vrefp vss rppd w=1u l=2.624u
+XRREFN ref_top vrefn vss rppd w=1u l=2.624u
+
+* The reference must change sign with one, so that the four-state mean cancels the replica's
+* offset. Two groups of sinks take turns, one on each leg, each switched at its emitter resistor's
+* foot where the NMOS sees no more than the floating emitter. An off sink keeps its base on the
+* line, so its emitter floats one weak Vbe down and its Vce stays near that of an on sink.
+* 20 um switches add about 29 Ohm at tt (26 to 37 Ohm over the corners), which the emitter
+* resistors give back, 0.11 um shorter than bias_gen's.
+
+* sinks on vrefn while one is high, a positive drop
+XQREFN0 vrefn iref_line ref_emitter_n0 vss npn13G2
+XRREFEN0 ref_emitter_n0 ref_foot_n0 vss rppd w=1u l=19.03u
+XMREFN0 ref_foot_n0 one_buffer vss vss sg13_lv_nmos w=20u l=0.13u
+XQREFN1 vrefn iref_line ref_emitter_n1 vss npn13G2
+XRREFEN1 ref_emitter_n1 ref_foot_n1 vss rppd w=1u l=19.03u
+XMREFN1 ref_foot_n1 one_buffer vss vss sg13_lv_nmos w=20u l=0.13u
+XQREFN2 vrefn iref_line ref_emitter_n2 vss npn13G2
+XRREFEN2 ref_emitter_n2 ref_foot_n2 vss rppd w=1u l=19.03u
+XMREFN2 ref_foot_n2 one_buffer vss vss sg13_lv_nmos w=20u l=0.13u
+XQREFN3 vrefn iref_line ref_emitter_n3 vss npn13G2
+XRREFEN3 ref_emitter_n3 ref_foot_n3 vss rppd w=1u l=19.03u
+XMREFN3 ref_foot_n3 one_buffer vss vss sg13_lv_nmos w=20u l=0.13u
+XQREFN4 vrefn iref_line ref_emitter_n4 vss npn13G2
+XRREFEN4 ref_emitter_n4 ref_foot_n4 vss rppd w=1u l=19.03u
+XMREFN4 ref_foot_n4 one_buffer vss vss sg13_lv_nmos w=20u l=0.13u
+XQREFN5 vrefn iref_line ref_emitter_n5 vss npn13G2
+XRREFEN5 ref_emitter_n5 ref_foot_n5 vss rppd w=1u l=19.03u
+XMREFN5 ref_foot_n5 one_buffer vss vss sg13_lv_nmos w=20u l=0.13u
+XQREFN6 vrefn iref_line ref_emitter_n6 vss npn13G2
+XRREFEN6 ref_emitter_n6 ref_foot_n6 vss rppd w=1u l=19.03u
+XMREFN6 ref_foot_n6 one_buffer vss vss sg13_lv_nmos w=20u l=0.13u
+XQREFN7 vrefn iref_line ref_emitter_n7 vss npn13G2
+XRREFEN7 ref_emitter_n7 ref_foot_n7 vss rppd w=1u l=19.03u
+XMREFN7 ref_foot_n7 one_buffer vss vss sg13_lv_nmos w=20u l=0.13u
+
+* sinks on vrefp while one is low, a negative drop
+XQREFP0 vrefp iref_line ref_emitter_p0 vss npn13G2
+XRREFEP0 ref_emitter_p0 ref_foot_p0 vss rppd w=1u l=19.03u
+XMREFP0 ref_foot_p0 one_bar vss vss sg13_lv_nmos w=20u l=0.13u
+XQREFP1 vrefp iref_line ref_emitter_p1 vss npn13G2
+XRREFEP1 ref_emitter_p1 ref_foot_p1 vss rppd w=1u l=19.03u
+XMREFP1 ref_foot_p1 one_bar vss vss sg13_lv_nmos w=20u l=0.13u
+XQREFP2 vrefp iref_line ref_emitter_p2 vss npn13G2
+XRREFEP2 ref_emitter_p2 ref_foot_p2 vss rppd w=1u l=19.03u
+XMREFP2 ref_foot_p2 one_bar vss vss sg13_lv_nmos w=20u l=0.13u
+XQREFP3 vrefp iref_line ref_emitter_p3 vss npn13G2
+XRREFEP3 ref_emitter_p3 ref_foot_p3 vss rppd w=1u l=19.03u
+XMREFP3 ref_foot_p3 one_bar vss vss sg13_lv_nmos w=20u l=0.13u
+XQREFP4 vrefp iref_line ref_emitter_p4 vss npn13G2
+XRREFEP4 ref_emitter_p4 ref_foot_p4 vss rppd w=1u l=19.03u
+XMREFP4 ref_foot_p4 one_bar vss vss sg13_lv_nmos w=20u l=0.13u
+XQREFP5 vrefp iref_line ref_emitter_p5 vss npn13G2
+XRREFEP5 ref_emitter_p5 ref_foot_p5 vss rppd w=1u l=19.03u
+XMREFP5 ref_foot_p5 one_bar vss vss sg13_lv_nmos w=20u l=0.13u
+XQREFP6 vrefp iref_line ref_emitter_p6 vss npn13G2
+XRREFEP6 ref_emitter_p6 ref_foot_p6 vss rppd w=1u l=19.03u
+XMREFP6 ref_foot_p6 one_bar vss vss sg13_lv_nmos w=20u l=0.13u
+XQREFP7 vrefp iref_line ref_emitter_p7 vss npn13G2
+XRREFEP7 ref_emitter_p7 ref_foot_p7 vss rppd w=1u l=19.03u
+XMREFP7 ref_foot_p7 one_bar vss vss sg13_lv_nmos w=20u l=0.13u
 
 *** wiring
 XCWIP inp vss cparasitic c=5f
@@ -120,5 +167,25 @@ XCWOP vrepp vss cparasitic c=20f
 XCWON vrepn vss cparasitic c=20f
 XCWRP vrefp vss cparasitic c=20f
 XCWRN vrefn vss cparasitic c=20f
+XCWRT ref_top vss cparasitic c=10f
+* switch gates run along their eight sinks
+XCWOB one_bar vss cparasitic c=20f
+XCWOF one_buffer vss cparasitic c=20f
+XCWFN0 ref_foot_n0 vss cparasitic c=1f
+XCWFN1 ref_foot_n1 vss cparasitic c=1f
+XCWFN2 ref_foot_n2 vss cparasitic c=1f
+XCWFN3 ref_foot_n3 vss cparasitic c=1f
+XCWFN4 ref_foot_n4 vss cparasitic c=1f
+XCWFN5 ref_foot_n5 vss cparasitic c=1f
+XCWFN6 ref_foot_n6 vss cparasitic c=1f
+XCWFN7 ref_foot_n7 vss cparasitic c=1f
+XCWFP0 ref_foot_p0 vss cparasitic c=1f
+XCWFP1 ref_foot_p1 vss cparasitic c=1f
+XCWFP2 ref_foot_p2 vss cparasitic c=1f
+XCWFP3 ref_foot_p3 vss cparasitic c=1f
+XCWFP4 ref_foot_p4 vss cparasitic c=1f
+XCWFP5 ref_foot_p5 vss cparasitic c=1f
+XCWFP6 ref_foot_p6 vss cparasitic c=1f
+XCWFP7 ref_foot_p7 vss cparasitic c=1f
 
 .ends replica
