@@ -10,7 +10,8 @@
 *** static input, 0.24 V differential near vcc like stage 1
 XMINP one_bar one vdd vdd sg13_lv_pmos w=1u l=0.13u
 XMINN one_bar one vss vss sg13_lv_nmos w=0.5u l=0.13u
-* second inverter drives the vrefn sinks' switches, so the input sees one small gate
+* A second inverter, sized as the first, drives the vrefn sinks' switches, so the input's load
+* does not grow. The 160 um of switch gate on each side only needs to settle between decisions.
 XMIBP one_buffer one_bar vdd vdd sg13_lv_pmos w=1u l=0.13u
 XMIBN one_buffer one_bar vss vss sg13_lv_nmos w=0.5u l=0.13u
 * cascode base at 0.6 vcc, so the off cascode keeps its Vce under 1.5 V and the off switch's
@@ -86,12 +87,13 @@ XRTP vcc vrepp vss rppd w=5u l=7.423u
 XRTN vcc vrepn vss rppd w=5u l=7.423u
 XRLOAD vrepp vrepn vss rppd w=1u l=2.92u
 
-*** reference, 8 x IREF through 720 Ohm, its sign set by one
+*** reference, 8 x IREF through 750 Ohm, its sign set by one
 * Each sink is bias_gen's reference device and resistor on a standard npn line, so it carries IREF.
 * Eight of them keep the comparator's divider current (about 4 uA a side, moving with the common
 * mode) near 1% of the reference current. 2.1 kOhm above centres the reference on the replica's
 * common mode.
 XRREFA vcc ref_top vss rppd w=1u l=8.04u
+* two equal legs, trimmed for 300 mV at tt with the divider on both
 XRREFP ref_top vrefp vss rppd w=1u l=2.624u
 XRREFN ref_top vrefn vss rppd w=1u l=2.624u
 
