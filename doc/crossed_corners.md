@@ -4,7 +4,7 @@ The four locked corners move every device family of the kit together: ss goes wi
 capacitors and npn13G2, ff with bcs, and tt with typ. The specification allows more than that. Both
 supplies may sit anywhere within ±5% and the junction anywhere from 0 to 100 °C, and the kit gives
 rppd, cap_cmim and npn13G2 their own corners, which need not follow the MOS process. Before the
-corners count as closed, we ran the shortest bench of each block once at three crossings that the
+corners count as closed, we ran the short benches of each block once at three crossings that the
 locked set leaves out. These runs are outside CI, gate nothing and leave the locked corners as they
 are.
 
@@ -16,8 +16,8 @@ are.
 | ff_hot_lowsupply | mos_ff, dio_ff | hbt_bcs | res_bcs, cap_bcs | 100 °C | 1.14 V | 2.375 V |
 | ff_cold_slowpassives | mos_ff, dio_ff | hbt_bcs | res_wcs, cap_wcs | 0 °C | 1.26 V | 2.625 V |
 
-The first is the slow and cold corner with the passives at the other end (rppd at 234 Ω/sq, cap_cmim
-10% low), which takes swing and headroom from the CML stages at once. The second is a fast process
+The first is slow and cold with the passives at the other end (rppd at 234 Ω/sq, cap_cmim 10% low),
+so the CML loads are low while the npn13G2 are slow. The second is a fast process
 at the hot end of the range on the low supplies. The third is the fast and cold breakdown corner with
 the passives slow (rppd at 286 Ω/sq, cap_cmim 10% high).
 
@@ -56,15 +56,15 @@ deck's body and the supply parameters. To check the set-up, the same runner was 
 sections and reproduced signoff's own ss_cold figures exactly (pad 210.435 fF, stress_supply
 0.9245 V).
 
-Every bench ran once per crossing, one ngspice thread at a time, on the tree of commit 9297361.
+Each run was made once, one ngspice thread at a time, on the circuits and benches of commit 9297361.
 
 ## Results
 
 Every figure below is from the schematic (no block is drawn yet) and was printed on 2026-12-21 by
 `build/venv/bin/python benches/BENCH.py` (for pad, ngspice on the assembled `benches/pad.sp`) with
 the crossing's header and cells as above. A limit is the specification's where the project holds a
-row on the figure. Where there is none, the column gives the bench's own check or the design target
-that the README and the design review record use, and says so.
+row on the figure. Where there is none, the last column gives the bench's own check or the design
+target recorded for the block, and says so.
 
 | Bench | Crossing | Figures | Pass, or the limit missed |
 |---|---|---|---|
@@ -95,7 +95,10 @@ that the README and the design review record use, and says so.
 | buffer_tt | ss_cold_fastpassives | uncalibrated swing 437.66 mVppd, boost 7.010 dB, stage 1 first bit 0.786, PRBS7 peak 2.565 of half the swing, 85.52 mA from vcc, 250.7 fF at the driver side of each pad | works, no row on these figures |
 | buffer_tt | ff_hot_lowsupply | no figure | failed, ngspice stopped on "timestep too small" at 39.7 ns in the cml_sel ahead of stage 1 (xsel.xq5) |
 | buffer_tt | ff_cold_slowpassives | 914.21 mVppd, 6.794 dB, 0.721, 2.340, 109.90 mA, 199.8 fF | works, no row on these figures |
-| cmos_tree | ss_cold_fastpassives | 0 errors in 256 bits, 0 glitches, delay 341.3 to 344.4 ps, 32:16 delay 464.3 to 561.5 ps, swing 237.7 to 259.7 mV, high level 28.2 mV under vcc at most, crossing offset 4.4 to 27.6 mV, lvl_up NMOS 1.1757 V, lvl_up npn Vce 1.4295 V and Vbc -0.340 V, 0.620 mA from vdd, 4.165 mA from vcc | pass (bench's own error and glitch check) |
+| cmos_tree | ss_cold_fastpassives | 0 errors in 256 bits, 0 glitches, delay 341.3 to 344.4 ps, 32:16 delay 464.3 to 561.5 ps, swing 237.7 to 259.7 mV, high level 28.2 mV under vcc at most, crossing offset 4.4 to 27.6 mV, lvl_up NMOS 1.1757 V, lvl_up npn Vce 1.4295 V and Vbc -0.340 V, 0.620 mA from vdd, 4.165 mA from vcc | pass (the bench's own error and glitch check; lvl_up devices within 1.32 V and 1.6 V) |
+| cmos_tree | ff_hot_lowsupply | 0 in 256, 0 glitches, 221.7 to 225.3 ps, 304.5 to 380.0 ps, 273.9 to 294.9 mV, 15.4 mV, 5.4 to 23.8 mV, 1.1579 V, 1.3103 V and -0.303 V, 0.673 mA, 4.635 mA | pass |
+| cmos_tree | ff_cold_slowpassives | 0 in 256, 0 glitches, 194.9 to 197.5 ps, 299.1 to 362.4 ps, 342.3 to 365.7 mV, 17.4 mV, 7.5 to 28.2 mV, 1.2816 V, 1.4780 V and -0.288 V, 0.788 mA, 4.786 mA | pass; lvl_up NMOS 1.2816 V is 38 mV under the 1.32 V that the lane holds sg13_lv devices to |
+| stress_enable | ff_cold_slowpassives | largest sg13_lv terminal voltage 1.2667 V (xb.xmenp) with either supply first, 0 devices past 1.32 V, bias_gen npn Vce 1.4747 V at most, no floating line, line unit currents -3.7 to +1.6% off nominal, 56 kit npn warnings logged | pass (at most 1.32 V, which CI holds at ff_cold only) |
 
 A block is taken to work when its bench exits with 0. Every run exited with 0 except cml_tree at
 ss_cold_fastpassives, which fails its own device check, and buffer_tt at ff_hot_lowsupply, which
@@ -194,26 +197,70 @@ are from a machine shared with other runs.
 | buffer_tt | driver_pad_cap_ff | 250.7 |  | 199.8 |
 | buffer_tt | simulated_ns | 69.70 |  | 69.70 |
 | buffer_tt | cpu_s | 196.9 |  | 193.7 |
-| cmos_tree | stream_errors | 0 |  |  |
-| cmos_tree | bits_checked | 256 |  |  |
-| cmos_tree | stream_glitches | 0 |  |  |
-| cmos_tree | delay_min_ps | 341.251 |  |  |
-| cmos_tree | delay_max_ps | 344.409 |  |  |
-| cmos_tree | delay_32to16_min_ps | 464.292 |  |  |
-| cmos_tree | delay_32to16_max_ps | 561.474 |  |  |
-| cmos_tree | swing_min_mv | 237.652 |  |  |
-| cmos_tree | swing_max_mv | 259.742 |  |  |
-| cmos_tree | high_drop_max_mv | 28.2032 |  |  |
-| cmos_tree | cross_offset_min_mv | 4.41918 |  |  |
-| cmos_tree | cross_offset_max_mv | 27.5652 |  |  |
-| cmos_tree | lvl_nmos_max_v | 1.1757 |  |  |
-| cmos_tree | lvl_npn_vce_max_v | 1.42945 |  |  |
-| cmos_tree | lvl_npn_vbc_max_v | -0.339574 |  |  |
-| cmos_tree | idd_ma | 0.620344 |  |  |
-| cmos_tree | icc_ma | 4.16477 |  |  |
-| cmos_tree | mos_count | 912 |  |  |
-| cmos_tree | cpu_s | 281.884 |  |  |
-| cmos_tree | cpu_per_ns_s | 8.46497 |  |  |
+| cmos_tree | stream_errors | 0 | 0 | 0 |
+| cmos_tree | bits_checked | 256 | 256 | 256 |
+| cmos_tree | stream_glitches | 0 | 0 | 0 |
+| cmos_tree | delay_min_ps | 341.251 | 221.657 | 194.91 |
+| cmos_tree | delay_max_ps | 344.409 | 225.25 | 197.458 |
+| cmos_tree | delay_32to16_min_ps | 464.292 | 304.457 | 299.1 |
+| cmos_tree | delay_32to16_max_ps | 561.474 | 380.031 | 362.415 |
+| cmos_tree | swing_min_mv | 237.652 | 273.927 | 342.304 |
+| cmos_tree | swing_max_mv | 259.742 | 294.862 | 365.706 |
+| cmos_tree | high_drop_max_mv | 28.2032 | 15.3901 | 17.4202 |
+| cmos_tree | cross_offset_min_mv | 4.41918 | 5.38972 | 7.51147 |
+| cmos_tree | cross_offset_max_mv | 27.5652 | 23.7928 | 28.1783 |
+| cmos_tree | lvl_nmos_max_v | 1.1757 | 1.15788 | 1.28158 |
+| cmos_tree | lvl_npn_vce_max_v | 1.42945 | 1.31026 | 1.47803 |
+| cmos_tree | lvl_npn_vbc_max_v | -0.339574 | -0.303119 | -0.28841 |
+| cmos_tree | idd_ma | 0.620344 | 0.672768 | 0.788207 |
+| cmos_tree | icc_ma | 4.16477 | 4.63511 | 4.78572 |
+| cmos_tree | mos_count | 912 | 912 | 912 |
+| cmos_tree | cpu_s | 281.884 | 309.667 | 284.839 |
+| cmos_tree | cpu_per_ns_s | 8.46497 | 9.29932 | 8.55372 |
+| stress_enable | lv_vmax_v |  |  | 1.26673 |
+| stress_enable | lv_devices_over |  |  | 0 |
+| stress_enable | bias_vce_max_v |  |  | 1.47473 |
+| stress_enable | bias_vbc_max_v |  |  | 0.0966296 |
+| stress_enable | lines_floating |  |  | 0 |
+| stress_enable | ib_tree_v |  |  | 1.05689 |
+| stress_enable | ib_tree_unit_ma |  |  | 0.976742 |
+| stress_enable | ib_tree_error_pct |  |  | -3.48468 |
+| stress_enable | ib_clk_v |  |  | 1.05778 |
+| stress_enable | ib_clk_unit_ma |  |  | 0.980548 |
+| stress_enable | ib_clk_error_pct |  |  | -3.10857 |
+| stress_enable | ib_pre_v |  |  | 1.05708 |
+| stress_enable | ib_pre_unit_ma |  |  | 0.977544 |
+| stress_enable | ib_pre_error_pct |  |  | -3.40538 |
+| stress_enable | imain_v |  |  | 1.05682 |
+| stress_enable | imain_unit_ma |  |  | 0.976451 |
+| stress_enable | imain_error_pct |  |  | -3.51344 |
+| stress_enable | iemph_a_v |  |  | 1.05689 |
+| stress_enable | iemph_a_unit_ma |  |  | 0.976758 |
+| stress_enable | iemph_a_error_pct |  |  | -3.48311 |
+| stress_enable | iemph_b_v |  |  | 1.05689 |
+| stress_enable | iemph_b_unit_ma |  |  | 0.97676 |
+| stress_enable | iemph_b_error_pct |  |  | -3.48292 |
+| stress_enable | ibias3_v |  |  | 1.05635 |
+| stress_enable | ibias3_unit_ma |  |  | 0.974421 |
+| stress_enable | ibias3_error_pct |  |  | -3.71398 |
+| stress_enable | ib_lvl_v |  |  | 0.515637 |
+| stress_enable | ib_lvl_unit_ma |  |  | 0.833773 |
+| stress_enable | ib_lvl_error_pct |  |  | 1.59975 |
+| stress_enable | ibias4_v |  |  | 0.515638 |
+| stress_enable | ibias4_unit_ma |  |  | 0.833777 |
+| stress_enable | ibias4_error_pct |  |  | 1.60018 |
+| stress_enable | iemph_a_floor_ratio |  |  | 0.0718744 |
+| stress_enable | iemph_b_floor_ratio |  |  | 0.0718742 |
+| stress_enable | line_ripple_mv |  |  | 0.0789489 |
+| stress_enable | other_lines_en_shift_pct |  |  | 0.0938496 |
+| stress_enable | iref_v |  |  | 1.34907 |
+| stress_enable | bias_vcc_ma |  |  | 2.60113 |
+| stress_enable | bias_vdd_ma |  |  | 0.417592 |
+| stress_enable | bias_npn_warnings |  |  | 56 |
+| stress_enable | lv_vmax_vcc_first_v |  |  | 1.26673 |
+| stress_enable | lv_vmax_vdd_first_v |  |  | 1.26673 |
+| stress_enable | lv_devices |  |  | 73 |
+| stress_enable | cpu_seconds |  |  | 131.004 |
 
 ## What failed
 
@@ -227,33 +274,34 @@ are from a machine shared with other runs.
   A run that stops is a failure, not a pass. The stress_stage4 bench stops the same way at ss_hot,
   at the first 100 Mb/s edge.
 - rl at ss_cold_fastpassives (9.709 dB) and ff_cold_slowpassives (9.740 dB) misses the
-  specification's 10 dB of return loss. The row is open at the locked corners as well, with 8.34 dB
-  recorded at ss_hot.
-  Both misses are at 5 GHz, with 459.5 fF and 416.0 fF per pad.
+  specification's 10 dB of return loss, both at 5 GHz with 459.5 fF and 416.0 fF per pad. The row
+  is open at the locked corners as well, with 8.34 dB recorded at ss_hot.
 - replica at ss_cold_fastpassives (+3.23%) and ff_cold_slowpassives (-3.90%) misses the 0.5% current
   match that the design review asks for, by more than at the three locked corners where the bench
-  has run (-0.70% at tt, +1.13% at ss_cold, -2.72% at ff_cold). At ff_cold_slowpassives the reference drop sits 30.6% below the replica output,
-  so the loop would have to move the swing code far from 64.
+  has run (-0.70% at tt, +1.13% at ss_cold, -2.72% at ff_cold). At ff_cold_slowpassives the
+  reference drop sits 30.6% below the replica output, so the loop would have to move the swing code
+  far from 64.
 
-Three figures work but stand out, with no row on them:
+Four runs work and miss nothing they are held to, but stand out:
 
-- swing_dac at ff_cold_slowpassives gives 10.621 mA at code 127, 1.51 times code 64 against 1.41 to
-  1.42 at the other two crossings, and its largest carry step is 1.47% against 0.71% at most there. At
-  code 127 each of the three stage 2 main tails carries 3.54 mA, above the 3.5 mA ICmax of one
-  npn13G2. Code 127 is outside the logic's swing window (24 to 104).
+- swing_dac at ff_cold_slowpassives gives 10.621 mA at code 127, 1.51 times code 64 against 1.41
+  and 1.42 at the other two crossings, and its largest carry step is 1.47% against 0.71% at most
+  there. At code 127 each of the three stage 2 main tails carries about 3.54 mA, above the 3.5 mA
+  ICmax of one npn13G2. Code 127 is outside the logic's swing window (24 to 104).
 - buffer_tt reads an uncalibrated swing of 437.66 mVppd at ss_cold_fastpassives and 914.21 mVppd at
-  ff_cold_slowpassives, 0.73 and 1.52 times the 600 mVppd target (604 mVppd at tt). Whether the swing
-  DAC and its window bring both into 540 to 660 mVppd after calibration is the swing bench's
-  question, which was not run.
+  ff_cold_slowpassives, 0.73 and 1.52 times the 600 mVppd target (604 mVppd at tt). The swing bench
+  would say whether calibration brings both into 540 to 660 mVppd, and it was not run.
 - emph_dac at ff_hot_lowsupply gives a little more emphasis current with en low (0.043 of the main
-  tail) than at code 0 (0.041), where the other crossings read the same floor both ways.
+  tail) than at code 0 (0.041). The other crossings read the same floor both ways.
+- stress_enable at ff_cold_slowpassives logs 56 kit warnings on bias_gen's npn13G2, although the bench
+  exits with 0 and holds no row on the count. Their count at the locked corners is not recorded.
 
 ## What was not run
 
 - lane, model, swing, buffer and stress_stage4 were not run at any crossing. They are the long
   benches, left out to keep within the time set for this work.
-- CMOS_NOT_RUN
-- stress_enable and channel were not run. stress_enable is not the shortest bench of bias_gen's
-  neighbours in this set, and channel holds no kit device.
-- No crossing was run with mismatch samples, and none at typical MOS with the passives or the npn13G2
-  at a corner.
+- stress_enable, bias_gen's own bench, ran at ff_cold_slowpassives only, the crossing closest to the
+  ff_cold corner at which CI holds its row. It was not run at the other two crossings for lack of time.
+- channel was not run, because it holds no kit device.
+- No crossing was run with mismatch samples, and none at typical MOS with the passives or the
+  npn13G2 alone at a corner.
