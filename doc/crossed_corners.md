@@ -56,7 +56,7 @@ deck's body and the supply parameters. To check the set-up, the same runner was 
 sections and reproduced signoff's own ss_cold figures exactly (pad 210.435 fF, stress_supply
 0.9245 V).
 
-Each run was made once, one ngspice thread at a time, on the circuits and benches of commit 9297361.
+Each run was made once, with one ngspice thread, on the circuits and benches of commit 9297361.
 
 ## Results
 
