@@ -5,7 +5,7 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 CORNER ?= tt
 
-.PHONY: all venv build test check signoff lane model model-plots channel tables clean
+.PHONY: all venv build test check signoff lane model model-plots logic emph-table loop-plots channel tables clean
 
 all: check
 
@@ -38,6 +38,18 @@ model: venv
 # after make model: the model's buffer and far-end eye plots in doc/plots
 model-plots: venv
 	$(PY) benches/model_plots.py build/signoff/lane.sim.model/spec/model/$(CORNER) --note "model bench, $(CORNER), schematic blocks"
+
+logic: venv
+	signoff sim signoff/lane.toml logic --corner tt
+
+# the boost table from buffer-bench runs of the candidate code pairs at tt
+emph-table: venv
+	EMPH_CANDIDATES=$(CURDIR)/benches/emph_candidates.csv signoff sim signoff/lane.toml buffer --corner tt
+	$(PY) benches/emph_table.py build/signoff/lane.sim.buffer/spec/buffer/tt/candidates.csv
+
+# training and drift traces of the real logic on the plant's default parameters
+loop-plots: venv
+	$(PY) doc/plots/make_loop_plots.py
 
 channel: venv
 	$(PY) channel/make_channel.py

@@ -57,17 +57,9 @@ JITTER_FROM = 1e-9
 INPUT_PINS = ([f"w{bit}" for bit in range(WORD_BITS)]
               + ["ck312", "ck312b", "ck625", "ck625b", "c1p", "c1n", "c2p", "c2n", "c5p", "c5n"])
 
-# DAC, replica and comparator controls, held static: swing code 46 (the replica's trip at tt) on both
-# the main and replica DACs, emphasis codes 31 on both paths in double mode, comparator idle
-STATIC_CODES = ([(f"swing{bit}", (46 >> bit) & 1) for bit in range(7)]
-                + [(f"rep{bit}", (46 >> bit) & 1) for bit in range(7)]
-                + [(f"code_a{bit}", 1) for bit in range(5)] + [(f"code_b{bit}", 1) for bit in range(5)]
-                + [("en_a", 1), ("en_b", 1), ("one", 1), ("cross", 0), ("cmp_clk", 0)])
-
 LANE_PORTS = ([f"w{bit}" for bit in range(WORD_BITS)]
               + ["ck312", "ck312b", "ck625", "ck625b", "c1p", "c1n", "c2p", "c2n", "c5p", "c5n",
-                 "padp", "padn", "iref", "en"] + [pin for pin, _ in STATIC_CODES]
-              + ["cmp_out", "vcc", "vdd", "0"])
+                 "padp", "padn", "iref", "en"] + ["vcc", "vdd", "0"])
 
 
 def launch_time(word):
@@ -210,7 +202,6 @@ def bench_lines(words, stop, duty=C5_DUTY, jitter=C5_JITTER, real=REAL_SOURCES):
             lines += [f"V{supply} {supply}b 0 {{{supply}}}", f"R{supply} {supply}b {supply} {PACKAGE_OHMS}"]
     lines += ["", "* far-end supplies", "Vfcc vccf 0 {vcc}", "Vfdd vddf 0 {vdd}", "",
               "* reference and enable", "Iref 0 iref 50u", "Rref iref 0 1Meg", "Ven en 0 {vdd}", "",
-              "* static codes"] + [f"V{pin} {pin} 0 {{{level}*vdd}}" for pin, level in STATIC_CODES] + ["",
               "* CMOS clocks"]
     for name, frequency in CMOS_CLOCKS:
         for suffix, invert in (("", False), ("b", True)):

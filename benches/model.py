@@ -5,7 +5,6 @@ import os
 for _name in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS"):
     os.environ.setdefault(_name, "1")
 
-import importlib.util  # noqa: E402
 import json  # noqa: E402
 import resource  # noqa: E402
 import sys  # noqa: E402
@@ -19,7 +18,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import buffer_deck  # noqa: E402
 import model_decks as decks  # noqa: E402
-from enspex import model, model_drift, prbs, spice  # noqa: E402
+from enspex import characterise as plant_fit, drift, logic_sim, model, prbs, spice  # noqa: E402
 
 UI = decks.UI
 EYE_PERIODS = 2
@@ -184,32 +183,29 @@ def lane_comparison(header, netlist, folder, bits, first, count, transistor_eye_
 
 # drift
 
-def drift(figures, folder):
-    """Training and drift on the real logic; None when the logic's cocotb runner or a plant block is missing."""
+def loop_drift(header, netlist, folder):
+    """Training and drift of the real logic on the loop plant characterised at this corner."""
     try:
-        corner = os.environ["SIGNOFF_CORNER"]
-        schedule = model_drift.schedule(float(os.environ["SIGNOFF_VCC"]), float(os.environ["SIGNOFF_VDD"]))
+        temp_c, vcc, vdd = (float(os.environ[name]) for name in ("SIGNOFF_TEMP", "SIGNOFF_VCC", "SIGNOFF_VDD"))
     except KeyError as missing:
         raise model.ModelError(f"{missing} not set (run through signoff sim)") from None
-    blocks = {"buffer": {"swing_mvppd": figures["buffer_swing_mvppd"]}}
-    parameters = model_drift.plant_parameters(blocks, corner)
-    (folder / "drift_schedule.json").write_text(json.dumps(schedule, indent=1))
-    (folder / "plant.json").write_text(json.dumps(parameters, indent=1))
-    if importlib.util.find_spec("enspex.logic_sim") is None:
-        print("drift not run: the logic's cocotb runner (enspex.logic_sim) is not in the tree", file=sys.stderr)
-        return None
-    if parameters["missing"]:
-        print(f"drift not run: no bench yet for {', '.join(parameters['missing'])}", file=sys.stderr)
-        return None
-    from enspex import logic_sim
-    trace_path = folder / "drift_trace.json"
-    logic_sim.run(folder / "plant.json", folder / "drift_schedule.json", trace_path)
-    return model_drift.figures(json.loads(trace_path.read_text()), schedule)
+    seed = int(os.environ.get("SIGNOFF_SEED") or 0)
+    params, _, _, _ = plant_fit.characterise(header, netlist, folder / "plant", temp_c, vcc, vdd, slopes=True)
+    result = drift.drift(params, seed, folder / "drift", conditions=(temp_c, vcc, vdd))
+    (folder / "drift_trace.json").write_text(json.dumps(result["trace"]))
+    trained = result["trained"]
+    return {"swing_drift_pct": result["swing_drift_pct"], "ramp_span_c": result["ramp_span_c"],
+            "supply_step_pct": result["supply_step_pct"], "trained_swing_code": trained["swing_code"],
+            "trained_replica_code": trained["replica_code"]}
 
 
 def main():
     header, netlist, folder = buffer_deck.environment()
     before = cpu_seconds()
+
+    # The loop comes first: it is the shorter part, and the bench stops here when it fails.
+    looped = loop_drift(header, netlist, folder)
+
     fitted, figures, traces = characterise(header, netlist, folder)
     saved = {}
     for mode in decks.MODES:
@@ -223,9 +219,7 @@ def main():
     np.savez_compressed(folder / "model_traces.npz", **saved)
     figures["model_eye_height_mv"] = figures["model_eye_height_double_mv"]
     figures["model_eye_width_ui"] = figures["model_eye_width_double_ui"]
-    drifted = drift(figures, folder)
-    if drifted is not None:
-        figures.update(drifted)
+    figures.update(looped)
     figures["cpu_s"] = cpu_seconds() - before
     (folder / "model_fit.json").write_text(json.dumps(
         {"serial": vars(fitted["serial"]), "bench_source": vars(fitted["bench_source"]),
@@ -240,6 +234,7 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (spice.SimulationError, model.ModelError, ValueError, OSError) as error:
+    except (spice.SimulationError, model.ModelError, plant_fit.CharacteriseError, drift.DriftError,
+            logic_sim.LogicSimError, ValueError, OSError) as error:
         print(f"model failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -200,20 +200,12 @@ these findings. The analog parts named in the tables above stay pending with the
      - With a replica offset of 4% of swing and stage 4 gain falling 6% from 0 to 100 C, each
        state's trip code follows the ramp on the replica's own code, and the main code ends within
        one step of the balance.
-Third review
-------------
 
-The first lane was read and rerun. Each repair below names the test or run that now covers it.
-Repairs to the serialiser trees
--------------------------------
-Output stage budget review
---------------------------
+Repairs after the first lane
+----------------------------
 
-The rework of stages 3 and 4 (``doc/output_budget.md``) changes the architecture, so its budget went to a
-reviewer who had no part in it and got only the requirements and the budget. The review was worked by
-hand from the device tables and the kit's model cards. Each finding is listed with what the schematic
-of the rework (commit 26f625b) then showed. That rework is not yet on the tree, because its lane runs did
-not finish at every corner, so the rows named here still run on the first lane's tx_driver.
+The first lane was read and rerun. Each failing case below was found there, and each row names the test
+or run that now covers it, or says plainly what is still open.
 
 .. list-table::
    :header-rows: 1
@@ -224,6 +216,28 @@ not finish at every corner, so the rows named here still run on the first lane's
      - Severity
      - Fix
      - Covered by
+   * - F1
+     - ``stress_stage4`` took Vce from the internal junction voltages, so ngspice's own check saw the
+       stage 2 main tails at 1.614 to 1.619 V at ff_cold while the row read 0 devices.
+     - hides a device rule
+     - Terminal Vce and Vbe from the saved nets of every npn13G2 in stage 1 and tx_driver (read from the
+       netlist), internal Vbc for the 0.5 V rule, and every sg13_lv device's terminal pairs. The rework
+       of commit 26f625b puts 80 ohm in each stage 2 tail collector (every other device at most 1.493 V at ff_cold), but it is not on
+       this tree yet.
+     - ``buffer_other_limits`` and ``stage4_vce``; the tests of ``npn_terminals`` and
+       ``terminal_extremes``. Pending: ``buffer_other_limits`` (1.619 V at ff_cold).
+   * - F2
+     - The stage 4 and buffer rows ran at the cold corners only, and stage 4 failed hot.
+     - hides a device rule
+     - The ``corners`` restriction dropped from every stage 4 and buffer row.
+     - The rows at every corner.
+   * - F3
+     - The buffer benches fed the tails from controlled sources and drove stage 1 from 50 ohm with 25 ps
+       edges.
+     - optimistic stage 1 and bias
+     - Lines from bias_gen (extra bias_gen copies with their own IREF stand in for the swing and emphasis
+       DACs at the top setting), and stage 1 driven by a cml_sel selected by a clk_ef through 500 ohm.
+     - ``stress_stage4``, ``buffer_tt`` and ``rl``.
    * - R3-4
      - The figure code of the lane and of the stress benches had no test, and single mutations (a
        supply current of the wrong sign, the eye at the near-end pads, MOS devices left out of the
@@ -314,6 +328,25 @@ not finish at every corner, so the rows named here still run on the first lane's
        point with the tree's vdd at zero and ramps it, with bias_gen on its own vdd, because
        bias_gen's reference needs about 0.5 us to settle from zero.
      - ``cml_tree`` and ``cmos_tree`` at all four corners.
+
+Output stage budget review
+--------------------------
+
+The rework of stages 3 and 4 (``doc/output_budget.md``) changes the architecture, so its budget went to a
+reviewer who had no part in it and got only the requirements and the budget. The review was worked by
+hand from the device tables and the kit's model cards. Each finding is listed with what the schematic
+of the rework (commit 26f625b) then showed. That rework is not yet on the tree, because its lane runs did
+not finish at every corner, so the rows named here still run on the first lane's tx_driver.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
    * - B1
      - A stage 3 load drop of 0.14 V lets each output swing at most 0.14 V, so the 0.112 to 0.128 V of
        drive at the peak steers 80 to 97% of the stage 3 tail.
@@ -381,37 +414,3 @@ not finish at every corner, so the rows named here still run on the first lane's
      - Kept at four devices per side.
      - ``buffer_tt`` stage 1 first-bit figure.
 
-Repairs of the output stage benches
------------------------------------
-
-.. list-table::
-   :header-rows: 1
-   :widths: 4 26 8 30 32
-
-   * - No.
-     - Failing case
-     - Severity
-     - Fix
-     - Covered by
-   * - F1
-     - ``stress_stage4`` took Vce from the internal junction voltages, so ngspice's own check saw the
-       stage 2 main tails at 1.614 to 1.619 V at ff_cold while the row read 0 devices.
-     - hides a device rule
-     - Terminal Vce and Vbe from the saved nets of every npn13G2 in stage 1 and tx_driver (read from the
-       netlist), internal Vbc for the 0.5 V rule, and every sg13_lv device's terminal pairs. The rework
-       of commit 26f625b puts 80 ohm in each stage 2 tail collector (every other device at most 1.493 V at ff_cold), but it is not on
-       this tree yet.
-     - ``buffer_other_limits`` and ``stage4_vce``; the tests of ``npn_terminals`` and
-       ``terminal_extremes``. Pending: ``buffer_other_limits`` (1.619 V at ff_cold).
-   * - F2
-     - The stage 4 and buffer rows ran at the cold corners only, and stage 4 failed hot.
-     - hides a device rule
-     - The ``corners`` restriction dropped from every stage 4 and buffer row.
-     - The rows at every corner.
-   * - F3
-     - The buffer benches fed the tails from controlled sources and drove stage 1 from 50 ohm with 25 ps
-       edges.
-     - optimistic stage 1 and bias
-     - Lines from bias_gen (extra bias_gen copies with their own IREF stand in for the swing and emphasis
-       DACs at the top setting), and stage 1 driven by a cml_sel selected by a clk_ef through 500 ohm.
-     - ``stress_stage4``, ``buffer_tt`` and ``rl``.

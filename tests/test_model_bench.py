@@ -10,7 +10,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import model as bench  # noqa: E402
 import model_decks as decks  # noqa: E402
-from enspex import model, model_drift, prbs, spice  # noqa: E402
+from enspex import model, prbs, spice  # noqa: E402
 
 
 # decks
@@ -107,76 +107,6 @@ def test_lane_eye_bit_window():
 def test_prbs_eye_is_the_steady_period():
     eye = bench.prbs_eye(simple_fitted(), "double")
     assert eye.height == pytest.approx(0.3, abs=0.001)
-
-
-# drift
-
-def test_schedule_ramp_and_step_at_nominal():
-    plan = model_drift.schedule(2.5, 1.2)
-    points = plan["points"]
-    temperatures = [point["temperature_c"] for point in points]
-    assert min(temperatures) == 0 and max(temperatures) == 100
-    step = [index for index in range(1, len(points)) if points[index]["vcc_v"] != points[index - 1]["vcc_v"]]
-    assert len(step) == 1
-    before, after = points[step[0] - 1], points[step[0]]
-    assert after["time_s"] == before["time_s"]
-    assert before["temperature_c"] == 100
-    assert after["vcc_v"] == pytest.approx(2.375)
-    assert after["vdd_v"] == pytest.approx(1.14)
-    ramp_end = [point["time_s"] for point in points if point["temperature_c"] == 100][0]
-    assert after["time_s"] > ramp_end
-
-
-def test_schedule_low_corner_steps_up():
-    points = model_drift.schedule(2.375, 1.14)["points"]
-    assert points[-1]["vcc_v"] == pytest.approx(2.5)
-    assert points[-1]["vdd_v"] == pytest.approx(1.2)
-
-
-def trace(swings, trained_at=1e-3):
-    times = np.linspace(0, 3e-3, len(swings))
-    return [{"time_s": t, "swing": s, "temperature_c": 100 * min(max((t - trained_at) / 1e-3, 0), 1),
-             "vcc_v": 2.5 if t < 2.5e-3 else 2.375} for t, s in zip(times, swings)]
-
-
-def test_drift_figures_known_answer_both_signs():
-    plan = {"trained_at_s": 1e-3}
-    up = model_drift.figures(trace([0.6] * 5 + [0.61, 0.62, 0.57, 0.6, 0.6]), plan)
-    assert up["swing_drift_pct"] == pytest.approx(5.0)
-    down = model_drift.figures(trace([0.6] * 5 + [0.61, 0.63, 0.58, 0.6, 0.6]), plan)
-    assert down["swing_drift_pct"] == pytest.approx(5.0)
-    small = model_drift.figures(trace([0.6] * 5 + [0.612] * 5), plan)
-    assert small["swing_drift_pct"] == pytest.approx(2.0)
-    assert up["ramp_span_c"] == pytest.approx(100.0)
-    assert up["supply_step_pct"] == pytest.approx(5.0)
-    assert up["trained_swing_mvppd"] == pytest.approx(600.0)
-
-
-def test_drift_figures_reject_garbled_traces():
-    plan = {"trained_at_s": 1e-3}
-    good = trace([0.6] * 10)
-    missing = [dict(entry) for entry in good]
-    del missing[4]["swing"]
-    with pytest.raises(model_drift.DriftError):
-        model_drift.figures(missing, plan)
-    with pytest.raises(model_drift.DriftError):
-        model_drift.figures(good[::-1], plan)
-    with pytest.raises(model_drift.DriftError):
-        model_drift.figures(good[6:], plan)
-    with pytest.raises(model_drift.DriftError):
-        model_drift.figures(good[:2], plan)
-    nan = [dict(entry) for entry in good]
-    nan[7]["swing"] = float("nan")
-    with pytest.raises(model_drift.DriftError):
-        model_drift.figures(nan, plan)
-
-
-def test_plant_parameters_list_what_is_missing():
-    parameters = model_drift.plant_parameters({"buffer": {"swing_mvppd": 603.0}}, "tt")
-    assert parameters["missing"] == ["swing_dac", "replica", "replica_cmp"]
-    assert parameters["blocks"]["buffer"]["swing_mvppd"] == 603.0
-    complete = {name: {} for name in model_drift.PLANT_BLOCKS}
-    assert model_drift.plant_parameters(complete)["missing"] == []
 
 
 def test_lane_comparison_error(monkeypatch, tmp_path):
