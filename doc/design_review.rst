@@ -329,6 +329,53 @@ or run that now covers it, or says plainly what is still open.
        bias_gen's reference needs about 0.5 us to settle from zero.
      - ``cml_tree`` and ``cmos_tree`` at all four corners.
 
+Findings of the loop and lane runs
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L-1
+     - The replica's IREF sinks always pulled vrefn, so the reference drop kept its sign with the
+       replica input at zero, and the two zero states of the calibration could never trip.
+     - blocks calibration
+     - The sinks are split into two groups on two equal legs, switched at their emitter feet by
+       ``one`` and its complement, so the drop is +IREF x R at one and -IREF x R at zero.
+     - The loop characterisation refuses a reference that keeps its sign (``swing`` and ``model``
+       benches). Nominal swing after calibration 569.5 to 638.3 mVppd at the four corners.
+   * - L-2
+     - Under mismatch the main path and the replica differ by up to 9% at tt, and sample 5 trains
+       to trip codes below the window, so calibration ends in ``cal_fail``.
+     - blocks swing
+     - None yet.
+     - ``swing`` at tt with 8 samples: 540.2 to 641.9 mVppd in 7 samples. Pending ``swing`` and
+       ``replica-current-match``.
+   * - L-3
+     - The loop holds the replica while the main swing rises 2.2 to 5.5% from the training
+       temperature to 100 °C, and a 5% vdd step moves the swing 2.5% before the loop answers.
+     - blocks swing drift
+     - None yet (``doc/failures/model_swing_drift.md``).
+     - ``model.swing_drift_pct``: 5.17% at tt and 8.50% at ss_cold. Pending ``swing_drift``.
+   * - L-4
+     - With the DACs, replica and comparator in lane_top, the ss_hot operating point needs about
+       32 minutes of true gmin stepping and the lane passes its time limit.
+     - lane at ss_hot
+     - The blocks are left out of lane_top until the start reaches ss_hot in time.
+     - Pending ``lane-dac-blocks``; tt, ss_cold and ff_cold lanes with the blocks met every
+       locked row.
+   * - L-5
+     - At crossed corners cml_tree passes 0.5 V of internal Vbc (0.561 V, slow MOS with fast
+       passives at 0 °C) and buffer_tt stops on a timestep (fast MOS at 100 °C and low supply).
+     - device rule at a crossing
+     - None yet (``doc/crossed_corners.md``).
+     - Pending ``crossed-corners``.
+
 Output stage budget review
 --------------------------
 

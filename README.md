@@ -6,11 +6,13 @@ CMOS, 2.5 V npn13G2 CML) and driven into a 14 dB host channel by a four-stage CM
 inductorless analog pre-emphasis. The emphasis is a continuous high-pass path, not an FIR tap: two
 rppd and cap_cmim high-pass filters, fed from stage 1, drive emphasis pairs whose collectors share the
 stage 2 loads (after Tanaka et al., "A 32-Gb/s Inductorless Output Buffer Circuit with Adjustable
-Pre-emphasis in 65-nm CMOS", Sections 2 and 3).
+Pre-emphasis in 65-nm CMOS", Sections 2 and 3). A replica of stages 2 to 4 and a clocked comparator
+let the logic hold the swing, and the emphasis current is a ratio of the calibrated main tail, so
+boost follows swing.
 
 ```
- tx_data[63:0] @156.25 MHz ─ RTL 64:32 @312.5 MHz (bench PWL sources in the lane deck)
-        │ 32
+ tx_data[63:0] @156.25 MHz ─ rtl/lane_logic: PRBS7, 64:32 @312.5 MHz, registers, bring-up, swing loop
+        │ 32                                         (bench PWL sources in the lane deck)
  cmos_tree   ser_slice x16 (32:16, 312.5 MHz) ─ ser_slice x8 (16:8, 625 MHz) ─ lvl_up x8
         │ 8 x 1.25 Gb/s, CML levels
  cml_tree    cml_mux2 x4 (1.25 GHz) ─ x2 (2.5 GHz) ─ x1 (5 GHz, half rate)      clk_ef x3
@@ -18,97 +20,136 @@ Pre-emphasis in 65-nm CMOS", Sections 2 and 3).
  buffer      tx_predriver (stage 1) ─ tx_driver (stage 2 + emphasis A/B, stage 3, stage 4, 50 ohm)
         │
  tx_pad x2 ─ host_channel (RLGC ladder + T line) ─ tx_pad x2 + 100 ohm differential far end
- bias_gen    IREF 50 uA ─ npn and NMOS bias lines with an always-on floor
+ bias        IREF 50 uA ─ bias_gen ─ swing_dac (main and replica codes) ─ emph_dac (paths A and B)
+ loop        replica (stages 2 to 4 at 1/8) ─ replica_cmp ─ lane_logic ─ swing and replica codes
 ```
 
-This is the first lane: every block of the data path is a first-cut transistor circuit. The swing
-DAC, the emphasis DAC, the replica, its comparator, the SystemVerilog, the model's training and drift runs and
-the drawn layout of tx_driver are not built yet; they stand in `signoff/pending`, which CI prints.
-and emphasis DACs, the replica and its comparator are transistor circuits in the lane with static
-codes. The SystemVerilog, the bit-by-bit model and the drawn layout of tx_driver are not built yet;
-they stand in `signoff/pending`, which CI prints.
+Every block is a transistor circuit on the schematic, and the logic is synthesisable SystemVerilog.
+The bit-by-bit model (`enspex/model.py`) is fitted to the transistor blocks at each corner, and the
+real logic runs in Icarus under cocotb against the loop characterised from the transistors. What is
+not met yet, and what is not built yet (the drawn tx_driver, the logic's OpenROAD flow), stands in
+`signoff/pending`, which CI prints.
+
+## Emphasis modes
+
+| Mode | CTRL.emph_mode | en_a, en_b | Paths | Boost range, tt (buffer bench) |
+|---|---|---|---|---|
+| off | 0 | 0, 0 | none (each path keeps the DAC's one-unit floor) | about 0 dB |
+| single | 1 | 1, 0 | A (30 ps) | -0.05 to 4.03 dB |
+| double | 2 | 1, 1 | A (30 ps) and B (100 ps) | -0.05 to 7.01 dB over the 32 indices |
+
+EMPH holds a boost index from 0 to 31, and `rtl/emph_table.sv` maps it to the two 5-bit emphasis
+codes. Each path then carries (1 + code)/32 of a copy of the main tail. The lane runs double mode at
+full scale (each path at the main tail's current, which is index 31), because this channel loses
+14 dB at 5 GHz and the full-scale boost is still short of the 8 dB the specification asks for. Until
+the DACs are in lane_top, the lane takes these currents from bias_gen's fixed lines. The model bench at tt shows what the modes do at
+the far end (model fitted to the schematic blocks, noise-free): the eye is closed with emphasis off
+(-7.1 mV), 125.7 mV and 0.622 UI open in single mode, and 253.8 mV and 0.775 UI in double mode.
+A sweep of the index on the model, to choose the setting for this channel, is not made yet.
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet) and was printed by
-`signoff sim signoff/lane.toml BENCH --corner CORNER` on 2026-12-20, on the tree of the commit that
-added this table. The lane run is a transistor transient of 25.6 ns: PRBS7 words enter as a 32-bit
+Every figure here comes from ngspice on the schematic (no block is drawn yet) unless it says model.
+ngspice's devices are silent in transient, so the lane runs carry no noise, and 128 error-free bits
+prove no low error rate. The lane is a transistor transient of 25.6 ns: PRBS7 words enter as a 32-bit
 word at 312.5 MHz, and 128 bits after two words of settling are compared at the far end of the
-channel. ngspice's devices are silent in transient, so these runs carry no noise, and 128 error-free
-bits prove no low error rate.
+channel.
+
+Runs named below:
+- (CI) `signoff run signoff/lane.toml` whole, in `.ci/run` on a clean clone of commit da9d040, 2026-12-21.
+- (S) `signoff sim signoff/lane.toml BENCH --corner CORNER` on this tree, 2026-12-21.
+- (D) the same command on the DAC blocks' own branch before the merge, 2026-12-21 (circuits unchanged since).
+- (O) the same command on the output-stage benches' branch before the merge, 2026-12-21 (circuits unchanged since).
+- (R) the same command with `--samples 0` on the replica fix's branch before the merge, 2026-12-21 (circuits unchanged since).
+- (F) the first lane's runs of 2026-12-20, on benches and circuits unchanged since.
+
+| Figure (bench) | tt | ss_hot | ss_cold | ff_cold | Limit |
+|---|---|---|---|---|---|
+| bit errors / bits compared (lane) | 0 / 128 (CI) | 0 / 128 (CI) | 0 / 128 (CI) | 0 / 128 (CI) | 0, at least 127 |
+| far-end eye height, double emphasis at full scale (lane) | 251.5 mV (CI) | 205.1 mV (CI) | 245.8 mV (CI) | 275.3 mV (CI) | 150 mV at the slow corners |
+| far-end eye width (lane) | 0.781 UI (CI) | 0.742 UI (CI) | 0.743 UI (CI) | 0.786 UI (CI) | 0.6 UI at the slow corners (0.7 stretch) |
+| energy, both supplies and the bench-fed pins (lane) | 31.1 pJ/bit (CI) | 27.9 pJ/bit (CI) | 28.9 pJ/bit (CI) | 34.2 pJ/bit (CI) | 50 pJ/bit at tt |
+| devices past their limits (lane) | 0 (CI) | 0 (CI) | 0 (CI) | 0 (CI) | 0 |
+| far-end centre drift over the compared bits (lane) | -15.7 mV (CI) | -2.8 mV (CI) | -16.5 mV (CI) | -18.9 mV (CI) |  |
+| CPU of the lane run, one ngspice thread, during CI (lane) | 1393 s (CI) | 2596 s (CI) | 1469 s (CI) | 1485 s (CI) |  |
+
+| Figure (bench) | tt | ss_hot | ss_cold | ff_cold | Limit |
+|---|---|---|---|---|---|
+| boost at 5 GHz over DC, index 0 and 31, double mode (buffer) | -0.05, 7.01 dB (D) | -0.36, 6.55 dB (S) | -0.10, 7.21 dB (S) | +0.04, 7.00 dB (S) | 0 or less, 8 or more (open) |
+| boost step, least and most, double mode (buffer) | 0.11, 0.38 dB (D) | 0.12, 0.36 dB (S) | 0.12, 0.38 dB (S) | 0.10, 0.39 dB (S) | at least 0, at most 1 dB |
+| boost at path A codes 0 and 31, single mode (buffer) | -0.05, 4.03 dB (D) | -0.36, 3.51 dB (S) | -0.10, 4.29 dB (S) | +0.04, 4.05 dB (S) | |
+| calibrated swing, nominal devices (swing) | 594.7 mVppd (R) | 638.3 mVppd (R) | 609.4 mVppd (R) | 569.5 mVppd (R) | 540 to 660 mVppd |
+| calibrated swing, 8 mismatch samples (swing) | 540.2 to 641.9 mVppd in 7 samples, sample 5 cal_fail (S, CI) | 573.1 to 691.3 mVppd in 6 samples, sample 7 cal_fail, sample 5 no start (CI) | 553.5 to 653.7 mVppd (CI) | no operating point (CI) | every sample 540 to 660 mVppd (open) |
+| swing code after training, nominal devices (swing) | 46 (R) | 87 (R) | 60 (R) | 24 (R) | window 24 to 104 |
+| stage 4 internal Vbc, top emphasis (stress_stage4) | 0.582 V (O) | no figure (O, S) | 0.505 V (O) | 0.545 V (O) | at most 0.5 V (open) |
+| stage 4 terminal Vce, top emphasis (stress_stage4) | 1.425 V (O) | no figure | 1.537 V (O) | 1.482 V (O) | at most 1.6 V |
+| stage 4 peak steering, top emphasis (stress_stage4) | 0.853 (O) | no figure | 0.910 (O) | 0.852 (O) | at most 0.88 (open) |
+| stage 4 compression, top emphasis (stress_stage4) | 0.54 dB (O) | no figure | 0.67 dB (O) | 0.50 dB (O) | at most 1 dB |
+| other buffer devices past a limit (stress_stage4) | 0 (O) | no figure | 0 (O) | 3, stage 2 tails at 1.619 V (O) | 0 (open) |
+| differential return loss, 10 MHz to 5 GHz (rl) | | 8.34 dB (O) | | | at least 10 dB (open) |
+| lv terminal voltage, supplies in any order (stress_supply) | | | | 1.211 V (S) | at most 1.32 V |
+| lv terminal voltage, bias enable low then high (stress_enable) | | | | 1.267 V (S) | at most 1.32 V |
+| pad capacitance at 5 GHz (pad) | 209 fF (F) | 217 fF (F) | 210 fF (F) | 203 fF (F) | at least 200 fF |
+| channel loss at 5 GHz, pads excluded (channel) | 14.24 dB (F) | | | | 14.0 to 14.5 dB |
+| channel pulse against the transform of S21 (channel) | 0.024% (F) | | | | at most 5% |
+| model buffer against transistor buffer, PRBS7, worst of off, single, double (model) | 3.31% (S) | 3.43% (S) | 3.87% (S) | 3.69% (S) | at most 5% |
+| model far-end eye, double emphasis (model) | 253.8 mV, 0.775 UI (S) | 197.3 mV, 0.783 UI (S) | 250.8 mV, 0.737 UI (S) | 278.9 mV, 0.777 UI (S) | |
+| swing drift through 0 to 100 °C and a 5% supply step (model) | 5.17% (S) | 3.58% (S) | 8.50% (S) | 4.58% (S) | at most 5% (open) |
+| drift ramp span and supply step (model) | 100 °C, 5% (S) | 100 °C, 5% (S) | 100 °C, 5% (S) | 100 °C, 5% (S) | at least 100 °C and 5% |
+| logic bench failures, cases, unknown outputs after reset (logic, RTL in Icarus against the plant) | 0, 19, 0 (CI) | | | | 0, at least 6, 0 |
+
+The stage 4 stress bench, the rl bench and their figures at the corners they name are (O)
+runs of the bench as it now stands, on this tree's tx_driver. At ss_hot the stress bench stops on
+"timestep too small" at 36.9 ns, the first 100 Mb/s edge, or passes its 30-minute limit on a loaded
+machine, so it gives no figure there. The model's figures are from the model fitted to the schematic blocks at
+the corner, and its eyes are noise-free and make no claim about error rates. The swing drift is the
+real logic in Icarus, trained and drifted on the loop plant that the model bench characterises at
+the corner from the transistors (`doc/failures/model_swing_drift.md` has the split).
+
+The lane's energy does not count the swing and emphasis DACs, the replica and the comparator,
+because they are not in lane_top yet (`doc/failures/lane_dac_blocks_ss_hot.md`). A tt run with them
+in lane_top at static codes read 35.22 pJ/bit, 4.1 pJ/bit above the lane without them. The lane's
+energy is not split by block yet.
+
+The block benches of the calibration path, run as (D) or (S) at every corner with nominal devices:
 
 | Figure (bench) | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| main tail at codes 0, 64 and 127, mA (swing_dac) | 3.81, 6.41, 9.11 | 3.50, 5.89, 8.30 | 3.47, 5.87, 8.50 | 4.12, 6.92, 9.82 |
+| main tail at codes 0, 64 and 127 (swing_dac) | 3.81, 6.41, 9.11 mA | 3.50, 5.89, 8.30 mA | 3.47, 5.87, 8.50 mA | 4.12, 6.92, 9.82 mA |
 | step at the carries of the code, least to most (swing_dac) | 0.62 to 0.71% | 0.62 to 0.69% | 0.62 to 0.83% | 0.62 to 0.70% |
 | main over eight times the replica tail, worst code and code 64 (swing_dac) | -0.56, -0.11% | -0.98, -0.46% | -5.37, -0.29% | -0.74, -0.28% |
 | emphasis full scale and floor over the main tail (emph_dac) | 0.990, 0.038 | | 0.967, 0.035 | 1.014, 0.040 |
-| full-scale ratio at swing codes 0 and 127 against code 64 (emph_dac) | +3.2, -2.3% | | +3.1, -2.9% | +3.3, -2.2% |
 | replica output current against the main path's, code 64 (replica) | -0.70% | | +1.13% | -2.72% |
-| replica offset, half the sum at one and zero (replica) | -0.02% | | -0.02% | -0.02% |
-| reference drop (replica) | 300.0 mV | | 326.0 mV | 269.2 mV |
-| comparator and divider offset, nominal devices, at the replica output (replica_cmp) | 2, -1 mV | | | |
-| comparator offset in 5 of 8 samples, the other 3 past ±64 mV (replica_cmp) | 1, 19, -9, 16, -10 mV | | | |
-| divider offset in the same 5 samples (replica_cmp) | -8, 0, -4, 29, 7 mV | | | |
-| boost at 5 GHz over DC, index 0 and index 31, double mode (buffer) | -0.05, 7.01 dB | | | |
-| boost step, least and most, double mode (buffer) | 0.11, 0.38 dB | | | |
-| boost at path A codes 0 and 31, single mode (buffer) | -0.05, 4.03 dB | | | |
-| Figure (bench) | tt | ss_hot | ss_cold | ff_cold | Limit |
-|---|---|---|---|---|---|
-| bit errors / bits compared (lane) | 0 / 128 | 0 / 128 | 0 / 128 | 0 / 128 | 0, at least 127 |
-| far-end eye height, double emphasis (lane) | 250.7 mV | 205.1 mV | 245.3 mV | 275.9 mV | 150 mV at the slow corners |
-| far-end eye width (lane) | 0.784 UI | 0.741 UI | 0.745 UI | 0.785 UI | 0.6 UI at the slow corners (0.7 stretch) |
-| energy, both supplies and the bench-fed pins (lane) | 31.1 pJ/bit | 27.9 pJ/bit | 28.8 pJ/bit | 34.1 pJ/bit | 50 pJ/bit at tt |
-| devices past their limits (lane) | 0 | 0 | 0 | 0 | 0 |
-| pad capacitance at 5 GHz (pad) | 209 fF | 217 fF | 210 fF | 203 fF | at least 200 fF |
-| channel loss at 5 GHz, pads excluded (channel) | 14.24 dB | | | | 14.0 to 14.5 dB |
-| channel pulse against the transform of S21 (channel) | 0.024% | | | | at most 5% |
-| stage 4 internal Vbc, top emphasis (stress_stage4) | 0.5819 V (a) | 0.6751 V (b) | 0.5052 V (a) | 0.5447 V (a) | at most 0.5 V (open) |
-| stage 4 peak steering, top emphasis (stress_stage4) | 0.853 (a) | 0.806 (b) | 0.910 (a) | 0.852 (a) | at most 0.88 (open) |
-| stage 4 compression, top emphasis (stress_stage4) | 0.54 dB (a) | 0.49 dB (b) | 0.67 dB (a) | 0.50 dB (a) | at most 1 dB |
-| stage 4 terminal Vce, top emphasis (stress_stage4) | 1.425 V (a) | | 1.537 V (a) | 1.482 V (a) | at most 1.6 V |
-| other buffer devices past a limit, top emphasis (stress_stage4) | 0 (a) | 0 (b) | 0 (a) | 3 (a), stage 2 tails at 1.619 V | 0 (open) |
-| differential return loss, 10 MHz to 5 GHz (rl) | | 8.34 dB | | | at least 10 dB (open) |
-| lv terminal voltage, supplies in any order (stress_supply) | | | | 1.21 V | at most 1.32 V |
-| lv terminal voltage, bias enable low then high (stress_enable) | | | | 1.27 V | at most 1.32 V |
-| low-frequency swing, uncalibrated (buffer_tt) | 604.0 mVppd (a) | | | | 600 mVppd after calibration (open) |
-| boost at 5 GHz over DC, fixed setting (buffer_tt) | 7.34 dB (a) | | | | 0 to 8 dB in 1 dB steps (open) |
-| stage 1 half a bit after its crossing, share of its settled level (buffer_tt) | 0.755 (a) | | | | |
+| reference drop at one, and at zero from hand runs of the same deck (replica) | ±300.0 mV | ±341.9 mV | ±327.0 mV | ±268.3 mV |
+| comparator and divider offset, nominal devices (replica_cmp) | 2, -1 mV | | | |
 
-(a) The benches as they now stand (lines from bias_gen, stage 1 driven by a cml_sel, Vce taken at the
-terminals), run on this tree's tx_driver on 2026-12-20 and 21.
-(b) The earlier stress_stage4, with bench lines from controlled sources and Vce inside the device. The
-bench as it now stands stops at ss_hot on "timestep too small" at 36.9 ns, the first 100 Mb/s edge.
+An 8-sample tt run of replica_cmp gave comparator offsets of 1 to 19 mV and divider offsets of -8 to
++29 mV in five samples, and three samples tripped outside the ±64 mV sweep
+(`doc/failures/comparator_offset_samples.md`). The swing samples are described in
+`doc/failures/swing_mismatch_samples.md`. The crossed corners (slow MOS with fast passives,
+fast MOS at 100 °C and low supply, fast MOS with slow passives) are recorded in
+`doc/crossed_corners.md`.
 
-The replica bench loads the main path with a 100 ohm rppd, like the replica's own 800 ohm, so its
-outputs compare currents. The replica misses the 0.5% that the design review asks for (-0.70% at
-tt, -2.72% at ff_cold). Which code gives the -5.4% worst case of swing_dac at ss_cold has not been
-looked into. The comparator and divider offsets of the sample run are far above the swing budget
-(`doc/failures/comparator_offset_samples.md`). The buffer bench took 735 CPU seconds at tt and has not been run at the other corners.
-
-With these blocks in lane_top and the static codes above, `signoff sim signoff/lane.toml lane
---corner tt` (schematic, 128 bits compared, on the tree of commit 5e33e99, whose replica
-terminations were 1.6% shorter than now) gave 0 bit errors, a far-end eye of 245.2 mV and
-0.780 UI, 35.2 pJ/bit and no device past its limits. The energy rose by 4.1 pJ/bit over the first
-lane. That run took 2111 CPU seconds on the loaded machine, against 676 s for the first lane; the
-share of the new blocks in that rise has not been measured.
+CPU time of each bench, one ngspice thread a run (Icarus for the logic), on the 8-core machine with
+other runs beside it, so the figures are high by up to a factor of two against a quiet machine:
 
 | Bench | What it runs | CPU |
 |---|---|---|
-| lane | three operating-point passes and the 25.6 ns lane transient | 676 s (723 to 1197 s at the other corners, run side by side) |
-| cmos_tree | 32:8 tree with lvl_up, its 8:4 latch loads and bias_gen, 256 bits | 343 to 426 s (tt, with an earlier start of the same bench) |
-| cml_tree | 8:1 tree with its clock buffers, stage 1 and bias_gen, npn limits of every tree device, 140 bits | 173 s (ss_cold) |
-| buffer_tt | stage 1 and tx_driver, PRBS7, 1010 at two rates | 77 s |
-| stress_stage4 | tx_driver at the top emphasis setting (ss_cold, ff_cold) | 37 s |
-| cmos_tree | 32:8 tree with lvl_up, 256 bits | 140 s |
-| cml_tree | 8:1 tree with its clock buffers and stage 1, 140 bits | 33 s |
-| buffer_tt | cml_sel, stage 1, tx_driver and bias_gen, PRBS7, 1010 at two rates | 240 s |
-| stress_stage4 | cml_sel, stage 1, tx_driver and bias_gen at the top emphasis setting | 485 s |
-| rl | ac of cml_sel, stage 1, tx_driver, bias_gen and pads, 10 MHz to 5 GHz | 58 s (ss_hot) |
+| lane | three operating-point passes and the 25.6 ns lane transient | 1393 s at tt, 1469 to 1485 s at the cold corners, 2596 s at ss_hot (CI) |
+| model | loop characterisation, training and drift of the real logic, the tree and three buffer records, ac runs, fits, eyes | 387 s at tt, 411 to 450 s at the cold corners, 1129 s at ss_hot (S) |
+| buffer | 32 indices in double mode and two codes of path A alone, 1010 at 10 Gb/s and at 100 Mb/s | 735 s at tt (D), 767 to 816 s at the cold corners, 1478 s at ss_hot (S) |
+| swing | per sample: loop characterisation, training of the real logic, low-frequency transient | 51 s at tt, 109 s at ss_cold, 222 s at ss_hot (CI, sample 1) |
+| stress_stage4 | cml_sel, stage 1, tx_driver and bias_gen at the top emphasis setting | 485 s at tt (O) |
+| rl | ac of cml_sel, stage 1, tx_driver, bias_gen and pads, 10 MHz to 5 GHz | 58 s at ss_hot (O) |
+| logic | Icarus reset test and 19 cocotb cases | 50 s |
 | stress_supply | tx_driver and bias_gen in every supply state (ff_cold) | 9 s |
-| stress_enable | bias_gen with its loads, en low then high (ff_cold), every kit warning logged | 267 s on a loaded machine |
+| stress_enable | bias_gen with its loads, en low then high (ff_cold), every kit warning logged | 267 s |
+| cmos_tree, cml_tree, buffer_tt | block benches outside CI | 343 to 426 s, 173 s (ss_cold), 240 s |
 | pad, channel, tables | ac runs | under 3 s each |
 
+The clean-clone CI run of commit da9d040 (all benches at every corner, 8 mismatch samples of the
+swing bench at each corner, and the two faults) took longer than the 30 minutes aimed at, mostly in
+the ss_hot lane (43 CPU-minutes) and the swing samples whose operating point stalls at ff_cold.
 
 ## Bit-by-bit model
 
@@ -174,7 +215,7 @@ from 0 to 100 °C, 2% of swing for a 5% supply step) and offsets of +3% or -3% (
 (replica) of swing, through a 100 °C ramp and a 5% step. `doc/plots/training_trace.png` and
 `doc/plots/drift_trace.png` show that run.
 
-### Lane with real bench sources (outside CI)
+## Lane with real bench sources (outside CI)
 
 CI's lane still drives its clocks with PULSE sources (18 to 60 ps edges at the CML clocks) and feeds
 each supply through 0.2 ohm. With `LANE_REAL_SOURCES=1` the bench drives every clock as a sine through
@@ -217,6 +258,11 @@ means that everything that failed is on the pending list.
 | `make lane` | sets up the Python environment, runs the transistor lane at tt and prints its figures |
 | `make test` | sets up the Python environment and runs the unit tests of the benches' measurement code |
 | `make check` | the test command of CI: rebuilds generated sources, runs the tests and `signoff run signoff/lane.toml` whole |
+| `make model` | runs the model bench alone at tt (`CORNER=...` for another corner), about 390 CPU seconds at tt |
+| `make model-plots` | redraws the model's buffer and eye plots from the last `make model` run |
+| `make logic` | runs the logic bench (Icarus reset test and cocotb cases) |
+| `make emph-table` | reruns the buffer bench on the candidate code pairs at tt and regenerates `rtl/emph_table.sv` |
+| `make loop-plots` | redraws the training and drift traces of the real logic on the plant's default parameters |
 | `make channel` | regenerates the channel netlist and its plot |
 | `make tables` | regenerates the device tables in `doc/tables` at four corners |
 
