@@ -12,6 +12,8 @@ after which ss_cold ran through. The later stop at ss_hot without the loop at al
 another device, points to the bench: the first edge after 10 ns of quiet, driven through the cml_sel and
 clk_ef that now stand ahead of stage 1.
 
-Fix. Not fixed. The rows that the bench feeds are not measured at ss_hot until it runs there, and they
-stand in the pending list with that reason. Gear integration and a smaller time step were being tried by
-hand on the ss_hot deck when this note was written.
+Fix. Not fixed. A hand rerun of the ss_hot deck with Gear integration stopped at the same instant on the
+same clk_ef device, so the integration method is not the cause; the stop sits exactly on the source's
+corner after 10.7 ns without an edge, which points at the breakpoint handling. The rows that the bench
+feeds are not measured at ss_hot until it runs there, and they stand in the pending list with that reason.
+The next things to try are ngspice's minbreak option and edge times off the 10 ns grid.
