@@ -86,7 +86,7 @@ Runs named below:
 | stage 4 peak steering, top emphasis (stress_stage4) | 0.853 (O) | no figure | 0.910 (O) | 0.852 (O) | at most 0.88 (open) |
 | stage 4 compression, top emphasis (stress_stage4) | 0.54 dB (O) | no figure | 0.67 dB (O) | 0.50 dB (O) | at most 1 dB |
 | other buffer devices past a limit (stress_stage4) | 0 (O) | no figure | 0 (O) | 3, stage 2 tails at 1.619 V (O) | 0 (open) |
-| differential return loss, 10 MHz to 5 GHz (rl) | | 8.34 dB (O) | | | at least 10 dB (open) |
+| differential return loss, 10 MHz to 5 GHz (rl) | 9.70 dB (CI) | 8.34 dB (CI) | 8.97 dB (CI) | 10.67 dB (CI) | at least 10 dB (open) |
 | lv terminal voltage, supplies in any order (stress_supply) | | | | 1.211 V (S) | at most 1.32 V |
 | lv terminal voltage, bias enable low then high (stress_enable) | | | | 1.267 V (S) | at most 1.32 V |
 | pad capacitance at 5 GHz (pad) | 209 fF (F) | 217 fF (F) | 210 fF (F) | 203 fF (F) | at least 200 fF |
@@ -98,8 +98,10 @@ Runs named below:
 | drift ramp span and supply step (model) | 100 °C, 5% (S) | 100 °C, 5% (S) | 100 °C, 5% (S) | 100 °C, 5% (S) | at least 100 °C and 5% |
 | logic bench failures, cases, unknown outputs after reset (logic, RTL in Icarus against the plant) | 0, 19, 0 (CI) | | | | 0, at least 6, 0 |
 
-The stage 4 stress bench, the rl bench and their figures at the corners they name are (O)
-runs of the bench as it now stands, on this tree's tx_driver. At ss_hot the stress bench stops on
+The stage 4 stress figures are (O) runs of the bench as it now stands, on this tree's tx_driver.
+In the CI run of da9d040 the same bench stopped at tt, ss_cold and ff_cold on its own check that
+the measuring window (73.9 to 76.9 ns) lies inside the run, which ends at 76.9 ns, so CI has no
+stage 4 figure yet. At ss_hot the stress bench stops on
 "timestep too small" at 36.9 ns, the first 100 Mb/s edge, or passes its 30-minute limit on a loaded
 machine, so it gives no figure there. The model's figures are from the model fitted to the schematic blocks at
 the corner, and its eyes are noise-free and make no claim about error rates. The swing drift is the
