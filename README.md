@@ -150,8 +150,9 @@ other runs beside it, so the figures are high by up to a factor of two against a
 | pad, channel, tables | ac runs | under 3 s each |
 
 The clean-clone CI run of commit da9d040 (all benches at every corner, 8 mismatch samples of the
-swing bench at each corner, and the two faults) took longer than the 30 minutes aimed at, mostly in
-the ss_hot lane (43 CPU-minutes) and the swing samples whose operating point stalls at ff_cold.
+swing bench at each corner, and the two faults) took 83 minutes on 8 cores (471 CPU-minutes), far
+over the 30 minutes aimed at, mostly in the ss_hot lane (43 CPU-minutes), the stalled swing samples
+at ff_cold and the stage 4 stress bench at ss_hot. Its verdict was SIGNOFF OPEN.
 
 ## Bit-by-bit model
 
