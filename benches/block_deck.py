@@ -10,6 +10,7 @@ sys.path.insert(0, str(ROOT))
 from enspex import spice  # noqa: E402
 
 import block_measure as measure  # noqa: E402
+from buffer_deck import environment  # noqa: E402,F401
 
 SWING_BITS = 7
 EMPHASIS_BITS = 5
@@ -17,17 +18,6 @@ EMPHASIS_BITS = 5
 NOMINAL_SWING = 64
 
 
-def environment():
-    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"]
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise SystemExit(f"missing environment: {', '.join(missing)}")
-    header, netlist, folder = (Path(os.environ[name]) for name in names)
-    for path in (header, netlist):
-        if not path.exists():
-            raise SystemExit(f"missing file: {path}")
-    folder.mkdir(parents=True, exist_ok=True)
-    return header, netlist, folder
 
 
 def code_sources(prefix, code, width):
