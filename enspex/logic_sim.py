@@ -68,7 +68,7 @@ def reset_test(work, rtl_dir=RTL):
     work.mkdir(parents=True, exist_ok=True)
     binary = work / "reset_tb.vvp"
     compile_run = subprocess.run(
-        ["iverilog", "-g2012", "-s", "reset_tb", "-o", str(binary)]
+        ["iverilog", "-g2012", "-I", str(BENCH), "-s", "reset_tb", "-o", str(binary)]
         + [str(path) for path in sources(rtl_dir)] + [str(BENCH / "reset_tb.sv")],
         capture_output=True, text=True)
     if compile_run.returncode:
@@ -103,7 +103,7 @@ def run_cocotb(module, work, extra_env=None, rtl_dir=RTL, testcase=None):
     try:
         runner.build(sources=[*sources(rtl_dir), BENCH / "logic_tb.sv"], hdl_toplevel=TOP,
                      build_dir=work / "build", timescale=("1ns", "1ps"),
-                     build_args=["-g2012"], always=True, log_file=work / "build.log")
+                     includes=[BENCH], build_args=["-g2012"], always=True, log_file=work / "build.log")
         runner.test(test_module=module, hdl_toplevel=TOP, build_dir=work / "build",
                     test_dir=work, extra_env=env, results_xml=str(results),
                     log_file=log, testcase=testcase)

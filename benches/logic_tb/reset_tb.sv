@@ -3,10 +3,7 @@
 `timescale 1ns / 1ps
 module reset_tb;
 
-    logic clk_mux = 1'b0;
-    logic clk_word = 1'b0;
-    always #1.6 clk_mux = ~clk_mux;
-    always @(posedge clk_mux) clk_word <= ~clk_word;
+    `include "lane_logic_harness.svh"
 
     logic        rst_n = 1'b0;
     logic [63:0] tx_data = 'x;
@@ -14,23 +11,6 @@ module reset_tb;
     logic [31:0] reg_wdata = 'x;
     logic        reg_write = 1'b0;
     logic        cmp_out = 1'bx;
-
-    logic [31:0] reg_rdata;
-    logic [31:0] data32;
-    logic        data_en;
-    logic        bias_en;
-    logic [6:0]  swing_code;
-    logic [6:0]  replica_code;
-    logic        replica_one;
-    logic        cmp_cross;
-    logic        cmp_clk;
-    logic        en_a;
-    logic        en_b;
-    logic [4:0]  code_a;
-    logic [4:0]  code_b;
-    logic        cal_done;
-    logic        cal_fail;
-    logic        loop_fault;
 
     lane_logic u_logic (.*);
 
