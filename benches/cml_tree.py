@@ -134,11 +134,11 @@ def write_deck(folder, header, netlist, sequence, stop, launch, saves):
     return path
 
 
-def tree_npn(netlist, ports):
-    """Every npn13G2 under the tree instance, with its nets in ngspice's flat names."""
+def tree_devices(netlist, ports, models):
+    """Every device of the given models under the tree instance, with its nets in ngspice's flat names."""
     text = "\n".join(Path(path).read_text() for path in
                      [netlist, ROOT / "netlists" / "cml_mux2.spice", ROOT / "netlists" / "cml_tree.spice"])
-    return lane_measure.mos_devices(text + f"\nXT {ports} cml_tree\n", models=("npn13g2",))
+    return lane_measure.mos_devices(text + f"\nXT {ports} cml_tree\n", models=models)
 
 
 def main():
@@ -153,8 +153,10 @@ def main():
     slots = last_bit // 8 + 3
     sequence = prbs7(8 * slots)
     stop = FIRST_WINDOW + (SETTLE_BITS + CHECKED_BITS + 2) * UNIT
-    devices = tree_npn(netlist, TREE_PORTS)
-    nodes = sorted({net for _, collector, _, emitter, _ in devices for net in (collector, emitter)} - {"0"})
+    devices = tree_devices(netlist, TREE_PORTS, ("npn13g2",))
+    lv = tree_devices(netlist, TREE_PORTS, ("sg13_lv_nmos", "sg13_lv_pmos"))
+    nodes = sorted(({net for _, collector, _, emitter, _ in devices for net in (collector, emitter)}
+                    | {net for device in lv for net in device[1:]}) - {"0"})
     saves = ["v(qp)", "v(qn)", "i(vcc)"] + [f"v({net})" for net in nodes]
     saves += [f"@q.{name}.qnpn13g2[vbc]" for name, *_ in devices]
     deck = write_deck(folder, header, netlist, sequence, stop, launch, saves)
@@ -191,8 +193,11 @@ def main():
     # device limits, terminal Vce and internal Vbc of every npn in the tree and its clock buffers
     names, table = lane_measure.read_ngspice_raw(folder / "tree_soa.raw")
     vectors = {name.lower(): table[:, index] for index, name in enumerate(names)}
-    stress = measure.npn_stress(vectors.pop("time"), vectors, devices, 0.0)
+    time_axis = vectors.pop("time")
+    stress = measure.npn_stress(time_axis, vectors, devices, 0.0)
     warned = lane_measure.npn_overstress(text, MAX_WARNINGS)
+    lv_nodes = {net: vectors[f"v({net})"] for device in lv for net in device[1:] if net != "0"}
+    lv_stressed = lane_measure.mos_overstress(time_axis, lv_nodes, lv)
 
     simulated_ns = stop * 1e9
     print(f"bit_errors = {errors}")
@@ -208,10 +213,14 @@ def main():
     print(f"npn_vce_max_v = {stress['vce_max']:.4f}")
     print(f"npn_vbc_internal_max_v = {stress['vbc_max']:.4f}")
     print(f"npn_kit_warnings = {len(warned)}")
+    print(f"lv_checked = {len(lv)}")
+    print(f"lv_overstressed = {len(lv_stressed)}")
     print(f"# largest Vce {stress['vce_device']}, largest internal Vbc {stress['vbc_device']}", file=sys.stderr)
+    for name in lv_stressed:
+        print(f"# sg13_lv past 1.32 V: {name}", file=sys.stderr)
     print(f"cpu_s = {cpu:.1f}")
     print(f"cpu_s_per_ns = {cpu / simulated_ns:.2f}")
-    failed = errors or warned or stress["vce_max"] > 1.6 or stress["vbc_max"] > 0.5
+    failed = errors or warned or lv_stressed or stress["vce_max"] > 1.6 or stress["vbc_max"] > 0.5
     if errors:
         print(f"received {''.join(map(str, received))}")
         print(f"expected {''.join(map(str, sequence[offset:offset + CHECKED_BITS]))}")
