@@ -9,11 +9,39 @@ front of the clock driver pair fails the same way in that pair's own tail.
 **Cause.** The npn line sits at Vbe(50 uA) + 0.25 V, about 1.08 V at ss_cold. Below vcc the stack
 holds the data pair's Vbe, the clock pair's Vbe and the follower's Vbe, and 2.375 V leaves the tail
 collector 0.45 to 0.55 V under its base. The bench clock sits at vcc - 0.35 V, so a follower from it
-puts the clk_ef pair's emitters near 0.17 V at the crossing at ss_cold, far below what an npn tail
-or an sg13_lv tail in saturation can take.
+puts the clk_ef pair's emitters near 0.27 V at the crossing at ss_cold, far below what a degenerated
+npn tail can take.
 
-**Fix in place.** clk_ef sets its pair's level with a resistive shift and a 1 mA sink on each input,
-so it has no follower and each clock input sinks 1 mA from its source.
+**Fix in place.** Each clock input drives its own emitter follower (1 mA on ib_clk, 90 ohm in the
+sink collector), and the follower outputs drive the clk_ef pair directly. The pair's tail is a wide
+sg13_lv NMOS (80 um, 0.3 um long) mirrored 8:1 from a diode-connected NMOS that takes its current
+through rppd from vcc. The tail then works with 0.27 V across it at ss_cold, where it still gives
+2.0 mA. The loads and the reference resistor are both rppd, so the common-mode drop of the clock
+follows vcc - Vgs and not the resistor corner. That drop is 0.68 V at ss_cold, 0.73 V at ss_hot,
+0.82 V at tt and 0.93 V at ff_cold (one clk_ef at 5 GHz, hand runs of the schematic). The loads are
+3 um wide because the tail reaches 3.3 mA at ff_cold. Each clock pin now draws only the follower's
+base current, and the latches and selectors are unchanged.
+
+The NMOS terminals stay below 0.75 V at every corner, because the gate sits at one Vgs and the drain
+at the pair's common emitter. The mirror runs from vcc alone, so the clocks keep switching in the
+lane's start with vdd at zero.
+
+The cml_tree bench (bias_gen lines, npn limits of every device in the tree and its clock buffers,
+and every sg13_lv device against 1.32 V, checked from t = 0, schematic, `signoff sim signoff/lane.toml
+cml_tree --corner C`) passes with it:
+
+| Corner | Bit errors / bits | Largest terminal Vce | Largest internal Vbc | sg13_lv past 1.32 V | CPU |
+|---|---|---|---|---|---|
+| ss_cold | 0 / 140 | 1.479 V (xt.xck5.xq1) | 0.452 V (xt.xf.xs.xq2) | 0 of 6 | 244 s |
+| ff_cold | 0 / 140 | 1.434 V (xt.xck5.xqfn) | 0.361 V (xt.xf.xs.xq2) | 0 of 6 | 229 s |
+
+## First NMOS-tail version (tried, not kept)
+
+The first version had a 40 um tail and a reference of 0.25 mA at tt. At ss_cold the tail was in
+triode and gave 1.86 mA, so the clock's common-mode drop fell to 0.63 V and the final selector's
+clock pair (xt.xf.xs.xq6) reached 0.495 V of internal Vbc in the tree bench, 5 mV from the limit.
+With the tail and reference twice as wide and 8% more reference current, the same device has 0.45 V.
+The load resistors of that version were 2 um wide and would have carried 1.6 mA/um at ff_cold.
 
 ## Follower with a divider up to vcc (tried, not kept)
 
@@ -24,15 +52,13 @@ The resistor ratio matches the capacitor ratio, so the pair sees two thirds of t
 and at the clock rate alike, and the divider lifts the pair's base level above the follower output.
 The tail was four 0.5 mA devices. The output stage was unchanged.
 
-The cml_tree bench (bias_gen lines, npn limits of every device in the tree and its clock buffers,
-checked from t = 0, schematic) passed with it:
+The cml_tree bench passed with it:
 
 | Corner | Bit errors / bits | Largest terminal Vce | Largest internal Vbc | CPU |
 |---|---|---|---|---|
 | ss_cold | 0 / 140 | 1.439 V | 0.457 V | 190 s |
 | ff_cold | 0 / 140 | 1.410 V | 0.495 V | 243 s |
 
-The largest internal Vbc at both corners is in a latch or selector of the 2:1 stage, not in clk_ef.
 On the way there, three versions failed:
 
 - The follower through the cap alone, with a divider from vcc to vss: full swing on the pair gave an
@@ -48,7 +74,5 @@ On the way there, three versions failed:
   converged by dynamic gmin stepping in under 2 minutes. At ss_hot the lane's final operating point
   was still in dynamic gmin stepping after 6 minutes.
 
-So the follower version keeps the device rules in the tree bench, but the lane cannot start with it
-at ff_cold, and it was taken out. The next step is to find which node of the follower version
-stalls the operating point (for example by running the ff_cold start deck with one clk_ef at a
-time replaced), or to give the lane's start an operating point with the CML clocks held steady.
+So the divider version kept the device rules in the tree bench, but the lane could not start with it
+at ff_cold, and it was taken out.
