@@ -281,13 +281,17 @@ from emph_dac as (1 + code)/32 of a copy of the main tail, so boost follows swin
 | Line | Feeds | Current |
 |---|---|---|
 | ib_tree (npn) | 42 CML latches and selectors | 0.3 to 1.0 mA each by stage |
-| ib_clk (npn) | three clk_ef | 4 mA each |
+| ib_clk (npn) | the two follower sinks of each of three clk_ef | 2 mA each clk_ef |
 | ib_pre (npn) | stage 1 | 6 mA |
 | imain (npn) | the replica's IREF sinks in the lane (stage 2 now takes its tail from swing_dac) | 50 uA each |
 | iemph_a, iemph_b (npn) | the block benches that have not moved to emph_dac | 6 mA each, equal to the main tail |
 | ibias3 (npn) | stage 3 and its followers | 28 mA |
 | ib_lvl (NMOS) | eight lvl_up | 0.5 mA each |
 | ibias4 (NMOS) | stage 4 tail | 40 mA |
+
+The clk_ef tails are the one exception. Each clk_ef mirrors its NMOS tail from a current that
+flows through rppd from vcc, so the clock's common-mode level follows the ratio of two rppd and
+not the resistor corner.
 
 ## Logic
 

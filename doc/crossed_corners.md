@@ -266,9 +266,8 @@ are from a machine shared with other runs.
 
 - cml_tree at ss_cold_fastpassives. The tree serialises without error (0 in 140 bits), but the
   internal base-collector voltage of xt.xf.xs.xq6 reaches 0.5614 V against the bench's own limit of
-  0.5 V, so the bench exits with 1. The other two crossings read 0.4837 V and 0.4682 V. No cml_tree
-  figure at a locked corner of this tree is recorded, so how far the crossing moves it from ss_cold
-  is not known from these runs.
+  0.5 V, so the bench exits with 1. The other two crossings read 0.4837 V and 0.4682 V. This is
+  mended by the clk_ef of the next section.
 - buffer_tt at ff_hot_lowsupply. ngspice stopped on "timestep too small" at 39.7 ns, the third edge
   of the 100 Mb/s 1010, in xsel.xq5 of the cml_sel ahead of stage 1, so the bench printed no figure.
   A run that stops is a failure, not a pass. The stress_stage4 bench stops the same way at ss_hot,
@@ -295,6 +294,26 @@ Four runs work and miss nothing they are held to, but stand out:
   tail) than at code 0 (0.041). The other crossings read the same floor both ways.
 - stress_enable at ff_cold_slowpassives logs 56 kit warnings on bias_gen's npn13G2, although the bench
   exits with 0 and holds no row on the count. Their count at the locked corners is not recorded.
+
+## cml_tree after the clk_ef change
+
+The failing device is the clock pair of the last selector. Its internal Vbc is set by how far the
+clock's high level sits below vcc, and the old clk_ef took that drop from a tail of fixed current
+through rppd loads. With fast passives the loads were 10% low, so the clock sat about 60 mV higher
+than at ss_cold while the npn13G2 stayed slow. The clk_ef that now gives each clock input its own
+emitter follower mirrors its NMOS tail from a current that flows through rppd from vcc, so the drop
+follows the ratio of two rppd and no longer the resistor corner (see the note on the CML clock
+follower). The crossing was run again in the same way as above, on commit ca941a5, with the cells
+that the bench lists (cml_latch, cml_sel, clk_ef, tx_predriver, bias_gen).
+
+| Bench | Crossing | Figures | Pass, or the limit missed |
+|---|---|---|---|
+| cml_tree | ss_cold_fastpassives | 0 errors in 140 bits, 499.8 mVppd, 20 to 80% edges 25.5 ps at most, 35.11 mA, largest npn Vce 1.4893 V (xt.xck5.xq1), largest internal Vbc 0.4079 V (xt.xf.xs.xq6), 0 kit warnings, 0 of 6 sg13_lv devices past 1.32 V, 178.8 CPU-s | pass |
+
+The same bench at the locked corners on this clk_ef, from `signoff sim signoff/lane.toml cml_tree
+--corner C`, for comparison: largest internal Vbc 0.4517 V at ss_cold, 0.4022 V at tt and 0.3613 V at
+ff_cold. The crossing is now milder than ss_cold. cml_tree was not run again at ff_hot_lowsupply and
+ff_cold_slowpassives, and no other bench was run again at any crossing.
 
 ## What was not run
 
