@@ -302,11 +302,13 @@ or run that now covers it, or says plainly what is still open.
        and sinks 1 mA from the bench source, because a follower from the bench level leaves the
        pair's npn tail far past 0.5 V of internal Vbc at ss_cold.
      - architecture not met
-     - A follower with a compensated divider up to vcc kept every npn of the CML tree bench within
-       its limits at ss_cold and ff_cold, but the lane's operating point at ff_cold no longer
-       converged with it, so it was taken out (see the note on the CML clock follower).
-     - Open (pending ``clk_ef-follower``). ``cml_tree`` now prints the largest terminal Vce and
-       internal Vbc of every npn in the tree and its clock buffers.
+     - Each clock input drives its own emitter follower, and the followers drive the clk_ef pair
+       directly. The pair's tail is a wide sg13_lv NMOS mirrored from rppd fed by vcc, which works
+       with the 0.27 V left at ss_cold and holds the clock level to the ratio of two rppd. Its NMOS
+       terminals stay below 0.75 V at every corner. An earlier follower with a divider up to vcc
+       stalled the lane's operating point at ff_cold (see the note on the CML clock follower).
+     - ``cml_tree`` at all four corners (largest internal Vbc 0.452 V at ss_cold), which now also
+       checks every sg13_lv device against 1.32 V, and ``lane`` at every corner.
    * - T-2
      - clk_ef, lvl_up, ser_slice and the latch and selector internals carried no estimated wire load.
      - optimistic timing

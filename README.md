@@ -146,7 +146,7 @@ other runs beside it, so the figures are high by up to a factor of two against a
 | logic | Icarus reset test and 19 cocotb cases | 50 s |
 | stress_supply | tx_driver and bias_gen in every supply state (ff_cold) | 9 s |
 | stress_enable | bias_gen with its loads, en low then high (ff_cold), every kit warning logged | 267 s |
-| cmos_tree, cml_tree, buffer_tt | block benches outside CI | 343 to 426 s, 173 s (ss_cold), 240 s |
+| cmos_tree, cml_tree, buffer_tt | block benches outside CI | 343 to 426 s, 229 to 1131 s (844 s at tt), 240 s |
 | pad, channel, tables | ac runs | under 3 s each |
 
 The clean-clone CI run of commit da9d040 (all benches at every corner, 8 mismatch samples of the
