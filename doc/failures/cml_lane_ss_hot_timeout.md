@@ -13,3 +13,24 @@ steps was not measured.
 
 **Next step.** Rerun the lane at ss_hot and tt on a quiet machine, and compare its CPU time with and
 without the ser_slice change before the branch is merged.
+
+## With the follower clk_ef
+
+With the emitter-follower clk_ef (commit ca941a5), `signoff sim signoff/lane.toml lane --corner
+ss_hot` again stopped with "had not finished after 60 minutes". Its final operating point took the
+same path as in the clean-clone CI run (dynamic gmin stepping failed, true gmin stepping completed),
+and the transient was still running at the limit. The run shared the 8 cores with four to five other
+ngspice runs. The other corners finished error-free on the same tree, but each took more CPU than in
+the CI run of da9d040:
+
+| Corner | Eye height | Eye width | Energy | CPU, this tree | CPU, CI of da9d040 |
+|---|---|---|---|---|---|
+| ff_cold | 276.1 mV | 0.785 UI | 35.72 pJ/bit | 1876 s | 1485 s |
+| ss_cold | 246.4 mV | 0.744 UI | 29.34 pJ/bit | 1950 s | 1469 s |
+
+A lane run of the resistive-shift clk_ef at tt, made in the same hour with the sine clocks, took
+1581 s against 1393 s in CI, so part of the rise is the load on the machine. How much comes from
+the follower clk_ef was not measured on a quiet machine.
+
+**Next step.** Run the ss_hot lane alone on a quiet machine, and compare the tree's CPU with either
+clk_ef at one corner before the branch is merged.
