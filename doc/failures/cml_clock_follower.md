@@ -35,6 +35,11 @@ cml_tree --corner C`) passes with it:
 | ss_cold | 0 / 140 | 1.479 V (xt.xck5.xq1) | 0.452 V (xt.xf.xs.xq2) | 0 of 6 | 244 s |
 | ff_cold | 0 / 140 | 1.434 V (xt.xck5.xqfn) | 0.361 V (xt.xf.xs.xq2) | 0 of 6 | 229 s |
 
+The resistive-shift clk_ef that it replaces, run on the same tree in the same bench at ff_cold with
+a hand-written copy of signoff's ff_cold header, read 0.528 V of internal Vbc in xt.xf.xs.xq6 and
+failed the bench's own 0.5 V check (0 of 140 bits in error, 203 CPU-s against 229 s for the
+follower version).
+
 ## First NMOS-tail version (tried, not kept)
 
 The first version had a 40 um tail and a reference of 0.25 mA at tt. At ss_cold the tail was in
