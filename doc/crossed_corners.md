@@ -309,11 +309,13 @@ that the bench lists (cml_latch, cml_sel, clk_ef, tx_predriver, bias_gen).
 | Bench | Crossing | Figures | Pass, or the limit missed |
 |---|---|---|---|
 | cml_tree | ss_cold_fastpassives | 0 errors in 140 bits, 499.8 mVppd, 20 to 80% edges 25.5 ps at most, 35.11 mA, largest npn Vce 1.4893 V (xt.xck5.xq1), largest internal Vbc 0.4079 V (xt.xf.xs.xq6), 0 kit warnings, 0 of 6 sg13_lv devices past 1.32 V, 178.8 CPU-s | pass |
+| cml_tree | ff_hot_lowsupply | no figure | failed, ngspice stopped on "timestep too small" at 0.31 ns, the end of the bench's supply ramp, in xt.xck2.xq1 (a clk_ef pair device) |
 
 The same bench at the locked corners on this clk_ef, from `signoff sim signoff/lane.toml cml_tree
 --corner C`, for comparison: largest internal Vbc 0.4517 V at ss_cold, 0.4022 V at tt and 0.3613 V at
-ff_cold. The crossing is now milder than ss_cold. cml_tree was not run again at ff_hot_lowsupply and
-ff_cold_slowpassives, and no other bench was run again at any crossing.
+ff_cold. The crossing is now milder than ss_cold. At ff_hot_lowsupply, where the old clk_ef passed
+(0.4837 V), the new one stops the run at the end of the supply ramp, so that crossing is open again.
+Its cause was not looked into yet. No other bench was run again at any crossing.
 
 ## What was not run
 

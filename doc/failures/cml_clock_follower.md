@@ -81,3 +81,12 @@ On the way there, three versions failed:
 
 So the divider version kept the device rules in the tree bench, but the lane could not start with it
 at ff_cold, and it was taken out.
+
+## Timestep at ff MOS, 100 °C and low supply (open)
+
+At the crossing with ff MOS and bcs npn13G2 and passives at 100 °C and 1.14 V and 2.375 V (see the
+crossed corners document), the cml_tree bench with the follower clk_ef stopped on "timestep too
+small" at 0.31 ns, just after its 0.3 ns supply ramp, in xt.xck2.xq1, a pair device of the 2.5 GHz
+clk_ef. The resistive-shift clk_ef passed there. The cause is not known yet. One suspect is the tail
+mirror, whose gate follows the ramp through about 6 kOhm into 0.5 pF, so the tail comes up some
+nanoseconds after the followers and the pair.
