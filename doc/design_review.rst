@@ -308,7 +308,7 @@ or run that now covers it, or says plainly what is still open.
        terminals stay below 0.75 V at every corner. An earlier follower with a divider up to vcc
        stalled the lane's operating point at ff_cold (see the note on the CML clock follower).
      - ``cml_tree`` at all four corners (largest internal Vbc 0.452 V at ss_cold), which now also
-       checks every sg13_lv device against 1.32 V, and ``lane`` at ff_cold and ss_cold (0 of 128
+       checks every sg13_lv device against 1.32 V, and ``lane`` at tt, ff_cold and ss_cold (0 of 128
        bits in error). Open (pending ``clk_ef-follower``): the ss_hot lane passed signoff's 60-minute
        limit with it.
    * - T-2

@@ -25,6 +25,7 @@ the CI run of da9d040:
 
 | Corner | Eye height | Eye width | Energy | CPU, this tree | CPU, CI of da9d040 |
 |---|---|---|---|---|---|
+| tt | 251.8 mV | 0.782 UI | 32.15 pJ/bit | 1651 s | 1393 s |
 | ff_cold | 276.1 mV | 0.785 UI | 35.72 pJ/bit | 1876 s | 1485 s |
 | ss_cold | 246.4 mV | 0.744 UI | 29.34 pJ/bit | 1950 s | 1469 s |
 
