@@ -309,6 +309,7 @@ that the bench lists (cml_latch, cml_sel, clk_ef, tx_predriver, bias_gen).
 | Bench | Crossing | Figures | Pass, or the limit missed |
 |---|---|---|---|
 | cml_tree | ss_cold_fastpassives | 0 errors in 140 bits, 499.8 mVppd, 20 to 80% edges 25.5 ps at most, 35.11 mA, largest npn Vce 1.4893 V (xt.xck5.xq1), largest internal Vbc 0.4079 V (xt.xf.xs.xq6), 0 kit warnings, 0 of 6 sg13_lv devices past 1.32 V, 178.8 CPU-s | pass |
+| cml_tree | ff_cold_slowpassives | 0 errors in 140 bits, 659.0 mVppd, 26.7 ps, 39.08 mA, largest npn Vce 1.4385 V (xt.xck5.xqfn), largest internal Vbc 0.4423 V (xt.xf.xs.xq2), 0 kit warnings, 0 of 6 sg13_lv devices past 1.32 V, 152.9 CPU-s | pass |
 | cml_tree | ff_hot_lowsupply | no figure | failed, ngspice stopped on "timestep too small" at 0.31 ns, the end of the bench's supply ramp, in xt.xck2.xq1 (a clk_ef pair device) |
 
 The same bench at the locked corners on this clk_ef, from `signoff sim signoff/lane.toml cml_tree
