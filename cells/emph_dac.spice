@@ -3,10 +3,10 @@
 + imain_copy iemph_a iemph_b vcc vdd vss
 
 * Units mirror imain_copy, which carries the main DAC current in 32 fingers, and each path uses the
-* main line's servo and resistors. So code c gives (1 + c) / 32 of the main tail on each path, and
-* the ratio holds whatever swing code the loop picks. en low leaves the 1-unit floor, which keeps
-* the emphasis pair's emitters from floating up towards vcc. Two units would keep index 0 of the
-* boost table above 0 dB.
+* main line's servo and resistors. So code c gives (0.5 + c) / 32 of the main tail on each path,
+* and the ratio holds whatever swing code the loop picks. en low leaves the half-unit floor, which
+* keeps the emphasis pair's emitters from floating up towards vcc. A whole unit put index 0 of the
+* boost table at +0.04 dB at ff_cold.
 
 *** cascode bases, 0.8 and 0.62 of vcc
 XRCB1 vcc cas_hi vss rppd w=1u l=18.96u
@@ -15,9 +15,10 @@ XRCB3 cas_lo vss vss rppd w=1u l=59.35u
 XCCBH cas_hi vss cap_cmim w=15u l=15u
 XCCBL cas_lo vss cap_cmim w=15u l=15u
 
-*** path A DAC, 1 unit of floor and 1 to 16 units by code
+*** path A DAC, half a unit of floor and 1 to 16 units by code
 * Source switches are as wide as their unit count, as in swing_dac.
-XMAF sum_a imain_copy floor_a vss sg13_lv_nmos w=1u l=4u ng=1
+* floor is the unit at twice its length, for half its current
+XMAF sum_a imain_copy floor_a vss sg13_lv_nmos w=1u l=8u ng=1
 XSAF floor_a vdd vss vss sg13_lv_nmos w=0.5u l=0.13u
 XMA0 sum_a imain_copy a_s0 vss sg13_lv_nmos w=1u l=4u ng=1
 XSA0 a_s0 code_a0 enable_a vss sg13_lv_nmos w=0.5u l=0.13u
@@ -55,7 +56,7 @@ XRBLA iemph_a vss vss rppd w=0.5u l=19u
 XCLA iemph_a vss cap_cmim w=26u l=26u
 
 *** path B DAC, as path A
-XMBF sum_b imain_copy floor_b vss sg13_lv_nmos w=1u l=4u ng=1
+XMBF sum_b imain_copy floor_b vss sg13_lv_nmos w=1u l=8u ng=1
 XSBF floor_b vdd vss vss sg13_lv_nmos w=0.5u l=0.13u
 XMB0 sum_b imain_copy b_s0 vss sg13_lv_nmos w=1u l=4u ng=1
 XSB0 b_s0 code_b0 enable_b vss sg13_lv_nmos w=0.5u l=0.13u

@@ -26,7 +26,7 @@ First review
        generated table of code pairs spaced in dB. Boost is taken from the 1010 fundamentals at 10 Gb/s
        and at 100 Mb/s.
      - ``buffer.boost_*`` rows and the table read-back case of the logic bench. emph_dac gives each
-       path (1 + code) / 32 of the main tail, and ``benches/emph_table.py`` writes the table from
+       path (0.5 + code) / 32 of the main tail, and ``benches/emph_table.py`` writes the table from
        buffer-bench runs at tt, and the buffer bench reads -0.05 to 7.01 dB over it in steps of 0.11
        to 0.38 dB on the schematic.
        The other corners are not run yet, and ``boost_max`` waits for the output stage rework

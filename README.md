@@ -34,12 +34,12 @@ not met yet, and what is not built yet (the drawn tx_driver, the logic's OpenROA
 
 | Mode | CTRL.emph_mode | en_a, en_b | Paths | Boost range, tt (buffer bench) |
 |---|---|---|---|---|
-| off | 0 | 0, 0 | none (each path keeps the DAC's one-unit floor) | about 0 dB |
+| off | 0 | 0, 0 | none (each path keeps the DAC's half-unit floor) | about 0 dB |
 | single | 1 | 1, 0 | A (30 ps) | -0.05 to 4.03 dB |
 | double | 2 | 1, 1 | A (30 ps) and B (100 ps) | -0.05 to 7.01 dB over the 32 indices |
 
 EMPH holds a boost index from 0 to 31, and `rtl/emph_table.sv` maps it to the two 5-bit emphasis
-codes. Each path then carries (1 + code)/32 of a copy of the main tail. The lane runs double mode at
+codes. Each path then carries (0.5 + code)/32 of a copy of the main tail. The lane runs double mode at
 full scale (each path at the main tail's current, which is index 31), because this channel loses
 14 dB at 5 GHz and the full-scale boost is still short of the 8 dB the specification asks for. Until
 the DACs are in lane_top, the lane takes these currents from bias_gen's fixed lines. The model bench at tt shows what the modes do at
@@ -276,7 +276,7 @@ means that everything that failed is on the pending list.
 Every bias comes from IREF (50 uA) through bias_gen. An npn line sits at Vbe(50 uA) + 0.25 V, and
 each tail sets its own current with its emitter resistor. The stage 2 main tail takes its line from
 swing_dac, whose code sets it from 0.6 to 1.4 times nominal, and each emphasis path takes its line
-from emph_dac as (1 + code)/32 of a copy of the main tail, so boost follows swing.
+from emph_dac as (0.5 + code)/32 of a copy of the main tail, so boost follows swing.
 
 | Line | Feeds | Current |
 |---|---|---|
