@@ -75,9 +75,9 @@ Runs named below:
 
 | Figure (bench) | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|
-| boost at 5 GHz over DC, index 0 and 31, double mode (buffer) | -0.05, 7.01 dB (D) | -0.36, 6.55 dB (S) | -0.10, 7.21 dB (S) | +0.04, 7.00 dB (S) | 0 or less, 8 or more (open) |
-| boost step, least and most, double mode (buffer) | 0.11, 0.38 dB (D) | 0.12, 0.36 dB (S) | 0.12, 0.38 dB (S) | 0.10, 0.39 dB (S) | at least 0, at most 1 dB |
-| boost at path A codes 0 and 31, single mode (buffer) | -0.05, 4.03 dB (D) | -0.36, 3.51 dB (S) | -0.10, 4.29 dB (S) | +0.04, 4.05 dB (S) | |
+| boost at 5 GHz over DC, index 0 and 31, double mode (buffer) | -0.05, 7.01 dB (D) | -0.36, 6.55 dB (S) | -0.10, 7.21 dB (S) | -0.11, 6.96 dB (S, half-unit floor) | 0 or less, 8 or more (open) |
+| boost step, least and most, double mode (buffer) | 0.11, 0.38 dB (D) | 0.12, 0.36 dB (S) | 0.12, 0.38 dB (S) | 0.11, 0.38 dB (S, half-unit floor) | at least 0, at most 1 dB |
+| boost at path A codes 0 and 31, single mode (buffer) | -0.05, 4.03 dB (D) | -0.36, 3.51 dB (S) | -0.10, 4.29 dB (S) | -0.11, 3.96 dB (S, half-unit floor) | |
 | calibrated swing, nominal devices (swing) | 594.7 mVppd (R) | 638.3 mVppd (R) | 609.4 mVppd (R) | 569.5 mVppd (R) | 540 to 660 mVppd |
 | calibrated swing, 8 mismatch samples (swing) | 540.2 to 641.9 mVppd in 7 samples, sample 5 cal_fail (S, CI) | 573.1 to 691.3 mVppd in 6 samples, sample 7 cal_fail, sample 5 no start (CI) | 553.5 to 653.7 mVppd (CI) | no operating point (CI) | every sample 540 to 660 mVppd (open) |
 | swing code after training, nominal devices (swing) | 46 (R) | 87 (R) | 60 (R) | 24 (R) | window 24 to 104 |
@@ -97,6 +97,10 @@ Runs named below:
 | swing drift through 0 to 100 °C and a 5% supply step (model) | 5.17% (S) | 3.58% (S) | 8.50% (S) | 4.58% (S) | at most 5% (open) |
 | drift ramp span and supply step (model) | 100 °C, 5% (S) | 100 °C, 5% (S) | 100 °C, 5% (S) | 100 °C, 5% (S) | at least 100 °C and 5% |
 | logic bench failures, cases, unknown outputs after reset (logic, RTL in Icarus against the plant) | 0, 19, 0 (CI) | | | | 0, at least 6, 0 |
+
+The ff_cold buffer figures marked half-unit floor are from the emphasis DAC with half a unit of floor
+per path. The other corners were run with the one-unit floor, which puts index 0 higher than the
+half unit does.
 
 The stage 4 stress figures are (O) runs of the bench as it now stands, on this tree's tx_driver.
 In the CI run of da9d040 the same bench stopped at tt, ss_cold and ff_cold on its own check that
