@@ -42,6 +42,16 @@ START_C = 27.0
 # the point whose node voltages start later runs of the same circuit
 CHECK_POINT = f"code{SLOPE_CODE}_1"
 
+# Comparator idle with its clock low and a held decision of one, as a share of vdd. The held
+# decision has two stable states, and without a start in one of them the ff_cold mismatch
+# samples found no operating point.
+COMPARATOR_IDLE = {
+    "xcmp.xa": 1, "xcmp.xb": 1, "xcmp.outa": 1, "xcmp.outb": 1,
+    "xcmp.buffer_a1": 0, "xcmp.buffer_b1": 0, "xcmp.buffer_a2": 1, "xcmp.buffer_b2": 1,
+    "xcmp.set_a": 0, "xcmp.set_b": 0, "xcmp.hold_top": 1, "xcmp.hold_bar_top": 1,
+    "xcmp.hold": 1, "xcmp.hold_bar": 0, "xcmp.out_bar": 0, "decision": 1, "sync": 0,
+}
+
 
 class CharacteriseError(ValueError):
     """A run, a table or a reading that cannot give the plant."""
@@ -178,12 +188,18 @@ def solve(temp_c):
     return [f"dc temp {START_C:g} {temp_c:g} {temp_c - START_C:g}"], "[1]"
 
 
+def idle_nodesets(vdd):
+    """Nodeset lines that start the comparator idle, with its decision held at one."""
+    return [f".nodeset v({node})={vdd * share:.6g}" for node, share in COMPARATOR_IDLE.items()]
+
+
 def deck(header, netlist, temp_c, vcc, vdd, slopes=True, state=None):
     """The characterisation deck: one operating point after another in one ngspice session.
 
     With state, the node voltages of the check point are written there, for the nodesets of
     a later run.
     """
+    starts = "\n".join(idle_nodesets(vdd))
     control = ["set wr_vecnames", "set wr_singlescale"]
     for index, point in enumerate(points(slopes)):
         control += point_commands(point, temp_c, vcc, vdd)
@@ -201,6 +217,7 @@ def deck(header, netlist, temp_c, vcc, vdd, slopes=True, state=None):
 .include {header}
 .include {netlist}
 {circuit(static_stimulus(vcc))}
+{starts}
 .control
 {control}
 .endc

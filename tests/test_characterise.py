@@ -276,3 +276,18 @@ def test_deck_writes_the_state_at_the_check_point():
     check = [point.name for point in char.points(False)].index(char.CHECK_POINT)
     assert lines[index - 1] == f"echo point {check} $&main_v $&replica_v $&reference_v $&tap_v"
     assert text.count("dc temp 27 100 73") == len(char.points(False))
+
+
+def test_idle_nodesets_hold_one_consistent_state():
+    lines = char.idle_nodesets(1.2)
+    values = {line.split("v(")[1].split(")")[0]: float(line.split("=")[-1]) for line in lines}
+    assert values["xcmp.hold"] == pytest.approx(1.2)
+    assert values["xcmp.hold_bar"] == 0
+    assert values["xcmp.out_bar"] == 0 and values["decision"] == pytest.approx(1.2)
+    # each inverter of the chains sits opposite its input
+    for side in "ab":
+        assert values[f"xcmp.out{side}"] != values[f"xcmp.buffer_{side}1"]
+        assert values[f"xcmp.buffer_{side}1"] != values[f"xcmp.buffer_{side}2"]
+        assert values[f"xcmp.buffer_{side}2"] != values[f"xcmp.set_{side}"]
+    text = char.deck("/h.spice", "/n.spice", 0.0, 2.625, 1.26)
+    assert text.index(".nodeset v(xcmp.hold)=1.26") < text.index(".control")

@@ -79,7 +79,7 @@ Runs named below:
 | boost step, least and most, double mode (buffer) | 0.11, 0.38 dB (D) | 0.12, 0.36 dB (S) | 0.12, 0.38 dB (S) | 0.11, 0.38 dB (S, half-unit floor) | at least 0, at most 1 dB |
 | boost at path A codes 0 and 31, single mode (buffer) | -0.05, 4.03 dB (D) | -0.36, 3.51 dB (S) | -0.10, 4.29 dB (S) | -0.11, 3.96 dB (S, half-unit floor) | |
 | calibrated swing, nominal devices (swing) | 594.7 mVppd (R) | 638.3 mVppd (R) | 609.4 mVppd (R) | 569.5 mVppd (R) | 540 to 660 mVppd |
-| calibrated swing, 8 mismatch samples (swing) | 540.2 to 641.9 mVppd in 7 samples, sample 5 cal_fail (S, CI) | 573.1 to 691.3 mVppd in 6 samples, sample 7 cal_fail, sample 5 no start (CI) | 553.5 to 653.7 mVppd (CI) | no operating point (CI) | every sample 540 to 660 mVppd (open) |
+| calibrated swing, 8 mismatch samples (swing) | 540.2 to 641.9 mVppd in 7 samples, sample 5 cal_fail (S, CI) | 573.1 to 691.3 mVppd in 6 samples, sample 7 cal_fail, sample 5 no start (CI) | 553.5 to 653.7 mVppd (CI) | 559.4 to 614.2 mVppd in samples 1, 2 and 7, the other five cal_fail (S) | every sample 540 to 660 mVppd (open) |
 | swing code after training, nominal devices (swing) | 46 (R) | 87 (R) | 60 (R) | 24 (R) | window 24 to 104 |
 | stage 4 internal Vbc, top emphasis (stress_stage4) | 0.582 V (O) | no figure (O, S) | 0.505 V (O) | 0.545 V (O) | at most 0.5 V (open) |
 | stage 4 terminal Vce, top emphasis (stress_stage4) | 1.425 V (O) | no figure | 1.537 V (O) | 1.482 V (O) | at most 1.6 V |
