@@ -34,12 +34,12 @@ not met yet, and what is not built yet (the drawn tx_driver, the logic's OpenROA
 
 | Mode | CTRL.emph_mode | en_a, en_b | Paths | Boost range, tt (buffer bench) |
 |---|---|---|---|---|
-| off | 0 | 0, 0 | none (each path keeps the DAC's one-unit floor) | about 0 dB |
+| off | 0 | 0, 0 | none (each path keeps the DAC's half-unit floor) | about 0 dB |
 | single | 1 | 1, 0 | A (30 ps) | -0.05 to 4.03 dB |
 | double | 2 | 1, 1 | A (30 ps) and B (100 ps) | -0.05 to 7.01 dB over the 32 indices |
 
 EMPH holds a boost index from 0 to 31, and `rtl/emph_table.sv` maps it to the two 5-bit emphasis
-codes. Each path then carries (1 + code)/32 of a copy of the main tail. The lane runs double mode at
+codes. Each path then carries (0.5 + code)/32 of a copy of the main tail. The lane runs double mode at
 full scale (each path at the main tail's current, which is index 31), because this channel loses
 14 dB at 5 GHz and the full-scale boost is still short of the 8 dB the specification asks for. Until
 the DACs are in lane_top, the lane takes these currents from bias_gen's fixed lines. The model bench at tt shows what the modes do at
@@ -75,11 +75,11 @@ Runs named below:
 
 | Figure (bench) | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|
-| boost at 5 GHz over DC, index 0 and 31, double mode (buffer) | -0.05, 7.01 dB (D) | -0.36, 6.55 dB (S) | -0.10, 7.21 dB (S) | +0.04, 7.00 dB (S) | 0 or less, 8 or more (open) |
-| boost step, least and most, double mode (buffer) | 0.11, 0.38 dB (D) | 0.12, 0.36 dB (S) | 0.12, 0.38 dB (S) | 0.10, 0.39 dB (S) | at least 0, at most 1 dB |
-| boost at path A codes 0 and 31, single mode (buffer) | -0.05, 4.03 dB (D) | -0.36, 3.51 dB (S) | -0.10, 4.29 dB (S) | +0.04, 4.05 dB (S) | |
+| boost at 5 GHz over DC, index 0 and 31, double mode (buffer) | -0.05, 7.01 dB (D) | -0.36, 6.55 dB (S) | -0.10, 7.21 dB (S) | -0.11, 6.96 dB (S, half-unit floor) | 0 or less, 8 or more (open) |
+| boost step, least and most, double mode (buffer) | 0.11, 0.38 dB (D) | 0.12, 0.36 dB (S) | 0.12, 0.38 dB (S) | 0.11, 0.38 dB (S, half-unit floor) | at least 0, at most 1 dB |
+| boost at path A codes 0 and 31, single mode (buffer) | -0.05, 4.03 dB (D) | -0.36, 3.51 dB (S) | -0.10, 4.29 dB (S) | -0.11, 3.96 dB (S, half-unit floor) | |
 | calibrated swing, nominal devices (swing) | 594.7 mVppd (R) | 638.3 mVppd (R) | 609.4 mVppd (R) | 569.5 mVppd (R) | 540 to 660 mVppd |
-| calibrated swing, 8 mismatch samples (swing) | 540.2 to 641.9 mVppd in 7 samples, sample 5 cal_fail (S, CI) | 573.1 to 691.3 mVppd in 6 samples, sample 7 cal_fail, sample 5 no start (CI) | 553.5 to 653.7 mVppd (CI) | no operating point (CI) | every sample 540 to 660 mVppd (open) |
+| calibrated swing, 8 mismatch samples (swing) | 540.2 to 641.9 mVppd in 7 samples, sample 5 cal_fail (S, CI) | 573.1 to 691.3 mVppd in 6 samples, sample 7 cal_fail, sample 5 no start (CI) | 553.5 to 653.7 mVppd (CI) | 559.4 to 614.2 mVppd in samples 1, 2 and 7, the other five cal_fail (S) | every sample 540 to 660 mVppd (open) |
 | swing code after training, nominal devices (swing) | 46 (R) | 87 (R) | 60 (R) | 24 (R) | window 24 to 104 |
 | stage 4 internal Vbc, top emphasis (stress_stage4) | 0.582 V (O) | no figure (O, S) | 0.505 V (O) | 0.545 V (O) | at most 0.5 V (open) |
 | stage 4 terminal Vce, top emphasis (stress_stage4) | 1.425 V (O) | no figure | 1.537 V (O) | 1.482 V (O) | at most 1.6 V |
@@ -97,6 +97,10 @@ Runs named below:
 | swing drift through 0 to 100 °C and a 5% supply step (model) | 5.17% (S) | 3.58% (S) | 8.50% (S) | 4.58% (S) | at most 5% (open) |
 | drift ramp span and supply step (model) | 100 °C, 5% (S) | 100 °C, 5% (S) | 100 °C, 5% (S) | 100 °C, 5% (S) | at least 100 °C and 5% |
 | logic bench failures, cases, unknown outputs after reset (logic, RTL in Icarus against the plant) | 0, 19, 0 (CI) | | | | 0, at least 6, 0 |
+
+The ff_cold buffer figures marked half-unit floor are from the emphasis DAC with half a unit of floor
+per path. The other corners were run with the one-unit floor, which puts index 0 higher than the
+half unit does.
 
 The stage 4 stress figures are (O) runs of the bench as it now stands, on this tree's tx_driver.
 In the CI run of da9d040 the same bench stopped at tt, ss_cold and ff_cold on its own check that
@@ -140,7 +144,7 @@ other runs beside it, so the figures are high by up to a factor of two against a
 | lane | three operating-point passes and the 25.6 ns lane transient | 1393 s at tt, 1469 to 1485 s at the cold corners, 2596 s at ss_hot (CI) |
 | model | loop characterisation, training and drift of the real logic, the tree and three buffer records, ac runs, fits, eyes | 387 s at tt, 411 to 450 s at the cold corners, 1129 s at ss_hot (S) |
 | buffer | 32 indices in double mode and two codes of path A alone, 1010 at 10 Gb/s and at 100 Mb/s | 735 s at tt (D), 767 to 816 s at the cold corners, 1478 s at ss_hot (S) |
-| swing | per sample: loop characterisation, training of the real logic, low-frequency transient | 51 s at tt, 109 s at ss_cold, 222 s at ss_hot (CI, sample 1) |
+| swing | per sample: loop characterisation, training of the real logic, low-frequency transient | 51 s at tt, 109 s at ss_cold, 222 s at ss_hot (CI, sample 1), 327 to 455 s at ff_cold (S, the three samples that calibrated) |
 | stress_stage4 | cml_sel, stage 1, tx_driver and bias_gen at the top emphasis setting | 485 s at tt (O) |
 | rl | ac of cml_sel, stage 1, tx_driver, bias_gen and pads, 10 MHz to 5 GHz | 58 s at ss_hot (O) |
 | logic | Icarus reset test and 19 cocotb cases | 50 s |
@@ -276,7 +280,7 @@ means that everything that failed is on the pending list.
 Every bias comes from IREF (50 uA) through bias_gen. An npn line sits at Vbe(50 uA) + 0.25 V, and
 each tail sets its own current with its emitter resistor. The stage 2 main tail takes its line from
 swing_dac, whose code sets it from 0.6 to 1.4 times nominal, and each emphasis path takes its line
-from emph_dac as (1 + code)/32 of a copy of the main tail, so boost follows swing.
+from emph_dac as (0.5 + code)/32 of a copy of the main tail, so boost follows swing.
 
 | Line | Feeds | Current |
 |---|---|---|
