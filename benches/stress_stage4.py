@@ -11,6 +11,10 @@ from enspex import spice
 
 UI = 100e-12
 SLOW_BIT = 10e-9
+SLOW_BITS = 5
+# The last slow bit is held past its settling window, because the last time point of a run can fall
+# a rounding step short of the stop time and the window check then refuses it.
+HOLD = 1e-9
 COUNT4 = 32
 
 # Emphasis full scale: twice the main tail in all, split evenly over the two paths.
@@ -75,18 +79,30 @@ wrdata {tables['emphasis']} tail
 
 
 def pattern():
-    """Long runs, isolated bits, 1010 at 10 Gb/s, a PRBS7 period, then 1010 at 100 Mb/s."""
+    """Long runs, isolated bits, 1010 at 10 Gb/s, a PRBS7 period, 1010 at 100 Mb/s, then a held bit.
+
+    marks["slow"] to marks["end"] holds the slow bits, and the run stops at marks["stop"].
+    """
     runs = [(0, 2e-9), (1, 2e-9), (0, UI), (1, 2e-9), (0, 2e-9), (1, UI), (0, 2e-9)]
     fast = [((k + 1) % 2, UI) for k in range(40)]
     prbs = [(bit, UI) for bit in measure.prbs7(127)]
-    slow = [((k + 1) % 2, SLOW_BIT) for k in range(5)]
+    slow = [((k + 1) % 2, SLOW_BIT) for k in range(SLOW_BITS)]
+    hold = [(slow[-1][0], HOLD)]
     marks = {}
     time = 0.0
-    for name, part in (("runs", runs), ("fast", fast), ("prbs", prbs), ("slow", slow)):
+    for name, part in (("runs", runs), ("fast", fast), ("prbs", prbs), ("slow", slow), ("end", hold)):
         marks[name] = time
         time += sum(duration for _, duration in part)
     marks["stop"] = time
-    return runs + fast + prbs + slow, marks
+    return runs + fast + prbs + slow + hold, marks
+
+
+def slow_edges(marks):
+    """Bit boundaries of the 100 Mb/s part, the last one ahead of the end of the run."""
+    edges = [marks["slow"] + k * SLOW_BIT for k in range(SLOW_BITS + 1)]
+    if edges[-1] > marks["end"] * (1 + 1e-12) or marks["stop"] - edges[-1] < HOLD / 2:
+        raise measure.MeasureError("the slow bits do not end ahead of the end of the run")
+    return edges
 
 
 def main():
@@ -146,7 +162,7 @@ wrdata {net_table} {net_vectors}
     terminal = measure.terminal_extremes(voltages, npn)
     lv_worst = measure.lv_terminal_max(voltages, lv) if lv else {}
 
-    edges = [marks["slow"] + k * SLOW_BIT for k in range(6)]
+    edges = slow_edges(marks)
     swing = measure.swing(measure.settled_levels(time, pads, edges, 0.3)[1:])
     swing2 = measure.swing(measure.settled_levels(time, stage2, edges, 0.3)[1:])
     pad_peak = measure.peak(time, pads, marks["runs"], marks["slow"])
