@@ -31,12 +31,19 @@ XQ2N7 stage2p inn emit2 vss npn13G2
 
 * main tail on imain, three at 2 mA, 50 Ohm from the npn line
 * 2 mA stays below the 2.7 mA peak-fT current at 1.2 V (npn13G2 device table, tt).
-XQ2T0 emit2 imain tail2a vss npn13G2
-XQ2T1 emit2 imain tail2b vss npn13G2
-XQ2T2 emit2 imain tail2c vss npn13G2
+XQ2T0 coll2a imain tail2a vss npn13G2
+XQ2T1 coll2b imain tail2b vss npn13G2
+XQ2T2 coll2c imain tail2c vss npn13G2
 XR2T0 tail2a vss vss rppd w=4u l=0.5u
 XR2T1 tail2b vss vss rppd w=4u l=0.5u
 XR2T2 tail2c vss vss rppd w=4u l=0.5u
+
+* tail collector resistors
+* The pair's emitters sit a Vbe below stage 1's high level, so at ff_cold with the swing at the top of
+* its range the bare tails read a terminal Vce of 1.62 V. 80 Ohm takes 0.16 V of it at 2 mA.
+XR2C0 emit2 coll2a vss rppd w=4u l=1u
+XR2C1 emit2 coll2b vss rppd w=4u l=1u
+XR2C2 emit2 coll2c vss rppd w=4u l=1u
 
 *** emphasis paths
 
