@@ -13,6 +13,7 @@ import numpy as np
 import block_deck as deck
 import block_measure as measure
 import buffer_measure
+from buffer_deck import KLU
 from enspex import spice
 
 TABLE = deck.ROOT / "rtl" / "emph_table.sv"
@@ -109,7 +110,7 @@ XDRV stage1p stage1n corep coren imain iemph_a iemph_b ibias3 ibias4 vcc vdd 0 t
 XPADP padp corep vcc vdd 0 tx_pad
 XPADN padn coren vcc vdd 0 tx_pad
 RLOAD padp padn 100
-.control
+{KLU}.control
 {control}.endc
 .end
 """

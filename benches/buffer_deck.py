@@ -9,6 +9,11 @@ sys.path.insert(0, str(ROOT))
 
 from enspex import spice  # noqa: E402
 
+# KLU in place of the default sparse solver. At ss_hot the default needed true gmin stepping for about
+# 90 s an operating point and 30 ms a factorisation, where KLU found the point by dynamic gmin stepping in
+# 5 s and factored ten times faster. Every deck that uses it must still fail on a missed operating point.
+KLU = ".option klu\n"
+
 # CML input at the top level, single-ended
 SWING = 0.3
 EDGE = 25e-12

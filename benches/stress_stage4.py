@@ -15,6 +15,7 @@ SLOW_BITS = 5
 # The last slow bit is held past its settling window, because the last time point of a run can fall
 # a rounding step short of the stop time and the window check then refuses it.
 HOLD = 1e-9
+MAX_STEP = "4p"
 COUNT4 = 32
 
 # Emphasis full scale: twice the main tail in all, split evenly over the two paths.
@@ -65,7 +66,8 @@ let tail = {tails['a']} + {tails['b']}
 wrdata {tables['emphasis']} tail
 """
     lines = deck.bias_gen_lines(main=50e-6, emphasis=50e-6)
-    text = deck.buffer_deck(header, netlist, [(1, 1e-9)], 1e-9, control=control, lines=lines, driver="selector")
+    text = deck.buffer_deck(header, netlist, [(1, 1e-9)], 1e-9, control=control, lines=lines, driver="selector",
+                            extra=deck.KLU)
     text = deck.swap(text, ".tran", "* .tran")
     deck.run(text, folder, "stress_dc")
 
@@ -151,7 +153,7 @@ wrdata {net_table} {net_vectors}
 """
     lines = deck.bias_gen_lines(main=references["main"], emphasis=references["emphasis"])
     text = deck.buffer_deck(header, netlist, intervals, marks["stop"], control=control, lines=lines,
-                            driver="selector")
+                            driver="selector", max_step=MAX_STEP, extra=deck.KLU)
     log, cpu = deck.run(text, folder, "stress_stage4")
 
     time, columns = spice.read_wrdata(table, 4)
