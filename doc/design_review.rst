@@ -461,3 +461,8 @@ not finish at every corner, so the rows named here still run on the first lane's
      - Kept at four devices per side.
      - ``buffer_tt`` stage 1 first-bit figure.
 
+Of this budget only the stage 2 tail collector resistors (80 ohm each) are on the tree. With them
+``stress_stage4`` reads no buffer device outside stage 4 past a limit at tt, ss_cold and ff_cold, and the
+lane runs error-free at those three corners. The stage 4 rows at ss_hot still have no figure, because the
+bench stops on a timestep there.
+

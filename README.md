@@ -75,17 +75,17 @@ Runs named below:
 
 | Figure (bench) | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|
-| boost at 5 GHz over DC, index 0 and 31, double mode (buffer) | -0.05, 7.01 dB (D) | -0.36, 6.55 dB (S) | -0.10, 7.21 dB (S) | +0.04, 7.00 dB (S) | 0 or less, 8 or more (open) |
+| boost at 5 GHz over DC, index 0 and 31, double mode (buffer) | -0.05, 7.01 dB (D) | -0.35, 6.63 dB (T) | -0.10, 7.21 dB (S) | +0.04, 7.00 dB (S) | 0 or less, 8 or more (open) |
 | boost step, least and most, double mode (buffer) | 0.11, 0.38 dB (D) | 0.12, 0.36 dB (S) | 0.12, 0.38 dB (S) | 0.10, 0.39 dB (S) | at least 0, at most 1 dB |
 | boost at path A codes 0 and 31, single mode (buffer) | -0.05, 4.03 dB (D) | -0.36, 3.51 dB (S) | -0.10, 4.29 dB (S) | +0.04, 4.05 dB (S) | |
 | calibrated swing, nominal devices (swing) | 594.7 mVppd (R) | 638.3 mVppd (R) | 609.4 mVppd (R) | 569.5 mVppd (R) | 540 to 660 mVppd |
 | calibrated swing, 8 mismatch samples (swing) | 540.2 to 641.9 mVppd in 7 samples, sample 5 cal_fail (S, CI) | 573.1 to 691.3 mVppd in 6 samples, sample 7 cal_fail, sample 5 no start (CI) | 553.5 to 653.7 mVppd (CI) | no operating point (CI) | every sample 540 to 660 mVppd (open) |
 | swing code after training, nominal devices (swing) | 46 (R) | 87 (R) | 60 (R) | 24 (R) | window 24 to 104 |
-| stage 4 internal Vbc, top emphasis (stress_stage4) | 0.582 V (O) | no figure (O, S) | 0.505 V (O) | 0.545 V (O) | at most 0.5 V (open) |
-| stage 4 terminal Vce, top emphasis (stress_stage4) | 1.425 V (O) | no figure | 1.537 V (O) | 1.482 V (O) | at most 1.6 V |
-| stage 4 peak steering, top emphasis (stress_stage4) | 0.853 (O) | no figure | 0.910 (O) | 0.852 (O) | at most 0.88 (open) |
-| stage 4 compression, top emphasis (stress_stage4) | 0.54 dB (O) | no figure | 0.67 dB (O) | 0.50 dB (O) | at most 1 dB |
-| other buffer devices past a limit (stress_stage4) | 0 (O) | no figure | 0 (O) | 3, stage 2 tails at 1.619 V (O) | 0 (open) |
+| stage 4 internal Vbc, top emphasis (stress_stage4) | 0.582 V (T) | no figure (T) | 0.505 V (T) | 0.545 V (T) | at most 0.5 V (open) |
+| stage 4 terminal Vce, top emphasis (stress_stage4) | 1.426 V (T) | no figure | 1.537 V (T) | 1.482 V (T) | at most 1.6 V |
+| stage 4 peak steering, top emphasis (stress_stage4) | 0.853 (T) | no figure | 0.910 (T) | 0.852 (T) | at most 0.88 (open) |
+| stage 4 compression, top emphasis (stress_stage4) | 0.54 dB (T) | no figure | 0.67 dB (T) | 0.50 dB (T) | at most 1 dB |
+| other buffer devices past a limit (stress_stage4) | 0 (T) | no figure | 0 (T) | 0 (T) | 0 (open) |
 | differential return loss, 10 MHz to 5 GHz (rl) | 9.70 dB (CI) | 8.34 dB (CI) | 8.97 dB (CI) | 10.67 dB (CI) | at least 10 dB (open) |
 | lv terminal voltage, supplies in any order (stress_supply) | | | | 1.211 V (S) | at most 1.32 V |
 | lv terminal voltage, bias enable low then high (stress_enable) | | | | 1.267 V (S) | at most 1.32 V |
@@ -98,12 +98,16 @@ Runs named below:
 | drift ramp span and supply step (model) | 100 °C, 5% (S) | 100 °C, 5% (S) | 100 °C, 5% (S) | 100 °C, 5% (S) | at least 100 °C and 5% |
 | logic bench failures, cases, unknown outputs after reset (logic, RTL in Icarus against the plant) | 0, 19, 0 (CI) | | | | 0, at least 6, 0 |
 
-The stage 4 stress figures are (O) runs of the bench as it now stands, on this tree's tx_driver.
-In the CI run of da9d040 the same bench stopped at tt, ss_cold and ff_cold on its own check that
-the measuring window (73.9 to 76.9 ns) lies inside the run, which ends at 76.9 ns, so CI has no
-stage 4 figure yet. At ss_hot the stress bench stops on
-"timestep too small" at 36.9 ns, the first 100 Mb/s edge, or passes its 30-minute limit on a loaded
-machine, so it gives no figure there. The model's figures are from the model fitted to the schematic blocks at
+The (T) figures are `signoff sim` runs of the output-stage branch of 2026-12-21, with 80 ohm in series
+with each stage 2 main tail collector (`doc/output_budget.md`) and the stress and buffer decks solving
+with KLU. Before the resistors, the stage 2 main tails read 1.614 to 1.619 V of terminal Vce at ff_cold.
+The stress bench now holds its last slow bit for 1 ns, so its windows lie inside the run
+(`doc/failures/buffer_stress_window_stop.md`). At ss_hot it still stops on "timestep too small" at
+36.9 ns, the first 100 Mb/s edge, so it gives no figure there (`doc/failures/buffer_cm_loop_timestep.md`).
+The same branch's lane runs with the resistors read 0 / 128 errors at tt (252.1 mV, 0.785 UI,
+31.11 pJ/bit, 1672 CPU-s), ss_cold (246.4 mV, 0.747 UI, 28.85 pJ/bit, 1898 CPU-s) and ff_cold
+(276.3 mV, 0.790 UI, 34.13 pJ/bit, 1982 CPU-s), with no device past its limits, on a machine with a
+load of 8 to 9. The ss_hot lane run passed the bench's 60-minute limit in its transient. The model's figures are from the model fitted to the schematic blocks at
 the corner, and its eyes are noise-free and make no claim about error rates. The swing drift is the
 real logic in Icarus, trained and drifted on the loop plant that the model bench characterises at
 the corner from the transistors (`doc/failures/model_swing_drift.md` has the split).
@@ -139,9 +143,9 @@ other runs beside it, so the figures are high by up to a factor of two against a
 |---|---|---|
 | lane | three operating-point passes and the 25.6 ns lane transient | 1393 s at tt, 1469 to 1485 s at the cold corners, 2596 s at ss_hot (CI) |
 | model | loop characterisation, training and drift of the real logic, the tree and three buffer records, ac runs, fits, eyes | 387 s at tt, 411 to 450 s at the cold corners, 1129 s at ss_hot (S) |
-| buffer | 32 indices in double mode and two codes of path A alone, 1010 at 10 Gb/s and at 100 Mb/s | 735 s at tt (D), 767 to 816 s at the cold corners, 1478 s at ss_hot (S) |
+| buffer | 32 indices in double mode and two codes of path A alone, 1010 at 10 Gb/s and at 100 Mb/s | 735 s at tt (D), 767 to 816 s at the cold corners (S), 766.5 s at ss_hot with KLU (T) |
 | swing | per sample: loop characterisation, training of the real logic, low-frequency transient | 51 s at tt, 109 s at ss_cold, 222 s at ss_hot (CI, sample 1) |
-| stress_stage4 | cml_sel, stage 1, tx_driver and bias_gen at the top emphasis setting | 485 s at tt (O) |
+| stress_stage4 | cml_sel, stage 1, tx_driver and bias_gen at the top emphasis setting | 442 s at tt, 433 s at ss_cold, 459 s at ff_cold, transient deck only, KLU (T) |
 | rl | ac of cml_sel, stage 1, tx_driver, bias_gen and pads, 10 MHz to 5 GHz | 58 s at ss_hot (O) |
 | logic | Icarus reset test and 19 cocotb cases | 50 s |
 | stress_supply | tx_driver and bias_gen in every supply state (ff_cold) | 9 s |

@@ -40,6 +40,20 @@ rppd emitter degeneration, ibias3 stays an npn line and ibias4 stays an NMOS gat
 2 um finger. Every new device in the vdd domain sits between vss and vdd, so no sg13_lv device sees
 more than 1.26 V in normal operation.
 
+## Stage 2 tail collectors on the tree
+
+Of the changes above, only item 5 is on the tree: 80 ohm of rppd (w = 4 um, l = 1 um) in series with the
+collector of each of the three stage 2 main tails. The pair's emitters sit a Vbe below stage 1's high level,
+so at ff_cold with the swing at the top of its range the bare tails read a terminal Vce of 1.614 to
+1.619 V in stress_stage4. With the resistors the same bench reads no buffer device outside stage 4 past a
+limit at ff_cold, and the closest are the stage 3 tails at 1.579 V. The stage 3 and 4 rework itself is
+still off the tree (`doc/failures/buffer_rework.md`).
+
+The replica must copy the resistors, or its stage 2 tail runs at a higher Vce than the main tails. Its
+one tail device carries 0.75 mA, one eighth of the three main tails, so it needs about 213 ohm between
+`emit2` and its collector (the three 80 ohm in parallel, scaled by eight), for the same 0.16 V drop.
+Nothing else in stages 2 to 4 changed.
+
 ## Corner data used
 
 | | tt | ss_hot | ss_cold | ff_cold |

@@ -17,3 +17,20 @@ same clk_ef device, so the integration method is not the cause; the stop sits ex
 corner after 10.7 ns without an edge, which points at the breakpoint handling. The rows that the bench
 feeds are not measured at ss_hot until it runs there, and they stand in the pending list with that reason.
 The next things to try are ngspice's minbreak option and edge times off the 10 ns grid.
+
+Second look at ss_hot. With KLU (now in the bench) the stress deck's operating point at ss_hot converges
+by dynamic gmin stepping in about 5 s, where the default solver needed about 90 s of true gmin stepping,
+but the run still stops at 36.9 ns with the 4 ps step limit (`signoff sim signoff/lane.toml stress_stage4
+--corner ss_hot`, this time on a clk_ef pair device). Hand runs of the same deck with a 20 ps step limit
+stop already at the first edge (2.014 ns), and they still stop there with Gear, reltol 1e-4, rshunt 1e12,
+abstol 1e-10 with vntol 1e-5, itl4 50, gmin 1e-15 or trtol 1. With the clk_ef replaced by its dc output
+levels the stop comes at the same instant on a bias_gen device, so the clk_ef is not the cause.
+
+With a 10 ps step limit the whole ss_hot run finishes in 190 CPU-s (transient deck only, loaded machine)
+and reads an internal Vbc of 0.665 V, a terminal Vce of 1.249 V, a steering of 0.805, a compression of
+0.49 dB, no other buffer device past a limit (the stage 2 pair closest at 0.499 V of internal Vbc) and a
+boost of 6.31 dB. The same 10 ps limit at ff_cold moved the steering from 0.852 to 0.870, the
+compression from 0.50 to 0.48 dB and the peak shortfall from 1.17 to 1.41 dB against the 4 ps run, so it
+does not measure the same thing, and the bench keeps 4 ps. These ss_hot figures are hand runs of the
+bench's own code with the step limit changed, not bench figures. Edge times off the 10 ns grid and
+ngspice's minbreak option were not tried.
