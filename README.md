@@ -107,7 +107,8 @@ The stress bench now holds its last slow bit for 1 ns, so its windows lie inside
 The same branch's lane runs with the resistors read 0 / 128 errors at tt (252.1 mV, 0.785 UI,
 31.11 pJ/bit, 1672 CPU-s), ss_cold (246.4 mV, 0.747 UI, 28.85 pJ/bit, 1898 CPU-s) and ff_cold
 (276.3 mV, 0.790 UI, 34.13 pJ/bit, 1982 CPU-s), with no device past its limits, on a machine with a
-load of 8 to 9. The ss_hot lane run passed the bench's 60-minute limit in its transient. The model's figures are from the model fitted to the schematic blocks at
+load of 8 to 9. Two ss_hot lane runs passed the bench's 60-minute limit, the first in its transient
+after true gmin stepping, so the resistors are not yet lane-proven at ss_hot. The model's figures are from the model fitted to the schematic blocks at
 the corner, and its eyes are noise-free and make no claim about error rates. The swing drift is the
 real logic in Icarus, trained and drifted on the loop plant that the model bench characterises at
 the corner from the transistors (`doc/failures/model_swing_drift.md` has the split).
