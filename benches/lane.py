@@ -1,15 +1,23 @@
 """Lane transient: PRBS7 words through the transistor data path, pads and channel."""
 import os
-import resource
-import sys
-from pathlib import Path
+
+# BLAS threads fight the ngspice runs for the cores
+for _name in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS"):
+    os.environ.setdefault(_name, "1")
+
+import resource  # noqa: E402
+import sys  # noqa: E402
+from pathlib import Path  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 
 import numpy as np  # noqa: E402
 
+import model as model_bench  # noqa: E402
 from enspex import measure, prbs, spice  # noqa: E402
+from enspex.model import ModelError  # noqa: E402
 
 UI = 100e-12
 WORD_BITS = 32
@@ -31,7 +39,7 @@ PACKAGE_HENRY = 1e-9
 SETTLE_WORDS = 2
 CHECK_WORDS = 4
 DELAY_BUDGET = 7e-9
-MAX_STEP = 2e-12
+MAX_STEP = 5e-12
 MAX_WARNINGS = 2000000
 DROPPED_FOR_CMOS = ("cml_tree", "tx_predriver", "tx_driver", "tx_pad")
 
@@ -56,6 +64,10 @@ JITTER_FROM = 1e-9
 # energy, because the CML clock inputs sink a DC bias current from their sources.
 INPUT_PINS = ([f"w{bit}" for bit in range(WORD_BITS)]
               + ["ck312", "ck312b", "ck625", "ck625b", "c1p", "c1n", "c2p", "c2n", "c5p", "c5n"])
+
+# supply probes in lane_top, by the block they feed
+BLOCK_PROBES = {"bias_gen": "bias", "cmos_tree": "cmos", "cml_tree": "cml", "tx_predriver": "pre",
+                "tx_driver": "drv", "tx_pad": "pad"}
 
 LANE_PORTS = ([f"w{bit}" for bit in range(WORD_BITS)]
               + ["ck312", "ck312b", "ck625", "ck625b", "c1p", "c1n", "c2p", "c2n", "c5p", "c5n",
@@ -247,6 +259,10 @@ def lane_devices(netlists):
 
 # deck
 
+def probe_names():
+    return [f"v.xlane.v{supply}_{probe}" for probe in BLOCK_PROBES.values() for supply in ("vcc", "vdd")]
+
+
 def write_deck(path, header, cells, includes, bench, analysis, saves=None, start=()):
     """Deck with the bench lines, an analysis and a raw file beside it."""
     lines = ["* ENSPEX lane, PRBS7 through the channel", f".include {header}", f".include {cells}"]
@@ -256,13 +272,15 @@ def write_deck(path, header, cells, includes, bench, analysis, saves=None, start
     if start:
         lines += ["", "* operating point start"] + list(start)
     if saves is not None:
-        lines += ["", "* saved nodes", ".save v(farp) v(farn) v(padp) v(padn) v(vccb) v(vddb) v(vcc) v(vdd) i(vvcc) i(vvdd)"]
+        lines += ["", "* saved nodes", ".save v(farp) v(farn) v(padp) v(padn) v(vccb) v(vddb) v(vcc) v(vdd) i(vvcc) i(vvdd)",
+                  ".save " + " ".join(f"i({probe})" for probe in probe_names())]
         for first in range(0, len(saves), 8):
             lines.append(".save " + " ".join(f"v({net})" for net in saves[first:first + 8]))
     raw = Path(path).with_suffix(".raw").name
-    # an operating point runs from the control block, so its device tables stay out of the log
-    if analysis == ".op":
-        lines += ["", ".control", "op", f"write {raw}", ".endc", ".end", ""]
+    # operating points and dc sweeps run from the control block, so their device tables stay out of the log
+    if analysis == ".op" or analysis.startswith("dc "):
+        command = "op" if analysis == ".op" else analysis
+        lines += ["", ".control", command, f"write {raw}", ".endc", ".end", ""]
     else:
         lines += ["", analysis, "", ".control", "set norefvalue", "run", f"write {raw}", ".endc", ".end", ""]
     Path(path).write_text("\n".join(lines))
@@ -281,38 +299,50 @@ def reduced_top(path, drop):
 
 
 def operating_point(raw):
+    """Node voltages of an operating point, or of the last point of a dc sweep."""
     names, data = measure.read_ngspice_raw(raw)
-    return {name.lower()[2:-1]: data[0, index] for index, name in enumerate(names)
+    return {name.lower()[2:-1]: data[-1, index] for index, name in enumerate(names)
             if name.lower().startswith("v(") and name.endswith(")")}
 
 
-def start_state(folder, header, cells, includes, bench):
-    """Nodesets for the lane's operating point, out of two operating points that converge.
+def start_state(folder, header, cells, includes, bench, temp_c):
+    """Nodesets for the lane's operating point at temp_c, the same way at every corner.
 
     From zero, ngspice finds no operating point for the whole lane: the CMOS tree converges
-    only by source stepping and the CML tree only by gmin stepping. So the CML side, buffer,
-    pads and channel are taken from the lane with vdd at zero, the bias and CMOS tree from a
-    lane_top holding only those, and the full operating point then converges from both.
+    only by source stepping and the CML tree only by gmin stepping. So at 27 C the CML side,
+    buffer, pads and channel are taken from the lane with vdd at zero, and the bias and CMOS tree
+    from a lane_top holding only those. The whole lane converges from both at 27 C, and a dc
+    sweep of the temperature then carries that solution to temp_c.
     """
+    folder = Path(folder)
+    start = spice.temperature_sweep(spice.START_C)
     supply = "Vvdd vddb 0 {vdd}"
     if supply not in bench:
         raise spice.SimulationError(f"no '{supply}' line in the bench")
     vdd_off = ["Vvdd vddb 0 0" if line == supply else line for line in bench]
-    deck = write_deck(Path(folder) / "start_vdd_off.sp", header, cells, includes, vdd_off, ".op")
+    deck = write_deck(folder / "start_vdd_off.sp", header, cells, includes, vdd_off, start)
     spice.run(deck)
     state = operating_point(deck.with_suffix(".raw"))
 
     top = [path for path in includes if Path(path).name == "lane_top.spice"]
     if len(top) != 1:
         raise spice.SimulationError("lane_top.spice not among the includes")
-    reduced = Path(folder) / "lane_top_cmos.spice"
+    reduced = folder / "lane_top_cmos.spice"
     reduced.write_text(reduced_top(top[0], DROPPED_FOR_CMOS))
     others = [reduced if path == top[0] else path for path in includes]
-    deck = write_deck(Path(folder) / "start_cmos.sp", header, cells, others, bench, ".op")
+    deck = write_deck(folder / "start_cmos.sp", header, cells, others, bench, start)
     spice.run(deck)
     state.update(operating_point(deck.with_suffix(".raw")))
-    # nodes inside compiled models cannot take a nodeset
-    return [f".nodeset v({node})={value:.9g}" for node, value in sorted(state.items()) if "#" not in node]
+    if abs(temp_c - spice.START_C) < 1e-9:
+        return spice.nodesets(state)
+
+    deck = write_deck(folder / "start_sweep.sp", header, cells, includes, bench, spice.temperature_sweep(temp_c),
+                      start=spice.nodesets(state) + [f".option itl2={spice.SWEEP_ITERATIONS}"])
+    log = spice.run(deck)
+    # a sweep point that fails its own iterations is solved again from scratch, which is what costs time
+    if "gmin stepping" in log.lower() or "source stepping" in log.lower():
+        print("# start: the temperature sweep fell back on gmin or source stepping", file=sys.stderr)
+    return spice.nodesets(operating_point(deck.with_suffix(".raw")))
 
 
 def includes_of_project():
@@ -343,6 +373,16 @@ def column(names, data, name):
     if name not in names:
         raise spice.SimulationError(f"{name} not in the raw file")
     return data[:, names.index(name)]
+
+
+def block_energy(time, names, data, window):
+    """Energy per bit of each block, from its own supply probes and the rails at the chip."""
+    rails = {supply: column(names, data, f"v({supply})") for supply in ("vcc", "vdd")}
+    energies = {}
+    for block, probe in BLOCK_PROBES.items():
+        supplies = [(rails[supply], column(names, data, f"i(v.xlane.v{supply}_{probe})")) for supply in rails]
+        energies[block] = measure.energy_per_bit(time, supplies, *window)
+    return energies
 
 
 def analyse(raw, deck_text, log_text, words, stop, devices):
@@ -382,6 +422,11 @@ def analyse(raw, deck_text, log_text, words, stop, devices):
     sample_start = start + latency * UI + (phase - UI / 2 + result.phase) % UI
     drift = measure.centre_drift(time, far, UI, sample_start, eye_bits)
 
+    # far-end mean over whole PRBS7 periods, from one word before the compared bits to the end of the run
+    first_period = min(sample_start, time[-1] - prbs.PERIOD * UI) - WORD_BITS * UI
+    periods = int((time[-1] - first_period - prbs.PERIOD * UI) / UI) + 1
+    means = measure.period_means(time, far, UI, first_period, prbs.PERIOD, periods)
+
     supplies = [(column(names, data, "v(vccb)"), -column(names, data, "i(vvcc)")),
                 (column(names, data, "v(vddb)"), -column(names, data, "i(vvdd)"))]
     inputs = []
@@ -395,6 +440,7 @@ def analyse(raw, deck_text, log_text, words, stop, devices):
     supply_energy = measure.energy_per_bit(time, supplies, *window)
     input_energy = measure.energy_per_bit(time, inputs, *window)
     energy = supply_energy + input_energy
+    blocks = block_energy(time, names, data, window)
 
     nodes = {name[2:-1]: data[:, index] for index, name in enumerate(names)
              if name.startswith("v(") and name.endswith(")")}
@@ -410,8 +456,12 @@ def analyse(raw, deck_text, log_text, words, stop, devices):
         "eye_height_mv": result.height * 1e3,
         "eye_width_ui": result.width_ui,
         "far_centre_drift_mv": drift * 1e3,
+        "far_mean_span_mv": (means.max() - means.min()) * 1e3,
+        "far_mean_window_ns": (periods - 1) * UI * 1e9,
         "energy_pj_per_bit": energy * 1e12,
         "input_pin_energy_pj_per_bit": input_energy * 1e12,
+        **{f"energy_{block}_pj_per_bit": value * 1e12 for block, value in blocks.items()},
+        "energy_supply_path_pj_per_bit": (supply_energy - sum(blocks.values())) * 1e12,
         "vcc_ripple_mv": vcc_ripple * 1e3,
         "vdd_ripple_mv": vdd_ripple * 1e3,
         "soa_devices": len(npn) + len(mos),
@@ -423,7 +473,7 @@ def analyse(raw, deck_text, log_text, words, stop, devices):
     }
 
 
-def run(folder, header, cells, includes):
+def run(folder, header, cells, includes, temp_c):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     stop = stop_time()
@@ -433,18 +483,33 @@ def run(folder, header, cells, includes):
                    | set(INPUT_PINS) | {f"{pin}s" for pin in INPUT_PINS})
     bench = bench_lines(words, stop)
 
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    start = start_state(folder, header, cells, includes, bench)
+    before = cpu_seconds()
+    start = start_state(folder, header, cells, includes, bench, temp_c)
     deck = write_deck(folder / "lane.sp", header, cells, includes, bench,
                       f".tran 1p {stop:.6g} 0 {MAX_STEP:.6g}", saves, start)
     log_text = spice.run(deck)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    cpu = cpu_seconds() - before
 
     figures = analyse(folder / "lane.raw", deck.read_text(), log_text, words, stop, devices)
-    figures["cpu_seconds"] = cpu
     figures["cpu_seconds_per_ns"] = cpu / (stop * 1e9)
+    figures.update(model_comparison(header, cells, folder / "model", words, figures["eye_height_mv"]))
+    figures["cpu_seconds"] = cpu_seconds() - before
     return figures
+
+
+def model_comparison(header, cells, folder, words, transistor_eye_mv):
+    """The model's data path fitted at this corner, and its far-end eye on the lane's compared bits."""
+    before = cpu_seconds()
+    comparison = model_bench.lane_comparison(header, cells, folder, sent_bits(words), SETTLE_WORDS * WORD_BITS,
+                                             CHECK_WORDS * WORD_BITS, transistor_eye_mv)
+    comparison["model_cpu_seconds"] = cpu_seconds() - before
+    return comparison
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    return usage.ru_utime + usage.ru_stime + own.ru_utime + own.ru_stime
 
 
 def main():
@@ -452,12 +517,13 @@ def main():
         header = os.environ["SIGNOFF_HEADER"]
         cells = os.environ["SIGNOFF_NETLIST"]
         folder = os.environ["SIGNOFF_DIR"]
+        temp_c = float(os.environ["SIGNOFF_TEMP"])
     except KeyError as missing:
         print(f"error: {missing} not set", file=sys.stderr)
         return 1
     try:
-        figures = run(folder, header, cells, includes_of_project())
-    except (spice.SimulationError, ValueError, OSError) as fault:
+        figures = run(folder, header, cells, includes_of_project(), temp_c)
+    except (spice.SimulationError, ModelError, ValueError, OSError) as fault:
         print(f"error: {fault}", file=sys.stderr)
         return 1
     for name, value in figures.items():

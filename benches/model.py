@@ -35,9 +35,21 @@ def cpu_seconds():
 
 
 def simulate(text, folder, name):
+    # Only above 27 C does the operating point need the warm start; elsewhere it converges
+    # in seconds and the sweep would only add time.
+    temp_c = corner_temperature()
+    if temp_c > spice.START_C:
+        text = spice.with_nodesets(text, spice.warm_start(text, folder, name, temp_c))
     deck = Path(folder) / f"{name}.sp"
     deck.write_text(text)
     spice.run(deck)
+
+
+def corner_temperature():
+    try:
+        return float(os.environ["SIGNOFF_TEMP"])
+    except KeyError:
+        raise model.ModelError("SIGNOFF_TEMP not set (run through signoff sim)") from None
 
 
 def on_grid(time, values, stop):

@@ -220,6 +220,32 @@ def centre_drift(time, voltage, ui, start, bits, memory=8):
     return float(fit[1])
 
 
+def period_means(time, voltage, ui, start, period_bits, count):
+    """Mean voltage over period_bits UIs starting at start + k * ui, for k = 0 to count - 1.
+
+    Any signal in its periodic steady state has the same mean over every whole period, so for
+    PRBS7 (127 bits) a change of these means can only be settling.
+    """
+    time, voltage = _waveform(time, voltage)
+    ui = _positive("ui", ui)
+    period = ui * int(period_bits)
+    count = int(count)
+    if period_bits < 1 or count < 1:
+        raise ValueError("period_bits and count must be at least 1")
+    starts = start + ui * np.arange(count)
+    _inside(time, np.concatenate([starts, starts + period]))
+    integral = np.concatenate([[0.0], np.cumsum(np.diff(time) * (voltage[1:] + voltage[:-1]) / 2)])
+
+    def integral_at(instants):
+        # the trapezoid from the last sample before each instant is added, so the ends are exact
+        # for a piecewise-linear record
+        index = np.clip(np.searchsorted(time, instants, side="right") - 1, 0, len(time) - 2)
+        level = np.interp(instants, time, voltage)
+        return integral[index] + (instants - time[index]) * (voltage[index] + level) / 2
+
+    return (integral_at(starts + period) - integral_at(starts)) / period
+
+
 def ripple(time, voltage, start, stop):
     """Peak-to-peak voltage between start and stop, the ends interpolated."""
     time, voltage = _waveform(time, voltage)

@@ -6,6 +6,8 @@ from pathlib import Path
 
 import numpy as np
 
+from enspex import measure
+
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 
 ERROR_PATTERNS = [
@@ -17,6 +19,14 @@ ERROR_PATTERNS = [
     re.compile(r"could not find a valid modelname", re.IGNORECASE),
     re.compile(r"unknown subckt", re.IGNORECASE),
 ]
+
+
+# Hot corners are reached from START_C by a dc sweep of the temperature in TEMP_STEP_C steps.
+START_C = 27.0
+TEMP_STEP_C = 7.5
+SWEEP_ITERATIONS = 200
+
+ANALYSES = (".tran", ".ac", ".op", ".dc", ".noise")
 
 
 class SimulationError(RuntimeError):
@@ -83,3 +93,66 @@ def read_wrdata(path, count):
         raise SimulationError(f"{path}: {data.shape[1]} columns, expected {2 * count}")
     time = data[:, 0]
     return time, data[:, 1::2]
+
+
+# starts at a hot corner
+
+def temperature_sweep(temp_c):
+    """dc command that solves at START_C and steps the temperature to temp_c."""
+    temp_c = float(temp_c)
+    if not np.isfinite(temp_c) or not -60 <= temp_c <= 200:
+        raise SimulationError(f"temperature {temp_c} C is outside the model range")
+    if abs(temp_c - START_C) < 1e-9:
+        return f"dc temp {START_C:g} {START_C:g} 1"
+    steps = int(np.ceil(abs(temp_c - START_C) / TEMP_STEP_C - 1e-9))
+    return f"dc temp {START_C:g} {temp_c:g} {(temp_c - START_C) / steps:.6g}"
+
+
+def nodesets(state):
+    """Nodeset lines for node voltages; nodes inside compiled models cannot take one."""
+    return [f".nodeset v({node})={value:.9g}" for node, value in sorted(state.items()) if "#" not in node]
+
+
+def circuit_only(text):
+    """The deck without its analyses, control block and .end."""
+    kept, control = [], False
+    for line in text.splitlines():
+        word = line.strip().split(" ")[0].lower()
+        if word == ".control":
+            control = True
+        elif word == ".endc":
+            control = False
+        elif not control and word not in ANALYSES + (".end",):
+            kept.append(line)
+    if control:
+        raise SimulationError("control block without .endc")
+    return "\n".join(kept) + "\n"
+
+
+def with_nodesets(text, lines):
+    """The deck with nodeset lines placed before its control block, or before .end."""
+    rows = text.splitlines()
+    for index, line in enumerate(rows):
+        if line.strip().lower() in (".control", ".end"):
+            return "\n".join(rows[:index] + list(lines) + rows[index:]) + "\n"
+    raise SimulationError("deck has neither a control block nor .end")
+
+
+def warm_start(text, folder, name, temp_c):
+    """Nodesets that carry the deck's circuit from START_C to temp_c by a dc sweep of the temperature.
+
+    At ss_hot the kit's devices give no operating point in plain Newton iterations, and dynamic
+    gmin stepping from zero fails there, so ngspice falls back on true gmin stepping, which takes
+    minutes. From these nodesets dynamic gmin stepping completes.
+    """
+    deck = Path(folder) / f"{name}_start.sp"
+    raw = deck.with_suffix(".raw").name
+    deck.write_text(circuit_only(text) + f".option itl2={SWEEP_ITERATIONS}\n.control\n{temperature_sweep(temp_c)}\n"
+                    f"write {raw}\n.endc\n.end\n")
+    run(deck)
+    names, data = measure.read_ngspice_raw(deck.with_suffix(".raw"))
+    state = {name.lower()[2:-1]: data[-1, index] for index, name in enumerate(names)
+             if name.lower().startswith("v(") and name.endswith(")")}
+    if not state:
+        raise SimulationError(f"{deck.name} wrote no node voltages")
+    return nodesets(state)

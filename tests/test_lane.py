@@ -240,10 +240,19 @@ def write_raw(path, columns):
     path.write_bytes(("\n".join(header) + "\nBinary:\n").encode() + data.tobytes())
 
 
+# block currents in A, (vcc, vdd); they add up to the default supplies of run_case
+BLOCK_CURRENTS = {"bias": (0.001, 0.001), "cmos": (0.0, 0.004), "cml": (0.004, 0.0), "pre": (0.002, 0.0),
+                  "drv": (0.003, 0.0), "pad": (0.0, 0.0)}
+
+
 def run_case(tmp_path, far, log="Circuit: synthetic\n", deck=DECK, devices=(), nodes=None, pads=None,
-             supplies=(2.5, -0.01, 1.2, -0.005), rails=None):
+             supplies=(2.5, -0.01, 1.2, -0.005), rails=None, blocks=None):
     vcc, vcc_current, vdd, vdd_current = supplies
     flat = np.ones_like(TIME)
+    nodes = dict(nodes or {})
+    for probe, (vcc_block, vdd_block) in (BLOCK_CURRENTS if blocks is None else blocks).items():
+        nodes[f"i(v.xlane.vvcc_{probe})"] = vcc_block * flat
+        nodes[f"i(v.xlane.vvdd_{probe})"] = vdd_block * flat
     columns = {"time": TIME, "v(farp)": far / 2, "v(farn)": -far / 2}
     pads = far_end(levels(), latency=0, delay=0) * 2 if pads is None else pads
     columns.update({"v(padp)": pads / 2, "v(padn)": -pads / 2})
@@ -256,7 +265,7 @@ def run_case(tmp_path, far, log="Circuit: synthetic\n", deck=DECK, devices=(), n
         columns[f"v({pin})"] = 0.9 * flat if pin == "c5p" else 0.5 * flat
         columns[f"v({pin}s)"] = 1.0 * flat if pin == "c5p" else 0.5 * flat
     for name, values in (nodes or {}).items():
-        columns[f"v({name})"] = values
+        columns[name if name.startswith("i(") else f"v({name})"] = values
     raw = tmp_path / "lane.raw"
     write_raw(raw, columns)
     return lane.analyse(raw, deck, log, WORDS, STOP, list(devices))
@@ -334,6 +343,49 @@ def test_analyse_energy_from_known_currents(tmp_path):
     assert figures["energy_pj_per_bit"] == pytest.approx(-1.72, rel=1e-9)
 
 
+def test_analyse_energy_by_block(tmp_path):
+    figures = run_case(tmp_path, far_end(levels()))
+    expected = {"bias_gen": 0.37, "cmos_tree": 0.48, "cml_tree": 1.0, "tx_predriver": 0.5, "tx_driver": 0.75,
+                "tx_pad": 0.0, "supply_path": 0.0}
+    for block, value in expected.items():
+        assert figures[f"energy_{block}_pj_per_bit"] == pytest.approx(value, abs=1e-9)
+
+    # 0.2 V less at the chip's vcc rail leaves 2 mW, 0.2 pJ/bit, in the supply path
+    vcc = np.full_like(TIME, 2.3)
+    figures = run_case(tmp_path, far_end(levels()), rails={"vcc": vcc})
+    assert figures["energy_tx_driver_pj_per_bit"] == pytest.approx(0.69, abs=1e-9)
+    assert figures["energy_supply_path_pj_per_bit"] == pytest.approx(0.2, abs=1e-9)
+
+    # a block that returns current lowers its own figure and raises the remainder
+    returning = dict(BLOCK_CURRENTS, pad=(-0.001, 0.0))
+    figures = run_case(tmp_path, far_end(levels()), blocks=returning)
+    assert figures["energy_tx_pad_pj_per_bit"] == pytest.approx(-0.25, abs=1e-9)
+    assert figures["energy_supply_path_pj_per_bit"] == pytest.approx(0.25, abs=1e-9)
+
+
+def test_analyse_fails_without_a_block_probe(tmp_path):
+    partial = {probe: currents for probe, currents in BLOCK_CURRENTS.items() if probe != "drv"}
+    with pytest.raises(Exception):
+        run_case(tmp_path, far_end(levels()), blocks=partial)
+
+
+def test_lane_top_feeds_every_block_through_its_probes():
+    lines = measure.spice_lines((ROOT / "netlists" / "lane_top.spice").read_text())
+    probes = {tokens[0].lower(): tokens[1:] for tokens in (line.split() for line in lines) if tokens[0][0] in "vV"}
+    for probe in lane.BLOCK_PROBES.values():
+        for supply in ("vcc", "vdd"):
+            assert probes[f"v{supply}_{probe}"] == [supply, f"{supply}_{probe}", "0"]
+    instances = [line.split() for line in lines if line.lower().startswith("x")]
+    for block, probe in lane.BLOCK_PROBES.items():
+        users = [tokens for tokens in instances if measure.positional(tokens)[-1] == block]
+        assert users
+        for tokens in users:
+            assert f"vcc_{probe}" in tokens and f"vdd_{probe}" in tokens
+            assert "vcc" not in tokens and "vdd" not in tokens
+    assert sorted(lane.probe_names()) == sorted(f"v.xlane.v{supply}_{probe}" for probe in lane.BLOCK_PROBES.values()
+                                                for supply in ("vcc", "vdd"))
+
+
 def test_analyse_supply_ripple_inside_the_compared_window(tmp_path):
     vcc = np.full_like(TIME, 2.5)
     vcc[np.searchsorted(TIME, START + 3e-9)] += 0.004
@@ -353,6 +405,21 @@ def test_analyse_far_end_drift(tmp_path, sign):
     ramp = sign * 0.008 * np.clip((TIME - START) / (lane.CHECK_WORDS * lane.WORD), 0, None)
     figures = run_case(tmp_path, far_end(levels()) + ramp)
     assert figures["far_centre_drift_mv"] == pytest.approx(sign * 8 * 127 / 128, abs=0.01)
+    # the period means move with the ramp over the stretch of window starts
+    assert figures["far_mean_window_ns"] > 3
+    assert figures["far_mean_span_mv"] == pytest.approx(8 / 12.8 * figures["far_mean_window_ns"], rel=1e-3)
+
+
+def test_analyse_far_mean_settled_on_a_periodic_stream(tmp_path):
+    figures = run_case(tmp_path, far_end(levels()))
+    assert figures["far_mean_span_mv"] == pytest.approx(0, abs=0.01)
+    # a step of 10 mV halfway along the window starts shows up in full
+    far = far_end(levels())
+    # a step of 10 mV where the first window ends moves the means by 10 mV over each period of starts
+    first_sample = START + LATENCY * lane.UI + 82.5e-12
+    step = first_sample - lane.WORD + 12.7e-9
+    figures = run_case(tmp_path, far + 0.01 * (TIME > step))
+    assert figures["far_mean_span_mv"] == pytest.approx(10 * figures["far_mean_window_ns"] / 12.7, rel=0.02)
 
 
 def warning(name, kind, value, limit):
@@ -402,3 +469,33 @@ def test_analyse_short_or_garbled_run_fails(tmp_path):
         lane.analyse(raw, DECK, "Circuit: x\n", WORDS, STOP, [])
     with pytest.raises(ValueError):
         run_case(tmp_path, far, log="")
+
+
+# model comparison
+
+def test_model_comparison_gets_the_compared_bits_and_the_transistor_eye(monkeypatch, tmp_path):
+    seen = {}
+
+    def comparison(header, cells, folder, bits, first, count, transistor_eye_mv):
+        seen.update(bits=list(bits), first=first, count=count, eye=transistor_eye_mv)
+        return {"model_eye_error_pct": 1.0}
+
+    monkeypatch.setattr(lane.model_bench, "lane_comparison", comparison)
+    result = lane.model_comparison("h", "n", tmp_path, WORDS, 251.5)
+    assert seen["bits"][:len(BITS)] == list(BITS)
+    assert (seen["first"], seen["count"]) == (FIRST, COMPARED)
+    assert seen["eye"] == 251.5
+    assert result["model_eye_error_pct"] == 1.0
+    assert result["model_cpu_seconds"] >= 0
+
+
+@pytest.mark.parametrize("model_mv, transistor_mv, error", [(220.0, 200.0, 10.0), (180.0, 200.0, 10.0),
+                                                            (400.0, 200.0, 100.0), (200.0, 400.0, 50.0)])
+def test_model_eye_error_figure(model_mv, transistor_mv, error):
+    assert lane.model_bench.model.eye_error_pct(model_mv, transistor_mv) == pytest.approx(error)
+
+
+def test_model_eye_error_needs_both_eyes():
+    for model_mv, transistor_mv in ((float("nan"), 200.0), (200.0, float("nan")), (200.0, 0.0), (200.0, -5.0)):
+        with pytest.raises(lane.ModelError):
+            lane.model_bench.model.eye_error_pct(model_mv, transistor_mv)

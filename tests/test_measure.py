@@ -646,3 +646,42 @@ def test_peak_of_ft_against_current():
     rows[:, 6] = current
     with pytest.raises(spice.SimulationError):
         tables.peak(rows, 1.2)
+
+
+# means over whole periods
+
+def test_period_means_of_a_periodic_signal_are_flat():
+    time = np.arange(0, 30e-9, 1e-12)
+    voltage = 0.05 + 0.3 * np.sign(np.sin(2 * np.pi * time / 12.7e-9 + 0.3))
+    means = measure.period_means(time, voltage, 100e-12, 1e-9, 127, 40)
+    assert np.allclose(means, means[0], atol=1e-4)
+    assert means[0] == pytest.approx(0.05, abs=1e-3)
+
+
+@pytest.mark.parametrize("slope", [2e6, -2e6])
+def test_period_means_follow_a_ramp(slope):
+    # a ramp of 2 mV/ns averages to its value at the middle of each 12.7 ns period
+    time = np.arange(0, 30e-9, 1e-12)
+    means = measure.period_means(time, slope * time, 100e-12, 1e-9, 127, 30)
+    middle = 1e-9 + 6.35e-9 + 100e-12 * np.arange(30)
+    assert np.allclose(means, slope * middle, atol=1e-9)
+    assert means[-1] - means[0] == pytest.approx(slope * 2.9e-9, rel=1e-6)
+
+
+def test_period_means_exact_on_a_coarse_record():
+    # a 3 ps grid that does not meet the window ends still gives the exact mean of a line
+    time = np.arange(0, 20e-9, 3e-12)
+    means = measure.period_means(time, 1e6 * time, 100e-12, 0.55e-9, 127, 2)
+    assert means[0] == pytest.approx(1e6 * (0.55e-9 + 6.35e-9), rel=1e-9)
+
+
+def test_period_means_need_the_whole_window():
+    time = np.arange(0, 15e-9, 1e-12)
+    with pytest.raises(ValueError):
+        measure.period_means(time, np.zeros_like(time), 100e-12, 1e-9, 127, 40)
+    with pytest.raises(ValueError):
+        measure.period_means(time, np.zeros_like(time), 100e-12, 1e-9, 0, 4)
+    bad = np.zeros_like(time)
+    bad[5] = np.nan
+    with pytest.raises(ValueError):
+        measure.period_means(time, bad, 100e-12, 0.1e-9, 127, 4)

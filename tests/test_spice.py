@@ -63,3 +63,40 @@ def test_run_simple_divider(tmp_path):
                     "let vb = v(b)\necho \"vb = $&vb\"\n.endc\n.end\n")
     text = spice.run(deck)
     assert spice.measures(text, ["vb"])["vb"] == pytest.approx(0.75)
+
+
+# warm starts
+
+def test_temperature_sweep_steps():
+    assert spice.temperature_sweep(100) == "dc temp 27 100 7.3"
+    assert spice.temperature_sweep(0) == "dc temp 27 0 -6.75"
+    assert spice.temperature_sweep(27) == "dc temp 27 27 1"
+    assert spice.temperature_sweep(28) == "dc temp 27 28 1"
+    for bad in (float("nan"), 400):
+        with pytest.raises(spice.SimulationError):
+            spice.temperature_sweep(bad)
+
+
+DECK = """* bench
+R1 a 0 1k
+.tran 1p 1n
+.control
+run
+wrdata x.txt v(a)
+.endc
+.end
+"""
+
+
+def test_circuit_only_and_nodesets():
+    body = spice.circuit_only(DECK)
+    assert body == "* bench\nR1 a 0 1k\n"
+    placed = spice.with_nodesets(DECK, spice.nodesets({"a": 1.25, "q.x1#collci": 0.3}))
+    assert ".nodeset v(a)=1.25\n.control" in placed
+    assert "collci" not in placed
+    plain = spice.with_nodesets("* x\nR1 a 0 1\n.op\n.end\n", [".nodeset v(a)=1"])
+    assert plain.endswith(".nodeset v(a)=1\n.end\n")
+    with pytest.raises(spice.SimulationError):
+        spice.with_nodesets("* x\nR1 a 0 1\n", [])
+    with pytest.raises(spice.SimulationError):
+        spice.circuit_only("* x\n.control\nrun\n")
