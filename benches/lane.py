@@ -277,10 +277,9 @@ def write_deck(path, header, cells, includes, bench, analysis, saves=None, start
         for first in range(0, len(saves), 8):
             lines.append(".save " + " ".join(f"v({net})" for net in saves[first:first + 8]))
     raw = Path(path).with_suffix(".raw").name
-    # operating points and dc sweeps run from the control block, so their device tables stay out of the log
-    if analysis == ".op" or analysis.startswith("dc "):
-        command = "op" if analysis == ".op" else analysis
-        lines += ["", ".control", command, f"write {raw}", ".endc", ".end", ""]
+    # an operating point runs from the control block, so its device tables stay out of the log
+    if analysis == ".op":
+        lines += ["", ".control", "op", f"write {raw}", ".endc", ".end", ""]
     else:
         lines += ["", analysis, "", ".control", "set norefvalue", "run", f"write {raw}", ".endc", ".end", ""]
     Path(path).write_text("\n".join(lines))
@@ -299,50 +298,38 @@ def reduced_top(path, drop):
 
 
 def operating_point(raw):
-    """Node voltages of an operating point, or of the last point of a dc sweep."""
+    """Node voltages of an operating point."""
     names, data = measure.read_ngspice_raw(raw)
     return {name.lower()[2:-1]: data[-1, index] for index, name in enumerate(names)
             if name.lower().startswith("v(") and name.endswith(")")}
 
 
-def start_state(folder, header, cells, includes, bench, temp_c):
-    """Nodesets for the lane's operating point at temp_c, the same way at every corner.
+def start_state(folder, header, cells, includes, bench):
+    """Nodesets for the lane's operating point, out of two operating points that converge.
 
     From zero, ngspice finds no operating point for the whole lane: the CMOS tree converges
-    only by source stepping and the CML tree only by gmin stepping. So at 27 C the CML side,
-    buffer, pads and channel are taken from the lane with vdd at zero, and the bias and CMOS tree
-    from a lane_top holding only those. The whole lane converges from both at 27 C, and a dc
-    sweep of the temperature then carries that solution to temp_c.
+    only by source stepping and the CML tree only by gmin stepping. So the CML side, buffer,
+    pads and channel are taken from the lane with vdd at zero, the bias and CMOS tree from a
+    lane_top holding only those, and the full operating point then converges from both.
     """
-    folder = Path(folder)
-    start = spice.temperature_sweep(spice.START_C)
     supply = "Vvdd vddb 0 {vdd}"
     if supply not in bench:
         raise spice.SimulationError(f"no '{supply}' line in the bench")
     vdd_off = ["Vvdd vddb 0 0" if line == supply else line for line in bench]
-    deck = write_deck(folder / "start_vdd_off.sp", header, cells, includes, vdd_off, start)
+    deck = write_deck(Path(folder) / "start_vdd_off.sp", header, cells, includes, vdd_off, ".op")
     spice.run(deck)
     state = operating_point(deck.with_suffix(".raw"))
 
     top = [path for path in includes if Path(path).name == "lane_top.spice"]
     if len(top) != 1:
         raise spice.SimulationError("lane_top.spice not among the includes")
-    reduced = folder / "lane_top_cmos.spice"
+    reduced = Path(folder) / "lane_top_cmos.spice"
     reduced.write_text(reduced_top(top[0], DROPPED_FOR_CMOS))
     others = [reduced if path == top[0] else path for path in includes]
-    deck = write_deck(folder / "start_cmos.sp", header, cells, others, bench, start)
+    deck = write_deck(Path(folder) / "start_cmos.sp", header, cells, others, bench, ".op")
     spice.run(deck)
     state.update(operating_point(deck.with_suffix(".raw")))
-    if abs(temp_c - spice.START_C) < 1e-9:
-        return spice.nodesets(state)
-
-    deck = write_deck(folder / "start_sweep.sp", header, cells, includes, bench, spice.temperature_sweep(temp_c),
-                      start=spice.nodesets(state) + [f".option itl2={spice.SWEEP_ITERATIONS}"])
-    log = spice.run(deck)
-    # a sweep point that fails its own iterations is solved again from scratch, which is what costs time
-    if "gmin stepping" in log.lower() or "source stepping" in log.lower():
-        print("# start: the temperature sweep fell back on gmin or source stepping", file=sys.stderr)
-    return spice.nodesets(operating_point(deck.with_suffix(".raw")))
+    return spice.nodesets(state)
 
 
 def includes_of_project():
@@ -473,7 +460,7 @@ def analyse(raw, deck_text, log_text, words, stop, devices):
     }
 
 
-def run(folder, header, cells, includes, temp_c):
+def run(folder, header, cells, includes):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     stop = stop_time()
@@ -484,7 +471,7 @@ def run(folder, header, cells, includes, temp_c):
     bench = bench_lines(words, stop)
 
     before = cpu_seconds()
-    start = start_state(folder, header, cells, includes, bench, temp_c)
+    start = start_state(folder, header, cells, includes, bench)
     deck = write_deck(folder / "lane.sp", header, cells, includes, bench,
                       f".tran 1p {stop:.6g} 0 {MAX_STEP:.6g}", saves, start)
     log_text = spice.run(deck)
@@ -517,12 +504,11 @@ def main():
         header = os.environ["SIGNOFF_HEADER"]
         cells = os.environ["SIGNOFF_NETLIST"]
         folder = os.environ["SIGNOFF_DIR"]
-        temp_c = float(os.environ["SIGNOFF_TEMP"])
     except KeyError as missing:
         print(f"error: {missing} not set", file=sys.stderr)
         return 1
     try:
-        figures = run(folder, header, cells, includes_of_project(), temp_c)
+        figures = run(folder, header, cells, includes_of_project())
     except (spice.SimulationError, ModelError, ValueError, OSError) as fault:
         print(f"error: {fault}", file=sys.stderr)
         return 1
