@@ -34,11 +34,11 @@ def cpu_seconds():
     return usage.ru_utime + usage.ru_stime + own.ru_utime + own.ru_stime
 
 
-def simulate(text, folder, name):
+def simulate(text, folder, name, warm=True):
     # Only above 27 C does the operating point need the warm start; elsewhere it converges
     # in seconds and the sweep would only add time.
     temp_c = corner_temperature()
-    if temp_c > spice.START_C:
+    if warm and temp_c > spice.START_C:
         text = spice.with_nodesets(text, spice.warm_start(text, folder, name, temp_c))
     deck = Path(folder) / f"{name}.sp"
     deck.write_text(text)
@@ -69,7 +69,8 @@ def window(grid, part):
 def serialiser(header, netlist, folder):
     table = folder / "tree.txt"
     text, bits, stop = decks.tree_deck(header, netlist, table)
-    simulate(text, folder, "tree")
+    # The tree needs true gmin stepping at 27 C as well, so a warm start only adds a second one.
+    simulate(text, folder, "tree", warm=False)
     time, serial = decks.read_tree(table)
     grid, values = on_grid(time, {"serial": serial}, stop)
     fit = (grid >= decks.TREE_FIRST + decks.TREE_SETTLE_BITS * UI)

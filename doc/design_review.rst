@@ -276,10 +276,13 @@ or run that now covers it, or says plainly what is still open.
        operating point resolved the data path and charged the channel before the run.
      - lopsided eye at ss_hot
      - The lane prints ``far_centre_drift_mv``, the change of the eye centre from the first to the last
-       compared bit, fitted with 8 bits of pattern memory taken out.
-     - ``test_analyse_far_end_drift`` and the ``centre_drift`` tests. Still open: no corner starts from
-       a common state yet, and the figure reads -19 mV at ff_cold with balanced pads at t = 0, so it
-       still carries the pattern's long tail (``doc/failures/lane_ss_hot_start.md``).
+       compared bit, fitted with 8 bits of pattern memory taken out, and ``far_mean_span_mv``, the
+       spread of the far-end mean over whole PRBS7 periods, which only settling can move.
+     - ``test_analyse_far_end_drift``, ``test_analyse_far_mean_settled_on_a_periodic_stream`` and the
+       ``period_means`` tests. The span reads 1.22 mV at tt, 0.66 mV at ss_cold and 0.21 mV at
+       ff_cold in the lane runs of fe3294c (tt on ff4e306). Still open: the ss_hot run was stopped
+       in its operating point, whose start resolved the data path in the CI run, and a temperature
+       sweep from 27 °C made that start slower (``doc/failures/lane_ss_hot_start.md``).
    * - R3-10
      - The bench clocks had 18 to 60 ps edges, exactly 50% duty and no jitter.
      - timing too ideal

@@ -57,6 +57,7 @@ channel.
 
 Runs named below:
 - (CI) `signoff run signoff/lane.toml` whole, in `.ci/run` on a clean clone of commit da9d040, 2026-12-21.
+- (L) `signoff sim signoff/lane.toml lane --corner CORNER` with the 5 ps step limit, the block probes and the model comparison, 2026-12-21, on commit fe3294c, with tt on ff4e306, whose start at 27 °C is the same operating point.
 - (S) `signoff sim signoff/lane.toml BENCH --corner CORNER` on this tree, 2026-12-21.
 - (D) the same command on the DAC blocks' own branch before the merge, 2026-12-21 (circuits unchanged since).
 - (O) the same command on the output-stage benches' branch before the merge, 2026-12-21 (circuits unchanged since).
@@ -65,13 +66,15 @@ Runs named below:
 
 | Figure (bench) | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|
-| bit errors / bits compared (lane) | 0 / 128 (CI) | 0 / 128 (CI) | 0 / 128 (CI) | 0 / 128 (CI) | 0, at least 127 |
-| far-end eye height, double emphasis at full scale (lane) | 251.5 mV (CI) | 205.1 mV (CI) | 245.8 mV (CI) | 275.3 mV (CI) | 150 mV at the slow corners |
-| far-end eye width (lane) | 0.781 UI (CI) | 0.742 UI (CI) | 0.743 UI (CI) | 0.786 UI (CI) | 0.6 UI at the slow corners (0.7 stretch) |
-| energy, both supplies and the bench-fed pins (lane) | 31.1 pJ/bit (CI) | 27.9 pJ/bit (CI) | 28.9 pJ/bit (CI) | 34.2 pJ/bit (CI) | 50 pJ/bit at tt |
-| devices past their limits (lane) | 0 (CI) | 0 (CI) | 0 (CI) | 0 (CI) | 0 |
-| far-end centre drift over the compared bits (lane) | -15.7 mV (CI) | -2.8 mV (CI) | -16.5 mV (CI) | -18.9 mV (CI) |  |
-| CPU of the lane run, one ngspice thread, during CI (lane) | 1393 s (CI) | 2596 s (CI) | 1469 s (CI) | 1485 s (CI) |  |
+| bit errors / bits compared (lane) | 0 / 128 (L) | 0 / 128 (CI) | 0 / 128 (L) | 0 / 128 (L) | 0, at least 127 |
+| far-end eye height, double emphasis at full scale (lane) | 249.4 mV (L) | 205.1 mV (CI) | 244.2 mV (L) | 272.4 mV (L) | 150 mV at the slow corners |
+| far-end eye width (lane) | 0.779 UI (L) | 0.742 UI (CI) | 0.748 UI (L) | 0.787 UI (L) | 0.6 UI at the slow corners (0.7 stretch) |
+| energy, both supplies and the bench-fed pins (lane) | 31.13 pJ/bit (L) | 27.9 pJ/bit (CI) | 28.86 pJ/bit (L) | 34.16 pJ/bit (L) | 50 pJ/bit at tt |
+| devices past their limits (lane) | 0 (L) | 0 (CI) | 0 (L) | 0 (L) | 0 |
+| model eye height against the transistor eye (lane) | 0.78% (L) | no figure | 1.28% (L) | 1.49% (L) | at most 20% |
+| far-end centre drift over the compared bits (lane) | -15.4 mV (L) | -2.8 mV (CI) | -16.3 mV (L) | -19.1 mV (L) |  |
+| spread of the far-end mean over whole PRBS7 periods, 5.3 ns of starts (lane) | 1.22 mV (L) | no figure | 0.66 mV (L) | 0.21 mV (L) |  |
+| CPU of the lane run, one ngspice thread, loaded machine (lane) | 1404 s, of which the model 357 s (L) | stopped after 1277 s in the operating point (L) | 1653 s, of which the model 406 s (L) | 1359 s, of which the model 281 s (L) |  |
 
 | Figure (bench) | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|
@@ -110,8 +113,7 @@ the corner from the transistors (`doc/failures/model_swing_drift.md` has the spl
 
 The lane's energy does not count the swing and emphasis DACs, the replica and the comparator,
 because they are not in lane_top yet (`doc/failures/lane_dac_blocks_ss_hot.md`). A tt run with them
-in lane_top at static codes read 35.22 pJ/bit, 4.1 pJ/bit above the lane without them. The lane's
-energy is not split by block yet.
+in lane_top at static codes read 35.22 pJ/bit, 4.1 pJ/bit above the lane without them.
 
 The block benches of the calibration path, run as (D) or (S) at every corner with nominal devices:
 
@@ -137,7 +139,7 @@ other runs beside it, so the figures are high by up to a factor of two against a
 
 | Bench | What it runs | CPU |
 |---|---|---|
-| lane | three operating-point passes and the 25.6 ns lane transient | 1393 s at tt, 1469 to 1485 s at the cold corners, 2596 s at ss_hot (CI) |
+| lane | three operating-point passes, the 25.6 ns lane transient at a 5 ps step limit and the model's data-path fit | 1404 s at tt and 1653 s at ss_cold (L), of which the model 357 and 406 s; 1359 s at ff_cold, of which the model 281 s; ss_hot spent more than 1277 s in its operating point (L) |
 | model | loop characterisation, training and drift of the real logic, the tree and three buffer records, ac runs, fits, eyes | 387 s at tt, 411 to 450 s at the cold corners, 1129 s at ss_hot (S) |
 | buffer | 32 indices in double mode and two codes of path A alone, 1010 at 10 Gb/s and at 100 Mb/s | 735 s at tt (D), 767 to 816 s at the cold corners, 1478 s at ss_hot (S) |
 | swing | per sample: loop characterisation, training of the real logic, low-frequency transient | 51 s at tt, 109 s at ss_cold, 222 s at ss_hot (CI, sample 1) |
@@ -153,6 +155,30 @@ The clean-clone CI run of commit da9d040 (all benches at every corner, 8 mismatc
 swing bench at each corner, and the two faults) took 83 minutes on 8 cores (471 CPU-minutes), far
 over the 30 minutes aimed at, mostly in the ss_hot lane (43 CPU-minutes), the stalled swing samples
 at ff_cold and the stage 4 stress bench at ss_hot. Its verdict was SIGNOFF OPEN.
+
+## Energy by block
+
+Each block of lane_top takes vcc and vdd through its own zero-volt source, and the lane bench
+integrates each block's current times the chip-side rail over the 128 compared bits. The supply path
+is what the supplies deliver beyond the blocks (the 0.2 ohm package resistance and the decoupling),
+and the bench-fed pins are the data inputs and the clock pins, which sink the clock buffers' bias
+from their 50 ohm sources. The figures are schematic, from the (L) runs, in pJ/bit.
+
+| Block | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| tx_driver (stages 2 to 4, emphasis and termination) | 20.98 | no figure | 19.06 | 23.34 |
+| cml_tree (8:1 CML tree and clock buffers) | 5.41 | no figure | 5.31 | 5.63 |
+| tx_predriver (stage 1) | 1.45 | no figure | 1.41 | 1.59 |
+| cmos_tree (32:8 CMOS tree and level shifters) | 1.15 | no figure | 1.01 | 1.30 |
+| bias_gen | 0.64 | no figure | 0.62 | 0.68 |
+| tx_pad (both pads) | 0.00 | no figure | 0.00 | 0.00 |
+| supply path | 0.28 | no figure | 0.27 | 0.31 |
+| bench-fed pins | 1.21 | no figure | 1.18 | 1.30 |
+| total | 31.13 | no figure | 28.86 | 34.16 |
+
+The output stages take two thirds of the energy, mostly the 40 mA of stage 4 and the 28 mA of
+stage 3 from vcc. The swing and emphasis DACs, the replica and the comparator are not in lane_top
+yet, so they are missing from the table.
 
 ## Bit-by-bit model
 
@@ -197,10 +223,17 @@ load stood at 12 to 16 on 8 cores, and the ss_cold run, made later at a load nea
 most of that was the load. The bench's limit is now 40 minutes, and its CPU at every corner is above
 the 3 minutes budgeted for it.
 
-The model's eyes are from a noise-free model and make no claim about error rates. The lane bench's
-transistor eyes in the runs recorded above read 250.7 mV at tt, 205.1 mV at ss_hot, 245.3 mV at
-ss_cold and 275.9 mV at ff_cold, which puts the model within 1.2%, 3.5%, 2.3% and 1.1% of them, but the lane bench does not yet call the model (`lane_comparison` in `benches/model.py`), so
-`model_eye_error_pct` is not printed and `model_eye_agreement` stays pending.
+The model's eyes are from a noise-free model and make no claim about error rates. The lane bench
+runs the model's data-path part too: after the transient it fits the serialiser, the three buffer
+records and the two ac runs at its own corner (`lane_comparison` in `benches/model.py`, without the
+loop and drift), runs the model on the lane's own bits from t = 0, and takes the model's far-end eye
+over the same 128 compared bits. `model_eye_error_pct` is the difference of the two eye heights as a
+share of the transistor eye. The (L) runs read 0.78% at tt (model 251.3 mV against 249.4 mV on
+transistors), 1.28% at ss_cold (247.3 against 244.2 mV) and 1.49% (276.5 against 272.4 mV) at ff_cold, against the 20% limit.
+
+Above 27 °C each deck of the data-path part starts from nodesets that a dc sweep of the temperature
+from 27 °C carries to the corner, because at ss_hot every one of them otherwise fell back on true
+gmin stepping (`doc/failures/model_ss_hot_start.md`).
 
 Training and drift run the real logic in cocotb against the loop plant. The bench first
 characterises the loop at the corner (`enspex/characterise.py`: swing DAC, replica, reference,

@@ -1,0 +1,23 @@
+# Model bench decks at ss_hot fall back on true gmin stepping
+
+**Symptom.** The model bench took 1129 CPU-seconds at ss_hot against 387 to 450 s at the other
+corners. Its folder shows where: the off-mode buffer record alone took 9 wall-minutes, and every
+deck of the data path (tree, three buffer records, two ac runs) logged "Dynamic gmin stepping
+failed" and then "True gmin stepping completed". At tt the buffer and ac decks complete dynamic gmin
+stepping.
+
+**Cause.** At 100 °C the kit's devices give no operating point from zero in plain Newton iterations
+or by dynamic gmin stepping, so ngspice steps gmin by decades over the whole circuit.
+
+**What was tried.** Above 27 °C each deck of the data-path part starts from nodesets. The deck's
+circuit is first solved at 27 °C, and a dc sweep of the temperature in steps of at most 7.5 °C
+carries that solution to the corner. By hand on the off-mode buffer deck at ss_hot, a sweep in 1 °C
+steps took 23 s and the operating point from its last point took 31 s by dynamic gmin stepping.
+Plain Newton iterations still fail from those nodesets, because the nodes inside the compiled models
+(`#collci`, `#substrate` and the resistors' internal nodes) cannot take a nodeset.
+
+In `signoff sim signoff/lane.toml model --corner ss_hot` on fe3294c (loaded machine), the off-mode
+record took 2.1 minutes with its start, against 9 minutes in the earlier run. The single-mode record
+still fell back on true gmin stepping from its nodesets. The tree deck needs true gmin stepping at
+27 °C as well, and took 8.5 minutes with the start against 1.3 minutes without it, so the tree now
+runs without a warm start (not rerun since). The bench at ss_hot is still far from its 7 CPU-minutes.
