@@ -40,6 +40,11 @@ SETTLE_WORDS = 2
 CHECK_WORDS = 4
 DELAY_BUDGET = 7e-9
 MAX_STEP = 5e-12
+# The transient solves with KLU, which took 82 CPU-s for the first 3 ns at tt against 131 s with the
+# default solver. The start operating points keep the default, because HBT operating points can fail
+# under KLU.
+KLU = "klu"
+ACTIVE_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "npn13g2")
 MAX_WARNINGS = 2000000
 DROPPED_FOR_CMOS = ("cml_tree", "tx_predriver", "tx_driver", "tx_pad")
 
@@ -251,10 +256,32 @@ def bench_lines(words, stop, duty=C5_DUTY, jitter=C5_JITTER, real=REAL_SOURCES):
 
 # hierarchy
 
-def lane_devices(netlists):
-    """Every sg13_lv device under the lane instance, in the deck's flat names."""
+def lane_devices(netlists, models=("sg13_lv_nmos", "sg13_lv_pmos"), terminals=4):
+    """Every device of `models` under the lane instance, in the deck's flat names."""
     text = "\n".join(Path(path).read_text() for path in netlists)
-    return measure.mos_devices(text + "\nXlane " + " ".join(LANE_PORTS) + " lane_top\n")
+    return measure.mos_devices(text + "\nXlane " + " ".join(LANE_PORTS) + " lane_top\n", models, terminals)
+
+
+def source_nodes(bench, top_text):
+    """Nodes held by a voltage source, in the bench or inside lane_top."""
+    nodes = set()
+    for line in measure.spice_lines("\n".join(bench)):
+        if line.startswith("v"):
+            nodes.update(line.split()[1:3])
+    for line in measure.spice_lines(top_text):
+        if line.startswith("v"):
+            nodes.update("xlane." + node for node in line.split()[1:3])
+    return nodes - {"0", "xlane.0"}
+
+
+def settable(state, resistive, active, held):
+    """The part of an operating point that KLU can take as nodesets.
+
+    KLU refuses a nodeset on a node that has no diagonal entry of its own, which we met on nodes
+    tied only to rppd or to voltage sources, so those nodes are left to their neighbours.
+    """
+    return {node: value for node, value in state.items()
+            if node not in held and (node not in resistive or node in active)}
 
 
 # deck
@@ -263,11 +290,11 @@ def probe_names():
     return [f"v.xlane.v{supply}_{probe}" for probe in BLOCK_PROBES.values() for supply in ("vcc", "vdd")]
 
 
-def write_deck(path, header, cells, includes, bench, analysis, saves=None, start=()):
+def write_deck(path, header, cells, includes, bench, analysis, saves=None, start=(), solver=""):
     """Deck with the bench lines, an analysis and a raw file beside it."""
     lines = ["* ENSPEX lane, PRBS7 through the channel", f".include {header}", f".include {cells}"]
     lines += [f".include {include}" for include in includes]
-    lines += ["", f".option warn=1 maxwarns={MAX_WARNINGS}", ""]
+    lines += ["", f".option warn=1 maxwarns={MAX_WARNINGS} {solver}".rstrip(), ""]
     lines += bench
     if start:
         lines += ["", "* operating point start"] + list(start)
@@ -329,7 +356,7 @@ def start_state(folder, header, cells, includes, bench):
     deck = write_deck(Path(folder) / "start_cmos.sp", header, cells, others, bench, ".op")
     spice.run(deck)
     state.update(operating_point(deck.with_suffix(".raw")))
-    return spice.nodesets(state)
+    return state
 
 
 def includes_of_project():
@@ -471,9 +498,14 @@ def run(folder, header, cells, includes):
     bench = bench_lines(words, stop)
 
     before = cpu_seconds()
-    start = start_state(folder, header, cells, includes, bench)
+    state = start_state(folder, header, cells, includes, bench)
+    netlists = [cells, *includes]
+    active = {net for device in lane_devices(netlists, ACTIVE_MODELS) for net in device[1:]}
+    resistive = {net for device in lane_devices(netlists, ("rppd",), 3) for net in device[1:3]}
+    top = next(path for path in includes if Path(path).name == "lane_top.spice")
+    start = spice.nodesets(settable(state, resistive, active, source_nodes(bench, Path(top).read_text())))
     deck = write_deck(folder / "lane.sp", header, cells, includes, bench,
-                      f".tran 1p {stop:.6g} 0 {MAX_STEP:.6g}", saves, start)
+                      f".tran 1p {stop:.6g} 0 {MAX_STEP:.6g}", saves, start, solver=KLU)
     log_text = spice.run(deck)
     cpu = cpu_seconds() - before
 

@@ -37,8 +37,10 @@ XRC2 vcc top2 vss rppd w=8.34u l=0.5u
 XQ2P stage2n inp emit2 vss npn13G2
 XQ2N stage2p inn emit2 vss npn13G2
 * tail as the swing_dac replica copy, one device at 0.75 mA over 167 Ohm
-XQ2T emit2 irep tail2 vss npn13G2
+XQ2T coll2 irep tail2 vss npn13G2
 XR2T tail2 vss vss rppd w=2u l=1.015u
+* tail collector, the main path's 0.16 V at 0.75 mA (213 Ohm)
+XR2C emit2 coll2 vss rppd w=2u l=1.37u
 
 *** stage 3
 XRL3P vcc stage3p vss rppd w=0.5375u l=0.516u

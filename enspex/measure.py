@@ -445,7 +445,7 @@ def positional(tokens):
     return [token for token in tokens if "=" not in token and token != "params:"]
 
 
-def mos_devices(netlist_text, models=("sg13_lv_nmos", "sg13_lv_pmos")):
+def mos_devices(netlist_text, models=("sg13_lv_nmos", "sg13_lv_pmos"), terminals=4):
     """Every transistor of the given models as (name, d, g, s, b) in ngspice's flat names.
 
     The top-level X lines of the text are expanded through its .subckt definitions (xa.xm1, node
@@ -486,8 +486,8 @@ def mos_devices(netlist_text, models=("sg13_lv_nmos", "sg13_lv_pmos")):
             name, nodes, cell = fields[0], fields[1:-1], fields[-1]
             nodes = [node if node in globals_ else mapping.get(node, prefix + node) for node in nodes]
             if cell in models:
-                if len(nodes) != 4:
-                    raise ValueError(f"{prefix}{name}: {len(nodes)} terminals, expected d g s b")
+                if len(nodes) != terminals:
+                    raise ValueError(f"{prefix}{name}: {len(nodes)} terminals, expected {terminals}")
                 found.append((prefix + name, *nodes))
             elif cell in definitions:
                 ports, body = definitions[cell]

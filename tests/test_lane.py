@@ -499,3 +499,29 @@ def test_model_eye_error_needs_both_eyes():
     for model_mv, transistor_mv in ((float("nan"), 200.0), (200.0, float("nan")), (200.0, 0.0), (200.0, -5.0)):
         with pytest.raises(lane.ModelError):
             lane.model_bench.model.eye_error_pct(model_mv, transistor_mv)
+
+
+# nodesets that KLU can take
+
+def test_source_nodes_bench_and_lane_top():
+    bench = ["Vvcc vccb 0 {vcc}", "Rvcc vccb vcc 0.2", "Vfdd vddf 0 {vdd}", "Iref 0 iref 50u"]
+    top = ".subckt lane_top a vcc\nVvcc_cml vcc vcc_cml 0\nR1 a vcc_cml 1k\n.ends\n"
+    assert lane.source_nodes(bench, top) == {"vccb", "vddf", "xlane.vcc", "xlane.vcc_cml"}
+
+
+def test_settable_drops_held_and_resistor_only_nodes():
+    state = {"vddf": 1.14, "xlane.xdrv.top2": 2.2, "xlane.xdrv.stage2p": 2.0,
+             "xlane.xdrv.emit2": 1.1, "farp": 1.2}
+    resistive = {"xlane.xdrv.top2", "xlane.xdrv.stage2p"}
+    active = {"xlane.xdrv.stage2p", "xlane.xdrv.emit2"}
+    kept = lane.settable(state, resistive, active, {"vddf"})
+    assert kept == {"xlane.xdrv.stage2p": 2.0, "xlane.xdrv.emit2": 1.1, "farp": 1.2}
+
+
+def test_rppd_terminals_from_the_netlist():
+    text = (".subckt cell a b vss\nXR1 a mid vss rppd w=1u l=2u\nXR2 mid b vss rppd w=1u l=2u\n"
+            "XQ1 b a vss vss npn13G2\n.ends\nXlane a b 0 cell\n")
+    resistive = {net for device in measure.mos_devices(text, ("rppd",), 3) for net in device[1:3]}
+    assert resistive == {"a", "xlane.mid", "b"}
+    with pytest.raises(ValueError):
+        measure.mos_devices(text, ("rppd",), 4)
