@@ -242,7 +242,7 @@ def idle_nodesets(vdd):
 
 
 def deck(header, netlist, temp_c, vcc, vdd, slopes=True, state=None):
-    """The characterisation deck: one dc sweep of the point index for each temperature.
+    """The characterisation deck: one dc sweep of the point index for each run of points.
 
     With state, the node voltages of the check point are written there, for the nodesets of
     a later run.
@@ -256,7 +256,7 @@ def deck(header, netlist, temp_c, vcc, vdd, slopes=True, state=None):
         control.append(line)
         for index in range(first, last + 1):
             # a sweep of one value leaves scalars, which take no index
-            row = "" if skip == first - last == 0 else f"[{skip + index - first}]"
+            row = "" if first == last and skip == 0 else f"[{skip + index - first}]"
             control += [f"let at = v({POINT_NODE}){row}",
                         f"let main_v = v(padp){row} - v(padn){row}",
                         f"let replica_v = v(vrepp){row} - v(vrepn){row}",
