@@ -200,12 +200,18 @@ def point_sources(expected, vcc, vdd):
     return sources, stimulus
 
 
-def runs(expected):
+def hot(temp_c):
+    return temp_c > START_C and not math.isclose(temp_c, START_C)
+
+
+def runs(expected, temp_c):
     """(first, last, temperature step) of each run of neighbouring points that differ only in
-    load and supplies."""
+    load and supplies. Above 27 C every point is a run of its own."""
     result = []
     for index, point in enumerate(expected):
         key = (point.code, point.one, point.temp_step_c)
+        if hot(temp_c + point.temp_step_c):
+            key += (index,)
         if result and result[-1][3] == key:
             result[-1] = (result[-1][0], index, point.temp_step_c, key)
         else:
@@ -214,19 +220,20 @@ def runs(expected):
 
 
 def sweep(first, last, temp_c):
-    """(dc line, row of the first point at temp_c) of one run of points.
+    """(dc line, rows of each point, row of the first point) of one run of points.
 
     Each run starts from scratch and every later point of it from the one before. A change
     of code or replica input sent Newton into gmin stepping even in small steps, so those
-    start a new run. Above 27 C the run is swept once at 27 C and again at temp_c, because
-    an op at 100 C from scratch met NaN in the devices' thermal nodes at ss_hot. Below 27 C
-    the run starts at temp_c, which took a third of the time of the sweep from 27 C at
-    ff_cold.
+    start a new run. Below 27 C the run starts at temp_c, which took a quarter of the time
+    of a sweep from 27 C at ff_cold. Above 27 C each point is solved at 27 C and then at
+    temp_c, because an op at 100 C from scratch met NaN in the devices' thermal nodes at
+    ss_hot. Temperature is the inner sweep there, because ngspice solves the first point of
+    a sweep nested in temp at the circuit's own temperature.
     """
     line = f"dc v{POINT_NODE} {first} {last} 1"
-    if temp_c <= START_C or math.isclose(temp_c, START_C):
-        return line, 0
-    return f"{line} temp {START_C:g} {temp_c:g} {temp_c - START_C:g}", last - first + 1
+    if not hot(temp_c):
+        return line, 1, 0
+    return f"dc temp {START_C:g} {temp_c:g} {temp_c - START_C:g} {line[3:]}", 2, 1
 
 
 def solve(temp_c):
@@ -251,12 +258,12 @@ def deck(header, netlist, temp_c, vcc, vdd, slopes=True, state=None):
     sources, stimulus = point_sources(expected, vcc, vdd)
     starts = "\n".join(idle_nodesets(vdd))
     control = ["set wr_vecnames", "set wr_singlescale"]
-    for first, last, step in runs(expected):
-        line, skip = sweep(first, last, temp_c + step)
+    for first, last, step in runs(expected, temp_c):
+        line, stride, skip = sweep(first, last, temp_c + step)
         control.append(line)
         for index in range(first, last + 1):
             # a sweep of one value leaves scalars, which take no index
-            row = "" if first == last and skip == 0 else f"[{skip + index - first}]"
+            row = "" if first == last and stride == 1 else f"[{skip + (index - first) * stride}]"
             control += [f"let at = v({POINT_NODE}){row}",
                         f"let main_v = v(padp){row} - v(padn){row}",
                         f"let replica_v = v(vrepp){row} - v(vrepn){row}",

@@ -77,7 +77,7 @@ def test_points_pair_one_and_zero():
     # the check point closes its run at the corner's temperature in both lists
     for expected in (char.points(False), char.points()):
         assert any(step == 0 and expected[last].name == char.CHECK_POINT
-                   for _, last, step in char.runs(expected))
+                   for _, last, step in char.runs(expected, 27.0))
 
 
 def test_read_points_round_trip():
@@ -259,24 +259,31 @@ def test_solve_sweeps_from_27_c():
 
 
 def test_sweep_of_the_points():
-    assert char.sweep(0, 5, 27.0) == ("dc vpoint 0 5 1", 0)
-    # 27 C first: six rows at 27 C, then the corner's
-    assert char.sweep(0, 5, 100.0) == ("dc vpoint 0 5 1 temp 27 100 73", 6)
-    assert char.sweep(10, 11, 32.0) == ("dc vpoint 10 11 1 temp 27 32 5", 2)
+    assert char.sweep(0, 5, 27.0) == ("dc vpoint 0 5 1", 1, 0)
+    # 27 C first for every point, read on the odd rows
+    assert char.sweep(0, 5, 100.0) == ("dc temp 27 100 73 vpoint 0 5 1", 2, 1)
+    assert char.sweep(10, 11, 32.0) == ("dc temp 27 32 5 vpoint 10 11 1", 2, 1)
     # a cold corner starts at its own temperature
-    assert char.sweep(3, 3, 0.0) == ("dc vpoint 3 3 1", 0)
+    assert char.sweep(3, 3, 0.0) == ("dc vpoint 3 3 1", 1, 0)
 
 
 def test_runs_break_at_code_input_and_temperature():
-    assert char.runs(char.points(False)) == [(0, 0, 0.0), (1, 1, 0.0), (2, 3, 0.0), (4, 5, 0.0)]
+    assert char.runs(char.points(False), 27.0) == [(0, 0, 0.0), (1, 1, 0.0), (2, 3, 0.0),
+                                                   (4, 5, 0.0)]
     expected = char.points()
-    assert char.runs(expected) == [(0, 0, 0.0), (1, 1, 0.0), (2, 5, 0.0), (6, 9, 0.0),
-                                   (10, 10, char.TEMP_STEP_C), (11, 11, char.TEMP_STEP_C)]
-    for first, last, _ in char.runs(expected):
+    assert char.runs(expected, 0.0) == [(0, 0, 0.0), (1, 1, 0.0), (2, 5, 0.0), (6, 9, 0.0),
+                                        (10, 10, char.TEMP_STEP_C), (11, 11, char.TEMP_STEP_C)]
+    for first, last, _ in char.runs(expected, 0.0):
         run = expected[first:last + 1]
         assert len({(point.code, point.one, point.temp_step_c) for point in run}) == 1
     shuffled = [expected[0], expected[2], expected[1]]
-    assert char.runs(shuffled) == [(0, 0, 0.0), (1, 1, 0.0), (2, 2, 0.0)]
+    assert char.runs(shuffled, 27.0) == [(0, 0, 0.0), (1, 1, 0.0), (2, 2, 0.0)]
+
+
+def test_runs_above_27_c_hold_one_point():
+    assert char.runs(char.points(False), 100.0) == [(index, index, 0.0) for index in range(6)]
+    assert char.runs(char.points(False), 27.0 + 1e-12)[2] == (2, 3, 0.0)
+    assert not char.hot(27.0) and char.hot(27.5) and not char.hot(0.0)
 
 
 def evaluate(expression, at):
@@ -358,20 +365,21 @@ def test_deck_writes_the_state_at_the_check_point():
     check = [point.name for point in char.points(False)].index(char.CHECK_POINT)
     assert lines[index - 1] == (f"echo point {check} $&at $&main_v $&replica_v $&reference_v "
                                 "$&tap_v")
-    # each run goes through 27 C and is read on its second pass
-    assert text.count(" temp 27 100 73") == len(char.runs(char.points(False)))
-    assert lines[index - 6] == "let at = v(point)[3]"
+    # every point goes through 27 C and is read on the row after
+    assert text.count("dc temp 27 100 73 vpoint ") == len(char.points(False))
+    assert lines[index - 7] == "dc temp 27 100 73 vpoint 5 5 1"
+    assert lines[index - 6] == "let at = v(point)[1]"
     assert lines.count("wrdata /s.txt all") == 1 and "alter" not in text
 
 
 def test_deck_reads_each_run_on_its_own_rows():
     text = char.deck("/h.spice", "/n.spice", 27.0, 2.5, 1.2, slopes=True, state="/s.txt")
     lines = text.splitlines()
-    assert "dc vpoint 6 9 1" in lines and "dc vpoint 10 10 1 temp 27 32 5" in lines
+    assert "dc vpoint 6 9 1" in lines and "dc temp 27 32 5 vpoint 10 10 1" in lines
     after = lines[lines.index("dc vpoint 6 9 1"):]
     assert after[1] == "let at = v(point)[0]" and after[19] == "let at = v(point)[3]"
     assert after[25] == "wrdata /s.txt all"
-    hot = lines[lines.index("dc vpoint 11 11 1 temp 27 32 5"):]
+    hot = lines[lines.index("dc temp 27 32 5 vpoint 11 11 1"):]
     assert hot[1] == "let at = v(point)[1]"
     cold = char.deck("/h.spice", "/n.spice", 0.0, 2.625, 1.26, slopes=False).splitlines()
     assert "dc vpoint 2 3 1" in cold and not any(" temp " in line for line in cold)
