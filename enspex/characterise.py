@@ -39,8 +39,6 @@ VALUES = ("main_v", "replica_v", "reference_v", "tap_v")
 
 # a solution above this temperature starts here and sweeps to its own
 START_C = 27.0
-# node whose dc sweep steps through the points
-POINT_NODE = "point"
 # the point whose node voltages start later runs of the same circuit
 CHECK_POINT = f"code{SLOPE_CODE}_1"
 
@@ -73,21 +71,20 @@ class Point:
 
 
 def points(slopes=True):
-    """The operating points in the order the deck runs them; slopes adds the corner steps.
-
-    Points that share a code, a replica input and a temperature follow each other, and the
-    check point closes its run, so the last row of that sweep is its state.
-    """
-    result = [Point(f"code{FIT_CODES[0]}_{one}", FIT_CODES[0], one) for one in (1, 0)]
-    for one in (0, 1):
-        result.append(Point(f"load_{one}", SLOPE_CODE, one, load_ohm=LOAD_STEP_OHM))
-        if slopes:
-            result.append(Point(f"vcc_{one}", SLOPE_CODE, one, vcc_step=SUPPLY_STEP))
-            result.append(Point(f"vdd_{one}", SLOPE_CODE, one, vdd_step=SUPPLY_STEP))
-        result.append(Point(f"code{FIT_CODES[1]}_{one}", FIT_CODES[1], one))
-    if slopes:
+    """The operating points in the order the deck runs them; slopes adds the corner steps."""
+    result = []
+    for code in FIT_CODES:
         for one in (1, 0):
-            result.append(Point(f"temp_{one}", SLOPE_CODE, one, temp_step_c=TEMP_STEP_C))
+            result.append(Point(f"code{code}_{one}", code, one))
+    for one in (1, 0):
+        result.append(Point(f"load_{one}", SLOPE_CODE, one, load_ohm=LOAD_STEP_OHM))
+    if not slopes:
+        return result
+    for one in (1, 0):
+        result.append(Point(f"vcc_{one}", SLOPE_CODE, one, vcc_step=SUPPLY_STEP))
+        result.append(Point(f"vdd_{one}", SLOPE_CODE, one, vdd_step=SUPPLY_STEP))
+    for one in (1, 0):
+        result.append(Point(f"temp_{one}", SLOPE_CODE, one, temp_step_c=TEMP_STEP_C))
     return result
 
 
@@ -107,24 +104,14 @@ def pins(prefix, width):
     return " ".join(f"{prefix}{bit}" for bit in range(width))
 
 
-def fixed_sources():
-    """Supplies and codes as plain sources, which a deck may alter."""
-    return {
-        "supplies": "VCC vcc 0 {vcc}\nVDD vdd 0 {vdd}",
-        "codes": "Vswing_code swing_code 0 64\nVreplica_code replica_code 0 64",
-    }
-
-
-def circuit(stimulus, sources=None):
+def circuit(stimulus):
     """Cells of the loop and the main path with the pads and far-end load, as both runs use them.
 
     Both runs write this text unchanged, so ngspice draws the same mismatch for every instance
     under the same seed. Only the stimulus, which holds no kit device, differs between them.
     The node one is the replica's static input, swing_code and replica_code hold the codes,
-    and source_p and source_n drive stage 1 through its 50 ohm source. The supplies and the
-    codes come from sources (fixed_sources by default).
+    and source_p and source_n drive stage 1 through its 50 ohm source.
     """
-    sources = fixed_sources() if sources is None else sources
     codes = (code_sources("sc", "swing_code", SWING_BITS)
              + code_sources("rc", "replica_code", SWING_BITS))
     emphasis = "".join(f"VEA{bit} ea{bit} 0 0\nVEB{bit} eb{bit} 0 0\n"
@@ -132,7 +119,8 @@ def circuit(stimulus, sources=None):
     swing_pins = f"{pins('sc', SWING_BITS)} {pins('rc', SWING_BITS)}"
     emphasis_pins = f"{pins('ea', EMPHASIS_BITS)} {pins('eb', EMPHASIS_BITS)}"
     return f"""* supplies
-{sources["supplies"]}
+VCC vcc 0 {{vcc}}
+VDD vdd 0 {{vdd}}
 
 * IREF from the chip's bias block, behind 1 MOhm
 IREF 0 iref 50u
@@ -141,7 +129,8 @@ VEN en 0 {{vdd}}
 XBIAS iref ib_tree ib_clk ib_lvl ib_pre ib_ref spare_a spare_b ibias3 ibias4 en vcc vdd 0 bias_gen
 
 * swing DAC, and the emphasis DAC in off mode
-{sources["codes"]}
+Vswing_code swing_code 0 64
+Vreplica_code replica_code 0 64
 {codes}XSWING {swing_pins} ib_lvl imain irep imain_copy vcc vdd 0 swing_dac
 VENA en_a 0 0
 VENB en_b 0 0
@@ -167,79 +156,39 @@ XSYNCN sync decision 0 0 sg13_lv_nmos w=0.5u l=0.13u
 {stimulus}"""
 
 
-def table(values):
-    """Behavioural expression that takes values[k] when the point index node sits at k."""
-    if len(values) < 2:
-        raise CharacteriseError("a point table needs two points or more")
-    pairs = ", ".join(f"{index}, {value:.9g}" for index, value in enumerate(values))
-    return f"pwl(v({POINT_NODE}), {pairs})"
+def static_stimulus(vcc):
+    """Static inputs of the operating points; the control block sets them point by point."""
+    return (f"VONE one 0 0\nVCROSS cross 0 0\nVCLK clk 0 0\n"
+            f"VIP source_p 0 {vcc - INPUT_SWING:.6g}\nVIN source_n 0 {vcc:.6g}\n")
 
 
-def point_sources(expected, vcc, vdd):
-    """(sources for circuit, stimulus) that set every input from the point index.
-
-    RLOAD stays as the transient deck has it, so the load step is a conductance beside it.
-    VEN keeps the nominal vdd, as it did when the points were set one by one.
-    """
-    high = [vcc * (1 + point.vcc_step) for point in expected]
-    low = [vdd * (1 + point.vdd_step) for point in expected]
-    codes = [point.code for point in expected]
-    sources = {
-        "supplies": f"BVCC vcc 0 V={table(high)}\nBVDD vdd 0 V={table(low)}",
-        "codes": (f"Bswing_code swing_code 0 V={table(codes)}\n"
-                  f"Breplica_code replica_code 0 V={table(codes)}"),
-    }
-    one = [supply * point.one for supply, point in zip(low, expected)]
-    positive = [supply - INPUT_SWING * (1 - point.one) for supply, point in zip(high, expected)]
-    negative = [supply - INPUT_SWING * point.one for supply, point in zip(high, expected)]
-    extra = [1 / point.load_ohm - 1 / LOAD_OHM for point in expected]
-    stimulus = (f"V{POINT_NODE} {POINT_NODE} 0 0\n"
-                f"BONE one 0 V={table(one)}\nVCROSS cross 0 0\nVCLK clk 0 0\n"
-                f"BIP source_p 0 V={table(positive)}\nBIN source_n 0 V={table(negative)}\n"
-                f"BLOAD padp padn I=(v(padp)-v(padn))*{table(extra)}\n")
-    return sources, stimulus
-
-
-def hot(temp_c):
-    return temp_c > START_C and not math.isclose(temp_c, START_C)
-
-
-def runs(expected, temp_c):
-    """(first, last, temperature step) of each run of neighbouring points that differ only in
-    load and supplies. Above 27 C every point is a run of its own."""
-    result = []
-    for index, point in enumerate(expected):
-        key = (point.code, point.one, point.temp_step_c)
-        if hot(temp_c + point.temp_step_c):
-            key += (index,)
-        if result and result[-1][3] == key:
-            result[-1] = (result[-1][0], index, point.temp_step_c, key)
-        else:
-            result.append((index, index, point.temp_step_c, key))
-    return [entry[:3] for entry in result]
-
-
-def sweep(first, last, temp_c):
-    """(dc line, rows of each point, row of the first point) of one run of points.
-
-    Each run starts from scratch and every later point of it from the one before. A change
-    of code or replica input sent Newton into gmin stepping even in small steps, so those
-    start a new run. Below 27 C the run starts at temp_c, which took a quarter of the time
-    of a sweep from 27 C at ff_cold. Above 27 C each point is solved at 27 C and then at
-    temp_c, because an op at 100 C from scratch met NaN in the devices' thermal nodes at
-    ss_hot. Temperature is the inner sweep there, because ngspice solves the first point of
-    a sweep nested in temp at the circuit's own temperature.
-    """
-    line = f"dc v{POINT_NODE} {first} {last} 1"
-    if not hot(temp_c):
-        return line, 1, 0
-    return f"dc temp {START_C:g} {temp_c:g} {temp_c - START_C:g} {line[3:]}", 2, 1
+def point_commands(point, temp_c, vcc, vdd):
+    """Control lines that set one operating point from the corner's conditions."""
+    high = vcc * (1 + point.vcc_step)
+    return [
+        f"alter vswing_code dc = {point.code}",
+        f"alter vreplica_code dc = {point.code}",
+        f"alter vone dc = {vdd * (1 + point.vdd_step) * point.one:.6g}",
+        f"alter vip dc = {high - INPUT_SWING * (1 - point.one):.6g}",
+        f"alter vin dc = {high - INPUT_SWING * point.one:.6g}",
+        f"alter rload = {point.load_ohm:g}",
+        f"alter vcc dc = {high:.6g}",
+        f"alter vdd dc = {vdd * (1 + point.vdd_step):.6g}",
+    ]
 
 
 def solve(temp_c):
-    """Control lines that solve one fixed circuit at temp_c, and the index of that solution."""
+    """Control lines that solve the circuit at temp_c, and the index of that solution.
+
+    An op found no solution at ss_hot (100 C), where Newton met NaN in the devices' thermal
+    nodes, so a point above 27 C is reached by a two-point dc sweep of temp from 27 C. Below
+    27 C the point is solved at its own temperature, which took a third of the time of the
+    sweep from 27 C at ff_cold. A sweep of one value leaves scalars, which take no index.
+    """
     if math.isclose(temp_c, START_C):
         return ["op"], ""
+    if temp_c < START_C:
+        return [f"dc temp {temp_c:g} {temp_c:g} 1"], ""
     return [f"dc temp {START_C:g} {temp_c:g} {temp_c - START_C:g}"], "[1]"
 
 
@@ -249,34 +198,29 @@ def idle_nodesets(vdd):
 
 
 def deck(header, netlist, temp_c, vcc, vdd, slopes=True, state=None):
-    """The characterisation deck: one dc sweep of the point index for each run of points.
+    """The characterisation deck: one operating point after another in one ngspice session.
 
     With state, the node voltages of the check point are written there, for the nodesets of
     a later run.
     """
-    expected = points(slopes)
-    sources, stimulus = point_sources(expected, vcc, vdd)
     starts = "\n".join(idle_nodesets(vdd))
     control = ["set wr_vecnames", "set wr_singlescale"]
-    for first, last, step in runs(expected, temp_c):
-        line, stride, skip = sweep(first, last, temp_c + step)
-        control.append(line)
-        for index in range(first, last + 1):
-            # a sweep of one value leaves scalars, which take no index
-            row = "" if first == last and stride == 1 else f"[{skip + (index - first) * stride}]"
-            control += [f"let at = v({POINT_NODE}){row}",
-                        f"let main_v = v(padp){row} - v(padn){row}",
-                        f"let replica_v = v(vrepp){row} - v(vrepn){row}",
-                        f"let reference_v = v(vrefp){row} - v(vrefn){row}",
-                        f"let tap_v = v(xcmp.tap_a){row} - v(xcmp.tap_b){row}",
-                        f"echo point {index} $&at $&main_v $&replica_v $&reference_v $&tap_v"]
-        if state is not None and expected[last].name == CHECK_POINT:
+    for index, point in enumerate(points(slopes)):
+        control += point_commands(point, temp_c, vcc, vdd)
+        lines, last = solve(temp_c + point.temp_step_c)
+        control += lines
+        control += [f"let main_v = v(padp){last} - v(padn){last}",
+                    f"let replica_v = v(vrepp){last} - v(vrepn){last}",
+                    f"let reference_v = v(vrefp){last} - v(vrefn){last}",
+                    f"let tap_v = v(xcmp.tap_a){last} - v(xcmp.tap_b){last}",
+                    f"echo point {index} $&main_v $&replica_v $&reference_v $&tap_v"]
+        if state is not None and point.name == CHECK_POINT:
             control.append(f"wrdata {state} all")
     control = "\n".join(control)
     return f"""* loop plant characterisation
 .include {header}
 .include {netlist}
-{circuit(stimulus, sources)}
+{circuit(static_stimulus(vcc))}
 {starts}
 .control
 {control}
@@ -301,7 +245,7 @@ def nodesets(path):
         raise CharacteriseError(f"{path}: {len(names)} names and {len(values)} values")
     result = []
     for name, value in zip(names[1:], values[1:]):
-        if "#" in name or "(" in name or "sweep" in name or name in VALUES + ("at", POINT_NODE):
+        if "#" in name or "(" in name or "sweep" in name or name in VALUES:
             continue
         node = name
         try:
@@ -321,8 +265,7 @@ def nodesets(path):
 def read_points(log, expected=None):
     """Readings of every operating point from the log, by point name.
 
-    Each point must appear exactly once, in order, with the index read back from the sweep and
-    four finite numbers.
+    Each point must appear exactly once, in order, with four finite numbers.
     """
     expected = points() if expected is None else expected
     found = {}
@@ -330,20 +273,17 @@ def read_points(log, expected=None):
         fields = line.split()
         if not fields or fields[0] != "point":
             continue
-        if len(fields) != 3 + len(VALUES):
+        if len(fields) != 2 + len(VALUES):
             raise CharacteriseError(f"garbled line {line!r}")
         try:
             index = int(fields[1])
-            at = float(fields[2])
-            values = [float(field) for field in fields[3:]]
+            values = [float(field) for field in fields[2:]]
         except ValueError as error:
             raise CharacteriseError(f"garbled line {line!r}") from error
         if index in found or not 0 <= index < len(expected):
             raise CharacteriseError(f"point {index} out of place in the log")
         if index != len(found):
             raise CharacteriseError(f"point {index} comes before point {len(found)}")
-        if not abs(at - index) < 1e-6:
-            raise CharacteriseError(f"point {index} was read from the sweep at {at:g}")
         if not all(math.isfinite(value) for value in values):
             raise CharacteriseError(f"point {index} holds a value that is not finite")
         found[index] = dict(zip(VALUES, values))

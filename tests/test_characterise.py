@@ -61,8 +61,7 @@ def log_text(values, expected=None):
     lines = ["Circuit: * loop plant characterisation"]
     for index, point in enumerate(expected):
         entry = values[point.name]
-        lines.append(f"point {index} {index} "
-                     + " ".join(f"{entry[name]:.9g}" for name in char.VALUES))
+        lines.append(f"point {index} " + " ".join(f"{entry[name]:.9g}" for name in char.VALUES))
     return "\n".join(lines) + "\n"
 
 
@@ -72,12 +71,7 @@ def test_points_pair_one_and_zero():
     for name in names:
         stem = name[:-2]
         assert f"{stem}_1" in names and f"{stem}_0" in names
-    short = [point.name for point in char.points(False)]
-    assert len(short) == 6 and set(short) < set(names)
-    # the check point closes its run at the corner's temperature in both lists
-    for expected in (char.points(False), char.points()):
-        assert any(step == 0 and expected[last].name == char.CHECK_POINT
-                   for _, last, step in char.runs(expected, 27.0))
+    assert [point.name for point in char.points(False)] == names[:6]
 
 
 def test_read_points_round_trip():
@@ -101,8 +95,6 @@ def test_read_points_garbled_fails():
     for bad in (text.replace("point 3 ", "point 3 x", 1),
                 text.replace("point 3 ", "point 3 nan ", 1),
                 text.replace("point 2 ", "point 3 ", 1),
-                text.replace("point 4 4 ", "point 4 3 ", 1),
-                text.replace("point 4 4 ", "point 4 ", 1),
                 text + "point 0 1 2 3 4\n",
                 ""):
         with pytest.raises(char.CharacteriseError):
@@ -252,97 +244,22 @@ def test_deck_holds_every_point_and_each_cell_once():
     assert math.isclose(text.count(" tx_pad\n"), 2)
 
 
-def test_solve_sweeps_from_27_c():
+def test_solve_sweeps_from_27_c_only_when_hot():
     assert char.solve(27.0) == (["op"], "")
     assert char.solve(100.0) == (["dc temp 27 100 73"], "[1]")
-    assert char.solve(0.0) == (["dc temp 27 0 -27"], "[1]")
-
-
-def test_sweep_of_the_points():
-    assert char.sweep(0, 5, 27.0) == ("dc vpoint 0 5 1", 1, 0)
-    # 27 C first for every point, read on the odd rows
-    assert char.sweep(0, 5, 100.0) == ("dc temp 27 100 73 vpoint 0 5 1", 2, 1)
-    assert char.sweep(10, 11, 32.0) == ("dc temp 27 32 5 vpoint 10 11 1", 2, 1)
-    # a cold corner starts at its own temperature
-    assert char.sweep(3, 3, 0.0) == ("dc vpoint 3 3 1", 1, 0)
-
-
-def test_runs_break_at_code_input_and_temperature():
-    assert char.runs(char.points(False), 27.0) == [(0, 0, 0.0), (1, 1, 0.0), (2, 3, 0.0),
-                                                   (4, 5, 0.0)]
-    expected = char.points()
-    assert char.runs(expected, 0.0) == [(0, 0, 0.0), (1, 1, 0.0), (2, 5, 0.0), (6, 9, 0.0),
-                                        (10, 10, char.TEMP_STEP_C), (11, 11, char.TEMP_STEP_C)]
-    for first, last, _ in char.runs(expected, 0.0):
-        run = expected[first:last + 1]
-        assert len({(point.code, point.one, point.temp_step_c) for point in run}) == 1
-    shuffled = [expected[0], expected[2], expected[1]]
-    assert char.runs(shuffled, 27.0) == [(0, 0, 0.0), (1, 1, 0.0), (2, 2, 0.0)]
-
-
-def test_runs_above_27_c_hold_one_point():
-    assert char.runs(char.points(False), 100.0) == [(index, index, 0.0) for index in range(6)]
-    assert char.runs(char.points(False), 27.0 + 1e-12)[2] == (2, 3, 0.0)
-    assert not char.hot(27.0) and char.hot(27.5) and not char.hot(0.0)
-
-
-def evaluate(expression, at):
-    """Value of a pwl(v(point), ...) table at an index, read back from the deck text."""
-    head = f"pwl(v({char.POINT_NODE}), "
-    assert expression.startswith(head) and expression.endswith(")")
-    numbers = [float(field) for field in expression[len(head):-1].split(",")]
-    table = dict(zip(numbers[0::2], numbers[1::2]))
-    return table[at]
-
-
-def test_table_known_answer_and_short_table():
-    assert char.table([48, 80.5]) == "pwl(v(point), 0, 48, 1, 80.5)"
-    with pytest.raises(char.CharacteriseError):
-        char.table([48])
-    with pytest.raises(char.CharacteriseError):
-        char.table([])
-
-
-def test_point_sources_set_each_point_as_alter_did():
-    expected = char.points()
-    sources, stimulus = char.point_sources(expected, 2.5, 1.2)
-    lines = {line.split()[0]: line for line in
-             (sources["supplies"] + "\n" + sources["codes"] + "\n" + stimulus).splitlines()}
-    assert lines["Vpoint"] == "Vpoint point 0 0"
-
-    def value(name, index):
-        return evaluate(lines[name].split("=", 1)[1].split("*", 1)[-1], index)
-
-    for index, point in enumerate(expected):
-        vcc = 2.5 * (1 + point.vcc_step)
-        vdd = 1.2 * (1 + point.vdd_step)
-        assert value("BVCC", index) == pytest.approx(vcc, rel=1e-9)
-        assert value("BVDD", index) == pytest.approx(vdd, rel=1e-9)
-        assert value("Bswing_code", index) == value("Breplica_code", index) == point.code
-        assert value("BONE", index) == pytest.approx(vdd * point.one, rel=1e-9)
-        # stage 1 input: the positive side sits low at zero
-        assert value("BIP", index) == pytest.approx(vcc - 0.3 * (1 - point.one), rel=1e-9)
-        assert value("BIN", index) == pytest.approx(vcc - 0.3 * point.one, rel=1e-9)
-        # RLOAD of 100 ohm beside the table's conductance gives the point's load
-        conductance = 1 / char.LOAD_OHM + value("BLOAD", index)
-        assert 1 / conductance == pytest.approx(point.load_ohm, rel=1e-9)
-    assert lines["BLOAD"].startswith("BLOAD padp padn I=(v(padp)-v(padn))*pwl(")
-
-
-def test_circuit_keeps_the_fixed_sources_by_default():
-    text = char.circuit("")
-    assert "VCC vcc 0 {vcc}\nVDD vdd 0 {vdd}" in text
-    assert "Vswing_code swing_code 0 64" in text and "RLOAD padp padn 100" in text
-    sources, _ = char.point_sources(char.points(False), 2.5, 1.2)
-    text = char.circuit("", sources)
-    assert "\nVCC vcc" not in text and "\nVswing_code" not in text and "\nBVCC vcc 0 V=pwl(" in text
-    assert "RLOAD padp padn 100" in text
+    assert char.solve(32.0) == (["dc temp 27 32 5"], "[1]")
+    # a cold point is solved where it is, and its scalars take no index
+    assert char.solve(0.0) == (["dc temp 0 0 1"], "")
+    assert char.solve(5.0) == (["dc temp 5 5 1"], "")
+    text = char.deck("/h.spice", "/n.spice", 0.0, 2.625, 1.26)
+    assert text.count("dc temp 0 0 1") == 10 and text.count("dc temp 5 5 1") == 2
+    assert "let main_v = v(padp) - v(padn)" in text and "[1]" not in text
 
 
 def test_nodesets_from_the_last_row(tmp_path):
     table = tmp_path / "state.txt"
-    table.write_text(" v-sweep  vcc#branch  padp  xdrv.top2  main_v  point  at\n"
-                     " 4  -0.1  1.40  2.40  0.3  4  4\n 5  -0.2  1.50  2.45  0.3  5  5\n")
+    table.write_text(" temp-sweep  vcc#branch  padp  xdrv.top2  main_v  temp-sweep\n"
+                     " 27  -0.1  1.40  2.40  0.3  27\n 100  -0.2  1.50  2.45  0.3  100\n")
     assert char.nodesets(table) == [".nodeset v(padp)=1.5", ".nodeset v(xdrv.top2)=2.45"]
 
 
@@ -363,30 +280,8 @@ def test_deck_writes_the_state_at_the_check_point():
     lines = text.splitlines()
     index = lines.index("wrdata /s.txt all")
     check = [point.name for point in char.points(False)].index(char.CHECK_POINT)
-    assert lines[index - 1] == (f"echo point {check} $&at $&main_v $&replica_v $&reference_v "
-                                "$&tap_v")
-    # every point goes through 27 C and is read on the row after
-    assert text.count("dc temp 27 100 73 vpoint ") == len(char.points(False))
-    assert lines[index - 7] == "dc temp 27 100 73 vpoint 5 5 1"
-    assert lines[index - 6] == "let at = v(point)[1]"
-    assert lines.count("wrdata /s.txt all") == 1 and "alter" not in text
-
-
-def test_deck_reads_each_run_on_its_own_rows():
-    text = char.deck("/h.spice", "/n.spice", 27.0, 2.5, 1.2, slopes=True, state="/s.txt")
-    lines = text.splitlines()
-    assert "dc vpoint 6 9 1" in lines and "dc temp 27 32 5 vpoint 10 10 1" in lines
-    after = lines[lines.index("dc vpoint 6 9 1"):]
-    assert after[1] == "let at = v(point)[0]" and after[19] == "let at = v(point)[3]"
-    assert after[25] == "wrdata /s.txt all"
-    hot = lines[lines.index("dc temp 27 32 5 vpoint 11 11 1"):]
-    assert hot[1] == "let at = v(point)[1]"
-    cold = char.deck("/h.spice", "/n.spice", 0.0, 2.625, 1.26, slopes=False).splitlines()
-    assert "dc vpoint 2 3 1" in cold and not any(" temp " in line for line in cold)
-    # a run of one point at the corner's temperature leaves scalars
-    first = cold[cold.index("dc vpoint 0 0 1"):]
-    assert first[1] == "let at = v(point)" and first[2] == "let main_v = v(padp) - v(padn)"
-    assert "let at = v(point)[1]" in cold
+    assert lines[index - 1] == f"echo point {check} $&main_v $&replica_v $&reference_v $&tap_v"
+    assert text.count("dc temp 27 100 73") == len(char.points(False))
 
 
 def test_idle_nodesets_hold_one_consistent_state():
