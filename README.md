@@ -144,7 +144,7 @@ other runs beside it, so the figures are high by up to a factor of two against a
 | lane | three operating-point passes and the 25.6 ns lane transient | 1393 s at tt, 1469 to 1485 s at the cold corners, 2596 s at ss_hot (CI) |
 | model | loop characterisation, training and drift of the real logic, the tree and three buffer records, ac runs, fits, eyes | 387 s at tt, 411 to 450 s at the cold corners, 1129 s at ss_hot (S) |
 | buffer | 32 indices in double mode and two codes of path A alone, 1010 at 10 Gb/s and at 100 Mb/s | 735 s at tt (D), 767 to 816 s at the cold corners, 1478 s at ss_hot (S) |
-| swing | per sample: loop characterisation, training of the real logic, low-frequency transient | 51 s at tt, 109 s at ss_cold, 222 s at ss_hot (CI, sample 1), 327 to 455 s at ff_cold (S, the three samples that calibrated) |
+| swing | per sample: loop characterisation, training of the real logic, low-frequency transient | 51 s at tt, 222 s at ss_hot (CI, sample 1), 60 and 69 s at ss_cold, 126 and 162 s at ff_cold (S, samples 1 and 2) |
 | stress_stage4 | cml_sel, stage 1, tx_driver and bias_gen at the top emphasis setting | 485 s at tt (O) |
 | rl | ac of cml_sel, stage 1, tx_driver, bias_gen and pads, 10 MHz to 5 GHz | 58 s at ss_hot (O) |
 | logic | Icarus reset test and 19 cocotb cases | 50 s |
