@@ -37,7 +37,7 @@ TAP_RANGE = (0.05, 0.5)
 
 VALUES = ("main_v", "replica_v", "reference_v", "tap_v")
 
-# every solution starts at 27 C and sweeps to its own temperature
+# a solution above this temperature starts here and sweeps to its own
 START_C = 27.0
 # the point whose node voltages start later runs of the same circuit
 CHECK_POINT = f"code{SLOPE_CODE}_1"
@@ -181,10 +181,14 @@ def solve(temp_c):
     """Control lines that solve the circuit at temp_c, and the index of that solution.
 
     An op found no solution at ss_hot (100 C), where Newton met NaN in the devices' thermal
-    nodes, so a corner away from 27 C is reached by a two-point dc sweep of temp from 27 C.
+    nodes, so a point above 27 C is reached by a two-point dc sweep of temp from 27 C. Below
+    27 C the point is solved at its own temperature, which took a third of the time of the
+    sweep from 27 C at ff_cold. A sweep of one value leaves scalars, which take no index.
     """
     if math.isclose(temp_c, START_C):
         return ["op"], ""
+    if temp_c < START_C:
+        return [f"dc temp {temp_c:g} {temp_c:g} 1"], ""
     return [f"dc temp {START_C:g} {temp_c:g} {temp_c - START_C:g}"], "[1]"
 
 

@@ -244,10 +244,16 @@ def test_deck_holds_every_point_and_each_cell_once():
     assert math.isclose(text.count(" tx_pad\n"), 2)
 
 
-def test_solve_sweeps_from_27_c():
+def test_solve_sweeps_from_27_c_only_when_hot():
     assert char.solve(27.0) == (["op"], "")
     assert char.solve(100.0) == (["dc temp 27 100 73"], "[1]")
-    assert char.solve(0.0) == (["dc temp 27 0 -27"], "[1]")
+    assert char.solve(32.0) == (["dc temp 27 32 5"], "[1]")
+    # a cold point is solved where it is, and its scalars take no index
+    assert char.solve(0.0) == (["dc temp 0 0 1"], "")
+    assert char.solve(5.0) == (["dc temp 5 5 1"], "")
+    text = char.deck("/h.spice", "/n.spice", 0.0, 2.625, 1.26)
+    assert text.count("dc temp 0 0 1") == 10 and text.count("dc temp 5 5 1") == 2
+    assert "let main_v = v(padp) - v(padn)" in text and "[1]" not in text
 
 
 def test_nodesets_from_the_last_row(tmp_path):
