@@ -6,4 +6,4 @@ Cause: the NaN message is not the cause. It appears in the first Newton iteratio
 
 Fix: the characterisation deck starts the comparator idle with its decision held at one (nodesets on the latch, the held decision and the synchroniser inverter). With these nodesets every sample tried with KLU (1, 2, 3, 5, 6, 7, 8) converged. The circuit is unchanged.
 
-Result: `signoff sim signoff/lane.toml swing --corner ff_cold --samples 8 -j 2` (schematic, 2026-12-21) found an operating point in every sample. Samples 1, 2 and 7 calibrated to 559.4, 614.2 and 571.2 mVppd. Samples 3, 4, 5, 6 and 8 ended in a calibration failure on their plants, with trip codes (0, 0, 49, 49), (22, 22, 22, 22), (0, 0, 7, 7), (15, 15, 13, 13) and (40, 40, 5, 5). On nominal devices the ff_cold balance sits at code 24, the window's lower end, so a sample that needs a few codes less leaves the window, and large replica offsets (samples 3 and 8) push one state to code 0. The characterisation still took 246 to 377 CPU seconds a sample on a loaded machine, because every point went through gmin stepping, so a sample took 327 to 455 s against the 90 s it may take. A hand run of the sample 2 deck with a plain op at 0 °C in place of the sweep from 27 °C gave the same readings in 137 s against 377 s. That change is not made, because it was not run at the other corners or in the model bench.
+Result: `signoff sim signoff/lane.toml swing --corner ff_cold --samples 8 -j 2` (schematic, 2026-12-21) found an operating point in every sample. Samples 1, 2 and 7 calibrated to 559.4, 614.2 and 571.2 mVppd. Samples 3, 4, 5, 6 and 8 ended in a calibration failure on their plants, with trip codes (0, 0, 49, 49), (22, 22, 22, 22), (0, 0, 7, 7), (15, 15, 13, 13) and (40, 40, 5, 5). On nominal devices the ff_cold balance sits at code 24, the window's lower end, so a sample that needs a few codes less leaves the window, and large replica offsets (samples 3 and 8) push one state to code 0. The characterisation still took 246 to 377 CPU seconds a sample on a loaded machine, because every point went through gmin stepping, so a sample took 327 to 455 s against the 90 s it may take. A hand run of the sample 2 deck with a plain op at 0 °C in place of the sweep from 27 °C gave the same readings in 137 s against 377 s, and points below 27 °C are now solved at their own temperature (`doc/failures/characterise_point_continuation.md`).
