@@ -44,3 +44,13 @@ minutes before dynamic gmin stepping began, and the run was stopped after 1277 C
 operating point, so ss_hot has no figure from that commit, and its start state was not seen. In the
 CI run of da9d040 the same start resolved the data path. What is left to try is a start that also
 sets the inner nodes of the compiled models, which nodesets cannot reach.
+
+**KLU.** The lane transient now solves with KLU, as the buffer and stress decks do. KLU refuses a
+nodeset on a node with no diagonal entry of its own and then stops with "out of memory"; we met this on
+nodes tied only to rppd (stage 2's `top2`, the high-pass bias, bias_gen's servo tail, stage 1's load
+top) and on nodes held by a voltage source (the block supply probes, the far-end vdd). The bench
+therefore leaves those nodes out of the nodesets. On a machine running six ngspice jobs, the first
+3 ns of the tt lane took 82 CPU-s with KLU against 131 s with the default solver, and the whole tt lane
+bench took 855 CPU-s (300 s of it the model's data path) against 1404 s before. The ss_hot operating
+point alone took 536 CPU-s with KLU (dynamic gmin stepping failed, true gmin stepping completed), so
+KLU shortens the ss_hot start but does not remove the gmin stepping.
