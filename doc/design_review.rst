@@ -312,8 +312,8 @@ or run that now covers it, or says plainly what is still open.
        stalled the lane's operating point at ff_cold (see the note on the CML clock follower).
      - ``cml_tree`` at all four corners (largest internal Vbc 0.452 V at ss_cold), which now also
        checks every sg13_lv device against 1.32 V, and ``lane`` at tt, ff_cold and ss_cold (0 of 128
-       bits in error). Open (pending ``clk_ef-follower``): the ss_hot lane passed signoff's 60-minute
-       limit with it.
+       bits in error); in the clean-clone CI run of ad3a7c1, the lane at all four corners (0 of 128
+       bits in error, 202.6 mV at ss_hot) with the lane transient on KLU.
    * - T-2
      - clk_ef, lvl_up, ser_slice and the latch and selector internals carried no estimated wire load.
      - optimistic timing

@@ -56,82 +56,64 @@ word at 312.5 MHz, and 128 bits after two words of settling are compared at the 
 channel.
 
 Runs named below:
-- (CI) `signoff run signoff/lane.toml` whole, in `.ci/run` on a clean clone of commit da9d040, 2026-12-21.
-- (L) `signoff sim signoff/lane.toml lane --corner CORNER` with the 5 ps step limit, the block probes and the model comparison, 2026-12-21, on commit fe3294c, with tt on ff4e306, whose start at 27 °C is the same operating point.
-- (S) `signoff sim signoff/lane.toml BENCH --corner CORNER` on this tree, 2026-12-21.
-- (D) the same command on the DAC blocks' own branch before the merge, 2026-12-21 (circuits unchanged since).
-- (O) the same command on the output-stage benches' branch before the merge, 2026-12-21 (circuits unchanged since).
-- (R) the same command with `--samples 0` on the replica fix's branch before the merge, 2026-12-21 (circuits unchanged since).
+- (CI) `signoff run signoff/lane.toml` whole, in `.ci/run` on a clean clone of commit ad3a7c1, 2026-12-21.
+- (S) `signoff sim signoff/lane.toml BENCH --corner CORNER` on the branches merged into ad3a7c1, 2026-12-21, with the circuits of ad3a7c1.
+- (R) the same command with `--samples 0`, 2026-12-21, before the stage 2 tail collector resistors reached the replica.
 - (F) the first lane's runs of 2026-12-20, on benches and circuits unchanged since.
 
 | Figure (bench) | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|
-| bit errors / bits compared (lane) | 0 / 128 (L) | 0 / 128 (CI) | 0 / 128 (L) | 0 / 128 (L) | 0, at least 127 |
-| far-end eye height, double emphasis at full scale (lane) | 249.4 mV (L) | 205.1 mV (CI) | 244.2 mV (L) | 272.4 mV (L) | 150 mV at the slow corners |
-| far-end eye width (lane) | 0.779 UI (L) | 0.742 UI (CI) | 0.748 UI (L) | 0.787 UI (L) | 0.6 UI at the slow corners (0.7 stretch) |
-| energy, both supplies and the bench-fed pins (lane) | 31.13 pJ/bit (L) | 27.9 pJ/bit (CI) | 28.86 pJ/bit (L) | 34.16 pJ/bit (L) | 50 pJ/bit at tt |
-| devices past their limits (lane) | 0 (L) | 0 (CI) | 0 (L) | 0 (L) | 0 |
-| model eye height against the transistor eye (lane) | 0.78% (L) | no figure | 1.28% (L) | 1.49% (L) | at most 20% |
-| far-end centre drift over the compared bits (lane) | -15.4 mV (L) | -2.8 mV (CI) | -16.3 mV (L) | -19.1 mV (L) |  |
-| spread of the far-end mean over whole PRBS7 periods, 5.3 ns of starts (lane) | 1.22 mV (L) | no figure | 0.66 mV (L) | 0.21 mV (L) |  |
-| CPU of the lane run, one ngspice thread, loaded machine (lane) | 1404 s, of which the model 357 s (L) | stopped after 1277 s in the operating point (L) | 1653 s, of which the model 406 s (L) | 1359 s, of which the model 281 s (L) |  |
-
-| Figure (bench) | tt | ss_hot | ss_cold | ff_cold | Limit |
-|---|---|---|---|---|---|
-| boost at 5 GHz over DC, index 0 and 31, double mode (buffer) | -0.05, 7.01 dB (D) | -0.35, 6.63 dB (T) | -0.10, 7.21 dB (S) | -0.11, 6.96 dB (S, half-unit floor) | 0 or less, 8 or more (open) |
-| boost step, least and most, double mode (buffer) | 0.11, 0.38 dB (D) | 0.12, 0.36 dB (S) | 0.12, 0.38 dB (S) | 0.11, 0.38 dB (S, half-unit floor) | at least 0, at most 1 dB |
-| boost at path A codes 0 and 31, single mode (buffer) | -0.05, 4.03 dB (D) | -0.36, 3.51 dB (S) | -0.10, 4.29 dB (S) | -0.11, 3.96 dB (S, half-unit floor) | |
+| bit errors / bits compared (lane) | 0 / 128 | 0 / 128 | 0 / 128 | 0 / 128 | 0, at least 127 |
+| far-end eye height, double emphasis at full scale (lane) | 251.1 mV | 202.6 mV | 244.7 mV | 274.2 mV | 150 mV at the slow corners |
+| far-end eye width (lane) | 0.788 UI | 0.795 UI | 0.748 UI | 0.791 UI | 0.6 UI at the slow corners (0.7 stretch) |
+| energy, both supplies and the bench-fed pins (lane) | 32.13 pJ/bit | 28.56 pJ/bit | 29.32 pJ/bit | 35.69 pJ/bit | 50 pJ/bit at tt |
+| devices past their limits (lane) | 0 | 0 | 0 | 0 | 0 |
+| model eye height against the transistor eye (lane, model) | 1.37% | 1.80% | 3.28% | 1.12% | at most 20% |
+| far-end centre drift over the compared bits (lane) | -15.6 mV | -10.0 mV | -17.2 mV | -19.0 mV |  |
+| spread of the far-end mean over whole PRBS7 periods, 5.3 ns of starts (lane) | 0.42 mV | 1.06 mV | 0.97 mV | 0.40 mV |  |
+| vcc and vdd ripple over the compared bits, peak to peak (lane) | 0.04, 0.29 mV | 0.04, 0.22 mV | 0.06, 0.22 mV | 0.05, 0.39 mV |  |
+| boost at 5 GHz over DC, index 0 and 31, double mode (buffer) | -0.21, 7.07 dB | -0.49, 6.58 dB | -0.23, 7.24 dB | -0.09, 7.09 dB | 0 or less, 8 or more (open) |
+| boost step, least and most, double mode (buffer) | 0.12, 0.39 dB | 0.12, 0.36 dB | 0.12, 0.39 dB | 0.11, 0.39 dB | at least 0, at most 1 dB |
 | calibrated swing, nominal devices (swing) | 594.7 mVppd (R) | 638.3 mVppd (R) | 609.4 mVppd (R) | 569.5 mVppd (R) | 540 to 660 mVppd |
-| calibrated swing, 8 mismatch samples (swing) | 540.2 to 641.9 mVppd in 7 samples, sample 5 cal_fail (S, CI) | 573.1 to 691.3 mVppd in 6 samples, sample 7 cal_fail, sample 5 no start (CI) | 553.5 to 653.7 mVppd (CI) | 559.4 to 614.2 mVppd in samples 1, 2 and 7, the other five cal_fail (S) | every sample 540 to 660 mVppd (open) |
-| swing code after training, nominal devices (swing) | 46 (R) | 87 (R) | 60 (R) | 24 (R) | window 24 to 104 |
-| stage 4 internal Vbc, top emphasis (stress_stage4) | 0.582 V (T) | no figure (T) | 0.505 V (T) | 0.545 V (T) | at most 0.5 V (open) |
-| stage 4 terminal Vce, top emphasis (stress_stage4) | 1.426 V (T) | no figure | 1.537 V (T) | 1.482 V (T) | at most 1.6 V |
-| stage 4 peak steering, top emphasis (stress_stage4) | 0.853 (T) | no figure | 0.910 (T) | 0.852 (T) | at most 0.88 (open) |
-| stage 4 compression, top emphasis (stress_stage4) | 0.54 dB (T) | no figure | 0.67 dB (T) | 0.50 dB (T) | at most 1 dB |
-| other buffer devices past a limit (stress_stage4) | 0 (T) | no figure | 0 (T) | 0 (T) | 0 (open) |
-| differential return loss, 10 MHz to 5 GHz (rl) | 9.70 dB (CI) | 8.34 dB (CI) | 8.97 dB (CI) | 10.67 dB (CI) | at least 10 dB (open) |
-| lv terminal voltage, supplies in any order (stress_supply) | | | | 1.211 V (S) | at most 1.32 V |
-| lv terminal voltage, bias enable low then high (stress_enable) | | | | 1.267 V (S) | at most 1.32 V |
-| pad capacitance at 5 GHz (pad) | 209 fF (F) | 217 fF (F) | 210 fF (F) | 203 fF (F) | at least 200 fF |
-| channel loss at 5 GHz, pads excluded (channel) | 14.24 dB (F) | | | | 14.0 to 14.5 dB |
-| channel pulse against the transform of S21 (channel) | 0.024% (F) | | | | at most 5% |
-| model buffer against transistor buffer, PRBS7, worst of off, single, double (model) | 3.31% (S) | 3.43% (S) | 3.87% (S) | 3.69% (S) | at most 5% |
-| model far-end eye, double emphasis (model) | 253.8 mV, 0.775 UI (S) | 197.3 mV, 0.783 UI (S) | 250.8 mV, 0.737 UI (S) | 278.9 mV, 0.777 UI (S) | |
-| swing drift through 0 to 100 °C and a 5% supply step (model) | 5.17% (S) | 3.58% (S) | 8.50% (S) | 4.58% (S) | at most 5% (open) |
-| drift ramp span and supply step (model) | 100 °C, 5% (S) | 100 °C, 5% (S) | 100 °C, 5% (S) | 100 °C, 5% (S) | at least 100 °C and 5% |
-| logic bench failures, cases, unknown outputs after reset (logic, RTL in Icarus against the plant) | 0, 19, 0 (CI) | | | | 0, at least 6, 0 |
+| calibrated swing, 8 mismatch samples (swing) | 550.8 to 641.9 mVppd in 7 samples, sample 5 cal_fail | 586.8 to 687.3 mVppd in 7 samples, sample 7 cal_fail | 564.9 to 651.2 mVppd | 526.8 to 613.5 mVppd in samples 2, 4, 7 and 8, the other four cal_fail | every sample 540 to 660 mVppd (open) |
+| stage 4 internal Vbc, top emphasis (stress_stage4) | 0.582 V | no figure | 0.505 V | 0.545 V | at most 0.5 V (open) |
+| stage 4 terminal Vce, top emphasis (stress_stage4) | 1.426 V | no figure | 1.537 V | 1.482 V | at most 1.6 V |
+| stage 4 peak steering, top emphasis (stress_stage4) | 0.853 | no figure | 0.910 | 0.852 | at most 0.88 (open) |
+| stage 4 compression, top emphasis (stress_stage4) | 0.54 dB | no figure | 0.67 dB | 0.50 dB | at most 1 dB |
+| other buffer devices past a limit (stress_stage4) | 0 | no figure | 0 | 0 | 0 |
+| differential return loss, 10 MHz to 5 GHz (rl) | 9.70 dB | 8.34 dB | 8.98 dB | 10.67 dB | at least 10 dB (open) |
+| lv terminal voltage, supplies in any order (stress_supply) | | | | 1.211 V | at most 1.32 V |
+| lv terminal voltage, bias enable low then high (stress_enable) | | | | 1.267 V | at most 1.32 V |
+| pad capacitance at 5 GHz (pad) | 209 fF | 217 fF | 210 fF | 203 fF | at least 200 fF |
+| channel loss at 5 GHz, pads excluded (channel) | 14.24 dB | | | | 14.0 to 14.5 dB |
+| channel pulse against the transform of S21 (channel) | 0.024% | | | | at most 5% |
+| model buffer against transistor buffer, PRBS7, worst of off, single, double (model) | 3.38% | 3.41% | 3.90% | 3.69% | at most 5% |
+| model far-end eye, double emphasis (model) | 254.6 mV, 0.782 UI | 200.6 mV, 0.792 UI | 252.2 mV, 0.748 UI | 279.1 mV, 0.782 UI | |
+| swing drift through 0 to 100 °C and a 5% supply step (model) | 4.84% | 3.43% | 8.81% | 4.08% | at most 5% (open) |
+| drift ramp span and supply step (model) | 100 °C, 5% | 100 °C, 5% | 100 °C, 5% | 100 °C, 5% | at least 100 °C and 5% |
+| logic bench failures, cases, unknown outputs after reset (logic, RTL in Icarus against the plant) | 0, 19, 0 | | | | 0, at least 6, 0 |
 
-The ff_cold buffer figures marked half-unit floor are from the emphasis DAC with half a unit of floor
-per path. The other corners were run with the one-unit floor, which puts index 0 higher than the
-half unit does.
-
-The (T) figures are `signoff sim` runs of the output-stage branch of 2026-12-21, with 80 ohm in series
-with each stage 2 main tail collector (`doc/output_budget.md`) and the stress and buffer decks solving
-with KLU. Before the resistors, the stage 2 main tails read 1.614 to 1.619 V of terminal Vce at ff_cold.
-The stress bench now holds its last slow bit for 1 ns, so its windows lie inside the run
-(`doc/failures/buffer_stress_window_stop.md`). At ss_hot it still stops on "timestep too small" at
-36.9 ns, the first 100 Mb/s edge, so it gives no figure there (`doc/failures/buffer_cm_loop_timestep.md`).
-The same branch's lane runs with the resistors read 0 / 128 errors at tt (252.1 mV, 0.785 UI,
-31.11 pJ/bit, 1672 CPU-s), ss_cold (246.4 mV, 0.747 UI, 28.85 pJ/bit, 1898 CPU-s) and ff_cold
-(276.3 mV, 0.790 UI, 34.13 pJ/bit, 1982 CPU-s), with no device past its limits, on a machine with a
-load of 8 to 9. Two ss_hot lane runs passed the bench's 60-minute limit, the first in its transient
-after true gmin stepping, so the resistors are not yet lane-proven at ss_hot. The model's figures are from the model fitted to the schematic blocks at
-the corner, and its eyes are noise-free and make no claim about error rates. The swing drift is the
-real logic in Icarus, trained and drifted on the loop plant that the model bench characterises at
-the corner from the transistors (`doc/failures/model_swing_drift.md` has the split).
+Figures without a tag are from the (CI) run. The stage 4 stress bench stops on "timestep too small"
+at 36.9 ns at ss_hot, the first 100 Mb/s edge, so it gives no figure there
+(`doc/failures/buffer_cm_loop_timestep.md`), and signoff counts its rows as not measured at every
+corner. The model's figures are from the model fitted to the schematic blocks at the corner, and its
+eyes are noise-free and make no claim about error rates. The swing drift is the real logic in Icarus,
+trained and drifted on the loop plant that the model bench characterises at the corner from the
+transistors (`doc/failures/model_swing_drift.md` has the split).
 
 The lane's energy does not count the swing and emphasis DACs, the replica and the comparator,
 because they are not in lane_top yet (`doc/failures/lane_dac_blocks_ss_hot.md`). A tt run with them
 in lane_top at static codes read 35.22 pJ/bit, 4.1 pJ/bit above the lane without them.
 
-The block benches of the calibration path, run as (D) or (S) at every corner with nominal devices:
+The block benches of the calibration path, run with nominal devices before the half-unit emphasis
+floor and the stage 2 tail collector resistors:
 
 | Figure (bench) | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
 | main tail at codes 0, 64 and 127 (swing_dac) | 3.81, 6.41, 9.11 mA | 3.50, 5.89, 8.30 mA | 3.47, 5.87, 8.50 mA | 4.12, 6.92, 9.82 mA |
 | step at the carries of the code, least to most (swing_dac) | 0.62 to 0.71% | 0.62 to 0.69% | 0.62 to 0.83% | 0.62 to 0.70% |
 | main over eight times the replica tail, worst code and code 64 (swing_dac) | -0.56, -0.11% | -0.98, -0.46% | -5.37, -0.29% | -0.74, -0.28% |
-| emphasis full scale and floor over the main tail (emph_dac) | 0.990, 0.038 | | 0.967, 0.035 | 1.014, 0.040 |
+| emphasis full scale and floor over the main tail, one-unit floor (emph_dac) | 0.990, 0.038 | | 0.967, 0.035 | 1.014, 0.040 |
 | replica output current against the main path's, code 64 (replica) | -0.70% | | +1.13% | -2.72% |
 | reference drop at one, and at zero from hand runs of the same deck (replica) | ±300.0 mV | ±341.9 mV | ±327.0 mV | ±268.3 mV |
 | comparator and divider offset, nominal devices (replica_cmp) | 2, -1 mV | | | |
@@ -139,51 +121,54 @@ The block benches of the calibration path, run as (D) or (S) at every corner wit
 An 8-sample tt run of replica_cmp gave comparator offsets of 1 to 19 mV and divider offsets of -8 to
 +29 mV in five samples, and three samples tripped outside the ±64 mV sweep
 (`doc/failures/comparator_offset_samples.md`). The swing samples are described in
-`doc/failures/swing_mismatch_samples.md`. The crossed corners (slow MOS with fast passives,
-fast MOS at 100 °C and low supply, fast MOS with slow passives) are recorded in
-`doc/crossed_corners.md`.
+`doc/failures/swing_mismatch_samples.md` and `doc/failures/swing_ff_cold_operating_point.md`. The
+crossed corners (slow MOS with fast passives, fast MOS at 100 °C and low supply, fast MOS with slow
+passives) are recorded in `doc/crossed_corners.md`.
 
-CPU time of each bench, one ngspice thread a run (Icarus for the logic), on the 8-core machine with
-other runs beside it, so the figures are high by up to a factor of two against a quiet machine:
+CPU time of each bench in the (CI) run, one ngspice thread a run (Icarus for the logic), with eight
+runs at once on 8 cores, so the figures are high by up to a factor of two against a quiet machine:
 
 | Bench | What it runs | CPU |
 |---|---|---|
-| lane | three operating-point passes, the 25.6 ns lane transient at a 5 ps step limit and the model's data-path fit | 1404 s at tt and 1653 s at ss_cold (L), of which the model 357 and 406 s; 1359 s at ff_cold, of which the model 281 s; ss_hot spent more than 1277 s in its operating point (L) |
-| model | loop characterisation, training and drift of the real logic, the tree and three buffer records, ac runs, fits, eyes | 387 s at tt, 411 to 450 s at the cold corners, 1129 s at ss_hot (S) |
-| buffer | 32 indices in double mode and two codes of path A alone, 1010 at 10 Gb/s and at 100 Mb/s | 735 s at tt (D), 767 to 816 s at the cold corners (S), 766.5 s at ss_hot with KLU (T) |
-| swing | per sample: loop characterisation, training of the real logic, low-frequency transient | 51 s at tt, 222 s at ss_hot (CI, sample 1), 60 and 69 s at ss_cold, 126 and 162 s at ff_cold (S, samples 1 and 2) |
-| stress_stage4 | cml_sel, stage 1, tx_driver and bias_gen at the top emphasis setting | 442 s at tt, 433 s at ss_cold, 459 s at ff_cold, transient deck only, KLU (T) |
-| rl | ac of cml_sel, stage 1, tx_driver, bias_gen and pads, 10 MHz to 5 GHz | 58 s at ss_hot (O) |
-| logic | Icarus reset test and 19 cocotb cases | 50 s |
-| stress_supply | tx_driver and bias_gen in every supply state (ff_cold) | 9 s |
-| stress_enable | bias_gen with its loads, en low then high (ff_cold), every kit warning logged | 267 s |
-| cmos_tree, cml_tree, buffer_tt | block benches outside CI | 343 to 426 s, 229 to 1131 s (844 s at tt), 240 s |
+| lane | three operating-point passes, the 25.6 ns lane transient (KLU, 5 ps step limit) and the model's data-path fit | 1047 s at tt, of which the model 377 s; 1180 and 1143 s at ss_cold and ff_cold; 2031 s at ss_hot, of which the model 816 s |
+| model | loop characterisation, training and drift of the real logic, the tree and three buffer records, ac runs, fits, eyes | 522 s at tt, 609 to 636 s at the cold corners, 1021 s at ss_hot |
+| buffer | 32 indices in double mode and two codes of path A alone, 1010 at 10 Gb/s and at 100 Mb/s | 620 s at tt, 677 to 748 s at the other corners |
+| swing | per sample: loop characterisation, training of the real logic, low-frequency transient | under 2 wall-minutes at tt and ss_cold, 2.1 to 2.8 at ff_cold, 3.4 to 6.3 at ss_hot |
+| stress_stage4 | cml_sel, stage 1, tx_driver and bias_gen at the top emphasis setting | 452 s at tt, 456 s at ss_cold, 377 s at ff_cold; stops at ss_hot after about 4 minutes |
+| rl | ac of cml_sel, stage 1, tx_driver, bias_gen and pads, 10 MHz to 5 GHz | 2 to 16 s |
+| logic | Icarus reset test and 19 cocotb cases | under 1 minute |
+| stress_supply | tx_driver and bias_gen in every supply state (ff_cold) | under 1 minute |
+| stress_enable | bias_gen with its loads, en low then high (ff_cold), every kit warning logged | 3.6 wall-minutes |
+| cmos_tree, cml_tree, buffer_tt | block benches outside CI | 343 to 426 s, 229 to 1131 s (844 s at tt), 240 s (S) |
 | pad, channel, tables | ac runs | under 3 s each |
 
-The clean-clone CI run of commit da9d040 (all benches at every corner, 8 mismatch samples of the
-swing bench at each corner, and the two faults) took 83 minutes on 8 cores (471 CPU-minutes), far
-over the 30 minutes aimed at, mostly in the ss_hot lane (43 CPU-minutes), the stalled swing samples
-at ff_cold and the stage 4 stress bench at ss_hot. Its verdict was SIGNOFF OPEN.
+The (CI) run (all benches at every corner, 8 mismatch samples of the swing bench at each corner, and
+the two faults) took 43.7 minutes on 8 cores (289 CPU-minutes) and ended SIGNOFF OPEN. That is still
+over the 30 minutes aimed at. The last runs to finish were the model bench at ss_hot (17 wall-minutes,
+started after the swing samples) and the ss_hot lane (34 wall-minutes), both held up by the ss_hot
+operating point, which still needs gmin stepping (`doc/failures/lane_ss_hot_start.md`). The lane at its
+slowest corner takes 34 CPU-minutes against the 15 aimed at. The run before, on commit da9d040, took
+83 minutes (471 CPU-minutes).
 
 ## Energy by block
 
 Each block of lane_top takes vcc and vdd through its own zero-volt source, and the lane bench
 integrates each block's current times the chip-side rail over the 128 compared bits. The supply path
 is what the supplies deliver beyond the blocks (the 0.2 ohm package resistance and the decoupling),
-and the bench-fed pins are the data inputs and the clock pins, which sink the clock buffers' bias
-from their 50 ohm sources. The figures are schematic, from the (L) runs, in pJ/bit.
+and the bench-fed pins are the data inputs and the clock pins, which draw only the clock followers'
+base current from their 50 ohm sources. The figures are schematic, from the (CI) run, in pJ/bit.
 
 | Block | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| tx_driver (stages 2 to 4, emphasis and termination) | 20.98 | no figure | 19.06 | 23.34 |
-| cml_tree (8:1 CML tree and clock buffers) | 5.41 | no figure | 5.31 | 5.63 |
-| tx_predriver (stage 1) | 1.45 | no figure | 1.41 | 1.59 |
-| cmos_tree (32:8 CMOS tree and level shifters) | 1.15 | no figure | 1.01 | 1.30 |
-| bias_gen | 0.64 | no figure | 0.62 | 0.68 |
-| tx_pad (both pads) | 0.00 | no figure | 0.00 | 0.00 |
-| supply path | 0.28 | no figure | 0.27 | 0.31 |
-| bench-fed pins | 1.21 | no figure | 1.18 | 1.30 |
-| total | 31.13 | no figure | 28.86 | 34.16 |
+| tx_driver (stages 2 to 4, emphasis and termination) | 20.94 | 18.58 | 19.03 | 23.28 |
+| cml_tree (8:1 CML tree and clock buffers) | 7.62 | 6.82 | 6.96 | 8.47 |
+| tx_predriver (stage 1) | 1.45 | 1.26 | 1.41 | 1.59 |
+| cmos_tree (32:8 CMOS tree and level shifters) | 1.15 | 1.00 | 1.01 | 1.30 |
+| bias_gen | 0.63 | 0.61 | 0.61 | 0.68 |
+| tx_pad (both pads) | 0.00 | 0.00 | 0.00 | 0.00 |
+| supply path | 0.33 | 0.29 | 0.30 | 0.37 |
+| bench-fed pins | 0.01 | 0.01 | 0.01 | 0.01 |
+| total | 32.13 | 28.56 | 29.32 | 35.69 |
 
 The output stages take two thirds of the energy, mostly the 40 mA of stage 4 and the 28 mA of
 stage 3 from vcc. The swing and emphasis DACs, the replica and the comparator are not in lane_top
@@ -237,8 +222,9 @@ runs the model's data-path part too: after the transient it fits the serialiser,
 records and the two ac runs at its own corner (`lane_comparison` in `benches/model.py`, without the
 loop and drift), runs the model on the lane's own bits from t = 0, and takes the model's far-end eye
 over the same 128 compared bits. `model_eye_error_pct` is the difference of the two eye heights as a
-share of the transistor eye. The (L) runs read 0.78% at tt (model 251.3 mV against 249.4 mV on
-transistors), 1.28% at ss_cold (247.3 against 244.2 mV) and 1.49% (276.5 against 272.4 mV) at ff_cold, against the 20% limit.
+share of the transistor eye. The (CI) run read 1.37% at tt (model 254.5 mV against 251.1 mV on
+transistors), 1.80% at ss_hot (198.9 against 202.6 mV), 3.28% at ss_cold (252.7 against 244.7 mV) and
+1.12% at ff_cold (277.3 against 274.2 mV), against the 20% limit.
 
 Above 27 °C each deck of the data-path part starts from nodesets that a dc sweep of the temperature
 from 27 °C carries to the corner, because at ss_hot every one of them otherwise fell back on true
@@ -288,8 +274,11 @@ by the analysis of commit f3d033b, 128 bits compared:
 
 The drift is fitted with 8 bits of pattern memory taken out, and it reads -17 to -19 mV although the
 pads start balanced at both corners, so it still carries the channel's long tail of the pattern and does not yet
-show settling (`doc/failures/lane_ss_hot_start.md`). The runs with a 52% duty cycle and with 3 ps rms
-of jitter on the 5 GHz clock were not made: no slot was left before the deadline of this work.
+show settling (`doc/failures/lane_ss_hot_start.md`). One run with a 52% duty cycle on the 5 GHz clock
+(`LANE_REAL_SOURCES=1 LANE_C5_DUTY=0.52`, tt, commit 121637d, which still had the resistive-shift
+clock buffers) read 0 / 128 errors, a far-end eye of 239.95 mV and 0.753 UI, 31.12 pJ/bit and
+1581 CPU-s, so the duty error costs about 10 mV and 0.03 UI of eye at tt. The run with 3 ps rms of
+jitter on the 5 GHz clock was not made.
 
 ## Using it
 

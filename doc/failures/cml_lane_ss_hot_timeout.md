@@ -35,3 +35,7 @@ the follower clk_ef was not measured on a quiet machine.
 
 **Next step.** Run the ss_hot lane alone on a quiet machine, and compare the tree's CPU with either
 clk_ef at one corner before the branch is merged.
+
+**Result.** With the lane transient on KLU (see the note on the ss_hot lane start), the clean-clone
+CI run of ad3a7c1 finished the ss_hot lane with the follower clk_ef in 2031 CPU-s, 816 s of it the
+model's data path, with 0 of 128 bits in error and a 202.6 mV eye.
