@@ -5,7 +5,6 @@ import os
 for _name in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS"):
     os.environ.setdefault(_name, "1")
 
-import resource  # noqa: E402
 import sys  # noqa: E402
 from pathlib import Path  # noqa: E402
 
@@ -324,13 +323,6 @@ def reduced_top(path, drop):
     return "\n".join(kept) + "\n"
 
 
-def operating_point(raw):
-    """Node voltages of an operating point."""
-    names, data = measure.read_ngspice_raw(raw)
-    return {name.lower()[2:-1]: data[-1, index] for index, name in enumerate(names)
-            if name.lower().startswith("v(") and name.endswith(")")}
-
-
 def start_state(folder, header, cells, includes, bench):
     """Nodesets for the lane's operating point, out of two operating points that converge.
 
@@ -345,7 +337,7 @@ def start_state(folder, header, cells, includes, bench):
     vdd_off = ["Vvdd vddb 0 0" if line == supply else line for line in bench]
     deck = write_deck(Path(folder) / "start_vdd_off.sp", header, cells, includes, vdd_off, ".op")
     spice.run(deck)
-    state = operating_point(deck.with_suffix(".raw"))
+    state = spice.node_voltages(deck.with_suffix(".raw"))
 
     top = [path for path in includes if Path(path).name == "lane_top.spice"]
     if len(top) != 1:
@@ -355,7 +347,7 @@ def start_state(folder, header, cells, includes, bench):
     others = [reduced if path == top[0] else path for path in includes]
     deck = write_deck(Path(folder) / "start_cmos.sp", header, cells, others, bench, ".op")
     spice.run(deck)
-    state.update(operating_point(deck.with_suffix(".raw")))
+    state.update(spice.node_voltages(deck.with_suffix(".raw")))
     return state
 
 
@@ -497,7 +489,7 @@ def run(folder, header, cells, includes):
                    | set(INPUT_PINS) | {f"{pin}s" for pin in INPUT_PINS})
     bench = bench_lines(words, stop)
 
-    before = cpu_seconds()
+    before = model_bench.cpu_seconds()
     state = start_state(folder, header, cells, includes, bench)
     netlists = [cells, *includes]
     active = {net for device in lane_devices(netlists, ACTIVE_MODELS) for net in device[1:]}
@@ -507,28 +499,22 @@ def run(folder, header, cells, includes):
     deck = write_deck(folder / "lane.sp", header, cells, includes, bench,
                       f".tran 1p {stop:.6g} 0 {MAX_STEP:.6g}", saves, start, solver=KLU)
     log_text = spice.run(deck)
-    cpu = cpu_seconds() - before
+    cpu = model_bench.cpu_seconds() - before
 
     figures = analyse(folder / "lane.raw", deck.read_text(), log_text, words, stop, devices)
     figures["cpu_seconds_per_ns"] = cpu / (stop * 1e9)
     figures.update(model_comparison(header, cells, folder / "model", words, figures["eye_height_mv"]))
-    figures["cpu_seconds"] = cpu_seconds() - before
+    figures["cpu_seconds"] = model_bench.cpu_seconds() - before
     return figures
 
 
 def model_comparison(header, cells, folder, words, transistor_eye_mv):
     """The model's data path fitted at this corner, and its far-end eye on the lane's compared bits."""
-    before = cpu_seconds()
+    before = model_bench.cpu_seconds()
     comparison = model_bench.lane_comparison(header, cells, folder, sent_bits(words), SETTLE_WORDS * WORD_BITS,
                                              CHECK_WORDS * WORD_BITS, transistor_eye_mv)
-    comparison["model_cpu_seconds"] = cpu_seconds() - before
+    comparison["model_cpu_seconds"] = model_bench.cpu_seconds() - before
     return comparison
-
-
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    return usage.ru_utime + usage.ru_stime + own.ru_utime + own.ru_stime
 
 
 def main():

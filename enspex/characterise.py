@@ -38,7 +38,7 @@ TAP_RANGE = (0.05, 0.5)
 VALUES = ("main_v", "replica_v", "reference_v", "tap_v")
 
 # a solution above this temperature starts here and sweeps to its own
-START_C = 27.0
+START_C = spice.START_C
 # the point whose node voltages start later runs of the same circuit
 CHECK_POINT = f"code{SLOPE_CODE}_1"
 

@@ -108,6 +108,13 @@ def temperature_sweep(temp_c):
     return f"dc temp {START_C:g} {temp_c:g} {(temp_c - START_C) / steps:.6g}"
 
 
+def node_voltages(raw):
+    """Node voltages of the last point of a raw file."""
+    names, data = measure.read_ngspice_raw(raw)
+    return {name.lower()[2:-1]: data[-1, index] for index, name in enumerate(names)
+            if name.lower().startswith("v(") and name.endswith(")")}
+
+
 def nodesets(state):
     """Nodeset lines for node voltages; nodes inside compiled models cannot take one."""
     return [f".nodeset v({node})={value:.9g}" for node, value in sorted(state.items()) if "#" not in node]
@@ -150,9 +157,7 @@ def warm_start(text, folder, name, temp_c):
     deck.write_text(circuit_only(text) + f".option itl2={SWEEP_ITERATIONS}\n.control\n{temperature_sweep(temp_c)}\n"
                     f"write {raw}\n.endc\n.end\n")
     run(deck)
-    names, data = measure.read_ngspice_raw(deck.with_suffix(".raw"))
-    state = {name.lower()[2:-1]: data[-1, index] for index, name in enumerate(names)
-             if name.lower().startswith("v(") and name.endswith(")")}
+    state = node_voltages(deck.with_suffix(".raw"))
     if not state:
         raise SimulationError(f"{deck.name} wrote no node voltages")
     return nodesets(state)

@@ -194,7 +194,8 @@ which the model is compared with the transistors at the pads. Nothing is read fr
 `make model` runs the bench alone at tt (`CORNER=ss_hot` for another corner), and `make model-plots`
 then redraws `doc/plots/model_buffer.png` and `doc/plots/model_eyes.png` from its folder.
 
-Figures of the model bench, model fitted to the schematic blocks. The tt, ss_cold and ff_cold columns
+Figures of the model bench, model fitted to the schematic blocks, from runs made before the clean-clone
+CI run of da9d040 (the (CI) figures under Results are those of ad3a7c1). The tt, ss_cold and ff_cold columns
 were printed by `signoff sim signoff/lane.toml model --corner CORNER`. At ss_hot that command passed the bench's former
 20-minute limit during the double-mode record, so the double-mode record and the two ac runs were then
 run from the bench's own deck functions in the same folder, and the bench's fit and figure code was run
