@@ -135,7 +135,9 @@ def tree_deck(header, netlist, table):
     lines += ["", "* tree and its load",
               f"XT {ports} c1p c1n c2p c2n c5p c5n qp qn ib_tree ib_clk vcc vdd 0 cml_tree",
               "XPRE qp qn s1p s1n ibpre vcc vdd 0 tx_predriver",
-              "", ".control", f"tran 1p {stop:.4e} 0 4p", "let serial = v(qp) - v(qn)",
+              # KLU halves the run at tt. Its operating point leaves the latches in other states,
+              # which the settle bits flush (0.15 mV against the default solver from there on).
+              "", ".option klu", ".control", f"tran 1p {stop:.4e} 0 4p", "let serial = v(qp) - v(qn)",
               f"wrdata {table} serial", ".endc", ".end"]
     return "\n".join(lines) + "\n", bits, stop
 

@@ -136,8 +136,7 @@ def lowpass(values, tau, step=STEP):
     """One pole, started at rest at the first value (impulse invariant)."""
     values = _signal("values", values)
     pole = np.exp(-step / _tau("tau", tau))
-    b, a = [1 - pole], [1, -pole]
-    out, _ = signal.lfilter(b, a, values, zi=signal.lfilter_zi(b, a) * values[0])
+    out, _ = signal.lfilter([1 - pole], [1, -pole], values, zi=[pole * values[0]])
     return out
 
 
@@ -145,8 +144,7 @@ def highpass(values, tau, step=STEP):
     """One-pole high-pass, at rest (zero output) for a constant first value."""
     values = _signal("values", values)
     pole = np.exp(-step / _tau("tau", tau))
-    b, a = [pole, -pole], [1, -pole]
-    out, _ = signal.lfilter(b, a, values, zi=signal.lfilter_zi(b, a) * values[0])
+    out, _ = signal.lfilter([pole, -pole], [1, -pole], values, zi=[-pole * values[0]])
     return out
 
 
@@ -295,18 +293,42 @@ def fit_path(v1_records, node_records):
     return Path(*_fit(residual, first, lower, upper))
 
 
-def toeplitz(current, taps):
-    """Matrix whose product with a response of taps points is the held convolution."""
-    held = np.concatenate([np.full(taps - 1, current[0]), current])
-    view = np.lib.stride_tricks.sliding_window_view(held, taps)
-    return view[:, ::-1]
-
-
 def knots(taps, spacing):
     """Linear interpolation from knots every spacing points to a response of taps points."""
     count = (taps - 1) // spacing + 1
     position = np.arange(taps) / spacing
     return np.clip(1 - np.abs(position[:, None] - np.arange(count)[None, :]), 0, None)
+
+
+def knot_rows(current, taps, stride):
+    """Rows every stride points of the held current convolved with each knot's hat.
+
+    Row r, column k is the pads' part at point r x stride from a response that is knot k's hat
+    alone. Every whole hat is one kernel shifted by whole strides, so the current is convolved
+    with it once and the columns are read off as a Toeplitz view. The hats cut by the ends of the
+    response are summed directly.
+    """
+    current = _signal("current", current)
+    basis = knots(taps, stride)
+    count = basis.shape[1]
+    held = np.concatenate([np.full(taps - 1, current[0]), current])
+    rows = len(current[::stride])
+
+    # hat of one knot over offsets -(stride - 1) to stride - 1
+    hat = 1 - np.abs(np.arange(-(stride - 1), stride)) / stride
+    filtered = np.convolve(held, hat)[stride - 1:stride - 1 + len(held)]
+    first = taps - 1 - (count - 1) * stride
+    shifted = filtered[first::stride][:rows + count - 1]
+    result = np.ascontiguousarray(np.lib.stride_tricks.sliding_window_view(shifted, count)[:rows, ::-1])
+
+    # hats cut at either end
+    ends = [0] + ([count - 1] if (count - 1) * stride + stride - 1 > taps - 1 else [])
+    for knot in ends:
+        column = np.zeros(rows)
+        for offset in np.nonzero(basis[:, knot])[0]:
+            column += basis[offset, knot] * held[taps - 1 - offset::stride][:rows]
+        result[:, knot] = column
+    return result
 
 
 def solve_post(currents, pads, taps=POST_TAPS, smooth=1e-3, stride=2):
@@ -316,8 +338,10 @@ def solve_post(currents, pads, taps=POST_TAPS, smooth=1e-3, stride=2):
     every stride points, which keeps the solve small without leaving any part of it unconstrained.
     """
     basis = knots(taps, stride)
-    rows = np.vstack([np.column_stack([np.ascontiguousarray(toeplitz(c, taps)[::stride]) @ basis,
-                                       np.ones(len(c[::stride]))]) for c in currents])
+    lengths = [len(c[::stride]) for c in currents]
+    rows = np.ones((sum(lengths), basis.shape[1] + 1))
+    for c, first, length in zip(currents, np.cumsum([0] + lengths), lengths):
+        rows[first:first + length, :-1] = knot_rows(c, taps, stride)
     target = np.concatenate([p[::stride] for p in pads])
     curvature = np.diff(np.eye(basis.shape[1]), 2, axis=0)
     scale = smooth * np.sqrt(len(target) / basis.shape[1])

@@ -218,6 +218,36 @@ def test_fit_buffer_needs_each_path():
         model.fit_buffer(synthetic_limiter(), {}, {"boost": (v1, v1)})
 
 
+def held_convolution(current, taps, stride):
+    held = np.concatenate([np.full(taps - 1, current[0]), current])
+    rows = np.array([held[index:index + taps][::-1] for index in range(len(current))])
+    return rows[::stride] @ model.knots(taps, stride)
+
+
+@pytest.mark.parametrize("taps, stride", [(160, 2), (161, 2), (159, 3), (12, 1)])
+def test_knot_rows_are_the_held_convolution(taps, stride):
+    current = np.cumsum(np.random.default_rng(3).standard_normal(301))
+    assert np.allclose(model.knot_rows(current, taps, stride), held_convolution(current, taps, stride),
+                       rtol=0, atol=1e-9)
+
+
+def test_knot_rows_of_one_impulse_sample_each_hat():
+    # Rows are every second point, so an impulse on an even point meets the knots' peaks and
+    # one on an odd point their half-way weights.
+    even, odd = np.zeros(40), np.zeros(40)
+    even[4], odd[5] = 1.0, 1.0
+    rows = model.knot_rows(even, 9, 2)
+    assert rows.shape == (20, 5)
+    for knot, row in ((0, 2), (1, 3), (4, 6)):
+        expected = np.zeros(20)
+        expected[row] = 1.0
+        assert np.allclose(rows[:, knot], expected)
+    rows = model.knot_rows(odd, 9, 2)
+    assert np.allclose(rows[:, 0], np.eye(20)[3] * 0.5)
+    assert np.allclose(rows[:, 1], (np.eye(20)[3] + np.eye(20)[4]) * 0.5)
+    assert np.allclose(rows[:, 4], np.eye(20)[6] * 0.5)
+
+
 def test_post_response_holds_the_first_value():
     post = post_shape()
     out = model.post_response(np.full(300, -1.0), post)

@@ -57,6 +57,12 @@ def test_transfer_decks(tmp_path):
         decks.transfer_deck(header, netlist, "middle", tmp_path / "x.txt")
 
 
+def test_tree_deck_solves_with_klu(tmp_path):
+    text, bits, stop = decks.tree_deck(tmp_path / "h.spice", tmp_path / "n.spice", tmp_path / "t.txt")
+    assert text.index(".option klu\n") < text.index(".control\n")
+    assert stop == pytest.approx(decks.TREE_FIRST + (decks.TREE_SETTLE_BITS + decks.TREE_FIT_BITS + 2) * decks.UI)
+
+
 def test_read_record_refuses_a_short_table(tmp_path):
     table = tmp_path / "rec.txt"
     table.write_text("0 1 0 2\n1e-12 1 1e-12 2\n")
