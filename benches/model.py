@@ -83,10 +83,13 @@ def serialiser(header, netlist, folder):
 
 
 def buffer_records(header, netlist, folder):
+    # KLU takes a sixth off each record at tt, but it refuses some of the nodesets that start a
+    # record above 27 C, so those records keep the default solver.
+    klu = corner_temperature() <= spice.START_C
     records = {}
     for mode in decks.MODES:
         table = folder / f"buffer_{mode}.txt"
-        text, bits, stop = decks.buffer_record_deck(header, netlist, mode, table)
+        text, bits, stop = decks.buffer_record_deck(header, netlist, mode, table, klu=klu)
         simulate(text, folder, f"buffer_{mode}")
         records[mode] = on_grid(*decks.read_record(table), stop)
     return records, bits

@@ -60,8 +60,8 @@ def record_parts():
     return {"step": (first, steps), "prbs": (steps, steps + prbs.PERIOD)}
 
 
-def buffer_record_deck(header, netlist, mode, table):
-    """Transient of stage 1, tx_driver, pads and the 100 ohm load in one mode."""
+def buffer_record_deck(header, netlist, mode, table, klu=False):
+    """Transient of stage 1, tx_driver, pads and the 100 ohm load in one mode, with KLU when klu."""
     if mode not in MODE_LINES:
         raise ValueError(f"unknown emphasis mode {mode!r}")
     bits = record_bits()
@@ -71,7 +71,7 @@ def buffer_record_deck(header, netlist, mode, table):
     lets = "\n".join(f"let {name} = {expression}" for name, expression in PROBES)
     control = f"run\n{lets}\nwrdata {table} {names}\n"
     text = buffer_deck.buffer_deck(header, netlist, intervals, stop, control=control,
-                                   lines=buffer_deck.bias_gen_lines())
+                                   lines=buffer_deck.bias_gen_lines(), extra=buffer_deck.KLU if klu else "")
     return buffer_deck.swap(text, DRIVER, MODE_LINES[mode]), bits, stop
 
 

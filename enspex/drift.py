@@ -17,10 +17,11 @@ TIMEOUT_DECISIONS = 2048
 # code follows a moving balance at one code per round at most.
 ROUND_US = 64 * DECISION_US
 
-# The ramp is stretched until the balance code moves at most one code per 8 rounds, so the
-# trip codes lag it by about an eighth of a step.
+# The ramp is stretched until the balance code moves at most one code per 4 rounds, so the
+# trip codes lag it by about a quarter of a step. The hold at 100 C lets them catch up before
+# the step, where the worst excursion falls.
 RAMP_MIN_US = 1000.0
-ROUNDS_PER_CODE = 8
+ROUNDS_PER_CODE = 4
 HOLD_ROUNDS = 8
 STEP_HOLD_ROUNDS = 16
 

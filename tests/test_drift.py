@@ -194,12 +194,12 @@ def test_choose_step(changes, choice):
 
 def test_ramp_time():
     assert drift.ramp_time(plant.PlantParams(), 2.5, 1.2) == drift.RAMP_MIN_US
-    sloped = plant.PlantParams(main_gain_temp_per_c=-6e-4, replica_gain_temp_per_c=-6e-4)
+    sloped = plant.PlantParams(main_gain_temp_per_c=-1.2e-3, replica_gain_temp_per_c=-1.2e-3)
     # tail current at balance, 6 mA over the replica gain factor at 0 and 100 C
-    codes = [(6.0 / (1 - 6e-4 * (temp - 27.0)) - 3.6) / 0.0378 for temp in (0.0, 100.0)]
-    expected = 8 * 64 * 64 * 0.0064 * (codes[1] - codes[0])
+    codes = [(6.0 / (1 - 1.2e-3 * (temp - 27.0)) - 3.6) / 0.0378 for temp in (0.0, 100.0)]
+    expected = 4 * 64 * 64 * 0.0064 * (codes[1] - codes[0])
     assert drift.ramp_time(sloped, 2.5, 1.2) == pytest.approx(expected, rel=1e-9)
-    assert 2000.0 < expected < 2100.0
+    assert 2000.0 < expected < 2300.0
 
 
 def test_drift_schedule():

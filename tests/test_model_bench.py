@@ -36,8 +36,26 @@ def test_record_deck_per_mode(tmp_path):
     assert decks.MODE_LINES["single"] in text
     assert decks.DRIVER not in text
     assert stop == pytest.approx(len(bits) * decks.UI)
+    assert ".option klu" not in text
+    with_klu, _, _ = decks.buffer_record_deck(header, netlist, "single", tmp_path / "t.txt", klu=True)
+    assert with_klu.index(".option klu\n") < with_klu.index(".control\n")
     with pytest.raises(ValueError):
         decks.buffer_record_deck(header, netlist, "boost", tmp_path / "t.txt")
+
+
+@pytest.mark.parametrize("temp, klu", [("27", True), ("0", True), ("100", False)])
+def test_records_take_klu_only_without_a_warm_start(monkeypatch, tmp_path, temp, klu):
+    decks_made = []
+
+    def record_deck(header, netlist, mode, table, klu=False):
+        decks_made.append(klu)
+        raise spice.SimulationError("stop after the deck")
+
+    monkeypatch.setenv("SIGNOFF_TEMP", temp)
+    monkeypatch.setattr(decks, "buffer_record_deck", record_deck)
+    with pytest.raises(spice.SimulationError):
+        bench.buffer_records(tmp_path / "h.spice", tmp_path / "n.spice", tmp_path)
+    assert decks_made == [klu]
 
 
 def test_transfer_decks(tmp_path):
