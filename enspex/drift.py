@@ -18,8 +18,8 @@ TIMEOUT_DECISIONS = 2048
 ROUND_US = 64 * DECISION_US
 
 # The ramp is stretched until the balance code moves at most one code per 4 rounds, so the
-# trip codes lag it by about a quarter of a step. The hold at 100 C lets them catch up before
-# the step, where the worst excursion falls.
+# trip codes lag it by about a quarter of a step. The holds at 0 and 100 C let them catch up
+# before the ramp and before the step.
 RAMP_MIN_US = 1000.0
 ROUNDS_PER_CODE = 4
 HOLD_ROUNDS = 8
