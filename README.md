@@ -218,6 +218,14 @@ load stood at 12 to 16 on 8 cores, and the ss_cold run, made later at a load nea
 most of that was the load. The bench's limit is now 40 minutes, and its CPU at every corner is above
 the 3 minutes budgeted for it.
 
+Since then the tree deck and, at 27 °C and below, the buffer records solve with KLU, the post-response
+fit builds its rows from one filtered copy of the summing current, and the drift ramp moves the
+balance one code every 4 rounds in place of 8. On 82374ff, `make model` (the model bench at tt on the
+schematic blocks) took 385 CPU-s and 6.5 wall-minutes with the machine's load near 8 on 8 cores,
+against 500 CPU-s and 8.6 minutes on 3764034 at the same load. Its parts took 52 s (loop
+characterisation), 72 s (training and drift), 50 s (tree), 62 to 65 s (each buffer record), 9 s (fits)
+and 15 s (ac runs). The figures of each change are in `doc/failures/model_bench_cpu.md`.
+
 The model's eyes are from a noise-free model and make no claim about error rates. The lane bench
 runs the model's data-path part too: after the transient it fits the serialiser, the three buffer
 records and the two ac runs at its own corner (`lane_comparison` in `benches/model.py`, without the
@@ -293,7 +301,7 @@ means that everything that failed is on the pending list.
 | `make lane` | sets up the Python environment, runs the transistor lane at tt and prints its figures |
 | `make test` | sets up the Python environment and runs the unit tests of the benches' measurement code |
 | `make check` | the test command of CI: rebuilds generated sources, runs the tests and `signoff run signoff/lane.toml` whole |
-| `make model` | runs the model bench alone at tt (`CORNER=...` for another corner), about 390 CPU seconds at tt |
+| `make model` | runs the model bench alone at tt (`CORNER=...` for another corner), about 6.5 wall-minutes and 385 CPU seconds at tt on a loaded machine |
 | `make model-plots` | redraws the model's buffer and eye plots from the last `make model` run |
 | `make logic` | runs the logic bench (Icarus reset test and cocotb cases) |
 | `make emph-table` | reruns the buffer bench on the candidate code pairs at tt and regenerates `rtl/emph_table.sv` |

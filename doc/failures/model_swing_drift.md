@@ -23,3 +23,8 @@ moves the swing by about 2.5% before the loop answers, which is the swing DAC's 
 and resistors at the main path's densities, with no trimmed single-device eighths), and the swing
 DAC's units need a supply rejection of about 2% for 5% of vdd (a cascode on the unit array). The row
 `swing_drift` stays pending with these figures.
+
+**Later runs.** With the drift ramp at one code every 4 rounds (82374ff, `model_bench_cpu.md`),
+`signoff sim signoff/lane.toml model --corner C` printed 4.84% at tt, 3.49% at ss_hot, 8.81% at
+ss_cold and 4.08% at ff_cold on 2026-12-21. The same plants at 8 rounds a code read the same at tt,
+ss_cold and ff_cold, and 3.43% at ss_hot, where the worst point lies on the ramp near 0 °C.
