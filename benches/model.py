@@ -83,7 +83,7 @@ def serialiser(header, netlist, folder):
 
 
 def buffer_records(header, netlist, folder):
-    # KLU takes a sixth off each record at tt, but it refuses some of the nodesets that start a
+    # KLU takes a sixth off each record at tt, but it stops on some of the nodesets that start a
     # record above 27 C, so those records keep the default solver.
     klu = corner_temperature() <= spice.START_C
     records = {}

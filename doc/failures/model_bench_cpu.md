@@ -28,8 +28,10 @@ record were then run again by hand from the same folder with `rusage`.
   against 11.51% at tt. The tree takes no warm start at any corner, so KLU meets no nodesets.
 - The buffer records solve with KLU at the corners that start them without nodesets (27 °C and
   below). By hand on the tt off-mode record the run fell from 77 to 64 CPU-s and every probe agreed
-  within 1 nV. Above 27 °C the records start from nodesets, some of which KLU refuses
-  (`lane_ss_hot_start.md`), so they keep the default solver. The ac runs gained nothing from KLU (5.7 against
+  within 1 nV. Above 27 °C the records start from nodesets, and by hand the ss_hot off-mode record
+  with its 853 nodesets and KLU stopped at once ("KLU mode cannot create a new element", then
+  "doAnalyses: out of memory"), as the lane met in `lane_ss_hot_start.md`. Those records keep the
+  default solver. The ac runs gained nothing from KLU (5.7 against
   6.5 s and 10.7 against 9.2 s, near and far) and keep the default.
 - The post response's least-squares rows are built from one hat-filtered copy of the summing current
   in place of a Toeplitz product, and the one-pole filters start from their known state without
