@@ -57,6 +57,7 @@ record were then run again by hand from the same folder with `rusage`.
 | tt with the replica load fault | 14.458% | 14.458% | at the step, code 81 |
 | ff_cold with the fault | 17.917% | 17.917% | at the step, code 78 |
 | ss_hot with the fault | 14.050% | 14.083% | on the ramp near 0 °C |
+| budget slopes of `doc/plots/make_loop_plots.py`, comparator +3% or -3% | 2.4478% | 2.4478% | at the step, code 71 |
 
 **Results.** `signoff sim signoff/lane.toml model --corner CORNER` on 82374ff (67d9001 only adds
 the fault), model fitted to the schematic blocks, one run at a time with the machine's load at 7 to
