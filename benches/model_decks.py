@@ -60,8 +60,8 @@ def record_parts():
     return {"step": (first, steps), "prbs": (steps, steps + prbs.PERIOD)}
 
 
-def buffer_record_deck(header, netlist, mode, table):
-    """Transient of stage 1, tx_driver, pads and the 100 ohm load in one mode."""
+def buffer_record_deck(header, netlist, mode, table, klu=False):
+    """Transient of stage 1, tx_driver, pads and the 100 ohm load in one mode, with KLU when klu."""
     if mode not in MODE_LINES:
         raise ValueError(f"unknown emphasis mode {mode!r}")
     bits = record_bits()
@@ -71,7 +71,7 @@ def buffer_record_deck(header, netlist, mode, table):
     lets = "\n".join(f"let {name} = {expression}" for name, expression in PROBES)
     control = f"run\n{lets}\nwrdata {table} {names}\n"
     text = buffer_deck.buffer_deck(header, netlist, intervals, stop, control=control,
-                                   lines=buffer_deck.bias_gen_lines())
+                                   lines=buffer_deck.bias_gen_lines(), extra=buffer_deck.KLU if klu else "")
     return buffer_deck.swap(text, DRIVER, MODE_LINES[mode]), bits, stop
 
 
@@ -135,7 +135,9 @@ def tree_deck(header, netlist, table):
     lines += ["", "* tree and its load",
               f"XT {ports} c1p c1n c2p c2n c5p c5n qp qn ib_tree ib_clk vcc vdd 0 cml_tree",
               "XPRE qp qn s1p s1n ibpre vcc vdd 0 tx_predriver",
-              "", ".control", f"tran 1p {stop:.4e} 0 4p", "let serial = v(qp) - v(qn)",
+              # KLU halves the run at tt. Its operating point leaves the latches in other states,
+              # which the settle bits flush (0.15 mV against the default solver from there on).
+              "", ".option klu", ".control", f"tran 1p {stop:.4e} 0 4p", "let serial = v(qp) - v(qn)",
               f"wrdata {table} serial", ".endc", ".end"]
     return "\n".join(lines) + "\n", bits, stop
 
