@@ -23,7 +23,9 @@ WARM = 1e-9
 FAST_BITS = 30
 FAST_SETTLE_BITS = 10
 REST = 3e-9
-MAX_STEP = "40p"
+# The step limit binds only in the flat parts, where 200 ps moved the boosts by at most 0.005 dB
+# from 40 ps at tt.
+MAX_STEP = "200p"
 # the last selector of the CML tree drives stage 1: 0.3 V from about 300 Ohm, 30 ps edges
 SOURCE_OHMS = 300
 SWING = 0.3
@@ -36,7 +38,7 @@ def stimulus():
     Returns the points, the start of the slow period and the end of the run.
     """
     bits = [((k + 1) % 2, UI) for k in range(FAST_BITS)] + [(0, REST), (1, SLOW_BIT), (0, SLOW_BIT)]
-    points = [(0.0, 0), (WARM, 0)]
+    points = [(0.0, 0)]
     level = 0
     time = WARM
     slow_start = WARM + FAST_BITS * UI + REST
@@ -58,13 +60,15 @@ def source_text(points):
 def settings(pairs, stop):
     """Control lines running the stimulus at each (code_a, code_b, enable_b)."""
     vdd = deck.supply("vdd")
-    lines = []
+    # pads only, and each run's plot freed once written
+    lines = ["save v(padp) v(padn)"]
     for number, (code_a, code_b, enable_b) in enumerate(pairs):
         lines += [deck.alter_code("ea", code_a, deck.EMPHASIS_BITS, vdd).strip(),
                   deck.alter_code("eb", code_b, deck.EMPHASIS_BITS, vdd).strip(),
                   f"alter venb dc = {vdd * enable_b:g}",
                   f"tran 2p {stop:.6e} 0 {MAX_STEP}",
-                  f"wrdata pads_{number}.txt v(padp)-v(padn)"]
+                  f"wrdata pads_{number}.txt v(padp)-v(padn)",
+                  "destroy all"]
     return "\n".join(lines) + "\n"
 
 

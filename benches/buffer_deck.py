@@ -53,6 +53,22 @@ def invert(intervals):
     return [(1 - bit, duration) for bit, duration in intervals]
 
 
+def source_lines(name, positive, reference, ac, points, breakpoints=True):
+    """A PWL data source between positive and reference, with its ac stimulus.
+
+    Without breakpoints the PWL is a B-source expression of time, which sets no breakpoints, so the
+    step limit alone sets the time points across the edges.
+    """
+    if breakpoints:
+        return f"V{name} {positive} {reference} {ac} PWL({points})\n"
+    values = points.split()
+    if len(values) < 4 or len(values) % 2:
+        raise ValueError("PWL points must come in two pairs or more")
+    pairs = ", ".join(f"{time}, {level}" for time, level in zip(values[0::2], values[1::2]))
+    edge = f"{positive}_edge"
+    return f"V{name} {positive} {edge} {ac}\nB{name} {edge} {reference} V=pwl(time, {pairs})\n"
+
+
 def npn_line(name, current):
     """Bench copy of the npn line reference: diode npn over a 5 kOhm rppd, buffered."""
     return (f"IREF{name} vccr nref{name} {current:.6e}\n"
@@ -110,10 +126,11 @@ def selector_lines():
 
 
 def buffer_deck(header, netlist, intervals, stop, emphasis=(50e-6, 50e-6), extra="", control="",
-                step="2p", max_step="4p", pads=True, lines=None, driver="source"):
+                step="2p", max_step="4p", pads=True, lines=None, driver="source", breakpoints=True):
     """Stage 1, tx_driver, pads and a 100 Ohm differential load, driven by a top-level CML source.
 
     driver "selector" puts the real previous stage (cml_sel) between the source and stage 1.
+    breakpoints False drives the source from a B-source PWL that sets no breakpoints.
     """
     lines = lines if lines is not None else bench_lines(emphasis)
     edge = SELECTOR_EDGE if driver == "selector" else EDGE
@@ -141,9 +158,7 @@ VDD vdd 0 {{vdd}}
 * top-level CML source
 VTP tp 0 {{vcc}}
 VTN tn 0 {{vcc}}
-VDP dp tp AC 0.5 PWL({points_p})
-VDN dn tn AC 0.5 180 PWL({points_n})
-{source}
+{source_lines("DP", "dp", "tp", "AC 0.5", points_p, breakpoints)}{source_lines("DN", "dn", "tn", "AC 0.5 180", points_n, breakpoints)}{source}
 * buffer, pads and far load
 XPRE inp inn s1p s1n ibpre vccb vdd 0 tx_predriver
 XDRV s1p s1n corep coren imain iemph_a iemph_b ibias3 ibias4 vccb vdd 0 tx_driver

@@ -68,6 +68,25 @@ def settled_levels(time, value, edges, hold):
     return levels
 
 
+def level_drift(time, value, edges, hold):
+    """Largest change of the mean level from the first to the second half of each settling window."""
+    if not 0 < hold < 1:
+        raise MeasureError("hold must lie between 0 and 1")
+    drifts = []
+    for first, second in zip(edges[:-1], edges[1:]):
+        start = second - hold * (second - first)
+        middle = (start + second) / 2
+        times, part = window(time, value, start, second)
+        early = part[times < middle]
+        late = part[(times >= middle) & (times < second)]
+        if early.size == 0 or late.size == 0:
+            raise MeasureError("no samples in half of a settling window")
+        drifts.append(abs(float(np.mean(late) - np.mean(early))))
+    if not drifts:
+        raise MeasureError("need two edges or more")
+    return max(drifts)
+
+
 def swing(levels):
     """Peak-to-peak swing from alternating settled levels (1010...)."""
     if len(levels) < 2:

@@ -11,7 +11,10 @@ from enspex import spice
 
 UI = 100e-12
 SLOW_BIT = 10e-9
-SLOW_BITS = 5
+# Two measured bits, one period of the 100 Mb/s pattern, after one bit that recovers from the PRBS.
+# The bench fails when a settled level still drifts, because a settled pattern only repeats itself.
+SLOW_BITS = 3
+SETTLED_SHARE = 2e-3
 # The last slow bit is held past its settling window, because the last time point of a run can fall
 # a rounding step short of the stop time and the window check then refuses it.
 HOLD = 1e-9
@@ -152,8 +155,11 @@ wrdata {vbc_table} {' '.join(vbc)}
 wrdata {net_table} {net_vectors}
 """
     lines = deck.bias_gen_lines(main=references["main"], emphasis=references["emphasis"])
+    # The source sets no breakpoints. At ss_hot the run stopped on "timestep too small" at the first step
+    # after the corner at 36.9 ns, where ngspice restarts at first order with a tenth of the step, and every
+    # retry down to 5e-24 s failed. Without breakpoints the 4 ps limit sets every step.
     text = deck.buffer_deck(header, netlist, intervals, marks["stop"], control=control, lines=lines,
-                            driver="selector", max_step=MAX_STEP, extra=deck.KLU)
+                            driver="selector", max_step=MAX_STEP, extra=deck.KLU, breakpoints=False)
     log, cpu = deck.run(text, folder, "stress_stage4")
 
     time, columns = spice.read_wrdata(table, 4)
@@ -167,6 +173,9 @@ wrdata {net_table} {net_vectors}
     edges = slow_edges(marks)
     swing = measure.swing(measure.settled_levels(time, pads, edges, 0.3)[1:])
     swing2 = measure.swing(measure.settled_levels(time, stage2, edges, 0.3)[1:])
+    drift = measure.level_drift(time, pads, edges[1:], 0.3)
+    if drift > SETTLED_SHARE * swing:
+        raise measure.MeasureError(f"the slow levels still drift by {drift * 1e3:.3f} mV")
     pad_peak = measure.peak(time, pads, marks["runs"], marks["slow"])
     stage2_peak = measure.peak(time, stage2, marks["runs"], marks["slow"])
 
@@ -176,7 +185,8 @@ wrdata {net_table} {net_vectors}
     fast_amplitude = measure.fundamental(time, pads, 1 / (2 * UI), marks["fast"] + 20 * UI, 10)
     compression = measure.compression_db(fast_stage2 * float(gain[0, 0]), fast_amplitude)
     peak_shortfall = measure.compression_db(stage2_peak * swing / swing2, pad_peak)
-    slow_amplitude = measure.fundamental(time, pads, 1 / (2 * SLOW_BIT), marks["slow"] + SLOW_BIT, 2)
+    slow_amplitude = measure.fundamental(time, pads, 1 / (2 * SLOW_BIT), marks["slow"] + SLOW_BIT,
+                                         (SLOW_BITS - 1) // 2)
 
     count = len(stage4)
     others_vbc = np.max(vbc_columns[:, count:], axis=0)
@@ -192,6 +202,7 @@ wrdata {net_table} {net_vectors}
         "peak_ratio": pad_peak / (swing / 2),
         "boost_top_db": measure.boost_db(fast_amplitude, slow_amplitude),
         "swing_mvppd": swing * 1e3,
+        "slow_drift_mv": drift * 1e3,
         "tail_ma": float(np.mean(current_p + current_n)) * 1e3,
         "stage2_peak_ratio": stage2_peak / (swing2 / 2),
         "others_vbc_internal_max_v": float(np.max(others_vbc)),

@@ -129,6 +129,48 @@ def test_pwl_levels_and_edges():
     assert inverted.split()[1] == f"{-deck.SWING:.4f}"
 
 
+def test_level_drift_takes_the_worst_window():
+    time = np.linspace(0, 4e-9, 40001)
+    edges = [0.0, 2e-9, 4e-9]
+    flat = np.where(time < 2e-9, 0.3, -0.3)
+    assert measure.level_drift(time, flat, edges, 0.3) == pytest.approx(0.0, abs=1e-12)
+
+    # a linear creep of 1 mV/ns moves the mean by 0.3 mV across the halves of a 0.6 ns window
+    creep = flat + 1e6 * np.where(time < 2e-9, 0.0, time - 2e-9)
+    assert measure.level_drift(time, creep, edges, 0.3) == pytest.approx(0.3e-3, rel=1e-2)
+    falling = flat - 1e6 * np.where(time < 2e-9, time, 0.0)
+    assert measure.level_drift(time, falling, edges, 0.3) == pytest.approx(0.3e-3, rel=1e-2)
+    both = flat + 2e6 * np.where(time < 2e-9, 0.0, time - 2e-9) - 1e6 * np.where(time < 2e-9, time, 0.0)
+    assert measure.level_drift(time, both, edges, 0.3) == pytest.approx(0.6e-3, rel=1e-2)
+    reverse = flat + 1e6 * np.where(time < 2e-9, 0.0, time - 2e-9) - 2e6 * np.where(time < 2e-9, time, 0.0)
+    assert measure.level_drift(time, reverse, edges, 0.3) == pytest.approx(0.6e-3, rel=1e-2)
+
+    with pytest.raises(measure.MeasureError):
+        measure.level_drift(time, flat, [0.0, 2e-9, 5e-9], 0.3)
+    with pytest.raises(measure.MeasureError):
+        measure.level_drift(time, flat, [0.0], 0.3)
+    with pytest.raises(measure.MeasureError):
+        measure.level_drift(time, np.where(time < 1e-9, np.nan, flat), edges, 0.3)
+
+
+def test_source_without_breakpoints_keeps_the_points():
+    text, _ = deck.pwl([(1, 1e-9), (0, 2e-9), (1, 1e-9)], edge=25e-12)
+    plain = deck.source_lines("DP", "dp", "tp", "AC 0.5", text)
+    assert plain == f"VDP dp tp AC 0.5 PWL({text})\n"
+
+    lines = deck.source_lines("DN", "dn", "tn", "AC 0.5 180", text, breakpoints=False).splitlines()
+    assert lines[0] == "VDN dn dn_edge AC 0.5 180"
+    assert "PWL(" not in lines[1]
+    assert lines[1].startswith("BDN dn_edge tn V=pwl(time, ")
+    inner = lines[1].split("pwl(time, ", 1)[1].rstrip(")")
+    assert [float(v) for v in inner.split(",")] == [float(v) for v in text.split()]
+
+    deck_text = deck.buffer_deck("h", "n", [(1, 1e-9), (0, 1e-9)], 2e-9, breakpoints=False)
+    assert "PWL(" not in deck_text and deck_text.count("V=pwl(time, ") == 2
+    with pytest.raises(ValueError):
+        deck.source_lines("DP", "dp", "tp", "AC 0.5", "0 0 1e-9", breakpoints=False)
+
+
 def test_lv_pairs_and_worst():
     pairs = stress_supply.terminal_pairs(("XM", "d", "g", "0", "0"))
     assert set(pairs) == {("d", "g"), ("d", "0"), ("g", "0")}

@@ -20,8 +20,8 @@ def test_pattern_marks_follow_the_intervals():
     assert marks["fast"] == pytest.approx(10.2e-9)
     assert marks["prbs"] == pytest.approx(14.2e-9)
     assert marks["slow"] == pytest.approx(26.9e-9)
-    assert marks["end"] == pytest.approx(76.9e-9)
-    assert marks["stop"] == pytest.approx(77.9e-9)
+    assert marks["end"] == pytest.approx(56.9e-9)
+    assert marks["stop"] == pytest.approx(57.9e-9)
 
 
 def test_slow_windows_lie_inside_a_run_that_stops_short():
@@ -36,9 +36,10 @@ def test_slow_windows_lie_inside_a_run_that_stops_short():
     values = np.array(points.split(), dtype=float)
     wave = np.interp(time, values[0::2], values[1::2])
     levels = measure.settled_levels(time, wave, edges, 0.3)
-    assert levels == pytest.approx([0.0, -deck.SWING, 0.0, -deck.SWING, 0.0], abs=1e-9)
+    assert levels == pytest.approx([0.0, -deck.SWING, 0.0], abs=1e-9)
+    assert measure.level_drift(time, wave, edges[1:], 0.3) == pytest.approx(0.0, abs=1e-9)
     amplitude = measure.fundamental(time, wave, 1 / (2 * stress_stage4.SLOW_BIT),
-                                    marks["slow"] + stress_stage4.SLOW_BIT, 2)
+                                    marks["slow"] + stress_stage4.SLOW_BIT, (stress_stage4.SLOW_BITS - 1) // 2)
     assert amplitude == pytest.approx(deck.SWING / 2 * 4 / np.pi, rel=1e-2)
 
 

@@ -1,0 +1,81 @@
+"""Stimulus and boost figures of the buffer bench."""
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+
+import buffer  # noqa: E402
+import buffer_measure as measure  # noqa: E402
+from enspex import spice  # noqa: E402
+
+
+def levels_at(points, time):
+    times, values = zip(*points)
+    return np.interp(time, times, values)
+
+
+def test_stimulus_times_rise_and_mark_the_slow_period():
+    points, slow_start, stop = buffer.stimulus()
+    times = [time for time, _ in points]
+    assert np.all(np.diff(times) > 0)
+    assert slow_start == pytest.approx(buffer.WARM + buffer.FAST_BITS * buffer.UI + buffer.REST)
+    assert stop == pytest.approx(slow_start + 2 * buffer.SLOW_BIT)
+
+    # 1010 at 10 Gb/s after the warm-up, a rest at 0, then one high and one low slow bit
+    bit = buffer.UI
+    assert levels_at(points, buffer.WARM / 2) == 0
+    assert levels_at(points, buffer.WARM + bit / 2) == 1
+    assert levels_at(points, buffer.WARM + 1.5 * bit) == 0
+    assert levels_at(points, slow_start - buffer.REST / 2) == 0
+    assert levels_at(points, slow_start + buffer.SLOW_BIT / 2) == 1
+    assert levels_at(points, stop - buffer.SLOW_BIT / 2) == 0
+
+
+def write_pads(folder, number, fast, slow):
+    """Square 1010 at 10 Gb/s of amplitude fast, then the slow period of amplitude slow."""
+    points, slow_start, stop = buffer.stimulus()
+    time = np.linspace(0, stop, 200001)
+    square = 2 * levels_at(points, time) - 1
+    value = np.where(time < slow_start - buffer.REST, fast * square, slow * square)
+    np.savetxt(folder / f"pads_{number}.txt", np.column_stack([time, value]))
+    return slow_start
+
+
+def test_boosts_are_the_fundamental_ratio(tmp_path):
+    slow_start = write_pads(tmp_path, 0, 0.4, 0.2)
+    write_pads(tmp_path, 1, 0.2, 0.4)
+    boosts = buffer.boosts(tmp_path, 2, slow_start)
+    # the fast edges take EDGE of each 100 ps bit, which scales its fundamental by sinc(pi f EDGE)
+    angle = np.pi / (2 * buffer.UI) * buffer.EDGE
+    edge_db = 20 * np.log10(np.sin(angle) / angle)
+    assert boosts[0] == pytest.approx(20 * np.log10(2) + edge_db, abs=0.005)
+    assert boosts[1] == pytest.approx(-20 * np.log10(2) + edge_db, abs=0.005)
+
+
+def test_boosts_refuse_a_missing_or_short_record(tmp_path):
+    slow_start = write_pads(tmp_path, 0, 0.4, 0.2)
+    with pytest.raises(spice.SimulationError):
+        buffer.boosts(tmp_path, 2, slow_start)
+    data = np.loadtxt(tmp_path / "pads_0.txt")
+    np.savetxt(tmp_path / "pads_0.txt", data[: len(data) // 2])
+    with pytest.raises(measure.MeasureError):
+        buffer.boosts(tmp_path, 1, slow_start)
+
+
+def test_settings_write_each_run_and_free_it(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    lines = buffer.settings([(3, 0, 1), (0, 31, 0)], 27e-9).splitlines()
+    assert lines[0] == "save v(padp) v(padn)"
+    runs = [index for index, line in enumerate(lines) if line.startswith("tran ")]
+    assert len(runs) == 2
+    for number, index in enumerate(runs):
+        assert lines[index] == f"tran 2p 2.700000e-08 0 {buffer.MAX_STEP}"
+        assert lines[index + 1] == f"wrdata pads_{number}.txt v(padp)-v(padn)"
+        assert lines[index + 2] == "destroy all"
+    # code 3 on path A is bits 0 and 1, and path B is disabled in the second run
+    assert "alter vea0 dc = 1.2" in lines[:runs[0]] and "alter vea1 dc = 1.2" in lines[:runs[0]]
+    assert "alter vea2 dc = 0" in lines[:runs[0]]
+    assert lines[runs[1] - 1] == "alter venb dc = 0"

@@ -34,3 +34,31 @@ compression from 0.50 to 0.48 dB and the peak shortfall from 1.17 to 1.41 dB aga
 does not measure the same thing, and the bench keeps 4 ps. These ss_hot figures are hand runs of the
 bench's own code with the step limit changed, not bench figures. Edge times off the 10 ns grid and
 ngspice's minbreak option were not tried.
+
+Cause found. The step that failed was always the first one after a corner of the bench's PWL source.
+At ss_hot on this tree the last accepted point lay exactly on the corner at 36.900 ns, and every retry of
+the next step failed, from the first-order restart that ngspice makes at a breakpoint (a tenth of the step
+before it) down through cuts by 8 to 5e-24 s, below the minimum step of 1e-11 times the 4 ps limit. The
+same deck with `.option trtol=1` took exactly the same 9773 points and stopped at the same instant, so the
+truncation error never set a step in this run. The 4 ps limit set every step, and the corners were the
+only events in it. We did not find which device equation refuses the restart; the device that ngspice
+names changes with the deck (clk_ef, bias_gen, now the cml_sel input device xsel.xq1).
+
+Fix. stress_stage4 drives its data source from a B-source `pwl()` of time, which sets no breakpoints, so
+the 4 ps limit alone sets every step, across the edges too. A hand run of the ss_hot deck to 40 ns then
+ran through, and its pad waveform differed from the PWL run's before 36.9 ns by at most 5.7 mV on an edge
+(0.7 mV rms) and by 0.16 mV at the peak. `signoff sim signoff/lane.toml stress_stage4 --corner ss_hot`
+(schematic, this tree's tx_driver, 2026-12-21) then read every figure:
+
+| Figure | ss_hot | Limit |
+|---|---|---|
+| stage 4 internal Vbc | 0.664 V | 0.5 V |
+| stage 4 terminal Vce | 1.248 V | 1.6 V |
+| steering | 0.806 | 0.88 |
+| compression | 0.49 dB | 1 dB |
+| other buffer devices past a limit | 0 (stage 2 pair closest at 0.498 V of internal Vbc) | 0 |
+| stage 4 tail | 37.8 mA | 40 mA drawn |
+| boost at the top setting, 660 mVppd | 6.34 dB | |
+
+The same bench at tt read 0.582 V, 1.425 V, 0.853 and 0.54 dB, as the CI run of ad3a7c1 did with the PWL
+source to three digits.
