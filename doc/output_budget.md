@@ -3,9 +3,9 @@
 This is the headroom and pad capacitance budget of the reworked stages 3 and 4 of tx_driver. It is worked
 by hand from the npn13G2 and sg13_lv device tables in `doc/tables` (schematic models, one device, Vce 1.2 V)
 and from the capacitance split that an ac run of the first lane's buffer gave at ss_cold. No figure on this
-page comes from a simulation of the reworked circuit. What the schematic of the rework then gave, and
-why it is not yet on the tree, is in `doc/failures/buffer_rework.md`; the review of this budget is in the
-design review record.
+page comes from a simulation of the reworked circuit, except the last section. What the schematic of the
+rework then gave, and why it is not yet on the tree, is in `doc/failures/buffer_rework.md`; the review of
+this budget is in the design review record.
 
 ## What changes
 
@@ -196,3 +196,23 @@ removes the largest part of that.
 Twelve followers per side add 20 mA, the filter followers 6 mA, and the pull-downs 2 to 15 mA with the corner (about 6 mA at tt), and the
 common-mode loop and the tail amplifier about 0.5 mA, about 80 mW in all at tt, or 8 pJ/bit. The first lane
 read 31.1 pJ/bit at tt, so the energy stays about 39 pJ/bit against 50.
+
+## Against the schematic
+
+The third attempt (`doc/failures/buffer_output_third_attempt.md`) built items 1 to 4 of this budget, with
+twelve followers per side at 0.83 mA and a stage 3 drop of 0.164 V. Hand runs of the rl and stress_stage4
+benches' own code on it (schematic with wire loads, 2026-12-21) put the budget's two tight spots in figures:
+
+| | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| pad capacitance at 5 GHz, budget | 424 fF | 432 fF | 425 fF | 418 fF |
+| pad capacitance at 5 GHz, rl | 407 fF | 447 fF | 425 fF | 378 fF |
+| return loss, budget | 10.0 dB | 9.4 dB | 9.6 dB | 10.4 dB |
+| return loss, rl | 10.41 dB | 9.27 dB | 9.71 dB | 11.23 dB |
+| largest stage 4 internal Vbc plus largest terminal Vce, stress_stage4 | 2.059 V | 1.973 V | 2.119 V | 2.068 V |
+
+The hot end of the pad capacitance came out 15 fF above the budget, because the followers at 0.83 mA feed
+back more than the twelve at 1.67 mA that the budget took. The Vbc and Vce rows at ss_cold cannot both
+hold once their sum passes 2.1 V, whatever offset the loop sets, and the pad peak of 2.65 that stage 3 now
+passes puts it at 2.119 V. The rework's 2.54 gave 2.075 V.
+

@@ -15,3 +15,11 @@ common-mode loop only ever pulls down, and a resistor-loaded pair swings each ou
 drop, so stage 3 now steers 80% or more of its tail at the peak and compresses it. Still not fixed. The next
 step is a stage 3 load drop of about 0.17 V with the loop's offset retuned, or a stage 3 tail of 10 mA with
 the same drop.
+
+Third attempt (hand runs, not on the tree, `buffer_output_third_attempt.md`). The rework with a stage 3 drop
+of 0.164 V and twelve followers per side at 0.83 mA reached a pad peak of 2.65 at the cold corners, a boost
+at the top setting of 7.61 dB there (stress_stage4) and a full-scale boost of 7.28 dB at tt (buffer), against
+7.07 dB for this tree. The larger peak raised the stage 4 internal Vbc to 0.521 V with a terminal Vce of
+1.598 V at ss_cold, so the peak that 8 dB needs does not fit between the two limits there. The row stays
+pending after three attempts, with this tree's figures of 7.07, 6.58, 7.24 and 7.09 dB (buffer, commit
+f165fd8, schematic).

@@ -31,3 +31,9 @@ ss_hot, and the followers that come near it cost 20 mA and triple the load on th
 the 396 fF that 10 dB allows. We kept six followers, and `return_loss` stays open. Reaching 10 dB needs
 fewer stage 4 junctions at the pads, which the internal Vbc limit does not allow with this tail and
 swing (about 1 mV of Vbc per fF).
+
+Third attempt (hand runs, not on the tree, `buffer_output_third_attempt.md`). The rework with twelve
+followers per side at 0.83 mA and a 24 um termination body gave 10.41 dB at tt, 9.27 dB at ss_hot, 9.71 dB
+at ss_cold and 11.23 dB at ff_cold in `rl` (407, 447, 425 and 378 fF per pad). At ss_hot the pad, the wiring,
+the termination and the 32 stage 4 devices leave 27 fF of the 396 fF that 10 dB allows for the feedback
+through the followers, which these followers hold to about 64 fF. The row stays pending after three attempts.

@@ -41,3 +41,10 @@ reference of bias_gen), so the lane deck with the rework needs its start-up solv
 The lane at ss_hot on the same commit had not finished when the bench's 40-minute time-out stopped it
 (36 CPU-minutes of ngspice, against 12 to 20 for the first lane at the other corners), so the rework also
 makes the lane slower, probably through the slow common-mode and tail loop nodes.
+
+The next step named above, a stage 3 drop of about 0.17 V, was taken in the third attempt
+(`buffer_output_third_attempt.md`) with 0.164 V, twelve followers per side at 0.83 mA and a 24 um termination
+body. Its stress runs at tt and ss_hot are the rework's first there: the internal Vbc read 0.523 V at tt and
+0.516 V at ss_hot, and at ss_hot the stage 2 pair reached 0.552 V and the loop amplifier's xqcb a terminal
+Vce of 1.631 V. The buffer bench lost 12 of its 34 settings at ss_hot to the operating point and to
+"timestep too small" on bias_gen devices, where this tree's tx_driver runs all of them.

@@ -14,3 +14,8 @@ base common mode within 2 mV of its target (hand operating point at ss_cold and 
 fed from bias_gen and stage 1 driven by cml_sel, stress_stage4 (schematic) then read an internal Vbc of
 0.4964 V at ss_cold with an offset of 0.21 V at tt, and 0.5004 V at ff_cold, where the offset is smallest
 because it scales with rppd. The offset went up by 3% for ff_cold, which then read 0.4955 V.
+
+On this tree's tx_driver, stress_stage4 now runs at every corner (`buffer_cm_loop_timestep.md`) and reads
+an internal Vbc of 0.582 V at tt, 0.664 V at ss_hot, 0.505 V at ss_cold and 0.545 V at ff_cold (commit
+f165fd8, schematic). The third attempt (`buffer_output_third_attempt.md`) kept the rework's loop and read
+0.516 to 0.524 V at every corner, because its larger pad peak took the margin the loop had made.

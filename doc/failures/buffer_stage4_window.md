@@ -13,3 +13,9 @@ Vce of 1.579 V there. The tail is still 3% short at ss_cold, because the amplifi
 much above its input level plus a PMOS Vgs, and 15% high at ff_cold (45.9 mA), because the NMOS that sinks
 the replica's reference sits at a higher drain voltage than bias_gen's reference device there. The high
 tail at ff_cold lowers the pad common mode and with it the off device's Vce (1.523 V), so we left it.
+
+On this tree's tx_driver, stress_stage4 at all four corners (commit f165fd8, schematic) reads a steering of
+0.853 at tt, 0.806 at ss_hot, 0.910 at ss_cold and 0.852 at ff_cold, with a tail of 39.7, 37.8, 35.1 and
+42.7 mA. The third attempt (`buffer_output_third_attempt.md`) kept the rework's replica-regulated tail and read
+0.805, 0.786, 0.855 and 0.802 with 42.9, 39.8, 38.6 and 45.9 mA, so its tail meets this row at every corner,
+but that tx_driver misses the internal Vbc and is not on the tree.
