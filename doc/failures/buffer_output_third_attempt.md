@@ -69,7 +69,9 @@ other but cannot lower their sum. The limits allow 2.1 V. At ss_cold, where Vbe 
 about 40 mV for each 0.1 of peak. The stress bench's boost at the top setting rose from 7.26 to 7.61 dB over
 the same step, about 3.2 dB for each unit of peak, so 8 dB at 660 mVppd needs a peak near 2.77 and a sum near
 2.17 V at ss_cold, 70 mV past the two limits together. More stage 4 devices lower the collector drop and the
-drive (about 1 mV of sum for each fF they add at the pads), which the return loss cannot take.
+drive, at a cost the return loss cannot take. A hand run with 40 devices per side (180 ohm each, still
+4.5 ohm per side) read 0.490 V and 1.590 V at ss_cold with the same peak of 2.65, a sum of 2.080 V, and the
+return loss at ss_hot fell to 8.57 dB (491 fF per pad, 44 fF more), about 0.9 mV of sum for each fF.
 
 Return loss. At ss_hot, 10 dB at 5 GHz allows 396 fF per pad (termination 55.8 ohm). The pad takes 217 fF,
 the wiring estimate 44 fF and the 24 um termination body about 6 fF, which leaves 129 fF for stage 4. Its 32
@@ -78,8 +80,8 @@ devices per side bring about 102 fF of collector junctions with the bases held s
 is near 64 fF (447 fF per pad against about 383 fF with the bases held). The hand runs of that note put it
 at 49 fF with twelve followers at 1.67 mA and 35 fF with twenty-four at 0.83 mA, so 27 fF needs more than
 thirty followers per side, whose own junctions then load stage 3, and the lower Vbe that this attempt took
-from 0.83 mA followers costs about 16 fF against 1.67 mA. Fewer stage 4 devices save about 3 fF each and
-cost the internal Vbc that the first bound has no room for.
+from 0.83 mA followers costs about 16 fF against 1.67 mA. Fewer stage 4 devices save about 5.5 fF each at
+ss_hot (the 40-device run above), feedback included, and cost the sum that the first bound has no room for.
 
 Fix. Not fixed. With three attempts recorded for boost_max, return_loss, stage4_internal_vbc and
 stage4_steering (`buffer_boost_top.md`, `buffer_pad_capacitance.md`, `buffer_stage4_hot.md`,
