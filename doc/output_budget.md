@@ -214,5 +214,6 @@ benches' own code on it (schematic with wire loads, 2026-12-21) put the budget's
 The hot end of the pad capacitance came out 15 fF above the budget, because the followers at 0.83 mA feed
 back more than the twelve at 1.67 mA that the budget took. The Vbc and Vce rows at ss_cold cannot both
 hold once their sum passes 2.1 V, whatever offset the loop sets, and the pad peak of 2.65 that stage 3 now
-passes puts it at 2.119 V. The rework's 2.54 gave 2.075 V.
+passes puts it at 2.119 V. The rework's 2.54 gave 2.075 V. With 40 stage 4 devices per side the sum at
+ss_cold fell to 2.080 V at the same peak, and the pad capacitance at ss_hot rose by 44 fF.
 

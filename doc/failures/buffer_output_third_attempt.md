@@ -51,6 +51,26 @@ main tail in place of 2) gave 8.26 dB at index 31 at tt, but +0.08 dB at index 0
 with the full scale, and steps of 0.10 to 0.51 dB (buffer, hand run, 718 CPU-s). Its stage 4 rows were not
 run, since the top setting's peak then grows past the bound below.
 
+A second variant with 40 stage 4 devices per side (180 ohm each, still 4.5 ohm per side) meets the stage 4
+rows at every corner, at a return loss close to this tree's, because the twelve followers and the 24 um
+termination pay for the eight extra devices (hand runs of the same benches, schematic):
+
+| Figure | tt | ss_hot | ss_cold | ff_cold | Limit |
+|---|---|---|---|---|---|
+| stage 4 internal Vbc | 0.494 V | 0.487 V | 0.490 V | 0.496 V | 0.5 V |
+| stage 4 terminal Vce | 1.527 V | 1.447 V | 1.590 V | 1.535 V | 1.6 V |
+| steering | 0.807 | 0.788 | 0.853 | 0.804 | 0.88 |
+| compression | 0.60 dB | 0.70 dB | 0.63 dB | 0.54 dB | 1 dB |
+| other buffer devices past a limit | 0 | 17 | 1 | 0 | 0 |
+| boost at the top setting, 660 mVppd | 7.41 dB | 6.66 dB | 7.54 dB | 7.58 dB | |
+| full-scale boost, index 31 (buffer) | 7.17 dB | not run | not run | not run | 8 dB |
+| return loss (rl) | 9.71 dB | 8.57 dB | 9.01 dB | 10.58 dB | 10 dB |
+
+The other devices are those of the 32-device attempt: the stage 2 pair at 0.538 V of internal Vbc at
+ss_hot, and the loop amplifier's xqcb at a terminal Vce of 1.641 V at ss_hot and 1.606 V at ss_cold. The
+stage 4 tail in these runs is the bench's sum over the first 32 devices of a side, so the bench's tail figure
+reads 32/40 of the real one, and its steering, a ratio within each side, is unaffected.
+
 Against the rework, the boost at the top setting rose by 0.3 dB at the cold corners (7.26 and 7.32 dB
 before), the return loss by 0.6 dB at ss_hot (8.67 dB with an earlier loop), and the internal Vbc rose by
 24 to 29 mV at the cold corners (0.496 V before), so the attempt trades the stage 4 junction row for part of
@@ -89,3 +109,8 @@ stage4_steering (`buffer_boost_top.md`, `buffer_pad_capacitance.md`, `buffer_sta
 Meeting them needs a change that lowers the stage 4 sum at ss_cold or the pad capacitance at ss_hot beyond
 what the device count and the followers can give, which is a question for the specification's swing range
 and pad, not for the sizing of stages 3 and 4.
+
+For the stage 4 rows alone, the 40-device variant is the best starting point we have. Before it can replace
+this tree's tx_driver, the stage 2 pair needs more headroom at ss_hot, the loop amplifier's xqcb a lower
+Vce, the deck's operating point at ss_hot must stop failing, the replica must follow stages 2 to 4, and the
+lane must start at every corner.
