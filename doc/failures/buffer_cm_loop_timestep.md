@@ -48,7 +48,7 @@ Fix. stress_stage4 drives its data source from a B-source `pwl()` of time, which
 the 4 ps limit alone sets every step, across the edges too. A hand run of the ss_hot deck to 40 ns then
 ran through, and its pad waveform differed from the PWL run's before 36.9 ns by at most 5.7 mV on an edge
 (0.7 mV rms) and by 0.16 mV at the peak. `signoff sim signoff/lane.toml stress_stage4 --corner ss_hot`
-(schematic, this tree's tx_driver, 2026-12-21) then read every figure:
+(schematic, bench code of commit f165fd8, this tree's tx_driver) then read every figure:
 
 | Figure | ss_hot | Limit |
 |---|---|---|

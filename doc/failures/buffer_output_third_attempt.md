@@ -52,8 +52,9 @@ with the full scale, and steps of 0.10 to 0.51 dB (buffer, hand run, 718 CPU-s).
 run, since the top setting's peak then grows past the bound below.
 
 A second variant with 40 stage 4 devices per side (180 ohm each, still 4.5 ohm per side, commit c55adcf,
-taken back in the next commit) meets the stage 4 rows at every corner, at a return loss close to this tree's, because the twelve followers and the 24 um
-termination pay for the eight extra devices (hand runs of the same benches, schematic):
+taken back in the next commit) meets the stage 4 rows at every corner, at a return loss close to this
+tree's, because the twelve followers and the 24 um termination pay for the eight extra devices (hand runs
+of the same benches, schematic):
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|
