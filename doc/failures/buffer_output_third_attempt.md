@@ -64,8 +64,11 @@ of the same benches, schematic):
 | compression | 0.60 dB | 0.70 dB | 0.63 dB | 0.54 dB | 1 dB |
 | other buffer devices past a limit | 0 | 17 | 1 | 0 | 0 |
 | boost at the top setting, 660 mVppd | 7.41 dB | 6.66 dB | 7.54 dB | 7.58 dB | |
-| full-scale boost, index 31 (buffer) | 7.17 dB | not run | not run | not run | 8 dB |
+| full-scale boost, index 31 (buffer) | 7.17 dB | 6.75 dB at index 30 (b) | not run | not run | 8 dB |
 | return loss (rl) | 9.71 dB | 8.57 dB | 9.01 dB | 10.58 dB | 10 dB |
+
+(b) At ss_hot 8 of the 34 settings stopped as in (a), one on the operating point and seven on "timestep
+too small" 14 ps into a 10 Gb/s edge, index 31 among them.
 
 The other devices are those of the 32-device attempt: the stage 2 pair at 0.538 V of internal Vbc at
 ss_hot, and the loop amplifier's xqcb at a terminal Vce of 1.641 V at ss_hot and 1.606 V at ss_cold. The
