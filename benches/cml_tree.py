@@ -34,7 +34,6 @@ SETTLE_BITS = 22
 CHECKED_BITS = 140
 SHIFTS = range(-3, 4)
 STEP_MAX = "5p"
-RAMP = "0.3n"
 
 
 def environment():
@@ -102,7 +101,9 @@ def write_deck(folder, header, netlist, sequence, stop, launch, saves):
         "* bias lines from bias_gen",
         "XBIAS iref ib_tree ib_clk ib_lvl ib_pre imain iemph_a iemph_b ibias3 ibias4 en vcc vdd 0 bias_gen",
         "",
-        f".option warn=1 maxwarns={MAX_WARNINGS}",
+        "* Gear, because with the trapezoidal rule the run stopped on a timestep at 0.31 ns in an npn",
+        "* that was off and idle (ff MOS at 100 C on the low supplies).",
+        f".option warn=1 maxwarns={MAX_WARNINGS} method=gear",
         "",
         "* clocks",
     ]

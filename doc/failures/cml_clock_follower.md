@@ -82,11 +82,28 @@ On the way there, three versions failed:
 So the divider version kept the device rules in the tree bench, but the lane could not start with it
 at ff_cold, and it was taken out.
 
-## Timestep at ff MOS, 100 °C and low supply (open)
+## Timestep at ff MOS, 100 °C and low supply
 
 At the crossing with ff MOS and bcs npn13G2 and passives at 100 °C and 1.14 V and 2.375 V (see the
 crossed corners document), the cml_tree bench with the follower clk_ef stopped on "timestep too
-small" at 0.31 ns, just after its 0.3 ns supply ramp, in xt.xck2.xq1, a pair device of the 2.5 GHz
-clk_ef. The resistive-shift clk_ef passed there. The cause is not known yet. One suspect is the tail
-mirror, whose gate follows the ramp through about 6 kOhm into 0.5 pF, so the tail comes up some
-nanoseconds after the followers and the pair.
+small" at 0.3075 ns in xt.xck2.xq1, a pair device of the 2.5 GHz clk_ef. The resistive-shift clk_ef
+had passed there. The run was made with `signoff sim signoff/lane.toml cml_tree --corner ff_cold
+--at temp=100 --at vdd=1.14 --at vcc=2.375` on commit 3764034, which builds exactly that header.
+The figures below come from the same command with the Gear change on top of that commit, before
+the bias_gen change of the note on bias_gen at power-up.
+
+The stop is numerical. The bench starts from its operating point and has no supply ramp (an earlier
+note blamed one, but the ramp had left the bench before this run). The 2.5 GHz clock makes its first
+edge at 0.38 ns, so nothing drives xt.xck2 at 0.31 ns, and xq1 sits off with 0.39 V of Vbe. Saved
+at every step up to the stop, no node of that clk_ef moved by more than 11 mV, while the substrate
+node of xq1 swung in sign from step to step, as the trapezoidal rule does on a stiff node. The
+operating point had needed true gmin stepping after dynamic gmin stepping failed, and the kit's
+self-heating limiter reported a NaN on the way. The same deck ran through the first 0.4 ns with a
+1 ps step limit, and with Gear integration at the bench's own 5 ps limit.
+
+The bench now runs with Gear integration. At the crossing it then reads 0 errors in 140 bits,
+478.0 mVppd, 23.1 ps edges at most, 35.7 mA, a largest Vce of 1.3485 V and a largest internal Vbc
+of 0.3385 V, with 0 kit warnings and 0 of 6 sg13_lv devices past 1.32 V (309.5 CPU-s, schematic).
+At tt the Gear run reads 568.5 mVppd, 26.9 ps, 1.4279 V and 0.4035 V of internal Vbc (795 CPU-s),
+against 0.4022 V recorded for the trapezoidal run at tt, so the integration method moves the device
+figures by about 1 mV.
