@@ -213,11 +213,16 @@ def analyse(raw, deck_text, log_text, devices, npns):
     low_at, high_at = EN_RISE - 1e-9, STOP - 1e-9
     figures = {"lv_vmax_v": vmax,
                "lv_devices_over": len(measure.mos_overstress(time, nodes, devices, LV_LIMIT))}
-    # npn limits hold in operation, so the supply ramp and IREF's charge-up are left out
+    # npn limits in operation, from en low to the end
     steady = time >= EN_RISE - 100e-9
     vce, vbc = npn_extremes(time[steady], {name: values[steady] for name, values in nodes.items()}, npns)
     print(f"  largest Vce on {vce[1]}, largest Vbc on {vbc[1]}")
     figures["bias_vce_max_v"], figures["bias_vbc_max_v"] = vce[0], vbc[0]
+
+    # Vce over the whole run, supply ramps and IREF's charge-up included
+    vce_run, _ = npn_extremes(time, nodes, npns)
+    print(f"  largest Vce through power-up on {vce_run[1]}")
+    figures["bias_vce_powerup_max_v"] = vce_run[0]
     low, high = {}, {}
     for line in LINES:
         current = column(f"i(vprobe_{line})")
@@ -272,7 +277,7 @@ def run(folder, header, cells):
     for order, result in results.items():
         figures[f"lv_vmax_{order}_v"] = result["lv_vmax_v"]
     for name in ("lv_vmax_v", "lv_devices_over", "lines_floating", "bias_vce_max_v", "bias_vbc_max_v",
-                 "bias_npn_warnings", "other_lines_en_shift_pct"):
+                 "bias_vce_powerup_max_v", "bias_npn_warnings", "other_lines_en_shift_pct"):
         figures[name] = max(result[name] for result in results.values())
     figures["lv_devices"] = len(devices)
     figures["cpu_seconds"] = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)

@@ -13,21 +13,27 @@ XCREF iref vss cap_cmim w=58u l=58u
 * after power-up
 
 * servo: compares iref with a divider tap and pulls the bus down
-XRDIVT vcc divider vss rppd w=1u l=46.22u
+* The upper tap, at 0.775 of vcc, biases the cascodes. The two upper pieces together are 0.27 um
+* shorter than the single piece they replaced, which pays for their extra pair of contacts.
+XRDIVT vcc upper vss rppd w=1u l=21.52u
+XRDIVM upper divider vss rppd w=1u l=24.43u
 XRDIVB divider vss vss rppd w=1u l=50.09u
 XQSA clamp iref servo_left vss npn13G2
-XQSB bus divider servo_right vss npn13G2
+XQSB servo_collector divider servo_right vss npn13G2
 XRSA servo_left servo_tail vss rppd w=1u l=4.43u
 XRSB servo_right servo_tail vss rppd w=1u l=4.43u
 * 1.2 kOhm of degeneration holds the loop gain near 2, so the bus pole stays well above unity gain
 XRST servo_tail vss vss rppd w=1u l=6.56u
-XQCLAMP vcc vcc clamp vss npn13G2
-* clamp keeps the left collector one Vbe below vcc, so its Vce stays under 1.6 V at ff_cold
+* Both servo collectors are cascoded from the upper tap. With a diode from vcc the left collector
+* floated up to vcc while IREF was down (2.07 V of Vce at ff_cold), and the right device took the
+* bus's rise when vcc came up last (1.62 V at ss_cold).
+XQCLAMP vcc upper clamp vss npn13G2
+XQSBC bus upper servo_collector vss npn13G2
 XRBUS vcc bus vss rppd w=1u l=17.97u
 XCWBUS bus vss cparasitic c=30f
 
-* master follower with the per-device load of every line follower
-XRH0 vcc h0_collector vss rppd w=0.5u l=77.69u
+* master follower, its collector on a diode like every line follower
+XQH0D vcc vcc h0_collector vss npn13G2
 XQH0 h0_collector bus ref_line vss npn13G2
 XQB0 ref_line ref_line bleed0 vss npn13G2
 XRB0 bleed0 vss vss rppd w=0.5u l=120.51u
@@ -35,16 +41,24 @@ XRB0 bleed0 vss vss rppd w=0.5u l=120.51u
 * follower serves about as much, so all followers run at the same density whatever the beta.
 XQDUMMY dummy_collector ref_line dummy_emitter vss npn13G2
 XRDUMMYE dummy_emitter vss vss rppd w=4u l=0.92u
-XQDUMMYD vcc vcc dummy_clamp vss npn13G2
-XRDUMMYC dummy_clamp dummy_collector vss rppd w=2u l=2.08u
-* a diode and 300 Ohm hold its Vce near 1.3 V at ff_cold, where the current runs lowest
+* The dummy loses its current when ref_line sags in power-up, and a diode and 300 Ohm from vcc then
+* left it at 1.8 V of Vce. The cascode holds it near its operating Vce instead. Its Vce sets the
+* dummy's self-heating and so its base current, so the cascode base is the upper tap and not the bus,
+* which sits 0.4 V lower and moved every line by -0.4 mV at ff_cold.
+XQDUMMYC1 dummy_cascode upper dummy_collector vss npn13G2
+XQDUMMYC2 dummy_cascode upper dummy_collector vss npn13G2
+XQDUMMYC3 dummy_cascode upper dummy_collector vss npn13G2
+XQDUMMYD1 vcc vcc dummy_cascode vss npn13G2
+XQDUMMYD2 vcc vcc dummy_cascode vss npn13G2
+XQDUMMYD3 vcc vcc dummy_cascode vss npn13G2
 
-* Each line has one follower per 1.5 mA of tails (what the dummy draws), a collector resistor of
-* 40 kOhm over the follower count (0.2 V at 5 uA each keeps Vce under 1.5 V at ff_cold), a diode
-* bleed of 5 uA per follower and cap_cmim decoupling against kickback.
+* Each line has one follower per 1.5 mA of tails (what the dummy draws), a diode from vcc to the
+* followers' collectors, a diode bleed of 5 uA per follower and cap_cmim decoupling against kickback.
+* Collector resistors lost their drop when the followers starved in power-up, which left vcc less the
+* line (1.68 V at ff_cold) across them. The diode still drops about 0.5 V at next to no current.
 
 * ib_tree: 16 followers for about 32 mA of tails
-XRCTREE vcc tree_collector vss rppd w=1u l=9.46u
+XQCTREE vcc vcc tree_collector vss npn13G2
 XQTREE1 tree_collector bus ib_tree vss npn13G2
 XQTREE2 tree_collector bus ib_tree vss npn13G2
 XQTREE3 tree_collector bus ib_tree vss npn13G2
@@ -66,7 +80,7 @@ XRBTREE tree_bleed vss vss rppd w=1u l=11.28u
 XCTREE ib_tree vss cap_cmim w=52u l=52u
 
 * ib_clk: 7 followers for three clk_ef
-XRCCLK vcc clk_collector vss rppd w=1u l=21.88u
+XQCCLK vcc vcc clk_collector vss npn13G2
 XQCLK1 clk_collector bus ib_clk vss npn13G2
 XQCLK2 clk_collector bus ib_clk vss npn13G2
 XQCLK3 clk_collector bus ib_clk vss npn13G2
@@ -79,7 +93,7 @@ XRBCLK clk_bleed vss vss rppd w=1u l=28.46u
 XCCLK ib_clk vss cap_cmim w=37u l=37u
 
 * ib_pre: 5 followers for three tails of about 2 mA
-XRCPRE vcc pre_collector vss rppd w=1u l=30.74u
+XQCPRE vcc vcc pre_collector vss npn13G2
 XQPRE1 pre_collector bus ib_pre vss npn13G2
 XQPRE2 pre_collector bus ib_pre vss npn13G2
 XQPRE3 pre_collector bus ib_pre vss npn13G2
@@ -90,7 +104,7 @@ XRBPRE pre_bleed vss vss rppd w=0.5u l=20.71u
 XCPRE ib_pre vss cap_cmim w=37u l=37u
 
 * imain: 5 followers for three tails of about 2 mA
-XRCMAIN vcc main_collector vss rppd w=1u l=30.74u
+XQCMAIN vcc vcc main_collector vss npn13G2
 XQMAIN1 main_collector bus imain vss npn13G2
 XQMAIN2 main_collector bus imain vss npn13G2
 XQMAIN3 main_collector bus imain vss npn13G2
@@ -101,7 +115,7 @@ XRBMAIN main_bleed vss vss rppd w=0.5u l=20.71u
 XCMAIN imain vss cap_cmim w=37u l=37u
 
 * ibias3: 20 followers for about 28 mA of stage 3 and follower tails
-XRCB3 vcc bias3_collector vss rppd w=1u l=7.53u
+XQCB3 vcc vcc bias3_collector vss npn13G2
 XQB3N1 bias3_collector bus ibias3 vss npn13G2
 XQB3N2 bias3_collector bus ibias3 vss npn13G2
 XQB3N3 bias3_collector bus ibias3 vss npn13G2

@@ -119,7 +119,7 @@ def synthetic(tmp_path, log="Circuit: synthetic\n", deck=DECK, **changes):
                # 1.25 V on xm1 at 600 ns and 1.4 V on xm2 at 1200 ns
                "v(d1)": step(0.0, 1.25, 600e-9) * (STEPS < 700e-9), "v(g1)": 0 * flat,
                "v(d2)": step(0.0, 1.4, 1200e-9) * (STEPS < 1201e-9),
-               # Vce 1.3 V on xq1 in operation, 2.0 V during the ramp; Vbc 0.2 V on xq2
+               # Vce 1.3 V on xq1 in operation, 2.3 V during the ramp; Vbc 0.2 V on xq2
                "v(c1)": step(2.5, 1.5, 300e-9), "v(e1)": 0.2 * flat, "v(b1)": 0.9 * flat,
                "v(c2)": step(0.0, 0.7, steady), "v(iref)": 0.85 * flat,
                "i(vprobe_copy)": 1e-3 * flat, "i(vprobe_ncopy)": 0.5e-3 * flat,
@@ -141,6 +141,7 @@ def test_analyse_known_figures(tmp_path):
     assert figures["lv_vmax_v"] == pytest.approx(1.4)
     assert figures["lv_devices_over"] == 1
     assert figures["bias_vce_max_v"] == pytest.approx(1.3)
+    assert figures["bias_vce_powerup_max_v"] == pytest.approx(2.3)
     assert figures["bias_vbc_max_v"] == pytest.approx(0.2)
     assert figures["lines_floating"] == 0
     assert figures["ib_tree_unit_ma"] == pytest.approx(1.02)
@@ -165,6 +166,15 @@ def test_analyse_floating_line_shift_and_ripple(tmp_path):
     assert figures["line_ripple_mv"] == pytest.approx(3.0)
     # ib_tree falls from 1 mA to 1 uA, the largest shift of the lines other than the emphasis
     assert figures["other_lines_en_shift_pct"] == pytest.approx(99.9)
+
+
+def test_analyse_powerup_vce_takes_the_whole_run(tmp_path):
+    # 1.9 V on xq2 for 10 ns at 500 ns, before the operating window, and 1.7 V on xq1 at the end
+    spike = 0.7 + 1.2 * ((STEPS >= 500e-9) & (STEPS < 510e-9))
+    collector = np.where(STEPS < 1200e-9, 1.5, 1.9)
+    figures = synthetic(tmp_path, **{"v(c2)": spike, "v(c1)": collector})
+    assert figures["bias_vce_powerup_max_v"] == pytest.approx(1.9)
+    assert figures["bias_vce_max_v"] == pytest.approx(1.7)
 
 
 def warning(name, kind):
