@@ -56,9 +56,12 @@ XQDUMMYD3 vcc vcc dummy_cascode vss npn13G2
 * followers' collectors, a diode bleed of 5 uA per follower and cap_cmim decoupling against kickback.
 * Collector resistors lost their drop when the followers starved in power-up, which left vcc less the
 * line (1.68 V at ff_cold) across them. The diode still drops about 0.5 V at next to no current.
+* 200 Ohm under each diode is there for the operating point. Without it the ibias3 group kept the
+* rl bench from converging at ff MOS with slow passives, and dynamic gmin stepping failed at tt.
 
 * ib_tree: 16 followers for about 32 mA of tails
-XQCTREE vcc vcc tree_collector vss npn13G2
+XQCTREE vcc vcc tree_diode vss npn13G2
+XRCTREE tree_diode tree_collector vss rppd w=1u l=0.5u
 XQTREE1 tree_collector bus ib_tree vss npn13G2
 XQTREE2 tree_collector bus ib_tree vss npn13G2
 XQTREE3 tree_collector bus ib_tree vss npn13G2
@@ -80,7 +83,8 @@ XRBTREE tree_bleed vss vss rppd w=1u l=11.28u
 XCTREE ib_tree vss cap_cmim w=52u l=52u
 
 * ib_clk: 7 followers for three clk_ef
-XQCCLK vcc vcc clk_collector vss npn13G2
+XQCCLK vcc vcc clk_diode vss npn13G2
+XRCCLK clk_diode clk_collector vss rppd w=1u l=0.5u
 XQCLK1 clk_collector bus ib_clk vss npn13G2
 XQCLK2 clk_collector bus ib_clk vss npn13G2
 XQCLK3 clk_collector bus ib_clk vss npn13G2
@@ -93,7 +97,8 @@ XRBCLK clk_bleed vss vss rppd w=1u l=28.46u
 XCCLK ib_clk vss cap_cmim w=37u l=37u
 
 * ib_pre: 5 followers for three tails of about 2 mA
-XQCPRE vcc vcc pre_collector vss npn13G2
+XQCPRE vcc vcc pre_diode vss npn13G2
+XRCPRE pre_diode pre_collector vss rppd w=1u l=0.5u
 XQPRE1 pre_collector bus ib_pre vss npn13G2
 XQPRE2 pre_collector bus ib_pre vss npn13G2
 XQPRE3 pre_collector bus ib_pre vss npn13G2
@@ -104,7 +109,8 @@ XRBPRE pre_bleed vss vss rppd w=0.5u l=20.71u
 XCPRE ib_pre vss cap_cmim w=37u l=37u
 
 * imain: 5 followers for three tails of about 2 mA
-XQCMAIN vcc vcc main_collector vss npn13G2
+XQCMAIN vcc vcc main_diode vss npn13G2
+XRCMAIN main_diode main_collector vss rppd w=1u l=0.5u
 XQMAIN1 main_collector bus imain vss npn13G2
 XQMAIN2 main_collector bus imain vss npn13G2
 XQMAIN3 main_collector bus imain vss npn13G2
@@ -115,7 +121,8 @@ XRBMAIN main_bleed vss vss rppd w=0.5u l=20.71u
 XCMAIN imain vss cap_cmim w=37u l=37u
 
 * ibias3: 20 followers for about 28 mA of stage 3 and follower tails
-XQCB3 vcc vcc bias3_collector vss npn13G2
+XQCB3 vcc vcc bias3_diode vss npn13G2
+XRCB3 bias3_diode bias3_collector vss rppd w=1u l=0.5u
 XQB3N1 bias3_collector bus ibias3 vss npn13G2
 XQB3N2 bias3_collector bus ibias3 vss npn13G2
 XQB3N3 bias3_collector bus ibias3 vss npn13G2

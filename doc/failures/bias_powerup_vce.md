@@ -22,9 +22,9 @@ stress_enable --corner C` runs on commit 3764034 (schematic).
 - With vdd first, the bus rises with vcc before the loop takes over and reaches 1.92 V at ss_cold,
   while the right servo device's emitter is still near 0.3 V.
 
-**Fix.** Every line follower group and the master follower takes its collector from one diode at
-vcc, as the emphasis lines already did. A diode still drops about 0.5 V at next to no current, so a
-starved follower sees about 1 V. Both servo devices have a cascode whose base sits on a new upper tap
+**Fix.** Every line follower group takes its collector from one diode at vcc with 200 ohm under it,
+and the master follower from a diode alone, as the emphasis lines already did. A diode still drops
+about 0.5 V at next to no current, so a starved follower sees about 1 V. Both servo devices have a cascode whose base sits on a new upper tap
 of the divider at 0.775 of vcc, which holds their collectors about one Vbe below that tap whatever
 their current. The dummy tail has a cascode of three devices on the same tap and three diodes from
 vcc above it. The old divider top was cut in two with its total length shortened by the length of
@@ -35,33 +35,38 @@ over the whole run, ramps included.
 
 | Corner | Devices past 1.6 V before | after | Largest Vce through power-up after (device, order) |
 |---|---|---|---|
-| tt | 40 | 0 | 1.481 V (xb.xqfla and xb.xqflb, vdd first, 474 ns) |
+| tt | 40 | 0 | 1.471 V (xb.xqfla and xb.xqflb, vdd first, 474 ns) |
 | ss_hot | 2 | 0 | 1.398 V (xb.xqsa, vcc first, 597 ns) |
-| ss_cold | 3 (vcc first), 1 (vdd first) | 0 | 1.577 V (xb.xqfla and xb.xqflb, vdd first, 482 ns) |
-| ff_cold | 56 | 0 | 1.519 V (xb.xqfla and xb.xqflb, vdd first, 469 ns) |
+| ss_cold | 3 (vcc first), 1 (vdd first) | 0 | 1.561 V (xb.xqfla and xb.xqflb, vdd first, 482 ns) |
+| ff_cold | 56 | 0 | 1.512 V (xb.xqfla and xb.xqflb, vdd first, 469 ns) |
+
+The line followers now reach 1.06 V at most through power-up (ff_cold, vcc first), the master
+follower 1.11 V and the dummy 1.25 V.
 
 The floor path devices xb.xqfla and xb.xqflb were not changed. They reach 1.571 V at ss_cold with vdd
-first in the old circuit as well, when the bus overshoots as vcc comes up. Their margin of 23 mV at
+first in the old circuit as well, when the bus overshoots as vcc comes up. Their margin of 39 mV at
 ss_cold is the smallest left, and it depends on the bench's 100 ns supply ramp.
 
 In operation the lines moved by at most 0.05 mV at tt, 0.36 mV at ss_hot, 0.30 mV at ss_cold and
-0.14 mV at ff_cold, which is 0.03 to 0.16% of a line's unit current. The figures of the same bench
+0.15 mV at ff_cold, which is 0.03 to 0.16% of a line's unit current. The figures of the same bench
 before (commit 3764034) and after the change, 1 ns before the end of the run with en high:
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| ib_tree | 1013.15 / 1013.11 mV | 970.85 / 971.16 mV | 1069.10 / 1069.31 mV | 1013.64 / 1013.51 mV |
-| ib_tree unit tail | 0.8738 / 0.8736 mA | 0.8231 / 0.8242 mA | 0.8976 / 0.8984 mA | 0.9037 / 0.9031 mA |
+| ib_tree | 1013.15 / 1013.10 mV | 970.85 / 971.15 mV | 1069.10 / 1069.30 mV | 1013.64 / 1013.51 mV |
+| ib_tree unit tail | 0.8738 / 0.8735 mA | 0.8231 / 0.8242 mA | 0.8976 / 0.8984 mA | 0.9037 / 0.9031 mA |
 | iemph_a | 1013.15 / 1013.20 mV | 970.08 / 970.44 mV | 1068.98 / 1069.28 mV | 1012.41 / 1012.37 mV |
-| ibias3 | 1013.01 / 1012.97 mV | 971.73 / 972.03 mV | 1069.67 / 1069.88 mV | 1010.97 / 1010.83 mV |
+| ibias3 | 1013.01 / 1012.96 mV | 971.73 / 972.02 mV | 1069.67 / 1069.87 mV | 1010.97 / 1010.82 mV |
 | ib_lvl | 564.79 / 564.84 mV | 617.73 / 617.99 mV | 615.59 / 615.68 mV | 516.26 / 516.26 mV |
 | emphasis floor, en low | 0.1238 / 0.1246 | 0.1809 / 0.1825 | 0.1609 / 0.1628 | 0.0828 / 0.0831 |
 | iref | 1.2615 / 1.2477 V | 1.2314 / 1.1962 V | 1.3228 / 1.3032 V | 1.2589 / 1.2514 V |
 | bias_gen current from vcc | 2.400 / 2.388 mA | 2.497 / 2.487 mA | 2.480 / 2.477 mA | 2.396 / 2.377 mA |
-| largest Vbc in operation | 0.142 / 0.275 V | 0.216 / 0.241 V | 0.313 / 0.334 V | 0.038 / 0.330 V |
+| largest Vce in operation | 1.347 / 1.376 V | 1.158 / 1.306 V | 1.451 / 1.409 V | 1.551 / 1.413 V |
+| largest Vbc in operation | 0.142 / 0.275 V | 0.216 / 0.237 V | 0.313 / 0.350 V | 0.038 / 0.328 V |
 
-The other npn lines (ib_clk, ib_pre, imain) moved with ib_tree to within 0.01 mV, and ibias4 with
-ib_lvl. The largest Vbc in operation is now on the dummy's cascodes (terminal, at 0.5 mA each). The
+The other npn lines (ib_clk, ib_pre, imain) moved with ib_tree to within 0.02 mV, and ibias4 with
+ib_lvl. The largest Vbc in operation (terminal) is now on the dummy's cascodes and on the ibias3
+followers, whose collectors sit lowest. The
 iref node moved by up to 35 mV because the dummy's cascodes draw their base current from the upper
 tap, which also pulls the servo's tap down. iref only has to match that tap, so the lines do not
 follow it. The floor path devices take their base from the servo's tap, which is why the emphasis
@@ -74,6 +79,12 @@ corners and a little cooler at ff_cold than before.
 
 ## Tried and not kept
 
+- Diodes without the 200 ohm. stress_enable passed with them at every corner, but the rl bench then
+  failed its operating point at ff MOS with slow passives (gmin and source stepping failed, NaN from
+  the kit's self-heating limiter), and at tt it needed true gmin stepping and 40 CPU-s in place of
+  2.4 s. Put back one line at a time, only the ibias3 diode broke the crossing. With 200 ohm under
+  every diode, rl solves its operating point by dynamic gmin stepping again at tt (2.6 CPU-s) and at
+  the crossing.
 - Dummy cascode on the bus. Its collector then sat 0.4 V lower than before, the dummy ran about 7 K
   cooler by our estimate from its Vce, its current and the kit's thermal resistance, and every npn
   line moved by -0.4 mV (-0.23% of the unit current) at ff_cold.
