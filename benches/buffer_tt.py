@@ -66,8 +66,10 @@ let supply = -i(vccb)
 let stage1 = v(s1p) - v(s1n)
 wrdata {table} differential supply stage1
 """
+    # Gear, because the trapezoidal rule stopped on a timestep at 39.7 ns in stage 2 at ff MOS, 100 C
+    # and low supply, where Gear runs through.
     text = deck.buffer_deck(header, netlist, intervals, stop, control=control, lines=deck.bias_gen_lines(),
-                            driver="selector")
+                            driver="selector", extra=".option method=gear\n")
     log, cpu = deck.run(text, folder, "buffer_tt")
     time, columns = spice.read_wrdata(table, 3)
     differential, current, stage1 = columns[:, 0], columns[:, 1], columns[:, 2]

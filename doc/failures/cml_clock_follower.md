@@ -106,4 +106,6 @@ The bench now runs with Gear integration. At the crossing it then reads 0 errors
 of 0.3385 V, with 0 kit warnings and 0 of 6 sg13_lv devices past 1.32 V (309.5 CPU-s, schematic).
 At tt the Gear run reads 568.5 mVppd, 26.9 ps, 1.4279 V and 0.4035 V of internal Vbc (795 CPU-s),
 against 0.4022 V recorded for the trapezoidal run at tt, so the integration method moves the device
-figures by about 1 mV.
+figures by about 1 mV. On commit 6ac552c, with the bias_gen change, the crossing reads 477.6 mVppd,
+23.1 ps, 35.67 mA, 1.3484 V and 0.3381 V, again with 0 errors, 0 kit warnings and 0 sg13_lv devices
+past 1.32 V.
