@@ -31,7 +31,8 @@ vcc above it. The old divider top was cut in two with its total length shortened
 one pair of contacts, so the servo's own tap is where it was before the cascodes load it.
 
 The bench now also prints `bias_vce_powerup_max_v`, the largest terminal Vce of any bias_gen npn
-over the whole run, ramps included.
+over the whole run, ramps included. The figures after the change below are from the same command
+on commit 6ac552c (schematic).
 
 | Corner | Devices past 1.6 V before | after | Largest Vce through power-up after (device, order) |
 |---|---|---|---|
@@ -49,7 +50,7 @@ ss_cold is the smallest left, and it depends on the bench's 100 ns supply ramp.
 
 In operation the lines moved by at most 0.05 mV at tt, 0.36 mV at ss_hot, 0.30 mV at ss_cold and
 0.15 mV at ff_cold, which is 0.03 to 0.16% of a line's unit current. The figures of the same bench
-before (commit 3764034) and after the change, 1 ns before the end of the run with en high:
+before (commit 3764034) and after (commit 6ac552c), 1 ns before the end of the run with en high:
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
@@ -71,6 +72,12 @@ iref node moved by up to 35 mV because the dummy's cascodes draw their base curr
 tap, which also pulls the servo's tap down. iref only has to match that tap, so the lines do not
 follow it. The floor path devices take their base from the servo's tap, which is why the emphasis
 floor moved by up to 1.2% of itself.
+
+The blocks fed from these lines read as before. On commit 6ac552c, `signoff sim` of cml_tree at tt reads 0
+errors in 140 bits, 568.4 mVppd, a largest Vce of 1.4279 V and a largest internal Vbc of 0.4034 V,
+against 568.5 mVppd, 1.4279 V and 0.4035 V before the change (both with Gear), and at ff_cold
+0 errors, 519.7 mVppd, 1.4353 V and 0.3622 V, with 0 kit warnings and 0 sg13_lv devices past 1.32 V
+at both corners. stress_supply at ff_cold reads 1.2114 V, where the design review records 1.21 V.
 
 What is left of the shift comes from the dummy tail. Its Vce sets its self-heating and so its base
 current, which the master follower serves. The old diode and 300 ohm held its collector at a fixed
