@@ -5,6 +5,7 @@ import os
 for _name in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS"):
     os.environ.setdefault(_name, "1")
 
+import re  # noqa: E402
 import sys  # noqa: E402
 from pathlib import Path  # noqa: E402
 
@@ -15,7 +16,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import numpy as np  # noqa: E402
 
 import model as model_bench  # noqa: E402
-from enspex import measure, prbs, spice  # noqa: E402
+from enspex import characterise as plant_fit, drift, measure, prbs, spice  # noqa: E402
 from enspex.model import ModelError  # noqa: E402
 
 UI = 100e-12
@@ -27,10 +28,10 @@ DATA_EDGE = 80e-12
 SOURCE_OHMS = 50
 SEED = 0x7F
 
-# With real sources every clock is a sine through SOURCE_OHMS, as a band-limited source gives at
-# 5 GHz (20 to 80% in 0.205 of a period, 41 ps at 5 GHz), and each supply pin pair has 1 nH of
-# package. The sines are behavioural sources of time, which set no breakpoints: as PWL sources with
-# a point every 8 ps they had run 26 CPU-minutes at ss_hot unfinished.
+# Every clock is a sine through SOURCE_OHMS, as a band-limited source gives at 5 GHz (20 to 80% in
+# 0.205 of a period, 41 ps at 5 GHz), and each supply pin pair has 1 nH of package. The sines are
+# behavioural sources of time, which set no breakpoints: as PWL sources with a point every 8 ps they
+# had run 26 CPU-minutes at ss_hot unfinished.
 PACKAGE_OHMS = 0.2
 PACKAGE_HENRY = 1e-9
 
@@ -54,11 +55,7 @@ PHASE_STEPS = 20
 CMOS_CLOCKS = [("ck312", 312.5e6), ("ck625", 625e6)]
 CML_CLOCKS = [("c1", 1.25e9), ("c2", 2.5e9), ("c5", 5e9)]
 
-# Sine clocks and the package path are for runs outside CI until the ss_hot lane fits signoff's
-# time-out with them. Those runs can add a duty cycle (high share) and seeded rms jitter to the
-# 5 GHz clock.
-REAL_SOURCES = os.environ.get("LANE_REAL_SOURCES", "0") == "1"
-SQUARE_CLOCK_EDGES = {"ck312": 50e-12, "ck625": 50e-12, "c1": 60e-12, "c2": 40e-12, "c5": 30e-12}
+# Runs outside CI can add a duty cycle (high share) and seeded rms jitter to the 5 GHz clock.
 C5_DUTY = float(os.environ.get("LANE_C5_DUTY", "0.5"))
 C5_JITTER = float(os.environ.get("LANE_C5_JITTER_PS", "0")) * 1e-12
 JITTER_SEED = 2026
@@ -69,13 +66,21 @@ JITTER_FROM = 1e-9
 INPUT_PINS = ([f"w{bit}" for bit in range(WORD_BITS)]
               + ["ck312", "ck312b", "ck625", "ck625b", "c1p", "c1n", "c2p", "c2n", "c5p", "c5n"])
 
-# supply probes in lane_top, by the block they feed
+# supply probes in lane_top, by the block they feed; replica_cmp shares the replica's
 BLOCK_PROBES = {"bias_gen": "bias", "cmos_tree": "cmos", "cml_tree": "cml", "tx_predriver": "pre",
-                "tx_driver": "drv", "tx_pad": "pad"}
+                "tx_driver": "drv", "tx_pad": "pad", "swing_dac": "swing", "emph_dac": "emph", "replica": "rep"}
+
+# Emphasis index of the lane in double mode; the emphasis table gives its code pair.
+EMPHASIS_INDEX = 31
+EMPHASIS_TABLE = ROOT / "rtl" / "emph_table.sv"
+CODE_BITS = 7
 
 LANE_PORTS = ([f"w{bit}" for bit in range(WORD_BITS)]
               + ["ck312", "ck312b", "ck625", "ck625b", "c1p", "c1n", "c2p", "c2n", "c5p", "c5n",
-                 "padp", "padn", "iref", "en"] + ["vcc", "vdd", "0"])
+                 "padp", "padn", "iref", "en"]
+              + [f"swing{bit}" for bit in range(CODE_BITS)] + [f"rep{bit}" for bit in range(CODE_BITS)]
+              + [f"code_a{bit}" for bit in range(5)] + [f"code_b{bit}" for bit in range(5)]
+              + ["en_a", "en_b", "one", "cross", "cmp_clk", "cmp_out", "vcc", "vdd", "0"])
 
 
 def launch_time(word):
@@ -120,10 +125,15 @@ def clock_crossings(period, stop, jitter=0.0, seed=JITTER_SEED):
 
 
 def clock_start(period):
-    """(level, hold, arrival) of the true side: it holds level until hold, then falls or rises
-    along a quarter sine to its first crossing after t = 0 at arrival, as a square source would
-    have started at a full level."""
+    """(level, hold, arrival) of the true side at t = 0.
+
+    A clock with a crossing at t = 0 is a plain sine from there, so its two sides start equal
+    (level, hold and arrival are 0). Any other holds level until hold, then falls or rises along
+    a quarter sine to its first crossing at arrival, as a square source would have started.
+    """
     crossings = clock_crossings(period, 2 * period)
+    if np.any(crossings == 0):
+        return 0.0, 0.0, 0.0
     upcoming = np.nonzero(crossings > 0)[0][0]
     arrival = float(crossings[upcoming])
     level = 1.0 if upcoming % 2 else -1.0
@@ -143,9 +153,10 @@ def clock_wave(times, period, duty=0.5, shift=None):
     level, hold, arrival = clock_start(period)
     delay = np.zeros_like(times) if shift is None else shift(times)
     wave = np.sin(2 * np.pi / period * (times - EDGE - delay))
-    ramp = level * np.sin(np.pi / 2 * (arrival - times) / (arrival - hold))
-    wave = np.where(times < arrival, ramp, wave)
-    wave = np.where(times < hold, level, wave)
+    if arrival > 0:
+        ramp = level * np.sin(np.pi / 2 * (arrival - times) / (arrival - hold))
+        wave = np.where(times < arrival, ramp, wave)
+        wave = np.where(times < hold, level, wave)
     return wave + duty_offset(duty)
 
 
@@ -163,32 +174,12 @@ def clock_source(name, node, period, middle, half, invert, duty=0.5, jitter_node
     complement, with its delay taken from jitter_node in ps."""
     level, hold, arrival = clock_start(period)
     delay = f"-v({jitter_node})*1e-12" if jitter_node else ""
-    sine = f"sin({2 * np.pi / period:.10g}*(time-{EDGE:.6g}{delay}))"
-    ramp = f"{level:g}*sin({np.pi / 2 / (arrival - hold):.10g}*({arrival:.6g}-time))"
-    wave = f"(time<{hold:.6g} ? {level:g} : (time<{arrival:.6g} ? {ramp} : {sine}))"
+    wave = f"sin({2 * np.pi / period:.10g}*(time-{EDGE:.6g}{delay}))"
+    if arrival > 0:
+        ramp = f"{level:g}*sin({np.pi / 2 / (arrival - hold):.10g}*({arrival:.6g}-time))"
+        wave = f"(time<{hold:.6g} ? {level:g} : (time<{arrival:.6g} ? {ramp} : {wave}))"
     sign = "-" if invert else "+"
     return f"B{name} {node} 0 V={{{middle}}}{sign}{{{half}}}*({wave}+{duty_offset(duty):.6g})"
-
-
-def pulse_clock(name, node, period, edge, low, high, invert):
-    """PULSE whose rising crossings (falling when inverted) fall on EDGE + k * period."""
-    period_fs = round(period * 1e15)
-    rise = round(EDGE * 1e15) % period_fs
-    fall = (rise + period_fs // 2) % period_fs
-    if invert:
-        rise, fall = fall, rise
-
-    # a crossing at exactly t = 0 counts as taken
-    last_rise = rise if rise == 0 else rise - period_fs
-    last_fall = fall if fall == 0 else fall - period_fs
-    if last_rise > last_fall:
-        first, start, other = fall or period_fs, high, low
-    else:
-        first, start, other = rise or period_fs, low, high
-    delay = first * 1e-15 - edge / 2
-    width = period / 2 - edge
-    return (f"V{name} {node} 0 PULSE({start} {other} {delay:.6g} {edge:.6g} {edge:.6g} "
-            f"{width:.6g} {period:.6g})")
 
 
 def data_source(bit, words, stop):
@@ -206,26 +197,42 @@ def data_source(bit, words, stop):
     return f"Vw{bit} w{bit}s 0 PWL({text})"
 
 
-def bench_lines(words, stop, duty=C5_DUTY, jitter=C5_JITTER, real=REAL_SOURCES):
-    if not real and (duty != 0.5 or jitter > 0):
-        raise ValueError("duty and jitter need the sine clocks (LANE_REAL_SOURCES=1)")
+def emphasis_codes(index, table=EMPHASIS_TABLE):
+    """(code_a, code_b) of a boost index, read from the emphasis table of the logic."""
+    pattern = re.compile(rf"5'd{int(index)}:\s*begin\s+code_a\s*=\s*5'd(\d+);\s*code_b\s*=\s*5'd(\d+);")
+    found = pattern.findall(Path(table).read_text())
+    if len(found) != 1:
+        raise ValueError(f"boost index {index} appears {len(found)} times in {table}")
+    return tuple(int(code) for code in found[0])
+
+
+def control_levels(swing_code, replica_code, emphasis):
+    """Static pin levels (1 for vdd) of the DACs, replica and comparator: the swing and replica
+    codes, both emphasis paths on (double mode), the replica at one and the comparator idle."""
+    for code, bits in ((swing_code, CODE_BITS), (replica_code, CODE_BITS), *((code, 5) for code in emphasis)):
+        if not 0 <= code < 2 ** bits:
+            raise ValueError(f"code {code} does not fit {bits} bits")
+    levels = [(f"swing{bit}", (swing_code >> bit) & 1) for bit in range(CODE_BITS)]
+    levels += [(f"rep{bit}", (replica_code >> bit) & 1) for bit in range(CODE_BITS)]
+    for path, code in zip("ab", emphasis):
+        levels += [(f"code_{path}{bit}", (code >> bit) & 1) for bit in range(5)]
+    return levels + [("en_a", 1), ("en_b", 1), ("one", 1), ("cross", 0), ("cmp_clk", 0)]
+
+
+def bench_lines(words, stop, controls, duty=C5_DUTY, jitter=C5_JITTER):
     lines = ["* supplies through the package"]
     for supply in ("vcc", "vdd"):
-        if real:
-            lines += [f"V{supply} {supply}b 0 {{{supply}}}", f"R{supply} {supply}b {supply}k {PACKAGE_OHMS}",
-                      f"L{supply} {supply}k {supply} {PACKAGE_HENRY:.6g}"]
-        else:
-            lines += [f"V{supply} {supply}b 0 {{{supply}}}", f"R{supply} {supply}b {supply} {PACKAGE_OHMS}"]
+        lines += [f"V{supply} {supply}b 0 {{{supply}}}", f"R{supply} {supply}b {supply}k {PACKAGE_OHMS}",
+                  f"L{supply} {supply}k {supply} {PACKAGE_HENRY:.6g}"]
     lines += ["", "* far-end supplies", "Vfcc vccf 0 {vcc}", "Vfdd vddf 0 {vdd}", "",
               "* reference and enable", "Iref 0 iref 50u", "Rref iref 0 1Meg", "Ven en 0 {vdd}", "",
-              "* CMOS clocks"]
+              "* DAC, replica and comparator controls"]
+    lines += [f"V{pin} {pin} 0 {{{level}*vdd}}" for pin, level in controls]
+    lines += ["", "* CMOS clocks"]
     for name, frequency in CMOS_CLOCKS:
         for suffix, invert in (("", False), ("b", True)):
             node = f"{name}{suffix}"
-            if real:
-                lines.append(clock_source(node, f"{node}s", 1 / frequency, "vdd/2", "vdd/2", invert))
-            else:
-                lines.append(pulse_clock(node, f"{node}s", 1 / frequency, SQUARE_CLOCK_EDGES[name], 0, "{vdd}", invert))
+            lines.append(clock_source(node, f"{node}s", 1 / frequency, "vdd/2", "vdd/2", invert))
             lines.append(f"R{node} {node}s {node} {SOURCE_OHMS}")
     lines += ["", "* CML clocks"]
     if jitter > 0:
@@ -234,11 +241,7 @@ def bench_lines(words, stop, duty=C5_DUTY, jitter=C5_JITTER, real=REAL_SOURCES):
         shape = (duty, "c5jit" if jitter > 0 else None) if name == "c5" else (0.5, None)
         for suffix, invert in (("p", False), ("n", True)):
             node = f"{name}{suffix}"
-            if real:
-                lines.append(clock_source(node, f"{node}s", 1 / frequency, "vcc-0.35", "0.2", invert, *shape))
-            else:
-                lines.append(pulse_clock(node, f"{node}s", 1 / frequency, SQUARE_CLOCK_EDGES[name],
-                                         "{vcc-0.55}", "{vcc-0.15}", invert))
+            lines.append(clock_source(node, f"{node}s", 1 / frequency, "vcc-0.35", "0.2", invert, *shape))
             lines.append(f"R{node} {node}s {node} {SOURCE_OHMS}")
     lines += ["", "* data word"]
     for bit in range(WORD_BITS):
@@ -487,7 +490,11 @@ def run(folder, header, cells, includes):
     devices = lane_devices([cells, *includes])
     saves = sorted({net for device in devices for net in device[1:] if net != "0"}
                    | set(INPUT_PINS) | {f"{pin}s" for pin in INPUT_PINS})
-    bench = bench_lines(words, stop)
+
+    first = model_bench.cpu_seconds()
+    swing_code, replica_code = trained_codes(header, cells, folder / "loop")
+    controls = control_levels(swing_code, replica_code, emphasis_codes(EMPHASIS_INDEX))
+    bench = bench_lines(words, stop, controls)
 
     before = model_bench.cpu_seconds()
     state = start_state(folder, header, cells, includes, bench)
@@ -503,9 +510,29 @@ def run(folder, header, cells, includes):
 
     figures = analyse(folder / "lane.raw", deck.read_text(), log_text, words, stop, devices)
     figures["cpu_seconds_per_ns"] = cpu / (stop * 1e9)
+    figures["loop_cpu_seconds"] = before - first
+    figures["swing_code"] = swing_code
+    figures["replica_code"] = replica_code
     figures.update(model_comparison(header, cells, folder / "model", words, figures["eye_height_mv"]))
-    figures["cpu_seconds"] = model_bench.cpu_seconds() - before
+    figures["cpu_seconds"] = model_bench.cpu_seconds() - first
     return figures
+
+
+def corner_conditions():
+    try:
+        return tuple(float(os.environ[name]) for name in ("SIGNOFF_TEMP", "SIGNOFF_VCC", "SIGNOFF_VDD"))
+    except KeyError as missing:
+        raise ValueError(f"{missing} not set (run through signoff sim)") from None
+
+
+def trained_codes(header, cells, folder):
+    """Swing and replica codes that the real logic settles on against the loop plant of this corner."""
+    temp_c, vcc, vdd = corner_conditions()
+    params, _, _, _ = plant_fit.characterise(header, cells, folder / "plant", temp_c, vcc, vdd, slopes=False)
+    trained = drift.train(params, int(os.environ.get("SIGNOFF_SEED") or 0), folder / "train")
+    if trained["cal_fail"] or not trained["cal_done"]:
+        raise ValueError(f"calibration failed on the plant of this corner, trips {trained['trips']}")
+    return trained["swing_code"], trained["replica_code"]
 
 
 def model_comparison(header, cells, folder, words, transistor_eye_mv):

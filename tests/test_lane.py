@@ -70,13 +70,26 @@ def test_clock_rises_on_the_edge_grid_as_a_sine(period):
     assert rise / period == pytest.approx(0.2048, abs=2e-4)
 
 
-@pytest.mark.parametrize("period, level", [(200e-12, 1), (3.2e-9, 1), (1.6e-9, -1), (800e-12, -1), (400e-12, 1)])
-def test_clock_starts_at_the_full_level_of_the_old_square_source(period, level):
-    # 5 GHz, 2.5 GHz and 312.5 MHz are high at t = 0, 625 MHz and 1.25 GHz low
+@pytest.mark.parametrize("period, level", [(3.2e-9, 1), (1.6e-9, -1)])
+def test_cmos_clock_starts_at_the_full_level_of_a_square_source(period, level):
+    # 312.5 MHz is high at t = 0 and 625 MHz low, and each reaches its first crossing without a step
     times = np.arange(0, 2 * period, 0.1e-12)
     wave = lane.clock_wave(times, period)
     assert wave[0] == pytest.approx(level)
     assert np.max(np.abs(np.diff(wave))) < 2 * np.pi * 0.1e-12 / period * 2.01
+
+
+@pytest.mark.parametrize("period", [200e-12, 400e-12, 800e-12])
+def test_cml_clock_starts_on_its_crossing(period):
+    # the CML clocks cross at t = 0, so both sides start equal and the wave is a sine from there
+    assert lane.clock_start(period) == (0.0, 0.0, 0.0)
+    times = np.arange(0, 2 * period, 0.1e-12)
+    wave = lane.clock_wave(times, period)
+    assert wave[0] == pytest.approx(0, abs=1e-12)
+    assert np.allclose(wave, np.sin(2 * np.pi / period * (times - lane.EDGE)), atol=1e-12)
+    # 1.25 GHz falls through zero at t = 0, 2.5 and 5 GHz rise there
+    slope = wave[1] - wave[0]
+    assert slope < 0 if period == 800e-12 else slope > 0
 
 
 def test_clock_duty_and_jitter():
@@ -109,39 +122,56 @@ def test_clock_duty_and_jitter():
 
 def test_clock_source_expression_and_bad_duty():
     line = lane.clock_source("c5p", "c5ps", 200e-12, "vcc-0.35", "0.2", False)
-    assert line.startswith("Bc5p c5ps 0 V={vcc-0.35}+{0.2}*((time<5e-11 ? 1 : (time<1e-10 ? ")
-    assert line.endswith("sin(3.141592654e+10*(time-2e-09))))+0)")
+    assert line == "Bc5p c5ps 0 V={vcc-0.35}+{0.2}*(sin(3.141592654e+10*(time-2e-09))+0)"
     inverted = lane.clock_source("c5n", "c5ns", 200e-12, "vcc-0.35", "0.2", True, duty=0.52, jitter_node="c5jit")
-    assert inverted.startswith("Bc5n c5ns 0 V={vcc-0.35}-{0.2}*(")
-    assert inverted.endswith("(time-2e-09-v(c5jit)*1e-12))))+0.0627905)")
+    assert inverted == "Bc5n c5ns 0 V={vcc-0.35}-{0.2}*(sin(3.141592654e+10*(time-2e-09-v(c5jit)*1e-12))+0.0627905)"
+    held = lane.clock_source("ck312", "ck312s", 3.2e-9, "vdd/2", "vdd/2", False)
+    assert held.startswith("Bck312 ck312s 0 V={vdd/2}+{vdd/2}*((time<0 ? 1 : (time<4e-10 ? 1*sin(")
     with pytest.raises(ValueError):
         lane.duty_offset(1.2)
 
 
-def test_bench_supplies_through_the_package():
-    lines = lane.bench_lines(lane.lane_words(11), STOP, real=True)
+CONTROLS = lane.control_levels(46, 45, (31, 30))
+
+
+def test_control_levels_carry_each_code_lsb_first():
+    levels = dict(CONTROLS)
+    assert [levels[f"swing{bit}"] for bit in range(7)] == [0, 1, 1, 1, 0, 1, 0]
+    assert [levels[f"rep{bit}"] for bit in range(7)] == [1, 0, 1, 1, 0, 1, 0]
+    assert [levels[f"code_a{bit}"] for bit in range(5)] == [1, 1, 1, 1, 1]
+    assert [levels[f"code_b{bit}"] for bit in range(5)] == [0, 1, 1, 1, 1]
+    assert (levels["en_a"], levels["en_b"], levels["one"], levels["cross"], levels["cmp_clk"]) == (1, 1, 1, 0, 0)
+    pins = [pin for pin, _ in CONTROLS]
+    assert pins == [port for port in lane.LANE_PORTS if port in levels]
+    for codes in ((128, 0, (31, 31)), (0, -1, (31, 31)), (0, 0, (32, 0))):
+        with pytest.raises(ValueError):
+            lane.control_levels(*codes)
+
+
+def test_emphasis_codes_from_the_table(tmp_path):
+    assert lane.emphasis_codes(31) == (31, 31)
+    table = tmp_path / "table.sv"
+    table.write_text("5'd3: begin code_a = 5'd2; code_b = 5'd7; end\n5'd30: begin code_a = 5'd29; code_b = 5'd30; end\n")
+    assert lane.emphasis_codes(3, table) == (2, 7)
+    assert lane.emphasis_codes(30, table) == (29, 30)
+    with pytest.raises(ValueError):
+        lane.emphasis_codes(31, table)
+    table.write_text("5'd3: begin code_a = 5'd2; code_b = 5'd7; end\n" * 2)
+    with pytest.raises(ValueError):
+        lane.emphasis_codes(3, table)
+
+
+def test_bench_supplies_through_the_package_and_static_controls():
+    lines = lane.bench_lines(lane.lane_words(11), STOP, CONTROLS)
     for supply in ("vcc", "vdd"):
         assert f"V{supply} {supply}b 0 {{{supply}}}" in lines
         assert f"R{supply} {supply}b {supply}k 0.2" in lines
         assert f"L{supply} {supply}k {supply} 1e-09" in lines
     assert sum(line.startswith("Bc5") for line in lines) == 2
-    square = lane.bench_lines(lane.lane_words(11), STOP, real=False)
-    assert "Rvcc vccb vcc 0.2" in square and not any(line.startswith(("L", "B")) for line in square)
-    with pytest.raises(ValueError):
-        lane.bench_lines(lane.lane_words(11), STOP, duty=0.52, real=False)
-
-
-def test_square_clock_phases():
-    # 312.5 MHz rises at 2 ns, so it starts high and first falls at 0.4 ns
-    line = lane.pulse_clock("ck", "cks", 3.2e-9, 50e-12, 0, 1.2, False)
-    assert line == "Vck cks 0 PULSE(1.2 0 3.75e-10 5e-11 5e-11 1.55e-09 3.2e-09)"
-    line = lane.pulse_clock("ckb", "ckbs", 3.2e-9, 50e-12, 0, 1.2, True)
-    assert line == "Vckb ckbs 0 PULSE(0 1.2 3.75e-10 5e-11 5e-11 1.55e-09 3.2e-09)"
-    line = lane.pulse_clock("c", "cs", 1.6e-9, 50e-12, 0, 1.2, False)
-    assert line == "Vc cs 0 PULSE(0 1.2 3.75e-10 5e-11 5e-11 7.5e-10 1.6e-09)"
-    # 5 GHz rises at t = 0, so it starts high and first falls at 0.1 ns
-    line = lane.pulse_clock("f", "fs", 0.2e-9, 30e-12, "lo", "hi", False)
-    assert line == "Vf fs 0 PULSE(hi lo 8.5e-11 3e-11 3e-11 7e-11 2e-10)"
+    assert sum(line.startswith("B") for line in lines) == 10
+    assert "Vswing1 swing1 0 {1*vdd}" in lines and "Vswing0 swing0 0 {0*vdd}" in lines
+    assert "Vcmp_clk cmp_clk 0 {0*vdd}" in lines
+    assert not any(line.startswith("Vcmp_out") for line in lines)
 
 
 # netlist
@@ -242,7 +272,7 @@ def write_raw(path, columns):
 
 # block currents in A, (vcc, vdd); they add up to the default supplies of run_case
 BLOCK_CURRENTS = {"bias": (0.001, 0.001), "cmos": (0.0, 0.004), "cml": (0.004, 0.0), "pre": (0.002, 0.0),
-                  "drv": (0.003, 0.0), "pad": (0.0, 0.0)}
+                  "drv": (0.003, 0.0), "pad": (0.0, 0.0), "swing": (0.0, 0.0), "emph": (0.0, 0.0), "rep": (0.0, 0.0)}
 
 
 def run_case(tmp_path, far, log="Circuit: synthetic\n", deck=DECK, devices=(), nodes=None, pads=None,
