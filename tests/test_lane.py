@@ -162,7 +162,7 @@ def test_emphasis_codes_from_the_table(tmp_path):
 
 
 def test_bench_supplies_through_the_package_and_static_controls():
-    lines = lane.bench_lines(lane.lane_words(11), STOP, CONTROLS)
+    lines = lane.bench_lines(lane.lane_words(11), STOP, CONTROLS, real=True)
     for supply in ("vcc", "vdd"):
         assert f"V{supply} {supply}b 0 {{{supply}}}" in lines
         assert f"R{supply} {supply}b {supply}k 0.2" in lines
@@ -172,6 +172,24 @@ def test_bench_supplies_through_the_package_and_static_controls():
     assert "Vswing1 swing1 0 {1*vdd}" in lines and "Vswing0 swing0 0 {0*vdd}" in lines
     assert "Vcmp_clk cmp_clk 0 {0*vdd}" in lines
     assert not any(line.startswith("Vcmp_out") for line in lines)
+    square = lane.bench_lines(lane.lane_words(11), STOP, CONTROLS, real=False)
+    assert "Rvcc vccb vcc 0.2" in square and not any(line.startswith(("L", "B")) for line in square)
+    assert "Vswing1 swing1 0 {1*vdd}" in square
+    with pytest.raises(ValueError):
+        lane.bench_lines(lane.lane_words(11), STOP, CONTROLS, duty=0.52, real=False)
+
+
+def test_square_clock_phases():
+    # 312.5 MHz rises at 2 ns, so it starts high and first falls at 0.4 ns
+    line = lane.pulse_clock("ck", "cks", 3.2e-9, 50e-12, 0, 1.2, False)
+    assert line == "Vck cks 0 PULSE(1.2 0 3.75e-10 5e-11 5e-11 1.55e-09 3.2e-09)"
+    line = lane.pulse_clock("ckb", "ckbs", 3.2e-9, 50e-12, 0, 1.2, True)
+    assert line == "Vckb ckbs 0 PULSE(0 1.2 3.75e-10 5e-11 5e-11 1.55e-09 3.2e-09)"
+    line = lane.pulse_clock("c", "cs", 1.6e-9, 50e-12, 0, 1.2, False)
+    assert line == "Vc cs 0 PULSE(0 1.2 3.75e-10 5e-11 5e-11 7.5e-10 1.6e-09)"
+    # 5 GHz rises at t = 0, so it starts high and first falls at 0.1 ns
+    line = lane.pulse_clock("f", "fs", 0.2e-9, 30e-12, "lo", "hi", False)
+    assert line == "Vf fs 0 PULSE(hi lo 8.5e-11 3e-11 3e-11 7e-11 2e-10)"
 
 
 # netlist
