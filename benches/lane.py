@@ -55,9 +55,9 @@ PHASE_STEPS = 20
 CMOS_CLOCKS = [("ck312", 312.5e6), ("ck625", 625e6)]
 CML_CLOCKS = [("c1", 1.25e9), ("c2", 2.5e9), ("c5", 5e9)]
 
-# Sine clocks and the package path are for runs outside CI, because with them the ss_cold lane
-# misses 28 of 128 bits. Those runs can add a duty cycle (high share) and seeded rms jitter to the
-# 5 GHz clock.
+# Sine clocks and the package path are for runs outside CI, because with them the lane misses 28
+# of 108 compared bits at ss_hot and ss_cold. Those runs can add a duty cycle (high share) and
+# seeded rms jitter to the 5 GHz clock.
 REAL_SOURCES = os.environ.get("LANE_REAL_SOURCES", "0") == "1"
 SQUARE_CLOCK_EDGES = {"ck312": 50e-12, "ck625": 50e-12, "c1": 60e-12, "c2": 40e-12, "c5": 30e-12}
 C5_DUTY = float(os.environ.get("LANE_C5_DUTY", "0.5"))

@@ -17,3 +17,28 @@ reaches ss_hot there by a dc sweep of temperature from 27 °C with node sets for
 **Fix.** The blocks are taken out of lane_top until the lane's start reaches ss_hot in time, for
 example from node sets of a temperature sweep as the swing bench does. The energy of the lane at tt
 then leaves out the 4.1 pJ/bit that they added in the tt run above. Pending as `lane-dac-blocks`.
+
+## Back in lane_top at the trained codes
+
+The lane bench now trains the real logic on the loop plant of its own corner (the swing bench's
+characterisation without slopes, then the logic in Icarus) and holds the DACs at the codes it ends
+on, with emphasis index 31 of the emphasis table in double mode, the replica at one and the
+comparator clock low. With the square clocks and the 0.2 ohm supplies of CI, `signoff sim
+signoff/lane.toml lane --corner C` on e9d9b8b (schematic, 2026-12-21, eight to ten ngspice jobs on
+the machine) gave:
+
+| Figure | ss_hot | ss_cold |
+|---|---|---|
+| swing and replica codes | 88, 88 | 61, 61 |
+| bit errors / bits compared | 0 / 128 | 0 / 128 |
+| far-end eye height, width | 225.6 mV, 0.778 UI | 227.9 mV, 0.745 UI |
+| energy | 33.57 pJ/bit | 32.82 pJ/bit |
+| devices past their limits | 0 | 0 |
+| spread of the far-end mean over whole PRBS7 periods | 1.42 mV | 0.64 mV |
+| pads at t = 0 | -0.16 mV | 0.0 mV |
+| full operating point | true gmin stepping, 13.8 wall-minutes | plain Newton iterations |
+| CPU of the bench: loop training, lane, model part | 56, 1455, 632 s | 47, 696, 381 s |
+
+The ss_hot operating point is still where the time goes. The lane part at ss_hot (partial points,
+operating point and transient) took 1455 CPU-s against 1215 s for the lane without the new blocks
+in the CI run of ad3a7c1 (see the note on the lane's start without gmin stepping).

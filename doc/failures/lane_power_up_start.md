@@ -3,8 +3,10 @@
 **Symptom.** At ss_hot the lane's operating point fails plain Newton iterations and dynamic gmin
 stepping from the nodesets of the two partial operating points, and only true gmin stepping
 completes (536 CPU-s with KLU in the clean-clone CI run of ad3a7c1). With the DACs, the replica and
-the comparator back in lane_top, the tt operating point takes the same path (dynamic gmin stepping
-fails, true gmin stepping completes in about 2 minutes, `signoff sim` at tt on 91ea823).
+the comparator back in lane_top and the square clocks of CI, tt and ss_cold converge in plain Newton
+iterations and ss_hot again needs true gmin stepping, now for 13.8 wall-minutes (`signoff sim` on
+e9d9b8b and aeeee3b, eight to ten ngspice jobs on the machine). With the sine clocks (91ea823) tt
+and ss_cold needed true gmin stepping as well (about 2 and 1.6 minutes) and ss_hot 16 minutes.
 
 **What was tried.** Each start was run by hand on op-only or short decks made from the ss_hot lane
 deck of 3764034 (schematic, lane_top without the DACs, 2026-12-21), one ngspice thread a run, on a
@@ -32,11 +34,15 @@ grounded. With the npn self-heating switched off in a copy of the kit's model (a
 dynamic gmin stepping completes at ss_hot from zero (898 iterations, 5.4 s) where the kit's model
 needs true gmin stepping (1559 iterations, 8.9 s).
 
-**What was kept.** The CML clocks now start on their zero crossing, so every CML latch sees both
-clock sides equal at the operating point and follows its input, and the lane's start state is set
-by the data held at t = 0 rather than by the solver. The bench still starts from the two partial
-operating points, and at ss_hot (and now at tt) the full operating point still needs true gmin
-stepping.
+**Start state by corner.** With the sine clocks, the CML clocks now start on their zero crossing, so
+both sides of every CML clock are equal at the operating point. We expected every latch to follow
+its input there, which would make the start state a function of the data alone. It is not: in the
+runs of 91ea823 (sine clocks, lane_top with the DACs) the pads start at -0.4 uV at tt, -324 mV at
+ss_hot and +310 mV at ss_cold. With the square clocks and the DACs in lane_top (runs of e9d9b8b and
+aeeee3b) the pads start balanced at all three (0.0 mV at tt and ss_cold, -0.16 mV at ss_hot, where
+true gmin stepping found the balanced solution this time), and the far-end mean spreads over whole
+PRBS7 periods by 0.74 mV at tt, 1.42 mV at ss_hot and 0.64 mV at ss_cold. Nothing in the start
+forces that balance at ss_hot, so it can change with the next circuit change.
 
 **Still open.** No start reached ss_hot without true gmin stepping. What is left to try is a start
 that carries the VBIC thermal state into the transient, which neither `uic` nor nodesets do in

@@ -5,3 +5,28 @@ Symptom: with every bench clock a sine through 50 ohm and each supply fed throug
 Cause: not found. The ss_hot operating point needed gmin stepping with the first bench as well, and whether the new sources or the load made it slower was not separated.
 
 What was done: the sources stay in the bench behind `LANE_REAL_SOURCES=1`, and CI's lane keeps the PULSE clocks and the 0.2 ohm supplies, so its deck is the same as before. To close it, run the ss_hot lane with `LANE_REAL_SOURCES=1` on a quiet machine, and give every corner the same starting state (`lane_ss_hot_start.md`).
+
+## As the default, with the DACs in lane_top
+
+Commit 91ea823 made the sines and the package path the only bench sources, with the DACs, replica
+and comparator in lane_top at the codes the logic trained at each corner. `signoff sim
+signoff/lane.toml lane --corner C` (schematic, 2026-12-21, eight to ten ngspice jobs on the
+machine) gave:
+
+| Figure | tt | ss_hot | ss_cold |
+|---|---|---|---|
+| trained swing and replica codes | 47, 47 | 88, 87 (last record) | 61, 60 (last record) |
+| bit errors / bits compared | 0 / 128 | 28 / 108 | 28 / 108 |
+| latency | 4.93 ns | 8.85 ns | 8.84 ns |
+| far-end eye height, width | 240.7 mV, 0.783 UI | closed | closed |
+| energy | 36.15 pJ/bit | 33.53 pJ/bit | 32.76 pJ/bit |
+| vcc and vdd ripple over the compared bits | 0.19, 1.08 mV | 0.10, 0.96 mV | 0.13, 0.94 mV |
+
+The ss_hot figures are read from its raw file by the bench's own analysis, because the run was
+stopped in the model part once the lane had failed. At both slow corners the best alignment has
+28 errors and sits 3.9 ns later than at tt, which points at the serialiser rather than the channel. The
+cause was not isolated. The sines give the 312.5 MHz and 625 MHz CMOS clocks edges of 656 and
+328 ps (20 to 80%), where the square sources had 50 ps, and slow MOS is where a CMOS stage would
+run out of margin first. The square clocks with the same lane_top are the check (see the note on
+the DAC blocks). The sine sources are therefore back behind `LANE_REAL_SOURCES=1`, and CI keeps
+the square clocks and the 0.2 ohm supplies.
