@@ -24,20 +24,24 @@ The lane bench now trains the real logic on the loop plant of its own corner (th
 characterisation without slopes, then the logic in Icarus) and holds the DACs at the codes it ends
 on, with emphasis index 31 of the emphasis table in double mode, the replica at one and the
 comparator clock low. With the square clocks and the 0.2 ohm supplies of CI, `signoff sim
-signoff/lane.toml lane --corner C` on e9d9b8b (schematic, 2026-12-21, eight to ten ngspice jobs on
-the machine) gave:
+signoff/lane.toml lane --corner C` on e9d9b8b (schematic, 2026-12-21, two of these runs at a time
+among eight to ten ngspice jobs on the machine) gave:
 
-| Figure | ss_hot | ss_cold |
-|---|---|---|
-| swing and replica codes | 88, 88 | 61, 61 |
-| bit errors / bits compared | 0 / 128 | 0 / 128 |
-| far-end eye height, width | 225.6 mV, 0.778 UI | 227.9 mV, 0.745 UI |
-| energy | 33.57 pJ/bit | 32.82 pJ/bit |
-| devices past their limits | 0 | 0 |
-| spread of the far-end mean over whole PRBS7 periods | 1.42 mV | 0.64 mV |
-| pads at t = 0 | -0.16 mV | 0.0 mV |
-| full operating point | true gmin stepping, 13.8 wall-minutes | plain Newton iterations |
-| CPU of the bench: loop training, lane, model part | 56, 1455, 632 s | 47, 696, 381 s |
+| Figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| swing and replica codes | 47, 47 | 88, 88 | 61, 61 | 25, 25 |
+| bit errors / bits compared | 0 / 128 | 0 / 128 | 0 / 128 | 0 / 128 |
+| far-end eye height, width | 243.2 mV, 0.784 UI | 225.6 mV, 0.778 UI | 227.9 mV, 0.745 UI | 249.8 mV, 0.798 UI |
+| energy | 36.20 pJ/bit | 33.57 pJ/bit | 32.82 pJ/bit | 39.55 pJ/bit |
+| devices past their limits | 0 | 0 | 0 | 0 |
+| model eye against the transistor eye | 4.67% | 11.81% | 10.91% | 11.03% |
+| spread of the far-end mean over whole PRBS7 periods | 0.74 mV | 1.42 mV | 0.64 mV | 0.45 mV |
+| full operating point | plain Newton | true gmin stepping, 13.8 wall-minutes | plain Newton | plain Newton |
+| CPU of the bench: loop training, lane, model part | 22, 625, 276 s | 56, 1455, 632 s | 47, 696, 381 s | 35, 821, 350 s |
+| wall time of the bench | 25 min | 42.5 min | 21 min | 22 min |
+
+tt ran on aeeee3b and ff_cold on b36d138, with the same bench. At tt the DACs, replica and
+comparator take 4.24 pJ/bit (0.87 swing DAC, 1.09 emphasis DAC, 2.29 replica and comparator).
 
 The ss_hot operating point is still where the time goes. The lane part at ss_hot (partial points,
 operating point and transient) took 1455 CPU-s against 1215 s for the lane without the new blocks

@@ -30,3 +30,21 @@ cause was not isolated. The sines give the 312.5 MHz and 625 MHz CMOS clocks edg
 run out of margin first. The square clocks with the same lane_top are the check (see the note on
 the DAC blocks). The sine sources are therefore back behind `LANE_REAL_SOURCES=1`, and CI keeps
 the square clocks and the 0.2 ohm supplies.
+
+## Duty cycle and jitter on the 5 GHz clock
+
+Both runs used the lane bench's own functions from a hand script on b36d138's bench: the sine
+sources and package path, tt, the codes trained at tt (swing and replica 47), start, transient and
+analysis as in the bench, without the model part (schematic, 2026-12-21, eight to ten ngspice jobs
+on the machine). The reference is the tt run of 91ea823 with the same sources and codes.
+
+| 5 GHz clock | bit errors | far-end eye height | eye width | spread of the far-end mean | CPU |
+|---|---|---|---|---|---|
+| 50% duty, no jitter (91ea823, bench) | 0 / 128 | 240.7 mV | 0.783 UI | 0.65 mV | 626 s of lane |
+| 52% duty (`LANE_C5_DUTY=0.52`) | 0 / 128 | 226.5 mV | 0.686 UI | 7.29 mV | 870 s |
+| 3 ps rms of seeded jitter (`LANE_C5_JITTER_PS=3`, seed 2026) | 0 / 128 | 235.1 mV | 0.753 UI | 2.05 mV | 686 s |
+
+At 52% duty the operating point failed dynamic and true gmin stepping and was found by source
+stepping, and its far-end mean spreads by 7.29 mV over whole PRBS7 periods, so that run had not
+settled as far as the others when its bits were compared. The duty error costs 14 mV and 0.10 UI
+of eye, and the jitter 6 mV and 0.03 UI. A run of 128 bits says nothing about error rates.
