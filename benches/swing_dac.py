@@ -12,6 +12,9 @@ STEPS = [(0, 1), (1, 2), (3, 4), (7, 8), (15, 16), (31, 32), (63, 64), (64, 65),
 CODES = sorted({code for step in STEPS for code in step})
 # an eighth of the main line's three tails
 REPLICA_SCALE = 8
+# the replica's stage 2 tail, four devices over four pieces each
+REPLICA_TAILS = 4
+REPLICA_PIECES = 4
 # stage 2's emitters sit near 1.4 V, so the bench tails' collectors do too
 TAIL_COLLECTOR = 1.4
 
@@ -23,8 +26,12 @@ def tails():
         lines += [f"VM{index} tail_collector main_c{index} 0",
                   f"XQM{index} main_c{index} imain main_e{index} 0 npn13G2",
                   f"XRM{index} main_e{index} 0 0 rppd w=4u l=0.5u"]
-    lines += ["VR tail_collector rep_c 0", "XQR rep_c irep rep_e 0 npn13G2",
-              "XRR rep_e 0 0 rppd w=2u l=1.015u"]
+    lines.append("VR tail_collector rep_c 0")
+    for index in range(REPLICA_TAILS):
+        nodes = [f"rep_e{index}_{piece}" for piece in range(REPLICA_PIECES)] + ["0"]
+        lines.append(f"XQR{index} rep_c irep {nodes[0]} 0 npn13G2")
+        lines += [f"XRR{index}_{piece} {nodes[piece]} {nodes[piece + 1]} 0 rppd w=2u l=2.14u"
+                  for piece in range(REPLICA_PIECES)]
     return "\n".join(lines) + "\n"
 
 

@@ -8,10 +8,10 @@
 * keeps the emphasis pair's emitters from floating up towards vcc. A whole unit put index 0 of the
 * boost table at +0.04 dB at ff_cold.
 
-*** cascode bases, 0.8 and 0.62 of vcc
+*** cascode bases, 0.8 and 0.5 of vcc, as in swing_dac, so the units' drains sit as the main DAC's
 XRCB1 vcc cas_hi vss rppd w=1u l=18.96u
-XRCB2 cas_hi cas_lo vss rppd w=1u l=17.04u
-XRCB3 cas_lo vss vss rppd w=1u l=59.35u
+XRCB2 cas_hi cas_lo vss rppd w=1u l=28.33u
+XRCB3 cas_lo vss vss rppd w=1u l=48.06u
 XCCBH cas_hi vss cap_cmim w=15u l=15u
 XCCBL cas_lo vss cap_cmim w=15u l=15u
 
@@ -36,7 +36,8 @@ XEA enable_a en_a vss vss sg13_lv_nmos w=160u l=0.13u ng=10
 *** path A servo, as the main line's
 XQKA k_a cas_lo sum_a vss npn13G2
 XRKA vcc k_a vss rppd w=1u l=9.35u
-XRCA vcc c_a vss rppd w=4u l=3.09u
+* Rc for about 11.6 times the DAC current, which keeps full scale near the main tail at tt
+XRCA vcc c_a vss rppd w=4u l=3.02u
 XQCCA c_a cas_hi cc_a vss npn13G2
 XQCPA cc_a iemph_a ce_a vss npn13G2
 XRCPA ce_a vss vss rppd w=4u l=0.5u
@@ -73,7 +74,7 @@ XEB enable_b en_b vss vss sg13_lv_nmos w=160u l=0.13u ng=10
 *** path B servo
 XQKB k_b cas_lo sum_b vss npn13G2
 XRKB vcc k_b vss rppd w=1u l=9.35u
-XRCB vcc c_b vss rppd w=4u l=3.09u
+XRCB vcc c_b vss rppd w=4u l=3.02u
 XQCCB c_b cas_hi cc_b vss npn13G2
 XQCPB cc_b iemph_b ce_b vss npn13G2
 XRCPB ce_b vss vss rppd w=4u l=0.5u

@@ -7,11 +7,74 @@
 * reference, and with cross high the opposite.
 
 *** divider taps, 200 kOhm from each input and 87 kOhm to vss
-XRAP inp tap_a vss rppd w=0.5u l=394u
-XRAN refn tap_a vss rppd w=0.5u l=394u
+* The ratio of the replica's resistors to the reference's sets the trip as a gain, which the
+* four-state mean does not remove. Each 200 kOhm is 16 wide pieces, so that ratio stays near 0.4%
+* where one narrow piece gave about 2.5%.
+XRAP0 inp div_ap_1 vss rppd w=2u l=98.5u
+XRAP1 div_ap_1 div_ap_2 vss rppd w=2u l=98.5u
+XRAP2 div_ap_2 div_ap_3 vss rppd w=2u l=98.5u
+XRAP3 div_ap_3 div_ap_4 vss rppd w=2u l=98.5u
+XRAP4 div_ap_4 div_ap_5 vss rppd w=2u l=98.5u
+XRAP5 div_ap_5 div_ap_6 vss rppd w=2u l=98.5u
+XRAP6 div_ap_6 div_ap_7 vss rppd w=2u l=98.5u
+XRAP7 div_ap_7 div_ap_8 vss rppd w=2u l=98.5u
+XRAP8 div_ap_8 div_ap_9 vss rppd w=2u l=98.5u
+XRAP9 div_ap_9 div_ap_10 vss rppd w=2u l=98.5u
+XRAP10 div_ap_10 div_ap_11 vss rppd w=2u l=98.5u
+XRAP11 div_ap_11 div_ap_12 vss rppd w=2u l=98.5u
+XRAP12 div_ap_12 div_ap_13 vss rppd w=2u l=98.5u
+XRAP13 div_ap_13 div_ap_14 vss rppd w=2u l=98.5u
+XRAP14 div_ap_14 div_ap_15 vss rppd w=2u l=98.5u
+XRAP15 div_ap_15 tap_a vss rppd w=2u l=98.5u
+XRAN0 refn div_an_1 vss rppd w=2u l=98.5u
+XRAN1 div_an_1 div_an_2 vss rppd w=2u l=98.5u
+XRAN2 div_an_2 div_an_3 vss rppd w=2u l=98.5u
+XRAN3 div_an_3 div_an_4 vss rppd w=2u l=98.5u
+XRAN4 div_an_4 div_an_5 vss rppd w=2u l=98.5u
+XRAN5 div_an_5 div_an_6 vss rppd w=2u l=98.5u
+XRAN6 div_an_6 div_an_7 vss rppd w=2u l=98.5u
+XRAN7 div_an_7 div_an_8 vss rppd w=2u l=98.5u
+XRAN8 div_an_8 div_an_9 vss rppd w=2u l=98.5u
+XRAN9 div_an_9 div_an_10 vss rppd w=2u l=98.5u
+XRAN10 div_an_10 div_an_11 vss rppd w=2u l=98.5u
+XRAN11 div_an_11 div_an_12 vss rppd w=2u l=98.5u
+XRAN12 div_an_12 div_an_13 vss rppd w=2u l=98.5u
+XRAN13 div_an_13 div_an_14 vss rppd w=2u l=98.5u
+XRAN14 div_an_14 div_an_15 vss rppd w=2u l=98.5u
+XRAN15 div_an_15 tap_a vss rppd w=2u l=98.5u
 XRAG tap_a vss vss rppd w=0.5u l=172u
-XRBN inn tap_b vss rppd w=0.5u l=394u
-XRBP refp tap_b vss rppd w=0.5u l=394u
+XRBN0 inn div_bn_1 vss rppd w=2u l=98.5u
+XRBN1 div_bn_1 div_bn_2 vss rppd w=2u l=98.5u
+XRBN2 div_bn_2 div_bn_3 vss rppd w=2u l=98.5u
+XRBN3 div_bn_3 div_bn_4 vss rppd w=2u l=98.5u
+XRBN4 div_bn_4 div_bn_5 vss rppd w=2u l=98.5u
+XRBN5 div_bn_5 div_bn_6 vss rppd w=2u l=98.5u
+XRBN6 div_bn_6 div_bn_7 vss rppd w=2u l=98.5u
+XRBN7 div_bn_7 div_bn_8 vss rppd w=2u l=98.5u
+XRBN8 div_bn_8 div_bn_9 vss rppd w=2u l=98.5u
+XRBN9 div_bn_9 div_bn_10 vss rppd w=2u l=98.5u
+XRBN10 div_bn_10 div_bn_11 vss rppd w=2u l=98.5u
+XRBN11 div_bn_11 div_bn_12 vss rppd w=2u l=98.5u
+XRBN12 div_bn_12 div_bn_13 vss rppd w=2u l=98.5u
+XRBN13 div_bn_13 div_bn_14 vss rppd w=2u l=98.5u
+XRBN14 div_bn_14 div_bn_15 vss rppd w=2u l=98.5u
+XRBN15 div_bn_15 tap_b vss rppd w=2u l=98.5u
+XRBP0 refp div_bp_1 vss rppd w=2u l=98.5u
+XRBP1 div_bp_1 div_bp_2 vss rppd w=2u l=98.5u
+XRBP2 div_bp_2 div_bp_3 vss rppd w=2u l=98.5u
+XRBP3 div_bp_3 div_bp_4 vss rppd w=2u l=98.5u
+XRBP4 div_bp_4 div_bp_5 vss rppd w=2u l=98.5u
+XRBP5 div_bp_5 div_bp_6 vss rppd w=2u l=98.5u
+XRBP6 div_bp_6 div_bp_7 vss rppd w=2u l=98.5u
+XRBP7 div_bp_7 div_bp_8 vss rppd w=2u l=98.5u
+XRBP8 div_bp_8 div_bp_9 vss rppd w=2u l=98.5u
+XRBP9 div_bp_9 div_bp_10 vss rppd w=2u l=98.5u
+XRBP10 div_bp_10 div_bp_11 vss rppd w=2u l=98.5u
+XRBP11 div_bp_11 div_bp_12 vss rppd w=2u l=98.5u
+XRBP12 div_bp_12 div_bp_13 vss rppd w=2u l=98.5u
+XRBP13 div_bp_13 div_bp_14 vss rppd w=2u l=98.5u
+XRBP14 div_bp_14 div_bp_15 vss rppd w=2u l=98.5u
+XRBP15 div_bp_15 tap_b vss rppd w=2u l=98.5u
 XRBG tap_b vss vss rppd w=0.5u l=172u
 * 0.5 pF holds the taps against the latch's kickback, with a 24 ns time constant against the
 * 410 ns clock period

@@ -46,8 +46,8 @@ module lane_regs (
             emph_mode      <= 2'd0;
             swing_override <= 1'b0;
             override_code  <= 7'd64;
-            window_min     <= 7'd24;
-            window_max     <= 7'd104;
+            window_min     <= 7'd12;
+            window_max     <= 7'd112;
             boost_index    <= 5'd0;
             settle_cycles  <= 16'd4096;
             cal_timeout    <= 16'd2048;
