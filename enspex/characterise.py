@@ -52,6 +52,20 @@ COMPARATOR_IDLE = {
     "xcmp.hold": 1, "xcmp.hold_bar": 0, "xcmp.out_bar": 0, "decision": 1, "sync": 0,
 }
 
+# Swing DAC servos balanced, as a share of vcc. With the six-device main copy the mismatch samples
+# found no operating point from scratch (gmin and source stepping failed at tt sample 1), and a
+# start near the balanced servos converged.
+SERVO_START = {
+    "xswing.k_main": 0.853, "xswing.c_main": 0.853, "xswing.k_rep": 0.853, "xswing.c_rep": 0.853,
+    "xswing.shift_k_main": 0.562, "xswing.shift_c_main": 0.562,
+    "xswing.shift_k_rep": 0.562, "xswing.shift_c_rep": 0.562,
+    "xswing.servo_top_main": 0.704, "xswing.servo_top_rep": 0.704,
+    "xswing.servo_main": 0.28, "xswing.servo_rep": 0.28,
+    "xswing.bus_main": 0.72, "xswing.bus_rep": 0.72,
+    "xswing.follow_main": 0.68, "xswing.follow_rep": 0.68,
+    "imain": 0.4, "irep": 0.4,
+}
+
 
 class CharacteriseError(ValueError):
     """A run, a table or a reading that cannot give the plant."""
@@ -192,9 +206,15 @@ def solve(temp_c):
     return [f"dc temp {START_C:g} {temp_c:g} {temp_c - START_C:g}"], "[1]"
 
 
-def idle_nodesets(vdd):
-    """Nodeset lines that start the comparator idle, with its decision held at one."""
-    return [f".nodeset v({node})={vdd * share:.6g}" for node, share in COMPARATOR_IDLE.items()]
+def idle_nodesets(vdd, vcc=None):
+    """Nodeset lines that start the comparator idle, with its decision held at one.
+
+    With vcc the swing DAC servos start balanced as well.
+    """
+    lines = [f".nodeset v({node})={vdd * share:.6g}" for node, share in COMPARATOR_IDLE.items()]
+    if vcc is not None:
+        lines += [f".nodeset v({node})={vcc * share:.6g}" for node, share in SERVO_START.items()]
+    return lines
 
 
 def deck(header, netlist, temp_c, vcc, vdd, slopes=True, state=None):
@@ -203,7 +223,7 @@ def deck(header, netlist, temp_c, vcc, vdd, slopes=True, state=None):
     With state, the node voltages of the check point are written there, for the nodesets of
     a later run.
     """
-    starts = "\n".join(idle_nodesets(vdd))
+    starts = "\n".join(idle_nodesets(vdd, vcc))
     control = ["set wr_vecnames", "set wr_singlescale"]
     for index, point in enumerate(points(slopes)):
         control += point_commands(point, temp_c, vcc, vdd)

@@ -297,3 +297,16 @@ def test_idle_nodesets_hold_one_consistent_state():
         assert values[f"xcmp.buffer_{side}2"] != values[f"xcmp.set_{side}"]
     text = char.deck("/h.spice", "/n.spice", 0.0, 2.625, 1.26)
     assert text.index(".nodeset v(xcmp.hold)=1.26") < text.index(".control")
+
+
+def test_servo_start_scales_with_vcc():
+    lines = char.idle_nodesets(1.2, 2.5)
+    assert ".nodeset v(xswing.bus_main)=1.8" in lines
+    assert ".nodeset v(imain)=1" in lines
+    assert len(lines) == len(char.COMPARATOR_IDLE) + len(char.SERVO_START)
+    assert not any("xswing" in line for line in char.idle_nodesets(1.2))
+
+
+def test_characterisation_deck_starts_the_servos():
+    text = char.deck("h.spice", "n.spice", 27.0, 2.5, 1.2, slopes=False)
+    assert ".nodeset v(xswing.c_rep)=2.1325" in text
