@@ -217,13 +217,13 @@ def idle_nodesets(vdd, vcc=None):
     return lines
 
 
-def deck(header, netlist, temp_c, vcc, vdd, slopes=True, state=None):
+def deck(header, netlist, temp_c, vcc, vdd, slopes=True, state=None, starts=()):
     """The characterisation deck: one operating point after another in one ngspice session.
 
     With state, the node voltages of the check point are written there, for the nodesets of
-    a later run.
+    a later run. Nodeset lines in starts replace the idle and servo starts.
     """
-    starts = "\n".join(idle_nodesets(vdd, vcc))
+    starts = "\n".join(starts or idle_nodesets(vdd, vcc))
     control = ["set wr_vecnames", "set wr_singlescale"]
     for index, point in enumerate(points(slopes)):
         control += point_commands(point, temp_c, vcc, vdd)
@@ -521,16 +521,51 @@ def cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
+def nominal_header(text):
+    """The corner's header with the kit's mismatch sections swapped for their nominal ones."""
+    return text.replace("_mismatch", "")
+
+
+def start_deck(header, netlist, temp_c, vcc, vdd, state):
+    """One solve of the first point on nominal devices, whose node voltages go to state."""
+    point = points(False)[0]
+    control = ["set wr_vecnames", "set wr_singlescale"] + point_commands(point, temp_c, vcc, vdd)
+    control += solve(temp_c)[0] + [f"wrdata {state} all"]
+    starts = "\n".join(idle_nodesets(vdd, vcc))
+    control = "\n".join(control)
+    return f"""* loop plant start on nominal devices
+.include {header}
+.include {netlist}
+{circuit(static_stimulus(vcc))}
+{starts}
+.control
+{control}
+.endc
+.end
+"""
+
+
 def characterise(header, netlist, folder, temp_c, vcc, vdd, slopes=True):
     """Runs the characterisation deck and returns (PlantParams, extras, readings, CPU seconds).
 
-    The node voltages of the check point are left in folder/state.txt.
+    A mismatch sample starts from the node voltages of the same circuit on nominal devices,
+    because several samples found no operating point from scratch. The node voltages of the
+    check point are left in folder/state.txt.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    path = folder / "characterise.sp"
-    path.write_text(deck(header, netlist, temp_c, vcc, vdd, slopes, folder / "state.txt"))
     before = cpu_seconds()
+    text = Path(header).read_text()
+    starts = ()
+    if nominal_header(text) != text:
+        nominal = (folder / "nominal_header.spice").resolve()
+        nominal.write_text(nominal_header(text))
+        start = folder / "start.sp"
+        start.write_text(start_deck(nominal, netlist, temp_c, vcc, vdd, folder / "start.txt"))
+        spice.run(start)
+        starts = nodesets(folder / "start.txt")
+    path = folder / "characterise.sp"
+    path.write_text(deck(header, netlist, temp_c, vcc, vdd, slopes, folder / "state.txt", starts))
     log = spice.run(path)
     readings = read_points(log, points(slopes))
     params, extras = plant_params(readings, temp_c, vcc, vdd, slopes=slopes)

@@ -310,3 +310,23 @@ def test_servo_start_scales_with_vcc():
 def test_characterisation_deck_starts_the_servos():
     text = char.deck("h.spice", "n.spice", 27.0, 2.5, 1.2, slopes=False)
     assert ".nodeset v(xswing.c_rep)=2.1325" in text
+
+
+def test_nominal_header_drops_the_mismatch_sections():
+    text = ".lib /k/cornerRES.lib res_typ_mismatch\n.lib /k/cornerDIO.lib dio_tt\n.option seed=3\n"
+    assert char.nominal_header(text) == ".lib /k/cornerRES.lib res_typ\n.lib /k/cornerDIO.lib dio_tt\n.option seed=3\n"
+    assert char.nominal_header(".lib /k/cornerRES.lib res_typ\n") == ".lib /k/cornerRES.lib res_typ\n"
+
+
+def test_start_deck_solves_the_first_point_and_keeps_it():
+    text = char.start_deck("/h.spice", "/n.spice", 100.0, 2.375, 1.14, "/s.txt")
+    first = char.points(False)[0]
+    assert f"alter vswing_code dc = {first.code}" in text
+    assert text.count("dc temp 27 100 73") == 1
+    assert text.index("dc temp 27 100 73") < text.index("wrdata /s.txt all")
+
+
+def test_deck_takes_given_starts_in_place_of_the_idle_ones():
+    text = char.deck("h.spice", "n.spice", 27.0, 2.5, 1.2, slopes=False, starts=[".nodeset v(x)=1"])
+    assert ".nodeset v(x)=1" in text
+    assert "xcmp.hold" not in text.split(".control")[0]
