@@ -91,6 +91,32 @@ wrdata {table} v(padp)-v(padn)
 """
 
 
+def start_deck(header, netlist, temp_c, vcc, vdd, swing_code, replica_code, state, nodesets):
+    """The transient's first point at the trained codes, solved as the characterisation solves.
+
+    Its node voltages, written to state, start the transient's own operating point, which
+    otherwise went through true gmin stepping at ss_hot for about 6 CPU minutes.
+    """
+    lines, _ = characterise.solve(temp_c)
+    solve = "\n".join(lines)
+    starts = "\n".join(nodesets)
+    return f"""* calibrated swing, first point
+.include {header}
+.include {netlist}
+{characterise.circuit(stimulus(vcc, vdd))}
+{starts}
+.control
+set wr_vecnames
+set wr_singlescale
+alter vswing_code dc = {swing_code}
+alter vreplica_code dc = {replica_code}
+{solve}
+wrdata {state} all
+.endc
+.end
+"""
+
+
 def check_values(log):
     """Main, replica and tap readings of the check point."""
     lines = [line.split() for line in log.splitlines() if line.split()[:1] == ["check"]]
@@ -165,9 +191,14 @@ def main():
     table = folder / "swing.txt"
     path = folder / "swing.sp"
     starts = characterise.nodesets(folder / "characterise" / "state.txt")
+    before = characterise.cpu_seconds()
+    start = folder / "start.sp"
+    start.write_text(start_deck(header, netlist, temp_c, vcc, vdd, swing_code, replica_code,
+                                folder / "start.txt", starts))
+    spice.run(start)
+    starts = characterise.nodesets(folder / "start.txt")
     text = deck(header, netlist, temp_c, vcc, vdd, swing_code, replica_code, table, starts)
     path.write_text(text)
-    before = characterise.cpu_seconds()
     log = spice.run(path)
     tran_cpu = characterise.cpu_seconds() - before
     difference = mismatch_difference_uv(readings[CHECK_POINT], check_values(log))

@@ -95,3 +95,18 @@ def test_check_point_is_a_characterisation_point():
     assert swing.CHECK_POINT in [point.name for point in char.points(False)]
     check = next(point for point in char.points(False) if point.name == swing.CHECK_POINT)
     assert check.one == 1 and check.load_ohm == char.LOAD_OHM
+
+
+def test_start_deck_holds_the_transient_devices_and_the_trained_codes():
+    def devices(text):
+        return [line for line in text.splitlines()
+                if line[:1] in "XRC" and "cparasitic" not in line]
+
+    start = swing.start_deck("/h.spice", "/n.spice", 100.0, 2.375, 1.14, 101, 97, "/s.txt",
+                             [".nodeset v(padp)=1.5"])
+    transient = swing.deck("/h.spice", "/n.spice", 100.0, 2.375, 1.14, 101, 97, "/t.txt",
+                           [".nodeset v(padp)=1.5"])
+    assert devices(start) == devices(transient)
+    assert "alter vswing_code dc = 101" in start and "alter vreplica_code dc = 97" in start
+    assert start.index("dc temp 27 100 73") < start.index("wrdata /s.txt all")
+    assert "tran" not in start
