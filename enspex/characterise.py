@@ -249,8 +249,8 @@ def deck(header, netlist, temp_c, vcc, vdd, slopes=True, state=None, starts=()):
 """
 
 
-def nodesets(path):
-    """Nodeset lines from the last row of a wrdata table with vector names.
+def nodesets(path, row=-1):
+    """Nodeset lines from one row (the last by default) of a wrdata table with vector names.
 
     Branch currents, the sweep scale and the deck's own vectors are left out.
     """
@@ -260,7 +260,7 @@ def nodesets(path):
     lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
     if len(lines) < 2:
         raise CharacteriseError(f"{path} holds no state")
-    names, values = lines[0], lines[-1]
+    names, values = lines[0], lines[1:][row]
     if len(names) != len(values):
         raise CharacteriseError(f"{path}: {len(names)} names and {len(values)} values")
     result = []
@@ -563,7 +563,8 @@ def characterise(header, netlist, folder, temp_c, vcc, vdd, slopes=True):
         start = folder / "start.sp"
         start.write_text(start_deck(nominal, netlist, temp_c, vcc, vdd, folder / "start.txt"))
         spice.run(start)
-        starts = nodesets(folder / "start.txt")
+        # A sweep of temp starts at START_C, so its guess is the start's first row.
+        starts = nodesets(folder / "start.txt", 0 if temp_c > START_C else -1)
     path = folder / "characterise.sp"
     path.write_text(deck(header, netlist, temp_c, vcc, vdd, slopes, folder / "state.txt", starts))
     log = spice.run(path)

@@ -330,3 +330,10 @@ def test_deck_takes_given_starts_in_place_of_the_idle_ones():
     text = char.deck("h.spice", "n.spice", 27.0, 2.5, 1.2, slopes=False, starts=[".nodeset v(x)=1"])
     assert ".nodeset v(x)=1" in text
     assert "xcmp.hold" not in text.split(".control")[0]
+
+
+def test_nodesets_take_the_row_asked_for(tmp_path):
+    table = tmp_path / "state.txt"
+    table.write_text("temp-sweep a b\n27 1.0 2.0\n100 1.5 2.5\n")
+    assert char.nodesets(table) == [".nodeset v(a)=1.5", ".nodeset v(b)=2.5"]
+    assert char.nodesets(table, 0) == [".nodeset v(a)=1", ".nodeset v(b)=2"]
