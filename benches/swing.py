@@ -190,7 +190,10 @@ def main():
 
     table = folder / "swing.txt"
     path = folder / "swing.sp"
-    starts = characterise.nodesets(folder / "characterise" / "state.txt")
+    # The first point's sweep of temp starts at START_C, so it starts from the check point's
+    # first row, and the transient at the corner's temperature from the first point's last row.
+    hot = temp_c > characterise.START_C
+    starts = characterise.nodesets(folder / "characterise" / "state.txt", 0 if hot else -1)
     before = characterise.cpu_seconds()
     start = folder / "start.sp"
     start.write_text(start_deck(header, netlist, temp_c, vcc, vdd, swing_code, replica_code,
