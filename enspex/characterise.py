@@ -557,14 +557,15 @@ def characterise(header, netlist, folder, temp_c, vcc, vdd, slopes=True):
     before = cpu_seconds()
     text = Path(header).read_text()
     starts = ()
-    if nominal_header(text) != text:
+    # Above START_C the sweeps of temp converged from the idle and servo starts, and from the
+    # nominal start each point took minutes at ss_hot, so only the cold and typical corners use it.
+    if nominal_header(text) != text and temp_c <= START_C:
         nominal = (folder / "nominal_header.spice").resolve()
         nominal.write_text(nominal_header(text))
         start = folder / "start.sp"
         start.write_text(start_deck(nominal, netlist, temp_c, vcc, vdd, folder / "start.txt"))
         spice.run(start)
-        # A sweep of temp starts at START_C, so its guess is the start's first row.
-        starts = nodesets(folder / "start.txt", 0 if temp_c > START_C else -1)
+        starts = nodesets(folder / "start.txt")
     path = folder / "characterise.sp"
     path.write_text(deck(header, netlist, temp_c, vcc, vdd, slopes, folder / "state.txt", starts))
     log = spice.run(path)
