@@ -18,3 +18,15 @@ servo with the mismatch of its reference device, and were not looked into furthe
 path's densities and counts), and the ff_cold start needs the same temperature-sweep start that the
 characterisation uses at ss_hot, checked under mismatch. The swing bench gets 15 minutes a sample,
 so a stalled operating point fails the sample instead of holding CI. Row `swing` pending.
+
+## Second attempt
+
+The replica, swing DAC and divider were rebuilt from matched units (`doc/failures/swing_replica_mismatch.md`), the DAC reference was made to follow the lvl diode (`doc/failures/dac_reference_corners.md`), and the window's reset values went to 12 and 112. The characterisation of a sample starts from the same circuit on nominal devices (`doc/failures/swing_servo_operating_point.md`).
+
+`signoff sim signoff/lane.toml swing --corner tt --samples 8 -j 1` (schematic, tree of commit 8cf5ba3, 2026-12-21) calibrated every sample, to 574.08, 611.60, 580.64, 554.57, 624.62, 594.57, 613.46 and 586.11 mVppd for samples 1 to 8. The main swing over twice the replica output at the balance read -4.2 to +5.6% (sigma 3.3%), and the replica offset -26 to +52 mV. Sample 5, which ended in `cal_fail` before, trips at codes 46 and 42.
+
+At ff_cold (`--samples 8 -j 1`, same tree) samples 1 to 7 read 546.59, 581.20, 556.19, 528.78, 589.92, 568.22 and 582.19 mVppd, every one calibrated, with balance codes 22.5 to 40.7 inside the new window. Sample 4 misses the 540 mVppd minimum. Its termination reads 43.29 Ohm and its reference 251.7 mV against 261 to 265 mV in the other samples, so its low swing comes from the main path's own termination and from the reference sinks, neither of which the replica sees.
+
+At ss_hot sample 1 calibrated to 617.13 mVppd with trip codes 117 and 95 (balance 106.4, inside the window's 112). Sample 2 ran out of the bench's 15 minutes on the bench code of that moment, and samples 3 and 4 were stopped by hand while the characterisation's start was changed, so they say nothing about the circuit. Sample 5 had not finished when this note was written, and ss_cold was not run on this tree.
+
+The transient's start at the trained codes (commit 8cf5ba3) did not shorten ss_hot: sample 1 took 377.5 CPU seconds in its transient with the old start, and sample 5 passed 6.5 CPU minutes there with the new one, on a machine loaded to about 8.
