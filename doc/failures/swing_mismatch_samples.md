@@ -27,6 +27,8 @@ The replica, swing DAC and divider were rebuilt from matched units (`doc/failure
 
 At ff_cold (`--samples 8 -j 1`, same tree) samples 1 to 7 read 546.59, 581.20, 556.19, 528.78, 589.92, 568.22 and 582.19 mVppd, every one calibrated, with balance codes 22.5 to 40.7 inside the new window. Sample 4 misses the 540 mVppd minimum. Its termination reads 43.29 Ohm and its reference 251.7 mV against 261 to 265 mV in the other samples, so its low swing comes from the main path's own termination and from the reference sinks, neither of which the replica sees.
 
-At ss_hot sample 1 calibrated to 617.13 mVppd with trip codes 117 and 95 (balance 106.4, inside the window's 112). Sample 2 ran out of the bench's 15 minutes on the bench code of that moment, and samples 3 and 4 were stopped by hand while the characterisation's start was changed, so they say nothing about the circuit. Sample 5 had not finished when this note was written, and ss_cold was not run on this tree.
+At ss_hot sample 1 calibrated to 617.13 mVppd with trip codes 117 and 95 (balance 106.4, inside the window's 112). Sample 2 ran out of the bench's 15 minutes on the bench code of that moment, and samples 3 and 4 were stopped by hand while the characterisation's start was changed, so they say nothing about the circuit. Sample 5 calibrated to 669.58 mVppd (trip codes 97 and 89, reference 339.9 mV, termination 53.80 Ohm, main over replica -0.9%), above the 660 mVppd maximum. Samples 6 to 8 at ss_hot and sample 8 at ff_cold were stopped unfinished at the time limit of this work, and ss_cold was not run on this tree.
+
+So the row still misses at ff_cold sample 4 and ss_hot sample 5. The nominal corners of this tree sit near 566 and 637 mVppd by hand DC runs, about 4.5% inside each end, and the samples spread by 3.3% sigma, of which about 2.6% comes from tx_driver's own stage 2 tails, stage 3 resistors and termination.
 
 The transient's start at the trained codes (commit 8cf5ba3) did not shorten ss_hot: sample 1 took 377.5 CPU seconds in its transient with the old start, and sample 5 passed 6.5 CPU minutes there with the new one, on a machine loaded to about 8.
