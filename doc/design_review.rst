@@ -222,10 +222,10 @@ or run that now covers it, or says plainly what is still open.
      - hides a device rule
      - Terminal Vce and Vbe from the saved nets of every npn13G2 in stage 1 and tx_driver (read from the
        netlist), internal Vbc for the 0.5 V rule, and every sg13_lv device's terminal pairs. The rework
-       of commit 26f625b puts 80 ohm in each stage 2 tail collector (every other device at most 1.493 V at ff_cold), but it is not on
-       this tree yet.
+       80 ohm of rppd in each stage 2 main tail collector, and the replica copies them.
      - ``buffer_other_limits`` and ``stage4_vce``; the tests of ``npn_terminals`` and
-       ``terminal_extremes``. Pending: ``buffer_other_limits`` (1.619 V at ff_cold).
+       ``terminal_extremes``. Both rows read 0 devices and at most 1.537 V at all four corners in
+       ``stress_stage4`` on bench commit f165fd8.
    * - F2
      - The stage 4 and buffer rows ran at the cold corners only, and stage 4 failed hot.
      - hides a device rule
@@ -260,8 +260,11 @@ or run that now covers it, or says plainly what is still open.
        ``maxwarns``, and when any kind (Vbe, internal Vbc, Vce) reaches maxwarns. The lane runs with
        2,000,000 and ``stress_enable`` with 5,000,000. With the guard on, ``stress_enable`` showed that
        its bench tails and stage 4 write about 100,000 Vce lines in the first 300 ns of power-up, and
-       that 56 bias_gen devices pass Vce 1.6 V between 96 and 693 ns of the vcc-first power-up at
-       ff_cold (``stress_enable.bias_npn_warnings``, a figure without a row).
+       that 56 bias_gen devices passed Vce 1.6 V between 96 and 693 ns of the vcc-first power-up at
+       ff_cold (``stress_enable.bias_npn_warnings``, a figure without a row). Diodes above the line and
+       master followers and cascodes on the servo devices and the dummy tail now hold every bias_gen
+       device below 1.6 V in both supply orders at all four corners (largest 1.561 V at ss_cold,
+       ``stress_enable.bias_vce_powerup_max_v``, commit 6ac552c).
      - ``test_kit_warnings_*`` and ``test_analyse_fails_without_the_check_or_at_maxwarns`` in the lane
        and stress tests.
    * - R3-6
@@ -280,26 +283,30 @@ or run that now covers it, or says plainly what is still open.
        spread of the far-end mean over whole PRBS7 periods, which only settling can move.
      - ``test_analyse_far_end_drift``, ``test_analyse_far_mean_settled_on_a_periodic_stream`` and the
        ``period_means`` tests. The span reads 1.22 mV at tt, 0.66 mV at ss_cold and 0.21 mV at
-       ff_cold in the lane runs of fe3294c (tt on ff4e306). Still open: the ss_hot run was stopped
-       in its operating point, whose start resolved the data path in the CI run, and a temperature
-       sweep from 27 °C made that start slower (``doc/failures/lane_ss_hot_start.md``).
+       ff_cold in the lane runs of fe3294c (tt on ff4e306). Still open: at ss_hot the operating point
+       needs true gmin stepping, and nothing in the start forces the balanced state it found in the
+       runs of e9d9b8b. Optran, a power-up from 0 V with ``uic``, nodesets from a settling transient
+       and several solver options were tried and none avoided it
+       (``doc/failures/lane_ss_hot_start.md``, ``doc/failures/lane_power_up_start.md``).
    * - R3-10
      - The bench clocks had 18 to 60 ps edges, exactly 50% duty and no jitter.
      - timing too ideal
      - With ``LANE_REAL_SOURCES=1`` every bench clock is a sine through 50 ohm (20 to 80% in 0.205 of a
        period, 41 ps at 5 GHz), and the 5 GHz clock can take a duty-cycle offset and seeded jitter.
-     - ``test_clock_*`` in ``tests/test_lane.py`` and a run at ff_cold with every locked row met. Still
-       open: CI keeps the square clocks, because the ss_hot run with the sines hit the 40-minute
-       time-out (``doc/failures/lane_real_sources.md``), and the duty-cycle and jitter runs were not
-       made.
+     - ``test_clock_*`` in ``tests/test_lane.py``; runs at tt and ff_cold with every locked row met.
+       Runs at tt with a 52% duty cycle and with 3 ps rms of seeded jitter on the 5 GHz clock were
+       error-free over 128 bits (226.5 mV and 0.686 UI, 235.1 mV and 0.753 UI). Still open: with the
+       sines the lane misses 28 of 108 compared bits at ss_hot and ss_cold, so CI keeps the square
+       clocks (``doc/failures/lane_real_sources.md``).
    * - R3-11
      - The supplies reached the chip through 0.2 ohm alone, so supply noise was never exercised.
      - supply noise untested
      - With ``LANE_REAL_SOURCES=1`` each supply reaches the chip through 0.2 ohm and 1 nH of package,
        with the on-chip cap_cmim decoupling of lane_top. The lane prints the vcc and vdd ripple over
        the compared bits.
-     - ``test_analyse_supply_ripple_inside_the_compared_window``. At ff_cold the ripple reads 0.34 mV
-       on vcc and 1.16 mV on vdd. CI keeps the 0.2 ohm supplies for the reason of R3-10.
+     - ``test_analyse_supply_ripple_inside_the_compared_window``. At tt with the package path the
+       ripple reads 0.19 mV on vcc and 1.08 mV on vdd (run of 91ea823). CI keeps the 0.2 ohm
+       supplies for the reason of R3-10.
    * - T-1
      - clk_ef has no emitter follower. Each clock input reaches its pair through a resistive shift
        and sinks 1 mA from the bench source, because a follower from the bench level leaves the
@@ -368,20 +375,27 @@ Findings of the loop and lane runs
        temperature to 100 °C, and a 5% vdd step moves the swing 2.5% before the loop answers.
      - blocks swing drift
      - None yet (``doc/failures/model_swing_drift.md``).
-     - ``model.swing_drift_pct``: 5.17% at tt and 8.50% at ss_cold. Pending ``swing_drift``.
+     - ``model.swing_drift_pct``: 4.84% at tt and 8.81% at ss_cold. Pending ``swing_drift``. The
+       planted fault ``replica_load_rhigh`` draws the replica's load across in rhigh and takes the
+       row to 14.1 to 17.9% at the corners where it passes.
    * - L-4
      - With the DACs, replica and comparator in lane_top, the ss_hot operating point needs about
        32 minutes of true gmin stepping and the lane passes its time limit.
      - lane at ss_hot
-     - The blocks are left out of lane_top until the start reaches ss_hot in time.
-     - Pending ``lane-dac-blocks``; tt, ss_cold and ff_cold lanes with the blocks met every
-       locked row.
+     - The blocks are back in lane_top at the codes that the real logic trains on the corner's loop
+       plant, and the lane bench has a 90-minute limit. The ss_hot start still takes true gmin
+       stepping.
+     - ``lane`` at all four corners with the blocks (0 of 128 bits in error, runs of e9d9b8b,
+       aeeee3b and b36d138). Pending ``lane-start-state`` and ``ci-time``.
    * - L-5
      - At crossed corners cml_tree passes 0.5 V of internal Vbc (0.561 V, slow MOS with fast
        passives at 0 °C) and buffer_tt stops on a timestep (fast MOS at 100 °C and low supply).
      - device rule at a crossing
-     - None yet (``doc/crossed_corners.md``).
-     - Pending ``crossed-corners``.
+     - clk_ef's follower tails (cml_tree at 0.408 V). The timestep stops at fast MOS, 100 °C and low
+       supply were numerical, on idle devices, and cml_tree and buffer_tt now integrate with Gear.
+     - Every block's shortest bench at the three crossings (``doc/crossed_corners.md``, commit
+       6ac552c). rl reads 9.71 and 9.75 dB at two crossings and the replica's current match misses,
+       both rows already pending at the locked corners.
 
 Output stage budget review
 --------------------------

@@ -41,8 +41,9 @@ not met yet, and what is not built yet (the drawn tx_driver, the logic's OpenROA
 EMPH holds a boost index from 0 to 31, and `rtl/emph_table.sv` maps it to the two 5-bit emphasis
 codes. Each path then carries (0.5 + code)/32 of a copy of the main tail. The lane runs double mode at
 full scale (each path at the main tail's current, which is index 31), because this channel loses
-14 dB at 5 GHz and the full-scale boost is still short of the 8 dB the specification asks for. Until
-the DACs are in lane_top, the lane takes these currents from bias_gen's fixed lines. The model bench at tt shows what the modes do at
+14 dB at 5 GHz and the full-scale boost is still short of the 8 dB the specification asks for. The
+lane holds both DACs at the codes that the real logic trains on the corner's loop plant, with index 31
+of the double-mode table. The model bench at tt shows what the modes do at
 the far end (model fitted to the schematic blocks, noise-free): the eye is closed with emphasis off
 (-7.1 mV), 125.7 mV and 0.622 UI open in single mode, and 253.8 mV and 0.775 UI in double mode.
 A sweep of the index on the model, to choose the setting for this channel, is not made yet.
@@ -56,54 +57,57 @@ word at 312.5 MHz, and 128 bits after two words of settling are compared at the 
 channel.
 
 Runs named below:
-- (CI) `signoff run signoff/lane.toml` whole, in `.ci/run` on a clean clone of commit ad3a7c1, 2026-12-21.
-- (S) `signoff sim signoff/lane.toml BENCH --corner CORNER` on the branches merged into ad3a7c1, 2026-12-21, with the circuits of ad3a7c1.
-- (R) the same command with `--samples 0`, 2026-12-21, before the stage 2 tail collector resistors reached the replica.
-- (F) the first lane's runs of 2026-12-20, on benches and circuits unchanged since.
+- (CI) `signoff run signoff/lane.toml` whole, in `.ci/run` on a clean clone of commit 9b67812, 2026-12-21.
+- (R) `signoff sim signoff/lane.toml swing --corner CORNER --samples 0`, 2026-12-21, before the stage 2 tail collector resistors reached the replica.
 
 | Figure (bench) | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|
 | bit errors / bits compared (lane) | 0 / 128 | 0 / 128 | 0 / 128 | 0 / 128 | 0, at least 127 |
-| far-end eye height, double emphasis at full scale (lane) | 251.1 mV | 202.6 mV | 244.7 mV | 274.2 mV | 150 mV at the slow corners |
-| far-end eye width (lane) | 0.788 UI | 0.795 UI | 0.748 UI | 0.791 UI | 0.6 UI at the slow corners (0.7 stretch) |
-| energy, both supplies and the bench-fed pins (lane) | 32.13 pJ/bit | 28.56 pJ/bit | 29.32 pJ/bit | 35.69 pJ/bit | 50 pJ/bit at tt |
+| far-end eye height, double emphasis at index 31 (lane) | 243.1 mV | 225.1 mV | 228.5 mV | 249.8 mV | 150 mV at the slow corners |
+| far-end eye width (lane) | 0.786 UI | 0.783 UI | 0.741 UI | 0.798 UI | 0.6 UI at the slow corners (0.7 stretch) |
+| energy, both supplies and the bench-fed pins (lane) | 36.20 pJ/bit | 33.60 pJ/bit | 32.84 pJ/bit | 39.54 pJ/bit | 50 pJ/bit at tt |
 | devices past their limits (lane) | 0 | 0 | 0 | 0 | 0 |
-| model eye height against the transistor eye (lane, model) | 1.37% | 1.80% | 3.28% | 1.12% | at most 20% |
-| far-end centre drift over the compared bits (lane) | -15.6 mV | -10.0 mV | -17.2 mV | -19.0 mV |  |
-| spread of the far-end mean over whole PRBS7 periods, 5.3 ns of starts (lane) | 0.42 mV | 1.06 mV | 0.97 mV | 0.40 mV |  |
-| vcc and vdd ripple over the compared bits, peak to peak (lane) | 0.04, 0.29 mV | 0.04, 0.22 mV | 0.06, 0.22 mV | 0.05, 0.39 mV |  |
+| swing and replica codes trained on the corner's loop plant (lane) | 47, 47 | 88, 88 | 61, 61 | 25, 25 | |
+| model eye height against the transistor eye (lane, model) | 4.76% | 11.37% | 10.81% | 10.98% | at most 20% |
+| far-end centre drift over the compared bits (lane) | -15.1 mV | -14.4 mV | -15.8 mV | -16.9 mV |  |
+| spread of the far-end mean over whole PRBS7 periods, 5.3 ns of starts (lane) | 0.46 mV | 0.39 mV | 1.23 mV | 0.41 mV |  |
+| vcc and vdd ripple over the compared bits, peak to peak (lane) | 0.04, 0.29 mV | 0.04, 0.22 mV | 0.05, 0.22 mV | 0.04, 0.39 mV |  |
 | boost at 5 GHz over DC, index 0 and 31, double mode (buffer) | -0.21, 7.07 dB | -0.49, 6.58 dB | -0.23, 7.24 dB | -0.09, 7.09 dB | 0 or less, 8 or more (open) |
 | boost step, least and most, double mode (buffer) | 0.12, 0.39 dB | 0.12, 0.36 dB | 0.12, 0.39 dB | 0.11, 0.39 dB | at least 0, at most 1 dB |
 | calibrated swing, nominal devices (swing) | 594.7 mVppd (R) | 638.3 mVppd (R) | 609.4 mVppd (R) | 569.5 mVppd (R) | 540 to 660 mVppd |
-| calibrated swing, 8 mismatch samples (swing) | 550.8 to 641.9 mVppd in 7 samples, sample 5 cal_fail | 586.8 to 687.3 mVppd in 7 samples, sample 7 cal_fail | 564.9 to 651.2 mVppd | 526.8 to 613.5 mVppd in samples 2, 4, 7 and 8, the other four cal_fail | every sample 540 to 660 mVppd (open) |
-| stage 4 internal Vbc, top emphasis (stress_stage4) | 0.582 V | no figure | 0.505 V | 0.545 V | at most 0.5 V (open) |
-| stage 4 terminal Vce, top emphasis (stress_stage4) | 1.426 V | no figure | 1.537 V | 1.482 V | at most 1.6 V |
-| stage 4 peak steering, top emphasis (stress_stage4) | 0.853 | no figure | 0.910 | 0.852 | at most 0.88 (open) |
-| stage 4 compression, top emphasis (stress_stage4) | 0.54 dB | no figure | 0.67 dB | 0.50 dB | at most 1 dB |
-| other buffer devices past a limit (stress_stage4) | 0 | no figure | 0 | 0 | 0 |
+| calibrated swing, 8 mismatch samples (swing) | 544.2 to 612.7 mVppd, sample 4 at 695.1 | 581.8 to 653.5 mVppd in 7 samples, sample 4 cal_fail | 557.4 to 629.1 mVppd, sample 4 at 714.2 | 562.9 to 577.5 mVppd in samples 2, 3 and 8, sample 4 at 656.7, the other four cal_fail | every sample 540 to 660 mVppd (open) |
+| stage 4 internal Vbc, top emphasis (stress_stage4) | 0.583 V | 0.665 V | 0.506 V | 0.545 V | at most 0.5 V (open) |
+| stage 4 terminal Vce, top emphasis (stress_stage4) | 1.425 V | 1.248 V | 1.537 V | 1.481 V | at most 1.6 V |
+| stage 4 peak steering, top emphasis (stress_stage4) | 0.853 | 0.805 | 0.910 | 0.852 | at most 0.88 (open) |
+| stage 4 compression, top emphasis (stress_stage4) | 0.54 dB | 0.49 dB | 0.67 dB | 0.50 dB | at most 1 dB |
+| other buffer devices past a limit (stress_stage4) | 0 | 0 | 0 | 0 | 0 |
 | differential return loss, 10 MHz to 5 GHz (rl) | 9.70 dB | 8.34 dB | 8.98 dB | 10.67 dB | at least 10 dB (open) |
 | lv terminal voltage, supplies in any order (stress_supply) | | | | 1.211 V | at most 1.32 V |
 | lv terminal voltage, bias enable low then high (stress_enable) | | | | 1.267 V | at most 1.32 V |
+| bias_gen npn Vce, bias enable low then high and through power-up (stress_enable) | | | | 1.413 V, 1.512 V | |
 | pad capacitance at 5 GHz (pad) | 209 fF | 217 fF | 210 fF | 203 fF | at least 200 fF |
 | channel loss at 5 GHz, pads excluded (channel) | 14.24 dB | | | | 14.0 to 14.5 dB |
 | channel pulse against the transform of S21 (channel) | 0.024% | | | | at most 5% |
-| model buffer against transistor buffer, PRBS7, worst of off, single, double (model) | 3.38% | 3.41% | 3.90% | 3.69% | at most 5% |
-| model far-end eye, double emphasis (model) | 254.6 mV, 0.782 UI | 200.6 mV, 0.792 UI | 252.2 mV, 0.748 UI | 279.1 mV, 0.782 UI | |
-| swing drift through 0 to 100 °C and a 5% supply step (model) | 4.84% | 3.43% | 8.81% | 4.08% | at most 5% (open) |
+| model buffer against transistor buffer, PRBS7, worst of off, single, double (model) | 3.38% | 3.44% | 3.88% | 3.69% | at most 5% |
+| model far-end eye, double emphasis (model) | 254.7 mV, 0.782 UI | 201.2 mV, 0.792 UI | 252.7 mV, 0.748 UI | 279.0 mV, 0.782 UI | |
+| swing drift through 0 to 100 °C and a 5% supply step (model) | 4.85% | 3.67% | 8.90% | 4.02% | at most 5% (open) |
 | drift ramp span and supply step (model) | 100 °C, 5% | 100 °C, 5% | 100 °C, 5% | 100 °C, 5% | at least 100 °C and 5% |
 | logic bench failures, cases, unknown outputs after reset (logic, RTL in Icarus against the plant) | 0, 19, 0 | | | | 0, at least 6, 0 |
 
-Figures without a tag are from the (CI) run. The stage 4 stress bench stops on "timestep too small"
-at 36.9 ns at ss_hot, the first 100 Mb/s edge, so it gives no figure there
-(`doc/failures/buffer_cm_loop_timestep.md`), and signoff counts its rows as not measured at every
-corner. The model's figures are from the model fitted to the schematic blocks at the corner, and its
-eyes are noise-free and make no claim about error rates. The swing drift is the real logic in Icarus,
-trained and drifted on the loop plant that the model bench characterises at the corner from the
-transistors (`doc/failures/model_swing_drift.md` has the split).
+Figures without a tag are from the (CI) run. The stage 4 stress bench drives stage 1 from a B-source
+with no breakpoints, because the PWL source's corners stopped the ss_hot run on a timestep at 36.9 ns
+(`doc/failures/buffer_cm_loop_timestep.md`). The model's figures are from the model fitted to the
+schematic blocks at the corner, and its eyes are noise-free and make no claim about error rates. The
+swing drift is the real logic in Icarus, trained and drifted on the loop plant that the model bench
+characterises at the corner from the transistors (`doc/failures/model_swing_drift.md` has the split).
+The swing samples that end in cal_fail trained trip codes outside the window, and the samples outside
+540 to 660 mVppd have main path and replica 15 to 22% apart (`doc/failures/swing_matched_units.md`
+has the split of that mismatch and a rework that is not on the tree yet). The stage 4 rows, the full-scale
+boost and the return loss stay open after three recorded attempts at the output stage
+(`doc/failures/buffer_output_third_attempt.md`).
 
-The lane's energy does not count the swing and emphasis DACs, the replica and the comparator,
-because they are not in lane_top yet (`doc/failures/lane_dac_blocks_ss_hot.md`). A tt run with them
-in lane_top at static codes read 35.22 pJ/bit, 4.1 pJ/bit above the lane without them.
+The lane holds the swing and emphasis DACs, the replica and the comparator in lane_top at the codes
+that the real logic trained, so the energy counts them (4.2 pJ/bit at tt).
 
 The block benches of the calibration path, run with nominal devices before the half-unit emphasis
 floor and the stage 2 tail collector resistors:
@@ -130,25 +134,27 @@ runs at once on 8 cores, so the figures are high by up to a factor of two agains
 
 | Bench | What it runs | CPU |
 |---|---|---|
-| lane | three operating-point passes, the 25.6 ns lane transient (KLU, 5 ps step limit) and the model's data-path fit | 1047 s at tt, of which the model 377 s; 1180 and 1143 s at ss_cold and ff_cold; 2031 s at ss_hot, of which the model 816 s |
-| model | loop characterisation, training and drift of the real logic, the tree and three buffer records, ac runs, fits, eyes | 522 s at tt, 609 to 636 s at the cold corners, 1021 s at ss_hot |
-| buffer | 32 indices in double mode and two codes of path A alone, 1010 at 10 Gb/s and at 100 Mb/s | 620 s at tt, 677 to 748 s at the other corners |
-| swing | per sample: loop characterisation, training of the real logic, low-frequency transient | under 2 wall-minutes at tt and ss_cold, 2.1 to 2.8 at ff_cold, 3.4 to 6.3 at ss_hot |
-| stress_stage4 | cml_sel, stage 1, tx_driver and bias_gen at the top emphasis setting | 452 s at tt, 456 s at ss_cold, 377 s at ff_cold; stops at ss_hot after about 4 minutes |
-| rl | ac of cml_sel, stage 1, tx_driver, bias_gen and pads, 10 MHz to 5 GHz | 2 to 16 s |
+| lane | loop characterisation and training on the corner's plant, three operating-point passes, the 25.6 ns lane transient (KLU, 5 ps step limit) and the model's data-path fit | 1119 s at tt, of which the model 305 s and the loop 29 s; 1158 and 1184 s at ss_cold and ff_cold; 2422 s at ss_hot, of which the model 775 s |
+| model | loop characterisation, training and drift of the real logic, the tree and three buffer records, ac runs, fits, eyes | 420 s at tt, 420 and 391 s at ss_cold and ff_cold, 947 s at ss_hot |
+| buffer | 32 indices in double mode and two codes of path A alone, 1010 at 10 Gb/s and at 100 Mb/s | 403 s at tt, 445 to 504 s at the other corners |
+| swing | per sample: loop characterisation, training of the real logic, low-frequency transient | 50 to 140 s a sample at tt, ss_cold and ff_cold; 230 to 310 s at ss_hot, where the transient alone takes 182 to 261 s |
+| stress_stage4 | cml_sel, stage 1, tx_driver and bias_gen at the top emphasis setting | 328 to 339 s |
+| rl | ac of cml_sel, stage 1, tx_driver, bias_gen and pads, 10 MHz to 5 GHz | 4 to 13 s |
 | logic | Icarus reset test and 19 cocotb cases | under 1 minute |
 | stress_supply | tx_driver and bias_gen in every supply state (ff_cold) | under 1 minute |
-| stress_enable | bias_gen with its loads, en low then high (ff_cold), every kit warning logged | 3.6 wall-minutes |
-| cmos_tree, cml_tree, buffer_tt | block benches outside CI | 343 to 426 s, 229 to 1131 s (844 s at tt), 240 s (S) |
-| pad, channel, tables | ac runs | under 3 s each |
+| stress_enable | bias_gen with its loads, en low then high (ff_cold), every kit warning logged | 232 s |
+| pad, channel | ac runs | under 3 s each |
 
 The (CI) run (all benches at every corner, 8 mismatch samples of the swing bench at each corner, and
-the two faults) took 43.7 minutes on 8 cores (289 CPU-minutes) and ended SIGNOFF OPEN. That is still
-over the 30 minutes aimed at. The last runs to finish were the model bench at ss_hot (17 wall-minutes,
-started after the swing samples) and the ss_hot lane (34 wall-minutes), both held up by the ss_hot
-operating point, which still needs gmin stepping (`doc/failures/lane_ss_hot_start.md`). The lane at its
-slowest corner takes 34 CPU-minutes against the 15 aimed at. The run before, on commit da9d040, took
-83 minutes (471 CPU-minutes).
+the faults) took 62 minutes on 8 cores and ended SIGNOFF FAIL on its fault check alone: the circuit
+fault `replica_load_rhigh` (the replica's load across drawn in rhigh) took swing_drift to 14.2 to
+21.2% at every corner, but signoff refuses a fault whose row already fails at one corner without it
+(swing_drift at ss_cold), so that fault is left out of `signoff/lane.toml` until the row is met, and the
+patch stays in `tests/faults/`. The spec check took 41 minutes, led by the ss_hot lane (2422 CPU-s),
+whose operating point still needs true gmin stepping (`doc/failures/lane_ss_hot_start.md`). The fault
+check took 20 minutes, most of it the four model runs of that fault. The 30 minutes aimed at is still
+missed, and the lane at its slowest corner takes 40 CPU-minutes against the 15 aimed at. The run before,
+on commit ad3a7c1, took 43.7 minutes without the DACs in lane_top and without that fault.
 
 ## Energy by block
 
@@ -160,19 +166,22 @@ base current from their 50 ohm sources. The figures are schematic, from the (CI)
 
 | Block | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| tx_driver (stages 2 to 4, emphasis and termination) | 20.94 | 18.58 | 19.03 | 23.28 |
-| cml_tree (8:1 CML tree and clock buffers) | 7.62 | 6.82 | 6.96 | 8.47 |
+| tx_driver (stages 2 to 4, emphasis and termination) | 20.71 | 19.31 | 18.61 | 22.60 |
+| cml_tree (8:1 CML tree and clock buffers) | 7.60 | 6.81 | 6.95 | 8.45 |
+| replica and replica_cmp | 2.29 | 2.12 | 2.07 | 2.50 |
 | tx_predriver (stage 1) | 1.45 | 1.26 | 1.41 | 1.59 |
 | cmos_tree (32:8 CMOS tree and level shifters) | 1.15 | 1.00 | 1.01 | 1.30 |
-| bias_gen | 0.63 | 0.61 | 0.61 | 0.68 |
+| emph_dac | 1.09 | 1.16 | 0.99 | 1.11 |
+| swing_dac | 0.87 | 0.95 | 0.81 | 0.87 |
+| bias_gen | 0.62 | 0.59 | 0.60 | 0.67 |
 | tx_pad (both pads) | 0.00 | 0.00 | 0.00 | 0.00 |
-| supply path | 0.33 | 0.29 | 0.30 | 0.37 |
+| supply path | 0.42 | 0.40 | 0.38 | 0.45 |
 | bench-fed pins | 0.01 | 0.01 | 0.01 | 0.01 |
-| total | 32.13 | 28.56 | 29.32 | 35.69 |
+| total | 36.20 | 33.60 | 32.84 | 39.54 |
 
-The output stages take two thirds of the energy, mostly the 40 mA of stage 4 and the 28 mA of
-stage 3 from vcc. The swing and emphasis DACs, the replica and the comparator are not in lane_top
-yet, so they are missing from the table.
+The output stages take well over half of the energy, mostly the 40 mA of stage 4 and the 28 mA of
+stage 3 from vcc. The replica runs at one eighth of stages 2 to 4 and is the largest of the
+calibration blocks.
 
 ## Bit-by-bit model
 
@@ -195,7 +204,7 @@ which the model is compared with the transistors at the pads. Nothing is read fr
 then redraws `doc/plots/model_buffer.png` and `doc/plots/model_eyes.png` from its folder.
 
 Figures of the model bench, model fitted to the schematic blocks, from runs made before the clean-clone
-CI run of da9d040 (the (CI) figures under Results are those of ad3a7c1). The tt, ss_cold and ff_cold columns
+CI run of da9d040 (the (CI) figures under Results are those of 9b67812). The tt, ss_cold and ff_cold columns
 were printed by `signoff sim signoff/lane.toml model --corner CORNER`. At ss_hot that command passed the bench's former
 20-minute limit during the double-mode record, so the double-mode record and the two ac runs were then
 run from the bench's own deck functions in the same folder, and the bench's fit and figure code was run
@@ -231,9 +240,12 @@ runs the model's data-path part too: after the transient it fits the serialiser,
 records and the two ac runs at its own corner (`lane_comparison` in `benches/model.py`, without the
 loop and drift), runs the model on the lane's own bits from t = 0, and takes the model's far-end eye
 over the same 128 compared bits. `model_eye_error_pct` is the difference of the two eye heights as a
-share of the transistor eye. The (CI) run read 1.37% at tt (model 254.5 mV against 251.1 mV on
-transistors), 1.80% at ss_hot (198.9 against 202.6 mV), 3.28% at ss_cold (252.7 against 244.7 mV) and
-1.12% at ff_cold (277.3 against 274.2 mV), against the 20% limit.
+share of the transistor eye. The (CI) run read 4.76% at tt (model 254.6 mV against 243.1 mV on
+transistors), 11.37% at ss_hot (199.6 against 225.1 mV), 10.81% at ss_cold (253.2 against 228.5 mV)
+and 10.98% at ff_cold (277.2 against 249.8 mV), against the 20% limit. Before the DACs were in
+lane_top the same comparison read 1.12 to 3.28%. The model's buffer records still take the main and
+emphasis tails from bias_gen's lines, while the lane now runs at the codes the logic trained, which
+is the likely reason for the larger difference; it was not checked by a run.
 
 Above 27 °C each deck of the data-path part starts from nodesets that a dc sweep of the temperature
 from 27 °C carries to the corner, because at ss_hot every one of them otherwise fell back on true
@@ -244,9 +256,7 @@ characterises the loop at the corner (`enspex/characterise.py`: swing DAC, repli
 comparator taps and the buffer into the far-end load, with temperature and supply slopes), then
 trains the logic on that plant and runs the drift of `enspex/drift.py` (a 0 to 100 °C ramp slow
 against the loop, then a 5% step of the worse supply at 100 °C with the loop at the upper code of its
-dither). On this tree the characterisation stops, because the replica's reference drop keeps its
-sign when the replica input is zero (`doc/failures/swing_reference_polarity.md`), so the bench exits
-non-zero before the data-path part and the drift rows print no figure.
+dither). The drift rows under Results come from that run.
 
 The drift code itself has run on the plant's default parameters, which are the architecture's budgets
 at tt and not characterised figures (model, `doc/plots/make_loop_plots.py`, seed 1): 0.62% of swing
@@ -262,8 +272,27 @@ each supply through 0.2 ohm. With `LANE_REAL_SOURCES=1` the bench drives every c
 50 ohm (20 to 80% in 0.205 of a period, 41 ps at 5 GHz) and feeds each supply pin pair through 0.2 ohm
 and 1 nH of package, with the on-chip cap_cmim decoupling of lane_top. `LANE_C5_DUTY` (high share)
 and `LANE_C5_JITTER_PS` (rms, seeded PWL delay of the sine) then shape the 5 GHz clock. These sources
-stay out of CI because the ss_hot run with them stopped at signoff's 40-minute time-out on a loaded
-machine (`doc/failures/lane_real_sources.md`).
+stay out of CI, because with the DACs in lane_top (runs of 91ea823, schematic) the lane with them
+misses 28 of 108 compared bits at ss_hot and at ss_cold, with the best alignment 3.9 ns later than at
+tt. At tt the same bench met every row (240.7 mV, 0.783 UI, 36.15 pJ/bit, ripple 0.19 mV on vcc and
+1.08 mV on vdd). The sines give the 312.5 and 625 MHz CMOS clocks 656 and 328 ps edges where the
+square sources had 50 ps, which is the first suspect, but the cause is not isolated
+(`doc/failures/lane_real_sources.md`).
+
+Two runs at tt size the later duty-cycle trim of the half-rate last stage. Both used the sine
+sources with the DACs at codes 47 and 47, the bench's own functions without the model part (bench
+code of b36d138), and 128 compared bits, which prove no error rate:
+
+| 5 GHz clock | Errors | Far-end eye height | Eye width |
+|---|---|---|---|
+| 50%, no jitter (bench run of 91ea823) | 0 / 128 | 240.7 mV | 0.783 UI |
+| 52% duty | 0 / 128 | 226.5 mV | 0.686 UI |
+| 3 ps rms of seeded jitter (seed 2026) | 0 / 128 | 235.1 mV | 0.753 UI |
+
+The 52% run found its operating point only by source stepping, and its far-end mean had not settled
+(7.29 mV spread over whole PRBS7 periods), so its eye is less certain than the others.
+
+The earlier runs below were made before the DACs were in lane_top and before the CML clock followers.
 
 Schematic figures of `signoff sim signoff/lane.toml lane --corner CORNER` with these sources, run on
 2026-12-21 with the bench of commit 4ff8239 (where they were the default) and its raw files read again
@@ -283,11 +312,7 @@ by the analysis of commit f3d033b, 128 bits compared:
 
 The drift is fitted with 8 bits of pattern memory taken out, and it reads -17 to -19 mV although the
 pads start balanced at both corners, so it still carries the channel's long tail of the pattern and does not yet
-show settling (`doc/failures/lane_ss_hot_start.md`). One run with a 52% duty cycle on the 5 GHz clock
-(`LANE_REAL_SOURCES=1 LANE_C5_DUTY=0.52`, tt, commit 121637d, which still had the resistive-shift
-clock buffers) read 0 / 128 errors, a far-end eye of 239.95 mV and 0.753 UI, 31.12 pJ/bit and
-1581 CPU-s, so the duty error costs about 10 mV and 0.03 UI of eye at tt. The run with 3 ps rms of
-jitter on the 5 GHz clock was not made.
+show settling (`doc/failures/lane_ss_hot_start.md`).
 
 ## Using it
 

@@ -21,3 +21,10 @@ record took 2.1 minutes with its start, against 9 minutes in the earlier run. Th
 still fell back on true gmin stepping from its nodesets. The tree deck needs true gmin stepping at
 27 °C as well, and took 8.5 minutes with the start against 1.3 minutes without it, so the tree now
 runs without a warm start (not rerun since). The bench at ss_hot is still far from its 7 CPU-minutes.
+
+In the lane bench's run at ss_hot on e9d9b8b (model part, schematic), the off-mode record did not
+complete dynamic gmin stepping from the sweep's nodesets either, and every data-path deck fell back on
+true gmin stepping. In off mode the emphasis tails' bases are grounded, which leaves the emphasis
+emitters (`emit_a`, `emit_b`) with no path of their own, and Newton fails on that deck even from its
+own exact solution given as nodesets. The real emph_dac keeps a half-unit floor there, so the off-mode
+deck could take that floor instead. Not tried yet.
