@@ -375,9 +375,11 @@ Findings of the loop and lane runs
        temperature to 100 °C, and a 5% vdd step moves the swing 2.5% before the loop answers.
      - blocks swing drift
      - None yet (``doc/failures/model_swing_drift.md``).
-     - ``model.swing_drift_pct``: 4.84% at tt and 8.81% at ss_cold. Pending ``swing_drift``. The
-       planted fault ``replica_load_rhigh`` draws the replica's load across in rhigh and takes the
-       row to 14.1 to 17.9% at the corners where it passes.
+     - ``model.swing_drift_pct``: 4.85% at tt and 8.90% at ss_cold in the CI run of 9b67812. Pending
+       ``swing_drift``. The patch ``tests/faults/replica_load_rhigh.patch`` draws the replica's load
+       across in rhigh and took the row to 14.2 to 21.2% at every corner in that run, but it is not
+       a planted fault yet, because signoff refuses a fault whose row fails without it (pending
+       ``fault-circuit-model``).
    * - L-4
      - With the DACs, replica and comparator in lane_top, the ss_hot operating point needs about
        32 minutes of true gmin stepping and the lane passes its time limit.
