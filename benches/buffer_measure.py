@@ -53,15 +53,21 @@ def fundamental(time, value, frequency, start, periods):
     return float(2 * abs(np.mean(sampled * phase)))
 
 
-def settled_levels(time, value, edges, hold):
-    """Mean level over the last share (hold) of every interval between edges."""
+def _settling_windows(time, value, edges, hold):
+    """The last share (hold) of every interval between edges, as (start, end, times, values)."""
     if not 0 < hold < 1:
         raise MeasureError("hold must lie between 0 and 1")
-    levels = []
     for first, second in zip(edges[:-1], edges[1:]):
         start = second - hold * (second - first)
         times, part = window(time, value, start, second)
-        part = part[times < second]
+        yield start, second, times, part
+
+
+def settled_levels(time, value, edges, hold):
+    """Mean level over the last share (hold) of every interval between edges."""
+    levels = []
+    for _, end, times, part in _settling_windows(time, value, edges, hold):
+        part = part[times < end]
         if part.size == 0:
             raise MeasureError("no samples in a settling window")
         levels.append(float(np.mean(part)))
@@ -70,15 +76,11 @@ def settled_levels(time, value, edges, hold):
 
 def level_drift(time, value, edges, hold):
     """Largest change of the mean level from the first to the second half of each settling window."""
-    if not 0 < hold < 1:
-        raise MeasureError("hold must lie between 0 and 1")
     drifts = []
-    for first, second in zip(edges[:-1], edges[1:]):
-        start = second - hold * (second - first)
-        middle = (start + second) / 2
-        times, part = window(time, value, start, second)
+    for start, end, times, part in _settling_windows(time, value, edges, hold):
+        middle = (start + end) / 2
         early = part[times < middle]
-        late = part[(times >= middle) & (times < second)]
+        late = part[(times >= middle) & (times < end)]
         if early.size == 0 or late.size == 0:
             raise MeasureError("no samples in half of a settling window")
         drifts.append(abs(float(np.mean(late) - np.mean(early))))

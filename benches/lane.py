@@ -555,16 +555,9 @@ def run(folder, header, cells, includes):
     return figures
 
 
-def corner_conditions():
-    try:
-        return tuple(float(os.environ[name]) for name in ("SIGNOFF_TEMP", "SIGNOFF_VCC", "SIGNOFF_VDD"))
-    except KeyError as missing:
-        raise ValueError(f"{missing} not set (run through signoff sim)") from None
-
-
 def trained_codes(header, cells, folder):
     """Swing and replica codes that the real logic settles on against the loop plant of this corner."""
-    temp_c, vcc, vdd = corner_conditions()
+    temp_c, vcc, vdd = model_bench.corner_conditions()
     params, _, _, _ = plant_fit.characterise(header, cells, folder / "plant", temp_c, vcc, vdd, slopes=False)
     trained = drift.train(params, int(os.environ.get("SIGNOFF_SEED") or 0), folder / "train")
     if trained["cal_fail"] or not trained["cal_done"]:

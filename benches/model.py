@@ -199,12 +199,17 @@ def lane_comparison(header, netlist, folder, bits, first, count, transistor_eye_
 
 # drift
 
-def loop_drift(header, netlist, folder):
-    """Training and drift of the real logic on the loop plant characterised at this corner."""
+def corner_conditions():
+    """(temperature, vcc, vdd) of the corner that signoff runs."""
     try:
-        temp_c, vcc, vdd = (float(os.environ[name]) for name in ("SIGNOFF_TEMP", "SIGNOFF_VCC", "SIGNOFF_VDD"))
+        return tuple(float(os.environ[name]) for name in ("SIGNOFF_TEMP", "SIGNOFF_VCC", "SIGNOFF_VDD"))
     except KeyError as missing:
         raise model.ModelError(f"{missing} not set (run through signoff sim)") from None
+
+
+def loop_drift(header, netlist, folder):
+    """Training and drift of the real logic on the loop plant characterised at this corner."""
+    temp_c, vcc, vdd = corner_conditions()
     seed = int(os.environ.get("SIGNOFF_SEED") or 0)
     params, _, _, _ = plant_fit.characterise(header, netlist, folder / "plant", temp_c, vcc, vdd, slopes=True)
     result = drift.drift(params, seed, folder / "drift", conditions=(temp_c, vcc, vdd))
