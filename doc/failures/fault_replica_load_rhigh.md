@@ -1,0 +1,15 @@
+# Circuit fault refused while its row still fails
+
+Symptom. The fault `replica_load_rhigh` (`tests/faults/replica_load_rhigh.patch`, the replica's 800 ohm
+load across drawn in rhigh instead of rppd) was entered as a `[[fault]]` on `spec:swing_drift`. In the
+clean-clone CI run of 9b67812 its model runs read swing_drift at 14.5% (tt), 14.2% (ss_hot), 21.2%
+(ss_cold) and 17.9% (ff_cold), against 5%, but signoff failed the fault check with "spec:swing_drift
+fails without the fault too, so it can catch nothing", and the run ended SIGNOFF FAIL. The four model
+runs of the fault also took about 20 of the run's 62 minutes.
+
+Cause. Without the patch swing_drift already fails at ss_cold (8.90%), and signoff judges a fault by the
+whole row, so a row that fails at one corner cannot catch anything. The fault was planted before the
+part it guards was met.
+
+Fix. The `[[fault]]` entry is taken out of `signoff/lane.toml`, and the patch stays in `tests/faults/`
+under the pending item `fault-circuit-model`. It goes back in once swing_drift is met at every corner.
