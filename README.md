@@ -32,20 +32,20 @@ not met yet, and what is not built yet (the drawn tx_driver, the logic's OpenROA
 
 ## Emphasis modes
 
-| Mode | CTRL.emph_mode | en_a, en_b | Paths | Boost range, tt (buffer bench) |
+| Mode | CTRL.emph_mode | en_a, en_b | Paths | Boost range at tt (buffer bench, schematic) |
 |---|---|---|---|---|
 | off | 0 | 0, 0 | none (each path keeps the DAC's half-unit floor) | about 0 dB |
-| single | 1 | 1, 0 | A (30 ps) | -0.05 to 4.03 dB |
-| double | 2 | 1, 1 | A (30 ps) and B (100 ps) | -0.05 to 7.01 dB over the 32 indices |
+| single | 1 | 1, 0 | A (30 ps) | -0.05 to 4.03 dB (a buffer run before the half-unit floor) |
+| double | 2 | 1, 1 | A (30 ps) and B (100 ps) | -0.21 to 7.07 dB over the 32 indices (CI run of 9b67812) |
 
 EMPH holds a boost index from 0 to 31, and `rtl/emph_table.sv` maps it to the two 5-bit emphasis
 codes. Each path then carries (0.5 + code)/32 of a copy of the main tail. The lane runs double mode at
 full scale (each path at the main tail's current, which is index 31), because this channel loses
 14 dB at 5 GHz and the full-scale boost is still short of the 8 dB the specification asks for. The
 lane holds both DACs at the codes that the real logic trains on the corner's loop plant, with index 31
-of the double-mode table. The model bench at tt shows what the modes do at
+of the double-mode table. The model bench at tt in the CI run of 9b67812 shows what the modes do at
 the far end (model fitted to the schematic blocks, noise-free): the eye is closed with emphasis off
-(-7.1 mV), 125.7 mV and 0.622 UI open in single mode, and 253.8 mV and 0.775 UI in double mode.
+(-5.8 mV), 127.3 mV and 0.636 UI open in single mode, and 254.7 mV and 0.782 UI in double mode.
 A sweep of the index on the model, to choose the setting for this channel, is not made yet.
 
 ## Results
