@@ -61,7 +61,6 @@ Xdrv prep pren corep coren imain iemph_a iemph_b ibias3 ibias4 vcc_drv vdd_drv v
 Xpadp padp corep vcc_pad vdd_pad vss tx_pad
 Xpadn padn coren vcc_pad vdd_pad vss tx_pad
 
-* decoupling, 2.4 nF on vcc and 1.2 nF on vdd in 60 pF squares
-XCVCC vcc vss cap_cmim w=200u l=200u m=40
-XCVDD vdd vss cap_cmim w=200u l=200u m=20
+* decoupling
+Xdecap vcc vdd vss decoupling
 .ends lane_top
