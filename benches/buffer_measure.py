@@ -133,25 +133,6 @@ def first_crossing(x, y, target):
     return float(np.interp(target, y[index - 1:index + 1], x[index - 1:index + 1]))
 
 
-def compression_db(predicted, actual):
-    """How far the actual amplitude falls short of its linear prediction, in dB (positive when compressed)."""
-    if predicted <= 0 or actual <= 0:
-        raise MeasureError("amplitudes must be positive")
-    return float(20 * np.log10(predicted / actual))
-
-
-def steering_max(current_p, current_n):
-    """Largest differential current of a pair over its sum, at any sample."""
-    current_p = np.asarray(current_p, dtype=float)
-    current_n = np.asarray(current_n, dtype=float)
-    if current_p.shape != current_n.shape or current_p.size == 0:
-        raise MeasureError("pair currents must be equal, non-empty arrays")
-    tail = current_p + current_n
-    if not np.all(np.isfinite(tail)) or np.any(tail <= 0):
-        raise MeasureError("pair currents must be finite with a positive sum")
-    return float(np.max(np.abs(current_p - current_n) / tail))
-
-
 def return_loss_db(frequency, impedance, reference, start, stop):
     """Worst return loss of an impedance against a real reference over [start, stop], in dB."""
     frequency = np.asarray(frequency, dtype=float)
@@ -238,49 +219,6 @@ def mos_terminals(text, name, prefix, connections):
             raise MeasureError(f"{instance}: sg13_lv device with {len(nodes)} nodes")
         terminals[f"{prefix}.{instance}"] = tuple(outer_net(node, prefix, ports, connections) for node in nodes)
     return terminals
-
-
-def terminal_extremes(voltages, terminals):
-    """Largest Vce and Vbe of each npn over time, from node voltages {net: array}; ground is '0'."""
-    def node(net):
-        if net == "0":
-            return 0.0
-        if net not in voltages:
-            raise MeasureError(f"net {net} was not saved")
-        return voltages[net]
-    results = {}
-    for device, (collector, base, emitter) in terminals.items():
-        vce = np.asarray(node(collector) - node(emitter), dtype=float)
-        vbe = np.asarray(node(base) - node(emitter), dtype=float)
-        if not (np.all(np.isfinite(vce)) and np.all(np.isfinite(vbe))):
-            raise MeasureError(f"{device}: non-finite terminal voltage")
-        results[device] = (float(np.max(vce)), float(np.max(vbe)))
-    if not results:
-        raise MeasureError("no npn13G2 terminals to check")
-    return results
-
-
-def lv_terminal_max(voltages, terminals):
-    """Largest voltage between any two terminals of each sg13_lv device over time: {device: volts}."""
-    results = {}
-    for device, nets in terminals.items():
-        waves = []
-        for net in nets:
-            if net == "0":
-                waves.append(0.0)
-            elif net in voltages:
-                waves.append(np.asarray(voltages[net], dtype=float))
-            else:
-                raise MeasureError(f"net {net} was not saved")
-        worst = 0.0
-        for index, first in enumerate(waves):
-            for second in waves[index + 1:]:
-                difference = np.abs(np.asarray(first - second, dtype=float))
-                if not np.all(np.isfinite(difference)):
-                    raise MeasureError(f"{device}: non-finite terminal voltage")
-                worst = max(worst, float(np.max(difference)))
-        results[device] = worst
-    return results
 
 
 def first_bit_ratio(time, value, start, stop, delay, hold=0.3):

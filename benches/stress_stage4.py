@@ -7,7 +7,7 @@ import numpy as np
 
 import buffer_deck as deck
 import buffer_measure as measure
-from enspex import spice
+from enspex import spice, stress
 
 UI = 100e-12
 SLOW_BIT = 10e-9
@@ -34,14 +34,7 @@ SWING_TOP = 0.66
 PREDRIVER = ("tx_predriver", "xpre", ["inp", "inn", "s1p", "s1n", "ibpre", "vccb", "vdd", "0"])
 DRIVER = ("tx_driver", "xdrv", ["s1p", "s1n", "corep", "coren", "imain", "iemph_a", "iemph_b", "ibias3", "ibias4",
                                 "vccb", "vdd", "0"])
-LV_LIMIT = 1.32
-VBE_LIMIT = 1.6
-
 SWEEP = np.arange(30e-6, 120.01e-6, 2e-6)
-
-LIMITS = {"vbc_internal_max_v": 0.5, "vce_max_v": 1.6, "steering_max": 0.88, "compression_db": 1.0}
-# the pad peak is held to 2.6 times the low-frequency amplitude at ss_cold only
-PEAK_LIMIT = {"ss_cold": 2.6}
 
 
 def device_at(path, quantity):
@@ -166,79 +159,45 @@ wrdata {net_table} {net_vectors}
     pads, stage2, current_p, current_n = columns.T
     _, vbc_columns = spice.read_wrdata(vbc_table, len(watched))
     _, net_columns = spice.read_wrdata(net_table, len(nets))
-    voltages = dict(zip(nets, net_columns.T))
-    terminal = measure.terminal_extremes(voltages, npn)
-    lv_worst = measure.lv_terminal_max(voltages, lv) if lv else {}
+    vbc_max = stress.internal_vbc(stress.table_columns(watched, vbc_columns))
+    voltages = stress.table_columns(nets, net_columns)
+    terminal = stress.terminal_extremes(voltages, npn)
+    lv_worst = stress.lv_terminal_max(voltages, lv)
 
     edges = slow_edges(marks)
-    swing = measure.swing(measure.settled_levels(time, pads, edges, 0.3)[1:])
-    swing2 = measure.swing(measure.settled_levels(time, stage2, edges, 0.3)[1:])
-    drift = measure.level_drift(time, pads, edges[1:], 0.3)
-    if drift > SETTLED_SHARE * swing:
-        raise measure.MeasureError(f"the slow levels still drift by {drift * 1e3:.3f} mV")
-    pad_peak = measure.peak(time, pads, marks["runs"], marks["slow"])
-    stage2_peak = measure.peak(time, stage2, marks["runs"], marks["slow"])
-
-    # compression: the 1010 fundamental at the pads against the stage 2 fundamental through the small-signal gain
-    _, gain = spice.read_wrdata(gain_table, 1)
-    fast_stage2 = measure.fundamental(time, stage2, 1 / (2 * UI), marks["fast"] + 20 * UI, 10)
-    fast_amplitude = measure.fundamental(time, pads, 1 / (2 * UI), marks["fast"] + 20 * UI, 10)
-    compression = measure.compression_db(fast_stage2 * float(gain[0, 0]), fast_amplitude)
-    peak_shortfall = measure.compression_db(stage2_peak * swing / swing2, pad_peak)
-    slow_amplitude = measure.fundamental(time, pads, 1 / (2 * SLOW_BIT), marks["slow"] + SLOW_BIT,
-                                         (SLOW_BITS - 1) // 2)
-
-    count = len(stage4)
-    others_vbc = np.max(vbc_columns[:, count:], axis=0)
-    others_vce = np.array([terminal[path][0] for path in others])
-    others_vbe = np.array([terminal[path][1] for path in others])
-    figures = {
-        "vbc_internal_max_v": float(np.max(vbc_columns[:, :count])),
-        "vce_max_v": max(terminal[path][0] for path in stage4),
-        "vbe_max_v": max(terminal[path][1] for path in stage4),
-        "steering_max": measure.steering_max(current_p, current_n),
-        "compression_db": compression,
-        "peak_shortfall_db": peak_shortfall,
-        "peak_ratio": pad_peak / (swing / 2),
-        "boost_top_db": measure.boost_db(fast_amplitude, slow_amplitude),
-        "swing_mvppd": swing * 1e3,
-        "slow_drift_mv": drift * 1e3,
-        "tail_ma": float(np.mean(current_p + current_n)) * 1e3,
-        "stage2_peak_ratio": stage2_peak / (swing2 / 2),
-        "others_vbc_internal_max_v": float(np.max(others_vbc)),
-        "others_vce_max_v": float(np.max(others_vce)),
-        "others_vbe_max_v": float(np.max(others_vbe)),
-        "lv_terminal_max_v": max(lv_worst.values()) if lv_worst else 0.0,
+    levels = {
+        "swing": measure.swing(measure.settled_levels(time, pads, edges, 0.3)[1:]),
+        "stage2_swing": measure.swing(measure.settled_levels(time, stage2, edges, 0.3)[1:]),
+        "drift": measure.level_drift(time, pads, edges[1:], 0.3),
+        "pad_peak": measure.peak(time, pads, marks["runs"], marks["slow"]),
+        "stage2_peak": measure.peak(time, stage2, marks["runs"], marks["slow"]),
+        "fast_stage2": measure.fundamental(time, stage2, 1 / (2 * UI), marks["fast"] + 20 * UI, 10),
+        "fast_pads": measure.fundamental(time, pads, 1 / (2 * UI), marks["fast"] + 20 * UI, 10),
+        "slow_pads": measure.fundamental(time, pads, 1 / (2 * SLOW_BIT), marks["slow"] + SLOW_BIT,
+                                         (SLOW_BITS - 1) // 2),
+        "gain": float(spice.read_wrdata(gain_table, 1)[1][0, 0]),
     }
-    limits = dict(LIMITS)
+    if levels["drift"] > SETTLED_SHARE * levels["swing"]:
+        raise measure.MeasureError(f"the slow levels still drift by {levels['drift'] * 1e3:.3f} mV")
+
     corner = os.environ.get("SIGNOFF_CORNER", "")
-    if corner in PEAK_LIMIT:
-        limits["peak_ratio"] = PEAK_LIMIT[corner]
-    figures["stage4_limit_misses"] = sum(figures[name] > limit for name, limit in limits.items())
-    figures["others_limit_misses"] = int(np.sum(others_vbc > LIMITS["vbc_internal_max_v"])
-                                         + np.sum(others_vce > LIMITS["vce_max_v"])
-                                         + np.sum(others_vbe > VBE_LIMIT)
-                                         + sum(value > LV_LIMIT for value in lv_worst.values()))
-    figures["devices_checked"] = len(watched) + len(lv_worst)
+    figures = stress.stage4_figures(vbc_max, terminal, lv_worst, stage4, current_p, current_n, levels, corner)
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")
     for key, value in references.items():
         print(f"reference_{key}_ua = {value * 1e6:.2f}")
     print(f"main_tail_ma = {main_tail * 1e3:.3f}")
     print(f"cpu_s = {cpu:.1f}")
-    margin = {path: min(LIMITS["vbc_internal_max_v"] - vbc_max, LIMITS["vce_max_v"] - vce_max)
-              for path, vbc_max, vce_max in zip(others, others_vbc, others_vce)}
-    ranked = sorted(others, key=margin.get)
     print("closest other npn (internal Vbc, terminal Vce): " + ", ".join(
-        f"{path} {others_vbc[others.index(path)]:.3f} {terminal[path][0]:.3f}" for path in ranked[:8]))
-    if lv_worst:
-        print("lv devices: " + ", ".join(f"{path} {value:.3f}" for path, value in sorted(lv_worst.items())))
+        f"{path} {vbc_max[path]:.3f} {terminal[path].vce:.3f}"
+        for path in stress.closest_others(vbc_max, terminal, stage4)))
+    print("lv devices: " + ", ".join(f"{path} {value:.3f}" for path, value in sorted(lv_worst.items())))
     return 0
 
 
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (spice.SimulationError, measure.MeasureError) as error:
+    except (spice.SimulationError, measure.MeasureError, stress.StressError) as error:
         print(f"stress_stage4 failed: {error}")
         sys.exit(1)

@@ -81,13 +81,6 @@ def test_boost_sign_and_size():
         measure.boost_db(0.0, 1.0)
 
 
-def test_compression_sign_and_size():
-    assert measure.compression_db(2.0, 1.0) == pytest.approx(6.0206, abs=1e-3)
-    assert measure.compression_db(1.0, 2.0) == pytest.approx(-6.0206, abs=1e-3)
-    with pytest.raises(measure.MeasureError):
-        measure.compression_db(1.0, -1.0)
-
-
 def test_peak_takes_magnitude_within_window():
     time = np.linspace(0, 1, 11)
     wave = np.array([0, 0.2, -0.7, 0.1, 0.5, 0, 0, 0, 0.9, 0, 0])
@@ -182,24 +175,6 @@ def test_lv_pairs_and_worst():
         stress_supply.worst([])
 
 
-def test_steering_is_the_worst_sample_in_either_direction():
-    current_p = np.array([0.020, 0.036, 0.010])
-    current_n = np.array([0.020, 0.004, 0.030])
-    assert measure.steering_max(current_p, current_n) == pytest.approx(0.8)
-    assert measure.steering_max(current_n, current_p) == pytest.approx(0.8)
-    assert measure.steering_max(current_p[::-1], current_n[::-1]) == pytest.approx(0.8)
-    assert measure.steering_max([0.03, 0.01], [0.01, 0.03]) == pytest.approx(0.5)
-
-
-def test_steering_rejects_garbled_currents():
-    with pytest.raises(measure.MeasureError):
-        measure.steering_max([0.01, 0.02], [0.01])
-    with pytest.raises(measure.MeasureError):
-        measure.steering_max([0.01, -0.02], [0.01, 0.01])
-    with pytest.raises(measure.MeasureError):
-        measure.steering_max([], [])
-
-
 def test_return_loss_of_known_loads():
     frequency = np.array([1e7, 1e9, 5e9])
     assert measure.return_loss_db(frequency, np.full(3, 150.0), 100, 1e7, 5e9) == pytest.approx(13.979, abs=1e-3)
@@ -253,29 +228,6 @@ def test_subckt_devices_joins_lines_and_maps_ports():
         measure.subckt_devices(text, "missing")
     with pytest.raises(measure.MeasureError):
         measure.npn_terminals(text, "demo", "xd", connections[:-1])
-
-
-def test_terminal_extremes_take_collector_minus_emitter():
-    voltages = {"c": np.array([1.0, 1.7, 1.2]), "b": np.array([0.9, 0.8, 1.0]), "e": np.array([0.1, 0.2, 0.3])}
-    result = measure.terminal_extremes(voltages, {"q1": ("c", "b", "e"), "q2": ("e", "b", "0")})
-    assert result["q1"] == pytest.approx((1.5, 0.8))
-    assert result["q2"] == pytest.approx((0.3, 1.0))
-    with pytest.raises(measure.MeasureError):
-        measure.terminal_extremes(voltages, {"q1": ("c", "b", "missing")})
-    with pytest.raises(measure.MeasureError):
-        measure.terminal_extremes({"c": np.array([np.nan]), "b": np.array([0.0]), "e": np.array([0.0])},
-                                  {"q1": ("c", "b", "e")})
-    with pytest.raises(measure.MeasureError):
-        measure.terminal_extremes(voltages, {})
-
-
-def test_lv_terminal_max_over_every_pair():
-    voltages = {"d": np.array([0.2, 1.4]), "g": np.array([0.6, 0.6]), "s": np.array([0.0, 0.1])}
-    result = measure.lv_terminal_max(voltages, {"m1": ("d", "g", "s", "0"), "m2": ("g", "s", "0", "0")})
-    assert result["m1"] == pytest.approx(1.4)
-    assert result["m2"] == pytest.approx(0.6)
-    with pytest.raises(measure.MeasureError):
-        measure.lv_terminal_max(voltages, {"m1": ("d", "x", "s", "0")})
 
 
 def test_first_bit_ratio_of_a_slow_tail():
