@@ -112,6 +112,15 @@ def mismatch_difference_uv(first, second):
     return max(abs(first[name] - second[name]) for name in names) * 1e6
 
 
+def same_draw(first, second, limit=CHECK_LIMIT_UV):
+    """The two runs' difference at the check point in uV, which must lie within limit."""
+    difference = mismatch_difference_uv(first, second)
+    if difference > limit:
+        raise MeasureError(f"the two runs read the check point {difference:.1f} uV apart, "
+                           "so they did not see one mismatch draw")
+    return difference
+
+
 def window_mean(time, value, start, stop):
     """Time average over [start, stop] and the spread (max - min) inside it."""
     inside = (time >= start) & (time <= stop)
@@ -170,10 +179,7 @@ def main():
     before = characterise.cpu_seconds()
     log = spice.run(path)
     tran_cpu = characterise.cpu_seconds() - before
-    difference = mismatch_difference_uv(readings[CHECK_POINT], check_values(log))
-    if difference > CHECK_LIMIT_UV:
-        raise MeasureError(f"the two runs read the check point {difference:.1f} uV apart, "
-                           "so they did not see one mismatch draw")
+    difference = same_draw(readings[CHECK_POINT], check_values(log))
     time, columns = spice.read_wrdata(table, 1)
     swing = settled_swing(time, columns[:, 0])
 

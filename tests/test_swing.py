@@ -62,6 +62,69 @@ def test_settled_swing_bad_input_fails():
         swing.settled_swing(time[::-1], value)
 
 
+def bump(time, centre, height, width=2e-9, edge=0.5e-9):
+    """A flat-topped bump of the given height, its top width long, centred at centre."""
+    distance = np.abs(time - centre)
+    return height * np.clip((width / 2 + edge - distance) / edge, 0.0, 1.0)
+
+
+def window_end(index):
+    return swing.DELAY + (index + 1) * swing.RUN
+
+
+@pytest.mark.parametrize("index", range(3))
+def test_settling_window_is_the_last_share_of_each_run(index):
+    # a 20 mV disturbance 45% of a run before its end lies outside the window, and one at 35% inside it
+    time, value = pattern(points=40001)
+    outside = value + bump(time, window_end(index) - 0.45 * swing.RUN, 0.02)
+    assert swing.settled_swing(time, outside) == pytest.approx(0.60, rel=1e-9)
+    inside = value + bump(time, window_end(index) - 0.35 * swing.RUN, 0.02)
+    with pytest.raises(swing.MeasureError):
+        swing.settled_swing(time, inside)
+
+
+@pytest.mark.parametrize("index", range(3))
+def test_flatness_limit_is_a_fifth_of_a_percent_of_the_swing(index):
+    # the limit is 1.2 mV on a 600 mV swing: a 0.84 mV bump inside the window passes, 1.8 mV fails
+    time, value = pattern(points=40001)
+    centre = window_end(index) - 0.2 * swing.RUN
+    small = value + bump(time, centre, 0.84e-3)
+    assert swing.settled_swing(time, small) == pytest.approx(0.60, rel=1e-4)
+    with pytest.raises(swing.MeasureError):
+        swing.settled_swing(time, value + bump(time, centre, 1.8e-3))
+    with pytest.raises(swing.MeasureError):
+        swing.settled_swing(time, value - bump(time, centre, 1.8e-3))
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_zero_runs_must_agree_within_the_limit_in_either_order(sign):
+    near = sign * 0.84e-3
+    got = swing.settled_swing(*pattern(0.30, -0.30, -0.30 + near))
+    assert got == pytest.approx(0.60 - near / 2, rel=1e-9)
+    got = swing.settled_swing(*pattern(0.30, -0.30 + near, -0.30))
+    assert got == pytest.approx(0.60 - near / 2, rel=1e-9)
+    far = sign * 1.8e-3
+    with pytest.raises(swing.MeasureError):
+        swing.settled_swing(*pattern(0.30, -0.30, -0.30 + far))
+    with pytest.raises(swing.MeasureError):
+        swing.settled_swing(*pattern(0.30, -0.30 + far, -0.30))
+
+
+@pytest.mark.parametrize("name", ["main_v", "replica_v", "tap_v"])
+def test_same_draw_holds_the_runs_within_ten_microvolts(name):
+    first = {"main_v": 0.35, "replica_v": 0.39, "tap_v": 0.0166}
+    near = dict(first, **{name: first[name] + 9.5e-6})
+    far = dict(first, **{name: first[name] - 10.5e-6})
+    assert swing.same_draw(first, near) == pytest.approx(9.5, rel=1e-6)
+    assert swing.same_draw(near, first) == pytest.approx(9.5, rel=1e-6)
+    with pytest.raises(swing.MeasureError):
+        swing.same_draw(first, far)
+    with pytest.raises(swing.MeasureError):
+        swing.same_draw(far, first)
+    with pytest.raises(swing.MeasureError):
+        swing.same_draw(first, {key: value for key, value in first.items() if key != name})
+
+
 def test_check_values_and_difference():
     log = "noise\ncheck 0.35 0.39 0.0166\nmore\n"
     first = swing.check_values(log)
