@@ -5,7 +5,7 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 CORNER ?= tt
 
-.PHONY: all venv build test check signoff lane model model-plots logic emph-table loop-plots channel tables clean
+.PHONY: all venv build test check signoff lane model model-plots logic emph-table loop-plots channel tables slips clean
 
 all: check
 
@@ -23,6 +23,10 @@ build: venv
 
 test: venv
 	$(PY) -m pytest -q tests
+
+# each planted slip of tests/slips applied to its own copy of the tree, with the unit tests that fail there
+slips: venv
+	$(PY) tests/slips/run_slips.py
 
 signoff: build
 	signoff run signoff/lane.toml
