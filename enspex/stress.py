@@ -74,7 +74,7 @@ def _node(voltages, net, device):
     return _wave(net, voltages[net])
 
 
-def _common(device, waves):
+def _same_length(device, waves):
     lengths = {np.size(wave) for wave in waves if np.ndim(wave)}
     if len(lengths) > 1:
         raise StressError(f"{device}: its nets have tables of unequal length")
@@ -92,7 +92,7 @@ def terminal_extremes(voltages, terminals):
         if len(nets) != 3:
             raise StressError(f"{device}: {len(nets)} nets, not collector, base and emitter")
         collector, base, emitter = (_node(voltages, net, device) for net in nets)
-        _common(device, (collector, base, emitter))
+        _same_length(device, (collector, base, emitter))
         results[device] = Terminal(float(np.max(collector - emitter)), float(np.max(base - emitter)))
     return results
 
@@ -106,7 +106,7 @@ def lv_terminal_max(voltages, terminals):
         if len(nets) != 4:
             raise StressError(f"{device}: {len(nets)} nets, not drain, gate, source and bulk")
         waves = [_node(voltages, net, device) for net in nets]
-        _common(device, waves)
+        _same_length(device, waves)
         results[device] = max(float(np.max(np.abs(first - second)))
                               for index, first in enumerate(waves) for second in waves[index + 1:])
     return results

@@ -42,6 +42,8 @@ def copy_tree(names, target):
 
 
 def apply(patch, target):
+    if not patch.read_text().startswith("Deliberate test bug"):
+        raise SlipError(f"{patch.name} does not begin by saying that it is a deliberate test bug")
     # No fuzz, so that a patch whose context has moved fails instead of landing elsewhere.
     result = subprocess.run(["patch", "-p1", "--forward", "--batch", "--fuzz=0", "-i", str(patch)], cwd=target,
                             capture_output=True, text=True)
