@@ -489,3 +489,54 @@ Of this budget only the stage 2 tail collector resistors (80 ohm each) are on th
 lane runs error-free at those three corners. The stage 4 rows at ss_hot still have no figure, because the
 bench stops on a timestep there.
 
+
+Planted slips in the figure code
+--------------------------------
+
+Each slip of the stage 4 stress, lane and swing figure code named in the plan's review is kept as a patch
+under ``tests/slips``. ``make slips`` (``tests/slips/run_slips.py``) copies the tree to a temporary folder,
+applies one patch there, runs the unit tests and records which of them fail. It first runs the unpatched
+copy, which must pass. The table is from ``make slips`` on commit 106fdf1, which exited 0.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 44
+
+   * - Slip
+     - Patch
+     - Caught by
+   * - Stage 4 internal Vbc taken as its mean over the run
+     - ``vbc_mean``
+     - ``test_internal_vbc_is_the_largest_sample_not_the_mean``, ``test_every_figure_of_a_known_case``
+       and ``test_peak_limit_counts_at_ss_cold_only`` in ``tests/test_stress.py``
+   * - Stage 4 Vce read from the terminal Vbe
+     - ``vce_from_vbe``
+     - ``test_stage4_vce_and_vbe_take_the_worst_device_in_either_order`` (both orders) and
+       ``test_every_figure_of_a_known_case``
+   * - sg13_lv devices left out of the count of other devices past a limit
+     - ``lv_dropped``
+     - ``test_others_count_the_lv_devices_in_either_order`` and ``test_others_count_each_rule_once``
+   * - Steering counted on the positive side only
+     - ``steering_one_side``
+     - ``test_steering_is_the_worst_sample_on_either_side``
+   * - Compression taken the wrong way round
+     - ``compression_inverted``
+     - ``test_compression_is_positive_when_the_pads_fall_short``, ``test_every_figure_of_a_known_case``
+       and ``test_peak_limit_counts_at_ss_cold_only``
+   * - Internal Vbc of the other devices held to 1.0 V
+     - ``others_vbc_one_volt``
+     - ``test_others_hold_internal_vbc_to_half_a_volt`` and ``test_others_count_each_rule_once``
+   * - Lane prints the length of the sent sequence as the bits checked
+     - ``bits_checked_sent_length``
+     - listed miss: ``bits_checked`` has no test of its own in ``tests/test_lane.py`` yet
+   * - Swing settle limit doubled (0.2% to 0.4% of the swing)
+     - ``settle_limit_doubled``
+     - ``test_flatness_limit_is_a_fifth_of_a_percent_of_the_swing`` (each run) and
+       ``test_zero_runs_must_agree_within_the_limit_in_either_order`` (both signs) in ``tests/test_swing.py``
+   * - Swing mismatch check limit doubled (10 uV to 20 uV)
+     - ``check_limit_doubled``
+     - ``test_same_draw_holds_the_runs_within_ten_microvolts`` (each reading)
+
+The slip runs are not part of CI. A slip that no test catches stays in the table as a listed miss, and
+``run_slips.py`` lists it by name, so the run fails on any other slip that passes and on a listed miss
+that a test now catches.
