@@ -1,5 +1,4 @@
-"""CML 8:1 tree at 10 Gb/s: PRBS7 on eight 1.25 Gb/s streams, output checked bit by bit."""
-import argparse
+"""CML 8:1 tree at 10 Gb/s: PRBS7 on eight 1.25 Gb/s streams from lvl_up, output checked bit by bit."""
 import os
 import resource
 import sys
@@ -11,25 +10,34 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 from enspex import measure as lane_measure  # noqa: E402
-from enspex import spice  # noqa: E402
+from enspex import spice, timing  # noqa: E402
 from enspex.prbs import prbs7  # noqa: E402
 import cml_measure as measure  # noqa: E402
 
 UNIT = 100e-12
 SLOT = 800e-12
 EDGE_T0 = 2e-9
-DATA_EDGE = 60e-12
-# lvl_up's load current for 0.3 V on its 640 ohm, and its cascode collector and wire to the 8:4
-STREAM_CURRENT = 0.47e-3
-STREAM_FARADS = 18e-15
 MAX_WARNINGS = 100000
 TREE_PORTS = (" ".join(f"ap{index} an{index}" for index in range(8))
-              + " c1p c1n c2p c2n c5p c5n qp qn ib_tree ib_clk vcc vdd 0")
-CLOCKS = [("c1", 1.25e9, 60e-12), ("c2", 2.5e9, 40e-12), ("c5", 5e9, 30e-12)]
+              + " c1p c1n c2p c2n c5p c5n qp qn ib_tree ib_clk vcc_tree vdd 0")
+CLOCKS = [("c1", "1.25g"), ("c2", "2.5g"), ("c5", "5g")]
+INCLUDES = [ROOT / "benches" / "sources.spice", ROOT / "netlists" / "decoupling.spice",
+            ROOT / "netlists" / "cml_mux2.spice", ROOT / "netlists" / "cml_tree.spice"]
 
-# Slot i of the streams is captured on the 1.25 GHz falling edge at 0.8 ns * (i + 1), and bit n
-# leaves in [1.8 ns + n * UNIT, 1.9 ns + n * UNIT] plus the tree delay.
-FIRST_WINDOW = 1.8e-9
+# The streams come from eight lvl_up stages whose inputs switch as the 16:8 slice outputs do, both
+# sides starting together and rising faster than they fall, so they cross above vdd/2. Half the
+# 8:4 muxes (streams 0, 2, 4, 6) get the earliest launch and fastest edges of the cmos_tree bench
+# over the four corners (ff_cold, first crossing 221 ps after the 625 MHz source edge, 36 and 55 ps
+# from 20 to 80%), and the other half the latest and slowest (ss_hot, last crossing 531 ps, 68 and
+# 107 ps), so the 8:4 margins hold with the CMOS side at any corner. Launch is where both sides
+# start to move, and the edges run from 0 to 100%.
+EARLY = (190e-12, 60e-12, 90e-12)
+LATE = (440e-12, 115e-12, 180e-12)
+FIRST_LAUNCH = EDGE_T0 - 2 * SLOT
+
+# Bit n of the sequence leaves the 2:1 stage 1.8 ns after the 625 MHz edge that launched it into
+# the 8:4 stage, n slots of 100 ps after the first launch edge.
+FIRST_WINDOW = FIRST_LAUNCH + 1.8e-9
 SETTLE_BITS = 22
 CHECKED_BITS = 140
 SHIFTS = range(-3, 4)
@@ -47,53 +55,47 @@ def environment():
     return Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]), Path(os.environ["SIGNOFF_DIR"])
 
 
-def clock_lines(name, frequency, edge):
-    """Differential trapezoid from vcc-0.55 to vcc-0.15 V, edges centred on the aligned instants."""
-    period = 1 / frequency
-    delay = (EDGE_T0 - edge / 2) % period
-    width = period / 2 - edge
-    low, high = -0.55, -0.15
-    shape = f"{delay:.4e} {edge:.4e} {edge:.4e} {width:.4e} {period:.4e}"
-    return [
-        f"V{name}p {name}p_s vcc pulse({low:.4f} {high:.4f} {shape})",
-        f"V{name}n {name}n_s vcc pulse({high:.4f} {low:.4f} {shape})",
-        f"R{name}p {name}p_s {name}p 50",
-        f"R{name}n {name}n_s {name}n 50",
-    ]
+def launch(index):
+    """Launch delay after the 625 MHz edges, rise and fall time of stream index."""
+    return EARLY if index % 2 == 0 else LATE
 
 
-def stream_lines(index, bits, first_slot):
-    """Stream as lvl_up drives it: its rppd loads from vcc, a switched 0.47 mA sink and its output capacitance."""
+def stream_points(bits, first, rise, fall):
+    """PWL of the true input (0 or 1) of one lvl_up: slot k starts at first + k SLOT."""
+    points = [(0.0, float(bits[0]))]
+    for slot in range(1, len(bits)):
+        if bits[slot] != bits[slot - 1]:
+            start = first + slot * SLOT
+            points.append((start, float(bits[slot - 1])))
+            points.append((start + (rise if bits[slot] else fall), float(bits[slot])))
+    return points
+
+
+def stream_lines(index, bits):
+    """lvl_up stage of stream index, its inputs switching as a 16:8 slice output does."""
     lines = []
-    for side in ("p", "n"):
-        levels = [0.0 if (bit if side == "p" else 1 - bit) else STREAM_CURRENT for bit in bits]
-        points = [(0.0, levels[0])]
-        for slot in range(1, len(bits)):
-            if bits[slot] != bits[slot - 1]:
-                start = first_slot + slot * SLOT
-                points.append((start, levels[slot - 1]))
-                points.append((start + DATA_EDGE, levels[slot]))
-        text = " ".join(f"{t:.4e} {v:.4e}" for t, v in points)
-        node = f"a{side}{index}"
-        lines.append(f"XRD{side}{index} vcc {node} 0 rppd w=1u l=2.2u")
-        lines.append(f"Id{side}{index} {node} 0 pwl({text})")
-        lines.append(f"XCD{side}{index} {node} 0 cparasitic c={STREAM_FARADS * 1e15:.0f}f")
+    for name, levels in (("d", bits), ("db", [1 - bit for bit in bits])):
+        delay, rise, fall = launch(index)
+        points = stream_points(levels, FIRST_LAUNCH + delay, rise, fall)
+        text = " ".join(f"{t:.4e} {{{v:g}*vdd}}" for t, v in points)
+        lines.append(f"V{name}{index} {name}{index} 0 pwl({text})")
+        lines.append(f"XW{name}{index} {name}{index} 0 cparasitic c=5f")
+    lines.append(f"XLVL{index} d{index} db{index} ap{index} an{index} ib_lvl vcc_lvl vdd 0 lvl_up")
+    lines += [f"XWA{side}{index} a{side}{index} 0 cparasitic c=10f" for side in "pn"]
     return lines
 
 
-def write_deck(folder, header, netlist, sequence, stop, launch, saves):
+def bench_lines(sequence, load):
+    """Supplies through the package, bias, the lane's clock sources, the streams, tree and load."""
     slots = len(sequence) // 8
     lines = [
-        "* cml_tree PRBS7 at 10 Gb/s",
-        f".include {header}",
-        f".include {netlist}",
-        f".include {ROOT / 'netlists' / 'cml_mux2.spice'}",
-        f".include {ROOT / 'netlists' / 'cml_tree.spice'}",
+        "* supplies through the package, with the lane's decoupling",
+        "Vvcc vccp 0 {vcc}", "Xpvcc vccp vcc package_path",
+        "Vvdd vddp 0 {vdd}", "Xpvdd vddp vdd package_path",
+        "Xdecap vcc vdd 0 decoupling",
+        "Vtree_cc vcc vcc_tree 0", "Vlvl_cc vcc vcc_lvl 0", "Vload_cc vcc vcc_load 0",
         "",
-        "* supplies, reference and enable",
-        "Vcc vcc 0 {vcc}",
-        "Vdd vdd 0 {vdd}",
-        "Vload vload 0 {vcc}",
+        "* reference and enable",
         "Iref 0 iref 50u",
         "Rref iref 0 1Meg",
         "Ven en 0 {vdd}",
@@ -101,31 +103,37 @@ def write_deck(folder, header, netlist, sequence, stop, launch, saves):
         "* bias lines from bias_gen",
         "XBIAS iref ib_tree ib_clk ib_lvl ib_pre imain iemph_a iemph_b ibias3 ibias4 en vcc vdd 0 bias_gen",
         "",
+        "* clocks, rising at 2 ns",
+    ]
+    lines += [f"X{name} {name}p {name}n 0 cml_clock freq={frequency} mid={{vcc-0.35}} amp=0.2 edge=2n"
+              for name, frequency in CLOCKS]
+    lines += ["", "* streams: stream s carries bits s, s+8, s+16, ..."]
+    for index in range(8):
+        lines += stream_lines(index, [sequence[8 * slot + index] for slot in range(slots)])
+    lines += ["", "* tree", f"XT {TREE_PORTS} cml_tree", "", "* load"]
+    return lines + [load]
+
+
+LOAD = "XPRE qp qn prep pren ib_pre vcc_load vdd 0 tx_predriver"
+
+
+def write_deck(folder, header, netlist, sequence, stop, saves):
+    lines = ["* cml_tree PRBS7 at 10 Gb/s", f".include {header}", f".include {netlist}"]
+    lines += [f".include {path}" for path in INCLUDES]
+    lines += [
+        "",
         "* Gear, because with the trapezoidal rule the run stopped on a timestep at 0.31 ns in an npn",
         "* that was off and idle (ff MOS at 100 C on the low supplies).",
         f".option warn=1 maxwarns={MAX_WARNINGS} method=gear",
         "",
-        "* clocks",
     ]
-    for name, frequency, edge in CLOCKS:
-        lines += clock_lines(name, frequency, edge)
-    lines += ["", "* streams: stream s carries bits s, s+8, s+16, ..."]
-    for index in range(8):
-        bits = [sequence[8 * slot + index] for slot in range(slots)]
-        lines += stream_lines(index, bits, EDGE_T0 + launch - 2 * SLOT)
+    lines += bench_lines(sequence, LOAD)
     lines += [
-        "",
-        "* tree",
-        f"XT {TREE_PORTS} cml_tree",
-        "",
-        "* load: tx_predriver on its own supply",
-        "XPRE qp qn prep pren ib_pre vload vdd 0 tx_predriver",
         "",
         ".control",
         "save " + " ".join(saves),
         f"tran 1p {stop:.4e} 0 {STEP_MAX}",
-        f"meas tran icc_a avg i(vcc) from=4n to={stop:.4e}",
-        "wrdata tree_out.txt v(qp) v(qn)",
+        f"meas tran icc_a avg i(vtree_cc) from=4n to={stop:.4e}",
         "write tree_soa.raw",
         ".endc",
         ".end",
@@ -135,18 +143,25 @@ def write_deck(folder, header, netlist, sequence, stop, launch, saves):
     return path
 
 
-def tree_devices(netlist, ports, models):
-    """Every device of the given models under the tree instance, with its nets in ngspice's flat names."""
-    text = "\n".join(Path(path).read_text() for path in
-                     [netlist, ROOT / "netlists" / "cml_mux2.spice", ROOT / "netlists" / "cml_tree.spice"])
-    return lane_measure.mos_devices(text + f"\nXT {ports} cml_tree\n", models=models)
+def tree_devices(netlist, sequence, models):
+    """Every device of the given models in the bench, with its nets in ngspice's flat names."""
+    text = "\n".join(Path(path).read_text() for path in [netlist] + INCLUDES)
+    top = "\n".join(line for line in bench_lines(sequence, LOAD) if line.upper().startswith("X"))
+    return lane_measure.mos_devices(text + "\n" + top + "\n", models=models)
+
+
+def boundary(time, vectors, data, clock, start, stop):
+    """Least setup and hold of differential data pairs captured when a differential clock falls.
+
+    data and clock are (true, complement) node names.
+    """
+    def pair(nodes):
+        return vectors[f"v({nodes[0]})"] - vectors[f"v({nodes[1]})"]
+    return timing.least(timing.capture_margins(time, pair(nodes), pair(clock), 0.0, 0.0, -1, start, stop)
+                        for nodes in data)
 
 
 def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--launch-ps", type=float, default=250.0,
-                        help="stream launch after the 625 MHz edges (CMOS delay 150 to 350 ps)")
-    launch = parser.parse_args().launch_ps * 1e-12
     header, netlist, folder = environment()
     folder.mkdir(parents=True, exist_ok=True)
 
@@ -154,22 +169,35 @@ def main():
     slots = last_bit // 8 + 3
     sequence = prbs7(8 * slots)
     stop = FIRST_WINDOW + (SETTLE_BITS + CHECKED_BITS + 2) * UNIT
-    devices = tree_devices(netlist, TREE_PORTS, ("npn13g2",))
-    lv = tree_devices(netlist, TREE_PORTS, ("sg13_lv_nmos", "sg13_lv_pmos"))
+    devices = tree_devices(netlist, sequence, ("npn13g2",))
+    lv = tree_devices(netlist, sequence, ("sg13_lv_nmos", "sg13_lv_pmos"))
+    clocks = [f"xt.k{rate}{side}" for rate in (1, 2, 5) for side in "pn"]
     nodes = sorted(({net for _, collector, _, emitter, _ in devices for net in (collector, emitter)}
-                    | {net for device in lv for net in device[1:]}) - {"0"})
-    saves = ["v(qp)", "v(qn)", "i(vcc)"] + [f"v({net})" for net in nodes]
+                    | {net for device in lv for net in device[1:]} | set(clocks)
+                    | {f"a{side}{index}" for side in "pn" for index in range(8)}
+                    | {f"xt.{stage}{index}{side}" for stage, count in (("s", 4), ("u", 2)) for index in range(count)
+                       for side in "pn"}) - {"0"})
+    saves = ["v(qp)", "v(qn)", "i(vtree_cc)"] + [f"v({net})" for net in nodes]
     saves += [f"@q.{name}.qnpn13g2[vbc]" for name, *_ in devices]
-    deck = write_deck(folder, header, netlist, sequence, stop, launch, saves)
+    deck = write_deck(folder, header, netlist, sequence, stop, saves)
 
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     text = spice.run(deck)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    return report(folder, sequence, stop, text, cpu, devices, lv)
+
+
+def report(folder, sequence, stop, text, cpu, devices, lv):
+    """Figures of a finished run; 1 when a bit or a device limit fails."""
     current = spice.measures(text, ["icc_a"])
 
-    time, columns = spice.read_wrdata(folder / "tree_out.txt", 2)
-    differential = columns[:, 0] - columns[:, 1]
+    names, table = lane_measure.read_ngspice_raw(folder / "tree_soa.raw")
+    vectors = {name.lower(): table[:, index] for index, name in enumerate(names)}
+    time = vectors.pop("time")
+    if time[-1] < stop * (1 - 1e-6):
+        raise SystemExit(f"record ends at {time[-1]:.4g} s of {stop:.4g} s")
+    differential = vectors["v(qp)"] - vectors["v(qn)"]
 
     # eye centre, half a bit from the mean crossing
     start = FIRST_WINDOW + SETTLE_BITS * UNIT
@@ -191,10 +219,15 @@ def main():
     window = time >= start
     rise, fall = measure.edge_times(time[window], differential[window], low, high)
 
-    # device limits, terminal Vce and internal Vbc of every npn in the tree and its clock buffers
-    names, table = lane_measure.read_ngspice_raw(folder / "tree_soa.raw")
-    vectors = {name.lower(): table[:, index] for index, name in enumerate(names)}
-    time_axis = vectors.pop("time")
+    # setup and hold at each boundary, at the capturing latches' own pins
+    # The window ends a slot and more before the record, so no capture counts its hold to the end.
+    end = stop - SLOT - 0.2e-9
+    hand_off = boundary(time, vectors, [(f"ap{k}", f"an{k}") for k in range(8)], ("xt.k1p", "xt.k1n"), start, end)
+    quarter = boundary(time, vectors, [(f"xt.s{k}p", f"xt.s{k}n") for k in range(4)], ("xt.k2p", "xt.k2n"), start, end)
+    half = boundary(time, vectors, [(f"xt.u{k}p", f"xt.u{k}n") for k in range(2)], ("xt.k5p", "xt.k5n"), start, end)
+
+    # device limits, terminal Vce and internal Vbc of every npn in the bench, sg13_lv terminals
+    time_axis = time
     stress = measure.npn_stress(time_axis, vectors, devices, 0.0)
     warned = lane_measure.npn_overstress(text, MAX_WARNINGS)
     lv_nodes = {net: vectors[f"v({net})"] for device in lv for net in device[1:] if net != "0"}
@@ -209,7 +242,10 @@ def main():
     print(f"rise_20_80_ps = {np.mean(rise) * 1e12:.1f}")
     print(f"fall_20_80_ps = {np.mean(fall) * 1e12:.1f}")
     print(f"edge_20_80_max_ps = {max(rise.max(), fall.max()) * 1e12:.1f}")
-    print(f"icc_ma = {-current['icc_a'] * 1e3:.2f}")
+    print(f"icc_ma = {current['icc_a'] * 1e3:.2f}")
+    for name, margins in (("16_to_84", hand_off), ("84_to_42", quarter), ("42_to_21", half)):
+        print(f"setup_{name}_ps = {margins.setup * 1e12:.1f}")
+        print(f"hold_{name}_ps = {margins.hold * 1e12:.1f}")
     print(f"npn_checked = {stress['count']}")
     print(f"npn_vce_max_v = {stress['vce_max']:.4f}")
     print(f"npn_vbc_internal_max_v = {stress['vbc_max']:.4f}")

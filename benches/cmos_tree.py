@@ -9,20 +9,20 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-
-from enspex import spice  # noqa: E402
+sys.path.insert(0, str(ROOT / "benches"))
+from enspex import measure as lane_measure  # noqa: E402
+from enspex import spice, timing  # noqa: E402
+import cml_measure  # noqa: E402
 
 WORD_PERIOD = 3.2e-9
 SLOT = 0.8e-9
 FIRST_EDGE = 2.0e-9
 WORD_LAUNCH = 0.6e-9
 FIRST_LAUNCH = FIRST_EDGE + WORD_LAUNCH - WORD_PERIOD
-CAPTURE_AFTER = 0.4e-9
 WORDS = 10
 SKIP_WORDS = 2
 STREAMS = 8
 STEP = 5e-12
-RAMP = 0.2e-9
 
 
 class CheckError(RuntimeError):
@@ -104,13 +104,31 @@ def launch_delays(edges, events):
     return events - edges[place]
 
 
-def compare_streams(time, diffs, slots, skip_words=SKIP_WORDS):
-    """Bit errors, bits compared and glitches of the differential streams against the slots."""
+def capture_times(slots, edges, skip_words=SKIP_WORDS):
+    """Capture instant of each compared slot: the first capture edge after half the slot.
+
+    The 8:4 latches close on the 1.25 GHz edge that ends the slot, so an instant before half
+    the slot, or a slot without one, fails.
+    """
+    edges = np.sort(np.asarray(edges, dtype=float))
+    starts = np.array([start for n, j, start, bits in slots if n >= skip_words])
+    place = np.searchsorted(edges, starts + SLOT / 2)
+    if starts.size == 0 or np.any(place >= edges.size):
+        raise CheckError("a compared slot has no capture edge")
+    found = edges[place]
+    if np.any(found > starts + 1.5 * SLOT):
+        raise CheckError("a compared slot has no capture edge within it")
+    return found
+
+
+def compare_streams(time, diffs, slots, captures, skip_words=SKIP_WORDS):
+    """Bit errors, bits compared and glitches of the differential streams against the slots,
+    sampled at the capture instants of the compared slots."""
     errors = 0
     checked = 0
     glitches = 0
     for s in range(STREAMS):
-        times = np.array([start + CAPTURE_AFTER for n, j, start, bits in slots if n >= skip_words])
+        times = np.asarray(captures, dtype=float)
         want = np.array([bits[s] for n, j, start, bits in slots if n >= skip_words])
         got = (sample(time, diffs[:, s], times) > 0).astype(int)
         errors += int(np.sum(got != want))
@@ -138,69 +156,88 @@ def crossing_offsets(time, positive, negative, high, low):
 
 # deck
 
-BIAS = "XBIAS iref ib_tree ib_clk ib_lvl ib_pre imain iemph_a iemph_b ibias3 ibias4 en vload vddb 0 bias_gen"
+BIAS = "XBIAS iref ib_tree ib_clk ib_lvl ib_pre imain iemph_a iemph_b ibias3 ibias4 en vcc vdd 0 bias_gen"
+CMOS_CLOCKS = (("ck312", "312.5meg"), ("ck625", "625meg"))
+MAX_WARNINGS = 100000
+
+# the 8:4 stage of the CML tree, which loads the level shifters in the lane
+LOAD = ["XCK1 c1n c1p k1p k1n ib_clk vcc_load vdd 0 clk_ef",
+        "XCWKP k1p 0 cparasitic c=30f", "XCWKN k1n 0 cparasitic c=30f"]
+LOAD += [f"XM{m} qp{m} qn{m} qp{m + 4} qn{m + 4} k1p k1n m{m}p m{m}n ib_tree vcc_load vdd 0 cml_mux2 ilatch=0.3m isel=0.4m"
+         for m in range(4)]
+LOAD += [f"XCWM{m}{side} m{m}{side} 0 cparasitic c=8f" for m in range(4) for side in "pn"]
 
 
-def deck_text(header, netlist, data, vdd, settled, stop, table):
-    lines = ["cmos_tree bench", f".include {header}", f".include {netlist}",
-             f".include {ROOT / 'netlists' / 'cmos_tree.spice'}", ""]
-    lines += ["* supplies, reference and enable",
-              "* The operating point is taken with the tree's vdd at zero, which then ramps up. With vdd",
-              "* up, ngspice finds no operating point for the bistable latches at every corner. bias_gen",
-              "* has its own vdd, up from the start, because its NMOS lines took over 10 ns to settle",
-              "* from the vdd-off floor at ss_hot.",
-              "vcc vcc 0 {vcc}", "vload vload 0 {vcc}",
-              f"vdd vdd 0 PWL(0 0 {RAMP:.4e} {{vdd}})", "vddb vddb 0 {vdd}",
-              "iref 0 iref 50u", "rref iref 0 1Meg", "ven en 0 {vdd}", "", "* bias lines, on the load supplies", BIAS, ""]
+def deck_lines(data, vdd, vdd_on=True, load=True):
+    """Bench lines: supplies through the package, bias, the lane's clock sources, words, tree and load.
 
-    lines.append("* clocks, rising at 2 ns")
-    half = 25e-12
-    for name, period, start_high in (("ck312", 3.2e-9, True), ("ck625", 1.6e-9, False)):
-        first = (FIRST_EDGE - half) % (period / 2)
-        width = period / 2 - 50e-12
-        true_levels = ("{vdd}", "0") if start_high else ("0", "{vdd}")
-        comp_levels = true_levels[::-1]
-        lines.append(f"v{name} {name}_s 0 PULSE({true_levels[0]} {true_levels[1]} {first:.4e} 50p 50p {width:.4e} {period:.4e})")
-        lines.append(f"v{name}b {name}b_s 0 PULSE({comp_levels[0]} {comp_levels[1]} {first:.4e} 50p 50p {width:.4e} {period:.4e})")
-        lines.append(f"r{name} {name}_s {name} 50")
-        lines.append(f"r{name}b {name}b_s {name}b 50")
-    lines.append("")
-
-    lines.append("* word bits")
+    The start decks take vdd off (vdd_on) or leave the 8:4 stage out (load).
+    """
+    lines = ["* supplies through the package, with the lane's decoupling",
+             "Vvcc vccp 0 {vcc}", "Xpvcc vccp vcc package_path",
+             f"Vvdd vddp 0 {'{vdd}' if vdd_on else 0}", "Xpvdd vddp vdd package_path",
+             "Xdecap vcc vdd 0 decoupling",
+             "Vtree_cc vcc vcc_tree 0", "Vtree_dd vdd vdd_tree 0", "Vload_cc vcc vcc_load 0", "",
+             "* reference and enable", "iref 0 iref 50u", "rref iref 0 1Meg", "ven en 0 {vdd}", "",
+             "* bias lines", BIAS, "", "* clocks, rising at 2 ns"]
+    for name, frequency in CMOS_CLOCKS:
+        lines.append(f"X{name} {name} {name}b cmos_clock freq={frequency} high={{vdd}} edge=2n rise=60p")
+    lines += ["Xc1 c1p c1n 0 cml_clock freq=1.25g mid={vcc-0.35} amp=0.2 edge=2n", "", "* word bits"]
     for k in range(32):
         lines.append(f"vw{k} w{k}_s 0 PWL({word_pwl(data[:, k], vdd, FIRST_LAUNCH, WORD_PERIOD)})")
         lines.append(f"rw{k} w{k}_s w{k} 50")
-    lines.append("")
-
     ports = " ".join(f"w{k}" for k in range(32))
     outs = " ".join(f"qp{s} qn{s}" for s in range(STREAMS))
-    lines += ["* tree", f"XDUT {ports} ck312 ck312b ck625 ck625b {outs} ib_lvl vcc vdd 0 cmos_tree", ""]
+    lines += ["", "* tree", f"XDUT {ports} ck312 ck312b ck625 ck625b {outs} ib_lvl vcc_tree vdd_tree 0 cmos_tree", ""]
+    if load:
+        lines += ["* 8:4 stage with its clock buffer"] + LOAD
+    return lines
 
-    lines += ["* 8:4 input latches on their own supply, with their clock buffer"]
-    period = 1 / 1.25e9
-    edge = 60e-12
-    shape = f"{(FIRST_EDGE - edge / 2) % period:.4e} {edge:.4e} {edge:.4e} {period / 2 - edge:.4e} {period:.4e}"
-    lines += [f"vc1p c1p_s vload PULSE(-0.55 -0.15 {shape})",
-              f"vc1n c1n_s vload PULSE(-0.15 -0.55 {shape})",
-              "rc1p c1p_s c1p 50", "rc1n c1n_s c1n 50",
-              "XCK1 c1p c1n k1p k1n ib_clk vload vdd 0 clk_ef",
-              "XCWKP k1p 0 cparasitic c=30f", "XCWKN k1n 0 cparasitic c=30f"]
-    for s in range(STREAMS):
-        lines.append(f"XLOAD{s} qp{s} qn{s} k1p k1n lp{s} ln{s} ib_tree vload vdd 0 cml_latch itail=0.3m")
-    lines.append("")
 
-    probes = [f"v(qp{s}) v(qn{s})" for s in range(STREAMS)]
-    probes += ["v(ck625)", "v(ck625b)", "v(ck312)", "v(ck312b)"]
-    probes += [f"v(xdut.s16_{t})" for t in range(16)]
-    for s in range(STREAMS):
-        probes += [f"v(xdut.s8_{s})", f"v(xdut.s8b_{s})", f"v(xdut.xlvl_{s}.ep)", f"v(xdut.xlvl_{s}.en)",
-                   f"v(xdut.xlvl_{s}.tail)", f"v(xdut.xlvl_{s}.vb)"]
-    lines += [f".tran {STEP:.4e} {stop:.4e}", ".control", "run",
-              f"wrdata {table} " + " ".join(probes),
-              f"meas tran idd avg i(vdd) from={settled:.4e} to={settled + 2 * WORD_PERIOD:.4e}",
-              f"meas tran icc avg i(vcc) from={settled:.4e} to={settled + 2 * WORD_PERIOD:.4e}",
-              ".endc", ".end"]
+def deck_head(header, netlist):
+    lines = ["cmos_tree bench", f".include {header}", f".include {netlist}"]
+    lines += [f".include {path}" for path in INCLUDES]
+    return lines + ["", f".option warn=1 maxwarns={MAX_WARNINGS}", ""]
+
+
+def start_state(folder, header, netlist, data, vdd):
+    """Nodesets for the bench's operating point, out of two operating points that converge.
+
+    The tree's latches are bistable, and from zero ngspice finds no operating point of the whole
+    bench, so the CML side is taken with vdd off and the tree from a bench without the 8:4 stage.
+    """
+    state = {}
+    for name, vdd_on, load in (("start_vdd_off", False, True), ("start_no_load", True, False)):
+        deck = folder / f"{name}.sp"
+        lines = deck_head(header, netlist) + deck_lines(data, vdd, vdd_on, load)
+        lines += ["", ".control", "op", f"write {name}.raw", ".endc", ".end"]
+        deck.write_text("\n".join(lines) + "\n")
+        spice.run(deck)
+        found = spice.node_voltages(folder / f"{name}.raw")
+        if not found:
+            raise CheckError(f"{name} wrote no node voltages")
+        state.update(found)
+    return spice.nodesets(state)
+
+
+def deck_text(header, netlist, data, vdd, settled, stop, saves, raw, start=()):
+    lines = deck_head(header, netlist) + deck_lines(data, vdd) + [""] + list(start)
+    lines += ["", ".control", "save " + " ".join(saves), f"tran {STEP:.4e} {stop:.4e}",
+              f"meas tran idd avg i(vtree_dd) from={settled:.4e} to={settled + 2 * WORD_PERIOD:.4e}",
+              f"meas tran icc avg i(vtree_cc) from={settled:.4e} to={settled + 2 * WORD_PERIOD:.4e}",
+              f"write {raw}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+INCLUDES = [ROOT / "benches" / "sources.spice", ROOT / "netlists" / "decoupling.spice",
+            ROOT / "netlists" / "cml_mux2.spice", ROOT / "netlists" / "cmos_tree.spice"]
+
+
+def deck_devices(netlist, data, vdd, models):
+    """Devices of the given models in the bench, in ngspice's flat names."""
+    text = "\n".join(Path(path).read_text() for path in [netlist] + INCLUDES)
+    top = "\n".join(line for line in deck_lines(data, vdd) if line.upper().startswith("X"))
+    return lane_measure.mos_devices(text + "\n" + top + "\n", models=models)
 
 
 def finite(*arrays):
@@ -236,9 +273,24 @@ def mos_count(cells, tree):
     text = Path(tree).read_text()
     total = len(device.findall(text))
     for name, path in cells.items():
-        instances = len(re.findall(rf"^\s*X\S+\s.*\s{name}\s*$", text, re.MULTILINE))
+        instances = len(re.findall(rf"^\s*X\S+\s.*\s{name}(\s+\w+=\S+)*\s*$", text, re.MULTILINE))
         total += instances * len(device.findall(Path(path).read_text()))
     return total
+
+
+def boundary(time, data, clock, data_level, clock_level, edge, start, stop):
+    """Least setup and hold over several data nodes captured by one clock node."""
+    return timing.least(timing.capture_margins(time, wave, clock, data_level, clock_level, edge, start, stop)
+                        for wave in data)
+
+
+def edge_delays(time, clock, wave, level, start=0.0):
+    """Delays of the rising and of the falling crossings of wave after start, each from the latest
+    clock crossing before it."""
+    edges, _ = crossings(time, clock, level)
+    at, direction = crossings(time, wave, level)
+    late = at > start
+    return launch_delays(edges, at[late & (direction > 0)]), launch_delays(edges, at[late & (direction < 0)])
 
 
 def main():
@@ -252,29 +304,93 @@ def main():
     slots = expected_streams(data)
     stop = slots[-1][2] + SLOT + 0.1e-9
     settled = min(start for n, j, start, bits in slots if n == SKIP_WORDS) - SLOT / 2
-    table = folder / "cmos_tree.txt"
+    last = slots[-1][2] + SLOT
+    npn = deck_devices(netlist, data, vdd, ("npn13g2",))
+    mos = deck_devices(netlist, data, vdd, ("sg13_lv_nmos", "sg13_lv_pmos"))
+    nodes = sorted(({net for _, c, _, e, _ in npn for net in (c, e)} | {net for device in mos for net in device[1:]}
+                    | {"ck312", "ck625", "k1p", "k1n"} | {f"w{k}" for k in range(32)}
+                    | {f"qp{s}" for s in range(STREAMS)} | {f"qn{s}" for s in range(STREAMS)}
+                    | {f"xdut.s16_{t}" for t in range(16)} | {f"xdut.{name}" for name in ("c312", "c312b", "c625", "c625b")}
+                    | {f"xdut.xlvl_{s}.vb" for s in range(STREAMS)}) - {"0"})
+    saves = ["i(vtree_dd)", "i(vtree_cc)"] + [f"v({net})" for net in nodes]
+    saves += [f"@q.{name}.qnpn13g2[vbc]" for name, *_ in npn]
+    raw = folder / "cmos_tree.raw"
     deck = folder / "cmos_tree.sp"
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    deck.write_text(deck_text(header, netlist, data, vdd, settled, stop, table.name))
+    start = start_state(folder, header, netlist, data, vdd)
+    deck.write_text(deck_text(header, netlist, data, vdd, settled, stop, saves, raw.name, start))
     log = spice.run(deck)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = cpu.ru_utime + cpu.ru_stime - usage.ru_utime - usage.ru_stime
+    return report(folder, data, vdd, vcc, log, cpu, raw, npn, mos)
+
+
+def report(folder, data, vdd, vcc, log, cpu, raw, npn, mos):
+    """Figures of a finished run; 1 when a stream, glitch or device limit fails."""
+    slots = expected_streams(data)
+    stop = slots[-1][2] + SLOT + 0.1e-9
+    settled = min(start for n, j, start, bits in slots if n == SKIP_WORDS) - SLOT / 2
     currents = spice.measures(log, ["idd", "icc"])
 
-    time, wave = spice.read_wrdata(table, 2 * STREAMS + 4 + 16 + 6 * STREAMS)
-    diffs = wave[:, 0:2 * STREAMS:2] - wave[:, 1:2 * STREAMS:2]
-    ck625, ck312 = wave[:, 2 * STREAMS], wave[:, 2 * STREAMS + 2]
-    stream16 = wave[:, 2 * STREAMS + 4:2 * STREAMS + 20]
-    shifter = wave[:, 2 * STREAMS + 20:].reshape(time.size, STREAMS, 6)
+    names, table = lane_measure.read_ngspice_raw(raw)
+    vectors = {name.lower(): table[:, index] for index, name in enumerate(names)}
+    time = vectors.pop("time")
+    if time[-1] < stop * (1 - 1e-6):
+        raise CheckError(f"record ends at {time[-1]:.4g} s of {stop:.4g} s")
 
-    # bit check
-    errors, checked, glitches = compare_streams(time, diffs, slots)
+    def v(net):
+        key = f"v({net})"
+        if key not in vectors:
+            raise CheckError(f"{key} not in the raw file")
+        return vectors[key]
+
+    diffs = np.stack([v(f"qp{s}") - v(f"qn{s}") for s in range(STREAMS)], axis=1)
+    half = vdd / 2
+
+    # bit check at the 8:4 capture instants
+    edges, direction = crossings(time, v("k1p") - v("k1n"))
+    capture = capture_times(slots, edges[direction < 0])
+    errors, checked, glitches = compare_streams(time, diffs, slots, capture)
     show("stream_errors", errors)
     show("bits_checked", checked)
     show("stream_glitches", glitches)
 
-    # launch to output delays
-    edges625, _ = crossings(time, ck625, vdd / 2)
+    # clock buffers, source to slice pins
+    for name, source in (("c312", "ck312"), ("c625", "ck625")):
+        rise, fall = edge_delays(time, v(source), v(f"xdut.{name}"), half, settled)
+        late = np.concatenate([rise, fall])
+        show(f"clock_{name[1:]}_delay_min_ps", np.min(late) * 1e12)
+        show(f"clock_{name[1:]}_delay_max_ps", np.max(late) * 1e12)
+
+    # 32:16 outputs from their own clock pin, rising and falling apart
+    rises, falls = [], []
+    for t in range(16):
+        rise, fall = edge_delays(time, v("xdut.c312"), v(f"xdut.s16_{t}"), half, settled)
+        rises.append(rise)
+        falls.append(fall)
+    rises, falls = np.concatenate(rises), np.concatenate(falls)
+    show("delay_32to16_rise_min_ps", np.min(rises) * 1e12)
+    show("delay_32to16_rise_max_ps", np.max(rises) * 1e12)
+    show("delay_32to16_fall_min_ps", np.min(falls) * 1e12)
+    show("delay_32to16_fall_max_ps", np.max(falls) * 1e12)
+
+    # 16:8 outputs from the 625 MHz source, and their edges, which the cml_tree bench copies
+    launches, rise_times, fall_times = [], [], []
+    for s in range(STREAMS):
+        rise, fall = edge_delays(time, v("ck625"), v(f"xdut.s8_{s}"), half, settled)
+        launches += [rise, fall]
+        window = time > settled
+        rising, falling = cml_measure.edge_times(time[window], v(f"xdut.s8_{s}")[window], 0.0, vdd)
+        rise_times.append(rising)
+        fall_times.append(falling)
+    launches = np.concatenate(launches)
+    show("delay_16to8_min_ps", np.min(launches) * 1e12)
+    show("delay_16to8_max_ps", np.max(launches) * 1e12)
+    show("edge_16to8_rise_ps", np.mean(np.concatenate(rise_times)) * 1e12)
+    show("edge_16to8_fall_ps", np.mean(np.concatenate(fall_times)) * 1e12)
+
+    # 16:8 through lvl_up, from the 625 MHz source
+    edges625, _ = crossings(time, v("ck625"), half)
     out_delays = []
     for s in range(STREAMS):
         at, _ = crossings(time, diffs[:, s])
@@ -283,19 +399,22 @@ def main():
     show("delay_min_ps", np.min(out_delays) * 1e12)
     show("delay_max_ps", np.max(out_delays) * 1e12)
 
-    edges312, _ = crossings(time, ck312, vdd / 2)
-    mid_delays = []
-    for t in range(16):
-        at, _ = crossings(time, stream16[:, t], vdd / 2)
-        mid_delays.append(launch_delays(edges312, at[at > settled]))
-    mid_delays = np.concatenate(mid_delays)
-    show("delay_32to16_min_ps", np.min(mid_delays) * 1e12)
-    show("delay_32to16_max_ps", np.max(mid_delays) * 1e12)
+    # setup and hold at each boundary, at the capturing cell's own pins
+    # Each window holds the captures of the compared words only, so no capture near the end of the
+    # record counts its hold to the record's end.
+    first_word = FIRST_LAUNCH + SKIP_WORDS * WORD_PERIOD
+    last_word = FIRST_LAUNCH + (WORDS - 1) * WORD_PERIOD + 0.75 * WORD_PERIOD
+    last_slot = slots[-1][2] + SLOT / 2
+    words_in = boundary(time, [v(f"w{k}") for k in range(32)], v("xdut.c312b"), half, half, +1, first_word, last_word)
+    mid = boundary(time, [v(f"xdut.s16_{t}") for t in range(16)], v("xdut.c625b"), half, half, +1, settled, last_slot)
+    handoff = boundary(time, diffs.T, v("k1p") - v("k1n"), 0.0, 0.0, -1, settled, last_slot)
+    for name, margins in (("word_to_32", words_in), ("32_to_16", mid), ("16_to_84", handoff)):
+        show(f"setup_{name}_ps", margins.setup * 1e12)
+        show(f"hold_{name}_ps", margins.hold * 1e12)
 
     # levels at the capture instants
     late_window = time > settled
-    capture = np.array([start + CAPTURE_AFTER for n, j, start, bits in slots if n >= SKIP_WORDS])
-    sides = np.stack([sample(time, wave[:, k], capture) for k in range(2 * STREAMS)])
+    sides = np.stack([sample(time, v(f"q{side}{s}"), capture) for s in range(STREAMS) for side in "pn"])
     high = np.maximum(sides[0::2], sides[1::2])
     low = np.minimum(sides[0::2], sides[1::2])
     show("swing_min_mv", np.min(high - low) * 1e3)
@@ -306,28 +425,44 @@ def main():
     offsets = []
     for s in range(STREAMS):
         stream_high, stream_low = np.median(high[s]), np.median(low[s])
-        offsets.append(crossing_offsets(time[late_window], wave[late_window, 2 * s], wave[late_window, 2 * s + 1],
+        offsets.append(crossing_offsets(time[late_window], v(f"qp{s}")[late_window], v(f"qn{s}")[late_window],
                                         stream_high, stream_low))
     offsets = np.concatenate(offsets)
     show("cross_offset_min_mv", np.min(offsets) * 1e3)
     show("cross_offset_max_mv", np.max(offsets) * 1e3)
 
-    # level shifter device stress
+    # device limits after the supplies settle: every sg13_lv and npn13G2 in the bench
     late = time > settled
-    cascode = [cascode_stress(shifter[late, s], wave[late, 2 * s], wave[late, 2 * s + 1]) for s in range(STREAMS)]
-    show("lvl_nmos_max_v", max(switch_stress(shifter[late, s]) for s in range(STREAMS)))
+    shifter = [np.stack([v(f"xdut.s8_{s}"), v(f"xdut.s8b_{s}"), v(f"xdut.xlvl_{s}.ep"), v(f"xdut.xlvl_{s}.en"),
+                         v(f"xdut.xlvl_{s}.tail"), v(f"xdut.xlvl_{s}.vb")], axis=1)[late] for s in range(STREAMS)]
+    cascode = [cascode_stress(shifter[s], v(f"qp{s}")[late], v(f"qn{s}")[late]) for s in range(STREAMS)]
+    show("lvl_nmos_max_v", max(switch_stress(shifter[s]) for s in range(STREAMS)))
     show("lvl_npn_vce_max_v", max(vce for vce, vbc in cascode))
     show("lvl_npn_vbc_max_v", max(vbc for vce, vbc in cascode))
+    stress = cml_measure.npn_stress(time, vectors, npn, settled)
+    warned = lane_measure.npn_overstress(log, MAX_WARNINGS)
+    lv_nodes = {net: vectors[f"v({net})"][late] for device in mos for net in device[1:] if net != "0"}
+    lv_stressed = lane_measure.mos_overstress(time[late], lv_nodes, mos)
+    show("npn_checked", stress["count"])
+    show("npn_vce_max_v", stress["vce_max"])
+    show("npn_vbc_internal_max_v", stress["vbc_max"])
+    show("npn_kit_warnings", len(warned))
+    show("lv_checked", len(mos))
+    show("lv_overstressed", len(lv_stressed))
+    print(f"# largest Vce {stress['vce_device']}, largest internal Vbc {stress['vbc_device']}", file=sys.stderr)
+    for name in lv_stressed:
+        print(f"# sg13_lv past 1.32 V: {name}", file=sys.stderr)
 
     # supplies and cost
-    show("idd_ma", -currents["idd"] * 1e3)
-    show("icc_ma", -currents["icc"] * 1e3)
+    show("idd_ma", currents["idd"] * 1e3)
+    show("icc_ma", currents["icc"] * 1e3)
     show("mos_count", mos_count({"ser_slice": ROOT / "cells" / "ser_slice.spice",
                                  "lvl_up": ROOT / "cells" / "lvl_up.spice"},
                                 ROOT / "netlists" / "cmos_tree.spice"))
     show("cpu_s", cpu)
     show("cpu_per_ns_s", cpu / (stop * 1e9))
-    return 0 if errors == 0 and glitches == 0 else 1
+    failed = (errors or glitches or warned or lv_stressed or stress["vce_max"] > 1.6 or stress["vbc_max"] > 0.5)
+    return 1 if failed else 0
 
 
 def show(name, value):

@@ -7,6 +7,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import buffer_deck  # noqa: E402
+import cml_tree  # noqa: E402
 from enspex import channel, prbs, spice  # noqa: E402
 
 UI = 100e-12
@@ -80,16 +81,14 @@ def read_record(table):
     return time, {name: columns[:, index] for index, (name, _) in enumerate(PROBES)}
 
 
-# serialiser: CML 8:1 tree into stage 1, every line from bias_gen
+# serialiser: CML 8:1 tree into stage 1 on the lane's sources, streams from lvl_up, lines from bias_gen
 
-TREE_FIRST = 1.8e-9
-TREE_SLOT = 800e-12
-TREE_LAUNCH = 250e-12
+TREE_FIRST = cml_tree.FIRST_WINDOW
+# ramp of the fitted output source
 TREE_DATA_EDGE = 60e-12
-TREE_CLOCKS = [("c1", 1.25e9, 60e-12), ("c2", 2.5e9, 40e-12), ("c5", 5e9, 30e-12)]
-TREE_EDGE_ORIGIN = 2e-9
 TREE_SETTLE_BITS = 12
 TREE_FIT_BITS = 24
+TREE_LOAD = "XPRE qp qn s1p s1n ib_pre vcc_load vdd 0 tx_predriver"
 
 
 def tree_bits():
@@ -102,42 +101,13 @@ def tree_deck(header, netlist, table):
     Output bit n leaves between TREE_FIRST + n UI and one UI later, plus the tree's delay.
     """
     bits = tree_bits()
-    slots = len(bits) // 8
     stop = TREE_FIRST + (TREE_SETTLE_BITS + TREE_FIT_BITS + 2) * UI
-    lines = ["* serialiser edges for the model", f".include {header}", f".include {netlist}",
-             f".include {ROOT / 'netlists' / 'cml_mux2.spice'}", f".include {ROOT / 'netlists' / 'cml_tree.spice'}",
-             "", "* supplies and bias", "VCCR vccr 0 {vcc}", "VCC vcc 0 {vcc}", "VDD vdd 0 {vdd}",
-             "IREF 0 iref 50u", "RIREF iref 0 1Meg", "VEN en 0 {vdd}",
-             "XBIAS iref ib_tree ib_clk ib_lvl ibpre imain iemph_a iemph_b ibias3 ibias4 en vccr vdd 0 bias_gen",
-             "", "* clocks through 50 ohm"]
-    for name, frequency, edge in TREE_CLOCKS:
-        period = 1 / frequency
-        delay = (TREE_EDGE_ORIGIN - edge / 2) % period
-        shape = f"{delay:.4e} {edge:.4e} {edge:.4e} {period / 2 - edge:.4e} {period:.4e}"
-        lines += [f"V{name}p {name}p_s vcc pulse(-0.55 -0.15 {shape})",
-                  f"V{name}n {name}n_s vcc pulse(-0.15 -0.55 {shape})",
-                  f"R{name}p {name}p_s {name}p 50", f"R{name}n {name}n_s {name}n 50"]
-    lines += ["", "* streams through 50 ohm: stream s carries bits s, s+8, ..."]
-    first_slot = TREE_EDGE_ORIGIN + TREE_LAUNCH - 2 * TREE_SLOT
-    for index in range(8):
-        stream = [bits[8 * slot + index] for slot in range(slots)]
-        for side in ("p", "n"):
-            levels = [0.0 if (bit if side == "p" else 1 - bit) else -0.3 for bit in stream]
-            points = [(0.0, levels[0])]
-            for slot in range(1, slots):
-                if levels[slot] != levels[slot - 1]:
-                    change = first_slot + slot * TREE_SLOT
-                    points += [(change, levels[slot - 1]), (change + TREE_DATA_EDGE, levels[slot])]
-            text = " ".join(f"{t:.4e} {v:.4f}" for t, v in points)
-            lines += [f"Vd{side}{index} d{side}{index}_s vcc pwl({text})",
-                      f"Rd{side}{index} d{side}{index}_s a{side}{index} 50"]
-    ports = " ".join(f"ap{index} an{index}" for index in range(8))
-    lines += ["", "* tree and its load",
-              f"XT {ports} c1p c1n c2p c2n c5p c5n qp qn ib_tree ib_clk vcc vdd 0 cml_tree",
-              "XPRE qp qn s1p s1n ibpre vcc vdd 0 tx_predriver",
-              # KLU halves the run at tt. Its operating point leaves the latches in other states,
-              # which the settle bits flush (0.15 mV against the default solver from there on).
-              "", ".option klu", ".control", f"tran 1p {stop:.4e} 0 4p", "let serial = v(qp) - v(qn)",
+    lines = ["* serialiser edges for the model", f".include {header}", f".include {netlist}"]
+    lines += [f".include {path}" for path in cml_tree.INCLUDES] + [""]
+    lines += cml_tree.bench_lines(bits, TREE_LOAD)
+    # KLU halved the run at tt with the earlier square-clock sources. Its operating point leaves the
+    # latches in other states, which the settle bits flush (0.15 mV against the default solver then).
+    lines += ["", ".option klu", ".control", f"tran 1p {stop:.4e} 0 4p", "let serial = v(qp) - v(qn)",
               f"wrdata {table} serial", ".endc", ".end"]
     return "\n".join(lines) + "\n", bits, stop
 

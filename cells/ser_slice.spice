@@ -1,5 +1,5 @@
 * ser_slice: CMOS retimed 2:1, d0 first
-.subckt ser_slice d0 d1 clk clkb q qb vcc vdd vss
+.subckt ser_slice d0 d1 clk clkb q qb vcc vdd vss params: wnout=0.8u wpout=3.2u
 
 * Static latches, so that the slice holds its data with the clocks stopped and the tree has no
 * floating node. Gates are 0.3u/0.6u at minimum length, twice the minimum width, and the feedback
@@ -55,14 +55,16 @@ XMM6 ay clkb mb vdd sg13_lv_pmos w=0.5u l=0.13u
 XMM7 cz clkb mb vss sg13_lv_nmos w=0.5u l=0.13u
 XMM8 cz clk mb vdd sg13_lv_pmos w=0.5u l=0.13u
 
-* outputs, sized for the lvl_up switch gates (4u) and 5 fF of wire
-* The PMOS is twice as strong as the NMOS, so q and qb rise faster than they fall and cross above
-* vdd/2. A crossing at vdd/2 turned both lvl_up switches nearly off at each edge, and both of its
-* outputs rose together.
-XMO1 q mb vss vss sg13_lv_nmos w=0.8u l=0.13u
-XMO2 q mb vdd vdd sg13_lv_pmos w=3.2u l=0.13u
-XMO3 qb m vss vss sg13_lv_nmos w=0.8u l=0.13u
-XMO4 qb m vdd vdd sg13_lv_pmos w=3.2u l=0.13u
+* outputs
+* The default is skewed for lvl_up's 4u switch gates and 5 fF of wire. With the PMOS four times the
+* NMOS, q and qb rise faster than they fall and cross above vdd/2, so one lvl_up switch turns on
+* before the other turns off (a crossing at vdd/2 left both nearly off and both outputs rose).
+* A slice that drives another slice takes a balanced stage through wnout and wpout, because the
+* skewed one makes its falling edges late enough to miss the next latch.
+XMO1 q mb vss vss sg13_lv_nmos w={wnout} l=0.13u
+XMO2 q mb vdd vdd sg13_lv_pmos w={wpout} l=0.13u
+XMO3 qb m vss vss sg13_lv_nmos w={wnout} l=0.13u
+XMO4 qb m vdd vdd sg13_lv_pmos w={wpout} l=0.13u
 
 * wire loads
 XWAX ax vss cparasitic c=0.5f

@@ -2,16 +2,27 @@
 .subckt cml_tree ap0 an0 ap1 an1 ap2 an2 ap3 an3 ap4 an4 ap5 an5 ap6 an6 ap7 an7
 + c1p c1n c2p c2n c5p c5n qp qn ib_tree ib_clk vcc vdd vss
 
-* Clock phase. The CMOS streams change on the 625 MHz edges and arrive 150 to 350 ps later,
-* and the 8:4 stage captures them on the falling edge of the 1.25 GHz clock, 400 ps after the
-* edge that launched them. Each mux2 output changes on both edges of its own clock, which are
-* rising edges of the next clock, and the next stage again captures on its falling edge, half a
-* bit later. Every mux2 therefore takes its clock uninverted.
+* Clock phase
+* Every clock source rises at 2 ns + k periods. The CMOS streams change on every 625 MHz edge,
+* which is a rising edge of the 1.25 GHz clock, and arrive 0.2 to 0.5 ns later. The 8:4 stage
+* captures them on the next rising edge of the 1.25 GHz clock, 0.8 ns after the launching edge,
+* because XCK1 takes c1 with its pins swapped. Each mux2 captures when its own ckp falls, sends a
+* half a clock later and b one clock later, so its output changes on both edges of its clock,
+* which are rising edges of the next clock. The 4:2 and 2:1 stages take their clocks uninverted
+* and capture half a bit after that change.
+*   8:4   captures streams m and m+4 when c1 rises, sends m when c1 falls (0.4 ns later) and m+4
+*         when c1 rises again
+*   4:2   captures 200 ps after each c1 edge, when c2 falls, and sends 200 ps later
+*   2:1   captures 100 ps after each c2 edge, when c5 falls, and sends 100 ps later
+* So a bit that the 16:8 stage launches on stream s leaves the 2:1 stage 1.8 ns + s x 100 ps after
+* its launching 625 MHz edge, plus the 2:1 selector's delay, and the streams leave in the order
+* 0 to 7.
 
 * Stage currents follow the bit rate that each mux2 output carries.
 
 * clock buffers, 1.25, 2.5 and 5 GHz
-XCK1 c1p c1n k1p k1n ib_clk vcc vdd vss clk_ef
+* c1 enters with its pins swapped, so the 8:4 latches capture when c1 rises
+XCK1 c1n c1p k1p k1n ib_clk vcc vdd vss clk_ef
 XCK2 c2p c2n k2p k2n ib_clk vcc vdd vss clk_ef
 XCK5 c5p c5n k5p k5n ib_clk vcc vdd vss clk_ef
 

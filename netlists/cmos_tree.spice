@@ -6,54 +6,67 @@
 + qp0 qn0 qp1 qn1 qp2 qn2 qp3 qn3 qp4 qn4 qp5 qn5 qp6 qn6 qp7 qn7
 + ibias_lvl vcc vdd vss
 
-* ngspice finds no DC solution for the tree (its latches are bistable), so decks that include it
-* start from zero with ramped supplies and uic.
+* The tree's latches are bistable, so an operating point needs source stepping or nodesets.
 
-* Clock phase. A ser_slice closes its input latches when its clk rises, then sends d0 while clk
-* is high and d1 while clk is low. Both stages take the inverted clock on clk, so each captures
-* on the falling edge of its true clock, half a bit after the data was launched:
-*   word to 32:16   launched 0.6 ns after ck312 rises, captured when ck312 falls
-*   32:16 to 16:8   launched on either ck312 edge (a ck625 rising edge), captured when ck625 falls
-*   16:8 to 8:4     launched on either ck625 edge, captured by the 8:4 latches on the next falling
-*                   edge of the 1.25 GHz clock, 400 ps later
+* Clock phase
+* Every clock source rises at 2 ns + k periods, ck312 and ck625 together. A ser_slice closes its
+* input latches when its clk rises, then sends d0 while clk is high and d1 while it is low. Both
+* CMOS stages take the complement clock on clk, so each captures when its true clock falls:
+*   word to 32:16   word launched 0.6 ns after ck312 rises, captured when ck312 falls, 1.0 ns later
+*   32:16 to 16:8   launched on each ck312 edge (a ck625 rise), captured when ck625 falls, 0.8 ns later
+*   16:8 to 8:4     launched on each ck625 edge (a 1.25 GHz rise), captured by the 8:4 latches when
+*                   the 1.25 GHz clock next rises, 0.8 ns later
+* So word bit k leaves the 16:8 stage on stream k mod 8, 1.8 ns after its word launch plus
+* (k div 8) slots of 0.8 ns. All eight streams change together at each ck625 edge.
 
-* 312.5 MHz clock buffers
-* An rppd and cap_cmim low-pass ahead of each inverter brings the buffer to about 195 ps at tt,
-* against 72 ps for the 625 MHz inverters. This keeps the 32:16 output changing at least 0.2 ns
-* after its launching edge at ff_cold. The resistor is 2 um wide for the 1.3 mA peak of a 50 ps
-* clock edge into 54 fF.
-XRc312 ck312b c312_x vss rppd w=2u l=4.8u
-XCc312 c312_x vss cap_cmim w=6u l=6u
-XMc312_n c312 c312_x vss vss sg13_lv_nmos w=2u l=0.13u
-XMc312_p c312 c312_x vdd vdd sg13_lv_pmos w=4u l=0.13u
-XRc312b ck312 c312b_x vss rppd w=2u l=4.8u
-XCc312b c312b_x vss cap_cmim w=6u l=6u
-XMc312b_n c312b c312b_x vss vss sg13_lv_nmos w=2u l=0.13u
-XMc312b_p c312b c312b_x vdd vdd sg13_lv_pmos w=4u l=0.13u
+* clock buffers
+* Both domains get the same two inverters per phase, and the 625 MHz phases carry a dummy load for
+* the eight slices they lack, so the two domains switch together at every corner. The first
+* inverter is small, to keep the 50 ohm source edge sharp, and the second drives 16 slices and
+* 60 fF of wire with a fan-out near 7.
+XMb312_n b312 ck312 vss vss sg13_lv_nmos w=1u l=0.13u
+XMb312_p b312 ck312 vdd vdd sg13_lv_pmos w=2u l=0.13u
+XMc312_n c312 b312 vss vss sg13_lv_nmos w=4u l=0.13u
+XMc312_p c312 b312 vdd vdd sg13_lv_pmos w=8u l=0.13u
+XMb312b_n b312b ck312b vss vss sg13_lv_nmos w=1u l=0.13u
+XMb312b_p b312b ck312b vdd vdd sg13_lv_pmos w=2u l=0.13u
+XMc312b_n c312b b312b vss vss sg13_lv_nmos w=4u l=0.13u
+XMc312b_p c312b b312b vdd vdd sg13_lv_pmos w=8u l=0.13u
+XMb625_n b625 ck625 vss vss sg13_lv_nmos w=1u l=0.13u
+XMb625_p b625 ck625 vdd vdd sg13_lv_pmos w=2u l=0.13u
+XMc625_n c625 b625 vss vss sg13_lv_nmos w=4u l=0.13u
+XMc625_p c625 b625 vdd vdd sg13_lv_pmos w=8u l=0.13u
+XMb625b_n b625b ck625b vss vss sg13_lv_nmos w=1u l=0.13u
+XMb625b_p b625b ck625b vdd vdd sg13_lv_pmos w=2u l=0.13u
+XMc625b_n c625b b625b vss vss sg13_lv_nmos w=4u l=0.13u
+XMc625b_p c625b b625b vdd vdd sg13_lv_pmos w=8u l=0.13u
 
-* 625 MHz clock buffers, one inverter from the opposite phase
-XMc625_n c625 ck625b vss vss sg13_lv_nmos w=2u l=0.13u
-XMc625_p c625 ck625b vdd vdd sg13_lv_pmos w=4u l=0.13u
-XMc625b_n c625b ck625 vss vss sg13_lv_nmos w=2u l=0.13u
-XMc625b_p c625b ck625 vdd vdd sg13_lv_pmos w=4u l=0.13u
+* dummy clock load of eight slices on each 625 MHz phase
+* A slice puts 1.6u of NMOS and 1.75u of PMOS gate on its clk pin and the reverse on clkb, so eight
+* take 12.8u and 14u, here as gates with their channels on the rails.
+XMd625_n vss c625 vss vss sg13_lv_nmos w=14u l=0.13u ng=8
+XMd625_p vdd c625 vdd vdd sg13_lv_pmos w=12.8u l=0.13u ng=8
+XMd625b_n vss c625b vss vss sg13_lv_nmos w=12.8u l=0.13u ng=8
+XMd625b_p vdd c625b vdd vdd sg13_lv_pmos w=14u l=0.13u ng=8
 
 * 32:16 at 312.5 MHz, slice t takes word bits t and t+16
-XS32_0 w0 w16 c312b c312 s16_0 s16b_0 vcc vdd vss ser_slice
-XS32_1 w1 w17 c312b c312 s16_1 s16b_1 vcc vdd vss ser_slice
-XS32_2 w2 w18 c312b c312 s16_2 s16b_2 vcc vdd vss ser_slice
-XS32_3 w3 w19 c312b c312 s16_3 s16b_3 vcc vdd vss ser_slice
-XS32_4 w4 w20 c312b c312 s16_4 s16b_4 vcc vdd vss ser_slice
-XS32_5 w5 w21 c312b c312 s16_5 s16b_5 vcc vdd vss ser_slice
-XS32_6 w6 w22 c312b c312 s16_6 s16b_6 vcc vdd vss ser_slice
-XS32_7 w7 w23 c312b c312 s16_7 s16b_7 vcc vdd vss ser_slice
-XS32_8 w8 w24 c312b c312 s16_8 s16b_8 vcc vdd vss ser_slice
-XS32_9 w9 w25 c312b c312 s16_9 s16b_9 vcc vdd vss ser_slice
-XS32_10 w10 w26 c312b c312 s16_10 s16b_10 vcc vdd vss ser_slice
-XS32_11 w11 w27 c312b c312 s16_11 s16b_11 vcc vdd vss ser_slice
-XS32_12 w12 w28 c312b c312 s16_12 s16b_12 vcc vdd vss ser_slice
-XS32_13 w13 w29 c312b c312 s16_13 s16b_13 vcc vdd vss ser_slice
-XS32_14 w14 w30 c312b c312 s16_14 s16b_14 vcc vdd vss ser_slice
-XS32_15 w15 w31 c312b c312 s16_15 s16b_15 vcc vdd vss ser_slice
+* balanced outputs, 1.5u and 2.4u, for rise and fall delays within 20% at every corner
+XS32_0 w0 w16 c312b c312 s16_0 s16b_0 vcc vdd vss ser_slice wnout=1.5u wpout=2.4u
+XS32_1 w1 w17 c312b c312 s16_1 s16b_1 vcc vdd vss ser_slice wnout=1.5u wpout=2.4u
+XS32_2 w2 w18 c312b c312 s16_2 s16b_2 vcc vdd vss ser_slice wnout=1.5u wpout=2.4u
+XS32_3 w3 w19 c312b c312 s16_3 s16b_3 vcc vdd vss ser_slice wnout=1.5u wpout=2.4u
+XS32_4 w4 w20 c312b c312 s16_4 s16b_4 vcc vdd vss ser_slice wnout=1.5u wpout=2.4u
+XS32_5 w5 w21 c312b c312 s16_5 s16b_5 vcc vdd vss ser_slice wnout=1.5u wpout=2.4u
+XS32_6 w6 w22 c312b c312 s16_6 s16b_6 vcc vdd vss ser_slice wnout=1.5u wpout=2.4u
+XS32_7 w7 w23 c312b c312 s16_7 s16b_7 vcc vdd vss ser_slice wnout=1.5u wpout=2.4u
+XS32_8 w8 w24 c312b c312 s16_8 s16b_8 vcc vdd vss ser_slice wnout=1.5u wpout=2.4u
+XS32_9 w9 w25 c312b c312 s16_9 s16b_9 vcc vdd vss ser_slice wnout=1.5u wpout=2.4u
+XS32_10 w10 w26 c312b c312 s16_10 s16b_10 vcc vdd vss ser_slice wnout=1.5u wpout=2.4u
+XS32_11 w11 w27 c312b c312 s16_11 s16b_11 vcc vdd vss ser_slice wnout=1.5u wpout=2.4u
+XS32_12 w12 w28 c312b c312 s16_12 s16b_12 vcc vdd vss ser_slice wnout=1.5u wpout=2.4u
+XS32_13 w13 w29 c312b c312 s16_13 s16b_13 vcc vdd vss ser_slice wnout=1.5u wpout=2.4u
+XS32_14 w14 w30 c312b c312 s16_14 s16b_14 vcc vdd vss ser_slice wnout=1.5u wpout=2.4u
+XS32_15 w15 w31 c312b c312 s16_15 s16b_15 vcc vdd vss ser_slice wnout=1.5u wpout=2.4u
 
 * 16:8 at 625 MHz, slice s takes streams s and s+8
 XS16_0 s16_0 s16_8 c625b c625 s8_0 s8b_0 vcc vdd vss ser_slice
@@ -76,6 +89,10 @@ XLVL_6 s8_6 s8b_6 qp6 qn6 ibias_lvl vcc vdd vss lvl_up
 XLVL_7 s8_7 s8b_7 qp7 qn7 ibias_lvl vcc vdd vss lvl_up
 
 * clock wires, estimated at 0.2 fF/um along the slices each clock serves
+XCW_b312 b312 vss cparasitic c=3f
+XCW_b312b b312b vss cparasitic c=3f
+XCW_b625 b625 vss cparasitic c=3f
+XCW_b625b b625b vss cparasitic c=3f
 XCW_ck312 ck312 vss cparasitic c=10f
 XCW_ck312b ck312b vss cparasitic c=10f
 XCW_ck625 ck625 vss cparasitic c=10f
@@ -84,6 +101,9 @@ XCW_c312 c312 vss cparasitic c=60f
 XCW_c312b c312b vss cparasitic c=60f
 XCW_c625 c625 vss cparasitic c=30f
 XCW_c625b c625b vss cparasitic c=30f
+* dummy wire, so each 625 MHz phase carries 60 fF like the 312.5 MHz ones
+XCW_d625 c625 vss cparasitic c=30f
+XCW_d625b c625b vss cparasitic c=30f
 
 * word wires
 XCW_w0 w0 vss cparasitic c=10f

@@ -83,28 +83,48 @@ def synthetic(data, delay, polarity=1.0):
     return time, diffs, slots
 
 
+def slot_captures(slots, after=bench.SLOT + 30e-12):
+    return np.array([start + after for n, j, start, bits in slots if n >= 2])
+
+
+def test_capture_times_pick_the_edge_ending_each_slot():
+    data = bench.words(4)
+    slots = bench.expected_streams(data)
+    starts = np.array([start for n, j, start, bits in slots])
+    # falling clock edges 30 ps after every slot boundary, and rising ones between
+    edges = np.concatenate([starts + 30e-12, [starts[-1] + bench.SLOT + 30e-12]])
+    found = bench.capture_times(slots, edges, skip_words=2)
+    assert np.allclose(found, slot_captures(slots))
+    assert np.allclose(bench.capture_times(slots, edges[::-1], skip_words=2), found)
+    with pytest.raises(bench.CheckError):
+        bench.capture_times(slots, edges[:-1], skip_words=2)
+    with pytest.raises(bench.CheckError):
+        bench.capture_times(slots, edges[::2], skip_words=2)
+
+
 def test_compare_streams_known_answers():
     data = bench.words(6)
     time, diffs, slots = synthetic(data, 0.2e-9)
-    errors, checked, glitches = bench.compare_streams(time, diffs, slots, skip_words=2)
+    captures = slot_captures(slots)
+    errors, checked, glitches = bench.compare_streams(time, diffs, slots, captures, skip_words=2)
     assert (errors, checked, glitches) == (0, 4 * 4 * bench.STREAMS, 0)
 
     wrong = data.copy()
     wrong[3, 12] ^= 1
     _, _, slots_wrong = synthetic(wrong, 0.2e-9)
-    assert bench.compare_streams(time, diffs, slots_wrong, skip_words=2)[0] == 1
+    assert bench.compare_streams(time, diffs, slots_wrong, captures, skip_words=2)[0] == 1
 
     _, inverted, _ = synthetic(data, 0.2e-9, polarity=-1.0)
-    assert bench.compare_streams(time, inverted, slots, skip_words=2)[0] == checked
+    assert bench.compare_streams(time, inverted, slots, captures, skip_words=2)[0] == checked
 
-    _, late, _ = synthetic(data, 0.45e-9)
-    assert bench.compare_streams(time, late, slots, skip_words=2)[0] > 0
+    _, late, _ = synthetic(data, 0.85e-9)
+    assert bench.compare_streams(time, late, slots, captures, skip_words=2)[0] > 0
 
     spiked = diffs.copy()
     middle = slots[-3][2] + 0.6e-9
     window = (time > middle) & (time < middle + 20e-12)
     spiked[window, 4] = -spiked[window, 4]
-    assert bench.compare_streams(time, spiked, slots, skip_words=2) == (0, checked, 2)
+    assert bench.compare_streams(time, spiked, slots, captures, skip_words=2) == (0, checked, 2)
 
 
 def test_compare_streams_rejects_short_waves():
@@ -112,7 +132,7 @@ def test_compare_streams_rejects_short_waves():
     time, diffs, slots = synthetic(data, 0.2e-9)
     keep = time < slots[-1][2]
     with pytest.raises(bench.CheckError):
-        bench.compare_streams(time[keep], diffs[keep], slots, skip_words=2)
+        bench.compare_streams(time[keep], diffs[keep], slots, slot_captures(slots), skip_words=2)
 
 
 def shifter_nodes(d, db, ep, en, tail, vb, count=5):
@@ -173,3 +193,45 @@ def test_crossing_offsets_bad_input_fails():
         bench.crossing_offsets(time, time + 2, 1 - time, 1.0, 0.0)
     with pytest.raises(bench.CheckError):
         bench.crossing_offsets(time, np.full(11, np.nan), 1 - time, 1.0, 0.0)
+
+
+def test_edge_delays_split_rising_and_falling():
+    time = np.arange(0, 6e-9, 1e-12)
+    clock = (np.sin(2 * np.pi * 0.5e9 * time) > 0).astype(float)
+    # the wave follows the clock 100 ps late when rising and 300 ps late when falling
+    wave = np.zeros_like(time)
+    for k in range(3):
+        wave[(time >= 2e-9 * k + 0.1e-9) & (time < 2e-9 * k + 1.3e-9)] = 1.0
+    rise, fall = bench.edge_delays(time, clock, wave, 0.5, start=0.5e-9)
+    assert np.allclose(rise, 0.1e-9, atol=2e-12) and rise.size == 2
+    assert np.allclose(fall, 0.3e-9, atol=2e-12) and fall.size == 3
+    swapped_rise, swapped_fall = bench.edge_delays(time, clock, 1 - wave, 0.5, start=0.5e-9)
+    assert np.allclose(swapped_rise, 0.3e-9, atol=2e-12)
+    assert np.allclose(swapped_fall, 0.1e-9, atol=2e-12)
+
+
+def test_mos_count_sees_instances_with_parameters(tmp_path):
+    cell = tmp_path / "cell.spice"
+    cell.write_text(".subckt cell a b params: w=1u\nXM1 a b 0 0 sg13_lv_nmos w={w} l=0.13u\n"
+                    "XM2 a b 1 1 sg13_lv_pmos w={w} l=0.13u\n.ends cell\n")
+    tree = tmp_path / "tree.spice"
+    tree.write_text("XA n1 n2 cell\nXB n1 n2 cell w=2u\nXM9 n1 n2 0 0 sg13_lv_nmos w=1u l=0.13u\n")
+    assert bench.mos_count({"cell": cell}, tree) == 5
+
+
+def test_bench_runs_on_the_lane_sources():
+    data = bench.words(3)
+    text = "\n".join(bench.deck_lines(data, 1.2))
+    assert text.count(" cmos_clock ") == 2 and text.count(" cml_clock ") == 1
+    assert "Xpvcc vccp vcc package_path" in text and "Xpvdd vddp vdd package_path" in text
+    assert "Xdecap vcc vdd 0 decoupling" in text
+    assert "pulse(" not in text.lower()
+    assert text.count(" cml_mux2 ") == 4
+    assert "Vvdd vddp 0 0" in "\n".join(bench.deck_lines(data, 1.2, vdd_on=False))
+    assert " cml_mux2 " not in "\n".join(bench.deck_lines(data, 1.2, load=False))
+
+
+def test_load_clock_buffer_matches_the_cml_tree():
+    tree = (Path(bench.ROOT) / "netlists" / "cml_tree.spice").read_text()
+    line = next(row for row in tree.splitlines() if row.startswith("XCK1 "))
+    assert line.split()[1:5] == bench.LOAD[0].split()[1:5]
