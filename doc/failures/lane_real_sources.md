@@ -48,3 +48,11 @@ At 52% duty the operating point failed dynamic and true gmin stepping and was fo
 stepping, and its far-end mean spreads by 7.29 mV over whole PRBS7 periods, so that run had not
 settled as far as the others when its bits were compared. The duty error costs 14 mV and 0.10 UI
 of eye, and the jitter 6 mV and 0.03 UI. A run of 128 bits says nothing about error rates.
+
+## Cause at the slow corners
+
+The 28 errors came from the serialiser's timing, not from the channel or the supplies: the CMOS
+clock buffers and the 32:16 slices' skewed outputs made the 16:8 stage miss the falling edges, and
+the 8:4 latches closed too soon after the CMOS streams crossed. The note on the serialiser with the
+lane's real sources gives the cause, the fix and the margins of every boundary. The lane itself has
+not been rerun on that fix here.
