@@ -29,14 +29,14 @@ INCLUDES = [ROOT / "benches" / "sources.spice", ROOT / "netlists" / "decoupling.
 # 8:4 muxes (streams 0, 2, 4, 6) get the earliest launch and fastest edges of the cmos_tree bench
 # over the four corners (ff_cold, first crossing 221 ps after the 625 MHz source edge, 36 and 55 ps
 # from 20 to 80%), and the other half the latest and slowest (ss_hot, last crossing 531 ps, 68 and
-# 107 ps), so the 8:4 margins hold with the CMOS side at any corner. Launch is where both sides
-# start to move, and the edges run from 0 to 100%.
+# 107 ps), so the 8:4 margins hold with the CMOS side at any corner. Those figures are the schematic
+# runs of commit 56fee18. Launch is where both sides start to move, and the edges run from 0 to 100%.
 EARLY = (190e-12, 60e-12, 90e-12)
 LATE = (440e-12, 115e-12, 180e-12)
 FIRST_LAUNCH = EDGE_T0 - 2 * SLOT
 
-# Bit n of the sequence leaves the 2:1 stage 1.8 ns after the 625 MHz edge that launched it into
-# the 8:4 stage, n slots of 100 ps after the first launch edge.
+# Bit n of the sequence leaves the 2:1 stage 1.8 ns + n x 100 ps after the first 625 MHz edge
+# that launches streams into the 8:4 stage.
 FIRST_WINDOW = FIRST_LAUNCH + 1.8e-9
 SETTLE_BITS = 22
 CHECKED_BITS = 140
