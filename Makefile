@@ -5,7 +5,7 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 CORNER ?= tt
 
-.PHONY: all venv build test check signoff lane model model-plots logic emph-table loop-plots channel tables clean
+.PHONY: all venv build test check signoff lane lane-duty lane-jitter model model-plots logic emph-table loop-plots channel tables clean
 
 all: check
 
@@ -31,6 +31,13 @@ check: build test signoff
 
 lane: venv
 	signoff sim signoff/lane.toml lane --corner $(CORNER)
+
+# the lane with the 5 GHz clock at 52% duty, or with 3 ps rms of jitter (seed 2026); not in CI
+lane-duty: venv
+	LANE_C5_DUTY=0.52 signoff sim signoff/lane.toml lane --corner $(CORNER) --out build/sim/lane_duty_$(CORNER)
+
+lane-jitter: venv
+	LANE_C5_JITTER_PS=3 signoff sim signoff/lane.toml lane --corner $(CORNER) --out build/sim/lane_jitter_$(CORNER)
 
 model: venv
 	signoff sim signoff/lane.toml model --corner $(CORNER)

@@ -5,7 +5,10 @@ import os
 for _name in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS"):
     os.environ.setdefault(_name, "1")
 
+import json  # noqa: E402
 import re  # noqa: E402
+import signal  # noqa: E402
+import subprocess  # noqa: E402
 import sys  # noqa: E402
 from pathlib import Path  # noqa: E402
 
@@ -28,12 +31,7 @@ DATA_EDGE = 80e-12
 SOURCE_OHMS = 50
 SEED = 0x7F
 
-# With real sources every clock is a sine through SOURCE_OHMS, as a band-limited source gives at
-# 5 GHz (20 to 80% in 0.205 of a period, 41 ps at 5 GHz), and each supply pin pair has 1 nH of
-# package. The sines are behavioural sources of time, which set no breakpoints: as PWL sources with
-# a point every 8 ps they had run 26 CPU-minutes at ss_hot unfinished.
-PACKAGE_OHMS = 0.2
-PACKAGE_HENRY = 1e-9
+SOURCES = ROOT / "benches" / "sources.spice"
 
 # Words 0 and 1 fill the pipeline, words 2 to 5 are compared (128 bits).
 SETTLE_WORDS = 2
@@ -48,27 +46,44 @@ ACTIVE_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "npn13g2")
 MAX_WARNINGS = 2000000
 DROPPED_FOR_CMOS = ("cml_tree", "tx_predriver", "tx_driver", "tx_pad")
 
-# Latencies are searched below the PRBS7 period, so a wrong alignment can never match.
-MAX_LATENCY_BITS = 120
+# First bit of a word, from its launch at the pins to the middle of its UI at the far end, in bits:
+#   10  launch to the 32:16 capture, when ck312 falls
+#    8  32:16 to the 16:8 capture, when ck625 falls
+#    8  16:8 to the 8:4 capture, on the rising edge of the 1.25 GHz clock
+#    4  8:4 selector, half a 1.25 GHz period
+#    2  4:2 capture, on the falling edge of the 2.5 GHz clock
+#    2  4:2 selector
+#    1  2:1 capture, on the falling edge of the 5 GHz clock
+#    1  2:1 selector
+#   17  channel (1.633 ns), buffer and pads (about 0.05 ns) and half a UI to the eye centre
+# The search spans one 1.25 GHz slot either way, far short of the 127-bit pattern, so a stream that
+# slips reads as errors near this latency. All eight streams slipping together read as a latency
+# 8 bits off, which latency_bits shows.
+EXPECTED_LATENCY_BITS = 10 + 8 + 8 + 4 + 2 + 2 + 1 + 1 + 17
+LATENCY_SPAN_BITS = 8
+POSITIONS = 8
 PHASE_STEPS = 20
 
 CMOS_CLOCKS = [("ck312", 312.5e6), ("ck625", 625e6)]
 CML_CLOCKS = [("c1", 1.25e9), ("c2", 2.5e9), ("c5", 5e9)]
 
-# Sine clocks and the package path are for runs outside CI, because with them the lane misses 28
-# of 108 compared bits at ss_hot and ss_cold. Those runs can add a duty cycle (high share) and
-# seeded rms jitter to the 5 GHz clock.
-REAL_SOURCES = os.environ.get("LANE_REAL_SOURCES", "0") == "1"
-SQUARE_CLOCK_EDGES = {"ck312": 50e-12, "ck625": 50e-12, "c1": 60e-12, "c2": 40e-12, "c5": 30e-12}
+# CML clocks are sines around vcc - 0.35 V with 0.2 V a side, the CMOS clocks rail to rail with
+# 60 ps edges. Runs outside CI can give the 5 GHz clock a duty cycle (high share) and seeded rms
+# jitter.
+CML_MIDDLE = "vcc-0.35"
+CML_AMPLITUDE = 0.2
+CMOS_RISE = 60e-12
 C5_DUTY = float(os.environ.get("LANE_C5_DUTY", "0.5"))
 C5_JITTER = float(os.environ.get("LANE_C5_JITTER_PS", "0")) * 1e-12
 JITTER_SEED = 2026
 JITTER_FROM = 1e-9
 
-# Pins fed by bench sources through SOURCE_OHMS; the power they deliver into the chip counts in the
-# energy, because the CML clock inputs sink a DC bias current from their sources.
-INPUT_PINS = ([f"w{bit}" for bit in range(WORD_BITS)]
-              + ["ck312", "ck312b", "ck625", "ck625b", "c1p", "c1n", "c2p", "c2n", "c5p", "c5n"])
+# Pins fed by bench sources through SOURCE_OHMS, with the source node behind each; the power they
+# deliver into the chip counts in the energy, because the CML clock inputs sink a DC bias current.
+CLOCK_PINS = {"ck312": ("ck312", "ck312b"), "ck625": ("ck625", "ck625b"),
+              "c1": ("c1p", "c1n"), "c2": ("c2p", "c2n"), "c5": ("c5p", "c5n")}
+INPUT_PINS = {f"w{bit}": f"w{bit}s" for bit in range(WORD_BITS)}
+INPUT_PINS.update({pin: f"x{clock}.{side}s" for clock, pins in CLOCK_PINS.items() for pin, side in zip(pins, "pn")})
 
 # supply probes in lane_top, by the block they feed; replica_cmp shares the replica's
 BLOCK_PROBES = {"bias_gen": "bias", "cmos_tree": "cmos", "cml_tree": "cml", "tx_predriver": "pre",
@@ -108,7 +123,7 @@ def sent_bits(words):
 # bench sources
 
 def clock_crossings(period, stop, jitter=0.0, seed=JITTER_SEED):
-    """Zero crossings of the true side at 50% duty, rising on EDGE + k * period.
+    """Zero crossings of the true side at 50% duty, rising on EDGE + k * period, as cml_clock has them.
 
     Each crossing after JITTER_FROM moves by a seeded normal draw of rms `jitter`. The list runs
     from the last crossing at or before t = 0 to beyond stop, and starts with a rising one.
@@ -128,42 +143,6 @@ def clock_crossings(period, stop, jitter=0.0, seed=JITTER_SEED):
     return crossings[start:]
 
 
-def clock_start(period):
-    """(level, hold, arrival) of the true side at t = 0.
-
-    A clock with a crossing at t = 0 is a plain sine from there, so its two sides start equal
-    (level, hold and arrival are 0). Any other holds level until hold, then falls or rises along
-    a quarter sine to its first crossing at arrival, as a square source would have started.
-    """
-    crossings = clock_crossings(period, 2 * period)
-    if np.any(crossings == 0):
-        return 0.0, 0.0, 0.0
-    upcoming = np.nonzero(crossings > 0)[0][0]
-    arrival = float(crossings[upcoming])
-    level = 1.0 if upcoming % 2 else -1.0
-    return level, arrival - min(arrival, period / 4), arrival
-
-
-def duty_offset(duty):
-    """Offset of the unit sine that moves its crossings to a high time of duty * period."""
-    if not 0 < duty < 1:
-        raise ValueError(f"duty {duty} must be between 0 and 1")
-    return float(np.sin(np.pi * (duty - 0.5)))
-
-
-def clock_wave(times, period, duty=0.5, shift=None):
-    """Unit wave of the true side at times; shift(times) delays the sine (jitter)."""
-    times = np.asarray(times, dtype=float)
-    level, hold, arrival = clock_start(period)
-    delay = np.zeros_like(times) if shift is None else shift(times)
-    wave = np.sin(2 * np.pi / period * (times - EDGE - delay))
-    if arrival > 0:
-        ramp = level * np.sin(np.pi / 2 * (arrival - times) / (arrival - hold))
-        wave = np.where(times < arrival, ramp, wave)
-        wave = np.where(times < hold, level, wave)
-    return wave + duty_offset(duty)
-
-
 def jitter_source(name, period, stop, jitter):
     """PWL of the sine's delay in ps, one point a crossing, from seeded draws."""
     nominal = clock_crossings(period, stop)
@@ -171,40 +150,6 @@ def jitter_source(name, period, stop, jitter):
     points = [(0.0, 0.0)] + [(time, (shift) * 1e12) for time, shift in zip(nominal, moved - nominal) if time > 0]
     text = " ".join(f"{time:.6g} {value:.4f}" for time, value in points)
     return f"V{name} {name} 0 PWL({text})"
-
-
-def clock_source(name, node, period, middle, half, invert, duty=0.5, jitter_node=None):
-    """Behavioural source of one side of a clock: middle + half * (unit wave), inverted on the
-    complement, with its delay taken from jitter_node in ps."""
-    level, hold, arrival = clock_start(period)
-    delay = f"-v({jitter_node})*1e-12" if jitter_node else ""
-    wave = f"sin({2 * np.pi / period:.10g}*(time-{EDGE:.6g}{delay}))"
-    if arrival > 0:
-        ramp = f"{level:g}*sin({np.pi / 2 / (arrival - hold):.10g}*({arrival:.6g}-time))"
-        wave = f"(time<{hold:.6g} ? {level:g} : (time<{arrival:.6g} ? {ramp} : {wave}))"
-    sign = "-" if invert else "+"
-    return f"B{name} {node} 0 V={{{middle}}}{sign}{{{half}}}*({wave}+{duty_offset(duty):.6g})"
-
-
-def pulse_clock(name, node, period, edge, low, high, invert):
-    """PULSE whose rising crossings (falling when inverted) fall on EDGE + k * period."""
-    period_fs = round(period * 1e15)
-    rise = round(EDGE * 1e15) % period_fs
-    fall = (rise + period_fs // 2) % period_fs
-    if invert:
-        rise, fall = fall, rise
-
-    # a crossing at exactly t = 0 counts as taken
-    last_rise = rise if rise == 0 else rise - period_fs
-    last_fall = fall if fall == 0 else fall - period_fs
-    if last_rise > last_fall:
-        first, start, other = fall or period_fs, high, low
-    else:
-        first, start, other = rise or period_fs, low, high
-    delay = first * 1e-15 - edge / 2
-    width = period / 2 - edge
-    return (f"V{name} {node} 0 PULSE({start} {other} {delay:.6g} {edge:.6g} {edge:.6g} "
-            f"{width:.6g} {period:.6g})")
 
 
 def data_source(bit, words, stop):
@@ -244,42 +189,28 @@ def control_levels(swing_code, replica_code, emphasis):
     return levels + [("en_a", 1), ("en_b", 1), ("one", 1), ("cross", 0), ("cmp_clk", 0)]
 
 
-def bench_lines(words, stop, controls, duty=C5_DUTY, jitter=C5_JITTER, real=REAL_SOURCES):
-    if not real and (duty != 0.5 or jitter > 0):
-        raise ValueError("duty and jitter need the sine clocks (LANE_REAL_SOURCES=1)")
+def bench_lines(words, stop, controls, duty=C5_DUTY, jitter=C5_JITTER):
     lines = ["* supplies through the package"]
     for supply in ("vcc", "vdd"):
-        if real:
-            lines += [f"V{supply} {supply}b 0 {{{supply}}}", f"R{supply} {supply}b {supply}k {PACKAGE_OHMS}",
-                      f"L{supply} {supply}k {supply} {PACKAGE_HENRY:.6g}"]
-        else:
-            lines += [f"V{supply} {supply}b 0 {{{supply}}}", f"R{supply} {supply}b {supply} {PACKAGE_OHMS}"]
+        lines += [f"V{supply} {supply}b 0 {{{supply}}}", f"Xp{supply} {supply}b {supply} package_path"]
     lines += ["", "* far-end supplies", "Vfcc vccf 0 {vcc}", "Vfdd vddf 0 {vdd}", "",
               "* reference and enable", "Iref 0 iref 50u", "Rref iref 0 1Meg", "Ven en 0 {vdd}", "",
               "* DAC, replica and comparator controls"]
     lines += [f"V{pin} {pin} 0 {{{level}*vdd}}" for pin, level in controls]
+
     lines += ["", "* CMOS clocks"]
     for name, frequency in CMOS_CLOCKS:
-        for suffix, invert in (("", False), ("b", True)):
-            node = f"{name}{suffix}"
-            if real:
-                lines.append(clock_source(node, f"{node}s", 1 / frequency, "vdd/2", "vdd/2", invert))
-            else:
-                lines.append(pulse_clock(node, f"{node}s", 1 / frequency, SQUARE_CLOCK_EDGES[name], 0, "{vdd}", invert))
-            lines.append(f"R{node} {node}s {node} {SOURCE_OHMS}")
+        lines.append(f"X{name} {' '.join(CLOCK_PINS[name])} cmos_clock freq={frequency:.6g} high={{vdd}} "
+                     f"edge={EDGE:.6g} rise={CMOS_RISE:.6g}")
+
     lines += ["", "* CML clocks"]
     if jitter > 0:
         lines.append(jitter_source("c5jit", 1 / 5e9, stop, jitter))
     for name, frequency in CML_CLOCKS:
-        shape = (duty, "c5jit" if jitter > 0 else None) if name == "c5" else (0.5, None)
-        for suffix, invert in (("p", False), ("n", True)):
-            node = f"{name}{suffix}"
-            if real:
-                lines.append(clock_source(node, f"{node}s", 1 / frequency, "vcc-0.35", "0.2", invert, *shape))
-            else:
-                lines.append(pulse_clock(node, f"{node}s", 1 / frequency, SQUARE_CLOCK_EDGES[name],
-                                         "{vcc-0.55}", "{vcc-0.15}", invert))
-            lines.append(f"R{node} {node}s {node} {SOURCE_OHMS}")
+        clock_duty, jitter_node = (duty, "c5jit" if jitter > 0 else "0") if name == "c5" else (0.5, "0")
+        lines.append(f"X{name} {' '.join(CLOCK_PINS[name])} {jitter_node} cml_clock freq={frequency:.6g} "
+                     f"mid={{{CML_MIDDLE}}} amp={CML_AMPLITUDE:g} edge={EDGE:.6g} duty={clock_duty:g}")
+
     lines += ["", "* data word"]
     for bit in range(WORD_BITS):
         lines.append(data_source(bit, words, stop))
@@ -393,7 +324,7 @@ def start_state(folder, header, cells, includes, bench):
 
 def includes_of_project():
     parents = sorted((ROOT / "netlists").glob("*.spice"))
-    return parents + [ROOT / "channel" / "host_channel.spice"]
+    return parents + [ROOT / "channel" / "host_channel.spice", SOURCES]
 
 
 def best_phase(errors):
@@ -441,32 +372,32 @@ def analyse(raw, deck_text, log_text, words, stop, devices):
 
     bits = sent_bits(words)
     first = SETTLE_WORDS * WORD_BITS
-    sent = bits[first:first + CHECK_WORDS * WORD_BITS]
+    compared = CHECK_WORDS * WORD_BITS
+    sent = bits[first:first + compared]
     start = launch_time(SETTLE_WORDS)
     count = int((time[-1] - start - UI) / UI)
 
-    # coarse phase scan: the centre of the longest run of phases with the fewest errors
-    checks = []
-    for step in range(PHASE_STEPS):
-        phase = (step + 0.5) * UI / PHASE_STEPS
+    def check_at(phase):
         received = measure.sample_bits(time, far, UI, phase, start, count)
-        checks.append(measure.compare_bits(sent, received, MAX_LATENCY_BITS))
+        return measure.compare_bits(bits, received, first, compared, EXPECTED_LATENCY_BITS, LATENCY_SPAN_BITS,
+                                    POSITIONS)
+
+    # coarse phase scan: the centre of the longest run of phases with the fewest errors
+    checks = [check_at((step + 0.5) * UI / PHASE_STEPS) for step in range(PHASE_STEPS)]
     centre = best_phase([check.errors for check in checks])
     phase = (centre + 0.5) * UI / PHASE_STEPS
     latency = checks[centre].latency
 
     # eye on the aligned bits, one UI centred on the coarse phase
     eye_start = start + latency * UI + phase - UI / 2
-    eye_bits = sent[:max(0, min(len(sent), count - latency - 1))]
-    result = measure.eye(time, far, UI, eye_start, eye_bits)
+    result = measure.eye(time, far, UI, eye_start, sent)
 
     # bits at the eye's best phase
-    received = measure.sample_bits(time, far, UI, (phase - UI / 2 + result.phase) % UI, start, count)
-    check = measure.compare_bits(sent, received, MAX_LATENCY_BITS)
+    check = check_at((phase - UI / 2 + result.phase) % UI)
 
     # far-end centre over the compared bits, which moves while the channel still settles
     sample_start = start + latency * UI + (phase - UI / 2 + result.phase) % UI
-    drift = measure.centre_drift(time, far, UI, sample_start, eye_bits)
+    drift = measure.centre_drift(time, far, UI, sample_start, sent)
 
     # far-end mean over whole PRBS7 periods, from one word before the compared bits to the end of the run
     first_period = min(sample_start, time[-1] - prbs.PERIOD * UI) - WORD_BITS * UI
@@ -476,9 +407,9 @@ def analyse(raw, deck_text, log_text, words, stop, devices):
     supplies = [(column(names, data, "v(vccb)"), -column(names, data, "i(vvcc)")),
                 (column(names, data, "v(vddb)"), -column(names, data, "i(vvdd)"))]
     inputs = []
-    for pin in INPUT_PINS:
+    for pin, source in INPUT_PINS.items():
         pin_voltage = column(names, data, f"v({pin})")
-        source_voltage = column(names, data, f"v({pin}s)")
+        source_voltage = column(names, data, f"v({source})")
         inputs.append((pin_voltage, (source_voltage - pin_voltage) / SOURCE_OHMS))
     window = (1 / UI, start, start + CHECK_WORDS * WORD)
     vcc_ripple = measure.ripple(time, column(names, data, "v(vcc)"), *window[1:])
@@ -498,6 +429,9 @@ def analyse(raw, deck_text, log_text, words, stop, devices):
     return {
         "bit_errors": check.errors,
         "bits_checked": check.checked,
+        **{f"bit_errors_at_{position}": errors for position, errors in enumerate(check.by_position)},
+        "latency_bits": check.latency,
+        "expected_latency_bits": EXPECTED_LATENCY_BITS,
         "bit_rate_gbps": 1 / UI / 1e9,
         "eye_height_mv": result.height * 1e3,
         "eye_width_ui": result.width_ui,
@@ -513,7 +447,7 @@ def analyse(raw, deck_text, log_text, words, stop, devices):
         "soa_devices": len(npn) + len(mos),
         "npn_overstressed": len(npn),
         "mos_overstressed": len(mos),
-        "latency_ns": (start + latency * UI + phase - launch_time(SETTLE_WORDS)) * 1e9,
+        "latency_ns": (check.latency * UI + (phase - UI / 2 + result.phase) % UI) * 1e9,
         "lv_devices": len(devices),
         "sim_ns": time[-1] * 1e9,
     }
@@ -526,32 +460,88 @@ def run(folder, header, cells, includes):
     words = lane_words(int(stop / WORD) + 3)
     devices = lane_devices([cells, *includes])
     saves = sorted({net for device in devices for net in device[1:] if net != "0"}
-                   | set(INPUT_PINS) | {f"{pin}s" for pin in INPUT_PINS})
+                   | set(INPUT_PINS) | set(INPUT_PINS.values()))
 
-    first = model_bench.cpu_seconds()
-    swing_code, replica_code = trained_codes(header, cells, folder / "loop")
-    controls = control_levels(swing_code, replica_code, emphasis_codes(EMPHASIS_INDEX))
-    bench = bench_lines(words, stop, controls)
+    # The model's data-path fit needs only block runs, so it runs from the start in a second process.
+    fit_folder = folder / "model"
+    fit_folder.mkdir(exist_ok=True)
+    command = [sys.executable, str(Path(__file__).resolve()), "fit", str(fit_folder)]
 
+    def transient():
+        first = model_bench.cpu_seconds()
+        swing_code, replica_code = trained_codes(header, cells, folder / "loop")
+        controls = control_levels(swing_code, replica_code, emphasis_codes(EMPHASIS_INDEX))
+        bench = bench_lines(words, stop, controls)
+
+        before = model_bench.cpu_seconds()
+        state = start_state(folder, header, cells, includes, bench)
+        netlists = [cells, *includes]
+        active = {net for device in lane_devices(netlists, ACTIVE_MODELS) for net in device[1:]}
+        resistive = {net for device in lane_devices(netlists, ("rppd",), 3) for net in device[1:3]}
+        top = next(path for path in includes if Path(path).name == "lane_top.spice")
+        start = spice.nodesets(settable(state, resistive, active, source_nodes(bench, Path(top).read_text())))
+        deck = write_deck(folder / "lane.sp", header, cells, includes, bench,
+                          f".tran 1p {stop:.6g} 0 {MAX_STEP:.6g}", saves, start, solver=KLU)
+        log_text = spice.run(deck)
+        cpu = model_bench.cpu_seconds() - before
+
+        figures = analyse(folder / "lane.raw", deck.read_text(), log_text, words, stop, devices)
+        figures["cpu_seconds_per_ns"] = cpu / (stop * 1e9)
+        figures["loop_cpu_seconds"] = before - first
+        figures["swing_code"] = swing_code
+        figures["replica_code"] = replica_code
+        figures["c5_duty"] = C5_DUTY
+        figures["c5_jitter_ps"] = C5_JITTER * 1e12
+        return figures
+
+    figures, lane_cpu, fit_cpu = beside(command, fit_folder / "fit.log", transient)
+    fit = json.loads((fit_folder / FIT_FIGURES).read_text())
+    figures.update(comparison(fit, figures["eye_height_mv"]))
+    figures["lane_process_cpu_seconds"] = lane_cpu
+    figures["fit_process_cpu_seconds"] = fit_cpu
+    figures["cpu_seconds"] = lane_cpu + fit_cpu
+    return figures
+
+
+def beside(command, log, work):
+    """work() while command runs in a second process: (work's result, its CPU, the command's CPU).
+
+    The command's CPU is what its wait adds to the children's usage, its own ngspice runs included.
+    A failure of either side fails the whole, and a failed work() stops the command first.
+    """
     before = model_bench.cpu_seconds()
-    state = start_state(folder, header, cells, includes, bench)
-    netlists = [cells, *includes]
-    active = {net for device in lane_devices(netlists, ACTIVE_MODELS) for net in device[1:]}
-    resistive = {net for device in lane_devices(netlists, ("rppd",), 3) for net in device[1:3]}
-    top = next(path for path in includes if Path(path).name == "lane_top.spice")
-    start = spice.nodesets(settable(state, resistive, active, source_nodes(bench, Path(top).read_text())))
-    deck = write_deck(folder / "lane.sp", header, cells, includes, bench,
-                      f".tran 1p {stop:.6g} 0 {MAX_STEP:.6g}", saves, start, solver=KLU)
-    log_text = spice.run(deck)
-    cpu = model_bench.cpu_seconds() - before
+    with open(log, "w") as out:
+        other = subprocess.Popen(command, stdout=out, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    try:
+        result = work()
+    except BaseException:
+        other.terminate()
+        other.wait()
+        raise
+    middle = model_bench.cpu_seconds()
+    code = other.wait()
+    after = model_bench.cpu_seconds()
+    if code != 0:
+        raise spice.SimulationError(f"{' '.join(str(part) for part in command[1:])} exited {code} (see {log})")
+    return result, middle - before, after - middle
 
-    figures = analyse(folder / "lane.raw", deck.read_text(), log_text, words, stop, devices)
-    figures["cpu_seconds_per_ns"] = cpu / (stop * 1e9)
-    figures["loop_cpu_seconds"] = before - first
-    figures["swing_code"] = swing_code
-    figures["replica_code"] = replica_code
-    figures.update(model_comparison(header, cells, folder / "model", words, figures["eye_height_mv"]))
-    figures["cpu_seconds"] = model_bench.cpu_seconds() - first
+
+FIT_FIGURES = "fit.json"
+
+
+def fit(header, cells, folder):
+    """The model's data path fitted at this corner, and its far-end eye on the lane's compared bits."""
+    stop = stop_time()
+    bits = sent_bits(lane_words(int(stop / WORD) + 3))
+    fitted, figures, _ = model_bench.characterise(header, cells, folder)
+    height = model_bench.lane_eye(fitted, bits, SETTLE_WORDS * WORD_BITS, CHECK_WORDS * WORD_BITS)
+    return {**figures, "model_eye_height_mv": height}
+
+
+def comparison(fit_figures, transistor_eye_mv):
+    """Model figures with the model's eye error against the transistor eye."""
+    figures = dict(fit_figures)
+    figures["model_eye_error_pct"] = model_bench.model.eye_error_pct(figures["model_eye_height_mv"], transistor_eye_mv)
     return figures
 
 
@@ -565,13 +555,27 @@ def trained_codes(header, cells, folder):
     return trained["swing_code"], trained["replica_code"]
 
 
-def model_comparison(header, cells, folder, words, transistor_eye_mv):
-    """The model's data path fitted at this corner, and its far-end eye on the lane's compared bits."""
-    before = model_bench.cpu_seconds()
-    comparison = model_bench.lane_comparison(header, cells, folder, sent_bits(words), SETTLE_WORDS * WORD_BITS,
-                                             CHECK_WORDS * WORD_BITS, transistor_eye_mv)
-    comparison["model_cpu_seconds"] = model_bench.cpu_seconds() - before
-    return comparison
+def fit_main(folder):
+    # A stop from the lane process must reach the running ngspice, which subprocess kills on an
+    # exception while it waits.
+    signal.signal(signal.SIGTERM, lambda *_: sys.exit(1))
+    try:
+        header = os.environ["SIGNOFF_HEADER"]
+        cells = os.environ["SIGNOFF_NETLIST"]
+    except KeyError as missing:
+        print(f"error: {missing} not set", file=sys.stderr)
+        return 1
+    try:
+        figures = fit(header, cells, Path(folder))
+    except (spice.SimulationError, ModelError, ValueError, OSError) as fault:
+        print(f"error: {fault}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        if not np.isfinite(value):
+            print(f"error: {name} is {value}", file=sys.stderr)
+            return 1
+    (Path(folder) / FIT_FIGURES).write_text(json.dumps(figures, indent=1))
+    return 0
 
 
 def main():
@@ -584,7 +588,7 @@ def main():
         return 1
     try:
         figures = run(folder, header, cells, includes_of_project())
-    except (spice.SimulationError, ModelError, ValueError, OSError) as fault:
+    except (spice.SimulationError, ModelError, ValueError, OSError, KeyError) as fault:
         print(f"error: {fault}", file=sys.stderr)
         return 1
     for name, value in figures.items():
@@ -596,4 +600,6 @@ def main():
 
 
 if __name__ == "__main__":
+    if sys.argv[1:2] == ["fit"] and len(sys.argv) == 3:
+        sys.exit(fit_main(sys.argv[2]))
     sys.exit(main())

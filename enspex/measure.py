@@ -11,6 +11,7 @@ class BitCheck:
     latency: int
     errors: int
     checked: int
+    by_position: tuple
 
 
 @dataclass
@@ -70,28 +71,37 @@ def sample_bits(time, voltage, ui, phase, start, count):
     return (np.interp(instants, time, voltage) > 0).astype(int)
 
 
-def compare_bits(sent, received, max_latency):
-    """Align received against sent and count the errors.
+def compare_bits(sent, received, first, count, expected, span=8, positions=8):
+    """Errors of received against sent[first:first + count], aligned near the expected latency.
 
-    Every latency L in 0..max_latency is scored on the same number of bits (the overlap left at
-    L = max_latency), so that a longer overlap is never counted against a latency. The winner is
-    then counted over its own whole overlap.
+    received[L + j] is read as sent[first + j]. Every latency L from expected - span to
+    expected + span is scored on the same count bits, and the winner is the one with the fewest
+    errors, the nearest to expected on a tie (the earlier when two are equally near). The window
+    stays short of the pattern's own repeats, so a timing fault reads as errors rather than as a
+    latency further off. The errors are also split by sent index modulo `positions`.
     """
     sent = _bits("sent", sent)
     received = _bits("received", received)
-    max_latency = int(max_latency)
-    if max_latency < 0:
-        raise ValueError("max_latency must not be negative")
-    common = min(len(sent), len(received) - max_latency)
-    if common < 1:
-        raise ValueError(f"received ({len(received)} bits) leaves no overlap with sent at latency {max_latency}")
+    first, count, expected, span, positions = (int(value) for value in (first, count, expected, span, positions))
+    if count < 1 or first < 0 or first + count > len(sent):
+        raise ValueError(f"bits {first} to {first + count} are not inside the {len(sent)} sent")
+    if span < 0 or expected - span < 0:
+        raise ValueError(f"latency window {expected} +/- {span} reaches below zero")
+    if positions < 1:
+        raise ValueError("positions must be at least 1")
+    if expected + span + count > len(received):
+        raise ValueError(f"received ({len(received)} bits) ends before bit {count} at latency {expected + span}")
 
-    scores = [int(np.count_nonzero(received[L:L + common] != sent[:common])) for L in range(max_latency + 1)]
-    latency = int(np.argmin(scores))
+    compared = sent[first:first + count]
+    window = np.arange(expected - span, expected + span + 1)
+    wrong = np.array([received[latency:latency + count] != compared for latency in window])
+    scores = wrong.sum(axis=1)
+    order = np.lexsort((window, np.abs(window - expected), scores))
+    best = order[0]
 
-    checked = min(len(sent), len(received) - latency)
-    errors = int(np.count_nonzero(received[latency:latency + checked] != sent[:checked]))
-    return BitCheck(latency, errors, checked)
+    index = (first + np.arange(count)) % positions
+    by_position = tuple(int(np.count_nonzero(wrong[best] & (index == position))) for position in range(positions))
+    return BitCheck(int(window[best]), int(scores[best]), count, by_position)
 
 
 def _edge(margin_at, inside, outside, steps=40):

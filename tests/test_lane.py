@@ -1,3 +1,4 @@
+import subprocess
 import sys
 from pathlib import Path
 
@@ -43,9 +44,20 @@ def test_word_timing():
     assert "".join(map(str, lane.sent_bits(words)[:16])) == "1111111000000100"
 
 
-# clocks
+# sources
 
 STOP = lane.stop_time()
+SOURCES_DECK = """* lane clock sources
+.param vcc=2.5 vdd=1.2
+.include {sources}
+{lines}
+.tran 0.5p {stop}
+.control
+run
+write clocks.raw {vectors}
+.endc
+.end
+"""
 
 
 def crossings_of(times, wave, rising):
@@ -55,51 +67,54 @@ def crossings_of(times, wave, rising):
     return times[index] - wave[index] * (times[index + 1] - times[index]) / (wave[index + 1] - wave[index])
 
 
-@pytest.mark.parametrize("period", [200e-12, 400e-12, 800e-12, 1.6e-9, 3.2e-9])
-def test_clock_rises_on_the_edge_grid_as_a_sine(period):
-    times = np.arange(0, 12e-9, 0.1e-12)
-    wave = lane.clock_wave(times, period)
-    rises = crossings_of(times, wave, True)
-    assert np.allclose((rises - lane.EDGE) / period, np.round((rises - lane.EDGE) / period), atol=1e-6)
-    falls = crossings_of(times, wave, False)
-    assert np.allclose(((falls - lane.EDGE) / period) % 1, 0.5, atol=1e-6)
-
-    # 20 to 80% of a sine is 0.205 of a period, 41 ps at 5 GHz
-    around = (times > lane.EDGE + 2 * period - period / 4) & (times < lane.EDGE + 2 * period + period / 4)
-    rise = np.interp(0.6, wave[around], times[around]) - np.interp(-0.6, wave[around], times[around])
-    assert rise / period == pytest.approx(0.2048, abs=2e-4)
-
-
-@pytest.mark.parametrize("period, level", [(3.2e-9, 1), (1.6e-9, -1)])
-def test_cmos_clock_starts_at_the_full_level_of_a_square_source(period, level):
-    # 312.5 MHz is high at t = 0 and 625 MHz low, and each reaches its first crossing without a step
-    times = np.arange(0, 2 * period, 0.1e-12)
-    wave = lane.clock_wave(times, period)
-    assert wave[0] == pytest.approx(level)
-    assert np.max(np.abs(np.diff(wave))) < 2 * np.pi * 0.1e-12 / period * 2.01
+def clock_run(tmp_path, duty=0.5, jitter=0.0, stop=6e-9):
+    """The bench's clock lines through the shared sources in ngspice, each clock's differential wave."""
+    lines = lane.bench_lines(lane.lane_words(11), STOP, CONTROLS, duty=duty, jitter=jitter)
+    kept = [line for line in lines if line.startswith(("Xc", "Vc5jit")) and "_clock " in line or line.startswith("Vc5jit")]
+    kept += [f"R{pin} {pin} 0 1G" for pins in lane.CLOCK_PINS.values() for pin in pins]
+    vectors = " ".join(f"v({pin})" for pins in lane.CLOCK_PINS.values() for pin in pins)
+    deck = tmp_path / "clocks.sp"
+    deck.write_text(SOURCES_DECK.format(sources=lane.SOURCES, lines="\n".join(kept), stop=stop, vectors=vectors))
+    subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, check=True, capture_output=True)
+    names, data = measure.read_ngspice_raw(tmp_path / "clocks.raw")
+    names = [name.lower() for name in names]
+    waves = {clock: data[:, names.index(f"v({true})")] - data[:, names.index(f"v({complement})")]
+             for clock, (true, complement) in lane.CLOCK_PINS.items()}
+    return data[:, 0], waves
 
 
-@pytest.mark.parametrize("period", [200e-12, 400e-12, 800e-12])
-def test_cml_clock_starts_on_its_crossing(period):
-    # the CML clocks cross at t = 0, so both sides start equal and the wave is a sine from there
-    assert lane.clock_start(period) == (0.0, 0.0, 0.0)
-    times = np.arange(0, 2 * period, 0.1e-12)
-    wave = lane.clock_wave(times, period)
-    assert wave[0] == pytest.approx(0, abs=1e-12)
-    assert np.allclose(wave, np.sin(2 * np.pi / period * (times - lane.EDGE)), atol=1e-12)
-    # 1.25 GHz falls through zero at t = 0, 2.5 and 5 GHz rise there
-    slope = wave[1] - wave[0]
-    assert slope < 0 if period == 800e-12 else slope > 0
+def test_clocks_rise_on_the_edge_grid(tmp_path):
+    times, waves = clock_run(tmp_path)
+    for clock, frequency in lane.CMOS_CLOCKS + lane.CML_CLOCKS:
+        period = 1 / frequency
+        rises = crossings_of(times, waves[clock], True)
+        falls = crossings_of(times, waves[clock], False)
+        assert len(rises) >= 1
+        assert np.allclose(((rises - lane.EDGE) / period + 0.25) % 1, 0.25, atol=1e-3), clock
+        assert np.allclose(((falls - lane.EDGE) / period) % 1, 0.5, atol=1e-3), clock
+
+    # CML sides 0.2 V about vcc - 0.35 V into an open pin, so 0.4 V differential at the crest
+    assert np.max(waves["c5"]) == pytest.approx(0.4, rel=1e-3)
+    # CMOS clocks rail to rail, 20 to 80% in 60 ps
+    wave = waves["ck625"]
+    around = (times > lane.EDGE - 0.2e-9) & (times < lane.EDGE + 0.2e-9)
+    rise = np.interp(0.6 * 1.2, wave[around], times[around]) - np.interp(-0.6 * 1.2, wave[around], times[around])
+    assert rise == pytest.approx(60e-12, rel=0.02)
+    assert np.max(wave) == pytest.approx(1.2, rel=1e-3)
 
 
-def test_clock_duty_and_jitter():
-    times = np.arange(0, STOP, 0.1e-12)
-    wave = lane.clock_wave(times, 200e-12, duty=0.52)
-    rises, falls = crossings_of(times, wave, True), crossings_of(times, wave, False)
+def test_c5_duty_moves_its_falling_edges(tmp_path):
+    times, waves = clock_run(tmp_path, duty=0.52)
+    rises, falls = crossings_of(times, waves["c5"], True), crossings_of(times, waves["c5"], False)
     rises = rises[rises > 1e-9]
     high = falls[falls > rises[0]][:len(rises) - 1] - rises[:len(rises) - 1]
-    assert np.allclose(high, 104e-12, atol=0.05e-12)
+    assert np.allclose(high, 104e-12, atol=0.1e-12)
+    # the other clocks stay at 50%
+    rises, falls = crossings_of(times, waves["c2"], True), crossings_of(times, waves["c2"], False)
+    assert np.allclose(falls[falls > rises[0]][:len(rises) - 1] - rises[:len(rises) - 1], 200e-12, atol=0.1e-12)
 
+
+def test_c5_jitter_moves_each_crossing_by_its_draw(tmp_path):
     crossings = lane.clock_crossings(200e-12, STOP, jitter=3e-12)
     moved = crossings - lane.clock_crossings(200e-12, STOP)
     late = crossings > 2e-9
@@ -108,27 +123,14 @@ def test_clock_duty_and_jitter():
     assert np.array_equal(crossings, lane.clock_crossings(200e-12, STOP, jitter=3e-12))
     assert not np.array_equal(crossings, lane.clock_crossings(200e-12, STOP, jitter=3e-12, seed=1))
 
-    # the PWL delay moves each crossing of the sine by about its draw (the delay's slope adds a little)
-    line = lane.jitter_source("c5jit", 200e-12, STOP, 3e-12)
-    values = np.array(line[line.index("(") + 1:-1].split(), dtype=float).reshape(-1, 2)
-    shift = lambda at: np.interp(at, values[:, 0], values[:, 1]) * 1e-12  # noqa: E731
-    wave = lane.clock_wave(times, 200e-12, shift=shift)
-    found = np.sort(np.r_[crossings_of(times, wave, True), crossings_of(times, wave, False)])
+    # in ngspice, each crossing of the sine moves by about its draw (the delay's slope adds a little)
+    times, waves = clock_run(tmp_path, jitter=3e-12, stop=8e-9)
+    found = np.sort(np.r_[crossings_of(times, waves["c5"], True), crossings_of(times, waves["c5"], False)])
     nearest = crossings[np.argmin(np.abs(found[:, None] - crossings[None, :]), axis=1)]
     assert np.max(np.abs(found - nearest)) < 1.5e-12
     ideal = lane.EDGE + np.round((found - lane.EDGE) / 100e-12) * 100e-12
-    assert np.std((found - ideal)[found > 2e-9]) == pytest.approx(3e-12, rel=0.15)
-
-
-def test_clock_source_expression_and_bad_duty():
-    line = lane.clock_source("c5p", "c5ps", 200e-12, "vcc-0.35", "0.2", False)
-    assert line == "Bc5p c5ps 0 V={vcc-0.35}+{0.2}*(sin(3.141592654e+10*(time-2e-09))+0)"
-    inverted = lane.clock_source("c5n", "c5ns", 200e-12, "vcc-0.35", "0.2", True, duty=0.52, jitter_node="c5jit")
-    assert inverted == "Bc5n c5ns 0 V={vcc-0.35}-{0.2}*(sin(3.141592654e+10*(time-2e-09-v(c5jit)*1e-12))+0.0627905)"
-    held = lane.clock_source("ck312", "ck312s", 3.2e-9, "vdd/2", "vdd/2", False)
-    assert held.startswith("Bck312 ck312s 0 V={vdd/2}+{vdd/2}*((time<0 ? 1 : (time<4e-10 ? 1*sin(")
-    with pytest.raises(ValueError):
-        lane.duty_offset(1.2)
+    assert np.std((found - ideal)[found > 2e-9]) == pytest.approx(3e-12, rel=0.25)
+    assert np.max(np.abs(found - ideal)[found < lane.JITTER_FROM]) < 0.05e-12
 
 
 CONTROLS = lane.control_levels(46, 45, (31, 30))
@@ -161,35 +163,40 @@ def test_emphasis_codes_from_the_table(tmp_path):
         lane.emphasis_codes(3, table)
 
 
-def test_bench_supplies_through_the_package_and_static_controls():
-    lines = lane.bench_lines(lane.lane_words(11), STOP, CONTROLS, real=True)
+def test_bench_feeds_the_supplies_through_the_package_and_holds_the_controls():
+    lines = lane.bench_lines(lane.lane_words(11), STOP, CONTROLS)
     for supply in ("vcc", "vdd"):
         assert f"V{supply} {supply}b 0 {{{supply}}}" in lines
-        assert f"R{supply} {supply}b {supply}k 0.2" in lines
-        assert f"L{supply} {supply}k {supply} 1e-09" in lines
-    assert sum(line.startswith("Bc5") for line in lines) == 2
-    assert sum(line.startswith("B") for line in lines) == 10
+        assert f"Xp{supply} {supply}b {supply} package_path" in lines
     assert "Vswing1 swing1 0 {1*vdd}" in lines and "Vswing0 swing0 0 {0*vdd}" in lines
     assert "Vcmp_clk cmp_clk 0 {0*vdd}" in lines
     assert not any(line.startswith("Vcmp_out") for line in lines)
-    square = lane.bench_lines(lane.lane_words(11), STOP, CONTROLS, real=False)
-    assert "Rvcc vccb vcc 0.2" in square and not any(line.startswith(("L", "B")) for line in square)
-    assert "Vswing1 swing1 0 {1*vdd}" in square
-    with pytest.raises(ValueError):
-        lane.bench_lines(lane.lane_words(11), STOP, CONTROLS, duty=0.52, real=False)
 
 
-def test_square_clock_phases():
-    # 312.5 MHz rises at 2 ns, so it starts high and first falls at 0.4 ns
-    line = lane.pulse_clock("ck", "cks", 3.2e-9, 50e-12, 0, 1.2, False)
-    assert line == "Vck cks 0 PULSE(1.2 0 3.75e-10 5e-11 5e-11 1.55e-09 3.2e-09)"
-    line = lane.pulse_clock("ckb", "ckbs", 3.2e-9, 50e-12, 0, 1.2, True)
-    assert line == "Vckb ckbs 0 PULSE(0 1.2 3.75e-10 5e-11 5e-11 1.55e-09 3.2e-09)"
-    line = lane.pulse_clock("c", "cs", 1.6e-9, 50e-12, 0, 1.2, False)
-    assert line == "Vc cs 0 PULSE(0 1.2 3.75e-10 5e-11 5e-11 7.5e-10 1.6e-09)"
-    # 5 GHz rises at t = 0, so it starts high and first falls at 0.1 ns
-    line = lane.pulse_clock("f", "fs", 0.2e-9, 30e-12, "lo", "hi", False)
-    assert line == "Vf fs 0 PULSE(hi lo 8.5e-11 3e-11 3e-11 7e-11 2e-10)"
+def test_bench_clocks_are_the_shared_sources_only():
+    lines = lane.bench_lines(lane.lane_words(11), STOP, CONTROLS)
+    assert "Xc5 c5p c5n 0 cml_clock freq=5e+09 mid={vcc-0.35} amp=0.2 edge=2e-09 duty=0.5" in lines
+    assert "Xck312 ck312 ck312b cmos_clock freq=3.125e+08 high={vdd} edge=2e-09 rise=6e-11" in lines
+    assert sum(" cml_clock " in line for line in lines) == 3
+    assert sum(" cmos_clock " in line for line in lines) == 2
+    # no ideal clock of any kind
+    assert not any(line.startswith(("B", "L")) or "PULSE" in line.upper() for line in lines)
+    clocked = {line.split()[0] for line in lines if line.startswith("V") and "PWL" in line}
+    assert clocked == {f"Vw{bit}" for bit in range(lane.WORD_BITS)}
+
+    jittered = lane.bench_lines(lane.lane_words(11), STOP, CONTROLS, duty=0.52, jitter=3e-12)
+    assert "Xc5 c5p c5n c5jit cml_clock freq=5e+09 mid={vcc-0.35} amp=0.2 edge=2e-09 duty=0.52" in jittered
+    assert "Xc2 c2p c2n 0 cml_clock freq=2.5e+09 mid={vcc-0.35} amp=0.2 edge=2e-09 duty=0.5" in jittered
+    assert sum(line.startswith("Vc5jit c5jit 0 PWL(") for line in jittered) == 1
+
+
+def test_input_pins_map_to_their_source_nodes():
+    assert lane.INPUT_PINS["c5n"] == "xc5.ns" and lane.INPUT_PINS["ck312"] == "xck312.ps"
+    assert lane.INPUT_PINS["w7"] == "w7s"
+    assert sorted(lane.INPUT_PINS) == sorted(port for port in lane.LANE_PORTS
+                                             if port[0] == "w" or port[:2] in ("ck", "c1", "c2", "c5"))
+    assert "benches/sources.spice" in [str(path.relative_to(ROOT)) for path in lane.includes_of_project()
+                                      if path.is_relative_to(ROOT)]
 
 
 # netlist
@@ -234,7 +241,8 @@ BITS = lane.sent_bits(WORDS)
 FIRST = lane.SETTLE_WORDS * lane.WORD_BITS
 COMPARED = lane.CHECK_WORDS * lane.WORD_BITS
 START = lane.launch_time(lane.SETTLE_WORDS)
-LATENCY = 55
+# two bits past the expected latency, so the search has to find it
+LATENCY = lane.EXPECTED_LATENCY_BITS + 2
 DELAY = 37e-12
 AMPLITUDE = 0.2
 EDGE = 40e-12
@@ -309,9 +317,9 @@ def run_case(tmp_path, far, log="Circuit: synthetic\n", deck=DECK, devices=(), n
     rails = rails or {}
     columns["v(vcc)"] = rails.get("vcc", vcc * flat)
     columns["v(vdd)"] = rails.get("vdd", vdd * flat)
-    for pin in lane.INPUT_PINS:
+    for pin, source in lane.INPUT_PINS.items():
         columns[f"v({pin})"] = 0.9 * flat if pin == "c5p" else 0.5 * flat
-        columns[f"v({pin}s)"] = 1.0 * flat if pin == "c5p" else 0.5 * flat
+        columns[f"v({source})"] = 1.0 * flat if pin == "c5p" else 0.5 * flat
     for name, values in (nodes or {}).items():
         columns[name if name.startswith("i(") else f"v({name})"] = values
     raw = tmp_path / "lane.raw"
@@ -323,14 +331,84 @@ def test_analyse_clean_eye(tmp_path):
     figures = run_case(tmp_path, far_end(levels()))
     assert figures["bit_errors"] == 0
     assert figures["bits_checked"] == COMPARED
+    assert [figures[f"bit_errors_at_{position}"] for position in range(8)] == [0] * 8
     assert figures["bit_rate_gbps"] == 10
     assert figures["eye_height_mv"] == pytest.approx(400, abs=0.5)
     assert figures["eye_width_ui"] == pytest.approx(0.8, abs=0.005)
-    # the coarse scan finds errors 10 ps either side of the far-end boundary at 37 ps, so the
-    # longest clean run of its 5 ps steps is centred on 82.5 ps
-    assert figures["latency_ns"] == pytest.approx(LATENCY * 0.1 + 0.0825, abs=1e-6)
+    # the far-end boundary is at 37 ps and the eye is flat from 67 to 107 ps, centred on 87 ps
+    assert figures["latency_bits"] == LATENCY
+    assert figures["expected_latency_bits"] == lane.EXPECTED_LATENCY_BITS
+    assert figures["latency_ns"] == pytest.approx(LATENCY * 0.1 + 0.087, abs=1e-3)
     assert figures["far_centre_drift_mv"] == pytest.approx(0, abs=1e-6)
     assert figures["soa_devices"] == 0
+
+
+def test_analyse_counts_the_compared_bits_not_the_sent_length(tmp_path):
+    figures = run_case(tmp_path, far_end(levels()))
+    assert len(BITS) != COMPARED
+    assert figures["bits_checked"] == COMPARED
+
+
+def test_expected_latency_is_the_stage_sum():
+    assert lane.EXPECTED_LATENCY_BITS == 53
+    assert lane.LATENCY_SPAN_BITS == 8
+
+
+def slipped(streams, slots=1):
+    """Levels with the given streams (bit positions modulo 8) arriving `slots` 1.25 GHz slots late."""
+    values = levels()
+    late = np.where(BITS == 1, AMPLITUDE, -AMPLITUDE)
+    for index in range(8 * slots, len(values)):
+        if index % 8 in streams:
+            values[index] = late[index - 8 * slots]
+    return values
+
+
+@pytest.mark.parametrize("streams", [(3,), (0, 4, 6)])
+def test_analyse_slipped_streams_read_as_errors_at_the_latency(tmp_path, streams):
+    figures = run_case(tmp_path, far_end(slipped(streams)))
+    index = np.arange(FIRST, FIRST + COMPARED)
+    changed = BITS[index] != BITS[index - 8]
+    expected = [int(np.count_nonzero(changed & (index % 8 == position))) if position in streams else 0
+                for position in range(8)]
+    assert figures["latency_bits"] == LATENCY
+    assert [figures[f"bit_errors_at_{position}"] for position in range(8)] == expected
+    assert figures["bit_errors"] == sum(expected) > 0
+    assert figures["bits_checked"] == COMPARED
+
+
+def test_analyse_all_streams_slipped_read_as_a_latency_one_slot_late(tmp_path):
+    # a whole-lane slip is a pure latency, which latency_bits shows
+    figures = run_case(tmp_path, far_end(slipped(range(8)), latency=lane.EXPECTED_LATENCY_BITS))
+    assert figures["latency_bits"] == lane.EXPECTED_LATENCY_BITS + 8
+    assert figures["bit_errors"] == 0
+
+
+def test_analyse_falling_edge_fault_reads_at_the_positions_it_hits(tmp_path):
+    # The 32:16 slices 2 and 13 change too late on their falling edges, so the 16:8 stage keeps a one
+    # wherever their stream (word bits t and t + 16) falls. They feed positions 2 and 5.
+    values = levels()
+    hit = np.zeros(len(BITS), dtype=bool)
+    for index in range(16, len(BITS)):
+        if index % 32 in (2, 18, 13, 29) and BITS[index] == 0 and BITS[index - 16] == 1:
+            hit[index] = True
+    values[hit] = AMPLITUDE
+    figures = run_case(tmp_path, far_end(values))
+    compared = hit[FIRST:FIRST + COMPARED]
+    position = np.arange(FIRST, FIRST + COMPARED) % 8
+    expected = [int(np.count_nonzero(compared & (position == place))) for place in range(8)]
+    assert expected[2] > 0 and expected[5] > 0
+    assert [figures[f"bit_errors_at_{place}"] for place in range(8)] == expected
+    assert figures["latency_bits"] == LATENCY
+    assert figures["bit_errors"] == int(np.count_nonzero(compared))
+
+
+def test_analyse_random_bits_read_about_half_wrong(tmp_path):
+    values = np.where(np.random.default_rng(5).integers(0, 2, len(BITS)) == 1, AMPLITUDE, -AMPLITUDE)
+    figures = run_case(tmp_path, far_end(values))
+    assert figures["bits_checked"] == COMPARED
+    assert 0.3 * COMPARED < figures["bit_errors"] < 0.6 * COMPARED
+    assert abs(figures["latency_bits"] - lane.EXPECTED_LATENCY_BITS) <= lane.LATENCY_SPAN_BITS
 
 
 def test_analyse_weak_bit_among_the_last_eight(tmp_path):
@@ -374,11 +452,19 @@ def test_analyse_takes_the_eye_at_the_far_end(tmp_path):
     assert figures["eye_height_mv"] == pytest.approx(400, abs=0.5)
 
 
-def test_analyse_finds_a_long_latency(tmp_path):
-    far = far_end(np.concatenate([levels()[:0], levels()]), latency=lane.MAX_LATENCY_BITS - 5)
-    figures = run_case(tmp_path, far)
-    assert figures["bit_errors"] == 0
-    assert figures["latency_ns"] == pytest.approx((lane.MAX_LATENCY_BITS - 5) * 0.1 + 0.0825, abs=1e-6)
+@pytest.mark.parametrize("offset", [-8, 8])
+def test_analyse_finds_the_edges_of_the_window(tmp_path, offset):
+    latency = lane.EXPECTED_LATENCY_BITS + offset
+    figures = run_case(tmp_path, far_end(levels(), latency=latency))
+    assert (figures["latency_bits"], figures["bit_errors"]) == (latency, 0)
+    assert figures["latency_ns"] == pytest.approx(latency * 0.1 + 0.087, abs=1e-3)
+
+
+@pytest.mark.parametrize("offset", [-9, 9, 20])
+def test_analyse_never_aligns_outside_the_window(tmp_path, offset):
+    figures = run_case(tmp_path, far_end(levels(), latency=lane.EXPECTED_LATENCY_BITS + offset))
+    assert abs(figures["latency_bits"] - lane.EXPECTED_LATENCY_BITS) <= lane.LATENCY_SPAN_BITS
+    assert figures["bit_errors"] > 0.25 * COMPARED
 
 
 def test_analyse_energy_from_known_currents(tmp_path):
@@ -521,20 +607,85 @@ def test_analyse_short_or_garbled_run_fails(tmp_path):
 
 # model comparison
 
-def test_model_comparison_gets_the_compared_bits_and_the_transistor_eye(monkeypatch, tmp_path):
+def test_fit_takes_the_compared_bits(monkeypatch, tmp_path):
     seen = {}
 
-    def comparison(header, cells, folder, bits, first, count, transistor_eye_mv):
-        seen.update(bits=list(bits), first=first, count=count, eye=transistor_eye_mv)
-        return {"model_eye_error_pct": 1.0}
+    def characterise(header, cells, folder):
+        seen.update(header=header, cells=cells, folder=folder)
+        return "fitted", {"buffer_model_error_pct": 2.5}, None
 
-    monkeypatch.setattr(lane.model_bench, "lane_comparison", comparison)
-    result = lane.model_comparison("h", "n", tmp_path, WORDS, 251.5)
-    assert seen["bits"][:len(BITS)] == list(BITS)
+    def lane_eye(fitted, bits, first, count):
+        seen.update(fitted=fitted, bits=list(bits), first=first, count=count)
+        return 210.0
+
+    monkeypatch.setattr(lane.model_bench, "characterise", characterise)
+    monkeypatch.setattr(lane.model_bench, "lane_eye", lane_eye)
+    figures = lane.fit("h", "n", tmp_path)
+    assert (seen["header"], seen["cells"], seen["folder"], seen["fitted"]) == ("h", "n", tmp_path, "fitted")
+    assert seen["bits"] == list(BITS)
     assert (seen["first"], seen["count"]) == (FIRST, COMPARED)
-    assert seen["eye"] == 251.5
-    assert result["model_eye_error_pct"] == 1.0
-    assert result["model_cpu_seconds"] >= 0
+    assert figures == {"buffer_model_error_pct": 2.5, "model_eye_height_mv": 210.0}
+
+
+def test_comparison_against_the_transistor_eye():
+    figures = lane.comparison({"model_eye_height_mv": 220.0, "serial_model_error_pct": 1.0}, 200.0)
+    assert figures["model_eye_error_pct"] == pytest.approx(10.0)
+    assert figures["serial_model_error_pct"] == 1.0
+    assert lane.comparison({"model_eye_height_mv": 180.0}, 240.0)["model_eye_error_pct"] == pytest.approx(25.0)
+    with pytest.raises(KeyError):
+        lane.comparison({}, 200.0)
+
+
+BUSY = "import sys\ntotal = 0\nfor step in range(int(sys.argv[1])):\n    total += step\nsys.exit(int(sys.argv[2]))\n"
+
+
+def busy_command(tmp_path, steps, code=0):
+    script = tmp_path / "busy.py"
+    script.write_text(BUSY)
+    return [sys.executable, str(script), str(steps), str(code)]
+
+
+def busy_work(steps):
+    total = 0
+    for step in range(steps):
+        total += step
+    return total
+
+
+def test_beside_splits_the_cpu_between_the_two_processes(tmp_path):
+    # one side runs ten times the loop of the other
+    result, own, other = lane.beside(busy_command(tmp_path, 10_000_000), tmp_path / "fit.log",
+                                     lambda: busy_work(1_000_000))
+    assert result == sum(range(1_000_000))
+    assert other > 3 * own > 0
+
+    result, own, other = lane.beside(busy_command(tmp_path, 1_000_000), tmp_path / "fit.log",
+                                     lambda: busy_work(10_000_000))
+    assert own > 3 * other > 0
+
+
+def test_beside_fails_when_the_second_process_fails(tmp_path):
+    with pytest.raises(lane.spice.SimulationError):
+        lane.beside(busy_command(tmp_path, 1000, code=1), tmp_path / "fit.log", lambda: 0)
+
+
+def test_beside_stops_the_second_process_when_the_work_fails(tmp_path):
+    started = []
+
+    def work():
+        started.append(True)
+        raise ValueError("transient failed")
+
+    log = tmp_path / "fit.log"
+    with pytest.raises(ValueError):
+        lane.beside([sys.executable, "-c", "import time\nfor _ in range(600): time.sleep(0.1)"], log, work)
+    assert started
+
+
+def test_fit_process_fails_without_its_environment(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    assert lane.fit_main(tmp_path) == 1
+    assert not (tmp_path / lane.FIT_FIGURES).exists()
 
 
 @pytest.mark.parametrize("model_mv, transistor_mv, error", [(220.0, 200.0, 10.0), (180.0, 200.0, 10.0),

@@ -76,58 +76,100 @@ def test_sample_bits_garbled_input_fails():
 
 # compare_bits
 
-def test_compare_bits_finds_latency_and_planted_errors():
-    sent = random_bits(200, 1)
-    received = np.concatenate([random_bits(7, 2), sent, random_bits(5, 3)])
-    for index in (20, 21, 150):
-        received[7 + index] ^= 1
-    check = measure.compare_bits(sent, received, 12)
-    assert check == measure.BitCheck(latency=7, errors=3, checked=200)
+def aligned(sent, first, latency, length):
+    """A received stream that reads sent[first + j] at index latency + j, random elsewhere."""
+    received = random_bits(length, 99)
+    stop = min(length, latency + len(sent) - first)
+    received[latency:stop] = sent[first:first + stop - latency]
+    return received
 
 
-def test_compare_bits_counts_the_overlap_of_a_short_record():
-    sent = random_bits(100, 4)
-    received = np.concatenate([random_bits(3, 5), sent[:80]])
-    received[3 + 10] ^= 1
-    assert measure.compare_bits(sent, received, 5) == measure.BitCheck(3, 1, 80)
+def test_compare_bits_finds_latency_and_planted_errors_by_position():
+    sent = random_bits(300, 1)
+    received = aligned(sent, 40, 23, 200)
+    for j in (10, 11, 100):
+        received[23 + j] ^= 1
+    check = measure.compare_bits(sent, received, 40, 128, 20)
+    # sent indices 50, 51 and 140 sit at positions 2, 3 and 4
+    assert check == measure.BitCheck(latency=23, errors=3, checked=128, by_position=(0, 0, 1, 1, 1, 0, 0, 0))
 
 
-def test_compare_bits_tie_takes_smallest_latency():
-    sent = np.tile([0, 1], 20)
-    check = measure.compare_bits(sent, sent, 6)
-    assert (check.latency, check.errors) == (0, 0)
-    shifted = np.concatenate([[1], sent])
-    assert measure.compare_bits(sent, shifted, 6).latency == 1
+def test_compare_bits_checks_the_compared_bits_not_the_sent_length():
+    sent = random_bits(300, 2)
+    check = measure.compare_bits(sent, aligned(sent, 64, 50, 200), 64, 100, 50)
+    assert (check.checked, check.errors) == (100, 0)
+    assert sum(check.by_position) == 0
+
+
+@pytest.mark.parametrize("latency", [12, 28])
+def test_compare_bits_finds_the_edges_of_the_window(latency):
+    sent = random_bits(300, 3)
+    check = measure.compare_bits(sent, aligned(sent, 32, latency, 200), 32, 128, 20)
+    assert (check.latency, check.errors) == (latency, 0)
+
+
+@pytest.mark.parametrize("latency", [11, 29, 100])
+def test_compare_bits_never_looks_past_the_window(latency):
+    sent = random_bits(300, 4)
+    check = measure.compare_bits(sent, aligned(sent, 32, latency, 250), 32, 128, 20)
+    assert 12 <= check.latency <= 28
+    assert check.errors > 40
+
+
+def test_compare_bits_random_bits_read_about_half_wrong():
+    # the best of 17 latencies on 128 random bits reads 54 wrong at the median
+    errors = []
+    for seed in range(20):
+        sent, received = random_bits(300, 100 + seed), random_bits(250, 200 + seed)
+        check = measure.compare_bits(sent, received, 64, 128, 53)
+        assert check.checked == 128 and sum(check.by_position) == check.errors
+        errors.append(check.errors)
+    assert 40 <= min(errors) and max(errors) <= 64
+    assert 48 <= np.median(errors) <= 58
+
+
+def test_compare_bits_tie_takes_the_nearest_then_the_earlier():
+    sent = np.tile([0, 1], 100)
+    # every odd latency matches
+    received = np.tile([1, 0], 100)
+    assert measure.compare_bits(sent, received, 0, 64, 5, 2).latency == 5
+    assert measure.compare_bits(sent, received, 0, 64, 4, 2).latency == 3
+    assert measure.compare_bits(sent, received, 0, 64, 6, 3).latency == 5
 
 
 def test_compare_bits_never_inverts():
     sent = random_bits(150, 6)
-    check = measure.compare_bits(sent, 1 - sent, 0)
-    assert check.errors == check.checked == 150
+    check = measure.compare_bits(sent, 1 - sent, 0, 100, 0, 0)
+    assert check.errors == check.checked == 100
+    assert check.latency == 0
 
 
-@pytest.mark.parametrize("sent, received, latency", [
-    ([], [0, 1], 0),
-    ([0, 1], [], 0),
-    ([0, 2, 1], [0, 1, 1], 0),
-    ([0, 1, 1], [0, 1, -1], 0),
-    ([0, 1, 1], [0, 1, 1], 3),
-    ([0, 1, 1], [0, 1, 1], -1),
+def test_compare_bits_positions_follow_the_sent_index():
+    sent = random_bits(300, 7)
+    received = aligned(sent, 35, 10, 200)
+    # sent indices 39, 40 and 49 are at positions 7, 0 and 1
+    received[10 + 4] ^= 1
+    received[10 + 5] ^= 1
+    received[10 + 14] ^= 1
+    check = measure.compare_bits(sent, received, 35, 100, 10)
+    assert check.by_position == (1, 1, 0, 0, 0, 0, 0, 1)
+
+
+@pytest.mark.parametrize("sent, received, first, count, expected, span", [
+    ([], [0, 1], 0, 1, 0, 0),
+    ([0, 1], [], 0, 1, 0, 0),
+    ([0, 2, 1], [0, 1, 1], 0, 3, 0, 0),
+    ([0, 1, 1], [0, 1, -1], 0, 3, 0, 0),
+    ([0, 1, 1], [0, 1, 1], 1, 3, 0, 0),
+    ([0, 1, 1], [0, 1, 1], 0, 0, 0, 0),
+    ([0, 1, 1], [0, 1, 1], -1, 2, 0, 0),
+    ([0, 1, 1], [0, 1, 1], 0, 3, 1, 0),
+    ([0, 1, 1], [0, 1, 1, 0, 1], 0, 3, 1, 2),
+    ([0, 1, 1], [0, 1, 1, 0], 0, 3, 0, -1),
 ])
-def test_compare_bits_bad_input_fails(sent, received, latency):
+def test_compare_bits_bad_input_fails(sent, received, first, count, expected, span):
     with pytest.raises(ValueError):
-        measure.compare_bits(np.array(sent), np.array(received), latency)
-
-
-
-def test_compare_bits_scores_latency_on_the_whole_overlap():
-    # the true latency 60 has three errors early on, and latency 0 matches only the first 30 bits
-    sent = random_bits(128, 11)
-    received = random_bits(60 + 128, 12)
-    received[:30] = sent[:30]
-    received[60:] = sent
-    received[[62, 65, 70]] ^= 1
-    assert measure.compare_bits(sent, received, 60) == measure.BitCheck(60, 3, 128)
+        measure.compare_bits(np.array(sent), np.array(received), first, count, expected, span)
 
 
 # eye
@@ -612,7 +654,8 @@ def test_prbs_through_rc_on_ngspice(tmp_path):
     settled = 1 - 2 * np.exp(-3)
     assert result.width_ui == pytest.approx(1 - (np.log(2) - np.log(1 + settled)) / 3, abs=2e-3)
     received = measure.sample_bits(time, voltage, UI, result.phase, start - 5 * UI, 130)
-    assert measure.compare_bits(bits[10:130], received, 10) == measure.BitCheck(5, 0, 120)
+    check = measure.compare_bits(bits, received, 10, 120, 5, 5)
+    assert (check.latency, check.errors, check.checked) == (5, 0, 120)
 
 
 # device table read-outs
