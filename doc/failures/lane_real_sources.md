@@ -48,3 +48,22 @@ At 52% duty the operating point failed dynamic and true gmin stepping and was fo
 stepping, and its far-end mean spreads by 7.29 mV over whole PRBS7 periods, so that run had not
 settled as far as the others when its bits were compared. The duty error costs 14 mV and 0.10 UI
 of eye, and the jitter 6 mV and 0.03 UI. A run of 128 bits says nothing about error rates.
+
+## The shared sources as the only ones
+
+The switch is gone. The lane now always drives its clocks from the shared bench sources
+(`cml_clock` sines around vcc - 0.35 V with 0.2 V a side, `cmos_clock` with 60 ps edges from 20 to
+80%) and feeds both supplies through `package_path`, with the decoupling of lane_top. The CMOS
+clocks are no longer sines: the 656 and 328 ps edges that the old bench gave them are what a CMOS
+clock buffer would never deliver.
+
+With those sources the lane on the trees of 1825040 (the old CMOS clock buffers, the skewed 32:16
+slices and the 8:4 stage capturing on the falling edge) read no errors over 128 bits at ss_hot and
+ss_cold, at latency 49 bits, 4 bits before the stage sum of the fixed trees (bench commit f04f36b,
+schematic): 229.97 mV and 0.729 UI at ss_hot, 223.04 mV and 0.710 UI at ss_cold. So the 28 errors
+of the runs above came from the sine-shaped CMOS clocks on the old tree, and with CMOS edges the old
+tree happens to hold at these corners. It still has the 20 ps CMOS-to-CML margin, which the tree
+benches now judge.
+
+On the fixed trees (merge 19fcbc1) every corner meets every row of the lane at latency 53 bits,
+exactly the stage sum. The figures are in the README's lane table.
