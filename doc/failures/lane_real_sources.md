@@ -65,5 +65,6 @@ of the runs above came from the sine-shaped CMOS clocks on the old tree, and wit
 tree happens to hold at these corners. It still has the 20 ps CMOS-to-CML margin, which the tree
 benches now judge.
 
-On the fixed trees (merge 19fcbc1) every corner meets every row of the lane at latency 53 bits,
-exactly the stage sum. The figures are in the README's lane table.
+On the fixed trees (merge 19fcbc1) the lane meets its rows at all four corners with no errors over
+128 bits at latency 53 bits, exactly the stage sum. Only the 0.7 UI stretch of the eye width is
+missed, at ss_cold (0.690 UI). The figures are in the README's lane table.
