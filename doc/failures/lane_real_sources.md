@@ -49,6 +49,14 @@ stepping, and its far-end mean spreads by 7.29 mV over whole PRBS7 periods, so t
 settled as far as the others when its bits were compared. The duty error costs 14 mV and 0.10 UI
 of eye, and the jitter 6 mV and 0.03 UI. A run of 128 bits says nothing about error rates.
 
+## Cause at the slow corners
+
+The 28 errors came from the serialiser's timing, not from the channel or the supplies: the CMOS
+clock buffers and the 32:16 slices' skewed outputs made the 16:8 stage miss the falling edges, and
+the 8:4 latches closed too soon after the CMOS streams crossed. The note on the serialiser with the
+lane's real sources gives the cause, the fix and the margins of every boundary. The lane itself has
+not been rerun on that fix here.
+
 ## The shared sources as the only ones
 
 The switch is gone. The lane now always drives its clocks from the shared bench sources
@@ -58,12 +66,12 @@ clocks are no longer sines: the 656 and 328 ps edges that the old bench gave the
 clock buffer would never deliver.
 
 With those sources the lane on the trees of 1825040 (the old CMOS clock buffers, the skewed 32:16
-slices and the 8:4 stage capturing on the falling edge) read no errors over 128 bits at ss_hot and
-ss_cold, at latency 49 bits, 4 bits before the stage sum of the fixed trees (bench commit f04f36b,
-schematic): 229.97 mV and 0.729 UI at ss_hot, 223.04 mV and 0.710 UI at ss_cold. So the 28 errors
-of the runs above came from the sine-shaped CMOS clocks on the old tree, and with CMOS edges the old
-tree happens to hold at these corners. It still has the 20 ps CMOS-to-CML margin, which the tree
-benches now judge.
+slices and the 8:4 stage capturing on the falling edge) read no errors over 128 bits at tt, ss_hot
+and ss_cold, at latency 49 bits, 4 bits before the stage sum of the fixed trees (bench commit
+f04f36b, schematic): 241.37 mV and 0.779 UI at tt, 229.97 mV and 0.729 UI at ss_hot, 223.04 mV and
+0.710 UI at ss_cold. So the 28 errors of the runs above needed the sine-shaped CMOS clocks, and with
+CMOS edges the old tree happens to hold at these corners, with the 15 ps of 8:4 setup at ss_hot
+that the serialiser note measured.
 
 On the fixed trees (merge 19fcbc1) the lane meets its rows at all four corners with no errors over
 128 bits at latency 53 bits, exactly the stage sum. Only the 0.7 UI stretch of the eye width is
