@@ -190,6 +190,9 @@ def control_levels(swing_code, replica_code, emphasis):
 
 
 def bench_lines(words, stop, controls, duty=C5_DUTY, jitter=C5_JITTER):
+    if not 0 < duty < 1 or not jitter >= 0:
+        raise ValueError(f"5 GHz clock duty {duty} must lie between 0 and 1, and its jitter {jitter} s "
+                         "must not be negative")
     lines = ["* supplies through the package"]
     for supply in ("vcc", "vdd"):
         lines += [f"V{supply} {supply}b 0 {{{supply}}}", f"Xp{supply} {supply}b {supply} package_path"]

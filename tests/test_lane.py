@@ -70,7 +70,7 @@ def crossings_of(times, wave, rising):
 def clock_run(tmp_path, duty=0.5, jitter=0.0, stop=6e-9):
     """The bench's clock lines through the shared sources in ngspice, each clock's differential wave."""
     lines = lane.bench_lines(lane.lane_words(11), STOP, CONTROLS, duty=duty, jitter=jitter)
-    kept = [line for line in lines if line.startswith(("Xc", "Vc5jit")) and "_clock " in line or line.startswith("Vc5jit")]
+    kept = [line for line in lines if " cml_clock " in line or " cmos_clock " in line or line.startswith("Vc5jit")]
     kept += [f"R{pin} {pin} 0 1G" for pins in lane.CLOCK_PINS.values() for pin in pins]
     vectors = " ".join(f"v({pin})" for pins in lane.CLOCK_PINS.values() for pin in pins)
     deck = tmp_path / "clocks.sp"
@@ -188,6 +188,9 @@ def test_bench_clocks_are_the_shared_sources_only():
     assert "Xc5 c5p c5n c5jit cml_clock freq=5e+09 mid={vcc-0.35} amp=0.2 edge=2e-09 duty=0.52" in jittered
     assert "Xc2 c2p c2n 0 cml_clock freq=2.5e+09 mid={vcc-0.35} amp=0.2 edge=2e-09 duty=0.5" in jittered
     assert sum(line.startswith("Vc5jit c5jit 0 PWL(") for line in jittered) == 1
+    for duty, jitter in ((1.2, 0.0), (0.0, 0.0), (0.5, -1e-12), (float("nan"), 0.0), (0.5, float("nan"))):
+        with pytest.raises(ValueError):
+            lane.bench_lines(lane.lane_words(11), STOP, CONTROLS, duty=duty, jitter=jitter)
 
 
 def test_input_pins_map_to_their_source_nodes():
