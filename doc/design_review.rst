@@ -496,7 +496,8 @@ Planted slips in the figure code
 Each slip of the stage 4 stress, lane and swing figure code named in the plan's review is kept as a patch
 under ``tests/slips``. ``make slips`` (``tests/slips/run_slips.py``) copies the tree to a temporary folder,
 applies one patch there, runs the unit tests and records which of them fail. It first runs the unpatched
-copy, which must pass. The table is from ``make slips`` on commit 106fdf1, which exited 0.
+copy, which must pass. The table is from ``make slips`` on commit 106fdf1, which exited 0, with the lane's row from a run of
+``tests/slips/run_slips.py`` after the lane's tests of ``bits_checked`` were added, in which every slip was caught.
 
 .. list-table::
    :header-rows: 1
@@ -528,7 +529,9 @@ copy, which must pass. The table is from ``make slips`` on commit 106fdf1, which
      - ``test_others_hold_internal_vbc_to_half_a_volt`` and ``test_others_count_each_rule_once``
    * - Lane prints the length of the sent sequence as the bits checked
      - ``bits_checked_sent_length``
-     - listed miss: ``bits_checked`` has no test of its own in ``tests/test_lane.py`` yet
+     - ``test_analyse_counts_the_compared_bits_not_the_sent_length``, ``test_analyse_clean_eye``,
+       ``test_analyse_random_bits_read_about_half_wrong`` and the slipped-stream cases in
+       ``tests/test_lane.py``
    * - Swing settle limit doubled (0.2% to 0.4% of the swing)
      - ``settle_limit_doubled``
      - ``test_flatness_limit_is_a_fifth_of_a_percent_of_the_swing`` (each run) and

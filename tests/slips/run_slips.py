@@ -12,9 +12,7 @@ SLIPS = Path(__file__).resolve().parent
 PYTHON = ROOT / "build" / "venv" / "bin" / "python"
 
 # slips that no unit test on this tree catches, with the reason
-LISTED_MISSES = {
-    "bits_checked_sent_length": "the lane's bits_checked figure has no test of its own yet",
-}
+LISTED_MISSES = {}
 
 
 class SlipError(RuntimeError):
