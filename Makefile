@@ -32,8 +32,9 @@ check: build test signoff
 lane: venv
 	signoff sim signoff/lane.toml lane --corner $(CORNER)
 
+# the whole model: loop and drift as in CI, then the data-path fit, buffer comparison and eyes
 model: venv
-	signoff sim signoff/lane.toml model --corner $(CORNER)
+	MODEL_DATA_PATH=1 signoff sim signoff/lane.toml model --corner $(CORNER)
 
 # after make model: the model's buffer and far-end eye plots in doc/plots
 model-plots: venv

@@ -1,4 +1,5 @@
-"""Model bench: block characterisation at the corner, buffer comparison in each mode, far-end eye and drift."""
+"""Model bench: training and drift of the real logic on the loop plant; with MODEL_DATA_PATH=1 also the
+data-path fit, buffer comparison in each mode and far-end eyes."""
 import os
 
 # BLAS threads fight the ngspice runs for the cores and slow the fits by an order of magnitude
@@ -220,13 +221,16 @@ def loop_drift(header, netlist, folder):
             "trained_replica_code": trained["replica_code"]}
 
 
-def main():
-    header, netlist, folder = buffer_deck.environment()
-    before = cpu_seconds()
+def whole_model():
+    """True when MODEL_DATA_PATH=1 asks for the data-path fit, eyes and traces beside the loop."""
+    value = os.environ.get("MODEL_DATA_PATH", "0").strip()
+    if value not in ("0", "1", ""):
+        raise model.ModelError(f"MODEL_DATA_PATH is '{value}', expected 0 or 1")
+    return value == "1"
 
-    # The loop comes first: it is the shorter part, and the bench stops here when it fails.
-    looped = loop_drift(header, netlist, folder)
 
+def data_path(header, netlist, folder):
+    """Data-path fit, buffer comparison and far-end eye in each mode, with the traces for the plots."""
     fitted, figures, traces = characterise(header, netlist, folder)
     saved = {}
     for mode in decks.MODES:
@@ -240,11 +244,25 @@ def main():
     np.savez_compressed(folder / "model_traces.npz", **saved)
     figures["model_eye_height_mv"] = figures["model_eye_height_double_mv"]
     figures["model_eye_width_ui"] = figures["model_eye_width_double_ui"]
-    figures.update(looped)
-    figures["cpu_s"] = cpu_seconds() - before
     (folder / "model_fit.json").write_text(json.dumps(
         {"serial": vars(fitted["serial"]), "bench_source": vars(fitted["bench_source"]),
          "buffer": fitted["buffer"].as_dict()}, indent=1, default=float))
+    return figures
+
+
+def main():
+    header, netlist, folder = buffer_deck.environment()
+    whole = whole_model()
+    before = cpu_seconds()
+
+    # The loop comes first: it is the shorter part, and the bench stops here when it fails.
+    figures = loop_drift(header, netlist, folder)
+
+    # No model row judges the data path, and the lane bench fits its own, so only a whole-model
+    # run (make model) spends the CPU on it.
+    if whole:
+        figures = {**data_path(header, netlist, folder), **figures}
+    figures["cpu_s"] = cpu_seconds() - before
     for name, value in figures.items():
         if not np.isfinite(value):
             raise model.ModelError(f"{name} is {value}")

@@ -167,3 +167,80 @@ def test_compare_buffer_reads_only_the_prbs_part():
     assert traces["double"][3] == pytest.approx(0.6, abs=1e-3)
     assert errors["double"] == pytest.approx(5.0, abs=0.05)
     assert errors["off"] == pytest.approx(0.0, abs=0.01)
+
+
+# CI path and whole model
+
+LOOP_FIGURES = {"swing_drift_pct": 3.0, "ramp_span_c": 100.0, "supply_step_pct": 5.0,
+                "trained_swing_code": 47, "trained_replica_code": 46}
+
+
+@pytest.fixture
+def bench_environment(monkeypatch, tmp_path):
+    for name in ("h.spice", "n.spice"):
+        (tmp_path / name).write_text("* empty\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "h.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "n.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    monkeypatch.delenv("MODEL_DATA_PATH", raising=False)
+    monkeypatch.setattr(bench, "loop_drift", lambda header, netlist, folder: dict(LOOP_FIGURES))
+    made = []
+
+    def deck(kind):
+        def refuse(*args, **kwargs):
+            made.append(kind)
+            raise spice.SimulationError(f"{kind} deck made")
+        return refuse
+
+    for kind in ("tree_deck", "buffer_record_deck", "transfer_deck"):
+        monkeypatch.setattr(decks, kind, deck(kind))
+    return tmp_path / "run", made
+
+
+def printed_figures(text):
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in text.splitlines()}
+
+
+def test_ci_path_makes_no_buffer_record(bench_environment, capsys):
+    folder, made = bench_environment
+    assert bench.main() == 0
+    figures = printed_figures(capsys.readouterr().out)
+    assert made == []
+    assert set(figures) == set(LOOP_FIGURES) | {"cpu_s"}
+    assert figures["swing_drift_pct"] == 3.0 and figures["trained_replica_code"] == 46
+    assert not (folder / "model_traces.npz").exists()
+    assert not list(folder.glob("buffer_*"))
+
+
+def test_ci_path_with_the_switch_at_zero(bench_environment, monkeypatch, capsys):
+    _, made = bench_environment
+    monkeypatch.setenv("MODEL_DATA_PATH", "0")
+    assert bench.main() == 0
+    assert made == []
+
+
+def test_whole_model_makes_the_data_path_records(bench_environment, monkeypatch):
+    _, made = bench_environment
+    monkeypatch.setenv("MODEL_DATA_PATH", "1")
+    with pytest.raises(spice.SimulationError):
+        bench.main()
+    assert made == ["tree_deck"]
+
+
+def test_whole_model_keeps_loop_and_data_path_figures(bench_environment, monkeypatch, capsys):
+    monkeypatch.setenv("MODEL_DATA_PATH", "1")
+    monkeypatch.setattr(bench, "data_path", lambda header, netlist, folder: {"buffer_model_error_pct": 2.5})
+    assert bench.main() == 0
+    figures = printed_figures(capsys.readouterr().out)
+    assert figures["buffer_model_error_pct"] == 2.5
+    assert figures["swing_drift_pct"] == 3.0
+
+
+@pytest.mark.parametrize("value", ["yes", "2", "true"])
+def test_garbled_switch_fails(bench_environment, monkeypatch, value):
+    _, made = bench_environment
+    monkeypatch.setenv("MODEL_DATA_PATH", value)
+    with pytest.raises(model.ModelError):
+        bench.main()
+    assert made == []
