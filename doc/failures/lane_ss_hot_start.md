@@ -54,3 +54,43 @@ therefore leaves those nodes out of the nodesets. On a machine running six ngspi
 bench took 855 CPU-s (300 s of it the model's data path) against 1404 s before. The ss_hot operating
 point alone took 536 CPU-s with KLU (dynamic gmin stepping failed, true gmin stepping completed), so
 KLU shortens the ss_hot start but does not remove the gmin stepping.
+
+## Starts on the shared bench sources
+
+With the lane on `cml_clock`, `cmos_clock` and the package path, the start still takes true gmin
+stepping, and it now does so at every corner. Each attempt below stopped the lane deck after its
+operating point, on the default lane deck with KLU unless noted (schematic, hand runs of the lane
+bench's own functions, 2026-12-21, four to eight ngspice jobs on the machine). The CPU is that of
+the operating point alone; the two partial operating points add 13 to 32 s.
+
+| Attempt | Commit | Corner | CPU | Result |
+|---|---|---|---|---|
+| present start (two partial operating points, nodesets) | 1825040, real sources | ss_hot | 593 s | Newton and dynamic gmin stepping fail, true gmin stepping completes; pads at 1.146 and 1.470 V |
+| the same | 1825040, real sources | tt | 52 s | true gmin stepping; pads balanced |
+| the same | 7de3638 | ss_cold, ff_cold | 55 s, 47 s | true gmin stepping; pads +310 and -288 mV apart |
+| the same | 98b1a40 | tt | 42 s | true gmin stepping; pads +301 mV apart |
+| source stepping in place of gmin stepping (`gminsteps=0`) | 1825040 | ss_hot | 355 s | Newton and source stepping fail |
+| partial points at 27 °C, then a dc sweep of the temperature to 100 °C in 7.3 °C steps and the operating point in the same session | 1825040 | ss_hot | 169 s, stopped | the sweep's first point at 27 °C already needs true gmin stepping, and its second point falls back on gmin stepping again |
+| the CML side from the whole lane at full supplies with only the CMOS tree's vdd probe tied to vss | 1825040 | ss_hot | 150 s, stopped | that partial point fails dynamic and true gmin stepping and source stepping |
+| the converged ss_hot solution itself as nodesets | 1825040 | ss_hot | 199 s | Newton fails; with `gshunt=1e-12` it fails too (180 s), and so it does with the default solver (stopped after 6 minutes) |
+| a second `op` in the same session, from the first one's solution | 1825040 | tt | 55 s | Newton fails again, and true gmin stepping again |
+
+Newton does not converge on the lane deck even from its own solution, at the hot corner and at tt,
+so no set of nodesets can avoid gmin stepping. What stops Newton was not found. The logs name a
+singular row at the rppd internal node of the follower sink in the 1.25 GHz clock buffer
+(`xlane.xcml.xck1.xrcp`), at bias_gen's `floor_gate`, and NaN in the npn13G2 temperature limiting.
+Finding that device is the next step, and it belongs in the circuit, because every lane deck at
+every corner pays for it.
+
+A supply ramp in transient was not run. From power-up, bias_gen's servo takes over only after 450 to
+690 ns (see the note on bias_gen at power-up), and the kit's npn13G2 thermal time constant (rth times
+cth) is about 5 ns, so even a start from partial states with `uic` would need tens of nanoseconds of
+settling before the compared bits, at about 31 CPU-s per ns at ss_hot. That is more than the gmin
+stepping it would replace.
+
+The whole lane at ss_hot on 98b1a40 (`signoff sim signoff/lane.toml lane --corner ss_hot`,
+schematic, two to five jobs on the machine) took 1102 CPU-s: 818 s in the lane process (loop 16 s,
+start and 25.6 ns transient 801 s) and 284 s in the model's data-path fit beside it, with 0 errors
+in 128 bits, a 230.0 mV and 0.729 UI eye, `far_mean_span_mv` 5.43 over 4.9 ns of period starts and
+a centre drift of -3.14 mV. That is within the 25 CPU-minutes, with true gmin stepping still in its
+start.
