@@ -68,12 +68,23 @@ the operating point alone; the two partial operating points add 13 to 32 s.
 | present start (two partial operating points, nodesets) | 1825040, real sources | ss_hot | 593 s | Newton and dynamic gmin stepping fail, true gmin stepping completes; pads at 1.146 and 1.470 V |
 | the same | 1825040, real sources | tt | 52 s | true gmin stepping; pads balanced |
 | the same | 7de3638 | ss_cold, ff_cold | 55 s, 47 s | true gmin stepping; pads +310 and -288 mV apart |
-| the same | 98b1a40 | tt | 42 s | true gmin stepping; pads +301 mV apart |
+| the same, the lane bench's own deck | 98b1a40 | ss_hot | 478 s | true gmin stepping |
+| the same | 98b1a40 | tt, ss_cold, ff_cold | 42, 44, 37 s | true gmin stepping; pads +301, -310 and +41 mV apart |
 | source stepping in place of gmin stepping (`gminsteps=0`) | 1825040 | ss_hot | 355 s | Newton and source stepping fail |
 | partial points at 27 °C, then a dc sweep of the temperature to 100 °C in 7.3 °C steps and the operating point in the same session | 1825040 | ss_hot | 169 s, stopped | the sweep's first point at 27 °C already needs true gmin stepping, and its second point falls back on gmin stepping again |
 | the CML side from the whole lane at full supplies with only the CMOS tree's vdd probe tied to vss | 1825040 | ss_hot | 150 s, stopped | that partial point fails dynamic and true gmin stepping and source stepping |
 | the converged ss_hot solution itself as nodesets | 1825040 | ss_hot | 199 s | Newton fails; with `gshunt=1e-12` it fails too (180 s), and so it does with the default solver (stopped after 6 minutes) |
 | a second `op` in the same session, from the first one's solution | 1825040 | tt | 55 s | Newton fails again, and true gmin stepping again |
+| transient op alone (`optran 0 0 0 1n 2n 0`, no Newton, gmin or source stepping) | 98b1a40 | tt | 5 s | thermal nodes at 3.4 K where the solution has 30 K, so not settled |
+| the same over 2 us | 98b1a40 | tt | 52 s | bias lines within 10 uV, but the far end sits at 1.254 V on both sides, 0.38 V from the solution |
+| the same over 2 us | 98b1a40 | ss_hot | 4 s | timestep too small |
+
+The whole tt lane from the 2 us transient op (hand run of the bench's functions, 98b1a40) took 210
+CPU-s for start and transient and had 0 errors in 128 bits and a 235.9 mV, 0.739 UI eye, but a
+far-end centre drift of -26.2 mV over the compared bits, 1.96 mV of vcc ripple against about 0.12 mV,
+and one device past its limits. ngspice keeps the last point of that transient as the operating
+point, and the channel's line and the package inductors are not at their DC state there, so the
+transient op is no clean start either.
 
 Newton does not converge on the lane deck even from its own solution, at the hot corner and at tt,
 so no set of nodesets can avoid gmin stepping. What stops Newton was not found. The logs name a
