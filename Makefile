@@ -43,8 +43,9 @@ lane-duty: venv
 lane-jitter: venv
 	LANE_C5_JITTER_PS=3 signoff sim signoff/lane.toml lane --corner $(CORNER) --out build/sim/lane_jitter_$(CORNER)
 
+# the whole model: loop and drift as in CI, then the data-path fit, buffer comparison and eyes
 model: venv
-	signoff sim signoff/lane.toml model --corner $(CORNER)
+	MODEL_DATA_PATH=1 signoff sim signoff/lane.toml model --corner $(CORNER)
 
 # after make model: the model's buffer and far-end eye plots in doc/plots
 model-plots: venv
