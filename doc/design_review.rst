@@ -344,7 +344,7 @@ or run that now covers it, or says plainly what is still open.
      - ``cml_tree`` and ``cmos_tree`` at all four corners.
 
 Findings of the loop and lane runs
----------------------------------
+----------------------------------
 
 .. list-table::
    :header-rows: 1
@@ -489,6 +489,73 @@ Of this budget only the stage 2 tail collector resistors (80 ohm each) are on th
 lane runs error-free at those three corners. The stage 4 rows at ss_hot still have no figure, because the
 bench stops on a timestep there.
 
+
+Review of the second lane
+-------------------------
+
+The lane as landed after the logic, model and corners work was read and rerun by reviewers, one for each
+of the output stage, the calibration path, the serialiser's timing with real clocks, the figures and CI,
+and the logic and model. The rows below are the findings that this change covers. The calibration
+findings (SR4 to SR9, SR11, SR12) stay open under the pending keys ``swing``, ``swing_drift``,
+``replica-current-match``, ``replica_cmp-offset``, ``swing-window``, ``fault-circuit-model`` and the
+stage 4 rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - SR1
+     - With sine clocks through 50 ohm at ss_hot the 312.5 MHz CMOS clock switched 503 ps after its
+       source (an rppd and cap_cmim delay and twice the 625 MHz load) against 231 ps, and the skewed
+       32:16 outputs (PMOS 3.2 um, NMOS 0.8 um) fell about 105 ps after they rose, so the 16:8 latch
+       missed the falls. The lane missed 28 of 108 bits at ss_hot and ss_cold.
+     - data errors at the slow corners
+     - One two-inverter buffer for every CMOS clock phase, with a dummy load of eight slices on each
+       625 MHz phase and no RC. The 32:16 slices take a balanced output stage (``wnout`` 1.5 um,
+       ``wpout`` 2.4 um), and the 16:8 slices keep the skew that lvl_up needs. The bench's CMOS clocks
+       have a CMOS buffer's 60 ps edges (``cmos_clock``).
+     - ``cmos_tree`` rows ``setup_word``, ``hold_word``, ``setup_slice`` and ``hold_slice`` at all four
+       corners on the lane's sources (least 527 ps of setup at ss_cold and 906 ps of hold at ff_cold
+       against 240 ps, schematic, commit 56fee18), and the lane's ``prbs_errors`` at every corner.
+   * - SR2
+     - The CML 8:4 latches closed on the falling edge of their 1.25 GHz clock, 400 ps after the
+       streams were launched, and the streams crossed 20 ps before that with square clocks. With the
+       sines the lane slipped one 1.25 GHz slot.
+     - one-slot slip of the pattern
+     - The 1.25 GHz clock's pins are swapped at its clock buffer, so the 8:4 stage captures on the
+       rising edge, 800 ps after the launch. The pipeline grows by 4 bits (53 bits from the word's
+       launch in the lane) and the bit order stays.
+     - ``cmos_tree`` rows ``setup_handoff_cmos`` and ``hold_handoff_cmos`` (least 332 ps at ss_hot and
+       241 ps at ff_cold) and ``cml_tree`` rows ``setup_handoff_cml`` and ``hold_handoff_cml`` (least
+       289 and 223 ps), against 120 ps at all four corners, schematic, commit 56fee18. The 8:4 to 4:2
+       and 4:2 to 2:1 boundaries are rows too.
+   * - SR3
+     - The lane's latency search spanned 120 bits on a 77-bit overlap, so random bits scored a median
+       of 51 errors in 128 at some latency, and the faults of SR1 and SR2 read as 28 errors at a
+       latency 3.9 ns later.
+     - a timing fault read as a latency
+     - Only the stage sum of 53 bits plus or minus 8 bits is searched, on the same 128 compared bits,
+       and the bench prints the errors by bit position modulo 8 with ``latency_bits`` beside
+       ``expected_latency_bits``. No switch selects ideal sources in the lane.
+     - ``tests/test_lane.py``: slipped streams read as errors at their positions and at the expected
+       latency, a late falling edge on two 32:16 slices reads as errors at the positions it hits,
+       random bits read about half wrong, and ``bits_checked`` counts the compared bits. A slip of all
+       eight streams together reads as a latency 8 bits late, which the printed latency shows. The
+       lane read latency 53 at all four corners (runs of 19fcbc1).
+   * - SR10
+     - Six slips in the stage 4 stress figures, the lane's bit count printed as the sent length, and
+       the swing bench's settling and mismatch checks loosened each passed the whole suite.
+     - unmeasured rows
+     - The stress figures are functions of the waveform tables in ``enspex/stress.py``, tested with known
+       answers and the worst device in either order, and the swing checks have known-answer tests.
+     - ``tests/test_stress.py``, ``tests/test_swing.py`` and ``tests/test_lane.py``. Each slip is a
+       patch in ``tests/slips``, and the table below records the tests that catch it. Every one of the
+       nine is caught.
 
 Planted slips in the figure code
 --------------------------------
