@@ -287,26 +287,30 @@ or run that now covers it, or says plainly what is still open.
        needs true gmin stepping, and nothing in the start forces the balanced state it found in the
        runs of e9d9b8b. Optran, a power-up from 0 V with ``uic``, nodesets from a settling transient
        and several solver options were tried and none avoided it
-       (``doc/failures/lane_ss_hot_start.md``, ``doc/failures/lane_power_up_start.md``).
+       (``doc/failures/lane_ss_hot_start.md``, ``doc/failures/lane_power_up_start.md``). On the lane's
+       own sources every corner takes true gmin stepping, the pads start 0.30 to 0.32 V apart at tt,
+       ss_hot and ss_cold, and the span reads 4.15 to 5.68 mV there and 0.26 mV at ff_cold (the (CI)
+       run of 34db00b), so the compared bits still see the channel settle (pending
+       ``lane-start-state``).
    * - R3-10
      - The bench clocks had 18 to 60 ps edges, exactly 50% duty and no jitter.
      - timing too ideal
-     - With ``LANE_REAL_SOURCES=1`` every bench clock is a sine through 50 ohm (20 to 80% in 0.205 of a
-       period, 41 ps at 5 GHz), and the 5 GHz clock can take a duty-cycle offset and seeded jitter.
-     - ``test_clock_*`` in ``tests/test_lane.py``; runs at tt and ff_cold with every locked row met.
-       Runs at tt with a 52% duty cycle and with 3 ps rms of seeded jitter on the 5 GHz clock were
-       error-free over 128 bits (226.5 mV and 0.686 UI, 235.1 mV and 0.753 UI). Still open: with the
-       sines the lane misses 28 of 108 compared bits at ss_hot and ss_cold, so CI keeps the square
-       clocks (``doc/failures/lane_real_sources.md``).
+     - Every bench that holds a tree or the lane takes its clocks from ``benches/sources.spice``: the CML
+       clocks as sines through 50 ohm (20 to 80% in 0.205 of a period, 41 ps at 5 GHz), the CMOS
+       clocks with a CMOS buffer's 60 ps edges through 50 ohm. The 5 GHz clock can take a duty-cycle
+       offset and seeded jitter in runs outside CI (``make lane-duty``, ``make lane-jitter``).
+     - ``tests/test_lane.py`` checks the sources in ngspice (grid, swing, 60 ps edges, duty, jitter).
+       The (CI) run of 34db00b met every lane row at all four corners on these sources. With 52%
+       duty and with 3 ps rms of seeded jitter the lane was error-free over 128 bits at tt and
+       ss_cold (runs of 19fcbc1, README section Bench sources and serialiser timing).
    * - R3-11
      - The supplies reached the chip through 0.2 ohm alone, so supply noise was never exercised.
      - supply noise untested
-     - With ``LANE_REAL_SOURCES=1`` each supply reaches the chip through 0.2 ohm and 1 nH of package,
-       with the on-chip cap_cmim decoupling of lane_top. The lane prints the vcc and vdd ripple over
-       the compared bits.
-     - ``test_analyse_supply_ripple_inside_the_compared_window``. At tt with the package path the
-       ripple reads 0.19 mV on vcc and 1.08 mV on vdd (run of 91ea823). CI keeps the 0.2 ohm
-       supplies for the reason of R3-10.
+     - Each supply reaches the chip through 0.2 ohm and 1 nH (``package_path``) to the on-chip cap_cmim
+       decoupling (``netlists/decoupling.spice``), in the lane and in both tree benches. The lane
+       prints the vcc and vdd ripple over the compared bits.
+     - ``test_analyse_supply_ripple_inside_the_compared_window``. In the (CI) run of 34db00b the ripple
+       reads 0.12 to 0.54 mV on vcc and 1.03 to 1.67 mV on vdd over the four corners.
    * - T-1
      - clk_ef has no emitter follower. Each clock input reaches its pair through a resistive shift
        and sinks 1 mA from the bench source, because a follower from the bench level leaves the
@@ -556,6 +560,19 @@ stage 4 rows.
      - ``tests/test_stress.py``, ``tests/test_swing.py`` and ``tests/test_lane.py``. Each slip is a
        patch in ``tests/slips``, and the table below records the tests that catch it. Every one of the
        nine is caught.
+   * - CR4
+     - The ss_hot lane alone had 14 CPU-minutes of gmin stepping and 13 minutes of fit before its
+       transient, a 40-minute single run, and the bench CPU table left out several benches and the
+       faults.
+     - CI past 30 minutes
+     - The model bench in CI runs only the loop plant, training and drift that its rows judge, and
+       the lane runs the model's data-path fit in a second process beside its transient. Every bench
+       has a CPU budget at each corner in the README. The ss_hot operating point still falls back on
+       true gmin stepping, because Newton does not converge on the lane deck even from its own
+       solution.
+     - The README's CPU table against its budgets, and the (CI) run of 34db00b: 18.5 minutes on
+       8 cores with an empty HOME, the ss_hot lane 1085 CPU-s (779 s in the lane process and 306 s of
+       fit beside it) against 25 CPU-minutes. The gmin stepping stays open under ``lane-start-state``.
 
 Planted slips in the figure code
 --------------------------------

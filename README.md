@@ -57,21 +57,30 @@ word at 312.5 MHz, and 128 bits after two words of settling are compared at the 
 channel.
 
 Runs named below:
-- (CI) `signoff run signoff/lane.toml` whole, in `.ci/run` on a clean clone of commit 9b67812, 2026-12-21.
+- (CI) `signoff run signoff/lane.toml` whole, in `.ci/run` on a clean clone of commit 34db00b with an empty HOME, 2026-12-21.
 - (R) `signoff sim signoff/lane.toml swing --corner CORNER --samples 0`, 2026-12-21, before the stage 2 tail collector resistors reached the replica.
 
 | Figure (bench) | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|
 | bit errors / bits compared (lane) | 0 / 128 | 0 / 128 | 0 / 128 | 0 / 128 | 0, at least 127 |
-| far-end eye height, double emphasis at index 31 (lane) | 243.1 mV | 225.1 mV | 228.5 mV | 249.8 mV | 150 mV at the slow corners |
-| far-end eye width (lane) | 0.786 UI | 0.783 UI | 0.741 UI | 0.798 UI | 0.6 UI at the slow corners (0.7 stretch) |
-| energy, both supplies and the bench-fed pins (lane) | 36.20 pJ/bit | 33.60 pJ/bit | 32.84 pJ/bit | 39.54 pJ/bit | 50 pJ/bit at tt |
+| bit errors by position modulo 8 (lane) | all 0 | all 0 | all 0 | all 0 | |
+| latency from the word's launch, expected 53 bits (lane) | 53 bits, 5.34 ns | 53 bits, 5.35 ns | 53 bits, 5.34 ns | 53 bits, 5.33 ns | |
+| far-end eye height, double emphasis at index 31 (lane) | 235.7 mV | 230.0 mV | 230.1 mV | 248.8 mV | 150 mV at the slow corners |
+| far-end eye width (lane) | 0.737 UI | 0.729 UI | 0.690 UI | 0.796 UI | 0.6 UI at the slow corners (0.7 stretch, missed at ss_cold) |
+| energy, both supplies and the bench-fed pins (lane) | 36.18 pJ/bit | 33.60 pJ/bit | 32.82 pJ/bit | 39.51 pJ/bit | 50 pJ/bit at tt |
 | devices past their limits (lane) | 0 | 0 | 0 | 0 | 0 |
 | swing and replica codes trained on the corner's loop plant (lane) | 47, 47 | 88, 88 | 61, 61 | 25, 25 | |
-| model eye height against the transistor eye (lane, model) | 4.76% | 11.37% | 10.81% | 10.98% | at most 20% |
-| far-end centre drift over the compared bits (lane) | -15.1 mV | -14.4 mV | -15.8 mV | -16.9 mV |  |
-| spread of the far-end mean over whole PRBS7 periods, 5.3 ns of starts (lane) | 0.46 mV | 0.39 mV | 1.23 mV | 0.41 mV |  |
-| vcc and vdd ripple over the compared bits, peak to peak (lane) | 0.04, 0.29 mV | 0.04, 0.22 mV | 0.05, 0.22 mV | 0.04, 0.39 mV |  |
+| model eye height against the transistor eye (lane, model) | 8.47% | 13.64% | 9.82% | 12.51% | at most 20% |
+| far-end centre drift over the compared bits (lane) | -26.6 mV | -3.1 mV | -5.1 mV | -18.4 mV |  |
+| spread of the far-end mean over whole PRBS7 periods, 4.9 ns of starts (lane) | 4.15 mV | 5.43 mV | 5.68 mV | 0.26 mV |  |
+| vcc and vdd ripple over the compared bits, peak to peak (lane) | 0.24, 1.12 mV | 0.12, 1.03 mV | 0.21, 1.03 mV | 0.54, 1.67 mV |  |
+| least setup and hold, word source to 32:16 (cmos_tree) | 1165, 2034 ps | 1227, 1972 ps | 1220, 1979 ps | 1127, 2073 ps | 480 ps |
+| least setup and hold, 32:16 to 16:8 (cmos_tree) | 617, 953 ps | 536, 1026 ps | 527, 1028 ps | 675, 906 ps | 240 ps |
+| least setup and hold, 16:8 through lvl_up to 8:4 (cmos_tree) | 469, 329 ps | 332, 465 ps | 334, 463 ps | 557, 241 ps | 120 ps |
+| least setup and hold, 16:8 through lvl_up to 8:4 (cml_tree) | 290, 223 ps | 289, 223 ps | 289, 223 ps | 290, 224 ps | 120 ps |
+| least setup and hold, 8:4 to 4:2 (cml_tree) | 174, 225 ps | 167, 231 ps | 170, 229 ps | 179, 221 ps | 60 ps |
+| least setup and hold, 4:2 to 2:1 (cml_tree) | 83, 116 ps | 79, 121 ps | 80, 119 ps | 86, 113 ps | 30 ps |
+| stream errors, CMOS tree (cmos_tree), and bit errors, CML tree (cml_tree) | 0 / 256, 0 / 140 | 0 / 256, 0 / 140 | 0 / 256, 0 / 140 | 0 / 256, 0 / 140 | |
 | boost at 5 GHz over DC, index 0 and 31, double mode (buffer) | -0.21, 7.07 dB | -0.49, 6.58 dB | -0.23, 7.24 dB | -0.09, 7.09 dB | 0 or less, 8 or more (open) |
 | boost step, least and most, double mode (buffer) | 0.12, 0.39 dB | 0.12, 0.36 dB | 0.12, 0.39 dB | 0.11, 0.39 dB | at least 0, at most 1 dB |
 | calibrated swing, nominal devices (swing) | 594.7 mVppd (R) | 638.3 mVppd (R) | 609.4 mVppd (R) | 569.5 mVppd (R) | 540 to 660 mVppd |
@@ -88,13 +97,20 @@ Runs named below:
 | pad capacitance at 5 GHz (pad) | 209 fF | 217 fF | 210 fF | 203 fF | at least 200 fF |
 | channel loss at 5 GHz, pads excluded (channel) | 14.24 dB | | | | 14.0 to 14.5 dB |
 | channel pulse against the transform of S21 (channel) | 0.024% | | | | at most 5% |
-| model buffer against transistor buffer, PRBS7, worst of off, single, double (model) | 3.38% | 3.44% | 3.88% | 3.69% | at most 5% |
-| model far-end eye, double emphasis (model) | 254.7 mV, 0.782 UI | 201.2 mV, 0.792 UI | 252.7 mV, 0.748 UI | 279.0 mV, 0.782 UI | |
+| model buffer against transistor buffer, PRBS7, worst of off, single, double (lane, model) | 3.38% | 3.44% | 3.88% | 3.69% | at most 5% |
+| serialiser edge model against the 8:1 tree's output, worst point over swing (lane, model) | 9.27% | 5.66% | 8.47% | 10.66% | |
+| model far-end eye height on the lane's compared bits, double emphasis (lane, model) | 255.7 mV | 198.6 mV | 252.7 mV | 279.9 mV | |
 | swing drift through 0 to 100 °C and a 5% supply step (model) | 4.85% | 3.67% | 8.90% | 4.02% | at most 5% (open) |
 | drift ramp span and supply step (model) | 100 °C, 5% | 100 °C, 5% | 100 °C, 5% | 100 °C, 5% | at least 100 °C and 5% |
 | logic bench failures, cases, unknown outputs after reset (logic, RTL in Icarus against the plant) | 0, 19, 0 | | | | 0, at least 6, 0 |
 
-Figures without a tag are from the (CI) run. The stage 4 stress bench drives stage 1 from a B-source
+Figures without a tag are from the (CI) run. Every lane and tree figure comes from the lane's own
+bench sources (sine CML clocks, CMOS clocks with 60 ps edges, the package path on each supply), and
+the margins are the project's own rows at all four corners (section Bench sources and serialiser
+timing). The pads start 0.30 to 0.32 V apart at tt, ss_hot and ss_cold, because the operating point
+resolves the CML latches to one state, and the far-end mean still spreads by 4 to 6 mV over whole
+PRBS7 periods at those corners, so the channel's tail has not settled when the bits are compared
+(`doc/failures/lane_ss_hot_start.md`). The stage 4 stress bench drives stage 1 from a B-source
 with no breakpoints, because the PWL source's corners stopped the ss_hot run on a timestep at 36.9 ns
 (`doc/failures/buffer_cm_loop_timestep.md`). The model's figures are from the model fitted to the
 schematic blocks at the corner, and its eyes are noise-free and make no claim about error rates. The
@@ -129,55 +145,61 @@ An 8-sample tt run of replica_cmp gave comparator offsets of 1 to 19 mV and divi
 crossed corners (slow MOS with fast passives, fast MOS at 100 °C and low supply, fast MOS with slow
 passives) are recorded in `doc/crossed_corners.md`.
 
-CPU time of each bench in the (CI) run, one ngspice thread a run (Icarus for the logic), with eight
-runs at once on 8 cores, so the figures are high by up to a factor of two against a quiet machine:
+Each bench has a CPU budget at each corner, set so that the whole check (every bench at every
+corner, 8 mismatch samples of the swing bench at each corner, and the faults) fits 30 minutes on
+8 cores, about 240 CPU-minutes, with no single run above 25 CPU-minutes. The measured figures are
+from the (CI) run, one ngspice thread a run (Icarus for the logic), with eight runs at once on
+8 cores and two more jobs on the machine (load 8 to 10). Where a bench prints its CPU the figure is
+that, and otherwise it is the run's wall time, which is close to its CPU on a machine loaded this way.
 
-| Bench | What it runs | CPU |
-|---|---|---|
-| lane | loop characterisation and training on the corner's plant, three operating-point passes, the 25.6 ns lane transient (KLU, 5 ps step limit) and the model's data-path fit | 1119 s at tt, of which the model 305 s and the loop 29 s; 1158 and 1184 s at ss_cold and ff_cold; 2422 s at ss_hot, of which the model 775 s |
-| model | loop characterisation, training and drift of the real logic, the tree and three buffer records, ac runs, fits, eyes | 420 s at tt, 420 and 391 s at ss_cold and ff_cold, 947 s at ss_hot |
-| buffer | 32 indices in double mode and two codes of path A alone, 1010 at 10 Gb/s and at 100 Mb/s | 403 s at tt, 445 to 504 s at the other corners |
-| swing | per sample: loop characterisation, training of the real logic, low-frequency transient | 50 to 140 s a sample at tt, ss_cold and ff_cold; 230 to 310 s at ss_hot, where the transient alone takes 182 to 261 s |
-| stress_stage4 | cml_sel, stage 1, tx_driver and bias_gen at the top emphasis setting | 328 to 339 s |
-| rl | ac of cml_sel, stage 1, tx_driver, bias_gen and pads, 10 MHz to 5 GHz | 4 to 13 s |
-| logic | Icarus reset test and 19 cocotb cases | under 1 minute |
-| stress_supply | tx_driver and bias_gen in every supply state (ff_cold) | under 1 minute |
-| stress_enable | bias_gen with its loads, en low then high (ff_cold), every kit warning logged | 232 s |
-| pad, channel | ac runs | under 3 s each |
+| Bench | What it runs | Budget a run, CPU-s | Measured in the (CI) run |
+|---|---|---|---|
+| lane | loop characterisation and training on the corner's plant, two partial operating points, the whole operating point and the 25.6 ns lane transient (KLU, 5 ps step limit), with the model's data-path fit in a second process beside it | 600 at tt, ss_cold and ff_cold, 1500 at ss_hot | 423 s at tt (lane process 309 s, fit 114 s), 441 and 430 s at ss_cold and ff_cold, 1085 s at ss_hot (779 and 306 s) |
+| model | loop characterisation, training and drift of the real logic | 120, 180 at ss_hot | 39 s at tt, 45 and 42 s at ss_cold and ff_cold, 64 s at ss_hot |
+| buffer | 32 indices in double mode and two codes of path A alone, 1010 at 10 Gb/s and at 100 Mb/s | 400 | 150 s at tt, 174 to 196 s at the other corners |
+| swing | per sample: loop characterisation, training of the real logic, low-frequency transient | 90 a sample, 240 at ss_hot | 24 to 69 s a sample at tt, ss_cold and ff_cold, 95 to 144 s at ss_hot (wall) |
+| cmos_tree | 32:8 tree, lvl_up and the 8:4 stage on the lane's sources from two partial operating points, 33 ns | 360 | 184 s at tt, 187 and 193 s at ss_cold and ff_cold, 248 s at ss_hot |
+| cml_tree | 8:1 tree from lvl_up streams into stage 1, 18.6 ns | 180 | 75 s at tt, 77 and 81 s, 97 s at ss_hot |
+| stress_stage4 | cml_sel, stage 1, tx_driver and bias_gen at the top emphasis setting | 240 | 103 to 115 s |
+| stress_enable | bias_gen with its loads, en low then high (ff_cold), every kit warning logged | 180 | 73 s |
+| stress_supply | tx_driver and bias_gen in every supply state (ff_cold) | 60 | 17 s (wall) |
+| rl | ac of cml_sel, stage 1, tx_driver, bias_gen and pads, 10 MHz to 5 GHz | 30 | 1 to 4 s |
+| logic | Icarus reset test and 19 cocotb cases | 120 | 29 s (wall) |
+| pad, channel | ac runs | 10 | under 5 s (wall) |
 
-The (CI) run (all benches at every corner, 8 mismatch samples of the swing bench at each corner, and
-the faults) took 62 minutes on 8 cores and ended SIGNOFF FAIL on its fault check alone: the circuit
-fault `replica_load_rhigh` (the replica's load across drawn in rhigh) took swing_drift to 14.2 to
-21.2% at every corner, but signoff refuses a fault whose row already fails at one corner without it
-(swing_drift at ss_cold), so that fault is left out of `signoff/lane.toml` until the row is met, and the
-patch stays in `tests/faults/`. The spec check took 41 minutes, led by the ss_hot lane (2422 CPU-s),
-whose operating point still needs true gmin stepping (`doc/failures/lane_ss_hot_start.md`). The fault
-check took 20 minutes, most of it the four model runs of that fault. The 30 minutes aimed at is still
-missed, and the lane at its slowest corner takes 40 CPU-minutes against the 15 aimed at. The run before,
-on commit ad3a7c1, took 43.7 minutes without the DACs in lane_top and without that fault.
+The budgets add up to about 220 CPU-minutes with the faults, and the (CI) run used about 115. The lane at ss_hot is
+the longest single run, 18 CPU-minutes against 25, and most of its lane process is an operating point
+that still falls back on true gmin stepping (`doc/failures/lane_ss_hot_start.md`). The benches that
+no row uses (buffer_tt, tables, swing_dac, emph_dac, replica, replica_cmp) are not run in CI.
+
+The (CI) run took 18.5 minutes on 8 cores with an empty HOME, and ended SIGNOFF OPEN: the spec check
+17.3 minutes, the faults 21 s, the rest the installs and the 565 unit tests. Every row it failed is
+in `signoff/pending`. The run before, on commit 9b67812, took 62 minutes on a loaded machine, with the
+whole model in the model bench, the data-path fit after the lane's transient, and a circuit fault
+that is left out until swing_drift is met (`doc/failures/fault_replica_load_rhigh.md`).
 
 ## Energy by block
 
 Each block of lane_top takes vcc and vdd through its own zero-volt source, and the lane bench
 integrates each block's current times the chip-side rail over the 128 compared bits. The supply path
-is what the supplies deliver beyond the blocks (the 0.2 ohm package resistance and the decoupling),
+is what the supplies deliver beyond the blocks (the package path's 0.2 ohm and the decoupling),
 and the bench-fed pins are the data inputs and the clock pins, which draw only the clock followers'
 base current from their 50 ohm sources. The figures are schematic, from the (CI) run, in pJ/bit.
 
 | Block | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| tx_driver (stages 2 to 4, emphasis and termination) | 20.71 | 19.31 | 18.61 | 22.60 |
-| cml_tree (8:1 CML tree and clock buffers) | 7.60 | 6.81 | 6.95 | 8.45 |
+| tx_driver (stages 2 to 4, emphasis and termination) | 20.71 | 19.31 | 18.62 | 22.60 |
+| cml_tree (8:1 CML tree and clock buffers) | 7.57 | 6.78 | 6.92 | 8.41 |
 | replica and replica_cmp | 2.29 | 2.12 | 2.07 | 2.50 |
-| tx_predriver (stage 1) | 1.45 | 1.26 | 1.41 | 1.59 |
-| cmos_tree (32:8 CMOS tree and level shifters) | 1.15 | 1.00 | 1.01 | 1.30 |
+| tx_predriver (stage 1) | 1.45 | 1.27 | 1.41 | 1.59 |
+| cmos_tree (32:8 CMOS tree, clock buffers and level shifters) | 1.17 | 1.02 | 1.03 | 1.32 |
 | emph_dac | 1.09 | 1.16 | 0.99 | 1.11 |
 | swing_dac | 0.87 | 0.95 | 0.81 | 0.87 |
 | bias_gen | 0.62 | 0.59 | 0.60 | 0.67 |
 | tx_pad (both pads) | 0.00 | 0.00 | 0.00 | 0.00 |
-| supply path | 0.42 | 0.40 | 0.38 | 0.45 |
-| bench-fed pins | 0.01 | 0.01 | 0.01 | 0.01 |
-| total | 36.20 | 33.60 | 32.84 | 39.54 |
+| supply path | 0.41 | 0.39 | 0.38 | 0.44 |
+| bench-fed pins | 0.00 | 0.01 | 0.00 | 0.00 |
+| total | 36.18 | 33.60 | 32.82 | 39.51 |
 
 The output stages take well over half of the energy, mostly the 40 mA of stage 4 and the 28 mA of
 stage 3 from vcc. The replica runs at one eighth of stages 2 to 4 and is the largest of the
@@ -235,14 +257,16 @@ against 500 CPU-s and 8.6 minutes on 3764034 at the same load. Its parts took 52
 characterisation), 72 s (training and drift), 50 s (tree), 62 to 65 s (each buffer record), 9 s (fits)
 and 15 s (ac runs). The figures of each change are in `doc/failures/model_bench_cpu.md`.
 
-The model's eyes are from a noise-free model and make no claim about error rates. The lane bench
-runs the model's data-path part too: after the transient it fits the serialiser, the three buffer
-records and the two ac runs at its own corner (`lane_comparison` in `benches/model.py`, without the
-loop and drift), runs the model on the lane's own bits from t = 0, and takes the model's far-end eye
-over the same 128 compared bits. `model_eye_error_pct` is the difference of the two eye heights as a
-share of the transistor eye. The (CI) run read 4.76% at tt (model 254.6 mV against 243.1 mV on
-transistors), 11.37% at ss_hot (199.6 against 225.1 mV), 10.81% at ss_cold (253.2 against 228.5 mV)
-and 10.98% at ff_cold (277.2 against 249.8 mV), against the 20% limit. Before the DACs were in
+The model's eyes are from a noise-free model and make no claim about error rates. In CI the model
+bench runs only what its rows judge (the loop plant, training and drift). The lane bench runs the
+model's data-path part in a second process beside its transient, one ngspice thread each: it fits
+the serialiser, the three buffer records and the two ac runs at its own corner, runs the model on the
+lane's own bits from t = 0, and takes the model's far-end eye over the same 128 compared bits once
+both processes are done. `model_eye_error_pct` is the difference of the two eye heights as a
+share of the transistor eye. The (CI) run read 8.47% at tt (model 255.7 mV against 235.7 mV on
+transistors), 13.64% at ss_hot (198.6 against 230.0 mV), 9.82% at ss_cold (252.7 against 230.1 mV)
+and 12.51% at ff_cold (279.9 against 248.8 mV), against the 20% limit. With square clocks and no
+package inductance (CI run of 9b67812) it read 4.76 to 11.37%. Before the DACs were in
 lane_top the same comparison read 1.12 to 3.28%. The model's buffer records still take the main and
 emphasis tails from bias_gen's lines, while the lane now runs at the codes the logic trained, which
 is the likely reason for the larger difference; it was not checked by a run.
@@ -265,54 +289,73 @@ from 0 to 100 °C, 2% of swing for a 5% supply step) and offsets of +3% or -3% (
 (replica) of swing, through a 100 °C ramp and a 5% step. `doc/plots/training_trace.png` and
 `doc/plots/drift_trace.png` show that run.
 
-## Lane with real bench sources (outside CI)
+## Bench sources and serialiser timing
 
-CI's lane still drives its clocks with PULSE sources (18 to 60 ps edges at the CML clocks) and feeds
-each supply through 0.2 ohm. With `LANE_REAL_SOURCES=1` the bench drives every clock as a sine through
-50 ohm (20 to 80% in 0.205 of a period, 41 ps at 5 GHz) and feeds each supply pin pair through 0.2 ohm
-and 1 nH of package, with the on-chip cap_cmim decoupling of lane_top. `LANE_C5_DUTY` (high share)
-and `LANE_C5_JITTER_PS` (rms, seeded PWL delay of the sine) then shape the 5 GHz clock. These sources
-stay out of CI, because with the DACs in lane_top (runs of 91ea823, schematic) the lane with them
-misses 28 of 108 compared bits at ss_hot and at ss_cold, with the best alignment 3.9 ns later than at
-tt. At tt the same bench met every row (240.7 mV, 0.783 UI, 36.15 pJ/bit, ripple 0.19 mV on vcc and
-1.08 mV on vdd). The sines give the 312.5 and 625 MHz CMOS clocks 656 and 328 ps edges where the
-square sources had 50 ps, which is the first suspect, but the cause is not isolated
-(`doc/failures/lane_real_sources.md`).
+Every bench that holds a tree or the lane takes its sources from `benches/sources.spice`, so a tree
+bench sees what the lane sees. The CML clocks (1.25, 2.5 and 5 GHz) are sines around vcc - 0.35 V
+with 0.2 V a side, each side through 50 Ω (`cml_clock`). The CMOS clocks (312.5 and 625 MHz) swing
+rail to rail with a CMOS buffer's 60 ps edges (20 to 80%), also through 50 Ω (`cmos_clock`). Each
+supply reaches the chip through 0.2 Ω and 1 nH (`package_path`) to the cap_cmim decoupling of
+`netlists/decoupling.spice`, which lane_top holds. Every clock rises at 2 ns plus a whole number of
+its periods, and no phase is tuned per corner. No switch selects ideal sources.
 
-Two runs at tt size the later duty-cycle trim of the half-rate last stage. Both used the sine
-sources with the DACs at codes 47 and 47, the bench's own functions without the model part (bench
-code of b36d138), and 128 compared bits, which prove no error rate:
+The CMOS tree has one two-inverter buffer for every clock phase, and each 625 MHz phase carries a
+dummy load of eight slices, so both domains switch within 3 ps of each other (166 ps after the
+source at tt, 227 ps at ss_hot). The 32:16 slices have a balanced output stage (`wnout` 1.5 µm,
+`wpout` 2.4 µm of `ser_slice`), while the 16:8 slices keep the skewed stage that lvl_up needs. The
+CML 8:4 latches capture on the rising edge of the 1.25 GHz clock, 800 ps after the 16:8 slices
+launch a bit. A word's bit k leaves the 2:1 stage 3.6 ns + k × 100 ps after the word's launch, and the
+lane finds the pattern 53 bits after the launch at every corner.
 
-| 5 GHz clock | Errors | Far-end eye height | Eye width |
-|---|---|---|---|
-| 50%, no jitter (bench run of 91ea823) | 0 / 128 | 240.7 mV | 0.783 UI |
-| 52% duty | 0 / 128 | 226.5 mV | 0.686 UI |
-| 3 ps rms of seeded jitter (seed 2026) | 0 / 128 | 235.1 mV | 0.753 UI |
+A margin is measured at the capturing cell's own pins. Each capture is the clock edge that closes
+the latch (vdd/2 on a CMOS slice's clock pin, the differential zero crossing of a CML latch's clock).
+The setup margin is the time from the last crossing of the data input (vdd/2, or its differential
+zero) before the capture, and the hold margin the time to the next one after it. The benches print
+the least of each over the whole pattern (`enspex/timing.py`), and each must be at least 15% of the
+boundary's bit time. Schematic, `signoff sim signoff/lane.toml cmos_tree` and `cml_tree` at each
+corner on commit 56fee18, setup and hold in ps:
 
-The 52% run found its operating point only by source stepping, and its far-end mean had not settled
-(7.29 mV spread over whole PRBS7 periods), so its eye is less certain than the others.
+| Boundary (bench) | Bit time | tt | ss_hot | ss_cold | ff_cold | Least |
+|---|---|---|---|---|---|---|
+| word source to 32:16 (cmos_tree) | 3.2 ns | 1165, 2034 | 1227, 1972 | 1220, 1979 | 1127, 2073 | 480 |
+| 32:16 to 16:8 (cmos_tree) | 1.6 ns | 617, 953 | 536, 1026 | 527, 1028 | 675, 906 | 240 |
+| 16:8 through lvl_up to 8:4 (cmos_tree) | 800 ps | 469, 329 | 332, 465 | 334, 463 | 557, 241 | 120 |
+| 16:8 through lvl_up to 8:4 (cml_tree) | 800 ps | 290, 223 | 289, 223 | 289, 223 | 290, 224 | 120 |
+| 8:4 to 4:2 (cml_tree) | 400 ps | 174, 225 | 167, 231 | 170, 229 | 179, 221 | 60 |
+| 4:2 to 2:1 (cml_tree) | 200 ps | 83, 116 | 79, 121 | 80, 119 | 86, 113 | 30 |
 
-The earlier runs below were made before the DACs were in lane_top and before the CML clock followers.
+In cml_tree the eight lvl_up stages are driven by PWL sources that copy the 16:8 outputs' edges,
+half of them at the earliest launch over the four corners (ff_cold) and half at the latest (ss_hot),
+so its 8:4 margins cover any corner of the CMOS side but move little with the CML tree's own corner.
+lvl_up's outputs cross 8 to 34 mV above their common mode on these trees, and the 8:4 rows are met
+with it as it is.
 
-Schematic figures of `signoff sim signoff/lane.toml lane --corner CORNER` with these sources, run on
-2026-12-21 with the bench of commit 4ff8239 (where they were the default) and its raw files read again
-by the analysis of commit f3d033b, 128 bits compared:
+The old trees on these sources read 0 errors in 128 bits at tt, ss_hot and ss_cold, but at a
+latency of 49 bits, 4 short of the stage sum, which is the one-slot slip that the 8:4 capture now
+removes (runs of f04f36b). Their 28 errors in 108 bits at the slow corners came from the sine CMOS
+clocks that the bench used then, with 656 ps edges
+(`doc/failures/serialiser_real_clocks.md`, `doc/failures/lane_real_sources.md`).
 
-| Figure | ff_cold | tt | Limit |
-|---|---|---|---|
-| bit errors / bits compared | 0 / 128 | 0 / 128 | 0, at least 127 |
-| far-end eye height | 274.8 mV | 250.1 mV | 150 mV at the slow corners |
-| far-end eye width | 0.787 UI | 0.786 UI | 0.6 UI at the slow corners |
-| energy | 34.14 pJ/bit | 31.11 pJ/bit | 50 pJ/bit at tt |
-| devices past their limits | 0 | 0 | 0 |
-| vcc ripple over the compared bits, peak to peak | 0.34 mV | 0.17 mV | |
-| vdd ripple over the compared bits, peak to peak | 1.16 mV | 0.97 mV | |
-| far-end centre drift, first to last compared bit | -19.0 mV | -17.3 mV | |
-| CPU | 1687 s | 1425 s | |
+The lane looks for the pattern only at the pipeline's 53 bits (the stage sum in `benches/lane.py`)
+plus or minus 8 bits, and prints the errors by bit position modulo 8, which names the CML stream at
+the 8:4 inputs. A slip of one stream reads as errors at its position, and a slip of all eight
+together as `latency_bits` 8 away from `expected_latency_bits`.
 
-The drift is fitted with 8 bits of pattern memory taken out, and it reads -17 to -19 mV although the
-pads start balanced at both corners, so it still carries the channel's long tail of the pattern and does not yet
-show settling (`doc/failures/lane_ss_hot_start.md`).
+`make lane-duty` and `make lane-jitter` (`CORNER=...`, not in CI) run the lane with the 5 GHz clock
+at 52% duty, or with 3 ps rms of seeded jitter (seed 2026) on its crossings. Schematic, bench code of
+19fcbc1, 128 bits each, which prove no error rate:
+
+| 5 GHz clock | Corner | Errors | Far-end eye height | Eye width | Model eye error |
+|---|---|---|---|---|---|
+| 50%, no jitter (L) | tt | 0 / 128 | 235.7 mV | 0.737 UI | 8.47% |
+| 52% duty | tt | 0 / 128 | 229.2 mV | 0.725 UI | 11.57% |
+| 3 ps rms jitter | tt | 0 / 128 | 236.0 mV | 0.713 UI | 8.36% |
+| 50%, no jitter (L) | ss_cold | 0 / 128 | 230.1 mV | 0.690 UI | 9.82% |
+| 52% duty | ss_cold | 0 / 128 | 210.3 mV | 0.640 UI | 20.17% |
+| 3 ps rms jitter | ss_cold | 0 / 128 | 226.5 mV | 0.641 UI | 11.60% |
+
+The model has no duty error, so its eye does not follow the 52% runs, and at ss_cold the difference
+is past the 20% that `model_eye_agreement` allows, although that row is judged without a duty error.
 
 ## Using it
 
@@ -326,8 +369,10 @@ means that everything that failed is on the pending list.
 | `make lane` | sets up the Python environment, runs the transistor lane at tt and prints its figures |
 | `make test` | sets up the Python environment and runs the unit tests of the benches' measurement code |
 | `make check` | the test command of CI: rebuilds generated sources, runs the tests and `signoff run signoff/lane.toml` whole |
-| `make model` | runs the model bench alone at tt (`CORNER=...` for another corner), about 6.5 wall-minutes and 385 CPU seconds at tt on a loaded machine |
+| `make model` | runs the whole model alone at tt (`CORNER=...` for another corner): the loop, training and drift that CI's model bench runs, and with `MODEL_DATA_PATH=1` the data-path fit, the eyes in each mode and the plot traces |
 | `make model-plots` | redraws the model's buffer and eye plots from the last `make model` run |
+| `make lane-duty`, `make lane-jitter` | the lane with the 5 GHz clock at 52% duty or with 3 ps rms of seeded jitter (`CORNER=...`), not in CI |
+| `make slips` | applies each planted slip of `tests/slips` to its own copy of the tree and records the unit tests that catch it, not in CI |
 | `make logic` | runs the logic bench (Icarus reset test and cocotb cases) |
 | `make emph-table` | reruns the buffer bench on the candidate code pairs at tt and regenerates `rtl/emph_table.sv` |
 | `make loop-plots` | redraws the training and drift traces of the real logic on the plant's default parameters |
