@@ -60,13 +60,14 @@ KLU shortens the ss_hot start but does not remove the gmin stepping.
 With the lane on `cml_clock`, `cmos_clock` and the package path, the start still takes true gmin
 stepping, and it now does so at every corner. Each attempt below stopped the lane deck after its
 operating point, on the default lane deck with KLU unless noted (schematic, hand runs of the lane
-bench's own functions, 2026-12-21, four to eight ngspice jobs on the machine). The CPU is that of
-the operating point alone; the two partial operating points add 13 to 32 s.
+bench's own functions, 2026-12-21, two to twelve ngspice jobs on the machine). On 1825040 the
+sources were the bench's sines behind `LANE_REAL_SOURCES=1`, from 7de3638 on the shared ones. The
+CPU is that of the operating point alone; the two partial operating points add 13 to 32 s.
 
 | Attempt | Commit | Corner | CPU | Result |
 |---|---|---|---|---|
-| present start (two partial operating points, nodesets) | 1825040, real sources | ss_hot | 593 s | Newton and dynamic gmin stepping fail, true gmin stepping completes; pads at 1.146 and 1.470 V |
-| the same | 1825040, real sources | tt | 52 s | true gmin stepping; pads balanced |
+| present start (two partial operating points, nodesets) | 1825040 | ss_hot | 593 s | Newton and dynamic gmin stepping fail, true gmin stepping completes; pads at 1.146 and 1.470 V |
+| the same | 1825040 | tt | 52 s | true gmin stepping; pads balanced |
 | the same | 7de3638 | ss_cold, ff_cold | 55 s, 47 s | true gmin stepping; pads +310 and -288 mV apart |
 | the same, the lane bench's own deck | 98b1a40 | ss_hot | 478 s | true gmin stepping |
 | the same | 98b1a40 | tt, ss_cold, ff_cold | 42, 44, 37 s | true gmin stepping; pads +301, -310 and +41 mV apart |
@@ -96,8 +97,10 @@ every corner pays for it.
 A supply ramp in transient was not run. From power-up, bias_gen's servo takes over only after 450 to
 690 ns (see the note on bias_gen at power-up), and the kit's npn13G2 thermal time constant (rth times
 cth) is about 5 ns, so even a start from partial states with `uic` would need tens of nanoseconds of
-settling before the compared bits, at about 31 CPU-s per ns at ss_hot. That is more than the gmin
-stepping it would replace.
+settling before the compared bits. The transient costs about 11 CPU-s per ns at ss_hot (the 801 s
+of start and transient less the 478 s operating point and the partial points, over 25.6 ns), so
+20 to 50 ns of settling would cost about as much as the gmin stepping it replaces, and a ramp from
+power-up ten times more.
 
 The whole lane at ss_hot on 98b1a40 (`signoff sim signoff/lane.toml lane --corner ss_hot`,
 schematic, two to five jobs on the machine) took 1102 CPU-s: 818 s in the lane process (loop 16 s,
