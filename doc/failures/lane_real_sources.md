@@ -56,3 +56,23 @@ clock buffers and the 32:16 slices' skewed outputs made the 16:8 stage miss the 
 the 8:4 latches closed too soon after the CMOS streams crossed. The note on the serialiser with the
 lane's real sources gives the cause, the fix and the margins of every boundary. The lane itself has
 not been rerun on that fix here.
+
+## The shared sources as the only ones
+
+The switch is gone. The lane now always drives its clocks from the shared bench sources
+(`cml_clock` sines around vcc - 0.35 V with 0.2 V a side, `cmos_clock` with 60 ps edges from 20 to
+80%) and feeds both supplies through `package_path`, with the decoupling of lane_top. The CMOS
+clocks are no longer sines: the 656 and 328 ps edges that the old bench gave them are what a CMOS
+clock buffer would never deliver.
+
+With those sources the lane on the trees of 1825040 (the old CMOS clock buffers, the skewed 32:16
+slices and the 8:4 stage capturing on the falling edge) read no errors over 128 bits at tt, ss_hot
+and ss_cold, at latency 49 bits, 4 bits before the stage sum of the fixed trees (bench commit
+f04f36b, schematic): 241.37 mV and 0.779 UI at tt, 229.97 mV and 0.729 UI at ss_hot, 223.04 mV and
+0.710 UI at ss_cold. So the 28 errors of the runs above needed the sine-shaped CMOS clocks, and with
+CMOS edges the old tree happens to hold at these corners, with the 15 ps of 8:4 setup at ss_hot
+that the serialiser note measured.
+
+On the fixed trees (merge 19fcbc1) the lane meets its rows at all four corners with no errors over
+128 bits at latency 53 bits, exactly the stage sum. Only the 0.7 UI stretch of the eye width is
+missed, at ss_cold (0.690 UI). The figures are in the README's lane table.
