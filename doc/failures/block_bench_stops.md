@@ -1,6 +1,6 @@
 # replica_cmp stops at ss_cold, replica and buffer_tt at ss_hot
 
-**Symptom.** Two block benches stopped while we measured the CPU of every bench (schematic,
+**Symptom.** Three block benches stopped while we measured the CPU of every bench (schematic,
 2026-12-21). `signoff sim signoff/lane.toml replica_cmp --corner ss_cold` on 1825040 stopped after
 6.5 CPU-s with "Timestep too small" at 15.16 us of its sweep, on node `clk`. `signoff sim
 signoff/lane.toml replica --corner ss_hot` on 98b1a40 found no operating point after 462 CPU-s:
@@ -13,5 +13,5 @@ in 3 to 27 CPU-s, and buffer_tt at tt in 87 CPU-s.
 **Cause.** Not looked into. The replica failure at ss_hot has the same fallbacks as the lane's
 operating point there (see the note on the lane's ss_hot start).
 
-**Fix.** None yet. These benches belong to the replica, comparator and buffer work, and their CPU budget assumes
-they complete at every corner.
+**Fix.** None yet. These benches belong to the replica, comparator and buffer work, and their CPU
+budget assumes they complete at every corner.
