@@ -81,11 +81,13 @@ CPU is that of the operating point alone; the two partial operating points add 1
 | the same over 2 us | 98b1a40 | ss_hot | 4 s | timestep too small |
 
 The whole tt lane from the 2 us transient op (hand run of the bench's functions, 98b1a40) took 210
-CPU-s for start and transient and had 0 errors in 128 bits and a 235.9 mV, 0.739 UI eye, but a
-far-end centre drift of -26.2 mV over the compared bits, 1.96 mV of vcc ripple against about 0.12 mV,
-and one device past its limits. ngspice keeps the last point of that transient as the operating
-point, and the channel's line and the package inductors are not at their DC state there, so the
-transient op is no clean start either.
+CPU-s for start and transient and had 0 errors in 128 bits and a 235.9 mV, 0.739 UI eye. The bench's
+own tt run on ce5741f, which starts by true gmin stepping, reads nearly the same eye (235.7 mV,
+0.737 UI) and the same far-end centre drift (-26.2 against -26.6 mV), but the transient op start left
+1.96 mV of vcc ripple over the compared bits against 0.24 mV, and one device past its limits against
+none. ngspice keeps the last point of that transient as the operating point, and the channel's far
+end is not at its DC state there, so the transient op is no clean start as it stands. Why vcc rings
+after it was not looked into.
 
 Newton does not converge on the lane deck even from its own solution, at the hot corner and at tt,
 so no set of nodesets can avoid gmin stepping. What stops Newton was not found. The logs name a
@@ -107,4 +109,5 @@ schematic, two to five jobs on the machine) took 1102 CPU-s: 818 s in the lane p
 start and 25.6 ns transient 801 s) and 284 s in the model's data-path fit beside it, with 0 errors
 in 128 bits, a 230.0 mV and 0.729 UI eye, `far_mean_span_mv` 5.43 over 4.9 ns of period starts and
 a centre drift of -3.14 mV. That is within the 25 CPU-minutes, with true gmin stepping still in its
-start.
+start. At tt on ce5741f (load 2 to 4) the bench took 465 CPU-s, 337 s in the lane process and 127 s
+in the fit.
