@@ -166,11 +166,19 @@ that, and otherwise it is the run's wall time, which is close to its CPU on a ma
 | rl | ac of cml_sel, stage 1, tx_driver, bias_gen and pads, 10 MHz to 5 GHz | 30 | 1 to 4 s |
 | logic | Icarus reset test and 19 cocotb cases | 120 | 29 s (wall) |
 | pad, channel | ac runs | 10 | under 5 s (wall) |
+| buffer_tt | cml_sel, stage 1, tx_driver and pads, 1010 and PRBS7 at 10 Gb/s | 180, 300 at ss_hot | 87 s at tt, 109 and 102 s at ss_cold and ff_cold; stops at ss_hot (*) |
+| swing_dac, emph_dac | every code of each DAC, dc | 30 and 45, 120 and 240 at ss_hot | 9 to 25 s, 75 and 149 s at ss_hot (*) |
+| replica, replica_cmp | replica at one and zero against the main path; comparator trip sweep | 30 and 45, 60 at ss_hot | 3 to 28 s; replica stops at ss_hot and replica_cmp at ss_cold (*) |
+| tables | device tables of the kit, by `make tables` only | none | not measured |
 
 The budgets add up to about 220 CPU-minutes with the faults, and the (CI) run used about 115. The lane at ss_hot is
 the longest single run, 18 CPU-minutes against 25, and most of its lane process is an operating point
 that still falls back on true gmin stepping (`doc/failures/lane_ss_hot_start.md`). The benches that
-no row uses (buffer_tt, tables, swing_dac, emph_dac, replica, replica_cmp) are not run in CI.
+no row uses (buffer_tt, tables, swing_dac, emph_dac, replica, replica_cmp) are not run in CI. Their
+figures (*) are user and system CPU of `/usr/bin/time signoff sim signoff/lane.toml BENCH --corner C`
+on commits 1825040 to ce5741f, whose code is the same for these benches, with a load of 1 to 10
+on 8 cores. The three stops are listed under `block-bench-stops` in `signoff/pending`
+(`doc/failures/block_bench_stops.md`).
 
 The (CI) run took 18.5 minutes on 8 cores with an empty HOME, and ended SIGNOFF OPEN: the spec check
 17.3 minutes, the faults 21 s, the rest the installs and the 565 unit tests. Every row it failed is
@@ -496,10 +504,10 @@ Icarus against the plant model) and took 50 s of CPU.
 | Folder | Contents |
 |---|---|
 | `cells/` | one leaf subcircuit per file, each a cell of `signoff/lane.toml` |
-| `netlists/` | parents: `cmos_tree`, `cml_mux2`, `cml_tree`, `lane_top` |
+| `netlists/` | parents: `cmos_tree`, `cml_mux2`, `cml_tree`, `lane_top`, and the lane's `decoupling` |
 | `channel/` | the channel generator and the netlist it writes |
 | `rtl/` | the SystemVerilog of the logic, one module a file |
-| `benches/` | ngspice decks and bench scripts run by signoff; `benches/logic_tb/` holds the cocotb cases |
-| `enspex/` | the ngspice runner, the PRBS7 source, the channel transform, the lane measurements, the bit-by-bit model, the loop plant and its characterisation, the logic runner and the drift run |
-| `tests/` | unit tests of the measurement code; `tests/cases/` holds inputs the project wrote |
+| `benches/` | ngspice decks and bench scripts run by signoff, and the bench sources they share (`sources.spice`); `benches/logic_tb/` holds the cocotb cases |
+| `enspex/` | the ngspice runner, the PRBS7 source, the channel transform, the lane measurements, the timing margins, the stage 4 stress figures, the bit-by-bit model, the loop plant and its characterisation, the logic runner and the drift run |
+| `tests/` | unit tests of the measurement code; `tests/cases/` holds inputs the project wrote, `tests/faults/` the planted faults and `tests/slips/` the planted slips of the figure code |
 | `doc/` | the design review record, device tables, plots and the notes on design failures (`doc/failures/`) |
