@@ -656,14 +656,14 @@ def busy_work(steps):
 
 
 def test_beside_splits_the_cpu_between_the_two_processes(tmp_path):
-    # One side runs thirty times the loop of the other. The ratio is wide because this process's
-    # own figure also holds what starting the second process costs it (about 0.1 CPU-s seen in CI).
+    # One side runs at least thirty times the loop of the other. The ratio is wide because each
+    # figure also holds a process start (about 0.1 CPU-s seen in CI).
     result, own, other = lane.beside(busy_command(tmp_path, 30_000_000), tmp_path / "fit.log",
                                      lambda: busy_work(1_000_000))
     assert result == sum(range(1_000_000))
     assert other > 3 * own > 0
 
-    result, own, other = lane.beside(busy_command(tmp_path, 1_000_000), tmp_path / "fit.log",
+    result, own, other = lane.beside(busy_command(tmp_path, 100_000), tmp_path / "fit.log",
                                      lambda: busy_work(30_000_000))
     assert own > 3 * other > 0
 
