@@ -225,13 +225,14 @@ pads and the 100 Ω load) is one linear pulse response. The channel is the ratio
 near-end response to one current at the driver, from two ac runs of stage 1, tx_driver and the pads,
 one with the 100 Ω load and one with `channel/host_channel.spice`, the far pads and 100 Ω.
 
-Every parameter is fitted at the corner by the `model` bench from its own block runs, through the
-corner's header and netlist: the 8:1 tree into stage 1 (serialiser edges), stage 1, tx_driver and
-pads in each emphasis mode (off mode grounds both emphasis tails' bases, single mode path B's), and the
-two ac runs. Each buffer record has a step part, on which the fit is made, and one PRBS7 period, on
+Every parameter is fitted at the corner from block runs made in the same command, through the
+corner's header and netlist: the 8:1 tree into stage 1 on the lane's own sources, with lvl_up
+stages driving its inputs (serialiser edges), stage 1, tx_driver and pads in each emphasis mode
+(off mode grounds both emphasis tails' bases, single mode path B's), and the two ac runs. The lane
+bench makes this fit in its second process, and `make model` makes it in the model bench. Each buffer record has a step part, on which the fit is made, and one PRBS7 period, on
 which the model is compared with the transistors at the pads. Nothing is read from another bench.
-`make model` runs the bench alone at tt (`CORNER=ss_hot` for another corner), and `make model-plots`
-then redraws `doc/plots/model_buffer.png` and `doc/plots/model_eyes.png` from its folder.
+`make model` runs the whole model bench alone at tt (`CORNER=ss_hot` for another corner), and
+`make model-plots` then redraws `doc/plots/model_buffer.png` and `doc/plots/model_eyes.png` from its folder.
 
 Figures of the model bench, model fitted to the schematic blocks, from runs made before the clean-clone
 CI run of da9d040 (the (CI) figures under Results are those of 9b67812). The tt, ss_cold and ff_cold columns
