@@ -101,15 +101,15 @@ the block, and says so. A block is taken to work when its bench exits with 0.
 | replica | ss_cold_fastpassives | replica against main output current +3.97%, replica offset +0.000%, reference drop 273.7 mV, reference over replica +7.42% | works; misses the 0.5% current match of the design review |
 | replica | ff_hot_lowsupply | replica against main output current +1.48%, replica offset +0.000%, reference drop 274.7 mV, reference over replica -3.98% | works; misses the 0.5% current match of the design review |
 | replica | ff_cold_slowpassives | replica against main output current -2.61%, replica offset +0.000%, reference drop 320.4 mV, reference over replica -29.94% | works; misses the 0.5% current match of the design review |
-| cml_tree | ss_cold_fastpassives | 0 errors in 140 bits, 499.4 mVppd, 20 to 80% edges 26.0 ps at most, 35.09 mA, largest npn Vce 1.4781 V, largest internal Vbc 0.4021 V, 0 kit warnings, 0 of 6 sg13_lv devices past 1.32 V | pass (the bench's own error, npn and sg13_lv checks) |
-| cml_tree | ff_hot_lowsupply | 0 errors in 140 bits, 477.6 mVppd, 20 to 80% edges 23.1 ps at most, 35.67 mA, largest npn Vce 1.3484 V, largest internal Vbc 0.3381 V, 0 kit warnings, 0 of 6 sg13_lv devices past 1.32 V | pass (the bench's own error, npn and sg13_lv checks) |
-| cml_tree | ff_cold_slowpassives | 0 errors in 140 bits, 658.8 mVppd, 20 to 80% edges 27.5 ps at most, 39.09 mA, largest npn Vce 1.4400 V, largest internal Vbc 0.4432 V, 0 kit warnings, 0 of 6 sg13_lv devices past 1.32 V | pass (the bench's own error, npn and sg13_lv checks) |
+| cml_tree, earlier tree | ss_cold_fastpassives | 0 errors in 140 bits, 499.4 mVppd, 20 to 80% edges 26.0 ps at most, 35.09 mA, largest npn Vce 1.4781 V, largest internal Vbc 0.4021 V, 0 kit warnings, 0 of 6 sg13_lv devices past 1.32 V | pass (the bench's own error, npn and sg13_lv checks) |
+| cml_tree, earlier tree | ff_hot_lowsupply | 0 errors in 140 bits, 477.6 mVppd, 20 to 80% edges 23.1 ps at most, 35.67 mA, largest npn Vce 1.3484 V, largest internal Vbc 0.3381 V, 0 kit warnings, 0 of 6 sg13_lv devices past 1.32 V | pass (the bench's own error, npn and sg13_lv checks) |
+| cml_tree, earlier tree | ff_cold_slowpassives | 0 errors in 140 bits, 658.8 mVppd, 20 to 80% edges 27.5 ps at most, 39.09 mA, largest npn Vce 1.4400 V, largest internal Vbc 0.4432 V, 0 kit warnings, 0 of 6 sg13_lv devices past 1.32 V | pass (the bench's own error, npn and sg13_lv checks) |
 | buffer_tt | ss_cold_fastpassives | uncalibrated swing 433.34 mVppd, boost 7.061 dB, stage 1 first bit 0.786, PRBS7 peak 2.592 of half the swing, 86.47 mA from vcc, 250.8 fF at the driver side of each pad | works, no row on these figures |
 | buffer_tt | ff_hot_lowsupply | uncalibrated swing 446.06 mVppd, boost 6.857 dB, stage 1 first bit 0.784, PRBS7 peak 2.542 of half the swing, 91.90 mA from vcc, 217.3 fF at the driver side of each pad | works, no row on these figures |
 | buffer_tt | ff_cold_slowpassives | uncalibrated swing 895.74 mVppd, boost 6.938 dB, stage 1 first bit 0.720, PRBS7 peak 2.386 of half the swing, 110.72 mA from vcc, 199.7 fF at the driver side of each pad | works, no row on these figures |
-| cmos_tree | ss_cold_fastpassives | 0 errors in 256 bits, 0 glitches, delay 341.2 to 344.4 ps, 32:16 delay 464.3 to 561.5 ps, swing 237.9 to 260.0 mV, lvl_up NMOS 1.1757 V, lvl_up npn Vce 1.4294 V and Vbc -0.336 V, 0.620 mA from vdd, 4.167 mA from vcc | pass (the bench's own error and glitch check; lvl_up devices within 1.32 V and 1.6 V) |
-| cmos_tree | ff_hot_lowsupply | 0 errors in 256 bits, 0 glitches, delay 221.7 to 225.2 ps, 32:16 delay 304.5 to 380.0 ps, swing 274.3 to 295.3 mV, lvl_up NMOS 1.1579 V, lvl_up npn Vce 1.3102 V and Vbc -0.298 V, 0.673 mA from vdd, 4.635 mA from vcc | pass (the bench's own error and glitch check; lvl_up devices within 1.32 V and 1.6 V) |
-| cmos_tree | ff_cold_slowpassives | 0 errors in 256 bits, 0 glitches, delay 194.9 to 197.5 ps, 32:16 delay 299.1 to 362.4 ps, swing 342.7 to 366.1 mV, lvl_up NMOS 1.2816 V, lvl_up npn Vce 1.4780 V and Vbc -0.287 V, 0.788 mA from vdd, 4.786 mA from vcc | pass (the bench's own error and glitch check; lvl_up devices within 1.32 V and 1.6 V) |
+| cmos_tree, earlier tree | ss_cold_fastpassives | 0 errors in 256 bits, 0 glitches, delay 341.2 to 344.4 ps, 32:16 delay 464.3 to 561.5 ps, swing 237.9 to 260.0 mV, lvl_up NMOS 1.1757 V, lvl_up npn Vce 1.4294 V and Vbc -0.336 V, 0.620 mA from vdd, 4.167 mA from vcc | pass (the bench's own error and glitch check; lvl_up devices within 1.32 V and 1.6 V) |
+| cmos_tree, earlier tree | ff_hot_lowsupply | 0 errors in 256 bits, 0 glitches, delay 221.7 to 225.2 ps, 32:16 delay 304.5 to 380.0 ps, swing 274.3 to 295.3 mV, lvl_up NMOS 1.1579 V, lvl_up npn Vce 1.3102 V and Vbc -0.298 V, 0.673 mA from vdd, 4.635 mA from vcc | pass (the bench's own error and glitch check; lvl_up devices within 1.32 V and 1.6 V) |
+| cmos_tree, earlier tree | ff_cold_slowpassives | 0 errors in 256 bits, 0 glitches, delay 194.9 to 197.5 ps, 32:16 delay 299.1 to 362.4 ps, swing 342.7 to 366.1 mV, lvl_up NMOS 1.2816 V, lvl_up npn Vce 1.4780 V and Vbc -0.287 V, 0.788 mA from vdd, 4.786 mA from vcc | pass (the bench's own error and glitch check; lvl_up devices within 1.32 V and 1.6 V) |
 | stress_enable | ss_cold_fastpassives | largest sg13_lv terminal voltage 1.1465 V, 0 devices past 1.32 V, bias_gen npn Vce 1.3874 V at most in operation and 1.5496 V through power-up, 0 kit npn warnings on bias_gen, 0 floating lines, line unit currents -3.4 to -0.3% off the bench's copy | pass (at most 1.32 V, which CI holds at ff_cold only; no bias_gen npn past 1.6 V) |
 | stress_enable | ff_hot_lowsupply | largest sg13_lv terminal voltage 1.1436 V, 0 devices past 1.32 V, bias_gen npn Vce 1.2470 V at most in operation and 1.4381 V through power-up, 0 kit npn warnings on bias_gen, 0 floating lines, line unit currents -1.6 to +0.4% off the bench's copy | pass (at most 1.32 V, which CI holds at ff_cold only; no bias_gen npn past 1.6 V) |
 | stress_enable | ff_cold_slowpassives | largest sg13_lv terminal voltage 1.2668 V, 0 devices past 1.32 V, bias_gen npn Vce 1.4207 V at most in operation and 1.5232 V through power-up, 0 kit npn warnings on bias_gen, 0 floating lines, line unit currents -3.7 to +1.6% off the bench's copy | pass (at most 1.32 V, which CI holds at ff_cold only; no bias_gen npn past 1.6 V) |
@@ -126,10 +126,75 @@ other two crossings read 433.34 mVppd and 7.068 dB at ss_cold_fastpassives and 8
 6.952 dB at ff_cold_slowpassives, against 433.34 mVppd and 7.061 dB, and 895.74 mVppd and
 6.938 dB, with Gear.
 
+### Reworked serialiser trees
+
+The cmos_tree and cml_tree rows above are those of the earlier trees, on commit 6ac552c. Since then
+the CMOS tree got matched clock buffers and balanced 32:16 slices, the CML 8:4 stage captures on the
+rising edge of its 1.25 GHz clock, and both benches run on the lane's shared sources and decoupling
+(see the note on serialiser timing with the lane's real sources). Both benches now print the least
+setup and hold margin at each boundary and check every npn13G2 and sg13_lv device in the bench, so
+cml_tree now also checks its tx_predriver load and bias_gen. We ran the two benches once more at
+each crossing on commit 8634fe8 (schematic) on 2026-12-21, each with the cells that
+`signoff/lane.toml` lists for it (cmos_tree now with cml_sel, cml_tree with lvl_up).
+ff_hot_lowsupply ran through signoff:
+
+```
+signoff sim signoff/lane.toml cmos_tree --corner ff_cold --at temp=100 --at vdd=1.14 --at vcc=2.375 --out build/sim/cmos_ff_hot_lowsupply
+signoff sim signoff/lane.toml cml_tree --corner ff_cold --at temp=100 --at vdd=1.14 --at vcc=2.375 --out build/sim/cml_ff_hot_lowsupply
+```
+
+At the other two crossings `build/venv/bin/python benches/cmos_tree.py` and
+`build/venv/bin/python benches/cml_tree.py` ran from the project root with a hand-written header and
+cell netlist, set up as described above. To check the set-up, the same runner was given the ss_cold
+sections. Its header and cml_tree cell netlist were identical to the files that
+`signoff sim signoff/lane.toml cml_tree --corner ss_cold --out build/sim/cml_ss_cold` wrote, its
+cmos_tree cell netlist was identical to the one signoff wrote for ff_hot_lowsupply, and its
+cml_tree run at ss_cold printed every figure of signoff's run exactly, except the cpu time (0 of 140
+bits in error, 636.0 mVppd, 289.2 and 223.0 ps at the hand-off, 0.4540 V of internal Vbc). Each run
+was made once, with one ngspice thread, at most three at a time on a machine shared with other work.
+
+Every boundary meets its row at every crossing:
+
+| Margin, setup / hold (ps) | ss_cold_fastpassives | ff_hot_lowsupply | ff_cold_slowpassives | Row, at least |
+|---|---|---|---|---|
+| word to 32:16 (cmos_tree) | 1211.2 / 1988.0 | 1151.1 / 2048.3 | 1131.4 / 2068.0 | 480 |
+| 32:16 to 16:8 (cmos_tree) | 540.0 / 1016.6 | 649.2 / 930.8 | 668.3 / 911.6 | 240 |
+| 16:8 to 8:4 (cmos_tree) | 354.3 / 443.2 | 506.4 / 290.8 | 546.4 / 251.6 | 120 |
+| lvl_up to 8:4 (cml_tree) | 289.6 / 222.8 | 289.0 / 224.4 | 289.2 / 224.2 | 120 |
+| 8:4 to 4:2 (cml_tree) | 173.7 / 225.6 | 176.5 / 222.9 | 175.8 / 223.9 | 60 |
+| 4:2 to 2:1 (cml_tree) | 82.4 / 116.9 | 84.4 / 114.9 | 84.4 / 114.9 | 30 |
+
+The least is the 16:8 to 8:4 hold at ff_cold_slowpassives, 251.6 ps. cml_tree feeds its 8:4 muxes
+with the earliest and the latest CMOS launch of the four locked corners (221 and 531 ps after the
+625 MHz edge), so its margins barely move with the crossing. The 16:8 outputs of cmos_tree cross
+230.2 to 510.2 ps after that edge at the three crossings, inside that spread.
+
+The benches' own checks:
+
+| Bench | Check | ss_cold_fastpassives | ff_hot_lowsupply | ff_cold_slowpassives | Limit |
+|---|---|---|---|---|---|
+| cmos_tree | stream bits in error, glitches | 0 of 256, 0 | 0 of 256, 0 | 0 of 256, 0 | 0 |
+| cmos_tree | largest npn Vce | 1.4517 V | 1.3411 V | 1.4787 V | 1.6 V |
+| cmos_tree | largest internal Vbc | 0.3752 V | 0.3237 V | 0.3963 V | 0.5 V |
+| cmos_tree | kit npn warnings | 0 | 0 | 0 | 0 |
+| cmos_tree | sg13_lv devices past 1.32 V | 0 of 954 | 0 of 954 | 0 of 954 | 0 |
+| cmos_tree | exit | 0 | 0 | 0 | 0 |
+| cml_tree | bits in error | 0 of 140 | 0 of 140 | 0 of 140 | 0 |
+| cml_tree | largest npn Vce | 1.4692 V | 1.3544 V | 1.4725 V | 1.6 V |
+| cml_tree | largest internal Vbc | 0.4095 V | 0.3466 V | 0.5004 V (xpre.xqp3), missed | 0.5 V |
+| cml_tree | kit npn warnings | 0 | 0 | 0 | 0 |
+| cml_tree | sg13_lv devices past 1.32 V | 0 of 74 | 0 of 74 | 0 of 74 | 0 |
+| cml_tree | exit | 0 | 0 | 1 | 0 |
+
+cmos_tree passes at every crossing. cml_tree passes at ss_cold_fastpassives and ff_hot_lowsupply,
+and at ff_cold_slowpassives it fails its own 0.5 V check on internal Vbc in the input pair of its
+tx_predriver load, which the bench of the earlier tree did not check (see What failed).
+
 ### Every printed figure
 
 The table holds every figure that each run printed, under the bench's own names. The cpu figures
-are from a machine shared with other runs.
+are from a machine shared with other runs. The cmos_tree and cml_tree rows are those of the
+earlier trees (commit 6ac552c), and the reworked trees have a table of their own below.
 
 | Bench | Figure | ss_cold_fastpassives | ff_hot_lowsupply | ff_cold_slowpassives |
 |---|---|---|---|---|
@@ -193,23 +258,23 @@ are from a machine shared with other runs.
 | replica | main_offset_pct | 0.0000 | 0.0000 | 0.0000 |
 | replica | reference_over_replica_pct | 7.4241 | -3.9797 | -29.9411 |
 | replica | cpu_s | 4.5 | 20.2 | 6.0 |
-| cml_tree | bit_errors | 0 | 0 | 0 |
-| cml_tree | bits_checked | 140 | 140 | 140 |
-| cml_tree | latency_shift_bits | 0 | 0 | 0 |
-| cml_tree | eye_phase_ps | 21.3 | 18.8 | 19.6 |
-| cml_tree | swing_mvppd | 499.4 | 477.6 | 658.8 |
-| cml_tree | rise_20_80_ps | 25.1 | 22.5 | 26.9 |
-| cml_tree | fall_20_80_ps | 24.8 | 22.2 | 26.7 |
-| cml_tree | edge_20_80_max_ps | 26.0 | 23.1 | 27.5 |
-| cml_tree | icc_ma | 35.09 | 35.67 | 39.09 |
-| cml_tree | npn_checked | 337 | 337 | 337 |
-| cml_tree | npn_vce_max_v | 1.4781 | 1.3484 | 1.4400 |
-| cml_tree | npn_vbc_internal_max_v | 0.4021 | 0.3381 | 0.4432 |
-| cml_tree | npn_kit_warnings | 0 | 0 | 0 |
-| cml_tree | lv_checked | 6 | 6 | 6 |
-| cml_tree | lv_overstressed | 0 | 0 | 0 |
-| cml_tree | cpu_s | 120.4 | 207.6 | 148.8 |
-| cml_tree | cpu_s_per_ns | 6.61 | 11.41 | 8.18 |
+| cml_tree, earlier tree | bit_errors | 0 | 0 | 0 |
+| cml_tree, earlier tree | bits_checked | 140 | 140 | 140 |
+| cml_tree, earlier tree | latency_shift_bits | 0 | 0 | 0 |
+| cml_tree, earlier tree | eye_phase_ps | 21.3 | 18.8 | 19.6 |
+| cml_tree, earlier tree | swing_mvppd | 499.4 | 477.6 | 658.8 |
+| cml_tree, earlier tree | rise_20_80_ps | 25.1 | 22.5 | 26.9 |
+| cml_tree, earlier tree | fall_20_80_ps | 24.8 | 22.2 | 26.7 |
+| cml_tree, earlier tree | edge_20_80_max_ps | 26.0 | 23.1 | 27.5 |
+| cml_tree, earlier tree | icc_ma | 35.09 | 35.67 | 39.09 |
+| cml_tree, earlier tree | npn_checked | 337 | 337 | 337 |
+| cml_tree, earlier tree | npn_vce_max_v | 1.4781 | 1.3484 | 1.4400 |
+| cml_tree, earlier tree | npn_vbc_internal_max_v | 0.4021 | 0.3381 | 0.4432 |
+| cml_tree, earlier tree | npn_kit_warnings | 0 | 0 | 0 |
+| cml_tree, earlier tree | lv_checked | 6 | 6 | 6 |
+| cml_tree, earlier tree | lv_overstressed | 0 | 0 | 0 |
+| cml_tree, earlier tree | cpu_s | 120.4 | 207.6 | 148.8 |
+| cml_tree, earlier tree | cpu_s_per_ns | 6.61 | 11.41 | 8.18 |
 | buffer_tt | swing_mvppd | 433.34 | 446.06 | 895.74 |
 | buffer_tt | boost_db | 7.061 | 6.857 | 6.938 |
 | buffer_tt | fundamental_fast_mv | 619.66 | 625.16 | 1278.12 |
@@ -220,26 +285,26 @@ are from a machine shared with other runs.
 | buffer_tt | driver_pad_cap_ff | 250.8 | 217.3 | 199.7 |
 | buffer_tt | simulated_ns | 69.70 | 69.70 | 69.70 |
 | buffer_tt | cpu_s | 260.5 | 375.5 | 267.5 |
-| cmos_tree | stream_errors | 0 | 0 | 0 |
-| cmos_tree | bits_checked | 256 | 256 | 256 |
-| cmos_tree | stream_glitches | 0 | 0 | 0 |
-| cmos_tree | delay_min_ps | 341.246 | 221.657 | 194.906 |
-| cmos_tree | delay_max_ps | 344.404 | 225.25 | 197.456 |
-| cmos_tree | delay_32to16_min_ps | 464.292 | 304.457 | 299.1 |
-| cmos_tree | delay_32to16_max_ps | 561.474 | 380.031 | 362.415 |
-| cmos_tree | swing_min_mv | 237.884 | 274.31 | 342.727 |
-| cmos_tree | swing_max_mv | 259.987 | 295.259 | 366.134 |
-| cmos_tree | high_drop_max_mv | 27.8734 | 14.614 | 16.584 |
-| cmos_tree | cross_offset_min_mv | 4.12335 | 4.72023 | 6.87127 |
-| cmos_tree | cross_offset_max_mv | 27.2801 | 23.1195 | 27.533 |
-| cmos_tree | lvl_nmos_max_v | 1.1757 | 1.15788 | 1.28158 |
-| cmos_tree | lvl_npn_vce_max_v | 1.42943 | 1.31021 | 1.47803 |
-| cmos_tree | lvl_npn_vbc_max_v | -0.336235 | -0.297522 | -0.287054 |
-| cmos_tree | idd_ma | 0.620345 | 0.672769 | 0.788208 |
-| cmos_tree | icc_ma | 4.16657 | 4.63545 | 4.78592 |
-| cmos_tree | mos_count | 912 | 912 | 912 |
-| cmos_tree | cpu_s | 330.868 | 350.055 | 383.033 |
-| cmos_tree | cpu_per_ns_s | 9.93597 | 10.5122 | 11.5025 |
+| cmos_tree, earlier tree | stream_errors | 0 | 0 | 0 |
+| cmos_tree, earlier tree | bits_checked | 256 | 256 | 256 |
+| cmos_tree, earlier tree | stream_glitches | 0 | 0 | 0 |
+| cmos_tree, earlier tree | delay_min_ps | 341.246 | 221.657 | 194.906 |
+| cmos_tree, earlier tree | delay_max_ps | 344.404 | 225.25 | 197.456 |
+| cmos_tree, earlier tree | delay_32to16_min_ps | 464.292 | 304.457 | 299.1 |
+| cmos_tree, earlier tree | delay_32to16_max_ps | 561.474 | 380.031 | 362.415 |
+| cmos_tree, earlier tree | swing_min_mv | 237.884 | 274.31 | 342.727 |
+| cmos_tree, earlier tree | swing_max_mv | 259.987 | 295.259 | 366.134 |
+| cmos_tree, earlier tree | high_drop_max_mv | 27.8734 | 14.614 | 16.584 |
+| cmos_tree, earlier tree | cross_offset_min_mv | 4.12335 | 4.72023 | 6.87127 |
+| cmos_tree, earlier tree | cross_offset_max_mv | 27.2801 | 23.1195 | 27.533 |
+| cmos_tree, earlier tree | lvl_nmos_max_v | 1.1757 | 1.15788 | 1.28158 |
+| cmos_tree, earlier tree | lvl_npn_vce_max_v | 1.42943 | 1.31021 | 1.47803 |
+| cmos_tree, earlier tree | lvl_npn_vbc_max_v | -0.336235 | -0.297522 | -0.287054 |
+| cmos_tree, earlier tree | idd_ma | 0.620345 | 0.672769 | 0.788208 |
+| cmos_tree, earlier tree | icc_ma | 4.16657 | 4.63545 | 4.78592 |
+| cmos_tree, earlier tree | mos_count | 912 | 912 | 912 |
+| cmos_tree, earlier tree | cpu_s | 330.868 | 350.055 | 383.033 |
+| cmos_tree, earlier tree | cpu_per_ns_s | 9.93597 | 10.5122 | 11.5025 |
 | stress_enable | lv_vmax_v | 1.14646 | 1.14364 | 1.26679 |
 | stress_enable | lv_devices_over | 0 | 0 | 0 |
 | stress_enable | bias_vce_max_v | 1.38742 | 1.24698 | 1.42073 |
@@ -286,11 +351,84 @@ are from a machine shared with other runs.
 | stress_enable | lv_devices | 75 | 75 | 75 |
 | stress_enable | cpu_seconds | 190.067 | 175.29 | 193.717 |
 
+### Every printed figure of the reworked trees
+
+These are the runs of commit 8634fe8 (schematic) under Reworked serialiser trees, with the bench's
+own names. The cpu figures are again from a shared machine.
+
+| Bench | Figure | ss_cold_fastpassives | ff_hot_lowsupply | ff_cold_slowpassives |
+|---|---|---|---|---|
+| cmos_tree | stream_errors | 0 | 0 | 0 |
+| cmos_tree | bits_checked | 256 | 256 | 256 |
+| cmos_tree | stream_glitches | 0 | 0 | 0 |
+| cmos_tree | clock_312_delay_min_ps | 211.218 | 147.652 | 129.705 |
+| cmos_tree | clock_312_delay_max_ps | 212.16 | 151.478 | 131.72 |
+| cmos_tree | clock_625_delay_min_ps | 210.55 | 148.023 | 129.991 |
+| cmos_tree | clock_625_delay_max_ps | 211.834 | 151.365 | 131.768 |
+| cmos_tree | delay_32to16_rise_min_ps | 216.368 | 131.013 | 111.945 |
+| cmos_tree | delay_32to16_rise_max_ps | 219.856 | 139.003 | 117.864 |
+| cmos_tree | delay_32to16_fall_min_ps | 253.897 | 147.329 | 128.425 |
+| cmos_tree | delay_32to16_fall_max_ps | 258.962 | 153.794 | 133.405 |
+| cmos_tree | delay_16to8_min_ps | 407.226 | 267.366 | 230.15 |
+| cmos_tree | delay_16to8_max_ps | 510.166 | 330.956 | 285.028 |
+| cmos_tree | edge_16to8_rise_ps | 61.2101 | 46.5896 | 37.3458 |
+| cmos_tree | edge_16to8_fall_ps | 96.1242 | 70.1657 | 57.1391 |
+| cmos_tree | delay_min_ps | 465.25 | 310.162 | 270.347 |
+| cmos_tree | delay_max_ps | 467.798 | 312.929 | 272.287 |
+| cmos_tree | setup_word_to_32_ps | 1211.19 | 1151.14 | 1131.44 |
+| cmos_tree | hold_word_to_32_ps | 1987.97 | 2048.31 | 2068.03 |
+| cmos_tree | setup_32_to_16_ps | 539.975 | 649.212 | 668.308 |
+| cmos_tree | hold_32_to_16_ps | 1016.56 | 930.786 | 911.574 |
+| cmos_tree | setup_16_to_84_ps | 354.276 | 506.386 | 546.42 |
+| cmos_tree | hold_16_to_84_ps | 443.174 | 290.847 | 251.627 |
+| cmos_tree | swing_min_mv | 250.935 | 277.34 | 345.286 |
+| cmos_tree | swing_max_mv | 251.353 | 277.727 | 345.836 |
+| cmos_tree | high_drop_max_mv | 12.3644 | 14.1341 | 16.9374 |
+| cmos_tree | cross_offset_min_mv | 7.04864 | 23.6281 | 29.3307 |
+| cmos_tree | cross_offset_max_mv | 14.1737 | 30.2974 | 35.4976 |
+| cmos_tree | lvl_nmos_max_v | 1.17567 | 1.15761 | 1.28111 |
+| cmos_tree | lvl_npn_vce_max_v | 1.42395 | 1.31183 | 1.4787 |
+| cmos_tree | lvl_npn_vbc_max_v | -0.354222 | -0.319411 | -0.306707 |
+| cmos_tree | npn_checked | 297 | 297 | 297 |
+| cmos_tree | npn_vce_max_v | 1.45168 | 1.34109 | 1.4787 |
+| cmos_tree | npn_vbc_internal_max_v | 0.375164 | 0.323727 | 0.39627 |
+| cmos_tree | npn_kit_warnings | 0 | 0 | 0 |
+| cmos_tree | lv_checked | 954 | 954 | 954 |
+| cmos_tree | lv_overstressed | 0 | 0 | 0 |
+| cmos_tree | idd_ma | 0.784731 | 0.853301 | 0.99785 |
+| cmos_tree | icc_ma | 4.03558 | 4.4153 | 4.58535 |
+| cmos_tree | mos_count | 924 | 924 | 924 |
+| cmos_tree | cpu_s | 264.837 | 590.546 | 227.624 |
+| cmos_tree | cpu_per_ns_s | 7.95307 | 17.7341 | 6.83557 |
+| cml_tree | bit_errors | 0 | 0 | 0 |
+| cml_tree | bits_checked | 140 | 140 | 140 |
+| cml_tree | latency_shift_bits | 0 | 0 | 0 |
+| cml_tree | eye_phase_ps | 23.5 | 20.7 | 21.3 |
+| cml_tree | swing_mvppd | 499.6 | 478.7 | 659.4 |
+| cml_tree | rise_20_80_ps | 25.9 | 23.1 | 27.3 |
+| cml_tree | fall_20_80_ps | 25.7 | 23.0 | 27.3 |
+| cml_tree | edge_20_80_max_ps | 26.6 | 23.8 | 27.8 |
+| cml_tree | icc_ma | 28.99 | 29.64 | 32.62 |
+| cml_tree | setup_16_to_84_ps | 289.6 | 289.0 | 289.2 |
+| cml_tree | hold_16_to_84_ps | 222.8 | 224.4 | 224.2 |
+| cml_tree | setup_84_to_42_ps | 173.7 | 176.5 | 175.8 |
+| cml_tree | hold_84_to_42_ps | 225.6 | 222.9 | 223.9 |
+| cml_tree | setup_42_to_21_ps | 82.4 | 84.4 | 84.4 |
+| cml_tree | hold_42_to_21_ps | 116.9 | 114.9 | 114.9 |
+| cml_tree | npn_checked | 463 | 463 | 463 |
+| cml_tree | npn_vce_max_v | 1.4692 | 1.3544 | 1.4725 |
+| cml_tree | npn_vbc_internal_max_v | 0.4095 | 0.3466 | 0.5004 |
+| cml_tree | npn_kit_warnings | 0 | 0 | 0 |
+| cml_tree | lv_checked | 74 | 74 | 74 |
+| cml_tree | lv_overstressed | 0 | 0 | 0 |
+| cml_tree | cpu_s | 111.9 | 105.5 | 76.1 |
+| cml_tree | cpu_s_per_ns | 6.02 | 5.67 | 4.09 |
+
 
 ## What failed
 
-Every bench ran through at every crossing and exited with 0 (rl and replica hold no check of their
-own on the figures below). Two limits are missed:
+On commit 6ac552c every bench ran through at every crossing and exited with 0 (rl and replica hold
+no check of their own on the figures below). Two limits are missed:
 
 - rl at ss_cold_fastpassives (9.708 dB) and ff_cold_slowpassives (9.748 dB) misses the
   specification's 10 dB of return loss, both at 5 GHz with 459.5 fF and 415.6 fF per pad. The row
@@ -312,6 +450,13 @@ Four runs work and miss nothing they are held to, but stand out:
   tail) than at code 0 (0.029). The other crossings read the same floor both ways.
 - stress_enable at ss_cold_fastpassives reaches 1.5496 V of Vce on a bias_gen npn through power-up,
   51 mV under the kit's 1.6 V, on the floor path devices while vcc comes up last.
+
+On the reworked trees of commit 8634fe8, cmos_tree passes at every crossing, and every margin row
+is met. cml_tree fails at ff_cold_slowpassives, where the input pair of its tx_predriver load
+reaches 0.5004 V of internal Vbc against the bench's 0.5 V, with every bit right. The locked corners
+never put a fast npn13G2 with slow passives, and at this crossing the stage 1 tail current and the
+rppd loads are both at their high end (see the note on the stage 1 input pair past 0.5 V of internal
+Vbc at fast npn with slow passives).
 
 ## Earlier runs
 
