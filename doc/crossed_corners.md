@@ -149,11 +149,12 @@ cell netlist, set up as described above. To check the set-up, the same runner wa
 sections. Its header and cml_tree cell netlist were identical to the files that
 `signoff sim signoff/lane.toml cml_tree --corner ss_cold --out build/sim/cml_ss_cold` wrote, its
 cmos_tree cell netlist was identical to the one signoff wrote for ff_hot_lowsupply, and its
-cml_tree run at ss_cold printed every figure of signoff's run exactly, except the cpu time (0 of 140
+cml_tree run at ss_cold printed the same figures as signoff's run, all but the cpu time (0 of 140
 bits in error, 636.0 mVppd, 289.2 and 223.0 ps at the hand-off, 0.4540 V of internal Vbc). Each run
 was made once, with one ngspice thread, at most three at a time on a machine shared with other work.
 
-Every boundary meets its row at every crossing:
+Every boundary meets its row at every crossing. At ff_hot_lowsupply signoff itself judged all twelve
+rows met on the schematic.
 
 | Margin, setup / hold (ps) | ss_cold_fastpassives | ff_hot_lowsupply | ff_cold_slowpassives | Row, at least |
 |---|---|---|---|---|
@@ -166,7 +167,7 @@ Every boundary meets its row at every crossing:
 
 The least is the 16:8 to 8:4 hold at ff_cold_slowpassives, 251.6 ps. cml_tree feeds its 8:4 muxes
 with the earliest and the latest CMOS launch of the four locked corners (221 and 531 ps after the
-625 MHz edge), so its margins barely move with the crossing. The 16:8 outputs of cmos_tree cross
+625 MHz edge, in the cmos_tree runs of commit 56fee18), so its margins barely move with the crossing. The 16:8 outputs of cmos_tree cross
 230.2 to 510.2 ps after that edge at the three crossings, inside that spread.
 
 The benches' own checks:
