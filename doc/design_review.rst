@@ -401,7 +401,11 @@ Findings of the loop and lane runs
        supply were numerical, on idle devices, and cml_tree and buffer_tt now integrate with Gear.
      - Every block's shortest bench at the three crossings (``doc/crossed_corners.md``, commit
        6ac552c). rl reads 9.71 and 9.75 dB at two crossings and the replica's current match misses,
-       both rows already pending at the locked corners.
+       both rows already pending at the locked corners. On the reworked trees (commit 8634fe8)
+       cmos_tree passes at all three crossings and every margin row is met there, while cml_tree,
+       which now checks its stage 1 load too, reads 0.5004 V of internal Vbc on the tx_predriver input
+       pair at ff_cold_slowpassives, a fast npn13G2 with slow passives that no locked corner combines
+       (pending ``crossed-predriver-vbc``, ``doc/failures/predriver_vbc_fast_npn_slow_passives.md``).
 
 Output stage budget review
 --------------------------
