@@ -57,7 +57,7 @@ word at 312.5 MHz, and 128 bits after two words of settling are compared at the 
 channel.
 
 Runs named below:
-- (CI) `signoff run signoff/lane.toml` whole, in `.ci/run` on a clean clone of commit 34db00b with an empty HOME, 2026-12-21.
+- (CI) `signoff run signoff/lane.toml` whole, in `.ci/run` on a clean clone of commit 34db00b with an empty HOME, 2026-12-21. The same run on a clean clone of 0ec7f2b, whose circuits, benches and figure code are those of 34db00b, printed the same figures.
 - (R) `signoff sim signoff/lane.toml swing --corner CORNER --samples 0`, 2026-12-21, before the stage 2 tail collector resistors reached the replica.
 
 | Figure (bench) | tt | ss_hot | ss_cold | ff_cold | Limit |
@@ -181,7 +181,9 @@ on 8 cores. The three stops are listed under `block-bench-stops` in `signoff/pen
 (`doc/failures/block_bench_stops.md`).
 
 The (CI) run took 18.5 minutes on 8 cores with an empty HOME, and ended SIGNOFF OPEN: the spec check
-17.3 minutes, the faults 21 s, the rest the installs and the 565 unit tests. Every row it failed is
+17.3 minutes, the faults 21 s, the rest the installs and the 565 unit tests. The run of 0ec7f2b, on
+an otherwise idle 8-core machine, took 14.5 minutes (spec check 13.4 minutes), with the ss_hot lane
+at 1023 CPU-s. Every row it failed is
 in `signoff/pending`. The run before, on commit 9b67812, took 62 minutes on a loaded machine, with the
 whole model in the model bench, the data-path fit after the lane's transient, and a circuit fault
 that is left out until swing_drift is met (`doc/failures/fault_replica_load_rhigh.md`).
