@@ -558,46 +558,48 @@ def trained_codes(header, cells, folder):
     return trained["swing_code"], trained["replica_code"]
 
 
+def checked_figures(names, work, faults):
+    """work(*values of the environment names), or None after an error on stderr.
+
+    A missing name, one of faults, or a figure that is not finite is an error.
+    """
+    try:
+        values = [os.environ[name] for name in names]
+    except KeyError as missing:
+        print(f"error: {missing} not set", file=sys.stderr)
+        return None
+    try:
+        figures = work(*values)
+    except faults as fault:
+        print(f"error: {fault}", file=sys.stderr)
+        return None
+    for name, value in figures.items():
+        if not np.isfinite(value):
+            print(f"error: {name} is {value}", file=sys.stderr)
+            return None
+    return figures
+
+
 def fit_main(folder):
     # A stop from the lane process must reach the running ngspice, which subprocess kills on an
     # exception while it waits.
     signal.signal(signal.SIGTERM, lambda *_: sys.exit(1))
-    try:
-        header = os.environ["SIGNOFF_HEADER"]
-        cells = os.environ["SIGNOFF_NETLIST"]
-    except KeyError as missing:
-        print(f"error: {missing} not set", file=sys.stderr)
+    figures = checked_figures(("SIGNOFF_HEADER", "SIGNOFF_NETLIST"),
+                              lambda header, cells: fit(header, cells, Path(folder)),
+                              (spice.SimulationError, ModelError, ValueError, OSError))
+    if figures is None:
         return 1
-    try:
-        figures = fit(header, cells, Path(folder))
-    except (spice.SimulationError, ModelError, ValueError, OSError) as fault:
-        print(f"error: {fault}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        if not np.isfinite(value):
-            print(f"error: {name} is {value}", file=sys.stderr)
-            return 1
     (Path(folder) / FIT_FIGURES).write_text(json.dumps(figures, indent=1))
     return 0
 
 
 def main():
-    try:
-        header = os.environ["SIGNOFF_HEADER"]
-        cells = os.environ["SIGNOFF_NETLIST"]
-        folder = os.environ["SIGNOFF_DIR"]
-    except KeyError as missing:
-        print(f"error: {missing} not set", file=sys.stderr)
-        return 1
-    try:
-        figures = run(folder, header, cells, includes_of_project())
-    except (spice.SimulationError, ModelError, ValueError, OSError, KeyError) as fault:
-        print(f"error: {fault}", file=sys.stderr)
+    figures = checked_figures(("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"),
+                              lambda header, cells, folder: run(folder, header, cells, includes_of_project()),
+                              (spice.SimulationError, ModelError, ValueError, OSError, KeyError))
+    if figures is None:
         return 1
     for name, value in figures.items():
-        if not np.isfinite(value):
-            print(f"error: {name} is {value}", file=sys.stderr)
-            return 1
         print(f"{name} = {value:.6g}")
     return 0
 
