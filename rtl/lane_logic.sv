@@ -39,6 +39,13 @@ module lane_logic (
     localparam logic [1:0] EMPH_SINGLE = 2'd1;
     localparam logic [1:0] EMPH_DOUBLE = 2'd2;
 
+    // Stage 4 is rated for the top index only up to a swing bound, because there the pad peak
+    // is 2.74 times the low-frequency amplitude. Index 25 gives each path 25.5/32 of the main
+    // tail against 31.5/32, so the linear peak 1 + Ie/Ic falls from 2.97 to 2.59, 1.2 dB. That
+    // covers the window's top margin (5 steps, at most 4.7% of swing) and an open-loop supply
+    // step (2.0%) with room for the compression at the top index.
+    localparam logic [4:0] EMPH_CAP = 5'd25;
+
     // resets, released on each clock
     logic word_rst_n;
     logic mux_rst_n;
@@ -71,6 +78,9 @@ module lane_logic (
     logic [27:0] trips;
     logic [4:0]  table_a;
     logic [4:0]  table_b;
+    logic [6:0]  trained_code;
+    logic        above_margin;
+    logic        emph_capped;
 
     lane_regs u_regs (
         .clk            (clk_word),
@@ -97,6 +107,8 @@ module lane_logic (
         .cal_done       (cal_done),
         .cal_fail       (cal_fail),
         .loop_fault     (loop_fault),
+        .emph_capped    (emph_capped),
+        .trained_code   (trained_code),
         .replica_code   (replica_code),
         .trips          (trips)
     );
@@ -152,12 +164,19 @@ module lane_logic (
         .trips           (trips),
         .decision        (decision),
         .cal_ok          (cal_ok),
-        .loop_fault      (loop_fault)
+        .loop_fault      (loop_fault),
+        .trained_code    (trained_code),
+        .above_margin    (above_margin)
     );
 
-    // emphasis
+    // emphasis, capped on loop_fault and above the trained window; EMPH keeps what was written
+    logic [4:0] table_index;
+
+    assign emph_capped = loop_fault || above_margin;
+    assign table_index = emph_capped && boost_index > EMPH_CAP ? EMPH_CAP : boost_index;
+
     emph_table u_emph_table (
-        .index  (boost_index),
+        .index  (table_index),
         .code_a (table_a),
         .code_b (table_b)
     );

@@ -26,6 +26,8 @@ module lane_regs (
     input  logic        cal_done,
     input  logic        cal_fail,
     input  logic        loop_fault,
+    input  logic        emph_capped,
+    input  logic [6:0]  trained_code,
     input  logic [6:0]  replica_code,
     input  logic [27:0] trips
 );
@@ -46,8 +48,8 @@ module lane_regs (
             emph_mode      <= 2'd0;
             swing_override <= 1'b0;
             override_code  <= 7'd64;
-            window_min     <= 7'd24;
-            window_max     <= 7'd104;
+            window_min     <= 7'd12;
+            window_max     <= 7'd116;
             boost_index    <= 5'd0;
             settle_cycles  <= 16'd4096;
             cal_timeout    <= 16'd2048;
@@ -86,7 +88,8 @@ module lane_regs (
             SWING:        rdata = {25'd0, swing_code};
             SWING_WINDOW: rdata = {17'd0, window_max, 1'b0, window_min};
             EMPH:         rdata = {11'd0, code_b, 3'd0, code_a, 3'd0, boost_index};
-            STATUS:       rdata = {17'd0, replica_code, 3'd0, loop_fault, cal_fail, cal_done, state};
+            STATUS:       rdata = {9'd0, trained_code, 1'b0, replica_code, 2'd0, emph_capped, loop_fault,
+                                   cal_fail, cal_done, state};
             TRIPS:        rdata = trips_word;
             TIMING:       rdata = {cal_timeout, settle_cycles};
             default:      rdata = '0;

@@ -4,10 +4,17 @@
 // approximation on the replica's own code, and tracking then moves each trip code by one
 // step whenever 16 decisions of its state agree. The main code is the mean of the four, held
 // in the window, and the loop freezes with loop_fault at the window edge or on a one-way run.
+// The register window bounds calibration. Once trained, the code is also held within MARGIN
+// steps of the trained code, and where the two windows disagree the register window wins.
 module swing_loop #(
     parameter logic [6:0] CODE_RESET = 7'd64,
     parameter int         VOTES      = 16,
-    parameter int         RUN_LIMIT  = 16
+    parameter int         RUN_LIMIT  = 16,
+    // The drift budget asks the code to correct an open-loop 5% supply step (2.0% of swing)
+    // and to dither by one step, while the rppd TC is invisible to the replica and moves no
+    // code. A step is 0.53% of swing at balance code 95, so that is 4.8 steps there. At code
+    // 12 a step is 0.93%, so 5 steps also keep the window's top within the 5% drift limit.
+    parameter logic [6:0] MARGIN     = 7'd5
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -28,7 +35,9 @@ module swing_loop #(
     output logic [27:0] trips,
     output logic       decision,
     output logic       cal_ok,
-    output logic       loop_fault
+    output logic       loop_fault,
+    output logic [6:0] trained_code,
+    output logic       above_margin
 );
 
     localparam int VOTE_BITS = $clog2(VOTES + 1);
@@ -89,17 +98,23 @@ module swing_loop #(
     logic [9:0] trip_sum;
     logic [7:0] mean;
     logic [6:0] mean_code;
-    logic       mean_low;
-    logic       mean_high;
 
     assign trip_sum  = 10'(trip[0]) + 10'(trip[1]) + 10'(trip[2]) + 10'(trip[3]) + 10'd4;
     assign mean      = trip_sum[9:2];
     assign mean_code = mean[7] ? 7'd127 : mean[6:0];
-    assign mean_low  = mean < 8'(window_min);
-    assign mean_high = mean > 8'(window_max);
 
-    function automatic logic [6:0] clamp(input logic [6:0] code, input logic [6:0] low,
-                                         input logic [6:0] high);
+    // trained window, the whole range until calibration has passed
+    logic       trained;
+    logic [7:0] trained_low;
+    logic [7:0] trained_high;
+
+    assign trained_low  = !trained ? 8'd0 :
+                          trained_code > MARGIN ? 8'(trained_code - MARGIN) : 8'd0;
+    assign trained_high = !trained ? 8'd127 : 8'(trained_code) + 8'(MARGIN);
+    assign above_margin = 8'(main_code) > trained_high;
+
+    function automatic logic [7:0] clamp(input logic [7:0] code, input logic [7:0] low,
+                                         input logic [7:0] high);
         if (code < low)
             return low;
         else if (code > high)
@@ -107,6 +122,17 @@ module swing_loop #(
         else
             return code;
     endfunction
+
+    // the trained window first, then the register window
+    logic [7:0] mean_limited;
+    logic [7:0] override_limited;
+    logic       mean_outside;
+
+    assign mean_limited     = clamp(clamp(mean, trained_low, trained_high),
+                                    8'(window_min), 8'(window_max));
+    assign override_limited = clamp(clamp(8'(override_code), trained_low, trained_high),
+                                    8'(window_min), 8'(window_max));
+    assign mean_outside     = mean_limited != mean;
 
     assign trips = {trip[3], trip[2], trip[1], trip[0]};
 
@@ -133,6 +159,8 @@ module swing_loop #(
             cal_ok      <= 1'b0;
             loop_fault  <= 1'b0;
             main_code   <= CODE_RESET;
+            trained     <= 1'b0;
+            trained_code <= CODE_RESET;
             for (int s = 0; s < 4; s++) begin
                 trip[s]   <= CODE_RESET;
                 probe[s]  <= CODE_RESET;
@@ -174,8 +202,11 @@ module swing_loop #(
             pass_check <= pass_end;
             if (pass_check) begin
                 cal_bad <= 1'b0;
-                if (!cal_bad && !mean_low && !mean_high)
-                    cal_ok <= 1'b1;
+                if (!cal_bad && !mean_outside) begin
+                    cal_ok       <= 1'b1;
+                    trained      <= 1'b1;
+                    trained_code <= mean_code;
+                end
             end
 
             // tracking, one step of the state's trip code after a unanimous vote
@@ -210,16 +241,13 @@ module swing_loop #(
             if (hold_reset_code)
                 main_code <= CODE_RESET;
             else if (override)
-                main_code <= clamp(override_code, window_min, window_max);
-            else if (pass_check && !cal_bad && !mean_low && !mean_high)
+                main_code <= override_limited[6:0];
+            else if (pass_check && !cal_bad && !mean_outside)
                 main_code <= mean_code;
             else if (track && !loop_fault) begin
-                if (mean_low || mean_high) begin
-                    main_code  <= mean_low ? window_min : window_max;
+                main_code <= mean_limited[6:0];
+                if (mean_outside)
                     loop_fault <= 1'b1;
-                end else begin
-                    main_code <= mean_code;
-                end
             end
 
             if (fault_clear) begin

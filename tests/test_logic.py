@@ -8,6 +8,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "benches" / "logic_tb"))
+sys.path.insert(0, str(Path(__file__).parent))
 
 import logic as bench  # noqa: E402
 from enspex import logic_sim  # noqa: E402
@@ -69,17 +70,38 @@ def test_results_error_and_skip(tmp_path):
 # printed figures
 
 def test_summary_counts():
-    lines = bench.summary(["cmp_clk"], 17, {"override_zero": "code 0", "prbs_words": "half 3"})
+    lines = bench.summary(["cmp_clk"], 17, {"override_zero": "code 0", "prbs_words": "half 3"}, listed={})
     assert "failures = 2" in lines
     assert "cases = 17" in lines
     assert "reset_unknown_outputs = 1" in lines
     assert "miss override_zero: code 0" in lines
-    assert lines[-3:] == ["failures = 2", "cases = 17", "reset_unknown_outputs = 1"]
+    assert lines[-4:] == ["failures = 2", "cases = 17", "listed_misses = 0", "reset_unknown_outputs = 1"]
 
 
 def test_summary_clean():
-    assert bench.summary([], 18, {})[-3:] == ["failures = 0", "cases = 18",
-                                              "reset_unknown_outputs = 0"]
+    assert bench.summary([], 18, {}, listed={})[-4:] == ["failures = 0", "cases = 18", "listed_misses = 0",
+                                                         "reset_unknown_outputs = 0"]
+
+
+def test_summary_listed_miss_is_not_counted():
+    lines = bench.summary([], 20, {"prbs_words": "half 3", "override_zero": "code 0"},
+                          listed={"prbs_words": "known"})
+    assert "failures = 1" in lines
+    assert "listed_misses = 1" in lines
+    assert "listed miss prbs_words: half 3 (known)" in lines
+    assert "miss override_zero: code 0" in lines
+
+
+def test_summary_listed_case_that_passes_is_counted():
+    lines = bench.summary([], 20, {}, listed={"prbs_words": "known", "override_zero": "known"})
+    assert "failures = 2" in lines
+    assert "listed_misses = 0" in lines
+    assert "miss prbs_words: passes, so it is no longer a listed miss" in lines
+
+
+def test_listed_misses_are_cases():
+    names = logic_sim.case_names(logic_sim.BENCH / "cases.py")
+    assert set(bench.LISTED_MISSES) <= set(names)
 
 
 def test_case_names_of_the_bench():
@@ -181,3 +203,72 @@ def test_schedule_conditions():
         harness.Conditions([(10, 0, 2.5, 1.2), (0, 0, 2.5, 1.2)])
     with pytest.raises(ValueError):
         harness.Conditions([(0, 0, 2.5)])
+
+
+# expected codes of the cases
+
+def test_expected_code_is_the_code_above_the_balance():
+    import dataclasses
+
+    import harness
+    from enspex import plant as model
+
+    base = model.PlantParams()
+    assert model.balance_code(base, 27.0, 2.5, 1.2) == pytest.approx(63.492, abs=1e-3)
+    assert harness.expected_code(base, 27.0, 2.5, 1.2) == 64
+    # offsets are the case's business, not the expected code's
+    offset = dataclasses.replace(base, replica_offset_mv=20.0, comparator_offset_mv=-5.0)
+    assert harness.expected_code(offset, 27.0, 2.5, 1.2) == 64
+    # a balance just below and just above a whole code
+    for balance, code in ((40.9, 41), (41.1, 42)):
+        rref = model.replica_mv(base, balance, 1, 27.0, 2.5, 1.2) / 0.05
+        assert harness.expected_code(dataclasses.replace(base, rref_ohm=rref), 27.0, 2.5, 1.2) == code
+
+
+def test_expected_code_refuses_a_tie():
+    import dataclasses
+
+    import harness
+    from enspex import plant as model
+
+    base = model.PlantParams()
+    rref = model.replica_mv(base, 41.005, 1, 27.0, 2.5, 1.2) / 0.05
+    with pytest.raises(ValueError, match="within"):
+        harness.expected_code(dataclasses.replace(base, rref_ohm=rref), 27.0, 2.5, 1.2)
+    with pytest.raises(ValueError, match="no code"):
+        harness.expected_code(dataclasses.replace(base, rref_ohm=20000.0), 27.0, 2.5, 1.2)
+
+
+def test_limit_takes_the_trained_window_then_the_register_window():
+    import harness
+
+    assert harness.MARGIN == 5
+    assert harness.limit(127, 60, 12, 116) == 65
+    assert harness.limit(0, 60, 12, 116) == 55
+    assert harness.limit(62, 60, 12, 116) == 62
+    assert harness.limit(0, 3, 0, 116) == 0
+    # the register window wins where the two disagree
+    assert harness.limit(127, 60, 12, 62) == 62
+    assert harness.limit(0, 60, 58, 116) == 58
+    assert harness.limit(0, 60, 70, 116) == 70
+    assert harness.limit(127, 60, 12, 50) == 50
+
+
+# exact training and the rounding slip
+
+def calibrate_tt(work, rtl_dir=logic_sim.RTL):
+    results = logic_sim.run_cocotb("cases", work, rtl_dir=rtl_dir, testcase="calibrate_tt")
+    return logic_sim.read_results(results, ["calibrate_tt"])
+
+
+def test_calibration_trains_the_exact_code(tmp_path):
+    assert calibrate_tt(tmp_path) == (1, {})
+
+
+def test_rounding_slip_is_caught(tmp_path):
+    from test_logic_structure import patched_rtl
+
+    rtl = patched_rtl(tmp_path / "copy", "mean_rounding_dropped.patch")
+    count, misses = calibrate_tt(tmp_path / "run", rtl_dir=rtl)
+    assert list(misses) == ["calibrate_tt"]
+    assert "code 63, not 64" in misses["calibrate_tt"]

@@ -56,10 +56,12 @@ async def calibrate_at(dut, corner):
     plant = await bring_up(dut, corner=corner)
     code = int(dut.swing_code.value)
     balance = plant.balance()
+    expected = harness.expected_code(plant.params, *plant.now()[1:])
     swing = plant.swing(code)
     dut._log.info(f"{corner}: code {code}, balance {balance:.2f}, swing {swing:.1f} mVppd")
     check(int(dut.cal_done.value) == 1 and int(dut.cal_fail.value) == 0, "cal_done not set")
-    check(abs(code - balance) <= 1.0, f"code {code} is more than one step from {balance:.2f}")
+    check(code == expected, f"code {code}, not {expected} (balance {balance:.2f})")
+    check((await harness.status(dut))["trained_code"] == code, "STATUS does not read the trained code")
     check(abs(swing / 600.0 - 1) <= 0.10, f"swing {swing:.1f} mVppd outside 600 mVppd +-10%")
     plant.stop()
 
@@ -109,8 +111,10 @@ async def calibration_fails(dut):
 
 async def stuck_comparator(dut, level):
     plant = await bring_up(dut)
+    trained = int(dut.swing_code.value)
     window = await harness.read(dut, "SWING_WINDOW")
-    low, high = window & 0x7F, (window >> 8) & 0x7F
+    low = max(window & 0x7F, trained - harness.MARGIN)
+    high = min((window >> 8) & 0x7F, trained + harness.MARGIN)
     plant.stuck = level
     for _ in range(80):
         await harness.wait_words(dut, VOTE_WORDS)
@@ -154,16 +158,17 @@ async def window_edge_fault(dut):
     plant.stop()
 
 
-# overrides clamped to the window
+# overrides clamped to the trained window
 
 async def override(dut, value):
     plant = await bring_up(dut)
     window = await harness.read(dut, "SWING_WINDOW")
     low, high = window & 0x7F, (window >> 8) & 0x7F
+    trained = (await harness.status(dut))["trained_code"]
     await harness.write(dut, "SWING", value)
     await harness.write(dut, "CTRL", harness.ctrl(override=True))
     await harness.wait_words(dut, 4)
-    expected = min(max(value, low), high)
+    expected = harness.limit(value, trained, low, high)
     code = int(dut.swing_code.value)
     check(code == expected, f"override {value} gave code {code}, not {expected}")
     check(await harness.read(dut, "SWING") == expected, "SWING does not read the clamped code")
@@ -180,6 +185,11 @@ async def override_zero(dut):
 @cocotb.test()
 async def override_full_scale(dut):
     await override(dut, 127)
+
+
+@cocotb.test()
+async def override_inside(dut):
+    await override(dut, harness.expected_code(model.PlantParams(), 27.0, 2.5, 1.2) + 3)
 
 
 # mode change mid-stream
@@ -415,4 +425,175 @@ async def tracking_with_replica_offset(dut):
     check(int(dut.loop_fault.value) == 0, "loop_fault raised during the ramp")
     check(abs(code - balance) <= 1.0, f"code {code} is more than one step from {balance:.2f}")
     check(code - start >= 6, f"the code moved {code - start} steps, too few for the ramp")
+    plant.stop()
+
+
+# offsets of whole steps, which the four-state mean must cancel exactly
+
+def step_mv(params):
+    """Replica output for one code step at tt, where the plant is linear in the code."""
+    return (model.replica_mv(params, 1, 1, 27.0, 2.5, 1.2)
+            - model.replica_mv(params, 0, 1, 27.0, 2.5, 1.2))
+
+
+async def whole_step_offsets(dut, replica_steps, comparator_steps):
+    base = model.PlantParams()
+    step = step_mv(base)
+    expected = harness.expected_code(base, 27.0, 2.5, 1.2)
+    code, plant = await calibrated_code(dut, replica_offset_mv=replica_steps * step,
+                                        comparator_offset_mv=comparator_steps * base.tap_replica * step)
+    trips = await harness.trips(dut)
+    dut._log.info(f"offsets of {replica_steps} and {comparator_steps} steps: code {code}, "
+                  f"trips {trips}")
+    spread = 2 * (abs(replica_steps) + abs(comparator_steps))
+    check(max(trips) - min(trips) == spread, f"trips {trips} do not spread by {spread} codes")
+    check(code == expected, f"code {code}, not the zero-offset code {expected}")
+
+
+@cocotb.test()
+async def offset_replica_plus(dut):
+    await whole_step_offsets(dut, 3, 0)
+
+
+@cocotb.test()
+async def offset_replica_minus(dut):
+    await whole_step_offsets(dut, -2, 0)
+
+
+@cocotb.test()
+async def offset_comparator_plus(dut):
+    await whole_step_offsets(dut, 0, 2)
+
+
+@cocotb.test()
+async def offset_comparator_minus(dut):
+    await whole_step_offsets(dut, 0, -3)
+
+
+@cocotb.test()
+async def offset_both(dut):
+    await whole_step_offsets(dut, 3, -2)
+
+
+# the balance at the register window's edges
+
+def rref_for_balance(balance):
+    """Reference resistor that puts the tt balance at a given code."""
+    base = model.PlantParams()
+    check(base.tap_replica == base.tap_reference, "the taps are not equal")
+    return model.replica_mv(base, balance, 1, 27.0, 2.5, 1.2) / (1e-3 * base.iref_ua)
+
+
+async def window_edge(dut, balance, edge_of):
+    plant = await bring_up(dut, rref_ohm=rref_for_balance(balance))
+    window = await harness.read(dut, "SWING_WINDOW")
+    edge = edge_of(window & 0x7F, (window >> 8) & 0x7F)
+    expected = harness.expected_code(plant.params, 27.0, 2.5, 1.2)
+    check(expected == edge, f"the plant trains {expected}, not the edge {edge}")
+    check(int(dut.swing_code.value) == edge, f"code {int(dut.swing_code.value)}, not {edge}")
+    await harness.wait_words(dut, 8 * VOTE_WORDS)
+    check(int(dut.loop_fault.value) == 0, "loop_fault raised at the edge")
+    check(int(dut.swing_code.value) == edge, f"code moved to {int(dut.swing_code.value)}")
+    plant.stop()
+
+
+@cocotb.test()
+async def window_edge_low(dut):
+    await window_edge(dut, 11.5, lambda low, high: low)
+
+
+@cocotb.test()
+async def window_edge_high(dut):
+    await window_edge(dut, 115.5, lambda low, high: high)
+
+
+@cocotb.test()
+async def window_edge_beyond(dut):
+    plant = corner_plant(dut, "tt", rref_ohm=rref_for_balance(116.5))
+    await harness.reset(dut)
+    timeout = 2048 * harness.DECISION_WORDS
+    state = await harness.wait_for_end_of_bring_up(dut, 4096 + timeout + 4 * VOTE_WORDS)
+    check(state == "failed", f"a balance above the window ended in {state}, not failed")
+    check(int(dut.swing_code.value) == harness.CODE_RESET, "the code is not the reset value")
+    plant.stop()
+
+
+# emphasis cap
+
+async def table_codes(dut, index):
+    await harness.write(dut, "EMPH", index)
+    value = await harness.read(dut, "EMPH")
+    check(value & 0x1F == index, f"EMPH reads index {value & 0x1F}, not {index}")
+    return (value >> 8) & 0x1F, (value >> 16) & 0x1F
+
+
+async def emphasis_in_effect(dut):
+    await harness.wait_words(dut, 2)
+    value = await harness.read(dut, "EMPH")
+    outputs = (int(dut.code_a.value), int(dut.code_b.value))
+    check(outputs == ((value >> 8) & 0x1F, (value >> 16) & 0x1F), "EMPH does not read the outputs")
+    capped = (await harness.status(dut))["emph_capped"]
+    return value & 0x1F, outputs, capped
+
+
+@cocotb.test()
+async def emphasis_cap_on_loop_fault(dut):
+    plant = await bring_up(dut)
+    await harness.write(dut, "CTRL", harness.ctrl(emph=2))
+    capped = await table_codes(dut, harness.EMPH_CAP)
+    below = await table_codes(dut, harness.EMPH_CAP - 3)
+    top = await table_codes(dut, 31)
+    check(top != capped, "the capped entry is the top entry")
+    check(await emphasis_in_effect(dut) == (31, top, 0), "the top entry is not in effect")
+
+    plant.stuck = 1
+    for _ in range(80):
+        await harness.wait_words(dut, VOTE_WORDS)
+        if int(dut.loop_fault.value):
+            break
+    check(int(dut.loop_fault.value) == 1, "loop_fault not raised")
+    check(await emphasis_in_effect(dut) == (31, capped, 1), "the emphasis is not capped on loop_fault")
+
+    # an index below the cap is left alone
+    await harness.write(dut, "EMPH", harness.EMPH_CAP - 3)
+    check(await emphasis_in_effect(dut) == (harness.EMPH_CAP - 3, below, 1), "a lower index moved")
+    await harness.write(dut, "EMPH", 31)
+
+    # clearing loop_fault lifts the cap
+    plant.stuck = None
+    await harness.write(dut, "CTRL", harness.ctrl(emph=2, loop=False))
+    result = await emphasis_in_effect(dut)
+    check(int(dut.loop_fault.value) == 0, "loop_fault not cleared")
+    check(result == (31, top, 0), "the cap stayed after loop_fault cleared")
+    plant.stop()
+
+
+@cocotb.test()
+async def emphasis_cap_above_margin(dut):
+    plant = await bring_up(dut)
+    trained = (await harness.status(dut))["trained_code"]
+    await harness.write(dut, "CTRL", harness.ctrl(emph=2))
+    capped = await table_codes(dut, harness.EMPH_CAP)
+    top = await table_codes(dut, 31)
+
+    # an override held at the trained window's top keeps the top entry
+    await harness.write(dut, "SWING", 127)
+    await harness.write(dut, "CTRL", harness.ctrl(emph=2, override=True))
+    result = await emphasis_in_effect(dut)
+    check(int(dut.swing_code.value) == trained + harness.MARGIN,
+          f"override gave {int(dut.swing_code.value)}, not {trained + harness.MARGIN}")
+    check(result == (31, top, 0), "capped at the trained window's top")
+
+    # a register window above the trained window wins and the code passes the margin
+    floor = trained + harness.MARGIN + 3
+    await harness.write(dut, "SWING_WINDOW", (116 << 8) | floor)
+    result = await emphasis_in_effect(dut)
+    check(int(dut.swing_code.value) == floor, f"code {int(dut.swing_code.value)}, not {floor}")
+    check(int(dut.loop_fault.value) == 0, "loop_fault raised, so the case does not isolate the margin")
+    check(result == (31, capped, 1), "the emphasis is not capped above the margin")
+
+    await harness.write(dut, "SWING_WINDOW", (116 << 8) | 12)
+    result = await emphasis_in_effect(dut)
+    check(int(dut.swing_code.value) == trained + harness.MARGIN, "the code did not come back")
+    check(result == (31, top, 0), "the cap stayed inside the margin")
     plant.stop()

@@ -1,4 +1,6 @@
 """Drivers shared by the logic cases and the loop runner: clocks, registers and the plant."""
+import dataclasses
+
 import cocotb
 from cocotb.simtime import get_sim_time
 from cocotb.triggers import FallingEdge, RisingEdge, Timer
@@ -8,6 +10,8 @@ from enspex import plant as model
 WORD_NS = 6.4
 DECISION_WORDS = 64
 CODE_RESET = 64
+MARGIN = 5
+EMPH_CAP = 25
 
 REGISTERS = {"CTRL": 0, "SWING": 1, "SWING_WINDOW": 2, "EMPH": 3, "STATUS": 4, "TRIPS": 5,
              "TIMING": 6}
@@ -112,6 +116,34 @@ class LoopPlant:
         return model.balance_code(self.params, temp_c, vcc, vdd)
 
 
+# A balance this close to a whole code leaves the trip to the comparator's tie, so no exact
+# code can be asked of it.
+TIE_CODES = 0.02
+
+
+def expected_code(params, temp_c, vcc, vdd):
+    """Code that calibration must train on the noise-free plant without offsets.
+
+    It is the lowest code whose replica output exceeds the reference drop at the taps, the
+    code just above the balance.
+    """
+    clean = dataclasses.replace(model.load(params), replica_offset_mv=0.0,
+                                comparator_offset_mv=0.0, comparator_noise_mv=0.0)
+    balance = model.balance_code(clean, temp_c, vcc, vdd)
+    if abs(balance - round(balance)) < TIE_CODES:
+        raise ValueError(f"balance {balance:.4f} is within {TIE_CODES} of a code")
+    for code in range(128):
+        if model.comparator_input_mv(clean, code, 1, 0, temp_c, vcc, vdd) > 0.0:
+            return code
+    raise ValueError(f"no code reaches the reference (balance {balance:.2f})")
+
+
+def limit(code, trained, low, high):
+    """Code the logic sets for a wanted code, clamped as the swing loop clamps it."""
+    code = min(max(code, max(trained - MARGIN, 0)), trained + MARGIN)
+    return min(max(code, low), high)
+
+
 async def idle_inputs(dut):
     dut.tx_data.value = 0
     dut.reg_addr.value = 0
@@ -148,7 +180,8 @@ async def read(dut, name):
 async def status(dut):
     value = await read(dut, "STATUS")
     return {"state": STATES[value & 3], "cal_done": (value >> 2) & 1, "cal_fail": (value >> 3) & 1,
-            "loop_fault": (value >> 4) & 1, "replica_code": (value >> 8) & 0x7F}
+            "loop_fault": (value >> 4) & 1, "emph_capped": (value >> 5) & 1,
+            "replica_code": (value >> 8) & 0x7F, "trained_code": (value >> 16) & 0x7F}
 
 
 async def trips(dut):
