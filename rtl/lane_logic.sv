@@ -40,10 +40,11 @@ module lane_logic (
     localparam logic [1:0] EMPH_DOUBLE = 2'd2;
 
     // Stage 4 is rated for the top index only up to a swing bound, because there the pad peak
-    // is 2.74 times the low-frequency amplitude. Index 25 gives each path 25.5/32 of the main
-    // tail against 31.5/32, so the linear peak 1 + Ie/Ic falls from 2.97 to 2.59, 1.2 dB. That
-    // covers the window's top margin (5 steps, at most 4.7% of swing) and an open-loop supply
-    // step (2.0%) with room for the compression at the top index.
+    // is 2.74 times the low-frequency amplitude. Index 25 (codes 25 and 25 in the diagonal
+    // table) gives each path 25.5/32 of the main tail against 31.5/32, so the linear peak
+    // 1 + Ie/Ic in double mode falls from 2.97 to 2.59, 1.2 dB. That covers the window's top
+    // margin (5 steps, at most 4.7% of swing) and an open-loop supply step (2.0%), with room
+    // for the compression at the top index.
     localparam logic [4:0] EMPH_CAP = 5'd25;
 
     // resets, released on each clock

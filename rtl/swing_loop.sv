@@ -4,16 +4,19 @@
 // approximation on the replica's own code, and tracking then moves each trip code by one
 // step whenever 16 decisions of its state agree. The main code is the mean of the four, held
 // in the window, and the loop freezes with loop_fault at the window edge or on a one-way run.
-// The register window bounds calibration. Once trained, the code is also held within MARGIN
-// steps of the trained code, and where the two windows disagree the register window wins.
+// The register window bounds calibration. Once trained, the code and any override are also
+// held within MARGIN steps of the trained code, and where the two windows disagree the
+// register window wins, so a written window is never left.
 module swing_loop #(
     parameter logic [6:0] CODE_RESET = 7'd64,
     parameter int         VOTES      = 16,
     parameter int         RUN_LIMIT  = 16,
     // The drift budget asks the code to correct an open-loop 5% supply step (2.0% of swing)
     // and to dither by one step, while the rppd TC is invisible to the replica and moves no
-    // code. A step is 0.53% of swing at balance code 95, so that is 4.8 steps there. At code
-    // 12 a step is 0.93%, so 5 steps also keep the window's top within the 5% drift limit.
+    // code. A step is 0.53% of swing at balance code 95, so that is 3.8 steps plus one there.
+    // At code 12 a step is 0.93%, so 5 steps also keep the window's top within the 5% drift
+    // limit. The balance itself must hold within the margin over temperature, or the loop
+    // faults.
     parameter logic [6:0] MARGIN     = 7'd5
 ) (
     input  logic       clk,
