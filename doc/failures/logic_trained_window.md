@@ -6,8 +6,9 @@ the budget's stage 4 gain falling 6% over the ramp). On the tt loop plant that t
 characterised in the clean-clone CI run of a946beb (from the schematic blocks), where that run read a
 swing drift of 4.85%, the drift run of `enspex/drift.py` with this logic trains code 47 at 27 °C,
 reaches code 42 on the way down to 0 °C and raises loop_fault at 0.6 °C. The code then stays at 42
-and the swing falls to 503.5 mVppd at 100 °C, a drift of 14.7% (Icarus, seed 0, by hand, not
-through signoff).
+and the swing falls to 503.5 mVppd at 100 °C and the low vdd of the step. `signoff sim
+signoff/lane.toml model --corner tt` on commit dbd58e7 (model, plant characterised from the
+schematic blocks) gives the same run and prints `swing_drift_pct = 14.716`.
 
 **Cause.** The margin covers the code travel that the drift budget asks of the loop (the correction
 of an open-loop supply step and one step of dither), not the travel of the balance itself over
