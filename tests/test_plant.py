@@ -118,3 +118,58 @@ def test_load(tmp_path):
     path.write_text("{")
     with pytest.raises(json.JSONDecodeError):
         plant.load(path)
+
+
+# characterised lines
+
+def test_temperature_segments_take_their_own_slope():
+    segmented = plant.PlantParams(main_line_temp_cold_per_c=1e-3, main_line_temp_hot_per_c=-2e-3,
+                                  rppd_tc_per_c=0.0)
+    base = plant.swing_mvppd(segmented, 64, *NOMINAL)
+    assert plant.swing_mvppd(segmented, 64, 0.0, 2.5, 1.2) == pytest.approx(base * (1 - 27e-3))
+    assert plant.swing_mvppd(segmented, 64, 100.0, 2.5, 1.2) == pytest.approx(base * (1 - 146e-3))
+    assert plant.swing_mvppd(segmented, 64, 63.5, 2.5, 1.2) == pytest.approx(base * (1 - 73e-3))
+
+
+def test_supply_slopes_by_side_and_temperature():
+    sloped = plant.PlantParams(main_line_vdd_up_cold_per_v=0.1, main_line_vdd_up_hot_per_v=0.3,
+                               main_line_vdd_down_cold_per_v=-0.2,
+                               main_line_vdd_down_hot_per_v=-0.4, rppd_tc_per_c=0.0)
+    base = plant.swing_mvppd(sloped, 64, 0.0, 2.5, 1.2)
+    assert plant.swing_mvppd(sloped, 64, 0.0, 2.5, 1.26) == pytest.approx(base * 1.006)
+    assert plant.swing_mvppd(sloped, 64, 0.0, 2.5, 1.14) == pytest.approx(base * 1.012)
+    hot = plant.swing_mvppd(sloped, 64, 100.0, 2.5, 1.2)
+    assert plant.swing_mvppd(sloped, 64, 100.0, 2.5, 1.26) == pytest.approx(hot * 1.018)
+    assert plant.swing_mvppd(sloped, 64, 100.0, 2.5, 1.14) == pytest.approx(hot * 1.024)
+    # halfway between the knots the slope is halfway, and past them it holds
+    middle = plant.swing_mvppd(sloped, 64, 50.0, 2.5, 1.2)
+    assert plant.swing_mvppd(sloped, 64, 50.0, 2.5, 1.26) == pytest.approx(middle * 1.012)
+    far = plant.swing_mvppd(sloped, 64, 120.0, 2.5, 1.2)
+    assert plant.swing_mvppd(sloped, 64, 120.0, 2.5, 1.26) == pytest.approx(far * 1.018)
+
+
+def test_each_line_has_its_own_terms():
+    # the main line's vdd slope moves the swing and leaves the balance
+    main = plant.PlantParams(main_line_vdd_up_hot_per_v=0.5, main_line_vdd_up_cold_per_v=0.5)
+    code = plant.balance_code(main, 27.0, 2.5, 1.26)
+    assert code == pytest.approx(plant.balance_code(P, *NOMINAL))
+    assert plant.swing_mvppd(main, 64, 27.0, 2.5, 1.26) == pytest.approx(
+        plant.swing_mvppd(P, 64, *NOMINAL) * 1.03)
+    # the replica line's moves the replica and the balance, and leaves the swing
+    replica = plant.PlantParams(replica_line_vcc_up_cold_per_v=0.2,
+                                replica_line_vcc_up_hot_per_v=0.2,
+                                replica_line_temp_hot_per_c=1e-3)
+    assert plant.swing_mvppd(replica, 64, 27.0, 2.6, 1.2) == plant.swing_mvppd(P, 64, 27.0, 2.6, 1.2)
+    assert plant.replica_mv(replica, 64, 1, 27.0, 2.6, 1.2) == pytest.approx(
+        plant.replica_mv(P, 64, 1, 27.0, 2.6, 1.2) * 1.02)
+    hot = plant.balance_code(replica, 77.0, 2.5, 1.2)
+    assert plant.replica_mv(replica, hot, 1, 77.0, 2.5, 1.2) == pytest.approx(
+        plant.reference_mv(replica, 77.0))
+    assert hot < plant.balance_code(P, 77.0, 2.5, 1.2)
+
+
+def test_iref_segments():
+    segmented = plant.PlantParams(iref_temp_cold_per_c=2e-3, iref_temp_hot_per_c=-1e-3,
+                                  rppd_tc_per_c=0.0)
+    assert plant.reference_mv(segmented, 0.0) == pytest.approx(300.0 * (1 - 54e-3))
+    assert plant.reference_mv(segmented, 100.0) == pytest.approx(300.0 * (1 - 73e-3))
