@@ -1,7 +1,7 @@
 """Loop plant of one corner or mismatch sample, from transistor runs of the calibration path."""
 import math
 import resource
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
@@ -19,11 +19,17 @@ LOAD_OHM = 100
 # second far-end load of the Norton fit of the pads
 LOAD_STEP_OHM = 200
 
-# codes of the line fits, and the small steps of the slopes about the corner
+# codes of the line fits, and the code of the supply steps
 FIT_CODES = (48, 80)
 SLOPE_CODE = 80
-TEMP_STEP_C = 5.0
-SUPPLY_STEP = 0.02
+
+# The plant with slopes is characterised at three temperatures with the corner's process and
+# supplies and interpolated piecewise between them. The supply steps are taken at the first and
+# last, the ends of the drift run's ramp.
+TEMPS_C = (0.0, 27.0, 100.0)
+REFERENCE_C = 27.0
+EDGES = {TEMPS_C[0]: "cold", TEMPS_C[-1]: "hot"}
+SUPPLY_NAMES = ("vcc", "vdd")
 
 # the replica is an eighth of the main path, with loads of eight times the termination and load
 REPLICA_RATIO = 0.125
@@ -59,32 +65,56 @@ class CharacteriseError(ValueError):
 
 @dataclass(frozen=True)
 class Point:
-    """One operating point of the characterisation: codes, inputs, load and conditions."""
+    """One operating point of the characterisation; conditions left at None are the deck's."""
 
     name: str
     code: int
     one: int
     load_ohm: float = LOAD_OHM
-    temp_step_c: float = 0.0
-    vcc_step: float = 0.0
-    vdd_step: float = 0.0
+    temp_c: float | None = None
+    vcc_v: float | None = None
+    vdd_v: float | None = None
 
 
-def points(slopes=True):
-    """The operating points in the order the deck runs them; slopes adds the corner steps."""
+def tag(temp_c):
+    return f"t{temp_c:g}"
+
+
+def side(sign):
+    return "up" if sign > 0 else "down"
+
+
+def corner_points(temp_c=None, prefix=""):
+    """The six points of one fit: two codes and a second load, each with the input at one and zero."""
     result = []
     for code in FIT_CODES:
         for one in (1, 0):
-            result.append(Point(f"code{code}_{one}", code, one))
+            result.append(Point(f"{prefix}code{code}_{one}", code, one, temp_c=temp_c))
     for one in (1, 0):
-        result.append(Point(f"load_{one}", SLOPE_CODE, one, load_ohm=LOAD_STEP_OHM))
+        result.append(Point(f"{prefix}load_{one}", SLOPE_CODE, one, load_ohm=LOAD_STEP_OHM,
+                            temp_c=temp_c))
+    return result
+
+
+def points(slopes=False, steps=()):
+    """The operating points in the order the deck runs them.
+
+    Without slopes, one fit at the deck's temperature. With slopes, one fit at each of TEMPS_C,
+    and at the first and last of them a point pair for each supply step. A step is (supply,
+    sign, vcc_v, vdd_v), with the supplies after the step.
+    """
     if not slopes:
-        return result
-    for one in (1, 0):
-        result.append(Point(f"vcc_{one}", SLOPE_CODE, one, vcc_step=SUPPLY_STEP))
-        result.append(Point(f"vdd_{one}", SLOPE_CODE, one, vdd_step=SUPPLY_STEP))
-    for one in (1, 0):
-        result.append(Point(f"temp_{one}", SLOPE_CODE, one, temp_step_c=TEMP_STEP_C))
+        return corner_points()
+    result = []
+    for temp_c in TEMPS_C:
+        prefix = f"{tag(temp_c)}_"
+        result += corner_points(temp_c, prefix)
+        if temp_c not in EDGES:
+            continue
+        for supply, sign, vcc_v, vdd_v in steps:
+            for one in (1, 0):
+                result.append(Point(f"{prefix}{supply}_{side(sign)}_{one}", SLOPE_CODE, one,
+                                    temp_c=temp_c, vcc_v=vcc_v, vdd_v=vdd_v))
     return result
 
 
@@ -162,18 +192,19 @@ def static_stimulus(vcc):
             f"VIP source_p 0 {vcc - INPUT_SWING:.6g}\nVIN source_n 0 {vcc:.6g}\n")
 
 
-def point_commands(point, temp_c, vcc, vdd):
-    """Control lines that set one operating point from the corner's conditions."""
-    high = vcc * (1 + point.vcc_step)
+def point_commands(point, vcc, vdd):
+    """Control lines that set one operating point, with the corner's supplies unless it has its own."""
+    high = vcc if point.vcc_v is None else point.vcc_v
+    low = vdd if point.vdd_v is None else point.vdd_v
     return [
         f"alter vswing_code dc = {point.code}",
         f"alter vreplica_code dc = {point.code}",
-        f"alter vone dc = {vdd * (1 + point.vdd_step) * point.one:.6g}",
-        f"alter vip dc = {high - INPUT_SWING * (1 - point.one):.6g}",
-        f"alter vin dc = {high - INPUT_SWING * point.one:.6g}",
+        f"alter vone dc = {low * point.one:.9g}",
+        f"alter vip dc = {high - INPUT_SWING * (1 - point.one):.9g}",
+        f"alter vin dc = {high - INPUT_SWING * point.one:.9g}",
         f"alter rload = {point.load_ohm:g}",
-        f"alter vcc dc = {high:.6g}",
-        f"alter vdd dc = {vdd * (1 + point.vdd_step):.6g}",
+        f"alter vcc dc = {high:.9g}",
+        f"alter vdd dc = {low:.9g}",
     ]
 
 
@@ -197,17 +228,18 @@ def idle_nodesets(vdd):
     return [f".nodeset v({node})={vdd * share:.6g}" for node, share in COMPARATOR_IDLE.items()]
 
 
-def deck(header, netlist, temp_c, vcc, vdd, slopes=True, state=None):
-    """The characterisation deck: one operating point after another in one ngspice session.
+def deck(header, netlist, temp_c, vcc, vdd, plan=None, state=None, slopes=False):
+    """The characterisation deck: the points of plan one after another in one ngspice session.
 
-    With state, the node voltages of the check point are written there, for the nodesets of
-    a later run.
+    Without a plan the deck holds points(slopes). With state, the node voltages of the check
+    point are written there, for the nodesets of a later run.
     """
+    plan = points(slopes) if plan is None else plan
     starts = "\n".join(idle_nodesets(vdd))
     control = ["set wr_vecnames", "set wr_singlescale"]
-    for index, point in enumerate(points(slopes)):
-        control += point_commands(point, temp_c, vcc, vdd)
-        lines, last = solve(temp_c + point.temp_step_c)
+    for index, point in enumerate(plan):
+        control += point_commands(point, vcc, vdd)
+        lines, last = solve(temp_c if point.temp_c is None else point.temp_c)
         control += lines
         control += [f"let main_v = v(padp){last} - v(padn){last}",
                     f"let replica_v = v(vrepp){last} - v(vrepn){last}",
@@ -367,49 +399,14 @@ def taps(readings):
     return float(tap_replica), float(tap_reference), float(offset)
 
 
-def log_slope(at_step, at_base, step):
-    if at_base <= 0 or at_step <= 0:
-        raise CharacteriseError("a slope needs positive readings")
-    return (at_step / at_base - 1) / step
-
-
-def corner_slopes(swing, replica, reference, base, rterm, vcc, vdd, rppd_tc_per_c):
-    """Temperature and supply slopes of the plant from the steps about the corner.
-
-    The reference has no supply terms in the plant, so its supply slopes ride on the replica's,
-    which keeps the balance where the circuit has it. The replica's own vdd slope beside the
-    main path's has no place in the plant and is returned as replica_vdd_left.
-    """
-    base_swing, base_replica, base_reference = swing(base), replica(base), reference(base)
-    termination_share = (LOAD_OHM / 2) / (rterm + LOAD_OHM / 2)
-    dac_temp = (log_slope(swing("temp"), base_swing, TEMP_STEP_C)
-                - rppd_tc_per_c * termination_share)
-    dac_vdd = log_slope(swing("vdd"), base_swing, vdd * SUPPLY_STEP)
-    replica_vdd = (log_slope(replica("vdd"), base_replica, vdd * SUPPLY_STEP)
-                   - log_slope(reference("vdd"), base_reference, vdd * SUPPLY_STEP))
-    return {
-        "dac_temp": dac_temp,
-        "replica_temp": (log_slope(replica("temp"), base_replica, TEMP_STEP_C)
-                         - dac_temp - rppd_tc_per_c),
-        "iref_temp": log_slope(reference("temp"), base_reference, TEMP_STEP_C) - rppd_tc_per_c,
-        "main_vcc": log_slope(swing("vcc"), base_swing, vcc * SUPPLY_STEP),
-        "replica_vcc": (log_slope(replica("vcc"), base_replica, vcc * SUPPLY_STEP)
-                        - log_slope(reference("vcc"), base_reference, vcc * SUPPLY_STEP)),
-        "dac_vdd": dac_vdd,
-        "replica_vdd_left": replica_vdd - dac_vdd,
-    }
-
-
-def plant_params(readings, temp_c, vcc, vdd, rppd_tc_per_c=model.PlantParams.rppd_tc_per_c,
-                 slopes=True):
-    """PlantParams from the readings of every point, at the corner's temperature and supplies.
+def plant_params(readings, temp_c, vcc, vdd, rppd_tc_per_c=model.PlantParams.rppd_tc_per_c):
+    """PlantParams of one fit, at temp_c and the corner's supplies, with every slope at zero.
 
     The swing DAC is given as the pad current it drives (main_gain = 1), taken from the pads'
     Norton source. The replica runs on the main DAC's line times its ratio, with its gain set
     so that its output is right at the balance code. Offsets that do not change sign with the
     replica input (the taps' own and the reference's asymmetry) are carried in the replica
     offset, as the loop sees them in the same place. The latch offset is left at zero here.
-    Without slopes every slope is zero, which holds the plant at the corner's own conditions.
     """
     def swing(prefix):
         at_one, at_zero = pair(readings, prefix, "main_v")
@@ -458,24 +455,15 @@ def plant_params(readings, temp_c, vcc, vdd, rppd_tc_per_c=model.PlantParams.rpp
     shift = shifts[0] + weight * (shifts[1] - shifts[0])
     replica_offset_v = own_offset + (tap_offset - tap_reference * shift) / tap_replica
 
-    # slopes about the corner
-    slope = dict.fromkeys(("dac_temp", "replica_temp", "iref_temp", "main_vcc", "replica_vcc",
-                           "dac_vdd", "replica_vdd_left"), 0.0)
-    if slopes:
-        slope.update(corner_slopes(swing, replica, reference, base, rterm, vcc, vdd, rppd_tc_per_c))
-
     params = model.PlantParams(
         temp_ref_c=temp_c, vcc_nominal_v=vcc, vdd_nominal_v=vdd,
         dac_zero_ma=zero_a * 1e3, dac_lsb_ua=lsb_a * 1e6,
-        dac_temp_per_c=slope["dac_temp"], dac_vdd_per_v=slope["dac_vdd"],
-        main_gain=1.0, main_gain_temp_per_c=0.0, main_gain_vcc_per_v=slope["main_vcc"],
+        main_gain=1.0,
         rterm_ohm=rterm, rload_ohm=LOAD_OHM / 2, rppd_tc_per_c=rppd_tc_per_c,
         replica_ratio=REPLICA_RATIO, replica_gain=replica_gain,
-        replica_gain_temp_per_c=slope["replica_temp"],
-        replica_gain_vcc_per_v=slope["replica_vcc"],
         replica_rterm_ohm=REPLICA_RTERM_OHM, replica_rload_ohm=REPLICA_RLOAD_OHM,
         replica_offset_mv=replica_offset_v * 1e3,
-        iref_ua=IREF_UA, iref_temp_per_c=slope["iref_temp"],
+        iref_ua=IREF_UA,
         rref_ohm=reference_v / (IREF_UA * 1e-6),
         tap_replica=tap_replica, tap_reference=tap_reference,
         comparator_offset_mv=0.0, comparator_noise_mv=0.0)
@@ -488,9 +476,100 @@ def plant_params(readings, temp_c, vcc, vdd, rppd_tc_per_c=model.PlantParams.rpp
         "main_over_replica_pct": (swing_at_balance / (2 * replica_at_balance) - 1) * 100,
         "balance_code": float(balance),
         "norton_pad_ma": current * 1e3,
-        "replica_vdd_left_per_v": slope["replica_vdd_left"],
         "replica_lsb_share": replica_lsb / replica_zero - lsb_a / zero_a,
     }
+    return params, extras
+
+
+def at_temperature(readings, temp_c):
+    """The readings of one fit of a characterisation with slopes, under the names of a plain fit."""
+    prefix = f"{tag(temp_c)}_"
+    found = {name[len(prefix):]: values for name, values in readings.items()
+             if name.startswith(prefix)}
+    if not found:
+        raise CharacteriseError(f"no readings at {temp_c:g} C")
+    return found
+
+
+def step_ratios(readings, temp_c, supply, sign):
+    """(main, replica over reference) after a supply step over before it, at the step's code."""
+    prefix = f"{tag(temp_c)}_"
+    base, stepped = f"{prefix}code{SLOPE_CODE}", f"{prefix}{supply}_{side(sign)}"
+    values = {}
+    for name, what in (("main_v", "the main path"), ("replica_v", "the replica"),
+                       ("reference_v", "the reference drop")):
+        before = amplitude(*pair(readings, base, name), what)
+        after = amplitude(*pair(readings, stepped, name), what)
+        values[name] = after / before
+    return values["main_v"], values["replica_v"] / values["reference_v"]
+
+
+def check_steps(steps, vcc, vdd):
+    """Each supply must be stepped, each step away from the corner's supply on that supply alone."""
+    for supply, sign, vcc_v, vdd_v in steps:
+        if supply not in SUPPLY_NAMES or sign not in (1, -1):
+            raise CharacteriseError(f"step {supply} {sign} is not a supply and a sign")
+        moved = vcc_v - vcc if supply == "vcc" else vdd_v - vdd
+        other = vdd_v - vdd if supply == "vcc" else vcc_v - vcc
+        if moved * sign <= 0 or other != 0:
+            raise CharacteriseError(f"step {supply} {side(sign)} goes to {vcc_v:g} V and "
+                                    f"{vdd_v:g} V from {vcc:g} V and {vdd:g} V")
+    for supply in SUPPLY_NAMES:
+        if not any(step[0] == supply for step in steps):
+            raise CharacteriseError(f"no step of {supply}, so its slopes cannot be taken")
+
+
+def ramp_plant(readings, vcc, vdd, steps, rppd_tc_per_c=model.PlantParams.rppd_tc_per_c):
+    """PlantParams interpolated through the fits at TEMPS_C, with the supply slopes of the steps.
+
+    The plant is the fit at REFERENCE_C. At the other two temperatures each line's segment is
+    set so that the plant gives that temperature's own fit exactly where it matters to the loop:
+    IREF gives the reference drop, the replica line the balance code, and the main line the swing
+    at that balance code. The supply slopes are taken at each step's own end points at the
+    first and last temperature. The main line's from the pad swing, and the replica line's from
+    the replica over the reference, because the reference has no supply terms in the plant. A
+    side of a supply that no step takes gets the slope of the other side.
+    """
+    check_steps(steps, vcc, vdd)
+    fits = {temp_c: plant_params(at_temperature(readings, temp_c), temp_c, vcc, vdd, rppd_tc_per_c)
+            for temp_c in TEMPS_C}
+    base, base_extras = fits[REFERENCE_C]
+    changes = {"temp_cold_c": TEMPS_C[0], "temp_hot_c": TEMPS_C[-1]}
+    for temp_c, edge in EDGES.items():
+        direct, extras = fits[temp_c]
+        span = temp_c - REFERENCE_C
+        balance = extras["balance_code"]
+
+        # IREF, then the replica line from the balance, then the main line from the swing
+        drop = direct.iref_ua * direct.rref_ohm
+        plain = base.iref_ua * base.rref_ohm * model.rppd_factor(base, temp_c)
+        changes[f"iref_temp_{edge}_per_c"] = (drop / plain - 1) / span
+        with_iref = replace(base, **changes)
+        free = model.balance_code(with_iref, temp_c, vcc, vdd)
+        line_at = base.dac_zero_ma + 1e-3 * base.dac_lsb_ua * balance
+        free_at = base.dac_zero_ma + 1e-3 * base.dac_lsb_ua * free
+        changes[f"replica_line_temp_{edge}_per_c"] = (free_at / line_at - 1) / span
+        swing = model.swing_mvppd(direct, balance, temp_c, vcc, vdd)
+        plain_swing = model.swing_mvppd(with_iref, balance, temp_c, vcc, vdd)
+        changes[f"main_line_temp_{edge}_per_c"] = (swing / plain_swing - 1) / span
+
+        # supply slopes at the step's end points
+        for supply, sign, vcc_v, vdd_v in steps:
+            moved = vcc_v - vcc if supply == "vcc" else vdd_v - vdd
+            main, replica = step_ratios(readings, temp_c, supply, sign)
+            for name, ratio in (("main_line", main), ("replica_line", replica)):
+                slope = (ratio - 1) / moved
+                changes[f"{name}_{supply}_{side(sign)}_{edge}_per_v"] = slope
+                other = f"{name}_{supply}_{side(-sign)}_{edge}_per_v"
+                if not any(step[0] == supply and step[1] == -sign for step in steps):
+                    changes[other] = slope
+
+    params = replace(base, **changes)
+    extras = dict(base_extras)
+    for temp_c, (_, fit_extras) in fits.items():
+        extras[f"balance_code_{tag(temp_c)}"] = fit_extras["balance_code"]
+        extras[f"plant_balance_code_{tag(temp_c)}"] = model.balance_code(params, temp_c, vcc, vdd)
+        extras[f"main_over_replica_{tag(temp_c)}_pct"] = fit_extras["main_over_replica_pct"]
     return params, extras
 
 
@@ -501,17 +580,25 @@ def cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
-def characterise(header, netlist, folder, temp_c, vcc, vdd, slopes=True):
+def characterise(header, netlist, folder, temp_c, vcc, vdd, slopes=True, steps=()):
     """Runs the characterisation deck and returns (PlantParams, extras, readings, CPU seconds).
 
-    The node voltages of the check point are left in folder/state.txt.
+    Without slopes the plant is one fit at temp_c, and the node voltages of its check point are
+    left in folder/state.txt. With slopes it is interpolated through TEMPS_C with the supply
+    slopes of steps, each (supply, sign, vcc_v, vdd_v) as the drift run takes it.
     """
+    if slopes:
+        check_steps(steps, vcc, vdd)
+    plan = points(slopes, steps)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / "characterise.sp"
-    path.write_text(deck(header, netlist, temp_c, vcc, vdd, slopes, folder / "state.txt"))
+    path.write_text(deck(header, netlist, temp_c, vcc, vdd, plan, state=folder / "state.txt"))
     before = cpu_seconds()
     log = spice.run(path)
-    readings = read_points(log, points(slopes))
-    params, extras = plant_params(readings, temp_c, vcc, vdd, slopes=slopes)
+    readings = read_points(log, plan)
+    if slopes:
+        params, extras = ramp_plant(readings, vcc, vdd, steps)
+    else:
+        params, extras = plant_params(readings, temp_c, vcc, vdd)
     return params, extras, readings, cpu_seconds() - before

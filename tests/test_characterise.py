@@ -39,20 +39,44 @@ def reading(code, one, load=100.0, main_scale=1.0, replica_scale=1.0, reference_
     }
 
 
-# steps about the corner: swing +1% over 5 C, replica +2%, reference +0.5%; vcc 2%: swing
-# +0.4%, replica +0.6%, reference +0.1%; vdd 2%: swing -0.3%, replica -0.2%, reference 0
-STEPS = {
-    "temp": dict(main_scale=1.01, replica_scale=1.02, reference_scale=1.005),
-    "vcc": dict(main_scale=1.004, replica_scale=1.006, reference_scale=1.001),
-    "vdd": dict(main_scale=0.997, replica_scale=0.998, reference_scale=1.0),
+# the made-up circuit at 0 and 100 C against 27 C
+TEMPERATURES = {
+    0.0: dict(main_scale=0.98, replica_scale=0.97, reference_scale=0.995),
+    27.0: dict(main_scale=1.0, replica_scale=1.0, reference_scale=1.0),
+    100.0: dict(main_scale=1.03, replica_scale=1.05, reference_scale=1.01),
+}
+
+# supply steps of a slow corner (vcc 2.375 V, vdd 1.14 V) and what each does, per temperature
+VCC, VDD = 2.375, 1.14
+SLOW_STEPS = (("vcc", 1, 2.49375, VDD), ("vdd", 1, VCC, 1.197))
+TT_STEPS = (("vcc", 1, 2.625, 1.2), ("vcc", -1, 2.375, 1.2), ("vdd", 1, 2.5, 1.26),
+            ("vdd", -1, 2.5, 1.14))
+STEP_SCALES = {
+    ("vcc_up", 0.0): dict(main_scale=1.004, replica_scale=1.006, reference_scale=1.001),
+    ("vcc_up", 100.0): dict(main_scale=1.008, replica_scale=1.009, reference_scale=1.002),
+    ("vcc_down", 0.0): dict(main_scale=0.990, replica_scale=0.992, reference_scale=0.999),
+    ("vcc_down", 100.0): dict(main_scale=0.985, replica_scale=0.990, reference_scale=0.998),
+    ("vdd_up", 0.0): dict(main_scale=1.025, replica_scale=1.005, reference_scale=1.0),
+    ("vdd_up", 100.0): dict(main_scale=1.02, replica_scale=1.004, reference_scale=1.0),
+    ("vdd_down", 0.0): dict(main_scale=0.97, replica_scale=0.996, reference_scale=1.0),
+    ("vdd_down", 100.0): dict(main_scale=0.975, replica_scale=0.995, reference_scale=1.0),
 }
 
 
-def readings(slopes=True):
+def scaled(first, second):
+    return {name: first[name] * second[name] for name in first}
+
+
+def readings(slopes=False, steps=SLOW_STEPS):
     result = {}
-    for point in char.points(slopes):
-        step = point.name.split("_")[0]
-        result[point.name] = reading(point.code, point.one, point.load_ohm, **STEPS.get(step, {}))
+    for point in char.points(slopes, steps):
+        scales = dict(main_scale=1.0, replica_scale=1.0, reference_scale=1.0)
+        if point.temp_c is not None:
+            scales = dict(TEMPERATURES[point.temp_c])
+            step = "_".join(point.name.split("_")[1:3])
+            if (step, point.temp_c) in STEP_SCALES:
+                scales = scaled(scales, STEP_SCALES[step, point.temp_c])
+        result[point.name] = reading(point.code, point.one, point.load_ohm, **scales)
     return result
 
 
@@ -66,12 +90,25 @@ def log_text(values, expected=None):
 
 
 def test_points_pair_one_and_zero():
-    names = [point.name for point in char.points()]
-    assert len(names) == len(set(names))
-    for name in names:
-        stem = name[:-2]
-        assert f"{stem}_1" in names and f"{stem}_0" in names
-    assert [point.name for point in char.points(False)] == names[:6]
+    for plan in (char.points(), char.points(True, SLOW_STEPS), char.points(True, TT_STEPS)):
+        names = [point.name for point in plan]
+        assert len(names) == len(set(names))
+        for name in names:
+            stem = name[:-2]
+            assert f"{stem}_1" in names and f"{stem}_0" in names
+    assert len(char.points()) == 6
+
+
+def test_points_with_slopes_at_three_temperatures_and_steps_at_the_ends():
+    plan = char.points(True, TT_STEPS)
+    assert len(plan) == 3 * 6 + 2 * 4 * 2
+    assert {point.temp_c for point in plan} == {0.0, 27.0, 100.0}
+    stepped = [point for point in plan if point.vcc_v is not None]
+    assert {point.temp_c for point in stepped} == {0.0, 100.0}
+    down = [point for point in plan if point.name == "t100_vdd_down_1"]
+    assert (down[0].vcc_v, down[0].vdd_v, down[0].code) == (2.5, 1.14, char.SLOPE_CODE)
+    assert [point.name for point in plan if point.temp_c == 27.0] == [
+        f"t27_{point.name}" for point in char.points()]
 
 
 def test_read_points_round_trip():
@@ -171,31 +208,106 @@ def test_plant_gives_the_circuit_tap_in_every_state():
         rel=1e-9)
 
 
-def test_plant_slopes_known_answer():
-    params, extras = char.plant_params(readings(), 27.0, 2.5, 1.2)
-    tc = params.rppd_tc_per_c
-    share = 50.0 / (RTERM + 50.0)
-    assert params.dac_temp_per_c == pytest.approx(0.01 / 5 - tc * share, rel=1e-9)
-    assert params.replica_gain_temp_per_c == pytest.approx(
-        0.02 / 5 - params.dac_temp_per_c - tc, rel=1e-9)
-    assert params.iref_temp_per_c == pytest.approx(0.005 / 5 - tc, rel=1e-9)
-    assert params.main_gain_vcc_per_v == pytest.approx(0.004 / 0.05, rel=1e-9)
-    assert params.replica_gain_vcc_per_v == pytest.approx(0.006 / 0.05 - 0.001 / 0.05, rel=1e-9)
-    assert params.dac_vdd_per_v == pytest.approx(-0.003 / 0.024, rel=1e-9)
-    assert extras["replica_vdd_left_per_v"] == pytest.approx(
-        -0.002 / 0.024 + 0.003 / 0.024, rel=1e-9)
-    # the model then moves the swing by the measured step
-    before = model.swing_mvppd(params, 80, 27.0, 2.5, 1.2)
-    after = model.swing_mvppd(params, 80, 32.0, 2.5, 1.2)
-    assert after / before == pytest.approx(1.01, rel=1e-3)
+def direct_balance(temp_c):
+    scales = TEMPERATURES[temp_c]
+    return (TAP_REFERENCE * REFERENCE * scales["reference_scale"] / TAP_REPLICA
+            / (0.3 * 1.02 * scales["replica_scale"]) * 160) - 96
 
 
 def test_plant_without_slopes_is_flat():
-    params, _ = char.plant_params(readings(False), 27.0, 2.5, 1.2, slopes=False)
-    for name in ("dac_temp_per_c", "dac_vdd_per_v", "main_gain_vcc_per_v",
-                 "replica_gain_temp_per_c", "replica_gain_vcc_per_v", "iref_temp_per_c"):
-        assert getattr(params, name) == 0.0
+    params, _ = char.plant_params(readings(), 27.0, 2.5, 1.2)
+    flat = model.PlantParams()
+    for name in model.PlantParams.__dataclass_fields__:
+        if name.endswith(("_per_c", "_per_v")) and name != "rppd_tc_per_c":
+            assert getattr(params, name) == getattr(flat, name) == 0.0
     assert model.swing_mvppd(params, 64, 27.0, 2.5, 1.2) == pytest.approx(main_swing(64) * 1e3)
+
+
+@pytest.mark.parametrize("temp_c", [0.0, 100.0])
+def test_ramp_plant_meets_each_temperature_fit(temp_c):
+    params, extras = char.ramp_plant(readings(True), VCC, VDD, SLOW_STEPS)
+    assert params.temp_ref_c == 27.0 and (params.temp_cold_c, params.temp_hot_c) == (0.0, 100.0)
+    balance = direct_balance(temp_c)
+    assert extras[f"balance_code_t{temp_c:g}"] == pytest.approx(balance, rel=1e-9)
+    assert model.balance_code(params, temp_c, VCC, VDD) == pytest.approx(balance, rel=1e-9)
+    assert extras[f"plant_balance_code_t{temp_c:g}"] == pytest.approx(balance, rel=1e-9)
+    # the swing at that balance is the circuit's own at that temperature
+    scale = TEMPERATURES[temp_c]["main_scale"]
+    assert model.swing_mvppd(params, balance, temp_c, VCC, VDD) == pytest.approx(
+        main_swing(balance, scale=scale) * 1e3, rel=1e-9)
+    # and at 27 C the plant is the plain fit there
+    assert model.balance_code(params, 27.0, VCC, VDD) == pytest.approx(direct_balance(27.0))
+
+
+def test_ramp_plant_is_piecewise():
+    params, _ = char.ramp_plant(readings(True), VCC, VDD, SLOW_STEPS)
+    balances = [model.balance_code(params, temp, VCC, VDD) for temp in (0.0, 13.5, 27.0)]
+    hot = [model.balance_code(params, temp, VCC, VDD) for temp in (27.0, 63.5, 100.0)]
+    # each segment is straight in the line current, so its middle lies near the mean of its ends
+    assert balances[1] == pytest.approx((balances[0] + balances[2]) / 2, abs=0.2)
+    assert hot[1] == pytest.approx((hot[0] + hot[2]) / 2, abs=0.3)
+    # the cold segment's slope carried on to 100 C misses the fit there
+    cold = params.replica_line_temp_cold_per_c
+    assert cold != pytest.approx(params.replica_line_temp_hot_per_c, rel=0.1)
+
+
+def test_ramp_plant_supply_slopes_at_the_step_end_points():
+    params, _ = char.ramp_plant(readings(True), VCC, VDD, SLOW_STEPS)
+    moved = {"vcc": 2.49375 - VCC, "vdd": 1.197 - VDD}
+    for temp_c, edge in ((0.0, "cold"), (100.0, "hot")):
+        for supply in ("vcc", "vdd"):
+            scales = STEP_SCALES[f"{supply}_up", temp_c]
+            main = (scales["main_scale"] - 1) / moved[supply]
+            replica = (scales["replica_scale"] / scales["reference_scale"] - 1) / moved[supply]
+            for side in ("up", "down"):
+                assert getattr(params, f"main_line_{supply}_{side}_{edge}_per_v") == pytest.approx(
+                    main, rel=1e-9)
+                assert getattr(params, f"replica_line_{supply}_{side}_{edge}_per_v") == \
+                    pytest.approx(replica, rel=1e-9)
+    # the plant then moves the swing and the balance by the circuit's own step
+    for temp_c in (0.0, 100.0):
+        code = model.balance_code(params, temp_c, VCC, VDD)
+        scales = STEP_SCALES["vdd_up", temp_c]
+        before = model.swing_mvppd(params, code, temp_c, VCC, VDD)
+        assert model.swing_mvppd(params, code, temp_c, VCC, 1.197) == pytest.approx(
+            before * scales["main_scale"], rel=1e-9)
+
+
+def test_ramp_plant_takes_each_side_at_tt():
+    params, _ = char.ramp_plant(readings(True, TT_STEPS), 2.5, 1.2, TT_STEPS)
+    assert params.main_line_vdd_up_hot_per_v == pytest.approx(0.02 / 0.06, rel=1e-9)
+    assert params.main_line_vdd_down_hot_per_v == pytest.approx(-0.025 / -0.06, rel=1e-9)
+    assert params.main_line_vcc_down_cold_per_v == pytest.approx(-0.01 / -0.125, rel=1e-9)
+    assert params.replica_line_vcc_down_cold_per_v == pytest.approx(
+        (0.992 / 0.999 - 1) / -0.125, rel=1e-9)
+    swing = model.swing_mvppd(params, 60, 100.0, 2.5, 1.2)
+    assert model.swing_mvppd(params, 60, 100.0, 2.5, 1.14) == pytest.approx(swing * 0.975)
+    assert model.swing_mvppd(params, 60, 100.0, 2.5, 1.26) == pytest.approx(swing * 1.02)
+
+
+@pytest.mark.parametrize("steps", [
+    (),
+    (("vcc", 1, 2.49375, VDD),),
+    (("vcc", 1, 2.49375, VDD), ("vdd", 1, VCC, 1.083)),
+    (("vcc", 1, 2.49375, VDD), ("vdd", 1, 2.4, 1.197)),
+    (("vcc", 1, 2.49375, VDD), ("vdd", 2, VCC, 1.197)),
+    (("vcc", 1, 2.49375, VDD), ("vss", 1, VCC, 1.197)),
+])
+def test_ramp_plant_needs_a_step_of_each_supply_that_goes_its_way(steps):
+    with pytest.raises(char.CharacteriseError):
+        char.ramp_plant(readings(True), VCC, VDD, steps)
+
+
+def test_ramp_plant_missing_step_reading_fails():
+    values = readings(True)
+    del values["t100_vdd_up_0"]
+    with pytest.raises(char.CharacteriseError):
+        char.ramp_plant(values, VCC, VDD, SLOW_STEPS)
+    values = readings(True)
+    for name in [name for name in values if name.startswith("t0_")]:
+        del values[name]
+    with pytest.raises(char.CharacteriseError):
+        char.ramp_plant(values, VCC, VDD, SLOW_STEPS)
 
 
 def test_reference_that_does_not_follow_the_input_fails():
@@ -235,8 +347,9 @@ def test_balance_outside_the_code_range_fails():
 
 
 def test_deck_holds_every_point_and_each_cell_once():
-    text = char.deck("/h.spice", "/n.spice", 27.0, 2.5, 1.2)
-    assert text.count("echo point") == len(char.points())
+    plan = char.points(True, TT_STEPS)
+    text = char.deck("/h.spice", "/n.spice", 27.0, 2.5, 1.2, plan)
+    assert text.count("echo point") == len(plan)
     for cell in ("bias_gen", "swing_dac", "emph_dac", "tx_predriver", "tx_driver", "replica",
                  "replica_cmp"):
         assert sum(line.split()[-1] == cell for line in text.splitlines()
@@ -251,9 +364,24 @@ def test_solve_sweeps_from_27_c_only_when_hot():
     # a cold point is solved where it is, and its scalars take no index
     assert char.solve(0.0) == (["dc temp 0 0 1"], "")
     assert char.solve(5.0) == (["dc temp 5 5 1"], "")
-    text = char.deck("/h.spice", "/n.spice", 0.0, 2.625, 1.26)
-    assert text.count("dc temp 0 0 1") == 10 and text.count("dc temp 5 5 1") == 2
+    text = char.deck("/h.spice", "/n.spice", 0.0, 2.625, 1.26, char.points())
+    assert text.count("dc temp 0 0 1") == 6
     assert "let main_v = v(padp) - v(padn)" in text and "[1]" not in text
+    # with slopes every point is solved at its own temperature, whatever the corner's
+    steps = (("vcc", -1, 2.49375, 1.26), ("vdd", -1, 2.625, 1.197))
+    text = char.deck("/h.spice", "/n.spice", 0.0, 2.625, 1.26, char.points(True, steps))
+    assert text.count("dc temp 0 0 1") == 10 and text.count("\nop\n") == 6
+    assert text.count("dc temp 27 100 73") == 10
+
+
+def test_point_commands_set_the_step_supplies():
+    point = [point for point in char.points(True, SLOW_STEPS) if point.name == "t0_vdd_up_1"][0]
+    lines = char.point_commands(point, VCC, VDD)
+    assert "alter vdd dc = 1.197" in lines and "alter vcc dc = 2.375" in lines
+    assert "alter vone dc = 1.197" in lines
+    assert "alter vip dc = 2.375" in lines and "alter vin dc = 2.075" in lines
+    base = char.point_commands(char.points()[1], VCC, VDD)
+    assert "alter vdd dc = 1.14" in base and "alter vone dc = 0" in base
 
 
 def test_nodesets_from_the_last_row(tmp_path):
@@ -276,12 +404,12 @@ def test_nodesets_missing_or_garbled_fails(tmp_path):
 
 
 def test_deck_writes_the_state_at_the_check_point():
-    text = char.deck("/h.spice", "/n.spice", 100.0, 2.375, 1.14, slopes=False, state="/s.txt")
+    text = char.deck("/h.spice", "/n.spice", 100.0, 2.375, 1.14, char.points(), state="/s.txt")
     lines = text.splitlines()
     index = lines.index("wrdata /s.txt all")
-    check = [point.name for point in char.points(False)].index(char.CHECK_POINT)
+    check = [point.name for point in char.points()].index(char.CHECK_POINT)
     assert lines[index - 1] == f"echo point {check} $&main_v $&replica_v $&reference_v $&tap_v"
-    assert text.count("dc temp 27 100 73") == len(char.points(False))
+    assert text.count("dc temp 27 100 73") == len(char.points())
 
 
 def test_idle_nodesets_hold_one_consistent_state():
@@ -295,5 +423,5 @@ def test_idle_nodesets_hold_one_consistent_state():
         assert values[f"xcmp.out{side}"] != values[f"xcmp.buffer_{side}1"]
         assert values[f"xcmp.buffer_{side}1"] != values[f"xcmp.buffer_{side}2"]
         assert values[f"xcmp.buffer_{side}2"] != values[f"xcmp.set_{side}"]
-    text = char.deck("/h.spice", "/n.spice", 0.0, 2.625, 1.26)
+    text = char.deck("/h.spice", "/n.spice", 0.0, 2.625, 1.26, char.points())
     assert text.index(".nodeset v(xcmp.hold)=1.26") < text.index(".control")
