@@ -25,9 +25,17 @@ ROUNDS_PER_CODE = 4
 HOLD_ROUNDS = 8
 STEP_HOLD_ROUNDS = 16
 
+# Every step is 5% of the supply before it and stays inside the specified range, the nominal
+# plus or minus 5%. It is taken at both ends of the ramp.
 SUPPLY_STEP = 0.05
+SUPPLY_NOMINAL_V = {"vcc": 2.5, "vdd": 1.2}
+SUPPLY_TOLERANCE = 0.05
 RAMP_LOW_C = 0.0
 RAMP_HIGH_C = 100.0
+ENDS_C = (RAMP_LOW_C, RAMP_HIGH_C)
+
+# a step that found its code changed at once is moved back by one pair of records, this often
+STEP_ATTEMPTS = 3
 
 # Drift runs write CTRL with tx_en low, because the swing does not depend on the data and
 # Icarus runs faster with data off.
@@ -193,8 +201,33 @@ def figures(trace):
         "step_sign": 0 if supply is None else int(math.copysign(1, step_percent)),
         "step_t_us": None if step_index is None else records[step_index]["t_us"],
         "step_code": None if step_index is None else records[step_index]["swing_code"],
-        "loop_fault": max(record["loop_fault"] for record in records[trained["index"]:]),
+        "loop_fault": max(record["loop_fault"] for record in records),
         "trained": trained,
+    }
+
+
+def summary(runs):
+    """Figures over every drift run of a plant.
+
+    A run in which loop_fault rose has failed, so it is counted and gives no drift figure. The
+    swing drift is the largest excursion of the other runs, or None when every run faulted. The
+    ramp span is the least of the runs that step at the top of the ramp, and the supply step the
+    least of them all.
+    """
+    if not runs:
+        raise DriftError("no drift run to take figures from")
+    clean = [run for run in runs if not run["loop_fault"]]
+    ramps = [run for run in runs if run["end_c"] == RAMP_HIGH_C]
+    if not ramps:
+        raise DriftError("no drift run went up the ramp")
+    worst = max(clean, key=lambda run: run["swing_drift_pct"]) if clean else None
+    return {
+        "drift_runs": len(runs),
+        "drift_loop_fault": len(runs) - len(clean),
+        "swing_drift_pct": None if worst is None else worst["swing_drift_pct"],
+        "worst": worst,
+        "ramp_span_c": min(run["ramp_span_c"] for run in ramps),
+        "supply_step_pct": min(run["supply_step_pct"] for run in runs),
     }
 
 
@@ -214,54 +247,99 @@ def ramp_time(params, vcc, vdd):
     return max(RAMP_MIN_US, ROUNDS_PER_CODE * ROUND_US * move)
 
 
-def stepped(vcc, vdd, supply, sign):
-    factor = 1.0 + sign * SUPPLY_STEP
-    return (vcc * factor, vdd) if supply == "vcc" else (vcc, vdd * factor)
+def supply_range(supply):
+    nominal = SUPPLY_NOMINAL_V[supply]
+    return nominal * (1 - SUPPLY_TOLERANCE), nominal * (1 + SUPPLY_TOLERANCE)
 
 
-def choose_step(params, code, trained_swing, vcc, vdd):
-    """Supply and sign of the 5% step that moves the swing furthest from its trained value.
+def inside(value, limits):
+    low, high = limits
+    return low * (1 - 1e-9) <= value <= high * (1 + 1e-9)
 
-    The swing jumps open loop at the step and then walks monotonically to where the loop
-    settles, so the worst point of each candidate is one of those two ends.
+
+def supply_steps(vcc, vdd):
+    """The 5% steps that stay inside the specified range, each (supply, sign, vcc_v, vdd_v).
+
+    From a supply at the low end of its range the step goes up, from the high end down, and
+    from the nominal both ways. The supplies are those after the step, with a value that lands
+    within rounding of the range's edge put on it.
     """
-    before = model.balance_code(params, RAMP_HIGH_C, vcc, vdd)
-    scores = []
-    for supply in SUPPLIES:
+    steps = []
+    for supply, value in (("vcc", vcc), ("vdd", vdd)):
+        limits = supply_range(supply)
+        if not inside(value, limits):
+            raise DriftError(f"{supply} of {value:g} V lies outside its specified range "
+                             f"{limits[0]:g} to {limits[1]:g} V")
         for sign in (1, -1):
-            new_vcc, new_vdd = stepped(vcc, vdd, supply, sign)
-            settled = code + model.balance_code(params, RAMP_HIGH_C, new_vcc, new_vdd) - before
-            ends = [model.swing_mvppd(params, value, RAMP_HIGH_C, new_vcc, new_vdd)
-                    for value in (code, settled)]
-            scores.append((max(abs(end - trained_swing) for end in ends), supply, sign))
-    best = max(score for score, _, _ in scores)
-    # ties go to the first candidate, VCC up
-    for score, supply, sign in scores:
-        if score == best:
-            return supply, sign
+            after = value * (1 + sign * SUPPLY_STEP)
+            if not inside(after, limits):
+                continue
+            after = min(max(after, limits[0]), limits[1])
+            steps.append((supply, sign, after, vdd) if supply == "vcc" else
+                         (supply, sign, vcc, after))
+        if not any(step[0] == supply for step in steps):
+            raise DriftError(f"no 5% step of {supply} from {value:g} V stays inside its range")
+    return steps
 
 
-def drift_schedule(corner, start_us, ramp_us, hold_us, step_us, step_hold_us, supply, sign, seed):
+def drift_schedule(corner, start_us, ramp_us, hold_us, end_c, step=None, step_us=None,
+                   step_hold_us=0.0, seed=0):
+    """One drift run: from the corner to 0 C, a hold there, and for end_c = 100 C the ramp and a
+    hold at 100 C. A step (supply, sign, vcc_v, vdd_v) goes on at step_us, by default the end
+    of the hold at end_c, and the run stops step_hold_us later. Without a step it stops there.
+
+    Returns the schedule, the (first, last) instants of the hold at each end, and step_us.
+    """
     temp_c, vcc, vdd = corner
     approach_us = abs(temp_c - RAMP_LOW_C) / (RAMP_HIGH_C - RAMP_LOW_C) * ramp_us
     low_us = start_us + approach_us
     ramp_start_us = low_us + hold_us
     ramp_end_us = ramp_start_us + ramp_us
-    if step_us is None:
-        step_us = ramp_end_us + hold_us
-    new_vcc, new_vdd = stepped(vcc, vdd, supply, sign)
-    points = [
-        [0.0, temp_c, vcc, vdd],
-        [start_us, temp_c, vcc, vdd],
-        [low_us, RAMP_LOW_C, vcc, vdd],
-        [ramp_start_us, RAMP_LOW_C, vcc, vdd],
-        [ramp_end_us, RAMP_HIGH_C, vcc, vdd],
-        [step_us, RAMP_HIGH_C, vcc, vdd],
-        [step_us, RAMP_HIGH_C, new_vcc, new_vdd],
-    ]
-    schedule = {"stop_us": step_us + step_hold_us, "points": points, "seed": int(seed),
-                "trace_every": 1, "events": [{"t_us": 0.0, "write": ["CTRL", CTRL_LOOP_ONLY]}]}
-    return schedule, ramp_end_us, step_us
+    holds = {RAMP_LOW_C: (low_us, ramp_start_us), RAMP_HIGH_C: (ramp_end_us, ramp_end_us + hold_us)}
+    if end_c not in holds:
+        raise DriftError(f"a drift run ends at {RAMP_LOW_C:g} or {RAMP_HIGH_C:g} C, not {end_c}")
+    first, last = holds[end_c]
+    step_us = last if step_us is None else float(step_us)
+    if not first <= step_us <= last:
+        raise DriftError(f"a step at {step_us:g} us lies outside the hold from {first:g} to "
+                         f"{last:g} us")
+
+    points = [[0.0, temp_c, vcc, vdd], [start_us, temp_c, vcc, vdd], [low_us, RAMP_LOW_C, vcc, vdd]]
+    if end_c == RAMP_HIGH_C:
+        points += [[ramp_start_us, RAMP_LOW_C, vcc, vdd], [ramp_end_us, RAMP_HIGH_C, vcc, vdd]]
+    points.append([step_us, end_c, vcc, vdd])
+    stop_us = step_us
+    if step is not None:
+        points.append([step_us, end_c, step[2], step[3]])
+        stop_us = step_us + step_hold_us
+    schedule = {"stop_us": stop_us, "points": points, "seed": int(seed), "trace_every": 1,
+                "events": [{"t_us": 0.0, "write": ["CTRL", CTRL_LOOP_ONLY]}]}
+    return schedule, holds, step_us
+
+
+def target_code(params, codes, trained_swing, end_c, step):
+    """The lowest or highest code of the hold, whichever the step takes further from the trained
+    swing open loop; ties go to the highest."""
+    _, _, vcc, vdd = step
+    low, high = min(codes), max(codes)
+    away = {code: abs(model.swing_mvppd(params, code, end_c, vcc, vdd) - trained_swing)
+            for code in (low, high)}
+    return high if away[high] >= away[low] else low
+
+
+def step_instants(records, hold, code):
+    """Instants halfway between two records of the hold that both hold code, latest first."""
+    first, last = hold
+    inside_hold = [index for index, record in enumerate(records)
+                   if first <= record["t_us"] <= last]
+    if len(inside_hold) < 2:
+        raise DriftError(f"the trace holds no hold from {first:g} to {last:g} us")
+    pairs = [index for index in inside_hold[:-1]
+             if index + 1 in inside_hold and records[index]["swing_code"] == code
+             and records[index + 1]["swing_code"] == code]
+    if not pairs:
+        raise DriftError(f"the code never held {code} for two decisions from {first:g} to {last:g} us")
+    return [0.5 * (records[index]["t_us"] + records[index + 1]["t_us"]) for index in reversed(pairs)]
 
 
 # runs
@@ -308,85 +386,68 @@ def train(plant, seed, work, conditions=None):
 
 def drift(plant, seed, work, conditions=None, ramp_us=None, hold_rounds=HOLD_ROUNDS,
           step_hold_rounds=STEP_HOLD_ROUNDS):
-    """Training, then a 0 to 100 C ramp with the loop running, then a 5% supply step at 100 C.
+    """Training, then the 0 to 100 C ramp with the loop running and every 5% supply step that
+    stays in range at each end of it, one run a step and an end.
 
-    The temperature first moves from the training conditions to 0 C at the ramp's rate. The
-    step goes on the supply and sign that move the swing furthest, at an instant where the
-    main code sits at the upper code of its dither over the hold before the step. Every
-    decision is traced, and the excursion is taken against the swing at the end of
+    A first run without a step goes through both holds. Since the logic and plant are seeded,
+    every stepped run repeats it up to its step, so the step can be put at an instant where the
+    main code sits at the end of its dither that the step takes furthest from the trained swing.
+    Every decision is traced, and each run's excursion is taken against the swing at the end of
     calibration over every decision from there to the end of the run.
     """
     params = model.load(plant)
     corner = corner_conditions(params, conditions)
     _, vcc, vdd = corner
+    steps = supply_steps(vcc, vdd)
     ramp_us = ramp_time(params, vcc, vdd) if ramp_us is None else float(ramp_us)
     hold_us = hold_rounds * ROUND_US
     step_hold_us = step_hold_rounds * ROUND_US
     work = Path(work)
     work.mkdir(parents=True, exist_ok=True)
-
-    # first guess of the step from the equations, with the code one above the balance's floor
-    # as calibration leaves it when the offsets cancel
-    code = math.floor(model.balance_code(params, RAMP_HIGH_C, vcc, vdd)) + 1
-    trained_code = math.floor(model.balance_code(params, *corner)) + 1
-    trained_guess = model.swing_mvppd(params, trained_code, *corner)
-    supply, sign = choose_step(params, code, trained_guess, vcc, vdd)
-
-    start_us = SETTLE_US + (PASS_DECISIONS + 2 * 64) * DECISION_US
-    step_us = None
     cpu_s = 0.0
-    passes = 0
-    while True:
-        passes += 1
-        if passes > 4:
-            raise DriftError("no schedule put the step at the upper code of the dither")
-        schedule, ramp_end_us, planned_us = drift_schedule(
-            corner, start_us, ramp_us, hold_us, step_us, step_hold_us, supply, sign, seed)
-        trace_file = work / f"drift_{passes}.json"
-        trace, used = run(params, schedule, trace_file, work / "drift_sim")
+
+    # run without a step; calibration that repeated a pass ends after the planned approach
+    start_us = SETTLE_US + (PASS_DECISIONS + 2 * 64) * DECISION_US
+    for _ in range(2):
+        schedule, holds, _ = drift_schedule(corner, start_us, ramp_us, hold_us, RAMP_HIGH_C,
+                                            seed=seed)
+        probe, used = run(params, schedule, work / "probe.json", work / "drift_sim")
         cpu_s += used
-        records = records_of(trace)
+        records = records_of(probe)
         trained = trained_state(records)
         if trained["cal_fail"]:
             raise DriftError("calibration failed, so there is no trained swing to drift from")
-
-        # calibration that repeated a pass ends after the planned start of the approach
-        if trained["t_us"] > start_us - ROUND_US:
-            start_us = trained["t_us"] + 4 * ROUND_US
-            step_us = None
-            continue
-
-        window = [index for index, record in enumerate(records)
-                  if ramp_end_us <= record["t_us"] <= planned_us]
-        if len(window) < 2:
-            raise DriftError("the trace holds no hold at 100 C before the step")
-        upper = max(records[index]["swing_code"] for index in window)
-        choice = choose_step(params, upper, trained["swing_mvppd"], vcc, vdd)
-        first_after = window[-1] + 1
-        at_step = (first_after < len(records)
-                   and records[window[-1]]["swing_code"] == upper
-                   and records[first_after]["swing_code"] == upper)
-        if at_step and choice == (supply, sign):
+        if trained["t_us"] <= start_us - ROUND_US:
             break
+        start_us = trained["t_us"] + 4 * ROUND_US
+    else:
+        raise DriftError(f"calibration ended at {trained['t_us']:g} us, after the approach")
 
-        # Move the step between the last two records of the hold that both hold the upper
-        # code. The rerun is the same up to there, because the logic and plant are seeded.
-        supply, sign = choice
-        pairs = [index for index in window[:-1]
-                 if records[index]["swing_code"] == upper
-                 and records[index + 1]["swing_code"] == upper]
-        if at_step:
-            step_us = planned_us
-        elif pairs:
-            step_us = 0.5 * (records[pairs[-1]]["t_us"] + records[pairs[-1] + 1]["t_us"])
-        else:
-            raise DriftError(f"the code never held its upper value {upper} for two decisions")
+    runs = []
+    for end_c in ENDS_C:
+        first, last = holds[end_c]
+        codes = [record["swing_code"] for record in records if first <= record["t_us"] <= last]
+        for step in steps:
+            code = target_code(params, codes, trained["swing_mvppd"], end_c, step)
+            instants = step_instants(records, holds[end_c], code)
+            name = f"{step[0]}_{'up' if step[1] > 0 else 'down'}_{end_c:g}c"
+            for attempt, step_us in enumerate(instants[:STEP_ATTEMPTS], start=1):
+                schedule, _, _ = drift_schedule(corner, start_us, ramp_us, hold_us, end_c, step,
+                                                step_us, step_hold_us, seed)
+                trace_file = work / f"drift_{name}.json"
+                trace, used = run(params, schedule, trace_file, work / "drift_sim")
+                cpu_s += used
+                result = figures(trace)
+                if result["step_code"] == code:
+                    break
+            else:
+                raise DriftError(f"run {name}: the step never met code {code}")
+            runs.append({**result, "name": name, "end_c": end_c, "step": list(step),
+                         "target_code": code, "attempts": attempt, "ramp_us": ramp_us,
+                         "trace": trace, "trace_file": str(trace_file)})
 
-    result = figures(trace)
-    if result["step_code"] != upper:
-        raise DriftError(f"the step met code {result['step_code']}, not the upper code {upper}")
-    return {**result, "upper_code": upper, "ramp_us": ramp_us, "conditions": corner,
-            "passes": passes, "cpu_s": cpu_s, "trace": trace, "trace_file": str(trace_file)}
+    return {**summary(runs), "runs": runs, "trained": trained, "ramp_us": ramp_us,
+            "conditions": corner, "steps": steps, "cpu_s": cpu_s, "probe": probe}
 
 
 def with_offsets(plant, comparator_share, replica_share):
