@@ -20,6 +20,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import buffer_deck  # noqa: E402
 import model_decks as decks  # noqa: E402
 from enspex import characterise as plant_fit, drift, logic_sim, model, prbs, spice  # noqa: E402
+from enspex import plant as loop_plant  # noqa: E402
 
 UI = decks.UI
 EYE_PERIODS = 2
@@ -209,16 +210,41 @@ def corner_conditions():
 
 
 def loop_drift(header, netlist, folder):
-    """Training and drift of the real logic on the loop plant characterised at this corner."""
+    """Training and drift of the real logic on the loop plant characterised at this corner.
+
+    The plant is characterised at 0, 27 and 100 C with the slopes of the supply steps that the
+    drift runs take. A drift run in which loop_fault rose is counted in drift_loop_fault and
+    gives no swing drift, and swing_drift_pct is left out when every run faulted.
+    """
     temp_c, vcc, vdd = corner_conditions()
     seed = int(os.environ.get("SIGNOFF_SEED") or 0)
-    params, _, _, _ = plant_fit.characterise(header, netlist, folder / "plant", temp_c, vcc, vdd, slopes=True)
+    steps = drift.supply_steps(vcc, vdd)
+    params, extras, readings, _ = plant_fit.characterise(
+        header, netlist, folder / "plant", temp_c, vcc, vdd, slopes=True, steps=steps)
+    (folder / "plant" / "readings.json").write_text(json.dumps(
+        {"conditions": [temp_c, vcc, vdd], "steps": steps, "readings": readings}, indent=1))
+    (folder / "plant" / "plant.json").write_text(json.dumps(loop_plant.dump(params), indent=1))
     result = drift.drift(params, seed, folder / "drift", conditions=(temp_c, vcc, vdd))
-    (folder / "drift_trace.json").write_text(json.dumps(result["trace"]))
+    return loop_figures(result, extras, folder)
+
+
+def loop_figures(result, extras, folder):
+    """The model's loop figures from a drift result and the plant's extras; writes the runs' summary."""
+    runs = [{name: value for name, value in run.items() if name != "trace"} for run in result["runs"]]
+    (folder / "drift_runs.json").write_text(json.dumps(runs, indent=1, default=str))
+    worst = result["worst"]
+    if worst is not None:
+        (folder / "drift_trace.json").write_text(json.dumps(worst["trace"]))
     trained = result["trained"]
-    return {"swing_drift_pct": result["swing_drift_pct"], "ramp_span_c": result["ramp_span_c"],
-            "supply_step_pct": result["supply_step_pct"], "trained_swing_code": trained["swing_code"],
-            "trained_replica_code": trained["replica_code"]}
+    figures = {"drift_loop_fault": result["drift_loop_fault"], "drift_runs": result["drift_runs"],
+               "ramp_span_c": result["ramp_span_c"], "supply_step_pct": result["supply_step_pct"],
+               "trained_swing_code": trained["swing_code"],
+               "trained_replica_code": trained["replica_code"]}
+    if result["swing_drift_pct"] is not None:
+        figures["swing_drift_pct"] = result["swing_drift_pct"]
+    for temp_c in plant_fit.TEMPS_C:
+        figures[f"balance_code_{temp_c:g}c"] = extras[f"balance_code_{plant_fit.tag(temp_c)}"]
+    return figures
 
 
 def whole_model():
@@ -267,6 +293,10 @@ def main():
         if not np.isfinite(value):
             raise model.ModelError(f"{name} is {value}")
         print(f"{name} = {value:.6g}")
+    if "swing_drift_pct" not in figures:
+        print("model failed: every drift run raised loop_fault, so there is no drift figure",
+              file=sys.stderr)
+        return 1
     return 0
 
 

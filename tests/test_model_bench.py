@@ -1,3 +1,4 @@
+import json
 import sys
 from pathlib import Path
 
@@ -10,7 +11,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import model as bench  # noqa: E402
 import model_decks as decks  # noqa: E402
-from enspex import model, prbs, spice  # noqa: E402
+from enspex import drift, model, prbs, spice  # noqa: E402
 
 
 # decks
@@ -172,7 +173,8 @@ def test_compare_buffer_reads_only_the_prbs_part():
 # CI path and whole model
 
 LOOP_FIGURES = {"swing_drift_pct": 3.0, "ramp_span_c": 100.0, "supply_step_pct": 5.0,
-                "trained_swing_code": 47, "trained_replica_code": 46}
+                "trained_swing_code": 47, "trained_replica_code": 46, "drift_loop_fault": 0,
+                "drift_runs": 4}
 
 
 @pytest.fixture
@@ -244,3 +246,70 @@ def test_garbled_switch_fails(bench_environment, monkeypatch, value):
     with pytest.raises(model.ModelError):
         bench.main()
     assert made == []
+
+
+def test_every_drift_run_faulted_fails_the_bench(bench_environment, monkeypatch, capsys):
+    figures = {name: value for name, value in LOOP_FIGURES.items() if name != "swing_drift_pct"}
+    monkeypatch.setattr(bench, "loop_drift", lambda header, netlist, folder: {**figures,
+                                                                              "drift_loop_fault": 4})
+    assert bench.main() == 1
+    out = capsys.readouterr()
+    printed = printed_figures(out.out)
+    assert printed["drift_loop_fault"] == 4 and "swing_drift_pct" not in printed
+    assert "loop_fault" in out.err
+
+
+# loop figures from the drift runs
+
+def drift_trace(end_c, swings, fault=False):
+    """A trace trained at 600 mVppd that goes to end_c with the given swings, stepping vdd by 5%."""
+    def entry(t_us, state, swing, temp_c=27.0, vdd=1.2):
+        return {"t_us": t_us, "temp_c": temp_c, "vcc_v": 2.5, "vdd_v": vdd, "state": state,
+                "swing_code": 64, "replica_code": 64, "trips": [63] * 4, "swing_mvppd": swing,
+                "cal_done": int(state == "ready"), "cal_fail": 0, "loop_fault": 0}
+    records = [entry(1.0, "settle", 500.0), entry(2.0, "ready", 600.0), entry(3.0, "ready", 600.0, 0.0)]
+    if end_c == 100.0:
+        records.append(entry(4.0, "ready", 600.0, 100.0))
+    for index, swing in enumerate(swings):
+        records.append(entry(5.0 + index, "ready", swing, end_c, 1.26))
+    if fault:
+        records[-1]["loop_fault"] = 1
+    return {"records": records}
+
+
+def drift_result(runs):
+    results = [{**drift.figures(trace), "end_c": end_c, "trace": trace, "name": name}
+               for name, end_c, trace in runs]
+    return {**drift.summary(results), "runs": results, "trained": results[0]["trained"]}
+
+
+EXTRAS = {"balance_code_t0": 51.5, "balance_code_t27": 57.25, "balance_code_t100": 63.0}
+
+
+def test_loop_figures_count_a_run_with_loop_fault(tmp_path):
+    result = drift_result([("a", 0.0, drift_trace(0.0, [612.0])),
+                           ("b", 100.0, drift_trace(100.0, [630.0], fault=True)),
+                           ("c", 100.0, drift_trace(100.0, [582.0]))])
+    figures = bench.loop_figures(result, EXTRAS, tmp_path)
+    assert figures["drift_loop_fault"] == 1 and figures["drift_runs"] == 3
+    # the faulted run's 5% gives no figure; the worst of the others is 3% down
+    assert figures["swing_drift_pct"] == pytest.approx(3.0)
+    assert figures["ramp_span_c"] == 100.0 and figures["supply_step_pct"] == pytest.approx(5.0)
+    assert (figures["balance_code_0c"], figures["balance_code_27c"], figures["balance_code_100c"]) == (
+        51.5, 57.25, 63.0)
+    assert (tmp_path / "drift_trace.json").exists()
+    assert [run["name"] for run in json.loads((tmp_path / "drift_runs.json").read_text())] == [
+        "a", "b", "c"]
+
+
+def test_loop_figures_without_a_clean_run_give_no_drift(tmp_path):
+    result = drift_result([("b", 100.0, drift_trace(100.0, [603.0], fault=True))])
+    figures = bench.loop_figures(result, EXTRAS, tmp_path)
+    assert figures["drift_loop_fault"] == 1 and "swing_drift_pct" not in figures
+    assert not (tmp_path / "drift_trace.json").exists()
+
+
+def test_loop_figures_need_every_balance_code(tmp_path):
+    result = drift_result([("c", 100.0, drift_trace(100.0, [582.0]))])
+    with pytest.raises(KeyError):
+        bench.loop_figures(result, {"balance_code_t27": 57.0}, tmp_path)

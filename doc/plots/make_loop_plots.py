@@ -110,15 +110,18 @@ def plot_drift(result, path):
 
 def summary(name, result):
     trained = result["trained"]
-    return (f"{name}: trained code {trained['swing_code']}, replica code "
+    worst = result["worst"]
+    text = (f"{name}: trained code {trained['swing_code']}, replica code "
             f"{trained['replica_code']}, trips {trained['trips']}, trained swing "
-            f"{trained['swing_mvppd']:.2f} mVppd, swing_drift_pct = "
-            f"{result['swing_drift_pct']:.3f} ({result['swing_excursion_pct']:+.3f}% at "
-            f"{result['worst_t_us']:.1f} us), ramp_span_c = {result['ramp_span_c']:g}, "
-            f"supply_step_pct = {result['supply_step_pct']:g} "
-            f"({result['supply_stepped']} {result['step_sign']:+d}), upper code "
-            f"{result['upper_code']}, loop_fault {result['loop_fault']}, ramp "
-            f"{result['ramp_us']:g} us, {result['passes']} pass(es), {result['cpu_s']:.1f} CPU s")
+            f"{trained['swing_mvppd']:.2f} mVppd, {result['drift_runs']} runs, "
+            f"{result['drift_loop_fault']} with loop_fault, ramp_span_c = "
+            f"{result['ramp_span_c']:g}, supply_step_pct = {result['supply_step_pct']:g}, ramp "
+            f"{result['ramp_us']:g} us, {result['cpu_s']:.1f} CPU s")
+    if worst is None:
+        return text + ", no run without loop_fault"
+    return (text + f", swing_drift_pct = {result['swing_drift_pct']:.3f} in run {worst['name']} "
+            f"({worst['swing_excursion_pct']:+.3f}% at {worst['worst_t_us']:.1f} us, step at code "
+            f"{worst['target_code']})")
 
 
 def main(argv=None):
@@ -138,7 +141,7 @@ def main(argv=None):
 
     result = drift.drift(params, SEED, work / "drift")
     print(summary("drift at defaults", result))
-    plot_drift(result, HERE / "drift_trace.png")
+    plot_drift({**result["worst"], "trained": result["trained"]}, HERE / "drift_trace.png")
 
     if not args.no_offsets:
         for index, (name, comparator, replica, slopes) in enumerate(SAMPLES):
