@@ -1,4 +1,7 @@
+import json
 import math
+from dataclasses import replace
+from pathlib import Path
 
 import pytest
 
@@ -425,3 +428,34 @@ def test_idle_nodesets_hold_one_consistent_state():
         assert values[f"xcmp.buffer_{side}2"] != values[f"xcmp.set_{side}"]
     text = char.deck("/h.spice", "/n.spice", 0.0, 2.625, 1.26, char.points())
     assert text.index(".nodeset v(xcmp.hold)=1.26") < text.index(".control")
+
+
+# the interpolated plant against a direct fit, on stored tt readings
+
+STORED = Path(__file__).parent / "cases" / "plant_readings_tt.json"
+
+
+def stored_plant():
+    data = json.loads(STORED.read_text())
+    _, vcc, vdd = data["conditions"]
+    steps = [tuple(step) for step in data["steps"]]
+    params, extras = char.ramp_plant(data["readings"], vcc, vdd, steps)
+    return data, params, extras, vcc, vdd
+
+
+@pytest.mark.parametrize("temp_c", [0.0, 100.0])
+def test_stored_plant_meets_the_direct_fit(temp_c):
+    data, params, _, vcc, vdd = stored_plant()
+    _, direct = char.plant_params(char.at_temperature(data["readings"], temp_c), temp_c, vcc, vdd)
+    assert model.balance_code(params, temp_c, vcc, vdd) == pytest.approx(
+        direct["balance_code"], abs=0.01)
+
+
+def test_stored_plant_from_27_c_slopes_misses_the_direct_fit():
+    # the 0 to 27 C segment carried on to 100 C misses the direct fit by about 0.9 codes
+    data, params, _, vcc, vdd = stored_plant()
+    _, direct = char.plant_params(char.at_temperature(data["readings"], 100.0), 100.0, vcc, vdd)
+    carried = replace(params, **{name: getattr(params, name.replace("_hot_", "_cold_"))
+                                 for name in model.PlantParams.__dataclass_fields__
+                                 if "_temp_hot_" in name})
+    assert abs(model.balance_code(carried, 100.0, vcc, vdd) - direct["balance_code"]) > 0.5
