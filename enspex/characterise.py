@@ -208,19 +208,24 @@ def point_commands(point, vcc, vdd):
     ]
 
 
-def solve(temp_c):
+def solve(temp_c, deck_temp_c=None):
     """Control lines that solve the circuit at temp_c, and the index of that solution.
 
-    An op found no solution at ss_hot (100 C), where Newton met NaN in the devices' thermal
-    nodes, so a point above 27 C is reached by a two-point dc sweep of temp from 27 C. Below
-    27 C the point is solved at its own temperature, which took a third of the time of the
-    sweep from 27 C at ff_cold. A sweep of one value leaves scalars, which take no index.
+    deck_temp_c is the temperature the deck's header sets, by default temp_c. An op found no
+    solution at ss_hot (100 C), where Newton met NaN in the devices' thermal nodes, so a point
+    above 27 C, and every point of a deck above 27 C, is reached by a two-point dc sweep of temp
+    from 27 C. Otherwise a point is solved at its own temperature, which took a third of the
+    time of the sweep from 27 C at ff_cold, and op serves only at the deck's own temperature. A
+    sweep of one value leaves scalars, which take no index.
     """
-    if math.isclose(temp_c, START_C):
+    deck_temp_c = temp_c if deck_temp_c is None else deck_temp_c
+    if math.isclose(temp_c, START_C) and math.isclose(deck_temp_c, START_C):
         return ["op"], ""
-    if temp_c < START_C:
-        return [f"dc temp {temp_c:g} {temp_c:g} 1"], ""
-    return [f"dc temp {START_C:g} {temp_c:g} {temp_c - START_C:g}"], "[1]"
+    if temp_c > START_C or deck_temp_c > START_C:
+        if math.isclose(temp_c, START_C):
+            return [f"dc temp {START_C:g} {START_C:g} 1"], ""
+        return [f"dc temp {START_C:g} {temp_c:g} {temp_c - START_C:g}"], "[1]"
+    return [f"dc temp {temp_c:g} {temp_c:g} 1"], ""
 
 
 def idle_nodesets(vdd):
@@ -239,7 +244,7 @@ def deck(header, netlist, temp_c, vcc, vdd, plan=None, state=None, slopes=False)
     control = ["set wr_vecnames", "set wr_singlescale"]
     for index, point in enumerate(plan):
         control += point_commands(point, vcc, vdd)
-        lines, last = solve(temp_c if point.temp_c is None else point.temp_c)
+        lines, last = solve(temp_c if point.temp_c is None else point.temp_c, temp_c)
         control += lines
         control += [f"let main_v = v(padp){last} - v(padn){last}",
                     f"let replica_v = v(vrepp){last} - v(vrepn){last}",

@@ -367,14 +367,26 @@ def test_solve_sweeps_from_27_c_only_when_hot():
     # a cold point is solved where it is, and its scalars take no index
     assert char.solve(0.0) == (["dc temp 0 0 1"], "")
     assert char.solve(5.0) == (["dc temp 5 5 1"], "")
+    # op serves only at the deck's own 27 C, and a hot deck reaches every point from 27 C
+    assert char.solve(27.0, 0.0) == (["dc temp 27 27 1"], "")
+    assert char.solve(0.0, 27.0) == (["dc temp 0 0 1"], "")
+    assert char.solve(100.0, 0.0) == (["dc temp 27 100 73"], "[1]")
+    assert char.solve(27.0, 100.0) == (["dc temp 27 27 1"], "")
+    assert char.solve(0.0, 100.0) == (["dc temp 27 0 -27"], "[1]")
+    assert char.solve(100.0, 100.0) == (["dc temp 27 100 73"], "[1]")
     text = char.deck("/h.spice", "/n.spice", 0.0, 2.625, 1.26, char.points())
     assert text.count("dc temp 0 0 1") == 6
     assert "let main_v = v(padp) - v(padn)" in text and "[1]" not in text
     # with slopes every point is solved at its own temperature, whatever the corner's
     steps = (("vcc", -1, 2.49375, 1.26), ("vdd", -1, 2.625, 1.197))
     text = char.deck("/h.spice", "/n.spice", 0.0, 2.625, 1.26, char.points(True, steps))
-    assert text.count("dc temp 0 0 1") == 10 and text.count("\nop\n") == 6
-    assert text.count("dc temp 27 100 73") == 10
+    assert text.count("dc temp 0 0 1") == 10 and text.count("dc temp 27 27 1") == 6
+    assert text.count("dc temp 27 100 73") == 10 and "\nop\n" not in text
+    text = char.deck("/h.spice", "/n.spice", 100.0, 2.375, 1.14, char.points(True, SLOW_STEPS))
+    assert text.count("dc temp 27 0 -27") == 10 and text.count("dc temp 27 27 1") == 6
+    assert text.count("dc temp 27 100 73") == 10 and "\nop\n" not in text
+    text = char.deck("/h.spice", "/n.spice", 27.0, 2.5, 1.2, char.points(True, TT_STEPS))
+    assert text.count("\nop\n") == 6 and text.count("dc temp 0 0 1") == 14
 
 
 def test_point_commands_set_the_step_supplies():
