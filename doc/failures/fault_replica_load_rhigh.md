@@ -13,3 +13,10 @@ part it guards was met.
 
 Fix. The `[[fault]]` entry is taken out of `signoff/lane.toml`, and the patch stays in `tests/faults/`
 under the pending item `fault-circuit-model`. It goes back in once swing_drift is met at every corner.
+
+**Later run.** With the three-temperature plant and the drift runs of every step at both ends,
+the model bench on a copy of ec7da95 with the patch applied (`signoff sim signoff/lane.toml model
+--corner tt`, schematic blocks) read swing_drift 13.12% against 5% with drift_loop_fault 0, and
+balance codes of 36.80, 46.58 and 78.91 at 0, 27 and 100 °C against 40.83, 46.58 and 63.59 without
+it. The fault would be caught at tt, but swing_drift still fails at ss_cold without it (7.12% on
+ec7da95), so the entry stays out.

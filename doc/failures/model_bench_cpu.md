@@ -79,3 +79,14 @@ warm start, and the far-end ac run alone took 160 s.
 **What was not changed.** The characterisation deck belongs to the swing loop's characteriser and
 still solves 12 operating points with the default solver. The ss_hot start of the data-path decks is
 left as it is. The Icarus run's speed is set by the logic testbench and its clocks.
+
+**Three temperatures.** The loop plant is now characterised at 0, 27 and 100 °C with a point pair
+for each supply step at 0 and 100 °C (34 points at tt, 26 at the other corners, against 12), and
+the drift is one run without a step and then one run for each step at each end of the ramp (8 at
+tt, 4 elsewhere). Only the data-path fit is left to the lane bench and `make model`. The model
+bench (`signoff sim signoff/lane.toml model --corner CORNER`, one run at a time, tt on 18aa9a5 and
+the others on ec7da95) printed `cpu_s` of 205 s at tt, 192 s at ss_hot, 137 s at ss_cold and
+141 s at ff_cold. At tt the characterisation took 87 s of that, the run without a step 17 s, each
+run stepped at 0 °C about 7 s and each stepped at 100 °C 18 to 20 s. With the replica load fault
+(`tests/faults/replica_load_rhigh.patch`) the tt run took 292 s, because its balance moves 42
+codes over the ramp and the ramp is stretched to follow it.

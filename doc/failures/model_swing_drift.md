@@ -28,3 +28,35 @@ DAC's units need a supply rejection of about 2% for 5% of vdd (a cascode on the 
 `signoff sim signoff/lane.toml model --corner C` printed 4.84% at tt, 3.49% at ss_hot, 8.81% at
 ss_cold and 4.08% at ff_cold on 2026-12-21. The same plants at 8 rounds a code read the same at tt,
 ss_cold and ff_cold, and 3.43% at ss_hot, where the worst point lies on the ramp near 0 °C.
+
+**Three-temperature plant.** The drift run's plant was then characterised at 0, 27 and 100 °C
+with the corner's process and supplies and interpolated piecewise, in place of 5 °C and 2% steps
+extrapolated from the corner's own temperature. The 27 °C slopes had put the tt balance at 65.23
+against 63.59 from a direct 100 °C fit. Each DAC line now has its own temperature and supply
+terms, so the replica no longer runs on the main line's slopes, and the supply slopes are taken
+at the drift run's own step end points. Every 5% step that stays inside the specified range is
+run, at 0 °C and at 100 °C: up from the low supplies at the slow corners, down from the high ones
+at ff_cold, and both ways at tt. A run in which loop_fault rises is counted in
+`drift_loop_fault` and gives no drift figure, so `swing_drift_pct` is the largest excursion of
+the runs without a fault, and the bench fails when every run faulted.
+
+`signoff sim signoff/lane.toml model --corner CORNER`, model on the schematic blocks, one run at
+a time on 2026-12-21 (tt on 18aa9a5, the other corners on ec7da95, whose only change is how a
+point off the deck's own temperature is solved, which tt does not meet):
+
+| Corner | swing_drift | drift_loop_fault | Runs | Balance code at 0, 27, 100 °C | Worst run |
+|---|---|---|---|---|---|
+| tt | 3.65% | 0 | 8 | 40.83, 46.58, 63.59 | vcc up at 100 °C, +3.65% |
+| ss_hot | 4.65% | 0 | 4 | 60.60, 67.30, 87.54 | on the ramp, before the step, −4.65% |
+| ss_cold | 7.12% | 0 | 4 | 60.60, 67.30, 87.54 | vcc up at 100 °C, +7.12% |
+| ff_cold | 2.49% | 0 | 4 | 24.16, 29.73, 45.65 | vcc down at 100 °C, −2.49% |
+
+ss_cold still fails. From the plants of these runs, the swing at the balance code rises from
+604.4 mVppd at 0 °C to 631.6 mVppd at 100 °C (+4.5%) at the slow corners, while the main path
+stays within 0.2 points of the replica (main over twice the replica −7.66, −7.55 and −7.72% at 0,
+27 and 100 °C). The rise is the reference drop, which grows by 4.57% over the range. R_ref's rppd
+TC gives 1.7% of it and is cancelled by the replica's own rppd loads. The rest (about +0.027% per
+°C) is the reference sinks' copy of IREF, which the loop cannot see. Trained at 0 °C and stepped
+up at 100 °C, the two add to 7.1%. At tt the copy drifts by about +0.019% per °C and at ff_cold by
++0.010% per °C. The fix is a reference copy of IREF that holds within about 1% over the range,
+which is a change to the replica's reference sinks and bias_gen, not to the loop.
