@@ -34,7 +34,7 @@ RAMP_LOW_C = 0.0
 RAMP_HIGH_C = 100.0
 ENDS_C = (RAMP_LOW_C, RAMP_HIGH_C)
 
-# a step that found its code changed at once is moved back by one pair of records, this often
+# tries at a step whose code changed at the step itself, each one pair of records earlier
 STEP_ATTEMPTS = 3
 
 # Drift runs write CTRL with tx_en low, because the swing does not depend on the data and
