@@ -51,6 +51,11 @@ point off the deck's own temperature is solved, which tt does not meet):
 | ss_cold | 7.12% | 0 | 4 | 60.60, 67.30, 87.54 | vcc up at 100 °C, +7.12% |
 | ff_cold | 2.49% | 0 | 4 | 24.16, 29.73, 45.65 | vcc down at 100 °C, −2.49% |
 
+Between the three temperatures the plant is interpolated. By hand, fits at 13.5 and 63.5 °C on
+the tt run's header and cells (schematic blocks, 18aa9a5) gave balance codes of 43.661 and
+54.868, where the plant of the stored tt readings gives 43.656 and 54.674, and the swing at those
+codes within 0.06%.
+
 ss_cold still fails. From the plants of these runs, the swing at the balance code rises from
 604.4 mVppd at 0 °C to 631.6 mVppd at 100 °C (+4.5%) at the slow corners, while the main path
 stays within 0.2 points of the replica (main over twice the replica −7.66, −7.55 and −7.72% at 0,
