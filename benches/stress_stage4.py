@@ -7,7 +7,7 @@ import numpy as np
 
 import buffer_deck as deck
 import buffer_measure as measure
-from enspex import spice, stress
+from enspex import characterise, spice, stress
 
 UI = 100e-12
 SLOW_BIT = 10e-9
@@ -26,10 +26,6 @@ EMPHASIS_RATIO = 2.0
 EMPHASIS_TAILS = {"main": ["XQ2T0", "XQ2T1", "XQ2T2"], "a": ["XQAT0", "XQAT1", "XQAT2"],
                   "b": ["XQBT0", "XQBT1", "XQBT2"]}
 
-# The main tail is raised until the settled swing reaches 660 mVppd, the top of the specification's swing range,
-# to stand in for the swing code at the upper edge of its window.
-SWING_TOP = 0.66
-
 # instances as the bench deck connects them
 PREDRIVER = ("tx_predriver", "xpre", ["inp", "inn", "s1p", "s1n", "ibpre", "vccb", "vdd", "0"])
 DRIVER = ("tx_driver", "xdrv", ["s1p", "s1n", "corep", "coren", "imain", "iemph_a", "iemph_b", "ibias3", "ibias4",
@@ -41,11 +37,36 @@ def device_at(path, quantity):
     return f"@q.{path}.qnpn13g2[{quantity}]"
 
 
-def calibrate(header, netlist, folder):
+def conditions():
+    """(temperature in C, vcc, vdd) of the corner."""
+    names = ("SIGNOFF_TEMP", "SIGNOFF_VCC", "SIGNOFF_VDD")
+    try:
+        return tuple(float(os.environ[name]) for name in names)
+    except (KeyError, ValueError) as error:
+        raise measure.MeasureError(f"corner conditions missing from the environment: {error}") from None
+
+
+def swing_bound(header, netlist, folder):
+    """The parts of the swing bound at the corner, and the characterisation's CPU seconds.
+
+    The loop plant is characterised on the corner's nominal devices, without slopes, and the bound
+    starts from its swing at the balance code.
+    """
+    temp_c, vcc, vdd = conditions()
+    params, _, _, cpu = characterise.characterise(header, netlist, folder / "characterise", temp_c, vcc, vdd,
+                                                  slopes=False)
+    nominal, step, balance = stress.calibrated_swing(params, temp_c, vcc, vdd)
+    parts = stress.swing_bound(nominal, step, stress.random_share(), stress.SUPPLY_STEP_PCT)
+    parts["balance_code"] = balance
+    return parts, cpu
+
+
+def calibrate(header, netlist, folder, swing):
     """IREF of the bias_gen copies that feed imain and the emphasis lines, from DC sweeps.
 
-    The main line is raised until the settled swing reaches SWING_TOP. The emphasis lines are then
-    raised until both emphasis tails together carry EMPHASIS_RATIO times the main tail found there.
+    The main line is raised until the settled swing reaches swing (V peak to peak). The emphasis
+    lines are then raised until both emphasis tails together carry EMPHASIS_RATIO times the main
+    tail found there.
     """
     tails = {path: " + ".join(device_at(f"xdrv.{name.lower()}", "ic") for name in names)
              for path, names in EMPHASIS_TAILS.items()}
@@ -68,7 +89,7 @@ wrdata {tables['emphasis']} tail
     deck.run(text, folder, "stress_dc")
 
     reference, columns = spice.read_wrdata(tables["imain"], 1)
-    found = {"main": measure.first_crossing(reference, columns[:, 0], SWING_TOP / 2)}
+    found = {"main": measure.first_crossing(reference, columns[:, 0], swing / 2)}
     reference, columns = spice.read_wrdata(tables["main"], 1)
     main_tail = float(np.interp(found["main"], reference, columns[:, 0]))
     reference, columns = spice.read_wrdata(tables["emphasis"], 1)
@@ -105,7 +126,8 @@ def slow_edges(marks):
 
 def main():
     header, netlist, folder = deck.environment()
-    references, main_tail = calibrate(header, netlist, folder)
+    bound, characterise_cpu = swing_bound(header, netlist, folder)
+    references, main_tail = calibrate(header, netlist, folder, bound["swing_bound_mvppd"] * 1e-3)
 
     cells = Path(netlist).read_text()
     npn = {}
@@ -184,10 +206,14 @@ wrdata {net_table} {net_vectors}
     figures = stress.stage4_figures(vbc_max, terminal, lv_worst, stage4, current_p, current_n, levels, corner)
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")
+    for name, value in bound.items():
+        print(f"{name} = {value:.2f}")
     for key, value in references.items():
         print(f"reference_{key}_ua = {value * 1e6:.2f}")
     print(f"main_tail_ma = {main_tail * 1e3:.3f}")
+    print(f"characterise_cpu_s = {characterise_cpu:.1f}")
     print(f"cpu_s = {cpu:.1f}")
+    print(f"total_cpu_s = {deck.cpu_seconds():.1f}")
     print("closest other npn (internal Vbc, terminal Vce): " + ", ".join(
         f"{path} {vbc_max[path]:.3f} {terminal[path].vce:.3f}"
         for path in stress.closest_others(vbc_max, terminal, stage4)))
@@ -198,6 +224,7 @@ wrdata {net_table} {net_vectors}
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (spice.SimulationError, measure.MeasureError, stress.StressError) as error:
+    except (spice.SimulationError, measure.MeasureError, stress.StressError,
+            characterise.CharacteriseError) as error:
         print(f"stress_stage4 failed: {error}")
         sys.exit(1)

@@ -1,7 +1,10 @@
 """Figures of the stage 4 stress bench, taken from its waveform tables."""
+import math
 from collections import namedtuple
 
 import numpy as np
+
+from enspex import plant
 
 # device rules at every corner
 VBC_INTERNAL_LIMIT = 0.5
@@ -16,6 +19,14 @@ STAGE4_LIMITS = {"vbc_internal_max_v": VBC_INTERNAL_LIMIT, "vce_max_v": VCE_LIMI
 PEAK_LIMIT = {"ss_cold": 2.6}
 
 Terminal = namedtuple("Terminal", "vce vbe")
+
+# The random lines of the swing error budget, each at 3 sigma in percent of the calibrated swing
+# (ENSPEX TX lane architecture, Calibration and emphasis control, swing error table).
+RANDOM_LINES_PCT = {"main tail against its copy": 0.8, "replica tail and strings": 2.1,
+                    "main path gain resistors": 1.8, "offsets after the four-state mean": 1.0,
+                    "divider mismatch": 1.0}
+# A 5% step of either supply, open loop, in percent of the swing (same section, drift budget).
+SUPPLY_STEP_PCT = 2.0
 
 # amplitudes that the bench takes from its pad and stage 2 waveforms
 LEVELS = ("swing", "stage2_swing", "drift", "pad_peak", "stage2_peak", "fast_stage2", "fast_pads", "slow_pads",
@@ -39,7 +50,10 @@ def _wave(name, values):
 
 
 def _positive(name, value):
-    value = float(value)
+    try:
+        value = float(value)
+    except (TypeError, ValueError):
+        raise StressError(f"{name} is not a number: {value!r}") from None
     if not np.isfinite(value) or value <= 0:
         raise StressError(f"{name} must be positive, got {value}")
     return value
@@ -261,3 +275,57 @@ def stage4_figures(vbc, terminal, lv, stage4, current_p, current_n, levels, corn
     figures["others_limit_misses"] = others_limit_misses(vbc, terminal, lv, stage4)
     figures["devices_checked"] = len(terminal) + len(lv)
     return figures
+
+
+# swing bound of the stage 4 rating
+
+def random_share(lines=RANDOM_LINES_PCT):
+    """Root sum of squares of the random budget lines, as a share of the swing."""
+    if not lines:
+        raise StressError("no random budget line")
+    try:
+        values = [float(value) for value in lines.values()]
+    except (TypeError, ValueError):
+        raise StressError(f"random budget lines must be numbers: {lines}") from None
+    if not all(math.isfinite(value) and value >= 0 for value in values):
+        raise StressError(f"random budget lines must be finite and not negative: {lines}")
+    return math.sqrt(sum(value ** 2 for value in values)) / 100
+
+
+def calibrated_swing(params, temp_c, vcc, vdd):
+    """(swing at the balance code in mVppd, one DAC step there in mV, balance code) of a plant.
+
+    The balance code is where the offset-free replica meets the reference, so it is the code the
+    four-state mean trains on nominal devices to within half a step.
+    """
+    if params is None:
+        raise StressError("no plant")
+    balance = float(plant.balance_code(params, temp_c, vcc, vdd))
+    if not math.isfinite(balance) or not 0 <= balance <= 127:
+        raise StressError(f"the balance code reads {balance}")
+    swing = float(plant.swing_mvppd(params, balance, temp_c, vcc, vdd))
+    step = float(plant.swing_mvppd(params, balance + 1, temp_c, vcc, vdd)) - swing
+    if not (math.isfinite(swing) and swing > 0 and math.isfinite(step) and step > 0):
+        raise StressError(f"the plant gives {swing} mVppd with a step of {step} mV")
+    return swing, step, balance
+
+
+def swing_bound(nominal_mvppd, step_mvppd, random, supply_pct):
+    """The parts of the swing bound and their sum, in mVppd.
+
+    The bound is the nominal calibrated swing, plus the random budget at 3 sigma (random, a share)
+    and the open-loop supply step (supply_pct) as shares of it, plus one DAC step.
+    """
+    nominal = _positive("nominal swing", nominal_mvppd)
+    step = _positive("DAC step", step_mvppd)
+    try:
+        random = float(random)
+        supply = float(supply_pct) / 100
+    except (TypeError, ValueError):
+        raise StressError(f"budget shares are not numbers: {random!r}, {supply_pct!r}") from None
+    if not (math.isfinite(random) and random >= 0 and math.isfinite(supply) and supply >= 0):
+        raise StressError(f"budget shares must be finite and not negative: {random}, {supply}")
+    parts = {"nominal_swing_mvppd": nominal, "random_3sigma_mvppd": nominal * random,
+             "dac_step_mvppd": step, "supply_step_mvppd": nominal * supply}
+    parts["swing_bound_mvppd"] = sum(parts.values())
+    return parts

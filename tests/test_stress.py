@@ -2,7 +2,7 @@
 import numpy as np
 import pytest
 
-from enspex import stress
+from enspex import plant, stress
 from enspex.stress import StressError, Terminal
 
 STAGE4 = ["xdrv.xq4p0", "xdrv.xq4n0"]
@@ -331,3 +331,68 @@ def test_stage4_limit_misses_at_the_edges():
     assert stress.stage4_limit_misses(dict(passing, peak_ratio=2.61), "tt") == 0
     with pytest.raises(StressError):
         stress.stage4_limit_misses({"vce_max_v": 1.0}, "tt")
+
+
+# swing bound of the stage 4 rating
+
+def test_random_share_is_the_root_sum_of_squares():
+    assert stress.random_share({"a": 3.0, "b": 4.0}) == pytest.approx(0.05, rel=1e-12)
+    assert stress.random_share({"a": 4.0, "b": 3.0}) == pytest.approx(0.05, rel=1e-12)
+    expected = np.sqrt(0.8 ** 2 + 2.1 ** 2 + 1.8 ** 2 + 1.0 ** 2 + 1.0 ** 2) / 100
+    assert stress.random_share() == pytest.approx(expected, rel=1e-12)
+
+
+@pytest.mark.parametrize("lines", [None, {}, {"a": -1.0}, {"a": float("nan")}, {"a": "x"}])
+def test_random_share_refuses_a_missing_or_garbled_line(lines):
+    with pytest.raises(StressError):
+        stress.random_share(lines)
+
+
+def test_calibrated_swing_of_the_budget_plant():
+    # 50 uA over 6 kOhm against an eighth of the tail into 200 Ohm at gain 2 balances at 6 mA,
+    # code (6 - 3.6) / 0.0378, and 2 x 2 x 6 mA into 25 Ohm is 600 mVppd
+    swing, step, balance = stress.calibrated_swing(plant.PlantParams(), 27.0, 2.5, 1.2)
+    assert balance == pytest.approx(2.4 / 0.0378, rel=1e-9)
+    assert swing == pytest.approx(600.0, rel=1e-9)
+    assert step == pytest.approx(3.78, rel=1e-9)
+
+
+def test_calibrated_swing_follows_the_step_and_the_termination():
+    swing, step, balance = stress.calibrated_swing(plant.PlantParams(dac_lsb_ua=75.6), 27.0, 2.5, 1.2)
+    assert (swing, step, balance) == pytest.approx((600.0, 7.56, 2.4 / 0.0756), rel=1e-9)
+    swing, step, _ = stress.calibrated_swing(plant.PlantParams(rterm_ohm=100.0), 27.0, 2.5, 1.2)
+    assert (swing, step) == pytest.approx((800.0, 5.04), rel=1e-9)
+
+
+def test_calibrated_swing_refuses_a_missing_plant_or_a_balance_off_the_code_range():
+    with pytest.raises(StressError):
+        stress.calibrated_swing(None, 27.0, 2.5, 1.2)
+    with pytest.raises(StressError):
+        stress.calibrated_swing(plant.PlantParams(rref_ohm=20000.0), 27.0, 2.5, 1.2)
+    with pytest.raises(StressError):
+        stress.calibrated_swing(plant.PlantParams(rref_ohm=2000.0), 27.0, 2.5, 1.2)
+
+
+def test_swing_bound_adds_every_part():
+    parts = stress.swing_bound(600.0, 4.0, random=0.03, supply_pct=2.0)
+    assert parts["nominal_swing_mvppd"] == pytest.approx(600.0)
+    assert parts["random_3sigma_mvppd"] == pytest.approx(18.0)
+    assert parts["dac_step_mvppd"] == pytest.approx(4.0)
+    assert parts["supply_step_mvppd"] == pytest.approx(12.0)
+    assert parts["swing_bound_mvppd"] == pytest.approx(634.0)
+
+
+def test_swing_bound_of_the_budget():
+    parts = stress.swing_bound(500.0, 3.0, stress.random_share(), stress.SUPPLY_STEP_PCT)
+    assert parts["random_3sigma_mvppd"] == pytest.approx(500.0 * stress.random_share())
+    assert parts["supply_step_mvppd"] == pytest.approx(500.0 * stress.SUPPLY_STEP_PCT / 100)
+    assert parts["swing_bound_mvppd"] == pytest.approx(500.0 * (1.02 + stress.random_share()) + 3.0)
+
+
+@pytest.mark.parametrize("arguments", [(None, 4.0, 0.03, 2.0), (600.0, None, 0.03, 2.0), (-600.0, 4.0, 0.03, 2.0),
+                                       (600.0, 0.0, 0.03, 2.0), (600.0, float("nan"), 0.03, 2.0),
+                                       (600.0, 4.0, None, 2.0), (600.0, 4.0, -0.01, 2.0), (600.0, 4.0, 0.03, None),
+                                       (600.0, 4.0, 0.03, float("inf")), (600.0, 4.0, 0.03, "2%")])
+def test_swing_bound_refuses_a_missing_or_garbled_part(arguments):
+    with pytest.raises(StressError):
+        stress.swing_bound(*arguments)

@@ -58,3 +58,22 @@ def test_slow_edges_refuse_a_run_that_ends_on_the_last_edge():
     marks = dict(marks, end=marks["end"] - stress_stage4.SLOW_BIT)
     with pytest.raises(measure.MeasureError):
         stress_stage4.slow_edges(marks)
+
+
+def test_conditions_come_from_the_corner(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_TEMP", "100")
+    monkeypatch.setenv("SIGNOFF_VCC", "2.375")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.14")
+    assert stress_stage4.conditions() == (100.0, 2.375, 1.14)
+
+
+@pytest.mark.parametrize("value", [None, "", "hot"])
+def test_conditions_refuse_a_missing_or_garbled_value(monkeypatch, value):
+    monkeypatch.setenv("SIGNOFF_TEMP", "0")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.26")
+    if value is None:
+        monkeypatch.delenv("SIGNOFF_VCC", raising=False)
+    else:
+        monkeypatch.setenv("SIGNOFF_VCC", value)
+    with pytest.raises(measure.MeasureError):
+        stress_stage4.conditions()
