@@ -21,10 +21,10 @@ HOLD = 1e-9
 MAX_STEP = "4p"
 COUNT4 = 32
 
-# Emphasis full scale: twice the main tail in all, split evenly over the two paths.
-EMPHASIS_RATIO = 2.0
-EMPHASIS_TAILS = {"main": ["XQ2T0", "XQ2T1", "XQ2T2"], "a": ["XQAT0", "XQAT1", "XQAT2"],
-                  "b": ["XQBT0", "XQBT1", "XQBT2"]}
+# Index 31 of the emphasis table in double mode puts code 31 on both paths.
+TOP_CODES = (31, 31)
+# tails of the main and emphasis lines, by the tx_driver port their bases sit on
+TAIL_LINES = {"main": "imain", "a": "iemph_a", "b": "iemph_b"}
 
 # instances as the bench deck connects them
 PREDRIVER = ("tx_predriver", "xpre", ["inp", "inn", "s1p", "s1n", "ibpre", "vccb", "vdd", "0"])
@@ -61,25 +61,25 @@ def swing_bound(header, netlist, folder):
     return parts, cpu
 
 
-def calibrate(header, netlist, folder, swing):
+def calibrate(header, netlist, folder, swing, tails):
     """IREF of the bias_gen copies that feed imain and the emphasis lines, from DC sweeps.
 
     The main line is raised until the settled swing reaches swing (V peak to peak). The emphasis
-    lines are then raised until both emphasis tails together carry EMPHASIS_RATIO times the main
-    tail found there.
+    lines are then raised until both emphasis tails together carry the top index's share of the
+    main tail found there. tails holds the tail devices of each line, as TAIL_LINES names them.
     """
-    tails = {path: " + ".join(device_at(f"xdrv.{name.lower()}", "ic") for name in names)
-             for path, names in EMPHASIS_TAILS.items()}
-    saves = " ".join(device_at(f"xdrv.{name.lower()}", "ic") for names in EMPHASIS_TAILS.values() for name in names)
+    ratio = stress.emphasis_ratio(TOP_CODES)
+    sums = {path: " + ".join(device_at(name, "ic") for name in names) for path, names in tails.items()}
+    saves = " ".join(device_at(name, "ic") for names in tails.values() for name in names)
     tables = {key: folder / f"stress_dc_{key}.txt" for key in ("imain", "main", "emphasis")}
     control = f"""save v(padp) v(padn) {saves}
 dc IREFmain {SWEEP[0]:.4e} {SWEEP[-1]:.4e} 2e-6
 let differential = abs(v(padp) - v(padn))
-let tail = {tails['main']}
+let tail = {sums['main']}
 wrdata {tables['imain']} differential
 wrdata {tables['main']} tail
 dc IREFemph {SWEEP[0]:.4e} {SWEEP[-1]:.4e} 2e-6
-let tail = {tails['a']} + {tails['b']}
+let tail = {sums['a']} + {sums['b']}
 wrdata {tables['emphasis']} tail
 """
     lines = deck.bias_gen_lines(main=50e-6, emphasis=50e-6)
@@ -93,7 +93,7 @@ wrdata {tables['emphasis']} tail
     reference, columns = spice.read_wrdata(tables["main"], 1)
     main_tail = float(np.interp(found["main"], reference, columns[:, 0]))
     reference, columns = spice.read_wrdata(tables["emphasis"], 1)
-    found["emphasis"] = measure.first_crossing(reference, columns[:, 0], main_tail * EMPHASIS_RATIO)
+    found["emphasis"] = measure.first_crossing(reference, columns[:, 0], main_tail * ratio)
     return found, main_tail
 
 
@@ -126,9 +126,6 @@ def slow_edges(marks):
 
 def main():
     header, netlist, folder = deck.environment()
-    bound, characterise_cpu = swing_bound(header, netlist, folder)
-    references, main_tail = calibrate(header, netlist, folder, bound["swing_bound_mvppd"] * 1e-3)
-
     cells = Path(netlist).read_text()
     npn = {}
     lv = {}
@@ -142,6 +139,11 @@ def main():
     others = sorted(path for path in npn if path not in stage4)
     watched = stage4 + others
     nets = sorted({net for terminals in list(npn.values()) + list(lv.values()) for net in terminals} - {"0"})
+    driver = {path: nets_of for path, nets_of in npn.items() if path.startswith("xdrv.")}
+    tails = {path: stress.line_tails(driver, line) for path, line in TAIL_LINES.items()}
+
+    bound, characterise_cpu = swing_bound(header, netlist, folder)
+    references, main_tail = calibrate(header, netlist, folder, bound["swing_bound_mvppd"] * 1e-3, tails)
 
     intervals, marks = pattern()
     vbc = [device_at(path, "vbc") for path in watched]

@@ -277,7 +277,33 @@ def stage4_figures(vbc, terminal, lv, stage4, current_p, current_n, levels, corn
     return figures
 
 
-# swing bound of the stage 4 rating
+# stimulus of the stage 4 rating
+
+def line_tails(terminals, line):
+    """Devices whose base is on a bias line and whose collector is not, sorted by name."""
+    if not terminals:
+        raise StressError("no npn13G2 terminals")
+    tails = []
+    for device, nets in terminals.items():
+        if len(nets) != 3:
+            raise StressError(f"{device}: {len(nets)} nets, not collector, base and emitter")
+        collector, base, _ = nets
+        if base == line and collector != line:
+            tails.append(device)
+    if not tails:
+        raise StressError(f"no tail on {line}")
+    return sorted(tails)
+
+
+def emphasis_ratio(codes, units=32):
+    """Both emphasis tails over the main tail, with each path at (0.5 + code) / units of it."""
+    if codes is None or not list(codes):
+        raise StressError("no emphasis code")
+    codes = list(codes)
+    for code in codes:
+        if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code < units:
+            raise StressError(f"emphasis code {code!r} is outside 0 to {units - 1}")
+    return sum((0.5 + code) / units for code in codes)
 
 def random_share(lines=RANDOM_LINES_PCT):
     """Root sum of squares of the random budget lines, as a share of the swing."""

@@ -396,3 +396,37 @@ def test_swing_bound_of_the_budget():
 def test_swing_bound_refuses_a_missing_or_garbled_part(arguments):
     with pytest.raises(StressError):
         stress.swing_bound(*arguments)
+
+
+# stimulus of the stage 4 rating
+
+def test_line_tails_take_the_devices_with_their_base_on_the_line():
+    terminals = {"xdrv.xq2t1": ("emit2", "imain", "t1"), "xdrv.xq2t0": ("emit2", "imain", "t0"),
+                 "xdrv.xqd": ("imain", "imain", "d"), "xdrv.xqat0": ("emit_a", "iemph_a", "ta"),
+                 "xdrv.xqf": ("vcc", "imain_x", "imain")}
+    assert stress.line_tails(terminals, "imain") == ["xdrv.xq2t0", "xdrv.xq2t1"]
+    assert stress.line_tails(dict(reversed(list(terminals.items()))), "imain") == ["xdrv.xq2t0", "xdrv.xq2t1"]
+    assert stress.line_tails(terminals, "iemph_a") == ["xdrv.xqat0"]
+
+
+def test_line_tails_refuse_a_line_without_tails_or_garbled_terminals():
+    with pytest.raises(StressError):
+        stress.line_tails({"xdrv.xq1": ("c", "imain", "e")}, "iemph_b")
+    with pytest.raises(StressError):
+        stress.line_tails({}, "imain")
+    with pytest.raises(StressError):
+        stress.line_tails({"xdrv.xq1": ("c", "imain")}, "imain")
+
+
+def test_emphasis_ratio_of_the_top_index_and_the_floor():
+    assert stress.emphasis_ratio((31, 31)) == pytest.approx(63 / 32, rel=1e-12)
+    assert stress.emphasis_ratio((31, 0)) == pytest.approx(32 / 32, rel=1e-12)
+    assert stress.emphasis_ratio((0, 31)) == pytest.approx(1.0, rel=1e-12)
+    assert stress.emphasis_ratio((0, 0)) == pytest.approx(1 / 32, rel=1e-12)
+    assert stress.emphasis_ratio((15,), units=16) == pytest.approx(15.5 / 16, rel=1e-12)
+
+
+@pytest.mark.parametrize("codes", [(), (32, 31), (-1, 31), (31.0, 31), (True, 31), None])
+def test_emphasis_ratio_refuses_a_missing_or_garbled_code(codes):
+    with pytest.raises(StressError):
+        stress.emphasis_ratio(codes)
