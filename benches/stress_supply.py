@@ -1,4 +1,5 @@
-"""Supply sequencing of the output buffer: sg13_lv terminal voltages with vcc up and vdd or IREF down."""
+"""Supply sequencing of the output buffer: sg13_lv terminal voltages with bias_gen through every supply,
+IREF and enable state."""
 import os
 import sys
 from pathlib import Path
@@ -18,8 +19,16 @@ RAMP = 100e-9
 HOLD = 1e-6
 REFERENCE = 50e-6
 
-# supply states for the DC points: (vcc on, vdd on, IREF on)
-STATES = [(1, 0, 0), (1, 1, 0), (0, 1, 1), (0, 1, 0), (1, 1, 1)]
+# supply states for the DC points: (vcc on, vdd on, IREF on, en on); en can be high only with vdd up
+STATES = [(1, 0, 0, 0), (1, 1, 0, 1), (1, 1, 0, 0), (1, 1, 1, 0), (0, 1, 1, 1), (0, 1, 0, 0), (1, 1, 1, 1)]
+
+# Start of each ramp in the transient orders. IREF comes from the chip's bias block on vdd. In
+# iref_last vcc rises with vdd up, IREF open and en low, and IREF and then en come up after it.
+ORDERS = {
+    "vcc_first": {"vcc": 0.0, "vdd": HOLD, "iref": HOLD + RAMP, "en": HOLD},
+    "vdd_first": {"vcc": HOLD, "vdd": 0.0, "iref": RAMP, "en": 0.0},
+    "iref_last": {"vcc": HOLD, "vdd": 0.0, "iref": 2 * HOLD, "en": 3 * HOLD},
+}
 
 
 def buffer_devices(netlist_text, deck_text):
@@ -51,15 +60,24 @@ def ramp(start, high):
     return f"PWL(0 0 {start:.4e} 0 {start + RAMP:.4e} {high})"
 
 
-def sequenced(text, vcc_start, vdd_start):
-    """Supplies and IREF as ramps; IREF and en follow vdd, and the input source follows vcc."""
-    text = deck.swap(text, "VCCB vccb 0 {vcc}", f"VCCB vccb 0 {ramp(vcc_start, '{vcc}')}")
+def stop_time(starts):
+    """End of a transient order: the last ramp, then HOLD for the lines to settle."""
+    return max(starts.values()) + RAMP + HOLD
+
+
+def sequenced(text, starts):
+    """Supplies, IREF and en as ramps from their start times; the input source follows vcc."""
+    if set(starts) != {"vcc", "vdd", "iref", "en"}:
+        raise measure.MeasureError(f"an order needs vcc, vdd, iref and en, not {sorted(starts)}")
+    if starts["en"] < starts["vdd"]:
+        raise measure.MeasureError("en cannot rise before vdd")
+    text = deck.swap(text, "VCCB vccb 0 {vcc}", f"VCCB vccb 0 {ramp(starts['vcc'], '{vcc}')}")
     text = deck.swap(text, "VCCR vccr 0 {vcc}", "VCCR vccr vccb 0")
-    text = deck.swap(text, "VDD vdd 0 {vdd}", f"VDD vdd 0 {ramp(vdd_start, '{vdd}')}")
+    text = deck.swap(text, "VDD vdd 0 {vdd}", f"VDD vdd 0 {ramp(starts['vdd'], '{vdd}')}")
     text = deck.swap(text, "VTP tp 0 {vcc}", "VTP tp vccb 0")
     text = deck.swap(text, "VTN tn 0 {vcc}", "VTN tn vccb 0")
-    text = deck.swap(text, "IREF 0 iref 50u", f"IREF 0 iref {ramp(vdd_start + RAMP, f'{REFERENCE:.4e}')}")
-    return deck.swap(text, "VEN en 0 {vdd}", "VEN en vdd 0")
+    text = deck.swap(text, "IREF 0 iref 50u", f"IREF 0 iref {ramp(starts['iref'], f'{REFERENCE:.4e}')}")
+    return deck.swap(text, "VEN en 0 {vdd}", f"VEN en 0 {ramp(starts['en'], '{vdd}')}")
 
 
 def pair_expressions(devices):
@@ -76,15 +94,15 @@ def pair_expressions(devices):
 
 
 def transient(header, netlist, folder, order, devices):
-    first, second = (0.0, HOLD) if order == "vcc_first" else (HOLD, 0.0)
-    stop = 2 * HOLD + 2 * RAMP
+    starts = ORDERS[order]
+    stop = stop_time(starts)
     names, lets = pair_expressions(devices)
     table = folder / f"stress_supply_{order}.txt"
     control = "run\n" + "\n".join(lets) + f"\nwrdata {table} {' '.join(names)}\n"
     # Gear integration, because the trapezoidal rule stalled on bias_gen's followers as IREF came up.
     text = deck.buffer_deck(header, netlist, [(1, stop)], stop, step="50p", max_step="2n", control=control,
                             lines=deck.bias_gen_lines(), extra=".option method=gear\n")
-    text = sequenced(text, first, second)
+    text = sequenced(text, starts)
     deck.run(text, folder, f"stress_supply_{order}")
     _, columns = spice.read_wrdata(table, len(names))
     return worst(columns)
@@ -103,14 +121,16 @@ def static(header, netlist, folder, devices):
     vcc, vdd = supplies()
     control = ""
     tables = []
-    for index, (vcc_on, vdd_on, iref_on) in enumerate(STATES):
+    for index, (vcc_on, vdd_on, iref_on, en_on) in enumerate(STATES):
+        if en_on and not vdd_on:
+            raise measure.MeasureError("en cannot be high with vdd down")
         table = folder / f"stress_supply_state{index}.txt"
         tables.append(table)
         control += (f"alter VCCB dc = {vcc_on * vcc}\nalter VDD dc = {vdd_on * vdd}\n"
-                    f"alter IREF dc = {iref_on * REFERENCE:.4e}\nop\n" + "\n".join(lets) + f"\nwrdata {table} {' '.join(names)}\n")
+                    f"alter IREF dc = {iref_on * REFERENCE:.4e}\nalter VEN dc = {en_on * vdd}\nop\n"
+                    + "\n".join(lets) + f"\nwrdata {table} {' '.join(names)}\n")
     text = deck.buffer_deck(header, netlist, [(1, 1e-9)], 1e-9, control=control, lines=deck.bias_gen_lines())
     text = deck.swap(text, ".tran", "* .tran")
-    text = deck.swap(text, "VEN en 0 {vdd}", "VEN en vdd 0")
     text = deck.swap(text, "VCCR vccr 0 {vcc}", "VCCR vccr vccb 0")
     text = deck.swap(text, "VTP tp 0 {vcc}", "VTP tp vccb 0")
     text = deck.swap(text, "VTN tn 0 {vcc}", "VTN tn vccb 0")
@@ -122,37 +142,18 @@ def static(header, netlist, folder, devices):
     return results
 
 
-def lines_off(header, netlist, folder, devices):
-    """Every line at zero with vcc up, vdd down then up, as if bias_gen were down."""
-    names, lets = pair_expressions(devices)
-    _, vdd = supplies()
-    lines = "".join(deck.npn_line(name, 0.0) for name in ("ibpre", "imain", "iemph_a", "iemph_b", "ibias3"))
-    lines += deck.nmos_line("ibias4", 0.0)
-    tables = [folder / f"stress_supply_lines_off{index}.txt" for index in range(2)]
-    control = "".join(f"alter VDD dc = {level}\nop\n" + "\n".join(lets) + f"\nwrdata {table} {' '.join(names)}\n"
-                      for level, table in zip((0.0, vdd), tables))
-    text = deck.buffer_deck(header, netlist, [(1, 1e-9)], 1e-9, control=control, lines=lines)
-    text = deck.swap(text, ".tran", "* .tran")
-    deck.run(text, folder, "stress_supply_lines_off")
-    results = []
-    for table in tables:
-        _, columns = spice.read_wrdata(table, len(names))
-        results.append(worst(columns))
-    return results
-
-
-def figures(states, off, vcc_first, vdd_first, devices):
-    """Printed figures from the worst terminal voltage of each run."""
-    if len(states) != len(STATES) or len(off) != 2:
-        raise measure.MeasureError(f"{len(states)} supply states and {len(off)} lines-off points")
+def figures(states, orders, devices):
+    """Printed figures from the worst terminal voltage of each operating point and transient order."""
+    if len(states) != len(STATES) or set(orders) != set(ORDERS):
+        raise measure.MeasureError(f"{len(states)} supply states and the orders {sorted(orders)}")
+    if not devices:
+        raise measure.MeasureError("no sg13_lv device was checked")
     result = {}
-    for (vcc_on, vdd_on, iref_on), value in zip(STATES, states):
-        result[f"lv_state_vcc{vcc_on}_vdd{vdd_on}_iref{iref_on}_v"] = float(value)
-    result["lv_vcc_first_v"] = float(vcc_first)
-    result["lv_vdd_first_v"] = float(vdd_first)
-    result["lv_lines_off_vdd0_v"] = float(off[0])
-    result["lv_lines_off_vdd1_v"] = float(off[1])
-    largest = max(list(states) + list(off) + [vcc_first, vdd_first])
+    for (vcc_on, vdd_on, iref_on, en_on), value in zip(STATES, states):
+        result[f"lv_state_vcc{vcc_on}_vdd{vdd_on}_iref{iref_on}_en{en_on}_v"] = float(value)
+    for order in ORDERS:
+        result[f"lv_{order}_v"] = float(orders[order])
+    largest = max(list(states) + list(orders.values()))
     result["lv_terminal_max_v"] = float(largest)
     result["lv_limit_misses"] = int(largest > LIMIT)
     result["lv_devices"] = len(devices)
@@ -164,11 +165,10 @@ def main():
     sample = deck.buffer_deck(header, netlist, [(1, 1e-9)], 1e-9, lines=deck.bias_gen_lines())
     devices = buffer_devices(Path(netlist).read_text(), sample)
     states = static(header, netlist, folder, devices)
-    off = lines_off(header, netlist, folder, devices)
-    vcc_first = transient(header, netlist, folder, "vcc_first", devices)
-    vdd_first = transient(header, netlist, folder, "vdd_first", devices)
-    for name, value in figures(states, off, vcc_first, vdd_first, devices).items():
+    orders = {order: transient(header, netlist, folder, order, devices) for order in ORDERS}
+    for name, value in figures(states, orders, devices).items():
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+    print(f"cpu_s = {deck.cpu_seconds():.1f}")
     return 0
 
 

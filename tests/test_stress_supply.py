@@ -69,17 +69,82 @@ def test_worst_takes_the_largest_magnitude_from_a_table(tmp_path):
 
 
 def test_figures_take_the_largest_of_every_run():
-    states = [0.7, 0.75, 0.2, 0.3, 1.21]
+    states = [0.7, 0.75, 0.74, 0.58, 0.2, 0.3, 1.21]
+    orders = {"vcc_first": 1.43, "vdd_first": 0.9, "iref_last": 1.1}
     devices = [("xdrv.xm4", "xdrv.tail4", "ibias4", "0", "0")]
-    figures = stress_supply.figures(states, [1.43, 0.9], 1.1, 1.0, devices)
-    assert figures["lv_state_vcc1_vdd0_iref0_v"] == 0.7
-    assert figures["lv_state_vcc1_vdd1_iref1_v"] == 1.21
-    assert figures["lv_lines_off_vdd0_v"] == 1.43
+    figures = stress_supply.figures(states, orders, devices)
+    assert figures["lv_state_vcc1_vdd0_iref0_en0_v"] == 0.7
+    assert figures["lv_state_vcc1_vdd1_iref0_en0_v"] == 0.74
+    assert figures["lv_state_vcc1_vdd1_iref1_en1_v"] == 1.21
+    assert figures["lv_vcc_first_v"] == 1.43
+    assert figures["lv_iref_last_v"] == 1.1
     assert figures["lv_terminal_max_v"] == 1.43
     assert figures["lv_limit_misses"] == 1
     assert figures["lv_devices"] == 1
-    figures = stress_supply.figures(states, [0.5, 0.9], 1.1, 1.3, devices)
+    figures = stress_supply.figures(states, dict(orders, vcc_first=0.5, iref_last=1.3), devices)
     assert figures["lv_terminal_max_v"] == 1.3
     assert figures["lv_limit_misses"] == 0
+    figures = stress_supply.figures(states[::-1], dict(orders, vcc_first=0.5), devices)
+    assert figures["lv_state_vcc1_vdd0_iref0_en0_v"] == 1.21
+    assert figures["lv_terminal_max_v"] == 1.21
+
+
+def test_figures_refuse_a_missing_run_or_no_device():
+    states = [0.7, 0.75, 0.74, 0.58, 0.2, 0.3, 1.21]
+    orders = {"vcc_first": 0.8, "vdd_first": 0.6, "iref_last": 0.7}
+    devices = [("xdrv.xm4", "xdrv.tail4", "ibias4", "0", "0")]
     with pytest.raises(buffer_measure.MeasureError):
-        stress_supply.figures(states[:4], [0.5, 0.9], 1.1, 1.3, devices)
+        stress_supply.figures(states[:-1], orders, devices)
+    with pytest.raises(buffer_measure.MeasureError):
+        stress_supply.figures(states, {"vcc_first": 0.8, "vdd_first": 0.6}, devices)
+    with pytest.raises(buffer_measure.MeasureError):
+        stress_supply.figures(states, orders, [])
+
+
+def test_every_state_keeps_en_low_while_vdd_is_down():
+    assert all(vdd_on or not en_on for _, vdd_on, _, en_on in stress_supply.STATES)
+    assert (1, 1, 0, 0) in stress_supply.STATES
+    assert (1, 0, 0, 0) in stress_supply.STATES
+
+
+# a bias_gen bench as the buffer deck writes it, before the ramps
+SUPPLY_DECK = """VCCB vccb 0 {vcc}
+VCCR vccr 0 {vcc}
+VDD vdd 0 {vdd}
+IREF 0 iref 50u
+RIREF iref 0 1Meg
+VEN en 0 {vdd}
+XBIAS iref ib_tree ib_clk ib_lvl ibpre imain iemph_a iemph_b ibias3 ibias4 en vccr vdd 0 bias_gen
+VTP tp 0 {vcc}
+VTN tn 0 {vcc}
+"""
+
+
+def ramp_start(text, source):
+    line = next(line for line in text.splitlines() if line.startswith(source + " "))
+    values = line[line.index("PWL(") + 4:line.index(")")].split()
+    return float(values[2]), float(values[4]) - float(values[2])
+
+
+def test_iref_last_brings_vcc_up_with_iref_open_and_en_low():
+    starts = stress_supply.ORDERS["iref_last"]
+    text = stress_supply.sequenced(SUPPLY_DECK, starts)
+    vdd, ramp = ramp_start(text, "VDD")
+    vcc, _ = ramp_start(text, "VCCB")
+    iref, _ = ramp_start(text, "IREF")
+    en, _ = ramp_start(text, "VEN")
+    assert ramp == pytest.approx(stress_supply.RAMP)
+    assert vdd + ramp <= vcc
+    assert vcc + ramp <= iref
+    assert iref + ramp <= en
+    assert stress_supply.stop_time(starts) == pytest.approx(en + ramp + stress_supply.HOLD)
+    assert "XBIAS" in text and "VCCR vccr vccb 0" in text
+
+
+def test_sequenced_refuses_an_order_without_every_ramp_or_en_ahead_of_vdd():
+    with pytest.raises(buffer_measure.MeasureError):
+        stress_supply.sequenced(SUPPLY_DECK, {"vcc": 0.0, "vdd": 0.0, "iref": 0.0})
+    with pytest.raises(buffer_measure.MeasureError):
+        stress_supply.sequenced(SUPPLY_DECK, {"vcc": 0.0, "vdd": 1e-6, "iref": 1e-6, "en": 0.0})
+    with pytest.raises(spice.SimulationError):
+        stress_supply.sequenced(SUPPLY_DECK.replace("VEN en 0 {vdd}\n", ""), stress_supply.ORDERS["vcc_first"])
