@@ -305,6 +305,9 @@ def emphasis_ratio(codes, units=32):
             raise StressError(f"emphasis code {code!r} is outside 0 to {units - 1}")
     return sum((0.5 + code) / units for code in codes)
 
+
+# swing bound of the stage 4 rating
+
 def random_share(lines=RANDOM_LINES_PCT):
     """Root sum of squares of the random budget lines, as a share of the swing."""
     if not lines:
@@ -321,8 +324,9 @@ def random_share(lines=RANDOM_LINES_PCT):
 def calibrated_swing(params, temp_c, vcc, vdd):
     """(swing at the balance code in mVppd, one DAC step there in mV, balance code) of a plant.
 
-    The balance code is where the offset-free replica meets the reference, so it is the code the
-    four-state mean trains on nominal devices to within half a step.
+    The balance code is where the offset-free replica meets the reference. On nominal devices the
+    four-state mean cancels the offsets to first order and rounds to a code, and the bound's DAC
+    step covers that rounding.
     """
     if params is None:
         raise StressError("no plant")
