@@ -6,7 +6,6 @@ for _name in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS"):
     os.environ.setdefault(_name, "1")
 
 import json  # noqa: E402
-import re  # noqa: E402
 import signal  # noqa: E402
 import subprocess  # noqa: E402
 import sys  # noqa: E402
@@ -19,6 +18,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import numpy as np  # noqa: E402
 
 import model as model_bench  # noqa: E402
+import model_decks as decks  # noqa: E402
 from enspex import characterise as plant_fit, drift, measure, prbs, spice  # noqa: E402
 from enspex.model import ModelError  # noqa: E402
 
@@ -90,8 +90,8 @@ BLOCK_PROBES = {"bias_gen": "bias", "cmos_tree": "cmos", "cml_tree": "cml", "tx_
                 "tx_driver": "drv", "tx_pad": "pad", "swing_dac": "swing", "emph_dac": "emph", "replica": "rep"}
 
 # Emphasis index of the lane in double mode; the emphasis table gives its code pair.
-EMPHASIS_INDEX = 31
-EMPHASIS_TABLE = ROOT / "rtl" / "emph_table.sv"
+EMPHASIS_INDEX = decks.EMPHASIS_INDEX
+emphasis_codes = decks.emphasis_codes
 CODE_BITS = 7
 
 LANE_PORTS = ([f"w{bit}" for bit in range(WORD_BITS)]
@@ -165,15 +165,6 @@ def data_source(bit, words, stop):
             points.append((change + DATA_EDGE / 2, values[index]))
     text = " ".join(f"{time:.6g} {{{value}*vdd}}" for time, value in points)
     return f"Vw{bit} w{bit}s 0 PWL({text})"
-
-
-def emphasis_codes(index, table=EMPHASIS_TABLE):
-    """(code_a, code_b) of a boost index, read from the emphasis table of the logic."""
-    pattern = re.compile(rf"5'd{int(index)}:\s*begin\s+code_a\s*=\s*5'd(\d+);\s*code_b\s*=\s*5'd(\d+);")
-    found = pattern.findall(Path(table).read_text())
-    if len(found) != 1:
-        raise ValueError(f"boost index {index} appears {len(found)} times in {table}")
-    return tuple(int(code) for code in found[0])
 
 
 def control_levels(swing_code, replica_code, emphasis):
@@ -465,15 +456,19 @@ def run(folder, header, cells, includes):
     saves = sorted({net for device in devices for net in device[1:] if net != "0"}
                    | set(INPUT_PINS) | set(INPUT_PINS.values()))
 
-    # The model's data-path fit needs only block runs, so it runs from the start in a second process.
+    # Both the transistor lane and the model's fit run at the codes that training finds here.
+    first = model_bench.cpu_seconds()
+    swing_code, replica_code = trained_codes(header, cells, folder / "loop")
+    bias = decks.lane_bias(swing_code, replica_code)
+    loop_cpu = model_bench.cpu_seconds() - first
+
+    # The model's data-path fit needs only block runs, so it runs beside the transient in a second process.
     fit_folder = folder / "model"
     fit_folder.mkdir(exist_ok=True)
-    command = [sys.executable, str(Path(__file__).resolve()), "fit", str(fit_folder)]
+    command = fit_command(fit_folder, bias)
 
     def transient():
-        first = model_bench.cpu_seconds()
-        swing_code, replica_code = trained_codes(header, cells, folder / "loop")
-        controls = control_levels(swing_code, replica_code, emphasis_codes(EMPHASIS_INDEX))
+        controls = control_levels(bias.swing_code, bias.replica_code, (bias.code_a, bias.code_b))
         bench = bench_lines(words, stop, controls)
 
         before = model_bench.cpu_seconds()
@@ -490,19 +485,19 @@ def run(folder, header, cells, includes):
 
         figures = analyse(folder / "lane.raw", deck.read_text(), log_text, words, stop, devices)
         figures["cpu_seconds_per_ns"] = cpu / (stop * 1e9)
-        figures["loop_cpu_seconds"] = before - first
-        figures["swing_code"] = swing_code
-        figures["replica_code"] = replica_code
+        figures["swing_code"] = bias.swing_code
+        figures["replica_code"] = bias.replica_code
         figures["c5_duty"] = C5_DUTY
         figures["c5_jitter_ps"] = C5_JITTER * 1e12
         return figures
 
     figures, lane_cpu, fit_cpu = beside(command, fit_folder / "fit.log", transient)
     fit = json.loads((fit_folder / FIT_FIGURES).read_text())
-    figures.update(comparison(fit, figures["eye_height_mv"]))
-    figures["lane_process_cpu_seconds"] = lane_cpu
+    figures.update(comparison(fit, figures["eye_height_mv"], bias))
+    figures["loop_cpu_seconds"] = loop_cpu
+    figures["lane_process_cpu_seconds"] = loop_cpu + lane_cpu
     figures["fit_process_cpu_seconds"] = fit_cpu
-    figures["cpu_seconds"] = lane_cpu + fit_cpu
+    figures["cpu_seconds"] = loop_cpu + lane_cpu + fit_cpu
     return figures
 
 
@@ -532,18 +527,30 @@ def beside(command, log, work):
 FIT_FIGURES = "fit.json"
 
 
-def fit(header, cells, folder):
-    """The model's data path fitted at this corner, and its far-end eye on the lane's compared bits."""
+def fit_command(folder, bias):
+    """The second process: `lane.py fit DIR SWING REPLICA CODE_A CODE_B`."""
+    codes = (bias.swing_code, bias.replica_code, bias.code_a, bias.code_b)
+    return [sys.executable, str(Path(__file__).resolve()), "fit", str(folder), *(str(code) for code in codes)]
+
+
+def fit(header, cells, folder, bias):
+    """The model's data path fitted at this corner and bias, and its far-end eye on the lane's compared bits."""
     stop = stop_time()
     bits = sent_bits(lane_words(int(stop / WORD) + 3))
-    fitted, figures, _ = model_bench.characterise(header, cells, folder)
+    fitted, figures, _ = model_bench.characterise(header, cells, folder, bias)
     height = model_bench.lane_eye(fitted, bits, SETTLE_WORDS * WORD_BITS, CHECK_WORDS * WORD_BITS)
     return {**figures, "model_eye_height_mv": height}
 
 
-def comparison(fit_figures, transistor_eye_mv):
-    """Model figures with the model's eye error against the transistor eye."""
+def comparison(fit_figures, transistor_eye_mv, bias):
+    """Model figures with the model's eye error against the transistor eye.
+
+    The fit must carry the codes of the lane deck, so a fit at another bias fails here.
+    """
     figures = dict(fit_figures)
+    for name, code in bias.as_dict().items():
+        if figures.get(name) != code:
+            raise ValueError(f"the model was fitted at {name} {figures.get(name)}, the lane runs {code}")
     figures["model_eye_error_pct"] = model_bench.model.eye_error_pct(figures["model_eye_height_mv"], transistor_eye_mv)
     return figures
 
@@ -580,12 +587,17 @@ def checked_figures(names, work, faults):
     return figures
 
 
-def fit_main(folder):
+def fit_main(folder, codes):
     # A stop from the lane process must reach the running ngspice, which subprocess kills on an
     # exception while it waits.
     signal.signal(signal.SIGTERM, lambda *_: sys.exit(1))
-    figures = checked_figures(("SIGNOFF_HEADER", "SIGNOFF_NETLIST"),
-                              lambda header, cells: fit(header, cells, Path(folder)),
+
+    def work(header, cells):
+        if len(codes) != 4:
+            raise ValueError(f"the fit takes four codes, got {len(codes)}")
+        return fit(header, cells, Path(folder), decks.Bias(*(int(code) for code in codes)))
+
+    figures = checked_figures(("SIGNOFF_HEADER", "SIGNOFF_NETLIST"), work,
                               (spice.SimulationError, ModelError, ValueError, OSError))
     if figures is None:
         return 1
@@ -605,6 +617,6 @@ def main():
 
 
 if __name__ == "__main__":
-    if sys.argv[1:2] == ["fit"] and len(sys.argv) == 3:
-        sys.exit(fit_main(sys.argv[2]))
+    if sys.argv[1:2] == ["fit"] and len(sys.argv) >= 3:
+        sys.exit(fit_main(sys.argv[2], sys.argv[3:]))
     sys.exit(main())

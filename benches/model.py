@@ -83,14 +83,14 @@ def serialiser(header, netlist, folder):
     return edges, error
 
 
-def buffer_records(header, netlist, folder):
+def buffer_records(header, netlist, folder, bias):
     # KLU takes a sixth off each record at tt, but it stops on some of the nodesets that start a
     # record above 27 C, so those records keep the default solver.
     klu = corner_temperature() <= spice.START_C
     records = {}
     for mode in decks.MODES:
         table = folder / f"buffer_{mode}.txt"
-        text, bits, stop = decks.buffer_record_deck(header, netlist, mode, table, klu=klu)
+        text, bits, stop = decks.buffer_record_deck(header, netlist, mode, table, bias, klu=klu)
         simulate(text, folder, f"buffer_{mode}")
         records[mode] = on_grid(*decks.read_record(table), stop)
     return records, bits
@@ -131,11 +131,11 @@ def compare_buffer(records, bits, bench_source, buffer):
     return errors, traces
 
 
-def channel_transfer(header, netlist, folder):
+def channel_transfer(header, netlist, folder, bias):
     responses = {}
     for end in ("near", "far"):
         table = folder / f"transfer_{end}.txt"
-        simulate(decks.transfer_deck(header, netlist, end, table), folder, f"transfer_{end}")
+        simulate(decks.transfer_deck(header, netlist, end, table, bias), folder, f"transfer_{end}")
         responses[end] = decks.read_transfer(table)
     frequency, near = responses["near"]
     far_frequency, far = responses["far"]
@@ -144,20 +144,20 @@ def channel_transfer(header, netlist, folder):
     return model.transfer_ratio(frequency, near, far)
 
 
-def characterise(header, netlist, folder):
-    """Every block bench of the model at this corner, the fits and the buffer comparison."""
+def characterise(header, netlist, folder, bias):
+    """Every block bench of the model at this corner and bias, the fits and the buffer comparison."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     serial_edges, serial_error = serialiser(header, netlist, folder)
-    records, bits = buffer_records(header, netlist, folder)
+    records, bits = buffer_records(header, netlist, folder, bias)
     bench_source, buffer = characterise_buffer(records, bits)
     errors, traces = compare_buffer(records, bits, bench_source, buffer)
-    transfer = channel_transfer(header, netlist, folder)
+    transfer = channel_transfer(header, netlist, folder, bias)
     fitted = {"serial": serial_edges, "bench_source": bench_source, "buffer": buffer, "transfer": transfer}
     figures = {"serial_model_error_pct": serial_error,
                **{f"buffer_model_error_{mode}_pct": error for mode, error in errors.items()},
                "buffer_model_error_pct": max(errors.values()),
-               "buffer_swing_mvppd": traces["off"][3] * 1e3}
+               "buffer_swing_mvppd": traces["off"][3] * 1e3, **bias.as_dict()}
     return fitted, figures, traces
 
 
@@ -190,9 +190,9 @@ def lane_eye(fitted, bits, first, count, mode="double"):
     return model.aligned_eye(grid, far, bits[first:first + count], first * UI).height * 1e3
 
 
-def lane_comparison(header, netlist, folder, bits, first, count, transistor_eye_mv):
-    """The model at the lane's corner, its eye for the lane's bits and its error against the transistor eye."""
-    fitted, figures, _ = characterise(header, netlist, folder)
+def lane_comparison(header, netlist, folder, bias, bits, first, count, transistor_eye_mv):
+    """The model at the lane's corner and bias, its eye for the lane's bits and its error against the transistor eye."""
+    fitted, figures, _ = characterise(header, netlist, folder, bias)
     height = lane_eye(fitted, bits, first, count)
     return {**figures, "model_eye_height_mv": height,
             "model_eye_error_pct": model.eye_error_pct(height, transistor_eye_mv)}
@@ -229,9 +229,9 @@ def whole_model():
     return value == "1"
 
 
-def data_path(header, netlist, folder):
-    """Data-path fit, buffer comparison and far-end eye in each mode, with the traces for the plots."""
-    fitted, figures, traces = characterise(header, netlist, folder)
+def data_path(header, netlist, folder, bias):
+    """Data-path fit at bias, buffer comparison and far-end eye in each mode, with the traces for the plots."""
+    fitted, figures, traces = characterise(header, netlist, folder, bias)
     saved = {}
     for mode in decks.MODES:
         eye, grid, far = prbs_eye(fitted, mode, waveform=True)
@@ -246,7 +246,7 @@ def data_path(header, netlist, folder):
     figures["model_eye_width_ui"] = figures["model_eye_width_double_ui"]
     (folder / "model_fit.json").write_text(json.dumps(
         {"serial": vars(fitted["serial"]), "bench_source": vars(fitted["bench_source"]),
-         "buffer": fitted["buffer"].as_dict()}, indent=1, default=float))
+         "buffer": fitted["buffer"].as_dict(), "bias": bias.as_dict()}, indent=1, default=float))
     return figures
 
 
@@ -259,9 +259,10 @@ def main():
     figures = loop_drift(header, netlist, folder)
 
     # No model row judges the data path, and the lane bench fits its own, so only a whole-model
-    # run (make model) spends the CPU on it.
+    # run (make model) spends the CPU on it. It is fitted at the codes that training just found.
     if whole:
-        figures = {**data_path(header, netlist, folder), **figures}
+        bias = decks.lane_bias(figures["trained_swing_code"], figures["trained_replica_code"])
+        figures = {**data_path(header, netlist, folder, bias), **figures}
     figures["cpu_s"] = cpu_seconds() - before
     for name, value in figures.items():
         if not np.isfinite(value):

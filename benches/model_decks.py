@@ -1,11 +1,14 @@
 """Decks of the model bench: buffer records in each emphasis mode, tree edges, pad and channel ac."""
+import re
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
+import block_deck  # noqa: E402
 import buffer_deck  # noqa: E402
 import cml_tree  # noqa: E402
 from enspex import channel, prbs, spice  # noqa: E402
@@ -34,6 +37,73 @@ MODE_LINES = {
 MODES = tuple(MODE_LINES)
 
 
+# bias of the records and ac runs
+
+SWING_BITS = 7
+EMPHASIS_BITS = 5
+# emphasis index of the lane, in double mode
+EMPHASIS_INDEX = 31
+EMPHASIS_TABLE = ROOT / "rtl" / "emph_table.sv"
+
+
+@dataclass(frozen=True)
+class Bias:
+    """DAC codes at which the buffer is recorded: the trained swing and replica codes and an emphasis pair."""
+    swing_code: int
+    replica_code: int
+    code_a: int
+    code_b: int
+
+    def __post_init__(self):
+        for name, width in (("swing_code", SWING_BITS), ("replica_code", SWING_BITS),
+                            ("code_a", EMPHASIS_BITS), ("code_b", EMPHASIS_BITS)):
+            value = getattr(self, name)
+            if isinstance(value, bool) or int(value) != value or not 0 <= value < 2 ** width:
+                raise ValueError(f"{name} {value!r} does not fit {width} bits")
+
+    def as_dict(self):
+        return {"model_swing_code": self.swing_code, "model_replica_code": self.replica_code,
+                "model_emphasis_code_a": self.code_a, "model_emphasis_code_b": self.code_b}
+
+
+def emphasis_codes(index, table=EMPHASIS_TABLE):
+    """(code_a, code_b) of a boost index, read from the emphasis table of the logic."""
+    pattern = re.compile(rf"5'd{int(index)}:\s*begin\s+code_a\s*=\s*5'd(\d+);\s*code_b\s*=\s*5'd(\d+);")
+    found = pattern.findall(Path(table).read_text())
+    if len(found) != 1:
+        raise ValueError(f"boost index {index} appears {len(found)} times in {table}")
+    return tuple(int(code) for code in found[0])
+
+
+def lane_bias(swing_code, replica_code, index=EMPHASIS_INDEX, table=EMPHASIS_TABLE):
+    """Bias of the lane deck: the trained codes and the emphasis table's pair at the lane's index."""
+    return Bias(swing_code, replica_code, *emphasis_codes(index, table))
+
+
+def dac_lines(bias):
+    """bias_gen, swing_dac and emph_dac wired as in lane_top, with the codes of bias and both paths enabled.
+
+    Stage 2 and the emphasis tails take their lines from the DACs, as in the lane. bias_gen's imain
+    output is the replica's reference there and is left open here.
+    """
+    if not isinstance(bias, Bias):
+        raise TypeError(f"bias must be a Bias, got {type(bias).__name__}")
+    pins = block_deck.pins
+    return ("IREF 0 iref 50u\nRIREF iref 0 1Meg\nVEN en 0 {vdd}\n"
+            "XBIAS iref ib_tree ib_clk ib_lvl ibpre ib_ref spare_a spare_b ibias3 ibias4 en vccr vdd 0 bias_gen\n"
+            + block_deck.code_sources("sc", bias.swing_code, SWING_BITS)
+            + block_deck.code_sources("rc", bias.replica_code, SWING_BITS)
+            + block_deck.code_sources("ea", bias.code_a, EMPHASIS_BITS)
+            + block_deck.code_sources("eb", bias.code_b, EMPHASIS_BITS)
+            + "VENA en_a 0 {vdd}\nVENB en_b 0 {vdd}\n"
+            + f"XSWING {pins('sc', SWING_BITS)} {pins('rc', SWING_BITS)} ib_lvl imain irep imain_copy "
+              "vccr vdd 0 swing_dac\n"
+            + f"XEMPH {pins('ea', EMPHASIS_BITS)} {pins('eb', EMPHASIS_BITS)} en_a en_b imain_copy "
+              "iemph_a iemph_b vccr vdd 0 emph_dac\n")
+
+
+# buffer records
+
 def warm_bits():
     return [0] * int(round(WARM / UI))
 
@@ -61,8 +131,8 @@ def record_parts():
     return {"step": (first, steps), "prbs": (steps, steps + prbs.PERIOD)}
 
 
-def buffer_record_deck(header, netlist, mode, table, klu=False):
-    """Transient of stage 1, tx_driver, pads and the 100 ohm load in one mode, with KLU when klu."""
+def buffer_record_deck(header, netlist, mode, table, bias, klu=False):
+    """Transient of stage 1, tx_driver, pads and the 100 ohm load in one mode at bias, with KLU when klu."""
     if mode not in MODE_LINES:
         raise ValueError(f"unknown emphasis mode {mode!r}")
     bits = record_bits()
@@ -72,7 +142,7 @@ def buffer_record_deck(header, netlist, mode, table, klu=False):
     lets = "\n".join(f"let {name} = {expression}" for name, expression in PROBES)
     control = f"run\n{lets}\nwrdata {table} {names}\n"
     text = buffer_deck.buffer_deck(header, netlist, intervals, stop, control=control,
-                                   lines=buffer_deck.bias_gen_lines(), extra=buffer_deck.KLU if klu else "")
+                                   lines=dac_lines(bias), extra=buffer_deck.KLU if klu else "")
     return buffer_deck.swap(text, DRIVER, MODE_LINES[mode]), bits, stop
 
 
@@ -134,8 +204,8 @@ def transfer_grid(step=STEP):
     return spacing, TRANSFER_POINTS * spacing
 
 
-def transfer_deck(header, netlist, end, table):
-    """ac run of stage 1, tx_driver and pads, held at a one, with a differential current at the driver.
+def transfer_deck(header, netlist, end, table, bias):
+    """ac run of stage 1, tx_driver and pads at bias, held at a one, with a differential current at the driver.
 
     end is 'near' (100 ohm at the pads, as the buffer records) or 'far' (channel, far pads and 100 ohm).
     """
@@ -145,8 +215,7 @@ def transfer_deck(header, netlist, end, table):
     probe = "v(padp) - v(padn)" if end == "near" else "v(farp) - v(farn)"
     control = (f"ac lin {TRANSFER_POINTS} {first:.10e} {last:.10e}\n"
                f"let response = {probe}\nwrdata {table} response\n")
-    text = buffer_deck.buffer_deck(header, netlist, [(1, 1e-9)], 1e-9, control=control,
-                                   lines=buffer_deck.bias_gen_lines())
+    text = buffer_deck.buffer_deck(header, netlist, [(1, 1e-9)], 1e-9, control=control, lines=dac_lines(bias))
     text = buffer_deck.swap(text, ".tran", "* .tran")
     text = buffer_deck.swap(text, "VDP dp tp AC 0.5", "VDP dp tp")
     text = buffer_deck.swap(text, "VDN dn tn AC 0.5 180", "VDN dn tn")

@@ -613,8 +613,8 @@ def test_analyse_short_or_garbled_run_fails(tmp_path):
 def test_fit_takes_the_compared_bits(monkeypatch, tmp_path):
     seen = {}
 
-    def characterise(header, cells, folder):
-        seen.update(header=header, cells=cells, folder=folder)
+    def characterise(header, cells, folder, bias):
+        seen.update(header=header, cells=cells, folder=folder, bias=bias)
         return "fitted", {"buffer_model_error_pct": 2.5}, None
 
     def lane_eye(fitted, bits, first, count):
@@ -623,20 +623,46 @@ def test_fit_takes_the_compared_bits(monkeypatch, tmp_path):
 
     monkeypatch.setattr(lane.model_bench, "characterise", characterise)
     monkeypatch.setattr(lane.model_bench, "lane_eye", lane_eye)
-    figures = lane.fit("h", "n", tmp_path)
+    bias = lane.decks.Bias(47, 46, 31, 30)
+    figures = lane.fit("h", "n", tmp_path, bias)
     assert (seen["header"], seen["cells"], seen["folder"], seen["fitted"]) == ("h", "n", tmp_path, "fitted")
+    assert seen["bias"] == bias
     assert seen["bits"] == list(BITS)
     assert (seen["first"], seen["count"]) == (FIRST, COMPARED)
     assert figures == {"buffer_model_error_pct": 2.5, "model_eye_height_mv": 210.0}
 
 
+FIT_BIAS = lane.decks.Bias(47, 46, 31, 30)
+
+
+def fit_figures(**figures):
+    return {**FIT_BIAS.as_dict(), **figures}
+
+
 def test_comparison_against_the_transistor_eye():
-    figures = lane.comparison({"model_eye_height_mv": 220.0, "serial_model_error_pct": 1.0}, 200.0)
+    figures = lane.comparison(fit_figures(model_eye_height_mv=220.0, serial_model_error_pct=1.0), 200.0, FIT_BIAS)
     assert figures["model_eye_error_pct"] == pytest.approx(10.0)
     assert figures["serial_model_error_pct"] == 1.0
-    assert lane.comparison({"model_eye_height_mv": 180.0}, 240.0)["model_eye_error_pct"] == pytest.approx(25.0)
+    assert lane.comparison(fit_figures(model_eye_height_mv=180.0), 240.0, FIT_BIAS)["model_eye_error_pct"] == \
+        pytest.approx(25.0)
     with pytest.raises(KeyError):
-        lane.comparison({}, 200.0)
+        lane.comparison(fit_figures(), 200.0, FIT_BIAS)
+
+
+@pytest.mark.parametrize("name", sorted(FIT_BIAS.as_dict()))
+def test_comparison_refuses_a_fit_at_other_codes(name):
+    figures = fit_figures(model_eye_height_mv=220.0)
+    figures[name] += 1
+    with pytest.raises(ValueError):
+        lane.comparison(figures, 200.0, FIT_BIAS)
+    del figures[name]
+    with pytest.raises(ValueError):
+        lane.comparison(figures, 200.0, FIT_BIAS)
+
+
+def test_fit_command_carries_the_lane_codes(tmp_path):
+    command = lane.fit_command(tmp_path, FIT_BIAS)
+    assert command[1:] == [str(Path(lane.__file__).resolve()), "fit", str(tmp_path), "47", "46", "31", "30"]
 
 
 BUSY = "import sys\ntotal = 0\nfor step in range(int(sys.argv[1])):\n    total += step\nsys.exit(int(sys.argv[2]))\n"
@@ -688,8 +714,20 @@ def test_beside_stops_the_second_process_when_the_work_fails(tmp_path):
 
 def test_fit_process_fails_without_its_environment(tmp_path, monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
-    assert lane.fit_main(tmp_path) == 1
+    assert lane.fit_main(tmp_path, ["47", "46", "31", "30"]) == 1
     assert not (tmp_path / lane.FIT_FIGURES).exists()
+
+
+@pytest.mark.parametrize("codes", [[], ["47", "46", "31"], ["47", "46", "31", "30", "1"], ["47", "x", "31", "30"],
+                                   ["128", "46", "31", "30"], ["47", "46", "32", "30"], ["47", "46", "31", "-1"]])
+def test_fit_process_fails_on_garbled_codes(tmp_path, monkeypatch, codes):
+    monkeypatch.setenv("SIGNOFF_HEADER", "h")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "n")
+    monkeypatch.setattr(lane, "fit", lambda header, cells, folder, bias: {"model_eye_height_mv": 200.0})
+    assert lane.fit_main(tmp_path, codes) == 1
+    assert not (tmp_path / lane.FIT_FIGURES).exists()
+    assert lane.fit_main(tmp_path, ["47", "46", "31", "30"]) == 0
+    assert (tmp_path / lane.FIT_FIGURES).exists()
 
 
 @pytest.mark.parametrize("model_mv, transistor_mv, error", [(220.0, 200.0, 10.0), (180.0, 200.0, 10.0),

@@ -30,38 +30,41 @@ def test_mode_lines_cut_the_right_tails():
     assert " imain iemph_a iemph_b " in decks.MODE_LINES["double"]
 
 
+BIAS = decks.Bias(47, 46, 31, 30)
+
+
 def test_record_deck_per_mode(tmp_path):
     header, netlist = tmp_path / "h.spice", tmp_path / "n.spice"
-    text, bits, stop = decks.buffer_record_deck(header, netlist, "single", tmp_path / "t.txt")
+    text, bits, stop = decks.buffer_record_deck(header, netlist, "single", tmp_path / "t.txt", BIAS)
     assert decks.MODE_LINES["single"] in text
     assert decks.DRIVER not in text
     assert stop == pytest.approx(len(bits) * decks.UI)
     assert ".option klu" not in text
-    with_klu, _, _ = decks.buffer_record_deck(header, netlist, "single", tmp_path / "t.txt", klu=True)
+    with_klu, _, _ = decks.buffer_record_deck(header, netlist, "single", tmp_path / "t.txt", BIAS, klu=True)
     assert with_klu.index(".option klu\n") < with_klu.index(".control\n")
     with pytest.raises(ValueError):
-        decks.buffer_record_deck(header, netlist, "boost", tmp_path / "t.txt")
+        decks.buffer_record_deck(header, netlist, "boost", tmp_path / "t.txt", BIAS)
 
 
 @pytest.mark.parametrize("temp, klu", [("27", True), ("0", True), ("100", False)])
 def test_records_take_klu_only_without_a_warm_start(monkeypatch, tmp_path, temp, klu):
     decks_made = []
 
-    def record_deck(header, netlist, mode, table, klu=False):
+    def record_deck(header, netlist, mode, table, bias, klu=False):
         decks_made.append(klu)
         raise spice.SimulationError("stop after the deck")
 
     monkeypatch.setenv("SIGNOFF_TEMP", temp)
     monkeypatch.setattr(decks, "buffer_record_deck", record_deck)
     with pytest.raises(spice.SimulationError):
-        bench.buffer_records(tmp_path / "h.spice", tmp_path / "n.spice", tmp_path)
+        bench.buffer_records(tmp_path / "h.spice", tmp_path / "n.spice", tmp_path, BIAS)
     assert decks_made == [klu]
 
 
 def test_transfer_decks(tmp_path):
     header, netlist = tmp_path / "h.spice", tmp_path / "n.spice"
-    near = decks.transfer_deck(header, netlist, "near", tmp_path / "near.txt")
-    far = decks.transfer_deck(header, netlist, "far", tmp_path / "far.txt")
+    near = decks.transfer_deck(header, netlist, "near", tmp_path / "near.txt", BIAS)
+    far = decks.transfer_deck(header, netlist, "far", tmp_path / "far.txt", BIAS)
     for text in (near, far):
         assert "ITP 0 corep AC 1\n" in text and "ITN 0 coren AC 1 180\n" in text
         assert "AC 0.5" not in text
@@ -72,7 +75,71 @@ def test_transfer_decks(tmp_path):
     assert last / first == decks.TRANSFER_POINTS
     assert f"ac lin {decks.TRANSFER_POINTS} {first:.10e}" in near
     with pytest.raises(ValueError):
-        decks.transfer_deck(header, netlist, "middle", tmp_path / "x.txt")
+        decks.transfer_deck(header, netlist, "middle", tmp_path / "x.txt", BIAS)
+
+
+def held_code(text, prefix, width):
+    """The code that a deck's static bit sources V<prefix><bit> hold, LSB first."""
+    levels = {}
+    for line in text.splitlines():
+        fields = line.split()
+        if len(fields) == 4 and fields[0].lower().startswith(f"v{prefix}") and fields[2] == "0":
+            bit = int(fields[0][1 + len(prefix):])
+            assert fields[1] == f"{prefix}{bit}" and bit not in levels
+            levels[bit] = {"{vdd*0}": 0, "{vdd*1}": 1}[fields[3]]
+    assert sorted(levels) == list(range(width))
+    return sum(level << bit for bit, level in levels.items())
+
+
+def instance(text, name):
+    found = [line.split() for line in text.splitlines() if line.split()[:1] == [name]]
+    assert len(found) == 1
+    return found[0]
+
+
+@pytest.mark.parametrize("bias", [BIAS, decks.Bias(25, 88, 3, 17), decks.Bias(127, 0, 0, 31)])
+def test_records_and_ac_runs_hold_the_codes_of_their_bias(tmp_path, bias):
+    header, netlist = tmp_path / "h.spice", tmp_path / "n.spice"
+    texts = [decks.buffer_record_deck(header, netlist, mode, tmp_path / "t.txt", bias)[0] for mode in decks.MODES]
+    texts += [decks.transfer_deck(header, netlist, end, tmp_path / "t.txt", bias) for end in ("near", "far")]
+    for text in texts:
+        assert held_code(text, "sc", 7) == bias.swing_code
+        assert held_code(text, "rc", 7) == bias.replica_code
+        assert held_code(text, "ea", 5) == bias.code_a
+        assert held_code(text, "eb", 5) == bias.code_b
+        assert "VENA en_a 0 {vdd}" in text and "VENB en_b 0 {vdd}" in text
+
+
+def test_records_take_stage_2_and_emphasis_from_the_dacs_as_the_lane_does(tmp_path):
+    top = (ROOT / "netlists" / "lane_top.spice").read_text().replace("\n+", "")
+    text, _, _ = decks.buffer_record_deck(tmp_path / "h", tmp_path / "n", "double", tmp_path / "t.txt", BIAS)
+    swing, emphasis = instance(text, "XSWING"), instance(text, "XEMPH")
+    assert swing[-1] == "swing_dac" and emphasis[-1] == "emph_dac"
+    assert swing[15:19] == instance(top, "Xswing")[15:19] == ["ib_lvl", "imain", "irep", "imain_copy"]
+    assert emphasis[11:16] == instance(top, "Xemph")[11:16] == ["en_a", "en_b", "imain_copy", "iemph_a", "iemph_b"]
+    # bias_gen's own main and emphasis lines drive nothing
+    assert instance(text, "XBIAS")[6:9] == ["ib_ref", "spare_a", "spare_b"]
+    assert instance(text, "XDRV")[5:8] == ["imain", "iemph_a", "iemph_b"]
+    assert "imain_fixed" not in text
+
+
+def test_lane_bias_reads_the_emphasis_table(tmp_path):
+    assert decks.lane_bias(47, 46) == decks.Bias(47, 46, *decks.emphasis_codes(decks.EMPHASIS_INDEX))
+    table = tmp_path / "table.sv"
+    table.write_text("5'd31: begin code_a = 5'd29; code_b = 5'd27; end\n")
+    assert decks.lane_bias(60, 61, table=table) == decks.Bias(60, 61, 29, 27)
+
+
+@pytest.mark.parametrize("codes", [(128, 0, 0, 0), (0, -1, 0, 0), (0, 0, 32, 0), (0, 0, 0, 40), (47.5, 0, 0, 0),
+                                   (True, 0, 0, 0)])
+def test_bias_refuses_codes_outside_their_dacs(codes):
+    with pytest.raises(ValueError):
+        decks.Bias(*codes)
+
+
+def test_record_deck_refuses_a_missing_bias(tmp_path):
+    with pytest.raises(TypeError):
+        decks.buffer_record_deck(tmp_path / "h", tmp_path / "n", "off", tmp_path / "t.txt", None)
 
 
 def test_tree_deck_solves_with_klu(tmp_path):
@@ -134,14 +201,14 @@ def test_prbs_eye_is_the_steady_period():
 
 
 def test_lane_comparison_error(monkeypatch, tmp_path):
-    monkeypatch.setattr(bench, "characterise", lambda header, netlist, folder: (simple_fitted(), {"x": 1.0}, {}))
+    monkeypatch.setattr(bench, "characterise", lambda header, netlist, folder, bias: (simple_fitted(), {"x": 1.0}, {}))
     bits = prbs.prbs7(200)
-    result = bench.lane_comparison("h", "n", tmp_path, bits, 64, 128, 250.0)
+    result = bench.lane_comparison("h", "n", tmp_path, BIAS, bits, 64, 128, 250.0)
     assert result["model_eye_height_mv"] == pytest.approx(300.0, abs=1.0)
     assert result["model_eye_error_pct"] == pytest.approx(20.0, abs=0.5)
     assert result["x"] == 1.0
     with pytest.raises(model.ModelError):
-        bench.lane_comparison("h", "n", tmp_path, bits, 64, 128, 0.0)
+        bench.lane_comparison("h", "n", tmp_path, BIAS, bits, 64, 128, 0.0)
 
 
 def synthetic_records(fitted, source):
@@ -230,11 +297,18 @@ def test_whole_model_makes_the_data_path_records(bench_environment, monkeypatch)
 
 def test_whole_model_keeps_loop_and_data_path_figures(bench_environment, monkeypatch, capsys):
     monkeypatch.setenv("MODEL_DATA_PATH", "1")
-    monkeypatch.setattr(bench, "data_path", lambda header, netlist, folder: {"buffer_model_error_pct": 2.5})
+    biases = []
+
+    def data_path(header, netlist, folder, bias):
+        biases.append(bias)
+        return {"buffer_model_error_pct": 2.5}
+
+    monkeypatch.setattr(bench, "data_path", data_path)
     assert bench.main() == 0
     figures = printed_figures(capsys.readouterr().out)
     assert figures["buffer_model_error_pct"] == 2.5
     assert figures["swing_drift_pct"] == 3.0
+    assert biases == [decks.lane_bias(47, 46)]
 
 
 @pytest.mark.parametrize("value", ["yes", "2", "true"])
