@@ -54,6 +54,7 @@ the 128 bits, and at ss_hot 0.993 times the model plus an offset that rises from
 left after a 32-bit running mean of the difference is 1.9 to 4.5 mV rms and 5.5 to 9.0 mV at most over
 the four corners. The offset is the lane still settling from its start state (pending as
 `lane-start-state`), which the model, steady at the first bit before t = 0, does not have. At tt,
-taking the offset out of the lane opens its eye from 235.7 to 239.5 mV, and at ss_hot it closes it
-from 229.4 to 220.3 mV, within 1.3% of the model's 217.4 mV. So after the bias, most of what remains of
-the eye difference is the lane's start and not the model's buffer.
+taking the offset out of the lane opens its eye from 235.7 to 239.5 mV. At ss_hot it closes it from
+229.4 mV (the printed 230.0 mV, read on a 1 ps grid) to 220.3 mV, within 1.3% of the model's
+217.4 mV. So after the bias, most of what remains of the eye difference is the lane's start and not
+the model's buffer.
