@@ -385,3 +385,19 @@ def test_model_reads_each_record_swing(swing_case):
     for code in codes:
         modelled, transistor = swings[code]
         assert modelled == pytest.approx(transistor, rel=SWING_TOLERANCE)
+
+
+def test_characterise_records_and_reports_at_its_bias(monkeypatch, tmp_path):
+    seen = []
+    monkeypatch.setattr(bench, "serialiser", lambda header, netlist, folder: ("edges", 1.0))
+    monkeypatch.setattr(bench, "buffer_records", lambda header, netlist, folder, bias: (seen.append(bias), "bits"))
+    monkeypatch.setattr(bench, "characterise_buffer", lambda records, bits: ("source", "buffer"))
+    traces = {mode: (None, None, None, 0.6) for mode in decks.MODES}
+    monkeypatch.setattr(bench, "compare_buffer", lambda records, bits, source, buffer:
+                        ({mode: 1.0 for mode in decks.MODES}, traces))
+    monkeypatch.setattr(bench, "channel_transfer", lambda header, netlist, folder, bias: seen.append(bias))
+    _, figures, _ = bench.characterise("h", "n", tmp_path, BIAS)
+    assert seen == [BIAS, BIAS]
+    assert (figures["model_swing_code"], figures["model_replica_code"]) == (47, 46)
+    assert (figures["model_emphasis_code_a"], figures["model_emphasis_code_b"]) == (31, 30)
+    assert figures["buffer_swing_mvppd"] == pytest.approx(600.0)
