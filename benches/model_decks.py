@@ -11,7 +11,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import block_deck  # noqa: E402
 import buffer_deck  # noqa: E402
 import cml_tree  # noqa: E402
-from enspex import channel, prbs, spice  # noqa: E402
+from enspex import channel, measure, prbs, spice  # noqa: E402
 
 UI = 100e-12
 WARM = 0.4e-9
@@ -80,26 +80,68 @@ def lane_bias(swing_code, replica_code, index=EMPHASIS_INDEX, table=EMPHASIS_TAB
     return Bias(swing_code, replica_code, *emphasis_codes(index, table))
 
 
+LANE_TOP = ROOT / "netlists" / "lane_top.spice"
+LANE_INSTANCES = ("xbias", "xswing", "xemph")
+# lane_top nets of those instances under their names in the records
+RECORD_NETS = {"vcc_bias": "vccr", "vcc_swing": "vccr", "vcc_emph": "vccr", "vdd_bias": "vdd",
+               "vdd_swing": "vdd", "vdd_emph": "vdd", "vss": "0", "ib_pre": "ibpre",
+               **{f"swing{bit}": f"sc{bit}" for bit in range(SWING_BITS)},
+               **{f"rep{bit}": f"rc{bit}" for bit in range(SWING_BITS)},
+               **{f"code_a{bit}": f"ea{bit}" for bit in range(EMPHASIS_BITS)},
+               **{f"code_b{bit}": f"eb{bit}" for bit in range(EMPHASIS_BITS)}}
+# lane_top ports that the records drive themselves
+RECORD_PORTS = {"iref", "en", "en_a", "en_b", "vcc", "vdd", "vss"}
+
+
+def lane_instances(path=LANE_TOP):
+    """lane_top's bias_gen, swing_dac and emph_dac instances with their nets renamed for the records.
+
+    A lane_top port on them that the records neither rename nor drive is an error, so a new DAC pin
+    cannot be left floating here.
+    """
+    lines = measure.spice_lines(Path(path).read_text())
+    header = [line.split() for line in lines if line.startswith(".subckt lane_top ")]
+    if len(header) != 1:
+        raise ValueError(f"{path} defines lane_top {len(header)} times")
+    ports = set(measure.positional(header[0])[2:])
+    found = {}
+    for line in lines:
+        tokens = line.split()
+        if tokens[0] in LANE_INSTANCES:
+            if tokens[0] in found:
+                raise ValueError(f"{path} holds {tokens[0]} twice")
+            found[tokens[0]] = tokens
+    missing = [name for name in LANE_INSTANCES if name not in found]
+    if missing:
+        raise ValueError(f"{path} has no {', '.join(missing)}")
+    result = []
+    for name in LANE_INSTANCES:
+        nets = measure.positional(found[name])[1:-1]
+        floating = sorted(net for net in nets if net in ports and net not in RECORD_NETS and net not in RECORD_PORTS)
+        if floating:
+            raise ValueError(f"lane_top port {', '.join(floating)} of {name} has no source in the records")
+        params = [token for token in found[name][1:] if "=" in token]
+        cell = measure.positional(found[name])[-1]
+        result.append(" ".join([name.upper(), *(RECORD_NETS.get(net, net) for net in nets), cell, *params]))
+    return result
+
+
 def dac_lines(bias):
-    """bias_gen, swing_dac and emph_dac wired as in lane_top, with the codes of bias and both paths enabled.
+    """bias_gen, swing_dac and emph_dac as lane_top has them, with the codes of bias and both paths enabled.
 
     Stage 2 and the emphasis tails take their lines from the DACs, as in the lane. bias_gen's imain
     output is the replica's reference there and is left open here.
     """
     if not isinstance(bias, Bias):
         raise TypeError(f"bias must be a Bias, got {type(bias).__name__}")
-    pins = block_deck.pins
-    return ("IREF 0 iref 50u\nRIREF iref 0 1Meg\nVEN en 0 {vdd}\n"
-            "XBIAS iref ib_tree ib_clk ib_lvl ibpre ib_ref spare_a spare_b ibias3 ibias4 en vccr vdd 0 bias_gen\n"
+    bias_gen, *dacs = lane_instances()
+    return ("IREF 0 iref 50u\nRIREF iref 0 1Meg\nVEN en 0 {vdd}\n" + bias_gen + "\n"
             + block_deck.code_sources("sc", bias.swing_code, SWING_BITS)
             + block_deck.code_sources("rc", bias.replica_code, SWING_BITS)
             + block_deck.code_sources("ea", bias.code_a, EMPHASIS_BITS)
             + block_deck.code_sources("eb", bias.code_b, EMPHASIS_BITS)
             + "VENA en_a 0 {vdd}\nVENB en_b 0 {vdd}\n"
-            + f"XSWING {pins('sc', SWING_BITS)} {pins('rc', SWING_BITS)} ib_lvl imain irep imain_copy "
-              "vccr vdd 0 swing_dac\n"
-            + f"XEMPH {pins('ea', EMPHASIS_BITS)} {pins('eb', EMPHASIS_BITS)} en_a en_b imain_copy "
-              "iemph_a iemph_b vccr vdd 0 emph_dac\n")
+            + "".join(line + "\n" for line in dacs))
 
 
 # buffer records

@@ -113,14 +113,49 @@ def test_records_and_ac_runs_hold_the_codes_of_their_bias(tmp_path, bias):
 def test_records_take_stage_2_and_emphasis_from_the_dacs_as_the_lane_does(tmp_path):
     top = (ROOT / "netlists" / "lane_top.spice").read_text().replace("\n+", "")
     text, _, _ = decks.buffer_record_deck(tmp_path / "h", tmp_path / "n", "double", tmp_path / "t.txt", BIAS)
+    for name in ("Xbias", "Xswing", "Xemph"):
+        lane_nets = [decks.RECORD_NETS.get(net, net) for net in instance(top, name)[1:]]
+        assert instance(text, name.upper())[1:] == lane_nets
     swing, emphasis = instance(text, "XSWING"), instance(text, "XEMPH")
-    assert swing[-1] == "swing_dac" and emphasis[-1] == "emph_dac"
-    assert swing[15:19] == instance(top, "Xswing")[15:19] == ["ib_lvl", "imain", "irep", "imain_copy"]
-    assert emphasis[11:16] == instance(top, "Xemph")[11:16] == ["en_a", "en_b", "imain_copy", "iemph_a", "iemph_b"]
+    assert swing[15:19] == ["ib_lvl", "imain", "irep", "imain_copy"]
+    assert emphasis[11:16] == ["en_a", "en_b", "imain_copy", "iemph_a", "iemph_b"]
     # bias_gen's own main and emphasis lines drive nothing
     assert instance(text, "XBIAS")[6:9] == ["ib_ref", "spare_a", "spare_b"]
     assert instance(text, "XDRV")[5:8] == ["imain", "iemph_a", "iemph_b"]
-    assert "imain_fixed" not in text
+
+
+TOP = """.subckt lane_top swing0 swing1 swing2 swing3 swing4 swing5 swing6 rep0 rep1 rep2 rep3 rep4 rep5 rep6
++ code_a0 code_a1 code_a2 code_a3 code_a4 code_b0 code_b1 code_b2 code_b3 code_b4 en_a en_b iref en {extra}vcc vdd vss
+Xbias iref ib_tree ib_clk ib_lvl ib_pre ib_ref spare_a spare_b ibias3 ibias4 en vcc_bias vdd_bias vss bias_gen
+Xswing swing0 swing1 swing2 swing3 swing4 swing5 swing6 rep0 rep1 rep2 rep3 rep4 rep5 rep6
++ ib_lvl imain irep imain_copy {extra}vcc_swing vdd_swing vss swing_dac
+Xemph code_a0 code_a1 code_a2 code_a3 code_a4 code_b0 code_b1 code_b2 code_b3 code_b4 en_a en_b
++ imain_copy iemph_a iemph_b vcc_emph vdd_emph vss emph_dac
+.ends lane_top
+"""
+
+
+def test_lane_instances_rename_the_nets(tmp_path):
+    top = tmp_path / "top.spice"
+    top.write_text(TOP.format(extra=""))
+    bias_gen, swing, emphasis = decks.lane_instances(top)
+    assert bias_gen == "XBIAS iref ib_tree ib_clk ib_lvl ibpre ib_ref spare_a spare_b ibias3 ibias4 en vccr vdd 0 bias_gen"
+    assert swing.split()[1:8] == [f"sc{bit}" for bit in range(7)] and swing.split()[8:15] == [f"rc{bit}" for bit in range(7)]
+    assert swing.split()[-4:] == ["vccr", "vdd", "0", "swing_dac"]
+    assert emphasis.split()[1:11] == [f"ea{bit}" for bit in range(5)] + [f"eb{bit}" for bit in range(5)]
+
+
+def test_lane_instances_refuse_a_floating_pin_or_a_missing_block(tmp_path):
+    top = tmp_path / "top.spice"
+    top.write_text(TOP.format(extra="swing7 "))
+    with pytest.raises(ValueError, match="swing7"):
+        decks.lane_instances(top)
+    top.write_text(TOP.format(extra="").replace("Xemph", "Xother"))
+    with pytest.raises(ValueError, match="xemph"):
+        decks.lane_instances(top)
+    top.write_text(TOP.format(extra="") + TOP.format(extra="").split("\n", 2)[2])
+    with pytest.raises(ValueError):
+        decks.lane_instances(top)
 
 
 def test_lane_bias_reads_the_emphasis_table(tmp_path):
