@@ -9,10 +9,11 @@ was high (ss_hot, code 88) and high where it was low (ff_cold, code 25).
 fixed lines, while the lane ran swing_dac at the code that training found on the corner's loop plant
 and emph_dac at the emphasis table's pair for index 31 (codes 31 and 31) in double mode.
 
-**Fix.** The record and ac decks (`benches/model_decks.py`) now instantiate bias_gen, swing_dac and
-emph_dac wired as in lane_top, with static code sources at a `Bias` (swing code, replica code and the
-emphasis pair) and both enables high. bias_gen's imain line is left open, as it is only the replica's
-reference in the lane. The lane bench trains the logic first, then starts the fit process with the
+**Fix.** The record and ac decks (`benches/model_decks.py`) now take lane_top's own bias_gen,
+swing_dac and emph_dac instances, with their nets renamed for the records, static code sources at a
+`Bias` (swing code, replica code and the emphasis pair) and both enables high. So they follow lane_top
+when the cells change, and a lane_top port on them that the records do not drive fails the deck.
+bias_gen's imain line is left open, as it is only the replica's reference in the lane. The lane bench trains the logic first, then starts the fit process with the
 four codes on its command line (`lane.py fit DIR SWING REPLICA CODE_A CODE_B`) and runs the transient
 at the same codes. The fit writes its codes into its figures, and the comparison fails when they
 differ from the lane's. With `MODEL_DATA_PATH=1` the model bench fits the data path at the codes that
@@ -26,8 +27,8 @@ at twice them (4.610 and 6.239 mA, 5.421 and 8.797 mA). The model fitted on each
 471.2 and 631.1 mVppd, a ratio of 1.339 against the DAC's 1.353 (1.0% low, from the compression of
 stages 3 and 4). The test allows 2%. An ignored code (ratio 1) or a doubled one (ratio 1.623) fails it.
 
-**Results.** `signoff sim signoff/lane.toml lane --corner CORNER`, bench code of cc9b7d6 (unchanged
-through a3d2f17), schematic, the lane and fit processes pinned together to one core of a machine shared
+**Results.** `signoff sim signoff/lane.toml lane --corner CORNER`, bench code of cc9b7d6, schematic
+(the decks of a00f8b5 are the same text at every corner), the lane and fit processes pinned together to one core of a machine shared
 with other runs. The model's eye widths were not printed by the bench. They come from the bench's own
 fit and eye functions run by hand on the records in each run folder, which gave the printed heights
 again.
