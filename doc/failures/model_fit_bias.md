@@ -28,7 +28,8 @@ at twice them (4.610 and 6.239 mA, 5.421 and 8.797 mA). The model fitted on each
 stages 3 and 4). The test allows 2%. An ignored code (ratio 1) or a doubled one (ratio 1.623) fails it.
 
 **Results.** `signoff sim signoff/lane.toml lane --corner CORNER`, bench code of cc9b7d6, schematic
-(the decks of a00f8b5 are the same text at every corner), the lane and fit processes pinned together to one core of a machine shared
+(the decks of a00f8b5 are the same text at every corner, and a tt rerun on af58941 printed the same eyes,
+errors and codes in 315 CPU-s), the lane and fit processes pinned together to one core of a machine shared
 with other runs. The model's eye widths were not printed by the bench. They come from the bench's own
 fit and eye functions run by hand on the records in each run folder, which gave the printed heights
 again.
