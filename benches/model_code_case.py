@@ -40,10 +40,15 @@ def header_value(header, name):
 def main_currents(header, netlist, folder, codes):
     """Main tail current of swing_dac at each code, into the tails as drawn in tx_driver."""
     vdd = header_value(header, "vdd")
+    # the main tails' ammeters, however many tails the swing_dac bench draws
+    meters = [line.split()[0].lower() for line in swing_dac.tails().splitlines() if line.upper().startswith("VM")]
+    if not meters:
+        raise spice.SimulationError("the swing_dac bench's tails have no main ammeter")
+    main = " + ".join(f"{meter}#branch" for meter in meters)
     control = ""
     for code in codes:
         control += block_deck.alter_code("sc", code, block_deck.SWING_BITS, vdd)
-        control += f"op\nlet main = vm0#branch + vm1#branch + vm2#branch\necho row {code} $&main\n"
+        control += f"op\nlet main = {main}\necho row {code} $&main\n"
     text = f"""* swing_dac main current at the case's codes
 .include {header}
 .include {netlist}
