@@ -31,38 +31,41 @@ def test_mode_lines_cut_the_right_tails():
     assert " imain iemph_a iemph_b " in decks.MODE_LINES["double"]
 
 
+BIAS = decks.Bias(47, 46, 31, 30)
+
+
 def test_record_deck_per_mode(tmp_path):
     header, netlist = tmp_path / "h.spice", tmp_path / "n.spice"
-    text, bits, stop = decks.buffer_record_deck(header, netlist, "single", tmp_path / "t.txt")
+    text, bits, stop = decks.buffer_record_deck(header, netlist, "single", tmp_path / "t.txt", BIAS)
     assert decks.MODE_LINES["single"] in text
     assert decks.DRIVER not in text
     assert stop == pytest.approx(len(bits) * decks.UI)
     assert ".option klu" not in text
-    with_klu, _, _ = decks.buffer_record_deck(header, netlist, "single", tmp_path / "t.txt", klu=True)
+    with_klu, _, _ = decks.buffer_record_deck(header, netlist, "single", tmp_path / "t.txt", BIAS, klu=True)
     assert with_klu.index(".option klu\n") < with_klu.index(".control\n")
     with pytest.raises(ValueError):
-        decks.buffer_record_deck(header, netlist, "boost", tmp_path / "t.txt")
+        decks.buffer_record_deck(header, netlist, "boost", tmp_path / "t.txt", BIAS)
 
 
 @pytest.mark.parametrize("temp, klu", [("27", True), ("0", True), ("100", False)])
 def test_records_take_klu_only_without_a_warm_start(monkeypatch, tmp_path, temp, klu):
     decks_made = []
 
-    def record_deck(header, netlist, mode, table, klu=False):
+    def record_deck(header, netlist, mode, table, bias, klu=False):
         decks_made.append(klu)
         raise spice.SimulationError("stop after the deck")
 
     monkeypatch.setenv("SIGNOFF_TEMP", temp)
     monkeypatch.setattr(decks, "buffer_record_deck", record_deck)
     with pytest.raises(spice.SimulationError):
-        bench.buffer_records(tmp_path / "h.spice", tmp_path / "n.spice", tmp_path)
+        bench.buffer_records(tmp_path / "h.spice", tmp_path / "n.spice", tmp_path, BIAS)
     assert decks_made == [klu]
 
 
 def test_transfer_decks(tmp_path):
     header, netlist = tmp_path / "h.spice", tmp_path / "n.spice"
-    near = decks.transfer_deck(header, netlist, "near", tmp_path / "near.txt")
-    far = decks.transfer_deck(header, netlist, "far", tmp_path / "far.txt")
+    near = decks.transfer_deck(header, netlist, "near", tmp_path / "near.txt", BIAS)
+    far = decks.transfer_deck(header, netlist, "far", tmp_path / "far.txt", BIAS)
     for text in (near, far):
         assert "ITP 0 corep AC 1\n" in text and "ITN 0 coren AC 1 180\n" in text
         assert "AC 0.5" not in text
@@ -73,7 +76,106 @@ def test_transfer_decks(tmp_path):
     assert last / first == decks.TRANSFER_POINTS
     assert f"ac lin {decks.TRANSFER_POINTS} {first:.10e}" in near
     with pytest.raises(ValueError):
-        decks.transfer_deck(header, netlist, "middle", tmp_path / "x.txt")
+        decks.transfer_deck(header, netlist, "middle", tmp_path / "x.txt", BIAS)
+
+
+def held_code(text, prefix, width):
+    """The code that a deck's static bit sources V<prefix><bit> hold, LSB first."""
+    levels = {}
+    for line in text.splitlines():
+        fields = line.split()
+        if len(fields) == 4 and fields[0].lower().startswith(f"v{prefix}") and fields[2] == "0":
+            bit = int(fields[0][1 + len(prefix):])
+            assert fields[1] == f"{prefix}{bit}" and bit not in levels
+            levels[bit] = {"{vdd*0}": 0, "{vdd*1}": 1}[fields[3]]
+    assert sorted(levels) == list(range(width))
+    return sum(level << bit for bit, level in levels.items())
+
+
+def instance(text, name):
+    found = [line.split() for line in text.splitlines() if line.split()[:1] == [name]]
+    assert len(found) == 1
+    return found[0]
+
+
+@pytest.mark.parametrize("bias", [BIAS, decks.Bias(25, 88, 3, 17), decks.Bias(127, 0, 0, 31)])
+def test_records_and_ac_runs_hold_the_codes_of_their_bias(tmp_path, bias):
+    header, netlist = tmp_path / "h.spice", tmp_path / "n.spice"
+    texts = [decks.buffer_record_deck(header, netlist, mode, tmp_path / "t.txt", bias)[0] for mode in decks.MODES]
+    texts += [decks.transfer_deck(header, netlist, end, tmp_path / "t.txt", bias) for end in ("near", "far")]
+    for text in texts:
+        assert held_code(text, "sc", 7) == bias.swing_code
+        assert held_code(text, "rc", 7) == bias.replica_code
+        assert held_code(text, "ea", 5) == bias.code_a
+        assert held_code(text, "eb", 5) == bias.code_b
+        assert "VENA en_a 0 {vdd}" in text and "VENB en_b 0 {vdd}" in text
+
+
+def test_records_take_stage_2_and_emphasis_from_the_dacs_as_the_lane_does(tmp_path):
+    top = (ROOT / "netlists" / "lane_top.spice").read_text().replace("\n+", "")
+    text, _, _ = decks.buffer_record_deck(tmp_path / "h", tmp_path / "n", "double", tmp_path / "t.txt", BIAS)
+    for name in ("Xbias", "Xswing", "Xemph"):
+        lane_nets = [decks.RECORD_NETS.get(net, net) for net in instance(top, name)[1:]]
+        assert instance(text, name.upper())[1:] == lane_nets
+    swing, emphasis = instance(text, "XSWING"), instance(text, "XEMPH")
+    assert swing[15:19] == ["ib_lvl", "imain", "irep", "imain_copy"]
+    assert emphasis[11:16] == ["en_a", "en_b", "imain_copy", "iemph_a", "iemph_b"]
+    # bias_gen's own main and emphasis lines drive nothing
+    assert instance(text, "XBIAS")[6:9] == ["ib_ref", "spare_a", "spare_b"]
+    assert instance(text, "XDRV")[5:8] == ["imain", "iemph_a", "iemph_b"]
+
+
+TOP = """.subckt lane_top swing0 swing1 swing2 swing3 swing4 swing5 swing6 rep0 rep1 rep2 rep3 rep4 rep5 rep6
++ code_a0 code_a1 code_a2 code_a3 code_a4 code_b0 code_b1 code_b2 code_b3 code_b4 en_a en_b iref en {extra}vcc vdd vss
+Xbias iref ib_tree ib_clk ib_lvl ib_pre ib_ref spare_a spare_b ibias3 ibias4 en vcc_bias vdd_bias vss bias_gen
+Xswing swing0 swing1 swing2 swing3 swing4 swing5 swing6 rep0 rep1 rep2 rep3 rep4 rep5 rep6
++ ib_lvl imain irep imain_copy {extra}vcc_swing vdd_swing vss swing_dac
+Xemph code_a0 code_a1 code_a2 code_a3 code_a4 code_b0 code_b1 code_b2 code_b3 code_b4 en_a en_b
++ imain_copy iemph_a iemph_b vcc_emph vdd_emph vss emph_dac
+.ends lane_top
+"""
+
+
+def test_lane_instances_rename_the_nets(tmp_path):
+    top = tmp_path / "top.spice"
+    top.write_text(TOP.format(extra=""))
+    bias_gen, swing, emphasis = decks.lane_instances(top)
+    assert bias_gen == "XBIAS iref ib_tree ib_clk ib_lvl ibpre ib_ref spare_a spare_b ibias3 ibias4 en vccr vdd 0 bias_gen"
+    assert swing.split()[1:8] == [f"sc{bit}" for bit in range(7)] and swing.split()[8:15] == [f"rc{bit}" for bit in range(7)]
+    assert swing.split()[-4:] == ["vccr", "vdd", "0", "swing_dac"]
+    assert emphasis.split()[1:11] == [f"ea{bit}" for bit in range(5)] + [f"eb{bit}" for bit in range(5)]
+
+
+def test_lane_instances_refuse_a_floating_pin_or_a_missing_block(tmp_path):
+    top = tmp_path / "top.spice"
+    top.write_text(TOP.format(extra="swing7 "))
+    with pytest.raises(ValueError, match="swing7"):
+        decks.lane_instances(top)
+    top.write_text(TOP.format(extra="").replace("Xemph", "Xother"))
+    with pytest.raises(ValueError, match="xemph"):
+        decks.lane_instances(top)
+    top.write_text(TOP.format(extra="") + TOP.format(extra="").split("\n", 2)[2])
+    with pytest.raises(ValueError):
+        decks.lane_instances(top)
+
+
+def test_lane_bias_reads_the_emphasis_table(tmp_path):
+    assert decks.lane_bias(47, 46) == decks.Bias(47, 46, *decks.emphasis_codes(decks.EMPHASIS_INDEX))
+    table = tmp_path / "table.sv"
+    table.write_text("5'd31: begin code_a = 5'd29; code_b = 5'd27; end\n")
+    assert decks.lane_bias(60, 61, table=table) == decks.Bias(60, 61, 29, 27)
+
+
+@pytest.mark.parametrize("codes", [(128, 0, 0, 0), (0, -1, 0, 0), (0, 0, 32, 0), (0, 0, 0, 40), (47.5, 0, 0, 0),
+                                   (True, 0, 0, 0)])
+def test_bias_refuses_codes_outside_their_dacs(codes):
+    with pytest.raises(ValueError):
+        decks.Bias(*codes)
+
+
+def test_record_deck_refuses_a_missing_bias(tmp_path):
+    with pytest.raises(TypeError):
+        decks.buffer_record_deck(tmp_path / "h", tmp_path / "n", "off", tmp_path / "t.txt", None)
 
 
 def test_tree_deck_solves_with_klu(tmp_path):
@@ -135,14 +237,14 @@ def test_prbs_eye_is_the_steady_period():
 
 
 def test_lane_comparison_error(monkeypatch, tmp_path):
-    monkeypatch.setattr(bench, "characterise", lambda header, netlist, folder: (simple_fitted(), {"x": 1.0}, {}))
+    monkeypatch.setattr(bench, "characterise", lambda header, netlist, folder, bias: (simple_fitted(), {"x": 1.0}, {}))
     bits = prbs.prbs7(200)
-    result = bench.lane_comparison("h", "n", tmp_path, bits, 64, 128, 250.0)
+    result = bench.lane_comparison("h", "n", tmp_path, BIAS, bits, 64, 128, 250.0)
     assert result["model_eye_height_mv"] == pytest.approx(300.0, abs=1.0)
     assert result["model_eye_error_pct"] == pytest.approx(20.0, abs=0.5)
     assert result["x"] == 1.0
     with pytest.raises(model.ModelError):
-        bench.lane_comparison("h", "n", tmp_path, bits, 64, 128, 0.0)
+        bench.lane_comparison("h", "n", tmp_path, BIAS, bits, 64, 128, 0.0)
 
 
 def synthetic_records(fitted, source):
@@ -232,11 +334,18 @@ def test_whole_model_makes_the_data_path_records(bench_environment, monkeypatch)
 
 def test_whole_model_keeps_loop_and_data_path_figures(bench_environment, monkeypatch, capsys):
     monkeypatch.setenv("MODEL_DATA_PATH", "1")
-    monkeypatch.setattr(bench, "data_path", lambda header, netlist, folder: {"buffer_model_error_pct": 2.5})
+    biases = []
+
+    def data_path(header, netlist, folder, bias):
+        biases.append(bias)
+        return {"buffer_model_error_pct": 2.5}
+
+    monkeypatch.setattr(bench, "data_path", data_path)
     assert bench.main() == 0
     figures = printed_figures(capsys.readouterr().out)
     assert figures["buffer_model_error_pct"] == 2.5
     assert figures["swing_drift_pct"] == 3.0
+    assert biases == [decks.lane_bias(47, 46)]
 
 
 @pytest.mark.parametrize("value", ["yes", "2", "true"])
@@ -313,3 +422,86 @@ def test_loop_figures_need_every_balance_code(tmp_path):
     result = drift_result([("c", 100.0, drift_trace(100.0, [582.0]))])
     with pytest.raises(KeyError):
         bench.loop_figures(result, {"balance_code_t27": 57.0}, tmp_path)
+
+
+# swing code: the model's swing follows the main DAC
+
+SWING_CASE = ROOT / "tests" / "cases" / "model_swing_codes.npz"
+# Stage 2 steers its whole tail and stages 3 and 4 are degenerated, so the pads' low-frequency swing
+# follows the main tail to within their compression. The model's swing ratio between the case's two
+# codes must match the DAC's current ratio within 2%, and the model must read each record's own swing
+# within 2%.
+SWING_TOLERANCE = 0.02
+
+
+def follows_dac(swings, currents, tolerance=SWING_TOLERANCE):
+    """True when the swing ratio of two settings matches their current ratio within tolerance."""
+    return abs((swings[1] / swings[0]) / (currents[1] / currents[0]) - 1) <= tolerance
+
+
+def record_swings(time, values):
+    """(model, transistor) low-frequency swing of one off-mode record, the model fitted on that record alone."""
+    parts = decks.record_parts()
+    first, last = parts["step"]
+    grid, values = bench.on_grid(time, values, last * decks.UI)
+    bits = np.array(decks.record_bits())
+    source, buffer = bench.characterise_buffer({"off": (grid, values)}, bits)
+    pads = model.buffer_pads(model.source(grid, bits, 0.0, source), buffer, "off")
+    steps = bench.window(grid, parts["step"])
+    return tuple(model.settled_swing(grid[steps], trace[steps], bits[first:last], first * decks.UI, run=bench.LONG_RUN)
+                 for trace in (pads, values["pads"]))
+
+
+@pytest.fixture(scope="module")
+def swing_case():
+    with np.load(SWING_CASE) as stored:
+        case = {name: stored[name] for name in stored.files}
+    codes = [int(code) for code in case["codes"]]
+    swings = {code: record_swings(case[f"time_{code}"], {name: case[f"{name}_{code}"] for name, _ in decks.PROBES})
+              for code in codes}
+    return case, codes, swings
+
+
+def test_follows_dac_both_orders_and_edges():
+    assert follows_dac((0.4, 0.6), (4.0, 6.0)) and follows_dac((0.6, 0.4), (6.0, 4.0))
+    assert follows_dac((0.4, 0.6 * 1.019), (4.0, 6.0)) and not follows_dac((0.4, 0.6 * 1.021), (4.0, 6.0))
+    assert not follows_dac((0.4, 0.6), (6.0, 4.0)) and not follows_dac((0.4, 0.4), (4.0, 6.0))
+
+
+def test_swing_case_is_generated():
+    with np.load(SWING_CASE) as stored:
+        assert str(stored["note"]).startswith("Generated by benches/model_code_case.py")
+        assert list(stored["doubled_codes"]) == [2 * code for code in stored["codes"]]
+
+
+def test_model_swing_follows_the_main_dac_between_two_codes(swing_case):
+    case, codes, swings = swing_case
+    model_swings = [swings[code][0] for code in codes]
+    assert follows_dac(model_swings, case["main_ma"])
+    assert follows_dac(model_swings[::-1], case["main_ma"][::-1])
+    # an ignored code reads one record twice, and a doubled code the current ratio at twice the codes
+    assert not follows_dac([model_swings[0]] * 2, case["main_ma"])
+    assert not follows_dac(model_swings, case["doubled_main_ma"])
+
+
+def test_model_reads_each_record_swing(swing_case):
+    _, codes, swings = swing_case
+    for code in codes:
+        modelled, transistor = swings[code]
+        assert modelled == pytest.approx(transistor, rel=SWING_TOLERANCE)
+
+
+def test_characterise_records_and_reports_at_its_bias(monkeypatch, tmp_path):
+    seen = []
+    monkeypatch.setattr(bench, "serialiser", lambda header, netlist, folder: ("edges", 1.0))
+    monkeypatch.setattr(bench, "buffer_records", lambda header, netlist, folder, bias: (seen.append(bias), "bits"))
+    monkeypatch.setattr(bench, "characterise_buffer", lambda records, bits: ("source", "buffer"))
+    traces = {mode: (None, None, None, 0.6) for mode in decks.MODES}
+    monkeypatch.setattr(bench, "compare_buffer", lambda records, bits, source, buffer:
+                        ({mode: 1.0 for mode in decks.MODES}, traces))
+    monkeypatch.setattr(bench, "channel_transfer", lambda header, netlist, folder, bias: seen.append(bias))
+    _, figures, _ = bench.characterise("h", "n", tmp_path, BIAS)
+    assert seen == [BIAS, BIAS]
+    assert (figures["model_swing_code"], figures["model_replica_code"]) == (47, 46)
+    assert (figures["model_emphasis_code_a"], figures["model_emphasis_code_b"]) == (31, 30)
+    assert figures["buffer_swing_mvppd"] == pytest.approx(600.0)
