@@ -101,11 +101,13 @@ def offsets(straight, crossed):
     """(comparator, divider) offsets from the trip levels with straight and crossed inputs.
 
     A latch offset moves the two trips in opposite directions and a divider offset moves both
-    the same way, so half their difference and their mean separate the two.
+    the same way, so half their difference and their mean separate the two. The comparator
+    offset is positive when it favours a high output, as the plant's decide() adds it: the
+    straight trip then falls and the crossed trip rises.
     """
     if not (np.isfinite(straight) and np.isfinite(crossed)):
         raise MeasureError("trip levels must be finite")
-    return float((straight - crossed) / 2), float((straight + crossed) / 2)
+    return float((crossed - straight) / 2), float((straight + crossed) / 2)
 
 
 def boost_steps(boosts):

@@ -36,7 +36,7 @@ XRLOAD padp padn 0 rppd w=8u l=2.92u
 * replica with its comparator as the load
 VONE one 0 {{vdd*one}}
 XREP one irep ibias3 ibias4 ib_ref vrepp vrepn vrefp vrefn vcc vdd 0 replica
-XCMP vrepp vrepn vrefp vrefn 0 0 decision vdd 0 replica_cmp
+XCMP vrepp vrepn vrefp vrefn 0 0 decision vcc vdd 0 replica_cmp
 .control
 op
 let main_out = v(padp) - v(padn)

@@ -1,5 +1,7 @@
 """replica_cmp trip points: a staircase of replica error at the 2.44 MHz clock, straight and crossed."""
+import math
 import sys
+from dataclasses import dataclass
 
 import numpy as np
 
@@ -9,16 +11,31 @@ from enspex import spice
 
 PERIOD = 64 / 156.25e6
 CLOCK_EDGE = 200e-12
-# decisions start after the taps settle
-FIRST_EDGE = 20 * PERIOD
+# decisions start after the sums settle
+FIRST_EDGE = 8 * PERIOD
 # replica error staircase, referred to the replica's differential output
-SPAN = 64e-3
-STEP = 2e-3
-COMMON_MODE = 1.5
+SPAN = 40e-3
+STEP = 1e-3
 TARGET = 0.3
-# output impedances of the replica (400 Ohm and 800 Ohm across) and of the reference
-REPLICA_OHMS = 200
-REFERENCE_OHMS = 1000
+# the replica's and the reference's outputs sit about 1 V below vcc
+DROP = 1.0
+
+# comparator nodes that the check point compares with the swing bench's own circuit
+CHECK_NODES = ("sum_a", "sum_b", "tap_a", "tap_b")
+CHECK_PINS = ("vrepp", "vrepn", "vrefp", "vrefn")
+
+
+@dataclass(frozen=True)
+class Inputs:
+    """Common modes of the replica and reference outputs and the reference drop, in V."""
+
+    replica_cm: float
+    reference_cm: float
+    target: float = TARGET
+
+
+def nominal_inputs(vcc):
+    return Inputs(vcc - DROP, vcc - DROP)
 
 
 def staircase(levels, start):
@@ -32,29 +49,70 @@ def staircase(levels, start):
     return " ".join(f"{time:.9g} {value:.6g}" for time, value in points)
 
 
-def main():
-    header, netlist, folder = deck.environment()
-    levels = np.arange(-SPAN, SPAN + STEP / 2, STEP)
+def sweep_levels():
+    return np.arange(-SPAN, SPAN + STEP / 2, STEP)
+
+
+def check_inputs(pins):
+    """Input voltages of the check point by pin, which must all be finite."""
+    try:
+        values = [float(pins[name]) for name in CHECK_PINS]
+    except (KeyError, TypeError, ValueError) as error:
+        raise measure.MeasureError(f"check point inputs incomplete: {error}") from None
+    if not all(math.isfinite(value) for value in values):
+        raise measure.MeasureError("a check point input is not finite")
+    return values
+
+
+def trip_deck(header, netlist, table, inputs, check=None):
+    """The trip search, with the comparator as the deck's first kit instance.
+
+    The kit draws mismatch from one random sequence in deck order, so with the comparator first
+    it draws the same devices as in any other deck under the same seed that places it first.
+    With check (input voltages by pin), an operating point at those inputs comes first, and
+    its check line gives the comparator's nodes for comparison.
+    """
+    levels = sweep_levels()
     count = levels.size
     sweep = np.concatenate([levels, levels])
     cross_at = FIRST_EDGE + (count - 0.5) * PERIOD
     stop = FIRST_EDGE + 2 * count * PERIOD
-    table = folder / "replica_cmp.txt"
-    text = f"""* replica_cmp trip points
+    if check is None:
+        held = [0.0] * 4
+        gate = 1
+    else:
+        held = check_inputs(check)
+        gate = 0
+    replica_p = f"{inputs.replica_cm} + ({inputs.target} + v(excess)) / 2"
+    replica_n = f"{inputs.replica_cm} - ({inputs.target} + v(excess)) / 2"
+    reference_p = f"{inputs.reference_cm + inputs.target / 2:.6g}"
+    reference_n = f"{inputs.reference_cm - inputs.target / 2:.6g}"
+    sources = []
+    for name, node, swept, value in (("BRP", "inp", replica_p, held[0]),
+                                     ("BRN", "inn", replica_n, held[1]),
+                                     ("BFP", "refp", reference_p, held[2]),
+                                     ("BFN", "refn", reference_n, held[3])):
+        sources.append(f"{name} {node} 0 V=v(gate) * ({swept}) + (1 - v(gate)) * {value:.9g}")
+    sources = "\n".join(sources)
+    check_lines = ""
+    if check is not None:
+        nodes = " ".join(f"$&v(xcmp.{node})" for node in CHECK_NODES)
+        check_lines = f"op\necho check {nodes}\nalter vgate dc = 1\n"
+    return f"""* replica_cmp trip points
 .include {header}
 .include {netlist}
+VCC vcc 0 {{vcc}}
 VDD vdd 0 {{vdd}}
+XCMP inp inn refp refn cross clk out vcc vdd 0 replica_cmp
+* synchroniser input
+XLP sync out vdd vdd sg13_lv_pmos w=1u l=0.13u
+XLN sync out 0 0 sg13_lv_nmos w=0.5u l=0.13u
 
-* replica error e: the replica sits at TARGET + e and the reference at TARGET
+* replica error e: the replica sits at target + e and the reference at target
+* The followers keep the latch's kickback off the inputs, so plain sources drive them.
+VGATE gate 0 {gate}
 VE excess 0 PWL({staircase(sweep, FIRST_EDGE)})
-BRP rep_p 0 V={COMMON_MODE} + ({TARGET} + v(excess)) / 2
-BRN rep_n 0 V={COMMON_MODE} - ({TARGET} + v(excess)) / 2
-VFP ref_p 0 {COMMON_MODE + TARGET / 2}
-VFN ref_n 0 {COMMON_MODE - TARGET / 2}
-RRP rep_p inp {REPLICA_OHMS}
-RRN rep_n inn {REPLICA_OHMS}
-RFP ref_p refp {REFERENCE_OHMS}
-RFN ref_n refn {REFERENCE_OHMS}
+{sources}
 
 * clock and crossing from the logic through 50 Ohm
 VCK clock 0 PULSE(0 {{vdd}} {FIRST_EDGE - CLOCK_EDGE / 2:.9g} {CLOCK_EDGE} {CLOCK_EDGE} {PERIOD / 2 - CLOCK_EDGE:.9g} {PERIOD:.9g})
@@ -62,33 +120,61 @@ RCK clock clk 50
 VCR crossing 0 PWL(0 0 {cross_at:.9g} 0 {cross_at + 1e-9:.9g} {{vdd}})
 RCR crossing cross 50
 
-XCMP inp inn refp refn cross clk out vdd 0 replica_cmp
-* synchroniser input
-XLP sync out vdd vdd sg13_lv_pmos w=1u l=0.13u
-XLN sync out 0 0 sg13_lv_nmos w=0.5u l=0.13u
-
 * trapezoidal integration stalled at a decision edge (timestep too small on the inputs)
 .option method=gear
-.tran 0.2n {stop:.9g} 0 2n
 .control
-run
+{check_lines}tran 0.2n {stop:.9g} 0 2n
 wrdata {table} v(out)
 .endc
 .end
 """
-    log, cpu = deck.run(text, folder, "replica_cmp")
-    time, columns = spice.read_wrdata(table, 1)
-    vdd = deck.supply("vdd")
-    taken = measure.decisions(time, columns[:, 0], PERIOD, FIRST_EDGE, 2 * count, vdd / 2)
+
+
+def check_values(log):
+    """The comparator's node voltages from the check line, by node."""
+    lines = [line.split() for line in log.splitlines() if line.split()[:1] == ["check"]]
+    if len(lines) != 1 or len(lines[0]) != 1 + len(CHECK_NODES):
+        raise measure.MeasureError(f"the log holds no single check line of {len(CHECK_NODES)} values")
+    try:
+        values = [float(field) for field in lines[0][1:]]
+    except ValueError as error:
+        raise measure.MeasureError(f"garbled check line {lines[0]}") from error
+    if not all(math.isfinite(value) for value in values):
+        raise measure.MeasureError("a check value is not finite")
+    return dict(zip(CHECK_NODES, values))
+
+
+def figures(time, out, vdd):
+    """Trip levels and offsets in V at the replica from the output waveform of the sweep."""
+    levels = sweep_levels()
+    count = levels.size
+    taken = measure.decisions(time, out, PERIOD, FIRST_EDGE, 2 * count, vdd / 2)
     straight, straight_band = measure.trip_level(levels, taken[:count], rising=True)
     crossed, crossed_band = measure.trip_level(levels, taken[count:], rising=False)
     comparator, divider = measure.offsets(straight, crossed)
+    return {"trip_straight": straight, "trip_crossed": crossed, "comparator_offset": comparator,
+            "divider_offset": divider, "mixed_band": max(straight_band, crossed_band)}
 
-    print(f"trip_straight_mv = {straight * 1e3:.2f}")
-    print(f"trip_crossed_mv = {crossed * 1e3:.2f}")
-    print(f"comparator_offset_mv = {comparator * 1e3:.2f}")
-    print(f"divider_offset_mv = {divider * 1e3:.2f}")
-    print(f"mixed_band_mv = {max(straight_band, crossed_band) * 1e3:.2f}")
+
+def measure_trips(header, netlist, folder, vdd, inputs, check=None, name="replica_cmp"):
+    """(figures, check values or None, CPU seconds) of one trip search."""
+    table = folder / f"{name}.txt"
+    log, cpu = deck.run(trip_deck(header, netlist, table, inputs, check), folder, name)
+    checked = check_values(log) if check is not None else None
+    time, columns = spice.read_wrdata(table, 1)
+    return figures(time, columns[:, 0], vdd), checked, cpu
+
+
+def main():
+    header, netlist, folder = deck.environment()
+    vcc, vdd = deck.supply("vcc"), deck.supply("vdd")
+    found, _, cpu = measure_trips(header, netlist, folder, vdd, nominal_inputs(vcc))
+
+    print(f"trip_straight_mv = {found['trip_straight'] * 1e3:.2f}")
+    print(f"trip_crossed_mv = {found['trip_crossed'] * 1e3:.2f}")
+    print(f"comparator_offset_mv = {found['comparator_offset'] * 1e3:.2f}")
+    print(f"divider_offset_mv = {found['divider_offset'] * 1e3:.2f}")
+    print(f"mixed_band_mv = {found['mixed_band'] * 1e3:.2f}")
     print(f"resolution_mv = {STEP * 1e3:.2f}")
     print(f"cpu_s = {cpu:.1f}")
     return 0

@@ -1,4 +1,5 @@
 """Calibrated low-frequency swing of one corner or mismatch sample, on transistors."""
+import dataclasses
 import os
 import sys
 from pathlib import Path
@@ -10,6 +11,9 @@ sys.path.insert(0, str(ROOT))
 
 from enspex import characterise, drift, logic_sim, spice  # noqa: E402
 from enspex import plant as model  # noqa: E402
+
+import block_measure  # noqa: E402
+import swing_comparator  # noqa: E402
 
 # slow square wave at stage 1: one, then zero, one and zero again, each run 200 ns
 # The pads creep by about 2% of the swing with a time constant near 8 ns after each edge
@@ -165,6 +169,10 @@ def main():
 
     params, extras, readings, char_cpu = characterise.characterise(
         header, netlist, folder / "characterise", temp_c, vcc, vdd, slopes=False)
+    comparator = swing_comparator.measure_offset(header, netlist, folder / "comparator", vdd,
+                                                 folder / "characterise" / "state.txt",
+                                                 params.tap_replica)
+    params = dataclasses.replace(params, comparator_offset_mv=comparator["plant_offset_mv"])
 
     trained = drift.train(params, seed, folder / "train")
     if trained["cal_fail"] or not trained["cal_done"]:
@@ -192,10 +200,13 @@ def main():
     print(f"balance_code = {extras['balance_code']:.2f}")
     print(f"main_over_replica_pct = {extras['main_over_replica_pct']:.3f}")
     print(f"replica_offset_mv = {params.replica_offset_mv:.3f}")
+    print(f"comparator_offset_mv = {comparator['offset_mv']:.2f}")
+    print(f"comparator_check_uv = {comparator['check_uv']:.3f}")
     print(f"reference_mv = {model.reference_mv(params, temp_c):.2f}")
     print(f"rterm_ohm = {params.rterm_ohm:.2f}")
     print(f"mismatch_check_uv = {difference:.3f}")
     print(f"characterise_cpu_s = {char_cpu:.1f}")
+    print(f"comparator_cpu_s = {comparator['cpu_s']:.1f}")
     print(f"train_cpu_s = {trained['cpu_s']:.1f}")
     print(f"transient_cpu_s = {tran_cpu:.1f}")
     return 0
@@ -205,6 +216,6 @@ if __name__ == "__main__":
     try:
         sys.exit(main())
     except (spice.SimulationError, characterise.CharacteriseError, drift.DriftError,
-            logic_sim.LogicSimError, MeasureError) as error:
+            logic_sim.LogicSimError, MeasureError, block_measure.MeasureError) as error:
         print(f"swing failed: {error}")
         sys.exit(1)

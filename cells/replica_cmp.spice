@@ -1,44 +1,74 @@
-* replica_cmp: replica against reference, divider taps, crossing switch and clocked latch on vdd
-.subckt replica_cmp inp inn refp refn cross clk out vdd vss
+* replica_cmp: replica against reference, divider taps, follower level shift, crossing switch and clocked latch
+.subckt replica_cmp inp inn refp refn cross clk out vcc vdd vss
 
-* Each tap sums one replica output with the opposite reference output, so tap_a - tap_b is
-* ((inp - inn) - (refp - refn)) / 4.3, at about 0.7 V of common mode for the lv input pair.
-* out is high when the plus input wins: with cross low that means the replica exceeds the
-* reference, and with cross high the opposite.
+* Each sum node averages one replica output with the opposite reference output, so sum_a - sum_b
+* is ((inp - inn) - (refp - refn)) / 2 at the inputs' common mode, about 1 V below vcc. Followers
+* take the sums one Vbe down into the latch's input range as tap_a and tap_b. out is high when
+* the plus input wins: with cross low that means the replica exceeds the reference, and with cross
+* high the opposite.
 
-*** divider taps, 200 kOhm from each input and 87 kOhm to vss
-XRAP inp tap_a vss rppd w=0.5u l=394u
-XRAN refn tap_a vss rppd w=0.5u l=394u
-XRAG tap_a vss vss rppd w=0.5u l=172u
-XRBN inn tap_b vss rppd w=0.5u l=394u
-XRBP refp tap_b vss rppd w=0.5u l=394u
-XRBG tap_b vss vss rppd w=0.5u l=172u
-* 0.5 pF holds the taps against the latch's kickback, with a 24 ns time constant against the
-* 410 ns clock period
-XCTA tap_a vss cap_cmim w=18.3u l=18.3u
-XCTB tap_b vss cap_cmim w=18.3u l=18.3u
+*** divider, 200 kOhm legs
+* 770 um^2 each keeps the ratio error of a pair near 0.1%, which the crossing cannot remove
+* because it scales the replica against the reference
+XRAP inp sum_a vss rppd w=1u l=770u
+XRAN refn sum_a vss rppd w=1u l=770u
+XRBN inn sum_b vss rppd w=1u l=770u
+XRBP refp sum_b vss rppd w=1u l=770u
+* 0.25 pF gives the 100 kOhm sums a 25 ns time constant against the 410 ns clock period
+XCSA sum_a vss cap_cmim w=12.9u l=12.9u
+XCSB sum_b vss cap_cmim w=12.9u l=12.9u
+
+*** level shift
+* The followers' collectors hang 0.5 to 1 V below vcc on their own current, so their Vce stays
+* under 1.3 V and their bases below the collectors at every corner. The resistor replaced a
+* diode-connected npn13G2, whose thermal node stopped the transient on two tt samples.
+XRCOL vcc follower_top vss rppd w=1u l=57.7u
+XCCOL follower_top vss cap_cmim w=8.2u l=8.2u
+* four followers a side halve the Vbe spread of one, 4 to 6 uA each
+XQFA0 follower_top sum_a tap_a vss npn13G2
+XQFA1 follower_top sum_a tap_a vss npn13G2
+XQFA2 follower_top sum_a tap_a vss npn13G2
+XQFA3 follower_top sum_a tap_a vss npn13G2
+XQFB0 follower_top sum_b tap_b vss npn13G2
+XQFB1 follower_top sum_b tap_b vss npn13G2
+XQFB2 follower_top sum_b tap_b vss npn13G2
+XQFB3 follower_top sum_b tap_b vss npn13G2
+* 30 kOhm sinks at 0.45 to 0.75 V of tap
+XREA tap_a vss vss rppd w=1u l=115u
+XREB tap_b vss vss rppd w=1u l=115u
+* 0.2 pF takes up the latch's kickback through the switches, which cut a follower off and
+* stopped the transient with "timestep too small" on its internal node
+XCTA tap_a vss cap_cmim w=11.5u l=11.5u
+XCTB tap_b vss cap_cmim w=11.5u l=11.5u
 
 *** crossing switch
 XMXP cross_bar cross vdd vdd sg13_lv_pmos w=1u l=0.13u
 XMXN cross_bar cross vss vss sg13_lv_nmos w=0.5u l=0.13u
-XMAPN tap_a cross_bar plus vss sg13_lv_nmos w=1u l=0.13u
-XMAPP tap_a cross plus vdd sg13_lv_pmos w=2u l=0.13u
-XMBMN tap_b cross_bar minus vss sg13_lv_nmos w=1u l=0.13u
-XMBMP tap_b cross minus vdd sg13_lv_pmos w=2u l=0.13u
-XMBPN tap_b cross plus vss sg13_lv_nmos w=1u l=0.13u
-XMBPP tap_b cross_bar plus vdd sg13_lv_pmos w=2u l=0.13u
-XMAMN tap_a cross minus vss sg13_lv_nmos w=1u l=0.13u
-XMAMP tap_a cross_bar minus vdd sg13_lv_pmos w=2u l=0.13u
+XMAPN tap_a cross_bar plus vss sg13_lv_nmos w=2u l=0.13u
+XMAPP tap_a cross plus vdd sg13_lv_pmos w=4u l=0.13u
+XMBMN tap_b cross_bar minus vss sg13_lv_nmos w=2u l=0.13u
+XMBMP tap_b cross minus vdd sg13_lv_pmos w=4u l=0.13u
+XMBPN tap_b cross plus vss sg13_lv_nmos w=2u l=0.13u
+XMBPP tap_b cross_bar plus vdd sg13_lv_pmos w=4u l=0.13u
+XMAMN tap_a cross minus vss sg13_lv_nmos w=2u l=0.13u
+XMAMP tap_a cross_bar minus vdd sg13_lv_pmos w=4u l=0.13u
+* 1 pF holds the latch inputs. When the clock rises the input pair pulls its gates down, and
+* without these the switches' mismatched resistance turned the recovery into a differential
+* input of several mV during the decision.
+XCHP plus vss cap_cmim w=25.8u l=25.8u
+XCHM minus vss cap_cmim w=25.8u l=25.8u
 
 *** latch
 XMT tail clk vss vss sg13_lv_nmos w=4u l=0.13u
-* 8 um by 1 um for a pair offset near 2 mV sigma (3.9 mV um per device)
-XMIP xa plus tail vss sg13_lv_nmos w=8u l=1u
-XMIN xb minus tail vss sg13_lv_nmos w=8u l=1u
-XMLNA outa outb xa vss sg13_lv_nmos w=2u l=0.26u
-XMLNB outb outa xb vss sg13_lv_nmos w=2u l=0.26u
-XMLPA outa outb vdd vdd sg13_lv_pmos w=2u l=0.26u
-XMLPB outb outa vdd vdd sg13_lv_pmos w=2u l=0.26u
+* 16 um by 2 um, 0.7 mV sigma each (3.9 mV um)
+XMIP xa plus tail vss sg13_lv_nmos w=16u l=2u
+XMIN xb minus tail vss sg13_lv_nmos w=16u l=2u
+* 8 um by 2 um, because at 4 um by 1 um the latch read 3.7 mV sigma: the input pair gives
+* the cross-coupled devices' offset little gain before they regenerate
+XMLNA outa outb xa vss sg13_lv_nmos w=8u l=2u
+XMLNB outb outa xb vss sg13_lv_nmos w=8u l=2u
+XMLPA outa outb vdd vdd sg13_lv_pmos w=8u l=2u
+XMLPB outb outa vdd vdd sg13_lv_pmos w=8u l=2u
 XMPOA outa clk vdd vdd sg13_lv_pmos w=1u l=0.13u
 XMPOB outb clk vdd vdd sg13_lv_pmos w=1u l=0.13u
 XMPXA xa clk vdd vdd sg13_lv_pmos w=1u l=0.13u

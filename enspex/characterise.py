@@ -109,6 +109,8 @@ def circuit(stimulus):
 
     Both runs write this text unchanged, so ngspice draws the same mismatch for every instance
     under the same seed. Only the stimulus, which holds no kit device, differs between them.
+    The kit draws from one sequence in deck order, and the comparator comes first so that it
+    draws as in the replica_cmp trip search under the same seed.
     The node one is the replica's static input, swing_code and replica_code hold the codes,
     and source_p and source_n drive stage 1 through its 50 ohm source.
     """
@@ -121,6 +123,9 @@ def circuit(stimulus):
     return f"""* supplies
 VCC vcc 0 {{vcc}}
 VDD vdd 0 {{vdd}}
+
+* comparator on the replica
+XCMP vrepp vrepn vrefp vrefn cross clk decision vcc vdd 0 replica_cmp
 
 * IREF from the chip's bias block, behind 1 MOhm
 IREF 0 iref 50u
@@ -145,9 +150,8 @@ XPADP padp corep vcc vdd 0 tx_pad
 XPADN padn coren vcc vdd 0 tx_pad
 RLOAD padp padn {LOAD_OHM}
 
-* replica with its comparator
+* replica
 XREP one irep ibias3 ibias4 ib_ref vrepp vrepn vrefp vrefn vcc vdd 0 replica
-XCMP vrepp vrepn vrefp vrefn cross clk decision vdd 0 replica_cmp
 * synchroniser input
 XSYNCP sync decision vdd vdd sg13_lv_pmos w=1u l=0.13u
 XSYNCN sync decision 0 0 sg13_lv_nmos w=0.5u l=0.13u

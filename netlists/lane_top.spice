@@ -40,7 +40,7 @@ Xemph code_a0 code_a1 code_a2 code_a3 code_a4 code_b0 code_b1 code_b2 code_b3 co
 
 * replica and its comparator, both on the replica's probes
 Xreplica one irep ibias3 ibias4 ib_ref vrepp vrepn vrefp vrefn vcc_rep vdd_rep vss replica
-Xcmp vrepp vrepn vrefp vrefn cross cmp_clk cmp_out vdd_rep vss replica_cmp
+Xcmp vrepp vrepn vrefp vrefn cross cmp_clk cmp_out vcc_rep vdd_rep vss replica_cmp
 
 * CMOS 32:8 and level shift
 Xcmos w0 w1 w2 w3 w4 w5 w6 w7 w8 w9 w10 w11 w12 w13 w14 w15

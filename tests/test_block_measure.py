@@ -148,8 +148,8 @@ def test_trip_level_rejects_uneven_levels():
 
 def test_offsets_separate_latch_and_divider():
     # latch offset moves the trips apart, divider offset moves them together
-    assert measure.offsets(3.0, -1.0) == (2.0, 1.0)
-    assert measure.offsets(-1.0, 3.0) == (-2.0, 1.0)
+    assert measure.offsets(3.0, -1.0) == (-2.0, 1.0)
+    assert measure.offsets(-1.0, 3.0) == (2.0, 1.0)
 
 
 # boost figures and the table
