@@ -5,8 +5,10 @@ from pathlib import Path
 import block_measure as measure
 import replica_cmp
 
-# the trip search reads the comparator's nodes at the swing bench's check point within this
-CHECK_LIMIT_UV = 10.0
+# The trip search must read the comparator's nodes at the swing bench's check point within this.
+# The two solutions differ by a few uV (4.1 uV on one tt sample), while another draw moves the
+# taps by the followers' spread, about 1.3 mV.
+CHECK_LIMIT_UV = 50.0
 
 
 def state_values(path):

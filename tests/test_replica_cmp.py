@@ -193,10 +193,10 @@ def test_check_point_fails_on_missing_or_garbled_state(tmp_path):
 
 def test_same_comparator_limit_both_orders():
     expected = {"sum_a": 1.5, "sum_b": 1.4, "tap_a": 0.6, "tap_b": 0.55}
-    near = dict(expected, tap_b=0.55 + 4e-6)
-    far = dict(expected, tap_a=0.6 + 2e-3)
-    assert swing_comparator.same_comparator(expected, near) == pytest.approx(4.0, abs=1e-3)
-    assert swing_comparator.same_comparator(near, expected) == pytest.approx(4.0, abs=1e-3)
+    near = dict(expected, tap_b=0.55 + 40e-6)
+    far = dict(expected, tap_a=0.6 + 60e-6)
+    assert swing_comparator.same_comparator(expected, near) == pytest.approx(40.0, abs=1e-3)
+    assert swing_comparator.same_comparator(near, expected) == pytest.approx(40.0, abs=1e-3)
     for first, second in ((expected, far), (far, expected)):
         with pytest.raises(measure.MeasureError, match="same draw"):
             swing_comparator.same_comparator(first, second)
