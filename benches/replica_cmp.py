@@ -121,9 +121,10 @@ VCR crossing 0 PWL(0 0 {cross_at:.9g} 0 {cross_at + 1e-9:.9g} {{vdd}})
 RCR crossing cross 50
 
 * Trapezoidal integration stalled at a decision edge (timestep too small on the inputs). With
-* Gear it still stopped on a follower's internal substrate node on some draws, which 1 TOhm to
-* ground at every node cured; that moves the 100 kOhm sums by 0.15 uV.
-.option method=gear rshunt=1e12
+* Gear it still stopped on a follower's internal substrate node or on a sum node on a few
+* draws. 1 TOhm to ground at every node cured one tt case, which moves the 100 kOhm sums by
+* 0.15 uV, and a reltol of 1e-4 two ss_hot cases.
+.option method=gear rshunt=1e12 reltol=1e-4
 .control
 {check_lines}tran 0.2n {stop:.9g} 0 2n
 wrdata {table} v(out)

@@ -20,11 +20,11 @@ XCSB sum_b vss cap_cmim w=12.9u l=12.9u
 
 *** level shift
 * The followers' collectors hang 0.5 to 1 V below vcc on their own current, so their Vce stays
-* under 1.3 V and their bases below the collectors at every corner. The resistor replaced a
+* under 1.3 V and their bases no more than 0.05 V above the collectors at every corner. The resistor replaced a
 * diode-connected npn13G2, whose thermal node stopped the transient on two tt samples.
 XRCOL vcc follower_top vss rppd w=1u l=57.7u
 XCCOL follower_top vss cap_cmim w=8.2u l=8.2u
-* four followers a side halve the Vbe spread of one, 4 to 6 uA each
+* four followers a side halve the Vbe spread of one, 5 to 8 uA each
 XQFA0 follower_top sum_a tap_a vss npn13G2
 XQFA1 follower_top sum_a tap_a vss npn13G2
 XQFA2 follower_top sum_a tap_a vss npn13G2
@@ -33,7 +33,7 @@ XQFB0 follower_top sum_b tap_b vss npn13G2
 XQFB1 follower_top sum_b tap_b vss npn13G2
 XQFB2 follower_top sum_b tap_b vss npn13G2
 XQFB3 follower_top sum_b tap_b vss npn13G2
-* 30 kOhm sinks at 0.45 to 0.75 V of tap
+* 30 kOhm sinks at 0.55 to 0.95 V of tap
 XREA tap_a vss vss rppd w=1u l=115u
 XREB tap_b vss vss rppd w=1u l=115u
 * 0.2 pF takes up the latch's kickback through the switches, which cut a follower off and
@@ -52,9 +52,10 @@ XMBPN tap_b cross plus vss sg13_lv_nmos w=2u l=0.13u
 XMBPP tap_b cross_bar plus vdd sg13_lv_pmos w=4u l=0.13u
 XMAMN tap_a cross minus vss sg13_lv_nmos w=2u l=0.13u
 XMAMP tap_a cross_bar minus vdd sg13_lv_pmos w=4u l=0.13u
-* 1 pF holds the latch inputs. When the clock rises the input pair pulls its gates down, and
-* without these the switches' mismatched resistance turned the recovery into a differential
-* input of several mV during the decision.
+* 1 pF holds each latch input against the input pair's pull on its gate when the clock rises, so
+* the switches' resistance, which differs between the sides, leaves little differential input
+* during the decision. With them the switches' mismatch moved a tt sample's offset by less than
+* the bench's 1 mV step.
 XCHP plus vss cap_cmim w=25.8u l=25.8u
 XCHM minus vss cap_cmim w=25.8u l=25.8u
 
