@@ -73,6 +73,14 @@ def plant_offset_mv(offset_v, tap_replica):
     return offset_v * tap_replica * 1e3
 
 
+def sample_figures(found, tap_replica, difference, cpu):
+    """The sample's figures in mV from the trip search's figures in V."""
+    return {"offset_mv": found["comparator_offset"] * 1e3,
+            "plant_offset_mv": plant_offset_mv(found["comparator_offset"], tap_replica),
+            "divider_offset_mv": found["divider_offset"] * 1e3,
+            "check_uv": difference, "cpu_s": cpu}
+
+
 def measure_offset(header, netlist, folder, vdd, state_path, tap_replica):
     """The sample's comparator offset at the replica and in the plant, with its check and CPU."""
     folder = Path(folder)
@@ -80,7 +88,4 @@ def measure_offset(header, netlist, folder, vdd, state_path, tap_replica):
     inputs, pins, nodes = check_point(state_values(state_path))
     found, checked, cpu = replica_cmp.measure_trips(header, netlist, folder, vdd, inputs, pins)
     difference = same_comparator(nodes, checked)
-    return {"offset_mv": found["comparator_offset"] * 1e3,
-            "plant_offset_mv": plant_offset_mv(found["comparator_offset"], tap_replica),
-            "divider_offset_mv": found["divider_offset"] * 1e3,
-            "check_uv": difference, "cpu_s": cpu}
+    return sample_figures(found, tap_replica, difference, cpu)

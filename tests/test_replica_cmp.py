@@ -204,3 +204,12 @@ def test_same_comparator_limit_both_orders():
         swing_comparator.same_comparator(expected, {"sum_a": 1.5})
     with pytest.raises(measure.MeasureError):
         swing_comparator.same_comparator(expected, dict(expected, sum_b=float("nan")))
+
+
+def test_sample_figures_in_millivolts():
+    found = {"comparator_offset": -0.0075, "divider_offset": 0.002}
+    figures = swing_comparator.sample_figures(found, 0.48, 4.3, 35.0)
+    assert figures["offset_mv"] == pytest.approx(-7.5)
+    assert figures["plant_offset_mv"] == pytest.approx(-3.6)
+    assert figures["divider_offset_mv"] == pytest.approx(2.0)
+    assert figures["check_uv"] == 4.3 and figures["cpu_s"] == 35.0
