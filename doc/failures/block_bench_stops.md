@@ -15,3 +15,5 @@ operating point there (see the note on the lane's ss_hot start).
 
 **Fix.** None yet. These benches belong to the replica, comparator and buffer work, and their CPU
 budget assumes they complete at every corner.
+
+**replica_cmp since.** The comparator was rebuilt with a follower level shift (`comparator_offset_samples.md`), and its bench now runs with Gear integration, a reltol of 1e-4 and 1 TΩ from every node to ground (`comparator_follower_stops.md`). `signoff sim signoff/lane.toml replica_cmp --corner CORNER --samples 8 -j 1` on b7ccb14 completed every sample at all four corners, ss_cold included, in 44 to 56 CPU-s a sample.
