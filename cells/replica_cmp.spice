@@ -20,8 +20,8 @@ XCSB sum_b vss cap_cmim w=12.9u l=12.9u
 
 *** level shift
 * The followers' collectors hang 0.5 to 1 V below vcc on their own current, so their Vce stays
-* under 1.3 V and their bases no more than 0.05 V above the collectors at every corner. The resistor replaced a
-* diode-connected npn13G2, whose thermal node stopped the transient on two tt samples.
+* under 1.3 V and their bases no more than 0.05 V above the collectors at every corner. The
+* resistor replaced a diode-connected npn13G2, which stopped the transient on two tt samples.
 XRCOL vcc follower_top vss rppd w=1u l=57.7u
 XCCOL follower_top vss cap_cmim w=8.2u l=8.2u
 * four followers a side halve the Vbe spread of one, 5 to 8 uA each
@@ -36,8 +36,8 @@ XQFB3 follower_top sum_b tap_b vss npn13G2
 * 30 kOhm sinks at 0.55 to 0.95 V of tap
 XREA tap_a vss vss rppd w=1u l=115u
 XREB tap_b vss vss rppd w=1u l=115u
-* 0.2 pF takes up the latch's kickback through the switches, which cut a follower off and
-* stopped the transient with "timestep too small" on its internal node
+* 0.2 pF slows the latch's kickback at the emitters. Without it a follower's internal node
+* stopped the transient with "timestep too small" on one tt draw.
 XCTA tap_a vss cap_cmim w=11.5u l=11.5u
 XCTB tap_b vss cap_cmim w=11.5u l=11.5u
 
