@@ -18,3 +18,18 @@ The bench sweeps ±40 mV in 1 mV steps about the corner's own common mode (vcc �
 Every sample of every corner tripped inside the sweep, and no decision band was mixed. The divider offsets are within ±6 mV, against 29 mV before. The comparator offset is about 3 mV sigma at the latch at tt, above the 2 mV target, and it is largest at ff_cold.
 
 The swing bench runs the same trip search for each sample before training, about the check point's own common modes and reference, and puts the offset into the plant as `comparator_offset_mv` (the offset at the replica times the replica tap). The kit draws mismatch from one random sequence in deck order, and a device with `mm_ok=0` takes no draw. So the comparator is the first kit instance both in the swing circuit and in the trip search's deck, and the search first solves its comparator at the check point's input voltages, whose sum and tap nodes must agree with the swing circuit's within 50 µV. A comparator with other draws would read about a millivolt away at the taps, the spread of the followers' Vbe.
+
+`signoff sim signoff/lane.toml swing --corner tt --samples 8 -j 1` on 0847117 (schematic) read the same offsets as the replica_cmp run within 1 mV, sample for sample, which shows the shared draw from the other side. Trip codes are in the order one straight, one crossed, zero straight, zero crossed.
+
+| Sample | Swing, mVppd | Trip codes | Comparator offset at the replica | Replica offset | Comparator check |
+|---|---|---|---|---|---|
+| 1 | cal_fail | 0, 0, 103, 102 | 1.0 mV (from its table) | about +116 mV | |
+| 2 | 603.61 | 62, 68, 33, 28 | 5.5 mV | −37.1 mV | 1.6 µV |
+| 3 | 617.25 | 29, 19, 85, 96 | −10.0 mV | +64.0 mV | 5.9 µV |
+| 4 | cal_fail | 0, 0, 92, 98 | −6.5 mV (from its table) | about +104 mV | |
+| 5 | 581.88 | 54, 47, 30, 37 | −7.0 mV | −18.2 mV | 2.6 µV |
+| 6 | 598.30 | 27, 34, 88, 81 | 7.0 mV | +53.5 mV | 6.3 µV |
+| 7 | 616.83 | 33, 37, 53, 48 | 4.5 mV | +16.5 mV | 5.3 µV |
+| 8 | 606.58 | 54, 46, 39, 46 | −8.0 mV | −7.5 mV | 5.7 µV |
+
+The comparator's trip search adds 41 to 50 CPU-s to each swing sample. Samples 1 and 4 fail on the replica's own offset (half the sum of its outputs at one and at zero at code 48, read from the characterisation log), which puts both one-state trips below code 0, not on the comparator. Every figure of this table will move when the matched-unit cells of the swing DAC and the replica land, and the comparator's place at the head of the circuit has already given every other instance of the swing circuit new draws.
