@@ -59,7 +59,7 @@ def dac_lines(swing=NOMINAL_SWING, replica=NOMINAL_SWING, emphasis_a=0, emphasis
     return (code_sources("sc", swing, SWING_BITS) + code_sources("rc", replica, SWING_BITS)
             + code_sources("ea", emphasis_a, EMPHASIS_BITS) + code_sources("eb", emphasis_b, EMPHASIS_BITS)
             + "VENA en_a 0 {vdd*enable_a}\nVENB en_b 0 {vdd*enable_b}\n"
-            + f"XSWING {pins('sc', SWING_BITS)} {pins('rc', SWING_BITS)} ib_lvl imain irep imain_copy "
+            + f"XSWING {pins('sc', SWING_BITS)} {pins('rc', SWING_BITS)} ib_ref imain irep imain_copy "
               "vcc vdd 0 swing_dac\n"
             + f"XEMPH {pins('ea', EMPHASIS_BITS)} {pins('eb', EMPHASIS_BITS)} en_a en_b imain_copy "
               "iemph_a iemph_b vcc vdd 0 emph_dac\n")

@@ -62,6 +62,9 @@ def stimulus(vcc, vdd):
 def deck(header, netlist, temp_c, vcc, vdd, swing_code, replica_code, table, nodesets=()):
     """The check point first, then the transient at the trained codes.
 
+    The swing is read across the 100 ohm far-end load, behind the channel's DC resistance in
+    each line, because the specification's swing is the one a receiver sees at low frequency.
+
     The transient's operating point starts from the nodesets, because the kit's devices at
     ss_hot gave ngspice no operating point from scratch.
     """
@@ -85,7 +88,7 @@ echo check $&main_v $&replica_v $&tap_v
 alter vswing_code dc = {swing_code}
 alter vreplica_code dc = {replica_code}
 tran 10p {STOP:.6g} 0 1n
-wrdata {table} v(padp)-v(padn)
+wrdata {table} v(farp)-v(farn)
 .endc
 .end
 """
@@ -160,6 +163,11 @@ def settled_swing(time, diff, delay=DELAY, run=RUN, share=SETTLED_SHARE, limit=S
     return swing
 
 
+def far_end(pad_swing):
+    """Swing across the far-end load from the swing at the pads, through both channel lines."""
+    return pad_swing * characterise.LOAD_OHM / characterise.pad_load(characterise.LOAD_OHM)
+
+
 def main():
     header, netlist, folder, temp_c, vcc, vdd, seed = environment()
 
@@ -188,9 +196,9 @@ def main():
     print(f"replica_code = {replica_code}")
     for index, trip in enumerate(trained["trips"]):
         print(f"trip_code_{index} = {trip}")
-    print(f"model_swing_mvppd = {model.swing_mvppd(params, swing_code, temp_c, vcc, vdd):.2f}")
+    print(f"model_swing_mvppd = {far_end(model.swing_mvppd(params, swing_code, temp_c, vcc, vdd)):.2f}")
     print(f"balance_code = {extras['balance_code']:.2f}")
-    print(f"main_over_replica_pct = {extras['main_over_replica_pct']:.3f}")
+    print(f"current_error_pct = {extras['current_error_pct']:.3f}")
     print(f"replica_offset_mv = {params.replica_offset_mv:.3f}")
     print(f"reference_mv = {model.reference_mv(params, temp_c):.2f}")
     print(f"rterm_ohm = {params.rterm_ohm:.2f}")

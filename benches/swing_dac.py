@@ -10,31 +10,48 @@ from enspex import spice
 # steps at every carry of the binary code, where a binary DAC has its worst steps, and at the ends
 STEPS = [(0, 1), (1, 2), (3, 4), (7, 8), (15, 16), (31, 32), (63, 64), (64, 65), (95, 96), (126, 127)]
 CODES = sorted({code for step in STEPS for code in step})
-# an eighth of the main line's three tails
-REPLICA_SCALE = 8
+# tail units of the main path and of the replica, an eighth as a count
+MAIN_UNITS = 24
+REPLICA_UNITS = 3
+REPLICA_SCALE = MAIN_UNITS // REPLICA_UNITS
 # stage 2's emitters sit near 1.4 V, so the bench tails' collectors do too
 TAIL_COLLECTOR = 1.4
 
 
 def tails():
     """The line loads as drawn in tx_driver and replica, with an ammeter in each collector."""
-    lines = [f"VTAIL tail_collector 0 {TAIL_COLLECTOR}"]
-    for index in range(3):
-        lines += [f"VM{index} tail_collector main_c{index} 0",
-                  f"XQM{index} main_c{index} imain main_e{index} 0 npn13G2",
-                  f"XRM{index} main_e{index} 0 0 rppd w=4u l=0.5u"]
-    lines += ["VR tail_collector rep_c 0", "XQR rep_c irep rep_e 0 npn13G2",
-              "XRR rep_e 0 0 rppd w=2u l=1.015u"]
+    lines = [f"VTAIL tail_collector 0 {TAIL_COLLECTOR}", "VM tail_collector main_c 0",
+             "VR tail_collector rep_c 0"]
+    for index in range(MAIN_UNITS):
+        lines += [f"XQM{index} main_c imain main_e{index} 0 npn13G2",
+                  f"XRM{index} main_e{index} 0 0 rppd w=2u l=9u"]
+    for index in range(REPLICA_UNITS):
+        lines += [f"XQR{index} rep_c irep rep_e{index} 0 npn13G2",
+                  f"XRR{index} rep_e{index} 0 0 rppd w=2u l=9u"]
     return "\n".join(lines) + "\n"
+
+
+def solve_lines(temp_c):
+    """(command, index of its last point) that solves the deck at temp_c.
+
+    Above 27 C a plain op found no solution for some codes at ss_hot, so the temperature is swept
+    up from 27 C, as in the loop characterisation.
+    """
+    if temp_c <= spice.START_C:
+        return "op", ""
+    sweep = spice.temperature_sweep(temp_c)
+    start, stop, step = (float(field) for field in sweep.split()[2:5])
+    return sweep, f"[{round((stop - start) / step)}]"
 
 
 def main():
     header, netlist, folder = deck.environment()
     vdd = deck.supply("vdd")
+    solve, last = solve_lines(deck.supply("temp"))
     control = ""
     for code in CODES:
         control += deck.alter_code("sc", code, deck.SWING_BITS, vdd) + deck.alter_code("rc", code, deck.SWING_BITS, vdd)
-        control += ("op\nlet main = vm0#branch + vm1#branch + vm2#branch\nlet replica = vr#branch\n"
+        control += (f"{solve}\nlet main = vm#branch{last}\nlet replica = vr#branch{last}\n"
                     f"echo row {code} $&main $&replica\n")
     text = f"""* swing_dac transfer
 .include {header}

@@ -46,7 +46,9 @@ XQLKA vcc k_a shift_k_a vss npn13G2
 XRLKA shift_k_a vss vss rppd w=0.5u l=134u
 XQSDA vcc vcc servo_top_a vss npn13G2
 XQSAA servo_top_a shift_c_a servo_a vss npn13G2
-XQSBA bus_a shift_k_a servo_a vss npn13G2
+XQSBA bus_cas_a shift_k_a servo_a vss npn13G2
+* At code 127 and ss_cold the bare pair read 1.74 V of Vce, so a cascode at 0.8 of vcc takes it.
+XQSCA bus_a cas_hi bus_cas_a vss npn13G2
 XRSTA servo_a vss vss rppd w=0.5u l=38u
 XRBUSA vcc bus_a vss rppd w=0.5u l=67u
 XCBUSA bus_a vss cap_cmim w=52u l=52u
@@ -83,7 +85,8 @@ XQLKB vcc k_b shift_k_b vss npn13G2
 XRLKB shift_k_b vss vss rppd w=0.5u l=134u
 XQSDB vcc vcc servo_top_b vss npn13G2
 XQSAB servo_top_b shift_c_b servo_b vss npn13G2
-XQSBB bus_b shift_k_b servo_b vss npn13G2
+XQSBB bus_cas_b shift_k_b servo_b vss npn13G2
+XQSCB bus_b cas_hi bus_cas_b vss npn13G2
 XRSTB servo_b vss vss rppd w=0.5u l=38u
 XRBUSB vcc bus_b vss rppd w=0.5u l=67u
 XCBUSB bus_b vss cap_cmim w=52u l=52u

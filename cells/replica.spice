@@ -1,11 +1,12 @@
 * replica: stages 2 to 4 at one eighth with a static input, and the reference drop IREF x R
 .subckt replica one irep ibias3 ibias4 iref_line vrepp vrepn vrefp vrefn vcc vdd vss
 
-* Every device of the main path appears at one eighth of its count, and every lumped resistor at
-* eight times its value (same length, an eighth of the width). Where the main count is not a
-* multiple of eight (stage 2 tail, stage 3 pair, tails and followers), one device carries the
-* eighth of the current, and its emitter resistor is trimmed at tt to give that current. The
-* emphasis pairs are left out, because at DC they only lower stage 2's common mode.
+* Every device of the main path appears at one eighth of its count, and every gain-setting
+* resistor at eight times its value, built from tx_driver's own 5u x 5.27u gain unit, so the
+* ratios hold at every corner. Where the main count is not a multiple of eight (stage 3 pair,
+* tails and followers), the replica keeps at least two devices a side or one device at an
+* eighth of the current. The emphasis pairs are left out, because at DC they only lower
+* stage 2's common mode.
 
 *** static input, 0.24 V differential near vcc like stage 1
 XMINP one_bar one vdd vdd sg13_lv_pmos w=1u l=0.13u
@@ -31,54 +32,119 @@ XMSWN drain_n one_bar source_in vss sg13_lv_nmos w=2u l=0.13u
 XRSIN source_in vss vss rppd w=1u l=38.4u
 
 *** stage 2
-XRL2P top2 stage2p vss rppd w=2.25u l=0.977u
-XRL2N top2 stage2n vss rppd w=2.25u l=0.977u
+* loads, 144 Ohm, two gain units in parallel
+XRL2P0 top2 stage2p vss rppd w=5u l=5.27u
+XRL2P1 top2 stage2p vss rppd w=5u l=5.27u
+XRL2N0 top2 stage2n vss rppd w=5u l=5.27u
+XRL2N1 top2 stage2n vss rppd w=5u l=5.27u
 XRC2 vcc top2 vss rppd w=8.34u l=0.5u
 XQ2P stage2n inp emit2 vss npn13G2
 XQ2N stage2p inn emit2 vss npn13G2
-* tail as the swing_dac replica copy, one device at 0.75 mA over 167 Ohm
-XQ2T coll2 irep tail2 vss npn13G2
-XR2T tail2 vss vss rppd w=2u l=1.015u
-* tail collector, the main path's 0.16 V at 0.75 mA (213 Ohm)
-XR2C emit2 coll2 vss rppd w=2u l=1.37u
+* tail, three units of the main tail, copied in swing_dac
+XQ2T0 emit2 irep tail2_0 vss npn13G2
+XR2T0 tail2_0 vss vss rppd w=2u l=9u
+XQ2T1 emit2 irep tail2_1 vss npn13G2
+XR2T1 tail2_1 vss vss rppd w=2u l=9u
+XQ2T2 emit2 irep tail2_2 vss npn13G2
+XR2T2 tail2_2 vss vss rppd w=2u l=9u
 
 *** stage 3
-XRL3P vcc stage3p vss rppd w=0.5375u l=0.516u
-XRL3N vcc stage3n vss rppd w=0.5375u l=0.516u
-XQ3P stage3n stage2p emit3p vss npn13G2
-XQ3N stage3p stage2n emit3n vss npn13G2
-XR3D emit3p emit3n vss rppd w=0.5u l=1.162u
+* loads, 384 Ohm, three strings of four gain units
+XRL3P0_0 vcc load3p_0_1 vss rppd w=5u l=5.27u
+XRL3P0_1 load3p_0_1 load3p_0_2 vss rppd w=5u l=5.27u
+XRL3P0_2 load3p_0_2 load3p_0_3 vss rppd w=5u l=5.27u
+XRL3P0_3 load3p_0_3 stage3p vss rppd w=5u l=5.27u
+XRL3P1_0 vcc load3p_1_1 vss rppd w=5u l=5.27u
+XRL3P1_1 load3p_1_1 load3p_1_2 vss rppd w=5u l=5.27u
+XRL3P1_2 load3p_1_2 load3p_1_3 vss rppd w=5u l=5.27u
+XRL3P1_3 load3p_1_3 stage3p vss rppd w=5u l=5.27u
+XRL3P2_0 vcc load3p_2_1 vss rppd w=5u l=5.27u
+XRL3P2_1 load3p_2_1 load3p_2_2 vss rppd w=5u l=5.27u
+XRL3P2_2 load3p_2_2 load3p_2_3 vss rppd w=5u l=5.27u
+XRL3P2_3 load3p_2_3 stage3p vss rppd w=5u l=5.27u
+XRL3N0_0 vcc load3n_0_1 vss rppd w=5u l=5.27u
+XRL3N0_1 load3n_0_1 load3n_0_2 vss rppd w=5u l=5.27u
+XRL3N0_2 load3n_0_2 load3n_0_3 vss rppd w=5u l=5.27u
+XRL3N0_3 load3n_0_3 stage3n vss rppd w=5u l=5.27u
+XRL3N1_0 vcc load3n_1_1 vss rppd w=5u l=5.27u
+XRL3N1_1 load3n_1_1 load3n_1_2 vss rppd w=5u l=5.27u
+XRL3N1_2 load3n_1_2 load3n_1_3 vss rppd w=5u l=5.27u
+XRL3N1_3 load3n_1_3 stage3n vss rppd w=5u l=5.27u
+XRL3N2_0 vcc load3n_2_1 vss rppd w=5u l=5.27u
+XRL3N2_1 load3n_2_1 load3n_2_2 vss rppd w=5u l=5.27u
+XRL3N2_2 load3n_2_2 load3n_2_3 vss rppd w=5u l=5.27u
+XRL3N2_3 load3n_2_3 stage3n vss rppd w=5u l=5.27u
+* pair, two a side against the main path's sixteen
+XQ3P0 stage3n stage2p emit3p vss npn13G2
+XQ3P1 stage3n stage2p emit3p vss npn13G2
+XQ3N0 stage3p stage2n emit3n vss npn13G2
+XQ3N1 stage3p stage2n emit3n vss npn13G2
+* degeneration, 768 Ohm, three strings of eight gain units
+XR3D0_0 emit3p degen3_0_1 vss rppd w=5u l=5.27u
+XR3D0_1 degen3_0_1 degen3_0_2 vss rppd w=5u l=5.27u
+XR3D0_2 degen3_0_2 degen3_0_3 vss rppd w=5u l=5.27u
+XR3D0_3 degen3_0_3 degen3_0_4 vss rppd w=5u l=5.27u
+XR3D0_4 degen3_0_4 degen3_0_5 vss rppd w=5u l=5.27u
+XR3D0_5 degen3_0_5 degen3_0_6 vss rppd w=5u l=5.27u
+XR3D0_6 degen3_0_6 degen3_0_7 vss rppd w=5u l=5.27u
+XR3D0_7 degen3_0_7 emit3n vss rppd w=5u l=5.27u
+XR3D1_0 emit3p degen3_1_1 vss rppd w=5u l=5.27u
+XR3D1_1 degen3_1_1 degen3_1_2 vss rppd w=5u l=5.27u
+XR3D1_2 degen3_1_2 degen3_1_3 vss rppd w=5u l=5.27u
+XR3D1_3 degen3_1_3 degen3_1_4 vss rppd w=5u l=5.27u
+XR3D1_4 degen3_1_4 degen3_1_5 vss rppd w=5u l=5.27u
+XR3D1_5 degen3_1_5 degen3_1_6 vss rppd w=5u l=5.27u
+XR3D1_6 degen3_1_6 degen3_1_7 vss rppd w=5u l=5.27u
+XR3D1_7 degen3_1_7 emit3n vss rppd w=5u l=5.27u
+XR3D2_0 emit3p degen3_2_1 vss rppd w=5u l=5.27u
+XR3D2_1 degen3_2_1 degen3_2_2 vss rppd w=5u l=5.27u
+XR3D2_2 degen3_2_2 degen3_2_3 vss rppd w=5u l=5.27u
+XR3D2_3 degen3_2_3 degen3_2_4 vss rppd w=5u l=5.27u
+XR3D2_4 degen3_2_4 degen3_2_5 vss rppd w=5u l=5.27u
+XR3D2_5 degen3_2_5 degen3_2_6 vss rppd w=5u l=5.27u
+XR3D2_6 degen3_2_6 degen3_2_7 vss rppd w=5u l=5.27u
+XR3D2_7 degen3_2_7 emit3n vss rppd w=5u l=5.27u
 * 0.5 mA a side
 XQ3TP emit3p ibias3 tail3p vss npn13G2
 XQ3TN emit3n ibias3 tail3n vss npn13G2
 XR3TP tail3p vss vss rppd w=1u l=1.18u
 XR3TN tail3n vss vss rppd w=1u l=1.18u
 
-* followers, 1.25 mA a side
-XQFP vcc stage3p base4p vss npn13G2
-XQFN vcc stage3n base4n vss npn13G2
+* followers, 1.25 mA a side on two devices
+XQFP0 vcc stage3p base4p vss npn13G2
+XQFP1 vcc stage3p base4p vss npn13G2
+XQFN0 vcc stage3n base4n vss npn13G2
+XQFN1 vcc stage3n base4n vss npn13G2
 XQFTP base4p ibias3 tailfp vss npn13G2
 XQFTN base4n ibias3 tailfn vss npn13G2
 XRFTP tailfp vss vss rppd w=2u l=0.69u
 XRFTN tailfn vss vss rppd w=2u l=0.69u
 
-*** stage 4, four a side with the main path's own 144 Ohm emitter resistors
+*** stage 4, four a side with the main path's own 144 Ohm emitter resistors (two gain units)
 XQ4P0 vrepn base4p emit4p0 vss npn13G2
-XR4P0 emit4p0 tail4 vss rppd w=1.4u l=0.506u
+XR4P0A emit4p0 tail4 vss rppd w=5u l=5.27u
+XR4P0B emit4p0 tail4 vss rppd w=5u l=5.27u
 XQ4P1 vrepn base4p emit4p1 vss npn13G2
-XR4P1 emit4p1 tail4 vss rppd w=1.4u l=0.506u
+XR4P1A emit4p1 tail4 vss rppd w=5u l=5.27u
+XR4P1B emit4p1 tail4 vss rppd w=5u l=5.27u
 XQ4P2 vrepn base4p emit4p2 vss npn13G2
-XR4P2 emit4p2 tail4 vss rppd w=1.4u l=0.506u
+XR4P2A emit4p2 tail4 vss rppd w=5u l=5.27u
+XR4P2B emit4p2 tail4 vss rppd w=5u l=5.27u
 XQ4P3 vrepn base4p emit4p3 vss npn13G2
-XR4P3 emit4p3 tail4 vss rppd w=1.4u l=0.506u
+XR4P3A emit4p3 tail4 vss rppd w=5u l=5.27u
+XR4P3B emit4p3 tail4 vss rppd w=5u l=5.27u
 XQ4N0 vrepp base4n emit4n0 vss npn13G2
-XR4N0 emit4n0 tail4 vss rppd w=1.4u l=0.506u
+XR4N0A emit4n0 tail4 vss rppd w=5u l=5.27u
+XR4N0B emit4n0 tail4 vss rppd w=5u l=5.27u
 XQ4N1 vrepp base4n emit4n1 vss npn13G2
-XR4N1 emit4n1 tail4 vss rppd w=1.4u l=0.506u
+XR4N1A emit4n1 tail4 vss rppd w=5u l=5.27u
+XR4N1B emit4n1 tail4 vss rppd w=5u l=5.27u
 XQ4N2 vrepp base4n emit4n2 vss npn13G2
-XR4N2 emit4n2 tail4 vss rppd w=1.4u l=0.506u
+XR4N2A emit4n2 tail4 vss rppd w=5u l=5.27u
+XR4N2B emit4n2 tail4 vss rppd w=5u l=5.27u
 XQ4N3 vrepp base4n emit4n3 vss npn13G2
-XR4N3 emit4n3 tail4 vss rppd w=1.4u l=0.506u
+XR4N3A emit4n3 tail4 vss rppd w=5u l=5.27u
+XR4N3B emit4n3 tail4 vss rppd w=5u l=5.27u
 
 * 5 mA tail, 100 fingers of the main tail's 800
 XM4 tail4 ibias4 vss vss sg13_lv_nmos w=200u l=0.5u ng=100
@@ -87,17 +153,20 @@ XRBL tail4 vss vss rppd w=0.5u l=11u
 *** loads, 400 Ohm a side and 800 Ohm across
 XRTP vcc vrepp vss rppd w=5u l=7.423u
 XRTN vcc vrepn vss rppd w=5u l=7.423u
-XRLOAD vrepp vrepn vss rppd w=1u l=2.92u
+* 800 Ohm across, two load units in series, so it tracks the loads and the reference
+XRLOAD0 vrepp load_mid vss rppd w=5u l=7.423u
+XRLOAD1 load_mid vrepn vss rppd w=5u l=7.423u
 
-*** reference, 8 x IREF through 750 Ohm, its sign set by one
+*** reference, 8 x IREF through 770 Ohm, its sign set by one
 * Each sink is bias_gen's reference device and resistor on a standard npn line, so it carries IREF.
 * Eight of them keep the comparator's divider current (about 4 uA a side, moving with the common
 * mode) near 1% of the reference current. 2.1 kOhm above centres the reference on the replica's
 * common mode.
 XRREFA vcc ref_top vss rppd w=1u l=8.04u
-* two equal legs, trimmed for 300 mV at tt with the divider on both
-XRREFP ref_top vrefp vss rppd w=1u l=2.624u
-XRREFN ref_top vrefn vss rppd w=1u l=2.624u
+* two equal legs of 770 Ohm at the loads' length, so the drop follows the loads at every corner
+* (at w=1u the contacts' own TC took 6% of each leg). 770 Ohm centres the swing at the far end.
+XRREFP ref_top vrefp vss rppd w=2.59u l=7.423u
+XRREFN ref_top vrefn vss rppd w=2.59u l=7.423u
 
 * The reference must change sign with one, so that the four-state mean cancels the replica's
 * offset. Two groups of sinks take turns, one on each leg, each switched at its emitter resistor's

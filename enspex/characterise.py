@@ -16,6 +16,10 @@ EMPHASIS_BITS = 5
 INPUT_SWING = 0.3
 SOURCE_OHM = 50
 LOAD_OHM = 100
+# DC resistance of each channel line between a pad and the far-end load
+CHANNEL_OHM = 3.68
+# back termination as drawn, at typical rppd
+TERMINATION_OHM = 50.0
 # second far-end load of the Norton fit of the pads
 LOAD_STEP_OHM = 200
 
@@ -131,7 +135,7 @@ XBIAS iref ib_tree ib_clk ib_lvl ib_pre ib_ref spare_a spare_b ibias3 ibias4 en 
 * swing DAC, and the emphasis DAC in off mode
 Vswing_code swing_code 0 64
 Vreplica_code replica_code 0 64
-{codes}XSWING {swing_pins} ib_lvl imain irep imain_copy vcc vdd 0 swing_dac
+{codes}XSWING {swing_pins} ib_ref imain irep imain_copy vcc vdd 0 swing_dac
 VENA en_a 0 0
 VENB en_b 0 0
 XEMPH {emphasis_pins} en_a en_b imain_copy iemph_a iemph_b vcc vdd 0 emph_dac
@@ -143,7 +147,9 @@ XPRE inp inn stage1p stage1n ib_pre vcc vdd 0 tx_predriver
 XDRV stage1p stage1n corep coren imain iemph_a iemph_b ibias3 ibias4 vcc vdd 0 tx_driver
 XPADP padp corep vcc vdd 0 tx_pad
 XPADN padn coren vcc vdd 0 tx_pad
-RLOAD padp padn {LOAD_OHM}
+RCHP padp farp {CHANNEL_OHM}
+RCHN padn farn {CHANNEL_OHM}
+RLOAD farp farn {LOAD_OHM}
 
 * replica with its comparator
 XREP one irep ibias3 ibias4 ib_ref vrepp vrepn vrefp vrefn vcc vdd 0 replica
@@ -314,6 +320,11 @@ def amplitude(at_one, at_zero, what):
     return (at_one - at_zero) / 2
 
 
+def pad_load(load_ohm):
+    """Differential load at the pads: the far-end load behind both channel lines."""
+    return load_ohm + 2 * CHANNEL_OHM
+
+
 def norton(swing_low, swing_high, load_low=LOAD_OHM, load_high=LOAD_STEP_OHM):
     """(pad current in A, termination per side in ohm) from the swings into two far-end loads.
 
@@ -430,8 +441,8 @@ def plant_params(readings, temp_c, vcc, vdd, rppd_tc_per_c=model.PlantParams.rpp
         return (at_one + at_zero) / 2
 
     base = f"code{SLOPE_CODE}"
-    current, rterm = norton(swing(base), swing("load"))
-    pad_ohm = 2 * parallel(rterm, LOAD_OHM / 2)
+    current, rterm = norton(swing(base), swing("load"), pad_load(LOAD_OHM), pad_load(LOAD_STEP_OHM))
+    pad_ohm = parallel(2 * rterm, pad_load(LOAD_OHM))
 
     # main line as pad current, replica and reference amplitudes
     prefixes = [f"code{code}" for code in FIT_CODES]
@@ -469,7 +480,7 @@ def plant_params(readings, temp_c, vcc, vdd, rppd_tc_per_c=model.PlantParams.rpp
         dac_zero_ma=zero_a * 1e3, dac_lsb_ua=lsb_a * 1e6,
         dac_temp_per_c=slope["dac_temp"], dac_vdd_per_v=slope["dac_vdd"],
         main_gain=1.0, main_gain_temp_per_c=0.0, main_gain_vcc_per_v=slope["main_vcc"],
-        rterm_ohm=rterm, rload_ohm=LOAD_OHM / 2, rppd_tc_per_c=rppd_tc_per_c,
+        rterm_ohm=rterm, rload_ohm=pad_load(LOAD_OHM) / 2, rppd_tc_per_c=rppd_tc_per_c,
         replica_ratio=REPLICA_RATIO, replica_gain=replica_gain,
         replica_gain_temp_per_c=slope["replica_temp"],
         replica_gain_vcc_per_v=slope["replica_vcc"],
@@ -480,12 +491,12 @@ def plant_params(readings, temp_c, vcc, vdd, rppd_tc_per_c=model.PlantParams.rpp
         tap_replica=tap_replica, tap_reference=tap_reference,
         comparator_offset_mv=0.0, comparator_noise_mv=0.0)
 
-    # main swing over twice the replica output at the balance; the rppd replica loads against
-    # the fixed far-end load move it with the corner, and mismatch moves it per sample
+    # main pad current over eight times the replica's at the balance. The replica's loads are
+    # drawn at the termination's length, so they scale with the fitted termination.
     replica_at_balance = replica_zero + replica_lsb * balance
-    swing_at_balance = main_at_balance * pad_ohm
+    replica_current = replica_at_balance / (replica_load * rterm / TERMINATION_OHM)
     extras = {
-        "main_over_replica_pct": (swing_at_balance / (2 * replica_at_balance) - 1) * 100,
+        "current_error_pct": (main_at_balance / (replica_current / REPLICA_RATIO) - 1) * 100,
         "balance_code": float(balance),
         "norton_pad_ma": current * 1e3,
         "replica_vdd_left_per_v": slope["replica_vdd_left"],

@@ -24,6 +24,8 @@ def replica_amplitude(code, scale=1.0):
 
 
 def main_swing(code, load=100.0, scale=1.0):
+    """Swing at the pads, with the far-end load behind both channel lines."""
+    load += 2 * char.CHANNEL_OHM
     return pad_current(code, scale) * (2 * RTERM * load) / (2 * RTERM + load)
 
 
@@ -102,7 +104,8 @@ def test_read_points_garbled_fails():
 
 
 def test_norton_known_answer():
-    current, rterm = char.norton(main_swing(80), main_swing(80, load=200.0))
+    current, rterm = char.norton(main_swing(80), main_swing(80, load=200.0),
+                                 char.pad_load(100.0), char.pad_load(200.0))
     assert current == pytest.approx(pad_current(80), rel=1e-9)
     assert rterm == pytest.approx(RTERM, rel=1e-9)
 
@@ -150,8 +153,9 @@ def test_plant_matches_the_circuit_at_every_fit_code():
         assert model.swing_mvppd(params, code, 27.0, 2.5, 1.2) == pytest.approx(
             main_swing(code) * 1e3, rel=1e-9)
     assert extras["norton_pad_ma"] == pytest.approx(pad_current(80) * 1e3, rel=1e-9)
-    # 0.6 V over twice 0.306 V of replica, at any code
-    assert extras["main_over_replica_pct"] == pytest.approx((0.6 / 0.612 - 1) * 100, rel=1e-9)
+    # 12 mA of pad current at code 64 against 0.306 V over the replica's 200 ohm, times eight
+    assert extras["current_error_pct"] == pytest.approx((12e-3 / (8 * 0.306 / 200) - 1) * 100,
+                                                        rel=1e-9)
 
 
 def test_plant_gives_the_circuit_tap_in_every_state():
@@ -297,3 +301,29 @@ def test_idle_nodesets_hold_one_consistent_state():
         assert values[f"xcmp.buffer_{side}2"] != values[f"xcmp.set_{side}"]
     text = char.deck("/h.spice", "/n.spice", 0.0, 2.625, 1.26)
     assert text.index(".nodeset v(xcmp.hold)=1.26") < text.index(".control")
+
+
+@pytest.mark.parametrize("scale", [0.95, 1.05])
+def test_current_error_follows_the_replica_both_ways(scale):
+    values = {point.name: reading(point.code, point.one, point.load_ohm, replica_scale=scale)
+              for point in char.points(False)}
+    params, extras = char.plant_params(values, 27.0, 2.5, 1.2, slopes=False)
+    # the made-up replica carries 2% more than an eighth of the main path before scaling
+    expected = (1 / (1.02 * scale) - 1) * 100
+    assert extras["current_error_pct"] == pytest.approx(expected, rel=1e-9)
+
+
+def test_current_error_scales_the_replica_load_with_the_termination(monkeypatch):
+    # a termination drawn at 55 ohm reads the fitted 50 ohm as fast rppd, so the replica's
+    # loads are taken 10% low and its current 10% high
+    monkeypatch.setattr(char, "TERMINATION_OHM", 55.0)
+    params, extras = char.plant_params(readings(), 27.0, 2.5, 1.2)
+    assert extras["current_error_pct"] == pytest.approx((50 / 55 / 1.02 - 1) * 100, rel=1e-9)
+
+
+def test_far_end_load_sits_behind_both_channel_lines():
+    text = char.circuit("")
+    assert f"RCHP padp farp {char.CHANNEL_OHM}" in text
+    assert f"RCHN padn farn {char.CHANNEL_OHM}" in text
+    assert f"RLOAD farp farn {char.LOAD_OHM}" in text
+    assert char.pad_load(100.0) == pytest.approx(107.36)

@@ -158,3 +158,13 @@ def test_check_point_is_a_characterisation_point():
     assert swing.CHECK_POINT in [point.name for point in char.points(False)]
     check = next(point for point in char.points(False) if point.name == swing.CHECK_POINT)
     assert check.one == 1 and check.load_ohm == char.LOAD_OHM
+
+
+def test_swing_is_read_across_the_far_end_load():
+    text = swing.deck("/h.spice", "/n.spice", 27.0, 2.5, 1.2, 70, 66, "/t.txt", [])
+    written = [line for line in text.splitlines() if line.startswith("wrdata")]
+    assert written == ["wrdata /t.txt v(farp)-v(farn)"]
+
+
+def test_far_end_swing_divides_by_the_channel():
+    assert swing.far_end(600.0) == pytest.approx(600.0 * 100 / 107.36)
