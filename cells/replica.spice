@@ -157,16 +157,17 @@ XRTN vcc vrepn vss rppd w=5u l=7.423u
 XRLOAD0 vrepp load_mid vss rppd w=5u l=7.423u
 XRLOAD1 load_mid vrepn vss rppd w=5u l=7.423u
 
-*** reference, 8 x IREF through 770 Ohm, its sign set by one
+*** reference, 8 x IREF through 753 Ohm, its sign set by one
 * Each sink is bias_gen's reference device and resistor on a standard npn line, so it carries IREF.
 * Eight of them keep the comparator's divider current (about 4 uA a side, moving with the common
 * mode) near 1% of the reference current. 2.1 kOhm above centres the reference on the replica's
 * common mode.
 XRREFA vcc ref_top vss rppd w=1u l=8.04u
-* two equal legs of 770 Ohm at the loads' length, so the drop follows the loads at every corner
-* (at w=1u the contacts' own TC took 6% of each leg). 770 Ohm centres the swing at the far end.
-XRREFP ref_top vrefp vss rppd w=2.59u l=7.423u
-XRREFN ref_top vrefn vss rppd w=2.59u l=7.423u
+* two equal legs of 753 Ohm at the loads' length, so the drop follows the loads at every corner
+* (at w=1u the contacts' own TC took 6% of each leg). 753 Ohm puts the far-end swing of ss_hot
+* and ff_cold equally far inside 540 to 660 mVppd.
+XRREFP ref_top vrefp vss rppd w=2.649u l=7.423u
+XRREFN ref_top vrefn vss rppd w=2.649u l=7.423u
 
 * The reference must change sign with one, so that the four-state mean cancels the replica's
 * offset. Two groups of sinks take turns, one on each leg, each switched at its emitter resistor's
