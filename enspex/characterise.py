@@ -203,13 +203,16 @@ def idle_nodesets(vdd):
     return [f".nodeset v({node})={vdd * share:.6g}" for node, share in COMPARATOR_IDLE.items()]
 
 
-def deck(header, netlist, temp_c, vcc, vdd, slopes=True, state=None):
+def deck(header, netlist, temp_c, vcc, vdd, slopes=True, state=None, starts=()):
     """The characterisation deck: one operating point after another in one ngspice session.
 
     With state, the node voltages of the check point are written there, for the nodesets of
-    a later run.
+    a later run. starts are nodeset lines of a first guess; the comparator's idle state
+    overrides them on its own nodes.
     """
-    starts = "\n".join(idle_nodesets(vdd))
+    idle = idle_nodesets(vdd)
+    held = {line.split("=")[0] for line in idle}
+    starts = "\n".join([line for line in starts if line.split("=")[0] not in held] + idle)
     control = ["set wr_vecnames", "set wr_singlescale"]
     for index, point in enumerate(points(slopes)):
         control += point_commands(point, temp_c, vcc, vdd)
@@ -512,7 +515,7 @@ def cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
-def characterise(header, netlist, folder, temp_c, vcc, vdd, slopes=True):
+def characterise(header, netlist, folder, temp_c, vcc, vdd, slopes=True, starts=()):
     """Runs the characterisation deck and returns (PlantParams, extras, readings, CPU seconds).
 
     The node voltages of the check point are left in folder/state.txt.
@@ -520,7 +523,7 @@ def characterise(header, netlist, folder, temp_c, vcc, vdd, slopes=True):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / "characterise.sp"
-    path.write_text(deck(header, netlist, temp_c, vcc, vdd, slopes, folder / "state.txt"))
+    path.write_text(deck(header, netlist, temp_c, vcc, vdd, slopes, folder / "state.txt", starts))
     before = cpu_seconds()
     log = spice.run(path)
     readings = read_points(log, points(slopes))

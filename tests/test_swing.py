@@ -168,3 +168,40 @@ def test_swing_is_read_across_the_far_end_load():
 
 def test_far_end_swing_divides_by_the_channel():
     assert swing.far_end(600.0) == pytest.approx(600.0 * 100 / 107.36)
+
+
+HEADER = """* ss_hot
+.lib /kit/cornerMOSlv.lib mos_ss_mismatch
+.lib /kit/cornerRES.lib res_wcs_mismatch
+.include /kit/sg13g2_bondpad.lib
+.option seed=3 
+.temp 100
+"""
+
+
+def test_nominal_header_drops_mismatch_and_seed():
+    text = swing.nominal_header(HEADER)
+    assert ".lib /kit/cornerMOSlv.lib mos_ss\n" in text
+    assert ".lib /kit/cornerRES.lib res_wcs\n" in text
+    assert "mismatch" not in text and "seed" not in text
+    assert ".temp 100" in text and ".include /kit/sg13g2_bondpad.lib" in text
+
+
+def test_nominal_header_without_mismatch_fails():
+    with pytest.raises(swing.MeasureError):
+        swing.nominal_header(swing.nominal_header(HEADER))
+
+
+def test_start_deck_solves_the_check_point_and_writes_its_state():
+    text = swing.start_deck("/h.spice", "/n.spice", 100.0, 2.375, 1.14, "/s.txt")
+    assert "alter vswing_code dc = 80" in text and "alter vone dc = 1.14" in text
+    assert "dc temp 27 100 73" in text and "wrdata /s.txt all" in text
+
+
+def test_characterisation_starts_yield_to_the_comparator_idle_state():
+    idle = char.idle_nodesets(1.2)
+    text = char.deck("/h.spice", "/n.spice", 27.0, 2.5, 1.2, slopes=False,
+                     starts=[".nodeset v(decision)=0", ".nodeset v(xdrv.emit2)=1.6"])
+    assert ".nodeset v(xdrv.emit2)=1.6" in text
+    assert ".nodeset v(decision)=0" not in text
+    assert all(line in text for line in idle)
