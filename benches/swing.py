@@ -65,8 +65,10 @@ def deck(header, netlist, temp_c, vcc, vdd, swing_code, replica_code, table, nod
     The swing is read across the 100 ohm far-end load, behind the channel's DC resistance in
     each line, because the specification's swing is the one a receiver sees at low frequency.
 
-    The transient's operating point starts from the nodesets, because the kit's devices at
-    ss_hot gave ngspice no operating point from scratch.
+    The deck takes the characterisation's own nodesets, so that its check point follows the same
+    Newton steps and reads the same to the microvolt. The transient's operating point starts
+    from them too, because the kit's devices at ss_hot gave ngspice no operating point from
+    scratch.
     """
     check = characterise.SLOPE_CODE
     lines, last = characterise.solve(temp_c)
@@ -213,7 +215,8 @@ def nominal_starts(header, netlist, folder, temp_c, vcc, vdd):
     """
     folder.mkdir(parents=True, exist_ok=True)
     nominal = folder / "header.spice"
-    nominal.write_text(nominal_header(Path(header).read_text()))
+    text = Path(header).read_text()
+    nominal.write_text(nominal_header(text) if "_mismatch" in text else text)
     path = folder / "start.sp"
     path.write_text(start_deck(nominal, netlist, temp_c, vcc, vdd, folder / "state.txt"))
     spice.run(path)
@@ -223,10 +226,8 @@ def nominal_starts(header, netlist, folder, temp_c, vcc, vdd):
 def main():
     header, netlist, folder, temp_c, vcc, vdd, seed = environment()
 
-    starts = ()
     before = characterise.cpu_seconds()
-    if seed:
-        starts = nominal_starts(header, netlist, folder / "start", temp_c, vcc, vdd)
+    starts = nominal_starts(header, netlist, folder / "start", temp_c, vcc, vdd)
     start_cpu = characterise.cpu_seconds() - before
     params, extras, readings, char_cpu = characterise.characterise(
         header, netlist, folder / "characterise", temp_c, vcc, vdd, slopes=False, starts=starts)
@@ -238,8 +239,8 @@ def main():
 
     table = folder / "swing.txt"
     path = folder / "swing.sp"
-    starts = characterise.nodesets(folder / "characterise" / "state.txt")
-    text = deck(header, netlist, temp_c, vcc, vdd, swing_code, replica_code, table, starts)
+    text = deck(header, netlist, temp_c, vcc, vdd, swing_code, replica_code, table,
+                characterise.start_nodesets(vdd, starts))
     path.write_text(text)
     before = characterise.cpu_seconds()
     log = spice.run(path)

@@ -203,6 +203,13 @@ def idle_nodesets(vdd):
     return [f".nodeset v({node})={vdd * share:.6g}" for node, share in COMPARATOR_IDLE.items()]
 
 
+def start_nodesets(vdd, starts=()):
+    """Nodeset lines of the deck: starts, with the comparator's idle state on its own nodes."""
+    idle = idle_nodesets(vdd)
+    held = {line.split("=")[0] for line in idle}
+    return [line for line in starts if line.split("=")[0] not in held] + idle
+
+
 def deck(header, netlist, temp_c, vcc, vdd, slopes=True, state=None, starts=()):
     """The characterisation deck: one operating point after another in one ngspice session.
 
@@ -210,9 +217,7 @@ def deck(header, netlist, temp_c, vcc, vdd, slopes=True, state=None, starts=()):
     a later run. starts are nodeset lines of a first guess; the comparator's idle state
     overrides them on its own nodes.
     """
-    idle = idle_nodesets(vdd)
-    held = {line.split("=")[0] for line in idle}
-    starts = "\n".join([line for line in starts if line.split("=")[0] not in held] + idle)
+    starts = "\n".join(start_nodesets(vdd, starts))
     control = ["set wr_vecnames", "set wr_singlescale"]
     for index, point in enumerate(points(slopes)):
         control += point_commands(point, temp_c, vcc, vdd)

@@ -205,3 +205,16 @@ def test_characterisation_starts_yield_to_the_comparator_idle_state():
     assert ".nodeset v(xdrv.emit2)=1.6" in text
     assert ".nodeset v(decision)=0" not in text
     assert all(line in text for line in idle)
+
+
+def test_transient_deck_takes_the_characterisation_nodesets():
+    starts = char.start_nodesets(1.2, [".nodeset v(xdrv.emit2)=1.6", ".nodeset v(decision)=0"])
+    characterisation = char.deck("/h.spice", "/n.spice", 27.0, 2.5, 1.2, slopes=False,
+                                 starts=[".nodeset v(xdrv.emit2)=1.6", ".nodeset v(decision)=0"])
+    transient = swing.deck("/h.spice", "/n.spice", 27.0, 2.5, 1.2, 70, 66, "/t.txt", starts)
+
+    def nodesets(text):
+        return [line for line in text.splitlines() if line.startswith(".nodeset")]
+
+    assert nodesets(transient) == nodesets(characterisation)
+    assert ".nodeset v(xdrv.emit2)=1.6" in nodesets(transient)
