@@ -1,13 +1,13 @@
-# Swing DAC, replica and divider in matched units, not yet on the tree
+# Swing DAC, replica and main path in matched units
 
-Symptom. Under mismatch the main swing and twice the replica output differ by -15.7 to +11.6% over the
-corners, so several swing samples end in cal_fail or outside 540 to 660 mVppd (`swing_mismatch_samples.md`).
+Symptom. Under mismatch the main swing and twice the replica output differed by -15.7 to +11.6%
+over the corners, so several swing samples ended in cal_fail or outside 540 to 660 mVppd
+(`swing_mismatch_samples.md`).
 
-Cause. Hand Monte Carlo runs of one DC deck (schematic, tt, code 64 on both DACs, seeds 1 to 20, mismatch
-switched off instance by instance with `mm_ok=0` in copies of the cells) split the ratio. Every npn13G2
-instance draws its emitter area with 10% sigma whatever its size, so a device at 2 mA over 50 ohm carries
-about 4% sigma of current, and every rppd instance draws its sheet resistance with 1.5% sigma whatever its
-size.
+Cause. Hand Monte Carlo runs of one DC deck (schematic, tt, code 64 on both DACs, seeds 1 to 20,
+mismatch switched off instance by instance with `mm_ok=0` in copies of the cells) split the ratio.
+Every npn13G2 instance draws its emitter area with 10% sigma whatever its size, so a device at
+2 mA over 50 ohm carries about 4% sigma of current.
 
 | Share of main over replica, sigma (tt, 20 seeds) | Sigma |
 |---|---|
@@ -18,30 +18,49 @@ size.
 | mismatch in tx_driver, tx_predriver and tx_pad alone | 2.6% (stage 2 main tails 2.2%, stage 3 1.1%) |
 | mismatch in swing_dac alone | 6.0% |
 
-The 2.6% of the main path's own cells is a floor for the loop, because nothing outside tx_driver sees its
-three stage 2 tails or its stage 3 resistors.
+A later hand run of 100 instances of each kind in one deck (tt) read 0.30% sigma for an rppd of
+5 x 5 um, 3.6% for 0.5 x 0.5 um, and 1.09% for a unit tail (npn13G2 over 1.2 kOhm at 0.27 mA), so
+the rppd draw does scale with area.
 
-What was tried. A rework of the four cells (commit 5485387 and its notes, kept off the tree): the main
-copy in swing_dac is six devices identical to the stage 2 tails, Rk and both Rc are arrays of one rppd
-unit, the servo pairs and their followers are four devices each, the DAC reference sink has a cascode,
-the replica's stage 2 tail is four devices over 1.25 kOhm (copied exactly in swing_dac) and its loads
-are eight of the main path's own resistors in series, replica_cmp's divider resistors are 16 pieces
-each, and the code window's reset values go from 24 and 104 to 12 and 112 for the 6% higher DAC gain.
-The swing bench on that rework (schematic, 8 mismatch samples) read:
+## What landed
 
-| Corner | Samples |
-|---|---|
-| tt | all eight calibrate, 554.6 to 624.6 mVppd (main over replica -4.2 to +5.6%, sigma 3.3%) |
-| ff_cold | samples 1 to 7: 528.8 to 589.9 mVppd, sample 4 below 540 (termination 43.3 ohm, reference 251.7 mV, which the replica does not see); sample 8 not finished |
-| ss_hot | sample 1 617.1, sample 5 669.6 mVppd; sample 2 passed the bench's 15 minutes on an intermediate start code; samples 3, 4 and 6 to 8 not finished |
-| ss_cold | not run |
+Every tail and its copy is an array of one unit, an npn13G2 over 1.2 kOhm of rppd (w=2u l=9u) at
+0.25 mA. The stage 2 main tail is 24 units, its copy in swing_dac 24 units under six cascodes,
+and the replica's tail and its copy 3 units each, so the eighth is a count. The 80 ohm tail
+collector resistors are gone, because the 0.3 V of degeneration takes their place.
 
-The rework needed new starts in the loop characterisation (mismatch samples at or below 27 °C start
-from the circuit solved on nominal devices), and the lane, model and buffer benches were not run on it,
-so it did not go into the tree's CI run. The crossing switches of replica_cmp cannot move in front of
-the divider taps, because the taps sit at 1.5 to 2.3 V and the cell has no vcc port to drive switches
-that pass them.
+The main path's gain-setting resistors are arrays of one 5u x 5.27u rppd unit (288 ohm): the
+stage 2 loads 16 in parallel, the stage 3 loads 6, the stage 3 degeneration 3 (96 ohm against the
+former 93) and every stage 4 emitter resistor 2. The replica's resistors are arrays of the same
+unit at eight times the main value (stage 2 loads 2 in parallel, stage 3 loads 3 strings of 4,
+stage 3 degeneration 3 strings of 8), with the stage 4 emitter resistors as in the main path
+because the replica's stage 4 devices carry the main path's current each. The main stage 3 pair
+is 16 devices a side and the replica's 2, so the devices' own resistances scale too. The
+replica's 800 ohm load across is two of its 400 ohm load units in series, and the reference
+legs are drawn at the loads' length (753 ohm, w=2.649u l=7.423u).
 
-Fix. Not on the tree. The next steps are the lane, model and buffer benches on the rework at every
-corner, the ss_cold swing samples, and the main path's share: more degeneration or more devices in
-tx_driver's stage 2 tails and stage 3 resistors.
+swing_dac builds Rk and both Rc from one 4u x 4u unit. Its reference is a copy of bias_gen's
+reference device on the npn line, and its DAC cascode follows a copy of the unit diode
+(`swing_balance_corners.md`). The servo pairs have a cascode on their bus side
+(`dac_servo_headroom.md`).
+
+## Results
+
+Schematic, `signoff sim signoff/lane.toml swing --corner C --samples 8 -j 3`. Nominal devices
+(`--samples 0`, commit before e3ed9fd, reference legs at 770 ohm): balance code 54.2 at tt,
+75.7 at ss_hot, 55.4 at ss_cold and 44.2 at ff_cold; current_error_pct -1.00, -1.53, -1.25 and
+-0.20. The mismatch runs are in the table below.
+
+| Corner (commit) | Swing, mVppd | current_error_pct | Notes |
+|---|---|---|---|
+| ss_hot (9f6223f) | 624.3 to 663.7, sigma 11.1 | -3.66 to -1.01, sigma 0.96 | sample 3 at 663.7, past 660; reference drop 345.4 to 359.2 mV, sigma 4.5 mV |
+
+The random part of the calibration at ss_hot reads 0.96% sigma of current_error_pct over the 8
+samples, 2.9% at 3 sigma, against the 2.2% that the swing budget allows. The replica tail and its
+copy (3 units each, about 0.9% sigma from the unit's 1.09%) carry most of it. The reference drop
+adds about 1.3% sigma of its own (`swing_reference_copy.md`), which the budget has no line for.
+
+The mismatch samples start their characterisation from the corner's nominal check point, because
+at ss_hot samples 1, 3 and 5 found no operating point at 27 C from scratch on this rework, and the
+swing transient takes the same nodesets, so its check point reads as the characterisation's.
+A sample took 315 to 358 CPU-s of characterisation and 168 to 229 CPU-s of transient at ss_hot.
