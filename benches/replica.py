@@ -30,8 +30,10 @@ XPRE inp inn stage1p stage1n ib_pre vcc vdd 0 tx_predriver
 XDRV stage1p stage1n corep coren imain iemph_a iemph_b ibias3 ibias4 vcc vdd 0 tx_driver
 XPADP padp corep vcc vdd 0 tx_pad
 XPADN padn coren vcc vdd 0 tx_pad
-* rppd like the replica's 800 Ohm, so the output ratio is the ratio of currents at every corner
-XRLOAD padp padn 0 rppd w=8u l=2.92u
+* rppd like the replica's 800 Ohm at eight times the width (two of the termination's units), so
+* the output ratio is the ratio of currents at every corner
+XRLOAD0 padp load_mid 0 rppd w=40u l=7.423u
+XRLOAD1 load_mid padn 0 rppd w=40u l=7.423u
 
 * replica with its comparator as the load
 VONE one 0 {{vdd*one}}

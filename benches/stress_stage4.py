@@ -23,7 +23,8 @@ COUNT4 = 32
 
 # Emphasis full scale: twice the main tail in all, split evenly over the two paths.
 EMPHASIS_RATIO = 2.0
-EMPHASIS_TAILS = {"main": ["XQ2T0", "XQ2T1", "XQ2T2"], "a": ["XQAT0", "XQAT1", "XQAT2"],
+# the stage 2 main tail is 24 units
+EMPHASIS_TAILS = {"main": [f"XQ2T{unit}" for unit in range(24)], "a": ["XQAT0", "XQAT1", "XQAT2"],
                   "b": ["XQBT0", "XQBT1", "XQBT2"]}
 
 # The main tail is raised until the settled swing reaches 660 mVppd, the top of the specification's swing range,
