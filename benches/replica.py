@@ -5,6 +5,7 @@ import numpy as np
 
 import block_deck as deck
 import block_measure as measure
+import swing_dac
 from enspex import spice
 
 # stage 1 input from the serialiser, static, 0.3 V single-ended through 50 Ohm
@@ -14,6 +15,7 @@ INPUT_SWING = 0.3
 def main():
     header, netlist, folder = deck.environment()
     vcc = deck.supply("vcc")
+    solve, last = swing_dac.solve_lines(deck.supply("temp"))
     text = f"""* replica against the main path
 .include {header}
 .include {netlist}
@@ -40,18 +42,18 @@ VONE one 0 {{vdd*one}}
 XREP one irep ibias3 ibias4 ib_ref vrepp vrepn vrefp vrefn vcc vdd 0 replica
 XCMP vrepp vrepn vrefp vrefn 0 0 decision vdd 0 replica_cmp
 .control
-op
-let main_out = v(padp) - v(padn)
-let replica_out = v(vrepp) - v(vrepn)
-let reference = v(vrefp) - v(vrefn)
+{solve}
+let main_out = v(padp){last} - v(padn){last}
+let replica_out = v(vrepp){last} - v(vrepn){last}
+let reference = v(vrefp){last} - v(vrefn){last}
 echo row 1 $&main_out $&replica_out $&reference
 alter vone dc = 0
 alter vip dc = {vcc - INPUT_SWING:.6g}
 alter vin dc = {vcc:.6g}
-op
-let main_out = v(padp) - v(padn)
-let replica_out = v(vrepp) - v(vrepn)
-let reference = v(vrefp) - v(vrefn)
+{solve}
+let main_out = v(padp){last} - v(padn){last}
+let replica_out = v(vrepp){last} - v(vrepn){last}
+let reference = v(vrefp){last} - v(vrefn){last}
 echo row 0 $&main_out $&replica_out $&reference
 .endc
 .end
