@@ -15,3 +15,11 @@ operating point there (see the note on the lane's ss_hot start).
 
 **Fix.** None yet. These benches belong to the replica, comparator and buffer work, and their CPU
 budget assumes they complete at every corner.
+
+**Replica at ss_hot, later.** On the matched-unit cells (commit aeda5ea and after) the replica
+bench at ss_hot again found no operating point with a plain op at 100 C (dynamic and true gmin
+stepping and source stepping failed, and the transient op ran past 6 CPU minutes before it was
+stopped). It now reaches each state by a dc sweep of temp from 27 C, as swing_dac and the loop
+characterisation do, and completes in 15.6 CPU-s: `signoff sim signoff/lane.toml replica --corner
+ss_hot` reads current_error_pct +0.18 and replica_offset_pct 0.0001 (schematic). At tt, ss_cold
+and ff_cold the bench reads -0.69, -0.20 and -1.72%.
