@@ -105,8 +105,11 @@ XR3D2_5 degen3_2_5 degen3_2_6 vss rppd w=5u l=5.27u
 XR3D2_6 degen3_2_6 degen3_2_7 vss rppd w=5u l=5.27u
 XR3D2_7 degen3_2_7 emit3n vss rppd w=5u l=5.27u
 * 0.5 mA a side
-XQ3TP emit3p ibias3 tail3p vss npn13G2
-XQ3TN emit3n ibias3 tail3n vss npn13G2
+XQ3TP coll3p ibias3 tail3p vss npn13G2
+XQ3TN coll3n ibias3 tail3n vss npn13G2
+* the main path's 0.1 V of tail collector drop (200 Ohm at 0.5 mA)
+XR3CP emit3p coll3p vss rppd w=1u l=0.5u
+XR3CN emit3n coll3n vss rppd w=1u l=0.5u
 XR3TP tail3p vss vss rppd w=1u l=1.18u
 XR3TN tail3n vss vss rppd w=1u l=1.18u
 

@@ -236,10 +236,17 @@ XR3D1 emit3p emit3n vss rppd w=5u l=5.27u
 XR3D2 emit3p emit3n vss rppd w=5u l=5.27u
 
 * tails, two at 2 mA per side
-XQ3TP0 emit3p ibias3 tail3p0 vss npn13G2
-XQ3TP1 emit3p ibias3 tail3p1 vss npn13G2
-XQ3TN0 emit3n ibias3 tail3n0 vss npn13G2
-XQ3TN1 emit3n ibias3 tail3n1 vss npn13G2
+XQ3TP0 coll3p0 ibias3 tail3p0 vss npn13G2
+XQ3TP1 coll3p1 ibias3 tail3p1 vss npn13G2
+XQ3TN0 coll3n0 ibias3 tail3n0 vss npn13G2
+XQ3TN1 coll3n1 ibias3 tail3n1 vss npn13G2
+* tail collector resistors
+* The pair's sixteen devices a side run at 0.25 mA, so its emitters sit a low Vbe under stage 2's
+* high level, and at ff_cold the bare tails read 1.66 V of Vce. 50 Ohm takes 0.1 V of it at 2 mA.
+XR3CP0 emit3p coll3p0 vss rppd w=4u l=0.5u
+XR3CP1 emit3p coll3p1 vss rppd w=4u l=0.5u
+XR3CN0 emit3n coll3n0 vss rppd w=4u l=0.5u
+XR3CN1 emit3n coll3n1 vss rppd w=4u l=0.5u
 XR3TP0 tail3p0 vss vss rppd w=4u l=0.5u
 XR3TP1 tail3p1 vss vss rppd w=4u l=0.5u
 XR3TN0 tail3n0 vss vss rppd w=4u l=0.5u
