@@ -66,8 +66,13 @@ def stimulus(vcc, vdd):
 def deck(header, netlist, temp_c, vcc, vdd, swing_code, replica_code, table, nodesets=()):
     """The check point first, then the transient at the trained codes.
 
-    The transient's operating point starts from the nodesets, because the kit's devices at
-    ss_hot gave ngspice no operating point from scratch.
+    The swing is read across the 100 ohm far-end load, behind the channel's DC resistance in
+    each line, because the specification's swing is the one a receiver sees at low frequency.
+
+    The deck takes the characterisation's own nodesets, so that its check point follows the same
+    Newton steps and reads the same to the microvolt. The transient's operating point starts
+    from them too, because the kit's devices at ss_hot gave ngspice no operating point from
+    scratch.
     """
     check = characterise.SLOPE_CODE
     lines, last = characterise.solve(temp_c)
@@ -89,7 +94,7 @@ echo check $&main_v $&replica_v $&tap_v
 alter vswing_code dc = {swing_code}
 alter vreplica_code dc = {replica_code}
 tran 10p {STOP:.6g} 0 1n
-wrdata {table} v(padp)-v(padn)
+wrdata {table} v(farp)-v(farn)
 .endc
 .end
 """
@@ -164,11 +169,72 @@ def settled_swing(time, diff, delay=DELAY, run=RUN, share=SETTLED_SHARE, limit=S
     return swing
 
 
+def far_end(pad_swing):
+    """Swing across the far-end load from the swing at the pads, through both channel lines."""
+    return pad_swing * characterise.LOAD_OHM / characterise.pad_load(characterise.LOAD_OHM)
+
+
+def nominal_header(text):
+    """The corner's header without mismatch: its model sections without _mismatch, no seed."""
+    lines, sections = [], 0
+    for line in text.splitlines():
+        fields = line.split()
+        if fields[:1] == [".option"] and any(field.startswith("seed") for field in fields[1:]):
+            continue
+        if fields[:1] == [".lib"] and len(fields) == 3 and fields[2].endswith("_mismatch"):
+            line = f"{fields[0]} {fields[1]} {fields[2][:-len('_mismatch')]}"
+            sections += 1
+        lines.append(line)
+    if not sections:
+        raise MeasureError("the header names no mismatch section")
+    return "\n".join(lines) + "\n"
+
+
+def start_deck(header, netlist, temp_c, vcc, vdd, state):
+    """The check point alone, its node voltages written to state."""
+    point = next(point for point in characterise.points(False) if point.name == CHECK_POINT)
+    lines, _ = characterise.solve(temp_c)
+    control = (["set wr_vecnames", "set wr_singlescale"]
+               + characterise.point_commands(point, vcc, vdd) + lines
+               + [f"wrdata {state} all"])
+    starts = "\n".join(characterise.idle_nodesets(vdd))
+    control = "\n".join(control)
+    return f"""* nominal start of the loop characterisation
+.include {header}
+.include {netlist}
+{characterise.circuit(characterise.static_stimulus(vcc))}
+{starts}
+.control
+{control}
+.endc
+.end
+"""
+
+
+def nominal_starts(header, netlist, folder, temp_c, vcc, vdd):
+    """Nodeset lines from the check point solved without mismatch.
+
+    Several ss_hot mismatch samples found no operating point at 27 C from scratch (in bias_gen's
+    reference device), while the same deck started from the nominal circuit's node voltages did.
+    """
+    folder.mkdir(parents=True, exist_ok=True)
+    nominal = folder / "header.spice"
+    text = Path(header).read_text()
+    nominal.write_text(nominal_header(text) if "_mismatch" in text else text)
+    path = folder / "start.sp"
+    path.write_text(start_deck(nominal, netlist, temp_c, vcc, vdd, folder / "state.txt"))
+    spice.run(path)
+    return characterise.nodesets(folder / "state.txt")
+
+
 def main():
     header, netlist, folder, temp_c, vcc, vdd, seed = environment()
 
+    before = characterise.cpu_seconds()
+    starts = nominal_starts(header, netlist, folder / "start", temp_c, vcc, vdd)
+    start_cpu = characterise.cpu_seconds() - before
     params, extras, readings, char_cpu = characterise.characterise(
-        header, netlist, folder / "characterise", temp_c, vcc, vdd, slopes=False)
+        header, netlist, folder / "characterise", temp_c, vcc, vdd, slopes=False, starts=starts)
     comparator = swing_comparator.measure_offset(header, netlist, folder / "comparator", vdd,
                                                  folder / "characterise" / "state.txt",
                                                  params.tap_replica)
@@ -181,8 +247,8 @@ def main():
 
     table = folder / "swing.txt"
     path = folder / "swing.sp"
-    starts = characterise.nodesets(folder / "characterise" / "state.txt")
-    text = deck(header, netlist, temp_c, vcc, vdd, swing_code, replica_code, table, starts)
+    text = deck(header, netlist, temp_c, vcc, vdd, swing_code, replica_code, table,
+                characterise.start_nodesets(vdd, starts))
     path.write_text(text)
     before = characterise.cpu_seconds()
     log = spice.run(path)
@@ -196,15 +262,16 @@ def main():
     print(f"replica_code = {replica_code}")
     for index, trip in enumerate(trained["trips"]):
         print(f"trip_code_{index} = {trip}")
-    print(f"model_swing_mvppd = {model.swing_mvppd(params, swing_code, temp_c, vcc, vdd):.2f}")
+    print(f"model_swing_mvppd = {far_end(model.swing_mvppd(params, swing_code, temp_c, vcc, vdd)):.2f}")
     print(f"balance_code = {extras['balance_code']:.2f}")
-    print(f"main_over_replica_pct = {extras['main_over_replica_pct']:.3f}")
+    print(f"current_error_pct = {extras['current_error_pct']:.3f}")
     print(f"replica_offset_mv = {params.replica_offset_mv:.3f}")
     print(f"comparator_offset_mv = {comparator['offset_mv']:.2f}")
     print(f"comparator_check_uv = {comparator['check_uv']:.3f}")
     print(f"reference_mv = {model.reference_mv(params, temp_c):.2f}")
     print(f"rterm_ohm = {params.rterm_ohm:.2f}")
     print(f"mismatch_check_uv = {difference:.3f}")
+    print(f"start_cpu_s = {start_cpu:.1f}")
     print(f"characterise_cpu_s = {char_cpu:.1f}")
     print(f"comparator_cpu_s = {comparator['cpu_s']:.1f}")
     print(f"train_cpu_s = {trained['cpu_s']:.1f}")

@@ -118,7 +118,7 @@ def test_records_take_stage_2_and_emphasis_from_the_dacs_as_the_lane_does(tmp_pa
         lane_nets = [decks.RECORD_NETS.get(net, net) for net in instance(top, name)[1:]]
         assert instance(text, name.upper())[1:] == lane_nets
     swing, emphasis = instance(text, "XSWING"), instance(text, "XEMPH")
-    assert swing[15:19] == ["ib_lvl", "imain", "irep", "imain_copy"]
+    assert swing[15:19] == ["ib_ref", "imain", "irep", "imain_copy"]
     assert emphasis[11:16] == ["en_a", "en_b", "imain_copy", "iemph_a", "iemph_b"]
     # bias_gen's own main and emphasis lines drive nothing
     assert instance(text, "XBIAS")[6:9] == ["ib_ref", "spare_a", "spare_b"]

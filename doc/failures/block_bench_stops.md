@@ -17,3 +17,11 @@ operating point there (see the note on the lane's ss_hot start).
 budget assumes they complete at every corner.
 
 **replica_cmp since.** The comparator was rebuilt with a follower level shift (`comparator_offset_samples.md`), and its bench now runs with Gear integration, a reltol of 1e-4 and 1 TΩ from every node to ground (`comparator_follower_stops.md`). `signoff sim signoff/lane.toml replica_cmp --corner CORNER --samples 8 -j 1` on b7ccb14 completed every sample at all four corners, ss_cold included, in 44 to 56 CPU-s a sample.
+
+**Replica at ss_hot, later.** On the matched-unit cells (commit aeda5ea and after) the replica
+bench at ss_hot again found no operating point with a plain op at 100 C (dynamic and true gmin
+stepping and source stepping failed, and the transient op ran past 6 CPU minutes before it was
+stopped). It now reaches each state by a dc sweep of temp from 27 C, as swing_dac and the loop
+characterisation do, and completes in 15.6 CPU-s: `signoff sim signoff/lane.toml replica --corner
+ss_hot` reads current_error_pct +0.18 and replica_offset_pct 0.0001 (schematic). At tt, ss_cold
+and ff_cold the bench reads -0.69, -0.20 and -1.72%.
