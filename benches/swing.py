@@ -174,64 +174,11 @@ def far_end(pad_swing):
     return pad_swing * characterise.LOAD_OHM / characterise.pad_load(characterise.LOAD_OHM)
 
 
-def nominal_header(text):
-    """The corner's header without mismatch: its model sections without _mismatch, no seed."""
-    lines, sections = [], 0
-    for line in text.splitlines():
-        fields = line.split()
-        if fields[:1] == [".option"] and any(field.startswith("seed") for field in fields[1:]):
-            continue
-        if fields[:1] == [".lib"] and len(fields) == 3 and fields[2].endswith("_mismatch"):
-            line = f"{fields[0]} {fields[1]} {fields[2][:-len('_mismatch')]}"
-            sections += 1
-        lines.append(line)
-    if not sections:
-        raise MeasureError("the header names no mismatch section")
-    return "\n".join(lines) + "\n"
-
-
-def start_deck(header, netlist, temp_c, vcc, vdd, state):
-    """The check point alone, its node voltages written to state."""
-    point = next(point for point in characterise.points(False) if point.name == CHECK_POINT)
-    lines, _ = characterise.solve(temp_c)
-    control = (["set wr_vecnames", "set wr_singlescale"]
-               + characterise.point_commands(point, vcc, vdd) + lines
-               + [f"wrdata {state} all"])
-    starts = "\n".join(characterise.idle_nodesets(vdd))
-    control = "\n".join(control)
-    return f"""* nominal start of the loop characterisation
-.include {header}
-.include {netlist}
-{characterise.circuit(characterise.static_stimulus(vcc))}
-{starts}
-.control
-{control}
-.endc
-.end
-"""
-
-
-def nominal_starts(header, netlist, folder, temp_c, vcc, vdd):
-    """Nodeset lines from the check point solved without mismatch.
-
-    Several ss_hot mismatch samples found no operating point at 27 C from scratch (in bias_gen's
-    reference device), while the same deck started from the nominal circuit's node voltages did.
-    """
-    folder.mkdir(parents=True, exist_ok=True)
-    nominal = folder / "header.spice"
-    text = Path(header).read_text()
-    nominal.write_text(nominal_header(text) if "_mismatch" in text else text)
-    path = folder / "start.sp"
-    path.write_text(start_deck(nominal, netlist, temp_c, vcc, vdd, folder / "state.txt"))
-    spice.run(path)
-    return characterise.nodesets(folder / "state.txt")
-
-
 def main():
     header, netlist, folder, temp_c, vcc, vdd, seed = environment()
 
     before = characterise.cpu_seconds()
-    starts = nominal_starts(header, netlist, folder / "start", temp_c, vcc, vdd)
+    starts = characterise.check_point_starts(header, netlist, folder / "start", temp_c, vcc, vdd)
     start_cpu = characterise.cpu_seconds() - before
     params, extras, readings, char_cpu = characterise.characterise(
         header, netlist, folder / "characterise", temp_c, vcc, vdd, slopes=False, starts=starts)

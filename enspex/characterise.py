@@ -601,6 +601,64 @@ def ramp_plant(readings, vcc, vdd, steps, rppd_tc_per_c=model.PlantParams.rppd_t
     return params, extras
 
 
+# starts
+
+def nominal_header(text):
+    """The corner's header without mismatch: its model sections without _mismatch, no seed."""
+    lines, sections = [], 0
+    for line in text.splitlines():
+        fields = line.split()
+        if fields[:1] == [".option"] and any(field.startswith("seed") for field in fields[1:]):
+            continue
+        if fields[:1] == [".lib"] and len(fields) == 3 and fields[2].endswith("_mismatch"):
+            line = f"{fields[0]} {fields[1]} {fields[2][:-len('_mismatch')]}"
+            sections += 1
+        lines.append(line)
+    if not sections:
+        raise CharacteriseError("the header names no mismatch section")
+    return "\n".join(lines) + "\n"
+
+
+def check_point_deck(header, netlist, temp_c, vcc, vdd, state):
+    """The check point alone, its node voltages written to state."""
+    point = next(point for point in points(False) if point.name == CHECK_POINT)
+    lines, _ = solve(temp_c)
+    control = (["set wr_vecnames", "set wr_singlescale"]
+               + point_commands(point, vcc, vdd) + lines
+               + [f"wrdata {state} all"])
+    starts = "\n".join(idle_nodesets(vdd))
+    control = "\n".join(control)
+    return f"""* nominal start of the loop characterisation
+.include {header}
+.include {netlist}
+{circuit(static_stimulus(vcc))}
+{starts}
+.control
+{control}
+.endc
+.end
+"""
+
+
+def check_point_starts(header, netlist, folder, temp_c, vcc, vdd):
+    """Nodeset lines from the check point solved without mismatch.
+
+    Several ss_hot mismatch samples found no operating point at 27 C from scratch (in bias_gen's
+    reference device), while the same deck started from the nominal circuit's node voltages did.
+    On nominal devices at tt the code 48 points found none from scratch either, while the check
+    point (code 80) did, so every characterisation starts from it.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    nominal = folder / "header.spice"
+    text = Path(header).read_text()
+    nominal.write_text(nominal_header(text) if "_mismatch" in text else text)
+    path = folder / "start.sp"
+    path.write_text(check_point_deck(nominal, netlist, temp_c, vcc, vdd, folder / "state.txt"))
+    spice.run(path)
+    return nodesets(folder / "state.txt")
+
+
 # runs
 
 def cpu_seconds():
@@ -608,7 +666,7 @@ def cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
-def characterise(header, netlist, folder, temp_c, vcc, vdd, slopes=True, steps=(), starts=()):
+def characterise(header, netlist, folder, temp_c, vcc, vdd, slopes=True, steps=(), starts=None):
     """Runs the characterisation deck and returns (PlantParams, extras, readings, CPU seconds).
 
     Without slopes the plant is one fit at temp_c, and the node voltages of its check point are
@@ -620,6 +678,8 @@ def characterise(header, netlist, folder, temp_c, vcc, vdd, slopes=True, steps=(
     plan = points(slopes, steps)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
+    if starts is None:
+        starts = check_point_starts(header, netlist, folder / "start", temp_c, vcc, vdd)
     path = folder / "characterise.sp"
     path.write_text(deck(header, netlist, temp_c, vcc, vdd, plan, state=folder / "state.txt",
                          starts=starts))

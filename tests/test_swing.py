@@ -180,7 +180,7 @@ HEADER = """* ss_hot
 
 
 def test_nominal_header_drops_mismatch_and_seed():
-    text = swing.nominal_header(HEADER)
+    text = char.nominal_header(HEADER)
     assert ".lib /kit/cornerMOSlv.lib mos_ss\n" in text
     assert ".lib /kit/cornerRES.lib res_wcs\n" in text
     assert "mismatch" not in text and "seed" not in text
@@ -188,12 +188,12 @@ def test_nominal_header_drops_mismatch_and_seed():
 
 
 def test_nominal_header_without_mismatch_fails():
-    with pytest.raises(swing.MeasureError):
-        swing.nominal_header(swing.nominal_header(HEADER))
+    with pytest.raises(char.CharacteriseError):
+        char.nominal_header(char.nominal_header(HEADER))
 
 
 def test_start_deck_solves_the_check_point_and_writes_its_state():
-    text = swing.start_deck("/h.spice", "/n.spice", 100.0, 2.375, 1.14, "/s.txt")
+    text = char.check_point_deck("/h.spice", "/n.spice", 100.0, 2.375, 1.14, "/s.txt")
     assert "alter vswing_code dc = 80" in text and "alter vone dc = 1.14" in text
     assert "dc temp 27 100 73" in text and "wrdata /s.txt all" in text
 
