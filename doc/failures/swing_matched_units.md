@@ -57,12 +57,15 @@ Schematic, `signoff sim signoff/lane.toml swing --corner C --samples 8 -j 3`. No
 | ss_hot (9f6223f) | 624.3 to 663.7, sigma 11.1 | -3.66 to -1.01, sigma 0.96 | sample 3 at 663.7, past 660; reference drop 345.4 to 359.2 mV, sigma 4.5 mV |
 | ss_cold (39f1fe5) | 599.4 to 634.5, sigma 10.2 | -3.17 to -0.45, sigma 0.93 | every sample calibrates; balance 49.0 to 55.5 |
 | ff_cold (39f1fe5) | 540.1 to 574.7, sigma 10.7 | -2.61 to +0.75, sigma 1.22 | every sample calibrates; sample 2 at 540.1; balance 37.6 to 44.8 |
+| ff_cold (3207cdf) | 542.9 to 576.9, sigma 10.8 | -1.52 to +2.59, sigma 1.32 | every sample calibrates; balance 39.8 to 46.2 |
 
 The ss_hot samples ran before the swing transient took the characterisation's nodesets (commit
 39f1fe5), with the check point's own node voltages as its start instead, and read the check
 point within 0.001 uV. The swing and the codes come from the trained plant, which that change does
 not touch. The same sample seeds read their highest reference drop at every corner (sample 3),
-which is the reference device's draw and not the corner.
+which is the reference device's draw and not the corner. Commit 3207cdf adds the stage 3 tail
+collector resistors (`stage3_tail_vce.md`). The added instances change the draws of every later
+instance, so its ff_cold samples are new draws, not the same samples moved.
 
 The random part of the calibration at ss_hot reads 0.96% sigma of current_error_pct over the 8
 samples, 2.9% at 3 sigma, against the 2.2% that the swing budget allows. The replica tail and its
