@@ -64,8 +64,9 @@ The ss_hot samples ran before the swing transient took the characterisation's no
 point within 0.001 uV. The swing and the codes come from the trained plant, which that change does
 not touch. The same sample seeds read their highest reference drop at every corner (sample 3),
 which is the reference device's draw and not the corner. Commit 3207cdf adds the stage 3 tail
-collector resistors (`stage3_tail_vce.md`). The added instances change the draws of every later
-instance, so its ff_cold samples are new draws, not the same samples moved.
+collector resistors (`stage3_tail_vce.md`). Its ff_cold samples read other draws under the same
+seeds (sample 3's reference drop 277.6 mV against 275.8 mV, its replica offset of the opposite
+sign), most likely because the added instances shift the order in which ngspice draws.
 
 The random part of the calibration at ss_hot reads 0.96% sigma of current_error_pct over the 8
 samples, 2.9% at 3 sigma, against the 2.2% that the swing budget allows. The replica tail and its
