@@ -57,6 +57,8 @@ Schematic, `signoff sim signoff/lane.toml swing --corner C --samples 8 -j 3`. No
 | ss_hot (9f6223f) | 624.3 to 663.7, sigma 11.1 | -3.66 to -1.01, sigma 0.96 | sample 3 at 663.7, past 660; reference drop 345.4 to 359.2 mV, sigma 4.5 mV |
 | ss_cold (39f1fe5) | 599.4 to 634.5, sigma 10.2 | -3.17 to -0.45, sigma 0.93 | every sample calibrates; balance 49.0 to 55.5 |
 | ff_cold (39f1fe5) | 540.1 to 574.7, sigma 10.7 | -2.61 to +0.75, sigma 1.22 | every sample calibrates; sample 2 at 540.1; balance 37.6 to 44.8 |
+| tt (3207cdf) | 578.6 to 610.4, sigma 11.0 | -2.29 to +1.89, sigma 1.32 | every sample calibrates; balance 49.5 to 56.5 |
+| ss_cold (3207cdf) | 601.2 to 637.1, sigma 10.5 | -2.65 to +1.50, sigma 1.26 | every sample calibrates; balance 50.3 to 57.4 |
 | ff_cold (3207cdf) | 542.9 to 576.9, sigma 10.8 | -1.52 to +2.59, sigma 1.32 | every sample calibrates; balance 39.8 to 46.2 |
 
 The ss_hot samples ran before the swing transient took the characterisation's nodesets (commit
@@ -68,7 +70,7 @@ collector resistors (`stage3_tail_vce.md`). Its ff_cold samples read other draws
 seeds (sample 3's reference drop 277.6 mV against 275.8 mV, its replica offset of the opposite
 sign), most likely because the added instances shift the order in which ngspice draws.
 
-The random part of the calibration at ss_hot reads 0.96% sigma of current_error_pct over the 8
+ss_hot was not rerun on 3207cdf. The random part of the calibration at ss_hot reads 0.96% sigma of current_error_pct over the 8
 samples, 2.9% at 3 sigma, against the 2.2% that the swing budget allows. The replica tail and its
 copy (3 units each, about 0.9% sigma from the unit's 1.09%) carry most of it. The reference drop
 adds about 1.3% sigma of its own (`swing_reference_copy.md`), which the budget has no line for.
