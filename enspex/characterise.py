@@ -284,8 +284,8 @@ def deck(header, netlist, temp_c, vcc, vdd, plan=None, state=None, slopes=False,
 """
 
 
-def nodesets(path):
-    """Nodeset lines from the last row of a wrdata table with vector names.
+def nodesets(path, first=False):
+    """Nodeset lines from the last row of a wrdata table with vector names, or its first row.
 
     Branch currents, the sweep scale and the deck's own vectors are left out.
     """
@@ -295,7 +295,7 @@ def nodesets(path):
     lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
     if len(lines) < 2:
         raise CharacteriseError(f"{path} holds no state")
-    names, values = lines[0], lines[-1]
+    names, values = lines[0], lines[1] if first else lines[-1]
     if len(names) != len(values):
         raise CharacteriseError(f"{path}: {len(names)} names and {len(values)} values")
     result = []
@@ -656,7 +656,8 @@ def check_point_starts(header, netlist, folder, temp_c, vcc, vdd):
     path = folder / "start.sp"
     path.write_text(check_point_deck(nominal, netlist, temp_c, vcc, vdd, folder / "state.txt"))
     spice.run(path)
-    return nodesets(folder / "state.txt")
+    # A hot deck reaches every point by a sweep from 27 C, so its points start from that row.
+    return nodesets(folder / "state.txt", first=True)
 
 
 # runs

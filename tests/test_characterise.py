@@ -501,3 +501,10 @@ def test_far_end_load_sits_behind_both_channel_lines():
     assert f"RCHN padn farn {char.CHANNEL_OHM}" in text
     assert f"RLOAD farp farn {char.LOAD_OHM}" in text
     assert char.pad_load(100.0) == pytest.approx(107.36)
+
+
+def test_nodesets_take_the_first_or_the_last_row(tmp_path):
+    table = tmp_path / "state.txt"
+    table.write_text("temp-sweep v(a) b\n27 1.5 0.25\n100 1.25 0.5\n")
+    assert char.nodesets(table) == [".nodeset v(b)=0.5"]
+    assert char.nodesets(table, first=True) == [".nodeset v(b)=0.25"]
