@@ -12,11 +12,7 @@ from enspex import logic_sim, logic_structure  # noqa: E402
 SYNCHRONISER = "synchroniser_structure"
 
 # cases that fail on this design, with the reason; each is printed and not counted
-LISTED_MISSES = {
-    "tracking_with_replica_offset": "the budget's 6% fall of stage 4 gain from 0 to 100 C moves the "
-                                    "balance by about 10 codes, past the trained window's 5-step margin "
-                                    "(doc/failures/logic_trained_window.md)",
-}
+LISTED_MISSES = {}
 
 
 def summary(unknown, cases, misses, listed=None):

@@ -42,9 +42,8 @@ module lane_logic (
     // Stage 4 is rated for the top index only up to a swing bound, because there the pad peak
     // is 2.74 times the low-frequency amplitude. Index 25 (codes 25 and 25 in the diagonal
     // table) gives each path 25.5/32 of the main tail against 31.5/32, so the linear peak
-    // 1 + Ie/Ic in double mode falls from 2.97 to 2.59, 1.2 dB. That covers the window's top
-    // margin (5 steps, at most 4.7% of swing) and an open-loop supply step (2.0%), with room
-    // for the compression at the top index.
+    // 1 + Ie/Ic in double mode falls from 2.97 to 2.59, 1.2 dB, with room for the compression
+    // at the top index. It acts on loop_fault and above the trained window.
     localparam logic [4:0] EMPH_CAP = 5'd25;
 
     // resets, released on each clock

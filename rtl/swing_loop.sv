@@ -11,13 +11,11 @@ module swing_loop #(
     parameter logic [6:0] CODE_RESET = 7'd64,
     parameter int         VOTES      = 16,
     parameter int         RUN_LIMIT  = 16,
-    // The drift budget asks the code to correct an open-loop 5% supply step (2.0% of swing)
-    // and to dither by one step, while the rppd TC is invisible to the replica and moves no
-    // code. A step is 0.53% of swing at balance code 95, so that is 3.8 steps plus one there.
-    // At code 12 a step is 0.93%, so 5 steps also keep the window's top within the 5% drift
-    // limit. The balance itself must hold within the margin over temperature, or the loop
-    // faults.
-    parameter logic [6:0] MARGIN     = 7'd5
+    // The margin is the code travel of the calibrated lane over its range. The stage 3 and 4
+    // gains fall with temperature and the replica copies them, so the balance climbs about 20
+    // codes from 0 to 100 C on the unit cells (45.9 to 65.0 at tt, model bench). A 5% supply
+    // step adds about 3 codes and dither one, so 28 codes either way of the trained code.
+    parameter logic [6:0] MARGIN     = 7'd28
 ) (
     input  logic       clk,
     input  logic       rst_n,

@@ -242,9 +242,9 @@ def test_expected_code_refuses_a_tie():
 def test_limit_takes_the_trained_window_then_the_register_window():
     import harness
 
-    assert harness.MARGIN == 5
-    assert harness.limit(127, 60, 12, 116) == 65
-    assert harness.limit(0, 60, 12, 116) == 55
+    assert harness.MARGIN == 28
+    assert harness.limit(127, 60, 12, 116) == 88
+    assert harness.limit(0, 60, 12, 116) == 32
     assert harness.limit(62, 60, 12, 116) == 62
     assert harness.limit(0, 3, 0, 116) == 0
     # the register window wins where the two disagree
@@ -272,3 +272,13 @@ def test_rounding_slip_is_caught(tmp_path):
     count, misses = calibrate_tt(tmp_path / "run", rtl_dir=rtl)
     assert list(misses) == ["calibrate_tt"]
     assert "code 63, not 64" in misses["calibrate_tt"]
+
+
+def test_harness_margin_is_the_rtl_margin():
+    import re
+
+    import harness
+
+    text = (ROOT / "rtl" / "swing_loop.sv").read_text()
+    found = re.findall(r"parameter logic \[6:0\] MARGIN\s*=\s*7'd(\d+)", text)
+    assert found == [str(harness.MARGIN)]

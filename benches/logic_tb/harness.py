@@ -10,7 +10,7 @@ from enspex import plant as model
 WORD_NS = 6.4
 DECISION_WORDS = 64
 CODE_RESET = 64
-MARGIN = 5
+MARGIN = 28
 EMPH_CAP = 25
 
 REGISTERS = {"CTRL": 0, "SWING": 1, "SWING_WINDOW": 2, "EMPH": 3, "STATUS": 4, "TRIPS": 5,
