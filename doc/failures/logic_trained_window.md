@@ -22,3 +22,19 @@ swing by more than the drift limit without capping the emphasis. The loop can th
 temperature only if the balance code holds still over temperature, which needs a swing DAC whose
 current at a fixed code follows IREF (as the architecture's IREF-absolute main current assumes)
 and a replica that tracks the main path's gain. The case stays in the logic bench as a listed miss.
+
+**Second attempt.** With the calibration path in matched units the swing DAC follows IREF (main
+line 6.09 to 6.27 mA at code 64 over the corners, swing_dac bench), but the balance still climbs
+with temperature, because the stage 3 and 4 gains fall as the devices heat and the replica copies
+that. `signoff sim signoff/lane.toml model --corner tt` on the merged tree (commit 156b860,
+model, plant characterised from the schematic blocks) read balance codes of 45.9, 50.8 and 65.0
+at 0, 27 and 100 °C, trained code 51, and loop_fault in 5 of its 8 drift runs with the 5-step
+window (swing drift 2.68% over the other three). This travel moves the code and not the swing,
+so it is the loop's work and not an excursion the window should stop.
+
+**Fix.** The margin is now the code travel of the calibrated lane over its range: about 20 codes
+from 0 to 100 °C, about 3 for a 5% supply step and one of dither, so 28 codes either way of the
+trained code. The case `tracking_with_replica_offset` passes with it and is no longer a listed
+miss. The price is that the emphasis cap above the window now acts only on a code more than 28
+codes above the trained one (21% of swing at code 35), so the stage 4 rating in that state still
+rests on loop_fault and on the replica, not on the window.
