@@ -223,17 +223,15 @@ def solve(temp_c, deck_temp_c=None):
 
     deck_temp_c is the temperature the deck's header sets, by default temp_c. An op found no
     solution at ss_hot (100 C), where Newton met NaN in the devices' thermal nodes, so a point
-    above 27 C, and every point of a deck at or above 27 C, is reached by a two-point dc sweep of
-    temp from 27 C, whose first solution starts from the check point's 27 C row. Solved at 0 C
-    from those nodesets, a point of the tt deck took about four times as long. In a cold deck a
-    point is solved at its own temperature, which took a third of the time of the sweep from
-    27 C at ff_cold, and op serves only at the deck's own temperature. A sweep of one value
-    leaves scalars, which take no index.
+    above 27 C, and every point of a deck above 27 C, is reached by a two-point dc sweep of temp
+    from 27 C. Otherwise a point is solved at its own temperature, which took a third of the
+    time of the sweep from 27 C at ff_cold, and op serves only at the deck's own temperature. A
+    sweep of one value leaves scalars, which take no index.
     """
     deck_temp_c = temp_c if deck_temp_c is None else deck_temp_c
     if math.isclose(temp_c, START_C) and math.isclose(deck_temp_c, START_C):
         return ["op"], ""
-    if temp_c > START_C or deck_temp_c > START_C - 1e-9:
+    if temp_c > START_C or deck_temp_c > START_C:
         if math.isclose(temp_c, START_C):
             return [f"dc temp {START_C:g} {START_C:g} 1"], ""
         return [f"dc temp {START_C:g} {temp_c:g} {temp_c - START_C:g}"], "[1]"

@@ -364,7 +364,7 @@ def test_deck_holds_every_point_and_each_cell_once():
     assert math.isclose(text.count(" tx_pad\n"), 2)
 
 
-def test_solve_sweeps_from_27_c_except_in_a_cold_deck():
+def test_solve_sweeps_from_27_c_only_when_hot():
     assert char.solve(27.0) == (["op"], "")
     assert char.solve(100.0) == (["dc temp 27 100 73"], "[1]")
     assert char.solve(32.0) == (["dc temp 27 32 5"], "[1]")
@@ -373,7 +373,7 @@ def test_solve_sweeps_from_27_c_except_in_a_cold_deck():
     assert char.solve(5.0) == (["dc temp 5 5 1"], "")
     # op serves only at the deck's own 27 C, and a hot deck reaches every point from 27 C
     assert char.solve(27.0, 0.0) == (["dc temp 27 27 1"], "")
-    assert char.solve(0.0, 27.0) == (["dc temp 27 0 -27"], "[1]")
+    assert char.solve(0.0, 27.0) == (["dc temp 0 0 1"], "")
     assert char.solve(100.0, 0.0) == (["dc temp 27 100 73"], "[1]")
     assert char.solve(27.0, 100.0) == (["dc temp 27 27 1"], "")
     assert char.solve(0.0, 100.0) == (["dc temp 27 0 -27"], "[1]")
@@ -390,7 +390,7 @@ def test_solve_sweeps_from_27_c_except_in_a_cold_deck():
     assert text.count("dc temp 27 0 -27") == 10 and text.count("dc temp 27 27 1") == 6
     assert text.count("dc temp 27 100 73") == 10 and "\nop\n" not in text
     text = char.deck("/h.spice", "/n.spice", 27.0, 2.5, 1.2, char.points(True, TT_STEPS))
-    assert text.count("\nop\n") == 6 and text.count("dc temp 27 0 -27") == 14
+    assert text.count("\nop\n") == 6 and text.count("dc temp 0 0 1") == 14
 
 
 def test_point_commands_set_the_step_supplies():
