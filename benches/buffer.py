@@ -13,7 +13,7 @@ import numpy as np
 import block_deck as deck
 import block_measure as measure
 import buffer_measure
-from buffer_deck import KLU
+from buffer_deck import KLU, cpu_seconds
 from enspex import spice
 
 TABLE = deck.ROOT / "rtl" / "emph_table.sv"
@@ -57,12 +57,13 @@ def source_text(points):
     return f"VDP source_p 0 PWL({high})\nVDN source_n 0 PWL({low})\n"
 
 
-def settings(pairs, stop):
-    """Control lines running the stimulus at each (code_a, code_b, enable_b)."""
+def settings(pairs, stop, numbers=None):
+    """Control lines running the stimulus at each (code_a, code_b, enable_b), as pads_NUMBER."""
     vdd = deck.supply("vdd")
+    numbers = range(len(pairs)) if numbers is None else numbers
     # pads only, and each run's plot freed once written
     lines = ["save v(padp) v(padn)"]
-    for number, (code_a, code_b, enable_b) in enumerate(pairs):
+    for number, (code_a, code_b, enable_b) in zip(numbers, pairs):
         lines += [deck.alter_code("ea", code_a, deck.EMPHASIS_BITS, vdd).strip(),
                   deck.alter_code("eb", code_b, deck.EMPHASIS_BITS, vdd).strip(),
                   f"alter venb dc = {vdd * enable_b:g}",
@@ -70,6 +71,13 @@ def settings(pairs, stop):
                   f"wrdata pads_{number}.txt v(padp)-v(padn)",
                   "destroy all"]
     return "\n".join(lines) + "\n"
+
+
+def missing_runs(folder, count):
+    """Numbers of the runs whose pads table is missing or empty."""
+    return [number for number in range(count)
+            if not (Path(folder) / f"pads_{number}.txt").is_file()
+            or (Path(folder) / f"pads_{number}.txt").stat().st_size == 0]
 
 
 def boosts(folder, count, slow_start):
@@ -96,6 +104,8 @@ def main():
         pairs = [(code_a, code_b, 1) for code_a, code_b in table] + [(0, 0, 0), (31, 0, 0)]
 
     points, slow_start, stop = stimulus()
+    for number in range(len(pairs)):
+        (folder / f"pads_{number}.txt").unlink(missing_ok=True)
     control = settings(pairs, stop)
     text = f"""* boost over the emphasis codes
 .include {header}
@@ -118,7 +128,20 @@ RLOAD padp padn 100
 {control}.endc
 .end
 """
-    log, cpu = deck.run(text, folder, "buffer")
+    # An HBT operating point can fail under KLU (index 20 at tt on the unit cells), so the runs
+    # that wrote no table are run once more with the default solver. Any still missing fails.
+    before = cpu_seconds()
+    try:
+        deck.run(text, folder, "buffer")
+    except spice.SimulationError as error:
+        missing = missing_runs(folder, len(pairs))
+        if not missing or len(missing) == len(pairs):
+            raise
+        print(f"buffer runs {missing} stopped under KLU ({error}); rerun with the default solver")
+        retry = text.replace(KLU, "").replace(control, settings([pairs[number] for number in missing],
+                                                                 stop, missing))
+        deck.run(retry, folder, "buffer_retry")
+    cpu = cpu_seconds() - before
     values = boosts(folder, len(pairs), slow_start)
 
     if candidates:

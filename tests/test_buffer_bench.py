@@ -79,3 +79,18 @@ def test_settings_write_each_run_and_free_it(monkeypatch):
     assert "alter vea0 dc = 1.2" in lines[:runs[0]] and "alter vea1 dc = 1.2" in lines[:runs[0]]
     assert "alter vea2 dc = 0" in lines[:runs[0]]
     assert lines[runs[1] - 1] == "alter venb dc = 0"
+
+
+def test_retry_settings_keep_the_run_numbers(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    lines = buffer.settings([(20, 20, 1), (31, 0, 0)], 27e-9, [20, 33]).splitlines()
+    tables = [line for line in lines if line.startswith("wrdata ")]
+    assert tables == ["wrdata pads_20.txt v(padp)-v(padn)", "wrdata pads_33.txt v(padp)-v(padn)"]
+
+
+def test_missing_runs_are_the_absent_or_empty_tables(tmp_path):
+    (tmp_path / "pads_0.txt").write_text("0 1\n")
+    (tmp_path / "pads_2.txt").write_text("")
+    (tmp_path / "pads_3.txt").write_text("0 1\n")
+    assert buffer.missing_runs(tmp_path, 4) == [1, 2]
+    assert buffer.missing_runs(tmp_path, 1) == []
