@@ -15,12 +15,11 @@ from enspex import plant as model  # noqa: E402
 import block_measure  # noqa: E402
 import swing_comparator  # noqa: E402
 
-# slow square wave at stage 1: one, then zero, one and zero again, each run 100 ns
+# slow square wave at stage 1: one, then zero, one and zero again, each run 200 ns
 # The pads creep by about 2% of the swing with a time constant near 8 ns after each edge
-# (seen at tt), so the settled window starts 7.5 time constants after the edge. Runs of 200 ns
-# made the ss_hot transient 107 to 229 CPU-s a sample.
+# (seen at tt), so a run is 25 time constants long.
 EDGE = 50e-12
-RUN = 100e-9
+RUN = 200e-9
 DELAY = 50e-9
 STOP = DELAY + 3 * RUN
 # the last 40% of each run counts as settled
