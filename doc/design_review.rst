@@ -89,8 +89,12 @@ First review
        1.7 V at ff_cold.
      - breaks the lv device rule
      - An always-on bias floor in bias_gen; en gates data and codes only.
-     - ``stress_enable`` at ff_cold (en low, then high, both supply orders), row ``bias_enable_lv``:
-       1.267 V on the schematic. A logic reset case is pending with the logic.
+     - ``stress_enable`` at every corner (en low, then high, both supply orders), row ``bias_enable_lv``:
+       1.267 V at ff_cold and 1.146 to 1.205 V at the others on the schematic (commit 5383b97). The
+       planted fault ``floor_cascode_tap`` (both emphasis floor followers on the cascode tap) takes the
+       row to 1.417 to 1.639 V at every corner. The failing case itself, en switching off the NMOS
+       lines, reads 1.313 V at ff_cold and passes, because en rises 0.6 us after the supplies while the
+       lvl_up emitters are still climbing (``doc/failures/bias_enable_window.md``).
    * - DR9
      - The high-pass node of an emphasis path jumps about 300 mV per edge, six times the pair's linear
        range, so a sum of pulse responses misses up to 1.4 times the stage 2 current.
@@ -155,8 +159,10 @@ Second review
        1.6 V across an lv NMOS whose gate is at 0 V.
      - breaks the lv device rule at power-up
      - A bleed powered from VCC alone holds the stage 4 tail node below 1.32 V.
-     - ``stress_supply`` at ff_cold in every supply state, row ``supply_order_lv``: 1.21 V with the
-       bleed and 1.43 V without it. The planted fault ``no_tail_bleed`` removes the bleed.
+     - ``stress_supply`` at every corner in every supply, IREF and en state through bias_gen, row
+       ``supply_order_lv``: 0.797 V at ff_cold with the bleed and 0.801 V without it (commit d7f06ca),
+       because bias_gen keeps stage 3 on whenever vcc is up. The planted fault ``no_tail_bleed``
+       removes the bleed and is not caught in any reachable state (``lane:faults:no_tail_bleed``).
 
 Arithmetic slips in the plan's power and CPU tables were corrected before design work.
 
@@ -270,10 +276,9 @@ or run that now covers it, or says plainly what is still open.
    * - R3-6
      - The planted fault ``no_tail_bleed`` claimed a tail above 1.32 V with vdd or IREF down.
      - fault misdescribed
-     - Its header now says what ``stress_supply`` reads on the patched copy at ff_cold: 0.70 and 0.75 V
-       with vdd or IREF down, and 1.43 V only with every bias line at 0 V.
-     - ``stress_supply`` at ff_cold on a copy with the patch applied (row ``supply_order_lv`` misses),
-       and 1.21 V without the patch.
+     - Its header now says that ``stress_supply`` does not catch it in any state bias_gen reaches.
+     - ``stress_supply`` at every corner on a copy with the patch applied: 0.652 to 0.801 V, within the
+       row, against 0.652 to 0.797 V without the patch (commit d7f06ca).
    * - R3-9
      - At ss_hot the far-end mean moved from -17.9 to -7.5 mV across the compared bits, because the
        operating point resolved the data path and charged the channel before the run.
@@ -503,10 +508,10 @@ Review of the second lane
 
 The lane as landed after the logic, model and corners work was read and rerun by reviewers, one for each
 of the output stage, the calibration path, the serialiser's timing with real clocks, the figures and CI,
-and the logic and model. The rows below are the findings that this change covers. The calibration
-findings (SR4 to SR9, SR11, SR12) stay open under the pending keys ``swing``, ``swing_drift``,
-``replica-current-match``, ``replica_cmp-offset``, ``swing-window``, ``fault-circuit-model`` and the
-stage 4 rows.
+and the logic and model, and the changed plan was then read once more by a reviewer who had no part in
+it (CR rows). Each row names the test or row that covers it, or the pending key under which it is still
+open. SR9 and CR2 (stage 4 at 660 mVppd and 8 dB, and the return loss) stay with the output stage rework
+under the stage 4 rows, ``output-stage-rework`` and ``return_loss``.
 
 .. list-table::
    :header-rows: 1
@@ -577,6 +582,122 @@ stage 4 rows.
      - The README's CPU table against its budgets, and the (CI) run of 34db00b: 18.5 minutes on
        8 cores with an empty HOME, the ss_hot lane 1085 CPU-s (779 s in the lane process and 306 s of
        fit beside it) against 25 CPU-minutes. The gmin stepping stays open under ``lane-start-state``.
+   * - SR4
+     - Main and replica tails were single instances, and the kit draws npn13G2 area mismatch once per
+       instance, so main and replica were 15 to 22% apart on some samples (695 and 714 mVppd, four
+       samples in cal_fail at ff_cold).
+     - blocks swing
+     - Every tail and its copy is an array of one unit (npn13G2 over 1.2 kOhm of rppd, 0.25 mA): 24
+       units for the stage 2 main tail and its copy in swing_dac, 3 for the replica's tail and its copy.
+       The gain resistors are arrays of one 5 x 5.27 um rppd unit, the replica's at eight times the
+       main value, and the stage 3 pair is 16 devices a side against the replica's 2. The swing is read
+       across the far-end load behind the channel's 3.68 ohm a line, and each sample prints
+       ``current_error_pct``.
+     - ``swing`` with 8 samples at every corner (whole-check run of fee91fe, schematic): 30 of 32 samples inside 540 to 660 mVppd, ss_hot
+       sample 8 at 681.6 and ff_cold sample 6 at 531.8 mVppd, ``current_error_pct`` -5.1 to +2.4%.
+       Open under ``swing`` and ``replica-current-match``.
+   * - SR5
+     - The latch's cross-coupled devices were 2 x 0.26 um and the divider took 1/4.3 of the replica,
+       so a latch millivolt was 4.3 mV there, one tt sample did not trip within +-64 mV, and the swing
+       bench's plant set the comparator offset to zero.
+     - blocks swing
+     - Summing taps at one half (200 kOhm legs), four npn13G2 followers a side into the latch's range,
+       crossing switches behind them, a 16 x 2 um pair with 8 x 2 um cross-coupled devices and 1 pF on
+       each input. The swing bench runs the trip search for each sample on the comparator as the first
+       kit instance of its own circuit, checks the comparator's nodes within 50 uV, and puts the
+       sample's offset into the plant.
+     - Row ``comparator_offset`` (8 samples at every corner within +-20 mV: -12.5 to +9.0 mV, whole-check run of fee91fe, schematic),
+       ``tests/test_replica_cmp.py``, and the swing bench's ``comparator_offset_mv`` and
+       ``comparator_check_uv`` per sample. The latch reads about 3 mV sigma at tt rather than 2 mV
+       (``doc/failures/comparator_latch_offset.md``).
+   * - SR6
+     - At ff_cold the nominal balance was 23.55 against a window floor of 24. Trained at 0 C, a 5% vdd
+       step drove the logic into loop_fault, but the drift run stepped only at 100 C, dropped
+       loop_fault and printed 4.02%.
+     - blocks swing drift
+     - swing_dac's reference is an npn copy of IREF and its DAC cascode follows a copy of the unit
+       diode, so the main line reads 6.09 to 6.27 mA at code 64 over the corners, and the window resets
+       to 12 to 116. Every in-range supply step runs at both ends of the ramp, and a run in which
+       loop_fault rises gives no drift figure.
+     - ``swing.balance_code`` (nominal 44.2 to 75.7 over the corners, swing bench on the unit cells), row
+       ``drift_loop_fault`` at every corner (0 at ss_hot, ss_cold and ff_cold, whole-check run of fee91fe, schematic) and
+       ``tests/test_drift.py``, ``tests/test_model_bench.py``.
+   * - SR7
+     - At tt the 27 C slopes predicted a balance of 65.23 at 100 C against 63.59 from a direct run, and
+       the plant ran the replica from the main DAC line.
+     - blocks swing drift
+     - The plant is characterised at 0, 27 and 100 C and interpolated piecewise, and each DAC line and
+       IREF has its own temperature and supply slopes, the supply slopes taken at the step's own end
+       points.
+     - ``test_stored_plant_meets_the_direct_fit`` and ``test_stored_plant_from_27_c_slopes_misses_the_direct_fit``
+       on stored tt readings, and ``swing_drift`` at every corner (4.12% at ss_hot, 6.21% at ss_cold and
+       2.05% at ff_cold, whole-check run of fee91fe, schematic). Open at ss_cold under ``swing_drift``.
+   * - SR8
+     - The model's buffer records and ac runs took stage 2 and both emphasis tails from bias_gen's
+       fixed lines while the lane ran the DACs at the trained codes and index 31, and the eyes differed
+       by 8.47 to 13.64% (CI run of 34db00b).
+     - model compared at another bias
+     - The records and ac runs take lane_top's own bias_gen, swing_dac and emph_dac at the codes the
+       lane's training found and the table's pair at index 31. The codes reach the fit process on its
+       command line, and the comparison fails when the fit's codes differ from the lane's.
+     - ``model_eye_agreement`` at every corner (2.68, 5.03, 2.72 and 4.24% at tt, ss_hot, ss_cold and
+       ff_cold, whole-check run of fee91fe, schematic), the swing-code case of ``tests/test_model_bench.py`` (the model fitted at codes 20
+       and 60 follows the main DAC current within 2%, and fails for an ignored or doubled code) and
+       ``tests/test_lane.py``.
+   * - SR11
+     - Dropping the rounding term of the four-state mean trained every code one step low inside the
+       bench's one-code tolerance, and the synchroniser replaced by a wire passed.
+     - calibration one step low, unsynchronised input
+     - Cases that need the exact code at all four corners' budget figures, whole-step replica and
+       comparator offsets that must train the zero-offset code, trained codes of 12 and 116 at the
+       window's edges and a balance beyond it that must fail, and a check on the Yosys netlist
+       (``read_slang``) that cmp_out loads one flop on D whose Q loads one flop on the same clock.
+     - The ``calibrate_*``, ``offset_*``, ``window_edge_*`` and ``synchroniser_structure`` cases of the
+       logic bench (0 failures in 31 cases, commit e35c39a) and the slips ``mean_rounding_dropped`` and
+       ``sync_as_wire`` in the table below.
+   * - SR12
+     - The planted supply fault ``no_tail_bleed`` tripped only in a lines-off state where ideal sources
+       held every bias line at 0 V, which bias_gen never reaches.
+     - fault caught in an unreachable state
+     - ``stress_supply`` drives the buffer from bias_gen in seven supply, IREF and en states and three
+       power-up orders (one of them vcc rising with IREF open and en low), with no ideal line sources,
+       and both supply rows run at all four corners. No reachable state needs the bleed, so
+       ``no_tail_bleed`` stays in as a listed miss, and the fault ``floor_cascode_tap`` (both emphasis
+       floor followers on the cascode tap) covers the reachable states.
+     - ``supply_order_lv`` and ``bias_enable_lv`` at every corner, and ``floor_cascode_tap`` caught by
+       ``bias_enable_lv`` at every corner (1.417 to 1.639 V against 1.32 V, 1.146 to 1.267 V without it,
+       copy of commit 5383b97). ``no_tail_bleed`` is open under ``lane:faults:no_tail_bleed``.
+   * - CR1
+     - The wall is reached near 635 to 640 mVppd at ss_cold, loop_fault froze the code anywhere in the
+       old window, overrides reached the whole window, and the stress bench ran a fixed 660 mVppd.
+     - stage 4 rating left in reachable states
+     - ``stress_stage4`` computes its own bound from the corner's nominal plant (swing at the balance,
+       plus 3.21% for three sigma of the random budget, one DAC step and 2% for the open-loop supply
+       step) and runs index 31 there. After training the code and any override are held within 28 codes
+       of the trained code, and the emphasis index falls to 25 on loop_fault and above that window.
+     - The stage 4 rows at every corner at the computed bound (667.7, 724.6, 696.8 and 627.6 mVppd at the
+       pads, whole-check run of fee91fe, schematic), the bound's tests in ``tests/test_stress.py`` and the slips ``bound_*``, and the logic
+       cases ``override_*`` and ``emphasis_cap_*`` with the fault ``no_override_clamp``. The 28-code
+       window is the code travel of the calibrated lane over temperature, so above it the cap acts only
+       21% of swing up at code 35; open under ``swing-window`` and the stage 4 rows.
+   * - CR3
+     - At ss_hot the termination is 57.2 ohm, so its spread against the 53.68 ohm load is +7.0%, one step
+       at code 35 is 0.76%, and the main path's own resistors had no line: the budget summed to 11%.
+     - blocks swing
+     - The gain resistors are built from 26 um^2 units and the random lines are measured per sample.
+       The reference drop carries bias_gen's single reference device (about 1.3% sigma), a line the
+       budget does not hold.
+     - ``swing`` at 8 samples a corner: the random part reads about 3% at 3 sigma at ss_hot against
+       the 2.2% the budget leaves (whole-check run of fee91fe, schematic, ``doc/failures/swing_reference_copy.md``). Open under
+       ``swing`` and ``replica-current-match``.
+   * - CR5
+     - A 5% step down from the slow corners gave vdd 1.083 V and vcc 2.256 V, and up at ff_cold 1.323 V,
+       on a slope extrapolated from a 2% step.
+     - drift figure outside the specification
+     - Steps up at the slow corners, down at ff_cold and both ways at tt, each at 0 and 100 C, with the
+       plant's supply slopes taken at the step's end points.
+     - ``test_supply_steps_*`` and ``test_ramp_plant_supply_slopes_at_the_step_end_points``, and the
+       rows ``drift_supply_step``, ``swing_drift`` and ``drift_loop_fault`` at every corner.
 
 Planted slips in the figure code
 --------------------------------
@@ -586,6 +707,8 @@ under ``tests/slips``. ``make slips`` (``tests/slips/run_slips.py``) copies the 
 applies one patch there, runs the unit tests and records which of them fail. It first runs the unpatched
 copy, which must pass. The table is from ``make slips`` on commit 106fdf1, which exited 0, with the lane's row from a run of
 ``tests/slips/run_slips.py`` after the lane's tests of ``bits_checked`` were added, in which every slip was caught.
+The swing bound, emphasis, mean and synchroniser slips were added later, each with the tests that caught
+it in ``tests/slips/run_slips.py`` runs of the commits that brought it (5383b97 and dbd58e7).
 
 .. list-table::
    :header-rows: 1
@@ -627,6 +750,25 @@ copy, which must pass. The table is from ``make slips`` on commit 106fdf1, which
    * - Swing mismatch check limit doubled (10 uV to 20 uV)
      - ``check_limit_doubled``
      - ``test_same_draw_holds_the_runs_within_ten_microvolts`` (each reading)
+   * - Stage 4 swing bound with the random lines summed instead of taken as a root sum of squares
+     - ``bound_random_summed``
+     - the bound's tests in ``tests/test_stress.py``
+   * - Stage 4 swing bound with the DAC step subtracted
+     - ``bound_step_subtracted``
+     - the bound's tests in ``tests/test_stress.py``
+   * - Stage 4 swing bound with half the open-loop supply step
+     - ``bound_supply_halved``
+     - the bound's tests in ``tests/test_stress.py``
+   * - Top emphasis index's current taken on one path
+     - ``emphasis_one_path``
+     - the emphasis ratio tests in ``tests/test_stress.py``
+   * - Four-state mean without its rounding term
+     - ``mean_rounding_dropped``
+     - ``test_calibration_trains_the_exact_code``, ``test_rounding_slip_is_caught`` and
+       ``test_train_and_drift_at_defaults``
+   * - Comparator synchroniser replaced by a wire
+     - ``sync_as_wire``
+     - ``test_synchroniser_of_the_rtl`` and ``test_synchroniser_as_wire_is_caught``
 
 The slip runs are not part of CI. A slip that no test catches stays in the table as a listed miss, and
 ``run_slips.py`` lists it by name, so the run fails on any other slip that passes and on a listed miss

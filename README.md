@@ -116,34 +116,43 @@ with no breakpoints, because the PWL source's corners stopped the ss_hot run on 
 schematic blocks at the corner, and its eyes are noise-free and make no claim about error rates. The
 swing drift is the real logic in Icarus, trained and drifted on the loop plant that the model bench
 characterises at the corner from the transistors (`doc/failures/model_swing_drift.md` has the split).
-The swing samples that end in cal_fail trained trip codes outside the window, and the samples outside
-540 to 660 mVppd have main path and replica 15 to 22% apart (`doc/failures/swing_matched_units.md`
-has the split of that mismatch and a rework that is not on the tree yet). The stage 4 rows, the full-scale
+The swing bench trains the real logic on each mismatch sample's own plant, with the sample's own
+comparator offset from a trip search on the same circuit, and reads the swing across the far-end load
+behind the channel's DC resistance (3.68 Ω a line). The stage 4 rows run at a swing bound that the
+stress bench computes at its corner from the nominal plant, and the stage 4 rows, the full-scale
 boost and the return loss stay open after three recorded attempts at the output stage
 (`doc/failures/buffer_output_third_attempt.md`).
 
 The lane holds the swing and emphasis DACs, the replica and the comparator in lane_top at the codes
 that the real logic trained, so the energy counts them (4.2 pJ/bit at tt).
 
-The block benches of the calibration path, run with nominal devices before the half-unit emphasis
-floor and the stage 2 tail collector resistors:
+The calibration path is built from matched units. Every tail and its copy is an array of one unit
+(npn13G2 over 1.2 kΩ of rppd at 0.25 mA): 24 units for the stage 2 main tail and its copy in
+swing_dac, and 3 for the replica's tail and its copy, so the one-eighth ratio is a count. The gain
+resistors of stages 2 to 4 are arrays of one 5 × 5.27 µm rppd unit, the replica's at eight times the
+main value, and swing_dac's reference is an npn copy of IREF (`doc/failures/swing_matched_units.md`,
+`doc/failures/swing_balance_corners.md`). The comparator sums each replica output with the opposite
+reference output at one half, shifts the sums down through npn13G2 followers and crosses them in
+front of a 16 × 2 µm latch pair (`doc/failures/comparator_offset_samples.md`). The block benches on
+these cells, nominal devices (U: `signoff sim signoff/lane.toml BENCH --corner C` on the commits named,
+schematic; the replica_cmp row is from the (CI) run):
 
 | Figure (bench) | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| main tail at codes 0, 64 and 127 (swing_dac) | 3.81, 6.41, 9.11 mA | 3.50, 5.89, 8.30 mA | 3.47, 5.87, 8.50 mA | 4.12, 6.92, 9.82 mA |
-| step at the carries of the code, least to most (swing_dac) | 0.62 to 0.71% | 0.62 to 0.69% | 0.62 to 0.83% | 0.62 to 0.70% |
-| main over eight times the replica tail, worst code and code 64 (swing_dac) | -0.56, -0.11% | -0.98, -0.46% | -5.37, -0.29% | -0.74, -0.28% |
-| emphasis full scale and floor over the main tail, one-unit floor (emph_dac) | 0.990, 0.038 | | 0.967, 0.035 | 1.014, 0.040 |
-| replica output current against the main path's, code 64 (replica) | -0.70% | | +1.13% | -2.72% |
-| reference drop at one, and at zero from hand runs of the same deck (replica) | ±300.0 mV | ±341.9 mV | ±327.0 mV | ±268.3 mV |
-| comparator and divider offset, nominal devices (replica_cmp) | 2, -1 mV | | | |
+| main tail at code 64 (swing_dac, U, 3207cdf) | 6.19 mA | 6.27 mA | 6.09 mA | 6.20 mA |
+| largest step of the code (swing_dac, U) | 0.66% | | | |
+| main over eight times the replica at code 64 (swing_dac, U) | -0.06% | -0.36% | -0.13% | -0.01% |
+| replica output current against the main path's (replica, U, 34c75b5) | -0.69% | +0.18% | -0.20% | -1.72% |
+| comparator offset at the replica over 8 samples (replica_cmp) | -9.5 to +7.0 mV | -9.0 to +6.5 mV | -4.5 to +3.5 mV | -12.5 to +9.0 mV |
+| divider offset at the replica over 8 samples (replica_cmp) | -4.5 to +3.5 mV | -6.0 to +4.5 mV | -4.0 to +3.5 mV | -4.5 to +3.0 mV |
 
-An 8-sample tt run of replica_cmp gave comparator offsets of 1 to 19 mV and divider offsets of -8 to
-+29 mV in five samples, and three samples tripped outside the ±64 mV sweep
-(`doc/failures/comparator_offset_samples.md`). The swing samples are described in
-`doc/failures/swing_mismatch_samples.md` and `doc/failures/swing_ff_cold_operating_point.md`. The
-crossed corners (slow MOS with fast passives, fast MOS at 100 °C and low supply, fast MOS with slow
-passives) are recorded in `doc/crossed_corners.md`.
+The swing row still misses on two of its 32 samples, at the two ends of the corners. The swing
+follows the termination's rppd against the fixed far-end load, so the nominal calibrated swing reads
+about 5.5% high at ss_hot and 5.5% low at ff_cold, and the random part of the calibration came to
+about 3% at 3 sigma against the 2.2% the swing budget leaves there. Most of it is the 3-unit replica
+tail and its copy and the reference drop, which carries bias_gen's single reference device
+(`doc/failures/swing_reference_copy.md`). The crossed corners (slow MOS with fast passives, fast MOS
+at 100 °C and low supply, fast MOS with slow passives) are recorded in `doc/crossed_corners.md`.
 
 Each bench has a CPU budget at each corner, set so that the whole check (every bench at every
 corner, 8 mismatch samples of the swing bench at each corner, and the faults) fits 30 minutes on
@@ -274,31 +283,35 @@ model's data-path part in a second process beside its transient, one ngspice thr
 the serialiser, the three buffer records and the two ac runs at its own corner, runs the model on the
 lane's own bits from t = 0, and takes the model's far-end eye over the same 128 compared bits once
 both processes are done. `model_eye_error_pct` is the difference of the two eye heights as a
-share of the transistor eye. The (CI) run read 8.47% at tt (model 255.7 mV against 235.7 mV on
-transistors), 13.64% at ss_hot (198.6 against 230.0 mV), 9.82% at ss_cold (252.7 against 230.1 mV)
-and 12.51% at ff_cold (279.9 against 248.8 mV), against the 20% limit. With square clocks and no
-package inductance (CI run of 9b67812) it read 4.76 to 11.37%. Before the DACs were in
-lane_top the same comparison read 1.12 to 3.28%. The model's buffer records still take the main and
-emphasis tails from bias_gen's lines, while the lane now runs at the codes the logic trained, which
-is the likely reason for the larger difference; it was not checked by a run.
+share of the transistor eye. The buffer records and ac runs take lane_top's own bias_gen, swing_dac
+and emph_dac at the codes the lane's training found and the table's pair at index 31, and the
+comparison fails if the fit's codes differ from the lane's, so the model and the transistor lane are
+compared at one bias point. The (CI) figures are under Results. Before the fit took the DACs, the same
+comparison read 8.47 to 13.64% (CI run of 34db00b), and most of what remains is the lane still
+settling from its start state (`doc/failures/model_fit_bias.md`).
 
 Above 27 °C each deck of the data-path part starts from nodesets that a dc sweep of the temperature
 from 27 °C carries to the corner, because at ss_hot every one of them otherwise fell back on true
 gmin stepping (`doc/failures/model_ss_hot_start.md`).
 
-Training and drift run the real logic in cocotb against the loop plant. The bench first
-characterises the loop at the corner (`enspex/characterise.py`: swing DAC, replica, reference,
-comparator taps and the buffer into the far-end load, with temperature and supply slopes), then
-trains the logic on that plant and runs the drift of `enspex/drift.py` (a 0 to 100 °C ramp slow
-against the loop, then a 5% step of the worse supply at 100 °C with the loop at the upper code of its
-dither). The drift rows under Results come from that run.
+Training and drift run the real logic in cocotb against the loop plant. The bench characterises the
+loop at 0, 27 and 100 °C with the corner's process and supplies (`enspex/characterise.py`: swing DAC,
+replica, reference, comparator taps and the buffer into the far-end load behind the channel's DC
+resistance) and interpolates piecewise between them, with each DAC line's own temperature and supply
+slopes, the supply slopes taken at the drift run's own step end points. It then trains the logic and
+runs `enspex/drift.py`: a 0 to 100 °C ramp slow against the loop, and every 5% supply step that stays
+inside the specified range (up at the slow corners, down at ff_cold, both ways at tt), each at 0 °C
+and at 100 °C in its own run. A run in which loop_fault rises is counted in `drift_loop_fault` and
+gives no drift figure, so swing_drift is the worst of the others. Every characterisation starts from
+the check point solved on nominal devices (`doc/failures/characterise_unit_cells_start.md`).
 
 The drift code itself has run on the plant's default parameters, which are the architecture's budgets
 at tt and not characterised figures (model, `doc/plots/make_loop_plots.py`, seed 1): 0.62% of swing
-drift with the termination's TC alone, and 2.45% with the budget's slopes (stage 4 gain falling 6%
+drift with the termination's TC alone, and 2.51% with the budget's slopes (stage 4 gain falling 6%
 from 0 to 100 °C, 2% of swing for a 5% supply step) and offsets of +3% or -3% (comparator) and 4%
-(replica) of swing, through a 100 °C ramp and a 5% step. `doc/plots/training_trace.png` and
-`doc/plots/drift_trace.png` show that run.
+(replica) of swing, through a 100 °C ramp and 5% steps of either supply both ways at 0 and 100 °C.
+`doc/plots/training_trace.png` and `doc/plots/drift_trace.png` show that run, on the trained window of
+28 codes.
 
 ## Bench sources and serialiser timing
 
