@@ -620,7 +620,7 @@ under the stage 4 rows, ``output-stage-rework`` and ``return_loss``.
        to 12 to 116. Every in-range supply step runs at both ends of the ramp, and a run in which
        loop_fault rises gives no drift figure.
      - ``swing.balance_code`` (nominal 44.2 to 75.7 over the corners, swing bench on the unit cells), row
-       ``drift_loop_fault`` at every corner (0 at ss_hot, ss_cold and ff_cold, whole-check run of fee91fe, schematic) and
+       ``drift_loop_fault`` at every corner (0 at all four, CI run of a6f4b17, schematic) and
        ``tests/test_drift.py``, ``tests/test_model_bench.py``.
    * - SR7
      - At tt the 27 C slopes predicted a balance of 65.23 at 100 C against 63.59 from a direct run, and
@@ -630,8 +630,8 @@ under the stage 4 rows, ``output-stage-rework`` and ``return_loss``.
        IREF has its own temperature and supply slopes, the supply slopes taken at the step's own end
        points.
      - ``test_stored_plant_meets_the_direct_fit`` and ``test_stored_plant_from_27_c_slopes_misses_the_direct_fit``
-       on stored tt readings, and ``swing_drift`` at every corner (4.12% at ss_hot, 6.21% at ss_cold and
-       2.05% at ff_cold, whole-check run of fee91fe, schematic). Open at ss_cold under ``swing_drift``.
+       on stored tt readings, and ``swing_drift`` at every corner (2.97% at tt, 4.12% at ss_hot, 6.21% at
+       ss_cold and 2.05% at ff_cold, CI run of a6f4b17, schematic). Open at ss_cold under ``swing_drift``.
    * - SR8
      - The model's buffer records and ac runs took stage 2 and both emphasis tails from bias_gen's
        fixed lines while the lane ran the DACs at the trained codes and index 31, and the eyes differed
@@ -707,8 +707,8 @@ under ``tests/slips``. ``make slips`` (``tests/slips/run_slips.py``) copies the 
 applies one patch there, runs the unit tests and records which of them fail. It first runs the unpatched
 copy, which must pass. The table is from ``make slips`` on commit 106fdf1, which exited 0, with the lane's row from a run of
 ``tests/slips/run_slips.py`` after the lane's tests of ``bits_checked`` were added, in which every slip was caught.
-The swing bound, emphasis, mean and synchroniser slips were added later, each with the tests that caught
-it in ``tests/slips/run_slips.py`` runs of the commits that brought it (5383b97 and dbd58e7).
+The swing bound, emphasis, mean and synchroniser slips were added later. ``make slips`` on commit
+a6f4b17 caught all fifteen slips, each by the tests named here.
 
 .. list-table::
    :header-rows: 1
@@ -752,16 +752,16 @@ it in ``tests/slips/run_slips.py`` runs of the commits that brought it (5383b97 
      - ``test_same_draw_holds_the_runs_within_ten_microvolts`` (each reading)
    * - Stage 4 swing bound with the random lines summed instead of taken as a root sum of squares
      - ``bound_random_summed``
-     - the bound's tests in ``tests/test_stress.py``
+     - ``test_random_share_is_the_root_sum_of_squares`` in ``tests/test_stress.py``
    * - Stage 4 swing bound with the DAC step subtracted
      - ``bound_step_subtracted``
-     - the bound's tests in ``tests/test_stress.py``
+     - ``test_swing_bound_adds_every_part`` and ``test_swing_bound_of_the_budget``
    * - Stage 4 swing bound with half the open-loop supply step
      - ``bound_supply_halved``
-     - the bound's tests in ``tests/test_stress.py``
+     - ``test_swing_bound_adds_every_part`` and ``test_swing_bound_of_the_budget``
    * - Top emphasis index's current taken on one path
      - ``emphasis_one_path``
-     - the emphasis ratio tests in ``tests/test_stress.py``
+     - ``test_emphasis_ratio_of_the_top_index_and_the_floor``
    * - Four-state mean without its rounding term
      - ``mean_rounding_dropped``
      - ``test_calibration_trains_the_exact_code``, ``test_rounding_slip_is_caught`` and

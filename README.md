@@ -35,8 +35,8 @@ not met yet, and what is not built yet (the drawn tx_driver, the logic's OpenROA
 | Mode | CTRL.emph_mode | en_a, en_b | Paths | Boost range at tt (buffer bench, schematic) |
 |---|---|---|---|---|
 | off | 0 | 0, 0 | none (each path keeps the DAC's half-unit floor) | about 0 dB |
-| single | 1 | 1, 0 | A (30 ps) | -0.05 to 4.03 dB (a buffer run before the half-unit floor) |
-| double | 2 | 1, 1 | A (30 ps) and B (100 ps) | -0.21 to 7.07 dB over the 32 indices (CI run of 9b67812) |
+| single | 1 | 1, 0 | A (30 ps) | -0.22 to 4.14 dB at codes 0 and 31 of path A (CI run) |
+| double | 2 | 1, 1 | A (30 ps) and B (100 ps) | -0.22 to 7.24 dB over the 32 indices (CI run) |
 
 EMPH holds a boost index from 0 to 31, and `rtl/emph_table.sv` maps it to the two 5-bit emphasis
 codes. Each path then carries (0.5 + code)/32 of a copy of the main tail. The lane runs double mode at
@@ -57,23 +57,22 @@ word at 312.5 MHz, and 128 bits after two words of settling are compared at the 
 channel.
 
 Runs named below:
-- (CI) `signoff run signoff/lane.toml` whole, in `.ci/run` on a clean clone of commit 34db00b with an empty HOME, 2026-12-21. The same run on a clean clone of 0ec7f2b, whose circuits, benches and figure code are those of 34db00b, printed the same figures.
-- (R) `signoff sim signoff/lane.toml swing --corner CORNER --samples 0`, 2026-12-21, before the stage 2 tail collector resistors reached the replica.
+- (CI) `signoff run signoff/lane.toml` whole, in `.ci/run` on a clean clone of commit a6f4b17 with an empty HOME, 2026-12-22.
 
 | Figure (bench) | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|
 | bit errors / bits compared (lane) | 0 / 128 | 0 / 128 | 0 / 128 | 0 / 128 | 0, at least 127 |
 | bit errors by position modulo 8 (lane) | all 0 | all 0 | all 0 | all 0 | |
-| latency from the word's launch, expected 53 bits (lane) | 53 bits, 5.34 ns | 53 bits, 5.35 ns | 53 bits, 5.34 ns | 53 bits, 5.33 ns | |
-| far-end eye height, double emphasis at index 31 (lane) | 235.7 mV | 230.0 mV | 230.1 mV | 248.8 mV | 150 mV at the slow corners |
-| far-end eye width (lane) | 0.737 UI | 0.729 UI | 0.690 UI | 0.796 UI | 0.6 UI at the slow corners (0.7 stretch, missed at ss_cold) |
-| energy, both supplies and the bench-fed pins (lane) | 36.18 pJ/bit | 33.60 pJ/bit | 32.82 pJ/bit | 39.51 pJ/bit | 50 pJ/bit at tt |
+| latency from the word's launch, expected 53 bits (lane) | 53 bits, 5.34 ns | 53 bits, 5.35 ns | 53 bits, 5.35 ns | 53 bits, 5.33 ns | |
+| far-end eye height, double emphasis at index 31 (lane) | 256.7 mV | 244.9 mV | 239.7 mV | 262.6 mV | 150 mV at the slow corners |
+| far-end eye width (lane) | 0.732 UI | 0.737 UI | 0.690 UI | 0.740 UI | 0.6 UI at the slow corners (0.7 stretch, missed at ss_cold) |
+| energy, both supplies and the bench-fed pins (lane) | 37.34 pJ/bit | 34.64 pJ/bit | 33.78 pJ/bit | 40.88 pJ/bit | 50 pJ/bit at tt |
 | devices past their limits (lane) | 0 | 0 | 0 | 0 | 0 |
-| swing and replica codes trained on the corner's loop plant (lane) | 47, 47 | 88, 88 | 61, 61 | 25, 25 | |
-| model eye height against the transistor eye (lane, model) | 8.47% | 13.64% | 9.82% | 12.51% | at most 20% |
-| far-end centre drift over the compared bits (lane) | -26.6 mV | -3.1 mV | -5.1 mV | -18.4 mV |  |
-| spread of the far-end mean over whole PRBS7 periods, 4.9 ns of starts (lane) | 4.15 mV | 5.43 mV | 5.68 mV | 0.26 mV |  |
-| vcc and vdd ripple over the compared bits, peak to peak (lane) | 0.24, 1.12 mV | 0.12, 1.03 mV | 0.21, 1.03 mV | 0.54, 1.67 mV |  |
+| swing and replica codes trained on the corner's loop plant (lane) | 51, 51 | 72, 72 | 52, 52 | 42, 42 | |
+| model eye height against the transistor eye (lane, model) | 2.68% | 5.03% | 2.72% | 4.24% | at most 20% |
+| far-end centre drift over the compared bits (lane) | -6.1 mV | -4.6 mV | -6.8 mV | -7.0 mV |  |
+| spread of the far-end mean over whole PRBS7 periods, 4.9 ns of starts (lane) | 5.27 mV | 5.39 mV | 5.71 mV | 5.14 mV |  |
+| vcc and vdd ripple over the compared bits, peak to peak (lane) | 0.26, 1.31 mV | 0.12, 1.03 mV | 0.20, 1.03 mV | 0.49, 1.66 mV |  |
 | least setup and hold, word source to 32:16 (cmos_tree) | 1165, 2034 ps | 1227, 1972 ps | 1220, 1979 ps | 1127, 2073 ps | 480 ps |
 | least setup and hold, 32:16 to 16:8 (cmos_tree) | 617, 953 ps | 536, 1026 ps | 527, 1028 ps | 675, 906 ps | 240 ps |
 | least setup and hold, 16:8 through lvl_up to 8:4 (cmos_tree) | 469, 329 ps | 332, 465 ps | 334, 463 ps | 557, 241 ps | 120 ps |
@@ -81,28 +80,32 @@ Runs named below:
 | least setup and hold, 8:4 to 4:2 (cml_tree) | 174, 225 ps | 167, 231 ps | 170, 229 ps | 179, 221 ps | 60 ps |
 | least setup and hold, 4:2 to 2:1 (cml_tree) | 83, 116 ps | 79, 121 ps | 80, 119 ps | 86, 113 ps | 30 ps |
 | stream errors, CMOS tree (cmos_tree), and bit errors, CML tree (cml_tree) | 0 / 256, 0 / 140 | 0 / 256, 0 / 140 | 0 / 256, 0 / 140 | 0 / 256, 0 / 140 | |
-| boost at 5 GHz over DC, index 0 and 31, double mode (buffer) | -0.21, 7.07 dB | -0.49, 6.58 dB | -0.23, 7.24 dB | -0.09, 7.09 dB | 0 or less, 8 or more (open) |
-| boost step, least and most, double mode (buffer) | 0.12, 0.39 dB | 0.12, 0.36 dB | 0.12, 0.39 dB | 0.11, 0.39 dB | at least 0, at most 1 dB |
-| calibrated swing, nominal devices (swing) | 594.7 mVppd (R) | 638.3 mVppd (R) | 609.4 mVppd (R) | 569.5 mVppd (R) | 540 to 660 mVppd |
-| calibrated swing, 8 mismatch samples (swing) | 544.2 to 612.7 mVppd, sample 4 at 695.1 | 581.8 to 653.5 mVppd in 7 samples, sample 4 cal_fail | 557.4 to 629.1 mVppd, sample 4 at 714.2 | 562.9 to 577.5 mVppd in samples 2, 3 and 8, sample 4 at 656.7, the other four cal_fail | every sample 540 to 660 mVppd (open) |
-| stage 4 internal Vbc, top emphasis (stress_stage4) | 0.583 V | 0.665 V | 0.506 V | 0.545 V | at most 0.5 V (open) |
-| stage 4 terminal Vce, top emphasis (stress_stage4) | 1.425 V | 1.248 V | 1.537 V | 1.481 V | at most 1.6 V |
-| stage 4 peak steering, top emphasis (stress_stage4) | 0.853 | 0.805 | 0.910 | 0.852 | at most 0.88 (open) |
-| stage 4 compression, top emphasis (stress_stage4) | 0.54 dB | 0.49 dB | 0.67 dB | 0.50 dB | at most 1 dB |
-| other buffer devices past a limit (stress_stage4) | 0 | 0 | 0 | 0 | 0 |
-| differential return loss, 10 MHz to 5 GHz (rl) | 9.70 dB | 8.34 dB | 8.98 dB | 10.67 dB | at least 10 dB (open) |
-| lv terminal voltage, supplies in any order (stress_supply) | | | | 1.211 V | at most 1.32 V |
-| lv terminal voltage, bias enable low then high (stress_enable) | | | | 1.267 V | at most 1.32 V |
-| bias_gen npn Vce, bias enable low then high and through power-up (stress_enable) | | | | 1.413 V, 1.512 V | |
+| boost at 5 GHz over DC, index 0 and 31, double mode (buffer) | -0.22, 7.24 dB | -0.54, 6.43 dB | -0.30, 7.02 dB | -0.02, 7.57 dB | 0 or less, 8 or more (open) |
+| boost step, least and most, double mode (buffer) | 0.12, 0.40 dB | 0.11, 0.37 dB | 0.10, 0.41 dB | 0.12, 0.42 dB | at least 0, at most 1 dB |
+| balance code of the loop plant at 0, 27 and 100 °C, nominal devices (model) | 45.9, 50.8, 65.0 | 51.9, 56.8, 71.8 | 51.9, 56.8, 71.8 | 41.0, 46.3, 60.8 | |
+| calibrated swing at the far end, 8 mismatch samples (swing) | 563.9 to 621.4 mVppd | 612.0 to 657.9 mVppd, sample 8 at 681.6 | 590.9 to 647.6 mVppd | 546.4 to 582.9 mVppd, sample 6 at 531.8 | every sample 540 to 660 mVppd (open) |
+| main over eight times the replica at the balance, 8 samples (swing) | -4.34 to +2.37% | -5.10 to +2.42% | -4.42 to +2.04% | -3.49 to +2.96% | |
+| comparator offset at the replica, 8 samples (replica_cmp) | -9.5 to +7.0 mV | -9.0 to +6.5 mV | -4.5 to +3.5 mV | -12.5 to +9.0 mV | within 20 mV |
+| swing bound at the pads for the stage 4 rows: nominal, bound (stress_stage4) | 630.7, 667.7 mVppd | 685.0, 724.6 mVppd | 658.3, 696.8 mVppd | 592.6, 627.6 mVppd | |
+| stage 4 internal Vbc, top emphasis at the bound (stress_stage4) | 0.588 V | 0.695 V | 0.528 V | 0.526 V | at most 0.5 V (open) |
+| stage 4 terminal Vce, top emphasis at the bound (stress_stage4) | 1.428 V | 1.289 V | 1.554 V | 1.453 V | at most 1.6 V |
+| stage 4 peak steering, top emphasis at the bound (stress_stage4) | 0.857 | 0.853 | 0.936 | 0.817 | at most 0.88 (open) |
+| stage 4 compression, top emphasis at the bound (stress_stage4) | 0.55 dB | 0.59 dB | 0.78 dB | 0.44 dB | at most 1 dB |
+| other buffer devices past a limit, top emphasis at the bound (stress_stage4) | 0 | 16 (stage 2 pair, internal Vbc 0.517 V) | 0 | 0 | 0 (open at ss_hot) |
+| differential return loss, 10 MHz to 5 GHz (rl) | 9.72 dB | 8.46 dB | 9.00 dB | 10.64 dB | at least 10 dB (open) |
+| lv terminal voltage, every supply, IREF and en state through bias_gen (stress_supply) | 0.725 V | 0.699 V | 0.652 V | 0.802 V | at most 1.32 V |
+| lv terminal voltage, bias enable low then high (stress_enable) | 1.205 V | 1.146 V | 1.147 V | 1.267 V | at most 1.32 V |
+| bias_gen npn Vce, bias enable low then high and through power-up (stress_enable) | 1.376, 1.471 V | 1.306, 1.398 V | 1.409, 1.561 V | 1.413, 1.512 V | |
 | pad capacitance at 5 GHz (pad) | 209 fF | 217 fF | 210 fF | 203 fF | at least 200 fF |
 | channel loss at 5 GHz, pads excluded (channel) | 14.24 dB | | | | 14.0 to 14.5 dB |
 | channel pulse against the transform of S21 (channel) | 0.024% | | | | at most 5% |
-| model buffer against transistor buffer, PRBS7, worst of off, single, double (lane, model) | 3.38% | 3.44% | 3.88% | 3.69% | at most 5% |
+| model buffer against transistor buffer, PRBS7, worst of off, single, double (lane, model) | 3.53% | 5.46% | 3.68% | 3.06% | at most 5% (open at ss_hot) |
 | serialiser edge model against the 8:1 tree's output, worst point over swing (lane, model) | 9.27% | 5.66% | 8.47% | 10.66% | |
-| model far-end eye height on the lane's compared bits, double emphasis (lane, model) | 255.7 mV | 198.6 mV | 252.7 mV | 279.9 mV | |
-| swing drift through 0 to 100 °C and a 5% supply step (model) | 4.85% | 3.67% | 8.90% | 4.02% | at most 5% (open) |
+| model far-end eye height on the lane's compared bits, double emphasis (lane, model) | 263.5 mV | 232.6 mV | 246.2 mV | 273.7 mV | |
+| swing drift through 0 to 100 °C and every in-range 5% supply step at 0 and 100 °C (model) | 2.97% | 4.12% | 6.21% | 2.05% | at most 5% (open) |
+| drift runs with loop_fault, of runs (model) | 0 of 8 | 0 of 4 | 0 of 4 | 0 of 4 | 0 |
 | drift ramp span and supply step (model) | 100 °C, 5% | 100 °C, 5% | 100 °C, 5% | 100 °C, 5% | at least 100 °C and 5% |
-| logic bench failures, cases, unknown outputs after reset (logic, RTL in Icarus against the plant) | 0, 19, 0 | | | | 0, at least 6, 0 |
+| logic bench failures, cases, unknown outputs after reset (logic, RTL in Icarus against the plant) | 0, 31, 0 | | | | 0, at least 6, 0 |
 
 Figures without a tag are from the (CI) run. Every lane and tree figure comes from the lane's own
 bench sources (sine CML clocks, CMOS clocks with 60 ps edges, the package path on each supply), and
@@ -124,7 +127,7 @@ boost and the return loss stay open after three recorded attempts at the output 
 (`doc/failures/buffer_output_third_attempt.md`).
 
 The lane holds the swing and emphasis DACs, the replica and the comparator in lane_top at the codes
-that the real logic trained, so the energy counts them (4.2 pJ/bit at tt).
+that the real logic trained, so the energy counts them (5.3 pJ/bit at tt).
 
 The calibration path is built from matched units. Every tail and its copy is an array of one unit
 (npn13G2 over 1.2 kΩ of rppd at 0.25 mA): 24 units for the stage 2 main tail and its copy in
@@ -163,39 +166,40 @@ that, and otherwise it is the run's wall time, which is close to its CPU on a ma
 
 | Bench | What it runs | Budget a run, CPU-s | Measured in the (CI) run |
 |---|---|---|---|
-| lane | loop characterisation and training on the corner's plant, two partial operating points, the whole operating point and the 25.6 ns lane transient (KLU, 5 ps step limit), with the model's data-path fit in a second process beside it | 600 at tt, ss_cold and ff_cold, 1500 at ss_hot | 423 s at tt (lane process 309 s, fit 114 s), 441 and 430 s at ss_cold and ff_cold, 1085 s at ss_hot (779 and 306 s) |
-| model | loop characterisation, training and drift of the real logic | 120, 180 at ss_hot | 39 s at tt, 45 and 42 s at ss_cold and ff_cold, 64 s at ss_hot |
-| buffer | 32 indices in double mode and two codes of path A alone, 1010 at 10 Gb/s and at 100 Mb/s | 400 | 150 s at tt, 174 to 196 s at the other corners |
-| swing | per sample: loop characterisation, training of the real logic, low-frequency transient | 90 a sample, 240 at ss_hot | 24 to 69 s a sample at tt, ss_cold and ff_cold, 95 to 144 s at ss_hot (wall) |
-| cmos_tree | 32:8 tree, lvl_up and the 8:4 stage on the lane's sources from two partial operating points, 33 ns | 360 | 184 s at tt, 187 and 193 s at ss_cold and ff_cold, 248 s at ss_hot |
-| cml_tree | 8:1 tree from lvl_up streams into stage 1, 18.6 ns | 180 | 75 s at tt, 77 and 81 s, 97 s at ss_hot |
-| stress_stage4 | cml_sel, stage 1, tx_driver and bias_gen at the top emphasis setting | 240 | 103 to 115 s |
-| stress_enable | bias_gen with its loads, en low then high (ff_cold), every kit warning logged | 180 | 73 s |
-| stress_supply | tx_driver and bias_gen in every supply state (ff_cold) | 60 | 17 s (wall) |
-| rl | ac of cml_sel, stage 1, tx_driver, bias_gen and pads, 10 MHz to 5 GHz | 30 | 1 to 4 s |
-| logic | Icarus reset test and 19 cocotb cases | 120 | 29 s (wall) |
+| lane | loop characterisation and training on the corner's plant, two partial operating points, the whole operating point and the 25.6 ns lane transient (KLU, 5 ps step limit), with the model's data-path fit through the DACs at the trained codes in a second process beside it | 600 at tt, ss_cold and ff_cold, 1500 at ss_hot | 492 s at tt (lane process 299 s, fit 194 s), 625 and 433 s at ss_cold and ff_cold, 2505 s at ss_hot (1169 and 1336 s) |
+| model | loop characterisation at 0, 27 and 100 °C from the check point's start, training, and one drift run per in-range supply step and ramp end | 120, 180 at ss_hot | 802 s at tt, 1140 s at ss_hot, 671 and 154 s at ss_cold and ff_cold (over budget) |
+| buffer | 32 indices in double mode and two codes of path A alone, 1010 at 10 Gb/s and at 100 Mb/s, runs stopped under KLU rerun without it | 400 | 228 s at tt (index 20 rerun), 187 to 202 s at the other corners |
+| swing | per sample: nominal start, loop characterisation, the comparator's trip search on the same circuit, training of the real logic, low-frequency transient | 90 a sample, 240 at ss_hot | 108 to 192 s a sample at tt, 236 to 243 s at ss_cold, 96 to 123 s at ff_cold, 376 to 578 s at ss_hot (over budget) |
+| cmos_tree | 32:8 tree, lvl_up and the 8:4 stage on the lane's sources from two partial operating points, 33 ns | 360 | 147 s at tt, 152 and 151 s at ss_cold and ff_cold, 200 s at ss_hot |
+| cml_tree | 8:1 tree from lvl_up streams into stage 1, 18.6 ns | 180 | 58 s at tt, 62 and 72 s, 74 s at ss_hot |
+| stress_stage4 | nominal loop characterisation for the swing bound, then cml_sel, stage 1, tx_driver and bias_gen at the top emphasis index at that bound | 240 | 148 s at tt, 286 s at ss_hot, 368 s at ss_cold, 133 s at ff_cold |
+| stress_enable | bias_gen with its loads, en low then high, both supply orders, every kit warning logged, every corner | 180 | 83 to 92 s |
+| stress_supply | tx_driver and bias_gen in seven supply, IREF and en states and three power-up orders, every corner | 60 | 22 s, 36 s at ss_hot |
+| rl | ac of cml_sel, stage 1, tx_driver, bias_gen and pads, 10 MHz to 5 GHz | 30 | 2 to 3 s, 52 s at ss_hot |
+| logic | Icarus reset test, 30 cocotb cases and the synchroniser check on the Yosys netlist | 120 | 23 s (wall, commit e35c39a) |
 | pad, channel | ac runs | 10 | under 5 s (wall) |
 | buffer_tt | cml_sel, stage 1, tx_driver and pads, 1010 and PRBS7 at 10 Gb/s | 180, 300 at ss_hot | 87 s at tt, 109 and 102 s at ss_cold and ff_cold; stops at ss_hot (*) |
-| swing_dac, emph_dac | every code of each DAC, dc | 30 and 45, 120 and 240 at ss_hot | 9 to 25 s, 75 and 149 s at ss_hot (*) |
-| replica, replica_cmp | replica at one and zero against the main path; comparator trip sweep | 30 and 45, 60 at ss_hot | 3 to 28 s; replica stops at ss_hot and replica_cmp at ss_cold (*) |
+| swing_dac, emph_dac | every code of each DAC, dc | 30 and 45, 120 and 240 at ss_hot | not measured on the unit cells |
+| replica | replica at one and zero against the main path | 30, 60 at ss_hot | 15.6 s at ss_hot (commit 34c75b5); not run in CI |
+| replica_cmp | comparator trip sweep, 8 samples at every corner | 45 a sample | 50 to 61 s a sample |
 | tables | device tables of the kit, by `make tables` only | none | not measured |
 
-The budgets add up to about 220 CPU-minutes with the faults, and the (CI) run used about 115. The lane at ss_hot is
-the longest single run, 18 CPU-minutes against 25, and most of its lane process is an operating point
-that still falls back on true gmin stepping (`doc/failures/lane_ss_hot_start.md`). The benches that
-no row uses (buffer_tt, tables, swing_dac, emph_dac, replica, replica_cmp) are not run in CI. Their
-figures (*) are user and system CPU of `/usr/bin/time signoff sim signoff/lane.toml BENCH --corner C`
-on commits 1825040 to ce5741f, whose code is the same for these benches, with a load of 1 to 10
-on 8 cores. The three stops are listed under `block-bench-stops` in `signoff/pending`
-(`doc/failures/block_bench_stops.md`).
+The (CI) run used about 320 CPU-minutes in the spec check, against the 240 that fit 30 minutes on
+8 cores. The calibration path in matched units made every characterisation slower: the swing samples
+took 126 CPU-minutes (63 of them at ss_hot, 376 to 578 s a sample), the model bench 46 minutes
+(characterised at three temperatures, 1140 s at ss_hot), and the lane's data-path fit at ss_hot
+1336 s, now through the DACs. The longest single runs are the ss_hot lane's fit (22.3 CPU-minutes)
+and its lane process (19.5), within the 25 CPU-minutes a run may take. The swing sample's transient took
+as long with runs of half the length (`doc/failures/swing_sample_cpu.md`), and the characterisation
+on the unit cells starts from a check point (`doc/failures/characterise_unit_cells_start.md`). The
+benches that no row uses (buffer_tt, tables, swing_dac, emph_dac, replica) are not run in CI, and
+buffer_tt still stops at ss_hot (`block-bench-stops` in `signoff/pending`,
+`doc/failures/block_bench_stops.md`).
 
-The (CI) run took 18.5 minutes on 8 cores with an empty HOME, and ended SIGNOFF OPEN: the spec check
-17.3 minutes, the faults 21 s, the rest the installs and the 565 unit tests. The run of 0ec7f2b, on
-an otherwise idle 8-core machine, took 14.5 minutes (spec check 13.4 minutes), with the ss_hot lane
-at 1023 CPU-s. Every row it failed is
-in `signoff/pending`. The run before, on commit 9b67812, took 62 minutes on a loaded machine, with the
-whole model in the model bench, the data-path fit after the lane's transient, and a circuit fault
-that is left out until swing_drift is met (`doc/failures/fault_replica_load_rhigh.md`).
+The (CI) run took 48.6 minutes on 8 cores with an empty HOME and ended SIGNOFF OPEN, every failing
+row in `signoff/pending`: the spec check 45.2 minutes, then the faults. That is over both the
+30-minute aim and the 40-minute ceiling, and it stands as the open item `ci-wall-time` in
+`signoff/pending`. The run before, on commit a946beb (first calibration cells), took 12.7 minutes.
 
 ## Energy by block
 
@@ -207,18 +211,18 @@ base current from their 50 ohm sources. The figures are schematic, from the (CI)
 
 | Block | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| tx_driver (stages 2 to 4, emphasis and termination) | 20.71 | 19.31 | 18.62 | 22.60 |
-| cml_tree (8:1 CML tree and clock buffers) | 7.57 | 6.78 | 6.92 | 8.41 |
-| replica and replica_cmp | 2.29 | 2.12 | 2.07 | 2.50 |
+| tx_driver (stages 2 to 4, emphasis and termination) | 20.81 | 19.27 | 18.61 | 22.83 |
+| cml_tree (8:1 CML tree and clock buffers) | 7.56 | 6.78 | 6.91 | 8.41 |
+| replica and replica_cmp | 2.31 | 2.13 | 2.08 | 2.53 |
 | tx_predriver (stage 1) | 1.45 | 1.27 | 1.41 | 1.59 |
 | cmos_tree (32:8 CMOS tree, clock buffers and level shifters) | 1.17 | 1.02 | 1.03 | 1.32 |
-| emph_dac | 1.09 | 1.16 | 0.99 | 1.11 |
-| swing_dac | 0.87 | 0.95 | 0.81 | 0.87 |
+| emph_dac | 1.13 | 1.18 | 1.01 | 1.18 |
+| swing_dac | 1.85 | 1.99 | 1.72 | 1.87 |
 | bias_gen | 0.62 | 0.59 | 0.60 | 0.67 |
 | tx_pad (both pads) | 0.00 | 0.00 | 0.00 | 0.00 |
-| supply path | 0.41 | 0.39 | 0.38 | 0.44 |
+| supply path | 0.44 | 0.42 | 0.40 | 0.48 |
 | bench-fed pins | 0.00 | 0.01 | 0.00 | 0.00 |
-| total | 36.18 | 33.60 | 32.82 | 39.51 |
+| total | 37.34 | 34.64 | 33.78 | 40.88 |
 
 The output stages take well over half of the energy, mostly the 40 mA of stage 4 and the 28 mA of
 stage 3 from vcc. The replica runs at one eighth of stages 2 to 4 and is the largest of the
