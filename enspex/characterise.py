@@ -271,13 +271,8 @@ def deck(header, netlist, temp_c, vcc, vdd, plan=None, state=None, slopes=False,
                     f"echo point {index} $&main_v $&replica_v $&reference_v $&tap_v"]
         if state is not None and point.name == CHECK_POINT:
             control.append(f"wrdata {state} all")
-    return deck_text("loop plant characterisation", header, netlist, vcc, starts, control)
-
-
-def deck_text(title, header, netlist, vcc, starts, control):
-    """A deck of the static circuit with its nodesets and control lines."""
     control = "\n".join(control)
-    return f"""* {title}
+    return f"""* loop plant characterisation
 .include {header}
 .include {netlist}
 {circuit(static_stimulus(vcc))}
@@ -632,7 +627,17 @@ def check_point_deck(header, netlist, temp_c, vcc, vdd, state):
                + point_commands(point, vcc, vdd) + lines
                + [f"wrdata {state} all"])
     starts = "\n".join(idle_nodesets(vdd))
-    return deck_text("nominal start of the loop characterisation", header, netlist, vcc, starts, control)
+    control = "\n".join(control)
+    return f"""* nominal start of the loop characterisation
+.include {header}
+.include {netlist}
+{circuit(static_stimulus(vcc))}
+{starts}
+.control
+{control}
+.endc
+.end
+"""
 
 
 def check_point_starts(header, netlist, folder, temp_c, vcc, vdd):
