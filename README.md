@@ -250,7 +250,7 @@ which the model is compared with the transistors at the pads. Nothing is read fr
 `make model-plots` then redraws `doc/plots/model_buffer.png` and `doc/plots/model_eyes.png` from its folder.
 
 Figures of the model bench, model fitted to the schematic blocks, from runs made before the clean-clone
-CI run of da9d040 (the (CI) figures under Results are those of 9b67812). The tt, ss_cold and ff_cold columns
+CI run of da9d040, on the first calibration cells. The tt, ss_cold and ff_cold columns
 were printed by `signoff sim signoff/lane.toml model --corner CORNER`. At ss_hot that command passed the bench's former
 20-minute limit during the double-mode record, so the double-mode record and the two ac runs were then
 run from the bench's own deck functions in the same folder, and the bench's fit and figure code was run
