@@ -15,17 +15,10 @@ from enspex import plant as model  # noqa: E402
 import block_measure  # noqa: E402
 import swing_comparator  # noqa: E402
 
-# slow square wave at stage 1: one, then zero, one and zero again, each run 200 ns
-# The pads creep by about 2% of the swing with a time constant near 8 ns after each edge
-# (seen at tt), so a run is 25 time constants long.
-EDGE = 50e-12
-RUN = 200e-9
-DELAY = 50e-9
-STOP = DELAY + 3 * RUN
-# the last 40% of each run counts as settled
-SETTLED_SHARE = 0.4
-# largest spread between the two zero runs and within a window, as a share of the swing
-SETTLE_LIMIT = 0.002
+# The swing is the far-end level with stage 1 held at one less the level held at zero, each an
+# operating point at the trained codes. On two ss_hot samples a square wave of 200 ns runs read
+# the same within 0.02 mV, and its transient took about fifteen times the CPU of the two points.
+LEVELS = (1, 0)
 
 # both runs measure the check point before the swing, to show one mismatch draw
 CHECK_POINT = characterise.CHECK_POINT
@@ -54,47 +47,38 @@ def environment():
     return header, netlist, folder, temp_c, vcc, vdd, seed
 
 
-def stimulus(vcc, vdd):
-    """Replica at one with the comparator idle, and the slow square wave at stage 1."""
-    high, low = vcc, vcc - characterise.INPUT_SWING
-    timing = f"{DELAY:.6g} {EDGE:.6g} {EDGE:.6g} {RUN - EDGE:.6g} {2 * RUN:.6g}"
-    return (f"VONE one 0 {vdd:.6g}\nVCROSS cross 0 0\nVCLK clk 0 0\n"
-            f"VIP source_p 0 PULSE({high:.6g} {low:.6g} {timing})\n"
-            f"VIN source_n 0 PULSE({low:.6g} {high:.6g} {timing})\n")
-
-
-def deck(header, netlist, temp_c, vcc, vdd, swing_code, replica_code, table, nodesets=()):
-    """The check point first, then the transient at the trained codes.
+def deck(header, netlist, temp_c, vcc, vdd, swing_code, replica_code, nodesets=()):
+    """The check point first, then the far-end level at the trained codes with stage 1 at one and zero.
 
     The swing is read across the 100 ohm far-end load, behind the channel's DC resistance in
     each line, because the specification's swing is the one a receiver sees at low frequency.
 
     The deck takes the characterisation's own nodesets, so that its check point follows the same
-    Newton steps and reads the same to the microvolt. The transient's operating point starts
-    from them too, because the kit's devices at ss_hot gave ngspice no operating point from
-    scratch.
+    Newton steps and reads the same to the microvolt.
     """
-    check = characterise.SLOPE_CODE
+    check = next(point for point in characterise.points(False) if point.name == CHECK_POINT)
+    control = characterise.point_commands(check, vcc, vdd)
     lines, last = characterise.solve(temp_c)
-    solve = "\n".join(lines)
-    starts = "\n".join(nodesets)
+    control += lines
+    control += [f"let main_v = v(padp){last} - v(padn){last}",
+                f"let replica_v = v(vrepp){last} - v(vrepn){last}",
+                f"let tap_v = v(xcmp.tap_a){last} - v(xcmp.tap_b){last}",
+                "echo check $&main_v $&replica_v $&tap_v"]
+    for one in LEVELS:
+        level = characterise.Point(f"level_{one}", swing_code, one, replica_code=replica_code)
+        control += characterise.point_commands(level, vcc, vdd) + lines
+        control += [f"let far_v = v(farp){last} - v(farn){last}", f"echo level {one} $&far_v"]
+    text = characterise.circuit(characterise.static_stimulus(vcc))
+    starts = "\n".join(characterise.solver_starts(netlist, text, nodesets))
+    control = "\n".join(control)
     return f"""* calibrated swing
 .include {header}
 .include {netlist}
-{characterise.circuit(stimulus(vcc, vdd))}
+{text}
 {starts}
+{characterise.KLU}
 .control
-alter vswing_code dc = {check}
-alter vreplica_code dc = {check}
-{solve}
-let main_v = v(padp){last} - v(padn){last}
-let replica_v = v(vrepp){last} - v(vrepn){last}
-let tap_v = v(xcmp.tap_a){last} - v(xcmp.tap_b){last}
-echo check $&main_v $&replica_v $&tap_v
-alter vswing_code dc = {swing_code}
-alter vreplica_code dc = {replica_code}
-tran 10p {STOP:.6g} 0 1n
-wrdata {table} v(farp)-v(farn)
+{control}
 .endc
 .end
 """
@@ -130,42 +114,24 @@ def same_draw(first, second, limit=CHECK_LIMIT_UV):
     return difference
 
 
-def window_mean(time, value, start, stop):
-    """Time average over [start, stop] and the spread (max - min) inside it."""
-    inside = (time >= start) & (time <= stop)
-    if np.count_nonzero(inside) < 3:
-        raise MeasureError(f"fewer than three samples from {start:.3g} s to {stop:.3g} s")
-    t, v = time[inside], value[inside]
-    return float(np.trapezoid(v, t) / (t[-1] - t[0])), float(np.max(v) - np.min(v))
-
-
-def settled_swing(time, diff, delay=DELAY, run=RUN, share=SETTLED_SHARE, limit=SETTLE_LIMIT):
-    """Peak-to-peak differential swing of the one, zero, one, zero pattern after its first edge.
-
-    The level of each run is its average over the run's last share. The swing is the one run
-    after the first edge against the mean of the zero runs before and after it. The two zero
-    runs must agree, and every window must be flat, within limit of the swing.
-    """
-    time = np.asarray(time, dtype=float)
-    diff = np.asarray(diff, dtype=float)
-    if time.ndim != 1 or time.shape != diff.shape or time.size < 10:
-        raise MeasureError("the waveform is not two series of equal length")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(diff))) or np.any(np.diff(time) < 0):
-        raise MeasureError("the waveform holds a value that is not finite or a time step back")
-    if time[-1] < delay + 3 * run - 1e-15:
-        raise MeasureError(f"the run ends at {time[-1]:.3g} s before the pattern does")
-    levels, spreads = [], []
-    for index in range(3):
-        stop = delay + (index + 1) * run
-        level, spread = window_mean(time, diff, stop - share * run, stop)
-        levels.append(level)
-        spreads.append(spread)
-    low_first, high, low_second = levels
-    swing = high - (low_first + low_second) / 2
+def level_swing(log):
+    """Far-end level at one less the level at zero, from the deck's two level lines, in V."""
+    found = {}
+    for line in log.splitlines():
+        fields = line.split()
+        if fields[:1] != ["level"]:
+            continue
+        if len(fields) != 3 or fields[1] not in ("0", "1") or fields[1] in found:
+            raise MeasureError(f"garbled or repeated level line {line!r}")
+        try:
+            found[fields[1]] = float(fields[2])
+        except ValueError as error:
+            raise MeasureError(f"garbled level line {line!r}") from error
+    if set(found) != {"0", "1"} or not all(np.isfinite(value) for value in found.values()):
+        raise MeasureError("the log holds no finite level at both one and zero")
+    swing = found["1"] - found["0"]
     if swing <= 0:
-        raise MeasureError(f"the pads swing {swing * 1e3:.2f} mV, the wrong way round")
-    if abs(low_first - low_second) > limit * swing or max(spreads) > limit * swing:
-        raise MeasureError("the pads are not settled within their windows")
+        raise MeasureError(f"the far end swings {swing * 1e3:.2f} mV, the wrong way round")
     return swing
 
 
@@ -192,17 +158,14 @@ def main():
         raise MeasureError(f"calibration failed on the sample's plant, trips {trained['trips']}")
     swing_code, replica_code = trained["swing_code"], trained["replica_code"]
 
-    table = folder / "swing.txt"
     path = folder / "swing.sp"
-    text = deck(header, netlist, temp_c, vcc, vdd, swing_code, replica_code, table,
-                characterise.start_nodesets(vdd, starts))
-    path.write_text(text)
+    path.write_text(deck(header, netlist, temp_c, vcc, vdd, swing_code, replica_code,
+                         characterise.start_nodesets(vdd, starts)))
     before = characterise.cpu_seconds()
     log = spice.run(path)
-    tran_cpu = characterise.cpu_seconds() - before
+    level_cpu = characterise.cpu_seconds() - before
     difference = same_draw(readings[CHECK_POINT], check_values(log))
-    time, columns = spice.read_wrdata(table, 1)
-    swing = settled_swing(time, columns[:, 0])
+    swing = level_swing(log)
 
     print(f"swing_mvppd = {swing * 1e3:.2f}")
     print(f"swing_code = {swing_code}")
@@ -222,7 +185,7 @@ def main():
     print(f"characterise_cpu_s = {char_cpu:.1f}")
     print(f"comparator_cpu_s = {comparator['cpu_s']:.1f}")
     print(f"train_cpu_s = {trained['cpu_s']:.1f}")
-    print(f"transient_cpu_s = {tran_cpu:.1f}")
+    print(f"level_cpu_s = {level_cpu:.1f}")
     return 0
 
 

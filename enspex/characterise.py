@@ -41,6 +41,10 @@ REPLICA_RTERM_OHM = 400.0
 REPLICA_RLOAD_OHM = 400.0
 IREF_UA = 50.0
 
+# KLU solved a characterisation point at ss_hot in 3.4 CPU-s where the default solver took 50 s,
+# with the same readings to nine digits.
+KLU = ".option klu"
+
 # limits of a reading that can come from a working circuit
 RTERM_RANGE_OHM = (30.0, 80.0)
 TAP_RANGE = (0.05, 0.5)
@@ -78,6 +82,7 @@ class Point:
     temp_c: float | None = None
     vcc_v: float | None = None
     vdd_v: float | None = None
+    replica_code: int | None = None
 
 
 def tag(temp_c):
@@ -208,7 +213,7 @@ def point_commands(point, vcc, vdd):
     low = vdd if point.vdd_v is None else point.vdd_v
     return [
         f"alter vswing_code dc = {point.code}",
-        f"alter vreplica_code dc = {point.code}",
+        f"alter vreplica_code dc = {point.code if point.replica_code is None else point.replica_code}",
         f"alter vone dc = {low * point.one:.9g}",
         f"alter vip dc = {high - INPUT_SWING * (1 - point.one):.9g}",
         f"alter vin dc = {high - INPUT_SWING * point.one:.9g}",
@@ -250,6 +255,11 @@ def start_nodesets(vdd, starts=()):
     return [line for line in starts if line.split("=")[0] not in held] + idle
 
 
+def solver_starts(netlist, text, lines):
+    """The nodeset lines that KLU takes, for the circuit text over the cells in netlist."""
+    return spice.klu_nodesets(lines, Path(netlist).read_text(), text)
+
+
 def deck(header, netlist, temp_c, vcc, vdd, plan=None, state=None, slopes=False, starts=()):
     """The characterisation deck: the points of plan one after another in one ngspice session.
 
@@ -258,7 +268,8 @@ def deck(header, netlist, temp_c, vcc, vdd, plan=None, state=None, slopes=False,
     first guess; the comparator's idle state overrides them on its own nodes.
     """
     plan = points(slopes) if plan is None else plan
-    starts = "\n".join(start_nodesets(vdd, starts))
+    text = circuit(static_stimulus(vcc))
+    starts = "\n".join(solver_starts(netlist, text, start_nodesets(vdd, starts)))
     control = ["set wr_vecnames", "set wr_singlescale"]
     for index, point in enumerate(plan):
         control += point_commands(point, vcc, vdd)
@@ -275,8 +286,9 @@ def deck(header, netlist, temp_c, vcc, vdd, plan=None, state=None, slopes=False,
     return f"""* loop plant characterisation
 .include {header}
 .include {netlist}
-{circuit(static_stimulus(vcc))}
+{text}
 {starts}
+{KLU}
 .control
 {control}
 .endc
@@ -626,13 +638,15 @@ def check_point_deck(header, netlist, temp_c, vcc, vdd, state):
     control = (["set wr_vecnames", "set wr_singlescale"]
                + point_commands(point, vcc, vdd) + lines
                + [f"wrdata {state} all"])
-    starts = "\n".join(idle_nodesets(vdd))
+    text = circuit(static_stimulus(vcc))
+    starts = "\n".join(solver_starts(netlist, text, idle_nodesets(vdd)))
     control = "\n".join(control)
     return f"""* nominal start of the loop characterisation
 .include {header}
 .include {netlist}
-{circuit(static_stimulus(vcc))}
+{text}
 {starts}
+{KLU}
 .control
 {control}
 .endc

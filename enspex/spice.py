@@ -120,6 +120,49 @@ def nodesets(state):
     return [f".nodeset v({node})={value:.9g}" for node, value in sorted(state.items()) if "#" not in node]
 
 
+# KLU takes no nodeset on a node without a diagonal entry of its own: a node tied only to rppd (the
+# kit's r3_cmc model) or held by a voltage source.
+RESISTOR_MODELS = ("rppd", "rhigh", "rsil")
+ACTIVE_MODELS = ("npn13g2", "sg13_lv_nmos", "sg13_lv_pmos")
+NODESET = re.compile(r"^\.nodeset v\(([^)]+)\)=\S+$", re.IGNORECASE)
+
+
+def held_nodes(text):
+    """Nodes of the voltage-defined elements (V, B, E, H) on the top level of a netlist."""
+    nodes, depth = set(), 0
+    for line in measure.spice_lines(text):
+        word = line.split()[0]
+        if word == ".subckt":
+            depth += 1
+        elif word == ".ends":
+            depth -= 1
+        elif depth == 0 and word[0] in "vbeh":
+            nodes.update(line.split()[1:3])
+    return nodes - {"0"}
+
+
+def klu_nodesets(lines, cells_text, top_text):
+    """The nodeset lines that KLU can take, for a top level of top_text over the cells of cells_text.
+
+    A node is dropped when a voltage source holds it, or when it touches a kit resistor and no
+    transistor. Every line must be a plain nodeset of one node.
+    """
+    text = cells_text + "\n" + top_text
+    resistive = {node for device in measure.mos_devices(text, RESISTOR_MODELS, 3) for node in device[1:3]}
+    active = {node for device in measure.mos_devices(text, ACTIVE_MODELS, 4) for node in device[1:]}
+    held = held_nodes(top_text)
+    kept = []
+    for line in lines:
+        match = NODESET.match(line.strip())
+        if not match:
+            raise SimulationError(f"not a nodeset of one node: {line!r}")
+        node = match.group(1).lower()
+        if node in held or (node in resistive and node not in active):
+            continue
+        kept.append(line)
+    return kept
+
+
 def circuit_only(text):
     """The deck without its analyses, control block and .end."""
     kept, control = [], False

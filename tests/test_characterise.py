@@ -353,9 +353,9 @@ def test_balance_outside_the_code_range_fails():
         char.plant_params(values, 27.0, 2.5, 1.2)
 
 
-def test_deck_holds_every_point_and_each_cell_once():
+def test_deck_holds_every_point_and_each_cell_once(cells_netlist):
     plan = char.points(True, TT_STEPS)
-    text = char.deck("/h.spice", "/n.spice", 27.0, 2.5, 1.2, plan)
+    text = char.deck("/h.spice", cells_netlist, 27.0, 2.5, 1.2, plan)
     assert text.count("echo point") == len(plan)
     for cell in ("bias_gen", "swing_dac", "emph_dac", "tx_predriver", "tx_driver", "replica",
                  "replica_cmp"):
@@ -364,7 +364,7 @@ def test_deck_holds_every_point_and_each_cell_once():
     assert math.isclose(text.count(" tx_pad\n"), 2)
 
 
-def test_solve_sweeps_from_27_c_only_when_hot():
+def test_solve_sweeps_from_27_c_only_when_hot(cells_netlist):
     assert char.solve(27.0) == (["op"], "")
     assert char.solve(100.0) == (["dc temp 27 100 73"], "[1]")
     assert char.solve(32.0) == (["dc temp 27 32 5"], "[1]")
@@ -378,18 +378,18 @@ def test_solve_sweeps_from_27_c_only_when_hot():
     assert char.solve(27.0, 100.0) == (["dc temp 27 27 1"], "")
     assert char.solve(0.0, 100.0) == (["dc temp 27 0 -27"], "[1]")
     assert char.solve(100.0, 100.0) == (["dc temp 27 100 73"], "[1]")
-    text = char.deck("/h.spice", "/n.spice", 0.0, 2.625, 1.26, char.points())
+    text = char.deck("/h.spice", cells_netlist, 0.0, 2.625, 1.26, char.points())
     assert text.count("dc temp 0 0 1") == 6
     assert "let main_v = v(padp) - v(padn)" in text and "[1]" not in text
     # with slopes every point is solved at its own temperature, whatever the corner's
     steps = (("vcc", -1, 2.49375, 1.26), ("vdd", -1, 2.625, 1.197))
-    text = char.deck("/h.spice", "/n.spice", 0.0, 2.625, 1.26, char.points(True, steps))
+    text = char.deck("/h.spice", cells_netlist, 0.0, 2.625, 1.26, char.points(True, steps))
     assert text.count("dc temp 0 0 1") == 10 and text.count("dc temp 27 27 1") == 6
     assert text.count("dc temp 27 100 73") == 10 and "\nop\n" not in text
-    text = char.deck("/h.spice", "/n.spice", 100.0, 2.375, 1.14, char.points(True, SLOW_STEPS))
+    text = char.deck("/h.spice", cells_netlist, 100.0, 2.375, 1.14, char.points(True, SLOW_STEPS))
     assert text.count("dc temp 27 0 -27") == 10 and text.count("dc temp 27 27 1") == 6
     assert text.count("dc temp 27 100 73") == 10 and "\nop\n" not in text
-    text = char.deck("/h.spice", "/n.spice", 27.0, 2.5, 1.2, char.points(True, TT_STEPS))
+    text = char.deck("/h.spice", cells_netlist, 27.0, 2.5, 1.2, char.points(True, TT_STEPS))
     assert text.count("\nop\n") == 6 and text.count("dc temp 0 0 1") == 14
 
 
@@ -422,8 +422,8 @@ def test_nodesets_missing_or_garbled_fails(tmp_path):
             char.nodesets(table)
 
 
-def test_deck_writes_the_state_at_the_check_point():
-    text = char.deck("/h.spice", "/n.spice", 100.0, 2.375, 1.14, char.points(), state="/s.txt")
+def test_deck_writes_the_state_at_the_check_point(cells_netlist):
+    text = char.deck("/h.spice", cells_netlist, 100.0, 2.375, 1.14, char.points(), state="/s.txt")
     lines = text.splitlines()
     index = lines.index("wrdata /s.txt all")
     check = [point.name for point in char.points()].index(char.CHECK_POINT)
@@ -431,7 +431,7 @@ def test_deck_writes_the_state_at_the_check_point():
     assert text.count("dc temp 27 100 73") == len(char.points())
 
 
-def test_idle_nodesets_hold_one_consistent_state():
+def test_idle_nodesets_hold_one_consistent_state(cells_netlist):
     lines = char.idle_nodesets(1.2)
     values = {line.split("v(")[1].split(")")[0]: float(line.split("=")[-1]) for line in lines}
     assert values["xcmp.hold"] == pytest.approx(1.2)
@@ -442,7 +442,7 @@ def test_idle_nodesets_hold_one_consistent_state():
         assert values[f"xcmp.out{side}"] != values[f"xcmp.buffer_{side}1"]
         assert values[f"xcmp.buffer_{side}1"] != values[f"xcmp.buffer_{side}2"]
         assert values[f"xcmp.buffer_{side}2"] != values[f"xcmp.set_{side}"]
-    text = char.deck("/h.spice", "/n.spice", 0.0, 2.625, 1.26, char.points())
+    text = char.deck("/h.spice", cells_netlist, 0.0, 2.625, 1.26, char.points())
     assert text.index(".nodeset v(xcmp.hold)=1.26") < text.index(".control")
 
 

@@ -100,3 +100,34 @@ def test_circuit_only_and_nodesets():
         spice.with_nodesets("* x\nR1 a 0 1\n", [])
     with pytest.raises(spice.SimulationError):
         spice.circuit_only("* x\n.control\nrun\n")
+
+
+# nodesets that KLU takes
+
+KLU_CELLS = """
+.subckt pair in out vcc vss
+XR1 vcc mid vss rppd w=1u l=10u
+XR2 mid out vss rppd w=1u l=10u
+XQ1 out in tail vss npn13G2
+XR3 tail vss vss rppd w=1u l=5u
+.ends pair
+"""
+KLU_TOP = "VCC vcc 0 2.5\nBIN in 0 V=1.5\nXA in out vcc 0 pair\nRLOAD out 0 1k\n"
+
+
+def test_klu_nodesets_drop_resistor_only_and_held_nodes():
+    lines = [f".nodeset v({node})=1" for node in ("vcc", "in", "xa.mid", "out", "xa.tail")]
+    kept = spice.klu_nodesets(lines, KLU_CELLS, KLU_TOP)
+    assert kept == [".nodeset v(out)=1", ".nodeset v(xa.tail)=1"]
+
+
+def test_klu_nodesets_keep_a_node_that_no_kit_resistor_touches():
+    assert spice.klu_nodesets([".nodeset v(free)=0.5"], KLU_CELLS, KLU_TOP) == [".nodeset v(free)=0.5"]
+
+
+def test_klu_nodesets_refuse_a_garbled_line_or_an_undefined_cell():
+    for line in (".nodeset v(out)", "v(out)=1", ".nodeset v(out)=1 v(in)=2", ".ic v(out)=1"):
+        with pytest.raises(spice.SimulationError):
+            spice.klu_nodesets([line], KLU_CELLS, KLU_TOP)
+    with pytest.raises(ValueError):
+        spice.klu_nodesets([".nodeset v(out)=1"], KLU_CELLS, "XB in out vcc 0 nocell\n")

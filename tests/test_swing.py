@@ -10,104 +10,34 @@ import swing  # noqa: E402
 from enspex import characterise as char  # noqa: E402
 
 
-def pattern(high=0.30, low=-0.30, second_low=None, points=4000):
-    """One, zero, one, zero at the bench's timing with 50 ps edges."""
-    second_low = low if second_low is None else second_low
-    time = np.linspace(0.0, swing.STOP, points)
-    levels = [high, low, high, second_low]
-    edges = [swing.DELAY + index * swing.RUN for index in range(3)]
-    value = np.full_like(time, levels[0])
-    for index, edge in enumerate(edges):
-        step = np.clip((time - edge) / swing.EDGE, 0.0, 1.0)
-        value = value + step * (levels[index + 1] - levels[index])
-    return time, value
+def levels(one, zero):
+    return f"noise\nlevel 1 {one}\ncheck 1 2 3\nlevel 0 {zero}\n"
 
 
-def test_settled_swing_known_answer():
-    assert swing.settled_swing(*pattern()) == pytest.approx(0.60, rel=1e-6)
-    assert swing.settled_swing(*pattern(0.40, -0.20)) == pytest.approx(0.60, rel=1e-6)
-    assert swing.settled_swing(*pattern(0.20, -0.10)) == pytest.approx(0.30, rel=1e-6)
+def test_level_swing_known_answer():
+    assert swing.level_swing(levels(0.30, -0.30)) == pytest.approx(0.60, rel=1e-12)
+    assert swing.level_swing(levels(0.40, -0.20)) == pytest.approx(0.60, rel=1e-12)
+    assert swing.level_swing(levels(0.20, -0.10)) == pytest.approx(0.30, rel=1e-12)
 
 
-def test_settled_swing_takes_the_mean_of_both_zeros_in_either_order():
-    for first, second in ((-0.3000, -0.3010), (-0.3010, -0.3000)):
-        got = swing.settled_swing(*pattern(0.30, first, second))
-        assert got == pytest.approx(0.30 + 0.3005, rel=1e-6)
+def test_level_swing_takes_the_levels_by_name_in_either_order():
+    log = "level 0 -0.25\nlevel 1 0.35\n"
+    assert swing.level_swing(log) == pytest.approx(0.60, rel=1e-12)
 
 
-def test_settled_swing_wrong_way_round_fails():
+def test_level_swing_wrong_way_round_fails():
     with pytest.raises(swing.MeasureError):
-        swing.settled_swing(*pattern(-0.30, 0.30))
-
-
-def test_settled_swing_unsettled_fails():
-    time, value = pattern()
+        swing.level_swing(levels(-0.30, 0.30))
     with pytest.raises(swing.MeasureError):
-        swing.settled_swing(time, value + 0.01 * time / swing.STOP)
-    with pytest.raises(swing.MeasureError):
-        swing.settled_swing(*pattern(0.30, -0.30, -0.31))
+        swing.level_swing(levels(0.30, 0.30))
 
 
-def test_settled_swing_bad_input_fails():
-    time, value = pattern()
-    with pytest.raises(swing.MeasureError):
-        swing.settled_swing(time[: len(time) // 2], value[: len(time) // 2])
-    broken = value.copy()
-    broken[100] = np.nan
-    with pytest.raises(swing.MeasureError):
-        swing.settled_swing(time, broken)
-    with pytest.raises(swing.MeasureError):
-        swing.settled_swing(time, value[:-1])
-    with pytest.raises(swing.MeasureError):
-        swing.settled_swing(time[::-1], value)
-
-
-def bump(time, centre, height, width=2e-9, edge=0.5e-9):
-    """A flat-topped bump of the given height, its top width long, centred at centre."""
-    distance = np.abs(time - centre)
-    return height * np.clip((width / 2 + edge - distance) / edge, 0.0, 1.0)
-
-
-def window_end(index):
-    return swing.DELAY + (index + 1) * swing.RUN
-
-
-@pytest.mark.parametrize("index", range(3))
-def test_settling_window_is_the_last_share_of_each_run(index):
-    # a 20 mV disturbance 45% of a run before its end lies outside the window, and one at 35% inside it
-    time, value = pattern(points=40001)
-    outside = value + bump(time, window_end(index) - 0.45 * swing.RUN, 0.02)
-    assert swing.settled_swing(time, outside) == pytest.approx(0.60, rel=1e-9)
-    inside = value + bump(time, window_end(index) - 0.35 * swing.RUN, 0.02)
-    with pytest.raises(swing.MeasureError):
-        swing.settled_swing(time, inside)
-
-
-@pytest.mark.parametrize("index", range(3))
-def test_flatness_limit_is_a_fifth_of_a_percent_of_the_swing(index):
-    # the limit is 1.2 mV on a 600 mV swing: a 0.84 mV bump inside the window passes, 1.8 mV fails
-    time, value = pattern(points=40001)
-    centre = window_end(index) - 0.2 * swing.RUN
-    small = value + bump(time, centre, 0.84e-3)
-    assert swing.settled_swing(time, small) == pytest.approx(0.60, rel=1e-4)
-    with pytest.raises(swing.MeasureError):
-        swing.settled_swing(time, value + bump(time, centre, 1.8e-3))
-    with pytest.raises(swing.MeasureError):
-        swing.settled_swing(time, value - bump(time, centre, 1.8e-3))
-
-
-@pytest.mark.parametrize("sign", [1, -1])
-def test_zero_runs_must_agree_within_the_limit_in_either_order(sign):
-    near = sign * 0.84e-3
-    got = swing.settled_swing(*pattern(0.30, -0.30, -0.30 + near))
-    assert got == pytest.approx(0.60 - near / 2, rel=1e-9)
-    got = swing.settled_swing(*pattern(0.30, -0.30 + near, -0.30))
-    assert got == pytest.approx(0.60 - near / 2, rel=1e-9)
-    far = sign * 1.8e-3
-    with pytest.raises(swing.MeasureError):
-        swing.settled_swing(*pattern(0.30, -0.30, -0.30 + far))
-    with pytest.raises(swing.MeasureError):
-        swing.settled_swing(*pattern(0.30, -0.30 + far, -0.30))
+def test_level_swing_missing_garbled_or_repeated_fails():
+    for log in ("", "level 1 0.3\n", "level 0 -0.3\n", "level 1 0.3\nlevel 0 x\n",
+                "level 1 0.3\nlevel 0 -0.3 0.1\n", "level 1 0.3\nlevel 2 -0.3\n",
+                "level 1 0.3\nlevel 1 0.3\nlevel 0 -0.3\n", "level 1 nan\nlevel 0 -0.3\n"):
+        with pytest.raises(swing.MeasureError):
+            swing.level_swing(log)
 
 
 @pytest.mark.parametrize("name", ["main_v", "replica_v", "tap_v"])
@@ -142,14 +72,14 @@ def test_check_values_missing_or_garbled_fails():
             swing.check_values(log)
 
 
-def test_both_decks_hold_the_same_devices_in_the_same_order():
+def test_both_decks_hold_the_same_devices_in_the_same_order(cells_netlist):
     def devices(text):
         return [line for line in text.splitlines()
-                if line[:1] in "XRC" and "cparasitic" not in line]
+                if line[:1] and line[:1] in "XRC" and "cparasitic" not in line]
 
-    characterisation = char.deck("/h.spice", "/n.spice", 27.0, 2.5, 1.2, slopes=False)
-    transient = swing.deck("/h.spice", "/n.spice", 27.0, 2.5, 1.2, 70, 66, "/t.txt",
-                           [".nodeset v(padp)=1.5"])
+    characterisation = char.deck("/h.spice", cells_netlist, 27.0, 2.5, 1.2, slopes=False)
+    transient = swing.deck("/h.spice", cells_netlist, 27.0, 2.5, 1.2, 70, 66,
+                           [".nodeset v(xdrv.emit2)=1.5"])
     assert devices(characterisation) == devices(transient)
     assert devices(transient)
 
@@ -160,10 +90,25 @@ def test_check_point_is_a_characterisation_point():
     assert check.one == 1 and check.load_ohm == char.LOAD_OHM
 
 
-def test_swing_is_read_across_the_far_end_load():
-    text = swing.deck("/h.spice", "/n.spice", 27.0, 2.5, 1.2, 70, 66, "/t.txt", [])
-    written = [line for line in text.splitlines() if line.startswith("wrdata")]
-    assert written == ["wrdata /t.txt v(farp)-v(farn)"]
+def test_swing_is_read_across_the_far_end_load_at_the_trained_codes(cells_netlist):
+    text = swing.deck("/h.spice", cells_netlist, 27.0, 2.5, 1.2, 70, 66, [])
+    lines = text.splitlines()
+    reads = [line for line in lines if line.startswith("let far_v")]
+    assert reads == ["let far_v = v(farp) - v(farn)"] * 2
+    assert [line for line in lines if line.startswith("echo level")] == ["echo level 1 $&far_v",
+                                                                         "echo level 0 $&far_v"]
+    first = lines.index("echo level 1 $&far_v")
+    block = lines[lines.index("echo check $&main_v $&replica_v $&tap_v"):first]
+    assert "alter vswing_code dc = 70" in block and "alter vreplica_code dc = 66" in block
+    assert "alter vone dc = 1.2" in block and "alter vip dc = 2.5" in block
+    second = lines[first:lines.index("echo level 0 $&far_v")]
+    assert "alter vone dc = 0" in second and "alter vip dc = 2.2" in second
+
+
+def test_hot_levels_are_read_at_the_deck_temperature(cells_netlist):
+    text = swing.deck("/h.spice", cells_netlist, 100.0, 2.375, 1.14, 70, 66, [])
+    assert text.count("dc temp 27 100 73") == 3
+    assert text.count("let far_v = v(farp)[1] - v(farn)[1]") == 2
 
 
 def test_far_end_swing_divides_by_the_channel():
@@ -192,26 +137,26 @@ def test_nominal_header_without_mismatch_fails():
         char.nominal_header(char.nominal_header(HEADER))
 
 
-def test_start_deck_solves_the_check_point_and_writes_its_state():
-    text = char.check_point_deck("/h.spice", "/n.spice", 100.0, 2.375, 1.14, "/s.txt")
+def test_start_deck_solves_the_check_point_and_writes_its_state(cells_netlist):
+    text = char.check_point_deck("/h.spice", cells_netlist, 100.0, 2.375, 1.14, "/s.txt")
     assert "alter vswing_code dc = 80" in text and "alter vone dc = 1.14" in text
     assert "dc temp 27 100 73" in text and "wrdata /s.txt all" in text
 
 
-def test_characterisation_starts_yield_to_the_comparator_idle_state():
+def test_characterisation_starts_yield_to_the_comparator_idle_state(cells_netlist):
     idle = char.idle_nodesets(1.2)
-    text = char.deck("/h.spice", "/n.spice", 27.0, 2.5, 1.2, slopes=False,
+    text = char.deck("/h.spice", cells_netlist, 27.0, 2.5, 1.2, slopes=False,
                      starts=[".nodeset v(decision)=0", ".nodeset v(xdrv.emit2)=1.6"])
     assert ".nodeset v(xdrv.emit2)=1.6" in text
     assert ".nodeset v(decision)=0" not in text
     assert all(line in text for line in idle)
 
 
-def test_transient_deck_takes_the_characterisation_nodesets():
+def test_level_deck_takes_the_characterisation_nodesets(cells_netlist):
     starts = char.start_nodesets(1.2, [".nodeset v(xdrv.emit2)=1.6", ".nodeset v(decision)=0"])
-    characterisation = char.deck("/h.spice", "/n.spice", 27.0, 2.5, 1.2, slopes=False,
+    characterisation = char.deck("/h.spice", cells_netlist, 27.0, 2.5, 1.2, slopes=False,
                                  starts=[".nodeset v(xdrv.emit2)=1.6", ".nodeset v(decision)=0"])
-    transient = swing.deck("/h.spice", "/n.spice", 27.0, 2.5, 1.2, 70, 66, "/t.txt", starts)
+    transient = swing.deck("/h.spice", cells_netlist, 27.0, 2.5, 1.2, 70, 66, starts)
 
     def nodesets(text):
         return [line for line in text.splitlines() if line.startswith(".nodeset")]
