@@ -1,4 +1,4 @@
-"""replica_cmp trip points: a staircase of replica error at the 2.44 MHz clock, straight and crossed."""
+"""replica_cmp trip points: staircases of replica error at the 2.44 MHz clock, coarse and then fine."""
 import math
 import sys
 from dataclasses import dataclass
@@ -16,7 +16,14 @@ FIRST_EDGE = 8 * PERIOD
 # replica error staircase, referred to the replica's differential output
 SPAN = 40e-3
 STEP = 1e-3
+LEVELS = 2 * round(SPAN / STEP) + 1
 TARGET = 0.3
+# The coarse pass takes every eighth level, and the fine pass every level from CLEAN below the
+# coarse pass's last level before its change to CLEAN above its first level after it. The cost
+# goes with the number of decisions, which falls from 162 to 52 for a clean trip.
+COARSE = 8
+CLEAN = 3
+PASSES = ("coarse", "fine")
 # the replica's and the reference's outputs sit about 1 V below vcc
 DROP = 1.0
 
@@ -49,8 +56,37 @@ def staircase(levels, start):
     return " ".join(f"{time:.9g} {value:.6g}" for time, value in points)
 
 
-def sweep_levels():
-    return np.arange(-SPAN, SPAN + STEP / 2, STEP)
+def sweep_levels(indices=None):
+    """Replica error in V of level indices 0 to LEVELS - 1, all of them by default."""
+    if indices is None:
+        indices = np.arange(LEVELS)
+    return -SPAN + np.asarray(indices) * STEP
+
+
+def coarse_indices():
+    return np.arange(0, LEVELS, COARSE)
+
+
+def fine_indices(taken, rising):
+    """Level indices of the fine pass about the coarse pass's change of side.
+
+    taken are the coarse pass's decisions, rising as for measure.trip_level. The window reaches
+    CLEAN levels past the coarse levels on either side of the change (or of a mixed band) and
+    stops at the span's ends, where the fine pass then needs its clean decisions as the full
+    sweep did.
+    """
+    coarse = coarse_indices()
+    taken = np.asarray(taken)
+    if taken.shape != coarse.shape or not np.all(np.isin(taken, (0, 1))):
+        raise measure.MeasureError(f"the coarse pass needs {coarse.size} decisions of 0 or 1")
+    expected = taken if rising else 1 - taken
+    if expected[0] != 0 or expected[-1] != 1:
+        raise measure.MeasureError(f"the coarse pass finds no trip inside +-{SPAN * 1e3:g} mV")
+    first_one = np.flatnonzero(expected == 1)[0]
+    last_zero = np.flatnonzero(expected == 0)[-1]
+    low = max(0, coarse[first_one - 1] - CLEAN)
+    high = min(LEVELS - 1, coarse[last_zero + 1] + CLEAN)
+    return np.arange(low, high + 1)
 
 
 def check_inputs(pins):
@@ -64,19 +100,17 @@ def check_inputs(pins):
     return values
 
 
-def trip_deck(header, netlist, table, inputs, check=None):
-    """The trip search, with the comparator as the deck's first kit instance.
+def trip_deck(header, netlist, table, inputs, straight, crossed, check=None):
+    """One pass of the trip search over level indices, with the comparator as the first kit instance.
 
     The kit draws mismatch from one random sequence in deck order, so with the comparator first
     it draws the same devices as in any other deck under the same seed that places it first.
     With check (input voltages by pin), an operating point at those inputs comes first, and
     its check line gives the comparator's nodes for comparison.
     """
-    levels = sweep_levels()
-    count = levels.size
-    sweep = np.concatenate([levels, levels])
-    cross_at = FIRST_EDGE + (count - 0.5) * PERIOD
-    stop = FIRST_EDGE + 2 * count * PERIOD
+    sweep = sweep_levels(np.concatenate([straight, crossed]))
+    cross_at = FIRST_EDGE + (len(straight) - 0.5) * PERIOD
+    stop = FIRST_EDGE + sweep.size * PERIOD
     if check is None:
         held = [0.0] * 4
         gate = 1
@@ -147,25 +181,64 @@ def check_values(log):
     return dict(zip(CHECK_NODES, values))
 
 
-def figures(time, out, vdd):
-    """Trip levels and offsets in V at the replica from the output waveform of the sweep."""
-    levels = sweep_levels()
-    count = levels.size
-    taken = measure.decisions(time, out, PERIOD, FIRST_EDGE, 2 * count, vdd / 2)
-    straight, straight_band = measure.trip_level(levels, taken[:count], rising=True)
-    crossed, crossed_band = measure.trip_level(levels, taken[count:], rising=False)
-    comparator, divider = measure.offsets(straight, crossed)
-    return {"trip_straight": straight, "trip_crossed": crossed, "comparator_offset": comparator,
-            "divider_offset": divider, "mixed_band": max(straight_band, crossed_band)}
+def decisions(time, out, vdd, count):
+    return measure.decisions(time, out, PERIOD, FIRST_EDGE, count, vdd / 2)
+
+
+def figures(straight, crossed, time, out, vdd):
+    """Trip levels and offsets in V at the replica from the fine pass over those level indices."""
+    count = len(straight)
+    taken = decisions(time, out, vdd, count + len(crossed))
+    trip_straight, straight_band = measure.trip_level(sweep_levels(straight), taken[:count],
+                                                      rising=True, clean=CLEAN)
+    trip_crossed, crossed_band = measure.trip_level(sweep_levels(crossed), taken[count:],
+                                                    rising=False, clean=CLEAN)
+    comparator, divider = measure.offsets(trip_straight, trip_crossed)
+    return {"trip_straight": trip_straight, "trip_crossed": trip_crossed,
+            "comparator_offset": comparator, "divider_offset": divider,
+            "mixed_band": max(straight_band, crossed_band)}
+
+
+def search(simulate, vdd):
+    """Figures of a coarse pass and of a fine pass about its two changes of side.
+
+    simulate(label, straight, crossed) runs one pass over those level indices and returns the
+    comparator output as (time, out).
+    """
+    first, second = PASSES
+    coarse = coarse_indices()
+    taken = decisions(*simulate(first, coarse, coarse), vdd, 2 * coarse.size)
+    straight = fine_indices(taken[:coarse.size], rising=True)
+    crossed = fine_indices(taken[coarse.size:], rising=False)
+    return figures(straight, crossed, *simulate(second, straight, crossed), vdd)
+
+
+def read_out(table):
+    """Time and comparator output of a pass's table."""
+    try:
+        time, columns = spice.read_wrdata(table, 1)
+    except ValueError as error:
+        raise measure.MeasureError(f"garbled table {table}: {error}") from None
+    return time, columns[:, 0]
 
 
 def measure_trips(header, netlist, folder, vdd, inputs, check=None, name="replica_cmp"):
-    """(figures, check values or None, CPU seconds) of one trip search."""
-    table = folder / f"{name}.txt"
-    log, cpu = deck.run(trip_deck(header, netlist, table, inputs, check), folder, name)
-    checked = check_values(log) if check is not None else None
-    time, columns = spice.read_wrdata(table, 1)
-    return figures(time, columns[:, 0], vdd), checked, cpu
+    """(figures, check values of each pass or None, CPU seconds) of one trip search."""
+    readings = []
+    cpu = []
+
+    def simulate(label, straight, crossed):
+        table = folder / f"{name}_{label}.txt"
+        table.unlink(missing_ok=True)
+        text = trip_deck(header, netlist, table, inputs, straight, crossed, check)
+        log, seconds = deck.run(text, folder, f"{name}_{label}")
+        cpu.append(seconds)
+        if check is not None:
+            readings.append(check_values(log))
+        return read_out(table)
+
+    found = search(simulate, vdd)
+    return found, readings if check is not None else None, sum(cpu)
 
 
 def main():

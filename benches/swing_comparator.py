@@ -66,6 +66,13 @@ def same_comparator(expected, found, limit=CHECK_LIMIT_UV):
     return difference
 
 
+def same_comparator_passes(expected, readings, limit=CHECK_LIMIT_UV):
+    """Largest difference in uV over the trip search's passes, each within limit."""
+    if readings is None or len(readings) != len(replica_cmp.PASSES):
+        raise measure.MeasureError("the trip search needs one comparator check reading a pass")
+    return max(same_comparator(expected, found, limit) for found in readings)
+
+
 def plant_offset_mv(offset_v, tap_replica):
     """The offset at the replica in V as the plant's comparator_offset_mv, after the taps."""
     if not (math.isfinite(offset_v) and math.isfinite(tap_replica) and tap_replica > 0):
@@ -87,5 +94,5 @@ def measure_offset(header, netlist, folder, vdd, state_path, tap_replica):
     folder.mkdir(parents=True, exist_ok=True)
     inputs, pins, nodes = check_point(state_values(state_path))
     found, checked, cpu = replica_cmp.measure_trips(header, netlist, folder, vdd, inputs, pins)
-    difference = same_comparator(nodes, checked)
+    difference = same_comparator_passes(nodes, checked)
     return sample_figures(found, tap_replica, difference, cpu)
