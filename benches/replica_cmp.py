@@ -72,8 +72,8 @@ def fine_indices(taken, rising):
 
     taken are the coarse pass's decisions, rising as for measure.trip_level. The window reaches
     CLEAN levels past the coarse levels on either side of the change (or of a mixed band) and
-    stops at the span's ends, where the fine pass then needs its clean decisions as the full
-    sweep did.
+    stops at the span's ends. A trip near an end then needs CLEAN clean decisions inside the
+    span, as a sweep over every level would.
     """
     coarse = coarse_indices()
     taken = np.asarray(taken)
