@@ -424,3 +424,26 @@ def test_same_comparator_passes_takes_the_worst_of_both_passes():
     for readings in (None, [], [near], [near, near, near]):
         with pytest.raises(measure.MeasureError):
             swing_comparator.same_comparator_passes(expected, readings)
+
+
+def test_swing_sample_checks_the_comparator_in_both_passes(tmp_path, monkeypatch):
+    state = tmp_path / "state.txt"
+    state.write_text(state_text())
+    logs = {"replica_cmp_coarse": "check 1.505 1.505 0.61 0.608\n",
+            "replica_cmp_fine": "check 1.505 1.505 0.61 0.608\n"}
+    runs = []
+    answer = fake_run(-6.5, 2.5, runs)
+
+    def run(text, folder, name):
+        _, cpu = answer(text, folder, name)
+        return logs[name], cpu
+
+    monkeypatch.setattr(replica_cmp.deck, "run", run)
+    figures = swing_comparator.measure_offset("/h", "/n", tmp_path / "cmp", 1.2, state, 0.5)
+    assert figures["offset_mv"] == pytest.approx(4.5)
+    assert figures["plant_offset_mv"] == pytest.approx(2.25)
+    assert figures["check_uv"] == pytest.approx(0.0, abs=1e-6) and figures["cpu_s"] == 3.0
+    # another draw in the fine pass alone must fail the sample
+    logs["replica_cmp_fine"] = "check 1.505 1.505 0.6113 0.608\n"
+    with pytest.raises(measure.MeasureError, match="same draw"):
+        swing_comparator.measure_offset("/h", "/n", tmp_path / "cmp", 1.2, state, 0.5)
