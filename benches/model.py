@@ -36,22 +36,10 @@ def cpu_seconds():
     return usage.ru_utime + usage.ru_stime + own.ru_utime + own.ru_stime
 
 
-def simulate(text, folder, name, warm=True):
-    # Only above 27 C does the operating point need the warm start; elsewhere it converges
-    # in seconds and the sweep would only add time.
-    temp_c = corner_temperature()
-    if warm and temp_c > spice.START_C:
-        text = spice.with_nodesets(text, spice.warm_start(text, folder, name, temp_c))
+def simulate(text, folder, name):
     deck = Path(folder) / f"{name}.sp"
     deck.write_text(text)
     spice.run(deck)
-
-
-def corner_temperature():
-    try:
-        return float(os.environ["SIGNOFF_TEMP"])
-    except KeyError:
-        raise model.ModelError("SIGNOFF_TEMP not set (run through signoff sim)") from None
 
 
 def on_grid(time, values, stop):
@@ -71,8 +59,7 @@ def window(grid, part):
 def serialiser(header, netlist, folder):
     table = folder / "tree.txt"
     text, bits, stop = decks.tree_deck(header, netlist, table)
-    # The tree needs true gmin stepping at 27 C as well, so a warm start only adds a second one.
-    simulate(text, folder, "tree", warm=False)
+    simulate(text, folder, "tree")
     time, serial = decks.read_tree(table)
     grid, values = on_grid(time, {"serial": serial}, stop)
     fit = (grid >= decks.TREE_FIRST + decks.TREE_SETTLE_BITS * UI)
@@ -85,13 +72,10 @@ def serialiser(header, netlist, folder):
 
 
 def buffer_records(header, netlist, folder, bias):
-    # KLU takes a sixth off each record at tt, but it stops on some of the nodesets that start a
-    # record above 27 C, so those records keep the default solver.
-    klu = corner_temperature() <= spice.START_C
     records = {}
     for mode in decks.MODES:
         table = folder / f"buffer_{mode}.txt"
-        text, bits, stop = decks.buffer_record_deck(header, netlist, mode, table, bias, klu=klu)
+        text, bits, stop = decks.buffer_record_deck(header, netlist, mode, table, bias)
         simulate(text, folder, f"buffer_{mode}")
         records[mode] = on_grid(*decks.read_record(table), stop)
     return records, bits

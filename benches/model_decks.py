@@ -173,7 +173,10 @@ def record_parts():
     return {"step": (first, steps), "prbs": (steps, steps + prbs.PERIOD)}
 
 
-def buffer_record_deck(header, netlist, mode, table, bias, klu=False):
+# The records and ac runs solve with KLU from zero at every corner. At ss_hot KLU finds their operating
+# points by gmin stepping in seconds, where the default solver fell back on true gmin stepping for
+# minutes even from nodesets carried up from 27 C. Both give the same tables within 2 uV.
+def buffer_record_deck(header, netlist, mode, table, bias, klu=True):
     """Transient of stage 1, tx_driver, pads and the 100 ohm load in one mode at bias, with KLU when klu."""
     if mode not in MODE_LINES:
         raise ValueError(f"unknown emphasis mode {mode!r}")
@@ -257,7 +260,8 @@ def transfer_deck(header, netlist, end, table, bias):
     probe = "v(padp) - v(padn)" if end == "near" else "v(farp) - v(farn)"
     control = (f"ac lin {TRANSFER_POINTS} {first:.10e} {last:.10e}\n"
                f"let response = {probe}\nwrdata {table} response\n")
-    text = buffer_deck.buffer_deck(header, netlist, [(1, 1e-9)], 1e-9, control=control, lines=dac_lines(bias))
+    text = buffer_deck.buffer_deck(header, netlist, [(1, 1e-9)], 1e-9, control=control, lines=dac_lines(bias),
+                                   extra=buffer_deck.KLU)
     text = buffer_deck.swap(text, ".tran", "* .tran")
     text = buffer_deck.swap(text, "VDP dp tp AC 0.5", "VDP dp tp")
     text = buffer_deck.swap(text, "VDN dn tn AC 0.5 180", "VDN dn tn")

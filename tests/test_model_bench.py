@@ -40,26 +40,31 @@ def test_record_deck_per_mode(tmp_path):
     assert decks.MODE_LINES["single"] in text
     assert decks.DRIVER not in text
     assert stop == pytest.approx(len(bits) * decks.UI)
-    assert ".option klu" not in text
-    with_klu, _, _ = decks.buffer_record_deck(header, netlist, "single", tmp_path / "t.txt", BIAS, klu=True)
-    assert with_klu.index(".option klu\n") < with_klu.index(".control\n")
+    assert text.index(".option klu\n") < text.index(".control\n")
+    without, _, _ = decks.buffer_record_deck(header, netlist, "single", tmp_path / "t.txt", BIAS, klu=False)
+    assert ".option klu" not in without
     with pytest.raises(ValueError):
         decks.buffer_record_deck(header, netlist, "boost", tmp_path / "t.txt", BIAS)
 
 
-@pytest.mark.parametrize("temp, klu", [("27", True), ("0", True), ("100", False)])
-def test_records_take_klu_only_without_a_warm_start(monkeypatch, tmp_path, temp, klu):
-    decks_made = []
+@pytest.mark.parametrize("temp", ["0", "27", "100"])
+def test_records_and_ac_runs_take_klu_and_no_nodesets_at_every_corner(monkeypatch, tmp_path, temp):
+    made = []
 
-    def record_deck(header, netlist, mode, table, bias, klu=False):
-        decks_made.append(klu)
+    def run(deck):
+        text = Path(deck).read_text()
+        made.append(Path(deck).name)
+        assert text.index(".option klu\n") < text.index(".control\n")
+        assert ".nodeset" not in text
         raise spice.SimulationError("stop after the deck")
 
     monkeypatch.setenv("SIGNOFF_TEMP", temp)
-    monkeypatch.setattr(decks, "buffer_record_deck", record_deck)
+    monkeypatch.setattr(spice, "run", run)
     with pytest.raises(spice.SimulationError):
         bench.buffer_records(tmp_path / "h.spice", tmp_path / "n.spice", tmp_path, BIAS)
-    assert decks_made == [klu]
+    with pytest.raises(spice.SimulationError):
+        bench.channel_transfer(tmp_path / "h.spice", tmp_path / "n.spice", tmp_path, BIAS)
+    assert made == ["buffer_off.sp", "transfer_near.sp"]
 
 
 def test_transfer_decks(tmp_path):
@@ -67,6 +72,7 @@ def test_transfer_decks(tmp_path):
     near = decks.transfer_deck(header, netlist, "near", tmp_path / "near.txt", BIAS)
     far = decks.transfer_deck(header, netlist, "far", tmp_path / "far.txt", BIAS)
     for text in (near, far):
+        assert text.index(".option klu\n") < text.index(".control\n")
         assert "ITP 0 corep AC 1\n" in text and "ITN 0 coren AC 1 180\n" in text
         assert "AC 0.5" not in text
         assert "\n.tran" not in text
