@@ -42,6 +42,10 @@ MAX_STEP = 5e-12
 # default solver. The start operating points keep the default, because HBT operating points can fail
 # under KLU.
 KLU = "klu"
+# Plain Newton iterations never converge on the lane deck, even from its own solution, and gmin
+# stepping starts again from the nodesets, so the deck skips them. They took 232 of the 765 CPU-s
+# of the ss_hot operating point, and the tt operating point is the same to the last digit without.
+LANE_OPTIONS = f"{KLU} noopiter"
 ACTIVE_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "npn13g2")
 MAX_WARNINGS = 2000000
 DROPPED_FOR_CMOS = ("cml_tree", "tx_predriver", "tx_driver", "tx_pad")
@@ -479,7 +483,7 @@ def run(folder, header, cells, includes):
         top = next(path for path in includes if Path(path).name == "lane_top.spice")
         start = spice.nodesets(settable(state, resistive, active, source_nodes(bench, Path(top).read_text())))
         deck = write_deck(folder / "lane.sp", header, cells, includes, bench,
-                          f".tran 1p {stop:.6g} 0 {MAX_STEP:.6g}", saves, start, solver=KLU)
+                          f".tran 1p {stop:.6g} 0 {MAX_STEP:.6g}", saves, start, solver=LANE_OPTIONS)
         log_text = spice.run(deck)
         cpu = model_bench.cpu_seconds() - before
 

@@ -766,3 +766,14 @@ def test_rppd_terminals_from_the_netlist():
     assert resistive == {"a", "xlane.mid", "b"}
     with pytest.raises(ValueError):
         measure.mos_devices(text, ("rppd",), 4)
+
+
+# deck options
+
+def test_lane_deck_goes_straight_to_gmin_stepping_under_klu(tmp_path):
+    deck = lane.write_deck(tmp_path / "lane.sp", "h.spice", "c.spice", [], ["R1 a 0 1"], ".tran 1p 1n",
+                           start=[".nodeset v(a)=0"], solver=lane.LANE_OPTIONS)
+    options = [line.split()[1:] for line in deck.read_text().splitlines() if line.startswith(".option")]
+    assert len(options) == 1 and {"klu", "noopiter"} <= set(options[0])
+    start = lane.write_deck(tmp_path / "start.sp", "h.spice", "c.spice", [], ["R1 a 0 1"], ".op")
+    assert "noopiter" not in start.read_text() and "klu" not in start.read_text()
