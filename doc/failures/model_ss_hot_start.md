@@ -28,3 +28,10 @@ true gmin stepping. In off mode the emphasis tails' bases are grounded, which le
 emitters (`emit_a`, `emit_b`) with no path of their own, and Newton fails on that deck even from its
 own exact solution given as nodesets. The real emph_dac keeps a half-unit floor there, so the off-mode
 deck could take that floor instead. Not tried yet.
+
+**Fix.** The warm start is gone. Every record and ac run of the data path now solves with KLU from
+zero, and at ss_hot KLU completes dynamic gmin stepping in each of them within seconds, where the
+default solver fell back on true gmin stepping from the warm start's nodesets. By hand on the decks of
+the CI run of a6f4b17 the off and double records took 36 and 37 CPU-s against 8 and 4 wall-minutes
+there, and their tables agree within 2 uV. The figures and the other corners are in
+`lane_ss_hot_cpu.md`.
