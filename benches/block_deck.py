@@ -49,9 +49,9 @@ def pins(prefix, width):
 
 
 def bias_lines():
-    """bias_gen with IREF behind 1 MOhm and en high; its imain output is the replica's IREF line."""
+    """bias_gen with IREF behind 1 MOhm and en high; imain is swing_dac's reference and sink_line the replica's."""
     return ("IREF 0 iref 50u\nRIREF iref 0 1Meg\nVEN en 0 {vdd}\n"
-            "XBIAS iref ib_tree ib_clk ib_lvl ib_pre ib_ref spare_a spare_b ibias3 ibias4 en vcc vdd 0 bias_gen\n")
+            "XBIAS iref ib_tree ib_clk ib_lvl ib_pre ib_ref spare_a spare_b ibias3 ibias4 sink_line en vcc vdd 0 bias_gen\n")
 
 
 def dac_lines(swing=NOMINAL_SWING, replica=NOMINAL_SWING, emphasis_a=0, emphasis_b=0):

@@ -92,14 +92,14 @@ def bias_gen_lines(main=None, emphasis=None):
     emphasis_nodes = ("iemph_a_fixed", "iemph_b_fixed") if emphasis is not None else ("iemph_a", "iemph_b")
     text = ("IREF 0 iref 50u\nRIREF iref 0 1Meg\nVEN en 0 {vdd}\n"
             f"XBIAS iref ib_tree ib_clk ib_lvl ibpre {main_node} {emphasis_nodes[0]} {emphasis_nodes[1]} ibias3 ibias4 "
-            "en vccr vdd 0 bias_gen\n")
+            "sink_line en vccr vdd 0 bias_gen\n")
     for name, current, outputs in (("main", main, "imain m_a m_b"), ("emph", emphasis, "e_main iemph_a iemph_b")):
         if current is None:
             continue
         prefix = name[0]
         text += (f"IREF{name} 0 iref_{name} {current:.6e}\nRIREF{name} iref_{name} 0 1Meg\n"
                  f"XBIAS{name} iref_{name} {prefix}_tree {prefix}_clk {prefix}_lvl {prefix}_pre {outputs} "
-                 f"{prefix}_3 {prefix}_4 en vccr vdd 0 bias_gen\n")
+                 f"{prefix}_3 {prefix}_4 {prefix}_ref en vccr vdd 0 bias_gen\n")
     return text
 
 

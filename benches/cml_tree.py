@@ -101,7 +101,7 @@ def bench_lines(sequence, load):
         "Ven en 0 {vdd}",
         "",
         "* bias lines from bias_gen",
-        "XBIAS iref ib_tree ib_clk ib_lvl ib_pre imain iemph_a iemph_b ibias3 ibias4 en vcc vdd 0 bias_gen",
+        "XBIAS iref ib_tree ib_clk ib_lvl ib_pre imain iemph_a iemph_b ibias3 ibias4 sink_line en vcc vdd 0 bias_gen",
         "",
         "* clocks, rising at 2 ns",
     ]

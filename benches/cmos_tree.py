@@ -156,7 +156,7 @@ def crossing_offsets(time, positive, negative, high, low):
 
 # deck
 
-BIAS = "XBIAS iref ib_tree ib_clk ib_lvl ib_pre imain iemph_a iemph_b ibias3 ibias4 en vcc vdd 0 bias_gen"
+BIAS = "XBIAS iref ib_tree ib_clk ib_lvl ib_pre imain iemph_a iemph_b ibias3 ibias4 sink_line en vcc vdd 0 bias_gen"
 CMOS_CLOCKS = (("ck312", "312.5meg"), ("ck625", "625meg"))
 MAX_WARNINGS = 100000
 

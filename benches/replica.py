@@ -39,7 +39,7 @@ XRLOAD1 load_mid padn 0 rppd w=40u l=7.423u
 
 * replica with its comparator as the load
 VONE one 0 {{vdd*one}}
-XREP one irep ibias3 ibias4 ib_ref vrepp vrepn vrefp vrefn vcc vdd 0 replica
+XREP one irep ibias3 ibias4 sink_line vrepp vrepn vrefp vrefn vcc vdd 0 replica
 XCMP vrepp vrepn vrefp vrefn 0 0 decision vcc vdd 0 replica_cmp
 .control
 {solve}

@@ -105,7 +105,7 @@ def bench_lines(order="vcc_first"):
              f"Vvccb vccb 0 {ramp(on['vcc'], '{vcc}')}", f"Vvddb vddb 0 {ramp(on['vdd'], '{vdd}')}",
              f"Iref 0 iref {ramp(on['vdd'], '50u')}", "Rref iref 0 1Meg",
              f"Ven en_source 0 pwl(0 0 {EN_RISE:.4g} 0 {EN_RISE + EN_EDGE:.4g} {{vdd}})", "Ren en_source en 50", "",
-             "XB iref ib_tree ib_clk ib_lvl ib_pre imain iemph_a iemph_b ibias3 ibias4 en vccb vddb 0 bias_gen",
+             "XB iref ib_tree ib_clk ib_lvl ib_pre imain iemph_a iemph_b ibias3 ibias4 sink_line en vccb vddb 0 bias_gen",
              "",
              "* buffer at static top-level input, pads into 100 Ohm differential",
              "Btop top 0 v=v(vcc)", "Blow low 0 v=max(v(vcc) - 0.3, 0)",

@@ -1,5 +1,5 @@
 * bias_gen
-.subckt bias_gen iref ib_tree ib_clk ib_lvl ib_pre imain iemph_a iemph_b ibias3 ibias4 en vcc vdd vss
+.subckt bias_gen iref ib_tree ib_clk ib_lvl ib_pre imain iemph_a iemph_b ibias3 ibias4 sink_line en vcc vdd vss
 
 * Every npn line is a group of followers whose bases sit on one bus. A servo holds the bus so that
 * the reference device carries IREF, and it feeds the bus from vcc, so follower base currents never
@@ -51,6 +51,29 @@ XQDUMMYC3 dummy_cascode upper dummy_collector vss npn13G2
 XQDUMMYD1 vcc vcc dummy_cascode vss npn13G2
 XQDUMMYD2 vcc vcc dummy_cascode vss npn13G2
 XQDUMMYD3 vcc vcc dummy_cascode vss npn13G2
+
+* sink_line: the replica's reference sinks
+* The sinks copy XQREF only while their bases sit at ref_line, so their follower carries the
+* master's current whatever the beta. It has the master's bleed, and its dummy draws 1.2 mA, the
+* master's 1.5 mA less the 0.3 mA by which eight sinks outweigh XQREF and XQNREF. The sinks stay
+* off ref_line itself, because there each change of the replica's input kicked the servo and
+* every line.
+XQH1D vcc vcc h1_collector vss npn13G2
+XQH1 h1_collector bus sink_line vss npn13G2
+XQB1 sink_line sink_line bleed1 vss npn13G2
+XRB1 bleed1 vss vss rppd w=0.5u l=120.51u
+XQSINKDUMMY sink_dummy_collector sink_line sink_dummy_emitter vss npn13G2
+* the master dummy's resistor 25% longer for 1.2 mA
+XRSINKDUMMYE sink_dummy_emitter vss vss rppd w=4u l=1.15u
+* cascodes and diodes as the master dummy's, so it heats alike
+XQSINKDUMMYC1 sink_dummy_cascode upper sink_dummy_collector vss npn13G2
+XQSINKDUMMYC2 sink_dummy_cascode upper sink_dummy_collector vss npn13G2
+XQSINKDUMMYC3 sink_dummy_cascode upper sink_dummy_collector vss npn13G2
+XQSINKDUMMYD1 vcc vcc sink_dummy_cascode vss npn13G2
+XQSINKDUMMYD2 vcc vcc sink_dummy_cascode vss npn13G2
+XQSINKDUMMYD3 vcc vcc sink_dummy_cascode vss npn13G2
+* imain's 2 pF, which holds the line while the sinks change over
+XCSINK sink_line vss cap_cmim w=37u l=37u
 
 * Each line has one follower per 1.5 mA of tails (what the dummy draws), a diode from vcc to the
 * followers' collectors, a diode bleed of 5 uA per follower and cap_cmim decoupling against kickback.
@@ -247,6 +270,7 @@ XCWLCLK ib_clk vss cparasitic c=60f
 XCWLLVL ib_lvl vss cparasitic c=100f
 XCWLPRE ib_pre vss cparasitic c=30f
 XCWLMAIN imain vss cparasitic c=40f
+XCWLSINK sink_line vss cparasitic c=40f
 XCWLEA iemph_a vss cparasitic c=20f
 XCWLEB iemph_b vss cparasitic c=20f
 XCWLB3 ibias3 vss cparasitic c=60f

@@ -170,7 +170,7 @@ XCMP vrepp vrepn vrefp vrefn cross clk decision vcc vdd 0 replica_cmp
 IREF 0 iref 50u
 RIREF iref 0 1Meg
 VEN en 0 {{vdd}}
-XBIAS iref ib_tree ib_clk ib_lvl ib_pre ib_ref spare_a spare_b ibias3 ibias4 en vcc vdd 0 bias_gen
+XBIAS iref ib_tree ib_clk ib_lvl ib_pre ib_ref spare_a spare_b ibias3 ibias4 sink_line en vcc vdd 0 bias_gen
 
 * swing DAC, and the emphasis DAC in off mode
 Vswing_code swing_code 0 64
@@ -192,7 +192,7 @@ RCHN padn farn {CHANNEL_OHM}
 RLOAD farp farn {LOAD_OHM}
 
 * replica
-XREP one irep ibias3 ibias4 ib_ref vrepp vrepn vrefp vrefn vcc vdd 0 replica
+XREP one irep ibias3 ibias4 sink_line vrepp vrepn vrefp vrefn vcc vdd 0 replica
 * synchroniser input
 XSYNCP sync decision vdd vdd sg13_lv_pmos w=1u l=0.13u
 XSYNCN sync decision 0 0 sg13_lv_nmos w=0.5u l=0.13u

@@ -29,9 +29,9 @@ Vvcc_rep vcc vcc_rep 0
 Vvdd_rep vdd vdd_rep 0
 
 * bias
-* bias_gen's imain line is only the reference of the replica and swing_dac here, and its emphasis
-* lines are unused
-Xbias iref ib_tree ib_clk ib_lvl ib_pre ib_ref spare_a spare_b ibias3 ibias4 en vcc_bias vdd_bias vss bias_gen
+* bias_gen's imain line is only swing_dac's reference here, sink_line holds the replica's reference
+* sinks, and its emphasis lines are unused
+Xbias iref ib_tree ib_clk ib_lvl ib_pre ib_ref spare_a spare_b ibias3 ibias4 sink_line en vcc_bias vdd_bias vss bias_gen
 
 * swing and emphasis DACs
 Xswing swing0 swing1 swing2 swing3 swing4 swing5 swing6 rep0 rep1 rep2 rep3 rep4 rep5 rep6
@@ -40,7 +40,7 @@ Xemph code_a0 code_a1 code_a2 code_a3 code_a4 code_b0 code_b1 code_b2 code_b3 co
 + imain_copy iemph_a iemph_b vcc_emph vdd_emph vss emph_dac
 
 * replica and its comparator, both on the replica's probes
-Xreplica one irep ibias3 ibias4 ib_ref vrepp vrepn vrefp vrefn vcc_rep vdd_rep vss replica
+Xreplica one irep ibias3 ibias4 sink_line vrepp vrepn vrefp vrefn vcc_rep vdd_rep vss replica
 Xcmp vrepp vrepn vrefp vrefn cross cmp_clk cmp_out vcc_rep vdd_rep vss replica_cmp
 
 * CMOS 32:8 and level shift
