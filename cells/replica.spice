@@ -160,17 +160,18 @@ XRTN vcc vrepn vss rppd w=5u l=7.423u
 XRLOAD0 vrepp load_mid vss rppd w=5u l=7.423u
 XRLOAD1 load_mid vrepn vss rppd w=5u l=7.423u
 
-*** reference, 8 x IREF through 753 Ohm, its sign set by one
-* Each sink is bias_gen's reference device and resistor on a standard npn line, so it carries IREF.
-* Eight of them keep the comparator's divider current (about 4 uA a side, moving with the common
-* mode) near 1% of the reference current. 2.1 kOhm above centres the reference on the replica's
-* common mode.
-XRREFA vcc ref_top vss rppd w=1u l=8.04u
-* two equal legs of 753 Ohm at the loads' length, so the drop follows the loads at every corner
-* (at w=1u the contacts' own TC took 6% of each leg). 753 Ohm puts the far-end swing of ss_hot
-* and ff_cold equally far inside 540 to 660 mVppd.
-XRREFP ref_top vrefp vss rppd w=2.649u l=7.423u
-XRREFN ref_top vrefn vss rppd w=2.649u l=7.423u
+*** reference, 8 x IREF through 800 Ohm, its sign set by one
+* Each sink is bias_gen's reference device and resistor on bias_gen's sink_line, whose follower
+* runs at the master follower's density, so the sinks carry what XQREF carries at every
+* temperature. On the imain line they ran 3.9 to 7.5% high over 0 to 100 C at ss. Eight sinks keep
+* the comparator's divider current (about 4 uA a side, moving with the common mode) near 1% of the
+* reference current. 2.2 kOhm above centres the reference on the replica's common mode.
+XRREFA vcc ref_top vss rppd w=1u l=8.36u
+* two equal legs of 800 Ohm at the loads' length, so the drop follows the loads at every corner
+* (at w=1u the contacts' own TC took 6% of each leg). 800 Ohm makes up the sinks' lower current
+* and puts the far-end swing of ss_hot and ff_cold about equally far inside 540 to 660 mVppd.
+XRREFP ref_top vrefp vss rppd w=2.5u l=7.423u
+XRREFN ref_top vrefn vss rppd w=2.5u l=7.423u
 
 * The reference must change sign with one, so that the four-state mean cancels the replica's
 * offset. Two groups of sinks take turns, one on each leg, each switched at its emitter resistor's
