@@ -54,16 +54,17 @@ XQDUMMYD3 vcc vcc dummy_cascode vss npn13G2
 
 * sink_line: the replica's reference sinks
 * The sinks copy XQREF only while their bases sit at ref_line, so their follower carries the
-* master's current whatever the beta. It has the master's bleed, and its dummy draws 1.2 mA, the
-* master's 1.5 mA less the 0.3 mA by which eight sinks outweigh XQREF and XQNREF. The sinks stay
-* off ref_line itself, because there each change of the replica's input kicked the servo and
-* every line.
+* master's current whatever the beta. It has the master's bleed, and a dummy about 0.15 mA lighter
+* than the master's, which makes room for the bases of the six sinks more than XQREF and XQNREF.
+* The 50 uA sinks have more beta than a dummy at 1.3 mA, so that is less than their 0.3 mA. The
+* sinks stay off ref_line itself, because there each change of the replica's input kicked the
+* servo and every line.
 XQH1D vcc vcc h1_collector vss npn13G2
 XQH1 h1_collector bus sink_line vss npn13G2
 XQB1 sink_line sink_line bleed1 vss npn13G2
 XRB1 bleed1 vss vss rppd w=0.5u l=120.51u
 XQSINKDUMMY sink_dummy_collector sink_line sink_dummy_emitter vss npn13G2
-* the master dummy's resistor 25% longer for 1.2 mA
+* 1.31 mA against the master dummy's 1.46 mA at tt, for sink_line within 0.2 mV of ref_line
 XRSINKDUMMYE sink_dummy_emitter vss vss rppd w=4u l=1.15u
 * cascodes and diodes as the master dummy's, so it heats alike
 XQSINKDUMMYC1 sink_dummy_cascode upper sink_dummy_collector vss npn13G2

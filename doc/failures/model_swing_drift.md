@@ -65,3 +65,9 @@ TC gives 1.7% of it and is cancelled by the replica's own rppd loads. The rest (
 up at 100 °C, the two add to 7.1%. At tt the copy drifts by about +0.019% per °C and at ff_cold by
 +0.010% per °C. The fix is a reference copy of IREF that holds within about 1% over the range,
 which is a change to the replica's reference sinks and bias_gen, not to the loop.
+
+**Sinks on a follower of their own.** The reference sinks now sit on a bias_gen follower that runs
+at the master follower's density, so they copy XQREF over temperature (note "Reference sinks that
+drifted off IREF"). `signoff sim signoff/lane.toml model --corner C` on 27275a4 (model on the
+schematic blocks, 2026-12-22) read 3.23% at tt, 2.07% at ss_hot, 2.79% at ss_cold and 3.53% at
+ff_cold, with no run raising loop_fault.
