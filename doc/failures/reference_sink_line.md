@@ -102,4 +102,12 @@ devices, against 1.409 and 1.561 V in the whole-check run of a6f4b17. The new de
 0.97 V of Vce at most in either supply order. The swing decks of 27275a4 at ss_hot, ss_cold and
 ff_cold, rerun by hand with the kit's npn checks on, flagged only emph_dac's XQKA and XQKB (1.63 V
 at ss_cold and 1.72 V at ff_cold with both emphasis paths off), which the same deck of 8896035
-flags alike at ff_cold. The lane bench, which checks every device in operation, was not run.
+flags alike at ff_cold.
+
+**Lane and fault.** `signoff sim signoff/lane.toml lane --corner tt` on 69a9596 (schematic)
+trained codes 54 and 54, as the model did, and read 0 bit errors in 128, an eye of 260.2 mV and
+0.731 UI, 0 devices past their limits and 37.83 pJ/bit (37.34 pJ/bit in the whole-check run of
+a6f4b17), with 681.6 CPU-s in the lane process and 400.8 s in the fit. The model bench at tt on a
+copy of 69a9596 with the replica's load across drawn in rhigh (the deliberate test bug kept among
+the project's fault patches) read a swing drift of 10.74% and one run with loop_fault, so both
+drift rows catch it now that the design meets them.
