@@ -96,18 +96,28 @@ Inverter-driven feet settle the drop sooner but kick the lines harder, and 196 n
 comparator's 410 ns period, so the feet stay floating.
 
 **Device limits.** `signoff sim signoff/lane.toml stress_enable --corner ss_cold` on 27275a4
-(schematic) read an sg13_lv terminal voltage of 1.147 V, no npn warning, and a largest bias_gen
-Vce of 1.417 V with the bias enabled and 1.569 V through power-up, both on the emphasis floor
-devices, against 1.409 and 1.561 V in the whole-check run of a6f4b17. The new devices reached
-0.97 V of Vce at most in either supply order. The swing decks of 27275a4 at ss_hot, ss_cold and
-ff_cold, rerun by hand with the kit's npn checks on, flagged only emph_dac's XQKA and XQKB (1.63 V
-at ss_cold and 1.72 V at ff_cold with both emphasis paths off), which the same deck of 8896035
-flags alike at ff_cold.
+(schematic) read an sg13_lv terminal voltage of 1.147 V, no npn warning, and a largest bias_gen Vce
+of 1.417 V with the bias enabled and 1.569 V through power-up, both on the emphasis floor devices,
+against 1.409 and 1.561 V in the whole-check run of a6f4b17. The new devices reached 0.97 V of Vce
+at most in either supply order. The swing decks of 27275a4 at ss_hot, ss_cold and ff_cold, rerun by
+hand with the kit's npn checks on, flagged only emph_dac's XQKA and XQKB (1.63 V at ss_cold and 1.72
+V at ff_cold with both emphasis paths off), which the same deck of 8896035 flags alike at ff_cold.
 
-**Lane and fault.** `signoff sim signoff/lane.toml lane --corner tt` on 69a9596 (schematic)
-trained codes 54 and 54, as the model did, and read 0 bit errors in 128, an eye of 260.2 mV and
-0.731 UI, 0 devices past their limits and 37.83 pJ/bit (37.34 pJ/bit in the whole-check run of
-a6f4b17), with 681.6 CPU-s in the lane process and 400.8 s in the fit. The model bench at tt on a
-copy of 69a9596 with the replica's load across drawn in rhigh (the deliberate test bug kept among
-the project's fault patches) read a swing drift of 10.74% and one run with loop_fault, so both
-drift rows catch it now that the design meets them.
+**Lane and fault.** `signoff sim signoff/lane.toml lane --corner tt` on 69a9596 (schematic) trained
+codes 54 and 54, as the model did, and read 0 bit errors in 128, an eye of 260.2 mV and 0.731 UI, 0
+devices past their limits and 37.83 pJ/bit (37.34 pJ/bit in the whole-check run of a6f4b17), with
+681.6 CPU-s in the lane process and 400.8 s in the fit. The model bench at tt on a copy of 69a9596
+with the replica's load across drawn in rhigh (the deliberate test bug kept among the project's
+fault patches) read a swing drift of 10.74% and one run with loop_fault, so both drift rows catch it
+now that the design meets them.
+
+The same lane bench at ss_hot on 69a9596 trained codes 68 and 68 and read 0 bit errors, an eye of
+242.9 mV and 0.738 UI, 0 devices past their limits, 34.81 pJ/bit and a model eye 4.97% off the
+transistor eye. Its lane process took 2044 CPU-s, against 1169 s in the whole-check run of a6f4b17
+and the 25 CPU-minutes a run may take, and its fit 430 s. Its operating point fell from dynamic to
+true gmin stepping, as it does on main. The machine ran six to eight other ngspice jobs at the time,
+and no run of main's lane was made beside it, so we cannot yet say how much of the rise is the new
+follower. By hand, that run's own deck with `.op` in place of its transient spent between 630 and
+990 CPU-s in dynamic gmin stepping before it failed, against 275 s for the same step in the split of
+the a6f4b17 deck in the note "Lane bench at ss_hot, the longest single run". That points at the
+operating point, but the two were not run on the same machine at the same load.
