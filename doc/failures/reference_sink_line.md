@@ -119,5 +119,6 @@ true gmin stepping, as it does on main. The machine ran six to eight other ngspi
 and no run of main's lane was made beside it, so we cannot yet say how much of the rise is the new
 follower. By hand, that run's own deck with `.op` in place of its transient spent between 630 and
 990 CPU-s in dynamic gmin stepping before it failed, against 275 s for the same step in the split of
-the a6f4b17 deck in the note "Lane bench at ss_hot, the longest single run". That points at the
+the a6f4b17 deck in the note "Lane bench at ss_hot, the longest single run", and true gmin stepping
+had not finished after 21.7 CPU-minutes in all, when the run was stopped. That points at the
 operating point, but the two were not run on the same machine at the same load.
