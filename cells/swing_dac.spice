@@ -229,11 +229,9 @@ XRCPM23 ce_main23 vss vss rppd w=2u l=9u
 
 * servo pair, 40 uA; the bus is the dominant pole
 * Followers shift both inputs down one Vbe, so the bus can fall to 1 V at the floor codes, where
-* k and c sit near vcc. The diode keeps the left collector's Vce near 0.9 V. The offset of
-* followers and pair against the 0.42 V drop is the line's current error, and at four devices
-* each the two lines read about 1% sigma apart at ss_hot, so the followers are sixteen devices
-* and the pair six a side. With eight or more pair devices a side the replica bench's deck found
-* no operating point at tt from scratch.
+* k and c sit near vcc. The diode keeps the left collector's Vce near 0.9 V. Followers and pair
+* are sixteen devices each, because their offset against the 0.42 V drop is the line's current
+* error. At four devices each the two lines read about 1% sigma apart at ss_hot.
 XQLCM0 vcc c_main shift_c_main vss npn13G2
 XQLCM1 vcc c_main shift_c_main vss npn13G2
 XQLCM2 vcc c_main shift_c_main vss npn13G2
@@ -275,12 +273,32 @@ XQSAM2 servo_top_main shift_c_main servo_main vss npn13G2
 XQSAM3 servo_top_main shift_c_main servo_main vss npn13G2
 XQSAM4 servo_top_main shift_c_main servo_main vss npn13G2
 XQSAM5 servo_top_main shift_c_main servo_main vss npn13G2
+XQSAM6 servo_top_main shift_c_main servo_main vss npn13G2
+XQSAM7 servo_top_main shift_c_main servo_main vss npn13G2
+XQSAM8 servo_top_main shift_c_main servo_main vss npn13G2
+XQSAM9 servo_top_main shift_c_main servo_main vss npn13G2
+XQSAM10 servo_top_main shift_c_main servo_main vss npn13G2
+XQSAM11 servo_top_main shift_c_main servo_main vss npn13G2
+XQSAM12 servo_top_main shift_c_main servo_main vss npn13G2
+XQSAM13 servo_top_main shift_c_main servo_main vss npn13G2
+XQSAM14 servo_top_main shift_c_main servo_main vss npn13G2
+XQSAM15 servo_top_main shift_c_main servo_main vss npn13G2
 XQSBM0 bus_cas_main shift_k_main servo_main vss npn13G2
 XQSBM1 bus_cas_main shift_k_main servo_main vss npn13G2
 XQSBM2 bus_cas_main shift_k_main servo_main vss npn13G2
 XQSBM3 bus_cas_main shift_k_main servo_main vss npn13G2
 XQSBM4 bus_cas_main shift_k_main servo_main vss npn13G2
 XQSBM5 bus_cas_main shift_k_main servo_main vss npn13G2
+XQSBM6 bus_cas_main shift_k_main servo_main vss npn13G2
+XQSBM7 bus_cas_main shift_k_main servo_main vss npn13G2
+XQSBM8 bus_cas_main shift_k_main servo_main vss npn13G2
+XQSBM9 bus_cas_main shift_k_main servo_main vss npn13G2
+XQSBM10 bus_cas_main shift_k_main servo_main vss npn13G2
+XQSBM11 bus_cas_main shift_k_main servo_main vss npn13G2
+XQSBM12 bus_cas_main shift_k_main servo_main vss npn13G2
+XQSBM13 bus_cas_main shift_k_main servo_main vss npn13G2
+XQSBM14 bus_cas_main shift_k_main servo_main vss npn13G2
+XQSBM15 bus_cas_main shift_k_main servo_main vss npn13G2
 * The bus sits a Vbe above the units' 0.3 V of degeneration, so at code 127 and ss_cold the bare
 * pair read 1.9 V of Vce. A cascode on the copy's base line takes it.
 XQSCM bus_main cas_hi bus_cas_main vss npn13G2
@@ -439,12 +457,32 @@ XQSAR2 servo_top_rep shift_c_rep servo_rep vss npn13G2
 XQSAR3 servo_top_rep shift_c_rep servo_rep vss npn13G2
 XQSAR4 servo_top_rep shift_c_rep servo_rep vss npn13G2
 XQSAR5 servo_top_rep shift_c_rep servo_rep vss npn13G2
+XQSAR6 servo_top_rep shift_c_rep servo_rep vss npn13G2
+XQSAR7 servo_top_rep shift_c_rep servo_rep vss npn13G2
+XQSAR8 servo_top_rep shift_c_rep servo_rep vss npn13G2
+XQSAR9 servo_top_rep shift_c_rep servo_rep vss npn13G2
+XQSAR10 servo_top_rep shift_c_rep servo_rep vss npn13G2
+XQSAR11 servo_top_rep shift_c_rep servo_rep vss npn13G2
+XQSAR12 servo_top_rep shift_c_rep servo_rep vss npn13G2
+XQSAR13 servo_top_rep shift_c_rep servo_rep vss npn13G2
+XQSAR14 servo_top_rep shift_c_rep servo_rep vss npn13G2
+XQSAR15 servo_top_rep shift_c_rep servo_rep vss npn13G2
 XQSBR0 bus_cas_rep shift_k_rep servo_rep vss npn13G2
 XQSBR1 bus_cas_rep shift_k_rep servo_rep vss npn13G2
 XQSBR2 bus_cas_rep shift_k_rep servo_rep vss npn13G2
 XQSBR3 bus_cas_rep shift_k_rep servo_rep vss npn13G2
 XQSBR4 bus_cas_rep shift_k_rep servo_rep vss npn13G2
 XQSBR5 bus_cas_rep shift_k_rep servo_rep vss npn13G2
+XQSBR6 bus_cas_rep shift_k_rep servo_rep vss npn13G2
+XQSBR7 bus_cas_rep shift_k_rep servo_rep vss npn13G2
+XQSBR8 bus_cas_rep shift_k_rep servo_rep vss npn13G2
+XQSBR9 bus_cas_rep shift_k_rep servo_rep vss npn13G2
+XQSBR10 bus_cas_rep shift_k_rep servo_rep vss npn13G2
+XQSBR11 bus_cas_rep shift_k_rep servo_rep vss npn13G2
+XQSBR12 bus_cas_rep shift_k_rep servo_rep vss npn13G2
+XQSBR13 bus_cas_rep shift_k_rep servo_rep vss npn13G2
+XQSBR14 bus_cas_rep shift_k_rep servo_rep vss npn13G2
+XQSBR15 bus_cas_rep shift_k_rep servo_rep vss npn13G2
 XQSCR bus_rep cas_hi bus_cas_rep vss npn13G2
 XRSTR servo_rep vss vss rppd w=0.5u l=38u
 XRBUSR vcc bus_rep vss rppd w=0.5u l=67u
