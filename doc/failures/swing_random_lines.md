@@ -53,9 +53,10 @@ each line was off by about 0.8% sigma, and the main and replica lines draw apart
 drop is led by bias_gen's reference device, whose draw moves every line, and by the master
 follower against the imain followers that the sinks' bases sit on.
 
-**Fix.** Both swing_dac servos take sixteen followers and a pair of sixteen devices a side
-(02d671f, the tree of 6e9bc7a), which should halve their share. Seeds 1 to 16 of the same hand
-run read:
+**Fix.** None is kept. Sixteen followers and a pair of sixteen devices a side in both swing_dac
+servos (02d671f) halved their share and took the current error to about 1% sigma, but left runs
+without an operating point, so the cells are back at four devices (4583414). Seeds 1 to 16 of the
+same hand run on 02d671f read:
 
 | Every instance drawing (ss_hot, schematic) | current_error_pct | Reference drop | Main current at the balance, sigma | Swing, sigma |
 |---|---|---|---|---|
@@ -83,8 +84,17 @@ swing spread is 14.7 mV sigma (2.3%). At ff_cold (same command and commit) the s
 573.01, 561.92, 542.36, 553.09, 540.64, 562.77 and 565.97 mVppd, so sample 1 misses at the low end.
 There current_error_pct reads -2.07 to +1.31% (1.28% sigma) and the reference drop 266.2 to 276.8 mV
 (1.46% sigma), and a sample took 3.7 to 6.3 CPU-s of start, 19.1 to 35.3 s of characterisation,
-33.0 to 47.2 s of comparator search, 2.0 to 3.0 s of training and 9.5 to 13.6 s of levels. tt and
-ss_cold were not run.
+33.0 to 47.2 s of comparator search, 2.0 to 3.0 s of training and 9.5 to 13.6 s of levels.
+
+On the tree of 6e9bc7a (the same cells as 02d671f, `--samples 8 -j 3`) the tt samples read 574.36,
+608.73, 595.88, 579.23, 592.39, 576.77, 598.78 and 602.16 mVppd, all within the limits, with
+current_error_pct -2.77 to +0.42% (1.21% sigma) and the reference drop 300.3 to 312.1 mV (1.45%
+sigma). A tt sample took 12.2 to 15.2 CPU-s of start, 51.0 to 87.2 s of characterisation, 31.1 to
+33.9 s of comparator search, 2.1 to 3.7 s of training and 27.2 to 40.8 s of levels.
+At ss_cold on the same tree, samples 1 and 3 to 8 read 601.66, 622.11, 602.97, 616.91, 603.33,
+624.21 and 627.89 mVppd (current_error_pct -3.04 to -0.16%, drop 329.0 to 340.3 mV). Sample 2
+trained, but its swing levels found no operating point (a timestep too small at 0 °C in the
+comparator's follower XQFA0), so the row was not measured there.
 
 The machine was shared with other runs, so the CPU times above run high. Seeds 1 and 2 of the hand
 run, one process after the other in the same window, took 53.7 and 73.0 CPU-s of characterisation
@@ -115,13 +125,14 @@ operating point at every corner (current_error_pct -0.57% at tt, +0.26% at ss_ho
 ss_cold, -1.56% at ff_cold, 19.5 CPU-s at tt), and the ss_hot swing samples 1 to 7 read 631.30,
 656.05, 652.40, 628.37, 636.72, 626.67 and 638.70 mVppd. But sample 8 found no operating point in
 its characterisation (the 27 °C start of its sweep stopped with a timestep too small at the main
-line's cascode XQKM2), so the pairs are sixteen a side again (6e9bc7a), where every swing sample
-converged. Both failures are operating points of large decks that a small change of the netlist
-or of the draws tips either way.
+line's cascode XQKM2), so the pairs went to sixteen a side again (6e9bc7a). There the ss_cold
+sample 2 failed as described above, and the servos went back to four devices (4583414). Each
+failure is an operating point of a large deck that a small change of the netlist or of the draws
+tips either way, so the larger servos need starts that converge before they can return.
 
-**Still open.** The random part reads about 2.4% sigma at ss_hot against 0.73%, and the reference
-drop is now the larger factor. The swing row still misses at ss_hot and at ff_cold, and the replica
-bench still finds no operating point at tt.
+**Still open.** With the larger servos the random part read about 2.4% sigma at ss_hot against
+0.73%, and the reference drop was the larger factor. On the cells as they are (4583414) the split
+above holds, and the swing row misses as in the whole-check run of fee91fe.
 
 - The reference device cannot become an array of units within bias_gen as it is. Four units at
   12.5 µA would carry IREF at a quarter of the density, and the line would fall by Vt ln 4. A hand
