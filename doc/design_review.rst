@@ -708,7 +708,10 @@ applies one patch there, runs the unit tests and records which of them fail. It 
 copy, which must pass. The table is from ``make slips`` on commit 106fdf1, which exited 0, with the lane's row from a run of
 ``tests/slips/run_slips.py`` after the lane's tests of ``bits_checked`` were added, in which every slip was caught.
 The swing bound, emphasis, mean and synchroniser slips were added later. ``make slips`` on commit
-a6f4b17 caught all fifteen slips, each by the tests named here.
+a6f4b17 caught all fifteen slips of that tree. The swing bench then read its swing from two operating
+points in place of a transient, so the settle slip went with the transient, and the level and
+trip-search slips were added. ``make slips`` on commit 8896035 caught all seventeen slips, each by the
+tests named here.
 
 .. list-table::
    :header-rows: 1
@@ -743,13 +746,20 @@ a6f4b17 caught all fifteen slips, each by the tests named here.
      - ``test_analyse_counts_the_compared_bits_not_the_sent_length``, ``test_analyse_clean_eye``,
        ``test_analyse_random_bits_read_about_half_wrong`` and the slipped-stream cases in
        ``tests/test_lane.py``
-   * - Swing settle limit doubled (0.2% to 0.4% of the swing)
-     - ``settle_limit_doubled``
-     - ``test_flatness_limit_is_a_fifth_of_a_percent_of_the_swing`` (each run) and
-       ``test_zero_runs_must_agree_within_the_limit_in_either_order`` (both signs) in ``tests/test_swing.py``
+   * - Swing read at the pads in place of across the far-end load
+     - ``levels_at_pads``
+     - ``test_swing_is_read_across_the_far_end_load_at_the_trained_codes`` and
+       ``test_hot_levels_are_read_at_the_deck_temperature`` in ``tests/test_swing.py``
    * - Swing mismatch check limit doubled (10 uV to 20 uV)
      - ``check_limit_doubled``
      - ``test_same_draw_holds_the_runs_within_ten_microvolts`` (each reading)
+   * - Comparator trip search with its fine window one coarse step off the change
+     - ``fine_window_wrong_side``
+     - ``test_search_known_trips_both_orders`` and ``test_search_trip_either_side_of_a_coarse_level``
+       in ``tests/test_replica_cmp.py``
+   * - Comparator trip search with its fine step doubled
+     - ``fine_step_doubled``
+     - ``test_search_known_trips_both_orders`` and ``test_search_trip_either_side_of_a_coarse_level``
    * - Stage 4 swing bound with the random lines summed instead of taken as a root sum of squares
      - ``bound_random_summed``
      - ``test_random_share_is_the_root_sum_of_squares`` in ``tests/test_stress.py``
