@@ -593,9 +593,11 @@ under the stage 4 rows, ``output-stage-rework`` and ``return_loss``.
        main value, and the stage 3 pair is 16 devices a side against the replica's 2. The swing is read
        across the far-end load behind the channel's 3.68 ohm a line, and each sample prints
        ``current_error_pct``.
-     - ``swing`` with 8 samples at every corner (whole-check run of fee91fe, schematic): 30 of 32 samples inside 540 to 660 mVppd, ss_hot
-       sample 8 at 681.6 and ff_cold sample 6 at 531.8 mVppd, ``current_error_pct`` -5.1 to +2.4%.
-       Open under ``swing`` and ``replica-current-match``.
+     - ``swing`` with 8 samples at every corner (whole-check run of d9a8179, schematic): all 32 samples
+       inside 540 to 660 mVppd (589.1 to 621.9 at tt, 611.1 to 648.9 at ss_hot, 611.4 to 639.6 at
+       ss_cold, 563.2 to 596.3 at ff_cold), ``current_error_pct`` -3.6 to +2.1%. The random part is
+       still over its budget and stays open under ``replica-current-match``
+       (``doc/failures/swing_random_lines.md``).
    * - SR5
      - The latch's cross-coupled devices were 2 x 0.26 um and the divider took 1/4.3 of the replica,
        so a latch millivolt was 4.3 mV there, one tt sample did not trip within +-64 mV, and the swing
@@ -619,8 +621,8 @@ under the stage 4 rows, ``output-stage-rework`` and ``return_loss``.
        diode, so the main line reads 6.09 to 6.27 mA at code 64 over the corners, and the window resets
        to 12 to 116. Every in-range supply step runs at both ends of the ramp, and a run in which
        loop_fault rises gives no drift figure.
-     - ``swing.balance_code`` (nominal 44.2 to 75.7 over the corners, swing bench on the unit cells), row
-       ``drift_loop_fault`` at every corner (0 at all four, CI run of a6f4b17, schematic) and
+     - ``swing.balance_code`` (44.5 to 74.4 over the 32 samples, whole-check run of d9a8179), row
+       ``drift_loop_fault`` at every corner (0 at all four, whole-check run of d9a8179, schematic) and
        ``tests/test_drift.py``, ``tests/test_model_bench.py``.
    * - SR7
      - At tt the 27 C slopes predicted a balance of 65.23 at 100 C against 63.59 from a direct run, and
@@ -630,8 +632,13 @@ under the stage 4 rows, ``output-stage-rework`` and ``return_loss``.
        IREF has its own temperature and supply slopes, the supply slopes taken at the step's own end
        points.
      - ``test_stored_plant_meets_the_direct_fit`` and ``test_stored_plant_from_27_c_slopes_misses_the_direct_fit``
-       on stored tt readings, and ``swing_drift`` at every corner (2.97% at tt, 4.12% at ss_hot, 6.21% at
-       ss_cold and 2.05% at ff_cold, CI run of a6f4b17, schematic). Open at ss_cold under ``swing_drift``.
+       on stored tt readings, and ``swing_drift`` at every corner (3.23% at tt, 2.07% at ss_hot, 2.79% at
+       ss_cold and 3.53% at ff_cold, whole-check run of d9a8179, schematic). The ss_cold drift (6.21% in
+       the run of a6f4b17) came from the reference sinks' copy of IREF on the imain follower line, and
+       the sinks now sit on a follower line of their own (``doc/failures/reference_sink_line.md``). The
+       fault ``replica_load_rhigh`` takes the tt drift to 10.74%, but at ss_hot every drift run faults
+       and the bench ends without a figure, so signoff does not count the catch; it is listed under
+       ``lane:faults:replica_load_rhigh``.
    * - SR8
      - The model's buffer records and ac runs took stage 2 and both emphasis tails from bias_gen's
        fixed lines while the lane ran the DACs at the trained codes and index 31, and the eyes differed
@@ -640,8 +647,8 @@ under the stage 4 rows, ``output-stage-rework`` and ``return_loss``.
      - The records and ac runs take lane_top's own bias_gen, swing_dac and emph_dac at the codes the
        lane's training found and the table's pair at index 31. The codes reach the fit process on its
        command line, and the comparison fails when the fit's codes differ from the lane's.
-     - ``model_eye_agreement`` at every corner (2.68, 5.03, 2.72 and 4.24% at tt, ss_hot, ss_cold and
-       ff_cold, whole-check run of fee91fe, schematic), the swing-code case of ``tests/test_model_bench.py`` (the model fitted at codes 20
+     - ``model_eye_agreement`` at every corner (2.49, 4.97, 2.56 and 4.07% at tt, ss_hot, ss_cold and
+       ff_cold, whole-check run of d9a8179, schematic), the swing-code case of ``tests/test_model_bench.py`` (the model fitted at codes 20
        and 60 follows the main DAC current within 2%, and fails for an ignored or doubled code) and
        ``tests/test_lane.py``.
    * - SR11
@@ -675,8 +682,8 @@ under the stage 4 rows, ``output-stage-rework`` and ``return_loss``.
        plus 3.21% for three sigma of the random budget, one DAC step and 2% for the open-loop supply
        step) and runs index 31 there. After training the code and any override are held within 28 codes
        of the trained code, and the emphasis index falls to 25 on loop_fault and above that window.
-     - The stage 4 rows at every corner at the computed bound (667.7, 724.6, 696.8 and 627.6 mVppd at the
-       pads, whole-check run of fee91fe, schematic), the bound's tests in ``tests/test_stress.py`` and the slips ``bound_*``, and the logic
+     - The stage 4 rows at every corner at the computed bound (680.6, 709.1, 706.9 and 651.5 mVppd at the
+       pads, whole-check run of d9a8179, schematic), the bound's tests in ``tests/test_stress.py`` and the slips ``bound_*``, and the logic
        cases ``override_*`` and ``emphasis_cap_*`` with the fault ``no_override_clamp``. The 28-code
        window is the code travel of the calibrated lane over temperature, so above it the cap acts only
        21% of swing up at code 35; open under ``swing-window`` and the stage 4 rows.
@@ -687,9 +694,10 @@ under the stage 4 rows, ``output-stage-rework`` and ``return_loss``.
      - The gain resistors are built from 26 um^2 units and the random lines are measured per sample.
        The reference drop carries bias_gen's single reference device (about 1.3% sigma), a line the
        budget does not hold.
-     - ``swing`` at 8 samples a corner: the random part reads about 3% at 3 sigma at ss_hot against
-       the 2.2% the budget leaves (whole-check run of fee91fe, schematic, ``doc/failures/swing_reference_copy.md``). Open under
-       ``swing`` and ``replica-current-match``.
+     - ``swing`` at 8 samples a corner: every sample inside its limits, but the swing spreads by
+       14.2 mVppd sigma at ss_hot, about 6.8% at 3 sigma against the 2.2% the budget leaves
+       (whole-check run of d9a8179, schematic, ``doc/failures/swing_random_lines.md``). Open under
+       ``replica-current-match``.
    * - CR5
      - A 5% step down from the slow corners gave vdd 1.083 V and vcc 2.256 V, and up at ff_cold 1.323 V,
        on a slope extrapolated from a 2% step.

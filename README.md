@@ -57,22 +57,22 @@ word at 312.5 MHz, and 128 bits after two words of settling are compared at the 
 channel.
 
 Runs named below:
-- (CI) `signoff run signoff/lane.toml` whole, in `.ci/run` on a clean clone of commit a6f4b17 with an empty HOME, 2026-12-22.
+- (CI) `signoff run signoff/lane.toml` whole, in `.ci/run` on a clean clone of commit d9a8179 with an empty HOME, 2026-12-22.
 
 | Figure (bench) | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|
 | bit errors / bits compared (lane) | 0 / 128 | 0 / 128 | 0 / 128 | 0 / 128 | 0, at least 127 |
 | bit errors by position modulo 8 (lane) | all 0 | all 0 | all 0 | all 0 | |
 | latency from the word's launch, expected 53 bits (lane) | 53 bits, 5.34 ns | 53 bits, 5.35 ns | 53 bits, 5.35 ns | 53 bits, 5.33 ns | |
-| far-end eye height, double emphasis at index 31 (lane) | 256.7 mV | 244.9 mV | 239.7 mV | 262.6 mV | 150 mV at the slow corners |
-| far-end eye width (lane) | 0.732 UI | 0.737 UI | 0.690 UI | 0.740 UI | 0.6 UI at the slow corners (0.7 stretch, missed at ss_cold) |
-| energy, both supplies and the bench-fed pins (lane) | 37.34 pJ/bit | 34.64 pJ/bit | 33.78 pJ/bit | 40.88 pJ/bit | 50 pJ/bit at tt |
+| far-end eye height, double emphasis at index 31 (lane) | 260.2 mV | 242.9 mV | 241.9 mV | 269.0 mV | 150 mV at the slow corners |
+| far-end eye width (lane) | 0.731 UI | 0.738 UI | 0.689 UI | 0.739 UI | 0.6 UI at the slow corners (0.7 stretch, missed at ss_cold) |
+| energy, both supplies and the bench-fed pins (lane) | 37.83 pJ/bit | 34.81 pJ/bit | 34.21 pJ/bit | 41.49 pJ/bit | 50 pJ/bit at tt |
 | devices past their limits (lane) | 0 | 0 | 0 | 0 | 0 |
-| swing and replica codes trained on the corner's loop plant (lane) | 51, 51 | 72, 72 | 52, 52 | 42, 42 | |
-| model eye height against the transistor eye (lane, model) | 2.68% | 5.03% | 2.72% | 4.24% | at most 20% |
-| far-end centre drift over the compared bits (lane) | -6.1 mV | -4.6 mV | -6.8 mV | -7.0 mV |  |
-| spread of the far-end mean over whole PRBS7 periods, 4.9 ns of starts (lane) | 5.27 mV | 5.39 mV | 5.71 mV | 5.14 mV |  |
-| vcc and vdd ripple over the compared bits, peak to peak (lane) | 0.26, 1.31 mV | 0.12, 1.03 mV | 0.20, 1.03 mV | 0.49, 1.66 mV |  |
+| swing and replica codes trained on the corner's loop plant (lane) | 54, 54 | 68, 68 | 54, 54 | 47, 47 |  |
+| model eye height against the transistor eye (lane, model) | 2.49% | 4.97% | 2.56% | 4.07% | at most 20% |
+| far-end centre drift over the compared bits (lane) | -6.2 mV | -4.7 mV | -6.9 mV | -7.1 mV |   |
+| spread of the far-end mean over whole PRBS7 periods, 4.9 ns of starts (lane) | 5.37 mV | 5.30 mV | 5.79 mV | 5.30 mV |   |
+| vcc and vdd ripple over the compared bits, peak to peak (lane) | 0.27, 1.35 mV | 0.11, 1.03 mV | 0.19, 1.03 mV | 0.48, 1.66 mV |   |
 | least setup and hold, word source to 32:16 (cmos_tree) | 1165, 2034 ps | 1227, 1972 ps | 1220, 1979 ps | 1127, 2073 ps | 480 ps |
 | least setup and hold, 32:16 to 16:8 (cmos_tree) | 617, 953 ps | 536, 1026 ps | 527, 1028 ps | 675, 906 ps | 240 ps |
 | least setup and hold, 16:8 through lvl_up to 8:4 (cmos_tree) | 469, 329 ps | 332, 465 ps | 334, 463 ps | 557, 241 ps | 120 ps |
@@ -80,29 +80,29 @@ Runs named below:
 | least setup and hold, 8:4 to 4:2 (cml_tree) | 174, 225 ps | 167, 231 ps | 170, 229 ps | 179, 221 ps | 60 ps |
 | least setup and hold, 4:2 to 2:1 (cml_tree) | 83, 116 ps | 79, 121 ps | 80, 119 ps | 86, 113 ps | 30 ps |
 | stream errors, CMOS tree (cmos_tree), and bit errors, CML tree (cml_tree) | 0 / 256, 0 / 140 | 0 / 256, 0 / 140 | 0 / 256, 0 / 140 | 0 / 256, 0 / 140 | |
-| boost at 5 GHz over DC, index 0 and 31, double mode (buffer) | -0.22, 7.24 dB | -0.54, 6.43 dB | -0.30, 7.02 dB | -0.02, 7.57 dB | 0 or less, 8 or more (open) |
+| boost at 5 GHz over DC, index 0 and 31, double mode (buffer) | -0.22, 7.24 dB | -0.54, 6.43 dB | -0.29, 7.01 dB | -0.01, 7.58 dB | 0 or less, 8 or more (open) |
 | boost step, least and most, double mode (buffer) | 0.12, 0.40 dB | 0.11, 0.37 dB | 0.10, 0.41 dB | 0.12, 0.42 dB | at least 0, at most 1 dB |
-| balance code of the loop plant at 0, 27 and 100 °C, nominal devices (model) | 45.9, 50.8, 65.0 | 51.9, 56.8, 71.8 | 51.9, 56.8, 71.8 | 41.0, 46.3, 60.8 | |
-| calibrated swing at the far end, 8 mismatch samples (swing) | 563.9 to 621.4 mVppd | 612.0 to 657.9 mVppd, sample 8 at 681.6 | 590.9 to 647.6 mVppd | 546.4 to 582.9 mVppd, sample 6 at 531.8 | every sample 540 to 660 mVppd (open) |
-| main over eight times the replica at the balance, 8 samples (swing) | -4.34 to +2.37% | -5.10 to +2.42% | -4.42 to +2.04% | -3.49 to +2.96% | |
+| balance code of the loop plant at 0, 27 and 100 °C, nominal devices (model) | 49.7, 53.5, 64.3 | 53.7, 56.9, 67.1 | 53.7, 56.9, 67.1 | 46.4, 51.0, 63.7 |  |
+| calibrated swing at the far end, 8 mismatch samples (swing) | 589.1 to 621.9 mVppd | 611.1 to 648.9 mVppd | 611.4 to 639.6 mVppd | 563.2 to 596.3 mVppd | every sample 540 to 660 mVppd |
+| main over eight times the replica at the balance, 8 samples (swing) | -2.99 to +1.19% | -3.63 to +0.96% | -3.26 to +0.25% | -2.31 to +2.12% |  |
 | comparator offset at the replica, 8 samples (replica_cmp) | -9.5 to +7.0 mV | -9.0 to +6.5 mV | -4.5 to +3.5 mV | -12.5 to +9.0 mV | within 20 mV |
-| swing bound at the pads for the stage 4 rows: nominal, bound (stress_stage4) | 630.7, 667.7 mVppd | 685.0, 724.6 mVppd | 658.3, 696.8 mVppd | 592.6, 627.6 mVppd | |
-| stage 4 internal Vbc, top emphasis at the bound (stress_stage4) | 0.588 V | 0.695 V | 0.528 V | 0.526 V | at most 0.5 V (open) |
-| stage 4 terminal Vce, top emphasis at the bound (stress_stage4) | 1.428 V | 1.289 V | 1.554 V | 1.453 V | at most 1.6 V |
-| stage 4 peak steering, top emphasis at the bound (stress_stage4) | 0.857 | 0.853 | 0.936 | 0.817 | at most 0.88 (open) |
-| stage 4 compression, top emphasis at the bound (stress_stage4) | 0.55 dB | 0.59 dB | 0.78 dB | 0.44 dB | at most 1 dB |
-| other buffer devices past a limit, top emphasis at the bound (stress_stage4) | 0 | 16 (stage 2 pair, internal Vbc 0.517 V) | 0 | 0 | 0 (open at ss_hot) |
+| swing bound at the pads for the stage 4 rows: nominal, bound (stress_stage4) | 643.0, 680.6 mVppd | 670.2, 709.1 mVppd | 667.8, 706.9 mVppd | 615.3, 651.5 mVppd |  |
+| stage 4 internal Vbc, top emphasis at the bound (stress_stage4) | 0.598 V | 0.687 V | 0.535 V | 0.544 V | at most 0.5 V (open) |
+| stage 4 terminal Vce, top emphasis at the bound (stress_stage4) | 1.433 V | 1.284 V | 1.556 V | 1.464 V | at most 1.6 V |
+| stage 4 peak steering, top emphasis at the bound (stress_stage4) | 0.867 | 0.844 | 0.942 | 0.838 | at most 0.88 (open) |
+| stage 4 compression, top emphasis at the bound (stress_stage4) | 0.58 dB | 0.56 dB | 0.81 dB | 0.48 dB | at most 1 dB |
+| other buffer devices past a limit, top emphasis at the bound (stress_stage4) | 0 | 16 (stage 2 pair, internal Vbc 0.504 V) | 0 | 0 | 0 (open at ss_hot) |
 | differential return loss, 10 MHz to 5 GHz (rl) | 9.72 dB | 8.46 dB | 9.00 dB | 10.64 dB | at least 10 dB (open) |
-| lv terminal voltage, every supply, IREF and en state through bias_gen (stress_supply) | 0.725 V | 0.699 V | 0.652 V | 0.802 V | at most 1.32 V |
+| lv terminal voltage, every supply, IREF and en state through bias_gen (stress_supply) | 0.722 V | 0.690 V | 0.653 V | 0.800 V | at most 1.32 V |
 | lv terminal voltage, bias enable low then high (stress_enable) | 1.205 V | 1.146 V | 1.147 V | 1.267 V | at most 1.32 V |
-| bias_gen npn Vce, bias enable low then high and through power-up (stress_enable) | 1.376, 1.471 V | 1.306, 1.398 V | 1.409, 1.561 V | 1.413, 1.512 V | |
+| bias_gen npn Vce, bias enable low then high and through power-up (stress_enable) | 1.382, 1.475 V | 1.323, 1.380 V | 1.417, 1.569 V | 1.414, 1.514 V |  |
 | pad capacitance at 5 GHz (pad) | 209 fF | 217 fF | 210 fF | 203 fF | at least 200 fF |
 | channel loss at 5 GHz, pads excluded (channel) | 14.24 dB | | | | 14.0 to 14.5 dB |
 | channel pulse against the transform of S21 (channel) | 0.024% | | | | at most 5% |
-| model buffer against transistor buffer, PRBS7, worst of off, single, double (lane, model) | 3.53% | 5.46% | 3.68% | 3.06% | at most 5% (open at ss_hot) |
+| model buffer against transistor buffer, PRBS7, worst of off, single, double (lane, model) | 3.33% | 5.23% | 3.66% | 3.11% | at most 5% (open at ss_hot) |
 | serialiser edge model against the 8:1 tree's output, worst point over swing (lane, model) | 9.27% | 5.66% | 8.47% | 10.66% | |
-| model far-end eye height on the lane's compared bits, double emphasis (lane, model) | 263.5 mV | 232.6 mV | 246.2 mV | 273.7 mV | |
-| swing drift through 0 to 100 °C and every in-range 5% supply step at 0 and 100 °C (model) | 2.97% | 4.12% | 6.21% | 2.05% | at most 5% (open) |
+| model far-end eye height on the lane's compared bits, double emphasis (lane, model) | 266.7 mV | 230.9 mV | 248.1 mV | 279.9 mV |  |
+| swing drift through 0 to 100 °C and every in-range 5% supply step at 0 and 100 °C (model) | 3.23% | 2.07% | 2.79% | 3.53% | at most 5% |
 | drift runs with loop_fault, of runs (model) | 0 of 8 | 0 of 4 | 0 of 4 | 0 of 4 | 0 |
 | drift ramp span and supply step (model) | 100 °C, 5% | 100 °C, 5% | 100 °C, 5% | 100 °C, 5% | at least 100 °C and 5% |
 | logic bench failures, cases, unknown outputs after reset (logic, RTL in Icarus against the plant) | 0, 31, 0 | | | | 0, at least 6, 0 |
@@ -134,7 +134,10 @@ The calibration path is built from matched units. Every tail and its copy is an 
 swing_dac, and 3 for the replica's tail and its copy, so the one-eighth ratio is a count. The gain
 resistors of stages 2 to 4 are arrays of one 5 × 5.27 µm rppd unit, the replica's at eight times the
 main value, and swing_dac's reference is an npn copy of IREF (`doc/failures/swing_matched_units.md`,
-`doc/failures/swing_balance_corners.md`). The comparator sums each replica output with the opposite
+`doc/failures/swing_balance_corners.md`). The replica's reference sinks copy bias_gen's reference
+device from a follower line of their own, sink_line, which runs at the master follower's density, so
+the reference drop rises only by the legs' rppd TC (about 1.5% from 0 to 100 °C, which the replica's
+own loads follow) where the sinks on the imain line had added 3 to 4% (`doc/failures/reference_sink_line.md`). The comparator sums each replica output with the opposite
 reference output at one half, shifts the sums down through npn13G2 followers and crosses them in
 front of a 16 × 2 µm latch pair (`doc/failures/comparator_offset_samples.md`). The block benches on
 these cells, nominal devices (U: `signoff sim signoff/lane.toml BENCH --corner C` on the commits named,
@@ -149,57 +152,70 @@ schematic; the replica_cmp row is from the (CI) run):
 | comparator offset at the replica over 8 samples (replica_cmp) | -9.5 to +7.0 mV | -9.0 to +6.5 mV | -4.5 to +3.5 mV | -12.5 to +9.0 mV |
 | divider offset at the replica over 8 samples (replica_cmp) | -4.5 to +3.5 mV | -6.0 to +4.5 mV | -4.0 to +3.5 mV | -4.5 to +3.0 mV |
 
-The swing row still misses on two of its 32 samples, at the two ends of the corners. The swing
-follows the termination's rppd against the fixed far-end load, so the nominal calibrated swing reads
-about 5.5% high at ss_hot and 5.5% low at ff_cold, and the random part of the calibration came to
-about 3% at 3 sigma against the 2.2% the swing budget leaves there. Most of it is the 3-unit replica
-tail and its copy and the reference drop, which carries bias_gen's single reference device
-(`doc/failures/swing_reference_copy.md`). The crossed corners (slow MOS with fast passives, fast MOS
+Every one of the swing row's 32 samples now lies within 540 to 660 mVppd, with 11 mVppd to spare at
+the top (ss_hot) and 23 mVppd at the bottom (ff_cold). The swing follows the termination's rppd
+against the fixed far-end load, so the nominal calibrated swing reads high at ss_hot and low at
+ff_cold, and the sink line put both about 33 mVppd inside the limits. The random part of the
+calibration is still well over its budget: the swing spreads by 11.3 to 14.2 mVppd sigma over the
+samples of a corner (2.3% at ss_hot, about 6.8% at 3 sigma against the 2.2% the swing budget leaves
+there), so the row passes on the centring and not on the matching, and other draws can miss. A split
+at ss_hot (hand runs with one group drawing at a time) puts the largest shares in swing_dac's servo
+pairs and followers (1.0% of current error), bias_gen's reference device (0.85% of the drop), and the
+replica's stage 4 pair and 3-unit tail (about 0.5% each). Servo pairs of sixteen devices halved the
+current error but left the replica deck at tt and one ss_cold sample without an operating point, so
+they are not on the tree (`doc/failures/swing_random_lines.md`, `replica-current-match` in
+`signoff/pending`). The crossed corners (slow MOS with fast passives, fast MOS
 at 100 °C and low supply, fast MOS with slow passives) are recorded in `doc/crossed_corners.md`.
 
 Each bench has a CPU budget at each corner, set so that the whole check (every bench at every
 corner, 8 mismatch samples of the swing bench at each corner, and the faults) fits 30 minutes on
 8 cores, about 240 CPU-minutes, with no single run above 25 CPU-minutes. The measured figures are
 from the (CI) run, one ngspice thread a run (Icarus for the logic), with eight runs at once on
-8 cores and two more jobs on the machine (load 8 to 10). Where a bench prints its CPU the figure is
+8 cores and no other job on the machine. Where a bench prints its CPU the figure is
 that, and otherwise it is the run's wall time, which is close to its CPU on a machine loaded this way.
 
 | Bench | What it runs | Budget a run, CPU-s | Measured in the (CI) run |
 |---|---|---|---|
-| lane | loop characterisation and training on the corner's plant, two partial operating points, the whole operating point and the 25.6 ns lane transient (KLU, 5 ps step limit), with the model's data-path fit through the DACs at the trained codes in a second process beside it | 600 at tt, ss_cold and ff_cold, 1500 at ss_hot | 492 s at tt (lane process 299 s, fit 194 s), 625 and 433 s at ss_cold and ff_cold, 2505 s at ss_hot (1169 and 1336 s) |
-| model | loop characterisation at 0, 27 and 100 °C from the check point's start, training, and one drift run per in-range supply step and ramp end | 120, 180 at ss_hot | 802 s at tt, 1140 s at ss_hot, 671 and 154 s at ss_cold and ff_cold (over budget) |
-| buffer | 32 indices in double mode and two codes of path A alone, 1010 at 10 Gb/s and at 100 Mb/s, runs stopped under KLU rerun without it | 400 | 228 s at tt (index 20 rerun), 187 to 202 s at the other corners |
-| swing | per sample: nominal start, loop characterisation, the comparator's trip search on the same circuit, training of the real logic, low-frequency transient | 90 a sample, 240 at ss_hot | 108 to 192 s a sample at tt, 236 to 243 s at ss_cold, 96 to 123 s at ff_cold, 376 to 578 s at ss_hot (over budget) |
-| cmos_tree | 32:8 tree, lvl_up and the 8:4 stage on the lane's sources from two partial operating points, 33 ns | 360 | 147 s at tt, 152 and 151 s at ss_cold and ff_cold, 200 s at ss_hot |
-| cml_tree | 8:1 tree from lvl_up streams into stage 1, 18.6 ns | 180 | 58 s at tt, 62 and 72 s, 74 s at ss_hot |
-| stress_stage4 | nominal loop characterisation for the swing bound, then cml_sel, stage 1, tx_driver and bias_gen at the top emphasis index at that bound | 240 | 148 s at tt, 286 s at ss_hot, 368 s at ss_cold, 133 s at ff_cold |
-| stress_enable | bias_gen with its loads, en low then high, both supply orders, every kit warning logged, every corner | 180 | 83 to 92 s |
-| stress_supply | tx_driver and bias_gen in seven supply, IREF and en states and three power-up orders, every corner | 60 | 22 s, 36 s at ss_hot |
-| rl | ac of cml_sel, stage 1, tx_driver, bias_gen and pads, 10 MHz to 5 GHz | 30 | 2 to 3 s, 52 s at ss_hot |
-| logic | Icarus reset test, 30 cocotb cases and the synchroniser check on the Yosys netlist | 120 | 23 s (wall, commit e35c39a) |
+| lane | loop characterisation and training on the corner's plant, two partial operating points, the whole operating point and the 25.6 ns lane transient (KLU, 5 ps step limit), with the model's data-path fit through the DACs at the trained codes in a second process beside it | 600 at tt, ss_cold and ff_cold, 1500 at ss_hot | 1283 s at tt (lane process 796 s, fit 488 s), 1257 and 1188 s at ss_cold and ff_cold, 2760 s at ss_hot (2273 and 486 s, over budget) |
+| model | loop characterisation at 0, 27 and 100 °C from the check point's start, training, and one drift run per in-range supply step and ramp end | 120, 180 at ss_hot | 483 s at tt, 429 s at ss_hot, 312 and 277 s at ss_cold and ff_cold (over budget) |
+| buffer | 32 indices in double mode and two codes of path A alone, 1010 at 10 Gb/s and at 100 Mb/s, runs stopped under KLU rerun without it | 400 | 731 s at tt, 576 to 609 s at the other corners (over budget) |
+| swing | per sample: nominal start, loop characterisation, the comparator's trip search on the same circuit, training of the real logic, the two levels as operating points | 90 a sample, 240 at ss_hot | 91 to 166 s a sample at tt, 89 to 136 s at ss_cold, 74 to 115 s at ff_cold, 116 to 162 s at ss_hot (over budget at the cold corners and tt) |
+| cmos_tree | 32:8 tree, lvl_up and the 8:4 stage on the lane's sources from two partial operating points, 33 ns | 360 | 399 s at tt, 428 and 420 s at ss_cold and ff_cold, 727 s at ss_hot (over budget) |
+| cml_tree | 8:1 tree from lvl_up streams into stage 1, 18.6 ns | 180 | 167 s at tt, 241 and 205 s, 216 s at ss_hot (over budget at ss_cold and ff_cold) |
+| stress_stage4 | nominal loop characterisation for the swing bound, then cml_sel, stage 1, tx_driver and bias_gen at the top emphasis index at that bound | 240 | 389 s at tt, 396 s at ss_hot, 387 s at ss_cold, 344 s at ff_cold (over budget) |
+| stress_enable | bias_gen with its loads, en low then high, both supply orders, every kit warning logged, every corner | 180 | 212 to 222 s (over budget) |
+| stress_supply | tx_driver and bias_gen in seven supply, IREF and en states and three power-up orders, every corner | 60 | 62 to 67 s, 171 s at ss_hot (over budget) |
+| rl | ac of cml_sel, stage 1, tx_driver, bias_gen and pads, 10 MHz to 5 GHz | 30 | 5 s, 58 s at ss_hot |
+| logic | Icarus reset test, 30 cocotb cases and the synchroniser check on the Yosys netlist | 120 | 65 s (wall) |
 | pad, channel | ac runs | 10 | under 5 s (wall) |
 | buffer_tt | cml_sel, stage 1, tx_driver and pads, 1010 and PRBS7 at 10 Gb/s | 180, 300 at ss_hot | 87 s at tt, 109 and 102 s at ss_cold and ff_cold; stops at ss_hot (*) |
 | swing_dac, emph_dac | every code of each DAC, dc | 30 and 45, 120 and 240 at ss_hot | not measured on the unit cells |
 | replica | replica at one and zero against the main path | 30, 60 at ss_hot | 15.6 s at ss_hot (commit 34c75b5); not run in CI |
-| replica_cmp | comparator trip sweep, 8 samples at every corner | 45 a sample | 50 to 61 s a sample |
+| replica_cmp | comparator trip sweep, 8 samples at every corner | 45 a sample | 31 to 51 s a sample |
 | tables | device tables of the kit, by `make tables` only | none | not measured |
 
-The (CI) run used about 320 CPU-minutes in the spec check, against the 240 that fit 30 minutes on
-8 cores. The calibration path in matched units made every characterisation slower: the swing samples
-took 126 CPU-minutes (63 of them at ss_hot, 376 to 578 s a sample), the model bench 46 minutes
-(characterised at three temperatures, 1140 s at ss_hot), and the lane's data-path fit at ss_hot
-1336 s, now through the DACs. The longest single runs are the ss_hot lane's fit (22.3 CPU-minutes)
-and its lane process (19.5), within the 25 CPU-minutes a run may take. The swing sample's transient took
-as long with runs of half the length (`doc/failures/swing_sample_cpu.md`), and the characterisation
-on the unit cells starts from a check point (`doc/failures/characterise_unit_cells_start.md`). The
-benches that no row uses (buffer_tt, tables, swing_dac, emph_dac, replica) are not run in CI, and
-buffer_tt still stops at ss_hot (`block-bench-stops` in `signoff/pending`,
-`doc/failures/block_bench_stops.md`).
+The (CI) run took 62.6 minutes on 8 cores with an empty HOME: the spec check 45.7 minutes, the faults
+14.8 minutes, and the rest the unit tests and set-up. That is over both the 30-minute aim and the
+40-minute ceiling, and it stands as the open item `ci-wall-time` in `signoff/pending`. The spec check
+is as long as its longest run, the ss_hot lane, whose lane process took 2273 CPU-s against 1169 s in
+the run of a6f4b17. Its operating point falls from dynamic to true gmin stepping as before, but with
+the sink line's follower and dummy in bias_gen both steps take longer, and no cause has been found
+(`doc/failures/reference_sink_line.md`, `doc/failures/lane_ss_hot_cpu.md`). The faults take the
+model bench to every corner once more for the replica load fault. Of the four planted faults,
+`floor_cascode_tap` and `no_override_clamp` were caught. `replica_load_rhigh` took the tt drift
+to 10.74%, but at ss_hot every drift run faulted and the bench ended without a figure, which signoff
+counts as an error and not as a catch, and `no_tail_bleed` guards no state that bias_gen reaches.
+Both stay in `signoff/pending` as listed misses.
 
-The (CI) run took 48.6 minutes on 8 cores with an empty HOME and ended SIGNOFF OPEN, every failing
-row in `signoff/pending`: the spec check 45.2 minutes, then the faults. That is over both the
-30-minute aim and the 40-minute ceiling, and it stands as the open item `ci-wall-time` in
-`signoff/pending`. The run before, on commit a946beb (first calibration cells), took 12.7 minutes.
+The CPU-s of a run also came out two to three times those of the run of a6f4b17 for benches whose
+decks changed only by the sink line's thirteen devices in bias_gen (buffer 576 to 731 s against 187
+to 228 s, cmos_tree 399 to 727 s against 147 to 200 s). We take that to be the machine's speed under
+load on that day rather than the added devices, but no side-by-side run was made, and most rows over
+budget are over by that much. Where the decks did change, the swing samples fell from 126 to 63 CPU-minutes in all
+(KLU on the characterisation and levels in place of the transient, and a trip search in coarse and
+fine passes), and the model bench from 46 to 25 minutes. The benches that no row uses (buffer_tt,
+tables, swing_dac, emph_dac, replica) are not run in CI, and buffer_tt still stops at ss_hot
+(`block-bench-stops` in `signoff/pending`, `doc/failures/block_bench_stops.md`).
 
 ## Energy by block
 
@@ -294,9 +310,10 @@ compared at one bias point. The (CI) figures are under Results. Before the fit t
 comparison read 8.47 to 13.64% (CI run of 34db00b), and most of what remains is the lane still
 settling from its start state (`doc/failures/model_fit_bias.md`).
 
-Above 27 °C each deck of the data-path part starts from nodesets that a dc sweep of the temperature
-from 27 °C carries to the corner, because at ss_hot every one of them otherwise fell back on true
-gmin stepping (`doc/failures/model_ss_hot_start.md`).
+Every record and ac run of the data-path part solves its operating point with KLU from zero at every
+corner. The warm start that a dc sweep of the temperature from 27 °C once gave them is gone, because
+at ss_hot it still fell back on true gmin stepping, where KLU completes dynamic gmin stepping within
+seconds (`doc/failures/model_ss_hot_start.md`, `doc/failures/lane_ss_hot_cpu.md`).
 
 Training and drift run the real logic in cocotb against the loop plant. The bench characterises the
 loop at 0, 27 and 100 °C with the corner's process and supplies (`enspex/characterise.py`: swing DAC,
@@ -306,7 +323,8 @@ slopes, the supply slopes taken at the drift run's own step end points. It then 
 runs `enspex/drift.py`: a 0 to 100 °C ramp slow against the loop, and every 5% supply step that stays
 inside the specified range (up at the slow corners, down at ff_cold, both ways at tt), each at 0 °C
 and at 100 °C in its own run. A run in which loop_fault rises is counted in `drift_loop_fault` and
-gives no drift figure, so swing_drift is the worst of the others. Every characterisation starts from
+gives no drift figure, so swing_drift is the worst of the others, and a corner in which every run
+faulted ends the bench without a drift figure. Every characterisation starts from
 the check point solved on nominal devices (`doc/failures/characterise_unit_cells_start.md`).
 
 The drift code itself has run on the plant's default parameters, which are the architecture's budgets
