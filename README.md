@@ -38,6 +38,9 @@ not met yet, and what is not built yet (the drawn tx_driver, the logic's OpenROA
 | single | 1 | 1, 0 | A (30 ps) | -0.22 to 4.14 dB at codes 0 and 31 of path A (CI run) |
 | double | 2 | 1, 1 | A (30 ps) and B (100 ps) | -0.22 to 7.24 dB over the 32 indices (CI run) |
 
+Boost is the 5 GHz fundamental of 1010 at 10 Gb/s over that of 1010 at 100 Mb/s, at the pads into
+100 Ω, with stage 1 driven by 0.3 V through 300 Ω with 30 ps edges, at swing code 64.
+
 EMPH holds a boost index from 0 to 31, and `rtl/emph_table.sv` maps it to the two 5-bit emphasis
 codes. Each path then carries (0.5 + code)/32 of a copy of the main tail. The lane runs double mode at
 full scale (each path at the main tail's current, which is index 31), because this channel loses
@@ -434,6 +437,14 @@ each tail sets its own current with its emitter resistor. The stage 2 main tail 
 swing_dac, whose code sets it from 0.6 to 1.4 times nominal, and each emphasis path takes its line
 from emph_dac as (0.5 + code)/32 of a copy of the main tail, so boost follows swing.
 
+No supply order keeps stage 4 within the kit's 1.6 V Vce rating (vce_max of npn13G2) at every
+corner. While vcc ramps, its npn13G2 reach 1.61 to 1.99 V in the supply bench's three orders at
+every corner, the one exception being IREF last at ss_hot (1.51 V). vcc up with vdd down holds them
+at 1.70 to 1.86 V for as long as vdd stays down, because ibias4, the gate line of the stage 4 tail,
+is mirrored from vdd, and bias_gen's floor from vcc holds it at only 0.32 to 0.39 V. These figures
+are hand runs of the stress_supply decks with stage 4 probed (schematic, commit 27c314b, 100 ns
+ramps); no bench row holds them (`stage4-power-up` in `signoff/pending`).
+
 | Line | Feeds | Current |
 |---|---|---|
 | ib_tree (npn) | 42 CML latches and selectors | 0.3 to 1.0 mA each by stage |
@@ -465,7 +476,7 @@ The top module is `lane_logic`.
 | tx_data[63:0] | in | word | host data, sent when prbs_en is low |
 | reg_addr[2:0], reg_wdata[31:0], reg_write, reg_rdata[31:0] | in, out | word | register port |
 | data32[31:0] | out | mux | lane word to the CMOS tree, zero while data is off |
-| data_en, bias_en | out | word | data enabled (ready and tx_en), and `en` of the bias and DACs (high from the end of reset) |
+| data_en, bias_en | out | word | data enabled (ready and tx_en), and lane_top's `en` (high from the end of reset), which switches only bias_gen's unused emphasis floor paths; the bias and DACs run whenever the supplies and IREF are up |
 | swing_code[6:0], replica_code[6:0] | out | word | main and replica swing DAC codes |
 | replica_one, cmp_cross, cmp_clk | out | word | replica static input, comparator crossing, comparator clock (word clock / 64) |
 | cmp_out | in | none | comparator output, through a two-flop synchroniser |
@@ -475,7 +486,8 @@ The top module is `lane_logic`.
 ### Bring-up
 
 Reset holds every output at its reset value, with the swing code at 64 and data off. After reset
-the logic raises `bias_en` and counts the bias settle time (4096 word cycles). It then calibrates:
+the logic raises `bias_en` and waits the bias settle time (4096 word cycles), a fixed wait and not
+one for anything that `bias_en` starts. It then calibrates:
 for each of the four comparator states (replica input one or zero, comparator inputs straight or
 crossed) a successive approximation on the replica's own code finds the trip code, taking 16
 decisions a step at word clock / 64. The main swing code is set at the mean of the four trip codes,
