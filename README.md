@@ -438,12 +438,9 @@ swing_dac, whose code sets it from 0.6 to 1.4 times nominal, and each emphasis p
 from emph_dac as (0.5 + code)/32 of a copy of the main tail, so boost follows swing.
 
 No supply order keeps stage 4 within the kit's 1.6 V Vce rating (vce_max of npn13G2) at every
-corner. While vcc ramps, its npn13G2 reach 1.61 to 1.99 V in the supply bench's three orders at
-every corner, the one exception being IREF last at ss_hot (1.51 V). vcc up with vdd down holds them
-at 1.70 to 1.86 V for as long as vdd stays down, because ibias4, the gate line of the stage 4 tail,
-is mirrored from vdd, and bias_gen's floor from vcc holds it at only 0.32 to 0.39 V. These figures
-are hand runs of the stress_supply decks with stage 4 probed (schematic, commit 27c314b, 100 ns
-ramps); no bench row holds them (`stage4-power-up` in `signoff/pending`).
+corner, and vcc up with vdd down holds it past that rating for as long as vdd stays down, because
+ibias4, the stage 4 tail's gate line, is mirrored from vdd (hand runs of the stress_supply decks,
+schematic: `doc/failures/stage4_power_up_vce.md`, `stage4-power-up` in `signoff/pending`).
 
 | Line | Feeds | Current |
 |---|---|---|
