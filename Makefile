@@ -5,7 +5,7 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 CORNER ?= tt
 
-.PHONY: all venv build test check signoff lane lane-duty lane-jitter model model-plots logic emph-table loop-plots channel tables slips clean
+.PHONY: all venv build test check signoff lane lane-duty lane-jitter model model-plots logic emph-table loop-plots channel tables slips crossed clean
 
 all: check
 
@@ -53,6 +53,14 @@ model-plots: venv
 
 logic: venv
 	signoff sim signoff/lane.toml logic --corner tt
+
+# each block's shortest bench at the three crossed corners (doc/crossed_corners.md); not in CI,
+# CROSSED_JOBS runs at once, one ngspice thread each
+CROSSED_BENCHES := pad rl stress_supply stress_enable swing_dac emph_dac replica replica_cmp swing cmos_tree cml_tree buffer_tt stress_stage4
+CROSSINGS := ss_cold_fastpassives,ff_hot_lowsupply,ff_cold_slowpassives
+CROSSED_JOBS ?= 4
+crossed: venv
+	signoff sim benches/crossed_corners.toml $(CROSSED_BENCHES) --corner $(CROSSINGS) -j $(CROSSED_JOBS) --out build/sim/crossed
 
 # the boost table from buffer-bench runs of the candidate code pairs at tt
 emph-table: venv
