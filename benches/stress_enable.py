@@ -18,6 +18,9 @@ EN_RISE = 1100e-9
 EN_EDGE = 1e-9
 STOP = 1250e-9
 MAX_STEP = 200e-12
+# At the default reltol, Gear stopped the vdd-first power-up at ff MOS, 100 C and low supplies on a
+# NaN in a unit tail's self-heating node, with nothing in the circuit moving faster than the ramp.
+RELTOL = 5e-4
 LV_LIMIT = 1.32
 # The bench tails and stage 4 sit past Vce 1.6 V through power-up, about 100000 lines in the first
 # 300 ns, so maxwarns has to be far above that for the list of bias_gen devices to be whole.
@@ -167,7 +170,8 @@ def write_deck(folder, header, cells, includes, devices, order):
     saves |= set(LINES) | {"vcc", "vdd", "iref", "en"}
     lines = ["* bias enable stress", f".include {header}", f".include {cells}"]
     lines += [f".include {path}" for path in includes]
-    lines += [BENCH_CELLS, f".option warn=1 maxwarns={MAX_WARNINGS} method=gear", ""] + bench_lines(order) + [""]
+    options = f".option warn=1 maxwarns={MAX_WARNINGS} method=gear reltol={RELTOL:g}"
+    lines += [BENCH_CELLS, options, ""] + bench_lines(order) + [""]
     probes = [f"i(vprobe_{line})" for line in LINES] + ["i(vprobe_copy)", "i(vprobe_ncopy)", "i(vvccb)",
                                                         "i(vvddb)"]
     ordered = sorted(saves)
