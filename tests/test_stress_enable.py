@@ -205,3 +205,12 @@ def test_analyse_short_run_fails(tmp_path):
 def test_deck_sets_the_warning_check_with_room(tmp_path):
     _, text = stress_enable.write_deck(tmp_path, "header.spice", "cells.spice", [], DEVICES + NPNS, "vcc_first")
     assert measure.warning_limit(text) >= 10000
+
+
+def test_deck_integrates_with_gear_at_the_tighter_reltol(tmp_path):
+    _, text = stress_enable.write_deck(tmp_path, "header.spice", "cells.spice", [], DEVICES + NPNS, "vdd_first")
+    options = [line for line in text.splitlines() if line.startswith(".option")]
+    assert len(options) == 1
+    settings = dict(item.split("=") for item in options[0].split()[1:])
+    assert settings["method"] == "gear"
+    assert float(settings["reltol"]) <= 5e-4
