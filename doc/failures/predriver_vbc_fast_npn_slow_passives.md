@@ -31,8 +31,30 @@ ff_cold`. At the crossing the terminal Vbc at the peak is 0.364 V, and the colle
 and fast passives only with a fast one, so none of them reaches this case. cap_cmim plays no part,
 because the res_bcs run differs from ff_cold only in cap_cmim and reads the same.
 
-**Status.** Open, and the circuit is unchanged. The pair is 0.4 mV past the limit, so a few tens of
-millivolts would give it a margin, for example from a little more common-mode drop in stage 1,
-which stage 2's base-collector room at the emphasised peak would then have to absorb. buffer_tt
-drives the same stage from a cml_sel but checks no internal Vbc, and stress_stage4 was not run at
-any crossing, so the buffer itself has not been judged at this crossing.
+The stress_enable bench shows the same on bias_gen's line alone. The unit tail on ib_pre carries
+0.978 mA at ff_cold_slowpassives and 0.812 mA at ss_cold_fastpassives, against 0.875, 0.902 and
+0.898 mA at tt, ss_cold and ff_cold (schematic, commit 3e5702e, the crossings from the runs in the
+note on crossed corners and the locked corners from `signoff sim signoff/lane.toml stress_enable
+--corner ff_cold,ss_cold,tt`). Slow rppd raise the unit current by about 9% and fast rppd lower it
+by about 10%, and in the locked corners the npn13G2 corner that comes with them takes most of that
+back.
+
+**Attempt.** A sixth input device per side (XQP5 and XQN5 added to the tx_predriver of commit
+3e5702e, 1.0 mA each) takes about a sixth off the collector resistance's share. In the cml_tree
+bench at ff_cold_slowpassives the pair then reads 0.4782 V. At the locked corners the bench's
+largest internal Vbc is 0.4089, 0.4342, 0.4533 and 0.3876 V at tt, ss_hot, ss_cold and ff_cold, all
+on the tree's own devices, and its margin rows did not move. The buffer bench's boost at emphasis
+index 0 went from -0.0148 dB on commit 3e5702e to +0.0117 dB at ff_cold, past the specification's
+0 dB for the least boost, because the 5 GHz fundamental at the pads rose from 414.75 to 416.02 mV
+while the 100 Mb/s one stayed at 415.46 mV. At tt, ss_hot and ss_cold it read -0.2058, -0.5593 and
+-0.2878 dB, against -0.22, -0.54 and -0.29 dB in the CI run of d9a8179. These were hand runs on the
+schematic (`signoff sim signoff/lane.toml buffer --corner ...` and `signoff sim
+benches/crossed_corners.toml cml_tree --corner ...`), and the change is not on the tree.
+
+**Status.** Open, and the circuit is unchanged. On commit 3e5702e the crossing still reads 0.5005 V
+(xpre.xqp1, the run recorded in the note on crossed corners), and the stress_stage4 bench reads
+0.497 V on the same pair there with stage 4 at its top emphasis index. A few tens of millivolts
+would give it a margin. The sixth device gives them, but only together with a change that brings
+the least boost at ff_cold back under 0 dB. Lowering the input's high level instead, with a
+common-mode drop in the final selector, would move the same millivolts onto that selector's own data
+pair, which is already the tree's worst device at ss_cold (0.4533 V).
