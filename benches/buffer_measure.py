@@ -133,6 +133,24 @@ def first_crossing(x, y, target):
     return float(np.interp(target, y[index - 1:index + 1], x[index - 1:index + 1]))
 
 
+def servo_start(headroom):
+    """Index of the first sweep point at which a bias_gen's reference device has its collector above its base.
+
+    Below it the servo has reached the end of its range, so the device saturates and the lines no
+    longer follow IREF. Such points may only open the sweep.
+    """
+    headroom = np.asarray(headroom, dtype=float)
+    if headroom.ndim != 1 or headroom.size < 2 or not np.all(np.isfinite(headroom)):
+        raise MeasureError("servo headroom is short or not finite")
+    saturated = np.nonzero(headroom <= 0)[0]
+    start = saturated.size
+    if not np.array_equal(saturated, np.arange(start)):
+        raise MeasureError("the reference device saturates inside the sweep")
+    if start > headroom.size - 2:
+        raise MeasureError("the reference device saturates over the whole sweep")
+    return start
+
+
 def return_loss_db(frequency, impedance, reference, start, stop):
     """Worst return loss of an impedance against a real reference over [start, stop], in dB."""
     frequency = np.asarray(frequency, dtype=float)

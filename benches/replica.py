@@ -6,7 +6,7 @@ import numpy as np
 import block_deck as deck
 import block_measure as measure
 import swing_dac
-from enspex import spice
+from enspex import characterise, spice
 
 # stage 1 input from the serialiser, static, 0.3 V single-ended through 50 Ohm
 INPUT_SWING = 0.3
@@ -16,6 +16,9 @@ def main():
     header, netlist, folder = deck.environment()
     vcc = deck.supply("vcc")
     solve, last = swing_dac.solve_lines(deck.supply("temp"))
+    # The comparator's held decision has two stable states. Without a start in one of them the
+    # ff_hot_lowsupply crossing found no operating point at 27 C.
+    idle = "\n".join(characterise.idle_nodesets(deck.supply("vdd"), synchroniser=False))
     text = f"""* replica against the main path
 .include {header}
 .include {netlist}
@@ -41,6 +44,7 @@ XRLOAD1 load_mid padn 0 rppd w=40u l=7.423u
 VONE one 0 {{vdd*one}}
 XREP one irep ibias3 ibias4 sink_line vrepp vrepn vrefp vrefn vcc vdd 0 replica
 XCMP vrepp vrepn vrefp vrefn 0 0 decision vcc vdd 0 replica_cmp
+{idle}
 .control
 {solve}
 let main_out = v(padp){last} - v(padn){last}

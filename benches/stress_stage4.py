@@ -71,16 +71,22 @@ def calibrate(header, netlist, folder, swing, tails):
     ratio = stress.emphasis_ratio(TOP_CODES)
     sums = {path: " + ".join(device_at(name, "ic") for name in names) for path, names in tails.items()}
     saves = " ".join(device_at(name, "ic") for names in tails.values() for name in names)
-    tables = {key: folder / f"stress_dc_{key}.txt" for key in ("imain", "main", "emphasis")}
-    control = f"""save v(padp) v(padn) {saves}
+    servos = " ".join(f"v(iref_{name}) v(xbias{name}.ref_line)" for name in ("main", "emph"))
+    keys = ("imain", "main", "emphasis", "main_servo", "emphasis_servo")
+    tables = {key: folder / f"stress_dc_{key}.txt" for key in keys}
+    control = f"""save v(padp) v(padn) {servos} {saves}
 dc IREFmain {SWEEP[0]:.4e} {SWEEP[-1]:.4e} 2e-6
 let differential = abs(v(padp) - v(padn))
 let tail = {sums['main']}
+let headroom = v(iref_main) - v(xbiasmain.ref_line)
 wrdata {tables['imain']} differential
 wrdata {tables['main']} tail
+wrdata {tables['main_servo']} headroom
 dc IREFemph {SWEEP[0]:.4e} {SWEEP[-1]:.4e} 2e-6
 let tail = {sums['a']} + {sums['b']}
+let headroom = v(iref_emph) - v(xbiasemph.ref_line)
 wrdata {tables['emphasis']} tail
+wrdata {tables['emphasis_servo']} headroom
 """
     lines = deck.bias_gen_lines(main=50e-6, emphasis=50e-6)
     text = deck.buffer_deck(header, netlist, [(1, 1e-9)], 1e-9, control=control, lines=lines, driver="selector",
@@ -88,12 +94,16 @@ wrdata {tables['emphasis']} tail
     text = deck.swap(text, ".tran", "* .tran")
     deck.run(text, folder, "stress_dc")
 
+    # At ff_hot_lowsupply the stand-ins' servos reach the end of their range below about 36 uA,
+    # where the tails stay flat, so each search starts where its stand-in follows IREF.
     reference, columns = spice.read_wrdata(tables["imain"], 1)
-    found = {"main": measure.first_crossing(reference, columns[:, 0], swing / 2)}
+    start = measure.servo_start(spice.read_wrdata(tables["main_servo"], 1)[1][:, 0])
+    found = {"main": measure.first_crossing(reference[start:], columns[start:, 0], swing / 2)}
     reference, columns = spice.read_wrdata(tables["main"], 1)
     main_tail = float(np.interp(found["main"], reference, columns[:, 0]))
     reference, columns = spice.read_wrdata(tables["emphasis"], 1)
-    found["emphasis"] = measure.first_crossing(reference, columns[:, 0], main_tail * ratio)
+    start = measure.servo_start(spice.read_wrdata(tables["emphasis_servo"], 1)[1][:, 0])
+    found["emphasis"] = measure.first_crossing(reference[start:], columns[start:, 0], main_tail * ratio)
     return found, main_tail
 
 

@@ -53,6 +53,11 @@ VALUES = ("main_v", "replica_v", "reference_v", "tap_v")
 
 # a solution above this temperature starts here and sweeps to its own
 START_C = spice.START_C
+# When the start of a hot deck finds no operating point at START_C, it solves the check point here
+# and sweeps it up to START_C. At the ff_hot_lowsupply crossing the nominal devices gave none at
+# 27 C from scratch, while at 0 C they did and a sweep of temp from there reached 100 C without a
+# failed step.
+COLD_START_C = 0.0
 # the point whose node voltages start later runs of the same circuit
 CHECK_POINT = f"code{SLOPE_CODE}_1"
 
@@ -243,9 +248,10 @@ def solve(temp_c, deck_temp_c=None):
     return [f"dc temp {temp_c:g} {temp_c:g} 1"], ""
 
 
-def idle_nodesets(vdd):
+def idle_nodesets(vdd, synchroniser=True):
     """Nodeset lines that start the comparator idle, with its decision held at one."""
-    return [f".nodeset v({node})={vdd * share:.6g}" for node, share in COMPARATOR_IDLE.items()]
+    return [f".nodeset v({node})={vdd * share:.6g}" for node, share in COMPARATOR_IDLE.items()
+            if synchroniser or node != "sync"]
 
 
 def start_nodesets(vdd, starts=()):
@@ -631,10 +637,25 @@ def nominal_header(text):
     return "\n".join(lines) + "\n"
 
 
-def check_point_deck(header, netlist, temp_c, vcc, vdd, state):
+def start_solve(temp_c, cold=False):
+    """Control lines that solve the start deck.
+
+    The points start from the first row of a plain start, which a hot deck solves at START_C, and
+    from the last row of a cold start, which sweeps up from COLD_START_C to START_C.
+    """
+    if not math.isfinite(temp_c):
+        raise CharacteriseError(f"start at {temp_c} C")
+    if not cold:
+        return solve(temp_c)[0]
+    if temp_c <= START_C:
+        raise CharacteriseError(f"a cold start serves no deck at {temp_c:g} C")
+    return [spice.temperature_sweep(START_C, COLD_START_C)]
+
+
+def check_point_deck(header, netlist, temp_c, vcc, vdd, state, cold=False):
     """The check point alone, its node voltages written to state."""
     point = next(point for point in points(False) if point.name == CHECK_POINT)
-    lines, _ = solve(temp_c)
+    lines = start_solve(temp_c, cold)
     control = (["set wr_vecnames", "set wr_singlescale"]
                + point_commands(point, vcc, vdd) + lines
                + [f"wrdata {state} all"])
@@ -660,7 +681,8 @@ def check_point_starts(header, netlist, folder, temp_c, vcc, vdd):
     Several ss_hot mismatch samples found no operating point at 27 C from scratch (in bias_gen's
     reference device), while the same deck started from the nominal circuit's node voltages did.
     On nominal devices at tt the code 48 points found none from scratch either, while the check
-    point (code 80) did, so every characterisation starts from it.
+    point (code 80) did, so every characterisation starts from it. A hot deck whose start finds no
+    operating point at START_C is started once more from COLD_START_C.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -669,9 +691,21 @@ def check_point_starts(header, netlist, folder, temp_c, vcc, vdd):
     nominal.write_text(nominal_header(text) if "_mismatch" in text else text)
     path = folder / "start.sp"
     path.write_text(check_point_deck(nominal, netlist, temp_c, vcc, vdd, folder / "state.txt"))
+    try:
+        spice.run(path)
+    except spice.SimulationError:
+        if temp_c <= START_C:
+            raise
+    else:
+        # A hot deck reaches every point by a sweep from 27 C, so its points start from that row.
+        return nodesets(folder / "state.txt", first=True)
+
+    # cold start of a hot deck
+    path = folder / "cold_start.sp"
+    path.write_text(check_point_deck(nominal, netlist, temp_c, vcc, vdd, folder / "cold_state.txt",
+                                     cold=True))
     spice.run(path)
-    # A hot deck reaches every point by a sweep from 27 C, so its points start from that row.
-    return nodesets(folder / "state.txt", first=True)
+    return nodesets(folder / "cold_state.txt")
 
 
 # runs

@@ -97,15 +97,16 @@ def read_wrdata(path, count):
 
 # starts at a hot corner
 
-def temperature_sweep(temp_c):
-    """dc command that solves at START_C and steps the temperature to temp_c."""
-    temp_c = float(temp_c)
-    if not np.isfinite(temp_c) or not -60 <= temp_c <= 200:
-        raise SimulationError(f"temperature {temp_c} C is outside the model range")
-    if abs(temp_c - START_C) < 1e-9:
-        return f"dc temp {START_C:g} {START_C:g} 1"
-    steps = int(np.ceil(abs(temp_c - START_C) / TEMP_STEP_C - 1e-9))
-    return f"dc temp {START_C:g} {temp_c:g} {(temp_c - START_C) / steps:.6g}"
+def temperature_sweep(temp_c, start_c=START_C):
+    """dc command that solves at start_c and steps the temperature to temp_c."""
+    temp_c, start_c = float(temp_c), float(start_c)
+    for value in (temp_c, start_c):
+        if not np.isfinite(value) or not -60 <= value <= 200:
+            raise SimulationError(f"temperature {value} C is outside the model range")
+    if abs(temp_c - start_c) < 1e-9:
+        return f"dc temp {start_c:g} {start_c:g} 1"
+    steps = int(np.ceil(abs(temp_c - start_c) / TEMP_STEP_C - 1e-9))
+    return f"dc temp {start_c:g} {temp_c:g} {(temp_c - start_c) / steps:.6g}"
 
 
 def node_voltages(raw):

@@ -108,6 +108,23 @@ def test_first_crossing():
         measure.first_crossing(x, np.array([0.0, 2.0, 1.0, 4.0]), 3.0)
 
 
+def test_servo_start_skips_a_saturated_opening():
+    assert measure.servo_start([-0.6, -0.6, -0.57, 0.07, 0.12, 0.15]) == 3
+    assert measure.servo_start([0.2, 0.25, 0.3]) == 0
+
+
+@pytest.mark.parametrize("headroom", [
+    [0.2, -0.1, 0.3, 0.4],
+    [-0.5, -0.4, -0.3, 0.1],
+    [0.2],
+    [0.2, float("nan"), 0.3],
+    [],
+])
+def test_servo_start_refuses_saturation_inside_or_throughout(headroom):
+    with pytest.raises(measure.MeasureError):
+        measure.servo_start(headroom)
+
+
 def test_pwl_levels_and_edges():
     text, stop = deck.pwl([(1, 1e-9), (0, 2e-9), (1, 1e-9)], edge=25e-12)
     values = [float(v) for v in text.split()]

@@ -446,6 +446,13 @@ def test_idle_nodesets_hold_one_consistent_state(cells_netlist):
     assert text.index(".nodeset v(xcmp.hold)=1.26") < text.index(".control")
 
 
+def test_idle_nodesets_without_the_synchroniser():
+    lines = char.idle_nodesets(1.14, synchroniser=False)
+    assert ".nodeset v(decision)=1.14" in lines and ".nodeset v(xcmp.hold_bar)=0" in lines
+    assert not any("v(sync)" in line for line in lines)
+    assert len(lines) == len(char.idle_nodesets(1.14)) - 1
+
+
 # the interpolated plant against a direct fit, on stored tt readings
 
 STORED = Path(__file__).parent / "cases" / "plant_readings_tt.json"

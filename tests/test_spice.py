@@ -77,6 +77,15 @@ def test_temperature_sweep_steps():
             spice.temperature_sweep(bad)
 
 
+def test_temperature_sweep_from_its_own_start():
+    assert spice.temperature_sweep(27, start_c=0) == "dc temp 0 27 6.75"
+    assert spice.temperature_sweep(100, start_c=0) == "dc temp 0 100 7.14286"
+    assert spice.temperature_sweep(0, start_c=0) == "dc temp 0 0 1"
+    for bad in (float("nan"), -100):
+        with pytest.raises(spice.SimulationError):
+            spice.temperature_sweep(27, start_c=bad)
+
+
 DECK = """* bench
 R1 a 0 1k
 .tran 1p 1n

@@ -8,6 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 import swing  # noqa: E402
 from enspex import characterise as char  # noqa: E402
+from enspex import spice  # noqa: E402
 
 
 def levels(one, zero):
@@ -141,6 +142,75 @@ def test_start_deck_solves_the_check_point_and_writes_its_state(cells_netlist):
     text = char.check_point_deck("/h.spice", cells_netlist, 100.0, 2.375, 1.14, "/s.txt")
     assert "alter vswing_code dc = 80" in text and "alter vone dc = 1.14" in text
     assert "dc temp 27 100 73" in text and "wrdata /s.txt all" in text
+
+
+def test_cold_start_deck_sweeps_up_to_the_start_of_the_points(cells_netlist):
+    text = char.check_point_deck("/h.spice", cells_netlist, 100.0, 2.375, 1.14, "/s.txt", cold=True)
+    assert text.index("dc temp 0 27 6.75") < text.index("wrdata /s.txt all")
+    assert "dc temp 27 100" not in text
+
+
+@pytest.mark.parametrize("temp_c, cold, lines", [
+    (100.0, False, ["dc temp 27 100 73"]),
+    (100.0, True, ["dc temp 0 27 6.75"]),
+    (27.0, False, ["op"]),
+    (0.0, False, ["dc temp 0 0 1"]),
+])
+def test_start_lines(temp_c, cold, lines):
+    assert char.start_solve(temp_c, cold) == lines
+
+
+@pytest.mark.parametrize("temp_c, cold", [
+    (float("nan"), False), (float("inf"), True), (27.0, True), (0.0, True),
+])
+def test_start_at_a_garbled_temperature_or_a_cold_start_below_27_fails(temp_c, cold):
+    with pytest.raises(char.CharacteriseError):
+        char.start_solve(temp_c, cold)
+
+
+def fake_runs(monkeypatch, failing):
+    """spice.run that fails on the decks named in failing and writes a two-row state otherwise."""
+    ran = []
+
+    def run(path):
+        path = Path(path)
+        ran.append(path.name)
+        if path.stem in failing:
+            raise spice.SimulationError(f"{path.name}: 'timestep too small'")
+        state = path.parent / ("cold_state.txt" if path.stem == "cold_start" else "state.txt")
+        state.write_text("temp-sweep a\n27 0.25\n100 0.5\n")
+        return ""
+
+    monkeypatch.setattr(char.spice, "run", run)
+    return ran
+
+
+def test_hot_start_falls_back_on_the_cold_start(tmp_path, monkeypatch, cells_netlist):
+    header = tmp_path / "h.spice"
+    header.write_text(HEADER)
+    ran = fake_runs(monkeypatch, {"start"})
+    lines = char.check_point_starts(header, cells_netlist, tmp_path / "run", 100.0, 2.375, 1.14)
+    assert ran == ["start.sp", "cold_start.sp"]
+    assert lines == [".nodeset v(a)=0.5"]
+
+
+def test_hot_start_that_solves_takes_its_first_row(tmp_path, monkeypatch, cells_netlist):
+    header = tmp_path / "h.spice"
+    header.write_text(HEADER)
+    ran = fake_runs(monkeypatch, set())
+    lines = char.check_point_starts(header, cells_netlist, tmp_path / "run", 100.0, 2.375, 1.14)
+    assert ran == ["start.sp"] and lines == [".nodeset v(a)=0.25"]
+
+
+@pytest.mark.parametrize("temp_c, failing", [(100.0, {"start", "cold_start"}), (27.0, {"start"}),
+                                             (0.0, {"start"})])
+def test_start_without_an_operating_point_fails(tmp_path, monkeypatch, cells_netlist, temp_c, failing):
+    header = tmp_path / "h.spice"
+    header.write_text(HEADER)
+    ran = fake_runs(monkeypatch, failing)
+    with pytest.raises(spice.SimulationError):
+        char.check_point_starts(header, cells_netlist, tmp_path / "run", temp_c, 2.375, 1.14)
+    assert "cold_start.sp" in ran if temp_c > 27 else ran == ["start.sp"]
 
 
 def test_characterisation_starts_yield_to_the_comparator_idle_state(cells_netlist):
