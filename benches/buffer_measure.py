@@ -133,16 +133,21 @@ def first_crossing(x, y, target):
     return float(np.interp(target, y[index - 1:index + 1], x[index - 1:index + 1]))
 
 
-def servo_start(headroom):
-    """Index of the first sweep point at which a bias_gen's reference device has its collector above its base.
+# The servo of a bias_gen holds its reference device with the collector near or above the base. At
+# the end of the servo's range the collector falls more than 0.5 V below the base (ff_hot_lowsupply).
+SATURATION_V = 0.3
 
-    Below it the servo has reached the end of its range, so the device saturates and the lines no
-    longer follow IREF. Such points may only open the sweep.
+
+def servo_start(headroom):
+    """Index of the first sweep point at which a bias_gen's reference device is out of saturation.
+
+    headroom is the device's collector less its base. In saturation the servo has reached the end
+    of its range and the lines no longer follow IREF. Such points may only open the sweep.
     """
     headroom = np.asarray(headroom, dtype=float)
     if headroom.ndim != 1 or headroom.size < 2 or not np.all(np.isfinite(headroom)):
         raise MeasureError("servo headroom is short or not finite")
-    saturated = np.nonzero(headroom <= 0)[0]
+    saturated = np.nonzero(headroom < -SATURATION_V)[0]
     start = saturated.size
     if not np.array_equal(saturated, np.arange(start)):
         raise MeasureError("the reference device saturates inside the sweep")

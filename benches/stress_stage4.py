@@ -95,7 +95,7 @@ wrdata {tables['emphasis_servo']} headroom
     deck.run(text, folder, "stress_dc")
 
     # At ff_hot_lowsupply the stand-ins' servos reach the end of their range below about 36 uA,
-    # where the tails stay flat, so each search starts where its stand-in follows IREF.
+    # where the tails stay flat, so each search starts where its stand-in follows IREF again.
     reference, columns = spice.read_wrdata(tables["imain"], 1)
     start = measure.servo_start(spice.read_wrdata(tables["main_servo"], 1)[1][:, 0])
     found = {"main": measure.first_crossing(reference[start:], columns[start:, 0], swing / 2)}

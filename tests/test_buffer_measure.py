@@ -109,13 +109,13 @@ def test_first_crossing():
 
 
 def test_servo_start_skips_a_saturated_opening():
-    assert measure.servo_start([-0.6, -0.6, -0.57, 0.07, 0.12, 0.15]) == 3
-    assert measure.servo_start([0.2, 0.25, 0.3]) == 0
+    assert measure.servo_start([-0.66, -0.63, -0.57, 0.07, 0.12, 0.15]) == 3
+    assert measure.servo_start([-0.009, 0.08, 0.11]) == 0
 
 
 @pytest.mark.parametrize("headroom", [
-    [0.2, -0.1, 0.3, 0.4],
-    [-0.5, -0.4, -0.3, 0.1],
+    [0.2, -0.4, 0.3, 0.4],
+    [-0.6, -0.5, -0.4, 0.1],
     [0.2],
     [0.2, float("nan"), 0.3],
     [],
