@@ -45,4 +45,4 @@ Commit 8e06bb8, schematic, `signoff sim benches/crossed_corners.toml BENCH --cor
 | swing | 561.40 mVppd at codes 70 and 70, trips at 69, model 561.19 mVppd, balance code 69.60, current error -2.946%, reference 282.13 mV, termination 44.13 Ω, comparator check 1.733 µV, mismatch check 0.000 µV |
 | stress_stage4 | stage 4 internal Vbc 0.5698 V (missed, at most 0.5 V), Vce 1.2254 V, Vbe 0.8175 V, steering 0.7611, compression 0.4367 dB, swing 632.25 mVppd against a bound of 635.89 mVppd, tail 41.268 mA, 0 other devices past their limits |
 
-The replica bench took 105 CPU-s, swing 583 CPU-s and stress_stage4 590 CPU-s, most of it in operating points that need gmin stepping at 27 °C.
+The replica bench took 130 CPU-s, swing 583 CPU-s and stress_stage4 590 CPU-s on a shared machine, most of it in operating points that need gmin stepping at 27 °C.
