@@ -411,6 +411,11 @@ Findings of the loop and lane runs
        which now checks its stage 1 load too, reads 0.5004 V of internal Vbc on the tx_predriver input
        pair at ff_cold_slowpassives, a fast npn13G2 with slow passives that no locked corner combines
        (pending ``crossed-predriver-vbc``, ``doc/failures/predriver_vbc_fast_npn_slow_passives.md``).
+       ``make crossed`` on commit 3e5702e, through signoff with the crossings as corners of
+       ``benches/crossed_corners.toml``, still reads 0.5005 V there. Four benches stopped at
+       ff_hot_lowsupply for numerical reasons (replica, swing and stress_stage4 without an operating
+       point, stress_enable on a timestep), and their starts and tolerance are mended in the
+       benches (``doc/failures/crossing_ff_hot_starts.md``, ``doc/failures/bias_enable_timestep.md``).
 
 Output stage budget review
 --------------------------

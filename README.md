@@ -167,8 +167,18 @@ pairs and followers (1.0% of current error), bias_gen's reference device (0.85% 
 replica's stage 4 pair and 3-unit tail (about 0.5% each). Servo pairs of sixteen devices halved the
 current error but left the replica deck at tt and one ss_cold sample without an operating point, so
 they are not on the tree (`doc/failures/swing_random_lines.md`, `replica-current-match` in
-`signoff/pending`). The crossed corners (slow MOS with fast passives, fast MOS
-at 100 °C and low supply, fast MOS with slow passives) are recorded in `doc/crossed_corners.md`.
+`signoff/pending`).
+
+The crossed corners put the device families of the kit against each other where the locked corners
+move them together (slow MOS and npn13G2 with fast passives at 0 °C, fast everything at 100 °C on the
+low supplies, fast MOS and npn13G2 with slow passives at 0 °C). `make crossed` runs each block's
+shortest bench there, outside CI, and `doc/crossed_corners.md` holds the results. On the schematic
+of commit 3e5702e every block works at every crossing once three bench starts and one bench's
+tolerance were mended. One limit is missed. The stage 1 input pair of the CML tree bench reads
+0.5005 V of internal Vbc with fast npn13G2 and slow rppd (`crossed-predriver-vbc` in
+`signoff/pending`). The calibrated swing stays within its row at every crossing, by 1.3 mVppd at
+the bottom (541.3 mVppd, slow MOS with fast passives), and the lane carried 0 of 128 bits in error
+at both cold crossings.
 
 Each bench has a CPU budget at each corner, set so that the whole check (every bench at every
 corner, 8 mismatch samples of the swing bench at each corner, and the faults) fits 30 minutes on
@@ -421,6 +431,7 @@ means that everything that failed is on the pending list.
 | `make model` | runs the whole model alone at tt (`CORNER=...` for another corner): the loop, training and drift that CI's model bench runs, and with `MODEL_DATA_PATH=1` the data-path fit, the eyes in each mode and the plot traces |
 | `make model-plots` | redraws the model's buffer and eye plots from the last `make model` run |
 | `make lane-duty`, `make lane-jitter` | the lane with the 5 GHz clock at 52% duty or with 3 ps rms of seeded jitter (`CORNER=...`), not in CI |
+| `make crossed` | runs each block's shortest bench at the three crossed corners of `benches/crossed_corners.toml` (`CROSSED_JOBS` at once), not in CI |
 | `make slips` | applies each planted slip of `tests/slips` to its own copy of the tree and records the unit tests that catch it, not in CI |
 | `make logic` | runs the logic bench (Icarus reset test and cocotb cases) |
 | `make emph-table` | reruns the buffer bench on the candidate code pairs at tt and regenerates `rtl/emph_table.sv` |

@@ -6,7 +6,7 @@ input pair of its tx_predriver load (xpre.xqp3), and 0.5003 V on all five device
 4 ns on, while the bits run. The run exited with 1. Every bit was right, and the tree's own devices
 stayed at 0.4518 V or below. The bench of the earlier tree checked only the tree's npn, so this
 pair had not been checked at a crossing before. Every figure here is from a schematic run of commit
-8634fe8, made as the note on crossed corners describes.
+8634fe8, made with a hand-written header as the earlier crossed-corner runs were.
 
 **Cause.** The input pair has its base at the tree's output high level, which sits at vcc, while
 its collector sits the common-mode drop and a full output swing below it (see the note on the
@@ -33,8 +33,8 @@ because the res_bcs run differs from ff_cold only in cap_cmim and reads the same
 
 The stress_enable bench shows the same on bias_gen's line alone. The unit tail on ib_pre carries
 0.978 mA at ff_cold_slowpassives and 0.812 mA at ss_cold_fastpassives, against 0.875, 0.902 and
-0.898 mA at tt, ss_cold and ff_cold (schematic, commit 3e5702e, the crossings from the runs in the
-note on crossed corners and the locked corners from `signoff sim signoff/lane.toml stress_enable
+0.898 mA at tt, ss_cold and ff_cold (schematic, commit 3e5702e, the crossings from the `make crossed`
+run in the crossed corners document and the locked corners from `signoff sim signoff/lane.toml stress_enable
 --corner ff_cold,ss_cold,tt`). Slow rppd raise the unit current by about 9% and fast rppd lower it
 by about 10%, and in the locked corners the npn13G2 corner that comes with them takes most of that
 back.
@@ -52,7 +52,7 @@ schematic (`signoff sim signoff/lane.toml buffer --corner ...` and `signoff sim
 benches/crossed_corners.toml cml_tree --corner ...`), and the change is not on the tree.
 
 **Status.** Open, and the circuit is unchanged. On commit 3e5702e the crossing still reads 0.5005 V
-(xpre.xqp1, the run recorded in the note on crossed corners), and the stress_stage4 bench reads
+(xpre.xqp1, the `make crossed` run recorded in the crossed corners document), and the stress_stage4 bench reads
 0.497 V on the same pair there with stage 4 at its top emphasis index. A few tens of millivolts
 would give it a margin. The sixth device gives them, but only together with a change that brings
 the least boost at ff_cold back under 0 dB. Lowering the input's high level instead, with a
