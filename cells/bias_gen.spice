@@ -120,7 +120,7 @@ XQBCLK ib_clk ib_clk clk_bleed vss npn13G2
 XRBCLK clk_bleed vss vss rppd w=1u l=28.46u
 XCCLK ib_clk vss cap_cmim w=37u l=37u
 
-* ib_pre: 5 followers for three tails of about 2 mA
+* ib_pre: 5 followers for six tails of about 1 mA
 XQCPRE vcc vcc pre_diode vss npn13G2
 XRCPRE pre_diode pre_collector vss rppd w=1u l=0.5u
 XQPRE1 pre_collector bus ib_pre vss npn13G2

@@ -23,23 +23,36 @@ XQN2 outp inn emit vss npn13G2
 XQN3 outp inn emit vss npn13G2
 XQN4 outp inn emit vss npn13G2
 
-* tail, three at 2 mA from the npn line
-* 50 Ohm = (0.25 V - Vt ln(2 mA / 50 uA) - 2 mA x 27 Ohm of emitter and base drop) / 2 mA
+* tail, six at 1 mA from the npn line
+* 145 Ohm = (0.25 V - Vt ln(1 mA / 50 uA) - 1 mA x 27 Ohm of emitter and base drop) / 1 mA
+* Six units in place of three at 2 mA take the Vbe and ohmic terms that do not scale with rppd from
+* 0.15 to 0.10 V of the line's 0.25 V, and the contacts from 35 to 12% of the resistor, so the tail
+* follows IREF times the rppd ratio more closely. Three at 2 mA gave 7.3 mA at fast npn13G2 with slow
+* passives, 24% over tt, and six give 13% over (dc operating points, schematic).
 XQT0 coll0 ibias tail0 vss npn13G2
 XQT1 coll1 ibias tail1 vss npn13G2
 XQT2 coll2 ibias tail2 vss npn13G2
-XRT0 tail0 vss vss rppd w=4u l=0.5u
-XRT1 tail1 vss vss rppd w=4u l=0.5u
-XRT2 tail2 vss vss rppd w=4u l=0.5u
+XQT3 coll3 ibias tail3 vss npn13G2
+XQT4 coll4 ibias tail4 vss npn13G2
+XQT5 coll5 ibias tail5 vss npn13G2
+XRT0 tail0 vss vss rppd w=4u l=1.96u
+XRT1 tail1 vss vss rppd w=4u l=1.96u
+XRT2 tail2 vss vss rppd w=4u l=1.96u
+XRT3 tail3 vss vss rppd w=4u l=1.96u
+XRT4 tail4 vss vss rppd w=4u l=1.96u
+XRT5 tail5 vss vss rppd w=4u l=1.96u
 
 * tail collector resistors
 * The pair's emitters sit a Vbe below the input high level, which is vcc, so at ff_cold the tails alone
-* would see about 1.6 V. 80 Ohm takes 0.15 V of it at 2 mA, and the tails' internal Vbc stays below 0.2 V
-* forward at ss_cold.
-* w=4u as the emitter resistors, for the 1.2 mA/um rule.
-XRC0 emit coll0 vss rppd w=4u l=1u
-XRC1 emit coll1 vss rppd w=4u l=1u
-XRC2 emit coll2 vss rppd w=4u l=1u
+* would see about 1.6 V. 160 Ohm takes 0.16 V of it at 1 mA, and the tails' internal Vbc stays below
+* 0.2 V forward at ss_cold.
+* w=4u as the emitter resistors, well inside the 1.2 mA/um rule.
+XRC0 emit coll0 vss rppd w=4u l=2.19u
+XRC1 emit coll1 vss rppd w=4u l=2.19u
+XRC2 emit coll2 vss rppd w=4u l=2.19u
+XRC3 emit coll3 vss rppd w=4u l=2.19u
+XRC4 emit coll4 vss rppd w=4u l=2.19u
+XRC5 emit coll5 vss rppd w=4u l=2.19u
 
 * wiring
 * 10 fF per output for the route to tx_driver, 5 fF for the short emitter node
