@@ -16,6 +16,16 @@ import buffer_measure
 from buffer_deck import KLU, cpu_seconds
 from enspex import spice
 
+# Truncation error sets the time step at the edges. At reltol 1e-3 and trtol 7 (ngspice's defaults)
+# the boost at ff_cold read -0.0125 and 7.5185 dB at indices 0 and 31, against -0.0308 and 7.6255 dB
+# with a 1 ps step limit, and Gear read +0.3281 and 7.7169 dB; reltol 1e-4 with trtol 1 reads
+# -0.0310 and 7.6206 dB for about twice the CPU (doc/failures/buffer_boost_accuracy.md).
+ACCURACY = ".option reltol=1e-4 trtol=1\n"
+# The retry of runs that stopped: the default solver and Gear integration at that accuracy. At fast
+# devices, 100 C and the low supplies, single runs stopped in bias_gen's reference device, whose
+# nodes stay flat through the runs that complete (doc/failures/buffer_boost_accuracy.md).
+GEAR = ".option method=gear\n"
+
 TABLE = deck.ROOT / "rtl" / "emph_table.sv"
 UI = 100e-12
 SLOW_BIT = 10e-9
@@ -73,11 +83,21 @@ def settings(pairs, stop, numbers=None):
     return "\n".join(lines) + "\n"
 
 
-def missing_runs(folder, count):
-    """Numbers of the runs whose pads table is missing or empty."""
-    return [number for number in range(count)
-            if not (Path(folder) / f"pads_{number}.txt").is_file()
-            or (Path(folder) / f"pads_{number}.txt").stat().st_size == 0]
+def missing_runs(folder, count, stop=None):
+    """Numbers of the runs whose pads table is missing, empty or garbled, or, with stop given,
+    ends short of it, as the table of a transient that ngspice aborted does."""
+    missing = []
+    for number in range(count):
+        path = Path(folder) / f"pads_{number}.txt"
+        lines = path.read_text().split("\n") if path.is_file() else []
+        lines = [line for line in lines if line.strip()]
+        try:
+            last = float(lines[-1].split()[0]) if lines else None
+        except ValueError:
+            last = None
+        if last is None or (stop is not None and not last >= stop * (1 - 1e-9)):
+            missing.append(number)
+    return missing
 
 
 def boosts(folder, count, slow_start):
@@ -124,23 +144,32 @@ XDRV stage1p stage1n corep coren imain iemph_a iemph_b ibias3 ibias4 vcc vdd 0 t
 XPADP padp corep vcc vdd 0 tx_pad
 XPADN padn coren vcc vdd 0 tx_pad
 RLOAD padp padn 100
-{KLU}.control
+{ACCURACY}{KLU}.control
 {control}.endc
 .end
 """
-    # An HBT operating point can fail under KLU (index 20 at tt on the unit cells), so the runs
-    # that wrote no table are run once more with the default solver. Any still missing fails.
+    # An HBT operating point can fail under KLU (index 20 at tt on the unit cells), and at fast
+    # devices, 100 C and the low supplies six of the top indices stopped on a timestep in bias_gen's
+    # idle servo under either solver with trapezoidal integration. The runs that wrote no table, or
+    # one that ends short of the stop time, are run once more with the default solver and Gear
+    # integration. Any still missing or short fails.
     before = cpu_seconds()
     try:
         deck.run(text, folder, "buffer")
     except spice.SimulationError as error:
-        missing = missing_runs(folder, len(pairs))
+        missing = missing_runs(folder, len(pairs), stop)
         if not missing or len(missing) == len(pairs):
             raise
-        print(f"buffer runs {missing} stopped under KLU ({error}); rerun with the default solver")
-        retry = text.replace(KLU, "").replace(control, settings([pairs[number] for number in missing],
-                                                                 stop, missing))
+        print(f"buffer runs {missing} stopped under KLU ({error}); "
+              "rerun with the default solver and Gear")
+        for number in missing:
+            (folder / f"pads_{number}.txt").unlink(missing_ok=True)
+        retry = text.replace(KLU, GEAR).replace(control, settings([pairs[number] for number in missing],
+                                                                   stop, missing))
         deck.run(retry, folder, "buffer_retry")
+        still = missing_runs(folder, len(pairs), stop)
+        if still:
+            raise spice.SimulationError(f"buffer runs {still} stopped again with Gear")
     cpu = cpu_seconds() - before
     values = boosts(folder, len(pairs), slow_start)
 

@@ -167,6 +167,22 @@ wrdata {table} v(out)
 """
 
 
+# The latch's decision edges still stop Gear at reltol 1e-4 on a rare draw (a follower at ff_cold in
+# one swing sample, after a change elsewhere in the netlist moved the draws). The same pass at
+# reltol 5e-5 or 2e-4, at a step limit of 1 or 0.5 ns, or with abstol 1e-13 ran through and gave
+# the same 29 decisions, so the stop is numerical and the retry moves no figure
+# (doc/failures/comparator_pass_stop.md).
+RETRY_RELTOL = 5e-5
+
+
+def retry_deck(text):
+    """The pass deck with the tighter tolerance of a retry."""
+    option = ".option method=gear rshunt=1e12 reltol=1e-4"
+    if text.count(option) != 1:
+        raise spice.SimulationError("the pass deck has no single option line to tighten")
+    return text.replace(option, f".option method=gear rshunt=1e12 reltol={RETRY_RELTOL:g}")
+
+
 def check_values(log):
     """The comparator's node voltages from the check line, by node."""
     lines = [line.split() for line in log.splitlines() if line.split()[:1] == ["check"]]
@@ -231,7 +247,14 @@ def measure_trips(header, netlist, folder, vdd, inputs, check=None, name="replic
         table = folder / f"{name}_{label}.txt"
         table.unlink(missing_ok=True)
         text = trip_deck(header, netlist, table, inputs, straight, crossed, check)
-        log, seconds = deck.run(text, folder, f"{name}_{label}")
+        try:
+            log, seconds = deck.run(text, folder, f"{name}_{label}")
+        except spice.SimulationError as error:
+            # A pass that ngspice stops is run once more with the tighter tolerance; a second stop fails.
+            print(f"# {name}_{label} stopped ({error}); rerun with reltol {RETRY_RELTOL:g}", file=sys.stderr)
+            table.unlink(missing_ok=True)
+            text = retry_deck(text)
+            log, seconds = deck.run(text, folder, f"{name}_{label}_retry")
         cpu.append(seconds)
         if check is not None:
             readings.append(check_values(log))

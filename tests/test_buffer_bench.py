@@ -94,3 +94,75 @@ def test_missing_runs_are_the_absent_or_empty_tables(tmp_path):
     (tmp_path / "pads_3.txt").write_text("0 1\n")
     assert buffer.missing_runs(tmp_path, 4) == [1, 2]
     assert buffer.missing_runs(tmp_path, 1) == []
+
+
+def test_missing_runs_take_a_table_short_of_the_stop(tmp_path):
+    # an aborted transient leaves a table that ends where it stopped
+    stop = 27e-9
+    (tmp_path / "pads_0.txt").write_text(f"0 0\n{stop / 2:.10e} 1\n{stop:.10e} 0\n")
+    (tmp_path / "pads_1.txt").write_text(f"0 0\n{3.114e-9:.10e} 1\n")
+    (tmp_path / "pads_2.txt").write_text(f"0 0\n{stop * (1 - 1e-6):.10e} 1\n")
+    (tmp_path / "pads_3.txt").write_text(f"0 0\n{stop:.10e} 1\n\n")
+    assert buffer.missing_runs(tmp_path, 4, stop) == [1, 2]
+    # without a stop time only absent or empty tables count
+    assert buffer.missing_runs(tmp_path, 4) == []
+
+
+def test_missing_runs_take_a_garbled_table(tmp_path):
+    (tmp_path / "pads_0.txt").write_text("0 0\nnot a number\n")
+    (tmp_path / "pads_1.txt").write_text("   \n\n")
+    assert buffer.missing_runs(tmp_path, 2, 27e-9) == [0, 1]
+
+
+def stopping_runs(stopped, stopped_again, retry_raises=True):
+    """A stand-in for deck.run: writes each run's table, short for the numbers that stop, and
+    raises as ngspice's log check does, but on the retry only if retry_raises."""
+    calls = []
+
+    def run(text, folder, name):
+        calls.append((name, text))
+        numbers = [int(line.split("pads_")[1].split(".")[0]) for line in text.splitlines()
+                   if line.startswith("wrdata ")]
+        short = stopped if name == "buffer" else stopped_again
+        _, _, stop = buffer.stimulus()
+        for number in numbers:
+            end = 3e-9 if number in short else stop
+            (Path(folder) / f"pads_{number}.txt").write_text(f"0 0\n{end:.10e} 1\n")
+        if any(number in short for number in numbers) and (name == "buffer" or retry_raises):
+            raise spice.SimulationError(f"{name}.sp: 'Timestep too small'")
+    return run, calls
+
+
+def run_main(monkeypatch, tmp_path, stopped, stopped_again, retry_raises=True):
+    run, calls = stopping_runs(stopped, stopped_again, retry_raises)
+    monkeypatch.setattr(buffer.deck, "environment", lambda: ("header.spice", "cells.spice", tmp_path))
+    monkeypatch.setattr(buffer.deck, "run", run)
+    monkeypatch.setattr(buffer, "boosts", lambda folder, count, slow_start: [0.1 * n for n in range(count)])
+    monkeypatch.setenv("SIGNOFF_VDD", "1.14")
+    monkeypatch.delenv("EMPH_CANDIDATES", raising=False)
+    return buffer.main(), calls
+
+
+def test_stopped_runs_are_rerun_with_gear_at_the_same_accuracy(monkeypatch, tmp_path):
+    code, calls = run_main(monkeypatch, tmp_path, {24, 29}, set())
+    assert code == 0
+    assert [name for name, _ in calls] == ["buffer", "buffer_retry"]
+    first, retry = calls[0][1], calls[1][1]
+    assert buffer.KLU in first and buffer.GEAR not in first
+    assert buffer.KLU not in retry and buffer.GEAR in retry
+    assert first.count(buffer.ACCURACY) == 1 and retry.count(buffer.ACCURACY) == 1
+    tables = [line for line in retry.splitlines() if line.startswith("wrdata ")]
+    assert tables == ["wrdata pads_24.txt v(padp)-v(padn)", "wrdata pads_29.txt v(padp)-v(padn)"]
+
+
+def test_runs_that_stop_again_fail_the_bench(monkeypatch, tmp_path):
+    with pytest.raises(spice.SimulationError, match="buffer_retry"):
+        run_main(monkeypatch, tmp_path, {24, 29}, {29})
+    # a short table fails even where the log check lets it through
+    with pytest.raises(spice.SimulationError, match=r"\[29\] stopped again"):
+        run_main(monkeypatch, tmp_path, {24, 29}, {29}, retry_raises=False)
+
+
+def test_every_run_stopped_fails_without_a_retry(monkeypatch, tmp_path):
+    with pytest.raises(spice.SimulationError):
+        run_main(monkeypatch, tmp_path, set(range(34)), set())

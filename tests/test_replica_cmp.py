@@ -316,6 +316,53 @@ def test_measure_trips_fails_on_a_missing_table(tmp_path, monkeypatch):
         replica_cmp.measure_trips("/h", "/n", tmp_path, 1.2, replica_cmp.nominal_inputs(2.5))
 
 
+def stopping_run(straight_trip_mv, crossed_trip_mv, runs, texts, stops):
+    """fake_run that raises as ngspice's exit does for the pass names in stops, once each or,
+    for a name listed twice, on its retry too."""
+    answer = fake_run(straight_trip_mv, crossed_trip_mv, runs)
+
+    def run(text, folder, name):
+        texts.append(text)
+        base = name.removesuffix("_retry")
+        if base in stops:
+            stops.remove(base)
+            runs.append(name)
+            raise spice.SimulationError(f"ngspice exited 1 on {name}.sp")
+        return answer(text, folder, name)
+    return run
+
+
+def test_a_stopped_pass_is_rerun_with_the_tighter_tolerance(tmp_path, monkeypatch):
+    runs, texts = [], []
+    monkeypatch.setattr(replica_cmp.deck, "run",
+                        stopping_run(-6.5, 2.5, runs, texts, ["replica_cmp_fine"]))
+    found, _, cpu = replica_cmp.measure_trips("/h", "/n", tmp_path, 1.2, replica_cmp.nominal_inputs(2.5))
+    assert runs == ["replica_cmp_coarse", "replica_cmp_fine", "replica_cmp_fine_retry"]
+    assert "reltol=1e-4" in texts[1] and "reltol=5e-05" not in texts[1]
+    assert "reltol=5e-05" in texts[2] and "reltol=1e-4" not in texts[2]
+    assert found["trip_straight"] * 1e3 == pytest.approx(-6.5)
+    assert found["trip_crossed"] * 1e3 == pytest.approx(2.5)
+    # the CPU of the pass that stopped is not known, and the two that ran are counted
+    assert cpu == pytest.approx(3.0)
+
+
+def test_a_pass_that_stops_twice_fails(tmp_path, monkeypatch):
+    runs, texts = [], []
+    monkeypatch.setattr(replica_cmp.deck, "run",
+                        stopping_run(-6.5, 2.5, runs, texts, ["replica_cmp_coarse", "replica_cmp_coarse"]))
+    with pytest.raises(spice.SimulationError, match="retry"):
+        replica_cmp.measure_trips("/h", "/n", tmp_path, 1.2, replica_cmp.nominal_inputs(2.5))
+
+
+def test_retry_deck_needs_the_single_option_line():
+    text = nominal_deck()
+    retried = replica_cmp.retry_deck(text)
+    assert retried.count("reltol=5e-05") == 1 and "reltol=1e-4" not in retried
+    assert retried.replace("reltol=5e-05", "reltol=1e-4") == text
+    with pytest.raises(spice.SimulationError):
+        replica_cmp.retry_deck(text.replace(".option method=gear", "* no option"))
+
+
 def test_read_out_fails_on_garbled_tables(tmp_path):
     table = tmp_path / "table.txt"
     with pytest.raises(spice.SimulationError):
