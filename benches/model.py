@@ -59,7 +59,16 @@ def window(grid, part):
 def serialiser(header, netlist, folder):
     table = folder / "tree.txt"
     text, bits, stop = decks.tree_deck(header, netlist, table)
-    simulate(text, folder, "tree")
+    try:
+        simulate(text, folder, "tree")
+    except spice.SimulationError as error:
+        # KLU found no operating point for the tree at slow MOS and npn13G2 with fast passives, on a
+        # singular matrix in one of the streams' rppd (doc/failures/model_tree_klu_start.md), so a
+        # tree deck that stops runs once more on the default solver; a second stop fails.
+        print(f"# tree stopped under KLU ({error}); rerun with the default solver", file=sys.stderr)
+        table.unlink(missing_ok=True)
+        text, bits, stop = decks.tree_deck(header, netlist, table, klu=False)
+        simulate(text, folder, "tree_default")
     time, serial = decks.read_tree(table)
     grid, values = on_grid(time, {"serial": serial}, stop)
     fit = (grid >= decks.TREE_FIRST + decks.TREE_SETTLE_BITS * UI)

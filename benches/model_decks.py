@@ -210,8 +210,9 @@ def tree_bits():
     return list(prbs.prbs7(8 * ((TREE_SETTLE_BITS + TREE_FIT_BITS + 8) // 8 + 3)))
 
 
-def tree_deck(header, netlist, table):
-    """8:1 tree at 10 Gb/s on PRBS7, loaded by stage 1; returns the deck, its bits and the stop time.
+def tree_deck(header, netlist, table, klu=True):
+    """8:1 tree at 10 Gb/s on PRBS7, loaded by stage 1, with KLU when klu; returns the deck, its bits
+    and the stop time.
 
     Output bit n leaves between TREE_FIRST + n UI and one UI later, plus the tree's delay.
     """
@@ -222,7 +223,8 @@ def tree_deck(header, netlist, table):
     lines += cml_tree.bench_lines(bits, TREE_LOAD)
     # KLU halved the run at tt with the earlier square-clock sources. Its operating point leaves the
     # latches in other states, which the settle bits flush (0.15 mV against the default solver then).
-    lines += ["", ".option klu", ".control", f"tran 1p {stop:.4e} 0 4p", "let serial = v(qp) - v(qn)",
+    lines += ["", ".option klu" if klu else "* default solver", ".control", f"tran 1p {stop:.4e} 0 4p",
+              "let serial = v(qp) - v(qn)",
               f"wrdata {table} serial", ".endc", ".end"]
     return "\n".join(lines) + "\n", bits, stop
 

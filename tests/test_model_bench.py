@@ -190,6 +190,41 @@ def test_tree_deck_solves_with_klu(tmp_path):
     assert stop == pytest.approx(decks.TREE_FIRST + (decks.TREE_SETTLE_BITS + decks.TREE_FIT_BITS + 2) * decks.UI)
 
 
+def test_tree_deck_on_the_default_solver(tmp_path):
+    with_klu, _, _ = decks.tree_deck(tmp_path / "h.spice", tmp_path / "n.spice", tmp_path / "t.txt")
+    text, _, _ = decks.tree_deck(tmp_path / "h.spice", tmp_path / "n.spice", tmp_path / "t.txt", klu=False)
+    assert ".option klu" not in text
+    assert text.replace("* default solver", ".option klu") == with_klu
+
+
+class Reached(Exception):
+    pass
+
+
+def test_a_stopped_tree_reruns_on_the_default_solver(tmp_path, monkeypatch):
+    runs = []
+
+    def simulate(text, folder, name):
+        runs.append((name, ".option klu" in text))
+        if name == "tree":
+            raise spice.SimulationError("ngspice exited 1 on tree.sp")
+        raise Reached
+
+    monkeypatch.setattr(bench, "simulate", simulate)
+    with pytest.raises(Reached):
+        bench.serialiser(tmp_path / "h.spice", tmp_path / "n.spice", tmp_path)
+    assert runs == [("tree", True), ("tree_default", False)]
+
+
+def test_a_tree_that_stops_twice_fails(tmp_path, monkeypatch):
+    def simulate(text, folder, name):
+        raise spice.SimulationError(f"ngspice exited 1 on {name}.sp")
+
+    monkeypatch.setattr(bench, "simulate", simulate)
+    with pytest.raises(spice.SimulationError, match="tree_default"):
+        bench.serialiser(tmp_path / "h.spice", tmp_path / "n.spice", tmp_path)
+
+
 def test_read_record_refuses_a_short_table(tmp_path):
     table = tmp_path / "rec.txt"
     table.write_text("0 1 0 2\n1e-12 1 1e-12 2\n")
