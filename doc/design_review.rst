@@ -404,18 +404,27 @@ Findings of the loop and lane runs
      - device rule at a crossing
      - clk_ef's follower tails (cml_tree at 0.408 V). The timestep stops at fast MOS, 100 °C and low
        supply were numerical, on idle devices, and cml_tree and buffer_tt now integrate with Gear.
+       Stage 1's tail as six units at 1 mA (95ec50c) for the stage 1 pair at fast npn13G2 with
+       slow passives.
      - Every block's shortest bench at the three crossings (``doc/crossed_corners.md``, commit
        6ac552c). rl reads 9.71 and 9.75 dB at two crossings and the replica's current match misses,
        both rows already pending at the locked corners. On the reworked trees (commit 8634fe8)
        cmos_tree passes at all three crossings and every margin row is met there, while cml_tree,
        which now checks its stage 1 load too, reads 0.5004 V of internal Vbc on the tx_predriver input
        pair at ff_cold_slowpassives, a fast npn13G2 with slow passives that no locked corner combines
-       (pending ``crossed-predriver-vbc``, ``doc/failures/predriver_vbc_fast_npn_slow_passives.md``).
+       (then pending ``crossed-predriver-vbc``, ``doc/failures/predriver_vbc_fast_npn_slow_passives.md``).
        ``make crossed`` on commit 3e5702e, through signoff with the crossings as corners of
        ``benches/crossed_corners.toml``, still reads 0.5005 V there. Four benches stopped at
        ff_hot_lowsupply for numerical reasons (replica, swing and stress_stage4 without an operating
        point, stress_enable on a timestep), and their starts and tolerance are mended in the
        benches (``doc/failures/crossing_ff_hot_starts.md``, ``doc/failures/bias_enable_timestep.md``).
+       On 95ec50c stage 1's tail is six units at 1 mA that follow the rppd ratio, and ``make
+       crossed`` reads 0.4544 V on the pair, held since by the row ``serialiser_internal_vbc``. The
+       moved mismatch draws put one swing sample at ff_cold_slowpassives at 664.95 mVppd (pending
+       ``crossed-swing``) and stopped one comparator pass at ff_cold, now retried. The buffer bench
+       stopped at ff_hot_lowsupply and its boosts proved to move about 0.1 dB with the integration
+       tolerance, now held at reltol 1e-4 and trtol 1 (``doc/failures/buffer_boost_accuracy.md``),
+       and the lane ran at all three crossings with 0 of 128 bits in error.
 
 Output stage budget review
 --------------------------

@@ -110,6 +110,12 @@ Runs named below:
 | drift ramp span and supply step (model) | 100 °C, 5% | 100 °C, 5% | 100 °C, 5% | 100 °C, 5% | at least 100 °C and 5% |
 | logic bench failures, cases, unknown outputs after reset (logic, RTL in Icarus against the plant) | 0, 31, 0 | | | | 0, at least 6, 0 |
 
+The buffer rows in the table are from the bench's earlier tolerances. Since then stage 1's tail is
+six units (95ec50c) and the buffer bench runs at reltol 1e-4 and trtol 1 (fae7ee5), and hand runs
+of fae7ee5 (`signoff sim ... buffer --corner ...`, one ngspice thread each, schematic) read the
+boost at indices 0 and 31 as -0.2307 and 7.2884 dB at tt, -0.6483 and 6.5499 dB at ss_hot, -0.3624
+and 7.0766 dB at ss_cold and -0.031 and 7.6206 dB at ff_cold, with steps of 0.110 to 0.421 dB.
+
 Figures without a tag are from the (CI) run. Every lane and tree figure comes from the lane's own
 bench sources (sine CML clocks, CMOS clocks with 60 ps edges, the package path on each supply), and
 the margins are the project's own rows at all four corners (section Bench sources and serialiser
@@ -173,12 +179,16 @@ The crossed corners put the device families of the kit against each other where 
 move them together (slow MOS and npn13G2 with fast passives at 0 °C, fast everything at 100 °C on the
 low supplies, fast MOS and npn13G2 with slow passives at 0 °C). `make crossed` runs each block's
 shortest bench there, outside CI, and `doc/crossed_corners.md` holds the results. On the schematic
-of commit 3e5702e every block works at every crossing once three bench starts and one bench's
-tolerance were mended. One limit is missed. The stage 1 input pair of the CML tree bench reads
-0.5005 V of internal Vbc with fast npn13G2 and slow rppd (`crossed-predriver-vbc` in
-`signoff/pending`). The calibrated swing stays within its row at every crossing, by 1.3 mVppd at
-the bottom (541.3 mVppd, slow MOS with fast passives), and the lane carried 0 of 128 bits in error
-at both cold crossings.
+of commit 95ec50c every block works at every crossing, and the lane carried 0 of 128 bits in error
+at all three (runs of 95ec50c to a4dee0d). The stage 1 input pair, which read 0.5005 V of internal
+Vbc with fast npn13G2 and slow rppd on 3e5702e, reads 0.4544 V since its tail became six units that
+follow the rppd ratio, and the CML tree bench's largest internal Vbc is now the row
+`serialiser_internal_vbc`. One swing sample of eight at that crossing calibrates to 664.95 mVppd,
+above the 660 mVppd row (`crossed-swing` in `signoff/pending`). The new stage 1 devices moved every
+mismatch draw after them, which also stopped one comparator trip pass at ff_cold and is now retried
+at a tighter tolerance, and the buffer bench's stops at fast devices and 100 °C showed that its
+boosts moved by about 0.1 dB with the integration tolerance, which it now holds tighter
+(`doc/failures/buffer_boost_accuracy.md`).
 
 Each bench has a CPU budget at each corner, set so that the whole check (every bench at every
 corner, 8 mismatch samples of the swing bench at each corner, and the faults) fits 30 minutes on
@@ -191,7 +201,7 @@ that, and otherwise it is the run's wall time, which is close to its CPU on a ma
 |---|---|---|---|
 | lane | loop characterisation and training on the corner's plant, two partial operating points, the whole operating point and the 25.6 ns lane transient (KLU, 5 ps step limit), with the model's data-path fit through the DACs at the trained codes in a second process beside it | 600 at tt, ss_cold and ff_cold, 1500 at ss_hot | 1283 s at tt (lane process 796 s, fit 488 s), 1257 and 1188 s at ss_cold and ff_cold, 2760 s at ss_hot (2273 and 486 s, over budget) |
 | model | loop characterisation at 0, 27 and 100 °C from the check point's start, training, and one drift run per in-range supply step and ramp end | 120, 180 at ss_hot | 483 s at tt, 429 s at ss_hot, 312 and 277 s at ss_cold and ff_cold (over budget) |
-| buffer | 32 indices in double mode and two codes of path A alone, 1010 at 10 Gb/s and at 100 Mb/s, runs stopped under KLU rerun without it | 400 | 731 s at tt, 576 to 609 s at the other corners (over budget) |
+| buffer | 32 indices in double mode and two codes of path A alone, 1010 at 10 Gb/s and at 100 Mb/s, at reltol 1e-4 and trtol 1 since fae7ee5, runs that stop rerun under Gear | 400 | 731 s at tt, 576 to 609 s at the other corners (over budget); at the tighter tolerances 418 to 540 s at the four corners in hand runs of fae7ee5 on an 8-core machine with 5 to 8 runs at once |
 | swing | per sample: nominal start, loop characterisation, the comparator's trip search on the same circuit, training of the real logic, the two levels as operating points | 90 a sample, 240 at ss_hot | 91 to 166 s a sample at tt, 89 to 136 s at ss_cold, 74 to 115 s at ff_cold, 116 to 162 s at ss_hot (over budget at the cold corners and tt) |
 | cmos_tree | 32:8 tree, lvl_up and the 8:4 stage on the lane's sources from two partial operating points, 33 ns | 360 | 399 s at tt, 428 and 420 s at ss_cold and ff_cold, 727 s at ss_hot (over budget) |
 | cml_tree | 8:1 tree from lvl_up streams into stage 1, 18.6 ns | 180 | 167 s at tt, 241 and 205 s, 216 s at ss_hot (over budget at ss_cold and ff_cold) |

@@ -57,6 +57,100 @@ make crossed CROSSED_JOBS=7
 
 ## Results
 
+Every figure below is from the schematic (no block is drawn yet), one ngspice thread a run, on
+2026-12-23. The 13 shortest benches come from one `make crossed CROSSED_JOBS=4` run on the tree of
+commit 95ec50c, which gave stage 1 six tail units (below). The buffer, model and lane runs are
+`signoff sim benches/crossed_corners.toml BENCH --corner ...` on the commit named in the table;
+95ec50c, fae7ee5 and a4dee0d hold the same circuits and differ in bench tolerances and restarts,
+which move no figure of a run that went through without them (the notes on the buffer boost
+against the integration tolerance, the comparator pass stop and the model's tree deck). A limit is
+the specification's where the lane holds a row on the figure, and otherwise the last column gives
+the bench's own check and says so. A block is taken to work when its bench exits with 0.
+
+| Bench | ss_cold_fastpassives | ff_hot_lowsupply | ff_cold_slowpassives | Held to |
+|---|---|---|---|---|
+| pad | 206.4 fF | 213.3 fF | 207.1 fF | row, at least 200 fF |
+| rl | 9.662 dB, 92.5 Ω at DC, 462.2 fF a pad at 5 GHz | 10.115 dB, 94.6 Ω, 433.1 fF | 9.855 dB, 113.1 Ω, 409.2 fF | row, at least 10 dB, missed at two crossings (open at the locked corners too) |
+| stress_supply | 0.6465 V largest lv terminal voltage | 0.7122 V | 0.8149 V | row, at most 1.32 V |
+| stress_enable | 1.1464 V lv, bias_gen npn Vce 1.393 V, 1.5553 V through power-up | 1.1436 V, 1.2499 V, 1.4324 V | 1.2638 V, 1.4259 V, 1.5258 V | row, at most 1.32 V; bench, npn Vce at most 1.6 V and no kit warning |
+| swing_dac | main 3.711, 6.152 and 8.533 mA at codes 0, 64 and 127, carry steps 0.61 to 0.68%, main over eight replica tails -0.16% at worst | 3.756, 6.206, 8.607 mA, steps 0.61 to 0.63%, -0.08% | 3.706, 6.137, 8.528 mA, steps 0.62 to 0.65%, -0.02% | no row |
+| emph_dac | full scale 0.704 and floor 0.0186 of the main tail, 0.0186 with en low, steps 1.94 to 2.40% | 0.672, 0.0199, 0.0217 with en low, steps 1.81 to 2.21% | 0.574, 0.0147, 0.0148, steps 1.66 to 1.89% | no row |
+| replica | main over eight replica +1.27%, reference drop 2.38% above the replica output | +1.08%, 3.32% above | -2.44%, 16.8% below | design review target 0.5%, missed as at the locked corners (`replica-current-match`) |
+| replica_cmp, 8 samples | comparator offset -4.5 to +3.5 mV | -12.5 to +9.5 mV | -13.5 to +9.0 mV | row, within 20 mV |
+| swing, 8 samples | 546.46 to 572.27 mVppd, codes 66 to 74 trained by the real logic | 549.94 to 591.30 mVppd, codes 68 to 77 | 632.61 to 664.95 mVppd, codes 35 to 41; sample 8 above the row | row, 540 to 660 mVppd, missed by one sample at ff_cold_slowpassives (`crossed-swing`) |
+| cmos_tree | 0 of 256 bits in error, 0 glitches | 0 of 256, 0 | 0 of 256, 0 | margin rows, all met; bench, 0 errors, Vce 1.6 V, Vbc 0.5 V, 1.32 V on sg13_lv |
+| cml_tree | 0 of 140 bits in error, 499.2 mVppd, npn Vce 1.469 V, internal Vbc 0.4096 V | 0 of 140, 478.7 mVppd, 1.3354 V, 0.3468 V | 0 of 140, 659.8 mVppd, 1.4725 V, 0.4544 V on the tx_predriver input pair (xpre.xqp3) | margin rows, all met; row `serialiser_internal_vbc`, at most 0.5 V |
+| buffer_tt | swing 379.9 mVppd on bias_gen's own lines (no DAC, uncalibrated), boost 8.20 dB, 86.3 mA | 370.9 mVppd, 8.15 dB, 91.0 mA | 556.3 mVppd, 10.49 dB, 106.8 mA | no row |
+| stress_stage4 | bound 629.7 mVppd, stage 4 internal Vbc 0.370 V, Vce 1.540 V, steering 0.849, compression 0.54 dB, 0 other devices | bound 637.1 mVppd, 0.5734 V, 1.228 V, 0.765, 0.46 dB, 0 other devices | bound 727.2 mVppd, 0.7146 V, 1.462 V, 0.902, 0.63 dB, 0 other devices (stage 1 pair at 0.451 V) | rows; internal Vbc missed at two crossings and steering at one (open at the locked corners too) |
+| buffer, 32 indices of double mode (fae7ee5) | boost -0.3336 to 6.6027 dB, steps 0.1132 to 0.3677 dB | -0.3747 to 6.7002 dB, steps 0.1209 to 0.3638 dB | -0.1039 to 7.7700 dB, steps 0.0931 to 0.4622 dB | rows; the greatest boost misses 8 dB as at the locked corners |
+| model (95ec50c) | swing drift 3.57%, trained code 69, balance codes 68.1, 72.5 and 86.6 at 0, 27 and 100 °C, 0 of 4 runs with loop_fault | 3.71%, 70, 51.0, 55.9 and 69.6, 0 of 4 | 2.09%, 37, 36.4, 39.8 and 49.4, 0 of 4 | rows, swing drift at most 5%, ramp 100 °C and step 5% |
+
+The lane ran at all three crossings, on a4dee0d at ss_cold_fastpassives, fae7ee5 at
+ff_cold_slowpassives and 95ec50c at ff_hot_lowsupply. It carried 0 of 128 bits in error at the
+expected latency of 53 bits at each, with the codes that the real logic trained on each crossing's
+plant (69, 37 and 70):
+
+| Lane | ss_cold_fastpassives | ff_hot_lowsupply | ff_cold_slowpassives | Held to |
+|---|---|---|---|---|
+| far-end eye height and width | 218.56 mV, 0.737 UI | 233.66 mV, 0.768 UI | 281.11 mV, 0.681 UI | rows, 150 mV and 0.6 UI; the 0.7 UI stretch is missed at ff_cold_slowpassives |
+| energy | 33.96 pJ/bit | 35.82 pJ/bit | 42.00 pJ/bit | row, 50 pJ/bit |
+| model eye height against the transistor eye | 3.18% | 4.57% | 4.90% | row, at most 20% |
+| devices past the lane's limits | 0 | 0 | 0 | row, 0 |
+| CPU, lane process and model fit | 300 and 174 s | 879 and 151 s | 313 and 174 s | none |
+
+128 bits prove no low error rate. The lane's safe-operating count holds the kit's npn13G2 warnings
+and the sg13_lv terminals and no internal Vbc; the CML tree bench above holds that.
+
+## What failed
+
+On the tree of commit 95ec50c two things missed at a crossing that the locked corners do not
+show, and three benches stopped. The return loss and the stage 4 rows also miss at crossings, as
+they do at the locked corners (their own rows in `signoff/pending`).
+
+- The stage 1 input pair passed 0.5 V of internal Vbc at ff_cold_slowpassives on 3e5702e (0.5005 V,
+  below). Its tail was the bias line less a Vbe across 50 Ω, with only 0.10 V of the line's 0.25 V
+  across the resistor and a third of that resistor in contacts, so it ran 24% above tt where slow
+  rppd met a fast npn13G2. 95ec50c splits it into six units at 1 mA with 145 Ω each, which follow
+  IREF times the rppd ratio more closely, and the pair reads 0.4544 V there. The locked corners'
+  cml_tree largest internal Vbc moved from 0.4533 to 0.4545 V at ss_cold, and the buffer's least
+  boost at ff_cold from -0.0148 to -0.0125 dB at the bench's old tolerances. The case is kept as
+  the row `serialiser_internal_vbc` on the CML tree bench at every corner (see the note on the
+  stage 1 input pair past 0.5 V of internal Vbc at fast npn with slow passives).
+- The calibrated swing at ff_cold_slowpassives reads 664.95 mVppd in sample 8, 4.95 mVppd above
+  the row. The six new devices moved the mismatch draws of every device after them in the netlist,
+  and the same 8 seeds read 628.10 to 659.49 mVppd on 9ff5f8a. The row passes on centring there as
+  at the locked corners, with the random part of the calibration over its budget
+  (`replica-current-match`), and the case is listed as `crossed-swing`.
+- The buffer bench stopped at ff_hot_lowsupply: six of its 34 transients ended on "timestep too
+  small" in bias_gen's reference and servo, whose nodes stay flat, and its retry did not see the
+  truncated tables. Gear integration then read 0.15 to 0.17 dB more boost than the trapezoidal
+  runs, which showed that the bench's default tolerances set its boost figures to about 0.1 dB.
+  The bench now runs at reltol 1e-4 and trtol 1, within 0.005 dB of 1 ps steps, and retries a
+  missing or short run under Gear (fae7ee5; see the note on the buffer boost against the
+  integration tolerance). All 34 runs at ff_hot_lowsupply then went through without a retry.
+- The lane's model fit at ss_cold_fastpassives found no operating point for its tree deck under
+  KLU on fae7ee5, and a tree deck that stops now reruns on the default solver (a4dee0d; see the
+  note on the model's tree deck without an operating point under KLU).
+- At a locked corner, the new draws also stopped the comparator's fine trip pass of swing sample 7
+  at ff_cold on "timestep too small". The pass took the same decisions at five other tolerances,
+  and a pass that stops is now run once more at reltol 5e-5 (fae7ee5; see the note on the
+  comparator trip pass stop). With it the 8 ff_cold samples read 563.49 to 598.15 mVppd, and the
+  other 7 samples read the same as without it.
+
+Several runs work and miss nothing they are held to, but stand out:
+
+- The calibrated swing at ss_cold_fastpassives reaches down to 546.46 mVppd, 6.5 mVppd inside the
+  540 mVppd row, with the code at 66 to 74 where the locked corners train to 45 to 73.
+- The replica's reference drop sits 16.8% below the replica output at ff_cold_slowpassives, and the
+  loop takes that up in the code (above).
+- emph_dac at ff_hot_lowsupply gives a little more emphasis current with en low (0.0217 of the main
+  tail) than at code 0 (0.0199), as on earlier trees. The other crossings read the same floor both
+  ways.
+- stress_enable reaches 1.5553 V of Vce on a bias_gen npn through power-up at
+  ss_cold_fastpassives, 45 mV under the kit's 1.6 V.
+
+## The run on 3e5702e
+
 Every figure below is from the schematic (no block is drawn yet), from one `make crossed
 CROSSED_JOBS=7` run on the tree of commit 3e5702e on 2026-12-23, one ngspice thread a run. A limit
 is the specification's where the lane holds a row on the figure. Where there is none, the last
@@ -89,7 +183,7 @@ count was 0 at both. It counts the kit's own npn13G2 warnings and sg13_lv termin
 internal Vbc, so it does not see the stage 1 pair above. The 0.7 UI stretch row on eye width
 missed at ff_cold_slowpassives (it gates nothing).
 
-## What failed
+### What failed on 3e5702e
 
 On the tree of commit 3e5702e one block misses a limit it is held to at a crossing, and four
 benches stopped at ff_hot_lowsupply. The return loss and the stage 4 rows also miss at crossings,
@@ -101,8 +195,9 @@ as they do at the locked corners.
   fast npn13G2. bias_gen's line for stage 1 then gives a unit tail 0.978 mA, against 0.902 mA at
   most at the locked corners, while the stage's loads are at their highest. A sixth input device
   per side brought it to 0.4782 V, but moved the buffer's least boost at ff_cold from -0.0148 to
-  +0.0117 dB, past its row, so it is not on the tree. The case stays listed as `crossed-predriver-vbc` in `signoff/pending` (see the note
-  on the stage 1 input pair past 0.5 V of internal Vbc at fast npn with slow passives).
+  +0.0117 dB, past its row, so it was not kept. The case was listed as `crossed-predriver-vbc` in
+  `signoff/pending` until the fix of 95ec50c (above, and the note on the stage 1 input pair past
+  0.5 V of internal Vbc at fast npn with slow passives).
 - stress_enable stopped at ff_hot_lowsupply on "timestep too small" at 463.9 ns of its vdd-first
   power-up, on the unit tail of ibias3, after a NaN in the kit's self-heating limiter. The circuit
   was settling smoothly there. The stop was numerical, and the bench now integrates with reltol
@@ -137,7 +232,7 @@ Several runs work and miss nothing they are held to, but stand out:
 
 
 
-## After the mends
+### After the mends
 
 The mends change benches and no circuit. Each changed bench was run before and after at locked
 corners (replica, stress_stage4 and stress_enable at all four, swing without samples at tt and
@@ -175,7 +270,8 @@ its output there, and reads 16.8% below now. On 8634fe8 the tx_predriver's input
 
 ## What was not run
 
-- model and buffer were not run at any crossing, and the lane not at ff_hot_lowsupply. They are
-  the long benches, and each of their blocks has a shorter one above.
 - channel was not run, because it holds no kit device.
 - No crossing was run at typical MOS with the passives or the npn13G2 alone at a corner.
+- The locked corners were not run whole on the new trees here; the buffer ran at all four, the
+  swing with its samples at all four and cml_tree at ss_cold, and the rest is left to the whole
+  check.

@@ -51,10 +51,48 @@ while the 100 Mb/s one stayed at 415.46 mV. At tt, ss_hot and ss_cold it read -0
 schematic (`signoff sim signoff/lane.toml buffer --corner ...` and `signoff sim
 benches/crossed_corners.toml cml_tree --corner ...`), and the change is not on the tree.
 
-**Status.** Open, and the circuit is unchanged. On commit 3e5702e the crossing still reads 0.5005 V
-(xpre.xqp1, the `make crossed` run recorded in the crossed corners document), and the stress_stage4 bench reads
-0.497 V on the same pair there with stage 4 at its top emphasis index. A few tens of millivolts
-would give it a margin. The sixth device gives them, but only together with a change that brings
-the least boost at ff_cold back under 0 dB. Lowering the input's high level instead, with a
-common-mode drop in the final selector, would move the same millivolts onto that selector's own data
-pair, which is already the tree's worst device at ss_cold (0.4533 V).
+**Status before the fix.** On commit 3e5702e the crossing still read 0.5005 V (xpre.xqp1, the
+`make crossed` run recorded in the crossed corners document), and the stress_stage4 bench read
+0.497 V on the same pair there with stage 4 at its top emphasis index. Lowering the input's high
+level instead, with a common-mode drop in the final selector, would move the same millivolts onto
+that selector's own data pair, which is already the tree's worst device at ss_cold (0.4533 V).
+
+**Why the tail ran high.** The stage 1 tail is the line less a Vbe across its own rppd, and the line
+sits at Vbe(50 uA) plus IREF times the 5 kOhm reference. With three tails at 2 mA, the tail
+resistor (50 Ohm) saw only 0.10 V of the 0.25 V, after 0.095 V of Vbe at forty times the reference
+density and about 0.054 V of emitter and base drop, and 17.5 Ohm of the 50 were the contacts, which
+do not follow the rppd corner. So the tail rose with slow rppd where IREF times the ratio would not
+move, and the npn13G2 corner moved the ohmic drop. A dc operating point of bias_gen and
+tx_predriver alone, the pair fully steered, put 5.88 mA through the pair at tt and 7.33 mA at
+ff_cold_slowpassives (24% over), against 6.02 and 6.17 mA at ss_cold and ff_cold.
+
+**Fix.** Six tails at 1 mA, each with 145 Ohm of rppd (w=4u l=1.96u) and 160 Ohm of collector
+resistor (commit 95ec50c). The Vbe and ohmic terms fall to about 0.10 V of the 0.25 V and the contacts
+to 12% of the resistor. The same dc operating point gives 5.90 mA at tt and 6.65 mA at the crossing
+(13% over), 6.10 and 6.01 mA at ss_cold and ff_cold and 5.59 mA at ss_hot (5.39 mA before). The
+benches, on the schematic of commit 95ec50c:
+
+| Run | Before (3e5702e) | After (95ec50c) |
+|---|---|---|
+| cml_tree at ff_cold_slowpassives, largest internal Vbc | 0.5005 V, xpre.xqp1, exit 1 | 0.4544 V, xpre.xqp3 |
+| cml_tree at ss_cold, largest internal Vbc | 0.4533 V on the final selector, in the run of the attempt above, which leaves the tree as it was | 0.4545 V on the final selector |
+| stress_stage4 at ff_cold_slowpassives, stage 1 pair | 0.497 V | 0.451 V |
+| buffer, least boost at tt, ss_hot, ss_cold, ff_cold | -0.22, -0.54, -0.29, -0.0148 dB | -0.2109, -0.5288, -0.2928, -0.0125 dB |
+| buffer, greatest boost at tt, ss_hot, ss_cold, ff_cold | 7.24, 6.43, 7.01, 7.58 dB | 7.2214, 6.5091, 7.0127, 7.5185 dB |
+
+The "before" boosts at tt, ss_hot and ss_cold are from the CI run of d9a8179, which held the same
+stage 1, and the ff_cold least boost from the hand run on 3e5702e above. The after runs are
+`signoff sim signoff/lane.toml buffer --corner ...`, `signoff sim benches/crossed_corners.toml
+cml_tree --corner ff_cold_slowpassives` and `... stress_stage4 --corner ff_cold_slowpassives`, and
+`signoff sim signoff/lane.toml cml_tree --corner ss_cold`, one ngspice thread each. The
+greatest boost, already short of 8 dB at every corner, lost 0.06 dB at ff_cold and gained 0.08 dB at
+ss_hot, as the stage 1 current moved there. The least boost at ff_cold keeps 0.0125 dB under its
+0 dB, as thin a margin as before. The case stays in CI as the row
+`serialiser_internal_vbc`, the CML tree bench's largest internal Vbc, which `make crossed` prints
+at every crossing.
+
+**Status.** Fixed on 95ec50c. `make crossed` on that commit reads 0.4544 V at
+ff_cold_slowpassives and 0.4096 and 0.3468 V at the other two crossings (the crossed corners
+document). The buffer bench has since moved to tighter integration tolerances (fae7ee5), at which
+the least boost at ff_cold reads -0.031 dB (the note on the buffer boost against the integration
+tolerance).
