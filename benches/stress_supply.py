@@ -115,29 +115,60 @@ def supplies():
         raise measure.MeasureError(f"supply values missing from the environment: {error}")
 
 
-def static(header, netlist, folder, devices):
-    """Operating points in each supply state, which reach the level a floating node settles to."""
+# A state whose operating point the default solver does not find is solved once more under KLU.
+# At ss_hot the state with vdd and IREF up and en low failed after gmin and source stepping on
+# commit a4dee0d, where KLU solved it alone; the same state reached by a temperature sweep from
+# 27 C read the same terminal voltages within 0.1 mV (doc/failures/stress_supply_state_op.md).
+RETRY_OPTION = ".option klu\n"
+
+
+def missing_states(tables):
+    """Indices of the states whose table is missing or empty."""
+    return [index for index, table in enumerate(tables)
+            if not Path(table).is_file() or not Path(table).read_text().strip()]
+
+
+def static_deck(header, netlist, folder, devices, indices, extra=""):
+    """The operating point deck of the states at indices, and each state's table."""
     names, lets = pair_expressions(devices)
     vcc, vdd = supplies()
     control = ""
-    tables = []
-    for index, (vcc_on, vdd_on, iref_on, en_on) in enumerate(STATES):
+    tables = {}
+    for index in indices:
+        vcc_on, vdd_on, iref_on, en_on = STATES[index]
         if en_on and not vdd_on:
             raise measure.MeasureError("en cannot be high with vdd down")
         table = folder / f"stress_supply_state{index}.txt"
-        tables.append(table)
+        table.unlink(missing_ok=True)
+        tables[index] = table
         control += (f"alter VCCB dc = {vcc_on * vcc}\nalter VDD dc = {vdd_on * vdd}\n"
                     f"alter IREF dc = {iref_on * REFERENCE:.4e}\nalter VEN dc = {en_on * vdd}\nop\n"
                     + "\n".join(lets) + f"\nwrdata {table} {' '.join(names)}\n")
-    text = deck.buffer_deck(header, netlist, [(1, 1e-9)], 1e-9, control=control, lines=deck.bias_gen_lines())
+    text = deck.buffer_deck(header, netlist, [(1, 1e-9)], 1e-9, control=control, lines=deck.bias_gen_lines(),
+                            extra=extra)
     text = deck.swap(text, ".tran", "* .tran")
     text = deck.swap(text, "VCCR vccr 0 {vcc}", "VCCR vccr vccb 0")
     text = deck.swap(text, "VTP tp 0 {vcc}", "VTP tp vccb 0")
     text = deck.swap(text, "VTN tn 0 {vcc}", "VTN tn vccb 0")
-    deck.run(text, folder, "stress_supply_static")
+    return text, tables
+
+
+def static(header, netlist, folder, devices):
+    """Operating points in each supply state, which reach the level a floating node settles to."""
+    names, _ = pair_expressions(devices)
+    text, tables = static_deck(header, netlist, folder, devices, range(len(STATES)))
+    try:
+        deck.run(text, folder, "stress_supply_static")
+    except spice.SimulationError as error:
+        missing = missing_states([tables[index] for index in range(len(STATES))])
+        if not missing or len(missing) == len(STATES):
+            raise
+        print(f"# supply states {missing} without an operating point ({error}); rerun under KLU", file=sys.stderr)
+        retry, _ = static_deck(header, netlist, folder, devices, missing, extra=RETRY_OPTION)
+        deck.run(retry, folder, "stress_supply_static_retry")
     results = []
-    for table in tables:
-        _, columns = spice.read_wrdata(table, len(names))
+    for index in range(len(STATES)):
+        _, columns = spice.read_wrdata(tables[index], len(names))
         results.append(worst(columns))
     return results
 

@@ -148,3 +148,67 @@ def test_sequenced_refuses_an_order_without_every_ramp_or_en_ahead_of_vdd():
         stress_supply.sequenced(SUPPLY_DECK, {"vcc": 0.0, "vdd": 1e-6, "iref": 1e-6, "en": 0.0})
     with pytest.raises(spice.SimulationError):
         stress_supply.sequenced(SUPPLY_DECK.replace("VEN en 0 {vdd}\n", ""), stress_supply.ORDERS["vcc_first"])
+
+
+# operating points of the supply states, with a stand-in for ngspice
+
+DEVICES = [("xdrv.xm4", "xdrv.tail4", "ibias4", "0", "0")]
+
+
+def state_runs(monkeypatch, tmp_path, fails, fails_again=()):
+    """Run static() with deck.run writing each state's table but for the indices that fail."""
+    runs = []
+    monkeypatch.setenv("SIGNOFF_VCC", "2.375")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.14")
+
+    def run(text, folder, name):
+        runs.append((name, text))
+        failing = fails if name == "stress_supply_static" else fails_again
+        tables = [line.split()[1] for line in text.splitlines() if line.startswith("wrdata ")]
+        stopped = False
+        for table in tables:
+            index = int(Path(table).name.removeprefix("stress_supply_state").split(".")[0])
+            if index in failing:
+                stopped = True
+                continue
+            # one pair, at 0.1 V per state index, so each table is told apart
+            Path(table).write_text(f" 0 {0.1 * (index + 1):.4f}\n")
+        if stopped:
+            raise spice.SimulationError(f"ngspice exited 1 on {name}.sp")
+        return "", 1.0
+
+    monkeypatch.setattr(stress_supply.deck, "run", run)
+    monkeypatch.setattr(stress_supply, "pair_expressions", lambda devices: (["pair0"], ["let pair0 = v(a) - v(b)"]))
+    return runs
+
+
+def test_a_state_without_an_operating_point_is_solved_under_klu(monkeypatch, tmp_path):
+    runs = state_runs(monkeypatch, tmp_path, {3})
+    states = stress_supply.static("h.spice", "n.spice", tmp_path, DEVICES)
+    assert states == pytest.approx([0.1 * (index + 1) for index in range(len(stress_supply.STATES))])
+    assert [name for name, _ in runs] == ["stress_supply_static", "stress_supply_static_retry"]
+    first, retry = runs[0][1], runs[1][1]
+    assert stress_supply.RETRY_OPTION not in first and stress_supply.RETRY_OPTION in retry
+    assert [line for line in retry.splitlines() if line.startswith("wrdata ")] == \
+        [f"wrdata {tmp_path / 'stress_supply_state3.txt'} pair0"]
+    # the retry solves the failed state's own supplies
+    vcc_on, vdd_on, iref_on, en_on = stress_supply.STATES[3]
+    assert f"alter IREF dc = {iref_on * stress_supply.REFERENCE:.4e}" in retry
+    assert f"alter VEN dc = {en_on * 1.14}" in retry
+
+
+def test_a_state_that_fails_twice_or_every_state_failing_fails(monkeypatch, tmp_path):
+    state_runs(monkeypatch, tmp_path, {3}, {3})
+    with pytest.raises(spice.SimulationError):
+        stress_supply.static("h.spice", "n.spice", tmp_path, DEVICES)
+    state_runs(monkeypatch, tmp_path, set(range(len(stress_supply.STATES))))
+    with pytest.raises(spice.SimulationError, match="stress_supply_static.sp"):
+        stress_supply.static("h.spice", "n.spice", tmp_path, DEVICES)
+
+
+def test_tables_of_an_earlier_run_do_not_stand_in(monkeypatch, tmp_path):
+    for index in range(len(stress_supply.STATES)):
+        (tmp_path / f"stress_supply_state{index}.txt").write_text(" 0 9.9\n")
+    state_runs(monkeypatch, tmp_path, {2}, {2})
+    with pytest.raises(spice.SimulationError):
+        stress_supply.static("h.spice", "n.spice", tmp_path, DEVICES)

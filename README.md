@@ -207,7 +207,7 @@ that, and otherwise it is the run's wall time, which is close to its CPU on a ma
 | cml_tree | 8:1 tree from lvl_up streams into stage 1, 18.6 ns | 180 | 167 s at tt, 241 and 205 s, 216 s at ss_hot (over budget at ss_cold and ff_cold) |
 | stress_stage4 | nominal loop characterisation for the swing bound, then cml_sel, stage 1, tx_driver and bias_gen at the top emphasis index at that bound | 240 | 389 s at tt, 396 s at ss_hot, 387 s at ss_cold, 344 s at ff_cold (over budget) |
 | stress_enable | bias_gen with its loads, en low then high, both supply orders, every kit warning logged, every corner | 180 | 212 to 222 s (over budget) |
-| stress_supply | tx_driver and bias_gen in seven supply, IREF and en states and three power-up orders, every corner | 60 | 62 to 67 s, 171 s at ss_hot (over budget) |
+| stress_supply | tx_driver and bias_gen in seven supply, IREF and en states and three power-up orders, every corner, states without an operating point solved again under KLU | 60 | 62 to 67 s, 171 s at ss_hot (over budget); in the clean-clone CI run of ada2cde one ss_hot state failed after 12.7 minutes of gmin and source stepping, and the KLU retry came after it |
 | rl | ac of cml_sel, stage 1, tx_driver, bias_gen and pads, 10 MHz to 5 GHz | 30 | 5 s, 58 s at ss_hot |
 | logic | Icarus reset test, 30 cocotb cases and the synchroniser check on the Yosys netlist | 120 | 65 s (wall) |
 | pad, channel | ac runs | 10 | under 5 s (wall) |

@@ -136,6 +136,10 @@ they do at the locked corners (their own rows in `signoff/pending`).
   and a pass that stops is now run once more at reltol 5e-5 (fae7ee5; see the note on the
   comparator trip pass stop). With it the 8 ff_cold samples read 563.49 to 598.15 mVppd, and the
   other 7 samples read the same as without it.
+- Also at a locked corner, the clean-clone CI run of ada2cde found no operating point for one of
+  stress_supply's seven supply states at ss_hot (vdd and IREF up, en low), which the tree before
+  95ec50c had solved. KLU solves it, and a state without an operating point is now solved again
+  under KLU (see the note on the supply state without an operating point at ss_hot).
 
 Several runs work and miss nothing they are held to, but stand out:
 
