@@ -86,18 +86,7 @@ def settings(pairs, stop, numbers=None):
 def missing_runs(folder, count, stop=None):
     """Numbers of the runs whose pads table is missing, empty or garbled, or, with stop given,
     ends short of it, as the table of a transient that ngspice aborted does."""
-    missing = []
-    for number in range(count):
-        path = Path(folder) / f"pads_{number}.txt"
-        lines = path.read_text().split("\n") if path.is_file() else []
-        lines = [line for line in lines if line.strip()]
-        try:
-            last = float(lines[-1].split()[0]) if lines else None
-        except ValueError:
-            last = None
-        if last is None or (stop is not None and not last >= stop * (1 - 1e-9)):
-            missing.append(number)
-    return missing
+    return spice.unfinished_tables([Path(folder) / f"pads_{number}.txt" for number in range(count)], stop)
 
 
 def boosts(folder, count, slow_start):

@@ -116,16 +116,10 @@ def supplies():
 
 
 # A state whose operating point the default solver does not find is solved once more under KLU.
-# At ss_hot the state with vdd and IREF up and en low failed after gmin and source stepping on
-# commit a4dee0d, where KLU solved it alone; the same state reached by a temperature sweep from
-# 27 C read the same terminal voltages within 0.1 mV (doc/failures/stress_supply_state_op.md).
+# At ss_hot the state with vdd and IREF up and en low failed after gmin and source stepping in the
+# clean-clone CI run of ada2cde, and KLU solved it alone; the same state reached by a temperature
+# sweep from 27 C read the same terminal voltages within 0.1 mV (doc/failures/stress_supply_state_op.md).
 RETRY_OPTION = ".option klu\n"
-
-
-def missing_states(tables):
-    """Indices of the states whose table is missing or empty."""
-    return [index for index, table in enumerate(tables)
-            if not Path(table).is_file() or not Path(table).read_text().strip()]
 
 
 def static_deck(header, netlist, folder, devices, indices, extra=""):
@@ -160,7 +154,7 @@ def static(header, netlist, folder, devices):
     try:
         deck.run(text, folder, "stress_supply_static")
     except spice.SimulationError as error:
-        missing = missing_states([tables[index] for index in range(len(STATES))])
+        missing = spice.unfinished_tables([tables[index] for index in range(len(STATES))])
         if not missing or len(missing) == len(STATES):
             raise
         print(f"# supply states {missing} without an operating point ({error}); rerun under KLU", file=sys.stderr)

@@ -95,6 +95,22 @@ def read_wrdata(path, count):
     return time, data[:, 1::2]
 
 
+def unfinished_tables(paths, stop=None):
+    """Indices of the wrdata tables that are missing, empty or garbled, or, with stop given, end short
+    of it, as the table of a transient that ngspice aborted does."""
+    unfinished = []
+    for index, path in enumerate(paths):
+        path = Path(path)
+        lines = [line for line in path.read_text().split("\n") if line.strip()] if path.is_file() else []
+        try:
+            last = float(lines[-1].split()[0]) if lines else None
+        except ValueError:
+            last = None
+        if last is None or (stop is not None and not last >= stop * (1 - 1e-9)):
+            unfinished.append(index)
+    return unfinished
+
+
 # starts at a hot corner
 
 def temperature_sweep(temp_c, start_c=START_C):

@@ -140,3 +140,18 @@ def test_klu_nodesets_refuse_a_garbled_line_or_an_undefined_cell():
             spice.klu_nodesets([line], KLU_CELLS, KLU_TOP)
     with pytest.raises(ValueError):
         spice.klu_nodesets([".nodeset v(out)=1"], KLU_CELLS, "XB in out vcc 0 nocell\n")
+
+
+def test_unfinished_tables_are_missing_empty_garbled_or_short(tmp_path):
+    stop = 27e-9
+    paths = [tmp_path / f"t{index}.txt" for index in range(6)]
+    paths[0].write_text(f"0 0\n{stop:.10e} 1\n")
+    paths[1].write_text("")
+    paths[2].write_text("0 0\nnan? 1\n")
+    paths[3].write_text(f"0 0\n{3.1e-9:.10e} 1\n")
+    paths[4].write_text(f"0 0\n{stop:.10e} 1\n\n")
+    # paths[5] is never written
+    assert spice.unfinished_tables(paths, stop) == [1, 2, 3, 5]
+    # without a stop time a short table counts as finished
+    assert spice.unfinished_tables(paths) == [1, 2, 5]
+    assert spice.unfinished_tables([]) == []
