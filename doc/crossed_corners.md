@@ -77,7 +77,7 @@ the bench's own check and says so. A block is taken to work when its bench exits
 | emph_dac | full scale 0.704 and floor 0.0186 of the main tail, 0.0186 with en low, steps 1.94 to 2.40% | 0.672, 0.0199, 0.0217 with en low, steps 1.81 to 2.21% | 0.574, 0.0147, 0.0148, steps 1.66 to 1.89% | no row |
 | replica | main over eight replica +1.27%, reference drop 2.38% above the replica output | +1.08%, 3.32% above | -2.44%, 16.8% below | design review target 0.5%, missed as at the locked corners (`replica-current-match`) |
 | replica_cmp, 8 samples | comparator offset -4.5 to +3.5 mV | -12.5 to +9.5 mV | -13.5 to +9.0 mV | row, within 20 mV |
-| swing, 8 samples | 546.46 to 572.27 mVppd, codes 66 to 74 trained by the real logic | 549.94 to 591.30 mVppd, codes 68 to 77 | 632.61 to 664.95 mVppd, codes 35 to 41; sample 8 above the row | row, 540 to 660 mVppd, missed by one sample at ff_cold_slowpassives (`crossed-swing`) |
+| swing, 8 samples | 546.46 to 572.27 mVppd, codes 66 to 74 trained by the real logic | 549.94 to 591.30 mVppd, codes 68 to 77 | 632.61 to 664.95 mVppd, codes 35 to 41; sample 8 above the row | row, 540 to 660 mVppd, missed by one sample at ff_cold_slowpassives (`crossed-swing`); other mismatch draws fail the 540 mVppd limit at ff_hot_lowsupply with IREF behind 1 MOhm |
 | cmos_tree | 0 of 256 bits in error, 0 glitches | 0 of 256, 0 | 0 of 256, 0 | margin rows, all met; bench, 0 errors, Vce 1.6 V, Vbc 0.5 V, 1.32 V on sg13_lv |
 | cml_tree | 0 of 140 bits in error, 499.2 mVppd, npn Vce 1.469 V, internal Vbc 0.4096 V | 0 of 140, 478.7 mVppd, 1.3354 V, 0.3468 V | 0 of 140, 659.8 mVppd, 1.4725 V, 0.4544 V on the tx_predriver input pair (xpre.xqp3) | margin rows, all met; row `serialiser_internal_vbc`, at most 0.5 V |
 | buffer_tt | swing 379.9 mVppd on bias_gen's own lines (no DAC, uncalibrated), boost 8.20 dB, 86.3 mA | 370.9 mVppd, 8.15 dB, 91.0 mA | 556.3 mVppd, 10.49 dB, 106.8 mA | no row |
