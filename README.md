@@ -456,13 +456,13 @@ means that everything that failed is on the pending list.
 Every bias comes from IREF through bias_gen. IREF is 50 uA into the pin: the calibration sets the
 replica against the drops of IREF sinks, so the calibrated swing scales with the current that enters
 the pin, and the swing row needs 50 uA there. The benches feed IREF as 50 uA with 1 MOhm across the
-source, which takes part of that current, and fed so, some mismatch samples at fast devices, 100 °C
-and both supplies 5% low (ff_hot_lowsupply of the crossed corners) calibrate below 540 mVppd and fail
-the swing row; the project's own 8 samples there read 549.94 to 591.30 mVppd (`make crossed` on
-commit 95ec50c, schematic). An npn line sits at Vbe(50 uA) + 0.25 V, and each tail sets its own
-current with its emitter resistor. The stage 2 main tail takes its line from
-swing_dac, whose code sets it from 0.6 to 1.4 times nominal, and each emphasis path takes its line
-from emph_dac as (0.5 + code)/32 of a copy of the main tail, so boost follows swing.
+source, which takes part of that current. Fed so, some mismatch samples at fast devices, 100 °C and
+both supplies 5% low (ff_hot_lowsupply of the crossed corners) calibrate below 540 mVppd and fail the
+swing row; the project's own 8 samples there read 549.94 to 591.30 mVppd (`make crossed` on commit
+95ec50c, schematic). An npn line sits at Vbe(50 uA) + 0.25 V, and each tail sets its own current
+with its emitter resistor. The stage 2 main tail takes its line from swing_dac, whose code sets it
+from 0.6 to 1.4 times nominal, and each emphasis path takes its line from emph_dac as (0.5 + code)/32
+of a copy of the main tail, so boost follows swing.
 
 No supply order keeps stage 4 within the kit's 1.6 V Vce rating (vce_max of npn13G2) at every
 corner, and vcc up with vdd down holds it past that rating for as long as vdd stays down, because
